@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+# bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE? ?-out FILE? ?-param k=v ...?
+# Runs benches/BENCH.cir at CORNER and writes "key value" lines to -out.
+source [file join [file dirname [info script]] ngspice.tcl]
+
+set argv0 bench.tcl
+if {[llength $argv] < 2} { obra::die "usage: bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE...? ?-out FILE? ?-param k=v?" }
+lassign $argv bench corner
+set mismatch 0; set netl pre; set out ""; set params {}; set tag ""
+foreach {k v} [lrange $argv 2 end] {
+    switch -- $k {
+        -mismatch { set mismatch $v }
+        -netlist  { set netl $v }
+        -out      { set out $v }
+        -tag      { set tag $v }
+        -param    { lassign [split $v =] pk pv; dict set params $pk $pv }
+        default   { obra::die "unknown option $k" }
+    }
+}
+set deck [file join $obra::root benches $bench.cir]
+obra::corner $corner
+# netlists of our cells: pre-layout schematic, post-layout extraction, or given files
+set nets {}
+foreach cell {nsrsa bitcell precharge wdrv latchsa} {
+    switch -- $netl {
+        pre  { set f [file join $obra::root cells $cell $cell.spice] }
+        post { set f [file join $obra::root build $cell ${cell}_pex.spice] }
+        default { set f "" }
+    }
+    if {$f ne "" && [file exists $f]} { lappend nets $f }
+}
+if {$netl ni {pre post}} { set nets [split $netl ,] }
+set rd [file join $obra::root build runs ${bench}_${corner}_${netl}$tag]
+if {[string length $netl] > 8} { set rd [file join $obra::root build runs ${bench}_${corner}_custom$tag] }
+set t0 [clock milliseconds]
+if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -params $params -rundir $rd} res]} {
+    puts stderr "error: $res"; exit 1
+}
+set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
+dict for {k v} $res { append txt "$k $v\n" }
+if {$out ne ""} { obra::write_atomic $out $txt } else { puts -nonewline $txt }

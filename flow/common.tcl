@@ -1,0 +1,66 @@
+# common.tcl -- corners, paths and error reporting shared by the flow scripts.
+# A bad input stops with one readable line on stderr and exit code 2.
+
+namespace eval obra {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # corner name -> MOS section, CAP section, temperature (C), supply (V)
+    variable corners {
+        tt  {mos mos_tt cap cap_typ temp 27   vdd 1.20}
+        ss  {mos mos_ss cap cap_wcs temp 125  vdd 1.08}
+        ff  {mos mos_ff cap cap_bcs temp -40  vdd 1.32}
+        tt_lv {mos mos_tt cap cap_typ temp 27 vdd 1.08}
+        tt_hv {mos mos_tt cap cap_typ temp 27 vdd 1.32}
+    }
+}
+
+proc obra::die {msg} {
+    puts stderr "error: $msg"
+    exit 2
+}
+
+proc obra::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        obra::die "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc obra::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        obra::die "PDK_ROOT is not set (expected the folder holding ihp-sg13g2)"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $kit]} {
+        obra::die "PDK_ROOT=$::env(PDK_ROOT) holds no ihp-sg13g2 kit"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# Write a file atomically: a reader never sees a half-written report.
+proc obra::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+}
+
+# Read a results file: lines "key value" ('#' comments). Malformed lines are an error.
+proc obra::read_results {path} {
+    if {![file readable $path]} { obra::die "result file $path is missing" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set d [dict create]
+    set n 0
+    foreach line $lines {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            obra::die "$path:$n: malformed result line '$line' (expected: key number)"
+        }
+        dict set d [lindex $line 0] [lindex $line 1]
+    }
+    return $d
+}
