@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 set argv0 bench.tcl
 if {[llength $argv] < 2} { obra::die "usage: bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE...? ?-out FILE? ?-param k=v?" }
 lassign $argv bench corner
-set mismatch 0; set netl pre; set out ""; set params {}; set tag ""
+set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1}; set tag ""
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -mismatch { set mismatch $v }

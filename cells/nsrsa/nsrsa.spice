@@ -6,7 +6,8 @@
 *  M7  NMOS positive feedback: drain A, gate X, source Y.
 *  CK  offset step: a delayed copy of RSTB (MD1..MD4) lifts A by VDD*CK/C1 of
 *      BL-referred margin after reset, which sets the flip threshold.
-*  M5/M8 output inverter Y -> QB (skewed low trip), M6/M9 hold QB low in reset.
+*  M5/M8 output inverter Y -> QB (skewed low trip); M6/M9, gated by the first
+*      delay stage D1, hold QB low through reset and until the offset step lands.
 .subckt nsrsa BL RST RSTB QB VDD VSS
 XC1  BL A cap_cmim w=4.4u l=4.4u
 XM1  X A VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
@@ -22,8 +23,8 @@ XMD2 D1 RSTB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XMD3 D D1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 XMD4 D D1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 XCK  D A cap_cmim w=1.14u l=1.14u
-XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
-XM6  QB RST QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.6u ng=1
+XM6  QB D1 QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM8  QB Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM9  QB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM9  QB D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends nsrsa
