@@ -13,11 +13,12 @@
 * Figures: t_wl_qb_ps (read 0: WL 50% -> QB 50% rising), read0_ok (QB high in read 0),
 *  read1_ok (QB stays below VDD/2 through read 1 and its 3 ns WL pulse),
 *  t_latch_ps (read 1: WL 50% -> latch Q 50% rising; in read 0 Q stays low),
-*  latch0_ok/latch1_ok, wr0_ok/wr1_ok (cell Q after each write), bl_droop1_mv (BL drop in read 1),
+*  latch0_ok/latch1_ok, wr0_ok/wr1_ok (cell Q after each write), bl_droop1_mv (VDD - min BL in read 1; negative = WL/SAE
+*  coupling lifts BL above VDD), t_wl_bl90_ps (read 0: WL 50% -> BL down 90 mV),
 *  dv_sae_mv (BLB - BL at the read-0 strobe).
 * -param nmc=N (with -mismatch 1): N fixed-seed samples (setseed {seed}), RESULT mean/sigma/mean+3sigma
 *  of both delays (t_wl_qb_m3s_ps = mean + 3 sigma) and the number of failing samples.
-*  Nominal figures come from the first (nmc=0: the only) run.
+*  short=1: tran step 5 ps; short=0: step and max step 2 ps (accuracy check). Nominal figures come from the first (nmc=0: the only) run.
 .include setup.inc
 .param tsae=0.5n
 .csparam tsae=0.5n
@@ -60,7 +61,11 @@ let s2q = 0
 let nfail = 0
 let i = 0
 while i < nrun
-  tran 5p 26n
+  if short = 1
+    tran 5p 26n
+  else
+    tran 2p 26n 0 2p
+  end
   meas tran twl0 when v(wl)=$&vh rise=1 td=9n
   meas tran tqb0 when v(qb)=$&vh rise=1 td=9n
   meas tran qbmax0 max v(qb) from=9.5n to=13.2n
@@ -71,19 +76,40 @@ while i < nrun
   meas tran qend1 find v(q) at=25.9n
   meas tran cq0 find v(xc.q) at=4.9n
   meas tran cq1 find v(xc.q) at=17.9n
+  let v90 = vdd0 - 0.09
+  meas tran tbl90 when v(bl)=$&v90 fall=1 td=9.5n
   meas tran blmin1 min v(bl) from=22.5n to=26n
   meas tran bl_s find v(bl) at=$&tsa
   meas tran blb_s find v(blb) at=$&tsa
   let tqbv = 1e12*(tqb0 - twl0)
   let tlav = 1e12*(tq1 - twl1)
-  let r0 = qbmax0 > vh
-  let r1 = qbmax1 < vh
-  let l0 = qend0 < vh
-  let l1 = qend1 > vh
-  let w0 = cq0 < vh
-  let w1 = cq1 > vh
+  let r0 = 0
+  let r1 = 0
+  let l0 = 0
+  let l1 = 0
+  let w0 = 0
+  let w1 = 0
+  if qbmax0 gt vh
+    let r0 = 1
+  end
+  if qbmax1 lt vh
+    let r1 = 1
+  end
+  if qend0 lt vh
+    let l0 = 1
+  end
+  if qend1 gt vh
+    let l1 = 1
+  end
+  if cq0 lt vh
+    let w0 = 1
+  end
+  if cq1 gt vh
+    let w1 = 1
+  end
   let dr = 1000*(vdd0 - blmin1)
   let dvs = 1000*(blb_s - bl_s)
+  let tb90 = 1e12*(tbl90 - twl0)
   set v1 = "$&tqbv"
   set v2 = "$&tlav"
   set v3 = "$&r0"
@@ -94,6 +120,7 @@ while i < nrun
   set v8 = "$&w1"
   set v9 = "$&dr"
   set v10 = "$&dvs"
+  set v11 = "$&tb90"
   setplot const
   destroy all
   let a = $v1
@@ -110,6 +137,7 @@ while i < nrun
     echo "RESULT wr1_ok $v8"
     echo "RESULT bl_droop1_mv $v9"
     echo "RESULT dv_sae_mv $v10"
+    echo "RESULT t_wl_bl90_ps $v11"
   end
   echo "SAMPLE $&i t_wl_qb_ps $v1 t_latch_ps $v2 ok $&ok"
   if ok < 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE? ?-out FILE? ?-param k=v ...?
+# bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE? ?-out FILE? ?-tag T? ?-param k=v|k=@FILE ...?
 # Runs benches/BENCH.cir at CORNER and writes "key value" lines to -out.
 source [file join [file dirname [info script]] ngspice.tcl]
 
@@ -13,7 +13,16 @@ foreach {k v} [lrange $argv 2 end] {
         -netlist  { set netl $v }
         -out      { set out $v }
         -tag      { set tag $v }
-        -param    { lassign [split $v =] pk pv; dict set params $pk $pv }
+        -param    {
+            # k=v, or k=@FILE to take figure k from a results file
+            if {![regexp {^(\w+)=(.+)$} $v -> pk pv]} { obra::die "bad -param '$v' (want k=v or k=@FILE)" }
+            if {[string index $pv 0] eq "@"} {
+                set r [obra::read_results [string range $pv 1 end]]
+                if {![dict exists $r $pk]} { obra::die "figure $pk not in [string range $pv 1 end]" }
+                set pv [dict get $r $pk]
+            }
+            dict set params $pk $pv
+        }
         default   { obra::die "unknown option $k" }
     }
 }

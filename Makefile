@@ -1,0 +1,67 @@
+# OBRA -- NSR-SA SRAM read column in IHP SG13G2.  `make help` lists the targets.
+SHELL := /bin/bash
+TCLSH ?= tclsh
+B     := build
+R     := $(B)/results
+BENCH := $(TCLSH) flow/bench.tcl
+CORNERS := tt ss ff
+NMC   ?= 40
+SEED  ?= 1
+CELLNETS := $(wildcard cells/*/*.spice)
+
+.PHONY: all help check-tools hand sim mc mc500 faults check test plots clean
+.DELETE_ON_ERROR:
+
+all: check-tools hand sim mc faults ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
+	$(TCLSH) flow/summary.tcl
+
+help: ## list the targets
+	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+check-tools: ## stop with one clear line if a tool, PDK_ROOT or the kit is missing
+	@$(TCLSH) flow/check_tools.tcl
+
+hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, analysis/hand_report.md
+	$(TCLSH) analysis/hand.tcl
+
+# ---- NSR-SA benches (pre-layout) -------------------------------------------
+$(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+	$(BENCH) nsrsa_threshold $* -out $@
+$(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
+	$(BENCH) nsrsa_power $* -out $@
+$(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)
+	$(BENCH) nsrsa_noise $* -out $@
+$(R)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
+	$(BENCH) nsrsa_noflip $* -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -out $@
+$(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
+	$(BENCH) nsrsa_noflip $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc \
+	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -out $@
+$(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+$(R)/op_%.txt: benches/op_corners.cir
+	$(BENCH) op_corners $* -out $@
+
+SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
+                 $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(R)/op_$(c).txt) \
+               $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt
+MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+
+sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+mc: $(MC_RESULTS) ## 40-sample fixed-seed Monte Carlo (threshold and no-flip) at tt, ss, ff
+
+mc500: ## 500-sample threshold Monte Carlo at tt, ss, ff -> reports/nsrsa_mc500.txt
+	$(MAKE) NMC=500 R=$(B)/mc500 $(foreach c,$(CORNERS),$(B)/mc500/nsrsa_mc_$(c).txt)
+	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
+
+check: ## hold the measured figures against spec/table.tcl
+	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
+
+faults: ## plant each fault in build/faults and show its check fails
+	$(TCLSH) faults/run.tcl
+
+test: ## CI short form: ends with "N passed, M failed"
+	-@$(MAKE) -k --no-print-directory check-tools sim mc 2>&1 | tail -n 40
+	$(TCLSH) tests/run.tcl
+
+clean: ## remove build/
+	rm -rf $(B)

@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# check.tcl -- hold measured figures against the specification table.
+#   tclsh spec/check.tcl ?-results DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-title T?
+# Results: DIR/<bench>_<corner>.txt with lines "figure value" (flow/bench.tcl -out).
+# Prints  row | brief | limit | tt | ss | ff | margin | PASS/FAIL  and exits 1 on any
+# FAIL or missing figure, 2 on bad input (one readable line).
+source [file join [file dirname [info script]] .. flow common.tcl]
+
+set opt [dict create -results [file join $obra::root build results] -stage pre \
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout"]
+if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE?" }
+foreach {k v} $argv {
+    if {![dict exists $opt $k]} { obra::die "unknown option $k" }
+    dict set opt $k $v
+}
+set stage [dict get $opt -stage]
+if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout, all)" }
+
+# --- read the spec table ---------------------------------------------------
+set rows {}
+proc row {id body} {
+    global rows
+    set need {brief min max unit corners bench figure stage reason}
+    if {[catch {dict size $body}]} { obra::die "spec row '$id': body is not a key/value list" }
+    foreach k $need {
+        if {![dict exists $body $k]} { obra::die "spec row '$id': field '$k' missing" }
+    }
+    foreach k [dict keys $body] {
+        if {$k ni $need} { obra::die "spec row '$id': unknown field '$k'" }
+    }
+    foreach k {min max} {
+        set v [dict get $body $k]
+        if {$v ne "" && ![string is double -strict $v]} { obra::die "spec row '$id': $k '$v' is not a number" }
+    }
+    if {[dict get $body min] eq "" && [dict get $body max] eq ""} { obra::die "spec row '$id': no limit" }
+    foreach c [dict get $body corners] {
+        if {![regexp {^(tt|ss|ff)=(\w+)$} $c -> col cor]} { obra::die "spec row '$id': corner '$c' is not col=corner with col tt, ss or ff" }
+        obra::corner $cor
+    }
+    if {[dict exists $rows $id]} { obra::die "spec row '$id' defined twice" }
+    dict set rows $id $body
+}
+set specfile [dict get $opt -spec]
+if {![file readable $specfile]} { obra::die "spec file $specfile not found" }
+if {[catch {source $specfile} err]} { obra::die "spec file $specfile: $err" }
+if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
+
+# --- hold figures against limits --------------------------------------------
+proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+set resdir [dict get $opt -results]
+set cache [dict create]
+set lines {}
+set nfail 0; set npass 0
+lappend lines [format "%-18s | %-52s | %-13s | %-9s | %-9s | %-9s | %-10s | %s" row brief limit tt ss ff margin result]
+lappend lines [string repeat - 140]
+dict for {id r} $rows {
+    if {$stage ne "all" && [dict get $r stage] ne $stage} continue
+    set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
+    set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
+    set col [dict create tt "" ss "" ff ""]
+    set status PASS; set margin ""
+    foreach c [dict get $r corners] {
+        regexp {^(tt|ss|ff)=(\w+)$} $c -> cn cor
+        set f [file join $resdir [dict get $r bench]_$cor.txt]
+        if {![dict exists $cache $f]} {
+            dict set cache $f [expr {[file exists $f] ? [obra::read_results $f] : {}}]
+        }
+        set res [dict get $cache $f]
+        if {![dict exists $res [dict get $r figure]]} {
+            dict set col $cn MISSING; set status FAIL; continue
+        }
+        set v [dict get $res [dict get $r figure]]
+        dict set col $cn [fmt $v]
+        set m {}
+        if {$min ne ""} { lappend m [expr {$v - $min}] }
+        if {$max ne ""} { lappend m [expr {$max - $v}] }
+        set m [tcl::mathfunc::min {*}$m]
+        if {$margin eq "" || $m < $margin} { set margin $m }
+        if {$m < 0} { set status FAIL }
+    }
+    if {$status eq "FAIL"} { incr nfail } else { incr npass }
+    set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
+    lappend lines [format "%-18s | %-52s | %-13s | %-9s | %-9s | %-9s | %-10s | %s" $id \
+        [string range [dict get $r brief] 0 51] "$lim $unit" [dict get $col tt] [dict get $col ss] [dict get $col ff] $mtxt $status]
+    if {[dict get $r reason] ne ""} { lappend lines "    revised: [dict get $r reason]" }
+}
+lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL"
+set text [join $lines \n]\n
+puts -nonewline $text
+if {[dict get $opt -out] ne ""} { obra::write_atomic [dict get $opt -out] $text }
+exit [expr {$nfail ? 1 : 0}]

@@ -1,0 +1,59 @@
+# spec/table.tcl -- the specification table of the brief (brief_2026-12-16), as Tcl data.
+# One "row" per line of the brief's table; limits in force, the brief's figure beside
+# them, the corners each applies at (column=corner), the bench and figure that measure
+# it, the stage (pre: schematic, layout: drawn cell) and the revision reason, if any.
+# Fixed at milestone 1 (analysis/hand_report.md): no limit was revised.
+#
+#   row ID {brief TEXT min X max Y unit U corners {col=corner ...} bench B figure F
+#           stage pre|layout reason TEXT}
+
+set spec_version 1
+
+row supply_lo {
+    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V"
+    min 60 max 120 unit mV corners {tt=tt_lv} bench nsrsa_threshold figure thr_mv
+    stage pre reason "" }
+row supply_hi {
+    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V"
+    min 60 max 120 unit mV corners {tt=tt_hv} bench nsrsa_threshold figure thr_mv
+    stage pre reason "" }
+row threshold {
+    brief "BL discharge that flips the output 60-120 mV"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_threshold figure thr_mv
+    stage pre reason "" }
+row threshold_sigma {
+    brief "sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
+    min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_mc figure thr_sigma_mv
+    stage pre reason "" }
+row threshold_mc_undef {
+    brief "(same row) every MC sample flips within the 300 mV search range"
+    min {} max 0 unit samples corners {tt=tt ss=ss ff=ff} bench nsrsa_mc figure n_undef
+    stage pre reason "" }
+row noflip {
+    brief "no flip with 0 mV discharge plus trnoise sized from .noise"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench nsrsa_noflip figure flips
+    stage pre reason "" }
+row noflip_mc {
+    brief "(same row) over the 40 MC samples"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench nsrsa_noflip_mc figure flips
+    stage pre reason "" }
+row wl_to_qb {
+    brief "WL-to-QB time <= 2 ns at ss/1.08 V"
+    min {} max 2000 unit ps corners {ss=ss} bench column_read figure t_wl_qb_ps
+    stage pre reason "" }
+row reset_power {
+    brief "reset power <= 40 uW per SA"
+    min {} max 40 unit uW corners {tt=tt ss=ss ff=ff} bench nsrsa_power figure p_reset_uw
+    stage pre reason "" }
+row sa_area {
+    brief "SA area <= 150 um2"
+    min {} max 150 unit um2 corners {tt=tt} bench nsrsa_layout figure area_um2
+    stage layout reason "" }
+row sa_pitch {
+    brief "SA pitch-matched to two bitcell columns (width - 2 x bitcell width)"
+    min 0 max 0 unit um corners {tt=tt} bench nsrsa_layout figure pitch_err_um
+    stage layout reason "" }
+row read_snm {
+    brief "read SNM >= 150 mV at typical"
+    min 150 max {} unit mV corners {tt=tt} bench bitcell_butterfly figure read_snm_mv
+    stage pre reason "" }

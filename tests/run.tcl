@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+# tests/run.tcl -- the assertions of `make test` (after the short benches have run).
+# Ends with "N passed, M failed" and exits 1 if anything failed.
+source [file join [file dirname [info script]] .. flow common.tcl]
+set root $obra::root
+set pass 0; set fail 0
+proc t {name body} {
+    global pass fail
+    if {[catch {uplevel 1 $body} msg] || $msg ne "ok"} {
+        incr fail; puts "FAIL  $name: $msg"
+    } else { incr pass; puts "pass  $name" }
+}
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out]
+    list $rc $out
+}
+set check [file join $root spec check.tcl]
+set tmp [file join $root build tests]
+file delete -force $tmp; file mkdir $tmp
+
+t "tools present and of the right version" {
+    lassign [run tclsh [file join $root flow check_tools.tcl]] rc out
+    expr {$rc ? $out : "ok"}
+}
+t "tools check stops with one line when PDK_ROOT is unset" {
+    set save $::env(PDK_ROOT); set ::env(PDK_ROOT) ""
+    lassign [run tclsh [file join $root flow check_tools.tcl]] rc out
+    set ::env(PDK_ROOT) $save
+    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 ? "ok" : "rc=$rc out=$out"}
+}
+t "unknown corner is one readable error" {
+    lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power xx] rc out
+    expr {$rc && [string match "*unknown corner 'xx'*" $out] && [llength [split [string trim $out] \n]] == 1 ? "ok" : $out}
+}
+t "hand analysis runs and matches the committed report" {
+    set f [open [file join $root analysis hand_report.md]]; set before [read $f]; close $f
+    lassign [run tclsh [file join $root analysis hand.tcl]] rc out
+    set f [open [file join $root analysis hand_report.md]]; set after [read $f]; close $f
+    if {$rc} { return "hand.tcl failed: [string range $out end-300 end]" }
+    if {![regexp {offset factor gm\*ro \+ \(gm\*ro\)\^2 = } $out]} { return "no offset factor printed" }
+    expr {$before eq $after ? "ok" : "analysis/hand_report.md differs from what make hand prints (re-run make hand and commit)"}
+}
+foreach c {tt ss ff} {
+    t "operating point at $c: inverters self-bias mid-rail" {
+        set r [obra::read_results [file join $root build results op_$c.txt]]
+        set va [dict get $r va]
+        expr {$va > 0.35 && $va < 0.75 ? "ok" : "V_A = $va"}
+    }
+}
+
+# ---- the checker's own tests ------------------------------------------------------
+set edges {}
+set f [open [file join $root tests cases check_edges.txt]]
+foreach line [split [read $f] \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    lappend edges $line
+}
+close $f
+proc write_case {dir edges {swap -1}} {
+    file delete -force $dir; file mkdir $dir
+    set files {}
+    set i 0
+    foreach e $edges {
+        lassign $e row bc fig in out
+        dict lappend files $bc "$fig [expr {$i == $swap ? $out : $in}]"
+        incr i
+    }
+    dict for {bc lines} $files {
+        set h [open [file join $dir $bc.txt] w]; puts $h [join $lines \n]; close $h
+    }
+}
+# rows not in the edge list (their other corners) get inside figures too
+set allin [file join $tmp check_in]
+write_case $allin $edges
+t "checker passes every figure just inside its limit" {
+    lassign [run tclsh $check -results $allin -stage all] rc out
+    expr {$rc == 0 ? "ok" : [join [lsearch -all -inline [split $out \n] *FAIL*] "; "]}
+}
+set i 0
+foreach e $edges {
+    lassign $e row bc fig in out
+    set d [file join $tmp check_out_$i]
+    write_case $d $edges $i
+    t "checker fails row $row when $bc $fig = $out" [list apply {{check d row} {
+        lassign [run tclsh $check -results $d -stage all] rc out
+        set bad [lsearch -all -inline -regexp [split $out \n] {\|\s*FAIL$}]
+        if {$rc != 1 || [llength $bad] != 1 || ![string match "$row *" [lindex $bad 0]]} {
+            return "rc=$rc failing rows: $bad"
+        }
+        return ok
+    }} $check $d $row]
+    incr i
+}
+t "checker fails on a missing figure" {
+    set d [file join $tmp check_missing]; write_case $d $edges
+    file delete [file join $d nsrsa_power_ss.txt]
+    lassign [run tclsh $check -results $d -stage all] rc out
+    expr {$rc == 1 && [regexp {reset_power.*MISSING.*FAIL} $out] ? "ok" : $out}
+}
+t "malformed result file gives one clear error line" {
+    set d [file join $tmp check_malformed]; write_case $d $edges
+    file copy -force [file join $root tests cases malformed_result.txt] [file join $d nsrsa_threshold_tt.txt]
+    lassign [run tclsh $check -results $d -stage all -out [file join $d report.txt]] rc out
+    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*malformed*" $out]
+          && ![file exists [file join $d report.txt]] ? "ok" : "rc=$rc: $out"}
+}
+t "malformed spec row gives one clear error line" {
+    lassign [run tclsh $check -results $allin -spec [file join $root tests cases malformed_spec.tcl]] rc out
+    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*not a number*" $out] ? "ok" : "rc=$rc: $out"}
+}
+
+# ---- measured figures against the table (pre-layout) -------------------------------
+t "spec check of the measured figures (pre-layout)" {
+    lassign [run tclsh $check -results [file join $root build results] -stage pre -out [file join $root build spec_pre.txt]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
+}
+t "planted faults are caught" {
+    lassign [run tclsh [file join $root faults run.tcl]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : "a fault was not caught"}
+}
+puts "$pass passed, $fail failed"
+exit [expr {$fail ? 1 : 0}]
