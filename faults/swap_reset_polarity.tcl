@@ -9,8 +9,8 @@ source [file join [file dirname [info script]] .. flow ngspice.tcl]
 set dir [file join $obra::root build faults swap_reset_polarity]
 file delete -force $dir; file mkdir $dir
 set f [open [file join $obra::root cells nsrsa nsrsa.spice]]; set net [read $f]; close $f
-set n1 [regsub -line {^(XMR1\s+A\s+)RSTB(\s+X\s+)VDD(\s+)sg13_lv_pmos} $net {\1RST\2VSS\3sg13_lv_nmos} net]
-set n2 [regsub -line {^(XMR2\s+B\s+)RST(\s+Y\s+)VSS(\s+)sg13_lv_nmos} $net {\1RSTB\2VDD\3sg13_lv_pmos} net]
+set n1 [regsub -line {^(XMR1\s+A\s+)RSTB(\s+X\s+)VDD(\s+)sg13_lv_pmos(.*)\n(XMR1N\s+A\s+)RST(\s+X\s+)VSS(\s+)sg13_lv_nmos} $net {\1RST\2VSS\3sg13_lv_nmos\4\n\5RSTB\6VDD\7sg13_lv_pmos} net]
+set n2 [regsub -line {^(XMR2\s+B\s+)RST(\s+Y\s+)VSS(\s+)sg13_lv_nmos(.*)\n(XMR2P\s+B\s+)RSTB(\s+Y\s+)VDD(\s+)sg13_lv_pmos} $net {\1RSTB\2VDD\3sg13_lv_pmos\4\n\5RST\6VSS\7sg13_lv_nmos} net]
 if {$n1 != 1 || $n2 != 1} { puts "FAULT-SETUP-ERROR: reset switches XMR1/XMR2 not found in nsrsa.spice"; exit 3 }
 set bad [file join $dir nsrsa.spice]
 obra::write_atomic $bad $net
