@@ -9,7 +9,7 @@ NMC   ?= 40
 SEED  ?= 1
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc500 faults check test plots clean
+.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test clean
 .DELETE_ON_ERROR:
 
 all: check-tools hand sim mc faults ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
@@ -41,13 +41,31 @@ $(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 $(R)/op_%.txt: benches/op_corners.cir
 	$(BENCH) op_corners $* -out $@
 
+# ---- bitcell and column benches (pre-layout) -----------------------------------
+define simple_bench
+$(R)/$(1)_%.txt: benches/$(1).cir $(CELLNETS)
+	$(BENCH) $(1) $$* -out $$@
+endef
+$(foreach b,column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
+$(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(CELLNETS)
+	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+$(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
+	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+
 SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
                  $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(R)/op_$(c).txt) \
-               $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt
-MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+               $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt \
+               $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/bitcell_butterfly_$(c).txt \
+                 $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
+MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) \
+               $(R)/bitcell_snm_mc_tt.txt
+MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
 
 sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
-mc: $(MC_RESULTS) ## 40-sample fixed-seed Monte Carlo (threshold and no-flip) at tt, ss, ff
+mc: $(MC_RESULTS) ## 40-sample fixed-seed Monte Carlo (threshold, no-flip; read SNM at tt)
+
+mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
+	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
 
 mc500: ## 500-sample threshold Monte Carlo at tt, ss, ff -> reports/nsrsa_mc500.txt
 	$(MAKE) NMC=500 R=$(B)/mc500 $(foreach c,$(CORNERS),$(B)/mc500/nsrsa_mc_$(c).txt)

@@ -123,12 +123,33 @@ foreach c {tt ss ff} {
     say "   reset power = I_DD(reset) * VDD = [f $p] uW (two self-biased inverters)"
     say "   read current [f [expr {$ir*1e6}]] uA: BL slews V_thr = [f [expr {$vthr*1e3}]] mV in C_BL*V_thr/I = [f [expr {$tbl*1e12}]] ps; SA ~ 3*tau + 150 ps = [f [expr {$tsa*1e12}]] ps"
 }
+set Att [dict get $rows tt A]
+set Ftt [dict get $rows tt F]
+set vth7 [dict get $op tt xm7.vth]
+say "== route: how the 60..120 mV threshold is reached =="
+say "Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset"
+say "point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = [f [expr {$vth7/$Ftt/[dict get $rows tt att]*1e3}]] mV at tt"
+say "(Vth7 = [f $vth7] V, A = gm*ro = [f $Att]): far below 60 mV; the residual threshold is then set by reset-switch"
+say "injection (a few mV), as the probe in the milestone issue found. Routes considered:"
+say " a) lower-gain inverters: 90 mV needs A + A^2 = Vth7/(0.09 V * att) = [f [expr {$vth7/0.09/[dict get $rows tt att]}]] -> A = [f [expr {(-1+sqrt(1+4*$vth7/0.09/[dict get $rows tt att]))/2}]];"
+say "    an inverter of gain ~2 no longer amplifies, regeneration and offset storage lose their point. Rejected."
+say " b) skewing the reset X/Y voltages (ratios or the paper's trim currents): a skew dV_XY moves the"
+say "    threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = [f [expr {0.09*$Ftt*[dict get $rows tt att]}]] V > VDD. Rejected (kept as a trim for the next release)."
+say " c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the brief's figure is reachable. Rejected."
+say " d) offset-compensated charge step (chosen): V_thr = VDD*CK/C1, set by a capacitor ratio, tracking VDD,"
+say "    independent of gain; the inverters keep their high gain and stored offsets."
 say ""
 lassign [wl XM1] w1 l1; lassign [wl XM2] w2 l2
 say "== sizing choices =="
 say "M1/M2 = [wl XM1] / [wl XM2] (W L um): Wp/Wn = [f [expr {$w2/$w1}]] puts V_M near VDD/2 - 0.07 V (measured [f [dict get $op tt va]] V at tt):"
 say "   V_M = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/beta_p); low V_M keeps M7 (gate X = V_M) below its Vth at reset."
 say "   L = $l1 um sets the reset current: P = 2*I_trip*VDD must stay < 40 uW at ff/1.32 V (predicted [f [dict get $rows ff p]] uW)."
+lassign [wl XMR1] wr1 lr1; lassign [wl XMR1N] wr1n lr1n
+say "Reset switches: MR1 pmos [wl XMR1] (A-X, gate RSTB) with a [wl XMR1N] nmos partner; MR2 nmos [wl XMR2] (B-Y, gate RST)"
+say "   with a [wl XMR2P] pmos partner. Alone, a minimum pmos passing V_M = [f [dict get $op ss va]] V at ss has |VGS| = V_M under"
+say "   a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset."
+say "   The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection"
+say "   keeps the paper's polarity (A up, B down)."
 say "M3/M4 = M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper)."
 say "C2 = [f [expr {$C2*1e15}]] fF >> C_B (~[f [expr {([dict get $op tt xm3.cgg]+[dict get $op tt xm4.cgg])*1e15}]] fF) so X couples to B with >85 %."
 say "M7 = [wl XM7]: off at VGS = 0 (Vth [f [dict get $op tt xm7.vth]] V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low."

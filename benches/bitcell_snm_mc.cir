@@ -2,7 +2,8 @@
 * Run with -mismatch 1 (mos_<corner>_mismatch). Method as bitcell_butterfly.cir (rotated-axis,
 *  two DC sweeps of the same instance per sample; SNM = smaller lobe, may be negative).
 * Seeding: setseed {seed}, one reset, then {dc; dc; store; reset} per sample (reproducible).
-* Params: short=1 -> 10 samples, 2*VDD/100 grid; short=0 -> 40 samples, 2*VDD/200 grid. seed (default 1).
+* Params: short=1 -> 10 samples, 2*VDD/100 grid; short=0 -> 40 samples, 2*VDD/200 grid;
+*   nmc > 0 overrides the sample count. seed (default 1).
 * Output: RESULT snm_mean_mv snm_sigma_mv (sample std, n-1) snm_m3s_mv (mean - 3 sigma) snm_min_mv
 *  nsamp seed; per-sample lines "SAMPLE i snm_mv" in the log.
 .include setup.inc
@@ -24,6 +25,9 @@ if short = 1
 else
   let nmcs = 40
   let npt = 200
+end
+if nmc > 0
+  let nmcs = nmc
 end
 let sd = seed
 setseed $&sd

@@ -28,6 +28,12 @@ proc obra::pin {name layer idx x1 y1 x2 y2 {use signal}} {
     port $name class inout
 }
 
+# Name an internal net (a label that is not a port).
+proc obra::netlabel {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
 # Set the abutment box (the tiling pitch), write .mag and .gds under build/CELL.
 proc obra::finish {cell w h} {
     variable root

@@ -93,5 +93,9 @@ obra::pin WL  metal1 3 0.0 0.285 0.2 0.445
 obra::pin VDD metal1 4 0.0 2.43 0.2 2.83 power
 obra::pin VSS metal2 5 1.235 1.2 1.525 1.4 ground
 
+# internal node names (not ports) so extraction and benches can name x1.q / x1.qb
+obra::netlabel Q  metal1 0.67 1.2 0.83 1.3
+obra::netlabel QB metal1 1.93 1.6 2.09 1.7
+
 obra::finish bitcell $W $H
 quit -noprompt

@@ -1,0 +1,277 @@
+#!/usr/bin/env tclsh
+# layout.tcl -- layout sign-off driver for the leaf cells (bitcell, precharge, wdrv).
+#   tclsh flow/layout.tcl gds  CELL   Magic script cells/CELL/CELL_layout.tcl -> build/CELL/CELL.{mag,gds}
+#   tclsh flow/layout.tcl drc  CELL   KLayout kit deck (main + maximal, --no_density) + Magic drc(full)
+#                                     -> build/CELL/drc.txt
+#   tclsh flow/layout.tcl lvs  CELL   Magic ext2spice + netgen, KLayout run_lvs.py (deep) against
+#                                     cells/CELL/CELL.spice -> build/CELL/lvs.txt
+#   tclsh flow/layout.tcl pex  CELL   Magic extresist -> build/CELL/CELL_pex.spice (schematic port order)
+#   tclsh flow/layout.tcl area CELL   abutment box and drawn bbox -> build/CELL/area.txt
+#   tclsh flow/layout.tcl all  CELL   gds drc lvs pex area
+# Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure.
+# The kit decks do the checking; this script only runs them and reads their verdicts.
+source [file join [file dirname [info script]] common.tcl]
+
+proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL" }
+if {[llength $argv] != 2} usage
+lassign $argv cmd cell
+if {$cmd ni {gds drc lvs pex area all}} usage
+set pdk [file join [obra::pdk_root] ihp-sg13g2]
+set rc  [file join $pdk libs.tech magic ihp-sg13g2.magicrc]
+set src [file join $obra::root cells $cell]
+set bld [file join $obra::root build $cell]
+set sch [file join $src $cell.spice]
+if {![file isdirectory $src]} { obra::die "no cell folder cells/$cell" }
+
+proc need_file {f hint} { if {![file exists $f]} { obra::die "$f missing ($hint)" } }
+
+# Run a Magic Tcl script (text) in batch; log to LOG. Dies on a Tcl error inside the script.
+proc magic_run {tag script log} {
+    global rc bld
+    file mkdir $bld
+    set f [file join $bld magic_$tag.tcl]
+    obra::write_atomic $f "$script\nquit -noprompt\n"
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $f < /dev/null >& $log} err]} {
+        obra::die "magic ($tag) failed: [lindex [split $err \n] 0] (log $log)"
+    }
+    set t [read_text $log]
+    if {[regexp -line {^Error parsing.*$|^Error while reading.*$} $t m]} { obra::die "magic ($tag): $m (log $log)" }
+    return $t
+}
+proc read_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# Magic: load the saved layout of the cell (from build/CELL).
+proc magic_load {} {
+    global bld cell
+    need_file [file join $bld $cell.mag] "run: tclsh flow/layout.tcl gds $cell"
+    return "cd [list $bld]\nload $cell\nselect top cell\n"
+}
+
+# Subckt port list of NAME in a SPICE file (handles '+' continuation lines).
+proc subckt_ports {file name} {
+    set t [string map {"\n+" " "} [read_text $file]]
+    foreach line [split $t \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
+            return [lrange $line 2 end]
+        }
+    }
+    obra::die "no .subckt $name in $file"
+}
+
+# ---------------------------------------------------------------- gds
+proc do_gds {} {
+    global src bld cell rc
+    set script [file join $src ${cell}_layout.tcl]
+    need_file $script "layout script"
+    file mkdir $bld
+    foreach f [list $bld/$cell.mag $bld/$cell.gds] { file delete -force $f }
+    set log [file join $bld gds.log]
+    set t0 [clock milliseconds]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $log} err]} {
+        obra::die "magic failed on $script: [lindex [split $err \n] 0] (log $log)"
+    }
+    set t [read_text $log]
+    if {[regexp -line {^Error parsing.*$} $t m]} { obra::die "$script: $m (log $log)" }
+    foreach f [list $bld/$cell.mag $bld/$cell.gds] {
+        if {![file exists $f]} { obra::die "$script did not write $f (log $log)" }
+    }
+    puts "gds $cell: build/$cell/$cell.gds ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+}
+
+# ---------------------------------------------------------------- drc
+proc lyrdb_counts {files} {
+    set d [dict create]
+    foreach f $files {
+        set t [read_text $f]
+        # every <item> carries one <category>'RULE'</category>
+        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $t] {
+            if {[regexp {<category>'?([^<']+)'?</category>} $body -> r]} { dict incr d $r }
+        }
+    }
+    return $d
+}
+proc do_drc {} {
+    global pdk bld cell
+    set gds [file join $bld $cell.gds]
+    need_file $gds "run: tclsh flow/layout.tcl gds $cell"
+    if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
+    set rd [file join $bld drc_klayout]
+    file delete -force $rd
+    file mkdir $rd
+    set log [file join $bld drc_klayout.log]
+    set t0 [clock milliseconds]
+    # run_drc.py exits 1 when it finds violations: judge by its report, not the exit code
+    catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech drc run_drc.py] \
+               --path=$gds --topcell=$cell --run_dir=$rd --no_density < /dev/null >& $log}
+    set dbs [glob -nocomplain -directory $rd *.lyrdb]
+    if {[llength $dbs] == 0} { obra::die "KLayout DRC wrote no .lyrdb in $rd (log $log)" }
+    set tlog [read_text $log]
+    if {![regexp {Total DRC Run time} $tlog]} { obra::die "KLayout DRC did not finish (log $log)" }
+    set kd [lyrdb_counts $dbs]
+    set tk [expr {([clock milliseconds]-$t0)/1000.0}]
+
+    set t0 [clock milliseconds]
+    set mlog [file join $bld drc_magic.log]
+    set t [magic_run drc "[magic_load]drc euclidean on\ndrc style drc(full)\ndrc check\ndrc catchup
+set n 0
+foreach {why boxes} \[drc listall why\] { puts \"MAGICDRC [list \$why] [llength \$boxes]\"; incr n [llength \$boxes] }
+puts \"MAGICDRC_TOTAL \$n\"" $mlog]
+    if {![regexp {MAGICDRC_TOTAL (\d+)} $t -> nm]} { obra::die "Magic DRC gave no count (log $mlog)" }
+    set md [dict create]
+    foreach {- why n} [regexp -all -inline -line {^MAGICDRC (.*) (\d+)$} $t] { dict set md [lindex $why 0] $n }
+    set tm [expr {([clock milliseconds]-$t0)/1000.0}]
+
+    set nk 0
+    dict for {r n} $kd { incr nk $n }
+    set txt "# DRC of build/$cell/$cell.gds\n# KLayout kit deck main + maximal (--no_density), [llength $dbs] report(s) in build/$cell/drc_klayout, $tk s\n"
+    dict for {r n} $kd { append txt "klayout [list $r] $n\n" }
+    append txt "# Magic drc(full), $tm s\n"
+    dict for {r n} $md { append txt "magic [list $r] $n\n" }
+    append txt "$cell drc_klayout $nk\n$cell drc_magic $nm\n$cell drc_errors [expr {$nk + $nm}]\n"
+    obra::write_atomic [file join $bld drc.txt] $txt
+    puts "drc $cell: klayout $nk, magic $nm (build/$cell/drc.txt; $tk s + $tm s)"
+    return [expr {$nk + $nm}]
+}
+
+# ---------------------------------------------------------------- lvs
+# CDL view of the schematic for KLayout: X-instances of kit MOS models become M-devices.
+proc write_cdl {in out} {
+    set o ""
+    foreach line [split [string map {"\n+" " "} [read_text $in]] \n] {
+        if {[regexp -nocase {^x} $line]} {
+            set toks [regexp -all -inline {\S+} $line]
+            set model ""
+            foreach tk [lrange $toks 1 end] { if {[string first = $tk] >= 0} break; set model $tk }
+            if {[regexp -nocase {^sg13_(lv|hv)_(n|p)mos$} $model]} { set line "M[string range $line 1 end]" }
+        }
+        append o $line\n
+    }
+    obra::write_atomic $out $o
+}
+proc do_lvs {} {
+    global pdk bld cell sch
+    need_file $sch "schematic"
+    set gds [file join $bld $cell.gds]
+    need_file $gds "run: tclsh flow/layout.tcl gds $cell"
+    set ports [subckt_ports $sch $cell]
+    # --- Magic extraction + netgen
+    set t0 [clock milliseconds]
+    set xd [file join $bld lvs_ext]
+    file delete -force $xd; file mkdir $xd
+    set lay [file join $bld ${cell}_lvs.spice]
+    file delete -force $lay
+    magic_run lvs "[magic_load]cd [list $xd]\nextract all\next2spice lvs\next2spice -o [list $lay]" \
+        [file join $bld lvs_magic.log]
+    need_file $lay "Magic ext2spice output"
+    set out [file join $bld netgen.out]
+    file delete -force $out
+    set nlog [file join $bld netgen.log]
+    if {[catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" \
+                    [file join $pdk libs.tech netgen ihp-sg13g2_setup.tcl] $out < /dev/null >& $nlog} err]} {
+        obra::die "netgen failed: [lindex [split $err \n] 0] (log $nlog)"
+    }
+    need_file $out "netgen report"
+    set t [read_text $out]
+    set nprop [llength [regexp -all -inline -line {^.*\(delta=.*$} $t]]
+    set propflag [regexp {Property errors were found} $t]
+    if {$propflag && $nprop == 0} { set nprop 1 }
+    set ng [expr {[regexp {Circuits match uniquely} $t] && !$propflag ? "match" : "mismatch"}]
+    set tn [expr {([clock milliseconds]-$t0)/1000.0}]
+    # --- KLayout deep LVS in a fresh run folder
+    set t0 [clock milliseconds]
+    set cdl [file join $bld $cell.cdl]
+    write_cdl $sch $cdl
+    set rd [file join $bld lvs_klayout]
+    file delete -force $rd
+    set klog [file join $bld lvs_klayout.log]
+    if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
+    catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech lvs run_lvs.py] --layout=$gds \
+               --netlist=$cdl --topcell=$cell --run_mode=deep --run_dir=$rd < /dev/null >& $klog}
+    set kl mismatch
+    set lf [file join $rd $cell.log]
+    if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
+    if {[regexp {Congratulations! Netlists match\.} [read_text $lf]]} { set kl match }
+    set tk [expr {([clock milliseconds]-$t0)/1000.0}]
+    set txt "# LVS of build/$cell/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
+    append txt "# netgen: build/$cell/netgen.out ($tn s); KLayout deep: build/$cell/lvs_klayout/$cell.log ($tk s)\n"
+    append txt "$cell lvs_netgen $ng\n$cell lvs_klayout $kl\n$cell property_errors $nprop\n"
+    obra::write_atomic [file join $bld lvs.txt] $txt
+    puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop (build/$cell/lvs.txt; $tn s + $tk s)"
+    return [expr {$ng ne "match" || $kl ne "match" || $nprop > 0}]
+}
+
+# ---------------------------------------------------------------- pex
+proc do_pex {} {
+    global bld cell sch
+    need_file $sch "schematic"
+    set ports [subckt_ports $sch $cell]
+    set xd [file join $bld pex_ext]
+    file delete -force $xd; file mkdir $xd
+    set pex [file join $bld ${cell}_pex.spice]
+    file delete -force $pex
+    set t0 [clock milliseconds]
+    magic_run pex "[magic_load]cd [list $xd]
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice -o [list $pex]" [file join $bld pex_magic.log]
+    need_file $pex "Magic ext2spice output"
+    # Magic orders the ports by port index; make the header follow the schematic exactly
+    set lay [subckt_ports $pex $cell]
+    if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }
+    set fixed 0
+    if {$lay ne $ports} {
+        set t [read_text $pex]
+        set t [string map {"\n+" " "} $t]
+        regsub -line "^\\.subckt $cell .*$" $t ".subckt $cell $ports" t
+        obra::write_atomic $pex $t
+        set fixed 1
+    }
+    set t [read_text $pex]
+    set nr [llength [regexp -all -inline -line {^R} $t]]
+    set nc [llength [regexp -all -inline -line {^C} $t]]
+    set nx [llength [regexp -all -inline -line {^X} $t]]
+    puts "pex $cell: build/$cell/${cell}_pex.spice ($nx devices, $nr R, $nc C; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
+}
+
+# ---------------------------------------------------------------- area
+# width/height = abutment box (Magic FIXED_BBOX, the tiling pitch) when the cell sets one, else the
+# drawn bounding box; the drawn box is always reported too (shared tap/contact shapes overhang it).
+proc do_area {} {
+    global bld cell
+    set t [magic_run area "[magic_load]puts \"AREA_BBOX \[box values\]\"
+if {\[catch {property FIXED_BBOX} fb\] || \$fb eq {}} { set fb none }
+puts \"AREA_FIXED \$fb\"" [file join $bld area_magic.log]]
+    if {![regexp {AREA_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} { obra::die "Magic gave no bbox for $cell" }
+    set bw [expr {$x2-$x1}]; set bh [expr {$y2-$y1}]
+    if {[regexp {AREA_FIXED (\S+) (\S+) (\S+) (\S+)} $t -> a1 b1 a2 b2]} {
+        set w [expr {$a2-$a1}]; set h [expr {$b2-$b1}]; set what "abutment box (FIXED_BBOX)"
+    } else {
+        set w $bw; set h $bh; set what "drawn bbox"
+    }
+    set txt "# $cell: width/height/area from the $what\n"
+    append txt "# drawn bbox [format %.3f $bw] x [format %.3f $bh] um = [format %.3f [expr {$bw*$bh}]] um2\n"
+    append txt "width_um [format %.3f $w]\nheight_um [format %.3f $h]\narea_um2 [format %.3f [expr {$w*$h}]]\n"
+    obra::write_atomic [file join $bld area.txt] $txt
+    puts "area $cell: [format %.3f $w] x [format %.3f $h] um = [format %.3f [expr {$w*$h}]] um2 ($what)"
+}
+
+set status 0
+set steps [expr {$cmd eq "all" ? {gds drc lvs pex area} : [list $cmd]}]
+foreach s $steps {
+    switch $s {
+        gds  { do_gds }
+        drc  { if {[do_drc]} { set status 1 } }
+        lvs  { if {[do_lvs]} { set status 1 } }
+        pex  { do_pex }
+        area { do_area }
+    }
+}
+exit $status

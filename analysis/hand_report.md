@@ -5,69 +5,86 @@ The text below is exactly what the script prints.
 
 ```
 == NSR-SA hand analysis (sizes from cells/nsrsa/nsrsa.spice) ==
-C1 = 4.4x4.4 um cap_cmim = 29.7 fF; C2 = 2x2 um = 6.32 fF; CK = 1.14x1.14 um (MIM.a minimum) = 2.13 fF
+C1 = 4.6x4.6 um cap_cmim = 32.5 fF; C2 = 1.5x1.5 um = 3.61 fF; CK = 1.14x1.14 um (MIM.a minimum) = 2.13 fF
 
 Offset step: after reset a delayed copy of RSTB lifts node A through CK. Charge
 conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the
 chain returns to its stored trip point gives the BL discharge that flips QB:
    V_thr = VDD * CK / C1      (independent of C_A and of the inverter gains)
-   => C1 = VDD*CK/V_target; V_target = 90 mV (centre of 60..120) -> C1 = 28.4 fF; drawn C1 gives V_thr = 86 mV at 1.2 V
-   supply: V_thr scales with VDD: 77.4 mV at 1.08 V, 94.6 mV at 1.32 V
+   => C1 = VDD*CK/V_target; V_target = 90 mV (centre of 60..120) -> C1 = 28.4 fF; drawn C1 gives V_thr = 78.8 mV at 1.2 V
+   supply: V_thr scales with VDD: 70.9 mV at 1.08 V, 86.6 mV at 1.32 V
 
 -- corner tt (VDD 1.20 V, 27 C) --
-   inverter 1 trip point V_M = 0.526 V; gm1+gm2 = 73.9 uS, gds1+gds2 = 2.13 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 34.7; offset factor gm*ro + (gm*ro)^2 = 1.24e+03
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 5.62 fF; C1 coupling C1/(C1+C_A) = 0.841
-   sigma: M7 0.0189 mV, CK/C1 ratio 0.779 mV, switch injection 0.0105 mV -> 0.78 mV
-   noise: kT/C frozen on A at release, BL-referred = 407 uV rms
-   reset power = I_DD(reset) * VDD = 12.9 uW (two self-biased inverters)
-   read current 60 uA: BL slews V_thr = 86 mV in C_BL*V_thr/I = 86 ps; SA ~ 3*tau + 150 ps = 536 ps
+   inverter 1 trip point V_M = 0.536 V; gm1+gm2 = 62.9 uS, gds1+gds2 = 2.32 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 27.1; offset factor gm*ro + (gm*ro)^2 = 761
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.08 fF; C1 coupling C1/(C1+C_A) = 0.913
+   sigma: M7 0.0284 mV, CK/C1 ratio 0.712 mV, switch injection 0.0303 mV -> 0.713 mV
+   noise: kT/C frozen on A at release, BL-referred = 374 uV rms
+   reset power = I_DD(reset) * VDD = 9.63 uW (two self-biased inverters)
+   read current 60 uA: BL slews V_thr = 78.8 mV in C_BL*V_thr/I = 78.7 ps; SA ~ 3*tau + 150 ps = 353 ps
 -- corner ss (VDD 1.08 V, 125 C) --
-   inverter 1 trip point V_M = 0.483 V; gm1+gm2 = 39.9 uS, gds1+gds2 = 1.19 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 33.6; offset factor gm*ro + (gm*ro)^2 = 1.16e+03
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 5.31 fF; C1 coupling C1/(C1+C_A) = 0.848
-   sigma: M7 0.02 mV, CK/C1 ratio 0.701 mV, switch injection 0.00673 mV -> 0.702 mV
-   noise: kT/C frozen on A at release, BL-referred = 467 uV rms
-   reset power = I_DD(reset) * VDD = 5.75 uW (two self-biased inverters)
-   read current 31.3 uA: BL slews V_thr = 77.4 mV in C_BL*V_thr/I = 148 ps; SA ~ 3*tau + 150 ps = 842 ps
+   inverter 1 trip point V_M = 0.498 V; gm1+gm2 = 32.9 uS, gds1+gds2 = 1.15 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 28.5; offset factor gm*ro + (gm*ro)^2 = 843
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3 fF; C1 coupling C1/(C1+C_A) = 0.915
+   sigma: M7 0.0256 mV, CK/C1 ratio 0.641 mV, switch injection 0.0214 mV -> 0.642 mV
+   noise: kT/C frozen on A at release, BL-referred = 430 uV rms
+   reset power = I_DD(reset) * VDD = 3.95 uW (two self-biased inverters)
+   read current 31.3 uA: BL slews V_thr = 70.9 mV in C_BL*V_thr/I = 136 ps; SA ~ 3*tau + 150 ps = 531 ps
 -- corner ff (VDD 1.32 V, -40 C) --
-   inverter 1 trip point V_M = 0.57 V; gm1+gm2 = 129 uS, gds1+gds2 = 3.99 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 32.5; offset factor gm*ro + (gm*ro)^2 = 1.09e+03
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 5.91 fF; C1 coupling C1/(C1+C_A) = 0.834
-   sigma: M7 0.0218 mV, CK/C1 ratio 0.857 mV, switch injection 0.0175 mV -> 0.858 mV
-   noise: kT/C frozen on A at release, BL-referred = 360 uV rms
-   reset power = I_DD(reset) * VDD = 30.9 uW (two self-biased inverters)
-   read current 100 uA: BL slews V_thr = 94.6 mV in C_BL*V_thr/I = 56.6 ps; SA ~ 3*tau + 150 ps = 377 ps
+   inverter 1 trip point V_M = 0.576 V; gm1+gm2 = 114 uS, gds1+gds2 = 4.89 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 23.3; offset factor gm*ro + (gm*ro)^2 = 565
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.16 fF; C1 coupling C1/(C1+C_A) = 0.911
+   sigma: M7 0.0383 mV, CK/C1 ratio 0.783 mV, switch injection 0.0429 mV -> 0.785 mV
+   noise: kT/C frozen on A at release, BL-referred = 330 uV rms
+   reset power = I_DD(reset) * VDD = 25 uW (two self-biased inverters)
+   read current 100 uA: BL slews V_thr = 86.6 mV in C_BL*V_thr/I = 51.8 ps; SA ~ 3*tau + 150 ps = 264 ps
+== route: how the 60..120 mV threshold is reached ==
+Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset
+point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.738 mV at tt
+(Vth7 = 0.513 V, A = gm*ro = 27.1): far below 60 mV; the residual threshold is then set by reset-switch
+injection (a few mV), as the probe in the milestone issue found. Routes considered:
+ a) lower-gain inverters: 90 mV needs A + A^2 = Vth7/(0.09 V * att) = 6.24 -> A = 2.05;
+    an inverter of gain ~2 no longer amplifies, regeneration and offset storage lose their point. Rejected.
+ b) skewing the reset X/Y voltages (ratios or the paper's trim currents): a skew dV_XY moves the
+    threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = 62.5 V > VDD. Rejected (kept as a trim for the next release).
+ c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the brief's figure is reachable. Rejected.
+ d) offset-compensated charge step (chosen): V_thr = VDD*CK/C1, set by a capacitor ratio, tracking VDD,
+    independent of gain; the inverters keep their high gain and stored offsets.
 
 == sizing choices ==
-M1/M2 = 0.3 0.5 / 0.6 0.5 (W L um): Wp/Wn = 2 puts V_M near VDD/2 - 0.07 V (measured 0.526 V at tt):
+M1/M2 = 0.15 0.25 / 0.3 0.25 (W L um): Wp/Wn = 2 puts V_M near VDD/2 - 0.07 V (measured 0.536 V at tt):
    V_M = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/beta_p); low V_M keeps M7 (gate X = V_M) below its Vth at reset.
-   L = 0.5 um sets the reset current: P = 2*I_trip*VDD must stay < 40 uW at ff/1.32 V (predicted 30.9 uW).
+   L = 0.25 um sets the reset current: P = 2*I_trip*VDD must stay < 40 uW at ff/1.32 V (predicted 25 uW).
+Reset switches: MR1 pmos 0.5 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner; MR2 nmos 0.5 0.13 (B-Y, gate RST)
+   with a 0.15 0.13 pmos partner. Alone, a minimum pmos passing V_M = 0.498 V at ss has |VGS| = V_M under
+   a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset.
+   The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection
+   keeps the paper's polarity (A up, B down).
 M3/M4 = M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
-C2 = 6.32 fF >> C_B (~3.18 fF) so X couples to B with >85 %.
-M7 = 0.3 0.13: off at VGS = 0 (Vth 0.512 V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low.
+C2 = 3.61 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
+M7 = 0.3 0.13: off at VGS = 0 (Vth 0.513 V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low.
 M5 = 0.3 0.6 (pmos, weak) with M8 = 0.6 0.13: output trip below V_M so QB stays low until Y regenerates.
 
 == 6T bitcell (sizes: cells/bitcell/bitcell.spice) ==
 PG 0.30/0.13, PD 0.60/0.13, PU 0.15/0.13 um: cell ratio (W/L) = 2, pull-up ratio (W/L) = 0.5
 Lecture formula (poly-load cell, all devices saturated): SNM = (sqrt(g)-1)/(sqrt(g)+1) Vth + (g+1-sqrt(2g^3+g+1))/(g(sqrt(g)+1)) (VDD-Vth)
-   with g = 2, Vth = 0.512 V it gives -106 mV: the resistive-load form does not apply to a
-   CMOS 6T cell (no pull-up), so it is not used. Instead (read-disturb estimate):
+   with g = 2, Vth = 0.513 V it gives -105 mV: the form assumes a resistive load, not the
+   PMOS pull-up of a CMOS 6T cell, so it is not used. Instead (read-disturb estimate):
    V_read (Q during read, PG+PD stack op at tt) = 0.131 V; cell inverter trip V_M = (VDD-|Vtp|+r Vtn)/(1+r),
-   r = sqrt(3 (W/L)pd/(W/L)pu) = 3.46 -> V_M = 0.584 V; read SNM ~ (V_M - V_read)/2 = 227 mV (>= 150 mV).
+   r = sqrt(3 (W/L)pd/(W/L)pu) = 3.46 -> V_M = 0.578 V; read SNM ~ (V_M - V_read)/2 = 223 mV (>= 150 mV).
    The butterfly bench (benches/bitcell_butterfly.cir) gives the figure that is held against the table.
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
-threshold (mV)           60..120            86         77.4       94.6      
-sigma threshold (mV)     <= 15              0.78       0.702      0.858     
-offset factor            -                  1.24e+03   1.16e+03   1.09e+03  
-noise kT/C (uV rms)      -                  407        467        360       
-reset power (uW)         <= 40              12.9       5.75       30.9      
-WL-to-QB (ps)            <= 2000 at ss      86         148        56.6      
+threshold (mV)           60..120            78.8       70.9       86.6      
+sigma threshold (mV)     <= 15              0.713      0.642      0.785     
+offset factor            -                  761        843        565       
+noise kT/C (uV rms)      -                  374        430        330       
+reset power (uW)         <= 40              9.63       3.95       25        
+WL-to-QB (ps)            <= 2000 at ss      78.7       136        51.8      
 SA area estimate: C1, C2, CK each with a dummy (common centroid), 0.6 um MIM.b space around,
-   plus 20 devices at ~1.2 um2 with a guard ring: ~ 118 um2 (limit 150); width = two bitcell columns.
-(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 990 ps)
+   plus 20 devices at ~1.2 um2 with a guard ring: ~ 117 um2 (limit 150); width = two bitcell columns.
+(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 666 ps)
 
 Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
 ```
