@@ -11,7 +11,12 @@ proc t {name body} {
     } else { incr pass; puts "pass  $name" }
 }
 proc run {args} {
-    set rc [catch {exec {*}$args 2>@1} out]
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\nchild process exited abnormally$} $out "" out
+    }
     list $rc $out
 }
 set check [file join $root spec check.tcl]

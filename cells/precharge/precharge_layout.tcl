@@ -6,7 +6,7 @@
 # Row B (W=0.30): BL | PCB | BLB               = MPE (gate shared with MP1)
 # Gates joined by a poly bar at the bottom with one contact onto the PCB metal1 strap.
 # BL/BLB: metal2 at the bitcell's x (0.16-0.38, 2.38-2.60). VDD: metal1 rail + ntap at the top.
-# The bottom edge keeps >= 0.49 active/pSD, >= 0.50 metal1 and 0.49 nwell clearance, so the cell abuts
+# The bottom edge keeps >= 0.49 active/pSD, >= 0.50 metal1 and exactly 0.39 nwell clearance, so the cell abuts
 # either edge of a bitcell array (ptap/WL edge or VDD/ntap edge). Nwell spans the full width.
 
 source [file join [file dirname [file normalize [info script]]] .. .. flow magic_lib.tcl]
@@ -14,7 +14,7 @@ set W 2.76
 set H 3.18
 obra::begin precharge
 
-obra::rect nwell 0 0.49 $W 2.79
+obra::rect nwell 0 0.39 $W 2.79
 obra::rect pdiff 0.72 1.31 2.07 1.91     ;# row A
 obra::rect pdiff 0.72 0.8 1.53 1.1     ;# row B
 # poly: g1 (MP1 + MPE), g2 (MP2), bar joining them, contact
