@@ -9,7 +9,7 @@ NMC   ?= 40
 SEED  ?= 1
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test clean
+.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean
 .DELETE_ON_ERROR:
 
 all: check-tools hand sim mc faults ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
@@ -67,9 +67,16 @@ mc: $(MC_RESULTS) ## 40-sample fixed-seed Monte Carlo (threshold, no-flip; read 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
 	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
 
-mc500: ## 500-sample threshold Monte Carlo at tt, ss, ff -> reports/nsrsa_mc500.txt
-	$(MAKE) NMC=500 R=$(B)/mc500 $(foreach c,$(CORNERS),$(B)/mc500/nsrsa_mc_$(c).txt)
+# 500 samples per corner as 10 chunks of 50, chunk k with fixed seed k (parallel under -j)
+MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
+$(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+	$(BENCH) nsrsa_threshold $(word 1,$(subst _, ,$*)) -mismatch 1 -param nmc=50 \
+	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -out $@
+mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/nsrsa_mc_$(c)_$(k).txt)) ## 500-sample threshold MC -> reports/nsrsa_mc500.txt, build/plots/
 	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
+
+plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) ## butterfly and N-curve PNGs -> build/plots/
+	$(TCLSH) flow/plots.tcl
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt

@@ -47,5 +47,10 @@ if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -par
 }
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
+set samples {}
+if {[dict exists $res _samples]} { set samples [dict get $res _samples]; dict unset res _samples }
 dict for {k v} $res { append txt "$k $v\n" }
-if {$out ne ""} { obra::write_atomic $out $txt } else { puts -nonewline $txt }
+if {$out ne ""} {
+    if {[llength $samples]} { obra::write_atomic $out.samples "# $bench corner=$corner seed=[dict get $params seed]\n[join $samples \n]\n" }
+    obra::write_atomic $out $txt
+} else { puts -nonewline $txt }

@@ -4,7 +4,8 @@
 # A deck includes "setup.inc", which this runner writes: the kit corner
 # sections (optionally the _mismatch ones), .temp, the supply as .param vdd
 # and as .csparam vdd0 (usable in .control), any extra -params, and the
-# netlists under test. The deck reports figures as lines "RESULT name value".
+# netlists under test. The deck reports figures as lines "RESULT name value", and
+# per-sample Monte Carlo values as "SAMPLE i v..." (returned under key _samples).
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -54,7 +55,9 @@ proc obra::ngspice {deck corner args} {
         error "ngspice failed on [file tail $deck] at $corner (see $log):\n    $tail"
     }
     set res [dict create]
+    set samples {}
     foreach line [split $text \n] {
+        if {[regexp {^SAMPLE\s+(.*\S)} $line -> rest]} { lappend samples $rest; continue }
         if {[regexp {^RESULT\s+(\S+)\s+=?\s*(\S+)} $line -> k v]} {
             if {![string is double -strict $v] || [string match -nocase *nan* $v]} {
                 error "ngspice on [file tail $deck] at $corner: figure $k is '$v' (see $log)"
@@ -70,5 +73,6 @@ proc obra::ngspice {deck corner args} {
     if {[regexp -line {^.*(Error|error:|Timestep too small|no such vector).*$} $text m]} {
         error "ngspice on [file tail $deck] at $corner reported: [string trim $m] (see $log)"
     }
+    if {[llength $samples]} { dict set res _samples $samples }
     return $res
 }
