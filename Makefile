@@ -7,12 +7,13 @@ BENCH := $(TCLSH) flow/bench.tcl
 CORNERS := tt ss ff
 NMC   ?= 40
 SEED  ?= 1
+JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
 .PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean
 .DELETE_ON_ERROR:
 
-all: check-tools hand sim mc faults ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
+all: check-tools hand sim mc faults plots ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
 	$(TCLSH) flow/summary.tcl
 
 help: ## list the targets
@@ -62,7 +63,7 @@ MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_m
 MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
 
 sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
-mc: $(MC_RESULTS) ## 40-sample fixed-seed Monte Carlo (threshold, no-flip; read SNM at tt)
+mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
 	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
@@ -81,11 +82,11 @@ plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurv
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
 
-faults: ## plant each fault in build/faults and show its check fails
+faults: sim ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl
 
 test: ## CI short form: ends with "N passed, M failed"
-	-@$(MAKE) -k --no-print-directory check-tools sim mc 2>&1 | tail -n 40
+	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc 2>&1 | tail -n 40
 	$(TCLSH) tests/run.tcl
 
 clean: ## remove build/

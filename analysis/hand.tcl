@@ -71,18 +71,37 @@ set out {}
 proc say {args} { global out; lappend out [join $args] ; puts [join $args] }
 proc f {v {d 3}} { format %.${d}g $v }
 
-lassign [wl XC1] c1w c1l; lassign [wl XC2] c2w c2l; lassign [wl XCK] ckw ckl
-set C1 [cap $c1w $c1l]; set C2 [cap $c2w $c2l]; set CK [cap $ckw $ckl]
+# capacitors: unit cap_cmim instances summed by the nodes they join
+proc capsum {a b} {
+    set n 0; set c 0.0; set w 0; set l 0
+    dict for {name p} $::sa {
+        if {[dict get $p model] ne "cap_cmim"} continue
+        if {[lsort [dict get $p nodes]] ne [lsort [list $a $b]]} continue
+        incr n; set w [dict get $p w]; set l [dict get $p l]
+        set c [expr {$c + [cap $w $l]}]
+    }
+    list $n $c $w $l
+}
+lassign [capsum BL A] n1 C1 c1w c1l
+lassign [capsum X B] n2 C2 c2w c2l
+lassign [capsum D A] nk CK ckw ckl
+set ckl $ckl
 say "== NSR-SA hand analysis (sizes from cells/nsrsa/nsrsa.spice) =="
-say "C1 = ${c1w}x${c1l} um cap_cmim = [f [expr {$C1*1e15}]] fF; C2 = ${c2w}x${c2l} um = [f [expr {$C2*1e15}]] fF; CK = ${ckw}x${ckl} um (MIM.a minimum) = [f [expr {$CK*1e15}]] fF"
+say "unit cap_cmim ${ckw}x${ckl} um = [f [expr {$CK*1e15}]] fF (area [f [expr {$ckw*$ckl}]] um2, just above MIM.f 1.30 um2)"
+say "C1 = $n1 units = [f [expr {$C1*1e15}]] fF; C2 = $n2 units = [f [expr {$C2*1e15}]] fF; CK = $nk unit = [f [expr {$CK*1e15}]] fF"
 say ""
 say "Offset step: after reset a delayed copy of RSTB lifts node A through CK. Charge"
 say "conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the"
 say "chain returns to its stored trip point gives the BL discharge that flips QB:"
-say "   V_thr = VDD * CK / C1      (independent of C_A and of the inverter gains)"
-set vthr_tt [expr {1.2*$CK/$C1*1e3}]
-say "   => C1 = VDD*CK/V_target; V_target = 90 mV (centre of 60..120) -> C1 = [f [expr {1.2*$CK/0.090*1e15}]] fF; drawn C1 gives V_thr = [f $vthr_tt] mV at 1.2 V"
-say "   supply: V_thr scales with VDD: [f [expr {1.08*$CK/$C1*1e3}]] mV at 1.08 V, [f [expr {1.32*$CK/$C1*1e3}]] mV at 1.32 V"
+say "   V_thr = VDD * CK / C1 + V_inj      (independent of C_A and of the inverter gains)"
+set vinj [expr {([dict get $op tt xmr1.cgg] - [dict get $op tt xmr1n.cgg])*(1.2 - [dict get $op tt va])/2/$C1}]
+say "   V_inj: net channel charge of the reset pair (MR1 0.5 um pmos - MR1N 0.15 um nmos) released onto A,"
+say "   half of Cgg*(VDD - V_M): ([f [expr {[dict get $op tt xmr1.cgg]*1e15}]] - [f [expr {[dict get $op tt xmr1n.cgg]*1e15}]]) fF * [f [expr {1.2-[dict get $op tt va]}]] V / 2 / C1 = [f [expr {$vinj*1e3}]] mV"
+say "   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = [f [expr {1.2/(0.09-$vinj)}]]; $n1 units are drawn,"
+say "   leaving ~10 mV for the injection this estimate leaves out (gate overlap of MR1/MR2, D1 feed-through"
+say "   onto A via the M6/M9 gates); nsrsa_threshold measures the total and the table holds it."
+set vthr_tt [expr {1.2*$CK/$C1*1e3 + $vinj*1e3}]
+say "   drawn: V_thr = [f $vthr_tt] mV at 1.2 V; [f [expr {1.08*$CK/$C1*1e3 + $vinj*1e3}]] mV at 1.08 V, [f [expr {1.32*$CK/$C1*1e3 + $vinj*1e3}]] mV at 1.32 V"
 say ""
 set rows {}
 foreach c {tt ss ff} {
@@ -98,7 +117,7 @@ foreach c {tt ss ff} {
     lassign [wl XM7] w7 l7
     set s7 [expr {$pel_n/sqrt($w7*$l7)}]
     set s_m7 [expr {$s7/$F/$att}]
-    set s_cap [expr {$vdd*$CK/$C1*hypot($capmm/sqrt($ckw*$ckl), $capmm/sqrt($c1w*$c1l))}]
+    set s_cap [expr {$vdd*$CK/$C1*hypot($capmm/sqrt($ckw*$ckl), $capmm/sqrt($n1*$c1w*$c1l))}]
     lassign [wl XMR1] wr lr
     set qinj [expr {0.5*[dict get $r xmr1.cgg]*[expr {$pel_p/sqrt($wr*$lr)}]}]
     set s_inj [expr {hypot($qinj/($C1+$CA), 0.5*[dict get $r xmr2.cgg]*$pel_n/sqrt($wr*$lr)/($C2*$A)*($C1+$CA)/$C1 )}]
@@ -108,7 +127,7 @@ foreach c {tt ss ff} {
     set p [expr {[dict get $r iddsa_ua]*$vdd}]
     # WL-to-QB: bitline slews V_thr with the cell read current, then the chain regenerates
     set ir [expr {[dict get $r iread_ua]*1e-6}]
-    set vthr [expr {$vdd*$CK/$C1}]
+    set vthr [expr {$vdd*$CK/$C1 + $vinj}]
     set tbl [expr {$cbl*$vthr/$ir}]
     set tau [expr {($C2 + [dict get $r xm3.cgg] + [dict get $r xm4.cgg])/($gm1+$gm2)}]
     set tsa [expr {3*$tau + 3*1e-15*$vdd/2/[dict get $r xm7.ids]*0 + 150e-12}]
@@ -187,9 +206,12 @@ rowline "offset factor" "-" F 1
 rowline "noise kT/C (uV rms)" "-" s_ktc 1e6
 rowline "reset power (uW)" "<= 40" p 1
 rowline "WL-to-QB (ps)" "<= 2000 at ss" tbl 1e12
-set area [expr {2*[cap $c1w $c1l]/$cmim_a*0 + 2*($c1w+1.2)*($c1l+1.2) + 2*($c2w+1.2)*($c2l+1.2) + 2*($ckw+1.2)*($ckl+1.2) + 20*1.2}]
-say "SA area estimate: C1, C2, CK each with a dummy (common centroid), 0.6 um MIM.b space around,"
-say "   plus 20 devices at ~1.2 um2 with a guard ring: ~ [f $area] um2 (limit 150); width = two bitcell columns."
+set ncap [llength [lsearch -all -regexp [dict keys $sa] {^XC}]]
+set rowsc [expr {int(ceil($ncap/3.0))}]
+set area [expr {2*2.76 * ($rowsc*($ckl+0.6) + 0.6) + 2*2.76*8.0}]
+say "SA area estimate: $ncap unit caps (C1, C2, CK, dummies) in a 3 x $rowsc common-centroid array at"
+say "   [f [expr {$ckw+0.6}]] um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of"
+say "   height for 23 devices and the guard ring: ~ [f $area] um2 (limit 150)."
 say "(the WL-to-QB line counts only the bitline slew; add the SA delay: ss [f [expr {([dict get $rows ss tbl]+[dict get $rows ss tsa])*1e12}]] ps)"
 say ""
 say "Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised."

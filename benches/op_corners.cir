@@ -97,5 +97,25 @@ let xmr2_cgg = @n.x1.xmr2.nsg13_lv_nmos[cgg]
 echo "RESULT xmr2.cgg $&xmr2_cgg"
 let xmr2_ids = @n.x1.xmr2.nsg13_lv_nmos[ids]
 echo "RESULT xmr2.ids $&xmr2_ids"
+let xmr1n_gm = @n.x1.xmr1n.nsg13_lv_nmos[gm]
+echo "RESULT xmr1n.gm $&xmr1n_gm"
+let xmr1n_gds = @n.x1.xmr1n.nsg13_lv_nmos[gds]
+echo "RESULT xmr1n.gds $&xmr1n_gds"
+let xmr1n_vth = @n.x1.xmr1n.nsg13_lv_nmos[vth]
+echo "RESULT xmr1n.vth $&xmr1n_vth"
+let xmr1n_cgg = @n.x1.xmr1n.nsg13_lv_nmos[cgg]
+echo "RESULT xmr1n.cgg $&xmr1n_cgg"
+let xmr1n_ids = @n.x1.xmr1n.nsg13_lv_nmos[ids]
+echo "RESULT xmr1n.ids $&xmr1n_ids"
+let xmr2p_gm = @n.x1.xmr2p.nsg13_lv_pmos[gm]
+echo "RESULT xmr2p.gm $&xmr2p_gm"
+let xmr2p_gds = @n.x1.xmr2p.nsg13_lv_pmos[gds]
+echo "RESULT xmr2p.gds $&xmr2p_gds"
+let xmr2p_vth = @n.x1.xmr2p.nsg13_lv_pmos[vth]
+echo "RESULT xmr2p.vth $&xmr2p_vth"
+let xmr2p_cgg = @n.x1.xmr2p.nsg13_lv_pmos[cgg]
+echo "RESULT xmr2p.cgg $&xmr2p_cgg"
+let xmr2p_ids = @n.x1.xmr2p.nsg13_lv_pmos[ids]
+echo "RESULT xmr2p.ids $&xmr2p_ids"
 .endc
 .end

@@ -23,7 +23,7 @@ proc obra::rect {layer x1 y1 x2 y2} {
 proc obra::pin {name layer idx x1 y1 x2 y2 {use signal}} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
-    port $name make $idx
+    port make $idx
     port $name use $use
     port $name class inout
 }

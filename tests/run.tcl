@@ -120,6 +120,11 @@ t "spec check of the measured figures (pre-layout)" {
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
+t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mark)" {
+    lassign [run tclsh [file join $root flow access_report.tcl] [file join $root build results] [file join $root build access_3sigma.txt]] rc out
+    puts $out
+    expr {$rc == 0 && ![string match "*not run*" $out] ? "ok" : "access report incomplete: $out"}
+}
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out
     puts $out

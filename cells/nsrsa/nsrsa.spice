@@ -9,15 +9,32 @@
 *  M7  NMOS positive feedback: drain A, gate X, source Y.
 *  CK  offset step: a delayed copy of RSTB (MD1..MD4) lifts A by VDD*CK/C1 of
 *      BL-referred margin after reset, which sets the flip threshold.
+*  Capacitors are unit cap_cmim 1.16 x 1.16 um (just above MIM.f 1.30 um2): C1 = 15 units,
+*  CK = 1 unit, C2 = 2 units, 6 dummies (3 x 8 array); V_thr = VDD/15 by unit ratio.
 *  M5/M8 output inverter Y -> QB (skewed low trip); M6/M9, gated by the first
 *      delay stage D1, hold QB low through reset and until the offset step lands.
 .subckt nsrsa BL RST RSTB QB VDD VSS
-XC1  BL A cap_cmim w=4.6u l=4.6u
+XC1_01 BL A cap_cmim w=1.16u l=1.16u
+XC1_02 BL A cap_cmim w=1.16u l=1.16u
+XC1_03 BL A cap_cmim w=1.16u l=1.16u
+XC1_04 BL A cap_cmim w=1.16u l=1.16u
+XC1_05 BL A cap_cmim w=1.16u l=1.16u
+XC1_06 BL A cap_cmim w=1.16u l=1.16u
+XC1_07 BL A cap_cmim w=1.16u l=1.16u
+XC1_08 BL A cap_cmim w=1.16u l=1.16u
+XC1_09 BL A cap_cmim w=1.16u l=1.16u
+XC1_10 BL A cap_cmim w=1.16u l=1.16u
+XC1_11 BL A cap_cmim w=1.16u l=1.16u
+XC1_12 BL A cap_cmim w=1.16u l=1.16u
+XC1_13 BL A cap_cmim w=1.16u l=1.16u
+XC1_14 BL A cap_cmim w=1.16u l=1.16u
+XC1_15 BL A cap_cmim w=1.16u l=1.16u
 XM1  X A VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
 XM2  X A VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
 XMR1 A RSTB X VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMR1N A RST X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XC2  X B cap_cmim w=1.5u l=1.5u
+XC2_01 X B cap_cmim w=1.16u l=1.16u
+XC2_02 X B cap_cmim w=1.16u l=1.16u
 XM3  Y B VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
 XM4  Y B VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
 XMR2 B RST Y VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -27,7 +44,14 @@ XMD1 D1 RSTB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 XMD2 D1 RSTB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XMD3 D D1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 XMD4 D D1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
-XCK  D A cap_cmim w=1.14u l=1.14u
+XCK  D A cap_cmim w=1.16u l=1.16u
+* dummy unit capacitors of the common-centroid array (both plates at VSS)
+XCD_1 VSS VSS cap_cmim w=1.16u l=1.16u
+XCD_2 VSS VSS cap_cmim w=1.16u l=1.16u
+XCD_3 VSS VSS cap_cmim w=1.16u l=1.16u
+XCD_4 VSS VSS cap_cmim w=1.16u l=1.16u
+XCD_5 VSS VSS cap_cmim w=1.16u l=1.16u
+XCD_6 VSS VSS cap_cmim w=1.16u l=1.16u
 XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.6u ng=1
 XM6  QB D1 QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM8  QB Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1

@@ -5,39 +5,44 @@ The text below is exactly what the script prints.
 
 ```
 == NSR-SA hand analysis (sizes from cells/nsrsa/nsrsa.spice) ==
-C1 = 4.6x4.6 um cap_cmim = 32.5 fF; C2 = 1.5x1.5 um = 3.61 fF; CK = 1.14x1.14 um (MIM.a minimum) = 2.13 fF
+unit cap_cmim 1.16x1.16 um = 2.2 fF (area 1.35 um2, just above MIM.f 1.30 um2)
+C1 = 15 units = 33.1 fF; C2 = 2 units = 4.41 fF; CK = 1 unit = 2.2 fF
 
 Offset step: after reset a delayed copy of RSTB lifts node A through CK. Charge
 conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the
 chain returns to its stored trip point gives the BL discharge that flips QB:
-   V_thr = VDD * CK / C1      (independent of C_A and of the inverter gains)
-   => C1 = VDD*CK/V_target; V_target = 90 mV (centre of 60..120) -> C1 = 28.4 fF; drawn C1 gives V_thr = 78.8 mV at 1.2 V
-   supply: V_thr scales with VDD: 70.9 mV at 1.08 V, 86.6 mV at 1.32 V
+   V_thr = VDD * CK / C1 + V_inj      (independent of C_A and of the inverter gains)
+   V_inj: net channel charge of the reset pair (MR1 0.5 um pmos - MR1N 0.15 um nmos) released onto A,
+   half of Cgg*(VDD - V_M): (0.154 - 0.0902) fF * 0.664 V / 2 / C1 = 0.644 mV
+   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = 13.4; 15 units are drawn,
+   leaving ~10 mV for the injection this estimate leaves out (gate overlap of MR1/MR2, D1 feed-through
+   onto A via the M6/M9 gates); nsrsa_threshold measures the total and the table holds it.
+   drawn: V_thr = 80.6 mV at 1.2 V; 72.6 mV at 1.08 V, 88.6 mV at 1.32 V
 
 -- corner tt (VDD 1.20 V, 27 C) --
    inverter 1 trip point V_M = 0.536 V; gm1+gm2 = 62.9 uS, gds1+gds2 = 2.32 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 27.1; offset factor gm*ro + (gm*ro)^2 = 761
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.08 fF; C1 coupling C1/(C1+C_A) = 0.913
-   sigma: M7 0.0284 mV, CK/C1 ratio 0.712 mV, switch injection 0.0303 mV -> 0.713 mV
-   noise: kT/C frozen on A at release, BL-referred = 374 uV rms
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.15 fF; C1 coupling C1/(C1+C_A) = 0.913
+   sigma: M7 0.0284 mV, CK/C1 ratio 0.712 mV, switch injection 0.0268 mV -> 0.713 mV
+   noise: kT/C frozen on A at release, BL-referred = 371 uV rms
    reset power = I_DD(reset) * VDD = 9.63 uW (two self-biased inverters)
-   read current 60 uA: BL slews V_thr = 78.8 mV in C_BL*V_thr/I = 78.7 ps; SA ~ 3*tau + 150 ps = 353 ps
+   read current 60 uA: BL slews V_thr = 80.6 mV in C_BL*V_thr/I = 80.6 ps; SA ~ 3*tau + 150 ps = 391 ps
 -- corner ss (VDD 1.08 V, 125 C) --
    inverter 1 trip point V_M = 0.498 V; gm1+gm2 = 32.9 uS, gds1+gds2 = 1.15 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 28.5; offset factor gm*ro + (gm*ro)^2 = 843
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3 fF; C1 coupling C1/(C1+C_A) = 0.915
-   sigma: M7 0.0256 mV, CK/C1 ratio 0.641 mV, switch injection 0.0214 mV -> 0.642 mV
-   noise: kT/C frozen on A at release, BL-referred = 430 uV rms
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.07 fF; C1 coupling C1/(C1+C_A) = 0.915
+   sigma: M7 0.0256 mV, CK/C1 ratio 0.641 mV, switch injection 0.0193 mV -> 0.642 mV
+   noise: kT/C frozen on A at release, BL-referred = 426 uV rms
    reset power = I_DD(reset) * VDD = 3.95 uW (two self-biased inverters)
-   read current 31.3 uA: BL slews V_thr = 70.9 mV in C_BL*V_thr/I = 136 ps; SA ~ 3*tau + 150 ps = 531 ps
+   read current 31.3 uA: BL slews V_thr = 72.6 mV in C_BL*V_thr/I = 139 ps; SA ~ 3*tau + 150 ps = 603 ps
 -- corner ff (VDD 1.32 V, -40 C) --
    inverter 1 trip point V_M = 0.576 V; gm1+gm2 = 114 uS, gds1+gds2 = 4.89 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 23.3; offset factor gm*ro + (gm*ro)^2 = 565
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.16 fF; C1 coupling C1/(C1+C_A) = 0.911
-   sigma: M7 0.0383 mV, CK/C1 ratio 0.783 mV, switch injection 0.0429 mV -> 0.785 mV
-   noise: kT/C frozen on A at release, BL-referred = 330 uV rms
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.23 fF; C1 coupling C1/(C1+C_A) = 0.911
+   sigma: M7 0.0383 mV, CK/C1 ratio 0.784 mV, switch injection 0.038 mV -> 0.785 mV
+   noise: kT/C frozen on A at release, BL-referred = 327 uV rms
    reset power = I_DD(reset) * VDD = 25 uW (two self-biased inverters)
-   read current 100 uA: BL slews V_thr = 86.6 mV in C_BL*V_thr/I = 51.8 ps; SA ~ 3*tau + 150 ps = 264 ps
+   read current 100 uA: BL slews V_thr = 88.6 mV in C_BL*V_thr/I = 53 ps; SA ~ 3*tau + 150 ps = 285 ps
 == route: how the 60..120 mV threshold is reached ==
 Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset
 point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.738 mV at tt
@@ -61,7 +66,7 @@ Reset switches: MR1 pmos 0.5 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner
    The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection
    keeps the paper's polarity (A up, B down).
 M3/M4 = M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
-C2 = 3.61 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
+C2 = 4.41 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
 M7 = 0.3 0.13: off at VGS = 0 (Vth 0.513 V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low.
 M5 = 0.3 0.6 (pmos, weak) with M8 = 0.6 0.13: output trip below V_M so QB stays low until Y regenerates.
 
@@ -76,15 +81,16 @@ Lecture formula (poly-load cell, all devices saturated): SNM = (sqrt(g)-1)/(sqrt
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
-threshold (mV)           60..120            78.8       70.9       86.6      
+threshold (mV)           60..120            80.6       72.6       88.6      
 sigma threshold (mV)     <= 15              0.713      0.642      0.785     
 offset factor            -                  761        843        565       
-noise kT/C (uV rms)      -                  374        430        330       
+noise kT/C (uV rms)      -                  371        426        327       
 reset power (uW)         <= 40              9.63       3.95       25        
-WL-to-QB (ps)            <= 2000 at ss      78.7       136        51.8      
-SA area estimate: C1, C2, CK each with a dummy (common centroid), 0.6 um MIM.b space around,
-   plus 20 devices at ~1.2 um2 with a guard ring: ~ 117 um2 (limit 150); width = two bitcell columns.
-(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 666 ps)
+WL-to-QB (ps)            <= 2000 at ss      80.6       139        53        
+SA area estimate: 24 unit caps (C1, C2, CK, dummies) in a 3 x 8 common-centroid array at
+   1.76 um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of
+   height for 23 devices and the guard ring: ~ 125 um2 (limit 150).
+(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 742 ps)
 
 Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
 ```
