@@ -3,6 +3,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 B     := build
 R     := $(B)/results
+NET   ?= pre
 BENCH := $(TCLSH) flow/bench.tcl
 CORNERS := tt ss ff
 NMC   ?= 40
@@ -10,8 +11,9 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean
+.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: check-tools hand sim mc faults plots ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
 	$(TCLSH) flow/summary.tcl
@@ -27,31 +29,31 @@ hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, an
 
 # ---- NSR-SA benches (pre-layout) -------------------------------------------
 $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
-	$(BENCH) nsrsa_threshold $* -out $@
+	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
 $(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
-	$(BENCH) nsrsa_power $* -out $@
+	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
 $(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)
-	$(BENCH) nsrsa_noise $* -out $@
+	$(BENCH) nsrsa_noise $* -netlist $(NET) -out $@
 $(R)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
-	$(BENCH) nsrsa_noflip $* -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -out $@
+	$(BENCH) nsrsa_noflip $* -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
 $(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
 	$(BENCH) nsrsa_noflip $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc \
-	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -out $@
+	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
 $(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
-	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 $(R)/op_%.txt: benches/op_corners.cir
-	$(BENCH) op_corners $* -out $@
+	$(BENCH) op_corners $* -netlist $(NET) -out $@
 
 # ---- bitcell and column benches (pre-layout) -----------------------------------
 define simple_bench
 $(R)/$(1)_%.txt: benches/$(1).cir $(CELLNETS)
-	$(BENCH) $(1) $$* -out $$@
+	$(BENCH) $(1) $$* -netlist $(NET) -out $$@
 endef
 $(foreach b,column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
 $(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(CELLNETS)
-	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 $(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
-	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -out $@
+	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 
 SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
                  $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(R)/op_$(c).txt) \
@@ -72,12 +74,38 @@ mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (inf
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
 $(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 	$(BENCH) nsrsa_threshold $(word 1,$(subst _, ,$*)) -mismatch 1 -param nmc=50 \
-	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -out $@
+	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/nsrsa_mc_$(c)_$(k).txt)) ## 500-sample threshold MC -> reports/nsrsa_mc500.txt, build/plots/
 	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
 
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) ## butterfly and N-curve PNGs -> build/plots/
 	$(TCLSH) flow/plots.tcl
+
+# ---- layout: DRC, LVS, extraction of every cell that has a layout script ------------------
+LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
+LAYOUT := $(TCLSH) flow/layout.tcl
+build/%.gds:
+	$(LAYOUT) gds $(notdir $*)
+$(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl))
+# the check scripts write their report and exit 1 on a finding; tests/run.tcl judges the report
+build/%/drc.txt: build/%/$$*.gds
+	-$(LAYOUT) drc $*
+build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice
+	-$(LAYOUT) lvs $*
+build/%/area.txt: build/%/$$*.gds
+	$(LAYOUT) area $*
+build/%/pex.done: build/%/$$*.gds
+	$(LAYOUT) pex $* && touch $@
+
+drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density) + Magic drc(full) per cell -> reports/drc.txt
+	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_CELLS)
+lvs: $(foreach c,$(LAYOUT_CELLS),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> reports/lvs.txt
+	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_CELLS)
+pex: $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction -> build/<cell>/<cell>_pex.spice; areas
+	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_CELLS)
+post: pex ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -86,7 +114,7 @@ faults: sim ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl
 
 test: ## CI short form: ends with "N passed, M failed"
-	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc 2>&1 | tail -n 40
+	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc drc lvs pex 2>&1 | tail -n 40
 	$(TCLSH) tests/run.tcl
 
 clean: ## remove build/

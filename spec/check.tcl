@@ -7,8 +7,8 @@
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
-    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout"]
-if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE?" }
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post ""]
+if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
     dict set opt $k $v
@@ -47,12 +47,15 @@ if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
 
 # --- hold figures against limits --------------------------------------------
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
-set resdir [dict get $opt -results]
+set dirs [list [dict get $opt -results]]
+if {[dict get $opt -post] ne ""} { lappend dirs [dict get $opt -post] }
 set cache [dict create]
 set lines {}
 set nfail 0; set npass 0
-lappend lines [format "%-18s | %-52s | %-13s | %-9s | %-9s | %-9s | %-10s | %s" row brief limit tt ss ff margin result]
-lappend lines [string repeat - 140]
+set w [expr {[llength $dirs] == 2 ? 19 : 9}]
+set hdr [expr {[llength $dirs] == 2 ? " (pre / post)" : ""}]
+lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" row brief limit tt$hdr ss ff margin result]
+lappend lines [string repeat - [expr {110 + 3*$w}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
     set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
@@ -61,29 +64,34 @@ dict for {id r} $rows {
     set status PASS; set margin ""
     foreach c [dict get $r corners] {
         regexp {^(tt|ss|ff)=(\w+)$} $c -> cn cor
-        set f [file join $resdir [dict get $r bench]_$cor.txt]
-        if {![dict exists $cache $f]} {
-            dict set cache $f [expr {[file exists $f] ? [obra::read_results $f] : {}}]
+        set cells {}
+        foreach resdir $dirs {
+            set f [file join $resdir [dict get $r bench]_$cor.txt]
+            if {![dict exists $cache $f]} {
+                dict set cache $f [expr {[file exists $f] ? [obra::read_results $f] : {}}]
+            }
+            set res [dict get $cache $f]
+            if {![dict exists $res [dict get $r figure]]} {
+                lappend cells MISSING; set status FAIL; continue
+            }
+            set v [dict get $res [dict get $r figure]]
+            lappend cells [fmt $v]
+            set m {}
+            if {$min ne ""} { lappend m [expr {$v - $min}] }
+            if {$max ne ""} { lappend m [expr {$max - $v}] }
+            set m [tcl::mathfunc::min {*}$m]
+            if {$margin eq "" || $m < $margin} { set margin $m }
+            if {$m < 0} { set status FAIL }
         }
-        set res [dict get $cache $f]
-        if {![dict exists $res [dict get $r figure]]} {
-            dict set col $cn MISSING; set status FAIL; continue
-        }
-        set v [dict get $res [dict get $r figure]]
-        dict set col $cn [fmt $v]
-        set m {}
-        if {$min ne ""} { lappend m [expr {$v - $min}] }
-        if {$max ne ""} { lappend m [expr {$max - $v}] }
-        set m [tcl::mathfunc::min {*}$m]
-        if {$margin eq "" || $m < $margin} { set margin $m }
-        if {$m < 0} { set status FAIL }
+        dict set col $cn [join $cells " / "]
     }
     if {$status eq "FAIL"} { incr nfail } else { incr npass }
     set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
-    lappend lines [format "%-18s | %-52s | %-13s | %-9s | %-9s | %-9s | %-10s | %s" $id \
+    lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" $id \
         [string range [dict get $r brief] 0 51] "$lim $unit" [dict get $col tt] [dict get $col ss] [dict get $col ff] $mtxt $status]
     if {[dict get $r reason] ne ""} { lappend lines "    revised: [dict get $r reason]" }
 }
+set resdir [join $dirs " | "]
 lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL"
 set text [join $lines \n]\n
 puts -nonewline $text

@@ -114,6 +114,39 @@ t "malformed spec row gives one clear error line" {
     expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*not a number*" $out] ? "ok" : "rc=$rc: $out"}
 }
 
+# ---- layout sign-off per leaf cell -------------------------------------------------------
+proc figs {f} {
+    set d {}
+    set h [open $f]
+    foreach line [split [read $h] \n] {
+        if {[string index $line 0] ne "#" && [llength $line] == 3} { dict set d [lindex $line 1] [lindex $line 2] }
+    }
+    close $h; return $d
+}
+set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
+foreach c $lcells {
+    t "DRC $c: 0 errors (KLayout full deck --no_density, Magic drc(full))" [list apply {{root c} {
+        set f [file join $root build $c drc.txt]
+        if {![file exists $f]} { return "no DRC report $f" }
+        set d [figs $f]
+        expr {[dict get $d drc_errors] == 0 ? "ok" : "klayout [dict get $d drc_klayout], magic [dict get $d drc_magic]"}
+    }} $root $c]
+    t "LVS $c: netgen and KLayout match, no property errors" [list apply {{root c} {
+        set f [file join $root build $c lvs.txt]
+        if {![file exists $f]} { return "no LVS report $f" }
+        set d [figs $f]
+        expr {[dict get $d lvs_netgen] eq "match" && [dict get $d lvs_klayout] eq "match" && [dict get $d property_errors] == 0 ? "ok" : $d}
+    }} $root $c]
+    t "PEX $c: extracted netlist with the schematic's subckt line" [list apply {{root c} {
+        set f [file join $root build $c ${c}_pex.spice]
+        if {![file exists $f]} { return "no $f" }
+        set h [open $f]; set t [read $h]; close $h
+        set h [open [file join $root cells $c $c.spice]]; set s [read $h]; close $h
+        regexp -line -nocase {^\.subckt\s+.*$} $t pl; regexp -line -nocase {^\.subckt\s+.*$} $s sl
+        expr {[string tolower [string trim $pl]] eq [string tolower [string trim $sl]] ? "ok" : "'$pl' vs '$sl'"}
+    }} $root $c]
+}
+
 # ---- measured figures against the table (pre-layout) -------------------------------
 t "spec check of the measured figures (pre-layout)" {
     lassign [run tclsh $check -results [file join $root build results] -stage pre -out [file join $root build spec_pre.txt]] rc out
