@@ -42,7 +42,9 @@ if {$netl ni {pre post}} { set nets [split $netl ,] }
 set rd [file join $obra::root build runs ${bench}_${corner}_${netl}$tag]
 if {[string length $netl] > 8} { set rd [file join $obra::root build runs ${bench}_${corner}_custom$tag] }
 set t0 [clock milliseconds]
-if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -params $params -rundir $rd} res]} {
+# time limit: generous, scaled with Monte Carlo samples (a loaded machine is slow)
+set tlim [expr {900 + 120*max(1, [dict get $params nmc])}]
+if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -params $params -rundir $rd -timeout $tlim} res]} {
     puts stderr "error: $res"; exit 1
 }
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]

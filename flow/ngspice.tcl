@@ -43,6 +43,8 @@ proc obra::ngspice {deck corner args} {
     file copy $deck [file join $rundir deck.cir]
 
     set ::env(PDK) ihp-sg13g2
+    # one thread per ngspice: make -j runs many at once, and threads only contend
+    set ::env(OMP_NUM_THREADS) 1
     set log [file join $rundir ngspice.log]
     set cmd [list timeout [dict get $opt -timeout] ngspice -b deck.cir]
     set here [pwd]
@@ -51,6 +53,9 @@ proc obra::ngspice {deck corner args} {
     cd $here
     set f [open $log]; set text [read $f]; close $f
     set tail [join [lrange [split [string trim $text] \n] end-12 end] "\n    "]
+    if {$rc && [string match "*CHILDSTATUS * 124*" $::errorCode]} {
+        error "ngspice on [file tail $deck] at $corner timed out after [dict get $opt -timeout] s (see $log)"
+    }
     if {$rc} {
         error "ngspice failed on [file tail $deck] at $corner (see $log):\n    $tail"
     }
