@@ -134,7 +134,12 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
 }
 
 # ---------------------------------------------------------------- lvs
-# CDL view of the schematic for KLayout: X-instances of kit MOS models become M-devices.
+# CDL view of the schematic for KLayout: X-instances of kit MOS models become M-devices,
+# X-instances of the kit MiM capacitor models become C-devices (C name PLUS MINUS model ...).
+# Devices whose terminals all sit on one net (e.g. dummy capacitors with both plates on VSS) are
+# left out: the kit deck purges them from the layout netlist only (purge_devices in
+# rule_decks/rfmos_model_mapping.lvs), so kept in the CDL they could never match. netgen still
+# compares them against the Magic extraction.
 proc write_cdl {in out} {
     set o ""
     foreach line [split [string map {"\n+" " "} [read_text $in]] \n] {
@@ -143,6 +148,12 @@ proc write_cdl {in out} {
             set model ""
             foreach tk [lrange $toks 1 end] { if {[string first = $tk] >= 0} break; set model $tk }
             if {[regexp -nocase {^sg13_(lv|hv)_(n|p)mos$} $model]} { set line "M[string range $line 1 end]" }
+            if {[regexp -nocase {^cap_(rf)?cmim$} $model]} { set line "C[string range $line 1 end]" }
+            set nodes {}
+            foreach tk [lrange $toks 1 end] { if {$tk eq $model} break; lappend nodes $tk }
+            if {[llength $nodes] >= 2 && [llength [lsort -unique $nodes]] == 1} {
+                set line "* shorted device, purged by the deck on the layout side: $line"
+            }
         }
         append o $line\n
     }
