@@ -10,25 +10,27 @@
 *  CK  offset step: a delayed copy of RSTB (MD1..MD4) lifts A by VDD*CK/C1 of
 *      BL-referred margin after reset, which sets the flip threshold.
 *  Capacitors are unit cap_cmim 1.16 x 1.16 um (just above MIM.f 1.30 um2): C1 = 15 units,
-*  CK = 1 unit, C2 = 2 units, 6 dummies (3 x 8 array); V_thr = VDD/15 by unit ratio.
+*  CK = 1 unit, C2 = 2 units, 4 dummies; V_thr = VDD/15 by unit ratio. Top plate (PLUS) of
+*  C1, CK and the dummies is A (one TopMetal1 net for the 2 x 10 array, A shielded by the bottom
+*  plates), of C2 is X. TopMetal1 width/space (1.64 um) allows one top net per row in 5.52 um.
 *  M5/M8 output inverter Y -> QB (skewed low trip); M6/M9, gated by the first
 *      delay stage D1, hold QB low through reset and until the offset step lands.
 .subckt nsrsa BL RST RSTB QB VDD VSS
-XC1_01 BL A cap_cmim w=1.16u l=1.16u
-XC1_02 BL A cap_cmim w=1.16u l=1.16u
-XC1_03 BL A cap_cmim w=1.16u l=1.16u
-XC1_04 BL A cap_cmim w=1.16u l=1.16u
-XC1_05 BL A cap_cmim w=1.16u l=1.16u
-XC1_06 BL A cap_cmim w=1.16u l=1.16u
-XC1_07 BL A cap_cmim w=1.16u l=1.16u
-XC1_08 BL A cap_cmim w=1.16u l=1.16u
-XC1_09 BL A cap_cmim w=1.16u l=1.16u
-XC1_10 BL A cap_cmim w=1.16u l=1.16u
-XC1_11 BL A cap_cmim w=1.16u l=1.16u
-XC1_12 BL A cap_cmim w=1.16u l=1.16u
-XC1_13 BL A cap_cmim w=1.16u l=1.16u
-XC1_14 BL A cap_cmim w=1.16u l=1.16u
-XC1_15 BL A cap_cmim w=1.16u l=1.16u
+XC1_01 A BL cap_cmim w=1.16u l=1.16u
+XC1_02 A BL cap_cmim w=1.16u l=1.16u
+XC1_03 A BL cap_cmim w=1.16u l=1.16u
+XC1_04 A BL cap_cmim w=1.16u l=1.16u
+XC1_05 A BL cap_cmim w=1.16u l=1.16u
+XC1_06 A BL cap_cmim w=1.16u l=1.16u
+XC1_07 A BL cap_cmim w=1.16u l=1.16u
+XC1_08 A BL cap_cmim w=1.16u l=1.16u
+XC1_09 A BL cap_cmim w=1.16u l=1.16u
+XC1_10 A BL cap_cmim w=1.16u l=1.16u
+XC1_11 A BL cap_cmim w=1.16u l=1.16u
+XC1_12 A BL cap_cmim w=1.16u l=1.16u
+XC1_13 A BL cap_cmim w=1.16u l=1.16u
+XC1_14 A BL cap_cmim w=1.16u l=1.16u
+XC1_15 A BL cap_cmim w=1.16u l=1.16u
 XM1  X A VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
 XM2  X A VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
 XMR1 A RSTB X VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -44,14 +46,12 @@ XMD1 D1 RSTB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 XMD2 D1 RSTB VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1
 XMD3 D D1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 XMD4 D D1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
-XCK  D A cap_cmim w=1.16u l=1.16u
-* dummy unit capacitors of the common-centroid array (both plates at VSS)
-XCD_1 VSS VSS cap_cmim w=1.16u l=1.16u
-XCD_2 VSS VSS cap_cmim w=1.16u l=1.16u
-XCD_3 VSS VSS cap_cmim w=1.16u l=1.16u
-XCD_4 VSS VSS cap_cmim w=1.16u l=1.16u
-XCD_5 VSS VSS cap_cmim w=1.16u l=1.16u
-XCD_6 VSS VSS cap_cmim w=1.16u l=1.16u
+XCK  A D cap_cmim w=1.16u l=1.16u
+* dummy unit capacitors at both ends of the A-plate array (both plates on A: no charge)
+XCD_1 A A cap_cmim w=1.16u l=1.16u
+XCD_2 A A cap_cmim w=1.16u l=1.16u
+XCD_3 A A cap_cmim w=1.16u l=1.16u
+XCD_4 A A cap_cmim w=1.16u l=1.16u
 XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.6u ng=1
 XM6  QB D1 QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM8  QB Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1

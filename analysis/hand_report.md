@@ -87,7 +87,7 @@ offset factor            -                  761        843        565
 noise kT/C (uV rms)      -                  371        426        327       
 reset power (uW)         <= 40              9.63       3.95       25        
 WL-to-QB (ps)            <= 2000 at ss      80.6       139        53        
-SA area estimate: 24 unit caps (C1, C2, CK, dummies) in a 3 x 8 common-centroid array at
+SA area estimate: 22 unit caps (C1, C2, CK, dummies) in a 3 x 8 common-centroid array at
    1.76 um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of
    height for 23 devices and the guard ring: ~ 125 um2 (limit 150).
 (the WL-to-QB line counts only the bitline slew; add the SA delay: ss 742 ps)
