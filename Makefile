@@ -11,11 +11,12 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post
+.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: check-tools hand sim mc faults plots ## main job: analysis, benches, MC, faults, spec check -> reports/summary.txt
+all: check-tools hand sim mc pattern faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
+	-$(MAKE) --no-print-directory post
 	$(TCLSH) flow/summary.tcl
 
 help: ## list the targets
@@ -78,6 +79,20 @@ $(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/nsrsa_mc_$(c)_$(k).txt)) ## 500-sample threshold MC -> reports/nsrsa_mc500.txt, build/plots/
 	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
 
+# ---- 16x16 array: transistor-level write/read pattern ------------------------------------
+cells/array16/array16.spice: cells/array16/gen_array16.tcl
+	$(TCLSH) $<
+benches/array_pattern.cir: benches/gen_array_pattern.tcl
+	$(TCLSH) $<
+$(R)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(CELLNETS)
+	$(BENCH) array_pattern $* -netlist $(NET) -out $@
+$(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(CELLNETS)
+	$(BENCH) array_pattern $* -param short=0 -tag full -netlist $(NET) -out $@
+pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + inverse on the corner words (rows 0, 15), tt/ss/ff
+	@grep -H -E '^(errors|bits_read)' $^
+pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
+	@grep -H -E '^(errors|bits_read)' $^
+
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) ## butterfly and N-curve PNGs -> build/plots/
 	$(TCLSH) flow/plots.tcl
 
@@ -114,7 +129,7 @@ faults: sim ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl
 
 test: ## CI short form: ends with "N passed, M failed"
-	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc drc lvs pex 2>&1 | tail -n 40
+	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc pattern drc lvs pex 2>&1 | tail -n 40
 	$(TCLSH) tests/run.tcl
 
 clean: ## remove build/

@@ -8,7 +8,8 @@ set N 16
 set Tw 3.5;  # write slot: PCB low 0-1.0 | WE 1.1-3.1 | WL 1.3-2.9
 set Tr 5.2;  # read slot:  PCB low + RST high 0-1.5 | WL 2.6-4.9 (RSTB up 1.1 ns before) | SAE 3.1-5.1
 set tedge 0.05
-set tstep 20;  # tran step, ps (also the largest internal step)
+set tstep 20;   # short form: tran step, ps (also the largest internal step)
+set tstepf 100; # full form: coarser, to stay inside the runner's 900 s timeout
 set forms [dict create short {0 15} full {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
 
 # Per form: the list of slots {type row pattern} and, per signal, a list of {t level}
@@ -91,7 +92,9 @@ append d "*  R0: read them back through the NSR-SAs; W1: write the inverse; R1: 
 append d "*  short=1 (default): rows 0 and 15, [format %.1f $Ts] ns; short=0: rows 0..15, [format %.1f $Tf] ns.\n"
 append d "*  Both forms' stimuli are below as two series PWL sources per signal, scaled by short / 1-short.\n"
 append d "*  Cells start (.ic) in the inverse checkerboard, so the first write flips every cell.\n"
-append d "* tran step $tstep ps (bounds the internal step).\n"
+append d "* Simulator: KLU, method=gear (trapezoidal hit 'timestep too small' at 205.3 ns in the full\n"
+append d "*  form at tt); tran step = largest internal step: $tstep ps short, $tstepf ps full (at tt the\n"
+append d "*  short form's t_wl_qb_max_ps moves by ~1 ps from 10 to 20 ps and ~+11 ps at 100 ps).\n"
 append d "* Slots (ns, 50 ps edges): write $Tw: PCB low 0-1.0, WE 1.1-3.1, WL 1.3-2.9 (NSR-SA held in reset);\n"
 append d "*  read $Tr: PCB low and RST high 0-1.5, WL 2.6-4.9 (RSTB rises 1.1 ns before WL), SAE 3.1-5.1.\n"
 append d "* Read decision: NSR-SA bit = 0 if max QB in \[WL rise, slot end - 50 ps\] > VDD/2, else 1.\n"
@@ -142,15 +145,16 @@ set cols {}; for {set c 0} {$c < $N} {incr c} { lappend cols $c }
 set pairs {}; for {set k 0} {$k < $N/2} {incr k} { lappend pairs $k }
 append d ".control
 option klu
+option method=gear
 let vh = vdd0/2
 let tw = $Tw
 let tr = $Tr
 if short = 1
-  tran ${tstep}p ${Ts}n
+  tran ${tstep}p [format %.1f $Ts]n
   set rows = ( [dict get $forms short] )
   let n = [llength [dict get $forms short]]
 else
-  tran ${tstep}p ${Tf}n
+  tran ${tstepf}p [format %.1f $Tf]n
   set rows = ( [dict get $forms full] )
   let n = [llength [dict get $forms full]]
 end

@@ -6,8 +6,9 @@
 # of a 0 (read disturb: Q rises past the trip point and the cell flips to 1 before the
 # bitline has dropped the NSR-SA's ~90 mV): row 0 col 0 reads 1 where 0 was written.
 # Milder resizes do NOT fail the short pattern at tt (measured): W/L 0.15/0.13, 0.15/0.5u,
-# 0.15/1u give 0 errors; at 0.15/1u Q rises to 0.43 V without flipping and the read-0 delay
-# grows from 786 ps to 2019 ps (figure t_wl_qb_max_ps), inside the 2.3 ns WL window.
+# 0.15/1u give 0 errors (the first two measured with the earlier trapezoidal deck); at
+# 0.15/1u Q rises to 0.43 V without flipping and the read-0 delay grows from 783 ps to
+# 2013 ps (figure t_wl_qb_max_ps), still inside the 2.3 ns WL window.
 # 0.15/2u and 0.15/3u fail (1 mismatch).
 # Runs the short checkerboard pattern (benches/array_pattern.cir) at tt with -netlist
 # pointing to the faulty copy plus the leaf netlists; prints every failing address.

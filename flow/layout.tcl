@@ -212,6 +212,96 @@ proc do_lvs {} {
 }
 
 # ---------------------------------------------------------------- pex
+# Coupling-capacitance fix (Magic issue #550, measured on Magic 8.3.629): extresist in its
+# signal mode adds every coupling cap of the .ext to BOTH nets as capacitance to the substrate
+# and spreads that over the net's resistor nodes (the "rnode" lines of CELL.res.ext: their caps
+# sum to the net's coupling total, never to its own substrate cap). ext2spice then writes
+#   - for a net extresist keeps under its own name: its substrate cap (from .ext), its coupling
+#     caps (from .ext) AND the rnode caps -> every coupling cap counted once more to ground on
+#     each side;
+#   - for a net extresist replaces ("killnode"): only the rnode caps -> its substrate cap and its
+#     coupling caps are lost, the couplings appear as ground caps instead.
+# pex_fix_resext rewrites CELL.res.ext with rnode caps = 0 for kept nets and = the net's
+# substrate cap (spread like the old rnode caps) for killed nets, and returns the coupling caps
+# of killed nets, which are appended to the netlist on their rnodes. Every net then carries its
+# .ext substrate cap once and every .ext coupling cap once.
+proc ext_tokens {line} {
+    # .ext lines are Tcl-list compatible: names in double quotes, no braces
+    if {[catch {lrange $line 0 end} toks]} { return {} }
+    return $toks
+}
+# heaviest rnode of a net (WEIGHT: net -> rnode -> share)
+proc pex_rep {net weight} {
+    set best ""; set bw -1
+    dict for {r w} [dict get $weight $net] { if {$w > $bw} { set best $r; set bw $w } }
+    return $best
+}
+proc pex_fix_resext {ext resext} {
+    set csub [dict create]; set couples {}
+    foreach line [split [read_text $ext] \n] {
+        set t [ext_tokens $line]
+        switch -- [lindex $t 0] {
+            node      { dict set csub [lindex $t 1] [lindex $t 3] }
+            substrate { dict set csub [lindex $t 1] 0.0 }
+            cap  { lappend couples [lrange $t 1 3] }
+        }
+    }
+    # nets by their rnode prefix (Magic drops a trailing '#' in rnode names)
+    set prefix [dict create]
+    dict for {n c} $csub { dict set prefix [string trimright $n #] $n }
+    set killed {}
+    set rn [dict create]                ;# net -> list of {rnode cap}
+    set lines [split [read_text $resext] \n]
+    foreach line $lines {
+        set t [ext_tokens $line]
+        if {[lindex $t 0] eq "killnode"} { lappend killed [lindex $t 1] }
+        if {[lindex $t 0] eq "rnode"} {
+            set r [lindex $t 1]; set net ""
+            # longest net name that is the rnode name or its prefix before a '.'
+            dict for {pf n} $prefix {
+                if {($r eq $pf || [string first "$pf." $r] == 0) && [string length $pf] > [string length $net]} { set net $pf }
+            }
+            if {$net eq ""} { obra::die "pex fix: rnode $r belongs to no net of $ext" }
+            dict lappend rn [dict get $prefix $net] [list $r [lindex $t 3]]
+        }
+    }
+    # new cap per rnode
+    set newcap [dict create]; set weight [dict create]
+    dict for {net lst} $rn {
+        set tot 0.0
+        foreach e $lst { set tot [expr {$tot + [lindex $e 1]}] }
+        foreach e $lst {
+            lassign $e r c
+            set w [expr {$tot > 0 ? $c/$tot : 1.0/[llength $lst]}]
+            dict set weight $net $r $w
+            dict set newcap $r [expr {$net in $killed && [dict exists $csub $net] ? $w*[dict get $csub $net] : 0.0}]
+        }
+    }
+    set out {}
+    foreach line $lines {
+        set t [ext_tokens $line]
+        if {[lindex $t 0] eq "rnode"} {
+            set line [lreplace $t 3 3 [format %.6g [dict get $newcap [lindex $t 1]]]]
+            set line "rnode \"[lindex $t 1]\" [lrange $line 2 end]"
+        }
+        lappend out $line
+    }
+    file rename -force $resext $resext.orig
+    obra::write_atomic $resext [join $out \n]
+    # couplings of killed nets: on the killed net's rnodes (by weight); the other end on its
+    # own name, or on its heaviest rnode when it was killed too
+    set extra {}
+    foreach cp $couples {
+        lassign $cp a b v
+        if {$a ni $killed && $b ni $killed} continue
+        if {$a ni $killed} { lassign [list $b $a] a b }
+        if {![dict exists $weight $a]} continue
+        set bn [expr {$b in $killed && [dict exists $weight $b] ? [pex_rep $b $weight] : $b}]
+        dict for {r w} [dict get $weight $a] { lappend extra [list $r $bn [expr {$w*$v}]] }
+    }
+    return [list $extra [llength $killed]]
+}
+
 proc do_pex {} {
     global bld cell sch
     need_file $sch "schematic"
@@ -226,14 +316,29 @@ extract do resistance
 extract all
 ext2sim labels on
 ext2sim
-extresist all
+extresist all" [file join $bld pex_magic.log]
+    need_file [file join $xd $cell.res.ext] "extresist output"
+    lassign [pex_fix_resext [file join $xd $cell.ext] [file join $xd $cell.res.ext]] extra nkilled
+    magic_run pex2 "[magic_load]cd [list $xd]
 ext2spice lvs
 ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice extresist on
 ext2spice subcircuit top on
-ext2spice -o [list $pex]" [file join $bld pex_magic.log]
+ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     need_file $pex "Magic ext2spice output"
+    if {[file mtime [file join $xd $cell.res.ext]] < [file mtime [file join $xd $cell.res.ext.orig]]} {
+        obra::die "pex: ext2spice rewrote $cell.res.ext"
+    }
+    # coupling caps of nets extresist replaced, before .ends
+    if {[llength $extra]} {
+        set add "* coupling caps of nets replaced by extresist (flow/layout.tcl pex fix)\n"
+        set i 0
+        foreach e $extra { lassign $e a b v; append add "Cpx[incr i] $a $b [format %.5f [expr {$v/1000.0}]]f\n" }
+        set t [read_text $pex]
+        if {![regsub -line "^(\\.ends.*)$" $t "[string map {\\ \\\\ & \\&} $add]\\1" t]} { obra::die "pex: no .ends in $pex" }
+        obra::write_atomic $pex $t
+    }
     # Magic orders the ports by port index; make the header follow the schematic exactly
     set lay [subckt_ports $pex $cell]
     if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }
@@ -249,7 +354,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic.log]
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]
-    puts "pex $cell: build/$cell/${cell}_pex.spice ($nx devices, $nr R, $nc C; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
+    puts "pex $cell: build/$cell/${cell}_pex.spice ($nx devices, $nr R, $nc C; coupling caps counted once, $nkilled replaced net(s) restored; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
 
 # ---------------------------------------------------------------- area

@@ -1,9 +1,15 @@
 #!/usr/bin/env tclsh
-# summary.tcl -- reports/summary.txt: the spec table (pre-layout) and the MC summary.
+# summary.tcl -- reports/summary.txt: spec table pre/post-layout, MC, layout sign-off, faults.
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
-set rc [catch {exec tclsh [file join $root spec check.tcl] -results [file join $root build results] -stage pre} spec]
-set t "OBRA summary (make), [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\n\n$spec\n"
+proc sh {args} { catch {exec {*}$args 2>@1} out; return $out }
+set t "OBRA summary (make), [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\n\n"
+set post [file join $root build results_post]
+if {[file isdirectory $post]} {
+    append t [sh tclsh [file join $root spec check.tcl] -results [file join $root build results] -post $post -stage all -title "pre / post-layout"]\n
+} else {
+    append t [sh tclsh [file join $root spec check.tcl] -results [file join $root build results] -stage pre]\n
+}
 foreach c {tt ss ff} {
     set f [file join $root build results nsrsa_mc_$c.txt]
     if {[file exists $f]} {
@@ -12,7 +18,10 @@ foreach c {tt ss ff} {
             [dict get $r nsamp] [dict get $r seed] [dict get $r thr_mv] [dict get $r thr_sigma_mv]]
     }
 }
-append t "layout rows (sa_area, sa_pitch) wait for the leaf-cell layouts (issue 5).\n"
+foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt} {
+    set f [file join $root reports $r]
+    if {[file exists $f]} { set h [open $f]; append t "\n" [read $h]; close $h }
+}
+append t "\nplanted faults:\n" [sh tclsh [file join $root faults run.tcl]] \n
 obra::write_atomic [file join $root reports summary.txt] $t
 puts -nonewline $t
-exit $rc

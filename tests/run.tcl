@@ -147,6 +147,17 @@ foreach c $lcells {
     }} $root $c]
 }
 
+# ---- 16x16 array pattern (transistor level, schematic) ---------------------------------
+foreach c {tt ss ff} {
+    t "array16 checkerboard + inverse, corner words, $c: every bit read equals what was written" [list apply {{root c} {
+        set f [file join $root build results array_pattern_$c.txt]
+        if {![file exists $f]} { return "no pattern result $f" }
+        set r [obra::read_results $f]
+        if {![dict exists $r errors] || [dict get $r bits_read] < 64} { return "pattern incomplete: $r" }
+        expr {[dict get $r errors] == 0 ? "ok" : "[dict get $r errors] errors (see [file rootname $f] run log for MISMATCH lines)"}
+    }} $root $c]
+}
+
 # ---- measured figures against the table (pre-layout) -------------------------------
 t "spec check of the measured figures (pre-layout)" {
     lassign [run tclsh $check -results [file join $root build results] -stage pre -out [file join $root build spec_pre.txt]] rc out

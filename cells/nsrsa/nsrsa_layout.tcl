@@ -1,25 +1,32 @@
 # nsrsa_layout.tcl -- offset-compensated non-strobed SA (cells/nsrsa/nsrsa.spice), hand-painted.
 # Run: tclsh flow/layout.tcl gds nsrsa   (writes build/nsrsa/nsrsa.mag and .gds)
 #
-# Cell 5.52 um wide (two bitcell columns), 31.65 um tall (174.7 um2). All MOS devices sit UNDER
-# the capacitor stack (MiM caps are between Metal5 and TopMetal1).
+# Cell 5.52 um wide (two bitcell columns) x 26.56 um (146.6 um2). All MOS devices sit UNDER the
+# capacitor stack (MiM caps are between Metal5 and TopMetal1).
 #
-# Capacitors: 24 unit cap_cmim 1.16 x 1.16 um. PLUS (first terminal) = MIM top plate
-# (Vmim + TopMetal1), MINUS = Metal5 bottom plate, as the schematic orders them:
-#   C1 (15) BL over A, CK (1) D over A, C2 (2) X over B, dummies (6) VSS over VSS.
-# TopMetal1 needs 1.64 um width and 1.64 um space, and Metal5 must surround each MIM by
-# 0.60 um, so units sharing a row must share both plates (MIM space 0.60 only between such
-# units); groups with another top net need a 1.64 um TopMetal1 gap, and each top net needs a
-# TopVia1 landing 1.117 um from any MIM contact. Stack, bottom to top (MIM y, L/R columns):
-#   dummies  V1 R(+VSS TopVia1 at L) 1.13 | V2 L R 2.89 | V3 L R 4.65 | V4 R 6.41
-#   C1       BL1..BL7 L R 9.21 + k*1.76 | BL8 R 21.53 (+BL TopVia1 at L)
-#   CK       R 24.63 (+D TopVia1 at L)
-#   C2       X1 R 27.91 (+X TopVia1 at L) | X2 R 29.67
-# Columns: L x 1.30-2.46, R x 3.06-4.22. Bottom plates: VSS (dummies), A (C1 + CK, one plate),
-# B (C2). TopMetal1 plates: VSS, BL, D, X.
+# Capacitors: 22 unit cap_cmim 1.16 x 1.16 um. PLUS (first terminal) = MIM top plate (Vmim +
+# TopMetal1), MINUS = Metal5 bottom plate:
+#   C1 (15) A over BL, CK (1) A over D, dummies (4) A over A  -> one TopMetal1 plate A
+#   C2 (2)  X over B                                           -> one TopMetal1 plate X
+# Rules that set the geometry (Magic drc(full) and the kit deck):
+#   TopMetal1 width/space 1.64 and 0.82 from the cell edges -> TopMetal1 only in x 0.82-4.70,
+#     A and X plates stacked, 1.64 apart; MIM space 0.60 within one bottom plate;
+#   Metal5 encloses MIM by 0.60 and wide Metal5 needs 0.24 space -> MIMs on different bottom
+#     plates 1.44 apart;
+#   TopVia1 1.12 from any MIM contact (Magic), Via4 0.81 from any MIM (Magic MIM.i).
+# Array (MIM lower-left corners), columns "K" x 1.48 (CK at 0.94) and "T" x 3.54:
+#   y 0.82  dummy K, dummy T       (bottom A plate; TopVia1 A above the T dummy, 3.10-3.72)
+#   col K:  C1 3.42 5.18 6.94 | CK 9.54 | C1 12.14 13.90 15.66 17.42
+#   col T:  C1 4.84 + k*1.76 (k = 0..7)
+#   y 20.02 dummy K, dummy T       (top A plate)
+#   X:      C2 3.54 x 22.82, 24.58 (B plate); TopVia1 X at (1.14, 24.42). The X plate is L-shaped
+#           (x 3.06-4.70 over C2, arm y 24.10-25.74 over the TopVia1): little A-X coupling
+# Bottom plates: A (bottom and top dummies, joined by metal4), BL (all C1), D (CK island),
+# B (C2). Via4 landings: A bottom (0.535, 1.40), D (0.535, 11.60) on a finger of the CK
+# island, BL (0.535, 14.48), A top (2.30, 22.10), X (0.80, 24.73), B (2.63, 24.80).
 #
-# Transistors (y 20.60-31.30), one p+ substrate ring (VSS) around all of them; its left and
-# right sides are centred on the cell edges (shared with the neighbouring SA). Inside:
+# Transistors (block y 15.46-26.21), one p+ substrate ring (VSS) around all of them; its left
+# and right sides are centred on the cell edges (shared with the neighbouring SA). Inside:
 #   RP3  n: VSS|MD1(RSTB)|D1            p: VDD|MD2(RSTB)|D1        (shared gate)
 #   ntap (VDD) in nwell NA
 #   RP2  p: D|MD4(D1)|VDD|M5(Y)|QP|M6(D1)|QB
@@ -28,58 +35,20 @@
 #   RP1  n: Y|M7(X)|A|MR1N(RST)|X|M1(A)|VSS|M3(B)|Y|MR2(RST)|B
 #        p:        A|MR1(RSTB)|X|M2(A)|VDD|M4(B)|Y|MR2P(RSTB)|B (gates A, B shared)
 #   ntap (VDD) in nwell NB
-# Straps (full width, abut with the neighbours): VSS metal1 on the ring's top (31.00-31.30)
-# and bottom (20.55-20.85) sides; RST metal3 y 26.88-27.08; RSTB metal3 y 29.77-29.97;
-# VDD metal3 y 30.35-30.55.
+# Straps (full width, abut with the neighbours): VSS metal1 on the ring's top (25.91-26.21)
+# and bottom (15.46-15.76) sides; RST metal3 y 21.79-21.99; RSTB metal3 y 24.68-24.88;
+# VDD metal3 y 25.26-25.46.
 # Pins: BL metal2 at the top edge, x 0.16-0.38 (the left column's BL); QB metal2 at the
 # bottom edge, x 4.95-5.15. Internal names A X Y B D D1 QP are labelled for the benches.
 
 source [file join [file dirname [file normalize [info script]]] .. .. flow magic_lib.tcl]
 set W 5.52
-set H 31.65
+set H 26.56
+set H0 31.65
 obra::begin nsrsa
 
-# =============================================================== capacitors
-set xL 1.30; set xR 3.06
-# bottom plates (metal5) and top plates (TopMetal1) first: Magic keeps the MIM contact
-# only when TopMetal1 is painted before it
-obra::rect metal5 0.70 0.53 4.82 8.17             ;# VSS (dummies)
-obra::rect metal5 0.70 8.61 4.82 21.53            ;# A: C1 L+R columns
-obra::rect metal5 2.46 20.93 4.82 26.39           ;# A: R column up to CK
-obra::rect metal5 2.46 27.31 4.82 31.43           ;# B (C2)
-obra::rect metal5 4.82 27.65 5.40 28.25           ;# B tab for via4
-obra::rect metal6 0.98 0.82 4.22 7.57             ;# VSS
-obra::rect metal6 0.98 9.21 4.22 22.99            ;# BL
-obra::rect metal6 0.98 24.63 4.22 26.27           ;# D
-obra::rect metal6 0.98 27.91 4.22 30.83           ;# X
-
-obra::mimunit $xR 1.13
-foreach y {2.89 4.65} { obra::mimunit $xL $y; obra::mimunit $xR $y }
-obra::mimunit $xR 6.41
-for {set k 0} {$k < 7} {incr k} {
-    set y [expr {9.21 + 1.76*$k}]
-    obra::mimunit $xL $y; obra::mimunit $xR $y
-}
-obra::mimunit $xR 21.53          ;# BL8
-obra::mimunit $xR 24.63          ;# CK
-obra::mimunit $xR 27.91          ;# X1
-obra::mimunit $xR 29.67          ;# X2
-
-# TopVia1 landings (metal5 islands; VSS lands on its own bottom plate)
-obra::topvia 1.30 1.14           ;# VSS
-obra::topvia 1.30 22.05          ;# BL
-obra::topvia 1.30 24.95          ;# D
-obra::topvia 1.30 28.25          ;# X
-
-# via4 from the plates / islands down to metal4 (>= 0.81 from any MIM)
-obra::via 4 1.61 1.45            ;# VSS
-obra::via 4 1.61 22.36           ;# BL
-obra::via 4 1.61 25.26           ;# D
-obra::via 4 1.61 28.56           ;# X
-obra::via 4 3.35 23.63           ;# A (between BL8 and CK)
-obra::via 4 5.20 27.95           ;# B (tab)
-
 # =============================================================== transistors
+# Drawn in the block's own frame (top edge H0 = 31.65), then moved down by H0 - H.
 # --- p+ ring (VSS), sides centred on the cell edges
 set rb 20.55; set rt 31.30
 obra::tapring p -0.15 $rb [expr {$W+0.15}] $rt
@@ -182,15 +151,11 @@ obra::rect metal1 4.80 22.80 5.155 23.10
 obra::via 1 5.05 22.95 {0.21 0.30}
 obra::vw 2 5.05 22.95 30.45
 obra::via 2 5.05 30.45
-# A: plate via4 (3.35, 23.63) -> metal4 up to 26.20, left to 1.47, up to the RP1 stack
-obra::vw 4 3.35 23.63 26.20
-obra::hw 4 1.47 3.35 26.20
-obra::vw 4 1.47 26.20 27.95
+# A: stack from the RP1 A strap up to metal4 (landing of the A route, drawn after the move)
 obra::via 1 1.47 27.95; obra::via 2 1.47 27.95 $P30 $P38; obra::via 3 1.47 27.95 $P38 $P30
 obra::hw 2 1.47 2.645 27.95                      ;# A jumper to the shared gate A
 obra::via 1 2.645 27.95 $P30 {0.40 0.22}
-# X: island via4 (1.61, 28.56) -> metal4 -> stack onto the X strap at (2.17, 28.95)
-obra::rect metal4 1.46 28.41 2.32 29.10
+# X: stack from the X strap up to metal4 (landing of the X route)
 obra::via 1 2.17 28.95 $P30 $P38; obra::via 2 2.17 28.95 $P38 $P38; obra::via 3 2.17 28.95 $P38 $P30
 # X to the M7 gate: X strap down to 26.50, metal2 jumper to the M7 pc
 obra::vw 1 2.17 26.45 $yn1 0.16
@@ -206,12 +171,11 @@ obra::via 1 3.92 28.42 $P30 {0.40 0.22}
 obra::vw 2 4.05 24.50 28.42
 obra::hw 2 3.08 4.05 24.50 0.22
 obra::via 1 3.08 24.50 {0.21 0.42} {0.40 0.22}
-# B: tab via4 (5.20, 27.95) -> metal4 -> stack on the B strap; metal3 jumper to gate B
-obra::hw 4 4.55 5.20 27.95
+# B: stack from the B strap up to metal4 (landing of the B route); metal3 jumper to gate B
 obra::via 1 4.55 27.95 $P30 {0.30 0.48}; obra::via 2 4.55 27.95 {0.30 0.48} $P30; obra::via 3 4.55 27.95
 obra::hw 3 3.495 4.55 27.95
 obra::via 1 3.495 27.95 $P30 {0.48 0.30}; obra::via 2 3.495 27.95 {0.48 0.30} $P30
-# D: island via4 (1.61, 25.26) -> stack -> metal1 to the D strap
+# D: stack up to metal4 (landing of the D route) -> metal1 to the D strap
 obra::stack 1 4 1.61 25.26 $P38
 obra::rect metal1 1.04 25.18 1.61 25.34
 # D1: RP3 strap -> metal2 x 2.56 -> jog to 2.15 -> via onto the D1 line of RP2
@@ -219,38 +183,118 @@ obra::via 1 2.56 21.75
 obra::vw 2 2.56 21.75 24.02
 obra::hw 2 2.15 2.56 24.02 0.22
 obra::via 1 2.15 24.02 $P30 {0.40 0.22}
-# QB: p contact (4.30, 23.60) -> metal2 down to 22.30 -> right to 5.05 -> down to the pin
+# QB: p contact (4.30, 23.60) -> metal2 down to 22.30 -> right to 5.05 (down to the pin after the move)
 obra::via 1 4.30 23.60
 obra::vw 2 4.30 22.30 23.60
 obra::hw 2 4.30 5.05 22.30
-obra::rect metal2 4.95 0 5.15 22.30
-# BL: island via4 (1.61, 22.36) -> metal4 left to 0.27 -> up to the top -> metal2 pin
-obra::hw 4 0.27 1.61 22.36
-obra::vw 4 0.27 22.36 31.40
+# BL: metal4 (route drawn after the move) -> via3/via2 at x 0.27 -> metal2 pin at the top edge
 obra::via 2 0.27 31.40 {0.22 0.40} $P38; obra::via 3 0.27 31.40 $P38 $P30
-obra::rect metal2 0.16 30.99 0.38 $H
-# VSS dummies: plate via4 (1.61, 1.45) -> metal4 left to 0.27 -> up to the ring corner
-obra::hw 4 0.27 1.61 1.45
-obra::vw 4 0.27 1.45 20.70
-obra::stack 1 4 0.27 20.70 $P38
+obra::rect metal2 0.16 30.99 0.38 $H0
 # VSS straps: metal1 over the ring's bottom and top sides, full width
 obra::rect metal1 0 $rb $W [expr {$rb+0.30}]
 obra::rect metal1 0 [expr {$rt-0.30}] $W $rt
 
-# =============================================================== labels and pins
-obra::pin BL   metal2 1 0.16 31.40 0.38 $H
-obra::pin RST  metal3 2 0 26.88 0.2 27.08
-obra::pin RSTB metal3 3 0 29.77 0.2 29.97
-obra::pin QB   metal2 4 4.95 0 5.15 0.3
-obra::pin VDD  metal3 5 0 30.35 0.2 30.55 power
-obra::pin VSS  metal1 6 0 [expr {$rt-0.30}] 0.2 $rt ground
-obra::netlabel A  metal4 1.37 26.10 1.57 26.30
-obra::netlabel X  metal4 1.70 28.46 1.90 28.66
+
+# block-internal net names (moved with the block)
 obra::netlabel Y  metal2 3.85 26.00 4.05 26.20
 obra::netlabel B  metal3 3.90 27.85 4.10 28.05
 obra::netlabel D  metal1 1.04 24.30 1.20 24.50
 obra::netlabel D1 metal2 2.46 22.40 2.66 22.60
 obra::netlabel QP metal1 3.55 23.55 3.65 23.65
+
+# --- move the block down into the cell frame
+set dy [expr {$H0 - $H}]
+box -1 [expr {$rb-0.5}] [expr {$W+1}] [expr {$H0+0.5}]
+select area
+move s $dy
+select clear
+set yb [expr {$rb - $dy}]                       ;# ring bottom in the cell frame (15.46)
+
+# QB down to the pin at the bottom edge
+obra::rect metal2 4.95 0 5.15 [expr {22.30 - $dy}]
+
+# =============================================================== capacitors
+set xK 1.48; set xT 3.54; set xCK 0.94
+# bottom plates (metal5) and top plates (TopMetal1) first: Magic keeps the MIM contact
+# only when TopMetal1 is painted before it
+obra::rect metal5 0.88 0.22 5.30 2.58             ;# A: bottom dummies
+obra::rect metal5 3.76 2.58 4.38 3.72             ;# A: up to TopVia1 A
+obra::rect metal5 0.385 1.25 0.88 1.55            ;# A: tab for via4
+obra::rect metal5 0.88 2.82 3.24 8.70             ;# BL: col K below CK
+obra::rect metal5 0.88 11.54 3.24 19.18           ;# BL: col K above CK
+obra::rect metal5 2.94 4.24 5.30 18.92            ;# BL: col T
+obra::rect metal5 0.385 14.33 0.88 14.63          ;# BL: tab for via4
+obra::rect metal5 0.34 8.94 2.70 11.30            ;# D: CK island
+obra::rect metal5 0.43 11.30 0.64 11.75           ;# D: finger for via4
+obra::rect metal5 0.88 19.42 5.30 21.78           ;# A: top dummies
+obra::rect metal5 2.15 21.78 2.45 22.25           ;# A: finger for via4
+obra::rect metal5 0.65 24.42 1.76 25.04           ;# X: island under TopVia1 X
+obra::rect metal5 2.94 22.22 5.30 26.34           ;# B: C2
+obra::rect metal5 2.48 24.65 2.94 24.95           ;# B: tab for via4
+obra::rect metal6 0.82 0.82 4.70 21.18            ;# A
+obra::rect metal6 3.06 22.82 4.70 25.74           ;# X: over C2 (only 1.64 facing the A plate)
+obra::rect metal6 0.82 24.10 4.70 25.74           ;# X: arm over TopVia1 X
+
+foreach x [list $xK $xT] { obra::mimunit $x 0.82; obra::mimunit $x 20.02 }   ;# dummies
+foreach y {3.42 5.18 6.94 12.14 13.90 15.66 17.42} { obra::mimunit $xK $y }   ;# C1 col K
+for {set k 0} {$k < 8} {incr k} { obra::mimunit $xT [expr {4.84 + 1.76*$k}] } ;# C1 col T
+obra::mimunit $xCK 9.54                                                     ;# CK
+foreach y {22.82 24.58} { obra::mimunit $xT $y }                            ;# C2
+
+obra::topvia 3.76 3.10           ;# A
+obra::topvia 1.14 24.42          ;# X
+
+# via4 from the plates down to metal4 (>= 0.81 from any MIM)
+obra::via 4 0.535 1.40           ;# A bottom
+obra::via 4 0.535 11.60 {0.30 0.30} {0.21 0.30}   ;# D
+obra::via 4 0.535 14.48          ;# BL
+obra::via 4 2.30 22.10           ;# A top
+obra::via 4 0.80 24.73           ;# X
+obra::via 4 2.63 24.80           ;# B
+
+# =============================================================== metal4 routes (cell frame)
+# A: bottom via4 -> right to x 3.90 (under the BL plate, away from the D route) -> up to
+# the top via4's row y 22.10 -> left through the top via4 to x 1.47 -> up to the RP1 stack
+# (crossing the X strap at x 2.17 rather than running along it: little A-X coupling)
+set yA [expr {27.95 - $dy}]
+obra::hw 4 0.535 3.90 1.40
+obra::vw 4 3.90 1.40 22.10
+obra::hw 4 1.47 3.90 22.10
+obra::vw 4 1.47 22.10 $yA
+# D: kept off the BL plates (D's load sets how fast the offset step lands): via4 -> metal4
+# down to a via3 -> metal3 up the free left margin under the BL via4 -> via3 at x 0.75 ->
+# metal4 up the margin (x 0.75, left of the plates) -> right to the RP2 stack
+set yD [expr {25.26 - $dy}]
+obra::vw 4 0.535 11.15 11.60 0.30
+obra::via 3 0.535 11.15
+obra::vw 3 0.535 11.15 15.05
+obra::hw 3 0.535 0.75 15.05
+obra::via 3 0.75 15.05
+obra::vw 4 0.75 15.05 $yD
+obra::hw 4 0.75 1.61 $yD
+# BL: via4 -> left to x 0.27 -> up to the pin stack
+set yBL [expr {31.40 - $dy}]
+obra::hw 4 0.27 0.535 14.48 0.30
+obra::vw 4 0.27 14.48 $yBL
+# X: via4 -> down to y 23.86 -> right to the X strap stack
+set yX [expr {28.95 - $dy}]
+obra::vw 4 0.80 $yX 24.73
+obra::hw 4 0.80 2.17 $yX
+# B: via4 -> right to x 4.55 -> down to the B strap stack
+set yB [expr {27.95 - $dy}]
+obra::hw 4 2.63 4.55 24.80
+obra::vw 4 4.55 $yB 24.80
+
+# =============================================================== labels and pins
+set dn [expr {-$dy}]
+obra::pin BL   metal2 1 0.16 [expr {$H-0.25}] 0.38 $H
+obra::pin RST  metal3 2 0 [expr {26.88+$dn}] 0.2 [expr {27.08+$dn}]
+obra::pin RSTB metal3 3 0 [expr {29.77+$dn}] 0.2 [expr {29.97+$dn}]
+obra::pin QB   metal2 4 4.95 0 5.15 0.3
+obra::pin VDD  metal3 5 0 [expr {30.35+$dn}] 0.2 [expr {30.55+$dn}] power
+obra::pin VSS  metal1 6 0 [expr {$rt-0.30+$dn}] 0.2 [expr {$rt+$dn}] ground
+obra::netlabel A  metal4 3.80 10.00 4.00 10.20
+obra::netlabel X  metal4 0.70 24.10 0.90 24.30
 
 obra::finish nsrsa $W $H
 quit -noprompt
