@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # guardring.tcl -- guard-ring check of a cell's layout (wraps flow/guardring.py, KLayout Python).
-#   tclsh flow/guardring.tcl CELL ?GDS?    check build/CELL/CELL.gds (or GDS) -> build/CELL/guardring.txt
+#   tclsh flow/guardring.tcl CELL ?GDS?    check build/CELL/CELL.gds -> build/CELL/guardring.txt
+#                                          (or GDS -> guardring.txt in the folder of GDS)
 #   tclsh flow/guardring.tcl -selftest CELL
 #       check the real layout (must pass), then two copies made with Magic under
 #       build/guardring_test/: CELL_noring (all p+ substrate ties erased) and CELL_gap (a 0.5 um
@@ -82,7 +83,9 @@ if {[llength $argv] < 1 || [llength $argv] > 2} usage
 set cell [lindex $argv 0]
 set bld [file join $obra::root build $cell]
 set gds [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $bld $cell.gds]}]
-file mkdir $bld
-set r [check $gds $cell [file join $bld guardring.txt]]
-puts "guardring $cell: [expr {$r ? "FAIL" : "pass"}] (build/$cell/guardring.txt)"
+# the report goes to build/CELL, or next to a GDS given explicitly (e.g. a planted fault's copy)
+set out [expr {[llength $argv] == 2 ? [file join [file dirname [file normalize $gds]] guardring.txt] : [file join $bld guardring.txt]}]
+file mkdir [file dirname $out]
+set r [check $gds $cell $out]
+puts "guardring $cell: [expr {$r ? "FAIL" : "pass"}] ($out)"
 exit $r

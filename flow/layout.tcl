@@ -8,18 +8,32 @@
 #   tclsh flow/layout.tcl pex  CELL   Magic extresist -> build/CELL/CELL_pex.spice (schematic port order)
 #   tclsh flow/layout.tcl area CELL   abutment box and drawn bbox -> build/CELL/area.txt
 #   tclsh flow/layout.tcl all  CELL   gds drc lvs pex area
+#   ... drc|lvs|pex|area CELL -dir DIR  check a copy instead: DIR/CELL.mag and DIR/CELL.gds (e.g. a
+#                                     planted fault under build/faults/), reports written to DIR
 # Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure.
 # The kit decks do the checking; this script only runs them and reads their verdicts.
 source [file join [file dirname [info script]] common.tcl]
 
-proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL" }
-if {[llength $argv] != 2} usage
-lassign $argv cmd cell
+proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL | drc|lvs|pex|area CELL -dir DIR" }
+if {[llength $argv] != 2 && [llength $argv] != 4} usage
+lassign $argv cmd cell opt dir
 if {$cmd ni {gds drc lvs pex area all}} usage
 set pdk [file join [obra::pdk_root] ihp-sg13g2]
 set rc  [file join $pdk libs.tech magic ihp-sg13g2.magicrc]
 set src [file join $obra::root cells $cell]
 set bld [file join $obra::root build $cell]
+if {[llength $argv] == 4} {
+    if {$opt ne "-dir" || $cmd ni {drc lvs pex area}} usage
+    set bld [file normalize $dir]
+    if {![file isdirectory $bld]} { obra::die "no folder $dir" }
+}
+# BLD as printed in reports: relative to the project root when inside it
+proc relbld {} {
+    global bld
+    set r [file normalize $obra::root]
+    if {[string first $r/ $bld] == 0} { return [string range $bld [string length $r/] end] }
+    return $bld
+}
 set sch [file join $src $cell.spice]
 if {![file isdirectory $src]} { obra::die "no cell folder cells/$cell" }
 
@@ -123,13 +137,13 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
 
     set nk 0
     dict for {r n} $kd { incr nk $n }
-    set txt "# DRC of build/$cell/$cell.gds\n# KLayout kit deck main + maximal (--no_density), [llength $dbs] report(s) in build/$cell/drc_klayout, $tk s\n"
+    set txt "# DRC of [relbld]/$cell.gds\n# KLayout kit deck main + maximal (--no_density), [llength $dbs] report(s) in [relbld]/drc_klayout, $tk s\n"
     dict for {r n} $kd { append txt "klayout [list $r] $n\n" }
     append txt "# Magic drc(full), $tm s\n"
     dict for {r n} $md { append txt "magic [list $r] $n\n" }
     append txt "$cell drc_klayout $nk\n$cell drc_magic $nm\n$cell drc_errors [expr {$nk + $nm}]\n"
     obra::write_atomic [file join $bld drc.txt] $txt
-    puts "drc $cell: klayout $nk, magic $nm (build/$cell/drc.txt; $tk s + $tm s)"
+    puts "drc $cell: klayout $nk, magic $nm ([relbld]/drc.txt; $tk s + $tm s)"
     return [expr {$nk + $nm}]
 }
 
@@ -203,11 +217,11 @@ proc do_lvs {} {
     if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
     if {[regexp {Congratulations! Netlists match\.} [read_text $lf]]} { set kl match }
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
-    set txt "# LVS of build/$cell/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
-    append txt "# netgen: build/$cell/netgen.out ($tn s); KLayout deep: build/$cell/lvs_klayout/$cell.log ($tk s)\n"
+    set txt "# LVS of [relbld]/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
+    append txt "# netgen: [relbld]/netgen.out ($tn s); KLayout deep: [relbld]/lvs_klayout/$cell.log ($tk s)\n"
     append txt "$cell lvs_netgen $ng\n$cell lvs_klayout $kl\n$cell property_errors $nprop\n"
     obra::write_atomic [file join $bld lvs.txt] $txt
-    puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop (build/$cell/lvs.txt; $tn s + $tk s)"
+    puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop ([relbld]/lvs.txt; $tn s + $tk s)"
     return [expr {$ng ne "match" || $kl ne "match" || $nprop > 0}]
 }
 
@@ -354,7 +368,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]
-    puts "pex $cell: build/$cell/${cell}_pex.spice ($nx devices, $nr R, $nc C; coupling caps counted once, $nkilled replaced net(s) restored; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
+    puts "pex $cell: [relbld]/${cell}_pex.spice ($nx devices, $nr R, $nc C; coupling caps counted once, $nkilled replaced net(s) restored; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
 
 # ---------------------------------------------------------------- area

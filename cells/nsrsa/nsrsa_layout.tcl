@@ -261,17 +261,11 @@ obra::hw 4 0.535 3.90 1.40
 obra::vw 4 3.90 1.40 22.10
 obra::hw 4 1.47 3.90 22.10
 obra::vw 4 1.47 22.10 $yA
-# D: kept off the BL plates (D's load sets how fast the offset step lands): via4 -> metal4
-# down to a via3 -> metal3 up the free left margin under the BL via4 -> via3 at x 0.75 ->
-# metal4 up the margin (x 0.75, left of the plates) -> right to the RP2 stack
+# D: via4 -> right to x 1.61 -> up under the BL plate to the RP2 stack (measured: less D load
+# than a route up the free left margin, which runs beside the BL metal4 track)
 set yD [expr {25.26 - $dy}]
-obra::vw 4 0.535 11.15 11.60 0.30
-obra::via 3 0.535 11.15
-obra::vw 3 0.535 11.15 15.05
-obra::hw 3 0.535 0.75 15.05
-obra::via 3 0.75 15.05
-obra::vw 4 0.75 15.05 $yD
-obra::hw 4 0.75 1.61 $yD
+obra::hw 4 0.535 1.61 11.60
+obra::vw 4 1.61 11.60 $yD
 # BL: via4 -> left to x 0.27 -> up to the pin stack
 set yBL [expr {31.40 - $dy}]
 obra::hw 4 0.27 0.535 14.48 0.30
