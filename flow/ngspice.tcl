@@ -23,6 +23,9 @@ proc obra::ngspice {deck corner args} {
     file delete -force $rundir
     file mkdir $rundir
     file copy [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
+    # one thread per ngspice: make -j runs many at once, and OpenMP threads that spin
+    # while waiting slowed parallel Monte Carlo by up to 50x on a loaded machine
+    set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
 
     set mm [expr {[dict get $opt -mismatch] ? "_mismatch" : ""}]
     set s "* setup.inc written by flow/ngspice.tcl: corner $corner mismatch [dict get $opt -mismatch]\n"
