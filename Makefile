@@ -109,7 +109,7 @@ build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice
 	-$(LAYOUT) lvs $*
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*
-build/%/pex.done: build/%/$$*.gds
+build/%/pex.done: build/%/$$*.gds flow/layout.tcl
 	$(LAYOUT) pex $* && touch $@
 
 drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density) + Magic drc(full) per cell -> reports/drc.txt
@@ -125,7 +125,7 @@ post: pex ## every bench on the extracted netlists -> build/results_post, spec c
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
 
-faults: sim ## plant each fault in build/faults and show its check fails
+faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl
 
 test: ## CI short form: ends with "N passed, M failed"
