@@ -7,11 +7,14 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 ## Two commands (fresh machine of the `chip` kind: ngspice 45, Magic 8.3, netgen, KLayout 0.30, tclsh 8.6, `PDK_ROOT` with ihp-sg13g2)
 
     make          # main job: tools check, hand analysis, benches at tt/ss/ff, 40-sample MC,
-                  # planted faults, then reports/summary.txt (spec table + MC summary)
-    make test     # CI short form: the same benches, the checker's own tests, the faults;
-                  # prints each test as "pass"/"FAIL" and ends with "N passed, M failed"
+                  # array pattern, layouts (DRC, LVS, PEX), post-layout benches, planted faults,
+                  # then reports/summary.txt (spec table pre/post, MC, sign-off, faults)
+    make test     # CI short form: benches, 40-sample MC, corner-word pattern, DRC/LVS/PEX of every
+                  # leaf cell, the checker's own tests and every planted fault; prints each test as
+                  # "pass"/"FAIL" and ends with "N passed, M failed"
 
-`make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `check`, `faults`, `test`, `clean`).
+`make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
+`post`, `plots`, `faults`, `check`, `test`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
 Nothing needs installing: every tool the brief names is on this machine in the version it names
 (ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
@@ -27,6 +30,15 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
 | `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
+| `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`) |
+| `cells/array16/` | `gen_array16.tcl` writes `array16.spice`: 16×16 bitcells, per column precharge, wdrv, nsrsa; latchsa per column pair |
+
+### `array16` ports (in order)
+`WL0..WL15 D0..D15 QB0..QB15 Q0..Q7 BL0..BL15 BLB0..BLB15 PCB WE RST RSTB SAE VDD VSS` —
+word lines, write data per column, NSR-SA outputs per column (1 = the cell read stores 0 on BL),
+latch-SA outputs per column pair (senses the even column), bitlines (for the bench's lumped load of
+the other 112 cells of a 128-cell bitline), precharge (low = on), write enable (whole word),
+NSR-SA reset pair, latch strobe, supplies.
 
 Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, `ss` = 1.08 V/125 °C,
 `ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V; `-mismatch 1 -param nmc=40 -param seed=1`
@@ -42,6 +54,10 @@ V_thr = VDD·CK/C1 ≈ 90 mV before the stored trip point is crossed again. The 
 with the inverters (σ ≈ 1 mV) and tracks VDD. See `analysis/hand_report.md`.
 
 ## Status
-Milestone 1 (skeleton, runner, hand analysis, spec table, checker) and the NSR-SA schematic benches.
-Layout, DRC/LVS/PEX, array and views are open issues; the layout rows of the spec (`sa_area`,
-`sa_pitch`) are checked with `tclsh spec/check.tcl -stage layout` once the layout exists.
+Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
+benches over corners and mismatch; 16×16 schematic array pattern test; all leaf-cell layouts DRC/LVS
+clean with extraction; planted faults (reset polarity, X–Y short, C1 open, MiM spacing, guard ring,
+M7 size, weak bitcell).
+Open: post-layout WL-to-QB at ss (2.8 ns against 2 ns, needs a circuit change), the array layout
+tiling and its sign-off, views (LEF, Liberty, Verilog, symbol, datasheet; `views/datasheet.in.md` is
+the draft). Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.
