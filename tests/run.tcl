@@ -147,6 +147,13 @@ foreach c $lcells {
     }} $root $c]
 }
 
+t "spec check of the layout rows (SA area, pitch of two bitcell columns)" {
+    lassign [run tclsh [file join $root flow layout_report.tcl] area {*}$lcells] rc out
+    lassign [run tclsh $check -results [file join $root build results] -stage layout -title layout] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : "layout rows failing"}
+}
+
 # ---- 16x16 array pattern (transistor level, schematic) ---------------------------------
 foreach c {tt ss ff} {
     t "array16 checkerboard + inverse, corner words, $c: every bit read equals what was written" [list apply {{root c} {
