@@ -57,7 +57,7 @@ $(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
 	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 
 SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
-                 $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(R)/op_$(c).txt) \
+                 $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
                $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt \
                $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/bitcell_butterfly_$(c).txt \
                  $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
