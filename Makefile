@@ -11,7 +11,7 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full
+.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -92,6 +92,9 @@ pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + i
 	@grep -H -E '^(errors|bits_read)' $^
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
+
+views: pex ## LEF of every laid-out cell -> views/lef/ (behavioural Verilog: views/array16.v)
+	$(TCLSH) flow/lef.tcl $(LAYOUT_CELLS)
 
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) ## butterfly and N-curve PNGs -> build/plots/
 	$(TCLSH) flow/plots.tcl

@@ -165,6 +165,15 @@ foreach c {tt ss ff} {
     }} $root $c]
 }
 
+t "behavioural Verilog of array16 writes and reads a word (iverilog)" {
+    if {[auto_execok iverilog] eq ""} { return "iverilog not on PATH" }
+    set bin [file join $root build tests array16_tb]
+    lassign [run iverilog -o $bin [file join $root tests cases array16_tb.v] [file join $root views array16.v]] rc out
+    if {$rc} { return "iverilog: $out" }
+    lassign [run vvp $bin] rc out
+    expr {[string match "*PASS*" $out] ? "ok" : $out}
+}
+
 # ---- measured figures against the table (pre-layout) -------------------------------
 t "spec check of the measured figures (pre-layout)" {
     lassign [run tclsh $check -results [file join $root build results] -stage pre -out [file join $root build spec_pre.txt]] rc out

@@ -1,0 +1,48 @@
+// array16 -- behavioural model of the OBRA 16x16 read column array (cells/array16/array16.spice).
+// Ports in the order of the SPICE subckt; bitlines are modelled as plain wires (no analogue
+// behaviour). Timing from the schematic benches at tt (benches/column_read.cir):
+// WL rise -> QB rise (reading a 0) 752 ps; latch SA Q valid 553 ps after WL with its strobe.
+// Protocol: PCB low and RST high (RSTB low) between accesses; a write is WE high while one WL
+// is high (the word takes D0..D15); a read is one WL high with RST low, RSTB high, WE low.
+`timescale 1ps/1ps
+module array16 (
+    input  wire [15:0] WL,
+    input  wire [15:0] D,
+    output reg  [15:0] QB,
+    output reg  [7:0]  Q,
+    inout  wire [15:0] BL,
+    inout  wire [15:0] BLB,
+    input  wire PCB, WE, RST, RSTB, SAE,
+    inout  wire VDD, VSS
+);
+    parameter T_WL_QB  = 752;   // ps, NSR-SA, tt, 1.2 V, 27 C
+    parameter T_SAE_Q  = 53;    // ps, latch SA output after SAE (553 ps from WL with a 500 ps strobe)
+    reg [15:0] mem [0:15];
+    integer r, k;
+    // one-hot word line to row index (-1: none or several)
+    function integer row_of(input [15:0] wl);
+        integer i, n; begin
+            row_of = -1; n = 0;
+            for (i = 0; i < 16; i = i + 1) if (wl[i]) begin row_of = i; n = n + 1; end
+            if (n != 1) row_of = -1;
+        end
+    endfunction
+    // reset of the sense amplifiers
+    always @(posedge RST) QB <= 16'h0000;
+    always @(negedge SAE) Q <= 8'h00;
+    // write: the word under the word line takes D while WE is high
+    always @(*) begin
+        r = row_of(WL);
+        if (WE && r >= 0) mem[r] = D;
+    end
+    // read: QB = 1 where the cell stores 0 on BL, T_WL_QB after the word line
+    always @(posedge (|WL)) begin
+        r = row_of(WL);
+        if (!WE && !RST && RSTB && r >= 0) QB <= #(T_WL_QB) ~mem[r];
+        else if (!WE && r < 0) QB <= #(T_WL_QB) 16'hxxxx;
+    end
+    always @(posedge SAE) begin
+        r = row_of(WL);
+        for (k = 0; k < 8; k = k + 1) Q[k] <= #(T_SAE_Q) (r >= 0) ? mem[r][2*k] : 1'bx;
+    end
+endmodule
