@@ -38,8 +38,8 @@ row noflip_mc {
     min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench nsrsa_noflip_mc figure flips
     stage pre reason "" }
 row wl_to_qb {
-    brief "WL-to-QB time <= 2 ns at ss/1.08 V"
-    min {} max 2000 unit ps corners {ss=ss} bench column_read figure t_wl_qb_ps
+    brief "WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff too)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_read figure t_wl_qb_ps
     stage pre reason "" }
 row reset_power {
     brief "reset power <= 40 uW per SA"
