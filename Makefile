@@ -93,8 +93,9 @@ pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + i
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
 
-views: pex ## LEF of every laid-out cell -> views/lef/ (behavioural Verilog: views/array16.v)
+views: pex ## LEF of every laid-out cell -> views/lef/, views/datasheet.md (Verilog: views/array16.v)
 	$(TCLSH) flow/lef.tcl $(LAYOUT_CELLS)
+	$(TCLSH) flow/datasheet.tcl
 
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) ## butterfly and N-curve PNGs -> build/plots/
 	$(TCLSH) flow/plots.tcl

@@ -1,0 +1,16 @@
+#!/usr/bin/env tclsh
+# datasheet.tcl -- views/datasheet.md = views/datasheet.in.md + the measured tables
+# (spec check pre/post, Monte Carlo, access times, layout areas), copied, never typed.
+source [file join [file dirname [info script]] common.tcl]
+set root $obra::root
+proc slurp {f} { if {![file exists $f]} { return "(not measured yet: $f)" }; set h [open $f]; set t [read $h]; close $h; return [string trimright $t] }
+set t [slurp [file join $root views datasheet.in.md]]
+append t "\n\n## Specification table (schematic / extracted)\n\n```\n"
+catch {exec tclsh [file join $root spec check.tcl] -results [file join $root build results] \
+    -post [file join $root build results_post] -stage all -title "pre / post-layout"} spec
+append t [string trimright $spec] "\n```\n"
+append t "\n## Threshold Monte Carlo (500 samples per corner)\n\n```\n[slurp [file join $root reports nsrsa_mc500.txt]]\n```\n"
+append t "\n## Access time, NSR-SA vs latch SA (information)\n\n```\n[slurp [file join $root reports access_3sigma.txt]]\n```\n"
+append t "\n## Layout\n\n```\n[slurp [file join $root reports areas.txt]]\n[slurp [file join $root reports drc.txt]]\n[slurp [file join $root reports lvs.txt]]\n```\n"
+obra::write_atomic [file join $root views datasheet.md] $t
+puts "views/datasheet.md written"
