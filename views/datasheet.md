@@ -59,7 +59,12 @@ child process exited abnormally
 ## Threshold Monte Carlo (500 samples per corner)
 
 ```
-(not measured yet: /work/main/reports/nsrsa_mc500.txt)
+# NSR-SA flip threshold, Monte Carlo (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic
+# chunks of fixed seeds (seed = chunk number), merged; threshold 1000 mV = no flip within 300 mV
+corner  nsamp seeds         mean_mV   sigma_mV     min_mV     max_mV   undef
+tt        500 1..10           89.23      0.783      86.87      91.85       0
+ss        500 1..10           79.43      0.700      77.49      81.88       0
+ff        500 1..10          100.13      0.866      97.71     103.27       0
 ```
 
 ## Access time, NSR-SA vs latch SA (information)
