@@ -130,7 +130,7 @@ check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
 
 faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its check fails
-	$(TCLSH) faults/run.tcl
+	$(TCLSH) faults/run.tcl > $(B)/faults.txt.tmp; rc=$$?; mv $(B)/faults.txt.tmp $(B)/faults.txt; cat $(B)/faults.txt; exit $$rc
 
 test: ## CI short form: ends with "N passed, M failed"
 	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc pattern drc lvs pex 2>&1 | tail -n 40

@@ -64,3 +64,15 @@ proc obra::read_results {path} {
     }
     return $d
 }
+
+# Read a sign-off report of flow/layout.tcl: lines "CELL key value" (or "key value");
+# returns key -> value ('#' lines skipped; a missing file gives an empty dict).
+proc obra::read_report {f} {
+    if {![file exists $f]} { return {} }
+    set h [open $f]; set d {}
+    foreach line [split [read $h] \n] {
+        if {[string index $line 0] eq "#" || [llength $line] < 2} continue
+        dict set d [lindex $line end-1] [lindex $line end]
+    }
+    close $h; return $d
+}

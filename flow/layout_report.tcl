@@ -6,23 +6,13 @@
 source [file join [file dirname [info script]] common.tcl]
 set argv [lassign $argv what]
 if {$what ni {drc lvs area} || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area CELL..." }
-proc figs {f} {
-    if {![file exists $f]} { return {} }
-    set h [open $f]; set d {}
-    foreach line [split [read $h] \n] {
-        if {[string index $line 0] eq "#" || [llength $line] < 2} continue
-        dict set d [lindex $line end-1] [lindex $line end]
-        if {[llength $line] == 3} { dict set d [lindex $line 1] [lindex $line 2] }
-    }
-    close $h; return $d
-}
 set root $obra::root
 set t "# $what sign-off per leaf cell ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]); details in build/<cell>/$what.txt\n"
 set bad 0
 foreach c $argv {
     set f [file join $root build $c $what.txt]
     if {![file exists $f]} { append t [format "%-10s MISSING (no report: tool failure?)\n" $c]; incr bad; continue }
-    set d [figs $f]
+    set d [obra::read_report $f]
     switch $what {
         drc {
             set rules {}
@@ -44,8 +34,8 @@ foreach c $argv {
     }
 }
 if {$what eq "area" && "nsrsa" in $argv && "bitcell" in $argv} {
-    set sa [figs [file join $root build nsrsa area.txt]]
-    set bc [figs [file join $root build bitcell area.txt]]
+    set sa [obra::read_report [file join $root build nsrsa area.txt]]
+    set bc [obra::read_report [file join $root build bitcell area.txt]]
     set err [expr {abs([dict get $sa width_um] - 2*[dict get $bc width_um])}]
     set r "# nsrsa layout figures (build/nsrsa/area.txt, build/bitcell/area.txt)\narea_um2 [dict get $sa area_um2]\npitch_err_um [format %.4f $err]\n"
     foreach d {results results_post} { obra::write_atomic [file join $root build $d nsrsa_layout_tt.txt] $r }

@@ -22,6 +22,9 @@ foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt} {
     set f [file join $root reports $r]
     if {[file exists $f]} { set h [open $f]; append t "\n" [read $h]; close $h }
 }
-append t "\nplanted faults:\n" [sh tclsh [file join $root faults run.tcl]] \n
+# the faults were run by `make faults` (a prerequisite of `make`); their log is read, not re-run
+set ff [file join $root build faults.txt]
+if {[file exists $ff]} { set h [open $ff]; append t "\nplanted faults:\n" [read $h]; close $h } \
+else { append t "\nplanted faults: not run (make faults)\n" }
 obra::write_atomic [file join $root reports summary.txt] $t
 puts -nonewline $t

@@ -115,26 +115,18 @@ t "malformed spec row gives one clear error line" {
 }
 
 # ---- layout sign-off per leaf cell -------------------------------------------------------
-proc figs {f} {
-    set d {}
-    set h [open $f]
-    foreach line [split [read $h] \n] {
-        if {[string index $line 0] ne "#" && [llength $line] == 3} { dict set d [lindex $line 1] [lindex $line 2] }
-    }
-    close $h; return $d
-}
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 foreach c $lcells {
     t "DRC $c: 0 errors (KLayout full deck --no_density, Magic drc(full))" [list apply {{root c} {
         set f [file join $root build $c drc.txt]
         if {![file exists $f]} { return "no DRC report $f" }
-        set d [figs $f]
+        set d [obra::read_report $f]
         expr {[dict get $d drc_errors] == 0 ? "ok" : "klayout [dict get $d drc_klayout], magic [dict get $d drc_magic]"}
     }} $root $c]
     t "LVS $c: netgen and KLayout match, no property errors" [list apply {{root c} {
         set f [file join $root build $c lvs.txt]
         if {![file exists $f]} { return "no LVS report $f" }
-        set d [figs $f]
+        set d [obra::read_report $f]
         expr {[dict get $d lvs_netgen] eq "match" && [dict get $d lvs_klayout] eq "match" && [dict get $d property_errors] == 0 ? "ok" : $d}
     }} $root $c]
     t "PEX $c: extracted netlist with the schematic's subckt line" [list apply {{root c} {
