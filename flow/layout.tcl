@@ -173,12 +173,51 @@ proc write_cdl {in out} {
     }
     obra::write_atomic $out $o
 }
+# Schematic with the subcircuits it instantiates: a cell built from other project cells (array16)
+# gets their cells/<sub>/<sub>.spice prepended (recursively) -> BLD/CELL_sch.spice; a leaf cell's
+# schematic is used as it is.
+proc subckt_uses {file} {
+    set defs {}; set uses {}
+    foreach line [split [string map {"\n+" " "} [read_text $file]] \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $toks 0]] eq ".subckt"} { lappend defs [lindex $toks 1] }
+        if {[regexp -nocase {^x} $line]} {
+            set model ""
+            foreach tk [lrange $toks 1 end] { if {[string first = $tk] >= 0} break; set model $tk }
+            lappend uses $model
+        }
+    }
+    set out {}
+    foreach m [lsort -unique $uses] {
+        if {$m ni $defs && [file exists [file join $obra::root cells $m $m.spice]]} { lappend out $m }
+    }
+    return $out
+}
+proc full_schematic {} {
+    global sch bld cell
+    set subs [subckt_uses $sch]
+    if {![llength $subs]} { return $sch }
+    set done {}
+    while {[llength $subs]} {
+        set m [lindex $subs 0]; set subs [lrange $subs 1 end]
+        if {$m in $done} continue
+        lappend done $m
+        lappend subs {*}[subckt_uses [file join $obra::root cells $m $m.spice]]
+    }
+    set t ""
+    foreach m [lreverse $done] { append t "* ---- cells/$m/$m.spice\n[read_text [file join $obra::root cells $m $m.spice]]\n" }
+    append t "* ---- cells/$cell/$cell.spice\n[read_text $sch]"
+    set f [file join $bld ${cell}_sch.spice]
+    obra::write_atomic $f $t
+    return $f
+}
 proc do_lvs {} {
     global pdk bld cell sch
     need_file $sch "schematic"
+    set ports [subckt_ports $sch $cell]
+    set sch [full_schematic]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
-    set ports [subckt_ports $sch $cell]
     # --- Magic extraction + netgen
     set t0 [clock milliseconds]
     set xd [file join $bld lvs_ext]

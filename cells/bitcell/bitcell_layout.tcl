@@ -55,7 +55,7 @@ obra::rect pdc 1.93 2.04 2.09 2.20   ;# QB
 # --- taps ---
 obra::rect psd 0.95 -0.15 1.81 0.15
 obra::rect psc 1.30 -0.08 1.46 0.08
-obra::rect nsd 1.16 2.48 1.60 2.78
+obra::rect nsd 0.86 2.48 1.90 2.78   ;# wide: with the mirrored row the pSD hole around it is >= 0.25 um2 (pSD.l)
 obra::rect nsc 1.30 2.55 1.46 2.71
 
 # --- metal1 ---

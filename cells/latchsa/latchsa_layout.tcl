@@ -28,8 +28,9 @@ set P30 {0.30 0.30}; set P38 {0.38 0.38}
 
 # --- wells and taps
 obra::rect nwell -0.25 3.55 [expr {$W+0.25}] 6.54
-obra::tapstrip p 0 0.15 $W 0.45
-obra::tapstrip n 0 6.00 $W 6.30
+# contacts kept 0.10 from the cell edges: abutting strips keep the 0.18 contact space (Cnt.b)
+obra::tapstrip p 0 0.15 $W 0.45 0.10
+obra::tapstrip n 0 6.00 $W 6.30 0.10
 
 # --- MT (n, W 1.0), yc 1.52
 set ymt 1.52
