@@ -11,7 +11,7 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -106,6 +106,11 @@ LAYOUT := $(TCLSH) flow/layout.tcl
 build/%.gds:
 	$(LAYOUT) gds $(notdir $*)
 $(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl))
+# the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
+LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
+build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
+build/array16/drc.txt: flow/fill_frame.py
+build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
 # the check scripts write their report and exit 1 on a finding; tests/run.tcl judges the report
 build/%/drc.txt: build/%/$$*.gds
 	-$(LAYOUT) drc $*
@@ -116,12 +121,14 @@ build/%/area.txt: build/%/$$*.gds
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl
 	$(LAYOUT) pex $* && touch $@
 
-drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density) + Magic drc(full) per cell -> reports/drc.txt
+drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> reports/drc.txt
 	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_CELLS)
 lvs: $(foreach c,$(LAYOUT_CELLS),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> reports/lvs.txt
 	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_CELLS)
-pex: $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction -> build/<cell>/<cell>_pex.spice; areas
+pex: $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas
 	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_CELLS)
+array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
+	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 post: pex ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt

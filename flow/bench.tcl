@@ -30,7 +30,8 @@ set deck [file join $obra::root benches $bench.cir]
 obra::corner $corner
 # netlists of our cells: pre-layout schematic, post-layout extraction, or given files
 set nets {}
-foreach cell {nsrsa bitcell precharge wdrv latchsa} {
+# (array16: its own C-only extraction, self-contained; defined first, it replaces the schematic array)
+foreach cell {nsrsa bitcell precharge wdrv latchsa array16} {
     switch -- $netl {
         pre  { set f [file join $obra::root cells $cell $cell.spice] }
         post { set f [file join $obra::root build $cell ${cell}_pex.spice] }

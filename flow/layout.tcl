@@ -104,6 +104,34 @@ proc lyrdb_counts {files} {
     }
     return $d
 }
+# Cells extracted C-only (hierarchical; the RC flow with its coupling fix is for flat leaf cells).
+set conly_cells {array16}
+# Cells checked WITH the deck's density rules (global/window densities), on a filled copy.
+set density_cells {array16}
+proc is_density_rule {r} {
+    regexp {^(AFil\.g\d?|GFil\.g|LBE\.i|Slt\.i|M\d\.[jk]|M\d?Fil\.[hk]|TM[12]\.[cd])$} $r
+}
+# Filled copy BLD/CELL_filled.gds: the kit's filler (libs.tech/klayout/tech/scripts/filler.py, Activ/
+# GatPoly, Metal1-5, TopMetal1-2) fills inside EdgeSeal.holes only, so flow/fill_frame.py puts a
+# temporary EdgeSeal frame around the tile and takes it off again after the fill.
+proc fill_copy {gds} {
+    global pdk bld cell
+    set ff [file join $bld ${cell}_filled.gds]
+    set tmp1 [file join $bld fill_framed.gds]; set tmp2 [file join $bld fill_done.gds]
+    set fr [file join $obra::root flow fill_frame.py]
+    set log [file join $bld fill.log]
+    file delete -force $ff $tmp1 $tmp2
+    set ::env(PDK) ihp-sg13g2
+    if {[catch {
+        exec klayout -b -r $fr -rd mode=add -rd in=$gds -rd out=$tmp1 < /dev/null >& $log
+        exec klayout -n sg13g2 -zz -r [file join $pdk libs.tech klayout tech scripts filler.py] \
+            -rd output_file=$tmp2 $tmp1 < /dev/null >>& $log
+        exec klayout -b -r $fr -rd mode=strip -rd in=$tmp2 -rd out=$ff < /dev/null >>& $log
+    } err]} { obra::die "fill failed: [lindex [split $err \n] 0] (log $log)" }
+    need_file $ff "filled copy"
+    file delete -force $tmp1 $tmp2
+    return $ff
+}
 proc do_drc {} {
     global pdk bld cell
     set gds [file join $bld $cell.gds]
@@ -114,9 +142,13 @@ proc do_drc {} {
     file mkdir $rd
     set log [file join $bld drc_klayout.log]
     set t0 [clock milliseconds]
+    # density cells: the deck with its density rules, on a copy filled by the kit's filler
+    set dens [expr {$cell in $::density_cells}]
+    set dopt [expr {$dens ? {} : {--no_density}}]
+    if {$dens} { set gds [fill_copy $gds] }
     # run_drc.py exits 1 when it finds violations: judge by its report, not the exit code
     catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech drc run_drc.py] \
-               --path=$gds --topcell=$cell --run_dir=$rd --no_density < /dev/null >& $log}
+               --path=$gds --topcell=$cell --run_dir=$rd {*}$dopt < /dev/null >& $log}
     set dbs [glob -nocomplain -directory $rd *.lyrdb]
     if {[llength $dbs] == 0} { obra::die "KLayout DRC wrote no .lyrdb in $rd (log $log)" }
     set tlog [read_text $log]
@@ -135,16 +167,33 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     foreach {- why n} [regexp -all -inline -line {^MAGICDRC (.*) (\d+)$} $t] { dict set md [lindex $why 0] $n }
     set tm [expr {([clock milliseconds]-$t0)/1000.0}]
 
-    set nk 0
-    dict for {r n} $kd { incr nk $n }
-    set txt "# DRC of [relbld]/$cell.gds\n# KLayout kit deck main + maximal (--no_density), [llength $dbs] report(s) in [relbld]/drc_klayout, $tk s\n"
+    set nk 0; set nd 0
+    dict for {r n} $kd { if {[is_density_rule $r]} { incr nd $n } else { incr nk $n } }
+    if {$dens} {
+        set txt "# DRC of [relbld]/$cell.gds\n# KLayout kit deck main + maximal WITH density rules, on the kit-filled copy [relbld]/${cell}_filled.gds, [llength $dbs] report(s) in [relbld]/drc_klayout, $tk s\n"
+    } else {
+        set txt "# DRC of [relbld]/$cell.gds\n# KLayout kit deck main + maximal (--no_density), [llength $dbs] report(s) in [relbld]/drc_klayout, $tk s\n"
+    }
     dict for {r n} $kd { append txt "klayout [list $r] $n\n" }
+    # measured global densities of the failing density rules (from the deck's report)
+    foreach f $dbs {
+        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [read_text $f]] {
+            if {[regexp {<category>'?([^<']+)'?</category>} $body -> r] && [is_density_rule $r]
+                && [regexp {ratio_percent\s*:\s*(\S+)} $body -> v] && [regexp {limit_percent\s*:\s*([^<']+)} $body -> l]} {
+                append txt "# density $r: $v % (limit [string trim $l])\n"
+            }
+        }
+    }
     append txt "# Magic drc(full), $tm s\n"
     dict for {r n} $md { append txt "magic [list $r] $n\n" }
-    append txt "$cell drc_klayout $nk\n$cell drc_magic $nm\n$cell drc_errors [expr {$nk + $nm}]\n"
+    append txt "$cell drc_klayout $nk\n$cell drc_magic $nm\n"
+    # drc_errors: the geometric rules (deck + Magic); the density rules are counted apart
+    # (drc_density): they are global figures of the filled tile, reported, not waived
+    if {$dens} { append txt "$cell drc_density $nd\n" }
+    append txt "$cell drc_errors [expr {$nk + $nm}]\n"
     obra::write_atomic [file join $bld drc.txt] $txt
-    puts "drc $cell: klayout $nk, magic $nm ([relbld]/drc.txt; $tk s + $tm s)"
-    return [expr {$nk + $nm}]
+    puts "drc $cell: klayout $nk[expr {$dens ? ", density $nd" : ""}], magic $nm ([relbld]/drc.txt; $tk s + $tm s)"
+    return [expr {$nk + $nm > 0}]
 }
 
 # ---------------------------------------------------------------- lvs
@@ -355,6 +404,29 @@ proc pex_fix_resext {ext resext} {
     return [list $extra [llength $killed]]
 }
 
+# Hierarchical extraction output made usable next to the leaf netlists: the leaf subcircuits (which
+# carry extra ports for internal nodes coupled at the top) are renamed CELL_<leaf> so they do not
+# clash with build/<leaf>/<leaf>_pex.spice, and an internal node INST/NODE of instance INST (ngspice
+# instance XINST) is named XINST.NODE, i.e. as ngspice names it in the schematic (xa.xr0c0.q).
+proc pex_hier_names {pex cell} {
+    set t [string map {"\n+" " "} [read_text $pex]]
+    set subs {}
+    foreach {- n} [regexp -all -inline -line {^\.subckt (\S+)} $t] { if {$n ne $cell} { lappend subs $n } }
+    set out {}
+    foreach line [split $t \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $toks 0]] eq ".subckt" && [lindex $toks 1] in $subs} {
+            set line [lreplace $line 1 1 ${cell}_[lindex $toks 1]]
+        } elseif {[regexp -nocase {^x} $line] && [lindex $toks end] in $subs} {
+            set line [join [lreplace $toks end end ${cell}_[lindex $toks end]]]
+        }
+        regsub -all {(^|\s)([A-Za-z0-9_]+)/([^\s/]+)(?=\s|$)} $line {\1X\2.\3} line
+        # zero-valued caps (cthresh 0 writes them) are left out
+        if {[regexp {^C\S*\s+\S+\s+\S+\s+0(\.0*)?f?\s*$} $line]} continue
+        lappend out $line
+    }
+    obra::write_atomic $pex [join $out \n]
+}
 proc do_pex {} {
     global bld cell sch
     need_file $sch "schematic"
@@ -364,6 +436,18 @@ proc do_pex {} {
     set pex [file join $bld ${cell}_pex.spice]
     file delete -force $pex
     set t0 [clock milliseconds]
+    set extra {}; set nkilled 0
+    if {$cell in $::conly_cells} {
+        # C-only, hierarchical: every leaf a subcircuit with its own caps, the array-level routing
+        # and cell-to-cell coupling caps at the top
+        magic_run pex "[magic_load]cd [list $xd]
+extract all
+ext2spice lvs
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice subcircuit top on
+ext2spice -o [list $pex]" [file join $bld pex_magic.log]
+    } else {
     magic_run pex "[magic_load]cd [list $xd]
 extract do resistance
 extract all
@@ -392,6 +476,8 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
         if {![regsub -line "^(\\.ends.*)$" $t "[string map {\\ \\\\ & \\&} $add]\\1" t]} { obra::die "pex: no .ends in $pex" }
         obra::write_atomic $pex $t
     }
+    }
+    if {$cell in $::conly_cells} { pex_hier_names $pex $cell }
     # Magic orders the ports by port index; make the header follow the schematic exactly
     set lay [subckt_ports $pex $cell]
     if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }
@@ -407,7 +493,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]
-    puts "pex $cell: [relbld]/${cell}_pex.spice ($nx devices, $nr R, $nc C; coupling caps counted once, $nkilled replaced net(s) restored; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
+    puts "pex $cell: [relbld]/${cell}_pex.spice ($nx devices, $nr R, $nc C; [expr {$cell in $::conly_cells ? "C only, hierarchical" : "coupling caps counted once, $nkilled replaced net(s) restored"}]; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
 
 # ---------------------------------------------------------------- area

@@ -21,7 +21,8 @@ foreach c $argv {
                 if {[string index $line 0] ne "#" && [llength $line] == 2} { lappend rules "[lindex $line 0]=[lindex $line 1]" }
             }
             close $h
-            append t [format "%-10s klayout %3s  magic %3s  total %3s  %s\n" $c [dict get $d drc_klayout] [dict get $d drc_magic] [dict get $d drc_errors] [join $rules " "]]
+            set dn [expr {[dict exists $d drc_density] ? "  density rules failing [dict get $d drc_density] (kit-filled copy)" : ""}]
+            append t [format "%-10s klayout %3s  magic %3s  total %3s  %s%s\n" $c [dict get $d drc_klayout] [dict get $d drc_magic] [dict get $d drc_errors] [join $rules " "] $dn]
             if {[dict get $d drc_errors] != 0} { incr bad }
         }
         lvs {

@@ -21,7 +21,7 @@
 #   left edge   WL<r>, PCB, WE (metal1), SAE (metal3) extended to the pins at x = XL;
 #               RST and RSTB: metal4 verticals joining the metal3 straps of both NSR-SA rows
 #   D<c>, Q<k>  wdrv D pad -> via stack at the pad's right -> metal4 up; latchsa Q -> via stack -> metal4
-#               up; each metal4 ends on its own metal3 track over the bitcell array -> left edge pin
+#               up; each metal4 ends on its own metal3 track (0.55 pitch) over the bottom bitcell rows -> left pin
 #   VSS         metal3 strap across the write-driver row (via2 on every column's VSS metal2, which also
 #               runs through the bitcells) + every row's VSS rail -> metal4 strap on the right
 #   VDD         every row's VDD rail (bitcell VDD rails, precharge, wdrv, latchsa metal1; nsrsa metal3)
@@ -91,14 +91,14 @@ set XRE [expr {$xVSS + 0.5}]
 
 for {set c 0} {$c < $N} {incr c} {
     set x [expr {$c*$P}]
-    for {set r 0} {$r < $N} {incr r} { place bitcell XR${r}C$c $x [expr {$y_arr + $r*$Hb}] [expr {$r % 2}] }
-    place precharge XPC$c $x $y_pc
-    place wdrv XWD$c $x $y_wd
+    for {set r 0} {$r < $N} {incr r} { place bitcell R${r}C$c $x [expr {$y_arr + $r*$Hb}] [expr {$r % 2}] }
+    place precharge PC$c $x $y_pc
+    place wdrv WD$c $x $y_wd
     if {$c % 2 == 0} {
-        place nsrsa XSA$c $x $y_nse
-        place latchsa XLS[expr {$c/2}] $x $y_ls
+        place nsrsa SA$c $x $y_nse
+        place latchsa LS[expr {$c/2}] $x $y_ls
     } else {
-        place nsrsa XSA$c $x $y_nso 1
+        place nsrsa SA$c $x $y_nso 1
     }
 }
 select clear
@@ -152,7 +152,7 @@ foreach {name xv} [list RST $xRST RSTB $xRSTB] {
 }
 
 # ---- D<c> and Q<k>: via stacks to metal4 verticals, metal3 tracks over the array to the left edge
-# tracks: D0..D15 then Q0..Q7, evenly over the bitcell rows
+# tracks: D0..D15 then Q0..Q7 over the bottom bitcell rows
 set sigs {}
 for {set c 0} {$c < $N} {incr c} {
     set p [pinat wdrv D [expr {$c*$P}] $y_wd]
@@ -175,11 +175,12 @@ for {set k 0} {$k < $N/2} {incr k} {
     obra::via 3 $xs $ys $P38 $P38
     lappend sigs Q$k $xs $ys
 }
-set ntr [expr {[llength $sigs]/3}]
-set pitch [expr {($N*$Hb - 1.0) / $ntr}]
+# tracks packed at 0.55 pitch over the bottom rows (short metal4 risers; the rest of the array is
+# left free for metal fill)
+set pitch 0.55
 set i 0
 foreach {name xs ys} $sigs {
-    set yt [expr {$y_arr + 0.5 + ($i + 0.5)*$pitch}]
+    set yt [expr {$y_arr + 0.5 + $i*$pitch}]
     obra::vw 4 $xs $ys $yt 0.24
     obra::via 3 $xs $yt $P38 $P38
     obra::rect metal3 $XL [expr {$yt-0.12}] $xs [expr {$yt+0.12}]
