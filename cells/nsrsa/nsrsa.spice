@@ -31,8 +31,8 @@ XC1_12 A BL cap_cmim w=1.16u l=1.16u
 XC1_13 A BL cap_cmim w=1.16u l=1.16u
 XC1_14 A BL cap_cmim w=1.16u l=1.16u
 XC1_15 A BL cap_cmim w=1.16u l=1.16u
-XM1  X A VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
-XM2  X A VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
+XM1  X A VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
+XM2  X A VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1
 XMR1 A RSTB X VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMR1N A RST X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XC2_01 X B cap_cmim w=1.16u l=1.16u
@@ -52,7 +52,7 @@ XCD_1 A A cap_cmim w=1.16u l=1.16u
 XCD_2 A A cap_cmim w=1.16u l=1.16u
 XCD_3 A A cap_cmim w=1.16u l=1.16u
 XCD_4 A A cap_cmim w=1.16u l=1.16u
-XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.6u ng=1
+XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM6  QB D1 QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM8  QB Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM9  QB D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -59,13 +59,13 @@ obra::tapstrip n 0.63 30.22 4.89 30.52
 obra::rect nwell 0.39 21.82 5.13 24.30                       ;# NA
 obra::tapstrip n 0.63 22.80 4.89 23.10
 
-# --- RP1 (n yc 27.45, p yc 29.40)
-set yn1 27.45; set yp1 29.40
+# --- RP1 (n yc 27.45, p yc 29.30)
+set yn1 27.45; set yp1 29.30
 set n1 [obra::chain n 0.75 $yn1 {
-    {Y 0.37} {X 0.13 0.30} {A 0.44} {RST 0.13 0.15} {X 0.70} {A 0.25 0.15}
+    {Y 0.37} {X 0.13 0.30} {A 0.44} {RST 0.13 0.15} {X 0.70} {A 0.25 0.30}
     {VSS 0.60} {B 0.25 0.15} {Y 0.60} {RST 0.13 0.50} {B 0.37}}]
 set p1 [obra::chain p 1.32 $yp1 {
-    {A 0.37} {RSTB 0.13 0.50} {X 0.70} {A 0.25 0.30}
+    {A 0.37} {RSTB 0.13 0.50} {X 0.70} {A 0.25 0.60}
     {VDD 0.60} {B 0.25 0.30} {Y 0.60} {RSTB 0.13 0.15} {B 0.37}}]
 # shared gates A (x 2.52-2.77) and B (3.37-3.62): poly through the gap
 obra::rect poly 2.52 27.50 2.77 29.40
@@ -95,14 +95,14 @@ obra::vw 1 3.07 $yp1 30.45 0.16
 # --- RP2 (p yc 23.60 below, n yc 25.10 above)
 set yp2 23.60; set yn2 25.10
 set p2 [obra::chain p 0.97 $yp2 {
-    {D 0.37} {D1 1.00 0.30} {VDD 0.44} {Y 0.60 0.30} {QP 0.44} {D1 0.13 0.30} {QB 0.50}}]
+    {D 0.37} {D1 1.00 0.30} {VDD 0.675} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
 set n2 [obra::chain n 0.97 $yn2 {
     {D 0.37} {D1 1.00 0.15} {VSS 0.675} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
-# shared gate poly through the gap: D1 col1 1.34-2.34, Y col2 (p 2.78-3.38, n 3.015-3.145),
+# shared gate poly through the gap: D1 col1 1.34-2.34, Y col2 3.015-3.145 (M5 and M8 aligned),
 # D1 col3 3.82-3.95
 obra::rect poly 1.34 23.70 2.34 25.00
 obra::rect poly 3.82 23.70 3.95 25.00
-obra::rect poly 2.78 23.70 3.38 24.35
+obra::rect poly 3.015 23.70 3.145 24.35
 obra::rect poly 3.015 24.30 3.145 25.00
 obra::pcont 1.84 24.02
 obra::pcont 3.885 24.02
@@ -114,8 +114,8 @@ obra::vw 1 4.30 $yp2 24.50 0.16
 obra::hw 1 3.4825 4.30 24.50 0.16
 obra::vw 1 3.4825 24.50 $yn2 0.16
 # VDD down to the n-tap, VSS up to the strip
-obra::vw 1 2.56 22.95 $yp2 0.16
-obra::rect metal1 3.45 23.45 3.75 23.75              ;# QP contact pad (min area)
+obra::vw 1 2.6775 22.95 $yp2 0.16
+obra::rect metal1 3.3325 23.45 3.6325 23.75          ;# QP contact pad (min area)
 obra::vw 1 2.6775 $yn2 25.95 0.16
 obra::vw 1 4.30 $yn2 25.95 0.16
 
