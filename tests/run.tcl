@@ -117,7 +117,8 @@ t "malformed spec row gives one clear error line" {
 # ---- layout sign-off per leaf cell -------------------------------------------------------
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 foreach c $lcells {
-    t "DRC $c: 0 errors (KLayout full deck --no_density, Magic drc(full))" [list apply {{root c} {
+    set what [expr {$c eq "array16" ? "KLayout full deck with density on the kit-filled copy: geometric rules; Magic drc(full)" : "KLayout full deck --no_density, Magic drc(full)"}]
+    t "DRC $c: 0 errors ($what)" [list apply {{root c} {
         set f [file join $root build $c drc.txt]
         if {![file exists $f]} { return "no DRC report $f" }
         set d [obra::read_report $f]
@@ -134,8 +135,12 @@ foreach c $lcells {
         if {![file exists $f]} { return "no $f" }
         set h [open $f]; set t [read $h]; close $h
         set h [open [file join $root cells $c $c.spice]]; set s [read $h]; close $h
-        regexp -line -nocase {^\.subckt\s+.*$} $t pl; regexp -line -nocase {^\.subckt\s+.*$} $s sl
-        expr {[string tolower [string trim $pl]] eq [string tolower [string trim $sl]] ? "ok" : "'$pl' vs '$sl'"}
+        # the .subckt line of the cell itself, continuation lines joined (array16's netlists also
+        # define the leaf cells and wrap the long port list)
+        set pl ""; set sl ""
+        regexp -line -nocase "^\\.subckt\\s+$c\\s.*\$" [string map {"\n+" " "} $t] pl
+        regexp -line -nocase "^\\.subckt\\s+$c\\s.*\$" [string map {"\n+" " "} $s] sl
+        expr {$pl ne "" && [string tolower [regexp -all -inline {\S+} $pl]] eq [string tolower [regexp -all -inline {\S+} $sl]] ? "ok" : "'$pl' vs '$sl'"}
     }} $root $c]
 }
 
