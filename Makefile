@@ -110,6 +110,11 @@ build/%.gds:
 $(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl))
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
+# cells that drc/lvs/pex cover: all of them; `make test` leaves the array out unless TEST_ARRAY=1
+# (array sign-off ~1m50 + its two planted faults ~1m45 on 2 cores, on top of a test run that is
+# already far above 10 minutes of simulation)
+TEST_ARRAY ?= 0
+LAYOUT_SET ?= $(LAYOUT_CELLS)
 build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
 build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
@@ -123,12 +128,12 @@ build/%/area.txt: build/%/$$*.gds
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl
 	$(LAYOUT) pex $* && touch $@
 
-drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> reports/drc.txt
-	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_CELLS)
-lvs: $(foreach c,$(LAYOUT_CELLS),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> reports/lvs.txt
-	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_CELLS)
-pex: $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas
-	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_CELLS)
+drc: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> reports/drc.txt
+	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_SET)
+lvs: $(foreach c,$(LAYOUT_SET),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> reports/lvs.txt
+	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_SET)
+pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas
+	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_SET)
 array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 post: pex ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
@@ -141,9 +146,10 @@ check: ## hold the measured figures against spec/table.tcl
 faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl > $(B)/faults.txt.tmp; rc=$$?; mv $(B)/faults.txt.tmp $(B)/faults.txt; cat $(B)/faults.txt; exit $$rc
 
-test: ## CI short form: ends with "N passed, M failed"
-	-@$(MAKE) -k -j$(JOBS) --no-print-directory check-tools sim mc pattern drc lvs pex 2>&1 | tail -n 40
-	$(TCLSH) tests/run.tcl
+test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
+	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	  check-tools sim mc pattern drc lvs pex 2>&1 | tail -n 40
+	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/
 	rm -rf $(B)

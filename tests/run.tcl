@@ -116,6 +116,10 @@ t "malformed spec row gives one clear error line" {
 
 # ---- layout sign-off per leaf cell -------------------------------------------------------
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
+# the array tile only with OBRA_TEST_ARRAY=1 (make test TEST_ARRAY=1; `make test` sets 0)
+if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"} {
+    set lcells [lsearch -all -inline -not -exact $lcells array16]
+}
 foreach c $lcells {
     set what [expr {$c eq "array16" ? "KLayout full deck with density on the kit-filled copy: geometric rules; Magic drc(full)" : "KLayout full deck --no_density, Magic drc(full)"}]
     t "DRC $c: 0 errors ($what)" [list apply {{root c} {
