@@ -32,6 +32,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
 | `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`) |
 | `cells/array16/` | `gen_array16.tcl` writes `array16.spice`: 16×16 bitcells, per column precharge, wdrv, nsrsa; latchsa per column pair |
+| `cells/array16/array16_layout.tcl` | the array tile (55.0 × 109.96 µm), leaf cells placed by pitch; even-column NSR-SAs below the bitlines, odd-column ones (flipped) above; `make array-layout` (DRC with density on a kit-filled copy, LVS, C-only extraction), render `build/plots/array16.png` |
 
 ### `array16` ports (in order)
 `WL0..WL15 D0..D15 QB0..QB15 Q0..Q7 BL0..BL15 BLB0..BLB15 PCB WE RST RSTB SAE VDD VSS` —
@@ -58,6 +59,8 @@ Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and lat
 benches over corners and mismatch; 16×16 schematic array pattern test; all leaf-cell layouts DRC/LVS
 clean with extraction; planted faults (reset polarity, X–Y short, C1 open, MiM spacing, guard ring,
 M7 size, weak bitcell).
-Open: post-layout WL-to-QB at ss (2.8 ns against 2 ns, needs a circuit change), the array layout
-tiling and its sign-off, views (LEF, Liberty, Verilog, symbol, datasheet; `views/datasheet.in.md` is
+Array tile: DRC 0 (kit deck geometric rules, Magic drc(full)), LVS match (netgen, KLayout deep), corner-word
+pattern passes on the C-only extraction at tt/ss/ff (`tclsh flow/bench.tcl array_pattern tt -netlist post`).
+Open: the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
+kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach), post-layout WL-to-QB at ss, views (LEF, Liberty, Verilog, symbol, datasheet; `views/datasheet.in.md` is
 the draft). Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.
