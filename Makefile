@@ -31,6 +31,9 @@ hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, an
 # ---- NSR-SA benches (pre-layout) -------------------------------------------
 $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
+TRST  ?= 3n
+$(R)/nsrsa_wthreshold_%.txt: benches/nsrsa_wthreshold.cir $(CELLNETS)
+	$(BENCH) nsrsa_wthreshold $* -param trst=$(TRST) -netlist $(NET) -out $@
 $(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
 	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
 $(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)
@@ -56,7 +59,7 @@ $(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(CELLNETS)
 $(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
 	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 
-SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
+SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_wthreshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
                  $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
                $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt \
                $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/bitcell_butterfly_$(c).txt \

@@ -21,6 +21,10 @@ row threshold {
     brief "BL discharge that flips the output 60-120 mV"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_threshold figure thr_mv
     stage pre reason "" }
+row threshold_write {
+    brief "(same row) BL discharge that flips the output 60-120 mV, read after a full-swing write, reset released t_RST = 3 ns after BL is restored"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_wthreshold figure thr_w_mv
+    stage pre reason "" }
 row threshold_sigma {
     brief "sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
     min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_mc figure thr_sigma_mv
