@@ -140,6 +140,10 @@ foreach c {tt ss ff} {
     say "   sigma: M7 [f [expr {$s_m7*1e3}]] mV, CK/C1 ratio [f [expr {$s_cap*1e3}]] mV, switch injection [f [expr {$s_inj*1e3}]] mV -> [f [expr {$sig*1e3}]] mV"
     say "   noise: kT/C frozen on A at release, BL-referred = [f [expr {$s_ktc*1e6}]] uV rms"
     say "   reset power = I_DD(reset) * VDD = [f $p] uW (two self-biased inverters)"
+    set taur [expr {($C1+$CA)/($gm1+$gm2)}]
+    dict set rows $c taur $taur
+    say "   reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:"
+    say "      tau_rst >= (C1+C_A)/(gm1+gm2) = [f [expr {$taur*1e12}]] ps (switch resistance adds to it; nsrsa_wthreshold measures it)"
     say "   read current [f [expr {$ir*1e6}]] uA: BL slews V_thr = [f [expr {$vthr*1e3}]] mV in C_BL*V_thr/I = [f [expr {$tbl*1e12}]] ps; SA ~ 3*tau + 150 ps = [f [expr {$tsa*1e12}]] ps"
 }
 set Att [dict get $rows tt A]
@@ -162,17 +166,22 @@ lassign [wl XM1] w1 l1; lassign [wl XM2] w2 l2
 say "== sizing choices =="
 say "M1/M2 = [wl XM1] / [wl XM2] (W L um): Wp/Wn = [f [expr {$w2/$w1}]] puts V_M near VDD/2 - 0.07 V (measured [f [dict get $op tt va]] V at tt):"
 say "   V_M = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/beta_p); low V_M keeps M7 (gate X = V_M) below its Vth at reset."
-say "   L = $l1 um sets the reset current: P = 2*I_trip*VDD must stay < 40 uW at ff/1.32 V (predicted [f [dict get $rows ff p]] uW)."
+say "   L = $l1 um sets the reset current: P = I_DD*VDD of both inverters must stay < 40 uW at ff/1.32 V (predicted [f [dict get $rows ff p]] uW)."
+say "   W: inverter 1 is twice inverter 2. A write swings BL by VDD and C1 kicks A by ~1 V during reset; A must be back"
+say "   at V_M before release, or the stored offset is wrong and the next read needs a larger discharge. At ss"
+say "   tau_rst = [f [expr {[dict get $rows ss taur]*1e12}]] ps; with inverter 1 at half this width (tau twice as long) the post-layout read after a"
+say "   write needed ~290 mV at ss with 1.3 ns of reset after the precharge. Doubling inverter 1 costs ~8 uW at ff."
 lassign [wl XMR1] wr1 lr1; lassign [wl XMR1N] wr1n lr1n
 say "Reset switches: MR1 pmos [wl XMR1] (A-X, gate RSTB) with a [wl XMR1N] nmos partner; MR2 nmos [wl XMR2] (B-Y, gate RST)"
 say "   with a [wl XMR2P] pmos partner. Alone, a minimum pmos passing V_M = [f [dict get $op ss va]] V at ss has |VGS| = V_M under"
 say "   a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset."
 say "   The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection"
 say "   keeps the paper's polarity (A up, B down)."
-say "M3/M4 = M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper)."
+say "M3/M4 = [wl XM3] / [wl XM4], the same ratio as M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper)."
 say "C2 = [f [expr {$C2*1e15}]] fF >> C_B (~[f [expr {([dict get $op tt xm3.cgg]+[dict get $op tt xm4.cgg])*1e15}]] fF) so X couples to B with >85 %."
 say "M7 = [wl XM7]: off at VGS = 0 (Vth [f [dict get $op tt xm7.vth]] V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low."
-say "M5 = [wl XM5] (pmos, weak) with M8 = [wl XM8]: output trip below V_M so QB stays low until Y regenerates."
+say "M5 = [wl XM5] (pmos) with M8 = [wl XM8]: output trip below V_M so QB stays low until Y regenerates; M6/M9"
+say "   (gate D1) hold QB low through reset. M5 was 0.3/0.6 um: QB then took ~0.65 ns to rise at ss after Y fell."
 say ""
 say "== 6T bitcell (sizes: [dict get $bc src]) =="
 set cr [expr {([dict get $bc wpd]/[dict get $bc lpd])/([dict get $bc wpg]/[dict get $bc lpg])}]

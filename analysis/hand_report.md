@@ -13,62 +13,73 @@ conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the
 chain returns to its stored trip point gives the BL discharge that flips QB:
    V_thr = VDD * CK / C1 + V_inj      (independent of C_A and of the inverter gains)
    V_inj: net channel charge of the reset pair (MR1 0.5 um pmos - MR1N 0.15 um nmos) released onto A,
-   half of Cgg*(VDD - V_M): (0.154 - 0.0902) fF * 0.664 V / 2 / C1 = 0.644 mV
-   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = 13.4; 15 units are drawn,
+   half of Cgg*(VDD - V_M): (0.177 - 0.0871) fF * 0.645 V / 2 / C1 = 0.879 mV
+   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = 13.5; 15 units are drawn,
    leaving ~10 mV for the injection this estimate leaves out (gate overlap of MR1/MR2, D1 feed-through
    onto A via the M6/M9 gates); nsrsa_threshold measures the total and the table holds it.
-   drawn: V_thr = 80.6 mV at 1.2 V; 72.6 mV at 1.08 V, 88.6 mV at 1.32 V
+   drawn: V_thr = 80.9 mV at 1.2 V; 72.9 mV at 1.08 V, 88.9 mV at 1.32 V
 
 -- corner tt (VDD 1.20 V, 27 C) --
-   inverter 1 trip point V_M = 0.536 V; gm1+gm2 = 62.9 uS, gds1+gds2 = 2.32 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 27.1; offset factor gm*ro + (gm*ro)^2 = 761
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.15 fF; C1 coupling C1/(C1+C_A) = 0.913
-   sigma: M7 0.0284 mV, CK/C1 ratio 0.712 mV, switch injection 0.0268 mV -> 0.713 mV
-   noise: kT/C frozen on A at release, BL-referred = 371 uV rms
-   reset power = I_DD(reset) * VDD = 9.63 uW (two self-biased inverters)
-   read current 60 uA: BL slews V_thr = 80.6 mV in C_BL*V_thr/I = 80.6 ps; SA ~ 3*tau + 150 ps = 391 ps
+   inverter 1 trip point V_M = 0.555 V; gm1+gm2 = 109 uS, gds1+gds2 = 4.11 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 26.6; offset factor gm*ro + (gm*ro)^2 = 736
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.8 fF; C1 coupling C1/(C1+C_A) = 0.897
+   sigma: M7 0.0299 mV, CK/C1 ratio 0.712 mV, switch injection 0.0289 mV -> 0.713 mV
+   noise: kT/C frozen on A at release, BL-referred = 374 uV rms
+   reset power = I_DD(reset) * VDD = 13.2 uW (two self-biased inverters)
+   reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
+      tau_rst >= (C1+C_A)/(gm1+gm2) = 337 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
+   read current 60 uA: BL slews V_thr = 80.9 mV in C_BL*V_thr/I = 80.8 ps; SA ~ 3*tau + 150 ps = 288 ps
 -- corner ss (VDD 1.08 V, 125 C) --
-   inverter 1 trip point V_M = 0.498 V; gm1+gm2 = 32.9 uS, gds1+gds2 = 1.15 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 28.5; offset factor gm*ro + (gm*ro)^2 = 843
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.07 fF; C1 coupling C1/(C1+C_A) = 0.915
-   sigma: M7 0.0256 mV, CK/C1 ratio 0.641 mV, switch injection 0.0193 mV -> 0.642 mV
-   noise: kT/C frozen on A at release, BL-referred = 426 uV rms
-   reset power = I_DD(reset) * VDD = 3.95 uW (two self-biased inverters)
-   read current 31.3 uA: BL slews V_thr = 72.6 mV in C_BL*V_thr/I = 139 ps; SA ~ 3*tau + 150 ps = 603 ps
+   inverter 1 trip point V_M = 0.51 V; gm1+gm2 = 59.8 uS, gds1+gds2 = 2.35 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 25.4; offset factor gm*ro + (gm*ro)^2 = 673
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.65 fF; C1 coupling C1/(C1+C_A) = 0.901
+   sigma: M7 0.0326 mV, CK/C1 ratio 0.641 mV, switch injection 0.0214 mV -> 0.642 mV
+   noise: kT/C frozen on A at release, BL-referred = 430 uV rms
+   reset power = I_DD(reset) * VDD = 5.7 uW (two self-biased inverters)
+   reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
+      tau_rst >= (C1+C_A)/(gm1+gm2) = 614 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
+   read current 31.3 uA: BL slews V_thr = 72.9 mV in C_BL*V_thr/I = 139 ps; SA ~ 3*tau + 150 ps = 399 ps
 -- corner ff (VDD 1.32 V, -40 C) --
-   inverter 1 trip point V_M = 0.576 V; gm1+gm2 = 114 uS, gds1+gds2 = 4.89 uS
-   gm*ro = (gm1+gm2)/(gds1+gds2) = 23.3; offset factor gm*ro + (gm*ro)^2 = 565
-   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.23 fF; C1 coupling C1/(C1+C_A) = 0.911
-   sigma: M7 0.0383 mV, CK/C1 ratio 0.784 mV, switch injection 0.038 mV -> 0.785 mV
-   noise: kT/C frozen on A at release, BL-referred = 327 uV rms
-   reset power = I_DD(reset) * VDD = 25 uW (two self-biased inverters)
-   read current 100 uA: BL slews V_thr = 88.6 mV in C_BL*V_thr/I = 53 ps; SA ~ 3*tau + 150 ps = 285 ps
+   inverter 1 trip point V_M = 0.603 V; gm1+gm2 = 193 uS, gds1+gds2 = 7.68 uS
+   gm*ro = (gm1+gm2)/(gds1+gds2) = 25.2; offset factor gm*ro + (gm*ro)^2 = 659
+   C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.94 fF; C1 coupling C1/(C1+C_A) = 0.893
+   sigma: M7 0.0335 mV, CK/C1 ratio 0.784 mV, switch injection 0.0384 mV -> 0.785 mV
+   noise: kT/C frozen on A at release, BL-referred = 330 uV rms
+   reset power = I_DD(reset) * VDD = 33 uW (two self-biased inverters)
+   reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
+      tau_rst >= (C1+C_A)/(gm1+gm2) = 191 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
+   read current 100 uA: BL slews V_thr = 88.9 mV in C_BL*V_thr/I = 53.2 ps; SA ~ 3*tau + 150 ps = 230 ps
 == route: how the 60..120 mV threshold is reached ==
 Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset
-point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.738 mV at tt
-(Vth7 = 0.513 V, A = gm*ro = 27.1): far below 60 mV; the residual threshold is then set by reset-switch
+point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.777 mV at tt
+(Vth7 = 0.513 V, A = gm*ro = 26.6): far below 60 mV; the residual threshold is then set by reset-switch
 injection (a few mV), as the probe in the milestone issue found. Routes considered:
- a) lower-gain inverters: 90 mV needs A + A^2 = Vth7/(0.09 V * att) = 6.24 -> A = 2.05;
+ a) lower-gain inverters: 90 mV needs A + A^2 = Vth7/(0.09 V * att) = 6.35 -> A = 2.07;
     an inverter of gain ~2 no longer amplifies, regeneration and offset storage lose their point. Rejected.
  b) skewing the reset X/Y voltages (ratios or the paper's trim currents): a skew dV_XY moves the
-    threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = 62.5 V > VDD. Rejected (kept as a trim for the next release).
+    threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = 59.4 V > VDD. Rejected (kept as a trim for the next release).
  c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the brief's figure is reachable. Rejected.
  d) offset-compensated charge step (chosen): V_thr = VDD*CK/C1, set by a capacitor ratio, tracking VDD,
     independent of gain; the inverters keep their high gain and stored offsets.
 
 == sizing choices ==
-M1/M2 = 0.15 0.25 / 0.3 0.25 (W L um): Wp/Wn = 2 puts V_M near VDD/2 - 0.07 V (measured 0.536 V at tt):
+M1/M2 = 0.3 0.25 / 0.6 0.25 (W L um): Wp/Wn = 2 puts V_M near VDD/2 - 0.07 V (measured 0.555 V at tt):
    V_M = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/beta_p); low V_M keeps M7 (gate X = V_M) below its Vth at reset.
-   L = 0.25 um sets the reset current: P = 2*I_trip*VDD must stay < 40 uW at ff/1.32 V (predicted 25 uW).
+   L = 0.25 um sets the reset current: P = I_DD*VDD of both inverters must stay < 40 uW at ff/1.32 V (predicted 33 uW).
+   W: inverter 1 is twice inverter 2. A write swings BL by VDD and C1 kicks A by ~1 V during reset; A must be back
+   at V_M before release, or the stored offset is wrong and the next read needs a larger discharge. At ss
+   tau_rst = 614 ps; with inverter 1 at half this width (tau twice as long) the post-layout read after a
+   write needed ~290 mV at ss with 1.3 ns of reset after the precharge. Doubling inverter 1 costs ~8 uW at ff.
 Reset switches: MR1 pmos 0.5 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner; MR2 nmos 0.5 0.13 (B-Y, gate RST)
-   with a 0.15 0.13 pmos partner. Alone, a minimum pmos passing V_M = 0.498 V at ss has |VGS| = V_M under
+   with a 0.15 0.13 pmos partner. Alone, a minimum pmos passing V_M = 0.51 V at ss has |VGS| = V_M under
    a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset.
    The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection
    keeps the paper's polarity (A up, B down).
-M3/M4 = M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
+M3/M4 = 0.15 0.25 / 0.3 0.25, the same ratio as M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
 C2 = 4.41 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
 M7 = 0.3 0.13: off at VGS = 0 (Vth 0.513 V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low.
-M5 = 0.3 0.6 (pmos, weak) with M8 = 0.6 0.13: output trip below V_M so QB stays low until Y regenerates.
+M5 = 0.3 0.13 (pmos) with M8 = 0.6 0.13: output trip below V_M so QB stays low until Y regenerates; M6/M9
+   (gate D1) hold QB low through reset. M5 was 0.3/0.6 um: QB then took ~0.65 ns to rise at ss after Y fell.
 
 == 6T bitcell (sizes: cells/bitcell/bitcell.spice) ==
 PG 0.30/0.13, PD 0.60/0.13, PU 0.15/0.13 um: cell ratio (W/L) = 2, pull-up ratio (W/L) = 0.5
@@ -76,21 +87,21 @@ Lecture formula (poly-load cell, all devices saturated): SNM = (sqrt(g)-1)/(sqrt
    with g = 2, Vth = 0.513 V it gives -105 mV: the form assumes a resistive load, not the
    PMOS pull-up of a CMOS 6T cell, so it is not used. Instead (read-disturb estimate):
    V_read (Q during read, PG+PD stack op at tt) = 0.131 V; cell inverter trip V_M = (VDD-|Vtp|+r Vtn)/(1+r),
-   r = sqrt(3 (W/L)pd/(W/L)pu) = 3.46 -> V_M = 0.578 V; read SNM ~ (V_M - V_read)/2 = 223 mV (>= 150 mV).
+   r = sqrt(3 (W/L)pd/(W/L)pu) = 3.46 -> V_M = 0.58 V; read SNM ~ (V_M - V_read)/2 = 224 mV (>= 150 mV).
    The butterfly bench (benches/bitcell_butterfly.cir) gives the figure that is held against the table.
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
-threshold (mV)           60..120            80.6       72.6       88.6      
+threshold (mV)           60..120            80.9       72.9       88.9      
 sigma threshold (mV)     <= 15              0.713      0.642      0.785     
-offset factor            -                  761        843        565       
-noise kT/C (uV rms)      -                  371        426        327       
-reset power (uW)         <= 40              9.63       3.95       25        
-WL-to-QB (ps)            <= 2000 at ss      80.6       139        53        
+offset factor            -                  736        673        659       
+noise kT/C (uV rms)      -                  374        430        330       
+reset power (uW)         <= 40              13.2       5.7        33        
+WL-to-QB (ps)            <= 2000 at ss      80.8       139        53.2      
 SA area estimate: 22 unit caps (C1, C2, CK, dummies) in a 3 x 8 common-centroid array at
    1.76 um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of
    height for 23 devices and the guard ring: ~ 125 um2 (limit 150).
-(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 742 ps)
+(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 539 ps)
 
 Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
 ```
