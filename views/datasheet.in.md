@@ -21,8 +21,11 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
   BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
-- After a write (full BL swing) keep reset asserted long enough for node A to re-settle
-  (see `column_read`: 3.2 ns of reset after the write is used at all corners).
+- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
+  re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
+  (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
+  with less reset at ss the stored offset is wrong and the read needs a larger discharge
+  (`make TRST=1.5n sim` shows it). `column_read` leaves 3.2 ns of reset after the write ends.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
@@ -32,6 +35,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | gm·ro | higher-gain, multi-Vt choices | single lv device flavour, gm·ro ≈ 25–35 | SG13G2 offers one low-voltage Vt; no multi-Vt devices |
 | storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 15, CK = 1, C2 = 2, 6 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
 | reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.5 µm device dominates injection, so the polarity that opposes regeneration is kept |
+| inverters | sized for speed at low power | inverter 1 (M1/M2 0.3/0.6 µm, L 0.25) twice inverter 2 | reset settling after a write: tau ≥ (C1+C_A)/gm ≈ 0.6 ns at ss; at equal sizes the post-layout WL-to-QB at ss was 2.8 ns |
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
 
