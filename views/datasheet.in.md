@@ -25,7 +25,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
   (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
   with less reset at ss the stored offset is wrong and the read needs a larger discharge
-  (`make TRST=1.5n sim` shows it). `column_read` leaves 3.2 ns of reset after the write ends.
+  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). `column_read` leaves 3.2 ns of reset after the write ends.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
