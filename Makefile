@@ -34,6 +34,8 @@ $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 TRST  ?= 3n
 $(R)/nsrsa_wthreshold_%.txt: benches/nsrsa_wthreshold.cir $(CELLNETS)
 	$(BENCH) nsrsa_wthreshold $* -param trst=$(TRST) -netlist $(NET) -out $@
+$(R)/nsrsa_threshold_floating_%.txt: benches/nsrsa_threshold_floating.cir $(CELLNETS)
+	$(BENCH) nsrsa_threshold_floating $* -param trst=3.2n -param tpc=-0.2n -netlist $(NET) -out $@
 $(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
 	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
 $(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)
@@ -67,8 +69,9 @@ SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_w
 MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) \
                $(R)/bitcell_snm_mc_tt.txt
 MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
+FLOAT_INFO  := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_floating_$(c).txt)
 
-sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+sim: $(SIM_RESULTS) $(FLOAT_INFO) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)

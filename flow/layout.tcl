@@ -489,7 +489,19 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
         obra::write_atomic $pex $t
         set fixed 1
     }
+    # A cell without its own substrate tap (precharge: nwell only) leaves the substrate as an
+    # unnamed node (w_N_M#) tied to nothing but capacitors: a floating node that made the DC
+    # operating point singular in some MC samples. The substrate is ground: name it 0.
     set t [read_text $pex]
+    set nsub 0
+    foreach n [lsort -unique [regexp -all -inline {\mw_[0-9n]+_[0-9n]+#} $t]] {
+        set uses [regexp -all -line -inline "^\\S+ .*[string map {# \\#} $n]" $t]
+        if {[llength [lsearch -all -not -regexp $uses {^C}]] == 0} {
+            regsub -all "(\\s)[string map {# \\#} $n](\\s|$)" $t {\10\2} t
+            incr nsub
+        }
+    }
+    if {$nsub} { obra::write_atomic $pex $t }
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]

@@ -186,6 +186,11 @@ t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mar
     puts $out
     expr {$rc == 0 && ![string match "*not run*" $out] ? "ok" : "access report incomplete: $out"}
 }
+t "threshold with the bitline floating, as in the column (information, not a pass mark: see README)" {
+    lassign [run tclsh [file join $root flow floating_report.tcl] [file join $root build results] [file join $root build floating.txt]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : "floating-BL report incomplete: $out"}
+}
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out
     puts $out

@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# floating_report.tcl RESULTS OUT -- information (not a spec row): the NSR-SA threshold with the
+# bitline floating, as in the column (benches/nsrsa_threshold_floating.cir), beside the spec
+# row's figure with BL driven through 1 kohm (nsrsa_threshold). Exit 1 if a figure is missing.
+source [file join [file dirname [info script]] common.tcl]
+lassign $argv res out
+if {$out eq ""} { obra::die "usage: floating_report.tcl RESULTS OUT" }
+set txt "# NSR-SA threshold, BL floating (column: precharge off 0.2 ns before release, read 1.1 ns after,\n"
+append txt "# after a write, t_RST 3.2 ns) vs BL driven (spec row threshold). Information only; see README.\n"
+append txt [format "%-6s %16s %16s %8s\n" corner "driven (mV)" "floating (mV)" ratio]
+set miss 0
+foreach c {tt ss ff} {
+    set a [file join $res nsrsa_threshold_$c.txt]; set b [file join $res nsrsa_threshold_floating_$c.txt]
+    if {![file exists $a] || ![file exists $b]} { append txt "$c not run\n"; incr miss; continue }
+    set d [dict get [obra::read_results $a] thr_mv]; set f [dict get [obra::read_results $b] thr_w_mv]
+    append txt [format "%-6s %16.1f %16.1f %8.2f\n" $c $d $f [expr {$f/$d}]]
+}
+obra::write_atomic $out $txt
+puts -nonewline $txt
+exit [expr {$miss ? 1 : 0}]
