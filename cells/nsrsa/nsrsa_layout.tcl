@@ -95,36 +95,36 @@ obra::vw 1 3.07 $yp1 30.45 0.16
 # --- RP2 (p yc 23.60 below, n yc 25.10 above)
 set yp2 23.60; set yn2 25.10
 set p2 [obra::chain p 0.97 $yp2 {
-    {D 0.37} {D1 1.00 0.30} {VDD 0.675} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
+    {D 0.37} {D1 0.70 0.30} {VDD 0.975} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
 set n2 [obra::chain n 0.97 $yn2 {
-    {D 0.37} {D1 1.00 0.15} {VSS 0.675} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
-# shared gate poly through the gap: D1 col1 1.34-2.34, Y col2 3.015-3.145 (M5 and M8 aligned),
+    {D 0.37} {D1 0.70 0.15} {VSS 0.975} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
+# shared gate poly through the gap: D1 col1 1.34-2.04, Y col2 3.015-3.145 (M5 and M8 aligned),
 # D1 col3 3.82-3.95
-obra::rect poly 1.34 23.70 2.34 25.00
+obra::rect poly 1.34 23.70 2.04 25.00
 obra::rect poly 3.82 23.70 3.95 25.00
 obra::rect poly 3.015 23.70 3.145 24.35
 obra::rect poly 3.015 24.30 3.145 25.00
-obra::pcont 1.84 24.02
+obra::pcont 1.69 24.02
 obra::pcont 3.885 24.02
 obra::pcont 3.08 24.50
-obra::hw 1 1.84 3.885 24.02 0.16                 ;# D1 between its two gates
+obra::hw 1 1.69 3.885 24.02 0.16                 ;# D1 between its two gates
 obra::vw 1 1.12 $yp2 $yn2 0.16                   ;# D strap
 # QB: p (4.30, 23.60) -> y 24.50 -> n (3.4825, 25.10)
 obra::vw 1 4.30 $yp2 24.50 0.16
 obra::hw 1 3.4825 4.30 24.50 0.16
 obra::vw 1 3.4825 24.50 $yn2 0.16
 # VDD down to the n-tap, VSS up to the strip
-obra::vw 1 2.6775 22.95 $yp2 0.16
+obra::vw 1 2.5275 22.95 $yp2 0.16
 obra::rect metal1 3.3325 23.45 3.6325 23.75          ;# QP contact pad (min area)
-obra::vw 1 2.6775 $yn2 25.95 0.16
+obra::vw 1 2.5275 $yn2 25.95 0.16
 obra::vw 1 4.30 $yn2 25.95 0.16
 
 # --- RP3 (n yc 21.35, p yc 22.30)
 set yn3 21.35; set yp3 22.30
-set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 1.00 0.15} {D1 0.37}}]
-set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 1.00 0.15} {D1 0.37}}]
-obra::rect poly 1.34 21.45 2.34 22.20
-obra::pcont 1.84 21.75
+set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 0.70 0.15} {D1 0.67}}]
+set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 0.70 0.15} {D1 0.67}}]
+obra::rect poly 1.34 21.45 2.04 22.20
+obra::pcont 1.69 21.75
 obra::vw 1 2.56 $yn3 $yp3 0.16                   ;# D1 strap
 obra::vw 1 1.12 20.70 $yn3 0.16                  ;# VSS down to the ring
 obra::vw 1 1.12 $yp3 22.95 0.16                  ;# VDD up to the n-tap
@@ -140,8 +140,8 @@ obra::rect metal3 0 29.77 $W 29.97
 foreach x {1.755 4.285} {
     obra::via 1 $x 29.87 $P30 {0.30 0.48}; obra::via 2 $x 29.87 {0.30 0.48} $P30
 }
-obra::via 1 1.84 21.75
-obra::hw 2 0.40 1.84 21.75
+obra::via 1 1.69 21.75
+obra::hw 2 0.40 1.69 21.75
 obra::vw 2 0.40 21.75 29.87
 obra::via 2 0.40 29.87
 # VDD: strap over the top n-tap, stacks; lower n-tap via metal2 at x 5.05
