@@ -2,7 +2,7 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/precharge/precharge_layout.tcl
 # Writes build/precharge/precharge.mag and .gds (top cell precharge).
 #
-# Row A (W=0.60): BL | PCB | VDD | PCB | BLB   = MP1, MP2
+# Row A (W=0.90): BL | PCB | VDD | PCB | BLB   = MP1, MP2
 # Row B (W=0.30): BL | PCB | BLB               = MPE (gate shared with MP1)
 # Gates joined by a poly bar at the bottom with one contact onto the PCB metal1 strap.
 # BL/BLB: metal2 at the bitcell's x (0.16-0.38, 2.38-2.60). VDD: metal1 rail + ntap at the top.
@@ -14,12 +14,12 @@ set W 2.76
 set H 3.18
 obra::begin precharge
 
-obra::rect nwell 0 0.39 $W 2.79
-obra::rect pdiff 0.72 1.31 2.07 1.91     ;# row A
+obra::rect nwell 0 0.39 $W 3.09
+obra::rect pdiff 0.72 1.31 2.07 2.21     ;# row A (W 0.90)
 obra::rect pdiff 0.72 0.8 1.53 1.1     ;# row B
 # poly: g1 (MP1 + MPE), g2 (MP2), bar joining them, contact
-obra::rect poly 1.06 0.43 1.19 2.09
-obra::rect poly 1.60 0.43 1.73 2.09
+obra::rect poly 1.06 0.43 1.19 2.39
+obra::rect poly 1.60 0.43 1.73 2.39
 obra::rect poly 1.06 0.43 1.73 0.73
 obra::rect pc   1.30 0.5 1.46 0.66
 # diffusion contacts
@@ -29,12 +29,12 @@ obra::rect pdc 1.84 1.53 2.00 1.69   ;# BLB (A)
 obra::rect pdc 0.79 0.87 0.95 1.03   ;# BL  (B)
 obra::rect pdc 1.30 0.87 1.46 1.03   ;# BLB (B)
 # ntap
-obra::rect nsd 1.10 2.25 1.66 2.55
-obra::rect nsc 1.30 2.32 1.46 2.48
+obra::rect nsd 1.10 2.55 1.66 2.85
+obra::rect nsc 1.30 2.62 1.46 2.78
 # metal1
 obra::rect m1 0 0.5 $W 0.66             ;# PCB strap
-obra::rect m1 0 2.2 $W 2.6             ;# VDD rail
-obra::rect m1 1.30 1.48 1.46 2.2        ;# VDD contact to rail
+obra::rect m1 0 2.5 $W 2.9             ;# VDD rail
+obra::rect m1 1.30 1.48 1.46 2.5        ;# VDD contact to rail
 obra::rect m1 0.74 0.87 1.00 1.03        ;# BL (B) pad
 obra::rect m1 0.79 0.87 0.95 1.74        ;# BL bar
 obra::rect m1 0.125 1.2 0.95 1.41       ;# BL to via
@@ -51,7 +51,7 @@ obra::rect m2 2.38 0 2.60 $H             ;# BLB
 obra::pin BL  metal2 1 0.16 1.7 0.38 1.9
 obra::pin BLB metal2 2 2.38 1.7 2.60 1.9
 obra::pin PCB metal1 3 0.0 0.50 0.2 0.66
-obra::pin VDD metal1 4 0.0 2.20 0.2 2.60 power
+obra::pin VDD metal1 4 0.0 2.50 0.2 2.90 power
 
 obra::finish precharge $W $H
 quit -noprompt
