@@ -5,11 +5,14 @@
 *  L = 0.13u, m = 127, gate at 0) from BL to their storage node taken at VSS: worst case for a
 *  read '1' (all other cells store 0 on the BL side; their BLB side is at VDD and does not leak).
 *  precharge (PCB low = on), wdrv (D, WE), nsrsa on BL (RST/RSTB), latchsa on BL/BLB (SAE).
-* Timing (ns, 50 ps edges):  precharge 0-2 | write 0: WE 2.2-4.7, WL 2.5-4.5 | precharge 5-8 |
+* Timing (ns, 50 ps edges):  precharge 0-2 | write 0: WE 2.2-4.7, WL 2.5-4.5 | precharge 5-9.4 |
 *  RSTB up 8.2 | read 0: WL 9.5-12.5 (RSTB rises 1.3 ns before WL), SAE at WL50% + tsae |
 *  precharge + reset 13.2-18 (D -> 1 at 13.5) | write 1: WE 15.2-17.7, WL 15.5-17.5 |
-*  precharge 18-21 | RSTB up 21.2 | read 1: WL 22.5-25.5, SAE at WL50% + tsae | end 26.
+*  precharge 18-22.4 | RSTB up 21.2 | read 1: WL 22.5-25.5, SAE at WL50% + tsae | end 26.
 *  Strobe delay tsae = 0.5 ns after WL 50 % (ideal source).
+* Precharge stays on until 0.1 ns before WL, after RSTB rises: the NSR-SA's offset step (D, ~1 ns after
+*  RSTB) lands while BL is held, so it lifts only A (BL floating, it would lift BL too and the read would
+*  need ~40 mV more discharge: benches/nsrsa_threshold_floating.cir, tpc -0.2 vs 1.2 ns).
 * Figures: t_wl_qb_ps (read 0: WL 50% -> QB 50% rising), read0_ok (QB high in read 0),
 *  read1_ok (QB stays below VDD/2 through read 1 and its 3 ns WL pulse),
 *  t_latch_ps (read 1: WL 50% -> latch Q 50% rising; in read 0 Q stays low),
@@ -24,8 +27,8 @@
 .csparam tsae=0.5n
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VPCB pcb 0 PWL(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 8n 0 8.05n {vdd} 13.2n {vdd} 13.25n 0
-+ 15n 0 15.05n {vdd} 18n {vdd} 18.05n 0 21n 0 21.05n {vdd})
+VPCB pcb 0 PWL(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 9.35n 0 9.4n {vdd} 13.2n {vdd} 13.25n 0
++ 15n 0 15.05n {vdd} 18n {vdd} 18.05n 0 22.35n 0 22.4n {vdd})
 VWE we 0 PWL(0 0 2.2n 0 2.25n {vdd} 4.7n {vdd} 4.75n 0 15.2n 0 15.25n {vdd} 17.7n {vdd} 17.75n 0)
 VD d 0 PWL(0 0 13.5n 0 13.55n {vdd})
 VWL wl 0 PWL(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0 9.5n 0 9.55n {vdd} 12.5n {vdd} 12.55n 0

@@ -7,13 +7,13 @@
 * and PCB rising 0.2 ns before release kicks BL (and A) up by ~10 mV at tt.
 * Column cells, as in column_read: precharge (PCB), wdrv (D = 0, WE), CBL = 60 fF, nsrsa.
 * Timing (ns): reset held from 0 | WE 1.1-3.1 writes BL to 0 | PCB low from 3.5 (precharge start)
-*  release + tpc (tpc < 0: precharge ends before release) | RST falls / RSTB rises at 3.5 + trst | 1.1 ns later (as the column's WL
-*  follows RSTB) a 100 ps current pulse removes CBL*dv from BL | QB must pass VDD/2 within 10 ns.
+*  release + tpc (tpc < 0: precharge ends before release) | RST falls / RSTB rises at 3.5 + trst | tread later (the column's WL
+*  follows RSTB by 1.3 ns) a 100 ps current pulse removes CBL*dv from BL | QB must pass VDD/2 within 10 ns.
 * The figure is the BL discharge measured (BL 10 ps before the pulse minus BL 50 ps after it)
 * at the smallest pulse that flips, to 0.2 mV of nominal dv (11 halvings of 400 mV).
 * Run: tclsh flow/bench.tcl nsrsa_threshold_floating tt -param trst=6n
 *   -netlist cells/precharge/precharge.spice,cells/wdrv/wdrv.spice,cells/nsrsa/nsrsa.spice
-* Parameters: trst (s), tpc (s).
+* Parameters: trst (s), tpc (s), tread (s).
 * Figures: thr_w_mv (1000 = no flip within 400 mV), err_ax_mv (A - X 10 ps before release), trst_ns.
 .include setup.inc
 VDD vdd 0 {vdd}
@@ -31,7 +31,7 @@ XWD bl blb d we vdd vss wdrv
 X1 bl rst rstb qb vdd vss nsrsa
 .control
 let tr = 3.5e-9 + trst
-let t0 = tr + 1.1e-9
+let t0 = tr + tread
 let t1 = t0 + 0.05e-9
 let t2 = t0 + 0.1e-9
 let t3 = t0 + 0.15e-9
