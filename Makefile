@@ -102,6 +102,8 @@ pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) #
 views: pex ## LEF of every laid-out cell -> views/lef/, views/datasheet.md (Verilog: views/array16.v)
 	$(TCLSH) flow/lef.tcl $(LAYOUT_CELLS)
 	$(TCLSH) flow/datasheet.tcl
+	$(TCLSH) flow/liberty.tcl
+	$(TCLSH) flow/symbol.tcl
 
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) $(B)/plots/array16.png ## butterfly and N-curve PNGs, array16 layout render -> build/plots/
 	$(TCLSH) flow/plots.tcl

@@ -174,6 +174,46 @@ t "behavioural Verilog of array16 writes and reads a word (iverilog)" {
     lassign [run vvp $bin] rc out
     expr {[string match "*PASS*" $out] ? "ok" : $out}
 }
+t "Liberty views parse (OpenSTA, yosys) and WL->QB equals column_read t_wl_qb_ps per corner" {
+    lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+t "Liberty writer stops with one line and writes nothing when a result is missing" {
+    set res [file join $tmp lib_res]; set out [file join $tmp lib_out]
+    file delete -force $res $out; file mkdir $res
+    foreach f [glob -directory [file join $root build results] column_read_*.txt nsrsa_power_*.txt] { file copy $f $res }
+    file delete [file join $res nsrsa_power_ss.txt]
+    lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
+    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
+}
+t "xschem symbols netlist their pins in subckt order" {
+    if {[auto_execok xschem] eq ""} { return "xschem not on PATH" }
+    set bad {}
+    foreach {cell net} {nsrsa cells/nsrsa/nsrsa.spice array16 cells/array16/array16.spice} {
+        set h [open [file join $root $net]]; set text [read $h]; close $h
+        regsub -all {\n\+} $text " " text
+        regexp -line "^\\.subckt $cell (.*)$" $text -> ports
+        set sym [file join $root views sym $cell.sym]
+        set h [open $sym]; set st [read $h]; close $h
+        # a schematic with the symbol and a label n_<pin> on each pin
+        set sch "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {$sym} 0 0 0 0 {name=x1}\n"
+        set i 0
+        foreach {- x1 y1 x2 y2 p} [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) } $st] {
+            append sch "C {lab_pin.sym} [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}] 0 0 {name=l[incr i] lab=n_$p}\n"
+        }
+        set f [file join $tmp sym_$cell.sch]
+        set h [open $f w]; puts -nonewline $h $sch; close $h
+        run xschem -n -s -q -x -r --netlist_path $tmp $f
+        set sp [file join $tmp sym_$cell.spice]
+        if {![file exists $sp]} { lappend bad "$cell: xschem wrote no netlist"; continue }
+        set h [open $sp]; set nl [read $h]; close $h
+        regsub -all {\n\+} $nl " " nl
+        if {![regexp -line {^x1 (.*)$} $nl -> inst]} { lappend bad "$cell: no x1 line"; continue }
+        set want {}; foreach p $ports { lappend want n_$p }; lappend want $cell
+        if {[join $inst] ne [join $want]} { lappend bad "$cell: netlisted '$inst', subckt '$ports'" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
 
 # ---- measured figures against the table (pre-layout) -------------------------------
 t "spec check of the measured figures (pre-layout)" {
