@@ -11,7 +11,7 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -96,6 +96,10 @@ $(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/a
 	$(BENCH) array_pattern $* -param short=0 -tag full -netlist $(NET) -out $@
 pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + inverse on the corner words (rows 0, 15), tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
+$(B)/results_post/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(CELLNETS)
+	$(BENCH) array_pattern $* -netlist post -out $@
+pattern-post: $(foreach c,$(CORNERS),$(B)/results_post/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff
+	@grep -H -E '^(errors|bits_read|t_wl_qb_max_ps)' $^
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
 
@@ -118,10 +122,10 @@ build/%.gds:
 $(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl))
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
-# cells that drc/lvs/pex cover: all of them; `make test` leaves the array out unless TEST_ARRAY=1
-# (array sign-off ~1m50 + its two planted faults ~1m45 on 2 cores, on top of a test run that is
-# already far above 10 minutes of simulation)
-TEST_ARRAY ?= 0
+# cells that drc/lvs/pex cover: all of them; `make test` includes the array tile (sign-off ~1m50, its two
+# planted faults ~1m45, corner-word pattern on the extraction ~5 min per corner, all on 2 cores);
+# TEST_ARRAY=0 leaves it out for a quick run
+TEST_ARRAY ?= 1
 LAYOUT_SET ?= $(LAYOUT_CELLS)
 build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
@@ -156,7 +160,7 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc pattern drc lvs pex 2>&1 | tail -n 40
+	  check-tools sim mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex 2>&1 | tail -n 40
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/

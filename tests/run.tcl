@@ -116,7 +116,7 @@ t "malformed spec row gives one clear error line" {
 
 # ---- layout sign-off per leaf cell -------------------------------------------------------
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
-# the array tile only with OBRA_TEST_ARRAY=1 (make test TEST_ARRAY=1; `make test` sets 0)
+# the array tile unless OBRA_TEST_ARRAY=0 (make test TEST_ARRAY=0)
 if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"} {
     set lcells [lsearch -all -inline -not -exact $lcells array16]
 }
@@ -155,15 +155,19 @@ t "spec check of the layout rows (SA area, pitch of two bitcell columns)" {
     expr {$rc == 0 ? "ok" : "layout rows failing"}
 }
 
-# ---- 16x16 array pattern (transistor level, schematic) ---------------------------------
+# ---- 16x16 array pattern (transistor level, schematic; extracted tile with the array) ------
+set pforms {results schematic}
+if {"array16" in $lcells} { lappend pforms results_post "extracted tile" }
+foreach {rdir form} $pforms {
 foreach c {tt ss ff} {
-    t "array16 checkerboard + inverse, corner words, $c: every bit read equals what was written" [list apply {{root c} {
-        set f [file join $root build results array_pattern_$c.txt]
+    t "array16 checkerboard + inverse, corner words, $c, $form: every bit read equals what was written" [list apply {{root c rdir} {
+        set f [file join $root build $rdir array_pattern_$c.txt]
         if {![file exists $f]} { return "no pattern result $f" }
         set r [obra::read_results $f]
         if {![dict exists $r errors] || [dict get $r bits_read] < 64} { return "pattern incomplete: $r" }
         expr {[dict get $r errors] == 0 ? "ok" : "[dict get $r errors] errors (see [file rootname $f] run log for MISMATCH lines)"}
-    }} $root $c]
+    }} $root $c $rdir]
+}
 }
 
 t "behavioural Verilog of array16 writes and reads a word (iverilog)" {

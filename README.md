@@ -56,11 +56,25 @@ with the inverters (σ ≈ 1 mV) and tracks VDD. See `analysis/hand_report.md`.
 
 ## Status
 Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
-benches over corners and mismatch; 16×16 schematic array pattern test; all leaf-cell layouts DRC/LVS
-clean with extraction; planted faults (reset polarity, X–Y short, C1 open, MiM spacing, guard ring,
-M7 size, weak bitcell).
-Array tile: DRC 0 (kit deck geometric rules, Magic drc(full)), LVS match (netgen, KLayout deep), corner-word
-pattern passes on the C-only extraction at tt/ss/ff (`tclsh flow/bench.tcl array_pattern tt -netlist post`).
-Open: the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
-kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach), post-layout WL-to-QB at ss, views (LEF, Liberty, Verilog, symbol, datasheet; `views/datasheet.in.md` is
-the draft). Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.
+benches over corners and mismatch; all leaf-cell layouts DRC/LVS clean with extraction, and every spec row
+passing before and after extraction at tt/ss/ff (`make post` -> `build/spec_post.txt`, `reports/spec_pre_post.txt`);
+16×16 array pattern at transistor level on the schematic (`make pattern`) and on the C-only extracted tile
+(`tclsh flow/bench.tcl array_pattern ss -netlist post`); planted faults (reset polarity, X–Y short, C1 open,
+MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short and M1 spacing; `make test TEST_ARRAY=0` skips the
+array tile). Views: LEF, Liberty per corner (`views/lib/`), xschem symbols (`views/sym/`), behavioural
+Verilog, datasheet (`make views`).
+
+Column timing the figures rely on (datasheet): reset held 3.2 ns from the precharge start after a write or
+a read (`threshold_write` row, bench `nsrsa_wthreshold`: node A must re-settle after C1 couples the full
+BL swing), RSTB 1.3 ns before WL, precharge held until 0.1 ns before WL so the offset step lands with BL held.
+
+Array tile: DRC 0 on the kit deck's geometric rules and Magic drc(full), LVS match (netgen, KLayout deep).
+Open:
+- the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
+  kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach; numbers in `build/array16/drc.txt`);
+- the threshold with the bitline floating, as the column really reads (information bench
+  `nsrsa_threshold_floating`, printed by `make test`): 109/121/121 mV schematic (tt/ss/ff) against
+  90/80/101 mV with BL driven (the spec row's bench), and higher after extraction; at ss the reset has not
+  re-settled within 3.2 ns of a write (precharge 0.9 µm). See the closing note of the session.
+
+Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.

@@ -13,7 +13,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | pin | dir | meaning |
 |---|---|---|
 | BL | in | bitline (C1 couples it to the first inverter) |
-| RST / RSTB | in | reset (RST high, RSTB low) during precharge; release ≥ 1 ns before WL |
+| RST / RSTB | in | reset (RST high, RSTB low) during precharge; release 1.3 ns before WL, precharge held until WL |
 | QB | out | rises when BL has discharged by the threshold (the cell read stores 0 on BL) |
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
@@ -21,6 +21,11 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
   BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
+- Keep the precharge on until just before WL (column: RSTB 1.3 ns before WL, PCB off 0.1 ns before WL),
+  so the step lands while BL is held. With BL already floating the step lifts BL as well, and the read
+  needs more discharge: the information bench `nsrsa_threshold_floating` (BL floating, cell current as a
+  pulse) gives 132/140/139 mV (tt/ss/ff, schematic) with the precharge off before release, against
+  109/121/121 mV with it held (report `build/floating.txt` in `make test`).
 - After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
   re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
   (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
