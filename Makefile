@@ -35,7 +35,7 @@ TRST  ?= 3n
 $(R)/nsrsa_wthreshold_%.txt: benches/nsrsa_wthreshold.cir $(CELLNETS)
 	$(BENCH) nsrsa_wthreshold $* -param trst=$(TRST) -netlist $(NET) -out $@
 $(R)/nsrsa_threshold_floating_%.txt: benches/nsrsa_threshold_floating.cir $(CELLNETS)
-	$(BENCH) nsrsa_threshold_floating $* -param trst=3.2n -param tpc=1.2n -param tread=1.3n -netlist $(NET) -out $@
+	$(BENCH) nsrsa_threshold_floating $* -param trst=5.5n -param tpc=1.2n -param tread=1.3n -netlist $(NET) -out $@
 $(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
 	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
 $(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)

@@ -5,10 +5,12 @@
 *  L = 0.13u, m = 127, gate at 0) from BL to their storage node taken at VSS: worst case for a
 *  read '1' (all other cells store 0 on the BL side; their BLB side is at VDD and does not leak).
 *  precharge (PCB low = on), wdrv (D, WE), nsrsa on BL (RST/RSTB), latchsa on BL/BLB (SAE).
-* Timing (ns, 50 ps edges):  precharge 0-2 | write 0: WE 2.2-4.7, WL 2.5-4.5 | precharge 5-9.4 |
-*  RSTB up 8.2 | read 0: WL 9.5-12.5 (RSTB rises 1.3 ns before WL), SAE at WL50% + tsae |
-*  precharge + reset 13.2-18 (D -> 1 at 13.5) | write 1: WE 15.2-17.7, WL 15.5-17.5 |
-*  precharge 18-22.4 | RSTB up 21.2 | read 1: WL 22.5-25.5, SAE at WL50% + tsae | end 26.
+* Timing (ns, 50 ps edges):  precharge 0-2 | write 0: WE 2.2-4.7, WL 2.5-4.5 | precharge 5-11.7 |
+*  RSTB up 10.5 | read 0: WL 11.8-14.8 (RSTB rises 1.3 ns before WL), SAE at WL50% + tsae |
+*  precharge + reset 15.5-20.3 (D -> 1 at 15.8) | write 1: WE 17.5-20.0, WL 17.8-19.8 |
+*  precharge 20.3-27.0 | RSTB up 25.8 | read 1: WL 27.1-30.1, SAE at WL50% + tsae | end 30.6.
+*  Reset lasts 5.45 ns from the precharge start after a write: at ss the precharge takes ~2.2 ns to
+*  restore BL from 0 V, then node A needs the datasheet's t_RST = 3 ns to re-settle (nsrsa_wthreshold).
 *  Strobe delay tsae = 0.5 ns after WL 50 % (ideal source).
 * Precharge stays on until 0.1 ns before WL, after RSTB rises: the NSR-SA's offset step (D, ~1 ns after
 *  RSTB) lands while BL is held, so it lifts only A (BL floating, it would lift BL too and the read would
@@ -27,16 +29,16 @@
 .csparam tsae=0.5n
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VPCB pcb 0 PWL(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 9.35n 0 9.4n {vdd} 13.2n {vdd} 13.25n 0
-+ 15n 0 15.05n {vdd} 18n {vdd} 18.05n 0 22.35n 0 22.4n {vdd})
-VWE we 0 PWL(0 0 2.2n 0 2.25n {vdd} 4.7n {vdd} 4.75n 0 15.2n 0 15.25n {vdd} 17.7n {vdd} 17.75n 0)
-VD d 0 PWL(0 0 13.5n 0 13.55n {vdd})
-VWL wl 0 PWL(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0 9.5n 0 9.55n {vdd} 12.5n {vdd} 12.55n 0
-+ 15.5n 0 15.55n {vdd} 17.5n {vdd} 17.55n 0 22.5n 0 22.55n {vdd} 25.5n {vdd} 25.55n 0)
-VRST rst 0 PWL(0 {vdd} 8.2n {vdd} 8.25n 0 13.2n 0 13.25n {vdd} 21.2n {vdd} 21.25n 0)
-VRSTB rstb 0 PWL(0 0 8.2n 0 8.25n {vdd} 13.2n {vdd} 13.25n 0 21.2n 0 21.25n {vdd})
-VSAE sae 0 PWL(0 0 {9.525n+tsae-25p} 0 {9.525n+tsae+25p} {vdd} 13n {vdd} 13.05n 0
-+ {22.525n+tsae-25p} 0 {22.525n+tsae+25p} {vdd} 26n {vdd})
+VPCB pcb 0 PWL(0 0 2n 0 2.05n {vdd} 5n {vdd} 5.05n 0 11.65n 0 11.7n {vdd} 15.5n {vdd} 15.55n 0
++ 17.3n 0 17.35n {vdd} 20.3n {vdd} 20.35n 0 26.95n 0 27n {vdd})
+VWE we 0 PWL(0 0 2.2n 0 2.25n {vdd} 4.7n {vdd} 4.75n 0 17.5n 0 17.55n {vdd} 20n {vdd} 20.05n 0)
+VD d 0 PWL(0 0 15.8n 0 15.85n {vdd})
+VWL wl 0 PWL(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0 11.8n 0 11.85n {vdd} 14.8n {vdd} 14.85n 0
++ 17.8n 0 17.85n {vdd} 19.8n {vdd} 19.85n 0 27.1n 0 27.15n {vdd} 30.1n {vdd} 30.15n 0)
+VRST rst 0 PWL(0 {vdd} 10.5n {vdd} 10.55n 0 15.5n 0 15.55n {vdd} 25.8n {vdd} 25.85n 0)
+VRSTB rstb 0 PWL(0 0 10.5n 0 10.55n {vdd} 15.5n {vdd} 15.55n 0 25.8n 0 25.85n {vdd})
+VSAE sae 0 PWL(0 0 {11.825n+tsae-25p} 0 {11.825n+tsae+25p} {vdd} 15.3n {vdd} 15.35n 0
++ {27.125n+tsae-25p} 0 {27.125n+tsae+25p} {vdd} 30.6n {vdd})
 XC   bl blb wl vdd vss bitcell
 XLK  bl 0 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m=127
 CBL  bl 0 60f
@@ -48,7 +50,7 @@ XLS  bl blb sae q vdd vss latchsa
 .ic v(xc.q)={vdd} v(xc.qb)=0
 .control
 let vh = vdd0/2
-let tsa = 9.525e-9 + tsae
+let tsa = 11.825e-9 + tsae
 let nrun = nmc
 if nrun < 1
   let nrun = 1
@@ -65,23 +67,23 @@ let nfail = 0
 let i = 0
 while i < nrun
   if short = 1
-    tran 5p 26n
+    tran 5p 30.6n
   else
-    tran 2p 26n 0 2p
+    tran 2p 30.6n 0 2p
   end
-  meas tran twl0 when v(wl)=$&vh rise=1 td=9n
-  meas tran tqb0 when v(qb)=$&vh rise=1 td=9n
-  meas tran qbmax0 max v(qb) from=9.5n to=13.2n
-  meas tran qbmax1 max v(qb) from=22.5n to=26n
-  meas tran twl1 when v(wl)=$&vh rise=1 td=22n
-  meas tran tq1 when v(q)=$&vh rise=1 td=22n
-  meas tran qend0 find v(q) at=12.9n
-  meas tran qend1 find v(q) at=25.9n
+  meas tran twl0 when v(wl)=$&vh rise=1 td=11.3n
+  meas tran tqb0 when v(qb)=$&vh rise=1 td=11.3n
+  meas tran qbmax0 max v(qb) from=11.8n to=15.5n
+  meas tran qbmax1 max v(qb) from=27.1n to=30.6n
+  meas tran twl1 when v(wl)=$&vh rise=1 td=26.6n
+  meas tran tq1 when v(q)=$&vh rise=1 td=26.6n
+  meas tran qend0 find v(q) at=15.2n
+  meas tran qend1 find v(q) at=30.5n
   meas tran cq0 find v(xc.q) at=4.9n
-  meas tran cq1 find v(xc.q) at=17.9n
+  meas tran cq1 find v(xc.q) at=20.2n
   let v90 = vdd0 - 0.09
-  meas tran tbl90 when v(bl)=$&v90 fall=1 td=9.5n
-  meas tran blmin1 min v(bl) from=22.5n to=26n
+  meas tran tbl90 when v(bl)=$&v90 fall=1 td=11.8n
+  meas tran blmin1 min v(bl) from=27.1n to=30.6n
   meas tran bl_s find v(bl) at=$&tsa
   meas tran blb_s find v(blb) at=$&tsa
   let tqbv = 1e12*(tqb0 - twl0)

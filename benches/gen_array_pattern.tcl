@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set N 16
 # slot timing, ns (edges 50 ps)
 set Tw 3.5;  # write slot: PCB low 0-1.0 | WE 1.1-3.1 | WL 1.3-2.9
-set Tr 7.1;  # read slot:  PCB low 0-4.4 (held through the offset step), RST high 0-3.2 (t_RST as column_read) | WL 4.5-6.8 (RSTB up 1.3 ns before) | SAE 5.0-7.0
+set Tr 9.4;  # read slot:  PCB low 0-6.7 (held through the offset step), RST high 0-5.5 (as column_read) | WL 6.8-9.1 (RSTB up 1.3 ns before) | SAE 7.3-9.3
 set tedge 0.05
 set tstep 20;   # short form: tran step, ps (also the largest internal step)
 set tstepf 100; # full form: coarser, to stay inside the runner's 900 s timeout
@@ -40,11 +40,11 @@ proc waves {rows} {
             dict lappend w do [list $t [expr {($r+$p+1)%2}]]
             set t [expr {$t+$Tw}]
         } else {
-            dict lappend w pcb [list $t 0] [list [expr {$t+4.4}] 1]
-            dict lappend w rst [list $t 1] [list [expr {$t+3.2}] 0]
-            dict lappend w rstb [list $t 0] [list [expr {$t+3.2}] 1]
-            dict lappend w wl$r [list [expr {$t+4.5}] 1] [list [expr {$t+6.8}] 0]
-            dict lappend w sae [list [expr {$t+5.0}] 1] [list [expr {$t+7.0}] 0]
+            dict lappend w pcb [list $t 0] [list [expr {$t+6.7}] 1]
+            dict lappend w rst [list $t 1] [list [expr {$t+5.5}] 0]
+            dict lappend w rstb [list $t 0] [list [expr {$t+5.5}] 1]
+            dict lappend w wl$r [list [expr {$t+6.8}] 1] [list [expr {$t+9.1}] 0]
+            dict lappend w sae [list [expr {$t+7.3}] 1] [list [expr {$t+9.3}] 0]
             set t [expr {$t+$Tr}]
         }
     }
@@ -96,8 +96,8 @@ append d "* Simulator: KLU, method=gear (trapezoidal hit 'timestep too small' at
 append d "*  form at tt); tran step = largest internal step: $tstep ps short, $tstepf ps full (at tt the\n"
 append d "*  short form's t_wl_qb_max_ps moves by ~1 ps from 10 to 20 ps and ~+11 ps at 100 ps).\n"
 append d "* Slots (ns, 50 ps edges): write $Tw: PCB low 0-1.0, WE 1.1-3.1, WL 1.3-2.9 (NSR-SA held in reset);\n"
-append d "*  read $Tr: PCB low 0-4.4 (held until 0.1 ns before WL, as column_read), RST high 0-3.2, WL 4.5-6.8 (RSTB rises 1.3 ns before WL), SAE 5.0-7.0.\n"
-append d "*  The reset after a write or a read lasts 3.2 ns from the precharge start, as in column_read:\n"
+append d "*  read $Tr: PCB low 0-6.7 (held until 0.1 ns before WL, as column_read), RST high 0-5.5, WL 6.8-9.1 (RSTB rises 1.3 ns before WL), SAE 7.3-9.3.\n"
+append d "*  The reset after a write or a read lasts 5.5 ns from the precharge start, as in column_read:\n"
 append d "*  C1 couples the full BL swing onto A, which must re-settle (datasheet t_RST, bench nsrsa_wthreshold).\n"
 append d "* Read decision: NSR-SA bit = 0 if max QB in \[WL rise, slot end - 50 ps\] > VDD/2, else 1.\n"
 append d "*  Latch SA (even columns): bit = Q at slot end - 150 ps (> VDD/2 = 1).\n"
@@ -171,7 +171,7 @@ foreach p 0 1
   let i = 0
   foreach r \$rows
     let t0 = 1e-9*(n*tw + \$p*n*(tw + tr) + i*tr)
-    let ta = t0 + 4.5e-9
+    let ta = t0 + 6.8e-9
     let tb = t0 + (tr - 0.05)*1e-9
     let tq = t0 + (tr - 0.15)*1e-9
     foreach c $cols

@@ -75,7 +75,8 @@ if qm > vdd0/2
   end
   let ipk = 60e-15*hi/0.1e-9
   alter @ird[pwl] = [ 0 0 $&t0 0 $&t1 $&ipk $&t2 $&ipk $&t3 0 ]
-  tran 5p $&ta
+  let tb2 = ta + 0.2e-9
+  tran 5p $&tb2
   meas tran vb0 find v(bl) at=$&tb
   meas tran vb1 find v(bl) at=$&ta
   let d = 1000*(vb0 - vb1)

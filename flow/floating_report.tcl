@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 lassign $argv res out
 if {$out eq ""} { obra::die "usage: floating_report.tcl RESULTS OUT" }
 set txt "# NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,\n"
-append txt "# after a write, t_RST 3.2 ns) vs BL driven (spec row threshold). Information only; see README.\n"
+append txt "# after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.\n"
 append txt [format "%-6s %16s %16s %8s\n" corner "driven (mV)" "floating (mV)" ratio]
 set miss 0
 foreach c {tt ss ff} {

@@ -64,17 +64,20 @@ MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short 
 array tile). Views: LEF, Liberty per corner (`views/lib/`), xschem symbols (`views/sym/`), behavioural
 Verilog, datasheet (`make views`).
 
-Column timing the figures rely on (datasheet): reset held 3.2 ns from the precharge start after a write or
-a read (`threshold_write` row, bench `nsrsa_wthreshold`: node A must re-settle after C1 couples the full
-BL swing), RSTB 1.3 ns before WL, precharge held until 0.1 ns before WL so the offset step lands with BL held.
+Column timing the figures rely on (datasheet): reset held 5.5 ns from the precharge start after a write or
+a read (~2.2 ns for the precharge to restore BL at ss, then t_RST = 3 ns: `threshold_write` row, bench
+`nsrsa_wthreshold`: node A must re-settle after C1 couples the full BL swing), RSTB 1.3 ns before WL,
+precharge held until 0.1 ns before WL so the offset step lands with BL held.
 
 Array tile: DRC 0 on the kit deck's geometric rules and Magic drc(full), LVS match (netgen, KLayout deep).
 Open:
 - the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
   kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach; numbers in `build/array16/drc.txt`);
 - the threshold with the bitline floating, as the column really reads (information bench
-  `nsrsa_threshold_floating`, printed by `make test`): 109/121/121 mV schematic (tt/ss/ff) against
-  90/80/101 mV with BL driven (the spec row's bench), and higher after extraction; at ss the reset has not
-  re-settled within 3.2 ns of a write (precharge 0.9 µm). See the closing note of the session.
+  `nsrsa_threshold_floating`, printed by `make test`): 108/99/121 mV schematic (tt/ss/ff) and
+  121/131/131 mV extracted, against 95/84/107 mV extracted with BL driven (the spec row's bench). With BL
+  floating, A sees C1 in series with the bitline, so parasitic kick-back from X and B (A-X 0.67 fF, A-B 0.53 fF
+  after extraction) and the step weigh more. Candidate fix: C1/CK from 15 to 17 units (two dummies to C1),
+  or less A-X/A-B coupling in the layout. Reports: `reports/nsrsa_threshold_floating*.txt`.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.

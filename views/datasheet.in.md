@@ -24,13 +24,15 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 - Keep the precharge on until just before WL (column: RSTB 1.3 ns before WL, PCB off 0.1 ns before WL),
   so the step lands while BL is held. With BL already floating the step lifts BL as well, and the read
   needs more discharge: the information bench `nsrsa_threshold_floating` (BL floating, cell current as a
-  pulse) gives 132/140/139 mV (tt/ss/ff, schematic) with the precharge off before release, against
-  109/121/121 mV with it held (report `build/floating.txt` in `make test`).
+  pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
+  against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
+  120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
 - After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
   re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
   (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
   with less reset at ss the stored offset is wrong and the read needs a larger discharge
-  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). `column_read` leaves 3.2 ns of reset after the write ends.
+  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). The column benches (`column_read`, `array_pattern`) hold reset 5.5 ns from the precharge start:
+  at ss the precharge needs ~2.2 ns to bring BL back from 0 V, then t_RST = 3 ns follows.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
