@@ -1,8 +1,10 @@
 // array16 -- behavioural model of the OBRA 16x16 read column array (cells/array16/array16.spice).
 // Ports in the order of the SPICE subckt; bitlines are modelled as plain wires (no analogue
-// behaviour). Timing from the schematic benches at tt (benches/column_read.cir):
-// WL rise -> QB rise (reading a 0) 752 ps; latch SA Q valid 553 ps after WL with its strobe.
-// Protocol: PCB low and RST high (RSTB low) between accesses; a write is WE high while one WL
+// behaviour). Timing at tt from benches/column_read.cir on the extracted cells (make post; the
+// per-corner figures are in views/lib/*.lib): WL rise -> QB rise (reading a 0) 908 ps; latch SA Q
+// valid 576 ps after WL with its 500 ps strobe.
+// Protocol: PCB low and RST high (RSTB low) between accesses, reset >= 5.5 ns from the precharge
+// start, RSTB up 1.3 ns before WL, PCB up just before WL; a write is WE high while one WL
 // is high (the word takes D0..D15); a read is one WL high with RST low, RSTB high, WE low.
 `timescale 1ps/1ps
 module array16 (
@@ -15,8 +17,8 @@ module array16 (
     input  wire PCB, WE, RST, RSTB, SAE,
     inout  wire VDD, VSS
 );
-    parameter T_WL_QB  = 752;   // ps, NSR-SA, tt, 1.2 V, 27 C
-    parameter T_SAE_Q  = 53;    // ps, latch SA output after SAE (553 ps from WL with a 500 ps strobe)
+    parameter T_WL_QB  = 908;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted
+    parameter T_SAE_Q  = 76;    // ps, latch SA output after SAE (576 ps from WL with a 500 ps strobe)
     reg [15:0] mem [0:15];
     integer r, k;
     // one-hot word line to row index (-1: none or several)
