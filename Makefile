@@ -11,7 +11,7 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -152,6 +152,9 @@ post: pex ## every bench on the extracted netlists -> build/results_post, spec c
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
+post-sim: pex ## nominal benches on the extracted netlists -> build/results_post (CI; MC rows in make post)
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim
+
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
 
@@ -160,7 +163,7 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex 2>&1 | tail -n 40
+	  check-tools sim mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/

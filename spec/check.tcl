@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
 # check.tcl -- hold measured figures against the specification table.
-#   tclsh spec/check.tcl ?-results DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-title T?
+#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE? ?-title T?
 # Results: DIR/<bench>_<corner>.txt with lines "figure value" (flow/bench.tcl -out).
 # Prints  row | brief | limit | tt | ss | ff | margin | PASS/FAIL  and exits 1 on any
 # FAIL or missing figure, 2 on bad input (one readable line).
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
-    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post ""]
-if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE?" }
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip ""]
+if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
     dict set opt $k $v
@@ -58,6 +58,9 @@ lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-1
 lappend lines [string repeat - [expr {110 + 3*$w}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
+    # -skip: rows measured by these benches are left out (CI's post-layout check skips the MC rows,
+    # which `make post` covers)
+    if {[dict get $r bench] in [dict get $opt -skip]} continue
     set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
     set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
     set col [dict create tt "" ss "" ff ""]

@@ -225,6 +225,12 @@ t "spec check of the measured figures (pre-layout)" {
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
+t "spec check pre / post-layout at tt, ss, ff (nominal rows; the 40-sample MC rows post-layout are in make post)" {
+    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -stage all \
+        -skip {nsrsa_mc nsrsa_noflip_mc} -title "pre / post-layout, nominal" -out [file join $root build spec_pre_post_nominal.txt]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
+}
 t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mark)" {
     lassign [run tclsh [file join $root flow access_report.tcl] [file join $root build results] [file join $root build access_3sigma.txt]] rc out
     puts $out
