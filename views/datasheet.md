@@ -13,7 +13,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | pin | dir | meaning |
 |---|---|---|
 | BL | in | bitline (C1 couples it to the first inverter) |
-| RST / RSTB | in | reset (RST high, RSTB low) during precharge; release ≥ 1 ns before WL |
+| RST / RSTB | in | reset (RST high, RSTB low) during precharge; release 1.3 ns before WL, precharge held until WL |
 | QB | out | rises when BL has discharged by the threshold (the cell read stores 0 on BL) |
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
@@ -21,8 +21,18 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
   BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
-- After a write (full BL swing) keep reset asserted long enough for node A to re-settle
-  (see `column_read`: 3.2 ns of reset after the write is used at all corners).
+- Keep the precharge on until just before WL (column: RSTB 1.3 ns before WL, PCB off 0.1 ns before WL),
+  so the step lands while BL is held. With BL already floating the step lifts BL as well, and the read
+  needs more discharge: the information bench `nsrsa_threshold_floating` (BL floating, cell current as a
+  pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
+  against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
+  120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
+- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
+  re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
+  (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
+  with less reset at ss the stored offset is wrong and the read needs a larger discharge
+  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). The column benches (`column_read`, `array_pattern`) hold reset 5.5 ns from the precharge start:
+  at ss the precharge needs ~2.2 ns to bring BL back from 0 V, then t_RST = 3 ns follows.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
@@ -32,6 +42,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | gm·ro | higher-gain, multi-Vt choices | single lv device flavour, gm·ro ≈ 25–35 | SG13G2 offers one low-voltage Vt; no multi-Vt devices |
 | storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 15, CK = 1, C2 = 2, 6 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
 | reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.5 µm device dominates injection, so the polarity that opposes regeneration is kept |
+| inverters | sized for speed at low power | inverter 1 (M1/M2 0.3/0.6 µm, L 0.25) twice inverter 2 | reset settling after a write: tau ≥ (C1+C_A)/gm ≈ 0.6 ns at ss; at equal sizes the post-layout WL-to-QB at ss was 2.8 ns |
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
 
@@ -40,20 +51,20 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 ```
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
 -----------------------------------------------------------------------------------------------------------------------------------------------------------------------
-supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V     | 60..120 mV    | 80.42 / 83.94       |                     |                     | 20.42 mV   | PASS
-supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V     | 60..120 mV    | 98.29 / 104.2       |                     |                     | 15.85 mV   | PASS
-threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.21 / 94.19       | 79.54 / 69.87       | 100 / 106.2         | 9.873 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9126 / MISSING    | 0.831 / MISSING     | 1.025 / MISSING     | 13.98 mV   | FAIL
-threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / MISSING         | 0 / MISSING         | 0 / MISSING         | 0 samples  | FAIL
+supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V     | 60..120 mV    | 80.42 / 85.69       |                     |                     | 20.42 mV   | PASS
+supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V     | 60..120 mV    | 98.88 / 104.2       |                     |                     | 15.85 mV   | PASS
+threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.5 / 94.78        | 79.83 / 83.64       | 100.6 / 106.5       | 13.51 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.21       | 86.04 / 107.3       | 100.5 / 106.5       | 12.68 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9212 / 0.6483     | 0.851 / 0.6213      | 1.045 / 0.7551      | 13.96 mV   | PASS
+threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / MISSING         | 0 / MISSING         | 0 / MISSING         | 0 flips    | FAIL
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 751.2 / 1346        | 1605 / 2808         | 450.9 / 802         | -808.1 ps  | FAIL
-reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 9.635 / 9.619       | 3.947 / 3.944       | 25.02 / 24.95       | 14.98 uW   | PASS
+noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 529.4 / 907.6       | 926.1 / 1508        | 329.2 / 555.5       | 491.9 ps   | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2 / 13.17        | 5.699 / 5.693       | 33 / 32.87          | 7.004 uW   | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 146.6 / 146.6       |                     |                     | 3.389 um2  | PASS
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.8 / 257.2       |                     |                     | 105.8 mV   | PASS
-spec check (pre / post-layout, stage all, results /work/main/build/results | /work/main/build/results_post): 8 rows PASS, 4 rows FAIL
-child process exited abnormally
+spec check (pre / post-layout, stage all, results /work/main/build/results | /work/main/build/results_post): 13 rows PASS, 0 rows FAIL
 ```
 
 ## Threshold Monte Carlo (500 samples per corner)
@@ -72,9 +83,9 @@ ff        500 1..10          100.13      0.866      97.71     103.27       0
 ```
 # WL-to-output access time, mean + 3 sigma over column_read Monte Carlo (information only)
 corner  nsamp  seed |   nsrsa_mean  nsrsa_sigma     nsrsa_3s |   latch_mean  latch_sigma     latch_3s
-tt         40     1 |        752 ps       18.9 ps        809 ps |        553 ps        1.3 ps        557 ps
-ss         40     1 |       1607 ps       60.1 ps       1787 ps |        595 ps        2.9 ps        604 ps
-ff         40     1 |        451 ps        8.0 ps        475 ps |        531 ps        0.9 ps        534 ps
+tt         40     1 |        530 ps       11.9 ps        566 ps |        553 ps        1.3 ps        557 ps
+ss         40     1 |        927 ps       25.0 ps       1002 ps |        597 ps        3.1 ps        606 ps
+ff         40     1 |        330 ps        6.2 ps        348 ps |        531 ps        0.9 ps        534 ps
 latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir); its time includes that strobe margin.
 ```
 
@@ -82,6 +93,7 @@ latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir); its time
 
 ```
 # area sign-off per leaf cell (2026-12-16); details in build/<cell>/area.txt
+array16     55.000 x 109.960 um = 6047.800 um2
 bitcell      2.760 x   2.630 um =    7.259 um2
 latchsa      5.520 x   6.700 um =   36.984 um2
 nsrsa        5.520 x  26.560 um =  146.611 um2
@@ -89,15 +101,17 @@ precharge    2.760 x   3.180 um =    8.777 um2
 wdrv         2.760 x   4.880 um =   13.469 um2
 nsrsa width 5.520 um vs two bitcell columns 5.52 um
 # drc sign-off per leaf cell (2026-12-16); details in build/<cell>/drc.txt
+array16    klayout   0  magic   0  total   0    density rules failing 6 (kit-filled copy)
 bitcell    klayout   0  magic   0  total   0  
-precharge  klayout   0  magic   0  total   0  
-wdrv       klayout   0  magic   0  total   0  
+latchsa    klayout   0  magic   0  total   0  
 nsrsa      klayout   0  magic   0  total   0  
-latchsa    klayout   0  magic   0  total   0
+precharge  klayout   0  magic   0  total   0  
+wdrv       klayout   0  magic   0  total   0
 # lvs sign-off per leaf cell (2026-12-16); details in build/<cell>/lvs.txt
+array16    netgen match    klayout match    property_errors 0
 bitcell    netgen match    klayout match    property_errors 0
+latchsa    netgen match    klayout match    property_errors 0
+nsrsa      netgen match    klayout match    property_errors 0
 precharge  netgen match    klayout match    property_errors 0
 wdrv       netgen match    klayout match    property_errors 0
-nsrsa      netgen match    klayout match    property_errors 0
-latchsa    netgen match    klayout match    property_errors 0
 ```
