@@ -8,17 +8,8 @@
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name array_m1_spacing
-set mag [file join $obra::root build array16 array16.mag]
-if {![file exists $mag] && [catch {exec tclsh [file join $obra::root flow layout.tcl] gds array16 2>@1} err]} {
-    obra::fault_setup_error $name "could not make $mag: [lindex [split $err \n] end]"
-}
-set t [obra::read_file $mag]
-regexp -line {^magscale (\d+) (\d+)} $t -> a b
-set s [expr {0.01*$a/$b}]
-if {![regexp -line {^rlabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ WL3$} $t -> x1 y1 x2 y2]} {
-    obra::fault_setup_error $name "no WL3 pin label in $mag"
-}
-set xa [expr {$x1*$s + 1.0}]; set ya [expr {$y2*$s + 0.10}]
+lassign [obra::pin_rect $name array16 WL3] x1 y1 x2 y2
+set xa [expr {$x1 + 1.0}]; set ya [expr {$y2 + 0.10}]
 set dir [obra::fault_copy $name array16 "
 box $xa $ya [expr {$xa+1.0}] [expr {$ya+0.20}]
 paint metal1

@@ -8,22 +8,11 @@
 # Exit 0 = caught (both mismatch), 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name array_wl_short
-set mag [file join $obra::root build array16 array16.mag]
-if {![file exists $mag] && [catch {exec tclsh [file join $obra::root flow layout.tcl] gds array16 2>@1} err]} {
-    obra::fault_setup_error $name "could not make $mag: [lindex [split $err \n] end]"
-}
-set t [obra::read_file $mag]
-regexp -line {^magscale (\d+) (\d+)} $t -> a b
-set s [expr {0.01*$a/$b}]
-foreach w {WL3 WL4} {
-    if {![regexp -line "^rlabel metal1 (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) \\d+ $w\$" $t -> x1 y1 x2 y2]} {
-        obra::fault_setup_error $name "no $w pin label in $mag"
-    }
-    set X($w) [expr {$x1*$s}]; set Y1($w) [expr {$y1*$s}]; set Y2($w) [expr {$y2*$s}]
-}
-set xa [expr {$X(WL3) + 0.4}]; set xb [expr {$xa + 0.2}]
+lassign [obra::pin_rect $name array16 WL3] x3 y3
+lassign [obra::pin_rect $name array16 WL4] - - - y4
+set xa [expr {$x3 + 0.4}]; set xb [expr {$xa + 0.2}]
 set dir [obra::fault_copy $name array16 "
-box $xa $Y1(WL3) $xb $Y2(WL4)
+box $xa $y3 $xb $y4
 paint metal1
 "]
 lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] lvs array16 -dir $dir] code out

@@ -76,3 +76,17 @@ proc obra::read_report {f} {
     }
     close $h; return $d
 }
+
+# Port list of .subckt NAME in a SPICE file, '+' continuation lines joined. Stops with one line
+# when the file or the subckt is missing.
+proc obra::subckt_ports {file name} {
+    if {![file readable $file]} { obra::die "netlist $file is missing" }
+    set h [open $file]; set text [read $h]; close $h
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
+            return [lrange $line 2 end]
+        }
+    }
+    obra::die "no .subckt $name in $file"
+}

@@ -20,16 +20,35 @@ proc obra::fault_setup_error {name msg} { obra::fault_done $name 3 "FAULT-SETUP-
 
 proc obra::read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
-# Make build/faults/NAME/CELL.{mag,gds}: the saved layout of CELL with EDIT (Magic Tcl, microns,
-# run with the copy loaded as the edit cell) applied. Returns the folder.
-proc obra::fault_copy {name cell edit} {
+# The saved layout build/CELL/CELL.mag, made here when missing ('make faults' does not depend
+# on the layouts). Returns its path.
+proc obra::fault_src {name cell} {
     variable root
     set src [file join $root build $cell $cell.mag]
-    # the saved layout is made here when missing ('make faults' does not depend on the layouts)
     if {![file exists $src] && [catch {exec tclsh [file join $root flow layout.tcl] gds $cell 2>@1} err]} {
         obra::fault_setup_error $name "could not make $src: [lindex [split $err \n] end]"
     }
     if {![file exists $src]} { obra::fault_setup_error $name "$src missing (run: tclsh flow/layout.tcl gds $cell)" }
+    return $src
+}
+
+# Rectangle {x1 y1 x2 y2} in microns of the metal1 pin label LABEL in the saved layout of CELL.
+proc obra::pin_rect {name cell label} {
+    set mag [obra::fault_src $name $cell]
+    set t [obra::read_file $mag]
+    regexp -line {^magscale (\d+) (\d+)} $t -> a b
+    set s [expr {0.01*$a/$b}]
+    if {![regexp -line "^rlabel metal1 (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) \\d+ $label\$" $t -> x1 y1 x2 y2]} {
+        obra::fault_setup_error $name "no $label pin label in $mag"
+    }
+    return [lmap v [list $x1 $y1 $x2 $y2] {expr {$v*$s}}]
+}
+
+# Make build/faults/NAME/CELL.{mag,gds}: the saved layout of CELL with EDIT (Magic Tcl, microns,
+# run with the copy loaded as the edit cell) applied. Returns the folder.
+proc obra::fault_copy {name cell edit} {
+    variable root
+    set src [obra::fault_src $name $cell]
     set dir [file join $root build faults $name]
     file delete -force $dir
     file mkdir $dir
@@ -81,4 +100,30 @@ proc obra::fault_report {f} {
         dict set d [lrange $line 0 end-1] [lindex $line end]
     }
     return $d
+}
+
+# A schematic fault of the NSR-SA held against the spec table: NET (the faulty nsrsa netlist text)
+# is written to build/faults/NAME/nsrsa.spice; the good results are copied to results/ there and
+# each run {BENCH CORNER ARGS...} of flow/bench.tcl on the faulty netlist overwrites
+# results/BENCH_CORNER.txt; spec/check.tcl must then FAIL row ROW. Exits like fault_done.
+proc obra::spec_fault {name net runs row} {
+    variable root
+    set dir [file join $root build faults $name]
+    file delete -force $dir; file mkdir $dir
+    set bad [file join $dir nsrsa.spice]
+    obra::write_atomic $bad $net
+    set res [file join $dir results]
+    file mkdir $res
+    foreach g [glob -nocomplain [file join $root build results *.txt]] { file copy -force $g $res }
+    foreach run $runs {
+        set args [lassign $run bench corner]
+        if {[catch {exec tclsh [file join $root flow bench.tcl] $bench $corner -netlist $bad -tag $name \
+                {*}$args -out [file join $res ${bench}_$corner.txt]} e]} {
+            obra::fault_setup_error $name $e
+        }
+    }
+    set rc [catch {exec tclsh [file join $root spec check.tcl] -results $res -title "fault $name" \
+        -out [file join $dir spec.txt]} out]
+    set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
+    obra::fault_done $name [expr {$rc && [string match *FAIL $line] ? 0 : 1}] "spec row: $line"
 }

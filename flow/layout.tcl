@@ -61,17 +61,6 @@ proc magic_load {} {
     return "cd [list $bld]\nload $cell\nselect top cell\n"
 }
 
-# Subckt port list of NAME in a SPICE file (handles '+' continuation lines).
-proc subckt_ports {file name} {
-    set t [string map {"\n+" " "} [read_text $file]]
-    foreach line [split $t \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
-            return [lrange $line 2 end]
-        }
-    }
-    obra::die "no .subckt $name in $file"
-}
-
 # ---------------------------------------------------------------- gds
 proc do_gds {} {
     global src bld cell rc
@@ -263,7 +252,7 @@ proc full_schematic {} {
 proc do_lvs {} {
     global pdk bld cell sch
     need_file $sch "schematic"
-    set ports [subckt_ports $sch $cell]
+    set ports [obra::subckt_ports $sch $cell]
     set sch [full_schematic]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
@@ -430,7 +419,7 @@ proc pex_hier_names {pex cell} {
 proc do_pex {} {
     global bld cell sch
     need_file $sch "schematic"
-    set ports [subckt_ports $sch $cell]
+    set ports [obra::subckt_ports $sch $cell]
     set xd [file join $bld pex_ext]
     file delete -force $xd; file mkdir $xd
     set pex [file join $bld ${cell}_pex.spice]
@@ -479,7 +468,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     }
     if {$cell in $::conly_cells} { pex_hier_names $pex $cell }
     # Magic orders the ports by port index; make the header follow the schematic exactly
-    set lay [subckt_ports $pex $cell]
+    set lay [obra::subckt_ports $pex $cell]
     if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }
     set fixed 0
     if {$lay ne $ports} {

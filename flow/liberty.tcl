@@ -27,18 +27,6 @@ foreach {k v} $argv {
 set corners {tt ss ff}
 
 # ---- inputs ---------------------------------------------------------------------------
-proc subckt_ports {file name} {
-    if {![file readable $file]} { obra::die "netlist $file is missing" }
-    set h [open $file]; set text [read $h]; close $h
-    # join continuation lines
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
-            return [lrange $line 2 end]
-        }
-    }
-    obra::die "no .subckt $name in $file"
-}
 # port-name class -> direction (first match wins)
 set dirclass {
     {^(VDD)$}                     power
@@ -105,8 +93,8 @@ foreach c $corners {
         t_wl_bl90 [dict get $cr t_wl_bl90_ps] \
         p_reset [dict get $pw p_reset_uw]]
 }
-set ports(array16) [subckt_ports [file join $root cells array16 array16.spice] array16]
-set ports(nsrsa)   [subckt_ports [file join $root cells nsrsa nsrsa.spice] nsrsa]
+set ports(array16) [obra::subckt_ports [file join $root cells array16 array16.spice] array16]
+set ports(nsrsa)   [obra::subckt_ports [file join $root cells nsrsa nsrsa.spice] nsrsa]
 foreach cell {array16 nsrsa} { foreach p $ports($cell) { direction $p } }
 set blmv [bl_drop_mv]
 

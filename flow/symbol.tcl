@@ -15,17 +15,6 @@ foreach {k v} $argv {
 }
 set cells {nsrsa cells/nsrsa/nsrsa.spice array16 cells/array16/array16.spice}
 
-proc subckt_ports {file name} {
-    if {![file readable $file]} { obra::die "netlist $file is missing" }
-    set h [open $file]; set text [read $h]; close $h
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
-            return [lrange $line 2 end]
-        }
-    }
-    obra::die "no .subckt $name in $file"
-}
 proc direction {port} {
     foreach {re d} {
         {^VDD$} power  {^VSS$} ground  {^BLB?[0-9]*$} inout  {^QB?[0-9]*$} output
@@ -92,7 +81,7 @@ E {}
 
 set out {}
 foreach {cell net} $cells {
-    lassign [symbol $cell [subckt_ports [file join $root $net] $cell]] s pos
+    lassign [symbol $cell [obra::subckt_ports [file join $root $net] $cell]] s pos
     dict set out $cell $s
 }
 file mkdir $outdir

@@ -104,14 +104,9 @@ for {set c 0} {$c < $N} {incr c} {
 select clear
 
 # ---- port list in schematic order (index = position)
-set ports {}
-for {set r 0} {$r < $N} {incr r} { lappend ports WL$r }
-for {set c 0} {$c < $N} {incr c} { lappend ports D$c }
-for {set c 0} {$c < $N} {incr c} { lappend ports QB$c }
-for {set k 0} {$k < $N/2} {incr k} { lappend ports Q$k }
-for {set c 0} {$c < $N} {incr c} { lappend ports BL$c }
-for {set c 0} {$c < $N} {incr c} { lappend ports BLB$c }
-lappend ports PCB WE RST RSTB SAE VDD VSS
+# (taken from the schematic that gen_array16.tcl writes, so the two cannot drift apart)
+source [file join $obra::root flow common.tcl]
+set ports [obra::subckt_ports [file join $obra::root cells array16 array16.spice] array16]
 proc portpin {name lay x1 y1 x2 y2} {
     global ports
     set idx [expr {[lsearch -exact $ports $name] + 1}]
