@@ -1,4 +1,4 @@
-* nsrsa_threshold -- BL discharge that flips QB, by bisection (resolution 0.3 mV).
+* nsrsa_threshold -- BL discharge that flips QB, by bisection (resolution 0.19 mV).
 * Stimulus: BL held at VDD by an ideal precharge source (1 kohm) through reset;
 * RST falls / RSTB rises at 2 ns; at 3 ns (1 ns after RSTB rises) BL steps down by
 * dv in 100 ps and stays there; QB must pass VDD/2 before 13 ns to count as a flip.
@@ -31,38 +31,92 @@ if nmc > 0
   reset
 end
 let s = 0
+* per sample: a full bisection 0..300 mV (10 halvings, 0.29 mV) finds the threshold
+* roughly, unless a centre is known; then a fine bisection over +-w around the centre
+* (7 halvings, 2w/128 = 0.19 mV) gives the figure. The first sample's result is the
+* centre for the others (mismatch sigma is ~1 mV, w = 12 mV), so a later sample costs
+* 7 transients instead of 11. If the fine search never saw a flip (or never saw a
+* non-flip) its window missed the threshold: that sample falls back to the full search.
+let w = 0.012
+let cen = -1
 while s < ns
-  let lo = 0
-  let hi = 0.3
-  let vb = vdd0 - hi
-  alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
-  tran 5p 13n
-  meas tran qmax max v(qb) from=3n to=13n
-  set qmv = "$&qmax"
-  setplot const
-  destroy all
-  let qm = $qmv
   let thr = 1000
-  if qm > vdd0/2
-    let k = 0
-    while k < 10
-      let dvm = (lo + hi)/2
-      let vb = vdd0 - dvm
+  let rough = 1000
+  let stage = 0
+  if cen > 0
+    let stage = 1
+  end
+  let pass = 0
+  while pass < 3
+    let pass = pass + 1
+    if stage = 0
+*     full search: first, does 300 mV flip at all?
+      let lo = 0
+      let hi = 0.3
+      let vb = vdd0 - hi
       alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
-      tran 5p 13n
+      tran 20p 13n
       meas tran qmax max v(qb) from=3n to=13n
       set qmv = "$&qmax"
       setplot const
       destroy all
       let qm = $qmv
-      if qm > vdd0/2
-        let hi = dvm
+      if qm < vdd0/2
+        let thr = 1000
+        let pass = 3
       else
-        let lo = dvm
+        let nit = 10
       end
-      let k = k + 1
+    else
+      let lo = cen - w
+      let hi = cen + w
+      if lo < 0
+        let lo = 0
+      end
+      let nit = 7
     end
-    let thr = 1000*(lo + hi)/2
+    if pass < 3
+      let sawf = 0
+      let sawn = 0
+      let k = 0
+      while k < nit
+        let dvm = (lo + hi)/2
+        let vb = vdd0 - dvm
+        alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
+        tran 20p 13n
+        meas tran qmax max v(qb) from=3n to=13n
+        set qmv = "$&qmax"
+        setplot const
+        destroy all
+        let qm = $qmv
+        if qm > vdd0/2
+          let hi = dvm
+          let sawf = 1
+        else
+          let lo = dvm
+          let sawn = 1
+        end
+        let k = k + 1
+      end
+      if stage = 0
+*       rough threshold found: refine it
+        let cen = (lo + hi)/2
+        let rough = 1000*cen
+        let stage = 1
+      else
+        let ok = sawf*sawn
+        if ok > 0
+          let thr = 1000*(lo + hi)/2
+          let pass = 3
+        else
+          let stage = 0
+        end
+      end
+    end
+  end
+* a fine window that missed even around a full-search result: keep the full result
+  if thr > 999
+    let thr = rough
   end
   let thrs[s] = thr
   echo "SAMPLE $&s $&thr"

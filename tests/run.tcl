@@ -225,9 +225,9 @@ t "spec check of the measured figures (pre-layout)" {
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
-t "spec check pre / post-layout at tt, ss, ff (nominal rows; the 40-sample MC rows post-layout are in make post)" {
+t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows included)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -stage all \
-        -skip {nsrsa_mc nsrsa_noflip_mc} -title "pre / post-layout, nominal" -out [file join $root build spec_pre_post_nominal.txt]] rc out
+        -title "pre / post-layout" -out [file join $root build spec_pre_post.txt]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
@@ -236,10 +236,12 @@ t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mar
     puts $out
     expr {$rc == 0 && ![string match "*not run*" $out] ? "ok" : "access report incomplete: $out"}
 }
-t "threshold with the bitline floating, as in the column (information, not a pass mark: see README)" {
-    lassign [run tclsh [file join $root flow floating_report.tcl] [file join $root build results] [file join $root build floating.txt]] rc out
-    puts $out
-    expr {$rc == 0 ? "ok" : "floating-BL report incomplete: $out"}
+foreach {sub tag what} {results "" schematic results_post _post extracted} {
+    t "threshold with the bitline floating, as in the column, $what (information, not a pass mark: see README)" {
+        lassign [run tclsh [file join $root flow floating_report.tcl] [file join $root build $sub] [file join $root build floating$tag.txt]] rc out
+        puts $out
+        expr {$rc == 0 ? "ok" : "floating-BL report incomplete: $out"}
+    }
 }
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out

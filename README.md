@@ -57,7 +57,7 @@ with the inverters (σ ≈ 1 mV) and tracks VDD. See `analysis/hand_report.md`.
 ## Status
 Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
 benches over corners and mismatch; all leaf-cell layouts DRC/LVS clean with extraction, and every spec row
-passing before and after extraction at tt/ss/ff (`make post` -> `build/spec_post.txt`, `reports/spec_pre_post.txt`);
+passing before and after extraction at tt/ss/ff (`make test` -> `build/spec_pre_post.txt`, every row incl. the 40-sample MC; `make post` also runs the information MC; `reports/spec_pre_post.txt`);
 16×16 array pattern at transistor level on the schematic (`make pattern`) and on the C-only extracted tile
 (`tclsh flow/bench.tcl array_pattern ss -netlist post`); planted faults (reset polarity, X–Y short, C1 open,
 MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short and M1 spacing; `make test TEST_ARRAY=0` skips the
@@ -74,10 +74,21 @@ Open:
 - the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
   kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach; numbers in `build/array16/drc.txt`);
 - the threshold with the bitline floating, as the column really reads (information bench
-  `nsrsa_threshold_floating`, printed by `make test`): 108/99/121 mV schematic (tt/ss/ff) and
-  121/131/131 mV extracted, against 95/84/107 mV extracted with BL driven (the spec row's bench). With BL
-  floating, A sees C1 in series with the bitline, so parasitic kick-back from X and B (A-X 0.67 fF, A-B 0.53 fF
-  after extraction) and the step weigh more. Candidate fix: C1/CK from 15 to 17 units (two dummies to C1),
-  or less A-X/A-B coupling in the layout. Reports: `reports/nsrsa_threshold_floating*.txt`.
+  `nsrsa_threshold_floating`, printed by `make test` for the schematic and the extraction): 108/99/121 mV
+  schematic (tt/ss/ff) and 121/131/131 mV extracted, against 95/84/107 mV extracted with BL driven (the spec
+  row's bench). Causes, measured: (1) precharge turn-off kicks BL up ~10 mV after the SA has stored its trip
+  point, and with BL floating A sees C1 in series with the bitline, so kick-back from X and B weighs more
+  (ratio floating/driven 1.20-1.28 where the step lands with BL held); (2) at ss after extraction the offset
+  step lands late (`nsrsa_step_timing`: node D at VDD/2 1095 ps after RSTB; precharge ends at 1200 ps), so
+  part of it is shared with the floating bitline (ratio 1.56). Tried on the extracted netlist, not adopted:
+  C1 17 units (two dummies to C1) with precharge held to 1.6 ns gives 108/112/120 mV floating and
+  85/75/96 mV driven; C1 18 units gives 104/110/115 and 81/72/91 mV, at the cost of three of the four
+  dummies of the common-centroid array. Reports: `reports/nsrsa_threshold_floating*.txt`.
+
+Reproducibility: every Monte Carlo figure is fixed by its seed. The no-flip bench's bitline noise is
+trnoise's process (a Gaussian sample every 10 ps, linearly interpolated) written as a PWL from `sgauss`:
+ngspice 45 draws `trnoise` from a pool seeded by the process id, not by `setseed`, so the same seed gave
+different noise on every run. The threshold bisection refines every sample to 0.19 mV around the first
+sample's figure (7 transients instead of 11); `make test` runs the 40-sample MC rows before and after extraction.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.
