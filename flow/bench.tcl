@@ -26,7 +26,11 @@ foreach {k v} [lrange $argv 2 end] {
         default   { obra::die "unknown option $k" }
     }
 }
-set deck [file join $obra::root benches $bench.cir]
+# BENCH is a name under benches/, or the path of a deck (a planted fault's copy)
+if {[string match *.cir $bench] && [file exists $bench]} {
+    set deck [file normalize $bench]; set bench [file rootname [file tail $bench]]
+} else { set deck [file join $obra::root benches $bench.cir] }
+if {![file exists $deck]} { obra::die "no bench $deck" }
 obra::corner $corner
 # netlists of our cells: pre-layout schematic, post-layout extraction, or given files
 set nets {}

@@ -219,6 +219,13 @@ t "xschem symbols netlist their pins in subckt order" {
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 
+# ---- Monte Carlo is fixed by its seed ---------------------------------------------------------
+t "a Monte Carlo run repeats for its seed (no-flip bench: mismatch and BL noise, seed 3, run twice)" {
+    lassign [run tclsh [file join $root flow seed_repeat.tcl]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : $out}
+}
+
 # ---- measured figures against the table (pre-layout) -------------------------------
 t "spec check of the measured figures (pre-layout)" {
     lassign [run tclsh $check -results [file join $root build results] -stage pre -out [file join $root build spec_pre.txt]] rc out
