@@ -55,7 +55,7 @@ define simple_bench
 $(R)/$(1)_%.txt: benches/$(1).cir $(CELLNETS)
 	$(BENCH) $(1) $$* -netlist $(NET) -out $$@
 endef
-$(foreach b,nsrsa_step_timing column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
+$(foreach b,nsrsa_step_timing column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
 $(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(CELLNETS)
 	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 $(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
@@ -64,7 +64,8 @@ $(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
 SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_wthreshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
                  $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
                $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt \
-               $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/bitcell_butterfly_$(c).txt \
+               $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/column_read_nldm_$(c).txt $(R)/pin_caps_$(c).txt \
+                 $(R)/bitcell_butterfly_$(c).txt \
                  $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
 MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) \
                $(R)/bitcell_snm_mc_tt.txt
