@@ -18,6 +18,8 @@
 *  tr_idx_<i>_ps, cl_idx_<j>_ff    the index values
 *  d_<i>_<j>_ps    WL 50 % -> QB 50 % rising (read of a 0)
 *  tr_<i>_<j>_ps   QB 10 % -> 90 % rise time
+*  bl90_<i>_<j>_ps WL 50 % -> BL down 90 mV (as column_read's t_wl_bl90_ps; the NSR-SA arc BL -> QB
+*                  of the Liberty view is d - bl90)
 *  ok_<i>_<j>      1 if the write flipped the cell (Q < VDD/2 at 4.9 ns) and QB rose above 90 %
 *  nldm_ok         product of all ok_<i>_<j>
 * Each grid point is one transient (alterparam + reset; write and precharge are re-simulated),
@@ -54,6 +56,7 @@ CQB  qb 0 {cqb}
 let vh = vdd0/2
 let v10 = 0.1*vdd0
 let v90 = 0.9*vdd0
+let vb90 = vdd0 - 0.09
 let trs = vector(3)
 let cls = vector(3)
 let trs[0] = tr_1
@@ -100,9 +103,11 @@ while i < 3
     meas tran tqb when v(qb)=$&vh rise=1 td=11.3n
     meas tran tq10 when v(qb)=$&v10 rise=1 td=11.3n
     meas tran tq90 when v(qb)=$&v90 rise=1 td=11.3n
+    meas tran tbl90 when v(bl)=$&vb90 fall=1 td=11.8n
     meas tran cq0 find v(xc.q) at=4.9n
     let dv = 1e12*(tqb - twl)
     let trr = 1e12*(tq90 - tq10)
+    let b90 = 1e12*(tbl90 - twl)
     let okv = 0
     if cq0 lt vh
       let okv = 1
@@ -110,11 +115,13 @@ while i < 3
     set s1 = "$&dv"
     set s2 = "$&trr"
     set s3 = "$&okv"
+    set s4 = "$&b90"
     setplot const
     destroy all
     let allok = allok * $s3
     echo "RESULT d_{$si}_{$sj}_ps $s1"
     echo "RESULT tr_{$si}_{$sj}_ps $s2"
+    echo "RESULT bl90_{$si}_{$sj}_ps $s4"
     echo "RESULT ok_{$si}_{$sj} $s3"
     let j = j + 1
   end
