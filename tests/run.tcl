@@ -178,14 +178,14 @@ t "behavioural Verilog of array16 writes and reads a word (iverilog)" {
     lassign [run vvp $bin] rc out
     expr {[string match "*PASS*" $out] ? "ok" : $out}
 }
-t "Liberty views parse (OpenSTA, yosys) and WL->QB equals column_read t_wl_qb_ps per corner" {
+t "Liberty views parse (OpenSTA, yosys) and WL->QB at 100 ps/5 fF and 300 ps/20 fF equals column_read_nldm (extracted) per corner" {
     lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 t "Liberty writer stops with one line and writes nothing when a result is missing" {
     set res [file join $tmp lib_res]; set out [file join $tmp lib_out]
     file delete -force $res $out; file mkdir $res
-    foreach f [glob -directory [file join $root build results] column_read_*.txt nsrsa_power_*.txt] { file copy $f $res }
+    foreach f [glob -directory [file join $root build results_post] column_read_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
     file delete [file join $res nsrsa_power_ss.txt]
     lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
     expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}

@@ -61,7 +61,8 @@ passing before and after extraction at tt/ss/ff (`make test` -> `build/spec_pre_
 16×16 array pattern at transistor level on the schematic (`make pattern`) and on the C-only extracted tile
 (`tclsh flow/bench.tcl array_pattern ss -netlist post`); planted faults (reset polarity, X–Y short, C1 open,
 MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short and M1 spacing; `make test TEST_ARRAY=0` skips the
-array tile). Views: LEF, Liberty per corner (`views/lib/`), xschem symbols (`views/sym/`), behavioural
+array tile). Views: LEF, Liberty per corner (`views/lib/`: WL→QB as NLDM tables over WL transition × QB load, and
+input pin capacitances, from the extracted benches `column_read_nldm` and `pin_caps` in `build/results_post`), xschem symbols (`views/sym/`), behavioural
 Verilog, datasheet (`make views`).
 
 Column timing the figures rely on (datasheet): reset held 5.5 ns from the precharge start after a write or

@@ -46,3 +46,10 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
 
+
+## Liberty views (`views/lib/`, per corner tt/ss/ff)
+`array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
+(post-layout) results in `build/results_post`: the read arcs WL<i> → QB<i> (and the NSR-SA's BL → QB) are
+NLDM tables of `cell_rise` and `rise_transition` over WL transition 20/100/300 ps (10–90 %) × QB load
+1/5/20 fF (bench `column_read_nldm`, the column_read protocol), input pins carry the `capacitance`
+measured by charge in `pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
