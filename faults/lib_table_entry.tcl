@@ -14,13 +14,13 @@ foreach f $libs { file copy $f $dir }
 set lib [file join $dir array16_ss.lib]
 set t [obra::read_file $lib]
 # the first cell_rise table after 'related_pin : "WL0"': its second row, second value
-set re {(related_pin : "WL0" ;.*?cell_rise \(\S+\) \{\s*values \("[^"]*", \\\s*"[-0-9.]+, )([-0-9.]+)}
+set re {(related_pin : "WL0" ;.*?cell_rise \(\S+\) \{\s*values \("[^"]*", \\\s*"[-0-9.]+, )([-0-9.]+)[,"]}
 if {![regexp -indices $re $t -> pre v]} { obra::fault_setup_error $name "no WL0 cell_rise table with 3 rows in $lib" }
 set old [string range $t {*}$v]
 set t [string replace $t {*}$v [format %.3f [expr {$old + 10}]]]
 obra::write_atomic $lib $t
 lassign [obra::fault_run $name [file join $obra::root tests lib_check.tcl] $dir] code out
-set lines [split [string trim $out] \n]
+set lines [lsearch -all -inline -not [split [string trim $out] \n] "child process exited abnormally"]
 set hit [expr {$code == 1 && [llength $lines] == 1
                && [string match "ss: WL0 -> QB0 at * d_2_2_ps says *" [lindex $lines 0]]}]
 obra::fault_done $name [expr {$hit ? 0 : 1}] "WL0->QB0 centre entry $old -> [expr {$old + 10}] ps; lib_check: [join $lines {; }]"

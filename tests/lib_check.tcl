@@ -9,7 +9,7 @@
 source [file join [file dirname [info script]] .. flow common.tcl]
 set root $obra::root
 set libdir  [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root views lib]}]]
-set resdir  [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build results]}]]
+set resdir  [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build results_post]}]]
 set work [file join $root build tests lib_check]
 file delete -force $work; file mkdir $work
 set bad {}
