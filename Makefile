@@ -11,7 +11,7 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: skew skew-sim skew-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -75,6 +75,18 @@ FLOAT_INFO  := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_floating_$(c).txt $(R
 sim: $(SIM_RESULTS) $(FLOAT_INFO) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
 mc-spec: $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
+
+# ---- skew corners fs/sf (1.20 V, 27 C): every row the table holds at typical, at fs and sf --------
+SKEW := fs sf
+SKEW_SIM := $(foreach c,$(SKEW),$(foreach b,nsrsa_threshold nsrsa_wthreshold nsrsa_power nsrsa_noise nsrsa_noflip \
+              nsrsa_step_timing nsrsa_threshold_floating column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
+SKEW_MC  := $(foreach c,$(SKEW),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+skew-sim: $(SKEW_SIM) ## nominal benches at the skew corners fs, sf
+skew-mc: $(SKEW_MC) ## 40-sample MC rows at fs, sf
+skew: pex ## fs/sf: benches and MC before and after extraction, held against the typical rows -> build/spec_skew.txt
+	-$(MAKE) -k -j$(JOBS) --no-print-directory skew-sim skew-mc
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post skew-sim skew-mc
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(SKEW)" -stage pre -title "skew corners, pre / post-layout" -out $(B)/spec_skew.txt
 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
 	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
@@ -154,8 +166,8 @@ post: pex ## every bench on the extracted netlists -> build/results_post, spec c
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
-post-sim: pex ## nominal benches and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec
+post-sim: pex ## nominal benches (also at fs/sf) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec skew-sim
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -165,7 +177,7 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
+	  check-tools sim mc skew-sim skew-mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/

@@ -3,13 +3,16 @@
 
 namespace eval obra {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # corner name -> MOS section, CAP section, temperature (C), supply (V)
+    # corner name -> MOS section, CAP section, temperature (C), supply (V); fs/sf: the skew
+    # corners (fast NMOS/slow PMOS and the reverse) at nominal supply and temperature
     variable corners {
         tt  {mos mos_tt cap cap_typ temp 27   vdd 1.20}
         ss  {mos mos_ss cap cap_wcs temp 125  vdd 1.08}
         ff  {mos mos_ff cap cap_bcs temp -40  vdd 1.32}
         tt_lv {mos mos_tt cap cap_typ temp 27 vdd 1.08}
         tt_hv {mos mos_tt cap cap_typ temp 27 vdd 1.32}
+        fs  {mos mos_fs cap cap_typ temp 27   vdd 1.20}
+        sf  {mos mos_sf cap cap_typ temp 27   vdd 1.20}
     }
 }
 

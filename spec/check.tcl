@@ -1,19 +1,26 @@
 #!/usr/bin/env tclsh
 # check.tcl -- hold measured figures against the specification table.
-#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE? ?-title T?
+#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS?
+# -cols "fs sf": columns are these corners instead of tt/ss/ff, and every row the table holds at
+# typical conditions (a tt=tt column) is held, with the same limit, at each of them (the skew corners).
 # Results: DIR/<bench>_<corner>.txt with lines "figure value" (flow/bench.tcl -out).
 # Prints  row | brief | limit | tt | ss | ff | margin | PASS/FAIL  and exits 1 on any
 # FAIL or missing figure, 2 on bad input (one readable line).
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
-    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip ""]
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip "" -cols ""]
 if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
     dict set opt $k $v
 }
 set stage [dict get $opt -stage]
+set cols [dict get $opt -cols]
+foreach c $cols { obra::corner $c }
+set colnames [expr {[llength $cols] ? $cols : {tt ss ff}}]
+if {[llength $colnames] != 3} { lappend colnames {*}[lrepeat [expr {3 - [llength $colnames]}] ""] }
+if {[llength $colnames] > 3} { obra::die "-cols takes at most 3 corners" }
 if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout, all)" }
 
 # --- read the spec table ---------------------------------------------------
@@ -54,7 +61,8 @@ set lines {}
 set nfail 0; set npass 0
 set w [expr {[llength $dirs] == 2 ? 19 : 9}]
 set hdr [expr {[llength $dirs] == 2 ? " (pre / post)" : ""}]
-lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" row brief limit tt$hdr ss ff margin result]
+lassign $colnames c1 c2 c3
+lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" row brief limit $c1$hdr $c2 $c3 margin result]
 lappend lines [string repeat - [expr {110 + 3*$w}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
@@ -65,7 +73,14 @@ dict for {id r} $rows {
     set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
     set col [dict create tt "" ss "" ff ""]
     set status PASS; set margin ""
-    foreach c [dict get $r corners] {
+    set rc [dict get $r corners]
+    if {[llength $cols]} {
+        # skew mode: rows held at typical conditions, at each -cols corner (column slots tt ss ff)
+        if {"tt=tt" ni $rc} continue
+        set rc {}
+        foreach slot {tt ss ff} c $cols { if {$c ne ""} { lappend rc $slot=$c } }
+    }
+    foreach c $rc {
         regexp {^(tt|ss|ff)=(\w+)$} $c -> cn cor
         set cells {}
         foreach resdir $dirs {

@@ -96,6 +96,17 @@ foreach e $edges {
     }} $check $d $row]
     incr i
 }
+t "checker in skew mode (-cols fs sf) holds the typical rows at fs and sf, and fails read_snm = 149 mV at sf" {
+    set d [file join $tmp check_skew]; write_case $d $edges
+    foreach f [glob -directory $d *_tt.txt] {
+        foreach c {fs sf} { file copy -force $f [file join $d [regsub {_tt\.txt$} [file tail $f] _$c.txt]] }
+    }
+    lassign [run tclsh $check -results $d -cols "fs sf" -stage pre] rc0 out0
+    set h [open [file join $d bitcell_butterfly_sf.txt] w]; puts $h "read_snm_mv 149"; close $h
+    lassign [run tclsh $check -results $d -cols "fs sf" -stage pre] rc1 out1
+    set bad [lsearch -all -inline -regexp [split $out1 \n] {\|\s*FAIL$}]
+    expr {$rc0 == 0 && $rc1 == 1 && [llength $bad] == 1 && [string match "read_snm *" [lindex $bad 0]] ? "ok" : "rc0=$rc0 rc1=$rc1 failing: $bad"}
+}
 t "checker fails on a missing figure" {
     set d [file join $tmp check_missing]; write_case $d $edges
     file delete [file join $d nsrsa_power_ss.txt]
@@ -237,6 +248,14 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
         -title "pre / post-layout" -out [file join $root build spec_pre_post.txt]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
+}
+t "skew corners fs, sf: every row held at typical, pre-layout (MC rows included) and post-layout (nominal rows)" {
+    lassign [run tclsh $check -results [file join $root build results] -cols "fs sf" -stage pre \
+        -title "skew corners, pre-layout" -out [file join $root build spec_skew_pre.txt]] rc1 out1
+    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -cols "fs sf" -stage pre \
+        -skip {nsrsa_mc nsrsa_noflip_mc} -title "skew corners, pre / post-layout, nominal" -out [file join $root build spec_skew_post.txt]] rc2 out2
+    puts $out1; puts $out2
+    expr {$rc1 == 0 && $rc2 == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out1\n$out2 \n] {(FAIL|MISSING)}] {; }]"}
 }
 t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mark)" {
     lassign [run tclsh [file join $root flow access_report.tcl] [file join $root build results] [file join $root build access_3sigma.txt]] rc out
