@@ -14,7 +14,7 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # "pass"/"FAIL" and ends with "N passed, M failed"
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `plots`, `faults`, `check`, `test`, `clean`).
+`post`, `skew`, `plots`, `faults`, `check`, `test`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
 Nothing needs installing: every tool the brief names is on this machine in the version it names
 (ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
@@ -42,7 +42,7 @@ the other 112 cells of a 128-cell bitline), precharge (low = on), write enable (
 NSR-SA reset pair, latch strobe, supplies.
 
 Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, `ss` = 1.08 V/125 °C,
-`ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V; `-mismatch 1 -param nmc=40 -param seed=1`
+`ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V, `fs`/`sf` = the skew corners at 1.20 V/27 °C; `-mismatch 1 -param nmc=40 -param seed=1`
 for Monte Carlo).
 
 ## The amplifier in one paragraph
@@ -77,7 +77,7 @@ Open:
 - the threshold with the bitline floating, as the column really reads (information bench
   `nsrsa_threshold_floating`, printed by `make test` for the schematic and the extraction): 108/99/121 mV
   schematic (tt/ss/ff) and 121/131/131 mV extracted, against 95/84/107 mV extracted with BL driven (the spec
-  row's bench). Causes, measured: (1) precharge turn-off kicks BL up ~10 mV after the SA has stored its trip
+  row's bench). Causes, measured: (1) precharge turn-off kicks BL up 14-18 mV (27 at ss extracted) after the SA has stored its trip
   point, and with BL floating A sees C1 in series with the bitline, so kick-back from X and B weighs more
   (ratio floating/driven 1.20-1.28 where the step lands with BL held); (2) at ss after extraction the offset
   step lands late (`nsrsa_step_timing`: node D at VDD/2 1095 ps after RSTB; precharge ends at 1200 ps), so
@@ -91,5 +91,10 @@ trnoise's process (a Gaussian sample every 10 ps, linearly interpolated) written
 ngspice 45 draws `trnoise` from a pool seeded by the process id, not by `setseed`, so the same seed gave
 different noise on every run. The threshold bisection refines every sample to 0.19 mV around the first
 sample's figure (7 transients instead of 11); `make test` runs the 40-sample MC rows before and after extraction.
+
+Skew corners: `make skew` holds every row the table sets at typical conditions at fs and sf
+(1.20 V, 27 °C) too, before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf"`,
+`build/spec_skew.txt`, `reports/spec_skew.txt`); `make test` runs them before extraction with the MC
+and after extraction for the nominal rows.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.

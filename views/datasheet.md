@@ -46,16 +46,24 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
 
+
+## Liberty views (`views/lib/`, per corner tt/ss/ff)
+`array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
+(post-layout) results in `build/results_post`: the read arcs WL<i> → QB<i> (and the NSR-SA's BL → QB) are
+NLDM tables of `cell_rise` and `rise_transition` over WL transition 20/100/300 ps (10–90 %) × QB load
+1/5/20 fF (bench `column_read_nldm`, the column_read protocol), input pins carry the `capacitance`
+measured by charge in `pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+
 ## Specification table (schematic / extracted)
 
 ```
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
 -----------------------------------------------------------------------------------------------------------------------------------------------------------------------
-supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V     | 60..120 mV    | 80.42 / 85.69       |                     |                     | 20.42 mV   | PASS
-supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V     | 60..120 mV    | 98.88 / 104.2       |                     |                     | 15.85 mV   | PASS
-threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.5 / 94.78        | 79.83 / 83.64       | 100.6 / 106.5       | 13.51 mV   | PASS
+supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V     | 60..120 mV    | 80.51 / 85.79       |                     |                     | 20.51 mV   | PASS
+supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V     | 60..120 mV    | 98.78 / 104.2       |                     |                     | 15.76 mV   | PASS
+threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.6 / 94.68        | 79.93 / 83.74       | 100.5 / 106.6       | 13.41 mV   | PASS
 threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.21       | 86.04 / 107.3       | 100.5 / 106.5       | 12.68 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9212 / 0.6483     | 0.851 / 0.6213      | 1.045 / 0.7551      | 13.96 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.918 / 0.6553      | 0.8242 / 0.6055     | 1.034 / 0.7367      | 13.97 mV   | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
@@ -67,15 +75,52 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 spec check (pre / post-layout, stage all, results /work/main/build/results | /work/main/build/results_post): 13 rows PASS, 0 rows FAIL
 ```
 
+## Skew corners fs / sf (1.20 V, 27 °C), the rows set at typical
+
+```
+row                | brief                                                | limit         | fs (pre / post)     | sf                  |                     | margin     | result
+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------
+threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.41 / 94.58       | 89.7 / 94.68        |                     | 25.32 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.41       | 89.75 / 95.21       |                     | 24.59 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9468 / 0.6589     | 0.9194 / 0.6494     |                     | 14.05 mV   | PASS
+threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     | 0 samples  | PASS
+noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               |                     | 0 flips    | PASS
+noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               |                     | 0 flips    | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 498.6 / 859.1       | 566 / 965.7         |                     | 1034 ps    | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        |                     | 26.2 uW    | PASS
+read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.6 / 233         | 279.3 / 280.6       |                     | 81.6 mV    | PASS
+spec check (skew corners, pre / post-layout, stage pre, results build/results | build/results_post): 9 rows PASS, 0 rows FAIL
+```
+
+## Threshold with the bitline floating, as in the column (information; schematic, then extracted)
+
+```
+# NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,
+# after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
+# step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
+corner      driven (mV)    floating (mV)    ratio  step (ps)
+tt                 89.6            108.1     1.21        374
+ss                 79.9             98.7     1.23        636
+ff                100.5            120.5     1.20        244
+
+# NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,
+# after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
+# step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
+corner      driven (mV)    floating (mV)    ratio  step (ps)
+tt                 94.7            121.4     1.28        643
+ss                 83.7            130.6     1.56       1095
+ff                106.6            130.9     1.23        417
+```
+
 ## Threshold Monte Carlo (500 samples per corner)
 
 ```
 # NSR-SA flip threshold, Monte Carlo (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic
 # chunks of fixed seeds (seed = chunk number), merged; threshold 1000 mV = no flip within 300 mV
 corner  nsamp seeds         mean_mV   sigma_mV     min_mV     max_mV   undef
-tt        500 1..10           89.23      0.783      86.87      91.85       0
-ss        500 1..10           79.43      0.700      77.49      81.88       0
-ff        500 1..10          100.13      0.866      97.71     103.27       0
+tt        500 1..10           89.55      0.777      87.26      92.33       0
+ss        500 1..10           79.96      0.697      77.89      82.47       0
+ff        500 1..10          100.56      0.869      98.02     103.54       0
 ```
 
 ## Access time, NSR-SA vs latch SA (information)
