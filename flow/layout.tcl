@@ -494,6 +494,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]
+    obra::write_atomic [file join $bld pex_time.txt] "pex_s [expr {([clock milliseconds]-$t0)/1000.0}]\n"
     puts "pex $cell: [relbld]/${cell}_pex.spice ($nx devices, $nr R, $nc C; [expr {$cell in $::conly_cells ? "C only, hierarchical" : "coupling caps counted once, $nkilled replaced net(s) restored"}]; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
 

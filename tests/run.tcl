@@ -274,5 +274,10 @@ t "planted faults are caught" {
     puts $out
     expr {$rc == 0 ? "ok" : "a fault was not caught"}
 }
+t "time of each step (information for the CI budget; seconds per job from the results)" {
+    lassign [run tclsh [file join $root flow time_report.tcl] [file join $root build time_report.txt]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : $out}
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

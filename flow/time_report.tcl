@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# time_report.tcl ?OUT? -- how long each step of the last build took, from what the steps wrote:
+# time_s in the header of every bench result (build/results, build/results_post), the KLayout /
+# Magic / netgen seconds in build/<cell>/drc.txt and lvs.txt, pex_s in build/<cell>/pex_time.txt.
+# Seconds are per job, summed (CPU-bound, one thread each): divided by the cores, a lower bound
+# on wall time. Information for the CI budget; exit 1 if nothing was found.
+source [file join [file dirname [info script]] common.tcl]
+set root $obra::root
+set out [lindex $argv 0]
+set steps [dict create]
+proc add {step s} { global steps; dict set steps $step [list \
+    [expr {([dict exists $steps $step] ? [lindex [dict get $steps $step] 0] : 0) + 1}] \
+    [expr {([dict exists $steps $step] ? [lindex [dict get $steps $step] 1] : 0) + $s}]] }
+foreach {sub tag} {results schematic results_post extracted} {
+    foreach f [glob -nocomplain -directory [file join $root build $sub] *.txt] {
+        set h [open $f]; set head [gets $h]; close $h
+        if {![regexp {time_s=([0-9.]+)} $head -> s]} continue
+        set name [file rootname [file tail $f]]
+        regexp {_(tt|ss|ff|fs|sf|tt_lv|tt_hv)$} $name -> cor
+        set kind [expr {[string match *array_pattern* $name] ? "array pattern" :
+                        [regexp {_mc_} $name] ? "Monte Carlo (40 samples)" : "nominal benches"}]
+        if {$cor in {fs sf}} { set kind "$kind, skew fs/sf" }
+        add "$kind, $tag" $s
+    }
+}
+foreach d [glob -nocomplain -type d [file join $root build *]] {
+    foreach {file step} {drc.txt "DRC (KLayout + Magic)" lvs.txt "LVS (netgen + KLayout)"} {
+        set f [file join $d $file]
+        if {![file exists $f]} continue
+        set h [open $f]; set t [read $h]; close $h
+        set s 0
+        foreach {- v} [regexp -all -inline {([0-9.]+) s\M} $t] { set s [expr {$s + $v}] }
+        if {$s > 0} { add $step $s }
+    }
+    set f [file join $d pex_time.txt]
+    if {[file exists $f]} { add "extraction (Magic)" [dict get [obra::read_results $f] pex_s] }
+}
+if {![dict size $steps]} { puts "time_report: no timed step found under build/"; exit 1 }
+set txt "# seconds per step of the last build, summed over its jobs (one thread each)\n"
+append txt [format "%-50s %5s %10s\n" step jobs seconds]
+set tot 0
+foreach k [lsort [dict keys $steps]] {
+    lassign [dict get $steps $k] n s
+    append txt [format "%-50s %5d %10.0f\n" $k $n $s]
+    set tot [expr {$tot + $s}]
+}
+append txt [format "%-50s %5s %10.0f  (%.1f min; /2 cores %.1f min, /8 cores %.1f min)\n" total "" $tot [expr {$tot/60.}] [expr {$tot/120.}] [expr {$tot/480.}]]
+append txt "# not counted: planted faults (their own times are printed by faults/run.tcl) and the tests themselves\n"
+if {$out ne ""} { obra::write_atomic $out $txt }
+puts -nonewline $txt
