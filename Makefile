@@ -11,11 +11,11 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: skew skew-sim skew-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: mc-rows skew skew-sim skew-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: check-tools hand sim mc pattern faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
+all: check-tools hand sim mc mc-access pattern faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
 	-$(MAKE) --no-print-directory post
 	$(TCLSH) flow/summary.tcl
 
@@ -73,6 +73,7 @@ MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
 FLOAT_INFO  := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_floating_$(c).txt $(R)/nsrsa_step_timing_$(c).txt)
 
 sim: $(SIM_RESULTS) $(FLOAT_INFO) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
 mc-spec: $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
@@ -177,7 +178,7 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc skew-sim skew-mc pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
+	  check-tools sim mc-rows skew-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/

@@ -249,18 +249,11 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
-t "skew corners fs, sf: every row held at typical, pre-layout (MC rows included) and post-layout (nominal rows)" {
-    lassign [run tclsh $check -results [file join $root build results] -cols "fs sf" -stage pre \
-        -title "skew corners, pre-layout" -out [file join $root build spec_skew_pre.txt]] rc1 out1
+t "skew corners fs, sf: every row held at typical, pre / post-layout, nominal rows (make skew adds the MC rows)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -cols "fs sf" -stage pre \
-        -skip {nsrsa_mc nsrsa_noflip_mc} -title "skew corners, pre / post-layout, nominal" -out [file join $root build spec_skew_post.txt]] rc2 out2
-    puts $out1; puts $out2
-    expr {$rc1 == 0 && $rc2 == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out1\n$out2 \n] {(FAIL|MISSING)}] {; }]"}
-}
-t "access time, NSR-SA vs latch SA, 3 sigma over MC (information, not a pass mark)" {
-    lassign [run tclsh [file join $root flow access_report.tcl] [file join $root build results] [file join $root build access_3sigma.txt]] rc out
+        -skip {nsrsa_mc nsrsa_noflip_mc} -title "skew corners, pre / post-layout, nominal" -out [file join $root build spec_skew_nominal.txt]] rc out
     puts $out
-    expr {$rc == 0 && ![string match "*not run*" $out] ? "ok" : "access report incomplete: $out"}
+    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
 foreach {sub tag what} {results "" schematic results_post _post extracted} {
     t "threshold with the bitline floating, as in the column, $what (information, not a pass mark: see README)" {

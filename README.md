@@ -9,9 +9,11 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
     make          # main job: tools check, hand analysis, benches at tt/ss/ff, 40-sample MC,
                   # array pattern, layouts (DRC, LVS, PEX), post-layout benches, planted faults,
                   # then reports/summary.txt (spec table pre/post, MC, sign-off, faults)
-    make test     # CI short form: benches, 40-sample MC, corner-word pattern, DRC/LVS/PEX of every
-                  # leaf cell, the checker's own tests and every planted fault; prints each test as
-                  # "pass"/"FAIL" and ends with "N passed, M failed"
+    make test     # CI short form: benches at tt/ss/ff (and fs/sf), the 40-sample MC of the spec rows,
+                  # all of it before and after extraction, corner-word pattern, DRC/LVS/PEX of every
+                  # cell and the tile, the checker's own tests and every planted fault; prints each test
+                  # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
+                  # (the access-time MC and the fs/sf MC run in `make`, `make mc-access`, `make skew`)
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `skew`, `plots`, `faults`, `check`, `test`, `clean`).
