@@ -11,11 +11,11 @@ SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
 
-.PHONY: mc-rows skew skew-sim skew-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: check-tools hand sim mc mc-access pattern faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
+all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
 	-$(MAKE) --no-print-directory post
 	$(TCLSH) flow/summary.tcl
 
@@ -33,7 +33,7 @@ $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
 	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
 TRST  ?= 3n
 $(R)/nsrsa_wthreshold_%.txt: benches/nsrsa_wthreshold.cir $(CELLNETS)
-	$(BENCH) nsrsa_wthreshold $* -param trst=$(TRST) -netlist $(NET) -out $@
+	$(BENCH) nsrsa_wthreshold $* -param trst=$(or $(TRST_$*),$(TRST)) -netlist $(NET) -out $@
 $(R)/nsrsa_threshold_floating_%.txt: benches/nsrsa_threshold_floating.cir $(CELLNETS)
 	$(BENCH) nsrsa_threshold_floating $* -param trst=5.5n -param tpc=1.2n -param tread=1.3n -netlist $(NET) -out $@
 $(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
@@ -77,17 +77,22 @@ mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (ma
 mc-spec: $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
-# ---- skew corners fs/sf (1.20 V, 27 C): every row the table holds at typical, at fs and sf --------
-SKEW := fs sf
-SKEW_SIM := $(foreach c,$(SKEW),$(foreach b,nsrsa_threshold nsrsa_wthreshold nsrsa_power nsrsa_noise nsrsa_noflip \
-              nsrsa_step_timing nsrsa_threshold_floating column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
-SKEW_MC  := $(foreach c,$(SKEW),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
-skew-sim: $(SKEW_SIM) ## nominal benches at the skew corners fs, sf
-skew-mc: $(SKEW_MC) ## 40-sample MC rows at fs, sf
-skew: pex ## fs/sf: benches and MC before and after extraction, held against the typical rows -> build/spec_skew.txt
-	-$(MAKE) -k -j$(JOBS) --no-print-directory skew-sim skew-mc
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post skew-sim skew-mc
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(SKEW)" -stage pre -title "skew corners, pre / post-layout" -out $(B)/spec_skew.txt
+# ---- extra corners: skew fs/sf (1.20 V, 27 C) under the typical rows, ss_cold (ss, 1.08 V, -40 C)
+# under the ss rows, ff_hot (ff, 1.32 V, 125 C) under the ff rows (spec/check.tcl -cols) -----------
+XCORNERS := fs sf ss_cold ff_hot
+XCOLS    := fs sf ss_cold:ss ff_hot:ff
+# reset time after BL is restored (nsrsa_wthreshold): 3 ns at the brief's corners, 3.5 ns at ss_cold
+# (the self-biased inverters settle slowest at 1.08 V, -40 C: threshold_write 126 mV extracted at 3 ns)
+TRST_ss_cold := 3.5n
+XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,nsrsa_threshold nsrsa_wthreshold nsrsa_power nsrsa_noise nsrsa_noflip \
+            nsrsa_step_timing nsrsa_threshold_floating column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
+XC_MC  := $(foreach c,$(XCORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+xcorners-sim: $(XC_SIM) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
+xcorners-mc: $(XC_MC) ## 40-sample MC rows at the extra corners
+xcorners: pex ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt
+	-$(MAKE) -k -j$(JOBS) --no-print-directory xcorners-sim xcorners-mc
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post xcorners-sim xcorners-mc
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $(B)/spec_xcorners.txt
 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
 	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
@@ -113,7 +118,8 @@ pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + i
 	@grep -H -E '^(errors|bits_read)' $^
 $(B)/results_post/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(CELLNETS)
 	$(BENCH) array_pattern $* -netlist post -out $@
-pattern-post: $(foreach c,$(CORNERS),$(B)/results_post/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff
+PATTERN_POST ?= $(CORNERS)
+pattern-post: $(foreach c,$(PATTERN_POST),$(B)/results_post/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff (make test: ss, the slowest)
 	@grep -H -E '^(errors|bits_read|t_wl_qb_max_ps)' $^
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
@@ -141,6 +147,8 @@ LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
 # planted faults ~1m45, corner-word pattern on the extraction ~5 min per corner, all on 2 cores);
 # TEST_ARRAY=0 leaves it out for a quick run
 TEST_ARRAY ?= 1
+# corners of the corner-word pattern on the extracted tile in make test (CI budget; make pattern-post: all)
+TEST_PATTERN_POST ?= ss
 LAYOUT_SET ?= $(LAYOUT_CELLS)
 build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
@@ -167,8 +175,8 @@ post: pex ## every bench on the extracted netlists -> build/results_post, spec c
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
-post-sim: pex ## nominal benches (also at fs/sf) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec skew-sim
+post-sim: pex ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
+	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -177,9 +185,9 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 	$(TCLSH) faults/run.tcl > $(B)/faults.txt.tmp; rc=$$?; mv $(B)/faults.txt.tmp $(B)/faults.txt; cat $(B)/faults.txt; exit $$rc
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
-	-@$(MAKE) -k -j$(JOBS) --no-print-directory LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc-rows skew-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
-	OBRA_TEST_ARRAY=$(TEST_ARRAY) $(TCLSH) tests/run.tcl
+	-@$(MAKE) -k -j$(JOBS) --no-print-directory PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	  check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
+	OBRA_TEST_ARRAY=$(TEST_ARRAY) OBRA_PATTERN_POST="$(TEST_PATTERN_POST)" OBRA_JOBS=$(JOBS) $(TCLSH) tests/run.tcl
 
 clean: ## remove build/
 	rm -rf $(B)

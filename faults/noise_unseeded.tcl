@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Planted fault: the no-flip bench with ngspice's trnoise source on BL (as first written), whose
 # noise ngspice 45 draws from a pool seeded by the process id, not by setseed. Makes
-# build/faults/noise_unseeded/nsrsa_noflip.cir and runs flow/seed_repeat.tcl on it: the check
+# build/faults/noise_unseeded/nsrsa_noflip_trnoise.cir and runs flow/seed_repeat.tcl on it: the check
 # must report that two runs with the same seed differ. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name noise_unseeded
@@ -11,8 +11,8 @@ set n2 [regsub -line {^(\s*)alter @vbl\[pwl\] = pv$} $deck {\1echo "(PWL noise r
 if {$n1 != 1 || $n2 != 1} { obra::fault_setup_error $name "Vbl PWL / alter line not found in benches/nsrsa_noflip.cir" }
 set dir [file join $obra::root build faults $name]
 file mkdir $dir
-obra::write_atomic [file join $dir nsrsa_noflip.cir] $deck
-lassign [obra::fault_run $name [file join $obra::root flow seed_repeat.tcl] [file join $dir nsrsa_noflip.cir]] code out
+obra::write_atomic [file join $dir nsrsa_noflip_trnoise.cir] $deck
+lassign [obra::fault_run $name [file join $obra::root flow seed_repeat.tcl] [file join $dir nsrsa_noflip_trnoise.cir]] code out
 switch -- $code {
     1 { obra::fault_done $name 0 [lindex [split $out \n] 0] }
     0 { obra::fault_done $name 1 [lindex [split $out \n] 0] }

@@ -1,16 +1,36 @@
 #!/usr/bin/env tclsh
 # run.tcl -- run every planted fault (faults/*.tcl but this one); each exits 0 when its
-# check caught the fault. Prints one line per fault and exits 1 if any was missed.
+# check caught the fault. Prints one line per fault, in name order, and exits 1 if any was missed.
+# The faults are independent (each writes its own build/faults/NAME/ and bench run folder), so
+# they run OBRA_JOBS (default: the number of cores) at a time.
 set here [file dirname [file normalize [info script]]]
-set miss 0
+set jobs [expr {[info exists ::env(OBRA_JOBS)] ? $::env(OBRA_JOBS) : 0}]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    if {[catch {exec nproc} jobs] || ![string is integer -strict $jobs]} { set jobs 2 }
+}
+set todo {}
 foreach f [lsort [glob [file join $here *.tcl]]] {
     if {[file tail $f] eq "run.tcl"} continue
     # faults on the array16 layout are skipped when OBRA_TEST_ARRAY is set to other than 1
     # (make test without TEST_ARRAY=1); make faults runs them all
     if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"
         && [string match "*# needs: array16 layout*" [read [set h [open $f]]][close $h]]} continue
-    set rc [catch {exec tclsh $f 2>@1} out]
-    puts $out
+    lappend todo $f
+}
+set miss 0
+set running {}
+proc finish {} {
+    global running miss
+    set running [lassign $running pair]
+    lassign $pair f ch
+    set out [read $ch]
+    set rc [catch {close $ch}]
+    puts [string trimright $out]
     if {$rc} { incr miss; puts "FAULT MISSED: [file rootname [file tail $f]]" }
 }
+foreach f $todo {
+    if {[llength $running] >= $jobs} finish
+    lappend running [list $f [open |[list tclsh $f 2>@1] r]]
+}
+while {[llength $running]} finish
 exit [expr {$miss ? 1 : 0}]

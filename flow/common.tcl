@@ -13,6 +13,8 @@ namespace eval obra {
         tt_hv {mos mos_tt cap cap_typ temp 27 vdd 1.32}
         fs  {mos mos_fs cap cap_typ temp 27   vdd 1.20}
         sf  {mos mos_sf cap cap_typ temp 27   vdd 1.20}
+        ss_cold {mos mos_ss cap cap_wcs temp -40 vdd 1.08}
+        ff_hot  {mos mos_ff cap cap_bcs temp 125 vdd 1.32}
     }
 }
 

@@ -2,8 +2,9 @@
 # time_report.tcl ?OUT? -- how long each step of the last build took, from what the steps wrote:
 # time_s in the header of every bench result (build/results, build/results_post), the KLayout /
 # Magic / netgen seconds in build/<cell>/drc.txt and lvs.txt, pex_s in build/<cell>/pex_time.txt.
-# Seconds are per job, summed (CPU-bound, one thread each): divided by the cores, a lower bound
-# on wall time. Information for the CI budget; exit 1 if nothing was found.
+# Seconds are each job's wall time, summed: a job is one single-threaded tool run, so on an idle
+# core that is its CPU time; with more jobs than cores (make -j) they wait and the sum exceeds the
+# CPU time (the CI's `time` gives that). Information for the CI budget; exit 1 if nothing was found.
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
 set out [lindex $argv 0]
@@ -16,10 +17,10 @@ foreach {sub tag} {results schematic results_post extracted} {
         set h [open $f]; set head [gets $h]; close $h
         if {![regexp {time_s=([0-9.]+)} $head -> s]} continue
         set name [file rootname [file tail $f]]
-        regexp {_(tt|ss|ff|fs|sf|tt_lv|tt_hv)$} $name -> cor
+        regexp {_(tt|ss|ff|fs|sf|tt_lv|tt_hv|ss_cold|ff_hot)$} $name -> cor
         set kind [expr {[string match *array_pattern* $name] ? "array pattern" :
                         [regexp {_mc_} $name] ? "Monte Carlo (40 samples)" : "nominal benches"}]
-        if {$cor in {fs sf}} { set kind "$kind, skew fs/sf" }
+        if {$cor in {fs sf ss_cold ff_hot}} { set kind "$kind, extra corners" }
         add "$kind, $tag" $s
     }
 }
@@ -36,7 +37,7 @@ foreach d [glob -nocomplain -type d [file join $root build *]] {
     if {[file exists $f]} { add "extraction (Magic)" [dict get [obra::read_results $f] pex_s] }
 }
 if {![dict size $steps]} { puts "time_report: no timed step found under build/"; exit 1 }
-set txt "# seconds per step of the last build, summed over its jobs (one thread each)\n"
+set txt "# wall seconds per step of the last build, summed over its jobs (one thread each; >= CPU seconds)\n"
 append txt [format "%-50s %5s %10s\n" step jobs seconds]
 set tot 0
 foreach k [lsort [dict keys $steps]] {
@@ -44,7 +45,7 @@ foreach k [lsort [dict keys $steps]] {
     append txt [format "%-50s %5d %10.0f\n" $k $n $s]
     set tot [expr {$tot + $s}]
 }
-append txt [format "%-50s %5s %10.0f  (%.1f min; /2 cores %.1f min, /8 cores %.1f min)\n" total "" $tot [expr {$tot/60.}] [expr {$tot/120.}] [expr {$tot/480.}]]
+append txt [format "%-50s %5s %10.0f  (%.1f min)\n" total "" $tot [expr {$tot/60.}]]
 append txt "# not counted: planted faults (their own times are printed by faults/run.tcl) and the tests themselves\n"
 if {$out ne ""} { obra::write_atomic $out $txt }
 puts -nonewline $txt

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # check.tcl -- hold measured figures against the specification table.
 #   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS?
-# -cols "fs sf": columns are these corners instead of tt/ss/ff, and every row the table holds at
-# typical conditions (a tt=tt column) is held, with the same limit, at each of them (the skew corners).
+# -cols "fs sf ss_cold:ss ff_hot:ff": columns are these corners instead of tt/ss/ff; a column
+# CORNER:BASE (BASE tt when left out) holds every row the table sets at corner BASE (a BASE=BASE
+# entry) with the same limit at CORNER too: the skew corners under the typical rows, ss at -40 C
+# under the ss rows, ff at 125 C under the ff rows.
 # Results: DIR/<bench>_<corner>.txt with lines "figure value" (flow/bench.tcl -out).
 # Prints  row | brief | limit | tt | ss | ff | margin | PASS/FAIL  and exits 1 on any
 # FAIL or missing figure, 2 on bad input (one readable line).
@@ -16,11 +18,14 @@ foreach {k v} $argv {
     dict set opt $k $v
 }
 set stage [dict get $opt -stage]
-set cols [dict get $opt -cols]
-foreach c $cols { obra::corner $c }
-set colnames [expr {[llength $cols] ? $cols : {tt ss ff}}]
-if {[llength $colnames] != 3} { lappend colnames {*}[lrepeat [expr {3 - [llength $colnames]}] ""] }
-if {[llength $colnames] > 3} { obra::die "-cols takes at most 3 corners" }
+# columns: name -> base column of the table (tt ss ff for the table's own columns)
+set cols {}
+foreach c [dict get $opt -cols] {
+    if {![regexp {^(\w+?)(?::(tt|ss|ff))?$} $c -> cn base]} { obra::die "-cols entry '$c' is not CORNER or CORNER:tt|ss|ff" }
+    obra::corner $cn
+    dict set cols $cn [expr {$base eq "" ? "tt" : $base}]
+}
+set colnames [expr {[dict size $cols] ? [dict keys $cols] : {tt ss ff}}]
 if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout, all)" }
 
 # --- read the spec table ---------------------------------------------------
@@ -61,9 +66,10 @@ set lines {}
 set nfail 0; set npass 0
 set w [expr {[llength $dirs] == 2 ? 19 : 9}]
 set hdr [expr {[llength $dirs] == 2 ? " (pre / post)" : ""}]
-lassign $colnames c1 c2 c3
-lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" row brief limit $c1$hdr $c2 $c3 margin result]
-lappend lines [string repeat - [expr {110 + 3*$w}]]
+set cfmt [string repeat "%-${w}s | " [llength $colnames]]
+lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" row brief limit \
+    {*}[lreplace $colnames 0 0 [lindex $colnames 0]$hdr] margin result]
+lappend lines [string repeat - [expr {101 + ($w + 3)*[llength $colnames]}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
     # -skip: rows measured by these benches are left out (CI's post-layout check skips the MC rows,
@@ -71,17 +77,18 @@ dict for {id r} $rows {
     if {[dict get $r bench] in [dict get $opt -skip]} continue
     set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
     set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
-    set col [dict create tt "" ss "" ff ""]
+    set col [dict create]
+    foreach cn $colnames { dict set col $cn "" }
     set status PASS; set margin ""
     set rc [dict get $r corners]
-    if {[llength $cols]} {
-        # skew mode: rows held at typical conditions, at each -cols corner (column slots tt ss ff)
-        if {"tt=tt" ni $rc} continue
+    if {[dict size $cols]} {
+        # extra corners: column X:BASE holds the row if the table sets it at BASE
         set rc {}
-        foreach slot {tt ss ff} c $cols { if {$c ne ""} { lappend rc $slot=$c } }
+        dict for {cn base} $cols { if {"$base=$base" in [dict get $r corners]} { lappend rc $cn=$cn } }
+        if {![llength $rc]} continue
     }
     foreach c $rc {
-        regexp {^(tt|ss|ff)=(\w+)$} $c -> cn cor
+        regexp {^(\w+?)=(\w+)$} $c -> cn cor
         set cells {}
         foreach resdir $dirs {
             set f [file join $resdir [dict get $r bench]_$cor.txt]
@@ -105,8 +112,8 @@ dict for {id r} $rows {
     }
     if {$status eq "FAIL"} { incr nfail } else { incr npass }
     set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
-    lappend lines [format "%-18s | %-52s | %-13s | %-${w}s | %-${w}s | %-${w}s | %-10s | %s" $id \
-        [string range [dict get $r brief] 0 51] "$lim $unit" [dict get $col tt] [dict get $col ss] [dict get $col ff] $mtxt $status]
+    lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" $id \
+        [string range [dict get $r brief] 0 51] "$lim $unit" {*}[dict values $col] $mtxt $status]
     if {[dict get $r reason] ne ""} { lappend lines "    revised: [dict get $r reason]" }
 }
 set resdir [join $dirs " | "]

@@ -96,16 +96,26 @@ foreach e $edges {
     }} $check $d $row]
     incr i
 }
-t "checker in skew mode (-cols fs sf) holds the typical rows at fs and sf, and fails read_snm = 149 mV at sf" {
+t "checker with extra corners (-cols fs sf ss_cold:ss) holds the typical rows at fs/sf and the ss rows at ss_cold; read_snm 149 mV at sf, then threshold 121 mV at ss_cold, fail that row alone" {
     set d [file join $tmp check_skew]; write_case $d $edges
     foreach f [glob -directory $d *_tt.txt] {
         foreach c {fs sf} { file copy -force $f [file join $d [regsub {_tt\.txt$} [file tail $f] _$c.txt]] }
     }
-    lassign [run tclsh $check -results $d -cols "fs sf" -stage pre] rc0 out0
-    set h [open [file join $d bitcell_butterfly_sf.txt] w]; puts $h "read_snm_mv 149"; close $h
-    lassign [run tclsh $check -results $d -cols "fs sf" -stage pre] rc1 out1
-    set bad [lsearch -all -inline -regexp [split $out1 \n] {\|\s*FAIL$}]
-    expr {$rc0 == 0 && $rc1 == 1 && [llength $bad] == 1 && [string match "read_snm *" [lindex $bad 0]] ? "ok" : "rc0=$rc0 rc1=$rc1 failing: $bad"}
+    foreach f [glob -directory $d *_ss.txt] { file copy -force $f [file join $d [regsub {_ss\.txt$} [file tail $f] _ss_cold.txt]] }
+    set cols {fs sf ss_cold:ss}
+    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc0 out0
+    set f [file join $d bitcell_butterfly_sf.txt]; set h [open $f]; set keep [read $h]; close $h
+    set h [open $f w]; puts $h "read_snm_mv 149"; close $h
+    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc1 out1
+    set bad1 [lsearch -all -inline -regexp [split $out1 \n] {\|\s*FAIL$}]
+    set h [open $f w]; puts -nonewline $h $keep; close $h
+    set f [file join $d nsrsa_threshold_ss_cold.txt]; set h [open $f]; set t [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_mv .*$} $t {thr_mv 121}]; close $h
+    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc2 out2
+    set bad2 [lsearch -all -inline -regexp [split $out2 \n] {\|\s*FAIL$}]
+    expr {$rc0 == 0 && $rc1 == 1 && [llength $bad1] == 1 && [string match "read_snm *" [lindex $bad1 0]]
+          && $rc2 == 1 && [llength $bad2] == 1 && [string match "threshold *" [lindex $bad2 0]]
+          ? "ok" : "rc0=$rc0 rc1=$rc1 rc2=$rc2 failing: $bad1 | $bad2\n$out0"}
 }
 t "checker fails on a missing figure" {
     set d [file join $tmp check_missing]; write_case $d $edges
@@ -167,10 +177,13 @@ t "spec check of the layout rows (SA area, pitch of two bitcell columns)" {
 }
 
 # ---- 16x16 array pattern (transistor level, schematic; extracted tile with the array) ------
-set pforms {results schematic}
-if {"array16" in $lcells} { lappend pforms results_post "extracted tile" }
-foreach {rdir form} $pforms {
-foreach c {tt ss ff} {
+# the extracted tile at the corners make test ran (OBRA_PATTERN_POST, default ss: the slowest;
+# make pattern-post runs tt/ss/ff)
+set pcorners [expr {[info exists ::env(OBRA_PATTERN_POST)] ? $::env(OBRA_PATTERN_POST) : "ss"}]
+set pforms [list results schematic {tt ss ff}]
+if {"array16" in $lcells} { lappend pforms results_post "extracted tile" $pcorners }
+foreach {rdir form pcs} $pforms {
+foreach c $pcs {
     t "array16 checkerboard + inverse, corner words, $c, $form: every bit read equals what was written" [list apply {{root c rdir} {
         set f [file join $root build $rdir array_pattern_$c.txt]
         if {![file exists $f]} { return "no pattern result $f" }
@@ -249,9 +262,10 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
-t "skew corners fs, sf: every row held at typical, pre / post-layout, nominal rows (make skew adds the MC rows)" {
-    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -cols "fs sf" -stage pre \
-        -skip {nsrsa_mc nsrsa_noflip_mc} -title "skew corners, pre / post-layout, nominal" -out [file join $root build spec_skew_nominal.txt]] rc out
+t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, nominal rows (make xcorners adds the MC rows)" {
+    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
+        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {nsrsa_mc nsrsa_noflip_mc} \
+        -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
