@@ -9,14 +9,15 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
     make          # main job: tools check, hand analysis, benches at tt/ss/ff, 40-sample MC,
                   # array pattern, layouts (DRC, LVS, PEX), post-layout benches, planted faults,
                   # then reports/summary.txt (spec table pre/post, MC, sign-off, faults)
-    make test     # CI short form: benches at tt/ss/ff (and fs/sf), the 40-sample MC of the spec rows,
+    make test     # CI short form: benches at tt/ss/ff (and the extra corners), the 40-sample MC of the spec rows,
                   # all of it before and after extraction, corner-word pattern, DRC/LVS/PEX of every
                   # cell and the tile, the checker's own tests and every planted fault; prints each test
                   # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
-                  # (the access-time MC and the fs/sf MC run in `make`, `make mc-access`, `make skew`)
+                  # (the access-time MC, the extra-corner MC and the extracted-tile pattern at tt/ff
+                  # run in `make`, `make mc-access`, `make xcorners`, `make pattern-post`)
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `skew`, `plots`, `faults`, `check`, `test`, `clean`).
+`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
 Nothing needs installing: every tool the brief names is on this machine in the version it names
 (ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
@@ -44,7 +45,7 @@ the other 112 cells of a 128-cell bitline), precharge (low = on), write enable (
 NSR-SA reset pair, latch strobe, supplies.
 
 Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, `ss` = 1.08 V/125 °C,
-`ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V, `fs`/`sf` = the skew corners at 1.20 V/27 °C; `-mismatch 1 -param nmc=40 -param seed=1`
+`ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V, `fs`/`sf` = the skew corners at 1.20 V/27 °C, `ss_cold` = ss/1.08 V/−40 °C, `ff_hot` = ff/1.32 V/125 °C; `-mismatch 1 -param nmc=40 -param seed=1`
 for Monte Carlo).
 
 ## The amplifier in one paragraph
@@ -94,9 +95,12 @@ ngspice 45 draws `trnoise` from a pool seeded by the process id, not by `setseed
 different noise on every run. The threshold bisection refines every sample to 0.19 mV around the first
 sample's figure (7 transients instead of 11); `make test` runs the 40-sample MC rows before and after extraction.
 
-Skew corners: `make skew` holds every row the table sets at typical conditions at fs and sf
-(1.20 V, 27 °C) too, before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf"`,
-`build/spec_skew.txt`, `reports/spec_skew.txt`); `make test` runs them before extraction with the MC
-and after extraction for the nominal rows.
+Extra corners (beyond the brief's three): `make xcorners` holds every row the table sets at typical
+conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 °C: the self-biased
+inverters are slowest there) and the ff rows at ff_hot (1.32 V, 125 °C), before and after extraction
+with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`, `reports/spec_xcorners.txt`);
+`make test` runs their nominal rows before and after extraction. Found there: after a write, node A
+re-settles slowest at ss_cold; with t_RST = 3 ns the extracted `threshold_write` is 126 mV, so the
+datasheet asks t_RST ≥ 3.5 ns at ss_cold (`TRST_ss_cold` in the Makefile); the brief's corners keep 3 ns.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.

@@ -27,7 +27,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
   against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
   120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
-- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
+- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns (≥ 3.5 ns at ss/1.08 V/−40 °C, where
+  the extracted read-after-write threshold is 126 mV at 3 ns and 109 mV at 3.5 ns) after BL is back at VDD, so node A
   re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
   (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
   with less reset at ss the stored offset is wrong and the read needs a larger discharge

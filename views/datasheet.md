@@ -27,7 +27,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
   against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
   120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
-- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns after BL is back at VDD, so node A
+- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns (≥ 3.5 ns at ss/1.08 V/−40 °C, where
+  the extracted read-after-write threshold is 126 mV at 3 ns and 109 mV at 3.5 ns) after BL is back at VDD, so node A
   re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
   (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
   with less reset at ss the stored offset is wrong and the read needs a larger discharge
@@ -75,21 +76,21 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 spec check (pre / post-layout, stage all, results /work/main/build/results | /work/main/build/results_post): 13 rows PASS, 0 rows FAIL
 ```
 
-## Skew corners fs / sf (1.20 V, 27 °C), the rows set at typical
+## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows
 
 ```
-row                | brief                                                | limit         | fs (pre / post)     | sf                  |                     | margin     | result
------------------------------------------------------------------------------------------------------------------------------------------------------------------------
-threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.41 / 94.58       | 89.7 / 94.68        |                     | 25.32 mV   | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.41       | 89.75 / 95.21       |                     | 24.59 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9468 / 0.6589     | 0.9194 / 0.6494     |                     | 14.05 mV   | PASS
-threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     | 0 samples  | PASS
-noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               |                     | 0 flips    | PASS
-noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               |                     | 0 flips    | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 498.6 / 859.1       | 566 / 965.7         |                     | 1034 ps    | PASS
-reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        |                     | 26.2 uW    | PASS
-read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.6 / 233         | 279.3 / 280.6       |                     | 81.6 mV    | PASS
-spec check (skew corners, pre / post-layout, stage pre, results build/results | build/results_post): 9 rows PASS, 0 rows FAIL
+row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
+---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
+threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.41 / 94.58       | 89.7 / 94.68        | 80.33 / 87.54       | 102.6 / 109         | 10.96 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.41       | 89.75 / 95.21       | 85.84 / 109.5       | 102.6 / 109.3       | 10.53 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9468 / 0.6589     | 0.9194 / 0.6494     | 0.8886 / 0.6915     | 1.028 / 0.8185      | 13.97 mV   | PASS
+threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
+noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 498.6 / 859.1       | 566 / 965.7         | 985.9 / 1663        | 376.4 / 628.8       | 336.6 ps   | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        | 2.063 / 2.062       | 36.71 / 36.6        | 3.285 uW   | PASS
+read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.6 / 233         | 279.3 / 280.6       |                     |                     | 81.6 mV    | PASS
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 9 rows PASS, 0 rows FAIL
 ```
 
 ## Threshold with the bitline floating, as in the column (information; schematic, then extracted)
