@@ -194,7 +194,11 @@ foreach c $pcs {
 }
 }
 
-t "behavioural Verilog of array16 writes and reads a word (iverilog)" {
+t "behavioural Verilog's delays equal the extracted column at tt (T_WL_QB, T_SAE_Q)" {
+    lassign [run tclsh [file join $root flow verilog_check.tcl]] rc out
+    expr {$rc == 0 ? "ok" : $out}
+}
+t "behavioural Verilog of array16 writes and reads a word under the read protocol and flags a read that breaks it (iverilog)" {
     if {[auto_execok iverilog] eq ""} { return "iverilog not on PATH" }
     set bin [file join $root build tests array16_tb]
     lassign [run iverilog -o $bin [file join $root tests cases array16_tb.v] [file join $root views array16.v]] rc out
