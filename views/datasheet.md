@@ -18,6 +18,10 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
 ## Timing rules
+- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench). QB is a small
+  inverter (M5/M8); after extraction at ss it adds about 37 ps per fF (Liberty `array16_ss.lib`, WL
+  transition 100 ps: 1604 / 1779 / 2336 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
+  about 11 fF of load; buffer QB for more.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
   BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
