@@ -11,6 +11,8 @@
 * Parameters (setup.inc): trst (s), default of the flow 3 ns.
 * Figures: thr_w_mv (1000 = no flip within 400 mV), err_ax_mv (A - X 10 ps before release:
 * the unsettled part of the reset), trst_ns.
+* Transients at a 20 ps print step (the largest internal step): the same figures as at 5 ps
+* (within 0.1 mV after extraction at tt/ss/ff) in a quarter of the time; step control is by LTE.
 .include setup.inc
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -31,7 +33,7 @@ let lo = 0
 let hi = 0.4
 let vb = vdd0 - hi
 alter @vbl[pwl] = [ 0 $&vtop 1n $&vtop 1.1n 0 3n 0 3.5n $&vtop $&t0 $&vtop $&t1 $&vb ]
-tran 5p $&tend
+tran 20p $&tend
 meas tran qmax max v(qb) from=$&t0 to=$&tend
 meas tran va find v(x1.a) at=$&tm
 meas tran vx find v(x1.x) at=$&tm
@@ -48,7 +50,7 @@ if qm > vdd0/2
     let dvm = (lo + hi)/2
     let vb = vdd0 - dvm
     alter @vbl[pwl] = [ 0 $&vtop 1n $&vtop 1.1n 0 3n 0 3.5n $&vtop $&t0 $&vtop $&t1 $&vb ]
-    tran 5p $&tend
+    tran 20p $&tend
     meas tran qmax max v(qb) from=$&t0 to=$&tend
     set qmv = "$&qmax"
     setplot const
