@@ -104,17 +104,17 @@ spec check (extra corners, pre / post-layout, stage pre, results build/results |
 # after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
 # step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
 corner      driven (mV)    floating (mV)    ratio  step (ps)
-tt                 89.6            108.1     1.21        374
-ss                 79.9             98.7     1.23        636
+tt                 89.6            108.0     1.21        374
+ss                 79.9             98.6     1.23        636
 ff                100.5            120.5     1.20        244
 
 # NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,
 # after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
 # step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
 corner      driven (mV)    floating (mV)    ratio  step (ps)
-tt                 94.7            121.4     1.28        643
-ss                 83.7            130.6     1.56       1095
-ff                106.6            130.9     1.23        417
+tt                 94.7            121.3     1.28        643
+ss                 83.7            130.5     1.56       1095
+ff                106.6            130.8     1.23        417
 ```
 
 ## Threshold Monte Carlo (500 samples per corner)
