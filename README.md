@@ -49,12 +49,12 @@ Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, 
 for Monte Carlo).
 
 ## The amplifier in one paragraph
-BL → C1 (4.4×4.4 µm MiM) → A → inverter M1/M2 → X → C2 → B → inverter M3/M4 → Y; PMOS reset
+BL → C1 (15 unit MiM caps of 1.16×1.16 µm, common centroid with CK and 4 dummies) → A → inverter M1/M2 → X → C2 → B → inverter M3/M4 → Y; PMOS reset
 switch A–X (gate RSTB), NMOS reset switch B–Y (gate RST), M7 (gate X, source Y, drain A) the
 positive feedback. In SG13G2 at 1.2 V each inverter has gm·ro ≈ 33, so the chain alone flips at
 ~2 mV: the threshold is set instead by an offset step generated inside the cell: a two-inverter
-delay of RSTB lifts A through CK (1.14×1.14 µm, the smallest MiM), so the bitline must discharge by
-V_thr = VDD·CK/C1 ≈ 90 mV before the stored trip point is crossed again. The step is offset-compensated
+delay of RSTB lifts A through CK (one 1.16×1.16 µm unit, near the smallest MiM), so the bitline must discharge by
+V_thr ≈ VDD·CK/C1 = VDD/15 ≈ 80 mV (90-107 mV with parasitics and corners) before the stored trip point is crossed again. The step is offset-compensated
 with the inverters (σ ≈ 1 mV) and tracks VDD. See `analysis/hand_report.md`.
 
 ## Status
@@ -62,7 +62,7 @@ Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and lat
 benches over corners and mismatch; all leaf-cell layouts DRC/LVS clean with extraction, and every spec row
 passing before and after extraction at tt/ss/ff (`make test` -> `build/spec_pre_post.txt`, every row incl. the 40-sample MC; `make post` also runs the information MC; `reports/spec_pre_post.txt`);
 16×16 array pattern at transistor level on the schematic (`make pattern`) and on the C-only extracted tile
-(`tclsh flow/bench.tcl array_pattern ss -netlist post`); planted faults (reset polarity, X–Y short, C1 open,
+(`make pattern-post`; `make test` runs it at ss); planted faults (reset polarity, X–Y short, C1 open,
 MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short and M1 spacing; `make test TEST_ARRAY=0` skips the
 array tile). Views: LEF, Liberty per corner (`views/lib/`: WL→QB as NLDM tables over WL transition × QB load, and
 input pin capacitances, from the extracted benches `column_read_nldm` and `pin_caps` in `build/results_post`), xschem symbols (`views/sym/`), behavioural
