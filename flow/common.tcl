@@ -95,3 +95,18 @@ proc obra::subckt_ports {file name} {
     }
     obra::die "no .subckt $name in $file"
 }
+
+# Direction of a port by its name class (all cells share the names): power, ground, inout (bitlines),
+# output, input; "" when the name is in no class. Used by the Liberty, LEF and symbol writers.
+proc obra::port_direction {port} {
+    foreach {re d} {
+        {^VDD$} power  {^VSS$} ground  {^BLB?[0-9]*$} inout  {^QB?[0-9]*$} output
+        {^(WL[0-9]*|D[0-9]*|PCB|WE|RST|RSTB|SAE)$} input
+    } { if {[regexp $re $port]} { return $d } }
+    return ""
+}
+proc obra::direction {port} {
+    set d [obra::port_direction $port]
+    if {$d eq ""} { obra::die "port $port: no direction class (obra::port_direction in flow/common.tcl)" }
+    return $d
+}

@@ -4,7 +4,7 @@
 # build/results_post (`make post-sim`; -results DIR for another set, e.g. build/results = schematic).
 # Nothing is typed: every number comes from a result file.
 #   pins       the subckt port lines (cells/array16/array16.spice, cells/nsrsa/nsrsa.spice), in order;
-#              directions by port-name class (table `dirclass` below; an unknown name is an error)
+#              directions by port-name class (obra::port_direction in common.tcl; an unknown name is an error)
 #   area       build/<cell>/area.txt (area_um2), left out if the layout was not measured
 #   WL<i> -> QB<i> (array16), NLDM: column_read_nldm_<corner>.txt, index_1 = WL transition
 #              (10-90 %, tr_idx_<i>_ps), index_2 = QB load (cl_idx_<j>_ff); cell_rise = d_<i>_<j>_ps
@@ -33,18 +33,7 @@ foreach {k v} $argv {
 set corners {tt ss ff}
 
 # ---- inputs ---------------------------------------------------------------------------
-# port-name class -> direction (first match wins)
-set dirclass {
-    {^(VDD)$}                     power
-    {^(VSS)$}                     ground
-    {^(BLB?)[0-9]*$}              inout
-    {^(QB?)[0-9]*$}               output
-    {^(WL[0-9]+|D[0-9]+|PCB|WE|RST|RSTB|SAE)$} input
-}
-proc direction {port} {
-    foreach {re d} $::dirclass { if {[regexp $re $port]} { return $d } }
-    obra::die "port $port: no direction class in flow/liberty.tcl (dirclass)"
-}
+proc direction {port} { obra::direction $port }
 proc area_of {cell} {
     set f [file join $::root build $cell area.txt]
     if {![file exists $f]} { return "" }
@@ -149,10 +138,7 @@ dict for {cell -} $capfig {
     dict set leafports $cell [obra::subckt_ports [file join $root cells $cell $cell.spice] $cell]
 }
 # the port names dirclass calls inputs (a node that matches no class is internal: skipped)
-proc direction_or_empty {n} {
-    foreach {re d} $::dirclass { if {[regexp $re $n]} { return $d } }
-    return ""
-}
+proc direction_or_empty {n} { obra::port_direction $n }
 set h [open [file join $root cells array16 array16.spice]]; set text [read $h]; close $h
 regsub -all {\n\+} $text " " text
 set conn {}

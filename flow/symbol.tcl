@@ -15,13 +15,7 @@ foreach {k v} $argv {
 }
 set cells {nsrsa cells/nsrsa/nsrsa.spice array16 cells/array16/array16.spice}
 
-proc direction {port} {
-    foreach {re d} {
-        {^VDD$} power  {^VSS$} ground  {^BLB?[0-9]*$} inout  {^QB?[0-9]*$} output
-        {^(WL[0-9]+|D[0-9]+|PCB|WE|RST|RSTB|SAE)$} input
-    } { if {[regexp $re $port]} { return $d } }
-    obra::die "port $port: no direction class in flow/symbol.tcl"
-}
+proc direction {port} { obra::direction $port }
 
 # geometry (xschem units; pin pitch 20, pin stub 20 long, pin box 5 x 5)
 proc symbol {cell ports} {

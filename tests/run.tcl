@@ -194,6 +194,10 @@ foreach c $pcs {
 }
 }
 
+t "LEF views agree with the layouts and subckts: size, pins, directions ([join $lcells {, }])" {
+    lassign [run tclsh [file join $root flow lef_check.tcl] {*}$lcells] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
 t "behavioural Verilog's delays equal the extracted column at tt (T_WL_QB, T_SAE_Q)" {
     lassign [run tclsh [file join $root flow verilog_check.tcl]] rc out
     expr {$rc == 0 ? "ok" : $out}
