@@ -17,6 +17,7 @@ CELLNETS := $(wildcard cells/*/*.spice)
 
 all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
 	-$(MAKE) --no-print-directory post
+	-$(MAKE) --no-print-directory xcorners
 	$(TCLSH) flow/summary.tcl
 
 help: ## list the targets

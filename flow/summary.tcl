@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# summary.tcl -- reports/summary.txt: spec table pre/post-layout, MC, layout sign-off, faults.
+# summary.tcl -- reports/summary.txt: spec table pre/post-layout, extra corners, MC, layout sign-off, faults.
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
 proc sh {args} { catch {exec {*}$args 2>@1} out; return $out }
@@ -10,6 +10,9 @@ if {[file isdirectory $post]} {
 } else {
     append t [sh tclsh [file join $root spec check.tcl] -results [file join $root build results] -stage pre]\n
 }
+set xc [file join $root build spec_xcorners.txt]
+if {[file exists $xc]} { set h [open $xc]; append t "\n" [read $h]; close $h }
+append t "\n"
 foreach c {tt ss ff} {
     set f [file join $root build results nsrsa_mc_$c.txt]
     if {[file exists $f]} {
@@ -18,7 +21,7 @@ foreach c {tt ss ff} {
             [dict get $r nsamp] [dict get $r seed] [dict get $r thr_mv] [dict get $r thr_sigma_mv]]
     }
 }
-foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt} {
+foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt nsrsa_threshold_floating_post.txt} {
     set f [file join $root reports $r]
     if {[file exists $f]} { set h [open $f]; append t "\n" [read $h]; close $h }
 }
