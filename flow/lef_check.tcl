@@ -26,21 +26,23 @@ foreach cell $argv {
     if {abs($w - [dict get $a width_um]) > 0.0005 || abs($hgt - [dict get $a height_um]) > 0.0005} {
         lappend bad "$cell: SIZE $w x $hgt, layout abutment box [dict get $a width_um] x [dict get $a height_um]"
     }
-    # pins: name -> {direction use rects}
+    # pins: name -> {direction use rects}, read line by line (a PIN block ends at END <name>)
     set pins [dict create]
-    foreach {- name body} [regexp -all -inline {\n\s*PIN\s+(\S+)\s*\n(.*?)\n\s*END\s+\1(?=\s*\n)} $t] {
-        set d ""; set u ""
-        regexp {DIRECTION\s+(\S+)\s*;} $body -> d
-        regexp {USE\s+(\S+)\s*;} $body -> u
-        set rects {}
-        set layer ""
-        foreach line [split $body \n] {
-            regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer
-            if {[regexp {^\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $line -> x1 y1 x2 y2]} {
-                lappend rects [list $layer $x1 $y1 $x2 $y2]
-            }
+    set pin ""; set layer ""
+    foreach line [split $t \n] {
+        if {$pin eq ""} {
+            if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> pin]} { set d ""; set u ""; set rects {}; set layer "" }
+            continue
         }
-        dict set pins $name [list $d $u $rects]
+        if {[regexp {^\s*END\s+(\S+)\s*$} $line -> e] && $e eq $pin} {
+            dict set pins $pin [list $d $u $rects]; set pin ""; continue
+        }
+        regexp {^\s*DIRECTION\s+(\S+)\s*;} $line -> d
+        regexp {^\s*USE\s+(\S+)\s*;} $line -> u
+        regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer
+        if {[regexp {^\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $line -> x1 y1 x2 y2]} {
+            lappend rects [list $layer $x1 $y1 $x2 $y2]
+        }
     }
     set ports [obra::subckt_ports [file join $obra::root cells $cell $cell.spice] $cell]
     set missing [lmap p $ports { expr {[dict exists $pins $p] ? [continue] : $p} }]
