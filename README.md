@@ -16,6 +16,9 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # (the access-time MC, the extra-corner MC and the extracted-tile pattern at tt/ff
                   # run in `make`, `make mc-access`, `make xcorners`, `make pattern-post`)
 
+`make test` on a clean clone: about 20 min on 8 cores, 81 CPU-minutes (so about 45 min on 2 cores); the
+table at its end gives the time of each step.
+
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `plots`, `faults`, `check`, `test`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
