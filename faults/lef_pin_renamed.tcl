@@ -10,5 +10,4 @@ set dir [file join $obra::root build faults $name]
 file mkdir $dir
 obra::write_atomic [file join $dir nsrsa.lef] $lef
 lassign [obra::fault_run $name [file join $obra::root flow lef_check.tcl] -lef $dir nsrsa] code out
-regsub {\s*child process exited abnormally\s*$} $out "" out
 obra::fault_done $name [expr {$code == 1 ? 0 : 1}] "pin QB renamed QX: [join [split [string trim $out] \n] {; }]"

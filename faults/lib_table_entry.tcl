@@ -20,7 +20,7 @@ set old [string range $t {*}$v]
 set t [string replace $t {*}$v [format %.3f [expr {$old + 10}]]]
 obra::write_atomic $lib $t
 lassign [obra::fault_run $name [file join $obra::root tests lib_check.tcl] $dir] code out
-set lines [lsearch -all -inline -not [split [string trim $out] \n] "child process exited abnormally"]
+set lines [split [string trim $out] \n]
 set hit [expr {$code == 1 && [llength $lines] == 1
                && [string match "ss: WL0 -> QB0 at * d_2_2_ps says *" [lindex $lines 0]]}]
 obra::fault_done $name [expr {$hit ? 0 : 1}] "WL0->QB0 centre entry $old -> [expr {$old + 10}] ps; lib_check: [join $lines {; }]"

@@ -110,3 +110,10 @@ proc obra::direction {port} {
     if {$d eq ""} { obra::die "port $port: no direction class (obra::port_direction in flow/common.tcl)" }
     return $d
 }
+# LEF DIRECTION and USE of a port (power and ground pins are INOUT with USE POWER / GROUND)
+proc obra::lef_direction {port} {
+    dict get {input INPUT output OUTPUT inout INOUT power INOUT ground INOUT} [obra::direction $port]
+}
+proc obra::lef_use {port} {
+    dict get {input SIGNAL output SIGNAL inout SIGNAL power POWER ground GROUND} [obra::direction $port]
+}

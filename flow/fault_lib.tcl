@@ -81,6 +81,7 @@ quit -noprompt
 proc obra::fault_run {name args} {
     variable root
     set rc [catch {exec tclsh {*}$args 2>@1} out opts]
+    regsub {\n?child process exited abnormally$} $out "" out
     set code 0
     if {$rc} {
         set ec [dict get $opts -errorcode]

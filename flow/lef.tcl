@@ -25,8 +25,7 @@ foreach cell $argv {
     foreach line [split $lef \n] {
         if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {}
         if {$pin ne "" && [regexp {^(\s*)DIRECTION\s+\S+\s*;} $line -> ind]} {
-            set d [obra::direction $pin]
-            set line "${ind}DIRECTION [dict get {input INPUT output OUTPUT inout INOUT power INOUT ground INOUT} $d] ;"
+            set line "${ind}DIRECTION [obra::lef_direction $pin] ;"
         }
         if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $pin} { set pin "" }
         lappend o $line

@@ -52,9 +52,8 @@ foreach cell $argv {
     dict for {p v} $pins {
         if {$p ni $ports} continue
         lassign $v d u rects
-        set cls [obra::port_direction $p]
-        set wantd [dict get {input INPUT output OUTPUT inout INOUT power INOUT ground INOUT} $cls]
-        set wantu [dict get {input SIGNAL output SIGNAL inout SIGNAL power POWER ground GROUND} $cls]
+        set wantd [obra::lef_direction $p]
+        set wantu [obra::lef_use $p]
         if {$d ne $wantd} { lappend bad "$cell: pin $p DIRECTION '$d', want $wantd" }
         if {$u ne $wantu} { lappend bad "$cell: pin $p USE '$u', want $wantu" }
         set ok 0
