@@ -68,14 +68,14 @@ SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_w
                $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/column_read_nldm_$(c).txt $(R)/pin_caps_$(c).txt \
                  $(R)/bitcell_butterfly_$(c).txt \
                  $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
-MC_RESULTS  := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) \
-               $(R)/bitcell_snm_mc_tt.txt
+MC_SPEC     := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+MC_RESULTS  := $(MC_SPEC) $(R)/bitcell_snm_mc_tt.txt
 MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
 FLOAT_INFO  := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_floating_$(c).txt $(R)/nsrsa_step_timing_$(c).txt)
 
 sim: $(SIM_RESULTS) $(FLOAT_INFO) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
 mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
-mc-spec: $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
+mc-spec: $(MC_SPEC) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
 # ---- extra corners: skew fs/sf (1.20 V, 27 C) under the typical rows, ss_cold (ss, 1.08 V, -40 C)
