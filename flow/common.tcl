@@ -16,6 +16,17 @@ namespace eval obra {
         ss_cold {mos mos_ss cap cap_wcs temp -40 vdd 1.08}
         ff_hot  {mos mos_ff cap cap_bcs temp 125 vdd 1.32}
     }
+    # The column protocol (datasheet, benches, Verilog): one set of times for every corner,
+    # written into every bench's setup.inc as .param/.csparam (a -param of the same name wins).
+    #   p_rst  reset held from the precharge start (BL restored from 0 V at ss_cold, then node A re-settles)
+    #   p_rw   RSTB rise to WL rise (the offset step lands inside it)
+    #   p_pw   precharge off this long before WL rises
+    #   p_acc  access window: QB must pass VDD/2 within p_acc of WL 50 % (the WL-to-QB limit)
+    #   p_wl   word-line pulse of a read
+    #   p_ncell cells on a bitline (the bench's lumped load is the rest of them)
+    variable protocol {
+        p_rst 6.0e-9  p_rw 1.3e-9  p_pw 0.1e-9  p_acc 2.0e-9  p_wl 2.0e-9  p_ncell 128
+    }
 }
 
 proc obra::die {msg} {

@@ -1,0 +1,310 @@
+* column_threshold -- the spec measurement of the flip threshold: the NSR-SA read as the column reads.
+* The bitline FLOATS behind the real precharge cell; its load is the extracted one:
+*   CBL = (p_ncell - 2) x c_cell (bitcell_blcap on the extracted bitcell) + the 2 real bitcells
+*   + the real periphery on BL (precharge, write driver, NSR-SA: their own netlists, pre or post).
+* One column protocol for every corner (flow/common.tcl obra::protocol, written into setup.inc):
+*   precharge start = reset asserted | reset held p_rst | RSTB up | WL up p_rw later |
+*   precharge off p_pw before WL | QB must pass VDD/2 within p_acc of WL 50 % (the WL-to-QB limit).
+* Sequence in one transient (D = 0):
+*   write 0 (WE 1.1-3.1 ns: BL to 0 V) | cycle A: read of cell XR (stores 1, BL side high) plus a
+*   discharge pulse dvA at WL | cycle B: read of cell X0 (stores 0: BL discharges for p_wl, QB flips)
+*   | cycle C: read of XR plus a pulse dvC at WL.
+*   A = read after a full-swing write, C = read after a read of the opposite data.
+* A pulse is a 100 ps current from BL (the cell's discharge brought to a step); the figure is the
+* BL discharge measured across it (BL 10 ps before the pulse minus BL 50 ps after it) at the smallest
+* pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
+* Parameters: cbl (F, the lumped load), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
+*   seed, p_* (protocol).
+* Nominal: full search 0..400 mV, 11 halvings (0.2 mV). MC: the first sample full, the others a fine
+*   search of +-12 mV around the previous sample's figure (7 halvings, 0.19 mV), full if it missed.
+* Figures: thr_w_mv (after write), thr_r_mv (after a read of 0), thr_max_mv / thr_lo_mv (worse of the
+*   two, upper and lower), over MC: *_sigma_mv, n_undef (no flip within 400 mV in either cycle),
+*   nsamp, seed; nominal: t_wl_qb_ps of the real read of 0 (cycle B), read0_ok, step_margin_ps
+*   (precharge-off start minus node D at VDD/2, cycle A: the offset step must land while BL is held),
+*   err_ax_mv (A - X 10 ps before release, cycle A).
+.include setup.inc
+.param tcA=3.5n
+.param trA={tcA+p_rst}
+.param twA={trA+p_rw}
+.param tcB={twA+p_wl+0.1n}
+.param trB={tcB+p_rst}
+.param twB={trB+p_rw}
+.param tcC={twB+p_wl+0.1n}
+.param trC={tcC+p_rst}
+.param twC={trC+p_rw}
+.param tend={twC+p_acc+0.2n}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VRST rst 0 PWL(0 {vdd} {trA} {vdd} {trA+50p} 0 {tcB} 0 {tcB+50p} {vdd} {trB} {vdd} {trB+50p} 0
++ {tcC} 0 {tcC+50p} {vdd} {trC} {vdd} {trC+50p} 0)
+VRSTB rstb 0 PWL(0 0 {trA} 0 {trA+50p} {vdd} {tcB} {vdd} {tcB+50p} 0 {trB} 0 {trB+50p} {vdd}
++ {tcC} {vdd} {tcC+50p} 0 {trC} 0 {trC+50p} {vdd})
+VPCB pcb 0 PWL(0 0 1n 0 1.05n {vdd} {tcA} {vdd} {tcA+50p} 0 {twA-p_pw-50p} 0 {twA-p_pw} {vdd}
++ {tcB} {vdd} {tcB+50p} 0 {twB-p_pw-50p} 0 {twB-p_pw} {vdd}
++ {tcC} {vdd} {tcC+50p} 0 {twC-p_pw-50p} 0 {twC-p_pw} {vdd})
+VWE we 0 PWL(0 0 1.1n 0 1.15n {vdd} 3.1n {vdd} 3.15n 0)
+VD d 0 0
+VWLR wlr 0 PWL(0 0 {twA} 0 {twA+50p} {vdd} {twA+p_wl} {vdd} {twA+p_wl+50p} 0
++ {twC} 0 {twC+50p} {vdd} {twC+p_wl} {vdd} {twC+p_wl+50p} 0)
+VWL0 wl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl} {vdd} {twB+p_wl+50p} 0)
+Ird bl 0 PWL(0 0 1n 0)
+CBL bl 0 {cbl}
+CBLB blb 0 {cbl}
+XR  bl blb wlr vdd vss bitcell
+X0  bl blb wl0 vdd vss bitcell
+XPC bl blb pcb vdd precharge
+XWD bl blb d we vdd vss wdrv
+X1  bl rst rstb qb vdd vss nsrsa
+.ic v(xr.q)={vdd} v(xr.qb)=0 v(x0.q)=0 v(x0.qb)={vdd}
+.control
+* the same times as the .param lines above, as vectors
+let tcA = 3.5e-9
+let trA = tcA + p_rst
+let twA = trA + p_rw
+let tcB = twA + p_wl + 0.1e-9
+let trB = tcB + p_rst
+let twB = trB + p_rw
+let tcC = twB + p_wl + 0.1e-9
+let trC = tcC + p_rst
+let twC = trC + p_rw
+let tend = twC + p_acc + 0.2e-9
+let vh = vdd0/2
+* flip windows: WL start to WL 50 % + p_acc
+let weA = twA + 25e-12 + p_acc
+let weC = twC + 25e-12 + p_acc
+let weB = twB + 25e-12 + p_acc
+* pulse: 100 ps (50 ps ramps), charge = ctot*dv, ctot ~ CBL + the cells on BL
+let ctot = cbl + 40e-15
+let a1 = twA + 50e-12
+let a2 = twA + 100e-12
+let a3 = twA + 150e-12
+let c1 = twC + 50e-12
+let c2 = twC + 100e-12
+let c3 = twC + 150e-12
+let ns = nmc
+if ns < 1
+  let ns = 1
+end
+let thw = vector(ns + 1)
+let thr = vector(ns + 1)
+setseed $&seed
+if nmc > 0
+  reset
+end
+let w = 0.012
+let cenA = -1
+let cenC = -1
+let s = 0
+while s < ns
+  let rA = 1000
+  let rC = 1000
+  let stage = 0
+  if cenA > 0
+    let stage = 1
+  end
+  let pass = 0
+  while pass < 3
+    let pass = pass + 1
+    if stage = 0
+      let loA = 0
+      let hiA = 0.4
+      let loC = 0
+      let hiC = 0.4
+      let nit = 11
+    else
+      let loA = cenA - w
+      let hiA = cenA + w
+      let loC = cenC - w
+      let hiC = cenC + w
+      let nit = 7
+    end
+    let fA = 0
+    let nA = 0
+    let fC = 0
+    let nC = 0
+    let k = 0
+    while k < nit
+      let dA = (loA + hiA)/2
+      let dC = (loC + hiC)/2
+      let iA = ctot*dA/100e-12
+      let iC = ctot*dC/100e-12
+      alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
+      tran 20p $&tend
+      meas tran qA max v(qb) from=$&twA to=$&weA
+      meas tran qC max v(qb) from=$&twC to=$&weC
+      set qAv = "$&qA"
+      set qCv = "$&qC"
+      setplot const
+      destroy all
+      let qa = $qAv
+      let qc = $qCv
+      if qa > vh
+        let hiA = dA
+        let fA = 1
+      else
+        let loA = dA
+        let nA = 1
+      end
+      if qc > vh
+        let hiC = dC
+        let fC = 1
+      else
+        let loC = dC
+        let nC = 1
+      end
+      let k = k + 1
+    end
+    if stage = 0
+      let pass = 3
+      let cenA = (loA + hiA)/2
+      let cenC = (loC + hiC)/2
+*     never flipped within 400 mV: undefined
+      if fA < 1
+        let cenA = -1
+      end
+      if fC < 1
+        let cenC = -1
+      end
+    else
+      let ok = fA*nA*fC*nC
+      if ok > 0
+        let pass = 3
+      else
+        let stage = 0
+      end
+    end
+  end
+* measure the discharge at the smallest flipping pulses
+  let undef = 0
+  if cenA < 0
+    let undef = 1
+  end
+  if cenC < 0
+    let undef = 1
+  end
+  if undef = 0
+    let iA = ctot*hiA/100e-12
+    let iC = ctot*hiC/100e-12
+    alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
+    tran 20p $&tend
+    let tb = twA - 10e-12
+    let ta = a3 + 50e-12
+    meas tran bA0 find v(bl) at=$&tb
+    meas tran bA1 find v(bl) at=$&ta
+    let tb = twC - 10e-12
+    let ta = c3 + 50e-12
+    meas tran bC0 find v(bl) at=$&tb
+    meas tran bC1 find v(bl) at=$&ta
+    let mA = 1000*(bA0 - bA1)
+    let mC = 1000*(bC0 - bC1)
+    set mAv = "$&mA"
+    set mCv = "$&mC"
+    if nmc < 1
+*     nominal: the real read of 0 (cycle B), the offset step against the precharge, reset error
+      meas tran twlb when v(wl0)=$&vh rise=1 td=$&tcB
+      meas tran tqbb when v(qb)=$&vh rise=1 td=$&twB
+      meas tran qB max v(qb) from=$&twB to=$&weB
+      meas tran tdA when v(x1.d)=$&vh rise=1 td=$&trA
+      let tm = trA - 10e-12
+      meas tran vaA find v(x1.a) at=$&tm
+      meas tran vxA find v(x1.x) at=$&tm
+      let twqb = 1e12*(tqbb - twlb)
+      let r0 = 0
+      if qB > vh
+        let r0 = 1
+      end
+      let pcoff = twA - p_pw - 50e-12
+      let smar = 1e12*(pcoff - tdA)
+      let eax = 1000*(vaA - vxA)
+      set twqbv = "$&twqb"
+      set r0v = "$&r0"
+      set smarv = "$&smar"
+      set eaxv = "$&eax"
+    end
+    setplot const
+    destroy all
+    let thw[s] = $mAv
+    let thr[s] = $mCv
+  else
+    let thw[s] = 1000
+    let thr[s] = 1000
+  end
+  let vA = thw[s]
+  let vC = thr[s]
+  echo "SAMPLE $&s $&vA $&vC"
+  if nmc > 0
+    reset
+  end
+  let s = s + 1
+end
+* statistics
+let nund = 0
+let sw = 0
+let sw2 = 0
+let sr = 0
+let sr2 = 0
+let s = 0
+while s < ns
+  let a = thw[s]
+  let b = thr[s]
+  if a > 999
+    let nund = nund + 1
+  end
+  if b > 999
+    let nund = nund + 1
+  end
+  let sw = sw + a
+  let sw2 = sw2 + a*a
+  let sr = sr + b
+  let sr2 = sr2 + b*b
+  let s = s + 1
+end
+let den = ns - 1
+if den < 1
+  let den = 1
+end
+let mw = sw/ns
+let mr = sr/ns
+let vw = (sw2 - ns*mw*mw)/den
+let vr = (sr2 - ns*mr*mr)/den
+if vw < 0
+  let vw = 0
+end
+if vr < 0
+  let vr = 0
+end
+let sgw = sqrt(vw)
+let sgr = sqrt(vr)
+let tmax = mw
+let tlo = mw
+if mr > mw
+  let tmax = mr
+else
+  let tlo = mr
+end
+let sgm = sgw
+if sgr > sgw
+  let sgm = sgr
+end
+echo "RESULT thr_w_mv $&mw"
+echo "RESULT thr_r_mv $&mr"
+echo "RESULT thr_max_mv $&tmax"
+echo "RESULT thr_lo_mv $&tlo"
+echo "RESULT thr_w_sigma_mv $&sgw"
+echo "RESULT thr_r_sigma_mv $&sgr"
+echo "RESULT thr_sigma_mv $&sgm"
+echo "RESULT n_undef $&nund"
+echo "RESULT nsamp $&ns"
+echo "RESULT seed $&seed"
+let cblf = cbl*1e15
+echo "RESULT cbl_ff $&cblf"
+if nmc < 1
+  if nund < 1
+    echo "RESULT t_wl_qb_ps $twqbv"
+    echo "RESULT read0_ok $r0v"
+    echo "RESULT step_margin_ps $smarv"
+    echo "RESULT err_ax_mv $eaxv"
+  end
+end
+.endc
+.end
