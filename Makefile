@@ -10,14 +10,22 @@ NMC   ?= 40
 SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
+# a result depends on the bench runner, the corner and protocol table and on the netlists it ran:
+# the schematics, or (NET=post) the extractions of the cells laid out in this run
+FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/common.tcl
+LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
+LAYOUT_SET ?= $(LAYOUT_CELLS)
+NETDEPS = $(if $(filter post,$(NET)),$(foreach c,$(LAYOUT_SET),build/$(c)/pex.done),$(CELLNETS)) $(FLOWDEPS)
 
-.PHONY: mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
 	-$(MAKE) --no-print-directory post
 	-$(MAKE) --no-print-directory xcorners
+	-$(TCLSH) flow/threshold_report.tcl $(R) reports/threshold.txt "$(CORNERS) $(XCORNERS)"
+	-$(TCLSH) flow/threshold_report.tcl $(B)/results_post reports/threshold_post.txt "$(CORNERS) $(XCORNERS)"
 	$(TCLSH) flow/summary.tcl
 
 help: ## list the targets
@@ -30,50 +38,69 @@ hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, an
 	$(TCLSH) analysis/hand.tcl
 
 # ---- NSR-SA benches (pre-layout) -------------------------------------------
-$(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+$(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
-TRST  ?= 3n
-$(R)/nsrsa_wthreshold_%.txt: benches/nsrsa_wthreshold.cir $(CELLNETS)
-	$(BENCH) nsrsa_wthreshold $* -param trst=$(or $(TRST_$*),$(TRST)) -netlist $(NET) -out $@
-$(R)/nsrsa_threshold_floating_%.txt: benches/nsrsa_threshold_floating.cir $(CELLNETS)
-	$(BENCH) nsrsa_threshold_floating $* -param trst=5.5n -param tpc=1.2n -param tread=1.3n -netlist $(NET) -out $@
-$(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(CELLNETS)
+# the spec's threshold rows: the column read (BL floating behind the real precharge, load from the
+# extracted tile: build/results_post/bitcell_blcap_<corner>.txt, for the schematic runs too)
+build/array16/tile_bl.txt: build/array16/pex.done flow/tile_blcap.tcl
+	$(TCLSH) flow/tile_blcap.tcl build/array16/array16_pex.spice $@
+$(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/tile_bl.txt $(CELLNETS) $(FLOWDEPS)
+	$(BENCH) bitcell_blcap $* -netlist pre -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt -out $@
+$(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
+$(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 \
+	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
+# the no-flip margin: the column read of a 1 (cycle A) with 126 leaking cells of the worst data, the
+# neighbouring BLB falling full rail through the extracted coupling, a frozen 6-sigma offset and
+# 1-sigma band-limited BL noise sized from .noise; the figure is the smallest extra discharge that flips
+NOFLIP_ARGS = -param cycles=1 -param cnbl=@$(B)/results_post/bitcell_blcap_$*.txt -param nbfr=1 -param nleak=126 \
+  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
+$(R)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
+$(R)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) \
+	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag noflipmc -netlist $(NET) -out $@
+# the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
+$(R)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $(NETDEPS)
+	$(TCLSH) flow/no_step.tcl $(if $(filter post,$(NET)),build/nsrsa/nsrsa_pex.spice,cells/nsrsa/nsrsa.spice) $(R)/nostep_$*.spice
+	$(BENCH) nsrsa_polarity $* -netlist $(R)/nostep_$*.spice -out $@
+$(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(NETDEPS)
 	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
-$(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(CELLNETS)
+$(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(NETDEPS)
 	$(BENCH) nsrsa_noise $* -netlist $(NET) -out $@
-$(R)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
+$(R)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(NETDEPS)
 	$(BENCH) nsrsa_noflip $* -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
-$(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(CELLNETS)
+$(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(NETDEPS)
 	$(BENCH) nsrsa_noflip $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc \
 	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
-$(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+$(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 $(R)/op_%.txt: benches/op_corners.cir
 	$(BENCH) op_corners $* -netlist $(NET) -out $@
 
 # ---- bitcell and column benches (pre-layout) -----------------------------------
 define simple_bench
-$(R)/$(1)_%.txt: benches/$(1).cir $(CELLNETS)
+$(R)/$(1)_%.txt: benches/$(1).cir $(NETDEPS)
 	$(BENCH) $(1) $$* -netlist $(NET) -out $$@
 endef
-$(foreach b,nsrsa_step_timing column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
-$(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(CELLNETS)
+$(foreach b,column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
+$(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(NETDEPS)
 	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-$(R)/column_read_mc_%.txt: benches/column_read.cir $(CELLNETS)
+$(R)/column_read_mc_%.txt: benches/column_read.cir $(NETDEPS)
 	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 
-SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_wthreshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
-                 $(R)/nsrsa_noise_$(c).txt $(R)/nsrsa_noflip_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
-               $(R)/nsrsa_threshold_tt_lv.txt $(R)/nsrsa_threshold_tt_hv.txt \
+SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/column_threshold_$(c).txt $(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
+                 $(R)/nsrsa_noise_$(c).txt $(R)/column_noflip_$(c).txt $(R)/nsrsa_polarity_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
+               $(R)/column_threshold_tt_lv.txt $(R)/column_threshold_tt_hv.txt \
                $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/column_read_nldm_$(c).txt $(R)/pin_caps_$(c).txt \
                  $(R)/bitcell_butterfly_$(c).txt \
                  $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
-MC_SPEC     := $(foreach c,$(CORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+MC_SPEC     := $(foreach c,$(CORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
 MC_RESULTS  := $(MC_SPEC) $(R)/bitcell_snm_mc_tt.txt
 MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
-FLOAT_INFO  := $(foreach c,$(CORNERS),$(R)/nsrsa_threshold_floating_$(c).txt $(R)/nsrsa_step_timing_$(c).txt)
 
-sim: $(SIM_RESULTS) $(FLOAT_INFO) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
 mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
 mc-spec: $(MC_SPEC) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
@@ -82,12 +109,9 @@ mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, rea
 # under the ss rows, ff_hot (ff, 1.32 V, 125 C) under the ff rows (spec/check.tcl -cols) -----------
 XCORNERS := fs sf ss_cold ff_hot
 XCOLS    := fs sf ss_cold:ss ff_hot:ff
-# reset time after BL is restored (nsrsa_wthreshold): 3 ns at the brief's corners, 3.5 ns at ss_cold
-# (the self-biased inverters settle slowest at 1.08 V, -40 C: threshold_write 126 mV extracted at 3 ns)
-TRST_ss_cold := 3.5n
-XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,nsrsa_threshold nsrsa_wthreshold nsrsa_power nsrsa_noise nsrsa_noflip \
-            nsrsa_step_timing nsrsa_threshold_floating column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
-XC_MC  := $(foreach c,$(XCORNERS),$(R)/nsrsa_mc_$(c).txt $(R)/nsrsa_noflip_mc_$(c).txt)
+XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,column_threshold nsrsa_polarity nsrsa_threshold nsrsa_power nsrsa_noise column_noflip \
+            column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
+XC_MC  := $(foreach c,$(XCORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
 xcorners-sim: $(XC_SIM) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
 xcorners-mc: $(XC_MC) ## 40-sample MC rows at the extra corners
 xcorners: pex ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt
@@ -100,7 +124,7 @@ mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (inf
 
 # 500 samples per corner as 10 chunks of 50, chunk k with fixed seed k (parallel under -j)
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
-$(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(CELLNETS)
+$(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 	$(BENCH) nsrsa_threshold $(word 1,$(subst _, ,$*)) -mismatch 1 -param nmc=50 \
 	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/nsrsa_mc_$(c)_$(k).txt)) ## 500-sample threshold MC -> reports/nsrsa_mc500.txt, build/plots/
@@ -111,13 +135,13 @@ cells/array16/array16.spice: cells/array16/gen_array16.tcl
 	$(TCLSH) $<
 benches/array_pattern.cir: benches/gen_array_pattern.tcl
 	$(TCLSH) $<
-$(R)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(CELLNETS)
+$(R)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
 	$(BENCH) array_pattern $* -netlist $(NET) -out $@
-$(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(CELLNETS)
+$(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
 	$(BENCH) array_pattern $* -param short=0 -tag full -netlist $(NET) -out $@
 pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + inverse on the corner words (rows 0, 15), tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
-$(B)/results_post/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(CELLNETS)
+$(B)/results_post/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(NETDEPS)
 	$(BENCH) array_pattern $* -netlist post -out $@
 PATTERN_POST ?= $(CORNERS)
 pattern-post: $(foreach c,$(PATTERN_POST),$(B)/results_post/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff (make test: ss, the slowest)
@@ -137,7 +161,6 @@ $(B)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
 	mkdir -p $(B)/plots && klayout -zz -r flow/render_gds.py -rd gds=$< -rd out=$@
 
 # ---- layout: DRC, LVS, extraction of every cell that has a layout script ------------------
-LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
 LAYOUT := $(TCLSH) flow/layout.tcl
 build/%.gds:
 	$(LAYOUT) gds $(notdir $*)
@@ -150,7 +173,6 @@ LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
 TEST_ARRAY ?= 1
 # corners of the corner-word pattern on the extracted tile in make test (CI budget; make pattern-post: all)
 TEST_PATTERN_POST ?= ss
-LAYOUT_SET ?= $(LAYOUT_CELLS)
 build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
 build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
@@ -177,7 +199,7 @@ post: pex ## every bench on the extracted netlists -> build/results_post, spec c
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
 post-sim: pex ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim
+	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -185,10 +207,22 @@ check: ## hold the measured figures against spec/table.tcl
 faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its check fails
 	$(TCLSH) faults/run.tcl > $(B)/faults.txt.tmp; rc=$$?; mv $(B)/faults.txt.tmp $(B)/faults.txt; cat $(B)/faults.txt; exit $$rc
 
+# the build step of make test: its exit status (not tail's) goes to build/build_step.rc, which
+# tests/run.tcl holds (a failing sub-make fails make test)
+TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim
+build-step: ## the build part of make test (status -> build/build_step.rc; BUILD_RC=FILE to write elsewhere)
+	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
+	$(MAKE) -k -j$(JOBS) --no-print-directory PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	  $(TEST_TARGETS) 2>&1 | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
+
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
-	-@$(MAKE) -k -j$(JOBS) --no-print-directory PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim 2>&1 | tail -n 40
+	@$(MAKE) --no-print-directory build-step
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) OBRA_PATTERN_POST="$(TEST_PATTERN_POST)" OBRA_JOBS=$(JOBS) $(TCLSH) tests/run.tcl
+
+release: ## cut a release: refused while spec/notmet.tcl lists a figure not yet met, or a spec row fails
+	@n=$$($(TCLSH) flow/notmet_count.tcl) || exit 2; if [ "$$n" != 0 ]; then echo "release refused: spec/notmet.tcl lists $$n figures not yet met"; exit 1; fi
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -title release
+	@echo "release: every spec row PASS, no figure on the not-met list"
 
 clean: ## remove build/
 	rm -rf $(B)

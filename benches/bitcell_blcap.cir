@@ -1,11 +1,15 @@
-* bitcell_blcap -- capacitance one bitcell adds to its bitline (BL), at the corner, WL off.
-* The column benches load BL with (p_ncell - cells drawn in the bench) x this figure, taken from the
-* EXTRACTED bitcell (build/results_post/bitcell_blcap_<corner>.txt): wire and coupling from Magic's
-* extraction, junction and overlap capacitance of the access device from the kit's model.
+* bitcell_blcap -- capacitance one bitcell adds to its bitline (BL), at the corner, WL off, and the
+* lumped load of a column bench: cbl = (p_ncell - 2) x (c_cell + cwire).
+* c_cell: the device part (access-device junction and overlap, the kit's model) measured here on
+* the schematic cell; cwire: the wiring per cell on an inner bitline of the EXTRACTED 16x16 tile
+* (flow/tile_blcap.tcl -> build/array16/tile_bl.txt), of which cnb couples to the neighbouring
+* column's BLB. The make rule writes build/results_post/bitcell_blcap_<corner>.txt.
 * Method: small-signal C = Im(I)/(2 pi f) at BL = VDD (where the bitline sits while the NSR-SA
 * senses), one cell storing 1 and one storing 0 on the BL side (.nodeset); the figure is the larger.
-* Figures: c_cell1_ff, c_cell0_ff, c_cell_ff (max), c_bl_ff (p_ncell x c_cell_ff),
-*   cbl (F: (p_ncell - 2) x c_cell, the lumped load of a column bench that draws two cells).
+* Parameters: cwire, cnb (F per cell; 0 when not given: the bare cell).
+* Figures: c_cell1_ff, c_cell0_ff, c_cell_ff (max), c_bl_ff (p_ncell x (c_cell + cwire)),
+*   cbl (F: (p_ncell - 2) x (c_cell + cwire), the lumped load of a column bench that draws two cells),
+*   cnbl (F: (p_ncell - 2) x cnb, the part of cbl that couples to the neighbouring BLB).
 .include setup.inc
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -29,14 +33,16 @@ let c = c1
 if c0 > c1
   let c = c0
 end
-let cbl = c*p_ncell
+let cbl = (c + 1e15*cwire)*p_ncell
 echo "RESULT c_cell1_ff $&c1"
 echo "RESULT c_cell0_ff $&c0"
 echo "RESULT c_cell_ff $&c"
 echo "RESULT c_bl_ff $&cbl"
 * cbl: the lumped load of a column bench that draws two cells itself (farad)
-let cbl2 = 1e-15*c*(p_ncell - 2)
+let cbl2 = (1e-15*c + cwire)*(p_ncell - 2)
+let cnbl = cnb*(p_ncell - 2)
 echo "RESULT cbl $&cbl2"
+echo "RESULT cnbl $&cnbl"
 echo "RESULT q1_v $q1v"
 echo "RESULT q0_v $q0v"
 .endc

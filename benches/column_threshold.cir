@@ -13,15 +13,19 @@
 * A pulse is a 100 ps current from BL (the cell's discharge brought to a step); the figure is the
 * BL discharge measured across it (BL 10 ps before the pulse minus BL 50 ps after it) at the smallest
 * pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
-* Parameters: cbl (F, the lumped load), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
+* Parameters: cbl (F, the lumped load), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
+*   fall during the read, x VDD), nleak (cells leaking, worst data), in_rms_uv (BL-referred rms of the
+*   noise frozen at reset release, nsrsa_noise), off_sig (a frozen offset of off_sig x in_rms added,
+*   discharge-like, to every pulse), nrms_sig (BL noise of nrms_sig x in_rms rms), lo0 (V, lower end of the search: < 0 lets a margin go negative), cycles (3: A, B, C; 1: cycle A alone, as the MC runs), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
 *   seed, p_* (protocol).
 * Nominal: full search 0..400 mV, 11 halvings (0.2 mV). MC: the first sample full, the others a fine
 *   search of +-12 mV around the previous sample's figure (7 halvings, 0.19 mV), full if it missed.
 * Figures: thr_w_mv (after write), thr_r_mv (after a read of 0), thr_max_mv / thr_lo_mv (worse of the
 *   two, upper and lower), over MC: *_sigma_mv, n_undef (no flip within 400 mV in either cycle),
-*   nsamp, seed; nominal: t_wl_qb_ps of the real read of 0 (cycle B), read0_ok, step_margin_ps
-*   (precharge-off start minus node D at VDD/2, cycle A: the offset step must land while BL is held),
-*   err_ax_mv (A - X 10 ps before release, cycle A).
+*   nsamp, seed, step_margin_ps (precharge-off start minus node D at VDD/2, the smaller of cycles A
+*   and C, minimum over the samples: the offset step must land while the precharge holds BL; an
+*   undefined sample counts -1e9); nominal: t_wl_qb_ps of the real read of 0 (cycle B), read0_ok,
+*   err_ax_mv (A - X 10 ps before release, cycle A). Per sample: "SAMPLE i thr_w thr_r step_margin".
 .include setup.inc
 .param tcA=3.5n
 .param trA={tcA+p_rst}
@@ -48,8 +52,20 @@ VWLR wlr 0 PWL(0 0 {twA} 0 {twA+50p} {vdd} {twA+p_wl} {vdd} {twA+p_wl+50p} 0
 + {twC} 0 {twC+50p} {vdd} {twC+p_wl} {vdd} {twC+p_wl+50p} 0)
 VWL0 wl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl} {vdd} {twB+p_wl+50p} 0)
 Ird bl 0 PWL(0 0 1n 0)
-CBL bl 0 {cbl}
+* the lumped load; the part cnbl couples to the neighbouring column's BLB (node nb), static unless
+* nbfr > 0: then nb falls by nbfr x VDD over p_wl from WL (cycles A and C; the no-flip margin)
+CBL bl 0 {cbl - cnbl}
+CNB bl nb {max(cnbl, 1e-18)}
+VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+50p} {vdd} {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+50p} {vdd})
 CBLB blb 0 {cbl}
+* leakage of nleak unselected cells storing 0 on the BL side (off access devices to a 0 V node);
+* nleak = 0: their node sits at VDD and nothing leaks
+XLK bl 0 lks vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={max(nleak, 1)}
+VLK lks 0 {nleak > 0 ? 0 : vdd}
+* band-limited BL noise (rms nrms_sig x in_rms_uv on BL, a Gaussian sample every 50 ps from release to the end of
+* the window, linearly interpolated, written in .control from sgauss: fixed by setseed) through 5 fF
+VN vn 0 PWL(0 0 1n 0)
+CN vn bl {nrms_sig*in_rms_uv > 0 ? 5f : 1e-18}
 XR  bl blb wlr vdd vss bitcell
 X0  bl blb wl0 vdd vss bitcell
 XPC bl blb pcb vdd precharge
@@ -68,6 +84,13 @@ let tcC = twB + p_wl + 0.1e-9
 let trC = tcC + p_rst
 let twC = trC + p_rw
 let tend = twC + p_acc + 0.2e-9
+* cycles = 1: cycle A only (the MC: the read after a write, the larger threshold at every corner
+* nominally); cycle C's figures are then cycle A's
+let full = 1
+if cycles < 3
+  let full = 0
+  let tend = twA + p_acc + 0.2e-9
+end
 let vh = vdd0/2
 * flip windows: WL start to WL 50 % + p_acc
 let weA = twA + 25e-12 + p_acc
@@ -75,6 +98,12 @@ let weC = twC + 25e-12 + p_acc
 let weB = twB + 25e-12 + p_acc
 * pulse: 100 ps (50 ps ramps), charge = ctot*dv, ctot ~ CBL + the cells on BL
 let ctot = cbl + 40e-15
+* a frozen offset (BL-referred, discharge-like) added to every pulse: the no-flip margin's 6 sigma of
+* the .noise rms; the noise source's amplitude for its rms on BL
+let offv = off_sig*in_rms_uv*1e-6
+let nrv = nrms_sig*in_rms_uv*1e-6
+let nsc = nrv*(ctot + 5e-15)/5e-15
+let nnp = 100
 let a1 = twA + 50e-12
 let a2 = twA + 100e-12
 let a3 = twA + 150e-12
@@ -87,28 +116,47 @@ if ns < 1
 end
 let thw = vector(ns + 1)
 let thr = vector(ns + 1)
+let smg = vector(ns + 1)
 setseed $&seed
 if nmc > 0
   reset
 end
 let w = 0.012
-let cenA = -1
-let cenC = -1
+let cenA = 0
+let cenC = 0
+let defA = 0
+let defC = 0
 let s = 0
 while s < ns
+* this sample's BL noise (the same for every transient of the sample)
+  if nrv > 0
+    let g = sgauss(vector(nnp))
+    let pn = vector(2*nnp + 2)
+    let k = 0
+    while k < nnp
+      let pn[2*k] = trA + k*50e-12
+      let pn[2*k+1] = nsc*g[k]
+      let k = k + 1
+    end
+    let pn[0] = 0
+    let pn[1] = 0
+    let pn[2*nnp] = tend + 1e-9
+    let pn[2*nnp+1] = 0
+    alter @vn[pwl] = pn
+  end
   let rA = 1000
   let rC = 1000
   let stage = 0
-  if cenA > 0
+  if defA*defC > 0
     let stage = 1
   end
   let pass = 0
   while pass < 3
     let pass = pass + 1
     if stage = 0
-      let loA = 0
+      let loA = lo0
       let hiA = 0.4
-      let loC = 0
+      let loC = lo0
       let hiC = 0.4
       let nit = 11
     else
@@ -126,14 +174,17 @@ while s < ns
     while k < nit
       let dA = (loA + hiA)/2
       let dC = (loC + hiC)/2
-      let iA = ctot*dA/100e-12
-      let iC = ctot*dC/100e-12
+      let iA = ctot*(dA + offv)/100e-12
+      let iC = ctot*(dC + offv)/100e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
       tran 20p $&tend
       meas tran qA max v(qb) from=$&twA to=$&weA
-      meas tran qC max v(qb) from=$&twC to=$&weC
       set qAv = "$&qA"
-      set qCv = "$&qC"
+      set qCv = "$&qA"
+      if full > 0
+        meas tran qC max v(qb) from=$&twC to=$&weC
+        set qCv = "$&qC"
+      end
       setplot const
       destroy all
       let qa = $qAv
@@ -159,12 +210,8 @@ while s < ns
       let cenA = (loA + hiA)/2
       let cenC = (loC + hiC)/2
 *     never flipped within 400 mV: undefined
-      if fA < 1
-        let cenA = -1
-      end
-      if fC < 1
-        let cenC = -1
-      end
+      let defA = fA
+      let defC = fC
     else
       let ok = fA*nA*fC*nC
       if ok > 0
@@ -175,36 +222,44 @@ while s < ns
     end
   end
 * measure the discharge at the smallest flipping pulses
-  let undef = 0
-  if cenA < 0
-    let undef = 1
-  end
-  if cenC < 0
-    let undef = 1
-  end
+  let undef = 1 - defA*defC
   if undef = 0
-    let iA = ctot*hiA/100e-12
-    let iC = ctot*hiC/100e-12
+    let iA = ctot*(hiA + offv)/100e-12
+    let iC = ctot*(hiC + offv)/100e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
     tran 20p $&tend
     let tb = twA - 10e-12
     let ta = a3 + 50e-12
     meas tran bA0 find v(bl) at=$&tb
     meas tran bA1 find v(bl) at=$&ta
-    let tb = twC - 10e-12
-    let ta = c3 + 50e-12
-    meas tran bC0 find v(bl) at=$&tb
-    meas tran bC1 find v(bl) at=$&ta
     let mA = 1000*(bA0 - bA1)
-    let mC = 1000*(bC0 - bC1)
+    let mC = mA
+    if full > 0
+      let tb = twC - 10e-12
+      let ta = c3 + 50e-12
+      meas tran bC0 find v(bl) at=$&tb
+      meas tran bC1 find v(bl) at=$&ta
+      let mC = 1000*(bC0 - bC1)
+    end
     set mAv = "$&mA"
     set mCv = "$&mC"
-    if nmc < 1
+*   the offset step against the precharge turn-off (cycles A and C): node D at VDD/2 must come first
+    meas tran tdA when v(x1.d)=$&vh rise=1 td=$&trA
+    let smA = 1e12*(twA - p_pw - 50e-12 - tdA)
+    let sm = smA
+    if full > 0
+      meas tran tdC when v(x1.d)=$&vh rise=1 td=$&trC
+      let smC = 1e12*(twC - p_pw - 50e-12 - tdC)
+      if smC < smA
+        let sm = smC
+      end
+    end
+    set smv = "$&sm"
+    if full > 0
 *     nominal: the real read of 0 (cycle B), the offset step against the precharge, reset error
       meas tran twlb when v(wl0)=$&vh rise=1 td=$&tcB
       meas tran tqbb when v(qb)=$&vh rise=1 td=$&twB
       meas tran qB max v(qb) from=$&twB to=$&weB
-      meas tran tdA when v(x1.d)=$&vh rise=1 td=$&trA
       let tm = trA - 10e-12
       meas tran vaA find v(x1.a) at=$&tm
       meas tran vxA find v(x1.x) at=$&tm
@@ -213,25 +268,25 @@ while s < ns
       if qB > vh
         let r0 = 1
       end
-      let pcoff = twA - p_pw - 50e-12
-      let smar = 1e12*(pcoff - tdA)
       let eax = 1000*(vaA - vxA)
       set twqbv = "$&twqb"
       set r0v = "$&r0"
-      set smarv = "$&smar"
       set eaxv = "$&eax"
     end
     setplot const
     destroy all
     let thw[s] = $mAv
     let thr[s] = $mCv
+    let smg[s] = $smv
   else
     let thw[s] = 1000
     let thr[s] = 1000
+    let smg[s] = -1e9
   end
   let vA = thw[s]
   let vC = thr[s]
-  echo "SAMPLE $&s $&vA $&vC"
+  let vS = smg[s]
+  echo "SAMPLE $&s $&vA $&vC $&vS"
   if nmc > 0
     reset
   end
@@ -239,6 +294,8 @@ while s < ns
 end
 * statistics
 let nund = 0
+let smin = 1e9
+let twmin = 1e9
 let sw = 0
 let sw2 = 0
 let sr = 0
@@ -252,6 +309,15 @@ while s < ns
   end
   if b > 999
     let nund = nund + 1
+  end
+  if a < twmin
+    let twmin = a
+  end
+  if b < twmin
+    let twmin = b
+  end
+  if smg[s] < smin
+    let smin = smg[s]
   end
   let sw = sw + a
   let sw2 = sw2 + a*a
@@ -294,15 +360,34 @@ echo "RESULT thr_w_sigma_mv $&sgw"
 echo "RESULT thr_r_sigma_mv $&sgr"
 echo "RESULT thr_sigma_mv $&sgm"
 echo "RESULT n_undef $&nund"
+echo "RESULT step_margin_ps $&smin"
+* the no-flip margin: the smallest flipping discharge beyond the frozen offset, over samples and cycles
+let nfm = twmin - 1000*offv
+echo "RESULT noflip_margin_mv $&nfm"
+* samples that flip with no discharge at all (beyond the frozen offset)
+let nfl = 0
+let s = 0
+while s < ns
+  let a = thw[s] - 1000*offv
+  let b = thr[s] - 1000*offv
+  if a < 0
+    let nfl = nfl + 1
+  else
+    if b < 0
+      let nfl = nfl + 1
+    end
+  end
+  let s = s + 1
+end
+echo "RESULT flips $&nfl"
 echo "RESULT nsamp $&ns"
 echo "RESULT seed $&seed"
 let cblf = cbl*1e15
 echo "RESULT cbl_ff $&cblf"
-if nmc < 1
+if full > 0
   if nund < 1
     echo "RESULT t_wl_qb_ps $twqbv"
     echo "RESULT read0_ok $r0v"
-    echo "RESULT step_margin_ps $smarv"
     echo "RESULT err_ax_mv $eaxv"
   end
 end

@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] ngspice.tcl]
 set argv0 bench.tcl
 if {[llength $argv] < 2} { obra::die "usage: bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE...? ?-out FILE? ?-param k=v?" }
 lassign $argv bench corner
-set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1}; set tag ""
+set inputs {}
+set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1 cycles 3 cwire 0 cnb 0 cnbl 0 nbfr 0 nleak 0 in_rms_uv 0 off_sig 0 nrms_sig 0 lo0 0}; set tag ""
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -mismatch { set mismatch $v }
@@ -17,6 +18,7 @@ foreach {k v} [lrange $argv 2 end] {
             # k=v, or k=@FILE to take figure k from a results file
             if {![regexp {^(\w+)=(.+)$} $v -> pk pv]} { obra::die "bad -param '$v' (want k=v or k=@FILE)" }
             if {[string index $pv 0] eq "@"} {
+                lappend inputs [string range $pv 1 end]
                 set r [obra::read_results [string range $pv 1 end]]
                 if {![dict exists $r $pk]} { obra::die "figure $pk not in [string range $pv 1 end]" }
                 set pv [dict get $r $pk]
@@ -46,6 +48,11 @@ foreach cell {nsrsa bitcell precharge wdrv latchsa array16} {
 if {$netl ni {pre post}} { set nets [split $netl ,] }
 set rd [file join $obra::root build runs ${bench}_${corner}_${netl}$tag]
 if {[string length $netl] > 8} { set rd [file join $obra::root build runs ${bench}_${corner}_custom$tag] }
+# a result is removed before its run: a failed run leaves none, never an old one
+if {$out ne ""} { file delete -force $out $out.samples }
+# the inputs of the result: deck, netlists, result files given as -param k=@FILE, the flow's
+# runner and its corner/protocol table (spec/check.tcl refuses the result once one changes)
+lappend inputs $deck {*}$nets [file join $obra::root flow ngspice.tcl] [file join $obra::root flow common.tcl] [info script]
 set t0 [clock milliseconds]
 # time limit: generous, scaled with Monte Carlo samples (a loaded machine is slow)
 set tlim [expr {900 + 120*max(1, [dict get $params nmc])}]
@@ -53,7 +60,7 @@ if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -par
     puts stderr "error: $res"; exit 1
 }
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
+set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n[obra::input_lines $inputs]"
 set samples {}
 if {[dict exists $res _samples]} { set samples [dict get $res _samples]; dict unset res _samples }
 dict for {k v} $res { append txt "$k $v\n" }

@@ -63,6 +63,43 @@ proc obra::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
+# Hash of a file (md5, cached per run): the inputs a result was made from are named in it
+# ("# input PATH HASH", PATH relative to the project) and a checker refuses it once one changed.
+proc obra::hash {path} {
+    variable hashes
+    set p [file normalize $path]
+    if {![info exists hashes($p)]} {
+        if {![file readable $p]} { return missing }
+        set hashes($p) [lindex [exec md5sum $p] 0]
+    }
+    return $hashes($p)
+}
+proc obra::relpath {path} {
+    variable root
+    set p [file normalize $path]
+    if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    return $p
+}
+# the "# input" lines of a result for these files
+proc obra::input_lines {files} {
+    set t ""
+    foreach f [lsort -unique [lmap f $files {file normalize $f}]] { append t "# input [obra::relpath $f] [obra::hash $f]\n" }
+    return $t
+}
+# "" when every input named in result file F still has its hash, else what changed
+proc obra::stale_inputs {f} {
+    variable root
+    set h [open $f]; set lines [split [read $h] \n]; close $h
+    set bad {}
+    foreach line $lines {
+        if {![regexp {^# input (\S+) (\S+)$} $line -> p want]} continue
+        set full [expr {[file pathtype $p] eq "absolute" ? $p : [file join $root $p]}]
+        set now [obra::hash $full]
+        if {$now ne $want} { lappend bad "$p [expr {$now eq "missing" ? "is missing" : "changed"}]" }
+    }
+    return [join $bad ", "]
+}
+
 # Read a results file: lines "key value" ('#' comments). Malformed lines are an error.
 proc obra::read_results {path} {
     if {![file readable $path]} { obra::die "result file $path is missing" }

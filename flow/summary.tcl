@@ -14,14 +14,16 @@ set xc [file join $root build spec_xcorners.txt]
 if {[file exists $xc]} { set h [open $xc]; append t "\n" [read $h]; close $h }
 append t "\n"
 foreach c {tt ss ff} {
-    set f [file join $root build results nsrsa_mc_$c.txt]
-    if {[file exists $f]} {
-        set r [obra::read_results $f]
-        append t [format "MC %s: %d samples seed %d: threshold mean %.2f mV sigma %.3f mV\n" $c \
-            [dict get $r nsamp] [dict get $r seed] [dict get $r thr_mv] [dict get $r thr_sigma_mv]]
+    foreach {st d} {schematic results extracted results_post} {
+        set f [file join $root build $d column_threshold_mc_$c.txt]
+        if {[file exists $f]} {
+            set r [obra::read_results $f]
+            append t [format "MC %s %s: %d samples seed %d: column threshold after a write mean %.2f mV sigma %.3f mV, step margin min %.0f ps\n" \
+                $c $st [dict get $r nsamp] [dict get $r seed] [dict get $r thr_w_mv] [dict get $r thr_sigma_mv] [dict get $r step_margin_ps]]
+        }
     }
 }
-foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt nsrsa_threshold_floating_post.txt} {
+foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt threshold.txt threshold_post.txt} {
     set f [file join $root reports $r]
     if {[file exists $f]} { set h [open $f]; append t "\n" [read $h]; close $h }
 }

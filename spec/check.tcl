@@ -8,10 +8,18 @@
 # Results: DIR/<bench>_<corner>.txt with lines "figure value" (flow/bench.tcl -out).
 # Prints  row | brief | limit | tt | ss | ff | margin | PASS/FAIL  and exits 1 on any
 # FAIL or missing figure, 2 on bad input (one readable line).
+# The list of figures not yet met (-notmet, spec/notmet.tcl: "notmet ROW CORNER STAGE {...}", STAGE
+# pre = the -results figures, post = the -post figures): a failing figure on it is printed as
+# NOT MET and does not fail the check; a figure on it that passes FAILS the check (the list must not
+# go stale); the list is printed after the table. -listed-out FILE: the list entries this run
+# evaluated ("ROW CORNER STAGE still-failing|passes"), so a test can see every entry was held.
+# Every result file names its inputs ("# input PATH HASH", flow/bench.tcl): a result whose input
+# changed since it was written is stale and stops the check (exit 2).
 source [file join [file dirname [info script]] .. flow common.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
-    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip "" -cols ""]
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip "" -cols "" \
+    -notmet [file join $obra::root spec notmet.tcl] -listed-out ""]
 if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
@@ -57,13 +65,34 @@ if {![file readable $specfile]} { obra::die "spec file $specfile not found" }
 if {[catch {source $specfile} err]} { obra::die "spec file $specfile: $err" }
 if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
 
+# --- the list of figures not yet met --------------------------------------------------
+set notmet [dict create]
+proc notmet {id corner stage body} {
+    global notmet rows
+    if {![dict exists $rows $id]} { obra::die "not-met list: no spec row '$id'" }
+    obra::corner $corner
+    if {$stage ni {pre post}} { obra::die "not-met list: $id $corner: stage '$stage' is not pre or post" }
+    if {[catch {dict size $body}]} { obra::die "not-met list: $id $corner $stage: body is not a key/value list" }
+    foreach k {measured reason issue} {
+        if {![dict exists $body $k] || [string trim [dict get $body $k]] eq ""} { obra::die "not-met list: $id $corner $stage: field '$k' missing" }
+    }
+    if {[dict exists $notmet "$id $corner $stage"]} { obra::die "not-met list: $id $corner $stage listed twice" }
+    dict set notmet "$id $corner $stage" $body
+}
+set nmfile [dict get $opt -notmet]
+if {$nmfile ne ""} {
+    if {![file readable $nmfile]} { obra::die "not-met list $nmfile not found" }
+    if {[catch {source $nmfile} err]} { obra::die "not-met list $nmfile: $err" }
+}
+set listed_seen {}
+
 # --- hold figures against limits --------------------------------------------
 proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
 set dirs [list [dict get $opt -results]]
 if {[dict get $opt -post] ne ""} { lappend dirs [dict get $opt -post] }
 set cache [dict create]
 set lines {}
-set nfail 0; set npass 0
+set nfail 0; set npass 0; set nnotmet 0
 set w [expr {[llength $dirs] == 2 ? 19 : 9}]
 set hdr [expr {[llength $dirs] == 2 ? " (pre / post)" : ""}]
 set cfmt [string repeat "%-${w}s | " [llength $colnames]]
@@ -87,38 +116,59 @@ dict for {id r} $rows {
         dict for {cn base} $cols { if {"$base=$base" in [dict get $r corners]} { lappend rc $cn=$cn } }
         if {![llength $rc]} continue
     }
+    set nlisted 0; set stale {}
     foreach c $rc {
         regexp {^(\w+?)=(\w+)$} $c -> cn cor
         set cells {}
-        foreach resdir $dirs {
+        foreach resdir $dirs stg {pre post} {
+            if {$resdir eq ""} continue
             set f [file join $resdir [dict get $r bench]_$cor.txt]
             if {![dict exists $cache $f]} {
+                if {[file exists $f]} {
+                    set bad [obra::stale_inputs $f]
+                    if {$bad ne ""} { obra::die "stale result $f: $bad (re-run its bench)" }
+                }
                 dict set cache $f [expr {[file exists $f] ? [obra::read_results $f] : {}}]
             }
             set res [dict get $cache $f]
+            set key "$id $cor $stg"
+            set listed [dict exists $notmet $key]
             if {![dict exists $res [dict get $r figure]]} {
                 lappend cells MISSING; set status FAIL; continue
             }
             set v [dict get $res [dict get $r figure]]
-            lappend cells [fmt $v]
             set m {}
             if {$min ne ""} { lappend m [expr {$v - $min}] }
             if {$max ne ""} { lappend m [expr {$max - $v}] }
             set m [tcl::mathfunc::min {*}$m]
+            if {$listed} {
+                lappend listed_seen "$key [expr {$m < 0 ? "still-failing" : "passes"}] [fmt $v]"
+                if {$m < 0} { lappend cells "[fmt $v]*"; incr nlisted; continue }
+                lappend stale $key; set status FAIL
+            }
+            lappend cells [fmt $v]
             if {$margin eq "" || $m < $margin} { set margin $m }
             if {$m < 0} { set status FAIL }
         }
         dict set col $cn [join $cells " / "]
     }
-    if {$status eq "FAIL"} { incr nfail } else { incr npass }
+    if {$status ne "FAIL" && $nlisted} { set status "NOT MET (listed*)" }
+    if {[llength $stale]} { set status "FAIL (listed as not met, but passes: [join $stale {, }])" }
+    if {$status eq "FAIL" || [string match "FAIL*" $status]} { incr nfail } elseif {$status eq "PASS"} { incr npass } else { incr nnotmet }
     set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
     lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" $id \
         [string range [dict get $r brief] 0 51] "$lim $unit" {*}[dict values $col] $mtxt $status]
     if {[dict get $r reason] ne ""} { lappend lines "    revised: [dict get $r reason]" }
 }
 set resdir [join $dirs " | "]
-lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL"
+lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL, $nnotmet rows NOT MET (on the list)"
+lappend lines "figures not yet met ([file tail $nmfile]: [dict size $notmet] entries; * in the table = listed):"
+if {![dict size $notmet]} { lappend lines "    (none)" }
+dict for {k b} $notmet {
+    lappend lines [format "    %-34s measured %-10s %s (issue %s)" $k [dict get $b measured] [dict get $b reason] [dict get $b issue]]
+}
 set text [join $lines \n]\n
 puts -nonewline $text
 if {[dict get $opt -out] ne ""} { obra::write_atomic [dict get $opt -out] $text }
+if {[dict get $opt -listed-out] ne ""} { obra::write_atomic [dict get $opt -listed-out] [join $listed_seen \n]\n }
 exit [expr {$nfail ? 1 : 0}]

@@ -3,6 +3,15 @@
 # them, the corners each applies at (column=corner), the bench and figure that measure
 # it, the stage (pre: schematic, layout: drawn cell) and the revision reason, if any.
 # Fixed at milestone 1 (analysis/hand_report.md): no limit was revised.
+# The threshold rows are measured as the column reads (benches/column_threshold.cir: BL floating
+# behind the real precharge on the extracted load, the column protocol, a flip counted only inside
+# the access window). The amplifier alone with BL driven (nsrsa_threshold) is characterisation,
+# printed beside them (flow/threshold_report.tcl), not a pass mark.
+# The no-flip margin's 5 mV: the disturbances the bench applies (6 sigma of the .noise rms frozen at
+# release, 1 sigma of it on BL, 126 leaking cells, the neighbouring BLB full rail) are the expected worst
+# case; 5 mV more (> 10 x the BL-referred rms, 0.40-0.45 mV at tt/ss/ff) covers what the bench leaves out
+# (supply and substrate noise, cell-to-cell leakage spread).
+# Figures not met yet are listed, with their numbers and reason, in spec/notmet.tcl.
 #
 #   row ID {brief TEXT min X max Y unit U corners {col=corner ...} bench B figure F
 #           stage pre|layout reason TEXT}
@@ -10,36 +19,56 @@
 set spec_version 1
 
 row supply_lo {
-    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V"
-    min 60 max 120 unit mV corners {tt=tt_lv} bench nsrsa_threshold figure thr_mv
+    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (column read after a write)"
+    min 60 max 120 unit mV corners {tt=tt_lv} bench column_threshold figure thr_w_mv
     stage pre reason "" }
 row supply_hi {
-    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V"
-    min 60 max 120 unit mV corners {tt=tt_hv} bench nsrsa_threshold figure thr_mv
+    brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (column read after a write)"
+    min 60 max 120 unit mV corners {tt=tt_hv} bench column_threshold figure thr_w_mv
     stage pre reason "" }
 row threshold {
-    brief "BL discharge that flips the output 60-120 mV"
-    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_threshold figure thr_mv
+    brief "BL discharge that flips the output 60-120 mV (column read, BL floating, after a read of 0)"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold figure thr_r_mv
     stage pre reason "" }
 row threshold_write {
-    brief "(same row) BL discharge that flips the output 60-120 mV, read after a full-swing write, reset released t_RST = 3 ns after BL is restored"
-    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_wthreshold figure thr_w_mv
+    brief "(same row) BL discharge that flips the output 60-120 mV, column read after a full-swing write"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold figure thr_w_mv
     stage pre reason "" }
 row threshold_sigma {
     brief "sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
-    min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_mc figure thr_sigma_mv
+    min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure thr_sigma_mv
     stage pre reason "" }
 row threshold_mc_undef {
-    brief "(same row) every MC sample flips within the 300 mV search range"
-    min {} max 0 unit samples corners {tt=tt ss=ss ff=ff} bench nsrsa_mc figure n_undef
+    brief "(same row) every MC sample flips within the 400 mV search range"
+    min {} max 0 unit samples corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure n_undef
+    stage pre reason "" }
+row step_margin {
+    brief "(column timing) offset step lands before the precharge turns off (D at VDD/2 first)"
+    min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold figure step_margin_ps
+    stage pre reason "" }
+row step_margin_mc {
+    brief "(same row) its minimum over the 40 MC samples"
+    min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure step_margin_ps
     stage pre reason "" }
 row noflip {
-    brief "no flip with 0 mV discharge plus trnoise sized from .noise"
-    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench nsrsa_noflip figure flips
+    brief "no flip with 0 mV discharge plus noise sized from .noise (column read of a 1: 6-sigma frozen offset, BL noise, 126-cell leakage, neighbour BLB full rail)"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip figure flips
     stage pre reason "" }
 row noflip_mc {
     brief "(same row) over the 40 MC samples"
-    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench nsrsa_noflip_mc figure flips
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip_mc figure flips
+    stage pre reason "" }
+row noflip_margin {
+    brief "(same row) no-flip margin: smallest extra discharge that flips, beyond those disturbances, >= 5 mV"
+    min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip figure noflip_margin_mv
+    stage pre reason "" }
+row noflip_margin_mc {
+    brief "(same row) its minimum over the 40 MC samples"
+    min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip_mc figure noflip_margin_mv
+    stage pre reason "" }
+row polarity {
+    brief "reset switches placed as in the paper: with the offset step off, injection alone needs a discharge to flip (> 0 mV)"
+    min 0 max {} unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_polarity figure thr_inj_mv
     stage pre reason "" }
 row wl_to_qb {
     brief "WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff too)"

@@ -78,7 +78,7 @@ proc write_case {dir edges {swap -1}} {
 set allin [file join $tmp check_in]
 write_case $allin $edges
 t "checker passes every figure just inside its limit" {
-    lassign [run tclsh $check -results $allin -stage all] rc out
+    lassign [run tclsh $check -results $allin -stage all -notmet ""] rc out
     expr {$rc == 0 ? "ok" : [join [lsearch -all -inline [split $out \n] *FAIL*] "; "]}
 }
 set i 0
@@ -87,7 +87,7 @@ foreach e $edges {
     set d [file join $tmp check_out_$i]
     write_case $d $edges $i
     t "checker fails row $row when $bc $fig = $out" [list apply {{check d row} {
-        lassign [run tclsh $check -results $d -stage all] rc out
+        lassign [run tclsh $check -results $d -stage all -notmet ""] rc out
         set bad [lsearch -all -inline -regexp [split $out \n] {\|\s*FAIL$}]
         if {$rc != 1 || [llength $bad] != 1 || ![string match "$row *" [lindex $bad 0]]} {
             return "rc=$rc failing rows: $bad"
@@ -103,15 +103,15 @@ t "checker with extra corners (-cols fs sf ss_cold:ss) holds the typical rows at
     }
     foreach f [glob -directory $d *_ss.txt] { file copy -force $f [file join $d [regsub {_ss\.txt$} [file tail $f] _ss_cold.txt]] }
     set cols {fs sf ss_cold:ss}
-    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc0 out0
+    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc0 out0
     set f [file join $d bitcell_butterfly_sf.txt]; set h [open $f]; set keep [read $h]; close $h
     set h [open $f w]; puts $h "read_snm_mv 149"; close $h
-    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc1 out1
+    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc1 out1
     set bad1 [lsearch -all -inline -regexp [split $out1 \n] {\|\s*FAIL$}]
     set h [open $f w]; puts -nonewline $h $keep; close $h
-    set f [file join $d nsrsa_threshold_ss_cold.txt]; set h [open $f]; set t [read $h]; close $h
-    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_mv .*$} $t {thr_mv 121}]; close $h
-    lassign [run tclsh $check -results $d -cols $cols -stage pre] rc2 out2
+    set f [file join $d column_threshold_ss_cold.txt]; set h [open $f]; set t [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $t {thr_r_mv 121}]; close $h
+    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc2 out2
     set bad2 [lsearch -all -inline -regexp [split $out2 \n] {\|\s*FAIL$}]
     expr {$rc0 == 0 && $rc1 == 1 && [llength $bad1] == 1 && [string match "read_snm *" [lindex $bad1 0]]
           && $rc2 == 1 && [llength $bad2] == 1 && [string match "threshold *" [lindex $bad2 0]]
@@ -120,18 +120,85 @@ t "checker with extra corners (-cols fs sf ss_cold:ss) holds the typical rows at
 t "checker fails on a missing figure" {
     set d [file join $tmp check_missing]; write_case $d $edges
     file delete [file join $d nsrsa_power_ss.txt]
-    lassign [run tclsh $check -results $d -stage all] rc out
+    lassign [run tclsh $check -results $d -stage all -notmet ""] rc out
     expr {$rc == 1 && [regexp {reset_power.*MISSING.*FAIL} $out] ? "ok" : $out}
 }
 t "malformed result file gives one clear error line" {
     set d [file join $tmp check_malformed]; write_case $d $edges
-    file copy -force [file join $root tests cases malformed_result.txt] [file join $d nsrsa_threshold_tt.txt]
-    lassign [run tclsh $check -results $d -stage all -out [file join $d report.txt]] rc out
+    file copy -force [file join $root tests cases malformed_result.txt] [file join $d column_threshold_tt.txt]
+    lassign [run tclsh $check -results $d -stage all -notmet "" -out [file join $d report.txt]] rc out
     expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*malformed*" $out]
           && ![file exists [file join $d report.txt]] ? "ok" : "rc=$rc: $out"}
 }
+# the list of figures not yet met: a listed failing figure is NOT MET (no failure), a listed figure
+# that passes fails the check, an unlisted failing figure fails it, a malformed entry is one line
+proc notmet_case {dir entries} {
+    set f [file join $dir notmet.tcl]; set h [open $f w]
+    foreach e $entries { puts $h "notmet $e {measured 121 limit 60..120 reason {planted in a test} issue 11}" }
+    close $h; return $f
+}
+t "not-met list: a listed failing figure is NOT MET and passes the check; listed and passing fails; unlisted failing fails" {
+    set d [file join $tmp check_notmet]; write_case $d $edges
+    set f [file join $d column_threshold_ss.txt]; set h [open $f]; set keep [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $keep {thr_r_mv 121}]; close $h
+    set nm [notmet_case $d {{threshold ss pre}}]
+    lassign [run tclsh $check -results $d -stage all -notmet $nm] rc1 out1
+    set line1 [lsearch -inline -regexp [split $out1 \n] {^threshold\s}]
+    # the same list once the figure is back inside: the listed entry passes -> FAIL
+    set h [open $f w]; puts -nonewline $h $keep; close $h
+    lassign [run tclsh $check -results $d -stage all -notmet $nm] rc2 out2
+    set line2 [lsearch -inline -regexp [split $out2 \n] {^threshold\s}]
+    # failing, but the list names another corner -> FAIL
+    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $keep {thr_r_mv 121}]; close $h
+    set nm3 [notmet_case $d {{threshold tt pre}}]
+    lassign [run tclsh $check -results $d -stage all -notmet $nm3] rc3 out3
+    expr {$rc1 == 0 && [string match "*NOT MET*" $line1] && [regexp {1 rows NOT MET} $out1] && [regexp {threshold ss pre} $out1]
+          && $rc2 == 1 && [string match "*listed as not met, but passes*" $line2]
+          && $rc3 == 1 ? "ok" : "rc1=$rc1 '$line1' rc2=$rc2 '$line2' rc3=$rc3"}
+}
+t "not-met list: an entry naming no spec row, or without a reason, is one clear error line" {
+    set d [file join $tmp check_notmet_bad]; write_case $d $edges
+    set f [file join $d notmet.tcl]
+    set h [open $f w]; puts $h "notmet no_such_row tt pre {measured 1 reason x issue 11}"; close $h
+    lassign [run tclsh $check -results $d -stage all -notmet $f] rc1 out1
+    set h [open $f w]; puts $h "notmet threshold tt pre {measured 1 issue 11}"; close $h
+    lassign [run tclsh $check -results $d -stage all -notmet $f] rc2 out2
+    expr {$rc1 == 2 && $rc2 == 2 && [llength [split [string trim $out1] \n]] == 1 && [string match "*no spec row*" $out1]
+          && [string match "*reason*" $out2] ? "ok" : "rc1=$rc1 $out1 | rc2=$rc2 $out2"}
+}
+t "make release refuses while the not-met list holds an entry (a planted one-entry list)" {
+    set d [file join $tmp release]; file mkdir $d
+    set nm [notmet_case $d {{threshold ss pre}}]
+    lassign [run tclsh [file join $root flow notmet_count.tcl] $nm] rc n
+    lassign [run tclsh [file join $root flow notmet_count.tcl]] rc0 n0
+    lassign [run make -C $root --no-print-directory -n release] rcn outn
+    expr {$rc == 0 && $n == 1 && $rc0 == 0 && [string is integer -strict $n0] && [string match "*notmet_count.tcl*" $outn] ? "ok" : "rc=$rc n=$n n0=$n0 $outn"}
+}
+t "a stale result (an input changed after it was written) stops the check; a bench removes its old result before it runs" {
+    set d [file join $tmp check_stale]; write_case $d $edges
+    set inp [file join $tmp stale_input.spice]
+    set h [open $inp w]; puts $h "* netlist v1"; close $h
+    set f [file join $d nsrsa_power_tt.txt]; set h [open $f]; set keep [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h "[obra::input_lines [list $inp]]$keep"; close $h
+    lassign [run tclsh $check -results $d -stage all -notmet ""] rc1 out1
+    set h [open $inp w]; puts $h "* netlist v2 (mutated)"; close $h
+    lassign [run tclsh $check -results $d -stage all -notmet ""] rc2 out2
+    # a run that fails leaves no result, not the old one
+    set old [file join $tmp stale_old.txt]; set h [open $old w]; puts $h "p_reset_uw 1"; close $h
+    lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -netlist [file join $tmp no_such.spice] -out $old] rc4 out4
+    expr {$rc1 == 0 && $rc2 == 2 && [string match "*stale*stale_input.spice changed*" $out2] && $rc4 != 0 && ![file exists $old]
+          ? "ok" : "rc1=$rc1 rc2=$rc2 $out2 rc4=$rc4 exists=[file exists $old]"}
+}
+t "the build step of make test records a failing sub-make (a planted unknown target), and this run's build step succeeded" {
+    set rcf [file join $tmp build_step.rc]
+    lassign [run make -C $root --no-print-directory build-step TEST_TARGETS=no-such-target BUILD_RC=$rcf] rc out
+    set h [open $rcf]; set planted [string trim [read $h]]; close $h
+    set real [file join $root build build_step.rc]
+    set mine [expr {[file exists $real] ? [string trim [read [set h [open $real]]]][close $h] : "missing"}]
+    expr {$planted ne "0" && $mine eq "0" ? "ok" : "planted rc '$planted', this run's build step rc '$mine' (see its output above)"}
+}
 t "malformed spec row gives one clear error line" {
-    lassign [run tclsh $check -results $allin -spec [file join $root tests cases malformed_spec.tcl]] rc out
+    lassign [run tclsh $check -results $allin -notmet "" -spec [file join $root tests cases malformed_spec.tcl]] rc out
     expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*not a number*" $out] ? "ok" : "rc=$rc: $out"}
 }
 
@@ -266,23 +333,42 @@ t "spec check of the measured figures (pre-layout)" {
 }
 t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows included)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] -stage all \
-        -title "pre / post-layout" -out [file join $root build spec_pre_post.txt]] rc out
+        -title "pre / post-layout" -out [file join $root build spec_pre_post.txt] -listed-out [file join $tmp listed_main.txt]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
 t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, nominal rows (make xcorners adds the MC rows)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
-        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {nsrsa_mc nsrsa_noflip_mc} \
-        -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt]] rc out
+        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc} \
+        -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt] \
+        -listed-out [file join $tmp listed_xc.txt]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
 foreach {sub tag what} {results "" schematic results_post _post extracted} {
-    t "threshold with the bitline floating, as in the column, $what (information, not a pass mark: see README)" {
-        lassign [run tclsh [file join $root flow floating_report.tcl] [file join $root build $sub] [file join $root build floating$tag.txt]] rc out
+    t "threshold: the column read (spec) beside the amplifier alone with BL driven (characterisation), $what, all corners" {
+        lassign [run tclsh [file join $root flow threshold_report.tcl] [file join $root build $sub] [file join $root build threshold$tag.txt] {tt ss ff fs sf ss_cold ff_hot}] rc out
         puts $out
-        expr {$rc == 0 ? "ok" : "floating-BL report incomplete: $out"}
+        expr {$rc == 0 ? "ok" : "threshold report incomplete: $out"}
     }
+}
+t "every entry of the list of figures not yet met was measured in this run and still fails (spec/notmet.tcl)" {
+    set seen {}
+    foreach f {listed_main.txt listed_xc.txt} {
+        set p [file join $tmp $f]
+        if {![file exists $p]} { return "no $f (its spec check did not run)" }
+        foreach line [split [string trim [read [set h [open $p]]]][close $h] \n] { if {$line ne ""} { dict set seen [lrange $line 0 2] [lindex $line 3] } }
+    }
+    set ::nm_seen $seen; set ::nm_n 0; set ::nm_bad {}
+    proc notmet {id corner stage body} {
+        incr ::nm_n; set k "$id $corner $stage"
+        if {![dict exists $::nm_seen $k]} { lappend ::nm_bad "$k not measured" } \
+        elseif {[dict get $::nm_seen $k] ne "still-failing"} { lappend ::nm_bad "$k passes" }
+    }
+    source [file join $root spec notmet.tcl]
+    set n $::nm_n; set bad $::nm_bad
+    puts "not-met list: $n entries"
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out
