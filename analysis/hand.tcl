@@ -95,7 +95,7 @@ say "conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instan
 say "chain returns to its stored trip point gives the BL discharge that flips QB:"
 say "   V_thr = VDD * CK / C1 + V_inj      (independent of C_A and of the inverter gains)"
 set vinj [expr {([dict get $op tt xmr1.cgg] - [dict get $op tt xmr1n.cgg])*(1.2 - [dict get $op tt va])/2/$C1}]
-say "   V_inj: net channel charge of the reset pair (MR1 0.5 um pmos - MR1N 0.15 um nmos) released onto A,"
+say "   V_inj: net channel charge of the reset pair (MR1 [lindex [wl XMR1] 0] um pmos - MR1N [lindex [wl XMR1N] 0] um nmos) released onto A,"
 say "   half of Cgg*(VDD - V_M): ([f [expr {[dict get $op tt xmr1.cgg]*1e15}]] - [f [expr {[dict get $op tt xmr1n.cgg]*1e15}]]) fF * [f [expr {1.2-[dict get $op tt va]}]] V / 2 / C1 = [f [expr {$vinj*1e3}]] mV"
 say "   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = [f [expr {1.2/(0.09-$vinj)}]]; $n1 units are drawn,"
 say "   leaving ~10 mV for the injection this estimate leaves out (gate overlap of MR1/MR2, D1 feed-through"
@@ -175,7 +175,7 @@ lassign [wl XMR1] wr1 lr1; lassign [wl XMR1N] wr1n lr1n
 say "Reset switches: MR1 pmos [wl XMR1] (A-X, gate RSTB) with a [wl XMR1N] nmos partner; MR2 nmos [wl XMR2] (B-Y, gate RST)"
 say "   with a [wl XMR2P] pmos partner. Alone, a minimum pmos passing V_M = [f [dict get $op ss va]] V at ss has |VGS| = V_M under"
 say "   a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset."
-say "   The partner restores conduction; the 0.5 um device carries ~3x the channel charge, so the net injection"
+say "   The partner restores conduction; the [lindex [wl XMR1] 0] um device carries ~[f [expr {[lindex [wl XMR1] 0]/[lindex [wl XMR1N] 0]}] 2]x the channel charge, so the net injection"
 say "   keeps the paper's polarity (A up, B down)."
 say "M3/M4 = [wl XM3] / [wl XM4], the same ratio as M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper)."
 say "C2 = [f [expr {$C2*1e15}]] fF >> C_B (~[f [expr {([dict get $op tt xm3.cgg]+[dict get $op tt xm4.cgg])*1e15}]] fF) so X couples to B with >85 %."
@@ -202,6 +202,52 @@ say "   V_read (Q during read, PG+PD stack op at tt) = [f $vread] V; cell invert
 say "   r = sqrt(3 (W/L)pd/(W/L)pu) = [f $rr] -> V_M = [f $vm] V; read SNM ~ (V_M - V_read)/2 = [f [expr {$snm2*1e3}]] mV (>= 150 mV)."
 say "   The butterfly bench (benches/bitcell_butterfly.cir) gives the figure that is held against the table."
 say ""
+# ---- re-centring for the column read (benches/column_threshold.cir) ------------------------
+# Figures measured with ngspice (column_threshold, extracted bitline load, p_rst 6 ns) are quoted
+# as constants: they confirm each equation; the lines marked "predicted" are computed here.
+say "== re-centring the flip threshold for the column read (column_threshold) =="
+set vdd 1.2
+set cu [cap 1.16 1.16]
+say "Threshold as the column reads (BL floating behind the precharge, flip only within p_acc = 2 ns):"
+say "   V_thr = VDD*(CK + C_AD)/(C1 + C_ABL) + V_inj + dV_pc + V_dyn"
+say "   C_AD, C_ABL: layout coupling A-D and A-BL (0 in the schematic); dV_pc: precharge turn-off kick of BL after"
+say "   the trip point is stored; V_dyn = (C1+C_A)/C1 * C_X*dX/(gm1+gm2)/t_win: the overdrive inverter 1 needs to slew"
+say "   X back by dX (~0.4 V, X saturates after the step) through C_X inside the window t_win ~ 1.8 ns."
+set old [expr {$vdd*$cu/(15*$cu)*1e3}]; set new [expr {$vdd*$CK/$C1*1e3}]
+say "1) C1 15 -> $n1 units (the two bottom-row dummies become C1; two top-row dummies stay; the C1 centroid moves"
+say "   from y 11.42 to 10.24 um, onto CK at 10.12 um): step term VDD*CK/C1 [f $old] -> [f $new] mV, predicted [f [expr {$new-$old}]] mV."
+set cgr [expr {[dict get $op tt xmr1.cgg]}]
+set dinj [expr {-$cgr*(1-0.3/0.5)/(0.3/0.5)*(1.2-[dict get $op tt va])/2/$C1*1e3}]
+say "2) MR1 0.5 -> [lindex [wl XMR1] 0] um (MR1N [lindex [wl XMR1N] 0] um kept, so the pmos still dominates the injection: polarity fault"
+say "   swap_reset_polarity still caught): dV_inj = -dCgg(MR1)*(VDD-V_M)/2/C1, predicted [f $dinj] mV."
+set dov [expr {-0.2*0.35e-15*1.2/$C1*1e3}]
+say "   plus the gate overlap RSTB->A released with RSTB's full swing: dV_ov = -dW*C_ov*VDD/C1 (C_ov ~ 0.35 fF/um), predicted [f $dov] mV;"
+say "   total predicted [f [expr {$dinj+$dov}]] mV. ngspice (schematic tt): MR1 alone 108.2 -> 103.1 mV (-5.1 mV); 1)+2)+3) together 108.2 -> 92.8 mV."
+say "3) delay chain MD3/MD4 L 0.7 -> [lindex [wl XMD3] 1] um: the step edge on D (C_D ~ 2.7 fF extracted: CK bottom plate,"
+say "   D route under the BL plate) is driven by R_on ~ L/W, so the D delay falls by ~L ratio for the second stage:"
+say "   predicted step_margin (precharge-off minus D at VDD/2) at extracted ss 34 ps -> ~400 ps;"
+say "   ngspice: extracted ss 421 ps, ss_cold 615 ps, tt 712 ps (schematic ss 734 ps)."
+set cad 0.575e-15; set cabl 4.39e-15
+set post [expr {$vdd*($CK+$cad)/($C1+$cabl)*1e3}]
+say "4) extraction: C_AD = 0.575 fF (TopMetal1 plate A over the Metal5 island of CK beyond the MiM, set by the"
+say "   0.60 um Metal5 enclosure of MIM: not removable with a one-unit CK), C_ABL = 4.39 fF: step term extracted"
+say "   [f $post] mV vs schematic [f $new] mV (predicted +[f [expr {$post-$new}]] mV)."
+foreach c {tt ss} {
+    set r [dict get $op $c]
+    set gm [expr {[dict get $r xm1.gm]+[dict get $r xm2.gm]}]
+    foreach {lab cx} {schematic 3.5e-15 extracted 6.5e-15} {
+        set vd [expr {($C1+30e-15*0+$CK)/$C1*$cx*0.4/$gm/1.8e-9*1e3}]
+        say "   V_dyn $c $lab (C_X ~ [f [expr {$cx*1e15}]] fF, gm1+gm2 [f [expr {$gm*1e6}]] uS): predicted [f $vd] mV"
+    }
+}
+say "   ngspice check of V_dyn (read after a read, window 2 ns -> 8 ns): schematic tt 108 -> 101 mV, ss_cold 120 -> 89 mV;"
+say "   extracted tt 146 -> 114 mV, ss_cold 184 -> 112 mV. At ss_cold (1.08 V, -40 C) inverter 1 sits in weak inversion"
+say "   at V_M: gm is ~5x below tt, so V_dyn dominates; gm could only rise with inverter current, which ff_hot"
+say "   reset power (36.6 uW of 40) does not allow (inverter 1 x1.5: ss_cold 193 -> 165 mV but 46.5 uW)."
+say "Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 99.3 ss_cold 107.0 ff_hot 101.3 fs 92.3 sf 93.5;"
+say "   extracted tt 126.7 ss 157.6 ff 116.9 ss_cold 193.7 ff_hot 121.2 fs 125.6 sf 127.4 (p_rst 6 ns)."
+say ""
+
 say "== predicted figures against the brief's table =="
 say [format "%-24s %-18s %-10s %-10s %-10s" row limit tt ss ff]
 proc rowline {name lim key scale} {

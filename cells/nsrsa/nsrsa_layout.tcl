@@ -6,7 +6,7 @@
 #
 # Capacitors: 22 unit cap_cmim 1.16 x 1.16 um. PLUS (first terminal) = MIM top plate (Vmim +
 # TopMetal1), MINUS = Metal5 bottom plate:
-#   C1 (15) A over BL, CK (1) A over D, dummies (4) A over A  -> one TopMetal1 plate A
+#   C1 (17) A over BL, CK (1) A over D, dummies (2, top row) A over A  -> one TopMetal1 plate A
 #   C2 (2)  X over B                                           -> one TopMetal1 plate X
 # Rules that set the geometry (Magic drc(full) and the kit deck):
 #   TopMetal1 width/space 1.64 and 0.82 from the cell edges -> TopMetal1 only in x 0.82-4.70,
@@ -15,14 +15,15 @@
 #     plates 1.44 apart;
 #   TopVia1 1.12 from any MIM contact (Magic), Via4 0.81 from any MIM (Magic MIM.i).
 # Array (MIM lower-left corners), columns "K" x 1.48 (CK at 0.94) and "T" x 3.54:
-#   y 0.82  dummy K, dummy T       (bottom A plate; TopVia1 A above the T dummy, 3.10-3.72)
+#   y 0.82  C1 K, C1 T             (bottom row on the BL plate; TopVia1 A on its own Metal5 island
+#                                  3.76-4.38 x 3.10-3.72 with via4 at (4.00, 3.41), >= 1.33 from every MIM)
 #   col K:  C1 3.42 5.18 6.94 | CK 9.54 | C1 12.14 13.90 15.66 17.42
 #   col T:  C1 4.84 + k*1.76 (k = 0..7)
 #   y 20.02 dummy K, dummy T       (top A plate)
 #   X:      C2 3.54 x 22.82, 24.58 (B plate); TopVia1 X at (1.14, 24.42). The X plate is L-shaped
 #           (x 3.06-4.70 over C2, arm y 24.10-25.74 over the TopVia1): little A-X coupling
-# Bottom plates: A (bottom and top dummies, joined by metal4), BL (all C1), D (CK island),
-# B (C2). Via4 landings: A bottom (0.535, 1.40), D (0.535, 11.60) on a finger of the CK
+# Bottom plates: A (top dummies, and the TopVia1 island, joined by metal4), BL (all C1), D (CK island),
+# B (C2). Via4 landings: A TopVia1 island (4.00, 3.41), D (0.535, 11.60) on a finger of the CK
 # island, BL (0.535, 14.48), A top (2.30, 22.10), X (0.80, 24.73), B (2.63, 24.80).
 #
 # Transistors (block y 15.46-26.21), one p+ substrate ring (VSS) around all of them; its left
@@ -65,7 +66,7 @@ set n1 [obra::chain n 0.75 $yn1 {
     {Y 0.37} {X 0.13 0.30} {A 0.44} {RST 0.13 0.15} {X 0.70} {A 0.25 0.30}
     {VSS 0.60} {B 0.25 0.15} {Y 0.60} {RST 0.13 0.50} {B 0.37}}]
 set p1 [obra::chain p 1.32 $yp1 {
-    {A 0.37} {RSTB 0.13 0.50} {X 0.70} {A 0.25 0.60}
+    {A 0.37} {RSTB 0.13 0.30} {X 0.70} {A 0.25 0.60}
     {VDD 0.60} {B 0.25 0.30} {Y 0.60} {RSTB 0.13 0.15} {B 0.37}}]
 # shared gates A (x 2.52-2.77) and B (3.37-3.62): poly through the gap
 obra::rect poly 2.52 27.50 2.77 29.40
@@ -95,19 +96,19 @@ obra::vw 1 3.07 $yp1 30.45 0.16
 # --- RP2 (p yc 23.60 below, n yc 25.10 above)
 set yp2 23.60; set yn2 25.10
 set p2 [obra::chain p 0.97 $yp2 {
-    {D 0.37} {D1 0.70 0.30} {VDD 0.975} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
+    {D 0.72} {D1 0.35 0.30} {VDD 0.975} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
 set n2 [obra::chain n 0.97 $yn2 {
-    {D 0.37} {D1 0.70 0.15} {VSS 0.975} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
+    {D 0.72} {D1 0.35 0.15} {VSS 0.975} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
 # shared gate poly through the gap: D1 col1 1.34-2.04, Y col2 3.015-3.145 (M5 and M8 aligned),
 # D1 col3 3.82-3.95
-obra::rect poly 1.34 23.70 2.04 25.00
+obra::rect poly 1.69 23.70 2.04 25.00
 obra::rect poly 3.82 23.70 3.95 25.00
 obra::rect poly 3.015 23.70 3.145 24.35
 obra::rect poly 3.015 24.30 3.145 25.00
-obra::pcont 1.69 24.02
+obra::pcont 1.865 24.02
 obra::pcont 3.885 24.02
 obra::pcont 3.08 24.50
-obra::hw 1 1.69 3.885 24.02 0.16                 ;# D1 between its two gates
+obra::hw 1 1.865 3.885 24.02 0.16                 ;# D1 between its two gates
 obra::vw 1 1.12 $yp2 $yn2 0.16                   ;# D strap
 # QB: p (4.30, 23.60) -> y 24.50 -> n (3.4825, 25.10)
 obra::vw 1 4.30 $yp2 24.50 0.16
@@ -217,9 +218,8 @@ obra::rect metal2 4.95 0 5.15 [expr {22.30 - $dy}]
 set xK 1.48; set xT 3.54; set xCK 0.94
 # bottom plates (metal5) and top plates (TopMetal1) first: Magic keeps the MIM contact
 # only when TopMetal1 is painted before it
-obra::rect metal5 0.88 0.22 5.30 2.58             ;# A: bottom dummies
-obra::rect metal5 3.76 2.58 4.38 3.72             ;# A: up to TopVia1 A
-obra::rect metal5 0.385 1.25 0.88 1.55            ;# A: tab for via4
+obra::rect metal5 0.88 0.22 5.30 2.58             ;# BL: bottom row (C1_16, C1_17)
+obra::rect metal5 0.88 2.58 3.24 2.82             ;# BL: bottom row joined to col K
 obra::rect metal5 0.88 2.82 3.24 8.70             ;# BL: col K below CK
 obra::rect metal5 0.88 11.54 3.24 19.18           ;# BL: col K above CK
 obra::rect metal5 2.94 4.24 5.30 18.92            ;# BL: col T
@@ -235,7 +235,7 @@ obra::rect metal6 0.82 0.82 4.70 21.18            ;# A
 obra::rect metal6 3.06 22.82 4.70 25.74           ;# X: over C2 (only 1.64 facing the A plate)
 obra::rect metal6 0.82 24.10 4.70 25.74           ;# X: arm over TopVia1 X
 
-foreach x [list $xK $xT] { obra::mimunit $x 0.82; obra::mimunit $x 20.02 }   ;# dummies
+foreach x [list $xK $xT] { obra::mimunit $x 0.82; obra::mimunit $x 20.02 }   ;# y 0.82: C1 (BL plate), y 20.02: dummies
 foreach y {3.42 5.18 6.94 12.14 13.90 15.66 17.42} { obra::mimunit $xK $y }   ;# C1 col K
 for {set k 0} {$k < 8} {incr k} { obra::mimunit $xT [expr {4.84 + 1.76*$k}] } ;# C1 col T
 obra::mimunit $xCK 9.54                                                     ;# CK
@@ -245,7 +245,7 @@ obra::topvia 3.76 3.10           ;# A
 obra::topvia 1.14 24.42          ;# X
 
 # via4 from the plates down to metal4 (>= 0.81 from any MIM)
-obra::via 4 0.535 1.40           ;# A bottom
+obra::via 4 4.00 3.41           ;# A: TopVia1 island (>= 1.33 from every MIM)
 obra::via 4 0.535 11.60 {0.30 0.30} {0.21 0.30}   ;# D
 obra::via 4 0.535 14.48          ;# BL
 obra::via 4 2.30 22.10           ;# A top
@@ -257,8 +257,8 @@ obra::via 4 2.63 24.80           ;# B
 # the top via4's row y 22.10 -> left through the top via4 to x 1.47 -> up to the RP1 stack
 # (crossing the X strap at x 2.17 rather than running along it: little A-X coupling)
 set yA [expr {27.95 - $dy}]
-obra::hw 4 0.535 3.90 1.40
-obra::vw 4 3.90 1.40 22.10
+obra::vw 4 3.90 3.41 22.10
+obra::hw 4 3.90 4.00 3.41
 obra::hw 4 1.47 3.90 22.10
 obra::vw 4 1.47 22.10 $yA
 # D: via4 -> right to x 1.61 -> up under the BL plate to the RP2 stack (measured: less D load
