@@ -19,6 +19,8 @@ NETDEPS = $(if $(filter post,$(NET)),$(foreach c,$(LAYOUT_SET),build/$(c)/pex.do
 
 .PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
 .DELETE_ON_ERROR:
+# results other results are made from (the extracted bitline load, the no-step netlists) are kept
+.PRECIOUS: $(B)/results_post/bitcell_blcap_%.txt build/array16/tile_bl.txt $(B)/results/nostep_%.spice $(B)/results_post/nostep_%.spice
 .SECONDEXPANSION:
 
 all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
@@ -44,8 +46,8 @@ $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 # extracted tile: build/results_post/bitcell_blcap_<corner>.txt, for the schematic runs too)
 build/array16/tile_bl.txt: build/array16/pex.done flow/tile_blcap.tcl
 	$(TCLSH) flow/tile_blcap.tcl build/array16/array16_pex.spice $@
-$(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/tile_bl.txt $(CELLNETS) $(FLOWDEPS)
-	$(BENCH) bitcell_blcap $* -netlist pre -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt -out $@
+$(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/tile_bl.txt build/bitcell/pex.done $(FLOWDEPS)
+	$(BENCH) bitcell_blcap $* -netlist build/bitcell/bitcell_pex.spice -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt -out $@
 $(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
 	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
 $(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
@@ -213,7 +215,7 @@ TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TE
 build-step: ## the build part of make test (status -> build/build_step.rc; BUILD_RC=FILE to write elsewhere)
 	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
 	$(MAKE) -k -j$(JOBS) --no-print-directory PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  $(TEST_TARGETS) 2>&1 | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
+	  $(TEST_TARGETS) 2>&1 | tee $(B)/build_step.log | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	@$(MAKE) --no-print-directory build-step

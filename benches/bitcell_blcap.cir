@@ -1,9 +1,10 @@
 * bitcell_blcap -- capacitance one bitcell adds to its bitline (BL), at the corner, WL off, and the
 * lumped load of a column bench: cbl = (p_ncell - 2) x (c_cell + cwire).
-* c_cell: the device part (access-device junction and overlap, the kit's model) measured here on
-* the schematic cell; cwire: the wiring per cell on an inner bitline of the EXTRACTED 16x16 tile
-* (flow/tile_blcap.tcl -> build/array16/tile_bl.txt), of which cnb couples to the neighbouring
-* column's BLB. The make rule writes build/results_post/bitcell_blcap_<corner>.txt.
+* c_cell: measured here on the EXTRACTED bitcell (its own wiring, from Magic, and the access device's
+* junction and overlap, from the kit's model); cwire: what the tile adds per cell between cells (the
+* top-level capacitors on an inner bitline of the extracted 16x16 tile, flow/tile_blcap.tcl ->
+* build/array16/tile_bl.txt; capacitors inside a bitcell are in its own extraction), of which cnb
+* couples to the neighbouring column's BLB. The make rule writes build/results_post/bitcell_blcap_<corner>.txt.
 * Method: small-signal C = Im(I)/(2 pi f) at BL = VDD (where the bitline sits while the NSR-SA
 * senses), one cell storing 1 and one storing 0 on the BL side (.nodeset); the figure is the larger.
 * Parameters: cwire, cnb (F per cell; 0 when not given: the bare cell).

@@ -2,20 +2,22 @@
 # Planted fault: one bitcell of a corner word (row 0, column 0) with a mis-sized pull-down.
 # Builds build/faults/array_weak_cell/array16.spice: a copy of cells/array16/array16.spice
 # whose XR0C0 is a "bitcell_weak" -- the bitcell with MN1 (pull-down of Q, the BL side)
-# at W/L = 0.15/3u instead of 0.60/0.13 (~90x weaker), so the access device wins the read
+# at W/L = 0.15/6u instead of 0.60/0.13 (~180x weaker), so the access device wins the read
 # of a 0 (read disturb: Q rises past the trip point and the cell flips to 1 before the
 # bitline has dropped the NSR-SA's ~90 mV): row 0 col 0 reads 1 where 0 was written.
 # Milder resizes do NOT fail the short pattern at tt (measured): W/L 0.15/0.13, 0.15/0.5u,
 # 0.15/1u give 0 errors (the first two measured with the earlier trapezoidal deck); at
 # 0.15/1u Q rises to 0.43 V without flipping and the read-0 delay grows from 783 ps to
 # 2013 ps (figure t_wl_qb_max_ps), still inside the 2.3 ns WL window.
-# 0.15/2u and 0.15/3u fail (1 mismatch).
+# 0.15/2u and 0.15/3u failed (1 mismatch) with the NSR-SA of C1 = 15 units; with C1 = 17 (lower
+# threshold, re-centred for the column read) 0.15/3u is read correctly (read-0 2365 ps) and
+# 0.15/6u fails (1 mismatch, row 0 column 0): the planted cell is 0.15/6u.
 # Runs the short checkerboard pattern (benches/array_pattern.cir) at tt with -netlist
 # pointing to the faulty copy plus the leaf netlists; prints every failing address.
 # Exit 0 = the fault was caught (errors > 0), 1 = not caught, 3 = setup error.
 source [file join [file dirname [info script]] .. flow ngspice.tcl]
 # usage: array_weak_cell.tcl ?PD_W PD_L? (other sizes for exploration go to their own folder)
-set PD_W 0.15u; set PD_L 3u; set sub ""
+set PD_W 0.15u; set PD_L 6u; set sub ""
 if {[llength $argv] == 2} { lassign $argv PD_W PD_L; set sub _${PD_W}_$PD_L }
 set dir [file join $obra::root build faults array_weak_cell$sub]
 file delete -force $dir; file mkdir $dir

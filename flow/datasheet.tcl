@@ -10,7 +10,7 @@ catch {exec tclsh [file join $root spec check.tcl] -results [file join $root bui
     -post [file join $root build results_post] -stage all -title "pre / post-layout"} spec
 append t [string trimright $spec] "\n```\n"
 append t "\n## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows\n\n```\n[slurp [file join $root reports spec_xcorners.txt]]\n```\n"
-append t "\n## Threshold with the bitline floating, as in the column (information; schematic, then extracted)\n\n```\n[slurp [file join $root reports nsrsa_threshold_floating.txt]]\n\n[slurp [file join $root reports nsrsa_threshold_floating_post.txt]]\n```\n"
+append t "\n## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)\n\n```\n[slurp [file join $root reports threshold.txt]]\n\n[slurp [file join $root reports threshold_post.txt]]\n```\n"
 append t "\n## Threshold Monte Carlo (500 samples per corner)\n\n```\n[slurp [file join $root reports nsrsa_mc500.txt]]\n```\n"
 append t "\n## Access time, NSR-SA vs latch SA (information)\n\n```\n[slurp [file join $root reports access_3sigma.txt]]\n```\n"
 append t "\n## Layout\n\n```\n[slurp [file join $root reports areas.txt]]\n[slurp [file join $root reports drc.txt]]\n[slurp [file join $root reports lvs.txt]]\n```\n"

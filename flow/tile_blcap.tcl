@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
-# tile_blcap.tcl ?PEX? ?OUT? -- bitline wiring capacitance per cell, from the extracted array tile
-# (build/array16/array16_pex.spice, Magic C extraction of the 16x16 tile): every capacitor on an
-# inner bitline (BL7: neighbours on both sides), summed and divided by the 16 cells it passes (the
-# periphery's share of the wire stays in, a slight over-estimate), and the part of it that couples
-# to the neighbouring column's BLB (BLB6: the columns are not mirrored, so BLB of column c-1 runs
-# beside BL of column c). Writes "key value" lines (farad) to OUT (default build/array16/tile_bl.txt):
+# tile_blcap.tcl ?PEX? ?OUT? -- bitline capacitance per cell that the tile adds between cells, from
+# the extracted array tile (build/array16/array16_pex.spice, Magic C extraction of the 16x16 tile,
+# hierarchical: capacitors inside a bitcell are in the bitcell's own extraction): every top-level
+# capacitor on an inner bitline (BL7: neighbours on both sides), summed and divided by the 16 cells it
+# passes (the periphery's share of the wire stays in, a slight over-estimate), and the part of it that
+# couples to the neighbouring column's BLB (BLB6: the columns are not mirrored, so BLB of column c-1
+# runs beside BL of column c). Writes "key value" lines (farad) to OUT (default build/array16/tile_bl.txt):
 #   cwire (F per cell, all wiring on BL), cnb (F per cell to the neighbour BLB), ccell_n (cells).
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv pex out

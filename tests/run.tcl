@@ -194,7 +194,8 @@ t "the build step of make test records a failing sub-make (a planted unknown tar
     lassign [run make -C $root --no-print-directory build-step TEST_TARGETS=no-such-target BUILD_RC=$rcf] rc out
     set h [open $rcf]; set planted [string trim [read $h]]; close $h
     set real [file join $root build build_step.rc]
-    set mine [expr {[file exists $real] ? [string trim [read [set h [open $real]]]][close $h] : "missing"}]
+    set mine missing
+    if {[file exists $real]} { set h [open $real]; set mine [string trim [read $h]]; close $h }
     expr {$planted ne "0" && $mine eq "0" ? "ok" : "planted rc '$planted', this run's build step rc '$mine' (see its output above)"}
 }
 t "malformed spec row gives one clear error line" {
@@ -357,7 +358,8 @@ t "every entry of the list of figures not yet met was measured in this run and s
     foreach f {listed_main.txt listed_xc.txt} {
         set p [file join $tmp $f]
         if {![file exists $p]} { return "no $f (its spec check did not run)" }
-        foreach line [split [string trim [read [set h [open $p]]]][close $h] \n] { if {$line ne ""} { dict set seen [lrange $line 0 2] [lindex $line 3] } }
+        set h [open $p]; set text [string trim [read $h]]; close $h
+        foreach line [split $text \n] { if {$line ne ""} { dict set seen [lrange $line 0 2] [lindex $line 3] } }
     }
     set ::nm_seen $seen; set ::nm_n 0; set ::nm_bad {}
     proc notmet {id corner stage body} {

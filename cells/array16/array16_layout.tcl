@@ -21,14 +21,19 @@
 #   left edge   WL<r>, PCB, WE (metal1), SAE (metal3) extended to the pins at x = XL;
 #               RST and RSTB: metal4 verticals joining the metal3 straps of both NSR-SA rows
 #   D<c>, Q<k>  wdrv D pad -> via stack at the pad's right -> metal4 up; latchsa Q -> via stack -> metal4
-#               up; each metal4 ends on its own metal3 track (0.55 pitch) over the bottom bitcell rows -> left pin
-#   VSS         metal3 strap across the write-driver row (via2 on every column's VSS metal2, which also
-#               runs through the bitcells) + every row's VSS rail -> metal4 strap on the right
+#               up; each metal4 ends on its own metal5 track (0.55 pitch) over the bottom bitcell rows -> left pin
+#               (metal3 is taken by the vertical BLB lines over the whole array)
+#   VSS         metal5 strap across the write-driver row (via2-3-4 stack on every column's VSS metal2,
+#               which also runs through the bitcells) + every row's VSS rail -> metal4 strap on the right
+#   BL<c>       metal2 (bitcell x 0.16-0.38); BLB<c> metal3 (x 2.38-2.60) through bitcells, precharge and
+#               wdrv (metal2 only at via pads and the wdrv->latchsa stub): the columns are not mirrored,
+#               so BLB of column c-1 passes 0.32 um from BL of column c, and on metal2 it coupled
+#               ~0.5 fF per cell into the single-ended NSR-SA's BL
 #   VDD         every row's VDD rail (bitcell VDD rails, precharge, wdrv, latchsa metal1; nsrsa metal3)
 #               -> metal2 strap on the right
 #   nwell       filled between the latch-SA and write-driver rows (both VDD)
 #   QB<c>       pins on the nsrsa QB metal2 at the bottom (even) / top (odd) edge
-#   BL<c>/BLB<c> probe pins on the bitline metal2 inside the precharge row (no extra routing, so the
+#   BL<c>/BLB<c> probe pins on the bitline metal2 / metal3 inside the precharge row (no extra routing, so the
 #               bitline load stays the schematic's)
 
 source [file join [file dirname [file normalize [info script]]] .. .. flow magic_lib.tcl]
@@ -146,7 +151,7 @@ foreach {name xv} [list RST $xRST RSTB $xRSTB] {
     portpin $name $lay $XL $y1 [expr {$XL+0.2}] $y2
 }
 
-# ---- D<c> and Q<k>: via stacks to metal4 verticals, metal3 tracks over the array to the left edge
+# ---- D<c> and Q<k>: via stacks to metal4 verticals, metal5 tracks over the array to the left edge
 # tracks: D0..D15 then Q0..Q7 over the bottom bitcell rows
 set sigs {}
 for {set c 0} {$c < $N} {incr c} {
@@ -177,9 +182,9 @@ set i 0
 foreach {name xs ys} $sigs {
     set yt [expr {$y_arr + 0.5 + $i*$pitch}]
     obra::vw 4 $xs $ys $yt 0.24
-    obra::via 3 $xs $yt $P38 $P38
-    obra::rect metal3 $XL [expr {$yt-0.12}] $xs [expr {$yt+0.12}]
-    portpin $name metal3 $XL [expr {$yt-0.12}] [expr {$XL+0.2}] [expr {$yt+0.12}]
+    obra::via 4 $xs $yt $P38 $P38
+    obra::rect metal5 $XL [expr {$yt-0.12}] $xs [expr {$yt+0.12}]
+    portpin $name metal5 $XL [expr {$yt-0.12}] [expr {$XL+0.2}] [expr {$yt+0.12}]
     incr i
 }
 
@@ -189,6 +194,16 @@ for {set c 0} {$c < $N} {incr c} {
     else             { set p [pinat nsrsa QB [expr {$c*$P}] $y_nso 1] }
     portpin QB$c {*}$p
 }
+# ---- BL jogs at the array edges: the bitcell's BL metal2 runs at x 0.70-0.92 (away from the previous
+# column's BLB), the write driver's and precharge's at 0.16-0.38 (the NSR-SA's BL pin x)
+for {set c 0} {$c < $N} {incr c} {
+    set x [expr {$c*$P}]
+    lassign [pinat bitcell BL $x 0] - bx1 - bx2 -
+    foreach {cell yb} [list wdrv $y_arr precharge $y_pc] {
+        lassign [pinat $cell BL $x 0] - px1 - px2 -
+        obra::rect metal2 [expr {min($bx1,$px1)}] [expr {$yb-0.20}] [expr {max($bx2,$px2)}] [expr {$yb+0.20}]
+    }
+}
 # ---- BL / BLB probe pins on the bitline metal2 inside the precharge row
 for {set c 0} {$c < $N} {incr c} {
     foreach n {BL BLB} { portpin $n$c {*}[pinat precharge $n [expr {$c*$P}] $y_pc] }
@@ -197,14 +212,19 @@ for {set c 0} {$c < $N} {incr c} {
 # ---- nwell between the latch-SA and write-driver rows (both VDD)
 obra::rect nwell -0.25 [expr {$y_wd - 0.40}] [expr {$XR + 0.25}] [expr {$y_wd + 0.40}]
 
-# ---- VSS: metal3 strap across the write-driver row on every column's VSS metal2
+# ---- VSS: metal5 strap across the write-driver row on every column's VSS metal2
+# (metal5: the bitlines' BLB runs vertically on metal3 through the write drivers, and the Q risers
+# cross the row on metal4)
 set yvs [expr {$y_wd + 1.0}]
-obra::rect metal3 0 [expr {$yvs-0.25}] [expr {$xVSS+0.5}] [expr {$yvs+0.25}]
+obra::rect metal5 0 [expr {$yvs-0.25}] [expr {$xVSS+0.5}] [expr {$yvs+0.25}]
 for {set c 0} {$c < $N} {incr c} {
     lassign [pinat wdrv VSS [expr {$c*$P}] $y_wd] lay x1 - x2 -
-    obra::via 2 [expr {($x1+$x2)/2.0}] $yvs {0.29 0.38} {0.38 0.38}
+    set xv [expr {($x1+$x2)/2.0}]
+    obra::via 2 $xv $yvs {0.29 0.38} $P38
+    obra::via 3 $xv $yvs $P38 $P38
+    obra::via 4 $xv $yvs $P38 {0.38 0.50}
 }
-obra::via 3 $xVSS $yvs {0.50 0.50} {0.50 0.50}
+obra::via 4 $xVSS $yvs {0.50 0.50} {0.50 0.50}
 # VSS rails of the latch-SA and both NSR-SA rows (metal1) -> stack to the metal4 strap
 set vssrails [list [pinat latchsa VSS 0 $y_ls] [pinat nsrsa VSS 0 $y_nse] [pinat nsrsa VSS $P $y_nso 1]]
 foreach p $vssrails {

@@ -9,7 +9,11 @@
 #   y 1.2-2  cross-coupling: QB -> poly1 contact (low), Q -> poly2 contact (high)
 #   y 1.97   p row:  Q | PU1 | VDD | PU2 | QB   (in nwell)
 #   y 2.63   VDD metal1 rail and ntap centred on the top edge, shared with the row above
-# BL, BLB, VSS: vertical metal2. WL: horizontal metal1. VDD: horizontal metal1.
+# BL, VSS: vertical metal2. BLB: vertical metal3 (same x as its contact, 2.38-2.60) reached by a
+# via1+via2 stack on a metal2 pad that extends to the LEFT of the contact: in the unmirrored tile
+# the next column's BL metal2 starts 0.32 to the right, and a metal2 BLB beside it over the whole
+# bitline coupled ~0.5 fF per cell into the single-ended BL; one layer up it is ~0.02 fF.
+# WL: horizontal metal1. VDD: horizontal metal1.
 # Every cell carries one ptap and one ntap, so a lone cell and any array meet LU.a/LU.b.
 
 source [file join [file dirname [file normalize [info script]]] .. .. flow magic_lib.tcl]
@@ -20,6 +24,7 @@ obra::begin bitcell
 # --- n row (PG W=0.30 along the bottom, PD W=0.60) ---
 obra::rect ndiff 0.12 0.59 2.64 0.89
 obra::rect ndiff 0.66 0.89 2.10 1.19
+obra::rect ndiff 2.37 0.59 2.67 1.28   ;# BLB drain raised (contact above the BL contact of the next column)
 # --- p row (PU W=0.15 channels, 0.30 tall contact pads) ---
 obra::rect pdiff 0.60 1.97 0.90 2.27
 obra::rect pdiff 0.90 1.97 1.23 2.12
@@ -47,7 +52,7 @@ obra::rect ndc 0.19 0.66 0.35 0.82   ;# BL
 obra::rect ndc 0.70 0.66 0.86 0.82   ;# Q
 obra::rect ndc 1.30 0.80 1.46 0.96   ;# VSS
 obra::rect ndc 1.90 0.66 2.06 0.82   ;# QB
-obra::rect ndc 2.41 0.66 2.57 0.82   ;# BLB
+obra::rect ndc 2.44 1.05 2.60 1.21   ;# BLB (raised)
 obra::rect pdc 0.67 2.04 0.83 2.20   ;# Q
 obra::rect pdc 1.30 2.04 1.46 2.20   ;# VDD
 obra::rect pdc 1.93 2.04 2.09 2.20   ;# QB
@@ -63,7 +68,7 @@ obra::rect m1 0 0.285 $W 0.445            ;# WL strap
 obra::rect m1 0 2.43 $W 2.83              ;# VDD rail
 obra::rect m1 1.25 2.04 1.51 2.43         ;# VDD pdc to rail
 obra::rect m1 0.125 0.635 0.415 0.96      ;# BL pad
-obra::rect m1 2.345 0.635 2.635 0.96      ;# BLB pad
+obra::rect m1 2.28 0.98 2.64 1.34         ;# BLB pad (raised)
 obra::rect m1 1.235 0.67 1.525 1.05       ;# VSS pad
 obra::rect m1 1.10 -0.105 1.66 0.105      ;# ptap pad
 obra::rect m1 0.65 0.66 0.91 0.82         ;# Q ndc pad
@@ -79,16 +84,19 @@ obra::rect m1 1.01 1.33 2.09 1.49         ;# QB -> poly1 contact
 
 # --- via1 (drawn 0.20, cut 0.19) and metal2 ---
 obra::rect via1 0.17 0.64 0.37 0.84
-obra::rect via1 2.39 0.64 2.59 0.84
+obra::rect via1 2.29 1.03 2.49 1.23          ;# BLB
+obra::rect via2 2.00 1.03 2.20 1.23          ;# BLB: metal2 pad -> metal3 line
 obra::rect via1 1.28 0.78 1.48 0.98
 obra::rect via1 1.28 -0.10 1.48 0.10
-obra::rect m2 0.16 0 0.38 $H               ;# BL
-obra::rect m2 2.38 0 2.60 $H               ;# BLB
+obra::rect m2 0.16 0.59 0.92 0.89          ;# BL pad (via1 on the BL contact)
+obra::rect m2 0.70 0 0.92 $H               ;# BL (moved in from the cell edge, away from the previous column's BLB)
+obra::rect m2 1.80 0.98 2.50 1.28          ;# BLB pad (min area; extends left, away from the next column's BL)
+obra::rect metal3 1.99 0 2.21 $H           ;# BLB
 obra::rect m2 1.235 -0.105 1.525 $H        ;# VSS
 
 # --- ports (schematic order: BL BLB WL VDD VSS) ---
-obra::pin BL  metal2 1 0.16 1.2 0.38 1.4
-obra::pin BLB metal2 2 2.38 1.2 2.60 1.4
+obra::pin BL  metal2 1 0.70 1.2 0.92 1.4
+obra::pin BLB metal3 2 1.99 1.5 2.21 1.7
 obra::pin WL  metal1 3 0.0 0.285 0.2 0.445
 obra::pin VDD metal1 4 0.0 2.43 0.2 2.83 power
 obra::pin VSS metal2 5 1.235 1.2 1.525 1.4 ground

@@ -7,6 +7,9 @@
 # WE: metal1 strap at the top with poly contacts onto both WE gates. D: metal1 pad on a poly
 # contact of the D gate line. VSS: metal2 at the bitcell's VSS x (1.235-1.525), a ptap on the left.
 # VDD: metal1 rail + ntap at the bottom; nwell reaches the bottom edge.
+# BL: metal2 over the full height. BLB: metal3 (x 2.38-2.60) over the full height with a via2/via1
+# stack on its contact pad and a via2 onto a short metal2 stub at the bottom edge (the latch SA
+# below takes BLB on metal2): no metal2 BLB beside the next column's BL.
 # The top edge keeps >= 0.70 active, >= 0.38 metal1 clearance so it abuts either bitcell edge.
 
 source [file join [file dirname [file normalize [info script]]] .. .. flow magic_lib.tcl]
@@ -55,7 +58,7 @@ obra::rect m1 0 0.20 $W 0.60             ;# VDD rail
 obra::rect m1 1.25 0.60 1.51 1.26        ;# inverter VDD to rail
 obra::rect m1 0.125 3.60 0.62 4.10       ;# BL pad
 obra::rect m1 1.235 3.60 1.525 4.10      ;# VSS pad (main)
-obra::rect m1 2.14 3.60 2.635 4.10       ;# BLB pad
+obra::rect m1 2.14 3.60 2.40 4.10        ;# BLB pad (narrow: the next column's BL pad is 0.25 to the right)
 obra::rect m1 1.235 1.95 1.525 2.355     ;# VSS pad (inverter)
 obra::rect m1 1.81 1.05 1.97 2.70        ;# DB bar
 obra::rect m1 0.94 2.54 1.97 2.70        ;# DB to DB gate contact
@@ -65,15 +68,26 @@ obra::rect m1 0.565 2.15 1.30 2.31       ;# ptap to inverter VSS pad
 # --- via1, metal2 ---
 obra::rect via1 0.17 3.75 0.37 3.95
 obra::rect via1 1.28 3.75 1.48 3.95
-obra::rect via1 2.39 3.75 2.59 3.95
+obra::rect via1 2.17 3.75 2.37 3.95
 obra::rect via1 1.28 2.15 1.48 2.35
 obra::rect m2 0.16 0 0.38 $H             ;# BL
-obra::rect m2 2.38 0 2.60 $H             ;# BLB
+obra::rect via2 2.17 3.75 2.37 3.95      ;# BLB: stacked on via1
+obra::rect m2 1.80 3.70 2.38 4.00        ;# BLB via pad
+# BLB metal3 at the bitcell's x (1.99-2.21), stepped right around the D via stack (metal3 pad
+# 1.76-2.14 x 2.86-3.24, drawn by array16; >= 0.21 clear of it) and onto the via stack
+obra::rect metal3 2.16 3.45 2.38 4.00
+obra::rect metal3 1.99 3.45 2.21 $H
+obra::rect metal3 2.35 2.40 2.57 3.67
+obra::rect metal3 1.99 2.40 2.57 2.62
+obra::rect metal3 1.99 0 2.21 2.62
+obra::rect via2 2.00 0.025 2.20 0.225
+obra::rect metal3 1.95 0 2.25 0.30
+obra::rect m2 1.75 0 2.60 0.25           ;# BLB stub to the latch SA's metal2 (x 2.38-2.60)
 obra::rect m2 1.235 0 1.525 $H           ;# VSS
 
 # --- ports (schematic order: BL BLB D WE VDD VSS) ---
 obra::pin BL  metal2 1 0.16 1.0 0.38 1.2
-obra::pin BLB metal2 2 2.38 1.0 2.60 1.2
+obra::pin BLB metal3 2 1.99 1.0 2.21 1.2
 obra::pin D   metal1 3 1.45 2.90 1.71 3.20
 obra::pin WE  metal1 4 0.0 4.32 0.2 4.48
 obra::pin VDD metal1 5 0.0 0.20 0.2 0.60 power
