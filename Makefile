@@ -10,6 +10,11 @@ NMC   ?= 40
 SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 CELLNETS := $(wildcard cells/*/*.spice)
+# extra corners: skew fs/sf (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 125 C)
+XCORNERS := fs sf ss_cold ff_hot
+# the extracted bitline loads are shared by the schematic and the extracted runs: made by the top make,
+# before any sub-make, so that two makes never rebuild them at once
+BLCAPS := $(foreach c,$(CORNERS) tt_lv tt_hv $(XCORNERS),$(B)/results_post/bitcell_blcap_$(c).txt)
 # a result depends on the bench runner, the corner and protocol table and on the netlists it ran:
 # the schematics, or (NET=post) the extractions of the cells laid out in this run
 FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/common.tcl
@@ -51,8 +56,15 @@ $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/t
 $(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
 	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
 $(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
+# the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
+CBL_SWEEP := $(R)/column_threshold_cbl0.7_tt.txt $(R)/column_threshold_cbl1.3_tt.txt
+$(R)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $(NETDEPS)
+	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
+# the MC of the column benches: 50 ps largest step (figures within 0.25 mV of 20 ps), 6 halvings of the
+# +-12 mV fine search (0.38 mV): 2.2x faster than 20 ps / 7 halvings, per-sample figures within 0.35 mV
+MC_FAST = -param tstep=50e-12 -param nfine=6
 # the no-flip margin: the column read of a 1 (cycle A) with 126 leaking cells of the worst data, the
 # neighbouring BLB falling full rail through the extracted coupling, a frozen 6-sigma offset and
 # 1-sigma band-limited BL noise sized from .noise; the figure is the smallest extra discharge that flips
@@ -61,7 +73,7 @@ NOFLIP_ARGS = -param cycles=1 -param cnbl=@$(B)/results_post/bitcell_blcap_$*.tx
 $(R)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
 	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
 $(R)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag noflipmc -netlist $(NET) -out $@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(R)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $(NETDEPS)
@@ -102,21 +114,20 @@ MC_SPEC     := $(foreach c,$(CORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/col
 MC_RESULTS  := $(MC_SPEC) $(R)/bitcell_snm_mc_tt.txt
 MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
 
-sim: $(SIM_RESULTS) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+sim: $(SIM_RESULTS) $(CBL_SWEEP) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
 mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
 mc-spec: $(MC_SPEC) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 
 # ---- extra corners: skew fs/sf (1.20 V, 27 C) under the typical rows, ss_cold (ss, 1.08 V, -40 C)
 # under the ss rows, ff_hot (ff, 1.32 V, 125 C) under the ff rows (spec/check.tcl -cols) -----------
-XCORNERS := fs sf ss_cold ff_hot
 XCOLS    := fs sf ss_cold:ss ff_hot:ff
 XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,column_threshold nsrsa_polarity nsrsa_threshold nsrsa_power nsrsa_noise column_noflip \
             column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
 XC_MC  := $(foreach c,$(XCORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
 xcorners-sim: $(XC_SIM) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
 xcorners-mc: $(XC_MC) ## 40-sample MC rows at the extra corners
-xcorners: pex ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt
+xcorners: pex $(BLCAPS) ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt
 	-$(MAKE) -k -j$(JOBS) --no-print-directory xcorners-sim xcorners-mc
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post xcorners-sim xcorners-mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $(B)/spec_xcorners.txt
@@ -124,12 +135,14 @@ xcorners: pex ## extra corners: benches and MC before and after extraction, held
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
 	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
 
-# 500 samples per corner as 10 chunks of 50, chunk k with fixed seed k (parallel under -j)
+# 500 samples per corner as 10 chunks of 50, chunk k with fixed seed k (parallel under -j): the column
+# read after a write (column_threshold, the spec's bench, MC settings as the 40-sample rows)
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
-$(B)/mc500/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
-	$(BENCH) nsrsa_threshold $(word 1,$(subst _, ,$*)) -mismatch 1 -param nmc=50 \
+$(B)/mc500/column_threshold_mc_%.txt: benches/column_threshold.cir $(BLCAPS) $(NETDEPS)
+	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
+	  -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=50 \
 	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
-mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/nsrsa_mc_$(c)_$(k).txt)) ## 500-sample threshold MC -> reports/nsrsa_mc500.txt, build/plots/
+mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/column_threshold_mc_$(c)_$(k).txt)) ## 500-sample threshold MC (column read) -> reports/nsrsa_mc500.txt, build/plots/
 	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
 
 # ---- 16x16 array: transistor-level write/read pattern ------------------------------------
@@ -196,11 +209,11 @@ pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic
 	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_SET)
 array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
-post: pex ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
+post: pex $(BLCAPS) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
 
-post-sim: pex ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
+post-sim: pex $(BLCAPS) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
 	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim
 
 check: ## hold the measured figures against spec/table.tcl

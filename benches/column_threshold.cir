@@ -13,13 +13,17 @@
 * A pulse is a 100 ps current from BL (the cell's discharge brought to a step); the figure is the
 * BL discharge measured across it (BL 10 ps before the pulse minus BL 50 ps after it) at the smallest
 * pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
-* Parameters: cbl (F, the lumped load), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
+* Parameters: cbl (F, the lumped load), cblx (its scale: the +-30 % sweep), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
 *   fall during the read, x VDD), nleak (cells leaking, worst data), in_rms_uv (BL-referred rms of the
 *   noise frozen at reset release, nsrsa_noise), off_sig (a frozen offset of off_sig x in_rms added,
-*   discharge-like, to every pulse), nrms_sig (BL noise of nrms_sig x in_rms rms), lo0 (V, lower end of the search: < 0 lets a margin go negative), cycles (3: A, B, C; 1: cycle A alone, as the MC runs), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
+*   discharge-like, to every pulse), nrms_sig (BL noise of nrms_sig x in_rms rms), tstep (transient
+*   print and largest internal step, 20 ps; the MC runs at 50 ps: thresholds within 0.25 mV of 20 ps
+*   at tt/ss, schematic and extracted), nfine (halvings of an MC sample's +-12 mV fine search: 7 = 0.19 mV,
+*   6 = 0.38 mV), lo0 (V, lower end of the search: < 0 lets a margin go negative), cycles (3: A, B, C;
+*   1: cycle A alone, as the MC runs), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
 *   seed, p_* (protocol).
 * Nominal: full search 0..400 mV, 11 halvings (0.2 mV). MC: the first sample full, the others a fine
-*   search of +-12 mV around the previous sample's figure (7 halvings, 0.19 mV), full if it missed.
+*   search of +-12 mV around the first sample's figure (nfine halvings), full if it missed.
 * Figures: thr_w_mv (after write), thr_r_mv (after a read of 0), thr_max_mv / thr_lo_mv (worse of the
 *   two, upper and lower), over MC: *_sigma_mv, n_undef (no flip within 400 mV in either cycle),
 *   nsamp, seed, step_margin_ps (precharge-off start minus node D at VDD/2, the smaller of cycles A
@@ -54,7 +58,7 @@ VWL0 wl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl} {vdd} {twB+p_wl+50p} 0)
 Ird bl 0 PWL(0 0 1n 0)
 * the lumped load; the part cnbl couples to the neighbouring column's BLB (node nb), static unless
 * nbfr > 0: then nb falls by nbfr x VDD over p_wl from WL (cycles A and C; the no-flip margin)
-CBL bl 0 {cbl - cnbl}
+CBL bl 0 {cbl*cblx - cnbl}
 CNB bl nb {max(cnbl, 1e-18)}
 VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+50p} {vdd} {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+50p} {vdd})
 CBLB blb 0 {cbl}
@@ -92,12 +96,13 @@ if cycles < 3
   let tend = twA + p_acc + 0.2e-9
 end
 let vh = vdd0/2
+let tstp = tstep
 * flip windows: WL start to WL 50 % + p_acc
 let weA = twA + 25e-12 + p_acc
 let weC = twC + 25e-12 + p_acc
 let weB = twB + 25e-12 + p_acc
 * pulse: 100 ps (50 ps ramps), charge = ctot*dv, ctot ~ CBL + the cells on BL
-let ctot = cbl + 40e-15
+let ctot = cbl*cblx + 40e-15
 * a frozen offset (BL-referred, discharge-like) added to every pulse: the no-flip margin's 6 sigma of
 * the .noise rms; the noise source's amplitude for its rms on BL
 let offv = off_sig*in_rms_uv*1e-6
@@ -164,7 +169,7 @@ while s < ns
       let hiA = cenA + w
       let loC = cenC - w
       let hiC = cenC + w
-      let nit = 7
+      let nit = nfine
     end
     let fA = 0
     let nA = 0
@@ -177,13 +182,28 @@ while s < ns
       let iA = ctot*(dA + offv)/100e-12
       let iC = ctot*(dC + offv)/100e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
-      tran 20p $&tend
+      tran $&tstp $&tend
       meas tran qA max v(qb) from=$&twA to=$&weA
       set qAv = "$&qA"
       set qCv = "$&qA"
       if full > 0
         meas tran qC max v(qb) from=$&twC to=$&weC
         set qCv = "$&qC"
+      end
+      if k = 0
+*       the offset step against the precharge turn-off (cycles A and C): node D at VDD/2 must come
+*       first (the pulse comes later: any transient of the sample will do)
+        meas tran tdA when v(x1.d)=$&vh rise=1 td=$&trA
+        let smA = 1e12*(twA - p_pw - 50e-12 - tdA)
+        let sm = smA
+        if full > 0
+          meas tran tdC when v(x1.d)=$&vh rise=1 td=$&trC
+          let smC = 1e12*(twC - p_pw - 50e-12 - tdC)
+          if smC < smA
+            let sm = smC
+          end
+        end
+        set smv = "$&sm"
       end
       setplot const
       destroy all
@@ -223,11 +243,26 @@ while s < ns
   end
 * measure the discharge at the smallest flipping pulses
   let undef = 1 - defA*defC
+* the BL drop across the pulse is measured in one more transient for the nominal run and the first MC
+* sample; for the other samples it is the same ratio of the pulse's nominal drop (the pulse charge over
+* the same bitline), which saves a transient per sample
+  let domeas = 0
+  if s = 0
+    let domeas = 1
+  end
   if undef = 0
+    if domeas = 0
+      let mA = $ratAv*1000*(hiA + offv)
+      let mC = $ratCv*1000*(hiC + offv)
+      set mAv = "$&mA"
+      set mCv = "$&mC"
+    end
+  end
+  if undef + 1 - domeas = 0
     let iA = ctot*(hiA + offv)/100e-12
     let iC = ctot*(hiC + offv)/100e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
-    tran 20p $&tend
+    tran $&tstp $&tend
     let tb = twA - 10e-12
     let ta = a3 + 50e-12
     meas tran bA0 find v(bl) at=$&tb
@@ -243,18 +278,10 @@ while s < ns
     end
     set mAv = "$&mA"
     set mCv = "$&mC"
-*   the offset step against the precharge turn-off (cycles A and C): node D at VDD/2 must come first
-    meas tran tdA when v(x1.d)=$&vh rise=1 td=$&trA
-    let smA = 1e12*(twA - p_pw - 50e-12 - tdA)
-    let sm = smA
-    if full > 0
-      meas tran tdC when v(x1.d)=$&vh rise=1 td=$&trC
-      let smC = 1e12*(twC - p_pw - 50e-12 - tdC)
-      if smC < smA
-        let sm = smC
-      end
-    end
-    set smv = "$&sm"
+    let ratA = mA/(1000*(hiA + offv))
+    let ratC = mC/(1000*(hiC + offv))
+    set ratAv = "$&ratA"
+    set ratCv = "$&ratC"
     if full > 0
 *     nominal: the real read of 0 (cycle B), the offset step against the precharge, reset error
       meas tran twlb when v(wl0)=$&vh rise=1 td=$&tcB
@@ -275,6 +302,8 @@ while s < ns
     end
     setplot const
     destroy all
+  end
+  if undef = 0
     let thw[s] = $mAv
     let thr[s] = $mCv
     let smg[s] = $smv
@@ -382,7 +411,7 @@ end
 echo "RESULT flips $&nfl"
 echo "RESULT nsamp $&ns"
 echo "RESULT seed $&seed"
-let cblf = cbl*1e15
+let cblf = cbl*cblx*1e15
 echo "RESULT cbl_ff $&cblf"
 if full > 0
   if nund < 1

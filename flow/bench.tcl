@@ -7,7 +7,7 @@ set argv0 bench.tcl
 if {[llength $argv] < 2} { obra::die "usage: bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE...? ?-out FILE? ?-param k=v?" }
 lassign $argv bench corner
 set inputs {}
-set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1 cycles 3 cwire 0 cnb 0 cnbl 0 nbfr 0 nleak 0 in_rms_uv 0 off_sig 0 nrms_sig 0 lo0 0}; set tag ""
+set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1 cycles 3 cblx 1 tstep 20e-12 nfine 7 cwire 0 cnb 0 cnbl 0 nbfr 0 nleak 0 in_rms_uv 0 off_sig 0 nrms_sig 0 lo0 0}; set tag ""
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -mismatch { set mismatch $v }

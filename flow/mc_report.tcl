@@ -1,15 +1,16 @@
 #!/usr/bin/env tclsh
-# mc_report.tcl DIR OUT -- merge the Monte Carlo chunks DIR/nsrsa_mc_<corner>_<k>.txt.samples
+# mc_report.tcl DIR OUT -- merge the Monte Carlo chunks DIR/column_threshold_mc_<corner>_<k>.txt.samples
 # (each a fixed seed k) into mean, sigma, min, max of the flip threshold per corner,
 # written to OUT, and a histogram per corner to build/plots/nsrsa_mc500_<corner>.png.
 source [file join [file dirname [info script]] plot.tcl]
 lassign $argv dir out
 if {$out eq ""} { obra::die "usage: mc_report.tcl DIR OUT" }
-set t "# NSR-SA flip threshold, Monte Carlo (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic\n"
-append t "# chunks of fixed seeds (seed = chunk number), merged; threshold 1000 mV = no flip within 300 mV\n"
+set t "# NSR-SA flip threshold as the column reads (benches/column_threshold.cir, read after a write), Monte Carlo\n"
+append t "# (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic; chunks of fixed seeds (seed = chunk number),\n"
+append t "# merged; threshold 1000 mV = no flip within 400 mV\n"
 append t [format "%-6s %6s %-10s %10s %10s %10s %10s %7s\n" corner nsamp seeds mean_mV sigma_mV min_mV max_mV undef]
 foreach c {tt ss ff} {
-    set files [lsort -dictionary [glob -nocomplain [file join $dir nsrsa_mc_${c}_*.txt.samples]]]
+    set files [lsort -dictionary [glob -nocomplain [file join $dir column_threshold_mc_${c}_*.txt.samples]]]
     if {![llength $files]} { obra::die "no Monte Carlo chunks for $c in $dir" }
     set v {}; set seeds {}
     foreach f $files {

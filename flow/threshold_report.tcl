@@ -20,6 +20,13 @@ foreach c $corners {
     append txt [format "%-8s %9.1f %12.1f %12.1f %8.1f %12.0f %10s %8.2f\n" $c [dict get $r cbl_ff] [dict get $r thr_w_mv] \
         [dict get $r thr_r_mv] $d [dict get $r step_margin_ps] $tw [expr {[dict get $r thr_max_mv]/$d}]]
 }
+# the bitline load -30 % / +30 % at tt (information)
+foreach x {0.7 1.3} {
+    set f [file join $res column_threshold_cbl${x}_tt.txt]
+    if {![file exists $f]} { append txt "CBL x $x at tt: not run\n"; incr miss; continue }
+    set r [obra::read_results $f]
+    append txt [format "tt, CBL x %s = %.1f fF: after write %.1f mV, after read %.1f mV (information)\n" $x [dict get $r cbl_ff] [dict get $r thr_w_mv] [dict get $r thr_r_mv]]
+}
 obra::write_atomic $out $txt
 puts -nonewline $txt
 exit [expr {$miss ? 1 : 0}]
