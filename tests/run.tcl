@@ -319,6 +319,21 @@ t "xschem symbols netlist their pins in subckt order" {
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 
+t "datasheet states the capacitor units of the netlist (C1, CK, C2, dummies)" {
+    set h [open [file join $root cells nsrsa nsrsa.spice]]; set net [read $h]; close $h
+    set n [dict create C1 [regexp -all -line {^XC1_\d+\s} $net] CK [regexp -all -line {^XCK\s} $net] \
+        C2 [regexp -all -line {^XC2_\d+\s} $net] dummies [regexp -all -line {^XCD_\d+\s} $net]]
+    set h [open [file join $root views datasheet.in.md]]; set ds [read $h]; close $h
+    set want "C1 = [dict get $n C1], CK = [dict get $n CK], C2 = [dict get $n C2], [dict get $n dummies] dummies"
+    expr {[string first $want $ds] >= 0 ? "ok" : "netlist: $want; not so in views/datasheet.in.md"}
+}
+
+t "MiM array centroids and the threshold shift of a linear capacitance gradient (information, flow/gradient.tcl)" {
+    lassign [run tclsh [file join $root flow gradient.tcl]] rc out
+    puts $out
+    expr {$rc == 0 ? "ok" : $out}
+}
+
 # ---- Monte Carlo is fixed by its seed ---------------------------------------------------------
 t "a Monte Carlo run repeats for its seed (no-flip bench: mismatch and BL noise, seed 3, run twice)" {
     lassign [run tclsh [file join $root flow seed_repeat.tcl]] rc out

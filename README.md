@@ -20,7 +20,7 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 table at its end gives the time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `clean`).
+`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `release`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
 Nothing needs installing: every tool the brief names is on this machine in the version it names
 (ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
@@ -32,6 +32,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
 | `analysis/hand.tcl`, `analysis/hand_report.md` | hand analysis from ngspice operating points; the report is what `make hand` prints |
 | `spec/table.tcl`, `spec/check.tcl` | the brief's table as Tcl data; the checker (`row | brief | limit | tt | ss | ff | margin | PASS/FAIL`) |
+| `spec/notmet.tcl` | the one list of figures not yet met (printed by every spec check; `make release` refuses while it holds a row) |
 | `benches/*.cir` | ngspice decks; each includes `setup.inc` written by `flow/ngspice.tcl` (corner, temperature, VDD, netlists) and prints `RESULT name value` |
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
 | `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
@@ -52,58 +53,68 @@ Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, 
 for Monte Carlo).
 
 ## The amplifier in one paragraph
-BL → C1 (15 unit MiM caps of 1.16×1.16 µm, common centroid with CK and 4 dummies) → A → inverter M1/M2 → X → C2 → B → inverter M3/M4 → Y; PMOS reset
+BL → C1 (17 unit MiM caps of 1.16×1.16 µm, common centroid with CK and 2 dummies) → A → inverter M1/M2 → X → C2 → B → inverter M3/M4 → Y; PMOS reset
 switch A–X (gate RSTB), NMOS reset switch B–Y (gate RST), M7 (gate X, source Y, drain A) the
 positive feedback. In SG13G2 at 1.2 V each inverter has gm·ro ≈ 33, so the chain alone flips at
 ~2 mV: the threshold is set instead by an offset step generated inside the cell: a two-inverter
 delay of RSTB lifts A through CK (one 1.16×1.16 µm unit, near the smallest MiM), so the bitline must discharge by
-V_thr ≈ VDD·CK/C1 = VDD/15 ≈ 80 mV (90-107 mV with parasitics and corners) before the stored trip point is crossed again. The step is offset-compensated
-with the inverters (σ ≈ 1 mV) and tracks VDD. See `analysis/hand_report.md`.
+V_thr ≈ VDD·CK/C1 = VDD/17 ≈ 71 mV (plus the reset switches' injection and the precharge turn-off kick) before the stored
+trip point is crossed again. The step is offset-compensated with the inverters (σ ≈ 1–4 mV) and tracks VDD.
+See `analysis/hand_report.md`.
+
+## How the threshold is measured (the spec rows)
+As the column reads (`benches/column_threshold.cir`): BL floating behind the real precharge cell, the
+lumped load of the other 126 cells taken from extraction (`bitcell_blcap` on the extracted bitcell plus what
+the extracted tile adds per cell between cells, `flow/tile_blcap.tcl`: about 147 fF), one column protocol
+for every corner (`obra::protocol` in `flow/common.tcl`: reset 6 ns from the precharge start, RSTB 1.3 ns
+before WL, precharge off 0.1 ns before WL, QB must pass VDD/2 within 2 ns of WL), a read after a full-swing
+write (`threshold_write`) and after a read of the opposite data (`threshold`), the discharge a 100 ps pulse
+at WL must give for QB to flip inside the access window. The same bench gives the step-margin rows (the
+offset step must land while the precharge holds BL) and, with 126 leaking cells of the worst data, a frozen
+6σ offset and 1σ BL noise from `.noise`, and the neighbouring column's BLB falling full rail through the
+extracted coupling, the no-flip margin rows. `nsrsa_polarity` holds the reset switches' polarity with the
+offset step disabled (`flow/no_step.tcl`). The amplifier alone with BL driven (`nsrsa_threshold`) is
+characterisation, printed beside the column figures (`flow/threshold_report.tcl`, `reports/threshold*.txt`).
+
+## The list of figures not yet met
+`spec/notmet.tcl` is the one list: row, corner, stage, measured, limit, reason, issue. `spec/check.tcl`
+prints a listed failing figure as NOT MET (it does not fail the check), fails a listed figure that passes,
+and prints the list every run; `make release` refuses while it holds an entry. Today it holds the
+extracted column-read threshold (issue 11): the schematic reads 85–106 mV at every corner, the extraction
+113–196 mV. Measured causes (zeroing capacitors in the extracted netlist): node A's coupling to D (the
+step driver, 0.575 fF: +19–21 mV) and to X/B/Y (1.7 fF: +12–15 mV), and at ss/ss_cold the regeneration
+inside the 2 ns window (+12 mV at ss with an 8 ns window for comparison, ~+80 mV at ss_cold).
 
 ## Status
 Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
-benches over corners and mismatch; all leaf-cell layouts DRC/LVS clean with extraction, and every spec row
-passing before and after extraction at tt/ss/ff (`make test` -> `build/spec_pre_post.txt`, every row incl. the 40-sample MC; `make post` also runs the information MC; `reports/spec_pre_post.txt`);
-16×16 array pattern at transistor level on the schematic (`make pattern`) and on the C-only extracted tile
-(`make pattern-post`; `make test` runs it at ss); planted faults (reset polarity, X–Y short, C1 open,
-MiM spacing, guard ring, M7 size, inverter-1 size, weak bitcell; array WL short and M1 spacing; `make test TEST_ARRAY=0` skips the
-array tile). Views: LEF, Liberty per corner (`views/lib/`: WL→QB as NLDM tables over WL transition × QB load, and
-input pin capacitances, from the extracted benches `column_read_nldm` and `pin_caps` in `build/results_post`), xschem symbols (`views/sym/`), behavioural
+benches over corners and mismatch; all leaf-cell layouts and the tile DRC/LVS clean with extraction;
+every spec row before and after extraction at tt/ss/ff and the extra corners, each passing or on the
+not-met list (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
+schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
+planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
+inverter-1 size, weak bitcell; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
+Verilog delay). Views: LEF, Liberty per corner (`views/lib/`), xschem symbols (`views/sym/`), behavioural
 Verilog, datasheet (`make views`).
 
-Column timing the figures rely on (datasheet): reset held 5.5 ns from the precharge start after a write or
-a read (~2.2 ns for the precharge to restore BL at ss, then t_RST = 3 ns: `threshold_write` row, bench
-`nsrsa_wthreshold`: node A must re-settle after C1 couples the full BL swing), RSTB 1.3 ns before WL,
-precharge held until 0.1 ns before WL so the offset step lands with BL held.
+Bitlines are shielded from their neighbours: BLB runs on metal3 in the bitcell, precharge and write
+driver, BL on metal2 beside the cell's VSS. Before, BLB of column c−1 ran 0.32 µm beside BL of column c
+(0.50 fF per cell, 63 fF over 126 cells): a neighbour read of 1 (its BLB falling 300 mV) flipped a read of 1
+at tt. Now 0.044 fF per cell; the no-flip margin with the neighbour falling full rail is 61 mV or more.
 
-Array tile: DRC 0 on the kit deck's geometric rules and Magic drc(full), LVS match (netgen, KLayout deep).
-Open:
-- the deck's global density minima on the tile (Activ, GatPoly, Metal1-4 below 35 %/15 % even after the
-  kit's fill: a chip-level figure a 6000 µm² dense tile cannot reach; numbers in `build/array16/drc.txt`);
-- the threshold with the bitline floating, as the column really reads (information bench
-  `nsrsa_threshold_floating`, printed by `make test` for the schematic and the extraction): 108/99/121 mV
-  schematic (tt/ss/ff) and 121/131/131 mV extracted, against 95/84/107 mV extracted with BL driven (the spec
-  row's bench). Causes, measured: (1) precharge turn-off kicks BL up 14-18 mV (27 at ss extracted) after the SA has stored its trip
-  point, and with BL floating A sees C1 in series with the bitline, so kick-back from X and B weighs more
-  (ratio floating/driven 1.20-1.28 where the step lands with BL held); (2) at ss after extraction the offset
-  step lands late (`nsrsa_step_timing`: node D at VDD/2 1095 ps after RSTB; precharge ends at 1200 ps), so
-  part of it is shared with the floating bitline (ratio 1.56). Tried on the extracted netlist, not adopted:
-  C1 17 units (two dummies to C1) with precharge held to 1.6 ns gives 108/112/120 mV floating and
-  85/75/96 mV driven; C1 18 units gives 104/110/115 and 81/72/91 mV, at the cost of three of the four
-  dummies of the common-centroid array. Reports: `reports/nsrsa_threshold_floating*.txt`.
+Every result names its inputs with their md5 (`# input PATH HASH`: deck, netlists, result files it took
+figures from, the bench runner and the corner/protocol table); `spec/check.tcl` stops on a result whose
+input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
+(`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Reproducibility: every Monte Carlo figure is fixed by its seed. The no-flip bench's bitline noise is
-trnoise's process (a Gaussian sample every 10 ps, linearly interpolated) written as a PWL from `sgauss`:
-ngspice 45 draws `trnoise` from a pool seeded by the process id, not by `setseed`, so the same seed gave
-different noise on every run. The threshold bisection refines every sample to 0.19 mV around the first
-sample's figure (7 transients instead of 11); `make test` runs the 40-sample MC rows before and after extraction.
+Open: the deck's global density minima on the tile (issue 12); the extracted threshold (above, issue 11).
+
+Reproducibility: every Monte Carlo figure is fixed by its seed (`setseed`; noise as PWL from `sgauss`, since
+ngspice 45 seeds `trnoise` from the process id). The column MC runs at a 50 ps largest step with a 6-halving
+fine search (figures within 0.35 mV of 20 ps / 7 halvings, 2.2× faster).
 
 Extra corners (beyond the brief's three): `make xcorners` holds every row the table sets at typical
-conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 °C: the self-biased
-inverters are slowest there) and the ff rows at ff_hot (1.32 V, 125 °C), before and after extraction
-with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`, `reports/spec_xcorners.txt`);
-`make test` runs their nominal rows before and after extraction. Found there: after a write, node A
-re-settles slowest at ss_cold; with t_RST = 3 ns the extracted `threshold_write` is 126 mV, so the
-datasheet asks t_RST ≥ 3.5 ns at ss_cold (`TRST_ss_cold` in the Makefile); the brief's corners keep 3 ns.
+conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 °C) and the ff rows at ff_hot
+(1.32 V, 125 °C), before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`,
+`reports/spec_xcorners.txt`); `make test` runs their nominal rows before and after extraction.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.

@@ -23,21 +23,23 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   transition 100 ps: 1604 / 1779 / 2336 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
   about 11 fF of load; buffer QB for more.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
-- RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
-  BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
-- Keep the precharge on until just before WL (column: RSTB 1.3 ns before WL, PCB off 0.1 ns before WL),
-  so the step lands while BL is held. With BL already floating the step lifts BL as well, and the read
-  needs more discharge: the information bench `nsrsa_threshold_floating` (BL floating, cell current as a
-  pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
-  against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
-  120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
-- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns (≥ 3.5 ns at ss/1.08 V/−40 °C, where
-  the extracted read-after-write threshold is 126 mV at 3 ns and 109 mV at 3.5 ns) after BL is back at VDD, so node A
-  re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
-  (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
-  with less reset at ss the stored offset is wrong and the read needs a larger discharge
-  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). The column benches (`column_read`, `array_pattern`) hold reset 5.5 ns from the precharge start:
-  at ss the precharge needs ~2.2 ns to bring BL back from 0 V, then t_RST = 3 ns follows.
+- The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
+  written into every bench): precharge start = reset asserted; reset held `p_rst` from the precharge
+  start (BL restored from 0 V after a write, then node A re-settles); RSTB rises; WL rises `p_rw` later;
+  the precharge turns off `p_pw` before WL; QB must pass VDD/2 within `p_acc` = 2 ns of WL 50 %.
+- RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold; it
+  must land while the precharge still holds BL (row `step_margin`: precharge-off minus node D at VDD/2,
+  nominal and the minimum over the 40-sample MC). Landing on a floating bitline it lifts BL as well and
+  the read needs ~30 mV more discharge.
+- The threshold rows are the column read (`benches/column_threshold.cir`): BL floating behind the real
+  precharge, the lumped load of the other 126 cells from the extracted tile (`flow/tile_blcap.tcl`:
+  wiring per cell on an inner bitline, plus the access device from the model: about 97 fF), a read after
+  a full-swing write and a read after a read of the opposite data, a flip counted only inside the access
+  window. The amplifier alone with BL driven (`nsrsa_threshold`) is characterisation, printed beside it.
+- Neighbouring bitline: BLB runs on metal3 (bitcell, precharge, write driver) and BL on metal2 beside
+  the cell's VSS, so BL of column c no longer runs beside BLB of column c-1 (0.044 fF per cell in the
+  extracted tile, was 0.50 fF: 63 fF over 126 cells, with which a neighbour read of 1 flipped a read of 1).
+  The no-flip rows apply the neighbour falling full rail through the extracted coupling.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
@@ -45,8 +47,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | supply | ~1 V low-power 45 nm | 1.2 V ± 10 % | SG13G2 low-voltage devices are 1.2 V devices |
 | threshold mechanism | reset X/Y voltages (inverter ratios) set VGS(M7) | a delayed charge step through CK onto the C1 node, V_thr = VDD·CK/C1 | each inverter has gm·ro ≈ 25–35 here, so A + A² ≈ 700–1200 and ratio-set reset voltages move the threshold by < 1 mV; the step sets 60–120 mV by a capacitor ratio (analysis/hand_report.md) |
 | gm·ro | higher-gain, multi-Vt choices | single lv device flavour, gm·ro ≈ 25–35 | SG13G2 offers one low-voltage Vt; no multi-Vt devices |
-| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 15, CK = 1, C2 = 2, 6 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
-| reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.5 µm device dominates injection, so the polarity that opposes regeneration is kept |
+| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 17, CK = 1, C2 = 2, 2 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
+| reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.3 µm PMOS (0.5 µm NMOS on inverter 2) dominates injection, so the polarity that opposes regeneration is kept |
 | inverters | sized for speed at low power | inverter 1 (M1/M2 0.3/0.6 µm, L 0.25) twice inverter 2 | reset settling after a write: tau ≥ (C1+C_A)/gm ≈ 0.6 ns at ss; at equal sizes the post-layout WL-to-QB at ss was 2.8 ns |
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
