@@ -165,20 +165,21 @@ obra::hw 2 1.185 2.17 26.45
 obra::vw 2 1.185 26.45 26.98
 obra::via 1 1.185 26.98 $P30 {0.22 0.40}
 # Y: M7 source (0.90) up to 28.42, metal2 jumper to the Y strap, metal2 down at 4.05 to RP2
-obra::vw 1 0.90 $yn1 28.42 0.16
-obra::via 1 0.90 28.42 $P30 {0.30 0.22}
-obra::hw 2 0.90 4.05 28.42
-obra::via 1 3.92 28.42 $P30 {0.40 0.22}
-obra::vw 2 4.05 24.50 28.42
+# The jumper is metal3 (in metal2 it ran 0.2 um beside the A jumper and the A stack pads: 0.19 fF of
+# Y-A coupling), at y 28.45: 0.21 from the A stack's metal3 pad below and the X stack's above
+obra::vw 1 0.90 $yn1 28.45 0.16
+obra::via 1 0.90 28.45 $P30 $P38; obra::via 2 0.90 28.45 $P38 {0.30 0.22}
+obra::hw 3 0.90 4.05 28.45
+obra::via 1 3.92 28.45 $P30 {0.40 0.22}; obra::via 2 4.05 28.45 {0.30 0.30} {0.30 0.22}
+obra::vw 2 4.05 24.50 28.45
 obra::hw 2 3.08 4.05 24.50 0.22
 obra::via 1 3.08 24.50 {0.21 0.42} {0.40 0.22}
 # B: stack from the B strap up to metal4 (landing of the B route); metal3 jumper to gate B
 obra::via 1 4.55 27.95 $P30 {0.30 0.48}; obra::via 2 4.55 27.95 {0.30 0.48} $P30; obra::via 3 4.55 27.95
 obra::hw 3 3.495 4.55 27.95
 obra::via 1 3.495 27.95 $P30 {0.48 0.30}; obra::via 2 3.495 27.95 {0.48 0.30} $P30
-# D: stack up to metal4 (landing of the D route) -> metal1 to the D strap
-obra::stack 1 4 1.61 25.26 $P38
-obra::rect metal1 1.04 25.18 1.61 25.34
+# D: stack up to metal4 (landing of the D route) on the MD4 D contact
+obra::stack 1 4 1.12 23.60 $P38
 # D1: RP3 strap -> metal2 x 2.56 -> jog to 2.15 -> via onto the D1 line of RP2
 obra::via 1 2.56 21.75
 obra::vw 2 2.56 21.75 24.02
@@ -254,18 +255,39 @@ obra::via 4 2.63 24.80           ;# B
 
 # =============================================================== metal4 routes (cell frame)
 # A: bottom via4 -> right to x 3.90 (under the BL plate, away from the D route) -> up to
-# the top via4's row y 22.10 -> left through the top via4 to x 1.47 -> up to the RP1 stack
+# y 21.45 (below the A dummy plate, 0.8 um clear of the B plate edge at 22.22 and of the B jumper)
+# -> left to x 2.30 -> up to the top via4 (22.10) -> left to x 1.47 -> up to the RP1 stack
 # (crossing the X strap at x 2.17 rather than running along it: little A-X coupling)
 set yA [expr {27.95 - $dy}]
-obra::vw 4 3.90 3.41 22.10
+obra::vw 4 3.90 3.41 21.45
 obra::hw 4 3.90 4.00 3.41
-obra::hw 4 1.47 3.90 22.10
+obra::hw 4 2.30 3.90 21.45                       ;# below the B plate's edge (22.22), away from B
+obra::vw 4 2.30 21.45 22.10
+obra::hw 4 1.47 2.30 22.10
 obra::vw 4 1.47 22.10 $yA
-# D: via4 -> right to x 1.61 -> up under the BL plate to the RP2 stack (measured: less D load
-# than a route up the free left margin, which runs beside the BL metal4 track)
-set yD [expr {25.26 - $dy}]
+# D: via4 -> right to x 1.61 -> up under the BL plate to the RP2 stack on the MD4 contact (y 18.51):
+# the route ends below the BL plate's top (19.18), so no D metal4 lies under the A dummy plate or
+# the A TopMetal1 in the 19.18-19.42 gap (measured: less D load than a route up the free left
+# margin, which runs beside the BL metal4 track). D-A coupling 0.575 -> 0.271 fF with the shield.
+set yD [expr {23.60 - $dy}]
 obra::hw 4 0.535 1.61 11.60
 obra::vw 4 1.61 11.60 $yD
+obra::rect metal4 0.93 [expr {$yD-0.19}] 1.71 [expr {$yD+0.19}]
+# VSS shield metal4 between the D route (x 1.61) and the A route (x 3.90), tied to the ring's
+# bottom side: without it the two parallel metal4 tracks coupled D to A by 0.22 fF
+obra::vw 4 2.75 11.00 19.00
+obra::stack 1 4 2.75 [expr {$yb+0.15}] $P38
+# D1 stub: metal4 beside the A route (0.21 gap), from the D1 metal2 (RP3 drain; via2 on the via1
+# at (2.56, 16.66)) up 1.0 um. D1 falls as D rises (RSTB -> D1 -> D, both before the precharge
+# ends), so its coupling to A (0.34 fF extracted) cancels the remaining D-A parasitic (0.27 fF: the
+# CK island's Metal5 beyond the MiM, MIM.c 0.6 um, under the A TopMetal1), slightly over.
+# Length bound: flow/no_step.tcl keeps this stub (it moves only CK), so nsrsa_polarity sees it as a
+# negative step: 1.0 um leaves thr_inj +1.9/+1.7/+3.2 mV (tt/ss/ff); 2.4 um (0.68 fF) gave a further
+# -10 mV of threshold at tt but thr_inj -8/-7/-46 mV.
+obra::via 2 2.56 16.66 {0.30 0.30} {0.30 0.30}
+obra::hw 3 2.56 3.49 16.66
+obra::via 3 3.49 16.66 {0.30 0.30} {0.20 0.30}
+obra::vw 4 3.49 16.66 17.66
 # BL: via4 -> left to x 0.27 -> up to the pin stack
 set yBL [expr {31.40 - $dy}]
 obra::hw 4 0.27 0.535 14.48 0.30
