@@ -245,7 +245,17 @@ say "   extracted tt 146 -> 114 mV, ss_cold 184 -> 112 mV. At ss_cold (1.08 V, -
 say "   at V_M: gm is ~5x below tt, so V_dyn dominates; gm could only rise with inverter current, which ff_hot"
 say "   reset power (36.6 uW of 40) does not allow (inverter 1 x1.5: ss_cold 193 -> 165 mV but 46.5 uW)."
 say "Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 99.3 ss_cold 107.0 ff_hot 101.3 fs 92.3 sf 93.5;"
-say "   extracted tt 126.7 ss 157.6 ff 116.9 ss_cold 193.7 ff_hot 121.2 fs 125.6 sf 127.4 (p_rst 6 ns)."
+say "   extracted tt 126.7 ss 157.6 ff 116.9 ss_cold 193.7 ff_hot 121.2 fs 125.6 sf 127.4 (p_rst 6 ns, CBL 97 fF)."
+say "   With the tile's real load (CBL 147 fF: the extracted bitcell plus the tile per cell) extracted tt 124.1 ss 155.6 ff 113.4."
+set cadn 0.271e-15; set cad1 0.341e-15
+set dpar [expr {$vdd*(($cadn-$cad1) - $cad)/($C1+$cabl)*1e3}]
+say "5) layout (nsrsa_layout.tcl): node A's extracted couplings cut. A step driver's coupling onto A adds to CK,"
+say "   a coupling from D1 (which falls as D rises) subtracts: dV_thr = VDD*(C_AD - C_AD1 - C_AD,old)/(C1 + C_ABL)."
+say "   D landing moved off the A plate and a metal4 VSS shield between the D and A tracks: C_AD 0.575 -> [f [expr {$cadn*1e15}]] fF;"
+say "   a 1.0 um metal4 stub of D1 beside the A route: C_AD1 = [f [expr {$cad1*1e15}]] fF (cancels the rest of C_AD, set by the"
+say "   MIM.c enclosure): predicted [f $dpar] mV. The kick-back couplings X/B/Y-A 1.69 -> 1.49 fF (Y jumper on metal3, A"
+say "   metal4 rerouted): ngspice had given -12 mV (tt) for removing all 1.69 fF, so ~ -1.5 mV predicted."
+say "   ngspice (extracted, column_threshold thr_w): tt 124.1 -> 103.1, ss 155.6 -> 130.3, ff 113.4 -> 91.2 mV."
 say ""
 
 say "== predicted figures against the brief's table =="

@@ -118,7 +118,15 @@ Threshold as the column reads (BL floating behind the precharge, flip only withi
    at V_M: gm is ~5x below tt, so V_dyn dominates; gm could only rise with inverter current, which ff_hot
    reset power (36.6 uW of 40) does not allow (inverter 1 x1.5: ss_cold 193 -> 165 mV but 46.5 uW).
 Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 99.3 ss_cold 107.0 ff_hot 101.3 fs 92.3 sf 93.5;
-   extracted tt 126.7 ss 157.6 ff 116.9 ss_cold 193.7 ff_hot 121.2 fs 125.6 sf 127.4 (p_rst 6 ns).
+   extracted tt 126.7 ss 157.6 ff 116.9 ss_cold 193.7 ff_hot 121.2 fs 125.6 sf 127.4 (p_rst 6 ns, CBL 97 fF).
+   With the tile's real load (CBL 147 fF: the extracted bitcell plus the tile per cell) extracted tt 124.1 ss 155.6 ff 113.4.
+5) layout (nsrsa_layout.tcl): node A's extracted couplings cut. A step driver's coupling onto A adds to CK,
+   a coupling from D1 (which falls as D rises) subtracts: dV_thr = VDD*(C_AD - C_AD1 - C_AD,old)/(C1 + C_ABL).
+   D landing moved off the A plate and a metal4 VSS shield between the D and A tracks: C_AD 0.575 -> 0.271 fF;
+   a 1.0 um metal4 stub of D1 beside the A route: C_AD1 = 0.341 fF (cancels the rest of C_AD, set by the
+   MIM.c enclosure): predicted -18.5 mV. The kick-back couplings X/B/Y-A 1.69 -> 1.49 fF (Y jumper on metal3, A
+   metal4 rerouted): ngspice had given -12 mV (tt) for removing all 1.69 fF, so ~ -1.5 mV predicted.
+   ngspice (extracted, column_threshold thr_w): tt 124.1 -> 103.1, ss 155.6 -> 130.3, ff 113.4 -> 91.2 mV.
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
