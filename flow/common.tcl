@@ -25,7 +25,7 @@ namespace eval obra {
     #   p_wl   word-line pulse of a read
     #   p_ncell cells on a bitline (the bench's lumped load is the rest of them)
     variable protocol {
-        p_rst 6.0e-9  p_rw 1.3e-9  p_pw 0.1e-9  p_acc 2.0e-9  p_wl 2.0e-9  p_ncell 128
+        p_rst 10.0e-9  p_rw 1.3e-9  p_pw 0.1e-9  p_acc 2.0e-9  p_wl 2.0e-9  p_ncell 128
     }
 }
 

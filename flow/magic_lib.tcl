@@ -148,14 +148,15 @@ proc obra::chain {type x0 yc items} {
 }
 
 # Unit MiM capacitor (top plate = MIM + Vmim contact + TopMetal1 over it) with its lower-left
-# corner at x y, side s. The MIM contact covers the whole MIM: with a bare MIM ring around it,
+# corner at x y, side s (or s wide by sy tall). The MIM contact covers the whole MIM: with a bare MIM ring around it,
 # Magic's MIM.e check (MiM cap to unrelated TopMetal1) flags the ring once the cell is saved and
 # read back, even for the kit's own cap_cmim gencell. The bottom plate (metal5) and the
 # TopMetal1 plate must be drawn by the caller BEFORE this (painting TopMetal1 over the MIM
 # contact afterwards replaces the contact).
-proc obra::mimunit {x y {s 1.16}} {
-    obra::rect mimcap $x $y [expr {$x+$s}] [expr {$y+$s}]
-    obra::rect mimcc $x $y [expr {$x+$s}] [expr {$y+$s}]
+proc obra::mimunit {x y {s 1.16} {sy ""}} {
+    if {$sy eq ""} { set sy $s }
+    obra::rect mimcap $x $y [expr {$x+$s}] [expr {$y+$sy}]
+    obra::rect mimcc $x $y [expr {$x+$s}] [expr {$y+$sy}]
 }
 
 # TopVia1 (metal5 - TopMetal1), drawn 0.62 x 0.62 (0.42 cut), lower-left corner x y.

@@ -37,23 +37,23 @@ XM1  X A VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 XM2  X A VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1
 XMR1 A RSTB X VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMR1N A RST X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XC2_01 X B cap_cmim w=1.16u l=1.16u
-XC2_02 X B cap_cmim w=1.16u l=1.16u
+XC2_01 X B cap_cmim w=1.64u l=1.16u
+XC2_02 X B cap_cmim w=1.64u l=1.16u
 XM3  Y B VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1
 XM4  Y B VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1
 XMR2 B RST Y VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMR2P B RSTB Y VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XM7  A X Y VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMD1 D1 RSTB VSS VSS sg13_lv_nmos w=0.15u l=0.7u ng=1
-XMD2 D1 RSTB VDD VDD sg13_lv_pmos w=0.15u l=0.7u ng=1
+XMD1 D1 RSTB VSS VSS sg13_lv_nmos w=0.15u l=0.9u ng=1
+XMD2 D1 RSTB VDD VDD sg13_lv_pmos w=0.15u l=0.9u ng=1
 XMD3 D D1 VSS VSS sg13_lv_nmos w=0.15u l=0.35u ng=1
 XMD4 D D1 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
 XCK  A D cap_cmim w=1.16u l=1.16u
 * dummy unit capacitors at both ends of the A-plate array (both plates on A: no charge)
 XCD_1 A A cap_cmim w=1.16u l=1.16u
 XCD_2 A A cap_cmim w=1.16u l=1.16u
-XM5  QP Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM6  QB D1 QP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM8  QB Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XM5  QP Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM6  QB D1 QP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM8  QB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XM9  QB D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends nsrsa

@@ -58,7 +58,9 @@ obra::tapstrip p 0.15 25.80 [expr {$W-0.15}] 26.10 0.25   ;# VSS strip between R
 obra::rect nwell 0.39 28.40 5.13 30.76                       ;# NB
 obra::tapstrip n 0.63 30.22 4.89 30.52
 obra::rect nwell 0.39 21.82 5.13 24.30                       ;# NA
-obra::tapstrip n 0.63 22.80 4.89 23.10
+obra::tapstrip n 0.63 22.80 2.68 23.10
+obra::tapstrip n 4.30 22.80 4.89 23.10
+obra::rect metal1 2.60 22.80 4.40 23.10                ;# VDD: the strip is cut under M5/M6 (pSD.i 0.33)
 
 # --- RP1 (n yc 27.45, p yc 29.30)
 set yn1 27.45; set yp1 29.30
@@ -96,19 +98,19 @@ obra::vw 1 3.07 $yp1 30.45 0.16
 # --- RP2 (p yc 23.60 below, n yc 25.10 above)
 set yp2 23.60; set yn2 25.10
 set p2 [obra::chain p 0.97 $yp2 {
-    {D 0.72} {D1 0.35 0.30} {VDD 0.975} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
+    {D 0.72} {D1 0.35 0.30} {VDD 0.975} {Y 0.13 0.50} {QP 0.675} {D1 0.13 0.50} {QB 0.50}}]
 set n2 [obra::chain n 0.97 $yn2 {
-    {D 0.72} {D1 0.35 0.15} {VSS 0.975} {Y 0.13 0.60} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
+    {D 0.72} {D1 0.35 0.15} {VSS 0.975} {Y 0.13 0.30} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
 # shared gate poly through the gap: D1 col1 1.34-2.04, Y col2 3.015-3.145 (M5 and M8 aligned),
 # D1 col3 3.82-3.95
 obra::rect poly 1.69 23.70 2.04 25.00
 obra::rect poly 3.82 23.70 3.95 25.00
 obra::rect poly 3.015 23.70 3.145 24.35
 obra::rect poly 3.015 24.30 3.145 25.00
-obra::pcont 1.865 24.02
-obra::pcont 3.885 24.02
-obra::pcont 3.08 24.50
-obra::hw 1 1.865 3.885 24.02 0.16                 ;# D1 between its two gates
+obra::pcont 1.865 24.10
+obra::pcont 3.885 24.10
+obra::pcont 3.08 24.60
+obra::hw 1 1.865 3.885 24.10 0.16                 ;# D1 between its two gates
 obra::vw 1 1.12 $yp2 $yn2 0.16                   ;# D strap
 # QB: p (4.30, 23.60) -> y 24.50 -> n (3.4825, 25.10)
 obra::vw 1 4.30 $yp2 24.50 0.16
@@ -122,11 +124,11 @@ obra::vw 1 4.30 $yn2 25.95 0.16
 
 # --- RP3 (n yc 21.35, p yc 22.30)
 set yn3 21.35; set yp3 22.30
-set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 0.70 0.15} {D1 0.67}}]
-set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 0.70 0.15} {D1 0.67}}]
-obra::rect poly 1.34 21.45 2.04 22.20
+set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 0.90 0.15} {D1 0.67}}]
+set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 0.90 0.15} {D1 0.67}}]
+obra::rect poly 1.34 21.45 2.24 22.20
 obra::pcont 1.69 21.75
-obra::vw 1 2.56 $yn3 $yp3 0.16                   ;# D1 strap
+obra::vw 1 2.76 $yn3 $yp3 0.16                   ;# D1 strap
 obra::vw 1 1.12 20.70 $yn3 0.16                  ;# VSS down to the ring
 obra::vw 1 1.12 $yp3 22.95 0.16                  ;# VDD up to the n-tap
 
@@ -171,9 +173,9 @@ obra::vw 1 0.90 $yn1 28.45 0.16
 obra::via 1 0.90 28.45 $P30 $P38; obra::via 2 0.90 28.45 $P38 {0.30 0.22}
 obra::hw 3 0.90 4.05 28.45
 obra::via 1 3.92 28.45 $P30 {0.40 0.22}; obra::via 2 4.05 28.45 {0.30 0.30} {0.30 0.22}
-obra::vw 2 4.05 24.50 28.45
-obra::hw 2 3.08 4.05 24.50 0.22
-obra::via 1 3.08 24.50 {0.21 0.42} {0.40 0.22}
+obra::vw 2 4.05 24.60 28.45
+obra::hw 2 3.08 4.05 24.60 0.22
+obra::via 1 3.08 24.60 {0.21 0.42} {0.40 0.22}
 # B: stack from the B strap up to metal4 (landing of the B route); metal3 jumper to gate B
 obra::via 1 4.55 27.95 $P30 {0.30 0.48}; obra::via 2 4.55 27.95 {0.30 0.48} $P30; obra::via 3 4.55 27.95
 obra::hw 3 3.495 4.55 27.95
@@ -181,10 +183,11 @@ obra::via 1 3.495 27.95 $P30 {0.48 0.30}; obra::via 2 3.495 27.95 {0.48 0.30} $P
 # D: stack up to metal4 (landing of the D route) on the MD4 D contact
 obra::stack 1 4 1.12 23.60 $P38
 # D1: RP3 strap -> metal2 x 2.56 -> jog to 2.15 -> via onto the D1 line of RP2
+obra::hw 1 2.56 2.76 21.75 0.16                  ;# D1 jog: the metal2 stays at x 2.56 (clear of the Y metal2)
 obra::via 1 2.56 21.75
-obra::vw 2 2.56 21.75 24.02
-obra::hw 2 2.15 2.56 24.02 0.22
-obra::via 1 2.15 24.02 $P30 {0.40 0.22}
+obra::vw 2 2.56 21.75 24.10
+obra::hw 2 2.15 2.56 24.10 0.22
+obra::via 1 2.15 24.10 $P30 {0.40 0.22}
 # QB: p contact (4.30, 23.60) -> metal2 down to 22.30 -> right to 5.05 (down to the pin after the move)
 obra::via 1 4.30 23.60
 obra::vw 2 4.30 22.30 23.60
@@ -228,10 +231,10 @@ obra::rect metal5 0.385 14.33 0.88 14.63          ;# BL: tab for via4
 obra::rect metal5 0.34 8.94 2.70 11.30            ;# D: CK island
 obra::rect metal5 0.43 11.30 0.64 11.75           ;# D: finger for via4
 obra::rect metal5 0.88 19.42 5.30 21.78           ;# A: top dummies
-obra::rect metal5 2.15 21.78 2.45 22.25           ;# A: finger for via4
+obra::rect metal5 1.85 21.78 2.15 22.25           ;# A: finger for via4
 obra::rect metal5 0.65 24.42 1.76 25.04           ;# X: island under TopVia1 X
-obra::rect metal5 2.94 22.22 5.30 26.34           ;# B: C2
-obra::rect metal5 2.48 24.65 2.94 24.95           ;# B: tab for via4
+obra::rect metal5 2.46 22.22 5.30 26.34           ;# B: C2
+obra::rect metal5 2.00 24.65 2.46 24.95           ;# B: tab for via4
 obra::rect metal6 0.82 0.82 4.70 21.18            ;# A
 obra::rect metal6 3.06 22.82 4.70 25.74           ;# X: over C2 (only 1.64 facing the A plate)
 obra::rect metal6 0.82 24.10 4.70 25.74           ;# X: arm over TopVia1 X
@@ -240,7 +243,7 @@ foreach x [list $xK $xT] { obra::mimunit $x 0.82; obra::mimunit $x 20.02 }   ;# 
 foreach y {3.42 5.18 6.94 12.14 13.90 15.66 17.42} { obra::mimunit $xK $y }   ;# C1 col K
 for {set k 0} {$k < 8} {incr k} { obra::mimunit $xT [expr {4.84 + 1.76*$k}] } ;# C1 col T
 obra::mimunit $xCK 9.54                                                     ;# CK
-foreach y {22.82 24.58} { obra::mimunit $xT $y }                            ;# C2
+foreach y {22.82 24.58} { obra::mimunit 3.06 $y 1.64 1.16 }                 ;# C2 (1.64 x 1.16)
 
 obra::topvia 3.76 3.10           ;# A
 obra::topvia 1.14 24.42          ;# X
@@ -249,11 +252,12 @@ obra::topvia 1.14 24.42          ;# X
 obra::via 4 4.00 3.41           ;# A: TopVia1 island (>= 1.33 from every MIM)
 obra::via 4 0.535 11.60 {0.30 0.30} {0.21 0.30}   ;# D
 obra::via 4 0.535 14.48          ;# BL
-obra::via 4 2.30 22.10           ;# A top
+obra::via 4 2.00 22.10           ;# A top
 obra::via 4 0.80 24.73           ;# X
-obra::via 4 2.63 24.80           ;# B
+obra::via 4 2.15 24.80           ;# B
 
 # =============================================================== metal4 routes (cell frame)
+set yD1s 18.96                                   ;# top of the D1 stub (2.3 um)
 # A: bottom via4 -> right to x 3.90 (under the BL plate, away from the D route) -> up to
 # y 21.45 (below the A dummy plate, 0.8 um clear of the B plate edge at 22.22 and of the B jumper)
 # -> left to x 2.30 -> up to the top via4 (22.10) -> left to x 1.47 -> up to the RP1 stack
@@ -261,9 +265,9 @@ obra::via 4 2.63 24.80           ;# B
 set yA [expr {27.95 - $dy}]
 obra::vw 4 3.90 3.41 21.45
 obra::hw 4 3.90 4.00 3.41
-obra::hw 4 2.30 3.90 21.45                       ;# below the B plate's edge (22.22), away from B
-obra::vw 4 2.30 21.45 22.10
-obra::hw 4 1.47 2.30 22.10
+obra::hw 4 2.00 3.90 21.45                       ;# below the B plate's edge (22.22), away from B
+obra::vw 4 2.00 21.45 22.10
+obra::hw 4 1.47 2.00 22.10
 obra::vw 4 1.47 22.10 $yA
 # D: via4 -> right to x 1.61 -> up under the BL plate to the RP2 stack on the MD4 contact (y 18.51):
 # the route ends below the BL plate's top (19.18), so no D metal4 lies under the A dummy plate or
@@ -287,7 +291,7 @@ obra::stack 1 4 2.75 [expr {$yb+0.15}] $P38
 obra::via 2 2.56 16.66 {0.30 0.30} {0.30 0.30}
 obra::hw 3 2.56 3.49 16.66
 obra::via 3 3.49 16.66 {0.30 0.30} {0.20 0.30}
-obra::vw 4 3.49 16.66 17.66
+obra::vw 4 3.49 16.66 $yD1s
 # BL: via4 -> left to x 0.27 -> up to the pin stack
 set yBL [expr {31.40 - $dy}]
 obra::hw 4 0.27 0.535 14.48 0.30
@@ -298,7 +302,7 @@ obra::vw 4 0.80 $yX 24.73
 obra::hw 4 0.80 2.17 $yX
 # B: via4 -> right to x 4.55 -> down to the B strap stack
 set yB [expr {27.95 - $dy}]
-obra::hw 4 2.63 4.55 24.80
+obra::hw 4 2.15 4.55 24.80
 obra::vw 4 4.55 $yB 24.80
 
 # =============================================================== labels and pins
