@@ -319,6 +319,20 @@ t "xschem symbols netlist their pins in subckt order" {
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 
+# ---- the views of array16 agree with its subckt (flow/views_check.tcl) ----------------------
+t "array16 views name the pins of the subckt, with their directions: LEF, Liberty (tt/ss/ff), Verilog model and blackbox stub (also in subckt order), xschem symbol" {
+    lassign [run tclsh [file join $root flow views_check.tcl] pins] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+t "array16 Verilog views (views/array16.v, views/blackbox/array16.v): yosys read_verilog and verilator --lint-only -Wall give no warning" {
+    lassign [run tclsh [file join $root flow views_check.tcl] lint] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+t "OpenSTA links a top that instantiates array16 by the pin names of each Verilog view against each Liberty (with the stub): no 'not found', every pin connected, WL0 -> QB0 arc" {
+    lassign [run tclsh [file join $root flow views_check.tcl] link] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+
 t "datasheet states the capacitor units of the netlist (C1, CK, C2, dummies)" {
     set h [open [file join $root cells nsrsa nsrsa.spice]]; set net [read $h]; close $h
     set n [dict create C1 [regexp -all -line {^XC1_\d+\s} $net] CK [regexp -all -line {^XCK\s} $net] \
