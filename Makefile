@@ -241,3 +241,11 @@ release: ## cut a release: refused while spec/notmet.tcl lists a figure not yet 
 
 clean: ## remove build/
 	rm -rf $(B)
+
+# the array16 views agree: pin names and directions of LEF, Liberty, Verilog, symbol = the subckt;
+# yosys / verilator lint of the Verilog views; OpenSTA link by their pin names (make test runs the same)
+.PHONY: views-check
+views-check: ## array16 views: pins = subckt ports (LEF, Liberty, Verilog, symbol), Verilog lint, OpenSTA link
+	$(TCLSH) flow/views_check.tcl pins
+	$(TCLSH) flow/views_check.tcl lint
+	$(TCLSH) flow/views_check.tcl link
