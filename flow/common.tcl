@@ -148,8 +148,8 @@ proc obra::subckt_ports {file name} {
 # output, input; "" when the name is in no class. Used by the Liberty, LEF and symbol writers.
 proc obra::port_direction {port} {
     foreach {re d} {
-        {^VDD$} power  {^VSS$} ground  {^BLB?[0-9]*$} inout  {^QB?[0-9]*$} output
-        {^(WL[0-9]*|D[0-9]*|PCB|WE|RST|RSTB|SAE)$} input
+        {^VDD$} power  {^VSS$} ground  {^(BLB?|RBL)[0-9]*$} inout  {^QB?[0-9]*$} output
+        {^(R?WL[0-9]*|D[0-9]*|PCB|WE|RST|RSTB|SAE)$} input
     } { if {[regexp $re $port]} { return $d } }
     return ""
 }
