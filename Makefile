@@ -241,3 +241,24 @@ release: ## cut a release: refused while spec/notmet.tcl lists a figure not yet 
 
 clean: ## remove build/
 	rm -rf $(B)
+
+# ---- 8T bitcell (issue 14): cells/bitcell8t, its read port and read disturb, schematic and extracted ----
+# (the cell's DRC/LVS/PEX come from the per-cell rules above: LAYOUT_CELLS picks up its layout script)
+B8_CORNERS := $(CORNERS) $(XCORNERS)
+B8_BENCHES := bitcell8t_read bitcell8t_disturb
+B8_RESULTS := $(foreach d,$(B)/results $(B)/results_post,$(foreach b,$(B8_BENCHES),$(foreach c,$(B8_CORNERS),$(d)/$(b)_$(c).txt)))
+define b8_bench
+$(B)/results/$(1)_%.txt: benches/$(1).cir $(CELLNETS) $(FLOWDEPS)
+	$(BENCH) $(1) $$* -netlist pre -out $$@
+$(B)/results_post/$(1)_%.txt: benches/$(1).cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+	$(BENCH) $(1) $$* -netlist post -out $$@
+endef
+$(foreach b,$(B8_BENCHES),$(eval $(call b8_bench,$(b))))
+.PHONY: 8t 8t-sim
+8t-sim: $(B8_RESULTS) ## 8T cell benches (read port, read disturb), tt/ss/ff and the extra corners, schematic and extracted
+reports/bitcell8t.txt: $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs.txt build/bitcell8t/area.txt build/bitcell/area.txt flow/bitcell8t_report.tcl
+	$(TCLSH) flow/bitcell8t_report.tcl $@
+8t: reports/bitcell8t.txt ## 8T bitcell: layout (DRC, LVS, PEX, area), benches pre/post at every corner -> reports/bitcell8t.txt
+	@grep -E '^(bitcell|DRC|LVS|worst)' $<
+# make test builds them (nominal benches only, ~1 CPU-minute) and tests/run.tcl holds the read port
+TEST_TARGETS += 8t

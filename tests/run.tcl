@@ -397,5 +397,26 @@ t "time of each step (information for the CI budget; seconds per job from the re
     puts $out
     expr {$rc == 0 ? "ok" : $out}
 }
+# ---- 8T bitcell (issue 14): the read port (its DRC/LVS/PEX are in the per-cell loop above) -------
+foreach {sub what} {results schematic results_post extracted} {
+    t "bitcell8t read port: read current at ss > 10x the RBL leakage of 127 unselected cells (worst data) at ff_hot, $what" [list apply {{root sub} {
+        lassign [run tclsh [file join $root flow bitcell8t_check.tcl] [file join $root build $sub]] rc out
+        expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+    }} $root $sub]
+    t "bitcell8t read does not disturb the core, $what: hold SNM with RWL high = with RWL low (within 1 mV), Q/QB move < 5 mV while RWL is high, every corner" [list apply {{root sub} {
+        set bad {}
+        foreach c {tt ss ff fs sf ss_cold ff_hot} {
+            set f [file join $root build $sub bitcell8t_disturb_$c.txt]
+            if {![file exists $f]} { lappend bad "no $f"; continue }
+            set st [obra::stale_inputs $f]
+            if {$st ne ""} { lappend bad "stale $f: $st"; continue }
+            set r [obra::read_results $f]
+            if {abs([dict get $r snm_rwl_delta_mv]) > 1.0 || [dict get $r dq_high_mv] >= 5.0} {
+                lappend bad "$c: snm delta [dict get $r snm_rwl_delta_mv] mV, dq_high [dict get $r dq_high_mv] mV"
+            }
+        }
+        expr {[llength $bad] ? [join $bad "; "] : "ok"}
+    }} $root $sub]
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
