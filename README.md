@@ -30,6 +30,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 |---|---|
 | `cells/nsrsa/nsrsa.spice` | the NSR-SA, subckt `nsrsa BL RST RSTB QB VDD VSS` (single source) |
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
+| `cells/bitcell8t/` | 8T cell, subckt `bitcell8t BL BLB WL RBL RWL VDD VSS`: the 6T core of `cells/bitcell` (same devices) plus a decoupled read stack RBL – MR1 (gate RWL) – RN – MR2 (gate QB) – VSS, 0.40/0.13 each (gate QB: RBL discharges when the cell stores 0 on the BL side, as BL in the 6T read; 80 µA at tt, 96 % of the 6T read current); layout 2.76 × 3.77 µm (the 6T column pitch, read row below the core, RBL on metal3); `make 8t` → `reports/bitcell8t.txt` (read current, 127-cell RBL leakage, read disturb, area beside the 6T) |
 | `analysis/hand.tcl`, `analysis/hand_report.md` | hand analysis from ngspice operating points; the report is what `make hand` prints |
 | `spec/table.tcl`, `spec/check.tcl` | the brief's table as Tcl data; the checker (`row | brief | limit | tt | ss | ff | margin | PASS/FAIL`) |
 | `spec/notmet.tcl` | the one list of figures not yet met (printed by every spec check; `make release` refuses while it holds a row) |
