@@ -257,6 +257,53 @@ say "   MIM.c enclosure): predicted [f $dpar] mV. The kick-back couplings X/B/Y-
 say "   metal4 rerouted): ngspice had given -12 mV (tt) for removing all 1.69 fF, so ~ -1.5 mV predicted."
 say "   ngspice (extracted, column_threshold thr_w): tt 124.1 -> 103.1, ss 155.6 -> 130.3, ff 113.4 -> 91.2 mV."
 say ""
+# ---- round 2: the slow corners -----------------------------------------------------------
+# ss_cold operating point (ss, 1.08 V, -40 C) for the reset settling time
+if {[catch {obra::ngspice [file join $obra::root benches op_corners.cir] ss_cold \
+        -netlists [list [file join $obra::root cells nsrsa nsrsa.spice]] \
+        -params [dict create wpg [dict get $bc wpg]u lpg [dict get $bc lpg]u wpd [dict get $bc wpd]u lpd [dict get $bc lpd]u] \
+        -rundir [file join $obra::root build hand op_ss_cold] -expect {va xm1.gm}} rc]} { puts stderr "error: $rc"; exit 1 }
+set gmc [expr {[dict get $rc xm1.gm] + [dict get $rc xm2.gm]}]
+set CAc [expr {[dict get $rc xm1.cgg] + [dict get $rc xm2.cgg] + [dict get $rc xm7.cgg]/3.0 + $CK + 0.3e-15}]
+set tauc [expr {($C1+$CAc)/$gmc}]
+set kick [expr {1.08*$C1/($C1+$CAc)}]
+set trst [expr {2.2e-9 + $tauc*log($kick/2e-3)}]
+say "6) the slow corners. Measured after 5) (extracted, p_rst 6 ns, mV): tt 103.1 ss 130.3 ss_cold 168.3 ff 91.2 ff_hot 96.0;"
+say "   with an 8 ns window instead of 2 ns (the static part) tt 75.3 ss 78.7 ss_cold 78.9 ff 80.9: the corner spread is V_dyn"
+say "   (tt 28, ss 45, ss_cold 69, ff 10 mV). Cause, from the waveforms at ss_cold: the step lands t_s before WL and"
+say "   inverter 1 amplifies it in that time: X falls 0.522 -> 0.344 V and Y rises 0.516 -> 0.734 V by WL, and the read"
+say "   has to slew both back: V_dyn ~ (C1+C_A)/C1 * C_X*(dX(t_s) + dX_trip)/((gm1+gm2)*t_win), dX(t_s) ~ gm1*dV_A*t_s/C_X."
+say " a) reset settling after a write at ss_cold: A is kicked by VDD*C1/(C1+C_A) = [f $kick] V and settles with"
+say "    tau_rst = (C1+C_A)/(gm1+gm2) = [f [expr {$tauc*1e12}]] ps (gm1+gm2 = [f [expr {$gmc*1e6}]] uS at ss_cold, weak inversion);"
+say "    to 2 mV: t_RST >= t_pc + tau*ln(kick/2 mV) = 2.2 ns + [f [expr {($trst-2.2e-9)*1e9}]] ns = [f [expr {$trst*1e9}]] ns (the switch adds to it):"
+say "    p_rst 6 -> 10 ns, one protocol for every corner. ngspice (extracted, ss_cold): read after a write 168.3 -> 147.5 mV,"
+say "    A-X error at release 105 -> 20 mV; at ss nothing changes (123.6 mV at 10 and 20 ns)."
+lassign [wl XMD1] wd1 ld1
+say " b) the step lands later, so X and Y have less time to run away: the first delay stage (MD1/MD2, L 0.7 -> $ld1 um)"
+say "    drives D1 through R_on ~ L/W, its delay grows by [f [expr {$ld1/0.7}]]x and, with M6's larger gate on D1, the step margin at"
+say "    ss falls from 420 to ~200 ps (predicted; step_margin row >= 0); t_s shrinks by the same amount at every corner."
+lassign [wl XM5] w5 l5; lassign [wl XM8] w8 l8
+set rold [expr {sqrt(0.6/(0.3/2.0)/2.5)}]; set rnew [expr {sqrt($w8/($w5/2.0)/2.5)}]
+set vtn [dict get $op tt xm7.vth]; set vtp [expr {abs([dict get $op tt xm2.vth])}]
+set tro [expr {(1.2-$vtp+$rold*$vtn)/(1+$rold)}]; set trn [expr {(1.2-$vtp+$rnew*$vtn)/(1+$rnew)}]
+say " c) output stage: M5/M6 (series pmos, gate Y / D1) 0.3 -> $w5 um and M8 0.6 -> $w8 um: its trip point on Y,"
+say "    V_T = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/(beta_p/2)) (mobility ratio 2.5), rises from [f $tro] to [f $trn] V (tt):"
+say "    QB passes VDD/2 when Y has fallen [f [expr {($trn-$tro)*1e3}]] mV less, and Y's load falls with M8. ngspice (extracted, ss_cold,"
+say "    M5/M6 0.6, M8 unchanged): -8.5 mV; with M8 0.3 as well, -12 mV."
+set cb 2.6e-15
+set c2o [expr {2*[cap 1.16 1.16]}]
+say " d) C2 [f [expr {$c2o*1e15}]] -> [f [expr {$C2*1e15}]] fF (two [f $c2w] x [f $c2l] um MiMs in the same place): X couples to B by C2/(C2 + C_B),"
+say "    C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): [f [expr {$c2o/($c2o+$cb)}]] -> [f [expr {$C2/($C2+$cb)}]]; B reaches inverter 2's trip sooner."
+say "    ngspice (extracted, ss_cold): one more 2.2 fF unit -11 mV, one fewer +34 mV."
+set cad1n 0.655e-15
+set dstub [expr {-$vdd*($cad1n-$cad1)/($C1+$cabl)*1e3}]
+say " e) D1 stub 1.0 -> 2.3 um: C_AD1 [f [expr {$cad1*1e15}]] -> [f [expr {$cad1n*1e15}]] fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)"
+say "    = [f $dstub] mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away less."
+say "    ngspice (extracted, C_AD1 0.34 -> 0.75 fF): tt -15.7, ff -15.0, ss -19.0, ss_cold -20.2 mV: it shifts and narrows the spread."
+say "   Measured after 6) (column_threshold thr_w / thr_r, CBL 147 fF, extracted): tt 87.2 ss 94.2/94.4 ss_cold 110.8/111.7 ff 76.3"
+say "   ff_hot 78.5 fs 87.2 sf 87.0 tt_lv 88.8 mV; step margin ss 182 ps. The spread is 35 mV: inside 60..120 at every corner,"
+say "   the 15 mV margin held everywhere but at ss_cold (8 mV short of the 105 mV mark)."
+say ""
 
 say "== predicted figures against the brief's table =="
 say [format "%-24s %-18s %-10s %-10s %-10s" row limit tt ss ff]

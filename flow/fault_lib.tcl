@@ -107,7 +107,7 @@ proc obra::fault_report {f} {
 # is written to build/faults/NAME/nsrsa.spice; the good results are copied to results/ there and
 # each run {BENCH CORNER ARGS...} of flow/bench.tcl on the faulty netlist overwrites
 # results/BENCH_CORNER.txt; spec/check.tcl must then FAIL row ROW. Exits like fault_done.
-proc obra::spec_fault {name net runs row} {
+proc obra::spec_fault {name net runs row {checkargs {}}} {
     variable root
     set dir [file join $root build faults $name]
     file delete -force $dir; file mkdir $dir
@@ -124,7 +124,7 @@ proc obra::spec_fault {name net runs row} {
         }
     }
     set rc [catch {exec tclsh [file join $root spec check.tcl] -results $res -title "fault $name" \
-        -out [file join $dir spec.txt]} out]
+        -out [file join $dir spec.txt] {*}$checkargs} out]
     set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
     obra::fault_done $name [expr {$rc && [string match *FAIL $line] ? 0 : 1}] "spec row: $line"
 }
