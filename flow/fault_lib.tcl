@@ -116,9 +116,12 @@ proc obra::spec_fault {name net runs row {checkargs {}}} {
     set res [file join $dir results]
     file mkdir $res
     foreach g [glob -nocomplain [file join $root build results *.txt]] { file copy -force $g $res }
+    # the faulty amplifier with the other cells' schematics (the column benches need them all)
+    set nets [list $bad]
+    foreach c {bitcell precharge wdrv latchsa} { lappend nets [file join $root cells $c $c.spice] }
     foreach run $runs {
         set args [lassign $run bench corner]
-        if {[catch {exec tclsh [file join $root flow bench.tcl] $bench $corner -netlist $bad -tag $name \
+        if {[catch {exec tclsh [file join $root flow bench.tcl] $bench $corner -netlist [join $nets ,] -tag $name \
                 {*}$args -out [file join $res ${bench}_$corner.txt]} e]} {
             obra::fault_setup_error $name $e
         }
