@@ -280,29 +280,29 @@ say "    p_rst 6 -> 10 ns, one protocol for every corner. ngspice (extracted, ss
 say "    A-X error at release 105 -> 20 mV; at ss nothing changes (123.6 mV at 10 and 20 ns)."
 lassign [wl XMD1] wd1 ld1
 say " b) the step lands later, so X and Y have less time to run away: the first delay stage (MD1/MD2, L 0.7 -> $ld1 um)"
-say "    drives D1 through R_on ~ L/W, its delay grows by [f [expr {$ld1/0.7}]]x and, with M6's larger gate on D1, the step margin at"
-say "    ss falls from 420 to ~200 ps (predicted; step_margin row >= 0); t_s shrinks by the same amount at every corner."
+say "    drives D1 through R_on ~ L/W, its delay grows by [f [expr {$ld1/0.7}]]x: predicted step margin at extracted ss"
+say "    420 ps - (0.43 x ~0.8 ns first-stage delay) ~ 80..120 ps (row step_margin >= 0); ngspice: 110 ps at ss, 420 ps at ss_cold."
 lassign [wl XM5] w5 l5; lassign [wl XM8] w8 l8
-set rold [expr {sqrt(0.6/(0.3/2.0)/2.5)}]; set rnew [expr {sqrt($w8/($w5/2.0)/2.5)}]
-set vtn [dict get $op tt xm7.vth]; set vtp [expr {abs([dict get $op tt xm2.vth])}]
-set tro [expr {(1.2-$vtp+$rold*$vtn)/(1+$rold)}]; set trn [expr {(1.2-$vtp+$rnew*$vtn)/(1+$rnew)}]
-say " c) output stage: M5/M6 (series pmos, gate Y / D1) 0.3 -> $w5 um and M8 0.6 -> $w8 um: its trip point on Y,"
-say "    V_T = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/(beta_p/2)) (mobility ratio 2.5), rises from [f $tro] to [f $trn] V (tt):"
-say "    QB passes VDD/2 when Y has fallen [f [expr {($trn-$tro)*1e3}]] mV less, and Y's load falls with M8. ngspice (extracted, ss_cold,"
-say "    M5/M6 0.6, M8 unchanged): -8.5 mV; with M8 0.3 as well, -12 mV."
+say " c) output stage, tried and left: M5/M6 0.5 um with M8 0.15 um raises its trip on Y from ~0.54 to ~0.60 V (tt) and"
+say "    takes 12 mV off ss_cold, but the trip then sits above Y's reset level (0.536 V tt, 0.498 V ss): with the step"
+say "    disabled QB rises at release (nsrsa_polarity -1 / -99.9 mV at tt / ss) and every read shows a 0.1 V QB bump"
+say "    before WL. Kept M5/M6 [lindex [wl XM5] 0] um and M8 0.6 -> $w8 um: the trip moves below the reset level (polarity row"
+say "    +0.5 .. +3.4 mV at every corner, extracted) at +2 mV of threshold at ss_cold."
 set cb 2.6e-15
 set c2o [expr {2*[cap 1.16 1.16]}]
-say " d) C2 [f [expr {$c2o*1e15}]] -> [f [expr {$C2*1e15}]] fF (two [f $c2w] x [f $c2l] um MiMs in the same place): X couples to B by C2/(C2 + C_B),"
-say "    C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): [f [expr {$c2o/($c2o+$cb)}]] -> [f [expr {$C2/($C2+$cb)}]]; B reaches inverter 2's trip sooner."
-say "    ngspice (extracted, ss_cold): one more 2.2 fF unit -11 mV, one fewer +34 mV."
-set cad1n 0.655e-15
+say " d) C2 [f [expr {$c2o*1e15}]] -> [f [expr {$C2*1e15}]] fF (one [f $c2w] x [f $c2l] um MiM where two units were): X couples to B by"
+say "    C2/(C2 + C_B), C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): [f [expr {$c2o/($c2o+$cb)}]] -> [f [expr {$C2/($C2+$cb)}]], so B reaches"
+say "    inverter 2's trip sooner. ngspice (extracted, ss_cold): two 1.64 x 1.16 um units -> one 1.64 x 2.92 um MiM -5.5 mV; C2 one 2.2 fF unit smaller +34 mV."
+set cad1n 0.789e-15
 set dstub [expr {-$vdd*($cad1n-$cad1)/($C1+$cabl)*1e3}]
-say " e) D1 stub 1.0 -> 2.3 um: C_AD1 [f [expr {$cad1*1e15}]] -> [f [expr {$cad1n*1e15}]] fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)"
-say "    = [f $dstub] mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away less."
-say "    ngspice (extracted, C_AD1 0.34 -> 0.75 fF): tt -15.7, ff -15.0, ss -19.0, ss_cold -20.2 mV: it shifts and narrows the spread."
-say "   Measured after 6) (column_threshold thr_w / thr_r, CBL 147 fF, extracted): tt 87.2 ss 94.2/94.4 ss_cold 110.8/111.7 ff 76.3"
-say "   ff_hot 78.5 fs 87.2 sf 87.0 tt_lv 88.8 mV; step margin ss 182 ps. The spread is 35 mV: inside 60..120 at every corner,"
-say "   the 15 mV margin held everywhere but at ss_cold (8 mV short of the 105 mV mark)."
+say " e) D1 stub 1.0 -> 2.8 um: C_AD1 [f [expr {$cad1*1e15}]] -> [f [expr {$cad1n*1e15}]] fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)"
+say "    = [f $dstub] mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away"
+say "    less. ngspice (extracted, C_AD1 0.65 -> 0.80 fF): ss_cold -7.7, ss -7.3, tt ~-6, ff -5.4 mV: it shifts the corners and"
+say "    narrows their spread; its length centres the spread in 60..120 mV."
+say "   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 85 ss 90.5 ss_cold 106.5 ff 73.5 ff_hot 78"
+say "   (interpolated between the 2.7 and 2.9 um stubs; make test prints the figures of this netlist): inside 60..120 at every"
+say "   corner; the corner spread (33 mV) exceeds the 30 mV that a 15 mV margin on both sides allows, so the margin is"
+say "   about 13.5 mV at ss_cold and at ff. The polarity row stays positive."
 say ""
 
 say "== predicted figures against the brief's table =="

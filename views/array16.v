@@ -5,7 +5,7 @@
 // from benches/column_read.cir on the extracted cells (make post; the per-corner figures are in
 // views/lib/*.lib): WL rise -> QB rise (reading a 0) 843 ps; latch SA Q valid 576 ps after WL
 // with its 500 ps strobe.
-// Protocol: PCB low and RST high (RSTB low) between accesses, reset >= 5.5 ns from the precharge
+// Protocol: PCB low and RST high (RSTB low) between accesses, reset >= 10 ns from the precharge
 // start, RSTB up 1.3 ns before WL, PCB up just before WL; a write is WE high while one WL
 // is high (the word takes D0..D15); a read is one WL high with RST low, RSTB high, WE low.
 // The read protocol is checked: a read whose reset ended less than T_RST_MIN after the precharge
@@ -31,7 +31,7 @@ module array16 (
 );
     parameter T_WL_QB  = 843;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted
     parameter T_SAE_Q  = 76;    // ps, latch SA output after SAE (576 ps from WL with a 500 ps strobe)
-    parameter T_RST_MIN = 5500; // ps, precharge start (PCB falls) -> reset released (RST falls)
+    parameter T_RST_MIN = 10000; // ps, precharge start (PCB falls) -> reset released (RST falls)
     parameter T_RSTB_WL = 1300; // ps, RSTB rises -> WL rises
     // the scalar pins as words (bit i = pin i)
     wire [15:0] wl = {WL15, WL14, WL13, WL12, WL11, WL10, WL9, WL8, WL7, WL6, WL5, WL4, WL3, WL2, WL1, WL0};

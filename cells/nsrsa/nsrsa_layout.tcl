@@ -4,10 +4,10 @@
 # Cell 5.52 um wide (two bitcell columns) x 26.56 um (146.6 um2). All MOS devices sit UNDER the
 # capacitor stack (MiM caps are between Metal5 and TopMetal1).
 #
-# Capacitors: 22 unit cap_cmim 1.16 x 1.16 um. PLUS (first terminal) = MIM top plate (Vmim +
+# Capacitors: 20 unit cap_cmim 1.16 x 1.16 um and C2 (1.64 x 2.92 um). PLUS (first terminal) = MIM top plate (Vmim +
 # TopMetal1), MINUS = Metal5 bottom plate:
 #   C1 (17) A over BL, CK (1) A over D, dummies (2, top row) A over A  -> one TopMetal1 plate A
-#   C2 (2)  X over B                                           -> one TopMetal1 plate X
+#   C2 (1)  X over B                                           -> one TopMetal1 plate X
 # Rules that set the geometry (Magic drc(full) and the kit deck):
 #   TopMetal1 width/space 1.64 and 0.82 from the cell edges -> TopMetal1 only in x 0.82-4.70,
 #     A and X plates stacked, 1.64 apart; MIM space 0.60 within one bottom plate;
@@ -20,7 +20,7 @@
 #   col K:  C1 3.42 5.18 6.94 | CK 9.54 | C1 12.14 13.90 15.66 17.42
 #   col T:  C1 4.84 + k*1.76 (k = 0..7)
 #   y 20.02 dummy K, dummy T       (top A plate)
-#   X:      C2 3.54 x 22.82, 24.58 (B plate); TopVia1 X at (1.14, 24.42). The X plate is L-shaped
+#   X:      C2 x 3.06-4.70, y 22.82-25.74 (B plate); TopVia1 X at (1.14, 24.42). The X plate is L-shaped
 #           (x 3.06-4.70 over C2, arm y 24.10-25.74 over the TopVia1): little A-X coupling
 # Bottom plates: A (top dummies, and the TopVia1 island, joined by metal4), BL (all C1), D (CK island),
 # B (C2). Via4 landings: A TopVia1 island (4.00, 3.41), D (0.535, 11.60) on a finger of the CK
@@ -58,9 +58,7 @@ obra::tapstrip p 0.15 25.80 [expr {$W-0.15}] 26.10 0.25   ;# VSS strip between R
 obra::rect nwell 0.39 28.40 5.13 30.76                       ;# NB
 obra::tapstrip n 0.63 30.22 4.89 30.52
 obra::rect nwell 0.39 21.82 5.13 24.30                       ;# NA
-obra::tapstrip n 0.63 22.80 2.68 23.10
-obra::tapstrip n 4.30 22.80 4.89 23.10
-obra::rect metal1 2.60 22.80 4.40 23.10                ;# VDD: the strip is cut under M5/M6 (pSD.i 0.33)
+obra::tapstrip n 0.63 22.80 4.89 23.10
 
 # --- RP1 (n yc 27.45, p yc 29.30)
 set yn1 27.45; set yp1 29.30
@@ -98,19 +96,19 @@ obra::vw 1 3.07 $yp1 30.45 0.16
 # --- RP2 (p yc 23.60 below, n yc 25.10 above)
 set yp2 23.60; set yn2 25.10
 set p2 [obra::chain p 0.97 $yp2 {
-    {D 0.72} {D1 0.35 0.30} {VDD 0.975} {Y 0.13 0.50} {QP 0.675} {D1 0.13 0.50} {QB 0.50}}]
+    {D 0.72} {D1 0.35 0.30} {VDD 0.975} {Y 0.13 0.30} {QP 0.675} {D1 0.13 0.30} {QB 0.50}}]
 set n2 [obra::chain n 0.97 $yn2 {
-    {D 0.72} {D1 0.35 0.15} {VSS 0.975} {Y 0.13 0.30} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
+    {D 0.72} {D1 0.35 0.15} {VSS 0.975} {Y 0.13 0.70} {QB 0.675} {D1 0.13 0.30} {VSS 0.50}}]
 # shared gate poly through the gap: D1 col1 1.34-2.04, Y col2 3.015-3.145 (M5 and M8 aligned),
 # D1 col3 3.82-3.95
 obra::rect poly 1.69 23.70 2.04 25.00
 obra::rect poly 3.82 23.70 3.95 25.00
 obra::rect poly 3.015 23.70 3.145 24.35
 obra::rect poly 3.015 24.30 3.145 25.00
-obra::pcont 1.865 24.10
-obra::pcont 3.885 24.10
-obra::pcont 3.08 24.60
-obra::hw 1 1.865 3.885 24.10 0.16                 ;# D1 between its two gates
+obra::pcont 1.865 24.02
+obra::pcont 3.885 24.02
+obra::pcont 3.08 24.50
+obra::hw 1 1.865 3.885 24.02 0.16                 ;# D1 between its two gates
 obra::vw 1 1.12 $yp2 $yn2 0.16                   ;# D strap
 # QB: p (4.30, 23.60) -> y 24.50 -> n (3.4825, 25.10)
 obra::vw 1 4.30 $yp2 24.50 0.16
@@ -124,11 +122,11 @@ obra::vw 1 4.30 $yn2 25.95 0.16
 
 # --- RP3 (n yc 21.35, p yc 22.30)
 set yn3 21.35; set yp3 22.30
-set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 0.90 0.15} {D1 0.67}}]
-set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 0.90 0.15} {D1 0.67}}]
-obra::rect poly 1.34 21.45 2.24 22.20
+set n3 [obra::chain n 0.97 $yn3 {{VSS 0.37} {RSTB 1.00 0.15} {D1 0.67}}]
+set p3 [obra::chain p 0.97 $yp3 {{VDD 0.37} {RSTB 1.00 0.15} {D1 0.67}}]
+obra::rect poly 1.34 21.45 2.34 22.20
 obra::pcont 1.69 21.75
-obra::vw 1 2.76 $yn3 $yp3 0.16                   ;# D1 strap
+obra::vw 1 2.86 $yn3 $yp3 0.16                   ;# D1 strap
 obra::vw 1 1.12 20.70 $yn3 0.16                  ;# VSS down to the ring
 obra::vw 1 1.12 $yp3 22.95 0.16                  ;# VDD up to the n-tap
 
@@ -173,9 +171,9 @@ obra::vw 1 0.90 $yn1 28.45 0.16
 obra::via 1 0.90 28.45 $P30 $P38; obra::via 2 0.90 28.45 $P38 {0.30 0.22}
 obra::hw 3 0.90 4.05 28.45
 obra::via 1 3.92 28.45 $P30 {0.40 0.22}; obra::via 2 4.05 28.45 {0.30 0.30} {0.30 0.22}
-obra::vw 2 4.05 24.60 28.45
-obra::hw 2 3.08 4.05 24.60 0.22
-obra::via 1 3.08 24.60 {0.21 0.42} {0.40 0.22}
+obra::vw 2 4.05 24.50 28.45
+obra::hw 2 3.08 4.05 24.50 0.22
+obra::via 1 3.08 24.50 {0.21 0.42} {0.40 0.22}
 # B: stack from the B strap up to metal4 (landing of the B route); metal3 jumper to gate B
 obra::via 1 4.55 27.95 $P30 {0.30 0.48}; obra::via 2 4.55 27.95 {0.30 0.48} $P30; obra::via 3 4.55 27.95
 obra::hw 3 3.495 4.55 27.95
@@ -183,11 +181,11 @@ obra::via 1 3.495 27.95 $P30 {0.48 0.30}; obra::via 2 3.495 27.95 {0.48 0.30} $P
 # D: stack up to metal4 (landing of the D route) on the MD4 D contact
 obra::stack 1 4 1.12 23.60 $P38
 # D1: RP3 strap -> metal2 x 2.56 -> jog to 2.15 -> via onto the D1 line of RP2
-obra::hw 1 2.56 2.76 21.75 0.16                  ;# D1 jog: the metal2 stays at x 2.56 (clear of the Y metal2)
+obra::hw 1 2.56 2.86 21.75 0.30                  ;# D1 jog: the metal2 stays at x 2.56 (clear of the Y metal2)
 obra::via 1 2.56 21.75
-obra::vw 2 2.56 21.75 24.10
-obra::hw 2 2.15 2.56 24.10 0.22
-obra::via 1 2.15 24.10 $P30 {0.40 0.22}
+obra::vw 2 2.56 21.75 24.02
+obra::hw 2 2.15 2.56 24.02 0.22
+obra::via 1 2.15 24.02 $P30 {0.40 0.22}
 # QB: p contact (4.30, 23.60) -> metal2 down to 22.30 -> right to 5.05 (down to the pin after the move)
 obra::via 1 4.30 23.60
 obra::vw 2 4.30 22.30 23.60
@@ -243,7 +241,7 @@ foreach x [list $xK $xT] { obra::mimunit $x 0.82; obra::mimunit $x 20.02 }   ;# 
 foreach y {3.42 5.18 6.94 12.14 13.90 15.66 17.42} { obra::mimunit $xK $y }   ;# C1 col K
 for {set k 0} {$k < 8} {incr k} { obra::mimunit $xT [expr {4.84 + 1.76*$k}] } ;# C1 col T
 obra::mimunit $xCK 9.54                                                     ;# CK
-foreach y {22.82 24.58} { obra::mimunit 3.06 $y 1.64 1.16 }                 ;# C2 (1.64 x 1.16)
+obra::mimunit 3.06 22.82 1.64 2.92                                        ;# C2: one 1.64 x 2.92 MiM
 
 obra::topvia 3.76 3.10           ;# A
 obra::topvia 1.14 24.42          ;# X
@@ -257,7 +255,7 @@ obra::via 4 0.80 24.73           ;# X
 obra::via 4 2.15 24.80           ;# B
 
 # =============================================================== metal4 routes (cell frame)
-set yD1s 18.96                                   ;# top of the D1 stub (2.3 um)
+set yD1s 19.46                                   ;# top of the D1 stub (2.8 um)
 # A: bottom via4 -> right to x 3.90 (under the BL plate, away from the D route) -> up to
 # y 21.45 (below the A dummy plate, 0.8 um clear of the B plate edge at 22.22 and of the B jumper)
 # -> left to x 2.30 -> up to the top via4 (22.10) -> left to x 1.47 -> up to the RP1 stack
@@ -282,12 +280,12 @@ obra::rect metal4 0.93 [expr {$yD-0.19}] 1.71 [expr {$yD+0.19}]
 obra::vw 4 2.75 11.00 19.00
 obra::stack 1 4 2.75 [expr {$yb+0.15}] $P38
 # D1 stub: metal4 beside the A route (0.21 gap), from the D1 metal2 (RP3 drain; via2 on the via1
-# at (2.56, 16.66)) up 1.0 um. D1 falls as D rises (RSTB -> D1 -> D, both before the precharge
-# ends), so its coupling to A (0.34 fF extracted) cancels the remaining D-A parasitic (0.27 fF: the
-# CK island's Metal5 beyond the MiM, MIM.c 0.6 um, under the A TopMetal1), slightly over.
-# Length bound: flow/no_step.tcl keeps this stub (it moves only CK), so nsrsa_polarity sees it as a
-# negative step: 1.0 um leaves thr_inj +1.9/+1.7/+3.2 mV (tt/ss/ff); 2.4 um (0.68 fF) gave a further
-# -10 mV of threshold at tt but thr_inj -8/-7/-46 mV.
+# at (2.56, 16.66)) up 2.8 um (0.79 fF extracted). D1 falls before D rises (RSTB -> D1 -> D, both
+# before the precharge ends): a negative step that cancels the D-A parasitic (0.27 fF: the CK
+# island's Metal5 beyond the MiM, MIM.c 0.6 um, under the A TopMetal1) and lowers the threshold,
+# more at the slow corners (it pushes X up before the step, so X runs away less): the length sets the
+# centre of the corner spread (analysis/hand_report.md 6e). flow/no_step.tcl freezes D1 as well, so
+# nsrsa_polarity does not see it.
 obra::via 2 2.56 16.66 {0.30 0.30} {0.30 0.30}
 obra::hw 3 2.56 3.49 16.66
 obra::via 3 3.49 16.66 {0.30 0.30} {0.20 0.30}

@@ -44,16 +44,16 @@ module tb;
     // write 0xAAAA into row 0 and 0x1234 into row 15 (precharge off during the writes)
     PCB = 1; WE = 1; D = 16'hAAAA; WL = 16'h0001; #1000 WL = 0;
     #100 D = 16'h1234; #100 WL = 16'h8000; #1000 WL = 0; WE = 0;
-    read(0, 5500, 1300, 1);
+    read(0, 10000, 1300, 1);
     if (QB !== 16'h5555 || Q !== 8'h00) begin $display("FAIL protocol read of row 0: QB=%h Q=%h", QB, Q); bad = bad + 1; end
-    read(15, 5500, 1300, 1);
+    read(15, 10000, 1300, 1);
     if (QB !== 16'hEDCB || Q !== 8'h46) begin $display("FAIL protocol read of row 15: QB=%h Q=%h", QB, Q); bad = bad + 1; end
-    read(0, 5500, 500, 1);   expect_x("RSTB 0.5 ns before WL");
-    read(0, 5000, 1300, 1); expect_x("reset released 5.0 ns after precharge start");
-    read(0, 5500, 1300, 0);  expect_x("precharge on at WL");
+    read(0, 10000, 500, 1);   expect_x("RSTB 0.5 ns before WL");
+    read(0, 9500, 1300, 1); expect_x("reset released 9.5 ns after precharge start");
+    read(0, 10000, 1300, 0);  expect_x("precharge on at WL");
     // 1 ps inside each minimum interval (the reads above sit exactly on them)
-    read(0, 5500, 1299, 1);  expect_x("RSTB 1299 ps before WL");
-    read(0, 5499, 1300, 1);  expect_x("reset released 5499 ps after precharge start");
+    read(0, 10000, 1299, 1);  expect_x("RSTB 1299 ps before WL");
+    read(0, 9999, 1300, 1);  expect_x("reset released 9999 ps after precharge start");
     if (bad == 0) $display("PASS QB=%h (row 0) %h (row 15), the five violating reads give X", 16'h5555, 16'hEDCB);
     $finish;
   end

@@ -6,7 +6,7 @@ The text below is exactly what the script prints.
 ```
 == NSR-SA hand analysis (sizes from cells/nsrsa/nsrsa.spice) ==
 unit cap_cmim 1.16x1.16 um = 2.2 fF (area 1.35 um2, just above MIM.f 1.30 um2)
-C1 = 17 units = 37.5 fF; C2 = 2 units = 6.16 fF; CK = 1 unit = 2.2 fF
+C1 = 17 units = 37.5 fF; C2 = 1 units = 7.55 fF; CK = 1 unit = 2.2 fF
 
 Offset step: after reset a delayed copy of RSTB lifts node A through CK. Charge
 conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the
@@ -23,32 +23,32 @@ chain returns to its stored trip point gives the BL discharge that flips QB:
    inverter 1 trip point V_M = 0.555 V; gm1+gm2 = 109 uS, gds1+gds2 = 4.11 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 26.6; offset factor gm*ro + (gm*ro)^2 = 736
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.8 fF; C1 coupling C1/(C1+C_A) = 0.908
-   sigma: M7 0.0295 mV, CK/C1 ratio 0.626 mV, switch injection 0.0227 mV -> 0.627 mV
+   sigma: M7 0.0295 mV, CK/C1 ratio 0.626 mV, switch injection 0.0201 mV -> 0.627 mV
    noise: kT/C frozen on A at release, BL-referred = 349 uV rms
    reset power = I_DD(reset) * VDD = 13.2 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 377 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 60 uA: BL slews V_thr = 70.7 mV in C_BL*V_thr/I = 70.7 ps; SA ~ 3*tau + 150 ps = 336 ps
+   read current 60 uA: BL slews V_thr = 70.7 mV in C_BL*V_thr/I = 70.7 ps; SA ~ 3*tau + 150 ps = 374 ps
 -- corner ss (VDD 1.08 V, 125 C) --
    inverter 1 trip point V_M = 0.51 V; gm1+gm2 = 59.8 uS, gds1+gds2 = 2.35 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 25.4; offset factor gm*ro + (gm*ro)^2 = 673
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.65 fF; C1 coupling C1/(C1+C_A) = 0.911
-   sigma: M7 0.0322 mV, CK/C1 ratio 0.564 mV, switch injection 0.0165 mV -> 0.565 mV
+   sigma: M7 0.0322 mV, CK/C1 ratio 0.564 mV, switch injection 0.0146 mV -> 0.565 mV
    noise: kT/C frozen on A at release, BL-referred = 401 uV rms
    reset power = I_DD(reset) * VDD = 5.7 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 687 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 31.3 uA: BL slews V_thr = 63.6 mV in C_BL*V_thr/I = 122 ps; SA ~ 3*tau + 150 ps = 487 ps
+   read current 31.3 uA: BL slews V_thr = 63.6 mV in C_BL*V_thr/I = 122 ps; SA ~ 3*tau + 150 ps = 557 ps
 -- corner ff (VDD 1.32 V, -40 C) --
    inverter 1 trip point V_M = 0.603 V; gm1+gm2 = 193 uS, gds1+gds2 = 7.68 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 25.2; offset factor gm*ro + (gm*ro)^2 = 659
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.94 fF; C1 coupling C1/(C1+C_A) = 0.905
-   sigma: M7 0.0331 mV, CK/C1 ratio 0.689 mV, switch injection 0.0304 mV -> 0.69 mV
+   sigma: M7 0.0331 mV, CK/C1 ratio 0.689 mV, switch injection 0.0271 mV -> 0.69 mV
    noise: kT/C frozen on A at release, BL-referred = 308 uV rms
    reset power = I_DD(reset) * VDD = 33 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 214 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 100 uA: BL slews V_thr = 77.7 mV in C_BL*V_thr/I = 46.5 ps; SA ~ 3*tau + 150 ps = 257 ps
+   read current 100 uA: BL slews V_thr = 77.7 mV in C_BL*V_thr/I = 46.5 ps; SA ~ 3*tau + 150 ps = 278 ps
 == route: how the 60..120 mV threshold is reached ==
 Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset
 point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.767 mV at tt
@@ -76,9 +76,9 @@ Reset switches: MR1 pmos 0.3 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner
    The partner restores conduction; the 0.3 um device carries ~2x the channel charge, so the net injection
    keeps the paper's polarity (A up, B down).
 M3/M4 = 0.15 0.25 / 0.3 0.25, the same ratio as M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
-C2 = 6.16 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
+C2 = 7.55 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
 M7 = 0.3 0.13: off at VGS = 0 (Vth 0.513 V); when X-Y exceeds Vth it sinks far more than inverter 1 sources, latching A low.
-M5 = 0.5 0.13 (pmos) with M8 = 0.3 0.13: output trip below V_M so QB stays low until Y regenerates; M6/M9
+M5 = 0.3 0.13 (pmos) with M8 = 0.7 0.13: output trip below V_M so QB stays low until Y regenerates; M6/M9
    (gate D1) hold QB low through reset. M5 was 0.3/0.6 um: QB then took ~0.65 ns to rise at ss after Y fell.
 
 == 6T bitcell (sizes: cells/bitcell/bitcell.spice) ==
@@ -138,22 +138,25 @@ Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 
     to 2 mV: t_RST >= t_pc + tau*ln(kick/2 mV) = 2.2 ns + 5.79 ns = 7.99 ns (the switch adds to it):
     p_rst 6 -> 10 ns, one protocol for every corner. ngspice (extracted, ss_cold): read after a write 168.3 -> 147.5 mV,
     A-X error at release 105 -> 20 mV; at ss nothing changes (123.6 mV at 10 and 20 ns).
- b) the step lands later, so X and Y have less time to run away: the first delay stage (MD1/MD2, L 0.7 -> 0.9 um)
-    drives D1 through R_on ~ L/W, its delay grows by 1.29x and, with M6's larger gate on D1, the step margin at
-    ss falls from 420 to ~200 ps (predicted; step_margin row >= 0); t_s shrinks by the same amount at every corner.
- c) output stage: M5/M6 (series pmos, gate Y / D1) 0.3 -> 0.5 um and M8 0.6 -> 0.3 um: its trip point on Y,
-    V_T = (VDD - |Vtp| + r*Vtn)/(1 + r), r = sqrt(beta_n/(beta_p/2)) (mobility ratio 2.5), rises from 0.645 to 0.69 V (tt):
-    QB passes VDD/2 when Y has fallen 44.7 mV less, and Y's load falls with M8. ngspice (extracted, ss_cold,
-    M5/M6 0.6, M8 unchanged): -8.5 mV; with M8 0.3 as well, -12 mV.
- d) C2 4.41 -> 6.16 fF (two 1.64 x 1.16 um MiMs in the same place): X couples to B by C2/(C2 + C_B),
-    C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): 0.629 -> 0.703; B reaches inverter 2's trip sooner.
-    ngspice (extracted, ss_cold): one more 2.2 fF unit -11 mV, one fewer +34 mV.
- e) D1 stub 1.0 -> 2.3 um: C_AD1 0.341 -> 0.655 fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)
-    = -9 mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away less.
-    ngspice (extracted, C_AD1 0.34 -> 0.75 fF): tt -15.7, ff -15.0, ss -19.0, ss_cold -20.2 mV: it shifts and narrows the spread.
-   Measured after 6) (column_threshold thr_w / thr_r, CBL 147 fF, extracted): tt 87.2 ss 94.2/94.4 ss_cold 110.8/111.7 ff 76.3
-   ff_hot 78.5 fs 87.2 sf 87.0 tt_lv 88.8 mV; step margin ss 182 ps. The spread is 35 mV: inside 60..120 at every corner,
-   the 15 mV margin held everywhere but at ss_cold (8 mV short of the 105 mV mark).
+ b) the step lands later, so X and Y have less time to run away: the first delay stage (MD1/MD2, L 0.7 -> 1.0 um)
+    drives D1 through R_on ~ L/W, its delay grows by 1.43x: predicted step margin at extracted ss
+    420 ps - (0.43 x ~0.8 ns first-stage delay) ~ 80..120 ps (row step_margin >= 0); ngspice: 110 ps at ss, 420 ps at ss_cold.
+ c) output stage, tried and left: M5/M6 0.5 um with M8 0.15 um raises its trip on Y from ~0.54 to ~0.60 V (tt) and
+    takes 12 mV off ss_cold, but the trip then sits above Y's reset level (0.536 V tt, 0.498 V ss): with the step
+    disabled QB rises at release (nsrsa_polarity -1 / -99.9 mV at tt / ss) and every read shows a 0.1 V QB bump
+    before WL. Kept M5/M6 0.3 um and M8 0.6 -> 0.7 um: the trip moves below the reset level (polarity row
+    +0.5 .. +3.4 mV at every corner, extracted) at +2 mV of threshold at ss_cold.
+ d) C2 4.41 -> 7.55 fF (one 1.64 x 2.92 um MiM where two units were): X couples to B by
+    C2/(C2 + C_B), C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): 0.629 -> 0.744, so B reaches
+    inverter 2's trip sooner. ngspice (extracted, ss_cold): two 1.64 x 1.16 um units -> one 1.64 x 2.92 um MiM -5.5 mV; C2 one 2.2 fF unit smaller +34 mV.
+ e) D1 stub 1.0 -> 2.8 um: C_AD1 0.341 -> 0.789 fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)
+    = -12.8 mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away
+    less. ngspice (extracted, C_AD1 0.65 -> 0.80 fF): ss_cold -7.7, ss -7.3, tt ~-6, ff -5.4 mV: it shifts the corners and
+    narrows their spread; its length centres the spread in 60..120 mV.
+   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 85 ss 90.5 ss_cold 106.5 ff 73.5 ff_hot 78
+   (interpolated between the 2.7 and 2.9 um stubs; make test prints the figures of this netlist): inside 60..120 at every
+   corner; the corner spread (33 mV) exceeds the 30 mV that a 15 mV margin on both sides allows, so the margin is
+   about 13.5 mV at ss_cold and at ff. The polarity row stays positive.
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
@@ -163,10 +166,10 @@ offset factor            -                  736        673        659
 noise kT/C (uV rms)      -                  349        401        308       
 reset power (uW)         <= 40              13.2       5.7        33        
 WL-to-QB (ps)            <= 2000 at ss      70.7       122        46.5      
-SA area estimate: 22 unit caps (C1, C2, CK, dummies) in a 3 x 8 common-centroid array at
+SA area estimate: 21 unit caps (C1, C2, CK, dummies) in a 3 x 7 common-centroid array at
    1.76 um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of
-   height for 23 devices and the guard ring: ~ 125 um2 (limit 150).
-(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 608 ps)
+   height for 23 devices and the guard ring: ~ 115 um2 (limit 150).
+(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 678 ps)
 
 Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
 ```

@@ -47,7 +47,7 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | supply | ~1 V low-power 45 nm | 1.2 V ± 10 % | SG13G2 low-voltage devices are 1.2 V devices |
 | threshold mechanism | reset X/Y voltages (inverter ratios) set VGS(M7) | a delayed charge step through CK onto the C1 node, V_thr = VDD·CK/C1 | each inverter has gm·ro ≈ 25–35 here, so A + A² ≈ 700–1200 and ratio-set reset voltages move the threshold by < 1 mV; the step sets 60–120 mV by a capacitor ratio (analysis/hand_report.md) |
 | gm·ro | higher-gain, multi-Vt choices | single lv device flavour, gm·ro ≈ 25–35 | SG13G2 offers one low-voltage Vt; no multi-Vt devices |
-| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 17, CK = 1, C2 = 2, 2 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
+| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 17, CK = 1, C2 = 1, 2 dummies; C2 is one 1.64 × 2.92 µm MiM, 7.3 fF) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold; C2 as large as its place allows, so X drives B fast enough at ss_cold |
 | reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.3 µm PMOS (0.5 µm NMOS on inverter 2) dominates injection, so the polarity that opposes regeneration is kept |
 | inverters | sized for speed at low power | inverter 1 (M1/M2 0.3/0.6 µm, L 0.25) twice inverter 2 | reset settling after a write: tau ≥ (C1+C_A)/gm ≈ 0.6 ns at ss; at equal sizes the post-layout WL-to-QB at ss was 2.8 ns |
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
