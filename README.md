@@ -61,13 +61,19 @@ positive feedback. In SG13G2 at 1.2 V each inverter has gm·ro ≈ 33, so the ch
 delay of RSTB lifts A through CK (one 1.16×1.16 µm unit, near the smallest MiM), so the bitline must discharge by
 V_thr ≈ VDD·CK/C1 = VDD/17 ≈ 71 mV (plus the reset switches' injection and the precharge turn-off kick) before the stored
 trip point is crossed again. The step is offset-compensated with the inverters (σ ≈ 1–4 mV) and tracks VDD.
+Read with a 2 ns access window, the slow corners need more: after the step lands the inverters run away from
+their trip points and the read must slew them back (at ss_cold, −40 °C, the inverters sit in weak inversion).
+That is met by design, not by the window: the reset is held 10 ns (A re-settles after a write at ss_cold),
+the step lands late (delay chain MD1/MD2 L 1.0 µm), C2 is one 1.64×2.92 µm MiM (7.3 fF) so X drives B
+harder, and a 2.8 µm metal4 stub of D1 beside node A (0.79 fF) adds a negative step that lowers the
+threshold and narrows the corner spread (`analysis/hand_report.md`, section 6).
 See `analysis/hand_report.md`.
 
 ## How the threshold is measured (the spec rows)
 As the column reads (`benches/column_threshold.cir`): BL floating behind the real precharge cell, the
 lumped load of the other 126 cells taken from extraction (`bitcell_blcap` on the extracted bitcell plus what
 the extracted tile adds per cell between cells, `flow/tile_blcap.tcl`: about 147 fF), one column protocol
-for every corner (`obra::protocol` in `flow/common.tcl`: reset 6 ns from the precharge start, RSTB 1.3 ns
+for every corner (`obra::protocol` in `flow/common.tcl`: reset 10 ns from the precharge start, RSTB 1.3 ns
 before WL, precharge off 0.1 ns before WL, QB must pass VDD/2 within 2 ns of WL), a read after a full-swing
 write (`threshold_write`) and after a read of the opposite data (`threshold`), the discharge a 100 ps pulse
 at WL must give for QB to flip inside the access window. The same bench gives the step-margin rows (the

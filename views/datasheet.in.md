@@ -20,13 +20,19 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 ## Timing rules
 - QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench). QB is a small
   inverter (M5/M8); after extraction at ss it adds about 37 ps per fF (Liberty `array16_ss.lib`, WL
-  transition 100 ps: 1604 / 1779 / 2336 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
-  about 11 fF of load; buffer QB for more.
+  transition 100 ps: 1380 / 1549 / 2093 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
+  about 17 fF of load; buffer QB for more.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
-  written into every bench): precharge start = reset asserted; reset held `p_rst` from the precharge
-  start (BL restored from 0 V after a write, then node A re-settles); RSTB rises; WL rises `p_rw` later;
-  the precharge turns off `p_pw` before WL; QB must pass VDD/2 within `p_acc` = 2 ns of WL 50 %.
+  written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
+  held `p_rst` = 10 ns from the precharge start (BL restored from 0 V after a write in ~2 ns, then node A
+  re-settles: at ss_cold, −40 °C, inverter 1 sits in weak inversion and tau = (C1 + C_A)/gm ≈ 0.9 ns, so
+  2 mV of residue takes ~8 ns; with 6 ns the read after a write needed 168 mV at ss_cold); RSTB rises;
+  WL rises `p_rw` = 1.3 ns later; the precharge turns off `p_pw` = 0.1 ns before WL; QB must pass VDD/2
+  within `p_acc` = 2 ns of WL 50 %. The WL-to-QB bench (`column_read`, Liberty tables) and the array
+  pattern keep their 5.5 ns reset: the shorter reset is the harder case for a full-swing read.
+- The 10 ns reset sets the cycle: about 10 + 1.3 + 2 ns per read (13.3 ns), against ~9 ns with the
+  5.5 ns reset that tt/ss/ff alone would allow; the slow-cold corner is what costs it.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold; it
   must land while the precharge still holds BL (row `step_margin`: precharge-off minus node D at VDD/2,
   nominal and the minimum over the 40-sample MC). Landing on a floating bitline it lifts BL as well and
