@@ -31,8 +31,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   WL rises `p_rw` = 1.3 ns later; the precharge turns off `p_pw` = 0.1 ns before WL; QB must pass VDD/2
   within `p_acc` = 2 ns of WL 50 %. The WL-to-QB bench (`column_read`, Liberty tables) and the array
   pattern keep their 5.5 ns reset: the shorter reset is the harder case for a full-swing read.
-- The 10 ns reset sets the cycle: about 10 + 1.3 + 2 ns per read (13.3 ns), against ~9 ns with the
-  5.5 ns reset that tt/ss/ff alone would allow; the slow-cold corner is what costs it.
+- The 10 ns reset sets the cycle: about 10 + 1.3 + 2 ns per read (13.3 ns); the slow-cold corner
+  (ss, 1.08 V, −40 °C) is what sets it.
 - RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold; it
   must land while the precharge still holds BL (row `step_margin`: precharge-off minus node D at VDD/2,
   nominal and the minimum over the 40-sample MC). Landing on a floating bitline it lifts BL as well and
