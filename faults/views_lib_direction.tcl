@@ -4,11 +4,6 @@
 # pins must report the direction. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name views_lib_direction
-set lib [obra::read_file [file join $obra::root views lib array16_tt.lib]]
-set n [regsub {(pin \(Q0\) \{\s*direction : )output} $lib {\1input} lib]
-if {$n != 1} { obra::fault_setup_error $name "pin (Q0) with direction output not found in views/lib/array16_tt.lib" }
-set dir [file join $obra::root build faults $name]
-file mkdir $dir
-obra::write_atomic [file join $dir array16_tt.lib] $lib
-lassign [obra::fault_run $name [file join $obra::root flow views_check.tcl] pins -lib [file join $dir array16_tt.lib]] code out
+set bad [obra::fault_edit $name [file join $obra::root views lib array16_tt.lib] {(pin \(Q0\) \{\s*direction : )output} {\1input} 1]
+lassign [obra::fault_run $name [file join $obra::root flow views_check.tcl] pins -lib $bad] code out
 obra::fault_done $name [expr {$code == 1 ? 0 : 1}] "Liberty pin Q0 output -> input: [join [split [string trim $out] \n] {; }]"

@@ -78,6 +78,21 @@ quit -noprompt
 
 # Run a flow script (tclsh); returns {exitcode output}. Exit code 2 of a flow script = its setup
 # error: the fault script reports it as such.
+# A faulty copy of a committed text file: regsub RE -> SUB (-all when ALL) on SRC must replace
+# exactly WANT times (else a setup error), the result goes to build/faults/NAME/<tail of SRC>;
+# returns that path.
+proc obra::fault_edit {name src re sub want {all 0}} {
+    variable root
+    set t [obra::read_file $src]
+    set n [if {$all} { regsub -all -line $re $t $sub t } else { regsub -line $re $t $sub t }]
+    if {$n != $want} { obra::fault_setup_error $name "$re: $n matches in [obra::relpath $src] (want $want)" }
+    set dir [file join $root build faults $name]
+    file mkdir $dir
+    set out [file join $dir [file tail $src]]
+    obra::write_atomic $out $t
+    return $out
+}
+
 proc obra::fault_run {name args} {
     variable root
     set rc [catch {exec tclsh {*}$args 2>@1} out opts]

@@ -86,17 +86,17 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
 ## The list of figures not yet met
 `spec/notmet.tcl` is the one list: row, corner, stage, measured, limit, reason, issue. `spec/check.tcl`
 prints a listed failing figure as NOT MET (it does not fail the check), fails a listed figure that passes,
-and prints the list every run; `make release` refuses while it holds an entry. Today it holds the
-extracted column-read threshold (issue 11): the schematic reads 85–106 mV at every corner, the extraction
-113–196 mV. Measured causes (zeroing capacitors in the extracted netlist): node A's coupling to D (the
-step driver, 0.575 fF: +19–21 mV) and to X/B/Y (1.7 fF: +12–15 mV), and at ss/ss_cold the regeneration
-inside the 2 ns window (+12 mV at ss with an 8 ns window for comparison, ~+80 mV at ss_cold).
+and prints the list every run; `make release` refuses while it holds an entry. Today it is empty: the
+column-read threshold reads 85–102 mV on the schematic and 73.5–106.3 mV extracted at every corner
+(tt, ss, ff, fs, sf, ss_cold, ff_hot, tt at 1.08 and 1.32 V), all inside 60–120 mV. Issue 11 also asks
+15 mV of margin on both sides; the extracted ff (73.5 mV) and ss_cold (106.3 mV) have 13.5 mV: the corner
+spread after extraction (33 mV) is wider than the 30 mV that allows (`analysis/hand_report.md`, 6).
 
 ## Status
 Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
 benches over corners and mismatch; all leaf-cell layouts and the tile DRC/LVS clean with extraction;
-every spec row before and after extraction at tt/ss/ff and the extra corners, each passing or on the
-not-met list (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
+every spec row before and after extraction at tt/ss/ff and the extra corners passing, the not-met list
+empty (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
 schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
 planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
 inverter-1 size, weak bitcell; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
@@ -113,7 +113,8 @@ figures from, the bench runner and the corner/protocol table); `spec/check.tcl` 
 input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Open: the deck's global density minima on the tile (issue 12); the extracted threshold (above, issue 11).
+Open: the deck's global density minima on the tile (issue 12); the 15 mV threshold margin at ff and
+ss_cold after extraction (13.5 mV, above; issue 11); C2 is one MiM, without dummies of its own.
 
 Reproducibility: every Monte Carlo figure is fixed by its seed (`setseed`; noise as PWL from `sgauss`, since
 ngspice 45 seeds `trnoise` from the process id). The column MC runs at a 50 ps largest step with a 6-halving
