@@ -218,7 +218,7 @@ say "1) C1 15 -> $n1 units (the two bottom-row dummies become C1; two top-row du
 say "   from y 11.42 to 10.24 um, onto CK at 10.12 um): step term VDD*CK/C1 [f $old] -> [f $new] mV, predicted [f [expr {$new-$old}]] mV."
 set cgr [expr {[dict get $op tt xmr1.cgg]}]
 set dinj [expr {-$cgr*(1-0.3/0.5)/(0.3/0.5)*(1.2-[dict get $op tt va])/2/$C1*1e3}]
-say "2) MR1 0.5 -> [lindex [wl XMR1] 0] um (MR1N [lindex [wl XMR1N] 0] um kept, so the pmos still dominates the injection: polarity fault"
+say "2) MR1 0.5 -> 0.3 um (MR1N [lindex [wl XMR1N] 0] um kept, so the pmos still dominates the injection: polarity fault"
 say "   swap_reset_polarity still caught): dV_inj = -dCgg(MR1)*(VDD-V_M)/2/C1, predicted [f $dinj] mV."
 set dov [expr {-0.2*0.35e-15*1.2/$C1*1e3}]
 say "   plus the gate overlap RSTB->A released with RSTB's full swing: dV_ov = -dW*C_ov*VDD/C1 (C_ov ~ 0.35 fF/um), predicted [f $dov] mV;"
@@ -293,16 +293,24 @@ set c2o [expr {2*[cap 1.16 1.16]}]
 say " d) C2 [f [expr {$c2o*1e15}]] -> [f [expr {$C2*1e15}]] fF (one [f $c2w] x [f $c2l] um MiM where two units were): X couples to B by"
 say "    C2/(C2 + C_B), C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): [f [expr {$c2o/($c2o+$cb)}]] -> [f [expr {$C2/($C2+$cb)}]], so B reaches"
 say "    inverter 2's trip sooner. ngspice (extracted, ss_cold): two 1.64 x 1.16 um units -> one 1.64 x 2.92 um MiM -5.5 mV; C2 one 2.2 fF unit smaller +34 mV."
-set cad1n 0.789e-15
+set cad1n 0.906e-15
 set dstub [expr {-$vdd*($cad1n-$cad1)/($C1+$cabl)*1e3}]
-say " e) D1 stub 1.0 -> 2.8 um: C_AD1 [f [expr {$cad1*1e15}]] -> [f [expr {$cad1n*1e15}]] fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)"
+say " e) D1 stub 1.0 -> 3.2 um: C_AD1 [f [expr {$cad1*1e15}]] -> [f [expr {$cad1n*1e15}]] fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)"
 say "    = [f $dstub] mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away"
 say "    less. ngspice (extracted, C_AD1 0.65 -> 0.80 fF): ss_cold -7.7, ss -7.3, tt ~-6, ff -5.4 mV: it shifts the corners and"
 say "    narrows their spread; its length centres the spread in 60..120 mV."
-say "   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 85 ss 90.5 ss_cold 106.5 ff 73.5 ff_hot 78"
-say "   (interpolated between the 2.7 and 2.9 um stubs; make test prints the figures of this netlist): inside 60..120 at every"
-say "   corner; the corner spread (33 mV) exceeds the 30 mV that a 15 mV margin on both sides allows, so the margin is"
-say "   about 13.5 mV at ss_cold and at ff. The polarity row stays positive."
+set cgr1 [dict get $op ff xmr1.cgg]; set cgr1c [dict get $rc xmr1.cgg]
+say " f) MR1 0.3 -> [lindex [wl XMR1] 0] um: more of its channel charge released onto A when RSTB rises, dV_inj = dCgg(MR1)*(VDD - V_M)/2/C1,"
+say "    larger where the pmos is strongly inverted: predicted ff [f [expr {$cgr1/2.0*(1.32-[dict get $op ff va])/2/$C1*1e3}]] mV, ss_cold"
+say "    [f [expr {$cgr1c/2.0*(1.08-[dict get $rc va])/2/$C1*1e3}]] mV (Cgg at the operating point, half of the doubled width): it raises the fast"
+say "    corners more than the slow ones and so narrows the spread; the longer D1 stub (e) brings the centre back. It also"
+say "    raises the injection-only threshold (row polarity) from +0.5..+3.4 to +4.8..+9.3 mV (extracted)."
+say "    plus the gate overlap released with RSTB's full swing, dW*C_ov*VDD/C1 = [f [expr {0.3*0.35e-15*1.2/$C1*1e3}]] mV at every corner (C_ov ~ 0.35 fF/um)."
+say "    ngspice (extracted): MR1 0.3 -> 0.5 um ss_cold +2.8, ff +4.1 mV."
+say "   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 86.7 ss 90.2 ss_cold 104.9 ff 75.4"
+say "   ff_hot 80.1 fs 86.5 sf 86.7 tt_lv 87.6 tt_hv 86.9: inside 75..105 (15 mV margin) at every corner; make test"
+say "   prints the figures of this netlist. The schematic has neither the D1 stub nor the layout couplings: tt 93.9"
+say "   ff 99.6 ff_hot 101.4 ss_cold 108.6 mV, inside 60..120, 11.4 mV short of the 15 mV margin at ss_cold."
 say ""
 
 say "== predicted figures against the brief's table =="

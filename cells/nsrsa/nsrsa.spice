@@ -4,7 +4,7 @@
 *  MR1 PMOS reset switch A-X (gate RSTB), MR2 NMOS reset switch B-Y (gate RST):
 *      their charge injection raises A and lowers B, i.e. opposes regeneration.
 *      Each has a 0.15 um partner of the other type (MR1N, MR2P) so the switch still
-*      conducts near mid-rail under body effect at ss/1.08 V; the 0.3 um device
+*      conducts near mid-rail under body effect at ss/1.08 V; the 0.6 um PMOS (0.5 um NMOS) device
 *      dominates the injection, keeping the paper's polarity.
 *  M7  NMOS positive feedback: drain A, gate X, source Y.
 *  CK  offset step: a delayed copy of RSTB (MD1..MD4) lifts A by VDD*CK/C1 of
@@ -38,7 +38,7 @@ XC1_16 A BL cap_cmim w=1.16u l=1.16u
 XC1_17 A BL cap_cmim w=1.16u l=1.16u
 XM1  X A VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1
 XM2  X A VDD VDD sg13_lv_pmos w=0.6u l=0.25u ng=1
-XMR1 A RSTB X VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMR1 A RSTB X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMR1N A RST X VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XC2_01 X B cap_cmim w=1.64u l=2.92u
 XM3  Y B VSS VSS sg13_lv_nmos w=0.15u l=0.25u ng=1

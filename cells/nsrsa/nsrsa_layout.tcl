@@ -66,7 +66,7 @@ set n1 [obra::chain n 0.75 $yn1 {
     {Y 0.37} {X 0.13 0.30} {A 0.44} {RST 0.13 0.15} {X 0.70} {A 0.25 0.30}
     {VSS 0.60} {B 0.25 0.15} {Y 0.60} {RST 0.13 0.50} {B 0.37}}]
 set p1 [obra::chain p 1.32 $yp1 {
-    {A 0.37} {RSTB 0.13 0.30} {X 0.70} {A 0.25 0.60}
+    {A 0.37} {RSTB 0.13 0.60} {X 0.70} {A 0.25 0.60}
     {VDD 0.60} {B 0.25 0.30} {Y 0.60} {RSTB 0.13 0.15} {B 0.37}}]
 # shared gates A (x 2.52-2.77) and B (3.37-3.62): poly through the gap
 obra::rect poly 2.52 27.50 2.77 29.40
@@ -255,7 +255,7 @@ obra::via 4 0.80 24.73           ;# X
 obra::via 4 2.15 24.80           ;# B
 
 # =============================================================== metal4 routes (cell frame)
-set yD1s 19.46                                   ;# top of the D1 stub (2.8 um)
+set yD1s 19.86                                   ;# top of the D1 stub (3.2 um)
 # A: bottom via4 -> right to x 3.90 (under the BL plate, away from the D route) -> up to
 # y 21.45 (below the A dummy plate, 0.8 um clear of the B plate edge at 22.22 and of the B jumper)
 # -> left to x 2.30 -> up to the top via4 (22.10) -> left to x 1.47 -> up to the RP1 stack
@@ -280,7 +280,7 @@ obra::rect metal4 0.93 [expr {$yD-0.19}] 1.71 [expr {$yD+0.19}]
 obra::vw 4 2.75 11.00 19.00
 obra::stack 1 4 2.75 [expr {$yb+0.15}] $P38
 # D1 stub: metal4 beside the A route (0.21 gap), from the D1 metal2 (RP3 drain; via2 on the via1
-# at (2.56, 16.66)) up 2.8 um (0.79 fF extracted). D1 falls before D rises (RSTB -> D1 -> D, both
+# at (2.56, 16.66)) up 3.2 um (0.90 fF extracted). D1 falls before D rises (RSTB -> D1 -> D, both
 # before the precharge ends): a negative step that cancels the D-A parasitic (0.27 fF: the CK
 # island's Metal5 beyond the MiM, MIM.c 0.6 um, under the A TopMetal1) and lowers the threshold,
 # more at the slow corners (it pushes X up before the step, so X runs away less): the length sets the

@@ -12,43 +12,43 @@ Offset step: after reset a delayed copy of RSTB lifts node A through CK. Charge
 conservation on A (C1 to BL, CK to the step, C_A to X/ground) at the instant the
 chain returns to its stored trip point gives the BL discharge that flips QB:
    V_thr = VDD * CK / C1 + V_inj      (independent of C_A and of the inverter gains)
-   V_inj: net channel charge of the reset pair (MR1 0.3 um pmos - MR1N 0.15 um nmos) released onto A,
-   half of Cgg*(VDD - V_M): (0.0985 - 0.0871) fF * 0.645 V / 2 / C1 = 0.098 mV
-   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = 13.3; 17 units are drawn,
+   V_inj: net channel charge of the reset pair (MR1 0.6 um pmos - MR1N 0.15 um nmos) released onto A,
+   half of Cgg*(VDD - V_M): (0.217 - 0.0871) fF * 0.645 V / 2 / C1 = 1.12 mV
+   target 90 mV: VDD/N + V_inj = 0.09 -> N = C1/CK = 1.2/(0.09 - V_inj) = 13.5; 17 units are drawn,
    leaving ~10 mV for the injection this estimate leaves out (gate overlap of MR1/MR2, D1 feed-through
    onto A via the M6/M9 gates); nsrsa_threshold measures the total and the table holds it.
-   drawn: V_thr = 70.7 mV at 1.2 V; 63.6 mV at 1.08 V, 77.7 mV at 1.32 V
+   drawn: V_thr = 71.7 mV at 1.2 V; 64.6 mV at 1.08 V, 78.8 mV at 1.32 V
 
 -- corner tt (VDD 1.20 V, 27 C) --
    inverter 1 trip point V_M = 0.555 V; gm1+gm2 = 109 uS, gds1+gds2 = 4.11 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 26.6; offset factor gm*ro + (gm*ro)^2 = 736
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.8 fF; C1 coupling C1/(C1+C_A) = 0.908
-   sigma: M7 0.0295 mV, CK/C1 ratio 0.626 mV, switch injection 0.0201 mV -> 0.627 mV
+   sigma: M7 0.0295 mV, CK/C1 ratio 0.626 mV, switch injection 0.0233 mV -> 0.627 mV
    noise: kT/C frozen on A at release, BL-referred = 349 uV rms
    reset power = I_DD(reset) * VDD = 13.2 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 377 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 60 uA: BL slews V_thr = 70.7 mV in C_BL*V_thr/I = 70.7 ps; SA ~ 3*tau + 150 ps = 374 ps
+   read current 60 uA: BL slews V_thr = 71.7 mV in C_BL*V_thr/I = 71.7 ps; SA ~ 3*tau + 150 ps = 374 ps
 -- corner ss (VDD 1.08 V, 125 C) --
    inverter 1 trip point V_M = 0.51 V; gm1+gm2 = 59.8 uS, gds1+gds2 = 2.35 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 25.4; offset factor gm*ro + (gm*ro)^2 = 673
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.65 fF; C1 coupling C1/(C1+C_A) = 0.911
-   sigma: M7 0.0322 mV, CK/C1 ratio 0.564 mV, switch injection 0.0146 mV -> 0.565 mV
+   sigma: M7 0.0322 mV, CK/C1 ratio 0.564 mV, switch injection 0.0176 mV -> 0.565 mV
    noise: kT/C frozen on A at release, BL-referred = 401 uV rms
    reset power = I_DD(reset) * VDD = 5.7 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 687 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 31.3 uA: BL slews V_thr = 63.6 mV in C_BL*V_thr/I = 122 ps; SA ~ 3*tau + 150 ps = 557 ps
+   read current 31.3 uA: BL slews V_thr = 64.6 mV in C_BL*V_thr/I = 124 ps; SA ~ 3*tau + 150 ps = 557 ps
 -- corner ff (VDD 1.32 V, -40 C) --
    inverter 1 trip point V_M = 0.603 V; gm1+gm2 = 193 uS, gds1+gds2 = 7.68 uS
    gm*ro = (gm1+gm2)/(gds1+gds2) = 25.2; offset factor gm*ro + (gm*ro)^2 = 659
    C_A = Cgg(M1)+Cgg(M2)+Cgg(M7)/3+CK+0.3 fF wiring = 3.94 fF; C1 coupling C1/(C1+C_A) = 0.905
-   sigma: M7 0.0331 mV, CK/C1 ratio 0.689 mV, switch injection 0.0271 mV -> 0.69 mV
+   sigma: M7 0.0331 mV, CK/C1 ratio 0.689 mV, switch injection 0.0311 mV -> 0.69 mV
    noise: kT/C frozen on A at release, BL-referred = 308 uV rms
    reset power = I_DD(reset) * VDD = 33 uW (two self-biased inverters)
    reset settling after a write: A (C1+C_A) is pulled back to V_M by inverter 1 through the reset pair:
       tau_rst >= (C1+C_A)/(gm1+gm2) = 214 ps (switch resistance adds to it; nsrsa_wthreshold measures it)
-   read current 100 uA: BL slews V_thr = 77.7 mV in C_BL*V_thr/I = 46.5 ps; SA ~ 3*tau + 150 ps = 278 ps
+   read current 100 uA: BL slews V_thr = 78.8 mV in C_BL*V_thr/I = 47.1 ps; SA ~ 3*tau + 150 ps = 278 ps
 == route: how the 60..120 mV threshold is reached ==
 Plain topology (no step): regeneration starts when VGS(M7) = V_X - V_Y reaches Vth7. From the reset
 point (V_X = V_Y) that needs an input of  dV_in = Vth7 / (A + A^2) / att  = 0.767 mV at tt
@@ -70,10 +70,10 @@ M1/M2 = 0.3 0.25 / 0.6 0.25 (W L um): Wp/Wn = 2 puts V_M near VDD/2 - 0.07 V (me
    at V_M before release, or the stored offset is wrong and the next read needs a larger discharge. At ss
    tau_rst = 687 ps; with inverter 1 at half this width (tau twice as long) the post-layout read after a
    write needed ~290 mV at ss with 1.3 ns of reset after the precharge. Doubling inverter 1 costs ~8 uW at ff.
-Reset switches: MR1 pmos 0.3 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner; MR2 nmos 0.5 0.13 (B-Y, gate RST)
+Reset switches: MR1 pmos 0.6 0.13 (A-X, gate RSTB) with a 0.15 0.13 nmos partner; MR2 nmos 0.5 0.13 (B-Y, gate RST)
    with a 0.15 0.13 pmos partner. Alone, a minimum pmos passing V_M = 0.51 V at ss has |VGS| = V_M under
    a body bias of VDD - V_M and is deep in subthreshold: a write (BL full swing) left A unsettled after 3 ns of reset.
-   The partner restores conduction; the 0.3 um device carries ~2x the channel charge, so the net injection
+   The partner restores conduction; the 0.6 um device carries ~4x the channel charge, so the net injection
    keeps the paper's polarity (A up, B down).
 M3/M4 = 0.15 0.25 / 0.3 0.25, the same ratio as M1/M2 so X and Y reset to the same V_M: VGS(M7) = V_X - V_Y = 0 after reset (paper).
 C2 = 7.55 fF >> C_B (~0.64 fF) so X couples to B with >85 %.
@@ -99,9 +99,9 @@ Threshold as the column reads (BL floating behind the precharge, flip only withi
 1) C1 15 -> 17 units (the two bottom-row dummies become C1; two top-row dummies stay; the C1 centroid moves
    from y 11.42 to 10.24 um, onto CK at 10.12 um): step term VDD*CK/C1 80 -> 70.6 mV, predicted -9.41 mV.
 2) MR1 0.5 -> 0.3 um (MR1N 0.15 um kept, so the pmos still dominates the injection: polarity fault
-   swap_reset_polarity still caught): dV_inj = -dCgg(MR1)*(VDD-V_M)/2/C1, predicted -0.565 mV.
+   swap_reset_polarity still caught): dV_inj = -dCgg(MR1)*(VDD-V_M)/2/C1, predicted -1.25 mV.
    plus the gate overlap RSTB->A released with RSTB's full swing: dV_ov = -dW*C_ov*VDD/C1 (C_ov ~ 0.35 fF/um), predicted -2.24 mV;
-   total predicted -2.81 mV. ngspice (schematic tt): MR1 alone 108.2 -> 103.1 mV (-5.1 mV); 1)+2)+3) together 108.2 -> 92.8 mV.
+   total predicted -3.49 mV. ngspice (schematic tt): MR1 alone 108.2 -> 103.1 mV (-5.1 mV); 1)+2)+3) together 108.2 -> 92.8 mV.
 3) delay chain MD3/MD4 L 0.7 -> 0.35 um: the step edge on D (C_D ~ 2.7 fF extracted: CK bottom plate,
    D route under the BL plate) is driven by R_on ~ L/W, so the D delay falls by ~L ratio for the second stage:
    predicted step_margin (precharge-off minus D at VDD/2) at extracted ss 34 ps -> ~400 ps;
@@ -149,27 +149,34 @@ Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 
  d) C2 4.41 -> 7.55 fF (one 1.64 x 2.92 um MiM where two units were): X couples to B by
     C2/(C2 + C_B), C_B ~ 2.6 fF extracted (gate, Miller B-Y, wiring): 0.629 -> 0.744, so B reaches
     inverter 2's trip sooner. ngspice (extracted, ss_cold): two 1.64 x 1.16 um units -> one 1.64 x 2.92 um MiM -5.5 mV; C2 one 2.2 fF unit smaller +34 mV.
- e) D1 stub 1.0 -> 2.8 um: C_AD1 0.341 -> 0.789 fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)
-    = -12.8 mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away
+ e) D1 stub 1.0 -> 3.2 um: C_AD1 0.341 -> 0.906 fF, a negative step: dV_thr = -VDD*dC_AD1/(C1 + C_ABL)
+    = -16.2 mV (static, every corner); it also pushes X up before D rises, so at the slow corners X runs away
     less. ngspice (extracted, C_AD1 0.65 -> 0.80 fF): ss_cold -7.7, ss -7.3, tt ~-6, ff -5.4 mV: it shifts the corners and
     narrows their spread; its length centres the spread in 60..120 mV.
-   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 85 ss 90.5 ss_cold 106.5 ff 73.5 ff_hot 78
-   (interpolated between the 2.7 and 2.9 um stubs; make test prints the figures of this netlist): inside 60..120 at every
-   corner; the corner spread (33 mV) exceeds the 30 mV that a 15 mV margin on both sides allows, so the margin is
-   about 13.5 mV at ss_cold and at ff. The polarity row stays positive.
+ f) MR1 0.3 -> 0.6 um: more of its channel charge released onto A when RSTB rises, dV_inj = dCgg(MR1)*(VDD - V_M)/2/C1,
+    larger where the pmos is strongly inverted: predicted ff 1.4 mV, ss_cold
+    0.224 mV (Cgg at the operating point, half of the doubled width): it raises the fast
+    corners more than the slow ones and so narrows the spread; the longer D1 stub (e) brings the centre back. It also
+    raises the injection-only threshold (row polarity) from +0.5..+3.4 to +4.8..+9.3 mV (extracted).
+    plus the gate overlap released with RSTB's full swing, dW*C_ov*VDD/C1 = 3.36 mV at every corner (C_ov ~ 0.35 fF/um).
+    ngspice (extracted): MR1 0.3 -> 0.5 um ss_cold +2.8, ff +4.1 mV.
+   Measured after 6) (column_threshold, CBL 147 fF, extracted, thr_r, mV): tt 86.7 ss 90.2 ss_cold 104.9 ff 75.4
+   ff_hot 80.1 fs 86.5 sf 86.7 tt_lv 87.6 tt_hv 86.9: inside 75..105 (15 mV margin) at every corner; make test
+   prints the figures of this netlist. The schematic has neither the D1 stub nor the layout couplings: tt 93.9
+   ff 99.6 ff_hot 101.4 ss_cold 108.6 mV, inside 60..120, 11.4 mV short of the 15 mV margin at ss_cold.
 
 == predicted figures against the brief's table ==
 row                      limit              tt         ss         ff        
-threshold (mV)           60..120            70.7       63.6       77.7      
+threshold (mV)           60..120            71.7       64.6       78.8      
 sigma threshold (mV)     <= 15              0.627      0.565      0.69      
 offset factor            -                  736        673        659       
 noise kT/C (uV rms)      -                  349        401        308       
 reset power (uW)         <= 40              13.2       5.7        33        
-WL-to-QB (ps)            <= 2000 at ss      70.7       122        46.5      
+WL-to-QB (ps)            <= 2000 at ss      71.7       124        47.1      
 SA area estimate: 21 unit caps (C1, C2, CK, dummies) in a 3 x 7 common-centroid array at
    1.76 um pitch (MIM.b 0.60 um) across two bitcell columns (2 x 2.76 um), plus ~8 um of
    height for 23 devices and the guard ring: ~ 115 um2 (limit 150).
-(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 678 ps)
+(the WL-to-QB line counts only the bitline slew; add the SA delay: ss 680 ps)
 
 Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
 ```
