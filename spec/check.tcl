@@ -160,7 +160,8 @@ dict for {id r} $rows {
         [string range [dict get $r brief] 0 51] "$lim $unit" {*}[dict values $col] $mtxt $status]
     if {[dict get $r reason] ne ""} { lappend lines "    revised: [dict get $r reason]" }
 }
-set resdir [join $dirs " | "]
+# results folders as printed: relative to the project root when inside it (no machine path in a report)
+set resdir [join [lmap d $dirs {obra::relpath $d}] " | "]
 lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL, $nnotmet rows NOT MET (on the list)"
 lappend lines "figures not yet met ([file tail $nmfile]: [dict size $notmet] entries; * in the table = listed):"
 if {![dict size $notmet]} { lappend lines "    (none)" }

@@ -71,8 +71,8 @@ row polarity {
     min 0 max {} unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_polarity figure thr_inj_mv
     stage pre reason "" }
 row wl_to_qb {
-    brief "WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff too)"
-    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_read figure t_wl_qb_ps
+    brief "WL-to-QB time <= 2 ns at ss/1.08 V (column read of a 0, extracted BL load; held at tt, ff too)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold figure t_wl_qb_ps
     stage pre reason "" }
 row reset_power {
     brief "reset power <= 40 uW per SA"
