@@ -270,3 +270,16 @@ reports/bitcell8t.txt: $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs
 	@grep -E '^(bitcell|DRC|LVS|worst)' $<
 # make test builds them (nominal benches only, ~1 CPU-minute) and tests/run.tcl holds the read port
 TEST_TARGETS += 8t
+
+# ---- Liberty characterisation (issue 12 item 5): one column at the extracted bitline load under the column
+# protocol (arcs, transitions, read/write energy) and the static power per NSR-SA state, extracted netlists;
+# flow/liberty.tcl writes views/lib from them, tests/lib_check.tcl holds the views to them (~25 s per corner)
+LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt)
+$(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
+	$(BENCH) column_char $* -netlist post -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -out $@
+$(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
+	$(BENCH) column_leak $* -netlist post -out $@
+.PHONY: lib-char
+lib-char: $(LIB_CHAR) ## Liberty characterisation benches (column_char, column_leak) on the extracted netlists, tt/ss/ff
+views: lib-char
+TEST_TARGETS += lib-char

@@ -278,7 +278,7 @@ t "behavioural Verilog of array16 writes and reads a word under the read protoco
     lassign [run vvp $bin] rc out
     expr {[string match "*PASS*" $out] ? "ok" : $out}
 }
-t "Liberty views parse (OpenSTA, yosys) and WL->QB at 100 ps/5 fF and 300 ps/20 fF equals column_read_nldm (extracted) per corner" {
+t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE->Q, PCB->Q at 100 ps/5 fF and 300 ps/20 fF equal column_char (extracted), no faster than column_read_nldm; protocol checks = obra::protocol; power and limits present (tests/lib_check.tcl)" {
     lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
@@ -431,6 +431,20 @@ foreach {sub what} {results schematic results_post extracted} {
         }
         expr {[llength $bad] ? [join $bad "; "] : "ok"}
     }} $root $sub]
+}
+# ---- Liberty complete for a column (issue 12 item 5): the protocol checks fire in a tiny top --------
+t "Liberty protocol checks in a tiny top (OpenSTA report_checks, every corner): MET with the protocol kept; VIOLATED with RSTB after WL0, RSTB 0.5 ns before WL15, PCB 50 ps before WL0, RSTB 6 ns after RST" {
+    lassign [run tclsh [file join $root tests lib_check.tcl] -report] rc out
+    puts [join [lsearch -all -inline [split $out \n] "* tiny top: *"] \n]
+    expr {$rc == 0 && [lindex [split [string trim $out] \n] end] eq "ok" ? "ok" : $out}
+}
+t "Liberty writer stops with one line and writes nothing when a characterisation result is missing (column_leak_ss)" {
+    set res [file join $tmp lib_res2]; set out [file join $tmp lib_out2]
+    file delete -force $res $out; file mkdir $res
+    foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
+    file delete [file join $res column_leak_ss.txt]
+    lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
+    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *column_leak_ss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
 }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
