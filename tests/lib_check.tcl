@@ -20,7 +20,8 @@
 #  6. A tiny top (OpenSTA report_checks): with the protocol kept (RSTB 1.5 ns before WL0, PCB 0.2 ns
 #     before, RSTB 10.5 ns after RST) every check is MET; each planted break is VIOLATED by the
 #     expected slack: RSTB 0.3 ns AFTER WL0 (the setup check RSTB -> WL0), RSTB only 0.5 ns before WL15,
-#     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width). -report prints these slacks.
+#     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width); each against the WL/RST clock
+#     it moves the input against (report_checks -to the clock). -report prints these slacks.
 source [file join [file dirname [info script]] .. flow common.tcl]
 set root $obra::root
 set report 0
@@ -211,7 +212,8 @@ foreach c {tt ss ff} {
         append s "set_input_delay -clock wl0 $legal \[get_ports rstb\]\nset_input_delay -clock wl0 [expr {20000 - 200}] \[get_ports pcb\]\n"
         append s "set_input_delay -clock rst 10500 \[get_ports rstb\] -add_delay\n"
         append s "set_input_delay $id \[get_ports $port\]\n"
-        append s "puts \"CASE $name\"\nreport_checks -path_delay $dly -from \[get_ports $port\] -digits 1\n"
+        # the check against the clock the case moves the input against (the capture pin's clock)
+        append s "puts \"CASE $name\"\nreport_checks -path_delay $dly -from \[get_ports $port\] -to \[get_clocks [lindex $id 1]\] -digits 1\n"
     }
     set out [sta_run protocol_$c $s]
     foreach {name dly port id state sl} $cases {
