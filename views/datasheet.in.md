@@ -62,7 +62,26 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 
 ## Liberty views (`views/lib/`, per corner tt/ss/ff)
 `array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
-(post-layout) results in `build/results_post`: the read arcs WL<i> → QB<i> (and the NSR-SA's BL → QB) are
-NLDM tables of `cell_rise` and `rise_transition` over WL transition 20/100/300 ps (10–90 %) × QB load
-1/5/20 fF (bench `column_read_nldm`, the column_read protocol), input pins carry the `capacitance`
-measured by charge in `pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+(post-layout) results in `build/results_post`; input pins carry the `capacitance` measured by charge in
+`pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+- **Arcs (array16)**, NLDM over input transition 20/100/300 ps (10–90 %) × load 1/5/20 fF, each with its
+  output transition, from `benches/column_char.cir` (one column at the extracted 128-cell bitline load,
+  `bitcell_blcap`, under `obra::protocol`): WL*i* → QB*j* rise (read of a 0) for **all 256 pairs with one
+  representative table**: the tile's extraction is C-only, so a cell's row and column change neither its
+  word-line waveform nor its bitline; the only position-dependent figure is the bitline capacitance, and the
+  bench takes an inner column's (neighbours on both sides) over the full bitline, the slowest position
+  (`tests/lib_check.tcl` holds the table no faster than the 60 fF `column_read_nldm` at every grid point).
+  RSTB → QB fall (QB returns low at the next reset: RSTB drives the delay stage D1 that turns M9 on);
+  SAE → Q rise (latch strobe, read of a 1); PCB → Q fall (Q returns low when the precharge restores BLB
+  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`).
+- **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
+  PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
+  the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
+  `min_pulse_width_low` on RSTB. OpenSTA (3.1) reports the setup/hold checks in `report_checks`; it does
+  not report the Liberty pulse widths (they are for tools that do).
+- **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
+  mid-rail, the larger, also `cell_leakage_power`; released and settled) from `benches/column_leak.cir`
+  (each leaf cell on its own supply, scaled by the tile's instances); `internal_power` on each WL*i* rise: the
+  energy above the reset-state static power of one word read (`!WE`, 16 column read cycles + 8 latch strobes)
+  and one word write (`WE`), integrated from the supply current over the cycle in `column_char`.
+  `max_transition` 300 ps / `max_capacitance` 20 fF: the largest point characterised.
