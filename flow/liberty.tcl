@@ -26,7 +26,8 @@
 #              to WL<i> p_pw, min_pulse_width RST high / RSTB low p_rst, WL<i> high p_wl
 #   power      leakage per NSR-SA state (column_leak, scaled by the leaf instances of array16.spice),
 #              internal_power on WL<i> rise: a word read (!WE) and a word write (WE), from e_read_fj,
-#              e_strobe_fj, e_write_fj; max_transition / max_capacitance: the largest index characterised
+#              e_strobe_fj, e_write_fj; max_transition (inputs: the largest transition index; outputs: the largest output transition
+#              in the pin's tables) / max_capacitance (outputs: the largest load index)
 # The array is not a clocked macro: a read is a sequence (precharge, reset release, WL); the tables
 # hold for that protocol (benches/column_read_nldm.cir).
 # A missing result file stops with one line and nothing is written.
@@ -327,6 +328,12 @@ proc ctab {cc k} {
     }
     return $rows
 }
+# the largest entry of the N x N tables of the figures KINDS of the column_char result
+proc tmax {cc kinds} {
+    set m 0
+    foreach k $kinds { foreach row [ctab $cc $k] { foreach v $row { set m [expr {max($m, $v)}] } } }
+    return $m
+}
 proc maxidx {cc kind} {
     set m 0
     for {set i 1} {$i <= $::N} {incr i} { set m [expr {max($m, [dict get $cc ${kind}_idx_${i}_[expr {$kind eq "tr" ? "ps" : "ff"}]])}] }
@@ -384,7 +391,6 @@ foreach c $corners {
    * real arc: WL<i> reads row i into every column j. */
 "
     append t [templates $c array16]
-    append t "  default_max_transition : [fmt $trmax] ;\n  default_max_capacitance : [fmt $clmax] ;\n"
     append t "  cell (array16) \{\n"
     set a [area_of array16]
     if {$a ne ""} { append t "    area : $a ; /* build/array16/area.txt */\n" }
@@ -406,7 +412,8 @@ foreach c $corners {
             append extra [capattr $cv "$how fF ($pcf); leaf-cell pins only, without the array's wiring"]
         }
         if {[regexp {^QB([0-9]+)$} $p -> j]} {
-            append extra "      max_capacitance : [fmt $clmax] ;\n"
+            append extra "      /* limits: the largest load characterised and the largest QB transition in its tables */
+      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tr tf}]] ;\n"
             for {set i 0} {$i < 16} {incr i} {
                 set cm [expr {$i == 0 ? "read access WL<i> 50% -> QB$j 50% rising (reading a 0: BL discharges by the threshold) and the
        * QB 10-90% rise time, d_<i>_<j>_ps and tr_<i>_<j>_ps of $ccf; the same (representative)
@@ -451,7 +458,8 @@ foreach c $corners {
         fall_power (scalar) { values (\"0.000\") ; }
       }\n"
         } elseif {[regexp {^Q([0-9]+)$} $p -> k]} {
-            append extra "      max_capacitance : [fmt $clmax] ;\n"
+            append extra "      /* limits: the largest load characterised and the largest Q transition in its tables */
+      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tq tqf}]] ;\n"
             append extra [nldm_arc SAE "" $tmpl [ctab $cc dq] [ctab $cc tq] \
                 "latch SA (column [expr {2*$k}]): SAE 50% rising -> Q$k 50% rising (reading a 1) and the Q 10-90% rise time,
        * dq_<i>_<j>_ps, tq_<i>_<j>_ps of $ccf (index_1 = SAE transition; SAE 50% = WL 50% + tsae)" \

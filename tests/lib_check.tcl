@@ -22,6 +22,8 @@
 #     expected slack: RSTB 0.3 ns AFTER WL0 (the setup check RSTB -> WL0), RSTB only 0.5 ns before WL15,
 #     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width); each against the WL/RST clock
 #     it moves the input against (report_checks -to the clock). -report prints these slacks.
+#  7. At the largest grid point (report_check_types) no max_slew/max_capacitance violator; at 1.25 x the
+#     largest load, max_capacitance fires on every QB<j> and Q<k>.
 source [file join [file dirname [info script]] .. flow common.tcl]
 set root $obra::root
 set report 0
@@ -193,6 +195,20 @@ foreach c {tt ss ff} {
         if {![regexp $re $t -> v] || $v <= 0} {
             lappend bad "$c: no leakage_power > 0 when $w"
         }
+    }
+    # 7. the limits are the characterised range: at the largest grid point no max_slew/max_capacitance
+    #    violator, one load step beyond it max_capacitance fires on the outputs
+    set trm 0; set clm 0
+    foreach k [dict keys $cc tr_idx_*_ps] { set trm [expr {max($trm, [dict get $cc $k])}] }
+    foreach k [dict keys $cc cl_idx_*_ff] { set clm [expr {max($clm, [dict get $cc $k])}] }
+    set s $head
+    append s "set_input_transition $trm \[all_inputs\]\nset_load $clm \[all_outputs\]\nputs LIMITS_IN\nreport_check_types -max_slew -max_capacitance -violators\n"
+    append s "set_load [expr {1.25*$clm}] \[all_outputs\]\nputs LIMITS_OUT\nreport_check_types -max_capacitance -violators\n"
+    set out [sta_run limits_$c $s]
+    if {![regexp {LIMITS_IN\n(.*)LIMITS_OUT\n(.*)$} $out -> lin lout]} { lappend bad "$c: limits run printed nothing" } else {
+        if {[regexp {VIOLATED} $lin]} { lappend bad "$c: max_slew/max_capacitance violated at $trm ps / $clm fF (the characterised range): [lindex [regexp -all -inline -line {^.*VIOLATED.*$} $lin] 0]" }
+        set nv [regexp -all -line {^u/Q\S*\s.*VIOLATED} $lout]
+        if {$nv != 24} { lappend bad "$c: at [expr {1.25*$clm}] fF max_capacitance fires on $nv outputs (want the 24 QB/Q)" }
     }
     # 6. the tiny top: the protocol checks fire
     set s $head
