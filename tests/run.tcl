@@ -285,10 +285,10 @@ t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE
 t "Liberty writer stops with one line and writes nothing when a result is missing" {
     set res [file join $tmp lib_res]; set out [file join $tmp lib_out]
     file delete -force $res $out; file mkdir $res
-    foreach f [glob -directory [file join $root build results_post] column_read_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
+    foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
     file delete [file join $res nsrsa_power_ss.txt]
     lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
-    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
+    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *nsrsa_power_ss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
 }
 t "xschem symbols netlist their pins in subckt order" {
     if {[auto_execok xschem] eq ""} { return "xschem not on PATH" }

@@ -77,11 +77,13 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 - **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
   PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
   the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
-  `min_pulse_width_low` on RSTB. OpenSTA (3.1) reports the setup/hold checks in `report_checks`; it does
-  not report the Liberty pulse widths (they are for tools that do).
+  `min_pulse_width_low` on RSTB. OpenSTA (3.1) reports the setup/hold checks in `report_checks` when the
+  SDC declares the related pins (WL*i*, RST) as clocks and times RSTB/PCB against them; it does not report
+  the Liberty pulse widths (they are for tools that do). `max_transition` on outputs is the largest output
+  transition in the pin's tables.
 - **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
   mid-rail, the larger, also `cell_leakage_power`; released and settled) from `benches/column_leak.cir`
   (each leaf cell on its own supply, scaled by the tile's instances); `internal_power` on each WL*i* rise: the
   energy above the reset-state static power of one word read (`!WE`, 16 column read cycles + 8 latch strobes)
   and one word write (`WE`), integrated from the supply current over the cycle in `column_char`.
-  `max_transition` 300 ps / `max_capacitance` 20 fF: the largest point characterised.
+  `max_transition` 300 ps on the inputs / `max_capacitance` 20 fF on the outputs: the largest point characterised.
