@@ -2,9 +2,9 @@
 // Ports: the scalar pins of the SPICE subckt, in its order (the LEF, Liberty, xschem symbol and
 // the blackbox stub views/blackbox/array16.v name them the same; tests/run.tcl holds the five views
 // to the subckt). Bitlines and supplies are plain inouts (no analogue behaviour). Timing at tt
-// from benches/column_read.cir on the extracted cells (make post; the per-corner figures are in
-// views/lib/*.lib): WL rise -> QB rise (reading a 0) 799 ps; latch SA Q valid 576 ps after WL
-// with its 500 ps strobe.
+// on the extracted cells (make post; the per-corner figures are in views/lib/*.lib): WL rise ->
+// QB rise (reading a 0, BL on the extracted 148 fF load, benches/column_threshold.cir) 919 ps;
+// latch SA Q valid 576 ps after WL with its 500 ps strobe (benches/column_read.cir).
 // Protocol: PCB low and RST high (RSTB low) between accesses, reset >= 10 ns from the precharge
 // start, RSTB up 1.3 ns before WL, PCB up just before WL; a write is WE high while one WL
 // is high (the word takes D0..D15); a read is one WL high with RST low, RSTB high, WE low.
@@ -29,7 +29,7 @@ module array16 (
     input  wire PCB, WE, RST, RSTB, SAE,
     inout  wire VDD, VSS
 );
-    parameter T_WL_QB  = 799;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted
+    parameter T_WL_QB  = 919;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted (column_threshold read of a 0)
     parameter T_SAE_Q  = 76;    // ps, latch SA output after SAE (576 ps from WL with a 500 ps strobe)
     parameter T_RST_MIN = 10000; // ps, precharge start (PCB falls) -> reset released (RST falls)
     parameter T_RSTB_WL = 1300; // ps, RSTB rises -> WL rises

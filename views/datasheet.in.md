@@ -18,10 +18,11 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
 ## Timing rules
-- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench). QB is a small
-  inverter (M5/M8); after extraction at ss it adds about 37 ps per fF (Liberty `array16_ss.lib`, WL
-  transition 100 ps: 1380 / 1549 / 2093 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
-  about 17 fF of load; buffer QB for more.
+- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench, WL edge 50 ps).
+  QB is a small inverter (M5/M8); after extraction at ss it adds about 43 ps per fF (Liberty
+  `array16_ss.lib` from `column_char` on the extracted 148 fF bitline, WL transition 100 ps:
+  1653 / 1845 / 2469 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to about 9 fF of load;
+  buffer QB for more.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
   written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
