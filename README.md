@@ -87,10 +87,9 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
 `spec/notmet.tcl` is the one list: row, corner, stage, measured, limit, reason, issue. `spec/check.tcl`
 prints a listed failing figure as NOT MET (it does not fail the check), fails a listed figure that passes,
 and prints the list every run; `make release` refuses while it holds an entry. Today it is empty: the
-column-read threshold reads 85–102 mV on the schematic and 73.5–106.3 mV extracted at every corner
-(tt, ss, ff, fs, sf, ss_cold, ff_hot, tt at 1.08 and 1.32 V), all inside 60–120 mV. Issue 11 also asks
-15 mV of margin on both sides; the extracted ff (73.5 mV) and ss_cold (106.3 mV) have 13.5 mV: the corner
-spread after extraction (33 mV) is wider than the 30 mV that allows (`analysis/hand_report.md`, 6).
+column-read threshold reads 75.4–104.9 mV extracted at every corner (tt, ss, ff, fs, sf, ss_cold, ff_hot,
+tt at 1.08 and 1.32 V: 15 mV inside 60–120 mV), and 89–108.6 mV on the schematic, which has neither the
+D1 stub nor the layout couplings (ss_cold 11.4 mV inside the limit; `analysis/hand_report.md`, 6).
 
 ## Status
 Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
@@ -113,8 +112,13 @@ figures from, the bench runner and the corner/protocol table); `spec/check.tcl` 
 input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Open: the deck's global density minima on the tile (issue 12); the 15 mV threshold margin at ff and
-ss_cold after extraction (13.5 mV, above; issue 11); C2 is one MiM, without dummies of its own.
+Open: the deck's global density minima on the tile (issue 12); the schematic's 15 mV threshold margin at
+ss_cold (11.4 mV, above; issue 11); C2 is one MiM, without dummies of its own.
+
+WL-to-QB (row `wl_to_qb`) is the read of a 0 in the column bench (`column_threshold`, BL on the extracted
+148 fF load): extracted tt 919, ss 1431, ff 578, ss_cold 1582 ps. `column_read` (latch SA beside the NSR-SA,
+a typed 60 fF bitline) and the array pattern keep a 5.5 ns reset; the threshold benches run the datasheet's
+10 ns (`obra::protocol`).
 
 Reproducibility: every Monte Carlo figure is fixed by its seed (`setseed`; noise as PWL from `sgauss`, since
 ngspice 45 seeds `trnoise` from the process id). The column MC runs at a 50 ps largest step with a 6-halving
