@@ -270,3 +270,40 @@ reports/bitcell8t.txt: $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs
 	@grep -E '^(bitcell|DRC|LVS|worst)' $<
 # make test builds them (nominal benches only, ~1 CPU-minute) and tests/run.tcl holds the read port
 TEST_TARGETS += 8t
+
+# ---- 8T read-port column (issue 14, item 3): the nsrsa on RBL, spec rows 8t_* -------------------------
+# RBL load from the extracted 8T cell (bitcell8t_rblcap, made by the top make like BLCAPS, for the
+# schematic runs too); column8t_threshold (threshold after write / after read, RWL-to-QB, step margin),
+# column8t_noflip (126 leaking cells, 6-sigma offset, 1-sigma noise), column8t_threshold_mc (40 samples).
+# make test: tt/ss/ff nominal and the MC at tt, pre and post; make 8t-col: the MC at ss/ff and the
+# extra corners too -> reports/column8t.txt
+RBLCAPS := $(foreach c,$(CORNERS) $(XCORNERS),$(B)/results_post/bitcell8t_rblcap_$(c).txt)
+.PRECIOUS: $(B)/results_post/bitcell8t_rblcap_%.txt
+$(B)/results_post/bitcell8t_rblcap_%.txt: benches/bitcell8t_rblcap.cir build/bitcell8t/pex.done $(FLOWDEPS)
+	$(BENCH) bitcell8t_rblcap $* -netlist build/bitcell8t/bitcell8t_pex.spice -out $@
+C8_CAP = $(B)/results_post/bitcell8t_rblcap_$*.txt
+C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) -param crb_blb=@$(C8_CAP)
+C8_NOFLIP = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
+$(R)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(NETDEPS)
+	$(BENCH) column8t_threshold $* $(C8_LOAD) -netlist $(NET) -out $@
+$(R)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(NETDEPS)
+	$(BENCH) column8t_threshold $* $(C8_LOAD) -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
+$(R)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
+	$(BENCH) column8t_threshold $* $(C8_LOAD) $(C8_NOFLIP) -tag noflip -netlist $(NET) -out $@
+C8_SIM    = $(foreach c,$(CORNERS),$(R)/column8t_threshold_$(c).txt $(R)/column8t_noflip_$(c).txt)
+C8_MC     = $(R)/column8t_threshold_mc_tt.txt
+C8_XC_SIM = $(foreach c,$(XCORNERS),$(R)/column8t_threshold_$(c).txt $(R)/column8t_noflip_$(c).txt)
+# the 8t MC rows are set at tt: make xcorners holds them at fs and sf
+C8_XC_MC  = $(R)/column8t_threshold_mc_fs.txt $(R)/column8t_threshold_mc_sf.txt
+C8_MC_MORE = $(R)/column8t_threshold_mc_ss.txt $(R)/column8t_threshold_mc_ff.txt
+sim: $(C8_SIM)
+mc-rows mc-spec mc: $(C8_MC)
+xcorners-sim: $(C8_XC_SIM)
+xcorners-mc: $(C8_XC_MC)
+post-sim post xcorners: $(RBLCAPS)
+.PHONY: 8t-col 8t-col-sim
+8t-col-sim: $(C8_SIM) $(C8_MC) $(C8_XC_SIM) $(C8_XC_MC) $(C8_MC_MORE)
+8t-col: pex $(RBLCAPS) ## 8T column (nsrsa on RBL): rows 8t_* pre/post at tt/ss/ff and the extra corners, MC at tt/ss/ff/fs/sf -> reports/column8t.txt
+	$(MAKE) -k -j$(JOBS) --no-print-directory 8t-col-sim
+	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post 8t-col-sim
+	$(TCLSH) flow/column8t_report.tcl reports/column8t.txt

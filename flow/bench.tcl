@@ -37,7 +37,7 @@ obra::corner $corner
 # netlists of our cells: pre-layout schematic, post-layout extraction, or given files
 set nets {}
 # (array16: its own C-only extraction, self-contained; defined first, it replaces the schematic array)
-foreach cell {nsrsa bitcell bitcell8t precharge wdrv latchsa array16} {
+foreach cell {nsrsa bitcell bitcell8t precharge rblpre wdrv latchsa array16} {
     switch -- $netl {
         pre  { set f [file join $obra::root cells $cell $cell.spice] }
         post { set f [file join $obra::root build $cell ${cell}_pex.spice] }

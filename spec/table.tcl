@@ -90,3 +90,44 @@ row read_snm {
     brief "read SNM >= 150 mV at typical"
     min 150 max {} unit mV corners {tt=tt} bench bitcell_butterfly figure read_snm_mv
     stage pre reason "" }
+
+# ---- group 8t: the 8T read-port column (issue 14, item 3) ----------------------------------------------
+# The same nsrsa on the 8T read bitline: benches/column8t_threshold.cir (RBL floating behind the RBL
+# precharge cells/rblpre, load 126 x the extracted 8T cell's RBL capacitance from bitcell8t_rblcap, two
+# real 8T cells, the write through the 6T bitlines, the read with RWL, the column protocol and bisection
+# of the 6T rows). Limits: those of the 6T rows. column8t_noflip: 126 unselected cells leaking into RBL
+# (worst data), the 6-sigma frozen offset and 1-sigma noise of the 6T no-flip rows (no neighbour term:
+# nothing beside RBL moves during a read). make test: tt/ss/ff nominal and the 40-sample MC at tt,
+# pre and post; make 8t-col adds the MC at ss/ff and the extra corners.
+row 8t_threshold {
+    brief "8T column: RBL discharge that flips the output 60-120 mV (RBL floating, after a read of 0)"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure thr_r_mv
+    stage pre reason "" }
+row 8t_threshold_write {
+    brief "(same row) 8T column: read after a full-swing write of the opposite data"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure thr_w_mv
+    stage pre reason "" }
+row 8t_threshold_sigma {
+    brief "8T column: sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
+    min {} max 15 unit mV corners {tt=tt} bench column8t_threshold_mc figure thr_sigma_mv
+    stage pre reason "" }
+row 8t_threshold_mc_undef {
+    brief "(same row) every MC sample flips within the 400 mV search range"
+    min {} max 0 unit samples corners {tt=tt} bench column8t_threshold_mc figure n_undef
+    stage pre reason "" }
+row 8t_step_margin {
+    brief "8T column timing: offset step lands before the precharge turns off (D at VDD/2 first)"
+    min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure step_margin_ps
+    stage pre reason "" }
+row 8t_noflip {
+    brief "8T column: no flip with 0 mV discharge plus noise (6-sigma offset, RBL noise, 126-cell RBL leakage)"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column8t_noflip figure flips
+    stage pre reason "" }
+row 8t_noflip_margin {
+    brief "(same row) 8T no-flip margin: smallest extra discharge that flips, beyond those disturbances, >= 5 mV"
+    min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column8t_noflip figure noflip_margin_mv
+    stage pre reason "" }
+row 8t_wl_to_qb {
+    brief "8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff too; read of 0)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure t_wl_qb_ps
+    stage pre reason "" }

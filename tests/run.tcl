@@ -369,7 +369,7 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
 }
 t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, nominal rows (make xcorners adds the MC rows)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
-        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc} \
+        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc column8t_threshold column8t_noflip column8t_threshold_mc} \
         -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt] \
         -listed-out [file join $tmp listed_xc.txt]] rc out
     puts $out
@@ -427,6 +427,23 @@ foreach {sub what} {results schematic results_post extracted} {
             set r [obra::read_results $f]
             if {abs([dict get $r snm_rwl_delta_mv]) > 1.0 || [dict get $r dq_high_mv] >= 5.0} {
                 lappend bad "$c: snm delta [dict get $r snm_rwl_delta_mv] mV, dq_high [dict get $r dq_high_mv] mV"
+            }
+        }
+        expr {[llength $bad] ? [join $bad "; "] : "ok"}
+    }} $root $sub]
+}
+# ---- 8T column (issue 14, item 3): the nsrsa on RBL; its spec rows 8t_* are held above (tt/ss/ff,
+# pre and post, the MC at tt); make 8t-col holds them at the extra corners (the extra-corner check
+# above skips the 8t benches: make test runs them at tt/ss/ff only) -----------------------------------
+foreach {sub what} {results schematic results_post extracted} {
+    t "8T column bench did what it measures, $what, tt/ss/ff: the write of the opposite data held (write_ok), the read of 0 flipped QB inside the window (read0_ok)" [list apply {{root sub} {
+        set bad {}
+        foreach c {tt ss ff} {
+            set f [file join $root build $sub column8t_threshold_$c.txt]
+            if {![file exists $f]} { lappend bad "no $f"; continue }
+            set r [obra::read_results $f]
+            foreach k {write_ok read0_ok} {
+                if {![dict exists $r $k] || [dict get $r $k] != 1} { lappend bad "$c: $k [expr {[dict exists $r $k] ? [dict get $r $k] : "missing"}]" }
             }
         }
         expr {[llength $bad] ? [join $bad "; "] : "ok"}
