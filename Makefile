@@ -298,8 +298,9 @@ C8_XC_MC  = $(R)/column8t_threshold_mc_fs.txt $(R)/column8t_threshold_mc_sf.txt
 C8_MC_MORE = $(R)/column8t_threshold_mc_ss.txt $(R)/column8t_threshold_mc_ff.txt
 sim: $(C8_SIM)
 mc-rows mc-spec mc: $(C8_MC)
-xcorners-sim: $(C8_XC_SIM)
-xcorners-mc: $(C8_XC_MC)
+# the 8t benches at the extra corners go with make xcorners' MC part (xcorners-sim is in make test,
+# which runs the 8t rows at tt/ss/ff only: its extra-corner check skips the 8t benches)
+xcorners-mc: $(C8_XC_SIM) $(C8_XC_MC)
 post-sim post xcorners: $(RBLCAPS)
 .PHONY: 8t-col 8t-col-sim
 8t-col-sim: $(C8_SIM) $(C8_MC) $(C8_XC_SIM) $(C8_XC_MC) $(C8_MC_MORE)
