@@ -369,7 +369,7 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
 }
 t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, nominal rows (make xcorners adds the MC rows)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
-        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc} \
+        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc column8t_threshold column8t_noflip column8t_threshold_mc} \
         -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt] \
         -listed-out [file join $tmp listed_xc.txt]] rc out
     puts $out
@@ -445,6 +445,23 @@ t "Liberty writer stops with one line and writes nothing when a characterisation
     file delete [file join $res column_leak_ss.txt]
     lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
     expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *column_leak_ss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
+}
+# ---- 8T column (issue 14, item 3): the nsrsa on RBL; its spec rows 8t_* are held above (tt/ss/ff,
+# pre and post, the MC at tt); make 8t-col holds them at the extra corners (the extra-corner check
+# above skips the 8t benches: make test runs them at tt/ss/ff only) -----------------------------------
+foreach {sub what} {results schematic results_post extracted} {
+    t "8T column bench did what it measures, $what, tt/ss/ff: the write of the opposite data held (write_ok), the read of 0 flipped QB inside the window (read0_ok)" [list apply {{root sub} {
+        set bad {}
+        foreach c {tt ss ff} {
+            set f [file join $root build $sub column8t_threshold_$c.txt]
+            if {![file exists $f]} { lappend bad "no $f"; continue }
+            set r [obra::read_results $f]
+            foreach k {write_ok read0_ok} {
+                if {![dict exists $r $k] || [dict get $r $k] != 1} { lappend bad "$c: $k [expr {[dict exists $r $k] ? [dict get $r $k] : "missing"}]" }
+            }
+        }
+        expr {[llength $bad] ? [join $bad "; "] : "ok"}
+    }} $root $sub]
 }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
