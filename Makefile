@@ -270,3 +270,59 @@ reports/bitcell8t.txt: $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs
 	@grep -E '^(bitcell|DRC|LVS|worst)' $<
 # make test builds them (nominal benches only, ~1 CPU-minute) and tests/run.tcl holds the read port
 TEST_TARGETS += 8t
+
+# ---- a fair conventional SA (issue 13 item 4): the latch SA strobed by a real timing circuit ----------
+# cells/sastrobe (a delay chain from WL, devices with mismatch), the latch's input offset MC
+# (benches/latchsa_offset.cir), the column read strobed by sastrobe (benches/column_strobe.cir: the
+# weakest cell nominal, and the 40-sample MC of both amplifiers), the weakest cell's read current against
+# the read-current MC (benches/bitcell_iread.cir) -> reports/latch_vs_nsrsa.txt (information only).
+# Netlists: pre = the schematics; post = the extractions, sastrobe's schematic while it has no layout.
+LS_CELLS := nsrsa bitcell precharge wdrv latchsa
+LS_STROBE_POST := $(if $(wildcard cells/sastrobe/sastrobe_layout.tcl),build/sastrobe/sastrobe_pex.spice,cells/sastrobe/sastrobe.spice)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+LS_NET_pre  := $(subst $(space),$(comma),$(foreach c,$(LS_CELLS),cells/$(c)/$(c).spice) cells/sastrobe/sastrobe.spice)
+LS_NET_post := $(subst $(space),$(comma),$(foreach c,$(LS_CELLS),build/$(c)/$(c)_pex.spice) $(LS_STROBE_POST))
+LS_DEP_pre  := $(foreach c,$(LS_CELLS),cells/$(c)/$(c).spice) cells/sastrobe/sastrobe.spice $(FLOWDEPS)
+LS_DEP_post := $(foreach c,$(LS_CELLS),build/$(c)/pex.done) $(LS_STROBE_POST) $(FLOWDEPS)
+LS_CORNERS  := tt ss ff ss_cold ff_hot fs sf
+LS_MC_CORNERS := tt ss ff ss_cold
+# the timing margin the strobe must carry, as a fraction of its delay: 3 sigma of the strobe's own
+# variation (<= 5 %, measured in the MC) + 10 % tracking between the chain and the column not covered by
+# the corners (local supply droop and temperature between the strobe and the array)
+LS_TMARG := 0.15
+LS_ARGS = -param nsae_other=7 -param tmarg_f=$(LS_TMARG) -param tsae=0.5n
+define ls_rules
+$(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_DEP_$(2))
+	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
+# the weakest cell, nominal devices elsewhere, real strobe: the sizing check
+$(1)/column_strobe_weak_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	  -param wk=4 -param ideal=0 $$(LS_ARGS) -tag weak$(2) -netlist $$(LS_NET_$(2)) -out $$@
+# the same with the ideal strobe 0.5 ns after WL (what column_read does), for comparison
+$(1)/column_strobe_ideal_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	  -param wk=4 -param ideal=1 $$(LS_ARGS) -tag ideal$(2) -netlist $$(LS_NET_$(2)) -out $$@
+# 40-sample MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe)
+$(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	  -param wk=0 -param ideal=0 $$(LS_ARGS) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
+endef
+$(eval $(call ls_rules,$(B)/results,pre))
+$(eval $(call ls_rules,$(B)/results_post,post))
+$(R)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
+	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
+$(R)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
+	$(BENCH) bitcell_iread $* -param wk=4 -mismatch 1 -param nmc=400 -param seed=$(SEED) -tag mc -netlist cells/bitcell/bitcell.spice -out $@
+LS_REPORT_IN := $(foreach c,$(LS_CORNERS),$(foreach d,$(B)/results $(B)/results_post,$(d)/column_strobe_weak_$(c).txt $(d)/column_strobe_ideal_$(c).txt $(d)/latchsa_offset_mc_$(c).txt)) \
+  $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_strobe_mc_$(c).txt) \
+  $(foreach c,ss ss_cold,$(R)/bitcell_iread_$(c).txt $(R)/bitcell_iread_mc_$(c).txt)
+.PHONY: latch-strobe latch-compare
+latch-strobe: $(B)/results/latchsa_offset_mc_ss.txt $(B)/results/column_strobe_weak_ss.txt ## latch SA with its real strobe at ss: offset MC, the weakest cell's differential (make test)
+reports/latch_vs_nsrsa.txt: $(LS_REPORT_IN) flow/latch_report.tcl
+	$(TCLSH) flow/latch_report.tcl $@
+latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real strobe (sastrobe): offsets, sizing, 40-sample MC extracted -> reports/latch_vs_nsrsa.txt (information)
+	@cat $<
+# make test: the ss sizing check (latch offset MC at ss, ~65 CPU-s; the weakest cell's column read, ~7 s)
+TEST_TARGETS += latch-strobe
