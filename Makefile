@@ -286,6 +286,11 @@ LS_NET_pre  := $(subst $(space),$(comma),$(foreach c,$(LS_CELLS),cells/$(c)/$(c)
 LS_NET_post := $(subst $(space),$(comma),$(foreach c,$(LS_CELLS),build/$(c)/$(c)_pex.spice) $(LS_STROBE_POST))
 LS_DEP_pre  := $(foreach c,$(LS_CELLS),cells/$(c)/$(c).spice) cells/sastrobe/sastrobe.spice $(FLOWDEPS)
 LS_DEP_post := $(foreach c,$(LS_CELLS),build/$(c)/pex.done) $(LS_STROBE_POST) $(FLOWDEPS)
+# the offset bench needs the latch alone
+LS_ONET_pre  := cells/latchsa/latchsa.spice
+LS_ONET_post := build/latchsa/latchsa_pex.spice
+LS_ODEP_pre  := cells/latchsa/latchsa.spice $(FLOWDEPS)
+LS_ODEP_post := build/latchsa/pex.done $(FLOWDEPS)
 LS_CORNERS  := tt ss ff ss_cold ff_hot fs sf
 LS_MC_CORNERS := tt ss ff ss_cold
 # the timing margin the strobe must carry, as a fraction of its delay: 3 sigma of the strobe's own
@@ -294,8 +299,8 @@ LS_MC_CORNERS := tt ss ff ss_cold
 LS_TMARG := 0.15
 LS_ARGS = -param nsae_other=7 -param tmarg_f=$(LS_TMARG) -param tsae=0.5n
 define ls_rules
-$(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_DEP_$(2))
-	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
+$(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
+	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the weakest cell, nominal devices elsewhere, real strobe: the sizing check
 $(1)/column_strobe_weak_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
 	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
@@ -319,10 +324,11 @@ LS_REPORT_IN := $(foreach c,$(LS_CORNERS),$(foreach d,$(B)/results $(B)/results_
   $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_strobe_mc_$(c).txt) \
   $(foreach c,ss ss_cold,$(R)/bitcell_iread_$(c).txt $(R)/bitcell_iread_mc_$(c).txt)
 .PHONY: latch-strobe latch-compare
-latch-strobe: $(B)/results/latchsa_offset_mc_ss.txt $(B)/results/column_strobe_weak_ss.txt ## latch SA with its real strobe at ss: offset MC, the weakest cell's differential (make test)
+latch-strobe: $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_weak_ss.txt ## latch SA with its real strobe at ss, extracted cells: offset MC, the weakest cell's differential (make test)
 reports/latch_vs_nsrsa.txt: $(LS_REPORT_IN) flow/latch_report.tcl
 	$(TCLSH) flow/latch_report.tcl $@
 latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real strobe (sastrobe): offsets, sizing, 40-sample MC extracted -> reports/latch_vs_nsrsa.txt (information)
 	@cat $<
-# make test: the ss sizing check (latch offset MC at ss, ~65 CPU-s; the weakest cell's column read, ~7 s)
+# make test: the ss sizing check on the extracted cells (latch offset MC at ss ~95 CPU-s, the weakest cell's
+# column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
