@@ -16,6 +16,7 @@ foreach c {tt ss ff} {
         [dict get $r t_wl_qb_mean_ps] [dict get $r t_wl_qb_sigma_ps] [dict get $r t_wl_qb_m3s_ps] \
         [dict get $r t_latch_mean_ps] [dict get $r t_latch_sigma_ps] [dict get $r t_latch_m3s_ps]]
 }
-append t "latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir); its time includes that strobe margin.\n"
+append t "latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir, 60 fF lines), no strobe circuit, no strobe variation;\n"
+append t "with a real strobe (cells/sastrobe) sized for the weakest cell and the latch offset MC: reports/latch_vs_nsrsa.txt (make latch-compare).\n"
 obra::write_atomic $out $t
 puts -nonewline $t

@@ -432,5 +432,16 @@ foreach {sub what} {results schematic results_post extracted} {
         expr {[llength $bad] ? [join $bad "; "] : "ok"}
     }} $root $sub]
 }
+# ---- latch SA with a real strobe (issue 13 item 4): the strobe cell sastrobe sized for the weakest cell at ss ----
+t "latch SA strobed by sastrobe at ss (extracted cells, the strobe's schematic): the weakest cell's BL-BLB differential at the strobe, and 15 % of the strobe delay before it, exceed the latch's 3-sigma offset (40-sample MC); both reads decided right" {
+    lassign [run tclsh [file join $root flow latch_strobe_check.tcl] [file join $root build results_post] ss] rc out
+    if {$rc == 0 && [string trim $out] eq "ok"} {
+        set w [obra::read_results [file join $root build results_post column_strobe_weak_ss.txt]]
+        set o [obra::read_results [file join $root build results_post latchsa_offset_mc_ss.txt]]
+        puts [format "      ss: t_sae %.0f ps, dv at strobe %.1f mV, 15 %% early %.1f mV, latch 3-sigma offset %.1f mV (sigma %.1f mV)" \
+            [dict get $w t_sae_ps] [dict get $w dv_sae_mv] [dict get $w dv_marg_mv] [dict get $o off_3s_mv] [dict get $o off_sigma_mv]]
+    }
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
