@@ -322,7 +322,8 @@ $(R)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spi
 	$(BENCH) bitcell_iread $* -param wk=4 -mismatch 1 -param nmc=400 -param seed=$(SEED) -tag mc -netlist cells/bitcell/bitcell.spice -out $@
 LS_REPORT_IN := $(foreach c,$(LS_CORNERS),$(foreach d,$(B)/results $(B)/results_post,$(d)/column_strobe_weak_$(c).txt $(d)/column_strobe_ideal_$(c).txt $(d)/latchsa_offset_mc_$(c).txt)) \
   $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_strobe_mc_$(c).txt) \
-  $(foreach c,ss ss_cold,$(R)/bitcell_iread_$(c).txt $(R)/bitcell_iread_mc_$(c).txt)
+  $(foreach c,ss ss_cold,$(R)/bitcell_iread_$(c).txt $(R)/bitcell_iread_mc_$(c).txt) \
+  $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_threshold_$(c).txt)
 .PHONY: latch-strobe latch-compare
 latch-strobe: $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_weak_ss.txt ## latch SA with its real strobe at ss, extracted cells: offset MC, the weakest cell's differential (make test)
 reports/latch_vs_nsrsa.txt: $(LS_REPORT_IN) flow/latch_report.tcl

@@ -6,6 +6,7 @@
 #   build/results{,_post}/column_strobe_ideal_C.txt   the same with the ideal strobe 0.5 ns after WL
 #   build/results_post/column_strobe_mc_C.txt         40-sample MC of both amplifiers, extracted cells
 #   build/results/bitcell_iread{,_mc}_C.txt           how weak the weakest cell is (read-current MC)
+#   build/results_post/column_threshold_C.txt         the NSR-SA's extracted column threshold (for the closing remark)
 # Stops with one line on a missing or stale result (an input changed after it was written).
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
@@ -64,10 +65,11 @@ foreach {lab dir} [list schematic $pre extracted $post] {
     }
 }
 append t "   For comparison, the ideal strobe 0.5 ns after WL 50 % (as benches/column_read.cir), weakest cell, extracted:\n"
-append t [format "%-8s | %9s %11s\n" corner dv_sae t_latch(WL->Q)]
+append t [format "%-8s | %9s %11s | %s\n" corner dv_sae t_latch(WL->Q) "vs the extracted 3-sigma offset"]
 foreach c $corners {
-    set w [res [file join $post column_strobe_ideal_$c.txt]]
-    append t [format "%-8s | %7.1fmV %9.0fps\n" $c [g $w dv_sae_mv] [g $w t_latch_ps]]
+    set w [res [file join $post column_strobe_ideal_$c.txt]]; set o [res [file join $post latchsa_offset_mc_$c.txt]]
+    append t [format "%-8s | %7.1fmV %9.0fps | %s\n" $c [g $w dv_sae_mv] [g $w t_latch_ps] \
+        [expr {[g $w dv_sae_mv] > [g $o off_3s_mv] ? "above" : "BELOW: the ideal 0.5 ns strobe is too early for the weakest cell"}]]
 }
 
 # 4. comparison
@@ -85,11 +87,14 @@ foreach c $mccorners {
         $ratio [g $r t_sae_mean_ps] [g $r t_sae_sigma_ps] [g $r dv_sae_m3s_mv] [expr {int([g $r mc_nfail])}] [expr {int([g $r nsamp])}]]
 }
 append t "   Strobe variation: 3 sigma of t_sae / t_sae ="
+set vmax 0
 foreach c $mccorners {
     set r [res [file join $post column_strobe_mc_$c.txt]]
-    append t [format " %.1f %% (%s)" [expr {300.0*[g $r t_sae_sigma_ps]/[g $r t_sae_mean_ps]}] $c]
+    set v [expr {300.0*[g $r t_sae_sigma_ps]/[g $r t_sae_mean_ps]}]
+    if {$v > $vmax} { set vmax $v }
+    append t [format " %.1f %% (%s)" $v $c]
 }
-append t "; the 15 % margin holds 5 % for it and 10 % for tracking.\n"
+append t [format ";\n   the 15 %% margin holds it (at most %.1f %%) and %.1f %% for tracking.\n" $vmax [expr {15.0 - $vmax}]]
 
 # 5. cycle
 append t "\n5. Cycle time = the lead before WL + WL-to-output (m3s above). NSR-SA: reset p_rst = [format %.1f [expr {$p_rst*1e9}]] ns from the\n"
@@ -104,8 +109,29 @@ foreach c $mccorners {
     append t [format "%-8s | %7.2fns %7.2fns | %7.2fns %7.2fns | %5.2f\n" $c [expr {$ln/1000}] [expr {($ln+$tn)/1000}] [expr {$ll/1000}] [expr {($ll+$tl)/1000}] \
         [expr {($ln+$tn)/($ll+$tl)}]]
 }
-append t "\nThe paper (45 nm): NSR-SA 486 ps vs conventional SA 610 ps at 3 sigma (the NSR-SA 1.26x faster), because the\n"
-append t "conventional SA carries strobe margin for variation and tracking. Here, with that margin carried (section 3),\n"
-append t "see the ratio column of section 4: < 1 would be the paper's result, > 1 is the reverse.\n"
+set ra {}; set rc {}
+foreach c $mccorners {
+    set w [res [file join $post column_strobe_weak_$c.txt]]
+    lassign [dict get $rows $c] tn tl
+    lappend ra [expr {$tn/$tl}]
+    lappend rc [expr {(($p_rst + $p_rw)*1e12 + $tn)/([g $w t_pc_ps] + $p_pw*1e12 + $tl)}]
+}
+set ra [lsort -real $ra]; set rc [lsort -real $rc]
+append t "\nResult: with the strobe margin carried, the latch SA is still the faster: the NSR-SA's WL-to-output (mean + 3 sigma)\n"
+append t [format "is %.2f-%.2fx the latch's, its cycle %.2f-%.2fx (tt/ss/ff/ss_cold, extracted). The paper (45 nm) found the\n" \
+    [lindex $ra 0] [lindex $ra end] [lindex $rc 0] [lindex $rc end]]
+append t "reverse: NSR-SA 486 ps vs conventional SA 610 ps at 3 sigma (1.26x faster), because there the conventional SA's strobe\n"
+set th {}; set of {}; set rs {}
+foreach c $mccorners {
+    set r [res [file join $post column_strobe_mc_$c.txt]]
+    lappend rs [expr {[g $r t_latch_mean_ps] - [g $r t_sae_mean_ps]}]
+    lappend th [g [res [file join $post column_threshold_$c.txt]] thr_max_mv]
+    lappend of [g [res [file join $post latchsa_offset_mc_$c.txt]] off_3s_mv]
+}
+set th [lsort -real $th]; set of [lsort -real $of]; set rs [lsort -real $rs]
+append t "margin cost more than the NSR-SA's threshold. Here the NSR-SA needs [format %.0f-%.0f [lindex $th 0] [lindex $th end]] mV of BL discharge (column\n"
+append t "threshold, extracted, build/results_post/column_threshold_*.txt) and then regenerates slowly at ss/ss_cold inside\n"
+append t "its own timing, while the latch needs its 3-sigma offset ([format %.0f-%.0f [lindex $of 0] [lindex $of end]] mV extracted) with 15 % timing margin\n"
+append t "on its strobe, and then resolves in [format %.0f-%.0f [lindex $rs 0] [lindex $rs end]] ps (SAE to Q, MC means); the NSR-SA's 10 ns reset lead dominates its cycle.\n"
 obra::write_atomic $out $t
 puts -nonewline $t

@@ -30,6 +30,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 |---|---|
 | `cells/nsrsa/nsrsa.spice` | the NSR-SA, subckt `nsrsa BL RST RSTB QB VDD VSS` (single source) |
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
+| `cells/sastrobe/sastrobe.spice` | the latch SA's strobe timing, subckt `sastrobe WL SAE VDD VSS`: WL in (the selected word line; input inverter 0.30/0.60 µm), SAE out (rises and falls a six-inversion delay after WL: three delay inverters W 0.30 / L 0.40 µm, driver 2/4 µm for the word's 8 latches), VDD/VSS supplies; sized for the weakest cell at ss/ss_cold against the extracted latch's 3σ offset with a 15 % timing margin (`make latch-compare` → `reports/latch_vs_nsrsa.txt`, `cells/sastrobe/README.md`); no layout (schematic in the extracted runs) |
 | `cells/bitcell8t/` | 8T cell, subckt `bitcell8t BL BLB WL RBL RWL VDD VSS`: the 6T core of `cells/bitcell` (same devices) plus a decoupled read stack RBL – MR1 (gate RWL) – RN – MR2 (gate QB) – VSS, 0.40/0.13 each (gate QB: RBL discharges when the cell stores 0 on the BL side, as BL in the 6T read; 80 µA at tt, 96 % of the 6T read current); layout 2.76 × 3.77 µm (the 6T column pitch, read row below the core, RBL on metal3); `make 8t` → `reports/bitcell8t.txt` (read current, 127-cell RBL leakage, read disturb, area beside the 6T) |
 | `analysis/hand.tcl`, `analysis/hand_report.md` | hand analysis from ngspice operating points; the report is what `make hand` prints |
 | `spec/table.tcl`, `spec/check.tcl` | the brief's table as Tcl data; the checker (`row | brief | limit | tt | ss | ff | margin | PASS/FAIL`) |
