@@ -66,3 +66,32 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 NLDM tables of `cell_rise` and `rise_transition` over WL transition 20/100/300 ps (10–90 %) × QB load
 1/5/20 fF (bench `column_read_nldm`, the column_read protocol), input pins carry the `capacitance`
 measured by charge in `pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+
+## Conventional latch SA with a real strobe, against the NSR-SA (information, never a spec row)
+The latch SA (`latchsa`) is strobed by `sastrobe` (subckt `sastrobe WL SAE VDD VSS`: a six-inversion delay
+chain from WL, delay inverters W 0.30 / L 0.40 µm, mismatch in every device), not by an ideal source. Its
+delay is sized so that at ss and ss_cold the weakest cell (access and pull-down at +4σ V_T: 4.6–4.7σ below
+the mean read current) puts more than the **extracted** latch's 3σ input offset (80–97 mV over the corners;
+the schematic's is 56–60 mV: the layout adds about −30 mV of systematic offset) across BL/BLB even with the
+strobe 15 % of its delay early (its own 3σ variation, ≤ 5.2 %, plus ~10 % tracking). Binding corner: ss_cold
+(11 mV left), ss 19 mV. The ideal 0.5 ns strobe of `column_read` gives that cell only 68 mV at ss and 73 mV
+at ss_cold on the extracted column: too early. `sastrobe` has no layout: its schematic is used in the
+extracted runs.
+
+WL-to-output, mean + 3σ over 40 fixed-seed samples on the extracted cells, the column of
+`benches/column_strobe.cir` (protocol timing, extracted bitline load, worst-data leakage); cycle = the lead
+before WL + that time, with the NSR-SA's 10 ns reset and 1.3 ns RSTB-to-WL charged to it and the latch's
+bitline restore after a write (BL within 50 mV of VDD, |BL − BLB| < 5 mV) charged to the latch:
+
+| corner | NSR-SA WL→QB | latch WL→Q (strobe t_sae) | ratio NSR/latch | NSR-SA cycle | latch cycle | ratio |
+|---|---|---|---|---|---|---|
+| tt | 1073 ps | 689 ps (559 ps) | 1.56 | 12.37 ns | 3.86 ns | 3.20 |
+| ss | 1705 ps | 1103 ps (881 ps) | 1.55 | 13.01 ns | 6.15 ns | 2.12 |
+| ff | 661 ps | 460 ps (379 ps) | 1.44 | 11.96 ns | 2.47 ns | 4.84 |
+| ss_cold | 1902 ps | 956 ps (732 ps) | 1.99 | 13.20 ns | 5.61 ns | 2.35 |
+
+With the strobe margin carried, the latch SA stays faster here (the NSR-SA takes 1.44–1.99× its time), the
+reverse of the paper (NSR-SA 486 ps vs 610 ps, 1.26× faster): the NSR-SA needs 74–106 mV of discharge
+(extracted column threshold) and regenerates slowly at the slow corners, while the latch resolves in
+66–179 ps once strobed. Typed from `reports/latch_vs_nsrsa.txt` (`make latch-compare`), which holds the
+offsets, the sizing at every corner and the sigmas.
