@@ -20,10 +20,10 @@ even if the strobe comes **15 % of its delay early**:
   (`benches/column_strobe.cir`, `bitcell_wk`); its read current is 4.6–4.7σ below the mean of a 400-sample
   read-current MC at ss/ss_cold (`benches/bitcell_iread.cir`), about one cell in 500 000;
 - 3σ offset: |mean| + 3σ of a 40-sample MC of the latch alone (`benches/latchsa_offset.cir`); the extracted
-  latch has a systematic offset of about −30 mV (see below), so its 3σ offset (81–97 mV) sets the strobe,
+  latch has a systematic offset of about −30 mV (see below), so its 3σ offset (80–97 mV) sets the strobe,
   not the schematic's (55–60 mV);
-- 15 % timing margin: the strobe's own variation (3σ of t_sae in the column MC: 4–5 % of t_sae) plus
-  10 % for tracking error between a logic delay chain and the bitcell discharge that the corners do not
+- 15 % timing margin: the strobe's own variation (3σ of t_sae in the column MC: 3.9–5.2 % of t_sae) plus
+  ~10 % for tracking error between a logic delay chain and the bitcell discharge that the corners do not
   cover (local supply droop, temperature gradient between strobe and array);
 - the column: the extracted bitline load (`bitcell_blcap`), 127 leaking cells of the worst data for each
   read, the NSR-SA and write driver on the line, the protocol of `obra::protocol`.
