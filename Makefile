@@ -384,3 +384,7 @@ latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real stro
 # make test: the ss sizing check on the extracted cells (latch offset MC at ss ~95 CPU-s, the weakest cell's
 # column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
+
+# the planted faults read what make test's build step makes (the latch strobe, the Liberty characterisation,
+# the extra-corner and extracted results): `make faults` / `make` (main job) build the same first
+faults: $(TEST_TARGETS)
