@@ -31,7 +31,8 @@ set pos {}
 foreach a $argv { if {$a eq "-report"} { set report 1 } else { lappend pos $a } }
 set libdir  [file normalize [expr {[llength $pos] > 0 ? [lindex $pos 0] : [file join $root views lib]}]]
 set resdir  [file normalize [expr {[llength $pos] > 1 ? [lindex $pos 1] : [file join $root build results_post]}]]
-set work [file join $root build tests lib_check]
+# a folder of its own per run: the planted faults call this script side by side
+set work [file join $root build tests lib_check_[pid]]
 file delete -force $work; file mkdir $work
 set bad {}
 foreach tool {sta yosys} { if {[auto_execok tool] eq "" && [auto_execok $tool] eq ""} { lappend bad "$tool not on PATH" } }
