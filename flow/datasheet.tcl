@@ -13,6 +13,8 @@ append t "\n## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, s
 append t "\n## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)\n\n```\n[slurp [file join $root reports threshold.txt]]\n\n[slurp [file join $root reports threshold_post.txt]]\n```\n"
 append t "\n## Threshold Monte Carlo (500 samples per corner)\n\n```\n[slurp [file join $root reports nsrsa_mc500.txt]]\n```\n"
 append t "\n## Access time, NSR-SA vs latch SA (information)\n\n```\n[slurp [file join $root reports access_3sigma.txt]]\n```\n"
+append t "\n## NSR-SA vs latch SA with its real strobe (information; reports/latch_vs_nsrsa.txt)\n\n```\n[slurp [file join $root reports latch_vs_nsrsa.txt]]\n```\n"
+append t "\n## 8T read-port column (reports/column8t.txt)\n\n```\n[slurp [file join $root reports column8t.txt]]\n```\n"
 append t "\n## Layout\n\n```\n[slurp [file join $root reports areas.txt]]\n[slurp [file join $root reports drc.txt]]\n[slurp [file join $root reports lvs.txt]]\n```\n"
 obra::write_atomic [file join $root views datasheet.md] $t
 puts "views/datasheet.md written"

@@ -107,13 +107,13 @@ bitline restore after a write (BL within 50 mV of VDD, |BL − BLB| < 5 mV) char
 
 | corner | NSR-SA WL→QB | latch WL→Q (strobe t_sae) | ratio NSR/latch | NSR-SA cycle | latch cycle | ratio |
 |---|---|---|---|---|---|---|
-| tt | 1073 ps | 689 ps (559 ps) | 1.56 | 12.37 ns | 3.86 ns | 3.20 |
-| ss | 1705 ps | 1103 ps (881 ps) | 1.55 | 13.01 ns | 6.15 ns | 2.12 |
-| ff | 661 ps | 460 ps (379 ps) | 1.44 | 11.96 ns | 2.47 ns | 4.84 |
-| ss_cold | 1902 ps | 956 ps (732 ps) | 1.99 | 13.20 ns | 5.61 ns | 2.35 |
+| tt | 1082 ps | 689 ps (559 ps) | 1.57 | 12.38 ns | 3.86 ns | 3.21 |
+| ss | 1713 ps | 1103 ps (881 ps) | 1.55 | 13.01 ns | 6.11 ns | 2.13 |
+| ff | 669 ps | 460 ps (379 ps) | 1.45 | 11.97 ns | 2.47 ns | 4.84 |
+| ss_cold | 1885 ps | 956 ps (732 ps) | 1.97 | 13.19 ns | 5.58 ns | 2.36 |
 
-With the strobe margin carried, the latch SA stays faster here (the NSR-SA takes 1.44–1.99× its time), the
-reverse of the paper (NSR-SA 486 ps vs 610 ps, 1.26× faster): the NSR-SA needs 74–106 mV of discharge
+With the strobe margin carried, the latch SA stays faster here (the NSR-SA takes 1.45–1.97× its time), the
+reverse of the paper (NSR-SA 486 ps vs 610 ps, 1.26× faster): the NSR-SA needs 75–105 mV of discharge
 (extracted column threshold) and regenerates slowly at the slow corners, while the latch resolves in
 66–179 ps once strobed. Typed from `reports/latch_vs_nsrsa.txt` (`make latch-compare`), which holds the
 offsets, the sizing at every corner and the sigmas.
