@@ -7,11 +7,7 @@
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name lib_protocol_check
-set dir [file join $obra::root build faults $name]
-file delete -force $dir; file mkdir $dir
-set libs [glob -nocomplain [file join $obra::root views lib *.lib]]
-if {![llength $libs]} { obra::fault_setup_error $name "no views/lib/*.lib (run: tclsh flow/liberty.tcl)" }
-foreach f $libs { file copy $f $dir }
+set dir [obra::fault_lib_copy $name]
 set lib [file join $dir array16_tt.lib]
 set t [obra::read_file $lib]
 set re {(\n    pin \(RSTB\) \{.*?related_pin : "WL0" ;\s*timing_type : setup_rising ;\s*rise_constraint \(scalar\) \{ values \(")([-0-9.]+)(")}

@@ -6,11 +6,7 @@
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name lib_table_entry
-set dir [file join $obra::root build faults $name]
-file delete -force $dir; file mkdir $dir
-set libs [glob -nocomplain [file join $obra::root views lib *.lib]]
-if {![llength $libs]} { obra::fault_setup_error $name "no views/lib/*.lib (run: tclsh flow/liberty.tcl)" }
-foreach f $libs { file copy $f $dir }
+set dir [obra::fault_lib_copy $name]
 set lib [file join $dir array16_ss.lib]
 set t [obra::read_file $lib]
 # the first cell_rise table after 'related_pin : "WL0"': its second row, second value

@@ -93,6 +93,18 @@ proc obra::fault_edit {name src re sub want {all 0}} {
     return $out
 }
 
+# A copy of every committed Liberty view in build/faults/NAME/ (a fault then edits one of them);
+# returns the folder.
+proc obra::fault_lib_copy {name} {
+    variable root
+    set dir [file join $root build faults $name]
+    file delete -force $dir; file mkdir $dir
+    set libs [glob -nocomplain [file join $root views lib *.lib]]
+    if {![llength $libs]} { obra::fault_setup_error $name "no views/lib/*.lib (run: tclsh flow/liberty.tcl)" }
+    foreach f $libs { file copy $f $dir }
+    return $dir
+}
+
 proc obra::fault_run {name args} {
     variable root
     set rc [catch {exec tclsh {*}$args 2>@1} out opts]

@@ -282,13 +282,15 @@ t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE
     lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
-t "Liberty writer stops with one line and writes nothing when a result is missing" {
-    set res [file join $tmp lib_res]; set out [file join $tmp lib_out]
-    file delete -force $res $out; file mkdir $res
-    foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
-    file delete [file join $res nsrsa_power_ss.txt]
-    lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
-    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *nsrsa_power_ss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
+foreach miss {nsrsa_power_ss column_leak_ss} {
+    t "Liberty writer stops with one line and writes nothing when a result is missing ($miss)" [list apply {{root tmp miss} {
+        set res [file join $tmp lib_res_$miss]; set out [file join $tmp lib_out_$miss]
+        file delete -force $res $out; file mkdir $res
+        foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
+        file delete [file join $res $miss.txt]
+        lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
+        expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *$miss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
+    }} $root $tmp $miss]
 }
 t "xschem symbols netlist their pins in subckt order" {
     if {[auto_execok xschem] eq ""} { return "xschem not on PATH" }
@@ -437,14 +439,6 @@ t "Liberty protocol checks in a tiny top (OpenSTA report_checks, every corner): 
     lassign [run tclsh [file join $root tests lib_check.tcl] -report] rc out
     puts [join [lsearch -all -inline [split $out \n] "* tiny top: *"] \n]
     expr {$rc == 0 && [lindex [split [string trim $out] \n] end] eq "ok" ? "ok" : $out}
-}
-t "Liberty writer stops with one line and writes nothing when a characterisation result is missing (column_leak_ss)" {
-    set res [file join $tmp lib_res2]; set out [file join $tmp lib_out2]
-    file delete -force $res $out; file mkdir $res
-    foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
-    file delete [file join $res column_leak_ss.txt]
-    lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
-    expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *column_leak_ss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
 }
 # ---- 8T column (issue 14, item 3): the nsrsa on RBL; its spec rows 8t_* are held above (tt/ss/ff,
 # pre and post, the MC at tt); make 8t-col holds them at the extra corners (the extra-corner check
