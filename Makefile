@@ -33,6 +33,8 @@ all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs
 	-$(MAKE) --no-print-directory xcorners
 	-$(TCLSH) flow/threshold_report.tcl $(R) reports/threshold.txt "$(CORNERS) $(XCORNERS)"
 	-$(TCLSH) flow/threshold_report.tcl $(B)/results_post reports/threshold_post.txt "$(CORNERS) $(XCORNERS)"
+	-cp $(B)/spec_post.txt reports/spec_pre_post.txt
+	-cp $(B)/spec_xcorners.txt reports/spec_xcorners.txt
 	$(TCLSH) flow/summary.tcl
 
 help: ## list the targets
@@ -211,7 +213,7 @@ array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 post: pex $(BLCAPS) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -out $(B)/spec_post.txt
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -title "pre / post-layout" -out $(B)/spec_post.txt
 
 post-sim: pex $(BLCAPS) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
 	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim

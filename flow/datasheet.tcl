@@ -16,5 +16,6 @@ append t "\n## Access time, NSR-SA vs latch SA (information)\n\n```\n[slurp [fil
 append t "\n## NSR-SA vs latch SA with its real strobe (information; reports/latch_vs_nsrsa.txt)\n\n```\n[slurp [file join $root reports latch_vs_nsrsa.txt]]\n```\n"
 append t "\n## 8T read-port column (reports/column8t.txt)\n\n```\n[slurp [file join $root reports column8t.txt]]\n```\n"
 append t "\n## Layout\n\n```\n[slurp [file join $root reports areas.txt]]\n[slurp [file join $root reports drc.txt]]\n[slurp [file join $root reports lvs.txt]]\n```\n"
-obra::write_atomic [file join $root views datasheet.md] $t
+# no machine path in the committed datasheet: paths under the project print relative to it
+obra::write_atomic [file join $root views datasheet.md] [string map [list "$root/" ""] $t]
 puts "views/datasheet.md written"

@@ -31,5 +31,6 @@ foreach r {drc.txt lvs.txt areas.txt access_3sigma.txt threshold.txt threshold_p
 set ff [file join $root build faults.txt]
 if {[file exists $ff]} { set h [open $ff]; append t "\nplanted faults:\n" [read $h]; close $h } \
 else { append t "\nplanted faults: not run (make faults)\n" }
-obra::write_atomic [file join $root reports summary.txt] $t
+# no machine path in a committed report: paths under the project print relative to it
+obra::write_atomic [file join $root reports summary.txt] [string map [list "$root/" ""] $t]
 puts -nonewline $t

@@ -18,26 +18,35 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
 ## Timing rules
-- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench). QB is a small
-  inverter (M5/M8); after extraction at ss it adds about 37 ps per fF (Liberty `array16_ss.lib`, WL
-  transition 100 ps: 1604 / 1779 / 2336 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to
-  about 11 fF of load; buffer QB for more.
+- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench, WL edge 50 ps).
+  QB is a small inverter (M5/M8); after extraction at ss it adds about 43 ps per fF (Liberty
+  `array16_ss.lib` from `column_char` on the extracted 148 fF bitline, WL transition 100 ps:
+  1653 / 1845 / 2469 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to about 9 fF of load;
+  buffer QB for more.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
-- RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold;
-  BL may start discharging from 1 ns after RSTB rises (bench `nsrsa_threshold`).
-- Keep the precharge on until just before WL (column: RSTB 1.3 ns before WL, PCB off 0.1 ns before WL),
-  so the step lands while BL is held. With BL already floating the step lifts BL as well, and the read
-  needs more discharge: the information bench `nsrsa_threshold_floating` (BL floating, cell current as a
-  pulse) gives 132/140/139 mV (tt/ss/ff, schematic, reset 3.2 ns) with the precharge off before release,
-  against 108/99/121 mV with it held and reset 5.5 ns (121/131/131 mV after extraction: over the
-  120 mV limit; open, see `reports/nsrsa_threshold_floating*.txt`).
-- After a write (full BL swing) keep reset asserted for t_RST ≥ 3 ns (≥ 3.5 ns at ss/1.08 V/−40 °C, where
-  the extracted read-after-write threshold is 126 mV at 3 ns and 109 mV at 3.5 ns) after BL is back at VDD, so node A
-  re-settles to the inverter's trip point (C1 kicks A by ~1 V). The spec row `threshold_write`
-  (bench `nsrsa_wthreshold`) holds the threshold of a read after a write at t_RST = 3 ns at every corner;
-  with less reset at ss the stored offset is wrong and the read needs a larger discharge
-  (`tclsh flow/bench.tcl nsrsa_wthreshold ss -param trst=1.5n` shows it). The column benches (`column_read`, `array_pattern`) hold reset 5.5 ns from the precharge start:
-  at ss the precharge needs ~2.2 ns to bring BL back from 0 V, then t_RST = 3 ns follows.
+- The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
+  written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
+  held `p_rst` = 10 ns from the precharge start (BL restored from 0 V after a write in ~2 ns, then node A
+  re-settles: at ss_cold, −40 °C, inverter 1 sits in weak inversion and tau = (C1 + C_A)/gm ≈ 0.9 ns, so
+  2 mV of residue takes ~8 ns; with 6 ns the read after a write needed 168 mV at ss_cold); RSTB rises;
+  WL rises `p_rw` = 1.3 ns later; the precharge turns off `p_pw` = 0.1 ns before WL; QB must pass VDD/2
+  within `p_acc` = 2 ns of WL 50 %. The WL-to-QB bench (`column_read`, Liberty tables) and the array
+  pattern keep their 5.5 ns reset: the shorter reset is the harder case for a full-swing read.
+- The 10 ns reset sets the cycle: about 10 + 1.3 + 2 ns per read (13.3 ns); the slow-cold corner
+  (ss, 1.08 V, −40 °C) is what sets it.
+- RSTB rising launches an internal delayed step (two inverters, then CK) that sets the threshold; it
+  must land while the precharge still holds BL (row `step_margin`: precharge-off minus node D at VDD/2,
+  nominal and the minimum over the 40-sample MC). Landing on a floating bitline it lifts BL as well and
+  the read needs ~30 mV more discharge.
+- The threshold rows are the column read (`benches/column_threshold.cir`): BL floating behind the real
+  precharge, the lumped load of the other 126 cells from the extracted tile (`flow/tile_blcap.tcl`:
+  wiring per cell on an inner bitline, plus the access device from the model: about 97 fF), a read after
+  a full-swing write and a read after a read of the opposite data, a flip counted only inside the access
+  window. The amplifier alone with BL driven (`nsrsa_threshold`) is characterisation, printed beside it.
+- Neighbouring bitline: BLB runs on metal3 (bitcell, precharge, write driver) and BL on metal2 beside
+  the cell's VSS, so BL of column c no longer runs beside BLB of column c-1 (0.044 fF per cell in the
+  extracted tile, was 0.50 fF: 63 fF over 126 cells, with which a neighbour read of 1 flipped a read of 1).
+  The no-flip rows apply the neighbour falling full rail through the extracted coupling.
 
 ## What changed from the 45 nm original, and why
 | item | 45 nm paper | here | why |
@@ -45,8 +54,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | supply | ~1 V low-power 45 nm | 1.2 V ± 10 % | SG13G2 low-voltage devices are 1.2 V devices |
 | threshold mechanism | reset X/Y voltages (inverter ratios) set VGS(M7) | a delayed charge step through CK onto the C1 node, V_thr = VDD·CK/C1 | each inverter has gm·ro ≈ 25–35 here, so A + A² ≈ 700–1200 and ratio-set reset voltages move the threshold by < 1 mV; the step sets 60–120 mV by a capacitor ratio (analysis/hand_report.md) |
 | gm·ro | higher-gain, multi-Vt choices | single lv device flavour, gm·ro ≈ 25–35 | SG13G2 offers one low-voltage Vt; no multi-Vt devices |
-| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 15, CK = 1, C2 = 2, 6 dummies) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold |
-| reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.5 µm device dominates injection, so the polarity that opposes regeneration is kept |
+| storage capacitors | MOS/metal caps, a few fF | MiM `cap_cmim` unit cells 1.16 × 1.16 µm (C1 = 17, CK = 1, C2 = 1, 2 dummies; C2 is one 1.64 × 2.92 µm MiM, 7.3 fF) | MiM is linear and well matched (1 %/√µm²); the minimum MiM (MIM.f 1.30 µm²) sets the unit, the ratio sets the threshold; C2 as large as its place allows, so X drives B fast enough at ss_cold |
+| reset switches | PMOS on inverter 1, NMOS on inverter 2 | same polarity, each with a 0.15 µm partner of the other type | at ss/1.08 V a lone minimum switch passing ~0.5 V under body effect is in subthreshold and A did not re-settle after a write; the 0.3 µm PMOS (0.5 µm NMOS on inverter 2) dominates injection, so the polarity that opposes regeneration is kept |
 | inverters | sized for speed at low power | inverter 1 (M1/M2 0.3/0.6 µm, L 0.25) twice inverter 2 | reset settling after a write: tau ≥ (C1+C_A)/gm ≈ 0.6 ns at ss; at equal sizes the post-layout WL-to-QB at ss was 2.8 ns |
 | area | 19 µm² | see layout table | MiM unit pitch (1.76 µm with MIM.b) across two bitcell columns |
 | reset power | 19 µW | see table (≤ 40 µW) | two self-biased inverters at 1.32 V, ff |
@@ -54,30 +63,95 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 
 ## Liberty views (`views/lib/`, per corner tt/ss/ff)
 `array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
-(post-layout) results in `build/results_post`: the read arcs WL<i> → QB<i> (and the NSR-SA's BL → QB) are
-NLDM tables of `cell_rise` and `rise_transition` over WL transition 20/100/300 ps (10–90 %) × QB load
-1/5/20 fF (bench `column_read_nldm`, the column_read protocol), input pins carry the `capacitance`
-measured by charge in `pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+(post-layout) results in `build/results_post`; input pins carry the `capacitance` measured by charge in
+`pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+- **Arcs (array16)**, NLDM over input transition 20/100/300 ps (10–90 %) × load 1/5/20 fF, each with its
+  output transition, from `benches/column_char.cir` (one column at the extracted 128-cell bitline load,
+  `bitcell_blcap`, under `obra::protocol`): WL*i* → QB*j* rise (read of a 0) for **all 256 pairs with one
+  representative table**: the tile's extraction is C-only, so a cell's row and column change neither its
+  word-line waveform nor its bitline; the only position-dependent figure is the bitline capacitance, and the
+  bench takes an inner column's (neighbours on both sides) over the full bitline, the slowest position
+  (`tests/lib_check.tcl` holds the table no faster than the 60 fF `column_read_nldm` at every grid point).
+  RSTB → QB fall (QB returns low at the next reset: RSTB drives the delay stage D1 that turns M9 on);
+  SAE → Q rise (latch strobe, read of a 1); PCB → Q fall (Q returns low when the precharge restores BLB
+  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`).
+- **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
+  PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
+  the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
+  `min_pulse_width_low` on RSTB. OpenSTA (3.1) reports the setup/hold checks in `report_checks` when the
+  SDC declares the related pins (WL*i*, RST) as clocks and times RSTB/PCB against them; it does not report
+  the Liberty pulse widths (they are for tools that do). `max_transition` on outputs is the largest output
+  transition in the pin's tables.
+- **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
+  mid-rail, the larger, also `cell_leakage_power`; released and settled) from `benches/column_leak.cir`
+  (each leaf cell on its own supply, scaled by the tile's instances); `internal_power` on each WL*i* rise: the
+  energy above the reset-state static power of one word read (`!WE`, 16 column read cycles + 8 latch strobes)
+  and one word write (`WE`), integrated from the supply current over the cycle in `column_char`.
+  `max_transition` 300 ps on the inputs / `max_capacitance` 20 fF on the outputs: the largest point characterised.
+
+## Conventional latch SA with a real strobe, against the NSR-SA (information, never a spec row)
+The latch SA (`latchsa`) is strobed by `sastrobe` (subckt `sastrobe WL SAE VDD VSS`: a six-inversion delay
+chain from WL, delay inverters W 0.30 / L 0.40 µm, mismatch in every device), not by an ideal source. Its
+delay is sized so that at ss and ss_cold the weakest cell (access and pull-down at +4σ V_T: 4.6–4.7σ below
+the mean read current) puts more than the **extracted** latch's 3σ input offset (80–97 mV over the corners;
+the schematic's is 56–60 mV: the layout adds about −30 mV of systematic offset) across BL/BLB even with the
+strobe 15 % of its delay early (its own 3σ variation, ≤ 5.2 %, plus ~10 % tracking). Binding corner: ss_cold
+(11 mV left), ss 19 mV. The ideal 0.5 ns strobe of `column_read` gives that cell only 68 mV at ss and 73 mV
+at ss_cold on the extracted column: too early. `sastrobe` has no layout: its schematic is used in the
+extracted runs.
+
+WL-to-output, mean + 3σ over 40 fixed-seed samples on the extracted cells, the column of
+`benches/column_strobe.cir` (protocol timing, extracted bitline load, worst-data leakage); cycle = the lead
+before WL + that time, with the NSR-SA's 10 ns reset and 1.3 ns RSTB-to-WL charged to it and the latch's
+bitline restore after a write (BL within 50 mV of VDD, |BL − BLB| < 5 mV) charged to the latch:
+
+| corner | NSR-SA WL→QB | latch WL→Q (strobe t_sae) | ratio NSR/latch | NSR-SA cycle | latch cycle | ratio |
+|---|---|---|---|---|---|---|
+| tt | 1082 ps | 689 ps (559 ps) | 1.57 | 12.38 ns | 3.86 ns | 3.21 |
+| ss | 1713 ps | 1103 ps (881 ps) | 1.55 | 13.01 ns | 6.11 ns | 2.13 |
+| ff | 669 ps | 460 ps (379 ps) | 1.45 | 11.97 ns | 2.47 ns | 4.84 |
+| ss_cold | 1885 ps | 956 ps (732 ps) | 1.97 | 13.19 ns | 5.58 ns | 2.36 |
+
+With the strobe margin carried, the latch SA stays faster here (the NSR-SA takes 1.45–1.97× its time), the
+reverse of the paper (NSR-SA 486 ps vs 610 ps, 1.26× faster): the NSR-SA needs 75–105 mV of discharge
+(extracted column threshold) and regenerates slowly at the slow corners, while the latch resolves in
+66–179 ps once strobed. Typed from `reports/latch_vs_nsrsa.txt` (`make latch-compare`), which holds the
+offsets, the sizing at every corner and the sigmas.
 
 ## Specification table (schematic / extracted)
 
 ```
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
 -----------------------------------------------------------------------------------------------------------------------------------------------------------------------
-supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V     | 60..120 mV    | 80.51 / 85.79       |                     |                     | 20.51 mV   | PASS
-supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V     | 60..120 mV    | 98.78 / 104.2       |                     |                     | 15.76 mV   | PASS
-threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.6 / 94.68        | 79.93 / 83.74       | 100.5 / 106.6       | 13.41 mV   | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.21       | 86.04 / 107.3       | 100.5 / 106.5       | 12.68 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.918 / 0.6553      | 0.8242 / 0.6055     | 1.034 / 0.7367      | 13.97 mV   | PASS
-threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..120 mV    | 89.72 / 87.57       |                     |                     | 27.57 mV   | PASS
+supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 100.3 / 86.96       |                     |                     | 19.69 mV   | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.95 / 86.72       | 97.24 / 89.97       | 99.55 / 75.42       | 15.42 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.95 / 86.72       | 97.24 / 89.75       | 99.55 / 75.42       | 15.42 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.6733 / 1.055      | 1.19 / 1.512        | 0.6743 / 0.7697     | 13.49 mV   | PASS
+threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.6 / 535.4       | 613.8 / 99.96       | 927.6 / 747         | 99.96 ps   | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.8 / 508.4       | 589 / 47.94         | 915.6 / 730.5       | 47.94 ps   | PASS
+noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 529.4 / 907.6       | 926.1 / 1508        | 329.2 / 555.5       | 491.9 ps   | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 73.13 / 71.75       | 81.47 / 75.64       | 73.03 / 55.65       | 50.65 mV   | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 71.25 / 70.18       | 78.85 / 72.57       | 71.52 / 54.35       | 49.35 mV   | PASS
+polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.691 / 4.98        | 7.129 / 4.785       | 11.23 / 6.543       | 4.785 mV   | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 622.3 / 919.2       | 1083 / 1431         | 388 / 577.8         | 569.3 ps   | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2 / 13.17        | 5.699 / 5.693       | 33 / 32.87          | 7.004 uW   | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 146.6 / 146.6       |                     |                     | 3.389 um2  | PASS
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.8 / 257.2       |                     |                     | 105.8 mV   | PASS
-spec check (pre / post-layout, stage all, results /work/main/build/results | /work/main/build/results_post): 13 rows PASS, 0 rows FAIL
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.21 / 89.91       | 98.95 / 95.14       | 101 / 77.51         | 17.51 mV   | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.03 / 89.68       | 98.58 / 94.99       | 100.7 / 77.18       | 17.18 mV   | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8717 / 1.244      |                     |                     | 13.76 mV   | PASS
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.8 / 535.8       | 614.1 / 100.6       | 927.7 / 747.2       | 100.6 ps   | PASS
+8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.19 / 85.25       | 94.63 / 85.56       | 96.39 / 73.05       | 68.05 mV   | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870           | 1010 / 1363         | 361.5 / 546.3       | 637 ps     | PASS
+spec check (pre / post-layout, stage all, results build/results | build/results_post): 26 rows PASS, 0 rows FAIL, 0 rows NOT MET (on the list)
+figures not yet met (notmet.tcl: 0 entries; * in the table = listed):
+    (none)
 ```
 
 ## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows
@@ -85,47 +159,75 @@ spec check (pre / post-layout, stage all, results /work/main/build/results | /wo
 ```
 row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
 ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
-threshold          | BL discharge that flips the output 60-120 mV         | 60..120 mV    | 89.41 / 94.58       | 89.7 / 94.68        | 80.33 / 87.54       | 102.6 / 109         | 10.96 mV   | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 89.55 / 95.41       | 89.75 / 95.21       | 85.84 / 109.5       | 102.6 / 109.3       | 10.53 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.9468 / 0.6589     | 0.9194 / 0.6494     | 0.8886 / 0.6915     | 1.028 / 0.8185      | 13.97 mV   | PASS
-threshold_mc_undef | (same row) every MC sample flips within the 300 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-noflip             | no flip with 0 mV discharge plus trnoise sized from  | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.26 / 86.49       | 94.62 / 86.72       | 108.5 / 104.9       | 101.5 / 80.19       | 11.47 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.26 / 86.49       | 94.62 / 86.72       | 107.8 / 102.7       | 101.5 / 80.19       | 12.17 mV   | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.6605 / 0.9837     | 0.7014 / 0.9878     | 2.643 / 3.807       | 0.6496 / 0.7412     | 11.19 mV   | PASS
+threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831 / 545.2         | 814.8 / 519.8       | 770.5 / 410.1       | 816.8 / 536         | 410.1 ps   | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 817 / 519.6         | 798.8 / 490.6       | 751.5 / 369.6       | 803.8 / 511.8       | 369.6 ps   | PASS
+noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff t | <= 2000 ps    | 498.6 / 859.1       | 566 / 965.7         | 985.9 / 1663        | 376.4 / 628.8       | 336.6 ps   | PASS
-reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        | 2.063 / 2.062       | 36.71 / 36.6        | 3.285 uW   | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 72.51 / 71.5        | 73.76 / 71.65       | 93.42 / 91.27       | 73.28 / 58.96       | 53.96 mV   | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 70.62 / 69.92       | 72.25 / 70.07       | 86.64 / 88.43       | 71.39 / 57.5        | 52.5 mV    | PASS
+polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.301 / 4.785       | 9.082 / 5.371       | 7.129 / 5.371       | 12.6 / 9.277        | 4.785 mV   | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.3 / 880.1       | 664 / 965.1         | 1174 / 1582         | 448 / 647.1         | 418.1 ps   | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        | 2.063 / 2.062       | 36.71 / 36.59       | 3.287 uW   | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.6 / 233         | 279.3 / 280.6       |                     |                     | 81.6 mV    | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 9 rows PASS, 0 rows FAIL
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.52 / 89.92       | 95.91 / 89.67       | 110.1 / 109.5       | 102.9 / 82.72       | 9.939 mV   | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.28 / 89.64       | 95.5 / 89.25        | 112 / 113.2         | 102.4 / 82.41       | 6.753 mV   | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8839 / 1.218      | 0.9119 / 1.325      |                     |                     | 13.68 mV   | PASS
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.6       | 815 / 520.2         | 770.8 / 410.6       | 816.9 / 536.2       | 410.6 ps   | PASS
+8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.27 / 85.03       | 91.72 / 85.11       | 109.4 / 107.5       | 95.35 / 75.85       | 70.85 mV   | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.7 / 834         | 615.1 / 911         | 1102 / 1515         | 415.6 / 610.5       | 485 ps     | PASS
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 22 rows PASS, 0 rows FAIL, 0 rows NOT MET (on the list)
+figures not yet met (notmet.tcl: 0 entries; * in the table = listed):
+    (none)
 ```
 
-## Threshold with the bitline floating, as in the column (information; schematic, then extracted)
+## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)
 
 ```
-# NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,
-# after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
-# step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
-corner      driven (mV)    floating (mV)    ratio  step (ps)
-tt                 89.6            108.0     1.21        374
-ss                 79.9             98.6     1.23        636
-ff                100.5            120.5     1.20        244
+# NSR-SA threshold: column read (spec rows; BL floating, extracted CBL, flip within p_acc of WL) vs the
+# amplifier alone, BL driven (characterisation). step margin: precharge-off start minus the offset step
+# landing (node D at VDD/2). WL->QB: the column's real read of a 0 (cycle B). Results: build/results
+corner      CBL fF  after write   after read   driven      step ps  WL->QB ps    ratio
+tt           146.7         93.9         93.9     79.3          825        622     1.18
+ss           148.4         97.2         97.2     71.0          614       1083     1.37
+ff           145.4         99.6         99.6     88.8          928        388     1.12
+fs           146.4         93.3         93.3     79.0          831        587     1.18
+sf           147.1         94.6         94.6     79.6          815        664     1.19
+ss_cold      147.8        107.8        108.5     71.8          770       1174     1.51
+ff_hot       145.8        101.5        101.5     90.2          817        448     1.13
+tt, CBL x 0.7 = 102.7 fF: after write 96.6 mV, after read 96.6 mV (information)
+tt, CBL x 1.3 = 190.8 fF: after write 92.5 mV, after read 92.5 mV (information)
 
-# NSR-SA threshold, BL floating (column protocol: precharge held 1.2 ns past release, read 1.3 ns after,
-# after a write, reset 5.5 ns from the precharge start) vs BL driven (spec row threshold). Information only; see README.
-# step: offset step (node D at VDD/2) after RSTB, ps; the column's precharge ends 1200 ps after RSTB.
-corner      driven (mV)    floating (mV)    ratio  step (ps)
-tt                 94.7            121.3     1.28        643
-ss                 83.7            130.5     1.56       1095
-ff                106.6            130.8     1.23        417
+# NSR-SA threshold: column read (spec rows; BL floating, extracted CBL, flip within p_acc of WL) vs the
+# amplifier alone, BL driven (characterisation). step margin: precharge-off start minus the offset step
+# landing (node D at VDD/2). WL->QB: the column's real read of a 0 (cycle B). Results: build/results_post
+corner      CBL fF  after write   after read   driven      step ps  WL->QB ps    ratio
+tt           146.7         86.7         86.7     51.3          535        919     1.69
+ss           148.4         89.8         90.0     47.1          100       1431     1.91
+ff           145.4         75.4         75.4     55.0          747        578     1.37
+fs           146.4         86.5         86.5     51.2          545        880     1.69
+sf           147.1         86.7         86.7     51.6          520        965     1.68
+ss_cold      147.8        102.7        104.9     49.3          410       1582     2.13
+ff_hot       145.8         80.2         80.2     56.9          536        647     1.41
+tt, CBL x 0.7 = 102.7 fF: after write 89.2 mV, after read 89.2 mV (information)
+tt, CBL x 1.3 = 190.8 fF: after write 85.2 mV, after read 85.2 mV (information)
 ```
 
 ## Threshold Monte Carlo (500 samples per corner)
 
 ```
-# NSR-SA flip threshold, Monte Carlo (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic
-# chunks of fixed seeds (seed = chunk number), merged; threshold 1000 mV = no flip within 300 mV
+# NSR-SA flip threshold as the column reads (benches/column_threshold.cir, read after a write), Monte Carlo
+# (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic; chunks of fixed seeds (seed = chunk number),
+# merged; threshold 1000 mV = no flip within 400 mV
 corner  nsamp seeds         mean_mV   sigma_mV     min_mV     max_mV   undef
-tt        500 1..10           89.55      0.777      87.26      92.33       0
-ss        500 1..10           79.96      0.697      77.89      82.47       0
-ff        500 1..10          100.56      0.869      98.02     103.54       0
+tt        500 1..10           94.00      0.817      91.86      96.36       0
+ss        500 1..10           97.43      1.340      94.06     102.11       0
+ff        500 1..10           99.77      0.783      97.96     101.97       0
 ```
 
 ## Access time, NSR-SA vs latch SA (information)
@@ -133,10 +235,144 @@ ff        500 1..10          100.56      0.869      98.02     103.54       0
 ```
 # WL-to-output access time, mean + 3 sigma over column_read Monte Carlo (information only)
 corner  nsamp  seed |   nsrsa_mean  nsrsa_sigma     nsrsa_3s |   latch_mean  latch_sigma     latch_3s
-tt         40     1 |        530 ps       11.9 ps        566 ps |        553 ps        1.3 ps        557 ps
-ss         40     1 |        927 ps       25.0 ps       1002 ps |        597 ps        3.1 ps        606 ps
-ff         40     1 |        330 ps        6.2 ps        348 ps |        531 ps        0.9 ps        534 ps
-latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir); its time includes that strobe margin.
+tt         40     1 |        522 ps       16.6 ps        572 ps |        554 ps        1.3 ps        558 ps
+ss         40     1 |        903 ps       34.8 ps       1007 ps |        597 ps        2.7 ps        605 ps
+ff         40     1 |        325 ps        8.6 ps        351 ps |        531 ps        1.0 ps        534 ps
+latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir, 60 fF lines), no strobe circuit, no strobe variation;
+with a real strobe (cells/sastrobe) sized for the weakest cell and the latch offset MC: reports/latch_vs_nsrsa.txt (make latch-compare).
+```
+
+## NSR-SA vs latch SA with its real strobe (information; reports/latch_vs_nsrsa.txt)
+
+```
+# NSR-SA vs conventional latch SA with a real strobe (information only, never a spec row)
+# made by: make latch-compare (flow/latch_report.tcl); 40-sample MC, seed 1; extracted = the cells' own
+# extractions (nsrsa, bitcell, precharge, wdrv, latchsa); the strobe cell sastrobe has NO layout: its
+# schematic is used in the extracted runs too. Column: benches/column_strobe.cir (protocol timing, the
+# extracted bitline load, 127 leaking cells of the worst data for each read).
+
+1. Latch SA input-referred offset (benches/latchsa_offset.cir, 40 samples, mV; 3s = |mean| + 3 sigma)
+corner   | sch_mean  sch_sig   sch_3s | ext_mean  ext_sig   ext_3s
+tt       |      0.8     19.1     58.1 |    -35.1     20.2     95.7
+ss       |      1.5     18.3     56.3 |    -29.7     19.4     87.9
+ff       |      0.5     19.4     58.7 |    -35.5     20.6     97.4
+ss_cold  |      6.9     17.9     60.4 |    -22.0     19.5     80.5
+ff_hot   |      0.1     18.9     56.7 |    -35.4     19.8     94.9
+fs       |      1.1     19.0     58.2 |    -35.2     20.1     95.5
+sf       |      0.3     19.2     58.0 |    -35.0     20.3     95.7
+
+2. The weakest cell (benches/bitcell_iread.cir): access and pull-down of the read path both at +4 sigma of V_T
+corner   |   I_nom_uA  I_weak_uA |    MC_mean   MC_sigma | weak cell in sigmas of I_read (400 samples)
+ss       |       43.8       34.6 |       43.7       1.99 | 4.6 sigma
+ss_cold  |       45.4       33.6 |       45.3       2.50 | 4.7 sigma
+
+3. Strobe sizing: the weakest cell read with the real strobe (sastrobe), nominal devices elsewhere.
+   t_sae: WL 50 % -> SAE 50 %; t_req: WL 50 % -> the differential reaching the latch's 3-sigma offset;
+   dv_sae: BL-BLB differential at the strobe (the smaller of read 0 and read 1); dv_early: the differential
+   if the strobe came 15 % of t_sae early (the margin for strobe variation and tracking); margin = dv_early - 3s.
+   schematic:
+corner   |   t_sae   t_req   slack |  dv_sae dv_early  off_3s  margin | ok
+tt       |   557ps   179ps   378ps | 187.7mV 159.0mV  58.1mV 100.9mV | yes
+ss       |   878ps   343ps   535ps | 148.0mV 125.2mV  56.3mV  69.0mV | yes
+ff       |   377ps   108ps   270ps | 219.7mV 185.9mV  58.7mV 127.2mV | yes
+ss_cold  |   729ps   370ps   359ps | 121.3mV 102.4mV  60.4mV  42.0mV | yes
+ff_hot   |   488ps   120ps   369ps | 241.8mV 205.6mV  56.7mV 148.9mV | yes
+fs       |   562ps   161ps   401ps | 211.5mV 179.1mV  58.2mV 120.9mV | yes
+sf       |   552ps   200ps   351ps | 164.9mV 139.6mV  58.0mV  81.6mV | yes
+   extracted:
+corner   |   t_sae   t_req   slack |  dv_sae dv_early  off_3s  margin | ok
+tt       |   559ps   310ps   248ps | 174.6mV 147.6mV  95.7mV  52.0mV | yes
+ss       |   881ps   628ps   252ps | 128.2mV 106.9mV  87.9mV  19.0mV | yes
+ff       |   379ps   181ps   198ps | 206.6mV 175.0mV  97.4mV  77.6mV | yes
+ss_cold  |   731ps   551ps   180ps | 109.1mV  91.4mV  80.5mV  10.9mV | yes
+ff_hot   |   490ps   208ps   282ps | 226.3mV 192.0mV  94.9mV  97.1mV | yes
+fs       |   564ps   279ps   285ps | 196.6mV 166.3mV  95.5mV  70.7mV | yes
+sf       |   553ps   349ps   205ps | 153.5mV 129.8mV  95.7mV  34.1mV | yes
+   For comparison, the ideal strobe 0.5 ns after WL 50 % (as benches/column_read.cir), weakest cell, extracted:
+corner   |    dv_sae t_latch(WL->Q) | vs the extracted 3-sigma offset
+tt       |   156.1mV       598ps | above
+ss       |    67.8mV       676ps | BELOW: the ideal 0.5 ns strobe is too early for the weakest cell
+ff       |   271.7mV       560ps | above
+ss_cold  |    72.9mV       674ps | BELOW: the ideal 0.5 ns strobe is too early for the weakest cell
+ff_hot   |   230.9mV       570ps | above
+fs       |   174.1mV       596ps | above
+sf       |   138.6mV       601ps | above
+
+4. WL-to-output, 40-sample MC on the extracted cells (plain cell, mismatch in every device: cell, NSR-SA,
+   latch, strobe chain). NSR-SA: WL 50 % -> QB 50 % (read 0); latch SA: WL 50 % -> Q 50 % (read 1), strobed by
+   sastrobe. m3s = mean + 3 sigma. Ratio = NSR-SA / latch (> 1: the NSR-SA is slower).
+corner   | nsr_mean nsr_sig nsr_m3s | lat_mean lat_sig lat_m3s | ratio |   t_sae sae_sig dv_sae mean-3s  fails
+tt       |  1010ps 23.9ps  1082ps |   663ps  8.6ps   689ps |  1.57 |   559ps  7.9ps   177.6 mV  0/40
+ss       |  1565ps 49.4ps  1713ps |  1057ps 15.3ps  1103ps |  1.55 |   881ps 13.7ps   132.1 mV  0/40
+ff       |   631ps 12.7ps   669ps |   444ps  5.2ps   460ps |  1.45 |   379ps  4.9ps   207.6 mV  0/40
+ss_cold  |  1704ps 60.3ps  1885ps |   911ps 15.0ps   956ps |  1.97 |   732ps 12.6ps   113.9 mV  0/40
+   Strobe variation: 3 sigma of t_sae / t_sae = 4.2 % (tt) 4.7 % (ss) 3.9 % (ff) 5.2 % (ss_cold);
+   the 15 % margin holds it (at most 5.2 %) and 9.8 % for tracking.
+
+5. Cycle time = the lead before WL + WL-to-output (m3s above). NSR-SA: reset p_rst = 10.0 ns from the
+   precharge start + RSTB-to-WL p_rw = 1.3 ns (obra::protocol), charged to it. Latch SA: the bitline restore after a
+   full-swing write (t_pc: precharge start -> BL within 50 mV of VDD and |BL-BLB| < 5 mV, extracted column,
+   nominal; the column's BL also carries the NSR-SA's C1) + the precharge turn-off before WL p_pw = 0.1 ns.
+corner   |  nsr_lead nsr_cycle |  lat_lead lat_cycle | ratio
+tt       |   11.30ns   12.38ns |    3.17ns    3.86ns |  3.21
+ss       |   11.30ns   13.01ns |    5.01ns    6.11ns |  2.13
+ff       |   11.30ns   11.97ns |    2.01ns    2.47ns |  4.84
+ss_cold  |   11.30ns   13.19ns |    4.63ns    5.58ns |  2.36
+
+Result: with the strobe margin carried, the latch SA is still the faster: the NSR-SA's WL-to-output (mean + 3 sigma)
+is 1.45-1.97x the latch's, its cycle 2.13-4.84x (tt/ss/ff/ss_cold, extracted). The paper (45 nm) found the
+reverse: NSR-SA 486 ps vs conventional SA 610 ps at 3 sigma (1.26x faster), because there the conventional SA's strobe
+margin cost more than the NSR-SA's threshold. Here the NSR-SA needs 75-105 mV of BL discharge (column
+threshold, extracted, build/results_post/column_threshold_*.txt) and then regenerates slowly at ss/ss_cold inside
+its own timing, while the latch needs its 3-sigma offset (80-97 mV extracted) with 15 % timing margin
+on its strobe, and then resolves in 66-179 ps (SAE to Q, MC means); the NSR-SA's 10 ns reset lead dominates its cycle.
+```
+
+## 8T read-port column (reports/column8t.txt)
+
+```
+# column8t: the nsrsa on the 8T read bitline (benches/column8t_threshold.cir), pre / post-layout
+# written by flow/column8t_report.tcl (make 8t-col)
+
+## spec rows 8t_*, tt/ss/ff
+row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.21 / 89.91       | 98.95 / 95.14       | 101 / 77.51         | 17.51 mV   | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.03 / 89.68       | 98.58 / 94.99       | 100.7 / 77.18       | 17.18 mV   | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8717 / 1.244      |                     |                     | 13.76 mV   | PASS
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.8 / 535.8       | 614.1 / 100.6       | 927.7 / 747.2       | 100.6 ps   | PASS
+8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.19 / 85.25       | 94.63 / 85.56       | 96.39 / 73.05       | 68.05 mV   | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870           | 1010 / 1363         | 361.5 / 546.3       | 637 ps     | PASS
+
+## spec rows 8t_*, extra corners (fs, sf: tt rows; ss_cold: ss rows; ff_hot: ff rows)
+row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.52 / 89.92       | 95.91 / 89.67       | 110.1 / 109.5       | 102.9 / 82.72       | 9.939 mV   | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.28 / 89.64       | 95.5 / 89.25        | 112 / 113.2         | 102.4 / 82.41       | 6.753 mV   | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8839 / 1.218      | 0.9119 / 1.325      |                     |                     | 13.68 mV   | PASS
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.6       | 815 / 520.2         | 770.8 / 410.6       | 816.9 / 536.2       | 410.6 ps   | PASS
+8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.27 / 85.03       | 91.72 / 85.11       | 109.4 / 107.5       | 95.35 / 75.85       | 70.85 mV   | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.7 / 834         | 615.1 / 911         | 1102 / 1515         | 415.6 / 610.5       | 485 ps     | PASS
+
+## threshold MC (40 samples, seed 1, cycle A: read after a write; mV)
+corner   mean pre / post        sigma pre / post       undef     
+tt       95.25 / 89.8           0.87 / 1.24            0.0 / 0.0 
+ss       98.92 / 93.05          1.63 / 15.19           0.0 / 0.0 
+ff       101.23 / 77.38         0.75 / 0.9             0.0 / 0.0 
+fs       94.55 / 89.76          0.88 / 1.22            0.0 / 0.0 
+sf       95.94 / 89.48          0.91 / 1.32            0.0 / 0.0 
+
+## RBL load (bitcell8t_rblcap, extracted cell) and the nominal runs' checks (pre / post)
+corner   c_rbl_fF CRBL_fF   crbl_bl   crbl_blb  write_ok     read0_ok   rn_a_mv       
+tt       0.984    124.0     24.5      11.8      1 / 1        1 / 1      -147.6 / -152.6
+ss       1.001    126.1     24.5      11.8      1 / 1        1 / 1      -115.8 / -119 
+ff       0.970    122.3     24.5      11.8      1 / 1        1 / 1      -162 / -165.1 
+fs       0.981    123.6     24.5      11.8      1 / 1        1 / 1      -125.4 / -125.8
+sf       0.988    124.5     24.5      11.8      1 / 1        1 / 1      -166.9 / -181.1
+ss_cold  0.996    125.5     24.5      11.8      1 / 1        1 / 1      -188.9 / -219.4
+ff_hot   0.979    123.3     24.8      11.8      1 / 1        1 / 1      4.854 / 10.57
 ```
 
 ## Layout
@@ -145,23 +381,29 @@ latch SA strobe: ideal, 0.5 ns after WL 50 % (benches/column_read.cir); its time
 # area sign-off per leaf cell (2026-12-16); details in build/<cell>/area.txt
 array16     55.000 x 109.960 um = 6047.800 um2
 bitcell      2.760 x   2.630 um =    7.259 um2
+bitcell8t    2.760 x   3.770 um =   10.405 um2
 latchsa      5.520 x   6.700 um =   36.984 um2
 nsrsa        5.520 x  26.560 um =  146.611 um2
 precharge    2.760 x   3.180 um =    8.777 um2
+rblpre       2.760 x   3.180 um =    8.777 um2
 wdrv         2.760 x   4.880 um =   13.469 um2
 nsrsa width 5.520 um vs two bitcell columns 5.52 um
 # drc sign-off per leaf cell (2026-12-16); details in build/<cell>/drc.txt
 array16    klayout   0  magic   0  total   0    density rules failing 6 (kit-filled copy)
 bitcell    klayout   0  magic   0  total   0  
+bitcell8t  klayout   0  magic   0  total   0  
 latchsa    klayout   0  magic   0  total   0  
 nsrsa      klayout   0  magic   0  total   0  
 precharge  klayout   0  magic   0  total   0  
+rblpre     klayout   0  magic   0  total   0  
 wdrv       klayout   0  magic   0  total   0
 # lvs sign-off per leaf cell (2026-12-16); details in build/<cell>/lvs.txt
 array16    netgen match    klayout match    property_errors 0
 bitcell    netgen match    klayout match    property_errors 0
+bitcell8t  netgen match    klayout match    property_errors 0
 latchsa    netgen match    klayout match    property_errors 0
 nsrsa      netgen match    klayout match    property_errors 0
 precharge  netgen match    klayout match    property_errors 0
+rblpre     netgen match    klayout match    property_errors 0
 wdrv       netgen match    klayout match    property_errors 0
 ```
