@@ -16,8 +16,8 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # (the access-time MC, the extra-corner MC and the extracted-tile pattern at tt/ff
                   # run in `make`, `make mc-access`, `make xcorners`, `make pattern-post`)
 
-`make test` on a clean clone: about 20 min on 8 cores, 81 CPU-minutes (so about 45 min on 2 cores); the
-table at its end gives the time of each step.
+`make test` on a clean clone, pinned to two cores (`taskset -c 2,3 ./.ci/run`): 33 min 47 s wall,
+64 CPU-minutes (139 passed, 0 failed); the table at its end gives the time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `release`, `clean`).
@@ -32,6 +32,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
 | `cells/sastrobe/sastrobe.spice` | the latch SA's strobe timing, subckt `sastrobe WL SAE VDD VSS`: WL in (the selected word line; input inverter 0.30/0.60 µm), SAE out (rises and falls a six-inversion delay after WL: three delay inverters W 0.30 / L 0.40 µm, driver 2/4 µm for the word's 8 latches), VDD/VSS supplies; sized for the weakest cell at ss/ss_cold against the extracted latch's 3σ offset with a 15 % timing margin (`make latch-compare` → `reports/latch_vs_nsrsa.txt`, `cells/sastrobe/README.md`); no layout (schematic in the extracted runs) |
 | `cells/bitcell8t/` | 8T cell, subckt `bitcell8t BL BLB WL RBL RWL VDD VSS`: the 6T core of `cells/bitcell` (same devices) plus a decoupled read stack RBL – MR1 (gate RWL) – RN – MR2 (gate QB) – VSS, 0.40/0.13 each (gate QB: RBL discharges when the cell stores 0 on the BL side, as BL in the 6T read; 80 µA at tt, 96 % of the 6T read current); layout 2.76 × 3.77 µm (the 6T column pitch, read row below the core, RBL on metal3); `make 8t` → `reports/bitcell8t.txt` (read current, 127-cell RBL leakage, read disturb, area beside the 6T) |
+| `cells/rblpre/`, `benches/column8t_threshold.cir` | the 8T read-port column: `rblpre RBL PCB VDD` (one pMOS 0.90/0.13 µm pulling RBL to VDD while PCB is low; layout at the 2.76 µm pitch) and the same `nsrsa` on RBL, read as `column_threshold` reads BL (RBL floating on the extracted RBL load of 126 8T cells, `bitcell8t_rblcap`, a real write of the opposite data through `wdrv` first); spec rows `8t_*` (threshold, σ over 40 MC at tt, no-flip margin, RWL-to-QB), `make 8t-col` → `reports/column8t.txt` (extra corners, MC at tt/ss/ff/fs/sf) |
 | `analysis/hand.tcl`, `analysis/hand_report.md` | hand analysis from ngspice operating points; the report is what `make hand` prints |
 | `spec/table.tcl`, `spec/check.tcl` | the brief's table as Tcl data; the checker (`row | brief | limit | tt | ss | ff | margin | PASS/FAIL`) |
 | `spec/notmet.tcl` | the one list of figures not yet met (printed by every spec check; `make release` refuses while it holds a row) |
@@ -66,8 +67,9 @@ Read with a 2 ns access window, the slow corners need more: after the step lands
 their trip points and the read must slew them back (at ss_cold, −40 °C, the inverters sit in weak inversion).
 That is met by design, not by the window: the reset is held 10 ns (A re-settles after a write at ss_cold),
 the step lands late (delay chain MD1/MD2 L 1.0 µm), C2 is one 1.64×2.92 µm MiM (7.3 fF) so X drives B
-harder, and a 2.8 µm metal4 stub of D1 beside node A (0.79 fF) adds a negative step that lowers the
-threshold and narrows the corner spread (`analysis/hand_report.md`, section 6).
+harder, the PMOS reset switch MR1 is 0.6 µm (its injection rises most at the fast corners), and a 3.2 µm
+metal4 stub of D1 beside node A (0.91 fF) adds a negative step that lowers the threshold and narrows the
+corner spread (`analysis/hand_report.md`, section 6).
 See `analysis/hand_report.md`.
 
 ## How the threshold is measured (the spec rows)
@@ -100,8 +102,13 @@ empty (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transi
 schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
 planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
 inverter-1 size, weak bitcell; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
-Verilog delay). Views: LEF, Liberty per corner (`views/lib/`), xschem symbols (`views/sym/`), behavioural
-Verilog, datasheet (`make views`).
+Liberty protocol check and transition, Verilog delay and protocol, view pins/lint/link; 8T weak read port
+in the cell and in the column; latch strobe too short). Views: LEF, Liberty per corner (`views/lib/`: every
+WL→QB arc, RSTB→QB, SAE/PCB→Q, protocol checks, leakage and internal power), xschem symbols (`views/sym/`),
+behavioural Verilog and a blackbox stub with the same scalar pins (`views/array16.v`,
+`views/blackbox/array16.v`), datasheet (`make views`). The 8T cell and its read-port column with the same
+NSR-SA (rows `8t_*`), and the latch SA with a real strobe compared with the NSR-SA (information:
+`reports/latch_vs_nsrsa.txt`).
 
 Bitlines are shielded from their neighbours: BLB runs on metal3 in the bitcell, precharge and write
 driver, BL on metal2 beside the cell's VSS. Before, BLB of column c−1 ran 0.32 µm beside BL of column c
@@ -113,8 +120,11 @@ figures from, the bench runner and the corner/protocol table); `spec/check.tcl` 
 input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Open: the deck's global density minima on the tile (issue 12); the schematic's 15 mV threshold margin at
-ss_cold (11.4 mV, above; issue 11); C2 is one MiM, without dummies of its own.
+Open: the deck's global density minima on the tile, power mesh, routable pins (issue 12); the schematic's
+15 mV threshold margin at ss_cold (11.4 mV, above; issue 11); C2 is one MiM, without dummies of its own;
+the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum; the 8T column's MC at
+ss shows one sample (of 40) whose write of the opposite data fails (the 6T core's write under mismatch,
+issue 14); trim, injector and the 16×16 8T array (issues 13, 14).
 
 WL-to-QB (row `wl_to_qb`) is the read of a 0 in the column bench (`column_threshold`, BL on the extracted
 148 fF load): extracted tt 919, ss 1431, ff 578, ss_cold 1582 ps. `column_read` (latch SA beside the NSR-SA,
