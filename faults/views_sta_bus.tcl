@@ -12,5 +12,5 @@ set dir [file join $obra::root build faults $name]
 file mkdir $dir
 obra::write_atomic [file join $dir array16.v] $v
 lassign [obra::fault_run $name [file join $obra::root flow views_check.tcl] link -v [file join $dir array16.v] \
-    -lib [file join $obra::root views lib array16_tt.lib] -work [file join $dir work]] code out
+    -lib [file join $obra::root views lib array16_tt.lib] -work [file join $dir sta]] code out
 obra::fault_done $name [expr {$code == 1 ? 0 : 1}] "stub word lines as a bus WL\[15:0\]: [lindex [split [string trim $out] \n] 0]"

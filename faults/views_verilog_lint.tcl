@@ -11,5 +11,5 @@ if {$n != 1} { obra::fault_setup_error $name "'always @(negedge PCB) n_pc <= ...
 set dir [file join $obra::root build faults $name]
 file mkdir $dir
 obra::write_atomic [file join $dir array16.v] $v
-lassign [obra::fault_run $name [file join $obra::root flow views_check.tcl] lint -work [file join $dir work] [file join $dir array16.v]] code out
+lassign [obra::fault_run $name [file join $obra::root flow views_check.tcl] lint -work [file join $dir lint] [file join $dir array16.v]] code out
 obra::fault_done $name [expr {$code == 1 ? 0 : 1}] "blocking assignment in a clocked process: [lindex [split [string trim $out] \n] 0]"
