@@ -76,8 +76,6 @@ quit -noprompt
     return $dir
 }
 
-# Run a flow script (tclsh); returns {exitcode output}. Exit code 2 of a flow script = its setup
-# error: the fault script reports it as such.
 # A faulty copy of a committed text file: regsub RE -> SUB (-all when ALL) on SRC must replace
 # exactly WANT times (else a setup error), the result goes to build/faults/NAME/<tail of SRC>;
 # returns that path.
@@ -105,6 +103,8 @@ proc obra::fault_lib_copy {name} {
     return $dir
 }
 
+# Run a flow script (tclsh); returns {exitcode output}. Exit code 2 of a flow script = its setup
+# error: the fault script reports it as such.
 proc obra::fault_run {name args} {
     variable root
     set rc [catch {exec tclsh {*}$args 2>@1} out opts]

@@ -20,10 +20,12 @@ if {[regexp {params=.*\mtsae (\S+)} $head -> x]} { set tsae [expr {[string map {
 set h [open $v]; set t [read $h]; close $h
 set bad {}
 # the protocol minima equal the column protocol the benches run (obra::protocol: p_rst, p_rw)
-foreach {p want} [list T_WL_QB [dict get $rq t_wl_qb_ps] T_SAE_Q [expr {[dict get $r t_latch_ps] - $tsae}] \
-        T_RST_MIN [expr {[dict get $obra::protocol p_rst]*1e12}] T_RSTB_WL [expr {[dict get $obra::protocol p_rw]*1e12}]] {
+foreach {p want src} [list T_WL_QB [dict get $rq t_wl_qb_ps] "the extracted column" \
+        T_SAE_Q [expr {[dict get $r t_latch_ps] - $tsae}] "the extracted column" \
+        T_RST_MIN [expr {[dict get $obra::protocol p_rst]*1e12}] "the protocol (p_rst)" \
+        T_RSTB_WL [expr {[dict get $obra::protocol p_rw]*1e12}] "the protocol (p_rw)"] {
     if {![regexp "parameter\\s+$p\\s*=\\s*(\\d+)" $t -> got]} { lappend bad "$p not in $v"; continue }
-    if {abs($got - $want) > 1.0} { lappend bad "$p = $got ps in [file tail $v], the extracted column says [format %.0f $want] ps" }
+    if {abs($got - $want) > 1.0} { lappend bad "$p = $got ps in [file tail $v], $src says [format %.0f $want] ps" }
 }
 if {[llength $bad]} { puts [join $bad "; "]; exit 1 }
 puts "verilog_check: T_WL_QB and T_SAE_Q of [file tail $v] equal column_threshold_tt / column_read_tt ([file tail $res]), T_RST_MIN and T_RSTB_WL the protocol"
