@@ -236,10 +236,13 @@ test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the a
 	@$(MAKE) --no-print-directory build-step
 	OBRA_TEST_ARRAY=$(TEST_ARRAY) OBRA_PATTERN_POST="$(TEST_PATTERN_POST)" OBRA_JOBS=$(JOBS) $(TCLSH) tests/run.tcl
 
-release: ## cut a release: refused while spec/notmet.tcl lists a figure not yet met, or a spec row fails
-	@n=$$($(TCLSH) flow/notmet_count.tcl) || exit 2; if [ "$$n" != 0 ]; then echo "release refused: spec/notmet.tcl lists $$n figures not yet met"; exit 1; fi
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -title release
-	@echo "release: every spec row PASS, no figure on the not-met list"
+# the list of what is not yet met (a planted list for a test: make release NOTMET=FILE)
+NOTMET ?= spec/notmet.tcl
+release: ## cut a release: refused while spec/notmet.tcl lists anything not yet met (naming each), or a spec row fails
+	@$(TCLSH) flow/notmet.tcl release -list $(NOTMET)
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -notmet $(NOTMET) -title release
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -committed reports/xcorners -cols "$(XCOLS)" -stage pre -notmet $(NOTMET) -title "release, extra corners"
+	@echo "release: every spec row PASS at every corner, nothing on the not-met list"
 
 clean: ## remove build/
 	rm -rf $(B)

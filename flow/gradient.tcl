@@ -6,21 +6,17 @@
 # C(x, y) = C0 (1 + G.r), the threshold ~ VDD CK/C1 moves by the fraction G.(r_CK - r_C1); G defaults
 # to 1 % per 100 um in x and in y (an assumed worst case: a few 0.1 %/mm is typical of a dielectric
 # across a wafer). Exit 2 on a missing file or a group with no unit.
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] ext_lib.tcl]
 lassign $argv ext g
 if {$ext eq ""} { set ext [file join $obra::root build nsrsa lvs_ext nsrsa.ext] }
 if {$g eq ""} { set g 1e-4 }
-if {![file readable $ext]} { obra::die "no extraction $ext (make lvs)" }
-set h [open $ext]; set scale 0
 set units {}
-while {[gets $h line] >= 0} {
-    if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> s]} { set scale [expr {$s/100.0}] }
-    if {![regexp {^device csubckt cap_cmim (\S+) (\S+) \S+ \S+ w=(\d+) l=(\d+) \S+ "([^"]+)" \S+ \S+ "([^"]+)"} $line -> x y w l p m]} continue
-    set grp [dict get {A/BL C1 A/D CK X/B C2 A/A dummies} "$p/$m"]
-    dict lappend units $grp [list [expr {$x + $w/2.0}] [expr {$y + $l/2.0}]]
+foreach u [obra::mim_units $ext] {
+    lassign $u grp x y
+    if {$grp eq "dummy"} { set grp dummies }
+    dict lappend units $grp [list $x $y]
 }
-close $h
-if {$scale == 0} { obra::die "$ext: no scale line" }
+set scale 1
 set t "# NSR-SA MiM array: centroids (um) from [obra::relpath $ext]; gradient G = [expr {$g*100}] % per um in x and y\n"
 set cen {}
 foreach grp {C1 CK C2 dummies} {

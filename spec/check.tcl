@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # check.tcl -- hold measured figures against the specification table.
-#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS?
+#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS?
 # -cols "fs sf ss_cold:ss ff_hot:ff": columns are these corners instead of tt/ss/ff; a column
 # CORNER:BASE (BASE tt when left out) holds every row the table sets at corner BASE (a BASE=BASE
 # entry) with the same limit at CORNER too: the skew corners under the typical rows, ss at -40 C
@@ -15,12 +15,23 @@
 # evaluated ("ROW CORNER STAGE still-failing|passes"), so a test can see every entry was held.
 # Every result file names its inputs ("# input PATH HASH", flow/bench.tcl): a result whose input
 # changed since it was written is stale and stops the check (exit 2).
-source [file join [file dirname [info script]] .. flow common.tcl]
+# -committed DIR: a result missing from -results / -post is read from DIR/results / DIR/results_post,
+# the committed copies `make xcorners` writes (flow/freeze.tcl; their "# input" lines name the sources
+# they were made from, so a changed netlist or script makes them stale and stops the check). Figures
+# read there are marked ^. No row is skipped: a figure neither run nor committed is MISSING (FAIL).
+# The checker refuses the impossible: a figure or limit that is not a finite number (NaN, Inf, text),
+# a stage other than pre or layout, min > max, a limit outside the row's physical bound, each stop
+# with one line (exit 2); a figure outside the row's physical bound ("bound {lo hi}": a sigma, time,
+# power, area or count below 0, a bitline swing beyond the supply, ...) FAILS as impossible, and the
+# list of figures not yet met does not excuse it.
+# Items of the list (spec/notmet.tcl "item ID {...}": cells, features, planted faults not built) are
+# printed after the rows; flow/notmet.tcl runs their checks.
+source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
-    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -skip "" -cols "" \
-    -notmet [file join $obra::root spec notmet.tcl] -listed-out ""]
-if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-stage pre|layout|all? ?-skip BENCHES? ?-spec FILE? ?-out FILE?" }
+    -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -cols "" \
+    -notmet [file join $obra::root spec notmet.tcl] -listed-out "" -committed ""]
+if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-notmet FILE? ?-cols CORNERS?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
     dict set opt $k $v
@@ -38,9 +49,13 @@ if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout
 
 # --- read the spec table ---------------------------------------------------
 set rows {}
+# a finite decimal number (no NaN, Inf, hex or text)
+proc finite {v} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $v] && abs(double($v)) < 1e300}
+}
 proc row {id body} {
     global rows
-    set need {brief min max unit corners bench figure stage reason}
+    set need {brief min max unit corners bench figure stage reason bound}
     if {[catch {dict size $body}]} { obra::die "spec row '$id': body is not a key/value list" }
     foreach k $need {
         if {![dict exists $body $k]} { obra::die "spec row '$id': field '$k' missing" }
@@ -50,9 +65,23 @@ proc row {id body} {
     }
     foreach k {min max} {
         set v [dict get $body $k]
-        if {$v ne "" && ![string is double -strict $v]} { obra::die "spec row '$id': $k '$v' is not a number" }
+        if {$v ne "" && ![finite $v]} { obra::die "spec row '$id': $k '$v' is not a number" }
     }
-    if {[dict get $body min] eq "" && [dict get $body max] eq ""} { obra::die "spec row '$id': no limit" }
+    set min [dict get $body min]; set max [dict get $body max]
+    if {$min eq "" && $max eq ""} { obra::die "spec row '$id': no limit" }
+    if {$min ne "" && $max ne "" && $min > $max} { obra::die "spec row '$id': min $min > max $max" }
+    if {[dict get $body stage] ni {pre layout}} { obra::die "spec row '$id': stage '[dict get $body stage]' is not pre or layout" }
+    # the physical bound {lo hi} ("" = none on that side): at least one side, lo <= hi, the limits inside it
+    set b [dict get $body bound]
+    if {[catch {llength $b} n] || $n != 2} { obra::die "spec row '$id': bound '$b' is not {lo hi}" }
+    lassign $b lo hi
+    foreach v [list $lo $hi] { if {$v ne "" && ![finite $v]} { obra::die "spec row '$id': bound '$v' is not a number" } }
+    if {$lo eq "" && $hi eq ""} { obra::die "spec row '$id': bound has no side" }
+    if {$lo ne "" && $hi ne "" && $lo > $hi} { obra::die "spec row '$id': bound lo $lo > hi $hi" }
+    foreach v [list $min $max] {
+        if {$v eq ""} continue
+        if {($lo ne "" && $v < $lo) || ($hi ne "" && $v > $hi)} { obra::die "spec row '$id': limit $v outside its physical bound {$lo $hi}" }
+    }
     foreach c [dict get $body corners] {
         if {![regexp {^(tt|ss|ff)=(\w+)$} $c -> col cor]} { obra::die "spec row '$id': corner '$c' is not col=corner with col tt, ss or ff" }
         obra::corner $cor
@@ -65,32 +94,24 @@ if {![file readable $specfile]} { obra::die "spec file $specfile not found" }
 if {[catch {source $specfile} err]} { obra::die "spec file $specfile: $err" }
 if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
 
-# --- the list of figures not yet met --------------------------------------------------
-set notmet [dict create]
-proc notmet {id corner stage body} {
-    global notmet rows
-    if {![dict exists $rows $id]} { obra::die "not-met list: no spec row '$id'" }
-    obra::corner $corner
-    if {$stage ni {pre post}} { obra::die "not-met list: $id $corner: stage '$stage' is not pre or post" }
-    if {[catch {dict size $body}]} { obra::die "not-met list: $id $corner $stage: body is not a key/value list" }
-    foreach k {measured reason issue} {
-        if {![dict exists $body $k] || [string trim [dict get $body $k]] eq ""} { obra::die "not-met list: $id $corner $stage: field '$k' missing" }
-    }
-    if {[dict exists $notmet "$id $corner $stage"]} { obra::die "not-met list: $id $corner $stage listed twice" }
-    dict set notmet "$id $corner $stage" $body
-}
+# --- the list of figures not yet met (obra::read_notmet: rows and items) --------------------------------
+set notmet [dict create]; set items [dict create]
 set nmfile [dict get $opt -notmet]
 if {$nmfile ne ""} {
-    if {![file readable $nmfile]} { obra::die "not-met list $nmfile not found" }
-    if {[catch {source $nmfile} err]} { obra::die "not-met list $nmfile: $err" }
+    set nm [obra::read_notmet $nmfile]
+    set notmet [dict get $nm rows]; set items [dict get $nm items]
+    foreach k [dict keys $notmet] { if {![dict exists $rows [lindex $k 0]]} { obra::die "not-met list: no spec row '[lindex $k 0]'" } }
 }
 set listed_seen {}
 
 # --- hold figures against limits --------------------------------------------
-proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.4g $v] }
+proc fmt {v} { if {$v eq ""} { return "-" }; return [format %.6g $v] }
 set dirs [list [dict get $opt -results]]
 if {[dict get $opt -post] ne ""} { lappend dirs [dict get $opt -post] }
 set cache [dict create]
+set comm [dict get $opt -committed]
+if {$comm ne "" && ![file isdirectory $comm]} { obra::die "committed results folder $comm not found" }
+set ncommitted 0
 set lines {}
 set nfail 0; set npass 0; set nnotmet 0
 set w [expr {[llength $dirs] == 2 ? 19 : 9}]
@@ -101,9 +122,6 @@ lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" row brief limit 
 lappend lines [string repeat - [expr {101 + ($w + 3)*[llength $colnames]}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
-    # -skip: rows measured by these benches are left out (CI's post-layout check skips the MC rows,
-    # which `make post` covers)
-    if {[dict get $r bench] in [dict get $opt -skip]} continue
     set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
     set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
     set col [dict create]
@@ -116,17 +134,22 @@ dict for {id r} $rows {
         dict for {cn base} $cols { if {"$base=$base" in [dict get $r corners]} { lappend rc $cn=$cn } }
         if {![llength $rc]} continue
     }
-    set nlisted 0; set stale {}
+    set nlisted 0; set stale {}; set impossible {}
     foreach c $rc {
         regexp {^(\w+?)=(\w+)$} $c -> cn cor
         set cells {}
         foreach resdir $dirs stg {pre post} {
             if {$resdir eq ""} continue
-            set f [file join $resdir [dict get $r bench]_$cor.txt]
+            set fname [dict get $r bench]_$cor.txt
+            set f [file join $resdir $fname]
+            set mark ""
+            # a figure not run here: the committed copy (make xcorners), if there is one
+            set cf [expr {$comm ne "" ? [file join $comm [dict get {pre results post results_post} $stg] $fname] : ""}]
+            if {![file exists $f] && $cf ne "" && [file exists $cf]} { set f $cf; set mark ^; set ncommitted 1 }
             if {![dict exists $cache $f]} {
                 if {[file exists $f]} {
                     set bad [obra::stale_inputs $f]
-                    if {$bad ne ""} { obra::die "stale result $f: $bad (re-run its bench)" }
+                    if {$bad ne ""} { obra::die "stale result [obra::relpath $f]: $bad (re-run its bench[expr {$mark ne "" ? "; make xcorners writes the committed copy" : ""}])" }
                 }
                 dict set cache $f [expr {[file exists $f] ? [obra::read_results $f] : {}}]
             }
@@ -137,16 +160,24 @@ dict for {id r} $rows {
                 lappend cells MISSING; set status FAIL; continue
             }
             set v [dict get $res [dict get $r figure]]
+            if {![finite $v]} { obra::die "[obra::relpath $f]: figure [dict get $r figure] '$v' is not a finite number" }
+            # outside the physical bound: impossible, whatever the list says
+            lassign [dict get $r bound] blo bhi
+            if {($blo ne "" && $v < $blo) || ($bhi ne "" && $v > $bhi)} {
+                lappend cells "[fmt $v]!"; lappend impossible "$cor $stg [fmt $v] outside {$blo $bhi}"
+                if {$listed} { lappend listed_seen "$key impossible [fmt $v]" }
+                continue
+            }
             set m {}
             if {$min ne ""} { lappend m [expr {$v - $min}] }
             if {$max ne ""} { lappend m [expr {$max - $v}] }
             set m [tcl::mathfunc::min {*}$m]
             if {$listed} {
                 lappend listed_seen "$key [expr {$m < 0 ? "still-failing" : "passes"}] [fmt $v]"
-                if {$m < 0} { lappend cells "[fmt $v]*"; incr nlisted; continue }
+                if {$m < 0} { lappend cells "[fmt $v]*$mark"; incr nlisted; continue }
                 lappend stale $key; set status FAIL
             }
-            lappend cells [fmt $v]
+            lappend cells [fmt $v]$mark
             if {$margin eq "" || $m < $margin} { set margin $m }
             if {$m < 0} { set status FAIL }
         }
@@ -154,6 +185,7 @@ dict for {id r} $rows {
     }
     if {$status ne "FAIL" && $nlisted} { set status "NOT MET (listed*)" }
     if {[llength $stale]} { set status "FAIL (listed as not met, but passes: [join $stale {, }])" }
+    if {[llength $impossible]} { set status "FAIL (impossible: [join $impossible {, }])" }
     if {$status eq "FAIL" || [string match "FAIL*" $status]} { incr nfail } elseif {$status eq "PASS"} { incr npass } else { incr nnotmet }
     set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
     lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" $id \
@@ -163,10 +195,15 @@ dict for {id r} $rows {
 # results folders as printed: relative to the project root when inside it (no machine path in a report)
 set resdir [join [lmap d $dirs {obra::relpath $d}] " | "]
 lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL, $nnotmet rows NOT MET (on the list)"
-lappend lines "figures not yet met ([file tail $nmfile]: [dict size $notmet] entries; * in the table = listed):"
-if {![dict size $notmet]} { lappend lines "    (none)" }
+if {$ncommitted} { lappend lines "^ = figure from the committed results in [obra::relpath $comm] (make xcorners; their inputs unchanged)" }
+lappend lines "! = outside the row's physical bound: impossible, a FAIL whatever the list says"
+lappend lines "figures not yet met ([expr {$nmfile eq "" ? "no list" : [file tail $nmfile]}]: [dict size $notmet] rows, [dict size $items] items; * in the table = listed):"
+if {![dict size $notmet] && ![dict size $items]} { lappend lines "    (none)" }
 dict for {k b} $notmet {
-    lappend lines [format "    %-34s measured %-10s %s (issue %s)" $k [dict get $b measured] [dict get $b reason] [dict get $b issue]]
+    lappend lines [format "    row  %-30s measured %-10s %s (issue %s)" $k [dict get $b measured] [dict get $b reason] [dict get $b issue]]
+}
+dict for {k b} $items {
+    lappend lines [format "    item %-30s %s; today: %s (issue %s)" $k [dict get $b what] [dict get $b best] [dict get $b issue]]
 }
 set text [join $lines \n]\n
 puts -nonewline $text

@@ -1,9 +1,75 @@
-# spec/notmet.tcl -- the one list of figures not yet met. spec/check.tcl reads it (make test prints
-# it every run): a failing figure listed here is shown as NOT MET and does not fail the check; a
-# listed figure that passes fails the check (the list cannot go stale); a failing figure that is
-# not listed fails it. `make release` refuses while this list holds an entry.
-#   notmet ROW CORNER STAGE {measured X limit L reason TEXT issue N}
-#   STAGE pre = schematic, post = extracted.
+# spec/notmet.tcl -- the one list of what is not yet met: every failing figure of a spec row, and every
+# cell, feature or planted fault of the brief (or of an open issue) not built yet. It is empty only when
+# all are met; `make release` refuses while it holds an entry (flow/notmet.tcl release), and the README's
+# status block is written from it (flow/notmet.tcl readme -write; make test checks it).
+#
+#   notmet ROW CORNER STAGE {measured X limit L reason TEXT issue TITLE}
+#       a spec row's figure that fails, STAGE pre = schematic / post = extracted. spec/check.tcl prints it
+#       as NOT MET (it does not fail the check); a listed figure that passes fails the check (the list
+#       cannot go stale); a failing figure not listed fails it; an impossible figure fails whatever.
+#   item ID {what TEXT best TEXT reason TEXT issue TITLE check COMMAND}
+#       a cell, feature or planted fault not built yet. COMMAND (run from the project root) prints the
+#       figure today and exits 1 while the item is unbuilt or unmet; make test runs every item's check
+#       (flow/notmet.tcl items), and an item whose check passes fails CI until it is taken off the list.
+#       best: the best figure or state so far (the check prints today's).
+# ISSUE names the open issue that will close the entry, by its number and title.
 
-# Empty. Issue 11's extracted column-read threshold rows (tt 124, ss 150-156, ss_cold 176-196 mV before)
-# pass at every corner after the re-centring for the slow corners (analysis/hand_report.md, 6)).
+# ---- spec rows ---------------------------------------------------------------------------------
+
+# ---- items of the brief and of the open issues -----------------------------------------------
+item trim {
+    what "brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code"
+    best "not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md)"
+    reason "no trim devices, ports or benches exist"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+    check {tclsh flow/items.tcl trim}
+}
+item injector {
+    what "brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner"
+    best "not built"
+    reason "no injector cell, layout or rejection bench exists"
+    issue "#30 The capacitive bitline noise injector and the rejection it buys per trim code"
+    check {tclsh flow/items.tcl injector}
+}
+item curve {
+    what "brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff)"
+    best "not built (needs the trim and the injector)"
+    reason "no make curve, no reports/curve.txt"
+    issue "#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it"
+    check {tclsh flow/items.tcl curve}
+}
+item array8t {
+    what "brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff"
+    best "the 8T cell and one read-port column are built and signed off (rows 8t_*); no array"
+    reason "no cells/array8t, no array pattern"
+    issue "#32 The 16x16 8T array with its pattern, and the 6T-against-8T table"
+    check {tclsh flow/items.tcl array8t}
+}
+item mim_centroid {
+    what "brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2)"
+    best "CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies"
+    reason "the MiM array is at the 150 um2 limit; the centroid and the ring of dummies need a redrawn amplifier"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+    check {tclsh flow/items.tcl mim_centroid}
+}
+item tile_density {
+    what "the finished tile: the array filled (and sealed) clean on the full deck including its global density minima"
+    best "every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4)"
+    reason "the kit filler fills only inside an EdgeSeal and no cell carries fill; no make tile"
+    issue "#27 The finished tile: sealed, filled, and clean on the full deck including density"
+    check {tclsh flow/items.tcl tile_density}
+}
+item routable {
+    what "a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations"
+    best "18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow"
+    reason "the tile was drawn for a transistor-level bench, not for a router"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+    check {tclsh flow/items.tcl routable}
+}
+item fault_c1_sigma {
+    what "brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row)"
+    best "the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma"
+    reason "a wholly open C1 kills the amplifier; the brief's fault is part of C1 lost, measured by the MC sigma row"
+    issue "#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run"
+    check {tclsh flow/items.tcl fault_c1_sigma}
+}

@@ -14,82 +14,91 @@
 # Figures not met yet are listed, with their numbers and reason, in spec/notmet.tcl.
 #
 #   row ID {brief TEXT min X max Y unit U corners {col=corner ...} bench B figure F
-#           stage pre|layout reason TEXT}
+#           stage pre|layout reason TEXT bound {LO HI}}
+# bound: the physical bound of the figure ("" = none on that side), not a limit: a figure outside it
+# cannot be real (a bench or parser fault) and spec/check.tcl FAILS it as impossible. By kind:
+#   a bitline swing (thresholds, no-flip margin, injection threshold, mV): within +-1320 mV, the
+#     largest supply (ff, 1.32 V): the bitline sits between VSS and VDD;
+#   a standard deviation, a count of samples or flips, a time, a power, an area, |pitch error|: >= 0;
+#   the step margin (precharge-off start minus node D at VDD/2, ps): <= p_rw - p_pw = 1200 ps, since the
+#     offset step is launched by RSTB, which rises p_rw = 1.3 ns before WL, and the precharge turns off
+#     p_pw = 0.1 ns before WL (obra::protocol);
+#   the read SNM (mV): 0..660, the side of a square inside a butterfly lobe is at most VDD/2 (1.32 V / 2).
 
 set spec_version 1
 
 row supply_lo {
     brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (column read after a write)"
     min 60 max 120 unit mV corners {tt=tt_lv} bench column_threshold figure thr_w_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row supply_hi {
     brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (column read after a write)"
     min 60 max 120 unit mV corners {tt=tt_hv} bench column_threshold figure thr_w_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row threshold {
     brief "BL discharge that flips the output 60-120 mV (column read, BL floating, after a read of 0)"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold figure thr_r_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row threshold_write {
     brief "(same row) BL discharge that flips the output 60-120 mV, column read after a full-swing write"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold figure thr_w_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row threshold_sigma {
     brief "sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
     min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure thr_sigma_mv
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row threshold_mc_undef {
     brief "(same row) every MC sample flips within the 400 mV search range"
     min {} max 0 unit samples corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure n_undef
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row step_margin {
     brief "(column timing) offset step lands before the precharge turns off (D at VDD/2 first)"
     min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold figure step_margin_ps
-    stage pre reason "" }
+    stage pre reason "" bound {{} 1200} }
 row step_margin_mc {
     brief "(same row) its minimum over the 40 MC samples"
     min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold_mc figure step_margin_ps
-    stage pre reason "" }
+    stage pre reason "" bound {{} 1200} }
 row noflip {
     brief "no flip with 0 mV discharge plus noise sized from .noise (column read of a 1: 6-sigma frozen offset, BL noise, 126-cell leakage, neighbour BLB full rail)"
     min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip figure flips
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row noflip_mc {
     brief "(same row) over the 40 MC samples"
     min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip_mc figure flips
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row noflip_margin {
     brief "(same row) no-flip margin: smallest extra discharge that flips, beyond those disturbances, >= 5 mV"
     min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip figure noflip_margin_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row noflip_margin_mc {
     brief "(same row) its minimum over the 40 MC samples"
     min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip_mc figure noflip_margin_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row polarity {
     brief "reset switches placed as in the paper: with the offset step off, injection alone needs a discharge to flip (> 0 mV)"
     min 0 max {} unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_polarity figure thr_inj_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row wl_to_qb {
     brief "WL-to-QB time <= 2 ns at ss/1.08 V (column read of a 0, extracted BL load; held at tt, ff too)"
     min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold figure t_wl_qb_ps
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row reset_power {
     brief "reset power <= 40 uW per SA"
     min {} max 40 unit uW corners {tt=tt ss=ss ff=ff} bench nsrsa_power figure p_reset_uw
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row sa_area {
     brief "SA area <= 150 um2"
     min {} max 150 unit um2 corners {tt=tt} bench nsrsa_layout figure area_um2
-    stage layout reason "" }
+    stage layout reason "" bound {0 {}} }
 row sa_pitch {
     brief "SA pitch-matched to two bitcell columns (width - 2 x bitcell width)"
     min 0 max 0 unit um corners {tt=tt} bench nsrsa_layout figure pitch_err_um
-    stage layout reason "" }
+    stage layout reason "" bound {0 {}} }
 row read_snm {
     brief "read SNM >= 150 mV at typical"
     min 150 max {} unit mV corners {tt=tt} bench bitcell_butterfly figure read_snm_mv
-    stage pre reason "" }
+    stage pre reason "" bound {0 660} }
 
 # ---- group 8t: the 8T read-port column (issue 14, item 3) ----------------------------------------------
 # The same nsrsa on the 8T read bitline: benches/column8t_threshold.cir (RBL floating behind the RBL
@@ -102,32 +111,32 @@ row read_snm {
 row 8t_threshold {
     brief "8T column: RBL discharge that flips the output 60-120 mV (RBL floating, after a read of 0)"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure thr_r_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row 8t_threshold_write {
     brief "(same row) 8T column: read after a full-swing write of the opposite data"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure thr_w_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row 8t_threshold_sigma {
     brief "8T column: sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
     min {} max 15 unit mV corners {tt=tt} bench column8t_threshold_mc figure thr_sigma_mv
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row 8t_threshold_mc_undef {
     brief "(same row) every MC sample flips within the 400 mV search range"
     min {} max 0 unit samples corners {tt=tt} bench column8t_threshold_mc figure n_undef
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row 8t_step_margin {
     brief "8T column timing: offset step lands before the precharge turns off (D at VDD/2 first)"
     min 0 max {} unit ps corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure step_margin_ps
-    stage pre reason "" }
+    stage pre reason "" bound {{} 1200} }
 row 8t_noflip {
     brief "8T column: no flip with 0 mV discharge plus noise (6-sigma offset, RBL noise, 126-cell RBL leakage)"
     min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column8t_noflip figure flips
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
 row 8t_noflip_margin {
     brief "(same row) 8T no-flip margin: smallest extra discharge that flips, beyond those disturbances, >= 5 mV"
     min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column8t_noflip figure noflip_margin_mv
-    stage pre reason "" }
+    stage pre reason "" bound {-1320 1320} }
 row 8t_wl_to_qb {
     brief "8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held at tt, ff too; read of 0)"
     min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column8t_threshold figure t_wl_qb_ps
-    stage pre reason "" }
+    stage pre reason "" bound {0 {}} }
