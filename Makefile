@@ -129,9 +129,15 @@ XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,column_threshold nsrsa_polarity ns
 XC_MC  := $(foreach c,$(XCORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
 xcorners-sim: $(XC_SIM) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
 xcorners-mc: $(XC_MC) ## 40-sample MC rows at the extra corners
-xcorners: pex $(BLCAPS) ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt
+# what make test does not run for time (the MC rows and the 8T rows at the extra corners): make xcorners
+# commits them to reports/xcorners/ (flow/freeze.tcl: each names the sources it was made from, with their
+# md5), and make test's extra-corner check reads them there (spec/check.tcl -committed), refusing any
+# whose sources changed since
+XC_COMMITTED = $(XC_MC) $(C8_XC_SIM) $(C8_XC_MC)
+xcorners: pex $(BLCAPS) ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt; commits the rows make test does not run -> reports/xcorners/
 	-$(MAKE) -k -j$(JOBS) --no-print-directory xcorners-sim xcorners-mc
 	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post xcorners-sim xcorners-mc
+	$(TCLSH) flow/freeze.tcl reports/xcorners $(XC_COMMITTED) $(subst $(R)/,$(B)/results_post/,$(XC_COMMITTED))
 	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $(B)/spec_xcorners.txt
 
 mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)

@@ -3,8 +3,9 @@
 #   count    the number of entries (rows and items)
 #   show     one line per entry: row ROW CORNER STAGE / item ID, what, best figure today, issue
 #   items    runs every item's check (from the project root): each must exit 1 (still unbuilt or unmet)
-#            and print its figure; an item whose check passes (exit 0) or breaks (any other exit, or no
-#            output) is an error: exit 1, so the list cannot go stale and a broken check cannot hide
+#            and print "ID: figure today"; an item whose check passes (exit 0) or breaks (any other exit,
+#            or another first line) is an error: exit 1, so the list cannot go stale and a broken check
+#            cannot pass for an unmet item
 #   release  exit 0 when the list is empty; else "release refused: ..." naming every entry, exit 1
 #   readme   prints the README's status block for the list; -check: exit 1 unless README.md holds
 #            exactly that block between its markers; -write: writes it there
@@ -52,7 +53,8 @@ switch $cmd {
                 regsub {\nchild process exited abnormally$} $out "" out
             }
             set fig [oneline [lindex [split [string trim $out] \n] 0]]
-            if {$rc == 1 && $fig ne ""} {
+            # a check names its item first ("ID: figure"): anything else on exit 1 is a broken command
+            if {$rc == 1 && [string match "$k: ?*" $fig]} {
                 puts "item $k: still not met (its check fails): $fig"
             } elseif {$rc == 0} {
                 puts "item $k: ERROR: its check passes ($fig): the item is met, take it off the list"; incr bad

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # tests/run.tcl -- the assertions of `make test` (after the short benches have run).
 # Ends with "N passed, M failed" and exits 1 if anything failed.
-source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 set root $obra::root
 set pass 0; set fail 0
 proc t {name body} {
@@ -53,129 +53,10 @@ foreach c {tt ss ff} {
     }
 }
 
-# ---- the checker's own tests ------------------------------------------------------
-set edges {}
-set f [open [file join $root tests cases check_edges.txt]]
-foreach line [split [read $f] \n] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    lappend edges $line
-}
-close $f
-proc write_case {dir edges {swap -1}} {
-    file delete -force $dir; file mkdir $dir
-    set files {}
-    set i 0
-    foreach e $edges {
-        lassign $e row bc fig in out
-        dict lappend files $bc "$fig [expr {$i == $swap ? $out : $in}]"
-        incr i
-    }
-    dict for {bc lines} $files {
-        set h [open [file join $dir $bc.txt] w]; puts $h [join $lines \n]; close $h
-    }
-}
-# rows not in the edge list (their other corners) get inside figures too
-set allin [file join $tmp check_in]
-write_case $allin $edges
-t "checker passes every figure just inside its limit" {
-    lassign [run tclsh $check -results $allin -stage all -notmet ""] rc out
-    expr {$rc == 0 ? "ok" : [join [lsearch -all -inline [split $out \n] *FAIL*] "; "]}
-}
-set i 0
-foreach e $edges {
-    lassign $e row bc fig in out
-    set d [file join $tmp check_out_$i]
-    write_case $d $edges $i
-    t "checker fails row $row when $bc $fig = $out" [list apply {{check d row} {
-        lassign [run tclsh $check -results $d -stage all -notmet ""] rc out
-        set bad [lsearch -all -inline -regexp [split $out \n] {\|\s*FAIL$}]
-        if {$rc != 1 || [llength $bad] != 1 || ![string match "$row *" [lindex $bad 0]]} {
-            return "rc=$rc failing rows: $bad"
-        }
-        return ok
-    }} $check $d $row]
-    incr i
-}
-t "checker with extra corners (-cols fs sf ss_cold:ss) holds the typical rows at fs/sf and the ss rows at ss_cold; read_snm 149 mV at sf, then threshold 121 mV at ss_cold, fail that row alone" {
-    set d [file join $tmp check_skew]; write_case $d $edges
-    foreach f [glob -directory $d *_tt.txt] {
-        foreach c {fs sf} { file copy -force $f [file join $d [regsub {_tt\.txt$} [file tail $f] _$c.txt]] }
-    }
-    foreach f [glob -directory $d *_ss.txt] { file copy -force $f [file join $d [regsub {_ss\.txt$} [file tail $f] _ss_cold.txt]] }
-    set cols {fs sf ss_cold:ss}
-    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc0 out0
-    set f [file join $d bitcell_butterfly_sf.txt]; set h [open $f]; set keep [read $h]; close $h
-    set h [open $f w]; puts $h "read_snm_mv 149"; close $h
-    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc1 out1
-    set bad1 [lsearch -all -inline -regexp [split $out1 \n] {\|\s*FAIL$}]
-    set h [open $f w]; puts -nonewline $h $keep; close $h
-    set f [file join $d column_threshold_ss_cold.txt]; set h [open $f]; set t [read $h]; close $h
-    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $t {thr_r_mv 121}]; close $h
-    lassign [run tclsh $check -results $d -cols $cols -stage pre -notmet ""] rc2 out2
-    set bad2 [lsearch -all -inline -regexp [split $out2 \n] {\|\s*FAIL$}]
-    expr {$rc0 == 0 && $rc1 == 1 && [llength $bad1] == 1 && [string match "read_snm *" [lindex $bad1 0]]
-          && $rc2 == 1 && [llength $bad2] == 1 && [string match "threshold *" [lindex $bad2 0]]
-          ? "ok" : "rc0=$rc0 rc1=$rc1 rc2=$rc2 failing: $bad1 | $bad2\n$out0"}
-}
-t "checker fails on a missing figure" {
-    set d [file join $tmp check_missing]; write_case $d $edges
-    file delete [file join $d nsrsa_power_ss.txt]
-    lassign [run tclsh $check -results $d -stage all -notmet ""] rc out
-    expr {$rc == 1 && [regexp {reset_power.*MISSING.*FAIL} $out] ? "ok" : $out}
-}
-t "malformed result file gives one clear error line" {
-    set d [file join $tmp check_malformed]; write_case $d $edges
-    file copy -force [file join $root tests cases malformed_result.txt] [file join $d column_threshold_tt.txt]
-    lassign [run tclsh $check -results $d -stage all -notmet "" -out [file join $d report.txt]] rc out
-    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*malformed*" $out]
-          && ![file exists [file join $d report.txt]] ? "ok" : "rc=$rc: $out"}
-}
-# the list of figures not yet met: a listed failing figure is NOT MET (no failure), a listed figure
-# that passes fails the check, an unlisted failing figure fails it, a malformed entry is one line
-proc notmet_case {dir entries} {
-    set f [file join $dir notmet.tcl]; set h [open $f w]
-    foreach e $entries { puts $h "notmet $e {measured 121 limit 60..120 reason {planted in a test} issue 11}" }
-    close $h; return $f
-}
-t "not-met list: a listed failing figure is NOT MET and passes the check; listed and passing fails; unlisted failing fails" {
-    set d [file join $tmp check_notmet]; write_case $d $edges
-    set f [file join $d column_threshold_ss.txt]; set h [open $f]; set keep [read $h]; close $h
-    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $keep {thr_r_mv 121}]; close $h
-    set nm [notmet_case $d {{threshold ss pre}}]
-    lassign [run tclsh $check -results $d -stage all -notmet $nm] rc1 out1
-    set line1 [lsearch -inline -regexp [split $out1 \n] {^threshold\s}]
-    # the same list once the figure is back inside: the listed entry passes -> FAIL
-    set h [open $f w]; puts -nonewline $h $keep; close $h
-    lassign [run tclsh $check -results $d -stage all -notmet $nm] rc2 out2
-    set line2 [lsearch -inline -regexp [split $out2 \n] {^threshold\s}]
-    # failing, but the list names another corner -> FAIL
-    set h [open $f w]; puts -nonewline $h [regsub -line {^thr_r_mv .*$} $keep {thr_r_mv 121}]; close $h
-    set nm3 [notmet_case $d {{threshold tt pre}}]
-    lassign [run tclsh $check -results $d -stage all -notmet $nm3] rc3 out3
-    expr {$rc1 == 0 && [string match "*NOT MET*" $line1] && [regexp {1 rows NOT MET} $out1] && [regexp {threshold ss pre} $out1]
-          && $rc2 == 1 && [string match "*listed as not met, but passes*" $line2]
-          && $rc3 == 1 ? "ok" : "rc1=$rc1 '$line1' rc2=$rc2 '$line2' rc3=$rc3"}
-}
-t "not-met list: an entry naming no spec row, or without a reason, is one clear error line" {
-    set d [file join $tmp check_notmet_bad]; write_case $d $edges
-    set f [file join $d notmet.tcl]
-    set h [open $f w]; puts $h "notmet no_such_row tt pre {measured 1 reason x issue 11}"; close $h
-    lassign [run tclsh $check -results $d -stage all -notmet $f] rc1 out1
-    set h [open $f w]; puts $h "notmet threshold tt pre {measured 1 issue 11}"; close $h
-    lassign [run tclsh $check -results $d -stage all -notmet $f] rc2 out2
-    expr {$rc1 == 2 && $rc2 == 2 && [llength [split [string trim $out1] \n]] == 1 && [string match "*no spec row*" $out1]
-          && [string match "*reason*" $out2] ? "ok" : "rc1=$rc1 $out1 | rc2=$rc2 $out2"}
-}
-t "make release refuses while the not-met list holds an entry (a planted one-entry list)" {
-    set d [file join $tmp release]; file mkdir $d
-    set nm [notmet_case $d {{threshold ss pre}}]
-    lassign [run tclsh [file join $root flow notmet_count.tcl] $nm] rc n
-    lassign [run tclsh [file join $root flow notmet_count.tcl]] rc0 n0
-    lassign [run make -C $root --no-print-directory -n release] rcn outn
-    expr {$rc == 0 && $n == 1 && $rc0 == 0 && [string is integer -strict $n0] && [string match "*notmet_count.tcl*" $outn] ? "ok" : "rc=$rc n=$n n0=$n0 $outn"}
-}
+# ---- the checker's own tests, the list of what is not yet met: tests/checker.tcl ---------------------
+source [file join $root tests checker.tcl]
 t "a stale result (an input changed after it was written) stops the check; a bench removes its old result before it runs" {
-    set d [file join $tmp check_stale]; write_case $d $edges
+    set d [file join $tmp check_stale]; write_base $d $base
     set inp [file join $tmp stale_input.spice]
     set h [open $inp w]; puts $h "* netlist v1"; close $h
     set f [file join $d nsrsa_power_tt.txt]; set h [open $f]; set keep [read $h]; close $h
@@ -198,11 +79,6 @@ t "the build step of make test records a failing sub-make (a planted unknown tar
     if {[file exists $real]} { set h [open $real]; set mine [string trim [read $h]]; close $h }
     expr {$planted ne "0" && $mine eq "0" ? "ok" : "planted rc '$planted', this run's build step rc '$mine' (see its output above)"}
 }
-t "malformed spec row gives one clear error line" {
-    lassign [run tclsh $check -results $allin -notmet "" -spec [file join $root tests cases malformed_spec.tcl]] rc out
-    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*not a number*" $out] ? "ok" : "rc=$rc: $out"}
-}
-
 # ---- layout sign-off per leaf cell -------------------------------------------------------
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 # the array tile unless OBRA_TEST_ARRAY=0 (make test TEST_ARRAY=0)
@@ -369,13 +245,38 @@ t "spec check pre / post-layout at tt, ss, ff (every row, the 40-sample MC rows 
     puts $out
     expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
 }
-t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, nominal rows (make xcorners adds the MC rows)" {
+t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre / post-layout, every row (the MC and 8T rows make test does not run: from the committed reports/xcorners, refused if stale)" {
     lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
-        -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre -skip {column_threshold_mc column_noflip_mc column8t_threshold column8t_noflip column8t_threshold_mc} \
-        -title "extra corners, pre / post-layout, nominal" -out [file join $root build spec_xcorners_nominal.txt] \
+        -committed [file join $root reports xcorners] -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre \
+        -title "extra corners, pre / post-layout" -out [file join $root build spec_xcorners_ci.txt] \
         -listed-out [file join $tmp listed_xc.txt]] rc out
     puts $out
-    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
+    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING|error)}] {; }]"}
+}
+t "the committed extra-corner results (reports/xcorners, make xcorners) are fresh and name their sources (deck, netlists; extracted: the layout scripts and flow); one whose netlist changed is refused" {
+    set bad {}; set n 0
+    foreach sub {results results_post} {
+        foreach f [glob -nocomplain -directory [file join $root reports xcorners $sub] *.txt] {
+            incr n
+            set st [obra::stale_inputs $f]
+            if {$st ne ""} { lappend bad "[obra::relpath $f] stale: $st (make xcorners)"; continue }
+            set h [open $f]; set t [read $h]; close $h
+            if {![regexp -line {^# (\S+) corner=} $t -> bench]} { lappend bad "[obra::relpath $f]: no header"; continue }
+            set want [list benches/$bench.cir cells/nsrsa/nsrsa.spice flow/bench.tcl flow/common.tcl]
+            if {$sub eq "results_post"} { lappend want cells/nsrsa/nsrsa_layout.tcl cells/bitcell/bitcell_layout.tcl flow/layout.tcl }
+            foreach w $want { if {![regexp -line "^# input [string map {. \\.} $w] " $t]} { lappend bad "[obra::relpath $f] does not name $w" } }
+        }
+    }
+    if {$n == 0} { return "no committed results in reports/xcorners (make xcorners)" }
+    # a copy whose cells/nsrsa/nsrsa.spice hash differs (the netlist changed since): the check stops on it
+    set d [file join $tmp xcorners_stale]; file delete -force $d; file copy [file join $root reports xcorners] $d
+    set f [lindex [glob -directory [file join $d results] column_threshold_mc_fs.txt] 0]
+    set h [open $f]; set t [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h [regsub -line {^(# input cells/nsrsa/nsrsa.spice) \S+$} $t {\1 0123456789abcdef0123456789abcdef}]; close $h
+    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
+        -committed $d -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre] rc out
+    if {$rc != 2 || ![string match "*stale*column_threshold_mc_fs.txt*nsrsa.spice changed*" $out]} { lappend bad "a stale committed result was not refused: rc=$rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 foreach {sub tag what} {results "" schematic results_post _post extracted} {
     t "threshold: the column read (spec) beside the amplifier alone with BL driven (characterisation), $what, all corners" {
@@ -384,7 +285,7 @@ foreach {sub tag what} {results "" schematic results_post _post extracted} {
         expr {$rc == 0 ? "ok" : "threshold report incomplete: $out"}
     }
 }
-t "every entry of the list of figures not yet met was measured in this run and still fails (spec/notmet.tcl)" {
+t "every row entry of the list of what is not yet met was measured in this run and still fails (spec/notmet.tcl)" {
     set seen {}
     foreach f {listed_main.txt listed_xc.txt} {
         set p [file join $tmp $f]
@@ -392,21 +293,25 @@ t "every entry of the list of figures not yet met was measured in this run and s
         set h [open $p]; set text [string trim [read $h]]; close $h
         foreach line [split $text \n] { if {$line ne ""} { dict set seen [lrange $line 0 2] [lindex $line 3] } }
     }
-    set ::nm_seen $seen; set ::nm_n 0; set ::nm_bad {}
-    proc notmet {id corner stage body} {
-        incr ::nm_n; set k "$id $corner $stage"
-        if {![dict exists $::nm_seen $k]} { lappend ::nm_bad "$k not measured" } \
-        elseif {[dict get $::nm_seen $k] ne "still-failing"} { lappend ::nm_bad "$k passes" }
+    set bad {}
+    set rows [dict get [obra::read_notmet [file join $root spec notmet.tcl]] rows]
+    foreach k [dict keys $rows] {
+        if {![dict exists $seen $k]} { lappend bad "$k not measured" } elseif {[dict get $seen $k] ne "still-failing"} { lappend bad "$k [dict get $seen $k]" }
     }
-    source [file join $root spec notmet.tcl]
-    set n $::nm_n; set bad $::nm_bad
-    puts "not-met list: $n entries"
+    puts "not-met list: [dict size $rows] row entries"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out
     puts $out
     expr {$rc == 0 ? "ok" : "a fault was not caught"}
+}
+t "every item on the list of what is not yet met still fails its check, run now after the faults (flow/notmet.tcl items); the list as it stands" {
+    lassign [run tclsh [file join $root flow notmet.tcl] items] rc out
+    puts $out
+    lassign [run tclsh [file join $root flow notmet.tcl] show] rc2 out2
+    puts $out2
+    expr {$rc == 0 && $rc2 == 0 ? "ok" : "an item's check passes or is broken: [join [lsearch -all -inline [split $out \n] *ERROR*] {; }]"}
 }
 t "time of each step (information for the CI budget; seconds per job from the results)" {
     lassign [run tclsh [file join $root flow time_report.tcl] [file join $root build time_report.txt]] rc out

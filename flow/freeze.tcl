@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+# freeze.tcl OUT FILE... -- commit results that make test does not run for time (the Monte Carlo and
+# 8T rows at the extra corners, made by make xcorners): each FILE (build/results/X.txt or
+# build/results_post/X.txt) is copied to OUT/results/X.txt or OUT/results_post/X.txt with its
+# "# input" lines replaced by the committed sources it was made from (the deck, the netlists, the
+# layout scripts behind an extraction, the flow scripts, and recursively the sources of every result
+# it took a figure from), each with its md5. spec/check.tcl -committed OUT reads them where a figure
+# was not run, and refuses one (exit 2, stale) once any of those sources changed: CI then asks for
+# make xcorners again. The run time is left out of the copy (the same figures give the same file).
+# Stops with one line (exit 2) on a missing or stale FILE, or an input whose sources it does not know.
+source [file join [file dirname [info script]] common.tcl]
+if {[llength $argv] < 2} { obra::die "usage: freeze.tcl OUT FILE..." }
+set files [lassign $argv out]
+set root $obra::root
+# the scripts of the layout flow an extraction comes from
+set layout_flow {flow/layout.tcl flow/magic_lib.tcl}
+foreach f {flow/boundary.py flow/signoff_lib.tcl} { if {[file exists [file join $root $f]]} { lappend layout_flow $f } }
+
+proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+# the committed sources behind PATH (relative to the project root), as a list of relative paths
+proc sources {p} {
+    global root layout_flow memo
+    if {[info exists memo($p)]} { return $memo($p) }
+    set full [file join $root $p]
+    if {![string match build/* $p]} {
+        if {![file exists $full]} { obra::die "input $p is missing" }
+        return [set memo($p) [list $p]]
+    }
+    if {![file exists $full]} { obra::die "input $p is missing (build it first)" }
+    set src {}
+    if {[regexp {^build/(\w+)/(\w+)_pex\.spice$} $p -> dir cell] && $dir eq $cell} {
+        # an extraction: its cell's schematic and layout script (a tiled cell: every leaf's too) and the flow
+        set cells [list $cell]
+        if {![file exists [file join $root cells $cell ${cell}_layout.tcl]]} { obra::die "no layout script for $p" }
+        # a tiled cell (its netlist generated, cells/CELL/gen_CELL.tcl): every leaf layout is a source too
+        if {[file exists [file join $root cells $cell gen_$cell.tcl]]} {
+            lappend src cells/$cell/gen_$cell.tcl
+            foreach l [glob -nocomplain -directory [file join $root cells] */*_layout.tcl] { lappend cells [file tail [file dirname $l]] }
+        }
+        foreach c [lsort -unique $cells] {
+            foreach f [list cells/$c/$c.spice cells/$c/${c}_layout.tcl] { if {[file exists [file join $root $f]]} { lappend src $f } }
+        }
+        lappend src {*}$layout_flow
+        foreach f $src {
+            if {[file mtime [file join $root $f]] > [file mtime $full]} { obra::die "$p is older than $f (make pex)" }
+        }
+    } else {
+        # a result of the flow: the sources of each input it names (and it must be fresh)
+        set bad [obra::stale_inputs $full]
+        if {$bad ne ""} { obra::die "$p is stale: $bad" }
+        set ins [regexp -all -inline -line {^# input (\S+) \S+$} [readf $full]]
+        if {![llength $ins]} { obra::die "no known sources for $p (it names no input)" }
+        foreach {- i} $ins { lappend src {*}[sources $i] }
+    }
+    return [set memo($p) [lsort -unique $src]]
+}
+
+set n 0
+foreach f $files {
+    set p [obra::relpath $f]
+    if {![regexp {^build/(results|results_post)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results or build/results_post" }
+    if {![file exists [file join $root $p]]} { obra::die "$p missing (make xcorners)" }
+    set t [readf [file join $root $p]]
+    set src [sources $p]
+    set head [lindex [split $t \n] 0]
+    if {![string match "# *" $head]} { obra::die "$p has no header line" }
+    regsub { time_s=\S+} $head "" head
+    set o "$head\n# committed by flow/freeze.tcl from $p (make xcorners); inputs: the sources it was made from\n"
+    append o [obra::input_lines [lmap s $src {file join $root $s}]]
+    foreach line [split $t \n] { if {$line ne "" && ![string match "#*" $line]} { append o "$line\n" } }
+    obra::write_atomic [file join $out $sub $name] $o
+    incr n
+}
+puts "freeze: $n results -> [obra::relpath $out]"

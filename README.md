@@ -86,19 +86,38 @@ extracted coupling, the no-flip margin rows. `nsrsa_polarity` holds the reset sw
 offset step disabled (`flow/no_step.tcl`). The amplifier alone with BL driven (`nsrsa_threshold`) is
 characterisation, printed beside the column figures (`flow/threshold_report.tcl`, `reports/threshold*.txt`).
 
-## The list of figures not yet met
-`spec/notmet.tcl` is the one list: row, corner, stage, measured, limit, reason, issue. `spec/check.tcl`
-prints a listed failing figure as NOT MET (it does not fail the check), fails a listed figure that passes,
-and prints the list every run; `make release` refuses while it holds an entry. Today it is empty: the
-column-read threshold reads 75.4–104.9 mV extracted at every corner (tt, ss, ff, fs, sf, ss_cold, ff_hot,
-tt at 1.08 and 1.32 V: 15 mV inside 60–120 mV), and 89–108.6 mV on the schematic, which has neither the
-D1 stub nor the layout couplings (ss_cold 11.4 mV inside the limit; `analysis/hand_report.md`, 6).
+## The list of what is not yet met
+`spec/notmet.tcl` is the one list, of two kinds of entry: a spec row's failing figure (row, corner, stage,
+measured, limit, reason, issue) and an item: a cell, feature or planted fault of the brief or of an open
+issue not built yet (id, what, the best figure or state so far, reason, the issue that will close it, and
+a check command that prints today's figure and fails while the item is unbuilt or unmet: `flow/items.tcl`).
+`spec/check.tcl` prints a listed failing figure as NOT MET (it does not fail the check), fails a listed
+figure that passes, fails an impossible figure (outside the row's physical bound) whatever the list says,
+and prints the list every run. `make test` runs every item's check (`tclsh flow/notmet.tcl items`): an item
+whose check passes fails CI until it is taken off the list, and each check is also seen to pass on a
+planted tree that meets it (`tests/cases/items_met.txt`). `make release` refuses, naming every entry, while
+the list holds one (`tclsh flow/notmet.tcl release`). The block below is written from the list
+(`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
+
+<!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
+Not yet met (0 spec-row figures, 8 items of the brief and the open issues;
+`make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
+- `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
+- `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
+- `array8t`: brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (#32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
+- `mim_centroid`: brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- `tile_density`: the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (#27 The finished tile: sealed, filled, and clean on the full deck including density)
+- `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
+<!-- notmet: end -->
 
 ## Status
-Done: hand analysis and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
+Not done: every entry of the list above (its block is the status of what is missing). Done: hand analysis
+and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics with
 benches over corners and mismatch; all leaf-cell layouts and the tile DRC/LVS clean with extraction;
-every spec row before and after extraction at tt/ss/ff and the extra corners passing, the not-met list
-empty (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
+every spec row not on the list before and after extraction at tt/ss/ff and the extra corners passing
+(`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
 schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
 planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
 inverter-1 size, weak bitcell; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
@@ -120,11 +139,10 @@ figures from, the bench runner and the corner/protocol table); `spec/check.tcl` 
 input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Open: the deck's global density minima on the tile, power mesh, routable pins (issue 12); the schematic's
-15 mV threshold margin at ss_cold (11.4 mV, above; issue 11); C2 is one MiM, without dummies of its own;
-the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum; the 8T column's MC at
-ss shows one sample (of 40) whose write of the opposite data fails (the 6T core's write under mismatch,
-issue 14); trim, injector and the 16×16 8T array (issues 13, 14).
+Open beyond the list (information, not a spec row): the schematic's threshold margin at ss_cold (11.4 mV
+inside the limit); the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum; the
+8T column's MC at ss shows one sample (of 40) whose write of the opposite data fails (the 6T core's write
+under mismatch, issue 25).
 
 WL-to-QB (row `wl_to_qb`) is the read of a 0 in the column bench (`column_threshold`, BL on the extracted
 148 fF load): extracted tt 919, ss 1431, ff 578, ss_cold 1582 ps. `column_read` (latch SA beside the NSR-SA,
