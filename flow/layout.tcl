@@ -13,6 +13,7 @@
 # Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure.
 # The kit decks do the checking; this script only runs them and reads their verdicts.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] signoff_lib.tcl]
 
 proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL | drc|lvs|pex|area CELL -dir DIR" }
 if {[llength $argv] != 2 && [llength $argv] != 4} usage
@@ -82,24 +83,11 @@ proc do_gds {} {
 }
 
 # ---------------------------------------------------------------- drc
-proc lyrdb_counts {files} {
-    set d [dict create]
-    foreach f $files {
-        set t [read_text $f]
-        # every <item> carries one <category>'RULE'</category>
-        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $t] {
-            if {[regexp {<category>'?([^<']+)'?</category>} $body -> r]} { dict incr d $r }
-        }
-    }
-    return $d
-}
+# (the report parsers and count lines: flow/signoff_lib.tcl)
 # Cells extracted C-only (hierarchical; the RC flow with its coupling fix is for flat leaf cells).
 set conly_cells {array16}
 # Cells checked WITH the deck's density rules (global/window densities), on a filled copy.
 set density_cells {array16}
-proc is_density_rule {r} {
-    regexp {^(AFil\.g\d?|GFil\.g|LBE\.i|Slt\.i|M\d\.[jk]|M\d?Fil\.[hk]|TM[12]\.[cd])$} $r
-}
 # Filled copy BLD/CELL_filled.gds: the kit's filler (libs.tech/klayout/tech/scripts/filler.py, Activ/
 # GatPoly, Metal1-5, TopMetal1-2) fills inside EdgeSeal.holes only, so flow/fill_frame.py puts a
 # temporary EdgeSeal frame around the tile and takes it off again after the fill.
@@ -142,7 +130,7 @@ proc do_drc {} {
     if {[llength $dbs] == 0} { obra::die "KLayout DRC wrote no .lyrdb in $rd (log $log)" }
     set tlog [read_text $log]
     if {![regexp {Total DRC Run time} $tlog]} { obra::die "KLayout DRC did not finish (log $log)" }
-    set kd [lyrdb_counts $dbs]
+    set kd [obra::lyrdb_counts $dbs]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
 
     set t0 [clock milliseconds]
@@ -156,8 +144,7 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     foreach {- why n} [regexp -all -inline -line {^MAGICDRC (.*) (\d+)$} $t] { dict set md [lindex $why 0] $n }
     set tm [expr {([clock milliseconds]-$t0)/1000.0}]
 
-    set nk 0; set nd 0
-    dict for {r n} $kd { if {[is_density_rule $r]} { incr nd $n } else { incr nk $n } }
+    lassign [obra::drc_split $kd] nk nd
     if {$dens} {
         set txt "# DRC of [relbld]/$cell.gds\n# KLayout kit deck main + maximal WITH density rules, on the kit-filled copy [relbld]/${cell}_filled.gds, [llength $dbs] report(s) in [relbld]/drc_klayout, $tk s\n"
     } else {
@@ -167,7 +154,7 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     # measured global densities of the failing density rules (from the deck's report)
     foreach f $dbs {
         foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [read_text $f]] {
-            if {[regexp {<category>'?([^<']+)'?</category>} $body -> r] && [is_density_rule $r]
+            if {[regexp {<category>'?([^<']+)'?</category>} $body -> r] && [obra::is_density_rule $r]
                 && [regexp {ratio_percent\s*:\s*(\S+)} $body -> v] && [regexp {limit_percent\s*:\s*([^<']+)} $body -> l]} {
                 append txt "# density $r: $v % (limit [string trim $l])\n"
             }
@@ -175,14 +162,12 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     }
     append txt "# Magic drc(full), $tm s\n"
     dict for {r n} $md { append txt "magic [list $r] $n\n" }
-    append txt "$cell drc_klayout $nk\n$cell drc_magic $nm\n"
     # drc_errors: the geometric rules (deck + Magic); the density rules are counted apart
     # (drc_density): they are global figures of the filled tile, reported, not waived
-    if {$dens} { append txt "$cell drc_density $nd\n" }
-    append txt "$cell drc_errors [expr {$nk + $nm}]\n"
+    append txt [obra::drc_lines $cell $kd $nm $dens]
     obra::write_atomic [file join $bld drc.txt] $txt
     puts "drc $cell: klayout $nk[expr {$dens ? ", density $nd" : ""}], magic $nm ([relbld]/drc.txt; $tk s + $tm s)"
-    return [expr {$nk + $nm > 0}]
+    return [expr {[obra::drc_verdict [file join $bld drc.txt]] ne "ok"}]
 }
 
 # ---------------------------------------------------------------- lvs
@@ -274,10 +259,8 @@ proc do_lvs {} {
     }
     need_file $out "netgen report"
     set t [read_text $out]
-    set nprop [llength [regexp -all -inline -line {^.*\(delta=.*$} $t]]
-    set propflag [regexp {Property errors were found} $t]
-    if {$propflag && $nprop == 0} { set nprop 1 }
-    set ng [expr {[regexp {Circuits match uniquely} $t] && !$propflag ? "match" : "mismatch"}]
+    set v [obra::netgen_verdict $t]
+    set ng [dict get $v netgen]; set nprop [dict get $v property_errors]
     set tn [expr {([clock milliseconds]-$t0)/1000.0}]
     # --- KLayout deep LVS in a fresh run folder
     set t0 [clock milliseconds]
@@ -289,17 +272,16 @@ proc do_lvs {} {
     if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
     catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech lvs run_lvs.py] --layout=$gds \
                --netlist=$cdl --topcell=$cell --run_mode=deep --run_dir=$rd < /dev/null >& $klog}
-    set kl mismatch
     set lf [file join $rd $cell.log]
     if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
-    if {[regexp {Congratulations! Netlists match\.} [read_text $lf]]} { set kl match }
+    set kl [obra::klayout_lvs_verdict [read_text $lf]]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
     set txt "# LVS of [relbld]/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
     append txt "# netgen: [relbld]/netgen.out ($tn s); KLayout deep: [relbld]/lvs_klayout/$cell.log ($tk s)\n"
-    append txt "$cell lvs_netgen $ng\n$cell lvs_klayout $kl\n$cell property_errors $nprop\n"
+    append txt [obra::lvs_lines $cell $ng $kl $nprop]
     obra::write_atomic [file join $bld lvs.txt] $txt
     puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop ([relbld]/lvs.txt; $tn s + $tk s)"
-    return [expr {$ng ne "match" || $kl ne "match" || $nprop > 0}]
+    return [expr {[obra::lvs_verdict [file join $bld lvs.txt]] ne "ok"}]
 }
 
 # ---------------------------------------------------------------- pex

@@ -4,6 +4,7 @@
 # also the layout figures of the spec table (nsrsa area and pitch against two bitcells)
 # into build/results and build/results_post (nsrsa_layout_tt.txt).
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] signoff_lib.tcl]
 set argv [lassign $argv what]
 if {$what ni {drc lvs area} || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area CELL..." }
 set root $obra::root
@@ -22,12 +23,20 @@ foreach c $argv {
             }
             close $h
             set dn [expr {[dict exists $d drc_density] ? "  density rules failing [dict get $d drc_density] (kit-filled copy)" : ""}]
-            append t [format "%-10s klayout %3s  magic %3s  total %3s  %s%s\n" $c [dict get $d drc_klayout] [dict get $d drc_magic] [dict get $d drc_errors] [join $rules " "] $dn]
-            if {[dict get $d drc_errors] != 0} { incr bad }
+            set v [obra::drc_verdict $f]
+            if {[catch {format "%-10s klayout %3s  magic %3s  total %3s  %s%s\n" $c [dict get $d drc_klayout] [dict get $d drc_magic] [dict get $d drc_errors] [join $rules " "] $dn} line]} {
+                set line [format "%-10s BAD REPORT: %s\n" $c [expr {$v eq "ok" ? $line : $v}]]
+            }
+            append t $line
+            if {$v ne "ok"} { incr bad }
         }
         lvs {
-            append t [format "%-10s netgen %-8s klayout %-8s property_errors %s\n" $c [dict get $d lvs_netgen] [dict get $d lvs_klayout] [dict get $d property_errors]]
-            if {[dict get $d lvs_netgen] ne "match" || [dict get $d lvs_klayout] ne "match" || [dict get $d property_errors] != 0} { incr bad }
+            set v [obra::lvs_verdict $f]
+            if {[catch {format "%-10s netgen %-8s klayout %-8s property_errors %s\n" $c [dict get $d lvs_netgen] [dict get $d lvs_klayout] [dict get $d property_errors]} line]} {
+                set line [format "%-10s BAD REPORT: %s\n" $c [expr {$v eq "ok" ? $line : $v}]]
+            }
+            append t $line
+            if {$v ne "ok"} { incr bad }
         }
         area {
             append t [format "%-10s %7.3f x %7.3f um = %8.3f um2\n" $c [dict get $d width_um] [dict get $d height_um] [dict get $d area_um2]]
