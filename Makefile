@@ -200,9 +200,9 @@ build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
 build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
 # the check scripts write their report and exit 1 on a finding; tests/run.tcl judges the report
-build/%/drc.txt: build/%/$$*.gds
+build/%/drc.txt: build/%/$$*.gds flow/layout.tcl flow/signoff_lib.tcl
 	-$(LAYOUT) drc $*
-build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice
+build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice flow/layout.tcl flow/signoff_lib.tcl
 	-$(LAYOUT) lvs $*
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*

@@ -8,6 +8,7 @@
 # What each item needs to be met is written beside its check; the issue that builds it may sharpen the
 # check, never loosen it.
 source [file join [file dirname [info script]] ext_lib.tcl]
+source [file join [file dirname [info script]] signoff_lib.tcl]
 if {[llength $argv] != 1 && [llength $argv] != 3} { obra::die "usage: items.tcl ID ?-root DIR?" }
 set id [lindex $argv 0]
 set root $obra::root
@@ -24,15 +25,10 @@ proc res {f} {
     if {![file exists $f] || [obra::stale_inputs $f] ne ""} { return "" }
     obra::read_results $f
 }
-# DRC / LVS reports of flow/layout.tcl judged clean; "" or what is wrong
+# DRC / LVS reports of flow/layout.tcl judged clean (the judges of make test); "" or what is wrong
 proc signoff {cell} {
     set bad {}
-    set d [obra::read_report [p build $cell drc.txt]]
-    if {![dict exists $d drc_errors] || [dict get $d drc_errors] != 0} { lappend bad "DRC [expr {[dict exists $d drc_errors] ? "[dict get $d drc_errors] errors" : "not run"}]" }
-    set l [obra::read_report [p build $cell lvs.txt]]
-    foreach {k want} {lvs_netgen match lvs_klayout match property_errors 0} {
-        if {![dict exists $l $k] || [dict get $l $k] ne $want} { lappend bad "LVS $k [expr {[dict exists $l $k] ? [dict get $l $k] : "not run"}]" }
-    }
+    foreach v [list [obra::drc_verdict [p build $cell drc.txt]] [obra::lvs_verdict [p build $cell lvs.txt]]] { if {$v ne "ok"} { lappend bad $v } }
     join $bad ", "
 }
 

@@ -155,7 +155,7 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     foreach f $dbs {
         foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [read_text $f]] {
             if {[regexp {<category>'?([^<']+)'?</category>} $body -> r] && [obra::is_density_rule $r]
-                && [regexp {ratio_percent\s*:\s*(\S+)} $body -> v] && [regexp {limit_percent\s*:\s*([^<']+)} $body -> l]} {
+                && [regexp {ratio_percent\s*:\s*([-0-9.eE+]+)} $body -> v] && [regexp {limit_percent\s*:\s*([^<']+)} $body -> l]} {
                 append txt "# density $r: $v % (limit [string trim $l])\n"
             }
         }

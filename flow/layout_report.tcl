@@ -19,7 +19,8 @@ foreach c $argv {
             set rules {}
             set h [open $f]
             foreach line [split [read $h] \n] {
-                if {[string index $line 0] ne "#" && [llength $line] == 2} { lappend rules "[lindex $line 0]=[lindex $line 1]" }
+                # the per-rule lines "klayout RULE N" / "magic {WHY} N"
+                if {[string index $line 0] ne "#" && [llength $line] == 3 && [lindex $line 0] in {klayout magic}} { lappend rules "[lindex $line 1]=[lindex $line 2]" }
             }
             close $h
             set dn [expr {[dict exists $d drc_density] ? "  density rules failing [dict get $d drc_density] (kit-filled copy)" : ""}]

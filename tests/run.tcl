@@ -2,6 +2,7 @@
 # tests/run.tcl -- the assertions of `make test` (after the short benches have run).
 # Ends with "N passed, M failed" and exits 1 if anything failed.
 source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
+source [file join [file dirname [info script]] .. flow signoff_lib.tcl]
 set root $obra::root
 set pass 0; set fail 0
 proc t {name body} {
@@ -80,6 +81,10 @@ t "the build step of make test records a failing sub-make (a planted unknown tar
     expr {$planted ne "0" && $mine eq "0" ? "ok" : "planted rc '$planted', this run's build step rc '$mine' (see its output above)"}
 }
 # ---- layout sign-off per leaf cell -------------------------------------------------------
+t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation and one property error fail, fed clean reports pass (tests/judges.tcl: a one-item KLayout lyrdb, real netgen outputs with and without a property error)" {
+    lassign [run tclsh [file join $root tests judges.tcl]] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 # the array tile unless OBRA_TEST_ARRAY=0 (make test TEST_ARRAY=0)
 if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"} {
@@ -88,16 +93,10 @@ if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"} {
 foreach c $lcells {
     set what [expr {$c eq "array16" ? "KLayout full deck with density on the kit-filled copy: geometric rules; Magic drc(full)" : "KLayout full deck --no_density, Magic drc(full)"}]
     t "DRC $c: 0 errors ($what)" [list apply {{root c} {
-        set f [file join $root build $c drc.txt]
-        if {![file exists $f]} { return "no DRC report $f" }
-        set d [obra::read_report $f]
-        expr {[dict get $d drc_errors] == 0 ? "ok" : "klayout [dict get $d drc_klayout], magic [dict get $d drc_magic]"}
+        obra::drc_verdict [file join $root build $c drc.txt]
     }} $root $c]
     t "LVS $c: netgen and KLayout match, no property errors" [list apply {{root c} {
-        set f [file join $root build $c lvs.txt]
-        if {![file exists $f]} { return "no LVS report $f" }
-        set d [obra::read_report $f]
-        expr {[dict get $d lvs_netgen] eq "match" && [dict get $d lvs_klayout] eq "match" && [dict get $d property_errors] == 0 ? "ok" : $d}
+        obra::lvs_verdict [file join $root build $c lvs.txt]
     }} $root $c]
     t "PEX $c: extracted netlist with the schematic's subckt line" [list apply {{root c} {
         set f [file join $root build $c ${c}_pex.spice]
