@@ -1,18 +1,20 @@
 #!/usr/bin/env tclsh
 # layout.tcl -- layout sign-off driver for the leaf cells (bitcell, precharge, wdrv).
 #   tclsh flow/layout.tcl gds  CELL   Magic script cells/CELL/CELL_layout.tcl -> build/CELL/CELL.{mag,gds}
+#                                     (every cell of the GDS with its abutment box on prBoundary 189/0)
 #   tclsh flow/layout.tcl drc  CELL   KLayout kit deck (main + maximal, --no_density) + Magic drc(full)
 #                                     -> build/CELL/drc.txt
 #   tclsh flow/layout.tcl lvs  CELL   Magic ext2spice + netgen, KLayout run_lvs.py (deep) against
 #                                     cells/CELL/CELL.spice -> build/CELL/lvs.txt
 #   tclsh flow/layout.tcl pex  CELL   Magic extresist -> build/CELL/CELL_pex.spice (schematic port order)
-#   tclsh flow/layout.tcl area CELL   abutment box and drawn bbox -> build/CELL/area.txt
+#   tclsh flow/layout.tcl area CELL   abutment box and drawn extent (every layer) -> build/CELL/area.txt
 #   tclsh flow/layout.tcl all  CELL   gds drc lvs pex area
 #   ... drc|lvs|pex|area CELL -dir DIR  check a copy instead: DIR/CELL.mag and DIR/CELL.gds (e.g. a
 #                                     planted fault under build/faults/), reports written to DIR
 # Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure.
 # The kit decks do the checking; this script only runs them and reads their verdicts.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] boundary_lib.tcl]
 
 proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL | drc|lvs|pex|area CELL -dir DIR" }
 if {[llength $argv] != 2 && [llength $argv] != 4} usage
@@ -78,6 +80,8 @@ proc do_gds {} {
     foreach f [list $bld/$cell.mag $bld/$cell.gds] {
         if {![file exists $f]} { obra::die "$script did not write $f (log $log)" }
     }
+    # every cell of the GDS carries its abutment box (FIXED_BBOX, written by Magic as 189/4) on prBoundary 189/0
+    obra::boundary_add $bld/$cell.gds
     puts "gds $cell: build/$cell/$cell.gds ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
 
