@@ -503,25 +503,49 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
 }
 
 # ---------------------------------------------------------------- area
-# width/height = abutment box (Magic FIXED_BBOX, the tiling pitch) when the cell sets one, else the
-# drawn bounding box; the drawn box is always reported too (shared tap/contact shapes overhang it).
+# width/height/area_um2: the abutment box = prBoundary 189/0 of the GDS (= the Magic FIXED_BBOX: the
+# tiling pitch and the LEF SIZE); a GDS without 189/0 (a copy Magic wrote, -dir DIR) falls back on the
+# FIXED_BBOX, a cell without either on the drawn extent. drawn_width_um/drawn_height_um/area_drawn_um2:
+# the extent over every layer of the GDS but prBoundary (tap rings and implants shared with the
+# neighbours overhang the box).
 proc do_area {} {
     global bld cell
-    set t [magic_run area "[magic_load]puts \"AREA_BBOX \[box values\]\"
-if {\[catch {property FIXED_BBOX} fb\] || \$fb eq {}} { set fb none }
+    set t [magic_run area "[magic_load]if {\[catch {property FIXED_BBOX} fb\] || \$fb eq {}} { set fb none }
 puts \"AREA_FIXED \$fb\"" [file join $bld area_magic.log]]
-    if {![regexp {AREA_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} { obra::die "Magic gave no bbox for $cell" }
-    set bw [expr {$x2-$x1}]; set bh [expr {$y2-$y1}]
-    if {[regexp {AREA_FIXED (\S+) (\S+) (\S+) (\S+)} $t -> a1 b1 a2 b2]} {
-        set w [expr {$a2-$a1}]; set h [expr {$b2-$b1}]; set what "abutment box (FIXED_BBOX)"
-    } else {
-        set w $bw; set h $bh; set what "drawn bbox"
+    set fixed {}
+    if {[regexp {AREA_FIXED (\S+) (\S+) (\S+) (\S+)} $t -> a1 b1 a2 b2]} { set fixed [list $a1 $b1 $a2 $b2] }
+    set gds [file join $bld $cell.gds]
+    need_file $gds "run: tclsh flow/layout.tcl gds $cell"
+    set m [obra::gds_measure $gds]
+    if {![dict exists $m cells $cell]} { obra::die "[relbld]/$cell.gds has no cell $cell" }
+    set c [dict get $m cells $cell]
+    set drawn [dict get $c drawn]
+    if {![llength $drawn]} { obra::die "[relbld]/$cell.gds: cell $cell is empty" }
+    set b0 [dict get $c box0]
+    if {[llength $b0] > 1 || [dict get $c poly0]} {
+        obra::die "[relbld]/$cell.gds: cell $cell has [expr {[llength $b0] + [dict get $c poly0]}] shapes on prBoundary 189/0, want one box"
     }
-    set txt "# $cell: width/height/area from the $what\n"
-    append txt "# drawn bbox [format %.3f $bw] x [format %.3f $bh] um = [format %.3f [expr {$bw*$bh}]] um2\n"
+    if {[llength $b0]} {
+        set box [lindex $b0 0]; set what "prBoundary 189/0 of [relbld]/$cell.gds"
+        if {[llength $fixed]} {
+            if {![obra::box_eq $box $fixed]} {
+                obra::die "$cell: prBoundary 189/0 [obra::box_fmt $box] differs from the FIXED_BBOX [obra::box_fmt $fixed] of [relbld]/$cell.mag (run: tclsh flow/layout.tcl gds $cell)"
+            }
+            append what " = FIXED_BBOX"
+        }
+    } elseif {[llength $fixed]} {
+        set box $fixed; set what "FIXED_BBOX of [relbld]/$cell.mag (no prBoundary 189/0 in the GDS)"
+    } else {
+        set box $drawn; set what "drawn extent (no abutment box)"
+    }
+    set w [obra::box_w $box]; set h [obra::box_h $box]
+    set dw [obra::box_w $drawn]; set dh [obra::box_h $drawn]
+    set txt "# $cell: width/height/area from the abutment box ($what): [obra::box_fmt $box] um\n"
+    append txt "# drawn extent over every layer of [relbld]/$cell.gds (prBoundary left out): [obra::box_fmt $drawn] um\n"
     append txt "width_um [format %.3f $w]\nheight_um [format %.3f $h]\narea_um2 [format %.3f [expr {$w*$h}]]\n"
+    append txt "drawn_width_um [format %.3f $dw]\ndrawn_height_um [format %.3f $dh]\narea_drawn_um2 [format %.3f [expr {$dw*$dh}]]\n"
     obra::write_atomic [file join $bld area.txt] $txt
-    puts "area $cell: [format %.3f $w] x [format %.3f $h] um = [format %.3f [expr {$w*$h}]] um2 ($what)"
+    puts "area $cell: box [format %.3f $w] x [format %.3f $h] um = [format %.3f [expr {$w*$h}]] um2 ($what), drawn [format %.3f $dw] x [format %.3f $dh] um = [format %.3f [expr {$dw*$dh}]] um2"
 }
 
 set status 0

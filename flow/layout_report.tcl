@@ -2,8 +2,16 @@
 # layout_report.tcl drc|lvs|area CELL... -- gather the per-cell sign-off reports of
 # flow/layout.tcl into reports/drc.txt, reports/lvs.txt, reports/areas.txt; for area
 # also the layout figures of the spec table (nsrsa area and pitch against two bitcells)
-# into build/results and build/results_post (nsrsa_layout_tt.txt).
+# into build/results and build/results_post (nsrsa_layout_tt.txt):
+#   area_um2            the SA's area: the larger of area_drawn_um2 and area_row_share_um2
+#   area_box_um2        its abutment box (prBoundary 189/0 = FIXED_BBOX = LEF SIZE; the tiling pitch)
+#   area_drawn_um2      its drawn extent over every layer (the p+ ring overhangs the box)
+#   area_row_share_um2  its share of the tile's SA row: in build/array16/array16.gds, for each row of
+#                       nsrsa placements, the drawn extent of the row / its placements (the larger row);
+#                       left out, and said so, when array16 is not among the CELLs (make test TEST_ARRAY=0)
+#   pitch_err_um        |width of the abutment box - 2 x the bitcell's|
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] boundary_lib.tcl]
 set argv [lassign $argv what]
 if {$what ni {drc lvs area} || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area CELL..." }
 set root $obra::root
@@ -30,16 +38,54 @@ foreach c $argv {
             if {[dict get $d lvs_netgen] ne "match" || [dict get $d lvs_klayout] ne "match" || [dict get $d property_errors] != 0} { incr bad }
         }
         area {
-            append t [format "%-10s %7.3f x %7.3f um = %8.3f um2\n" $c [dict get $d width_um] [dict get $d height_um] [dict get $d area_um2]]
+            if {![dict exists $d area_drawn_um2]} { append t [format "%-10s OLD REPORT (no drawn extent: run tclsh flow/layout.tcl area %s)\n" $c $c]; incr bad; continue }
+            append t [format "%-10s box %7.3f x %7.3f um = %8.3f um2   drawn %7.3f x %7.3f um = %8.3f um2\n" $c [dict get $d width_um] [dict get $d height_um] [dict get $d area_um2] \
+                          [dict get $d drawn_width_um] [dict get $d drawn_height_um] [dict get $d area_drawn_um2]]
         }
     }
 }
 if {$what eq "area" && "nsrsa" in $argv && "bitcell" in $argv} {
     set sa [obra::read_report [file join $root build nsrsa area.txt]]
     set bc [obra::read_report [file join $root build bitcell area.txt]]
+    if {![dict exists $sa area_drawn_um2] || ![dict exists $bc width_um]} { obra::die "build/nsrsa/area.txt or build/bitcell/area.txt missing or old (run: make pex)" }
     set err [expr {abs([dict get $sa width_um] - 2*[dict get $bc width_um])}]
-    set r "# nsrsa layout figures (build/nsrsa/area.txt, build/bitcell/area.txt)\narea_um2 [dict get $sa area_um2]\npitch_err_um [format %.4f $err]\n"
+    set abox [dict get $sa area_um2]; set adrawn [dict get $sa area_drawn_um2]
+    set tile [file join $root build array16 array16.gds]
+    set src "build/nsrsa/area.txt, build/bitcell/area.txt"
+    if {"array16" in $argv && [file exists $tile]} {
+        # the share of the tile's SA rows: nsrsa placements grouped by the row their abutment box sits in
+        set m [obra::gds_measure $tile]
+        set byrow [dict create]
+        foreach p [dict get $m insts] {
+            lassign $p parent child - box drawn
+            if {$parent eq "array16" && $child eq "nsrsa"} { dict lappend byrow [format "%.3f %.3f" [lindex $box 1] [lindex $box 3]] $drawn }
+        }
+        if {![dict size $byrow]} { obra::die "build/array16/array16.gds places no nsrsa" }
+        set share 0
+        foreach k [lsort -real -index 0 [dict keys $byrow]] {
+            set ds [dict get $byrow $k]
+            set u [obra::box_union $ds]
+            set s [expr {[obra::box_w $u] * [obra::box_h $u] / [llength $ds]}]
+            append t [format "nsrsa row y %s..%s um of array16: %d placements, drawn extent %.3f x %.3f um, %.3f um2 each\n" \
+                          [lindex $k 0] [lindex $k 1] [llength $ds] [obra::box_w $u] [obra::box_h $u] $s]
+            set share [expr {max($share, $s)}]
+        }
+        set area [expr {max($adrawn, $share)}]
+        set how "max(area_drawn_um2, area_row_share_um2)"
+        append src ", build/array16/array16.gds"
+    } else {
+        set share ""
+        set area $adrawn
+        set how "area_drawn_um2 (array16 not built, e.g. make test TEST_ARRAY=0: no SA row share)"
+    }
+    set figs [list area_um2 [format %.3f $area] area_box_um2 [format %.3f $abox] area_drawn_um2 [format %.3f $adrawn]]
+    if {$share ne ""} { lappend figs area_row_share_um2 [format %.3f $share] }
+    lappend figs pitch_err_um [format %.4f $err]
+    set r "# nsrsa layout figures ($src)\n# area_um2 = $how\n"
+    foreach {k v} $figs { append r "$k $v\n" }
     foreach d {results results_post} { obra::write_atomic [file join $root build $d nsrsa_layout_tt.txt] $r }
+    append t "nsrsa area_um2 = $how\n"
+    foreach {k v} $figs { append t "nsrsa $k $v\n" }
     append t "nsrsa width [dict get $sa width_um] um vs two bitcell columns [expr {2*[dict get $bc width_um]}] um\n"
 }
 set name [dict get {drc drc.txt lvs lvs.txt area areas.txt} $what]

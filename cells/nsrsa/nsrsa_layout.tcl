@@ -1,8 +1,10 @@
 # nsrsa_layout.tcl -- offset-compensated non-strobed SA (cells/nsrsa/nsrsa.spice), hand-painted.
 # Run: tclsh flow/layout.tcl gds nsrsa   (writes build/nsrsa/nsrsa.mag and .gds)
 #
-# Cell 5.52 um wide (two bitcell columns) x 26.56 um (146.6 um2). All MOS devices sit UNDER the
-# capacitor stack (MiM caps are between Metal5 and TopMetal1).
+# Abutment box 5.52 um wide (two bitcell columns) x 26.56 um (146.6 um2); drawn over every layer 5.88 x 26.56 um
+# (156.2 um2: the p+ ring's sides, centred on the box edges and shared with the neighbours, overhang it by
+# 0.15 um, their pSD implant by 0.18 um). All MOS devices sit UNDER the capacitor stack (MiM caps are
+# between Metal5 and TopMetal1).
 #
 # Capacitors: 20 unit cap_cmim 1.16 x 1.16 um and C2 (1.64 x 2.92 um). PLUS (first terminal) = MIM top plate (Vmim +
 # TopMetal1), MINUS = Metal5 bottom plate:

@@ -40,7 +40,7 @@ Nothing needs installing: every tool the brief names is on this machine in the v
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
 | `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
-| `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`) |
+| `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`); every cell of a GDS carries its abutment box (Magic FIXED_BBOX, the tiling pitch and the LEF SIZE) on prBoundary 189/0 (`flow/boundary.py`), and `flow/boundary_check.tcl` holds that box against the FIXED_BBOX, the LEF SIZE and the tile's placements (`make test`); `area` reports the box and the drawn extent over every layer |
 | `cells/array16/` | `gen_array16.tcl` writes `array16.spice`: 16×16 bitcells, per column precharge, wdrv, nsrsa; latchsa per column pair |
 | `cells/array16/array16_layout.tcl` | the array tile (55.0 × 109.96 µm), leaf cells placed by pitch; even-column NSR-SAs below the bitlines, odd-column ones (flipped) above; `make array-layout` (DRC with density on a kit-filled copy, LVS, C-only extraction), render `build/plots/array16.png` |
 
@@ -140,4 +140,8 @@ conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 
 (1.32 V, 125 °C), before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`,
 `reports/spec_xcorners.txt`); `make test` runs their nominal rows before and after extraction.
 
-Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`.
+Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`. `sa_area` is the larger of the
+NSR-SA's drawn extent over every layer (5.88 × 26.56 µm = 156.2 µm²: its p+ ring overhangs the 5.52 µm pitch by 0.18 µm
+a side) and its share of the tile's SA row (the drawn extent of a row of 8 in `array16` / 8 = 147.8 µm²); its abutment
+box (5.52 × 26.56 = 146.6 µm²) is printed beside them (`reports/areas.txt`). `sa_pitch` is the box's width against
+two bitcell columns.
