@@ -266,6 +266,24 @@ t "LEF views agree with the layouts and subckts: size, pins, directions ([join $
     lassign [run tclsh [file join $root flow lef_check.tcl] {*}$lcells] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
+t "abutment boxes: prBoundary 189/0 of every cell's GDS = FIXED_BBOX = LEF SIZE, cells on the bitcell's column pitch, array16 places its leaves at their pitch ([join $lcells {, }])" {
+    lassign [run tclsh [file join $root flow boundary_check.tcl] {*}$lcells] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+# planted: a copy of a GDS whose 189/0 box is 0.01 um wider; (with the tile) a copy of array16.gds
+# with one bitcell placed 0.01 um off its pitch
+set planted [list nsrsa widen nsrsa "*nsrsa*prBoundary 189/0 0.000 0.000 5.530 26.560*"]
+if {"array16" in $lcells} { lappend planted array16 shift bitcell "*array16: bitcell placed in row*step 2.7?0 um, box width 2.760 um*" }
+foreach {c mode sub want} $planted {
+    t "abutment-box check fails on a copy of $c.gds ([expr {$mode eq "widen" ? "189/0 box of $sub 0.01 um wider" : "one $sub placed 0.01 um off its pitch"}])" [list apply {{root tmp c mode sub want} {
+        set d [file join $tmp boundary_$mode]; file delete -force $d; file mkdir $d
+        lassign [run klayout -b -r [file join $root flow boundary.py] -rd mode=$mode -rd cell=$sub -rd dx=0.01 \
+                     -rd in=[file join $root build $c $c.gds] -rd out=[file join $d $c.gds]] rc out
+        if {$rc || ![file exists [file join $d $c.gds]]} { return "planting failed: $out" }
+        lassign [run tclsh [file join $root flow boundary_check.tcl] -dir $d $c] rc out
+        expr {$rc == 1 && [string match $want $out] ? "ok" : "rc=$rc: $out"}
+    }} $root $tmp $c $mode $sub $want]
+}
 t "behavioural Verilog's delays equal the extracted column at tt (T_WL_QB, T_SAE_Q)" {
     lassign [run tclsh [file join $root flow verilog_check.tcl]] rc out
     expr {$rc == 0 ? "ok" : $out}
