@@ -15,6 +15,20 @@
 # ISSUE names the open issue that will close the entry, by its number and title.
 
 # ---- spec rows ---------------------------------------------------------------------------------
+# sa_area: the NSR-SA as drawn (every layer) is 5.88 x 26.56 um; its abutment box (prBoundary, the
+# pitch) 5.52 x 26.56 = 146.6 um2 and its share of the tile's SA row 147.8 um2 are inside the limit,
+# but the p+ guard ring and its implant overhang the two-column pitch by 0.15-0.18 um a side. The layout
+# figure is held at both stages (build/results and build/results_post carry the same file).
+notmet sa_area tt pre {
+    measured 156.2 limit "<= 150 um2"
+    reason "drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet sa_area tt post {
+    measured 156.2 limit "<= 150 um2"
+    reason "the same drawn extent, held with the extracted results"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
 
 # ---- items of the brief and of the open issues -----------------------------------------------
 item trim {

@@ -100,8 +100,10 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (0 spec-row figures, 8 items of the brief and the open issues;
+Not yet met (2 spec-row figures, 8 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
+- row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
 - `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
