@@ -14,7 +14,7 @@ set files [lassign $argv out]
 set root $obra::root
 # the scripts of the layout flow an extraction comes from
 set layout_flow {flow/layout.tcl flow/magic_lib.tcl}
-foreach f {flow/boundary.py flow/signoff_lib.tcl} { if {[file exists [file join $root $f]]} { lappend layout_flow $f } }
+foreach f {flow/boundary.py flow/boundary_lib.tcl flow/signoff_lib.tcl} { if {[file exists [file join $root $f]]} { lappend layout_flow $f } }
 
 proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # the committed sources behind PATH (relative to the project root), as a list of relative paths

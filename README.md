@@ -13,8 +13,10 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # all of it before and after extraction, corner-word pattern, DRC/LVS/PEX of every
                   # cell and the tile, the checker's own tests and every planted fault; prints each test
                   # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
-                  # (the access-time MC, the extra-corner MC and the extracted-tile pattern at tt/ff
-                  # run in `make`, `make mc-access`, `make xcorners`, `make pattern-post`)
+                  # (the access-time MC and the extracted-tile pattern at tt/ff run in `make`,
+                  # `make mc-access`, `make pattern-post`; the extra-corner MC rows and the 8T rows at
+                  # the extra corners are held from reports/xcorners/, which `make xcorners` commits
+                  # and make test refuses once a netlist or script they were made from changed)
 
 `make test` on a clean clone, pinned to two cores (`taskset -c 2,3 ./.ci/run`): 33 min 47 s wall,
 64 CPU-minutes (139 passed, 0 failed); the table at its end gives the time of each step.
@@ -158,7 +160,11 @@ fine search (figures within 0.35 mV of 20 ps / 7 halvings, 2.2× faster).
 Extra corners (beyond the brief's three): `make xcorners` holds every row the table sets at typical
 conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 °C) and the ff rows at ff_hot
 (1.32 V, 125 °C), before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`,
-`reports/spec_xcorners.txt`); `make test` runs their nominal rows before and after extraction.
+`reports/spec_xcorners.txt`). `make test` runs their nominal 6T rows before and after extraction and holds
+every other row (the 40-sample MC rows and the 8T rows at the extra corners) from the results `make xcorners`
+commits to `reports/xcorners/` (`flow/freeze.tcl`): each names the sources it was made from (deck, netlists,
+layout scripts, flow scripts) with their md5, and `spec/check.tcl -committed` stops on one whose source
+changed since. No row is skipped.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`. `sa_area` is the larger of the
 NSR-SA's drawn extent over every layer (5.88 × 26.56 µm = 156.2 µm²: its p+ ring overhangs the 5.52 µm pitch by 0.18 µm
