@@ -290,7 +290,14 @@ t "the committed extra-corner results (reports/xcorners, make xcorners) are fres
     set f [lindex [glob -directory [file join $d results] column_threshold_mc_fs.txt] 0]
     set h [open $f]; set t [read $h]; close $h
     set h [open $f w]; puts -nonewline $h [regsub -line {^(# input cells/nsrsa/nsrsa.spice) \S+$} $t {\1 0123456789abcdef0123456789abcdef}]; close $h
-    lassign [run tclsh $check -results [file join $root build results] -post [file join $root build results_post] \
+    # (the run's own results, without those the committed folder holds, so that the committed ones are read)
+    foreach sub {results results_post} {
+        set o [file join $tmp xcorners_run $sub]; file delete -force $o; file mkdir $o
+        foreach g [glob -nocomplain -directory [file join $root build $sub] *.txt] {
+            if {![file exists [file join $d $sub [file tail $g]]]} { file copy $g $o }
+        }
+    }
+    lassign [run tclsh $check -results [file join $tmp xcorners_run results] -post [file join $tmp xcorners_run results_post] \
         -committed $d -cols "fs sf ss_cold:ss ff_hot:ff" -stage pre] rc out
     if {$rc != 2 || ![string match "*stale*column_threshold_mc_fs.txt*nsrsa.spice changed*" $out]} { lappend bad "a stale committed result was not refused: rc=$rc $out" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
