@@ -124,7 +124,7 @@ every spec row not on the list before and after extraction at tt/ss/ff and the e
 (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
 schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
 planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
-inverter-1 size, weak bitcell; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
+inverter-1 size, weak bitcell, M8 drawn 10 nm wide (+1.43 %, just past netgen's 1 % W/L tolerance of the kit's setup; KLayout's deck compares W/L exactly: `faults/nsrsa_lvs_tol.tcl`); array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
 Liberty protocol check and transition, Verilog delay and protocol, view pins/lint/link; 8T weak read port
 in the cell and in the column; latch strobe too short). Views: LEF, Liberty per corner (`views/lib/`: every
 WL→QB arc, RSTB→QB, SAE/PCB→Q, protocol checks, leakage and internal power), xschem symbols (`views/sym/`),

@@ -123,35 +123,45 @@ offsets, the sizing at every corner and the sigmas.
 ```
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
 -----------------------------------------------------------------------------------------------------------------------------------------------------------------------
-supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..120 mV    | 89.72 / 87.57       |                     |                     | 27.57 mV   | PASS
-supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 100.3 / 86.96       |                     |                     | 19.69 mV   | PASS
-threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.95 / 86.72       | 97.24 / 89.97       | 99.55 / 75.42       | 15.42 mV   | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.95 / 86.72       | 97.24 / 89.75       | 99.55 / 75.42       | 15.42 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.6733 / 1.055      | 1.19 / 1.512        | 0.6743 / 0.7697     | 13.49 mV   | PASS
+supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..120 mV    | 89.7155 / 87.57     |                     |                     | 27.57 mV   | PASS
+supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 100.311 / 86.96     |                     |                     | 19.689 mV  | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.946 / 86.72      | 97.2381 / 89.973    | 99.552 / 75.422     | 15.422 mV  | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.946 / 86.72      | 97.2381 / 89.755    | 99.552 / 75.422     | 15.422 mV  | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.673345 / 1.05487  | 1.18967 / 1.51239   | 0.674313 / 0.769671 | 13.4876 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.6 / 535.4       | 613.8 / 99.96       | 927.6 / 747         | 99.96 ps   | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.8 / 508.4       | 589 / 47.94         | 915.6 / 730.5       | 47.94 ps   | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.6 / 535.4       | 613.84 / 99.96      | 927.59 / 746.99     | 99.96 ps   | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.79 / 508.4      | 589.01 / 47.94      | 915.64 / 730.55     | 47.94 ps   | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 73.13 / 71.75       | 81.47 / 75.64       | 73.03 / 55.65       | 50.65 mV   | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 71.25 / 70.18       | 78.85 / 72.57       | 71.52 / 54.35       | 49.35 mV   | PASS
-polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.691 / 4.98        | 7.129 / 4.785       | 11.23 / 6.543       | 4.785 mV   | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 622.3 / 919.2       | 1083 / 1431         | 388 / 577.8         | 569.3 ps   | PASS
-reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2 / 13.17        | 5.699 / 5.693       | 33 / 32.87          | 7.004 uW   | PASS
-sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 146.6 / 146.6       |                     |                     | 3.389 um2  | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 73.1345 / 71.7534   | 81.4747 / 75.6361   | 73.0259 / 55.6484   | 50.6484 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 71.2463 / 70.1764   | 78.853 / 72.5716    | 71.5157 / 54.3534   | 49.3534 mV | PASS
+polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.69141 / 4.98047   | 7.12891 / 4.78516   | 11.2305 / 6.54297   | 4.78516 mV | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 622.3 / 919.25      | 1083.2 / 1430.68    | 387.96 / 577.76     | 569.32 ps  | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2033 / 13.1743   | 5.69947 / 5.69263   | 32.9963 / 32.8668   | 7.0037 uW  | PASS
+sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 156.173* / 156.173* |                     |                     | -          | NOT MET (listed*)
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
-read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.8 / 257.2       |                     |                     | 105.8 mV   | PASS
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.21 / 89.91       | 98.95 / 95.14       | 101 / 77.51         | 17.51 mV   | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.03 / 89.68       | 98.58 / 94.99       | 100.7 / 77.18       | 17.18 mV   | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8717 / 1.244      |                     |                     | 13.76 mV   | PASS
+read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.214 / 89.914     | 98.9496 / 95.139    | 100.97 / 77.511     | 17.511 mV  | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.028 / 89.68      | 98.5824 / 94.993    | 100.713 / 77.182    | 17.182 mV  | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.871705 / 1.2437   |                     |                     | 13.7563 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.8 / 535.8       | 614.1 / 100.6       | 927.7 / 747.2       | 100.6 ps   | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.75 / 535.78     | 614.11 / 100.59     | 927.68 / 747.23     | 100.59 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.19 / 85.25       | 94.63 / 85.56       | 96.39 / 73.05       | 68.05 mV   | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870           | 1010 / 1363         | 361.5 / 546.3       | 637 ps     | PASS
-spec check (pre / post-layout, stage all, results build/results | build/results_post): 26 rows PASS, 0 rows FAIL, 0 rows NOT MET (on the list)
-figures not yet met (notmet.tcl: 0 entries; * in the table = listed):
-    (none)
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.1915 / 85.2454   | 94.6335 / 85.5551   | 96.3939 / 73.0524   | 68.0524 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1363.01   | 361.48 / 546.26     | 636.99 ps  | PASS
+spec check (pre / post-layout, stage all, results build/results | build/results_post): 25 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
+! = outside the row's physical bound: impossible, a FAIL whatever the list says
+figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
+    row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
+    item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
+    item array8t                        brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (issue #32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
+    item mim_centroid                   brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    item tile_density                   the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
+    item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 ```
 
 ## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows
@@ -159,31 +169,41 @@ figures not yet met (notmet.tcl: 0 entries; * in the table = listed):
 ```
 row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
 ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
-threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.26 / 86.49       | 94.62 / 86.72       | 108.5 / 104.9       | 101.5 / 80.19       | 11.47 mV   | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.26 / 86.49       | 94.62 / 86.72       | 107.8 / 102.7       | 101.5 / 80.19       | 12.17 mV   | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.6605 / 0.9837     | 0.7014 / 0.9878     | 2.643 / 3.807       | 0.6496 / 0.7412     | 11.19 mV   | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.264 / 86.494     | 94.623 / 86.723     | 108.533 / 104.87    | 101.536 / 80.193    | 11.467 mV  | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.264 / 86.494     | 94.623 / 86.723     | 107.827 / 102.685   | 101.536 / 80.193    | 12.173 mV  | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.660529 / 0.983729 | 0.701425 / 0.987759 | 2.64266 / 3.8066    | 0.649559 / 0.741193 | 11.1934 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831 / 545.2         | 814.8 / 519.8       | 770.5 / 410.1       | 816.8 / 536         | 410.1 ps   | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 817 / 519.6         | 798.8 / 490.6       | 751.5 / 369.6       | 803.8 / 511.8       | 369.6 ps   | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831.05 / 545.24     | 814.82 / 519.81     | 770.47 / 410.07     | 816.81 / 535.97     | 410.07 ps  | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 816.99 / 519.6      | 798.77 / 490.59     | 751.46 / 369.64     | 803.77 / 511.75     | 369.64 ps  | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 72.51 / 71.5        | 73.76 / 71.65       | 93.42 / 91.27       | 73.28 / 58.96       | 53.96 mV   | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 70.62 / 69.92       | 72.25 / 70.07       | 86.64 / 88.43       | 71.39 / 57.5        | 52.5 mV    | PASS
-polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.301 / 4.785       | 9.082 / 5.371       | 7.129 / 5.371       | 12.6 / 9.277        | 4.785 mV   | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.3 / 880.1       | 664 / 965.1         | 1174 / 1582         | 448 / 647.1         | 418.1 ps   | PASS
-reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8 / 13.77        | 12.72 / 12.7        | 2.063 / 2.062       | 36.71 / 36.59       | 3.287 uW   | PASS
-read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.6 / 233         | 279.3 / 280.6       |                     |                     | 81.6 mV    | PASS
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.52 / 89.92       | 95.91 / 89.67       | 110.1 / 109.5       | 102.9 / 82.72       | 9.939 mV   | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.28 / 89.64       | 95.5 / 89.25        | 112 / 113.2         | 102.4 / 82.41       | 6.753 mV   | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8839 / 1.218      | 0.9119 / 1.325      |                     |                     | 13.68 mV   | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 72.5127 / 71.4988   | 73.7556 / 71.6482   | 93.4226 / 91.2736   | 73.277 / 58.9641    | 53.9641 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 70.6202 / 69.9188   | 72.2486 / 70.0722   | 86.6435 / 88.4308   | 71.389 / 57.4992    | 52.4992 mV | PASS
+polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.30078 / 4.78516   | 9.08203 / 5.37109   | 7.12891 / 5.37109   | 12.5977 / 9.27734   | 4.78516 mV | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.34 / 880.08     | 664.05 / 965.13     | 1174.41 / 1581.87   | 448.04 / 647.07     | 418.13 ps  | PASS
+reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8002 / 13.7691   | 12.7229 / 12.6954   | 2.06346 / 2.06174   | 36.7126 / 36.5936   | 3.2874 uW  | PASS
+read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.515 / 89.918     | 95.905 / 89.67      | 110.061 / 109.471   | 102.86 / 82.723     | 9.939 mV   | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.278 / 89.645     | 95.496 / 89.247     | 111.986 / 113.247   | 102.376 / 82.407    | 6.753 mV   | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.883902 / 1.21789  | 0.911918 / 1.32488  |                     |                     | 13.6751 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.6       | 815 / 520.2         | 770.8 / 410.6       | 816.9 / 536.2       | 410.6 ps   | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.65      | 814.97 / 520.16     | 770.81 / 410.63     | 816.93 / 536.25     | 410.63 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.27 / 85.03       | 91.72 / 85.11       | 109.4 / 107.5       | 95.35 / 75.85       | 70.85 mV   | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.7 / 834         | 615.1 / 911         | 1102 / 1515         | 415.6 / 610.5       | 485 ps     | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.2737 / 85.0298   | 91.7216 / 85.1132   | 109.412 / 107.512   | 95.348 / 75.8541    | 70.8541 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1102.14 / 1515      | 415.57 / 610.55     | 485 ps     | PASS
 spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 22 rows PASS, 0 rows FAIL, 0 rows NOT MET (on the list)
-figures not yet met (notmet.tcl: 0 entries; * in the table = listed):
-    (none)
+! = outside the row's physical bound: impossible, a FAIL whatever the list says
+figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
+    row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
+    item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
+    item array8t                        brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (issue #32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
+    item mim_centroid                   brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    item tile_density                   the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
+    item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 ```
 
 ## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)
@@ -379,17 +399,25 @@ ff_hot   0.979    123.3     24.8      11.8      1 / 1        1 / 1      4.854 / 
 
 ```
 # area sign-off per leaf cell (2026-12-16); details in build/<cell>/area.txt
-array16     55.000 x 109.960 um = 6047.800 um2
-bitcell      2.760 x   2.630 um =    7.259 um2
-bitcell8t    2.760 x   3.770 um =   10.405 um2
-latchsa      5.520 x   6.700 um =   36.984 um2
-nsrsa        5.520 x  26.560 um =  146.611 um2
-precharge    2.760 x   3.180 um =    8.777 um2
-rblpre       2.760 x   3.180 um =    8.777 um2
-wdrv         2.760 x   4.880 um =   13.469 um2
+array16    box  55.000 x 109.960 um = 6047.800 um2   drawn  55.000 x 109.960 um = 6047.800 um2
+bitcell    box   2.760 x   2.630 um =    7.259 um2   drawn   2.760 x   3.200 um =    8.832 um2
+bitcell8t  box   2.760 x   3.770 um =   10.405 um2   drawn   2.760 x   4.340 um =   11.978 um2
+latchsa    box   5.520 x   6.700 um =   36.984 um2   drawn   6.020 x   6.700 um =   40.334 um2
+nsrsa      box   5.520 x  26.560 um =  146.611 um2   drawn   5.880 x  26.560 um =  156.173 um2
+precharge  box   2.760 x   3.180 um =    8.777 um2   drawn   2.760 x   3.180 um =    8.777 um2
+rblpre     box   2.760 x   3.180 um =    8.777 um2   drawn   2.760 x   3.090 um =    8.528 um2
+wdrv       box   2.760 x   4.880 um =   13.469 um2   drawn   2.760 x   4.880 um =   13.469 um2
+nsrsa row y 0.000..26.560 um of array16: 8 placements, drawn extent 44.520 x 26.560 um, 147.806 um2 each
+nsrsa row y 83.400..109.960 um of array16: 8 placements, drawn extent 44.520 x 26.560 um, 147.806 um2 each
+nsrsa area_um2 = max(area_drawn_um2, area_row_share_um2)
+nsrsa area_um2 156.173
+nsrsa area_box_um2 146.611
+nsrsa area_drawn_um2 156.173
+nsrsa area_row_share_um2 147.806
+nsrsa pitch_err_um 0.0000
 nsrsa width 5.520 um vs two bitcell columns 5.52 um
 # drc sign-off per leaf cell (2026-12-16); details in build/<cell>/drc.txt
-array16    klayout   0  magic   0  total   0    density rules failing 6 (kit-filled copy)
+array16    klayout   0  magic   0  total   0  AFil.g=1 GFil.g=1 M1.j=1 M2.j=1 M3.j=1 M4.j=1  density rules failing 6 (kit-filled copy)
 bitcell    klayout   0  magic   0  total   0  
 bitcell8t  klayout   0  magic   0  total   0  
 latchsa    klayout   0  magic   0  total   0  
