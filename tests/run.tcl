@@ -112,11 +112,12 @@ foreach c $lcells {
     }} $root $c]
 }
 
-t "spec check of the layout rows (SA area, pitch of two bitcell columns)" {
-    lassign [run tclsh [file join $root flow layout_report.tcl] area {*}$lcells] rc out
+t "spec check of the layout rows (SA area: the larger of the drawn extent and the share of the tile's SA row, both printed; pitch of two bitcell columns)" {
+    lassign [run tclsh [file join $root flow layout_report.tcl] area {*}$lcells] rc0 out0
+    puts [join [lsearch -all -inline -regexp [split $out0 \n] {^nsrsa }] \n]
     lassign [run tclsh $check -results [file join $root build results] -stage layout -title layout] rc out
     puts $out
-    expr {$rc == 0 ? "ok" : "layout rows failing"}
+    expr {$rc0 == 0 && $rc == 0 ? "ok" : "layout rows failing (layout_report rc $rc0)"}
 }
 
 # ---- 16x16 array pattern (transistor level, schematic; extracted tile with the array) ------
