@@ -18,8 +18,8 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # the extra corners are held from reports/xcorners/, which `make xcorners` commits
                   # and make test refuses once a netlist or script they were made from changed)
 
-`make test` on a clean clone, pinned to two cores (`taskset -c 2,3 ./.ci/run`): 33 min 47 s wall,
-64 CPU-minutes (139 passed, 0 failed); the table at its end gives the time of each step.
+`make test` on a clean clone, pinned to two cores with an empty `HOME` (`taskset -c 0,1 bash .ci/run`): 25 min 32 s wall,
+47 CPU-minutes (275 passed, 0 failed; 187 of them the checker's own edge and refusal cases, about 30 s); the table at its end gives the time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `release`, `clean`).
