@@ -14,6 +14,7 @@
 # Prints "ok" or one line per finding (exit 1); bad input stops with one line (exit 2).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] boundary_lib.tcl]
+source [file join [file dirname [info script]] lef_lib.tcl]
 set gdir ""; set ldir [file join $obra::root views lef]
 while {[string match -* [lindex $argv 0]]} {
     switch -- [lindex $argv 0] {
@@ -28,32 +29,20 @@ if {![llength $argv]} { obra::die "usage: boundary_check.tcl ?-dir DIR? ?-lef DI
 # column pitch of each cell in bitcell widths
 set columns {bitcell 1 precharge 1 wdrv 1 bitcell8t 1 rblpre 1 nsrsa 2 latchsa 2}
 
-proc read_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # the GDS of CELL: DIR/CELL.gds for a CELL named on the command line with -dir DIR, else build/CELL/CELL.gds
 proc gds_of {cell} {
     global gdir argv
     if {$gdir ne "" && $cell in $argv} { return [file join $gdir $cell.gds] }
     file join $obra::root build $cell $cell.gds
 }
-# FIXED_BBOX of build/CELL/CELL.mag in um, {} if none
-proc mag_box {cell} {
-    set f [file join $obra::root build $cell $cell.mag]
-    if {![file exists $f]} { obra::die "build/$cell/$cell.mag missing (run: tclsh flow/layout.tcl gds $cell)" }
-    set t [read_text $f]
-    if {![regexp -line {^magscale (\d+) (\d+)} $t -> a b]} { set a 1; set b 1 }
-    if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} { return {} }
-    lmap v [list $x1 $y1 $x2 $y2] { expr {$v * 0.01 * $a / $b} }
-}
 # LEF SIZE box of CELL {x1 y1 x2 y2} (at -ORIGIN), or a finding text
 proc lef_box {cell} {
     global ldir
     set f [file join $ldir $cell.lef]
     if {![file exists $f]} { return "[obra::relpath $f] missing" }
-    set t [read_text $f]
-    if {![regexp -line {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $t -> w h]} { return "no SIZE in [obra::relpath $f]" }
-    set ox 0; set oy 0
-    regexp -line {^\s*ORIGIN\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $t -> ox oy
-    list [expr {0.0 - $ox + 0.0}] [expr {0.0 - $oy + 0.0}] [expr {$w - $ox}] [expr {$h - $oy}]
+    set box [dict get [obra::lef_read [obra::read_file $f]] box]
+    if {![llength $box]} { return "no SIZE in [obra::relpath $f]" }
+    return $box
 }
 # the one 189/0 box of cell C of measure M, or a finding text
 proc pr_box {m c where} {
@@ -87,7 +76,7 @@ foreach cell $argv {
     set b [pr_box $m $cell $where]
     if {![isbox $b]} continue
     dict set own $cell $b
-    set fb [mag_box $cell]
+    set fb [obra::mag_box [file join $obra::root build $cell $cell.mag]]
     if {![llength $fb]} { lappend bad "$cell: build/$cell/$cell.mag has no FIXED_BBOX" } \
     elseif {![obra::box_eq $b $fb]} { lappend bad "$cell: prBoundary 189/0 [obra::box_fmt $b] of $where != FIXED_BBOX [obra::box_fmt $fb] of build/$cell/$cell.mag" }
     set lb [lef_box $cell]

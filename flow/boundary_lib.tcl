@@ -53,6 +53,15 @@ proc obra::gds_top {m} {
     return [lindex $tops 0]
 }
 
+# The FIXED_BBOX (abutment box) of the Magic layout MAG in um, {} if it sets none.
+proc obra::mag_box {mag} {
+    if {![file exists $mag]} { obra::die "[obra::relpath $mag] missing (run: tclsh flow/layout.tcl gds [file rootname [file tail $mag]])" }
+    set t [obra::read_file $mag]
+    if {![regexp -line {^magscale (\d+) (\d+)} $t -> a b]} { set a 1; set b 1 }
+    if {![regexp -line {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} { return {} }
+    lmap v [list $x1 $y1 $x2 $y2] { expr {$v * 0.01 * $a / $b} }
+}
+
 # Width, height of a box {x1 y1 x2 y2}; two boxes equal within 0.5 nm; bbox of a list of boxes.
 proc obra::box_w {b} { expr {[lindex $b 2] - [lindex $b 0]} }
 proc obra::box_h {b} { expr {[lindex $b 3] - [lindex $b 1]} }

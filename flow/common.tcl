@@ -53,6 +53,20 @@ proc obra::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
+# The text of a file.
+proc obra::read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# Run a program; returns {exitcode output} (stderr with stdout; 99 when it could not run at all).
+proc obra::run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out "" out
+    }
+    list $rc $out
+}
+
 # Write a file atomically: a reader never sees a half-written report.
 proc obra::write_atomic {path text} {
     file mkdir [file dirname $path]

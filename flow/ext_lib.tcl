@@ -18,3 +18,9 @@ proc obra::mim_units {ext} {
     if {$scale == 0} { obra::die "$ext: no scale line" }
     lmap u $units { lassign $u g x y; list $g [expr {$x*$scale}] [expr {$y*$scale}] }
 }
+# The centroid {x y} of the points PTS ({x y} each, at least one).
+proc obra::centroid {pts} {
+    set sx 0; set sy 0
+    foreach p $pts { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
+    list [expr {$sx/[llength $pts]}] [expr {$sy/[llength $pts]}]
+}

@@ -18,8 +18,6 @@ proc obra::fault_done {name code msg} {
 }
 proc obra::fault_setup_error {name msg} { obra::fault_done $name 3 "FAULT-SETUP-ERROR: $msg" }
 
-proc obra::read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-
 # The saved layout build/CELL/CELL.mag, made here when missing ('make faults' does not depend
 # on the layouts). Returns its path.
 proc obra::fault_src {name cell} {
@@ -107,15 +105,9 @@ proc obra::fault_lib_copy {name} {
 # error: the fault script reports it as such.
 proc obra::fault_run {name args} {
     variable root
-    set rc [catch {exec tclsh {*}$args 2>@1} out opts]
-    regsub {\n?child process exited abnormally$} $out "" out
-    set code 0
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else {
-            obra::fault_setup_error $name "[lindex $args 0]: [lindex [split $out \n] 0]"
-        }
-    }
+    lassign [obra::run tclsh {*}$args] code out
+    # 99: tclsh could not run at all
+    if {$code == 99} { obra::fault_setup_error $name "[lindex $args 0]: [lindex [split $out \n] 0]" }
     if {$code >= 2} { obra::fault_setup_error $name "[file tail [lindex $args 0]] exit $code: [lindex [split $out \n] end]" }
     return [list $code $out]
 }

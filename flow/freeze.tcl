@@ -12,11 +12,10 @@ source [file join [file dirname [info script]] common.tcl]
 if {[llength $argv] < 2} { obra::die "usage: freeze.tcl OUT FILE..." }
 set files [lassign $argv out]
 set root $obra::root
-# the scripts of the layout flow an extraction comes from
-set layout_flow {flow/layout.tcl flow/magic_lib.tcl}
-foreach f {flow/boundary.py flow/boundary_lib.tcl flow/signoff_lib.tcl} { if {[file exists [file join $root $f]]} { lappend layout_flow $f } }
+# the scripts of the layout flow an extraction comes from (flow/layout.tcl and what it sources and runs;
+# flow/common.tcl every result names already)
+set layout_flow {flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/boundary.py}
 
-proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # the committed sources behind PATH (relative to the project root), as a list of relative paths
 proc sources {p} {
     global root layout_flow memo
@@ -48,7 +47,7 @@ proc sources {p} {
         # a result of the flow: the sources of each input it names (and it must be fresh)
         set bad [obra::stale_inputs $full]
         if {$bad ne ""} { obra::die "$p is stale: $bad" }
-        set ins [regexp -all -inline -line {^# input (\S+) \S+$} [readf $full]]
+        set ins [regexp -all -inline -line {^# input (\S+) \S+$} [obra::read_file $full]]
         if {![llength $ins]} { obra::die "no known sources for $p (it names no input)" }
         foreach {- i} $ins { lappend src {*}[sources $i] }
     }
@@ -60,7 +59,7 @@ foreach f $files {
     set p [obra::relpath $f]
     if {![regexp {^build/(results|results_post)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results or build/results_post" }
     if {![file exists [file join $root $p]]} { obra::die "$p missing (make xcorners)" }
-    set t [readf [file join $root $p]]
+    set t [obra::read_file [file join $root $p]]
     set src [sources $p]
     set head [lindex [split $t \n] 0]
     if {![string match "# *" $head]} { obra::die "$p has no header line" }

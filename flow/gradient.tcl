@@ -16,16 +16,13 @@ foreach u [obra::mim_units $ext] {
     if {$grp eq "dummy"} { set grp dummies }
     dict lappend units $grp [list $x $y]
 }
-set scale 1
 set t "# NSR-SA MiM array: centroids (um) from [obra::relpath $ext]; gradient G = [expr {$g*100}] % per um in x and y\n"
 set cen {}
 foreach grp {C1 CK C2 dummies} {
     if {![dict exists $units $grp]} { obra::die "$ext: no $grp unit" }
-    set pts [dict get $units $grp]; set sx 0; set sy 0
-    foreach p $pts { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
-    set n [llength $pts]
-    dict set cen $grp [list [expr {$sx/$n*$scale}] [expr {$sy/$n*$scale}]]
-    append t [format "%-8s %2d units, centroid (%.3f, %.3f)\n" $grp $n {*}[dict get $cen $grp]]
+    set pts [dict get $units $grp]
+    dict set cen $grp [obra::centroid $pts]
+    append t [format "%-8s %2d units, centroid (%.3f, %.3f)\n" $grp [llength $pts] {*}[dict get $cen $grp]]
 }
 lassign [dict get $cen CK] xk yk; lassign [dict get $cen C1] x1 y1
 set frac [expr {$g*(abs($xk - $x1) + abs($yk - $y1))}]

@@ -9,6 +9,7 @@
 # check, never loosen it.
 source [file join [file dirname [info script]] ext_lib.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
+source [file join [file dirname [info script]] lef_lib.tcl]
 if {[llength $argv] != 1 && [llength $argv] != 3} { obra::die "usage: items.tcl ID ?-root DIR?" }
 set id [lindex $argv 0]
 set root $obra::root
@@ -19,7 +20,6 @@ if {[llength $argv] == 3} {
 }
 proc p {args} { global root; file join $root {*}$args }
 proc rel {f} { global root; string range $f [string length $root/] end }
-proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # a result file's figures, "" when it is missing or stale (an input changed since it was written)
 proc res {f} {
     if {![file exists $f] || [obra::stale_inputs $f] ne ""} { return "" }
@@ -78,7 +78,7 @@ switch -- $id {
         set f [p reports curve.txt]
         set n [dict create tt 0 ss 0 ff 0]; set bad {}
         if {![file exists $f]} { lappend bad "no reports/curve.txt" } else {
-            foreach line [split [readf $f] \n] {
+            foreach line [split [obra::read_file $f] \n] {
                 if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
                 lassign $line c code t rej thr
                 if {[llength $line] != 5 || ![string is double -strict $t] || ![string is double -strict $rej] || ![string is double -strict $thr] || $t < 0 || $rej < 0} { lappend bad "bad point '$line'"; continue }
@@ -116,8 +116,6 @@ switch -- $id {
         } else {
             set g [dict create]
             foreach u [obra::mim_units $ext] { lassign $u grp x y; dict lappend g $grp [list $x $y] }
-            set cen {{pts} { set sx 0; set sy 0; foreach q $pts { set sx [expr {$sx+[lindex $q 0]}]; set sy [expr {$sy+[lindex $q 1]}] }
-                             list [expr {$sx/[llength $pts]}] [expr {$sy/[llength $pts]}] }}
             # the sides of the box of PTS on which some dummy stands (outside the box, facing it)
             set sides {{pts dum} {
                 set xs [lmap q $pts {lindex $q 0}]; set ys [lmap q $pts {lindex $q 1}]
@@ -136,7 +134,7 @@ switch -- $id {
             if {![dict exists $g C1] || ![dict exists $g CK] || ![dict exists $g C2]} {
                 set met 0; set fig "C1, CK or C2 missing in [rel $ext]"
             } else {
-                lassign [apply $cen [dict get $g C1]] x1 y1; lassign [apply $cen [dict get $g CK]] xk yk
+                lassign [obra::centroid [dict get $g C1]] x1 y1; lassign [obra::centroid [dict get $g CK]] xk yk
                 set dx [expr {$xk - $x1}]; set dy [expr {$yk - $y1}]
                 if {abs($dx) > 0.01 || abs($dy) > 0.01} { lappend bad "CK centroid [format {(%+.3f, %+.3f)} $dx $dy] um from C1's" }
                 set s1 [apply $sides [concat [dict get $g C1] [dict get $g CK]] $dum]
@@ -153,7 +151,7 @@ switch -- $id {
         # (build/array16/drc.txt of a run WITH density: drc_density 0, drc_errors 0)
         set f [p build array16 drc.txt]
         if {![file exists $f]} { set met 0; set fig "no build/array16/drc.txt (make drc TEST_ARRAY=1)" } else {
-            set t [readf $f]; set d [obra::read_report $f]
+            set t [obra::read_file $f]; set d [obra::read_report $f]
             if {![regexp {WITH density rules} $t] || ![dict exists $d drc_density]} {
                 set met 0; set fig "the tile's DRC ran without the density rules"
             } else {
@@ -171,14 +169,11 @@ switch -- $id {
         set f [p views lef array16.lef]
         set bad {}
         if {![file exists $f]} { lappend bad "no views/lef/array16.lef" } else {
-            set n 0; set m1 0; set pin ""; set lays {}
-            foreach line [split [readf $f] \n] {
-                if {$pin eq ""} { if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> pin]} { set lays {} }; continue }
-                if {[regexp {^\s*LAYER\s+(\S+)} $line -> l]} { lappend lays $l }
-                if {[regexp {^\s*END\s+(\S+)\s*$} $line -> e] && $e eq $pin} {
-                    if {$pin ni {VDD VSS}} { incr n; if {[lsort -unique $lays] eq "Metal1"} { incr m1 } }
-                    set pin ""
-                }
+            set n 0; set m1 0
+            dict for {pin v} [dict get [obra::lef_read [obra::read_file $f]] pins] {
+                if {$pin in {VDD VSS}} continue
+                incr n
+                if {[lsort -unique [lmap r [lindex $v 2] {lindex $r 0}]] eq "Metal1"} { incr m1 }
             }
             if {$m1} { lappend bad "$m1 of $n signal pins only on Metal1" }
         }
@@ -199,7 +194,7 @@ switch -- $id {
             set thr [expr {$r ne "" && [dict exists $r thr_mv] ? [dict get $r thr_mv] : "-"}]
             set met 0; set fig "the fault opens all of C1 and holds a typed 60..120 mV, no sigma (threshold thr_mv $thr[expr {$thr ne "-" && $thr >= 1000 ? ": no flip" : ""}]); no spec check of the fault"
         } else {
-            set t [readf $f]
+            set t [obra::read_file $f]
             set ls [lsearch -inline -regexp [split $t \n] {^threshold_sigma\s}]
             set lt [lsearch -inline -regexp [split $t \n] {^threshold\s}]
             set met [expr {[string match "*FAIL*" $ls] && ![string match "*MISSING*" $ls] && $lt ne "" && ![string match "*MISSING*" $lt]}]

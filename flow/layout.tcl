@@ -51,11 +51,10 @@ proc magic_run {tag script log} {
     if {[catch {exec magic -dnull -noconsole -rcfile $rc $f < /dev/null >& $log} err]} {
         obra::die "magic ($tag) failed: [lindex [split $err \n] 0] (log $log)"
     }
-    set t [read_text $log]
+    set t [obra::read_file $log]
     if {[regexp -line {^Error parsing.*$|^Error while reading.*$} $t m]} { obra::die "magic ($tag): $m (log $log)" }
     return $t
 }
-proc read_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
 # Magic: load the saved layout of the cell (from build/CELL).
 proc magic_load {} {
@@ -76,7 +75,7 @@ proc do_gds {} {
     if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $log} err]} {
         obra::die "magic failed on $script: [lindex [split $err \n] 0] (log $log)"
     }
-    set t [read_text $log]
+    set t [obra::read_file $log]
     if {[regexp -line {^Error parsing.*$} $t m]} { obra::die "$script: $m (log $log)" }
     foreach f [list $bld/$cell.mag $bld/$cell.gds] {
         if {![file exists $f]} { obra::die "$script did not write $f (log $log)" }
@@ -132,7 +131,7 @@ proc do_drc {} {
                --path=$gds --topcell=$cell --run_dir=$rd {*}$dopt < /dev/null >& $log}
     set dbs [glob -nocomplain -directory $rd *.lyrdb]
     if {[llength $dbs] == 0} { obra::die "KLayout DRC wrote no .lyrdb in $rd (log $log)" }
-    set tlog [read_text $log]
+    set tlog [obra::read_file $log]
     if {![regexp {Total DRC Run time} $tlog]} { obra::die "KLayout DRC did not finish (log $log)" }
     set kd [obra::lyrdb_counts $dbs]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
@@ -157,7 +156,7 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
     dict for {r n} $kd { append txt "klayout [list $r] $n\n" }
     # measured global densities of the failing density rules (from the deck's report)
     foreach f $dbs {
-        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [read_text $f]] {
+        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [obra::read_file $f]] {
             if {[regexp {<category>'?([^<']+)'?</category>} $body -> r] && [obra::is_density_rule $r]
                 && [regexp {ratio_percent\s*:\s*([-0-9.eE+]+)} $body -> v] && [regexp {limit_percent\s*:\s*([^<']+)} $body -> l]} {
                 append txt "# density $r: $v % (limit [string trim $l])\n"
@@ -183,7 +182,7 @@ puts \"MAGICDRC_TOTAL \$n\"" $mlog]
 # compares them against the Magic extraction.
 proc write_cdl {in out} {
     set o ""
-    foreach line [split [string map {"\n+" " "} [read_text $in]] \n] {
+    foreach line [split [string map {"\n+" " "} [obra::read_file $in]] \n] {
         if {[regexp -nocase {^x} $line]} {
             set toks [regexp -all -inline {\S+} $line]
             set model ""
@@ -205,7 +204,7 @@ proc write_cdl {in out} {
 # schematic is used as it is.
 proc subckt_uses {file} {
     set defs {}; set uses {}
-    foreach line [split [string map {"\n+" " "} [read_text $file]] \n] {
+    foreach line [split [string map {"\n+" " "} [obra::read_file $file]] \n] {
         set toks [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $toks 0]] eq ".subckt"} { lappend defs [lindex $toks 1] }
         if {[regexp -nocase {^x} $line]} {
@@ -232,8 +231,8 @@ proc full_schematic {} {
         lappend subs {*}[subckt_uses [file join $obra::root cells $m $m.spice]]
     }
     set t ""
-    foreach m [lreverse $done] { append t "* ---- cells/$m/$m.spice\n[read_text [file join $obra::root cells $m $m.spice]]\n" }
-    append t "* ---- cells/$cell/$cell.spice\n[read_text $sch]"
+    foreach m [lreverse $done] { append t "* ---- cells/$m/$m.spice\n[obra::read_file [file join $obra::root cells $m $m.spice]]\n" }
+    append t "* ---- cells/$cell/$cell.spice\n[obra::read_file $sch]"
     set f [file join $bld ${cell}_sch.spice]
     obra::write_atomic $f $t
     return $f
@@ -262,7 +261,7 @@ proc do_lvs {} {
         obra::die "netgen failed: [lindex [split $err \n] 0] (log $nlog)"
     }
     need_file $out "netgen report"
-    set t [read_text $out]
+    set t [obra::read_file $out]
     set v [obra::netgen_verdict $t]
     set ng [dict get $v netgen]; set nprop [dict get $v property_errors]
     set tn [expr {([clock milliseconds]-$t0)/1000.0}]
@@ -278,7 +277,7 @@ proc do_lvs {} {
                --netlist=$cdl --topcell=$cell --run_mode=deep --run_dir=$rd < /dev/null >& $klog}
     set lf [file join $rd $cell.log]
     if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
-    set kl [obra::klayout_lvs_verdict [read_text $lf]]
+    set kl [obra::klayout_lvs_verdict [obra::read_file $lf]]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
     set txt "# LVS of [relbld]/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
     append txt "# netgen: [relbld]/netgen.out ($tn s); KLayout deep: [relbld]/lvs_klayout/$cell.log ($tk s)\n"
@@ -315,7 +314,7 @@ proc pex_rep {net weight} {
 }
 proc pex_fix_resext {ext resext} {
     set csub [dict create]; set couples {}
-    foreach line [split [read_text $ext] \n] {
+    foreach line [split [obra::read_file $ext] \n] {
         set t [ext_tokens $line]
         switch -- [lindex $t 0] {
             node      { dict set csub [lindex $t 1] [lindex $t 3] }
@@ -328,7 +327,7 @@ proc pex_fix_resext {ext resext} {
     dict for {n c} $csub { dict set prefix [string trimright $n #] $n }
     set killed {}
     set rn [dict create]                ;# net -> list of {rnode cap}
-    set lines [split [read_text $resext] \n]
+    set lines [split [obra::read_file $resext] \n]
     foreach line $lines {
         set t [ext_tokens $line]
         if {[lindex $t 0] eq "killnode"} { lappend killed [lindex $t 1] }
@@ -384,7 +383,7 @@ proc pex_fix_resext {ext resext} {
 # clash with build/<leaf>/<leaf>_pex.spice, and an internal node INST/NODE of instance INST (ngspice
 # instance XINST) is named XINST.NODE, i.e. as ngspice names it in the schematic (xa.xr0c0.q).
 proc pex_hier_names {pex cell} {
-    set t [string map {"\n+" " "} [read_text $pex]]
+    set t [string map {"\n+" " "} [obra::read_file $pex]]
     set subs {}
     foreach {- n} [regexp -all -inline -line {^\.subckt (\S+)} $t] { if {$n ne $cell} { lappend subs $n } }
     set out {}
@@ -447,7 +446,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
         set add "* coupling caps of nets replaced by extresist (flow/layout.tcl pex fix)\n"
         set i 0
         foreach e $extra { lassign $e a b v; append add "Cpx[incr i] $a $b [format %.5f [expr {$v/1000.0}]]f\n" }
-        set t [read_text $pex]
+        set t [obra::read_file $pex]
         if {![regsub -line "^(\\.ends.*)$" $t "[string map {\\ \\\\ & \\&} $add]\\1" t]} { obra::die "pex: no .ends in $pex" }
         obra::write_atomic $pex $t
     }
@@ -458,7 +457,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }
     set fixed 0
     if {$lay ne $ports} {
-        set t [read_text $pex]
+        set t [obra::read_file $pex]
         set t [string map {"\n+" " "} $t]
         regsub -line "^\\.subckt $cell .*$" $t ".subckt $cell $ports" t
         obra::write_atomic $pex $t
@@ -467,7 +466,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     # A cell without its own substrate tap (precharge: nwell only) leaves the substrate as an
     # unnamed node (w_N_M#) tied to nothing but capacitors: a floating node that made the DC
     # operating point singular in some MC samples. The substrate is ground: name it 0.
-    set t [read_text $pex]
+    set t [obra::read_file $pex]
     set nsub 0
     foreach n [lsort -unique [regexp -all -inline {\mw_[0-9n]+_[0-9n]+#} $t]] {
         set uses [regexp -all -line -inline "^\\S+ .*[string map {# \\#} $n]" $t]
@@ -492,10 +491,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
 # neighbours overhang the box).
 proc do_area {} {
     global bld cell
-    set t [magic_run area "[magic_load]if {\[catch {property FIXED_BBOX} fb\] || \$fb eq {}} { set fb none }
-puts \"AREA_FIXED \$fb\"" [file join $bld area_magic.log]]
-    set fixed {}
-    if {[regexp {AREA_FIXED (\S+) (\S+) (\S+) (\S+)} $t -> a1 b1 a2 b2]} { set fixed [list $a1 $b1 $a2 $b2] }
+    set fixed [obra::mag_box [file join $bld $cell.mag]]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
     set m [obra::gds_measure $gds]

@@ -45,13 +45,8 @@ switch $cmd {
         dict for {k b} $items {
             set cmdl [dict get $b check]
             set here [pwd]; cd $obra::root
-            set rc [catch {exec {*}$cmdl 2>@1} out opts]
+            lassign [obra::run {*}$cmdl] rc out
             cd $here
-            if {$rc} {
-                set ec [dict get $opts -errorcode]
-                set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-                regsub {\nchild process exited abnormally$} $out "" out
-            }
             set fig [oneline [lindex [split [string trim $out] \n] 0]]
             # a check names its item first ("ID: figure"): anything else on exit 1 is a broken command
             if {$rc == 1 && [string match "$k: ?*" $fig]} {

@@ -4,15 +4,13 @@
 # and obra::lvs_verdict ("ok" or the reason); tests/judges.tcl feeds every piece one violation.
 if {[info procs ::obra::die] eq ""} { source [file join [file dirname [file normalize [info script]]] common.tcl] }
 
-proc obra::signoff_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-
 # ---------------------------------------------------------------- DRC
 # KLayout .lyrdb reports FILES -> dict rule -> number of violations (every <item> carries one
 # <category>'RULE'</category>; a rule without items is not in the dict).
 proc obra::lyrdb_counts {files} {
     set d [dict create]
     foreach f $files {
-        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [obra::signoff_text $f]] {
+        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [obra::read_file $f]] {
             if {[regexp {<category>'?([^<']+)'?</category>} $body -> r]} { dict incr d $r }
         }
     }

@@ -53,6 +53,11 @@ set rows {}
 proc finite {v} {
     expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $v] && abs(double($v)) < 1e300}
 }
+# V outside the physical bound B {lo hi} ("" = no bound on that side)
+proc outside {v b} {
+    lassign $b lo hi
+    expr {($lo ne "" && $v < $lo) || ($hi ne "" && $v > $hi)}
+}
 proc row {id body} {
     global rows
     set need {brief min max unit corners bench figure stage reason bound}
@@ -79,8 +84,7 @@ proc row {id body} {
     if {$lo eq "" && $hi eq ""} { obra::die "spec row '$id': bound has no side" }
     if {$lo ne "" && $hi ne "" && $lo > $hi} { obra::die "spec row '$id': bound lo $lo > hi $hi" }
     foreach v [list $min $max] {
-        if {$v eq ""} continue
-        if {($lo ne "" && $v < $lo) || ($hi ne "" && $v > $hi)} { obra::die "spec row '$id': limit $v outside its physical bound {$lo $hi}" }
+        if {$v ne "" && [outside $v $b]} { obra::die "spec row '$id': limit $v outside its physical bound {$lo $hi}" }
     }
     foreach c [dict get $body corners] {
         if {![regexp {^(tt|ss|ff)=(\w+)$} $c -> col cor]} { obra::die "spec row '$id': corner '$c' is not col=corner with col tt, ss or ff" }
@@ -162,9 +166,8 @@ dict for {id r} $rows {
             set v [dict get $res [dict get $r figure]]
             if {![finite $v]} { obra::die "[obra::relpath $f]: figure [dict get $r figure] '$v' is not a finite number" }
             # outside the physical bound: impossible, whatever the list says
-            lassign [dict get $r bound] blo bhi
-            if {($blo ne "" && $v < $blo) || ($bhi ne "" && $v > $bhi)} {
-                lappend cells "[fmt $v]!"; lappend impossible "$cor $stg [fmt $v] outside {$blo $bhi}"
+            if {[outside $v [dict get $r bound]]} {
+                lappend cells "[fmt $v]!"; lappend impossible "$cor $stg [fmt $v] outside {[dict get $r bound]}"
                 if {$listed} { lappend listed_seen "$key impossible [fmt $v]" }
                 continue
             }

@@ -43,10 +43,9 @@ proc checkrun {args} {
 set allin [file join $tmp check_in]
 write_base $allin $base
 t "checker passes every figure just inside its limit (pre, post, extra-corner columns)" {
-    set post [file join $tmp check_in_post]; write_base $post $base
     set xd [file join $tmp check_in_x]; write_base $xd $base 1
     lassign [checkrun -results $allin -stage all] rc1 bad1
-    lassign [checkrun -results $allin -post $post -stage all] rc2 bad2
+    lassign [checkrun -results $allin -post $allin -stage all] rc2 bad2
     lassign [checkrun -results $xd -post $xd -cols $xcols -stage all] rc3 bad3
     expr {$rc1 == 0 && $rc2 == 0 && $rc3 == 0 ? "ok" : "rc $rc1/$rc2/$rc3: [concat $bad1 $bad2 $bad3]"}
 }
@@ -57,7 +56,7 @@ foreach e $edges {
     lassign $e row bc fig in out kind
     regexp {_(tt|ss|ff|tt_lv|tt_hv)$} $bc -> corner
     t "checker [expr {$kind eq "impossible" ? "fails as impossible" : "fails"}] row $row when $bc $fig = $out[expr {$in ne "-" ? " (passes at $in)" : ""}]: pre, post[expr {[llength [xcorners_of $corner]] ? ", extra corners [join [xcorners_of $corner] {, }]" : ""}]" \
-    [list apply {{base bc fig in out kind row corner tmp i xcols} {
+    [list apply {{base bc fig in out kind row corner tmp i xcols allin} {
         set d [file join $tmp edge_$i]
         set ok {{rc bad row kind} { expr {$rc == 1 && [llength $bad] == 1 && [string match "$row *" [lindex $bad 0]]
                                          && ($kind ne "impossible" || [string match "*impossible*" [lindex $bad 0]])} }}
@@ -69,9 +68,8 @@ foreach e $edges {
             write_base $d $base 0 [list $bc $fig $v]
             lassign [checkrun -results $d -stage all] rc bad
             if {$want eq "fail" ? ![apply $ok $rc $bad $row $kind] : $rc != 0} { lappend msgs "pre $v: rc=$rc $bad" }
-            # post: the schematic figures inside, the extracted one changed
-            write_base $d.pre $base
-            lassign [checkrun -results $d.pre -post $d -stage all] rc bad
+            # post: the schematic figures inside, the extracted one changed (the folder just written)
+            lassign [checkrun -results $allin -post $d -stage all] rc bad
             if {$want eq "fail" ? ![apply $ok $rc $bad $row $kind] : $rc != 0} { lappend msgs "post $v: rc=$rc $bad" }
             # extra-corner columns: the figure at each extra corner of its corner
             foreach xc [xcorners_of $corner] {
@@ -81,9 +79,9 @@ foreach e $edges {
                 if {$want eq "fail" ? ![apply $ok $rc $bad $row $kind] : $rc != 0} { lappend msgs "$xc $v: rc=$rc $bad" }
             }
         }
-        file delete -force $d $d.pre
+        file delete -force $d
         expr {[llength $msgs] ? [join $msgs "; "] : "ok"}
-    }} $base $bc $fig $in $out $kind $row $corner $tmp $i $xcols]
+    }} $base $bc $fig $in $out $kind $row $corner $tmp $i $xcols $allin]
     incr i
 }
 

@@ -33,7 +33,7 @@ proc total {d} { set n 0; dict for {- v} $d { incr n $v }; return $n }
 # ---- (a) lyrdb -> counts -> drc.txt lines -> DRC judge
 set one [in drc_one_item.lyrdb]
 set zero [file join $tmp drc_no_item.lyrdb]
-set t [obra::signoff_text $one]
+set t [obra::read_file $one]
 if {[regsub {<item>.*?</item>\s*} $t {} t] != 1} { lappend bad "FAIL (a) setup: no <item> to take out of $one" }
 obra::write_atomic $zero $t
 foreach {f n verdict} [list $one 1 fail $zero 0 pass] {
@@ -58,7 +58,7 @@ foreach {f verdict} {drc_one_error.txt fail drc_clean.txt pass drc_no_total.txt 
 # ---- (c) netgen output -> verdict -> lvs.txt lines -> LVS judge
 foreach {f ng np verdict} {netgen_property_error.out mismatch 1 fail netgen_clean.out match 0 pass} {
     case "(c) $f: netgen $ng, property_errors $np, LVS judge ${verdict}s" {
-        set v [obra::netgen_verdict [obra::signoff_text [in $f]]]
+        set v [obra::netgen_verdict [obra::read_file [in $f]]]
         if {[dict get $v netgen] ne $ng || [dict get $v property_errors] != $np} { return "netgen_verdict gave $v" }
         set rep [file join $tmp [file rootname $f]_lvs.txt]
         obra::write_atomic $rep "# from $f\n[obra::lvs_lines judges [dict get $v netgen] match [dict get $v property_errors]]"

@@ -11,15 +11,7 @@ proc t {name body} {
         incr fail; puts "FAIL  $name: $msg"
     } else { incr pass; puts "pass  $name" }
 }
-proc run {args} {
-    set rc [catch {exec {*}$args 2>@1} out opts]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-        regsub {\nchild process exited abnormally$} $out "" out
-    }
-    list $rc $out
-}
+interp alias {} run {} obra::run
 set check [file join $root spec check.tcl]
 set tmp [file join $root build tests]
 file delete -force $tmp; file mkdir $tmp
