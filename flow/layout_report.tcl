@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] boundary_lib.tcl]
 set argv [lassign $argv what]
 if {$what ni {drc lvs area} || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area CELL..." }
 set root $obra::root
-set t "# $what sign-off per leaf cell ([clock format [clock seconds] -format %Y-%m-%d -gmt 1]); details in build/<cell>/$what.txt\n"
+set t "# $what sign-off per leaf cell; details in build/<cell>/$what.txt\n"
 set bad 0
 foreach c $argv {
     set f [file join $root build $c $what.txt]

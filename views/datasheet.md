@@ -398,7 +398,7 @@ ff_hot   0.979    123.3     24.8      11.8      1 / 1        1 / 1      4.854 / 
 ## Layout
 
 ```
-# area sign-off per leaf cell (2026-12-16); details in build/<cell>/area.txt
+# area sign-off per leaf cell; details in build/<cell>/area.txt
 array16    box  55.000 x 109.960 um = 6047.800 um2   drawn  55.000 x 109.960 um = 6047.800 um2
 bitcell    box   2.760 x   2.630 um =    7.259 um2   drawn   2.760 x   3.200 um =    8.832 um2
 bitcell8t  box   2.760 x   3.770 um =   10.405 um2   drawn   2.760 x   4.340 um =   11.978 um2
@@ -416,7 +416,7 @@ nsrsa area_drawn_um2 156.173
 nsrsa area_row_share_um2 147.806
 nsrsa pitch_err_um 0.0000
 nsrsa width 5.520 um vs two bitcell columns 5.52 um
-# drc sign-off per leaf cell (2026-12-16); details in build/<cell>/drc.txt
+# drc sign-off per leaf cell; details in build/<cell>/drc.txt
 array16    klayout   0  magic   0  total   0  AFil.g=1 GFil.g=1 M1.j=1 M2.j=1 M3.j=1 M4.j=1  density rules failing 6 (kit-filled copy)
 bitcell    klayout   0  magic   0  total   0  
 bitcell8t  klayout   0  magic   0  total   0  
@@ -425,7 +425,7 @@ nsrsa      klayout   0  magic   0  total   0
 precharge  klayout   0  magic   0  total   0  
 rblpre     klayout   0  magic   0  total   0  
 wdrv       klayout   0  magic   0  total   0
-# lvs sign-off per leaf cell (2026-12-16); details in build/<cell>/lvs.txt
+# lvs sign-off per leaf cell; details in build/<cell>/lvs.txt
 array16    netgen match    klayout match    property_errors 0
 bitcell    netgen match    klayout match    property_errors 0
 bitcell8t  netgen match    klayout match    property_errors 0
