@@ -42,15 +42,33 @@ proc obra::corner {name} {
     return [dict get $corners $name]
 }
 
+# The folder holding the kit, checked: PDK_ROOT set and not empty, a folder, holding ihp-sg13g2 with
+# the files every tool of the flow reads (a kit folder of another name, an empty ihp-sg13g2, or a part
+# of it missing each stop with one line).
+set obra::kit_files {
+    libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib libs.tech/ngspice/models/cornerCAP.lib
+    libs.tech/magic/ihp-sg13g2.magicrc libs.tech/netgen/ihp-sg13g2_setup.tcl
+    libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py
+}
 proc obra::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    variable kit_files
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
         obra::die "PDK_ROOT is not set (expected the folder holding ihp-sg13g2)"
     }
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set root $::env(PDK_ROOT)
+    if {![file isdirectory $root]} { obra::die "PDK_ROOT=$root is not a folder (expected the folder holding ihp-sg13g2)" }
+    set kit [file join $root ihp-sg13g2]
     if {![file isdirectory $kit]} {
-        obra::die "PDK_ROOT=$::env(PDK_ROOT) holds no ihp-sg13g2 kit"
+        set there [lsort [lmap d [glob -nocomplain -types d -directory $root *] {file tail $d}]]
+        if {[llength $there] > 4} { set there [list {*}[lrange $there 0 3] "[expr {[llength $there] - 4}] more"] }
+        obra::die "PDK_ROOT=$root holds no ihp-sg13g2 kit (found: [expr {[llength $there] ? [join $there {, }] : {nothing}}])"
     }
-    return $::env(PDK_ROOT)
+    foreach f $kit_files {
+        if {![file isfile [file join $kit $f]]} {
+            obra::die "PDK_ROOT=$root: the ihp-sg13g2 kit lacks $f (an empty or partial kit folder)"
+        }
+    }
+    return $root
 }
 
 # The text of a file.
@@ -92,7 +110,21 @@ proc obra::relpath {path} {
     variable root
     set p [file normalize $path]
     if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
+    # a file of the kit: named from $PDK_ROOT, never by this machine's path
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set k [file normalize $::env(PDK_ROOT)]
+        if {[string first $k/ $p] == 0} { return "\$PDK_ROOT/[string range $p [string length $k/] end]" }
+    }
     return $p
+}
+# the file an input line names: relative to the project, or $PDK_ROOT/... (the kit)
+proc obra::input_path {p} {
+    variable root
+    if {[string match {$PDK_ROOT/*} $p]} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }
+        return [file join $::env(PDK_ROOT) [string range $p 10 end]]
+    }
+    expr {[file pathtype $p] eq "absolute" ? $p : [file join $root $p]}
 }
 # the "# input" lines of a result for these files
 proc obra::input_lines {files} {
@@ -102,21 +134,48 @@ proc obra::input_lines {files} {
 }
 # "" when every input named in result file F still has its hash, else what changed
 proc obra::stale_inputs {f} {
-    variable root
     set h [open $f]; set lines [split [read $h] \n]; close $h
     set bad {}
     foreach line $lines {
         if {![regexp {^# input (\S+) (\S+)$} $line -> p want]} continue
-        set full [expr {[file pathtype $p] eq "absolute" ? $p : [file join $root $p]}]
-        set now [obra::hash $full]
+        set full [obra::input_path $p]
+        set now [expr {$full eq "" ? "missing" : [obra::hash $full]}]
         if {$now ne $want} { lappend bad "$p [expr {$now eq "missing" ? "is missing" : "changed"}]" }
     }
     return [join $bad ", "]
 }
 
+# The model files of the kit a run reads: the .spiceinit, the OSDI models it loads, the corner libraries
+# the setup names and every file they include (all sections). Their hashes are inputs of every result.
+proc obra::kit_model_files {} {
+    variable kit_model_memo
+    if {[info exists kit_model_memo]} { return $kit_model_memo }
+    set ng [file join [obra::pdk_root] ihp-sg13g2 libs.tech ngspice]
+    set files [list [file join $ng .spiceinit]]
+    foreach {- o} [regexp -all -inline -line {^\s*osdi\s+'?\$PDK_ROOT/\$PDK/([^'\s]+)} [obra::read_file [file join $ng .spiceinit]]] {
+        lappend files [file join [obra::pdk_root] ihp-sg13g2 $o]
+    }
+    set todo [list [file join $ng models cornerMOSlv.lib] [file join $ng models cornerCAP.lib]]
+    set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo f]
+        if {[dict exists $seen $f]} continue
+        dict set seen $f 1
+        if {![file isfile $f]} { obra::die "kit model file [obra::relpath $f] is missing" }
+        lappend files $f
+        foreach {- inc} [regexp -all -inline -line -nocase {^\s*\.include\s+(\S+)} [obra::read_file $f]] {
+            lappend todo [file join [file dirname $f] [string trim $inc {"'}]]
+        }
+    }
+    set kit_model_memo $files
+}
+
 # Read a results file: lines "key value" ('#' comments). Malformed lines are an error.
+# A result whose inputs changed since it was written is stale: refused (one line, exit 2) for every caller.
 proc obra::read_results {path} {
     if {![file readable $path]} { obra::die "result file $path is missing" }
+    set bad [obra::stale_inputs $path]
+    if {$bad ne ""} { obra::die "stale result [obra::relpath $path]: $bad (re-run the bench that wrote it)" }
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set d [dict create]
     set n 0
