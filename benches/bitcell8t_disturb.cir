@@ -1,4 +1,5 @@
 * bitcell8t_disturb -- a read through the 8T cell's port does not disturb its core.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * 1. Hold SNM of the core (butterfly, rotated-axis method of bitcell_butterfly.cir, same grid:
 *    short=1 -> 2*VDD/100) with the read port idle (RWL = 0) and active (RWL = VDD, RBL = VDD):
 *    hold_snm_mv, hold_snm_rwl_mv, and their difference snm_rwl_delta_mv. WL = 0, BL = BLB = VDD.
@@ -67,11 +68,13 @@ while k < 2
   alter rq 1e-3
   alter rqb 1e12
   dc vc $&lo $&hi $&st
+  rusage totiter traniter tranpoints
   let sa = v(xb.q)+v(xb.qb)
   set pa = "$curplot"
   alter rq 1e12
   alter rqb 1e-3
   dc vc $&lo $&hi $&st
+  rusage totiter traniter tranpoints
   let d = ({$pa}.sa - (v(xb.q)+v(xb.qb)))/2
   let d1 = d[h,npt]
   let d0 = -d[0,h]
@@ -94,9 +97,11 @@ echo "RESULT snm_rwl_delta_mv $&dsnm"
 alter rq 1e12
 alter rqb 1e12
 op
+rusage totiter traniter tranpoints
 let q6 = 1000*v(x6.q)
 echo "RESULT dq6t_mv $&q6"
 tran 1p 4n
+rusage totiter traniter tranpoints
 let tb = t0 - 5e-11
 let te = t0 + p_wl + 5e-10
 let th1 = t0 + 1e-10

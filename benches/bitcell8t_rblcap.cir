@@ -1,4 +1,5 @@
 * bitcell8t_rblcap -- capacitance one 8T cell adds to its read bitline (RBL) and to BL, at the corner,
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * RWL = WL = 0, and the lumped loads of the 8T column bench (benches/column8t_threshold.cir):
 *   cbl  = (p_ncell - 2) x c_rbl  (F: the RBL load beside the bench's two real cells)
 *   cblw = (p_ncell - 2) x c_bl   (F: the BL/BLB load of the write path)
@@ -45,11 +46,13 @@ XC0 b0 bb0c wl r0c rwl vdd vss bitcell8t
 + v(xc1.q)={vdd} v(xc1.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd}
 .control
 op
+rusage totiter traniter tranpoints
 let q1 = v(xr1.q)
 let q0 = v(xr0.q)
 set q1v = "$&q1"
 set q0v = "$&q0"
 ac lin 1 1e6 1e6
+rusage totiter traniter tranpoints
 let k = 1e15/(2*pi*1e6)
 let c1 = k*abs(imag(i(vr1)))
 let c0 = k*abs(imag(i(vr0)))

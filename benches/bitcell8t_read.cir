@@ -1,4 +1,5 @@
 * bitcell8t_read -- the 8T cell's read port: read current and the read-bitline leakage of 127
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * unselected cells, with the 6T read current beside it (one DC operating point).
 *  X1   selected 8T cell storing 0 on the BL side (Q = 0, QB = VDD): RWL = VDD, RBL held at VDD;
 *       i_read_ua = the current into RBL (through MR1 + MR2).
@@ -28,6 +29,7 @@ X6 bl6 blb wl6 vdd vss bitcell
 .nodeset v(x1.q)=0 v(x1.qb)={vdd} v(xu1.q)=0 v(xu1.qb)={vdd} v(xu0.q)={vdd} v(xu0.qb)=0 v(x6.q)=0 v(x6.qb)={vdd}
 .control
 op
+rusage totiter traniter tranpoints
 * every cell must still hold the data it was given
 let bad = 0
 if v(x1.qb) < vdd0/2

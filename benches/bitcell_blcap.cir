@@ -1,4 +1,5 @@
 * bitcell_blcap -- capacitance one bitcell adds to its bitline (BL), at the corner, WL off, and the
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * lumped load of a column bench: cbl = (p_ncell - 2) x (c_cell + cwire).
 * c_cell: measured here on the EXTRACTED bitcell (its own wiring, from Magic, and the access device's
 * junction and overlap, from the kit's model); cwire: what the tile adds per cell between cells (the
@@ -23,11 +24,13 @@ XC0 bl0 blb wl vdd vss bitcell
 .nodeset v(xc1.q)={vdd} v(xc1.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd}
 .control
 op
+rusage totiter traniter tranpoints
 let q1 = v(xc1.q)
 let q0 = v(xc0.q)
 set q1v = "$&q1"
 set q0v = "$&q0"
 ac lin 1 1e6 1e6
+rusage totiter traniter tranpoints
 let c1 = 1e15*abs(imag(i(vbl1)))/(2*pi*1e6)
 let c0 = 1e15*abs(imag(i(vbl0)))/(2*pi*1e6)
 let c = c1

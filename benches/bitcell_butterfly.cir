@@ -1,4 +1,5 @@
 * bitcell_butterfly -- read SNM (WL=VDD, BL=BLB=VDD) and hold SNM (WL=0) of one bitcell.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Method (rotated-axis, done with DC sweeps on the intact cell, no loop break in the cell):
 *  The line QB - Q = c is swept (Vc). Mode A forces Q = QB - c (B source through Rq = 1 mohm,
 *  Rqb open) so QB is the output of the Q->QB half-cell: the point of curve A on that line.
@@ -40,12 +41,14 @@ alter vwl dc = $&vdd0
 alter rq 1e-3
 alter rqb 1e12
 dc vc $&lo $&hi $&st
+rusage totiter traniter tranpoints
 let qa_r = v(x1.q)
 let qba_r = v(x1.qb)
 let sa = v(x1.q)+v(x1.qb)
 alter rq 1e12
 alter rqb 1e-3
 dc vc $&lo $&hi $&st
+rusage totiter traniter tranpoints
 let qb_r = v(x1.q)
 let qbb_r = v(x1.qb)
 let d = (dc1.sa - (v(x1.q)+v(x1.qb)))/2
@@ -58,12 +61,14 @@ alter vwl dc = 0
 alter rq 1e-3
 alter rqb 1e12
 dc vc $&lo $&hi $&st
+rusage totiter traniter tranpoints
 let qa_h = v(x1.q)
 let qba_h = v(x1.qb)
 let sa = v(x1.q)+v(x1.qb)
 alter rq 1e12
 alter rqb 1e-3
 dc vc $&lo $&hi $&st
+rusage totiter traniter tranpoints
 let qb_h = v(x1.q)
 let qbb_h = v(x1.qb)
 let d = (dc3.sa - (v(x1.q)+v(x1.qb)))/2

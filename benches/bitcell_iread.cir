@@ -1,4 +1,5 @@
 * bitcell_iread -- read current of the 6T cell (cells/bitcell) and of the bench's weakest cell
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * (bitcell_wk of benches/column_strobe.cir, wk sigma of V_T on the access and the pull-down of the read path
 * at once), to state how weak that cell is in sigmas of the read-current distribution.
 * DC: BL = BLB = WL = VDD, the cell holds Q = 0 (nodeset), I_read = current out of BL.
@@ -37,10 +38,12 @@ let sd = seed
 setseed $&sd
 if nmc > 0
   reset
+  stop after $obra_points
 end
 let s = 0
 while s < ns
   op
+  rusage totiter traniter tranpoints
   let a = -1e6*i(vbl)
   let w = -1e6*i(vbl2)
   set av = "$&a"
@@ -56,6 +59,7 @@ while s < ns
   let s = s + 1
   if nmc > 0
     reset
+    stop after $obra_points
   end
 end
 if nmc > 1

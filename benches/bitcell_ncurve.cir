@@ -1,4 +1,5 @@
 * bitcell_ncurve -- N-curve of one bitcell in read condition (WL = BL = BLB = VDD) and write trip.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * N-curve: Vn forces Q (through Rn = 1 mohm) from 0 to VDD; Iin = current from Vn into Q.
 *  A, B, C = 1st, 2nd, 3rd zero crossing of Iin (A = read-disturbed '0', B = metastable,
 *  C = '1').  SVNM = V_B - V_A, SINM = max Iin on A..B, WTV = V_C - V_B,
@@ -29,6 +30,7 @@ else
 end
 let hi = vdd0 + stn/2
 dc vn 0 $&hi $&stn
+rusage totiter traniter tranpoints
 let iin = -i(vn)
 let vq = v(x1.q)
 wrdata ncurve.txt iin
@@ -52,6 +54,7 @@ alter rn 1e12
 let lo = -stw/2
 let nst = -stw
 dc vbl $&vdd0 $&lo $&nst
+rusage totiter traniter tranpoints
 let dq = v(x1.q) - v(x1.qb)
 meas dc vtrip when dq=0 cross=1
 let wt = 1000*vtrip

@@ -1,4 +1,5 @@
 * bitcell_retention -- data retention voltage (DRV) of one bitcell in hold (WL = 0, BL = BLB = VDD).
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Criterion: DRV = lowest supply at which the hold SNM (butterfly, rotated-axis method as in
 *  bitcell_butterfly.cir, smaller lobe) is above 1 mV, i.e. the cell is still bistable with a
 *  resolvable margin (1 mV = numerical floor of "SNM > 0"). Found by bisection on VDD between
@@ -62,11 +63,13 @@ while ncase < 3
     alter rq 1e-3
     alter rqb 1e12
     dc vc $&clo $&chi $&st
+    rusage totiter traniter tranpoints
     let sa = v(x1.q)+v(x1.qb)
     set pa = "$curplot"
     alter rq 1e12
     alter rqb 1e-3
     dc vc $&clo $&chi $&st
+    rusage totiter traniter tranpoints
     let d = ({$pa}.sa - (v(x1.q)+v(x1.qb)))/2
     let d1 = d[h,npt]
     let d0 = -d[0,h]

@@ -1,4 +1,5 @@
 * bitcell_snm_mc -- read SNM (WL = BL = BLB = VDD) over fixed-seed local-mismatch samples.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Run with -mismatch 1 (mos_<corner>_mismatch). Method as bitcell_butterfly.cir (rotated-axis,
 *  two DC sweeps of the same instance per sample; SNM = smaller lobe, may be negative).
 * Seeding: setseed {seed}, one reset, then {dc; dc; store; reset} per sample (reproducible).
@@ -32,6 +33,7 @@ end
 let sd = seed
 setseed $&sd
 reset
+stop after $obra_points
 let h = npt/2
 let st = 2*vdd0/npt
 let clo = -vdd0
@@ -44,11 +46,13 @@ while i < nmcs
   alter rq 1e-3
   alter rqb 1e12
   dc vc $&clo $&chi $&st
+  rusage totiter traniter tranpoints
   let sa = v(x1.q)+v(x1.qb)
   set pa = "$curplot"
   alter rq 1e12
   alter rqb 1e-3
   dc vc $&clo $&chi $&st
+  rusage totiter traniter tranpoints
   let d = ({$pa}.sa - (v(x1.q)+v(x1.qb)))/2
   let d1 = d[h,npt]
   let d0 = -d[0,h]
@@ -65,6 +69,7 @@ while i < nmcs
   end
   let i = i + 1
   reset
+  stop after $obra_points
 end
 let mean = sum/nmcs
 let sig = sqrt((sum2 - nmcs*mean*mean)/(nmcs - 1))

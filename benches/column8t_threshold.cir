@@ -1,4 +1,5 @@
 * column8t_threshold -- the NSR-SA threshold on the 8T read bitline (RBL): benches/column_threshold.cir
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * with the same `nsrsa` subckt on RBL, read as the 8T column reads (issue 14, item 3).
 * RBL FLOATS behind the real RBL precharge (cells/rblpre, on the column's PCB); its load is the extracted one:
 *   CRBL = (p_ncell - 2) x c_rbl (bitcell8t_rblcap on the extracted 8T cell) + the 2 real 8T cells
@@ -138,6 +139,7 @@ set rnav = "-1"
 setseed $&seed
 if nmc > 0
   reset
+  stop after $obra_points
 end
 let w = 0.012
 let cenA = 0
@@ -196,6 +198,7 @@ while s < ns
       let iC = ctot*(dC + offv)/100e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
       tran $&tstp $&tend
+      rusage totiter traniter tranpoints
       meas tran qA max v(qb) from=$&twA to=$&weA
       set qAv = "$&qA"
       set qCv = "$&qA"
@@ -276,6 +279,7 @@ while s < ns
     let iC = ctot*(hiC + offv)/100e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
     tran $&tstp $&tend
+    rusage totiter traniter tranpoints
     let tb = twA - 10e-12
     let ta = a3 + 50e-12
     meas tran bA0 find v(rbl) at=$&tb
@@ -344,6 +348,7 @@ while s < ns
   echo "SAMPLE $&s $&vA $&vC $&vS"
   if nmc > 0
     reset
+    stop after $obra_points
   end
   let s = s + 1
 end

@@ -1,4 +1,5 @@
 * column_char -- Liberty characterisation of one column at its EXTRACTED bitline load, under the column
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * protocol (obra::protocol: p_rst, p_rw, p_pw, p_wl), for flow/liberty.tcl: the read arc WL -> QB (rise),
 * QB's return low at the next reset RSTB -> QB (fall), the latch SA's SAE -> Q (rise) and Q's return low
 * when the precharge restores BLB (PCB -> Q, fall), each over input transition x output load, and the
@@ -142,7 +143,9 @@ while ki < 3
     alterparam trin = $&trv
     alterparam cl = $&clv
     reset
+    stop after $obra_points
     tran 5p $&tend 0 20p
+    rusage totiter traniter tranpoints
     * C1: WL -> QB rise
     let ta = tw0 - 0.2e-9
     meas tran twl when v(wl)=$&vh rise=1 td=$&ta

@@ -1,4 +1,5 @@
 * column_read -- one bitline column at schematic level: write 0, read, write 1, read.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Column: 1 real bitcell (XC, starts at Q=1 via .ic so the first write really flips it),
 *  CBL = CBLB = 60 fF lumped for the other 127 cells + wire (see nsrsa_threshold.cir),
 *  leakage of the other 127 cells: one kit NMOS XLK = the 127 off access devices (W = 0.30u,
@@ -58,6 +59,7 @@ else
   let sd = seed
   setseed $&sd
   reset
+  stop after $obra_points
 end
 let s1 = 0
 let s1q = 0
@@ -68,8 +70,10 @@ let i = 0
 while i < nrun
   if short = 1
     tran 5p 30.6n
+    rusage totiter traniter tranpoints
   else
     tran 2p 30.6n 0 2p
+    rusage totiter traniter tranpoints
   end
   meas tran twl0 when v(wl)=$&vh rise=1 td=11.3n
   meas tran tqb0 when v(qb)=$&vh rise=1 td=11.3n
@@ -155,6 +159,7 @@ while i < nrun
   let i = i + 1
   if nmc > 0
     reset
+    stop after $obra_points
   end
 end
 if nmc > 1

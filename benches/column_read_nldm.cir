@@ -1,4 +1,5 @@
 * column_read_nldm -- NLDM characterisation of the read access WL -> QB (NSR-SA output) of one
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * column: the write-0 and read-0 part of benches/column_read.cir (same column, same protocol), with
 * the WL input transition and a capacitive load on QB swept over a 3 x 3 grid inside .control.
 * Column: as column_read.cir: 1 real bitcell (XC, starts at Q=1 via .ic so the write really flips
@@ -98,7 +99,9 @@ while i < 3
     alterparam wltr = $&trv
     alterparam cqb = $&clv
     reset
+    stop after $obra_points
     tran 5p $&tend 0 20p
+    rusage totiter traniter tranpoints
     meas tran twl when v(wl)=$&vh rise=1 td=11.3n
     meas tran tqb when v(qb)=$&vh rise=1 td=11.3n
     meas tran tq10 when v(qb)=$&v10 rise=1 td=11.3n

@@ -1,4 +1,5 @@
 * column_strobe -- the column read with the latch SA strobed by a real timing circuit (sastrobe, a delay
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * chain from WL, cells/sastrobe) instead of an ideal source: write 0, read 0, write 1, read 1, on the
 * column protocol of every other column bench (obra::protocol: reset p_rst from the precharge start,
 * RSTB p_rw before WL, precharge off p_pw before WL, WL pulse p_wl), with the extracted bitline load.
@@ -118,6 +119,7 @@ if nrun < 1
 else
   setseed $&sd
   reset
+  stop after $obra_points
 end
 let s1 = 0
 let s1q = 0
@@ -131,6 +133,7 @@ let nfail = 0
 let i = 0
 while i < nrun
   tran 5p $&tend
+  rusage totiter traniter tranpoints
   meas tran twl0 when v(wl)=$&vh rise=1 td=$&tmA
   meas tran tqb0 when v(qb)=$&vh rise=1 td=$&tmA
   meas tran tsa0 when v(sae)=$&vh rise=1 td=$&tmA
@@ -291,6 +294,7 @@ while i < nrun
   let i = i + 1
   if nmc > 0
     reset
+    stop after $obra_points
   end
 end
 if nmc > 1

@@ -1,4 +1,5 @@
 * column_threshold -- the spec measurement of the flip threshold: the NSR-SA read as the column reads.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * The bitline FLOATS behind the real precharge cell; its load is the extracted one:
 *   CBL = (p_ncell - 2) x c_cell (bitcell_blcap on the extracted bitcell) + the 2 real bitcells
 *   + the real periphery on BL (precharge, write driver, NSR-SA: their own netlists, pre or post).
@@ -125,6 +126,7 @@ let smg = vector(ns + 1)
 setseed $&seed
 if nmc > 0
   reset
+  stop after $obra_points
 end
 let w = 0.012
 let cenA = 0
@@ -183,6 +185,7 @@ while s < ns
       let iC = ctot*(dC + offv)/100e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
       tran $&tstp $&tend
+      rusage totiter traniter tranpoints
       meas tran qA max v(qb) from=$&twA to=$&weA
       set qAv = "$&qA"
       set qCv = "$&qA"
@@ -263,6 +266,7 @@ while s < ns
     let iC = ctot*(hiC + offv)/100e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
     tran $&tstp $&tend
+    rusage totiter traniter tranpoints
     let tb = twA - 10e-12
     let ta = a3 + 50e-12
     meas tran bA0 find v(bl) at=$&tb
@@ -318,6 +322,7 @@ while s < ns
   echo "SAMPLE $&s $&vA $&vC $&vS"
   if nmc > 0
     reset
+    stop after $obra_points
   end
   let s = s + 1
 end

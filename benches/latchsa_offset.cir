@@ -1,4 +1,5 @@
 * latchsa_offset -- input-referred offset of the latch SA (cells/latchsa), alone, by bisection.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * BL and BLB start at VDD (precharged); from 0.3 to 0.6 ns one of them falls, as in a read:
 *   dvin = BL - BLB > 0: BLB falls by dvin (a read of 1, Q must go high),
 *   dvin < 0: BL falls by |dvin| (a read of 0, Q stays low).
@@ -33,6 +34,7 @@ let sd = seed
 setseed $&sd
 if nmc > 0
   reset
+  stop after $obra_points
 end
 let nundef = 0
 let s = 0
@@ -66,6 +68,7 @@ while s < ns
     alter @vbl[pwl] = [ 0 $&v0 0.3e-9 $&v0 0.6e-9 $&vbl1 2e-9 $&vbl1 ]
     alter @vblb[pwl] = [ 0 $&v0 0.3e-9 $&v0 0.6e-9 $&vblb1 2e-9 $&vblb1 ]
     tran 2p 1.6n
+    rusage totiter traniter tranpoints
     meas tran qe find v(q) at=1.58n
     set qev = "$&qe"
     setplot const
@@ -109,6 +112,7 @@ while s < ns
   let s = s + 1
   if nmc > 0
     reset
+    stop after $obra_points
   end
 end
 if nmc > 1

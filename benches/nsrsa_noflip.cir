@@ -1,4 +1,5 @@
 * nsrsa_noflip -- 0 mV BL discharge for 20 ns after reset, with BL noise: QB must not flip.
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Noise: white noise in series with the precharge level, sized from nsrsa_noise (.noise
 * at the reset operating point): in_rms_uv = BL-referred rms of the noise frozen on
 * C1 at reset release. Target rms on BL = nmarg * in_rms (nmarg = 6: a 6-sigma event
@@ -33,6 +34,7 @@ if ns < 1
 end
 setseed $&seed
 reset
+stop after $obra_points
 let flips = 0
 let qbw = -1
 let vgsw = -10
@@ -50,6 +52,7 @@ while s < ns
   let pv[1] = vdd0
   alter @vbl[pwl] = pv
   tran 5p 22.05n
+  rusage totiter traniter tranpoints
   meas tran qmax max v(qb) from=2.5n to=22.05n
   let vd = v(x1.x) - v(x1.y)
   meas tran vgmax max vd from=2.06n to=3n
@@ -70,6 +73,7 @@ while s < ns
   end
   echo "SAMPLE $&s $&qm $&vg"
   reset
+  stop after $obra_points
   let s = s + 1
 end
 let qbw = 1000*qbw

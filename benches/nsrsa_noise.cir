@@ -1,4 +1,5 @@
 * nsrsa_noise -- .noise at the reset operating point (RST high, RSTB low).
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * During reset both inverters are self-biased through their reset switches; when the
 * switches open, the noise then present on the storage node A (C1 side of inverter 1)
 * is frozen on C1 and acts as a random input offset of that one read. Its rms,
@@ -18,6 +19,7 @@ Vbl bl 0 dc {vdd} ac 1
 X1 bl rst rstb qb vdd vss nsrsa
 .control
 noise v(x1.a) Vbl dec 20 1e3 1e11
+rusage totiter traniter tranpoints
 setplot noise2
 let va = 1e6*onoise_total
 let inr = 1.1*va
@@ -26,6 +28,7 @@ echo "RESULT in_rms_uv $&inr"
 setplot const
 destroy all
 noise v(x1.x) Vbl dec 20 1e3 1e11
+rusage totiter traniter tranpoints
 setplot noise2
 let vx = 1e6*onoise_total
 echo "RESULT vx_rms_uv $&vx"

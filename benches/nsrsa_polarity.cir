@@ -1,4 +1,5 @@
 * nsrsa_polarity -- sign of the reset switches' charge injection, BL-referred: the threshold with the
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * offset step disabled (netlist from flow/no_step.tcl: CK's bottom plate on VSS instead of D).
 * The paper puts a PMOS switch on inverter 1 and an NMOS switch on inverter 2 so that their injection
 * opposes regeneration: then the amplifier needs a positive BL discharge to flip even without the step.
@@ -26,6 +27,7 @@ while k < 10
   let vb = vdd0 - dvm
   alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
   tran 20p 13n
+  rusage totiter traniter tranpoints
   meas tran qmax max v(qb) from=3n to=13n
   set qmv = "$&qmax"
   setplot const

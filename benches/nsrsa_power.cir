@@ -1,4 +1,5 @@
 * nsrsa_power -- average supply power per SA during reset (RST high, RSTB low),
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * taken as the mean VDD current from 5 to 10 ns of a held reset, times VDD.
 * Figure: p_reset_uw.
 .include setup.inc
@@ -10,6 +11,7 @@ Vbl bl 0 {vdd}
 X1 bl rst rstb qb vdd vss nsrsa
 .control
 tran 10p 10n
+rusage totiter traniter tranpoints
 meas tran iavg avg i(VDD) from=5n to=10n
 let p = -1e6*iavg*vdd0
 echo "RESULT p_reset_uw $&p"

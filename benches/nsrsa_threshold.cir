@@ -1,4 +1,5 @@
 * nsrsa_threshold -- BL discharge that flips QB, by bisection (resolution 0.19 mV).
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * Stimulus: BL held at VDD by an ideal precharge source (1 kohm) through reset;
 * RST falls / RSTB rises at 2 ns; at 3 ns (1 ns after RSTB rises) BL steps down by
 * dv in 100 ps and stays there; QB must pass VDD/2 before 13 ns to count as a flip.
@@ -29,6 +30,7 @@ let thrs = vector(ns + 1)
 setseed $&seed
 if nmc > 0
   reset
+  stop after $obra_points
 end
 let s = 0
 * per sample: a full bisection 0..300 mV (10 halvings, 0.29 mV) finds the threshold
@@ -56,6 +58,7 @@ while s < ns
       let vb = vdd0 - hi
       alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
       tran 20p 13n
+      rusage totiter traniter tranpoints
       meas tran qmax max v(qb) from=3n to=13n
       set qmv = "$&qmax"
       setplot const
@@ -84,6 +87,7 @@ while s < ns
         let vb = vdd0 - dvm
         alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
         tran 20p 13n
+        rusage totiter traniter tranpoints
         meas tran qmax max v(qb) from=3n to=13n
         set qmv = "$&qmax"
         setplot const
@@ -122,6 +126,7 @@ while s < ns
   echo "SAMPLE $&s $&thr"
   if nmc > 0
     reset
+    stop after $obra_points
   end
   let s = s + 1
 end
@@ -167,6 +172,7 @@ if nmc < 1
   let vb = vdd0
   alter @vbl[pwl] = [ 0 $&vtop 3n $&vtop 3.1n $&vb ]
   tran 5p 3n
+  rusage totiter traniter tranpoints
   meas tran vx_rst find v(x1.x) at=1.9n
   meas tran vy_rst find v(x1.y) at=1.9n
   meas tran vx_win find v(x1.x) at=2.1n

@@ -1,4 +1,5 @@
 * op_corners -- DC operating point of the NSR-SA held in reset (RST high, RSTB low):
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * the self-biased trip points of inverters 1 and 2 and the small-signal parameters of
 * M1..M4 and M7 that analysis/hand.tcl uses (gm, gds, vth, cgg, id).
 .include setup.inc
@@ -15,6 +16,7 @@ XPG vdd vdd q vss sg13_lv_nmos w={wpg} l={lpg} ng=1
 XPD q vdd vss vss sg13_lv_nmos w={wpd} l={lpd} ng=1
 .control
 op
+rusage totiter traniter tranpoints
 let va = v(x1.a)
 let vb = v(x1.b)
 let iddua = -1e6*i(VDD)

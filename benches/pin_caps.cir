@@ -1,4 +1,5 @@
 * pin_caps -- input pin capacitance of the column's leaf cells, by charge: each pin is driven by an
+* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
 * ideal ramp source (0 <-> VDD, 50 ps, starting at 1 ns) and C = |Q|/VDD, Q the charge the source
 * delivers from 0.5 to 4 ns (the ramp and the settling of the nodes it couples to). Every other pin
 * is held by an ideal source at its standby (reset/precharge) level; the bitlines at VDD (precharged).
@@ -39,6 +40,7 @@ VSAE sae 0 PWL(0 0 1n 0 {1n+trp} {vdd})
 XLS vh vh sae q vdd vss latchsa
 .control
 tran 2p 4n 0 10p
+rusage totiter traniter tranpoints
 foreach p wl pcb we d rst rstb sae
   meas tran q_$p integ i(v$p) from=0.5n to=4n
 end

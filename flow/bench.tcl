@@ -46,21 +46,28 @@ foreach cell {nsrsa bitcell bitcell8t precharge rblpre wdrv latchsa array16} {
     if {$f ne "" && [file exists $f]} { lappend nets $f }
 }
 if {$netl ni {pre post}} { set nets [split $netl ,] }
-set rd [file join $obra::root build runs ${bench}_${corner}_${netl}$tag]
-if {[string length $netl] > 8} { set rd [file join $obra::root build runs ${bench}_${corner}_custom$tag] }
+# the run folder: one per bench, corner, stage, tag and parameters (and netlists and output), so that two
+# runs never share one; a second writer of a live folder stops (obra::claim_rundir)
+set stage [expr {$netl in {pre post} ? $netl : ([string match *results_post* $netl] || [string match *_pex.spice* $netl] ? "post" : "custom")}]
+set key [string range [lindex [exec md5sum << [list $mismatch [lmap n $nets {obra::relpath $n}] $params [obra::relpath [expr {$out eq "" ? "-" : [file normalize $out]}]]]] 0] 0 7]
+set rd [file join $obra::root build runs ${bench}_${corner}_${stage}[expr {$tag eq "" ? "" : "_$tag"}]_$key]
 # a result is removed before its run: a failed run leaves none, never an old one
 if {$out ne ""} { file delete -force $out $out.samples }
 # the inputs of the result: deck, netlists, result files given as -param k=@FILE, the flow's
-# runner and its corner/protocol table (spec/check.tcl refuses the result once one changes)
-lappend inputs $deck {*}$nets [file join $obra::root flow ngspice.tcl] [file join $obra::root flow common.tcl] [info script]
+# runner and its corner/protocol table, and the kit's model files the run reads (spec/check.tcl and
+# every reader refuse the result once one changes)
+lappend inputs $deck {*}$nets [file join $obra::root flow ngspice.tcl] [file join $obra::root flow netlist_lib.tcl] \
+    [file join $obra::root flow common.tcl] [info script] {*}[obra::kit_model_files]
 set t0 [clock milliseconds]
-# time limit: generous, scaled with Monte Carlo samples (a loaded machine is slow)
-set tlim [expr {900 + 120*max(1, [dict get $params nmc])}]
-if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -params $params -rundir $rd -timeout $tlim} res]} {
+if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -params $params -rundir $rd} res]} {
     puts stderr "error: $res"; exit 1
 }
+# the run time is information (make test's time table), never a limit
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n[obra::input_lines $inputs]"
+set b [dict get $res _budget]; dict unset res _budget
+set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
+append txt "# budget per analysis: points=[dict get $b points] iterations=[dict get $b iterations]; this run: [dict get $b analyses] analyses, at most [dict get $b max_points] transient points and [dict get $b max_iter] iterations[expr {[dict get $b over] eq "" ? "" : "; over: [dict get $b over]"}]\n"
+append txt [obra::input_lines $inputs]
 set samples {}
 if {[dict exists $res _samples]} { set samples [dict get $res _samples]; dict unset res _samples }
 dict for {k v} $res { append txt "$k $v\n" }

@@ -4,7 +4,7 @@
 # build/results_post/X.txt) is copied to OUT/results/X.txt or OUT/results_post/X.txt with its
 # "# input" lines replaced by the committed sources it was made from (the deck, the netlists, the
 # layout scripts behind an extraction, the flow scripts, and recursively the sources of every result
-# it took a figure from), each with its md5. spec/check.tcl -committed OUT reads them where a figure
+# it took a figure from, and the kit's model files, named from $PDK_ROOT), each with its md5. spec/check.tcl -committed OUT reads them where a figure
 # was not run, and refuses one (exit 2, stale) once any of those sources changed: CI then asks for
 # make xcorners again. The run time is left out of the copy (the same figures give the same file).
 # Stops with one line (exit 2) on a missing or stale FILE, or an input whose sources it does not know.
@@ -20,9 +20,9 @@ set layout_flow {flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/bo
 proc sources {p} {
     global root layout_flow memo
     if {[info exists memo($p)]} { return $memo($p) }
-    set full [file join $root $p]
+    set full [obra::input_path $p]
     if {![string match build/* $p]} {
-        if {![file exists $full]} { obra::die "input $p is missing" }
+        if {$full eq "" || ![file exists $full]} { obra::die "input $p is missing" }
         return [set memo($p) [list $p]]
     }
     if {![file exists $full]} { obra::die "input $p is missing (build it first)" }
@@ -65,7 +65,7 @@ foreach f $files {
     if {![string match "# *" $head]} { obra::die "$p has no header line" }
     regsub { time_s=\S+} $head "" head
     set o "$head\n# committed by flow/freeze.tcl from $p (make xcorners); inputs: the sources it was made from\n"
-    append o [obra::input_lines [lmap s $src {file join $root $s}]]
+    append o [obra::input_lines [lmap s $src {obra::input_path $s}]]
     foreach line [split $t \n] { if {$line ne "" && ![string match "#*" $line]} { append o "$line\n" } }
     obra::write_atomic [file join $out $sub $name] $o
     incr n

@@ -138,7 +138,7 @@ dict for {id r} $rows {
         dict for {cn base} $cols { if {"$base=$base" in [dict get $r corners]} { lappend rc $cn=$cn } }
         if {![llength $rc]} continue
     }
-    set nlisted 0; set stale {}; set impossible {}
+    set nlisted 0; set stale {}; set impossible {}; set overb {}
     foreach c $rc {
         regexp {^(\w+?)=(\w+)$} $c -> cn cor
         set cells {}
@@ -160,6 +160,13 @@ dict for {id r} $rows {
             set res [dict get $cache $f]
             set key "$id $cor $stg"
             set listed [dict exists $notmet $key]
+            # Monte Carlo samples over ngspice's budget (flow/ngspice.tcl) are undefined: the row fails,
+            # whatever the list says
+            if {[dict exists $res n_overbudget] && [dict get $res n_overbudget] != 0} {
+                lappend cells "OVERBUDGET$mark"; lappend overb "$cor $stg [dict get $res n_overbudget] sample(s) over the ngspice budget (undefined)"
+                if {$listed} { lappend listed_seen "$key overbudget" }
+                continue
+            }
             if {![dict exists $res [dict get $r figure]]} {
                 lappend cells MISSING; set status FAIL; continue
             }
@@ -189,6 +196,7 @@ dict for {id r} $rows {
     if {$status ne "FAIL" && $nlisted} { set status "NOT MET (listed*)" }
     if {[llength $stale]} { set status "FAIL (listed as not met, but passes: [join $stale {, }])" }
     if {[llength $impossible]} { set status "FAIL (impossible: [join $impossible {, }])" }
+    if {[llength $overb]} { set status "FAIL (undefined: [join $overb {, }])" }
     if {$status eq "FAIL" || [string match "FAIL*" $status]} { incr nfail } elseif {$status eq "PASS"} { incr npass } else { incr nnotmet }
     set mtxt [expr {$margin eq "" ? "-" : "[fmt $margin] $unit"}]
     lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" $id \
