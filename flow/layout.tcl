@@ -126,13 +126,19 @@ proc do_drc {} {
     set dens [expr {$cell in $::density_cells}]
     set dopt [expr {$dens ? {} : {--no_density}}]
     if {$dens} { set gds [fill_copy $gds] }
-    # run_drc.py exits 1 when it finds violations: judge by its report, not the exit code
+    # run_drc.py exits 1 when it finds violations: judge by its report, not the exit code.
+    # One thread a job (--density_thr sets the decks' $threads, else every core of the machine;
+    # --mp=1: the deck parts one after another): make -j shares the cores among the runs
     catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech drc run_drc.py] \
-               --path=$gds --topcell=$cell --run_dir=$rd {*}$dopt < /dev/null >& $log}
+               --path=$gds --topcell=$cell --run_dir=$rd --mp=1 --density_thr=1 {*}$dopt < /dev/null >& $log}
     set dbs [glob -nocomplain -directory $rd *.lyrdb]
     if {[llength $dbs] == 0} { obra::die "KLayout DRC wrote no .lyrdb in $rd (log $log)" }
     set tlog [obra::read_file $log]
     if {![regexp {Total DRC Run time} $tlog]} { obra::die "KLayout DRC did not finish (log $log)" }
+    # one thread: every deck part says so
+    foreach {- n} [regexp -all -inline -nocase {will use (\d+) thread} $tlog] {
+        if {$n != 1} { obra::die "KLayout DRC ran $n threads, not 1 (log $log)" }
+    }
     set kd [obra::lyrdb_counts $dbs]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
 
