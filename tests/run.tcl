@@ -318,6 +318,8 @@ t "every row entry of the list of what is not yet met was measured in this run a
     puts "not-met list: [dict size $rows] row entries"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+# ---- the project's machinery (issue 19): tests/infra.tcl --------------------------------------------
+source [file join $root tests infra.tcl]
 t "planted faults are caught" {
     lassign [run tclsh [file join $root faults run.tcl]] rc out
     puts $out

@@ -24,8 +24,12 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `release`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
-Nothing needs installing: every tool the brief names is on this machine in the version it names
-(ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
+The EDA tools come with the machine kind in the versions the brief names (ngspice 45, Magic 8.3.629,
+netgen 1.5, KLayout 0.30.8, and Yosys, OpenSTA, Icarus, Verilator, xschem for the views). `.ci/run`
+installs by name the Debian packages a fresh machine may lack (`tcl`, `make`, `git`, `coreutils`,
+`imagemagick` for the plots), sets `PYTHON_EXE` when unset (the first python on PATH that imports
+`klayout.db`, for the kit's KLayout decks), runs `make check-tools` (every program and module the tests
+call, one line naming what is missing) and runs `make test` with `HOME` an empty temporary folder.
 
 ## What is where
 | path | what |
@@ -139,8 +143,25 @@ driver, BL on metal2 beside the cell's VSS. Before, BLB of column c−1 ran 0.32
 at tt. Now 0.044 fF per cell; the no-flip margin with the neighbour falling full rail is 61 mV or more.
 
 Every result names its inputs with their md5 (`# input PATH HASH`: deck, netlists, result files it took
-figures from, the bench runner and the corner/protocol table); `spec/check.tcl` stops on a result whose
-input changed. A bench removes its result before it runs. `make test`'s build step keeps its exit status
+figures from, the bench runner, the netlist check and the corner/protocol table, and the kit's model files
+the run reads, named from `$PDK_ROOT`: `.spiceinit`, the OSDI models, `cornerMOSlv.lib`, `cornerCAP.lib`
+and every file they include); `obra::read_results`, the one reader of results, refuses a stale one for
+every caller (one line, exit 2). A bench removes its result before it runs.
+
+Limits are counts, never seconds. ngspice is bounded by its own counts: `itl1`/`itl2`/`itl4`/`gminsteps`/
+`srcsteps` (written out in every `setup.inc`) and a budget each deck declares in its header
+(`* budget: points=P iterations=I`, per analysis): `setup.inc` arms `stop after P` (re-armed after each
+`reset`), and the deck prints `rusage` after every analysis, from which `flow/ngspice.tcl` reads the
+iterations of each. An analysis that reaches P points or takes more than I iterations is over budget: a
+nominal run fails; a Monte Carlo sample is undefined, counted in `n_overbudget`, and `spec/check.tcl`
+fails every row of that result (never dropped). The budgets are four times the largest count seen at any
+corner, schematic or extracted (`benches/*.cir` headers). The array pattern's step is its length over a
+count of time points. Each run has its own folder, `build/runs/<bench>_<corner>_<stage>[_<tag>]_<hash of
+mismatch, netlists, parameters, output>`, claimed by a lock file: a second writer of a live folder stops
+with one line. Every ngspice runs one thread; KLayout's DRC runs one thread a job (`--density_thr=1`,
+`--mp=1`); `make -j` shares the cores among the runs. A netlist under test is parsed first
+(`flow/netlist_lib.tcl`: every X line names a known subcircuit with as many nodes as ports and only its
+`name=value` parameters; ngspice would ignore anything after them) and a malformed one stops the bench. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
 Open beyond the list (information, not a spec row): the schematic's threshold margin at ss_cold (11.4 mV
