@@ -1,0 +1,263 @@
+# tests/infra.tcl -- the tests of the project's own machinery (issue 19): ignored files, ngspice's
+# budget (limits by count), one run folder a worker, the tools check, stale results refused by the one
+# reader, and bad input (the kit, a malformed netlist). Sourced by tests/run.tcl (uses its t, run, root,
+# tmp). Each planted case passes only because the machinery refuses it.
+
+# ---- 1. ignored files ------------------------------------------------------------------------------
+t "git ignores one file of each generated kind (spef, def, log, ext, lyrdb, _pex.spice, raw, gds, png, build/), at the top and in a cell folder, and none of the committed sources or test cases" {
+    set bad {}
+    foreach f {x.spef x.def x.log x.ext x.lyrdb x_pex.spice x.raw x.gds x.png build/x.txt __pycache__/x.pyc} {
+        foreach p [list $f cells/nsrsa/$f] {
+            lassign [run git -C $root check-ignore --no-index -q $p] rc out
+            if {$rc != 0} { lappend bad "$p not ignored" }
+        }
+    }
+    lassign [run git -C $root ls-files] rc files
+    if {$rc} { return "git ls-files: $files" }
+    foreach p [split [string trim $files] \n] {
+        lassign [run git -C $root check-ignore --no-index -q $p] rc out
+        if {$rc == 0} { lappend bad "committed $p is ignored" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- 2. limits by count: ngspice's budget ------------------------------------------------------------
+t "no wall-clock limit in the flow: no 'timeout' command, no time-based wait in flow/, benches/, tests/, faults/, the Makefile" {
+    set bad {}
+    foreach f [concat [glob -directory [file join $root flow] *.tcl *.py] [glob -directory [file join $root benches] *] \
+                      [glob -directory [file join $root faults] *.tcl] [glob -directory [file join $root tests] *.tcl] [file join $root Makefile]] {
+        set n 0
+        foreach line [split [obra::read_file $f] \n] {
+            incr n
+            if {[regexp {^\s*(#|\*)} $line]} continue
+            if {[regexp {(^|[\s\[\{"])(timeout|ulimit -t)\s+[0-9-]} $line] || [regexp {\-timeout\s+\d} $line]} { lappend bad "[obra::relpath $f]:$n" }
+        }
+    }
+    expr {[llength $bad] ? "time limits: [join $bad {, }]" : "ok"}
+}
+t "every deck declares its budget (points and iterations per analysis), prints rusage after every analysis and re-arms the budget after every reset (flow/ngspice.tcl obra::deck_budget)" {
+    set sc [file join $tmp budget_decks.tcl]
+    set h [open $sc w]
+    puts $h "source [list [file join $root flow ngspice.tcl]]"
+    puts $h {foreach d $argv { set b [obra::deck_budget $d]; puts "[file tail $d] [dict get $b points] [dict get $b iterations]" }}
+    close $h
+    set decks [glob -directory [file join $root benches] *.cir]
+    lassign [run tclsh $sc {*}$decks] rc out
+    if {$rc} { return $out }
+    # a planted deck whose analysis has no rusage line after it, and one whose reset is not re-armed
+    set bad {}
+    set src [obra::read_file [file join $root benches nsrsa_threshold.cir]]
+    foreach {what re sub} {norusage {(\n\s*tran [^\n]*)\n\s*rusage totiter traniter tranpoints} {\1}
+                          norearm {(\n\s*reset)\n\s*stop after \$obra_points} {\1}
+                          nobudget {\n\* budget: [^\n]*} {}} {
+        set d [file join $tmp budget_$what.cir]
+        set h [open $d w]; puts -nonewline $h [regsub $re $src $sub]; close $h
+        lassign [run tclsh $sc $d] rc2 out2
+        if {$rc2 != 2 || [llength [split [string trim $out2] \n]] != 1} { lappend bad "$what: rc=$rc2 $out2" }
+    }
+    puts "      [llength $decks] decks: [join [lmap l [split [string trim $out] \n] {lindex $l 0}] {, }]"
+    expr {[llength $bad] ? "planted decks not refused: [join $bad {; }]" : "ok"}
+}
+# the budget's two edges, on the cheapest deck (nsrsa_power: one transient): the run's own counts pass,
+# one point or one iteration fewer fails (a nominal run fails; nothing written)
+t "ngspice budget edges (nsrsa_power at tt): points = used + 1 and iterations = used pass; points = used and iterations = used - 1 fail with one line and leave no result" {
+    set res [file join $tmp budget_ref.txt]
+    lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -out $res] rc out
+    if {$rc} { return "reference run: $out" }
+    if {![regexp -line {^# budget per analysis: .* at most (\d+) transient points and (\d+) iterations} [obra::read_file $res] -> np ni]} { return "no budget line in the result" }
+    set src [obra::read_file [file join $root benches nsrsa_power.cir]]
+    set bad {}
+    foreach {p i want} [list [expr {$np + 1}] $ni pass $np $ni fail [expr {$np + 1}] [expr {$ni - 1}] fail] {
+        set d [file join $tmp nsrsa_power_b${p}_$i.cir]
+        set h [open $d w]; puts -nonewline $h [regsub -line {^\* budget: .*$} $src "* budget: points=$p iterations=$i"]; close $h
+        set o [file join $tmp budget_out_${p}_$i.txt]
+        lassign [run tclsh [file join $root flow bench.tcl] $d tt -out $o] rc out
+        set got [expr {$rc == 0 && [file exists $o] ? "pass" : "fail"}]
+        if {$got ne $want} { lappend bad "points=$p iterations=$i: $got ($out)" }
+        if {$want eq "fail" && ([file exists $o] || ![string match "*over its budget*" $out] || [llength [split [string trim $out] \n]] != 1)} { lappend bad "points=$p iterations=$i: rc=$rc, result [file exists $o], '$out'" }
+    }
+    puts "      nsrsa_power tt: $np transient points, $ni iterations"
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "a Monte Carlo sample over the budget is undefined, counted, never dropped (nsrsa_threshold, 2 samples, a budget of 400 points: n_overbudget 2, nsamp 2)" {
+    set d [file join $tmp nsrsa_threshold_tight.cir]
+    set h [open $d w]; puts -nonewline $h [regsub -line {^\* budget: .*$} [obra::read_file [file join $root benches nsrsa_threshold.cir]] "* budget: points=400 iterations=100000"]; close $h
+    set o [file join $tmp budget_mc.txt]
+    lassign [run tclsh [file join $root flow bench.tcl] $d tt -mismatch 1 -param nmc=2 -tag mc -out $o] rc out
+    if {$rc || ![file exists $o]} { return "rc=$rc $out" }
+    set r [obra::read_results $o]
+    expr {[dict get $r n_overbudget] == 2 && [dict get $r nsamp] == 2 ? "ok" : "n_overbudget [dict get $r n_overbudget], nsamp [dict get $r nsamp]"}
+}
+t "the checker fails a row whose result holds a sample over the budget, even when the row is on the not-met list (spec/check.tcl)" {
+    # the row the first edge case holds, its result with n_overbudget 1
+    lassign [lindex $edges 0] row bc fig
+    set d [file join $tmp check_overbudget]; write_base $d $base 0 [list $bc n_overbudget 1]
+    lassign [checkrun -results $d -stage all] rc bad out
+    set d0 [file join $tmp check_overbudget0]; write_base $d0 $base 0 [list $bc n_overbudget 0]
+    lassign [checkrun -results $d0 -stage all] rc0 bad0
+    expr {$rc == 1 && [llength $bad] >= 1 && [string match "*undefined*over the ngspice budget*" $bad] && $rc0 == 0 ? "ok" : "rc=$rc ($bad), with 0: rc=$rc0 ($bad0)"}
+}
+t "the array pattern's time step is chosen by a count of time points (benches/gen_array_pattern.tcl), and the committed deck is what the script writes" {
+    set g [obra::read_file [file join $root benches gen_array_pattern.tcl]]
+    if {![regexp -line {^set npts\s+(\d+)} $g -> n] || ![regexp -line {^set nptsf\s+(\d+)} $g -> nf]} { return "no point counts in gen_array_pattern.tcl" }
+    set d [obra::read_file [file join $root benches array_pattern.cir]]
+    if {![regexp -line {^\s*tran (\d+)p ([0-9.]+)n$} $d -> st ts]} { return "no short-form tran line" }
+    if {$st != int(ceil($ts*1000.0/$n - 1e-9))} { return "short form: step $st ps for $ts ns and $n points" }
+    set cp [file join $tmp gen_array_pattern]; file delete -force $cp; file mkdir [file join $cp benches]
+    file copy [file join $root benches gen_array_pattern.tcl] [file join $cp benches]
+    lassign [run tclsh [file join $cp benches gen_array_pattern.tcl]] rc out
+    if {$rc} { return $out }
+    expr {[obra::read_file [file join $cp benches array_pattern.cir]] eq $d ? "ok" : "benches/array_pattern.cir differs from what gen_array_pattern.tcl writes"}
+}
+
+# ---- 3. one run folder a worker, one thread a run -----------------------------------------------------
+t "the two formerly colliding runs (nsrsa_polarity at tt on the schematic and on the extraction, both custom netlists) side by side: both finish, in two run folders" {
+    set pre [file join $root build results nostep_tt.spice]; set post [file join $root build results_post nostep_tt.spice]
+    foreach f [list $pre $post] { if {![file exists $f]} { return "no [obra::relpath $f] (make test's build step makes it)" } }
+    set outs {}; set pids {}
+    foreach n [list $pre $post] s {pre post} {
+        set o [file join $tmp polarity_$s.txt]; file delete -force $o; lappend outs $o
+        lappend pids [exec tclsh [file join $root flow bench.tcl] nsrsa_polarity tt -netlist $n -out $o > $o.log 2>@1 &]
+    }
+    # wait for both (by polling their processes; no time limit)
+    foreach p $pids { while {[file exists /proc/$p] && ![string match *Z* [lindex [split [obra::read_file /proc/$p/stat]] 2]]} { after 200 } }
+    catch {exec wait}
+    set bad {}; set dirs {}
+    foreach o $outs {
+        if {![file exists $o]} { lappend bad "[file tail $o] missing: [obra::read_file $o.log]"; continue }
+        if {![regexp -line {^# nsrsa_polarity corner=tt} [obra::read_file $o]]} { lappend bad "[file tail $o] has no header" }
+    }
+    set rd [glob -nocomplain -directory [file join $root build runs] nsrsa_polarity_tt_*]
+    expr {[llength $bad] ? [join $bad "; "] : ([llength [lsearch -all $rd *_pre_*]] >= 1 && [llength [lsearch -all $rd *_post_*]] >= 1 ? "ok" : "run folders: [lmap d $rd {file tail $d}]")}
+}
+t "a second writer of a live run folder stops with one line and leaves the first run's folder and result alone" {
+    set o [file join $tmp live_first.txt]; file delete -force $o $o.log
+    set args [list nsrsa_threshold tt -out $o]
+    set p1 [exec tclsh [file join $root flow bench.tcl] {*}$args > $o.log 2>@1 &]
+    # the first run's lock (its folder is claimed before ngspice starts): wait for it by polling
+    set lock ""
+    while {$lock eq "" && [file exists /proc/$p1]} {
+        set lock [lindex [glob -nocomplain -directory [file join $root build runs] nsrsa_threshold_tt_pre_*.lock] 0]
+        if {$lock eq ""} { after 20 }
+    }
+    if {$lock eq ""} { return "the first run never claimed its folder: [obra::read_file $o.log]" }
+    lassign [run tclsh [file join $root flow bench.tcl] {*}$args] rc out
+    while {[file exists /proc/$p1] && ![string match *Z* [lindex [split [obra::read_file /proc/$p1/stat]] 2]]} { after 200 }
+    catch {exec wait}
+    set ok1 [expr {[file exists $o] && [dict exists [obra::read_results $o] thr_mv]}]
+    expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*in use by process $p1*" $out] && $ok1 \
+          ? "ok" : "second: rc=$rc '$out'; first result [expr {$ok1 ? "written" : "missing: [obra::read_file $o.log]"}]"}
+}
+t "KLayout DRC ran one thread a job for every cell (its logs: 'will use 1 thread(s)', never more)" {
+    set bad {}; set n 0
+    foreach c $lcells {
+        set l [file join $root build $c drc_klayout.log]
+        if {![file exists $l]} { lappend bad "$c: no drc_klayout.log"; continue }
+        set th [regexp -all -inline -nocase {will use (\d+) thread} [obra::read_file $l]]
+        if {![llength $th]} { lappend bad "$c: no thread count in its log" }
+        foreach {- k} $th { incr n; if {$k != 1} { lappend bad "$c: $k threads" } }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- 4. the tools check ---------------------------------------------------------------------------------
+t "the tools check stops with one line naming what is missing: a program the tests call (yosys, sta, xschem, iverilog, verilator, ImageMagick) off PATH, PYTHON_EXE unset or without the klayout module" {
+    set bin [file join $tmp tools_bin]
+    set bad {}
+    foreach miss {yosys sta xschem iverilog verilator magick} {
+        file delete -force $bin; file mkdir $bin
+        foreach p {tclsh ngspice magic netgen klayout make iverilog vvp yosys sta verilator xschem md5sum stdbuf git magick convert} {
+            if {$p eq $miss || ($miss eq "magick" && $p eq "convert")} continue
+            set w [auto_execok $p]
+            if {$w ne ""} { file link -symbolic [file join $bin $p] [lindex $w 0] }
+        }
+        set save $::env(PATH); set ::env(PATH) $bin
+        lassign [run [lindex [auto_execok tclsh] 0] [file join $root flow check_tools.tcl]] rc out
+        set ::env(PATH) $save
+        set want [expr {$miss eq "magick" ? "ImageMagick" : $miss}]
+        if {$rc != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match "*$want*not on PATH*" $out]} { lappend bad "$miss: rc=$rc $out" }
+    }
+    set save $::env(PYTHON_EXE)
+    foreach {v want} [list "" "PYTHON_EXE is not set" [lindex [auto_execok true] 0] "cannot import klayout.db"] {
+        set ::env(PYTHON_EXE) $v
+        lassign [run tclsh [file join $root flow check_tools.tcl]] rc out
+        if {$rc != 2 || ![string match "*$want*" $out]} { lappend bad "PYTHON_EXE='$v': rc=$rc $out" }
+    }
+    set ::env(PYTHON_EXE) $save
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "CI installs and checks what it uses: .ci/run installs missing Debian packages by name, sets PYTHON_EXE when unset, runs make check-tools, and runs make test with HOME an empty temporary folder" {
+    set ci [obra::read_file [file join $root .ci run]]
+    set bad {}
+    foreach {what re} {
+        "apt packages" {apt-get install}  "ImageMagick" {imagemagick}  "PYTHON_EXE" {PYTHON_EXE=}
+        "check-tools" {\nmake check-tools\n}  "make test" {\nmake test\n}  "an empty HOME" {HOME=\$\(mktemp -d\)}
+    } { if {![regexp $re $ci]} { lappend bad "no $what" } }
+    # this run: HOME holds nothing of a user's set-up when make test runs under .ci/run
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- 7. staleness in the one reader ----------------------------------------------------------------------
+t "every reader refuses a stale result (obra::read_results): a changed deck, a changed kit model file; every bench result names the kit's model files" {
+    set bad {}
+    set f [lindex [glob -directory [file join $root build results] nsrsa_power_tt.txt] 0]
+    set t [obra::read_file $f]
+    foreach k {{$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib}
+               {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi} {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}} {
+        if {[string first "# input $k " $t] < 0} { lappend bad "[obra::relpath $f] does not name $k" }
+    }
+    set sc [file join $tmp read_results.tcl]
+    set h [open $sc w]; puts $h "source [list [file join $root flow common.tcl]]"; puts $h {puts [dict size [obra::read_results [lindex $argv 0]]]}; close $h
+    foreach {what re} {deck {(# input benches/nsrsa_power.cir) \S+} kit {(# input \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib) \S+}} {
+        set p [file join $tmp stale_$what.txt]
+        set h [open $p w]; puts -nonewline $h [regsub -line $re $t {\1 0123456789abcdef0123456789abcdef}]; close $h
+        lassign [run tclsh $sc $p] rc out
+        if {$rc != 2 || ![string match "*stale result*changed*" $out] || [llength [split [string trim $out] \n]] != 1} { lappend bad "$what: rc=$rc $out" }
+    }
+    lassign [run tclsh $sc $f] rc out
+    if {$rc} { lappend bad "the fresh result refused: $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- 8. bad input ------------------------------------------------------------------------------------------
+t "bad kit input stops a bench with one line and leaves no result: PDK_ROOT unset, empty, not a folder, holding an empty ihp-sg13g2, holding only a kit named nokit" {
+    set empty [file join $tmp pdk_empty]; file delete -force $empty; file mkdir [file join $empty ihp-sg13g2]
+    set nokit [file join $tmp pdk_nokit]; file delete -force $nokit; file mkdir [file join $nokit nokit libs.tech ngspice]
+    set save $::env(PDK_ROOT)
+    set bad {}
+    foreach {v want} [list UNSET "PDK_ROOT is not set" "" "PDK_ROOT is not set" [file join $tmp no_such_folder] "is not a folder" \
+                           $empty "lacks libs.tech/ngspice/.spiceinit" $nokit "holds no ihp-sg13g2 kit (found: nokit)"] {
+        if {$v eq "UNSET"} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $v }
+        set o [file join $tmp badkit_out.txt]
+        set h [open $o w]; puts $h "p_reset_uw 1"; close $h
+        lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -out $o] rc out
+        set ::env(PDK_ROOT) $save
+        if {$rc != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match "*$want*" $out] || [file exists $o]} {
+            lappend bad "PDK_ROOT=$v: rc=$rc, result [file exists $o], '$out'"
+        }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "a malformed netlist stops a bench with one line and leaves no result: trailing garbage on an X line (a word, a number, an unknown parameter), an extra node, an unknown subcircuit" {
+    set src [obra::read_file [file join $root cells nsrsa nsrsa.spice]]
+    if {![regexp -line {^(XM\w*\s.*sg13_lv_nmos\s.*)$} $src -> line]} { return "no nmos line in nsrsa.spice" }
+    set bad {}
+    foreach {what new want} [list word "$line junk" "'junk' after the parameters" number "$line 1.5" "'1.5' after the parameters" \
+                                  param "$line foo=3" "no parameter 'foo'" node [regsub {sg13_lv_nmos} $line {VSS sg13_lv_nmos}] "5 nodes" \
+                                  subckt [regsub {sg13_lv_nmos} $line {sg13_lv_nmoss}] "unknown subcircuit"] {
+        set n [file join $tmp malformed_$what.spice]
+        set h [open $n w]; puts -nonewline $h [string map [list $line $new] $src]; close $h
+        set o [file join $tmp malformed_out.txt]
+        set h [open $o w]; puts $h "p_reset_uw 1"; close $h
+        lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -netlist $n -out $o] rc out
+        if {$rc != 2 || [llength [split [string trim $out] \n]] != 1 || ![string match "*malformed netlist*$want*" $out] || [file exists $o]} {
+            lappend bad "$what: rc=$rc, result [file exists $o], '$out'"
+        }
+    }
+    # the cells' own netlists and every extraction parse
+    set sc [file join $tmp netlists_ok.tcl]
+    set h [open $sc w]; puts $h "source [list [file join $root flow netlist_lib.tcl]]"; puts $h {puts [obra::netlist_finding $argv]}; close $h
+    lassign [run tclsh $sc {*}[glob [file join $root cells * *.spice]] {*}[glob -nocomplain [file join $root build * *_pex.spice]]] rc out
+    if {$rc || [string trim $out] ne ""} { lappend bad "a committed or extracted netlist is refused: $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
