@@ -1,5 +1,5 @@
 * bitcell8t_disturb -- a read through the 8T cell's port does not disturb its core.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=17000 iterations=39000 (per analysis, flow/ngspice.tcl: 4x the most seen, 4026 points and 9595 iterations)
 * 1. Hold SNM of the core (butterfly, rotated-axis method of bitcell_butterfly.cir, same grid:
 *    short=1 -> 2*VDD/100) with the read port idle (RWL = 0) and active (RWL = VDD, RBL = VDD):
 *    hold_snm_mv, hold_snm_rwl_mv, and their difference snm_rwl_delta_mv. WL = 0, BL = BLB = VDD.

@@ -1,5 +1,5 @@
 * bitcell8t_rblcap -- capacitance one 8T cell adds to its read bitline (RBL) and to BL, at the corner,
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=100 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 20 iterations)
 * RWL = WL = 0, and the lumped loads of the 8T column bench (benches/column8t_threshold.cir):
 *   cbl  = (p_ncell - 2) x c_rbl  (F: the RBL load beside the bench's two real cells)
 *   cblw = (p_ncell - 2) x c_bl   (F: the BL/BLB load of the write path)

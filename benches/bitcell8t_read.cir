@@ -1,5 +1,5 @@
 * bitcell8t_read -- the 8T cell's read port: read current and the read-bitline leakage of 127
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=100 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 22 iterations)
 * unselected cells, with the 6T read current beside it (one DC operating point).
 *  X1   selected 8T cell storing 0 on the BL side (Q = 0, QB = VDD): RWL = VDD, RBL held at VDD;
 *       i_read_ua = the current into RBL (through MR1 + MR2).

@@ -1,5 +1,5 @@
 * bitcell_blcap -- capacitance one bitcell adds to its bitline (BL), at the corner, WL off, and the
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=100 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 5 iterations)
 * lumped load of a column bench: cbl = (p_ncell - 2) x (c_cell + cwire).
 * c_cell: measured here on the EXTRACTED bitcell (its own wiring, from Magic, and the access device's
 * junction and overlap, from the kit's model); cwire: what the tile adds per cell between cells (the

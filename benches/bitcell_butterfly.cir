@@ -1,5 +1,5 @@
 * bitcell_butterfly -- read SNM (WL=VDD, BL=BLB=VDD) and hold SNM (WL=0) of one bitcell.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=410 iterations=1300 (per analysis, flow/ngspice.tcl: 4x the most seen, 101 points and 316 iterations)
 * Method (rotated-axis, done with DC sweeps on the intact cell, no loop break in the cell):
 *  The line QB - Q = c is swept (Vc). Mode A forces Q = QB - c (B source through Rq = 1 mohm,
 *  Rqb open) so QB is the output of the Q->QB half-cell: the point of curve A on that line.

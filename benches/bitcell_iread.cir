@@ -1,5 +1,5 @@
 * bitcell_iread -- read current of the 6T cell (cells/bitcell) and of the bench's weakest cell
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=100 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 7 iterations)
 * (bitcell_wk of benches/column_strobe.cir, wk sigma of V_T on the access and the pull-down of the read path
 * at once), to state how weak that cell is in sigmas of the read-current distribution.
 * DC: BL = BLB = WL = VDD, the cell holds Q = 0 (nodeset), I_read = current out of BL.

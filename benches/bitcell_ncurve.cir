@@ -1,5 +1,5 @@
 * bitcell_ncurve -- N-curve of one bitcell in read condition (WL = BL = BLB = VDD) and write trip.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=2700 iterations=6400 (per analysis, flow/ngspice.tcl: 4x the most seen, 661 points and 1592 iterations)
 * N-curve: Vn forces Q (through Rn = 1 mohm) from 0 to VDD; Iin = current from Vn into Q.
 *  A, B, C = 1st, 2nd, 3rd zero crossing of Iin (A = read-disturbed '0', B = metastable,
 *  C = '1').  SVNM = V_B - V_A, SINM = max Iin on A..B, WTV = V_C - V_B,

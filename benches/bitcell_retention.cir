@@ -1,5 +1,5 @@
 * bitcell_retention -- data retention voltage (DRV) of one bitcell in hold (WL = 0, BL = BLB = VDD).
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=810 iterations=15000 (per analysis, flow/ngspice.tcl: 4x the most seen, 201 points and 3563 iterations)
 * Criterion: DRV = lowest supply at which the hold SNM (butterfly, rotated-axis method as in
 *  bitcell_butterfly.cir, smaller lobe) is above 1 mV, i.e. the cell is still bistable with a
 *  resolvable margin (1 mV = numerical floor of "SNM > 0"). Found by bisection on VDD between

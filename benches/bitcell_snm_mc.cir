@@ -1,5 +1,5 @@
 * bitcell_snm_mc -- read SNM (WL = BL = BLB = VDD) over fixed-seed local-mismatch samples.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=410 iterations=1300 (per analysis, flow/ngspice.tcl: 4x the most seen, 101 points and 307 iterations)
 * Run with -mismatch 1 (mos_<corner>_mismatch). Method as bitcell_butterfly.cir (rotated-axis,
 *  two DC sweeps of the same instance per sample; SNM = smaller lobe, may be negative).
 * Seeding: setseed {seed}, one reset, then {dc; dc; store; reset} per sample (reproducible).

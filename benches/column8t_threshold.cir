@@ -1,5 +1,5 @@
 * column8t_threshold -- the NSR-SA threshold on the 8T read bitline (RBL): benches/column_threshold.cir
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=9300 iterations=24000 (per analysis, flow/ngspice.tcl: 4x the most seen, 2307 points and 5893 iterations)
 * with the same `nsrsa` subckt on RBL, read as the 8T column reads (issue 14, item 3).
 * RBL FLOATS behind the real RBL precharge (cells/rblpre, on the column's PCB); its load is the extracted one:
 *   CRBL = (p_ncell - 2) x c_rbl (bitcell8t_rblcap on the extracted 8T cell) + the 2 real 8T cells

@@ -1,5 +1,5 @@
 * column_char -- Liberty characterisation of one column at its EXTRACTED bitline load, under the column
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=12000 iterations=30000 (per analysis, flow/ngspice.tcl: 4x the most seen, 2839 points and 7283 iterations)
 * protocol (obra::protocol: p_rst, p_rw, p_pw, p_wl), for flow/liberty.tcl: the read arc WL -> QB (rise),
 * QB's return low at the next reset RSTB -> QB (fall), the latch SA's SAE -> Q (rise) and Q's return low
 * when the precharge restores BLB (PCB -> Q, fall), each over input transition x output load, and the

@@ -1,5 +1,5 @@
 * column_leak -- static supply current of the array16 leaf cells with the array idle (WL, WE, SAE low,
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=4900 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 1210 iterations)
 * precharge on, D low), cells holding data, in two states of the NSR-SA: reset (RST high, RSTB low)
 * and released (RST low, RSTB high). Operating points (.op), one per state (alterparam + reset).
 * Each leaf cell on its own supply, so that flow/liberty.tcl can scale to the tile

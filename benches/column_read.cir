@@ -1,5 +1,5 @@
 * column_read -- one bitline column at schematic level: write 0, read, write 1, read.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=26000 iterations=67000 (per analysis, flow/ngspice.tcl: 4x the most seen, 6278 points and 16733 iterations)
 * Column: 1 real bitcell (XC, starts at Q=1 via .ic so the first write really flips it),
 *  CBL = CBLB = 60 fF lumped for the other 127 cells + wire (see nsrsa_threshold.cir),
 *  leakage of the other 127 cells: one kit NMOS XLK = the 127 off access devices (W = 0.30u,

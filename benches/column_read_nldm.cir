@@ -1,5 +1,5 @@
 * column_read_nldm -- NLDM characterisation of the read access WL -> QB (NSR-SA output) of one
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=3900 iterations=11000 (per analysis, flow/ngspice.tcl: 4x the most seen, 966 points and 2720 iterations)
 * column: the write-0 and read-0 part of benches/column_read.cir (same column, same protocol), with
 * the WL input transition and a capacitive load on QB swept over a 3 x 3 grid inside .control.
 * Column: as column_read.cir: 1 real bitcell (XC, starts at Q=1 via .ic so the write really flips

@@ -1,5 +1,5 @@
 * column_strobe -- the column read with the latch SA strobed by a real timing circuit (sastrobe, a delay
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=33000 iterations=88000 (per analysis, flow/ngspice.tcl: 4x the most seen, 8100 points and 21844 iterations)
 * chain from WL, cells/sastrobe) instead of an ideal source: write 0, read 0, write 1, read 1, on the
 * column protocol of every other column bench (obra::protocol: reset p_rst from the precharge start,
 * RSTB p_rw before WL, precharge off p_pw before WL, WL pulse p_wl), with the extracted bitline load.

@@ -1,5 +1,5 @@
 * column_threshold -- the spec measurement of the flip threshold: the NSR-SA read as the column reads.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=9200 iterations=25000 (per analysis, flow/ngspice.tcl: 4x the most seen, 2297 points and 6219 iterations)
 * The bitline FLOATS behind the real precharge cell; its load is the extracted one:
 *   CBL = (p_ncell - 2) x c_cell (bitcell_blcap on the extracted bitcell) + the 2 real bitcells
 *   + the real periphery on BL (precharge, write driver, NSR-SA: their own netlists, pre or post).

@@ -82,9 +82,10 @@ lassign [waves [dict get $forms short]] ws Ts
 lassign [waves [dict get $forms full]] wf Tf
 set tstep  [expr {int(ceil($Ts*1000.0/$npts - 1e-9))}]
 set tstepf [expr {int(ceil($Tf*1000.0/$nptsf - 1e-9))}]
-# the deck's budget per analysis (flow/ngspice.tcl): accepted time points and Newton iterations
-set budget_points 2000000
-set budget_iter 20000000
+# the deck's budget per analysis (flow/ngspice.tcl): 4x the most seen at any corner, schematic or
+# extracted (3197 points, 9448 iterations)
+set budget_points 13000
+set budget_iter 38000
 
 set d {}
 append d "* array_pattern -- checkerboard pattern test of cells/array16 (transistor level).\n"

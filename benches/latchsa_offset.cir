@@ -1,5 +1,5 @@
 * latchsa_offset -- input-referred offset of the latch SA (cells/latchsa), alone, by bisection.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=3300 iterations=7900 (per analysis, flow/ngspice.tcl: 4x the most seen, 820 points and 1959 iterations)
 * BL and BLB start at VDD (precharged); from 0.3 to 0.6 ns one of them falls, as in a read:
 *   dvin = BL - BLB > 0: BLB falls by dvin (a read of 1, Q must go high),
 *   dvin < 0: BL falls by |dvin| (a read of 0, Q stays low).

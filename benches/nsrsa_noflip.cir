@@ -1,5 +1,5 @@
 * nsrsa_noflip -- 0 mV BL discharge for 20 ns after reset, with BL noise: QB must not flip.
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=45000 iterations=91000 (per analysis, flow/ngspice.tcl: 4x the most seen, 11094 points and 22547 iterations)
 * Noise: white noise in series with the precharge level, sized from nsrsa_noise (.noise
 * at the reset operating point): in_rms_uv = BL-referred rms of the noise frozen on
 * C1 at reset release. Target rms on BL = nmarg * in_rms (nmarg = 6: a 6-sigma event

@@ -1,5 +1,5 @@
 * nsrsa_noise -- .noise at the reset operating point (RST high, RSTB low).
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=650 iterations=640 (per analysis, flow/ngspice.tcl: 4x the most seen, 161 points and 160 iterations)
 * During reset both inverters are self-biased through their reset switches; when the
 * switches open, the noise then present on the storage node A (C1 side of inverter 1)
 * is frozen on C1 and acts as a random input offset of that one read. Its rms,

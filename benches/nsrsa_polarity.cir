@@ -1,5 +1,5 @@
 * nsrsa_polarity -- sign of the reset switches' charge injection, BL-referred: the threshold with the
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=2700 iterations=7500 (per analysis, flow/ngspice.tcl: 4x the most seen, 669 points and 1864 iterations)
 * offset step disabled (netlist from flow/no_step.tcl: CK's bottom plate on VSS instead of D).
 * The paper puts a PMOS switch on inverter 1 and an NMOS switch on inverter 2 so that their injection
 * opposes regeneration: then the amplifier needs a positive BL discharge to flip even without the step.

@@ -1,5 +1,5 @@
 * nsrsa_power -- average supply power per SA during reset (RST high, RSTB low),
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=4100 iterations=8700 (per analysis, flow/ngspice.tcl: 4x the most seen, 1008 points and 2174 iterations)
 * taken as the mean VDD current from 5 to 10 ns of a held reset, times VDD.
 * Figure: p_reset_uw.
 .include setup.inc

@@ -1,5 +1,5 @@
 * nsrsa_threshold -- BL discharge that flips QB, by bisection (resolution 0.19 mV).
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=2700 iterations=7800 (per analysis, flow/ngspice.tcl: 4x the most seen, 669 points and 1934 iterations)
 * Stimulus: BL held at VDD by an ideal precharge source (1 kohm) through reset;
 * RST falls / RSTB rises at 2 ns; at 3 ns (1 ns after RSTB rises) BL steps down by
 * dv in 100 ps and stays there; QB must pass VDD/2 before 13 ns to count as a flip.

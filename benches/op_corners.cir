@@ -1,5 +1,5 @@
 * op_corners -- DC operating point of the NSR-SA held in reset (RST high, RSTB low):
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=100 iterations=140 (per analysis, flow/ngspice.tcl: 4x the most seen, 1 points and 34 iterations)
 * the self-biased trip points of inverters 1 and 2 and the small-signal parameters of
 * M1..M4 and M7 that analysis/hand.tcl uses (gm, gds, vth, cgg, id).
 .include setup.inc

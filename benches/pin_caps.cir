@@ -1,5 +1,5 @@
 * pin_caps -- input pin capacitance of the column's leaf cells, by charge: each pin is driven by an
-* budget: points=2000000 iterations=20000000 (per analysis: flow/ngspice.tcl)
+* budget: points=1700 iterations=4200 (per analysis, flow/ngspice.tcl: 4x the most seen, 416 points and 1026 iterations)
 * ideal ramp source (0 <-> VDD, 50 ps, starting at 1 ns) and C = |Q|/VDD, Q the charge the source
 * delivers from 0.5 to 4 ns (the ramp and the settling of the nodes it couples to). Every other pin
 * is held by an ideal source at its standby (reset/precharge) level; the bitlines at VDD (precharged).

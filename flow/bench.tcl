@@ -48,7 +48,13 @@ foreach cell {nsrsa bitcell bitcell8t precharge rblpre wdrv latchsa array16} {
 if {$netl ni {pre post}} { set nets [split $netl ,] }
 # the run folder: one per bench, corner, stage, tag and parameters (and netlists and output), so that two
 # runs never share one; a second writer of a live folder stops (obra::claim_rundir)
-set stage [expr {$netl in {pre post} ? $netl : ([string match *results_post* $netl] || [string match *_pex.spice* $netl] ? "post" : "custom")}]
+# (the stage of given netlists: post when one is an extraction or made from one, pre when all are
+# schematics or made from them, else custom: a planted fault's copy)
+set rels [lmap n $nets {obra::relpath $n}]
+if {$netl in {pre post}} { set stage $netl
+} elseif {[llength [lsearch -all -regexp $rels {_pex\.spice$|^build/results_post/}]]} { set stage post
+} elseif {[llength [lsearch -all -regexp -not $rels {^(cells/|build/results/)}]] == 0} { set stage pre
+} else { set stage custom }
 set key [string range [lindex [exec md5sum << [list $mismatch [lmap n $nets {obra::relpath $n}] $params [obra::relpath [expr {$out eq "" ? "-" : [file normalize $out]}]]]] 0] 0 7]
 set rd [file join $obra::root build runs ${bench}_${corner}_${stage}[expr {$tag eq "" ? "" : "_$tag"}]_$key]
 # a result is removed before its run: a failed run leaves none, never an old one
@@ -66,7 +72,7 @@ if {[catch {obra::ngspice $deck $corner -mismatch $mismatch -netlists $nets -par
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 set b [dict get $res _budget]; dict unset res _budget
 set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
-append txt "# budget per analysis: points=[dict get $b points] iterations=[dict get $b iterations]; this run: [dict get $b analyses] analyses, at most [dict get $b max_points] transient points and [dict get $b max_iter] iterations[expr {[dict get $b over] eq "" ? "" : "; over: [dict get $b over]"}]\n"
+append txt "# budget per analysis: points=[dict get $b points] iterations=[dict get $b iterations]; this run: [dict get $b analyses] analyses, at most [dict get $b max_points] points and [dict get $b max_iter] iterations[expr {[dict get $b over] eq "" ? "" : "; over: [dict get $b over]"}]\n"
 append txt [obra::input_lines $inputs]
 set samples {}
 if {[dict exists $res _samples]} { set samples [dict get $res _samples]; dict unset res _samples }

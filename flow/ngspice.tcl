@@ -53,11 +53,11 @@ proc obra::deck_budget {deck} {
 # Read an ngspice log (stdout and stderr in order): the analyses, each with its iterations, and whether
 # it was stopped at the points budget; SAMPLE lines close a sample. Returns a dict:
 #   over {{sample what} ...}  (sample -1: after the last SAMPLE line, or a run without samples)
-#   nana N  max_iter I  max_points P
+#   nana N  max_iter I  max_points P (transient)  max_rows R (points of any analysis: its data rows)
 proc obra::budget_scan {text budget} {
     set P [dict get $budget points]; set I [dict get $budget iterations]
     set base 0; set pbase 0; set open 0; set stopped 0; set nana 0; set kind ""
-    set cur {}; set over {}; set maxi 0; set maxp 0
+    set cur {}; set over {}; set maxi 0; set maxp 0; set maxr 0
     set ana_re {Doing analysis at TEMP}
     foreach line [split $text \n] {
         if {[string match "Reset re-loads circuit*" $line]} { set base 0; set pbase 0; continue }
@@ -66,6 +66,7 @@ proc obra::budget_scan {text budget} {
             set open 1; set stopped 0; incr nana; continue
         }
         if {[regexp {(\w+) simulation interrupted} $line -> kind]} { set stopped 1; continue }
+        if {[regexp {No\. of Data Rows : (\d+)} $line -> nr]} { set maxr [expr {max($maxr, $nr)}]; continue }
         if {[regexp {Total iterations = (\d+)} $line -> tot]} {
             if {!$open} continue
             set it [expr {$tot - $base}]; set base $tot
@@ -89,7 +90,7 @@ proc obra::budget_scan {text budget} {
     }
     if {$open} { error "analysis $nana has no rusage line after it (the deck must print one after every analysis)" }
     foreach w $cur { lappend over [list -1 $w] }
-    dict create over $over nana $nana max_iter $maxi max_points $maxp
+    dict create over $over nana $nana max_iter $maxi max_points $maxp max_rows $maxr
 }
 
 proc obra::ngspice {deck corner args} {
@@ -190,7 +191,7 @@ proc obra::ngspice {deck corner args} {
     if {[llength $samples]} { dict set res _samples $samples }
     dict set res n_overbudget [llength $bad_samples]
     dict set res _budget [dict create points [dict get $budget points] iterations [dict get $budget iterations] \
-        analyses [dict get $scan nana] max_iter [dict get $scan max_iter] max_points [dict get $scan max_points] \
+        analyses [dict get $scan nana] max_iter [dict get $scan max_iter] max_points [dict get $scan max_rows] \
         over [obra::first_few [lmap o $overs {string cat "sample " [lindex $o 0] ": " [lindex $o 1]}]]]
     return $res
 }

@@ -64,7 +64,7 @@ t "ngspice budget edges (nsrsa_power at tt): points = used + 1 and iterations = 
     set res [file join $tmp budget_ref.txt]
     lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -out $res] rc out
     if {$rc} { return "reference run: $out" }
-    if {![regexp -line {^# budget per analysis: .* at most (\d+) transient points and (\d+) iterations} [obra::read_file $res] -> np ni]} { return "no budget line in the result" }
+    if {![regexp -line {^# budget per analysis: .* at most (\d+) points and (\d+) iterations} [obra::read_file $res] -> np ni]} { return "no budget line in the result" }
     set src [obra::read_file [file join $root benches nsrsa_power.cir]]
     set bad {}
     foreach {p i want} [list [expr {$np + 1}] $ni pass $np $ni fail [expr {$np + 1}] [expr {$ni - 1}] fail] {

@@ -272,9 +272,10 @@ t "the committed extra-corner results (reports/xcorners, make xcorners) are fres
             if {$st ne ""} { lappend bad "[obra::relpath $f] stale: $st (make xcorners)"; continue }
             set h [open $f]; set t [read $h]; close $h
             if {![regexp -line {^# (\S+) corner=} $t -> bench]} { lappend bad "[obra::relpath $f]: no header"; continue }
-            set want [list benches/$bench.cir cells/nsrsa/nsrsa.spice flow/bench.tcl flow/common.tcl]
+            set want [list benches/$bench.cir cells/nsrsa/nsrsa.spice flow/bench.tcl flow/common.tcl flow/ngspice.tcl \
+                          {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}]
             if {$sub eq "results_post"} { lappend want cells/nsrsa/nsrsa_layout.tcl cells/bitcell/bitcell_layout.tcl flow/layout.tcl }
-            foreach w $want { if {![regexp -line "^# input [string map {. \\.} $w] " $t]} { lappend bad "[obra::relpath $f] does not name $w" } }
+            foreach w $want { if {[string first "\n# input $w " "\n$t"] < 0} { lappend bad "[obra::relpath $f] does not name $w" } }
         }
     }
     if {$n == 0} { return "no committed results in reports/xcorners (make xcorners)" }
