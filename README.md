@@ -46,6 +46,8 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
 | `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
+| `tests/infra.tcl` | the tests of the machinery: ignored kinds, no time limit, deck budgets and their edges, an over-budget MC sample, run folders side by side and a live folder's second writer, one KLayout thread, the tools check and CI, stale results, bad kit and netlist input |
+| `flow/netlist_lib.tcl` | the parse of a netlist under test before ngspice runs it (X lines against the subcircuits of the netlists and the kit's model libraries) |
 | `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`); every cell of a GDS carries its abutment box (Magic FIXED_BBOX, the tiling pitch and the LEF SIZE) on prBoundary 189/0 (`flow/boundary.py`), and `flow/boundary_check.tcl` holds that box against the FIXED_BBOX, the LEF SIZE and the tile's placements (`make test`); `area` reports the box and the drawn extent over every layer |
 | `cells/array16/` | `gen_array16.tcl` writes `array16.spice`: 16×16 bitcells, per column precharge, wdrv, nsrsa; latchsa per column pair |
 | `cells/array16/array16_layout.tcl` | the array tile (55.0 × 109.96 µm), leaf cells placed by pitch; even-column NSR-SAs below the bitlines, odd-column ones (flipped) above; `make array-layout` (DRC with density on a kit-filled copy, LVS, C-only extraction), render `build/plots/array16.png` |
