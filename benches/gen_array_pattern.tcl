@@ -83,9 +83,9 @@ lassign [waves [dict get $forms full]] wf Tf
 set tstep  [expr {int(ceil($Ts*1000.0/$npts - 1e-9))}]
 set tstepf [expr {int(ceil($Tf*1000.0/$nptsf - 1e-9))}]
 # the deck's budget per analysis (flow/ngspice.tcl): 4x the most seen at any corner, schematic or
-# extracted (3197 points, 9448 iterations)
-set budget_points 13000
-set budget_iter 38000
+# extracted, short or full form (short: 3197 points, 9448 iterations; full, at ss: 7808 points, 26802)
+set budget_points 32000
+set budget_iter 110000
 
 set d {}
 append d "* array_pattern -- checkerboard pattern test of cells/array16 (transistor level).\n"

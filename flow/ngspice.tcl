@@ -204,21 +204,29 @@ proc obra::first_few {l} {
 }
 
 # A run folder belongs to one writer at a time: a lock file created exclusively, holding the writer's
-# pid. A second writer of a live folder stops with one line and leaves it alone; a lock whose writer is
-# gone (a killed run) is taken over.
+# pid and the start time of that process (a pid alone is reused by the system). A second writer of a
+# live folder stops with one line and leaves it alone; a lock whose writer is gone (a killed run) is
+# taken over.
+proc obra::proc_start {pid} {
+    if {[catch {obra::read_file /proc/$pid/stat} st]} { return "" }
+    # the fields after the command name (which may hold spaces): field 22 is the start time
+    lindex [string range $st [expr {[string last ")" $st] + 2}] end] 19
+}
 proc obra::claim_rundir {rundir} {
     file mkdir [file dirname $rundir]
     set lock $rundir.lock
+    set me "[pid] [obra::proc_start [pid]]"
     if {[catch {open $lock {WRONLY CREAT EXCL}} h]} {
-        set pid ""
-        catch {set pid [string trim [obra::read_file $lock]]}
-        if {[string is integer -strict $pid] && [file exists /proc/$pid] && $pid != [pid]} {
+        set owner ""
+        catch {set owner [string trim [obra::read_file $lock]]}
+        lassign $owner pid start
+        if {[string is integer -strict $pid] && $pid != [pid] && $start ne "" && [obra::proc_start $pid] eq $start} {
             obra::die "run folder [obra::relpath $rundir] is in use by process $pid (another run of the same bench, corner, stage, tag and parameters)"
         }
         file delete -force $lock
         if {[catch {open $lock {WRONLY CREAT EXCL}} h]} { obra::die "run folder [obra::relpath $rundir] was claimed by another run just now" }
     }
-    puts $h [pid]; close $h
+    puts $h $me; close $h
     file delete -force $rundir
     file mkdir $rundir
 }
