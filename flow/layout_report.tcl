@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# layout_report.tcl drc|lvs|area CELL... -- gather the per-cell sign-off reports of
-# flow/layout.tcl into reports/drc.txt, reports/lvs.txt, reports/areas.txt; for area
+# layout_report.tcl drc|lvs|area ?-out FILE? CELL... -- gather the per-cell sign-off reports of
+# flow/layout.tcl into reports/drc.txt, reports/lvs.txt, reports/areas.txt (make reports), or into
+# FILE (make drc|lvs|pex and make test: under build/, so that they never rewrite the committed ones); for area
 # also the layout figures of the spec table (nsrsa area and pitch against two bitcells)
 # into build/results and build/results_post (nsrsa_layout_tt.txt):
 #   area_um2            the SA's area: the larger of area_drawn_um2 and area_row_share_um2
@@ -14,8 +15,11 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
 source [file join [file dirname [info script]] boundary_lib.tcl]
 set argv [lassign $argv what]
-if {$what ni {drc lvs area} || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area CELL..." }
 set root $obra::root
+set names {drc drc.txt lvs lvs.txt area areas.txt}
+set out [expr {[dict exists $names $what] ? [file join $root reports [dict get $names $what]] : ""}]
+if {[lindex $argv 0] eq "-out"} { set out [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {$out eq "" || ![llength $argv]} { obra::die "usage: layout_report.tcl drc|lvs|area ?-out FILE? CELL..." }
 set t "# $what sign-off per leaf cell; details in build/<cell>/$what.txt\n"
 set bad 0
 foreach c $argv {
@@ -98,7 +102,6 @@ if {$what eq "area" && "nsrsa" in $argv && "bitcell" in $argv} {
     foreach {k v} $figs { append t "nsrsa $k $v\n" }
     append t "nsrsa width [dict get $sa width_um] um vs two bitcell columns [expr {2*[dict get $bc width_um]}] um\n"
 }
-set name [dict get {drc drc.txt lvs lvs.txt area areas.txt} $what]
-obra::write_atomic [file join $root reports $name] $t
+obra::write_atomic $out $t
 puts -nonewline $t
 exit [expr {$bad ? 1 : 0}]
