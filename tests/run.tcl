@@ -30,13 +30,26 @@ t "unknown corner is one readable error" {
     lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power xx] rc out
     expr {$rc && [string match "*unknown corner 'xx'*" $out] && [llength [split [string trim $out] \n]] == 1 ? "ok" : $out}
 }
+# a committed report against the one this run wrote under build/ (the whole text, or with RE only the lines
+# matching RE on both sides); the first difference and the fix when they differ
+proc same_report {committed mine fix {re ""}} {
+    global root
+    if {![file exists $mine]} { return "no [obra::relpath $mine] (its writer failed)" }
+    set a [split [obra::read_file [file join $root $committed]] \n]; set b [split [obra::read_file $mine] \n]
+    if {$re ne ""} { set a [lsearch -all -inline -regexp $a $re]; set b [lsearch -all -inline -regexp $b $re] }
+    for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+        if {[lindex $a $i] ne [lindex $b $i]} {
+            return "$committed differs from what the sources give ([obra::relpath $mine]) [expr {$re eq "" ? "at line [expr {$i+1}]" : "on the lines compared"}]: committed '[lindex $a $i]', now '[lindex $b $i]' (run $fix and commit)"
+        }
+    }
+    return ok
+}
 t "hand analysis runs and matches the committed report" {
-    set f [open [file join $root analysis hand_report.md]]; set before [read $f]; close $f
-    lassign [run tclsh [file join $root analysis hand.tcl]] rc out
-    set f [open [file join $root analysis hand_report.md]]; set after [read $f]; close $f
+    set mine [file join $tmp hand_report.md]
+    lassign [run tclsh [file join $root analysis hand.tcl] -out $mine] rc out
     if {$rc} { return "hand.tcl failed: [string range $out end-300 end]" }
     if {![regexp {offset factor gm\*ro \+ \(gm\*ro\)\^2 = } $out]} { return "no offset factor printed" }
-    expr {$before eq $after ? "ok" : "analysis/hand_report.md differs from what make hand prints (re-run make hand and commit)"}
+    same_report analysis/hand_report.md $mine "make hand (or make reports)"
 }
 foreach c {tt ss ff} {
     t "operating point at $c: inverters self-bias mid-rail" {
@@ -105,7 +118,7 @@ foreach c $lcells {
 }
 
 t "spec check of the layout rows (SA area: the larger of the drawn extent and the share of the tile's SA row, both printed; pitch of two bitcell columns)" {
-    lassign [run tclsh [file join $root flow layout_report.tcl] area {*}$lcells] rc0 out0
+    lassign [run tclsh [file join $root flow layout_report.tcl] area -out [file join $tmp areas.txt] {*}$lcells] rc0 out0
     puts [join [lsearch -all -inline -regexp [split $out0 \n] {^nsrsa }] \n]
     lassign [run tclsh $check -results [file join $root build results] -stage layout -title layout] rc out
     puts $out
@@ -389,6 +402,23 @@ t "latch SA strobed by sastrobe at ss (extracted cells, the strobe's schematic):
             [dict get $w t_sae_ps] [dict get $w dv_sae_mv] [dict get $w dv_marg_mv] [dict get $o off_3s_mv] [dict get $o off_sigma_mv]]
     }
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+# ---- the committed reports make test used to rewrite, held against this run's copies under build/tests
+# (make reports writes them; no run date or time in them). Without the array tile (TEST_ARRAY=0) the
+# layout reports are held on the lines of the cells built only.
+set lre [expr {"array16" in $lcells ? "" : "^([join $lcells |])\\s+(box|klayout|netgen)\\s"}]
+foreach {what name} {drc drc.txt lvs lvs.txt area areas.txt} {
+    t "reports/$name is what this run's $what reports give ([expr {$lre eq "" ? "every line" : "the lines of the cells built: [join $lcells {, }]"}])" [list apply {{root tmp what name lcells lre} {
+        set mine [file join $tmp $name]; file delete $mine
+        run tclsh [file join $root flow layout_report.tcl] $what -out $mine {*}$lcells
+        same_report reports/$name $mine "make reports" $lre
+    }} $root $tmp $what $name $lcells $lre]
+}
+t "reports/bitcell8t.txt is what this run's 8T results give" {
+    set mine [file join $tmp bitcell8t.txt]
+    lassign [run tclsh [file join $root flow bitcell8t_report.tcl] $mine] rc out
+    if {$rc} { return "bitcell8t_report.tcl: $out" }
+    same_report reports/bitcell8t.txt $mine "make reports (or make 8t)"
 }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
