@@ -28,7 +28,7 @@ NETDEPS = $(if $(filter post,$(NET)),$(foreach c,$(LAYOUT_SET),build/$(c)/pex.do
 .PRECIOUS: $(B)/results_post/bitcell_blcap_%.txt build/array16/tile_bl.txt $(B)/results/nostep_%.spice $(B)/results_post/nostep_%.spice
 .SECONDEXPANSION:
 
-all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
+all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex reports ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
 	-$(MAKE) --no-print-directory post
 	-$(MAKE) --no-print-directory xcorners
 	-$(TCLSH) flow/threshold_report.tcl $(R) reports/threshold.txt "$(CORNERS) $(XCORNERS)"
@@ -209,12 +209,12 @@ build/%/area.txt: build/%/$$*.gds
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl
 	$(LAYOUT) pex $* && touch $@
 
-drc: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> reports/drc.txt
-	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_SET)
-lvs: $(foreach c,$(LAYOUT_SET),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> reports/lvs.txt
-	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_SET)
-pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas
-	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_SET)
+drc: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> build/reports/drc.txt (make reports: reports/drc.txt)
+	$(TCLSH) flow/layout_report.tcl drc -out $(B)/reports/drc.txt $(LAYOUT_SET)
+lvs: $(foreach c,$(LAYOUT_SET),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> build/reports/lvs.txt (make reports: reports/lvs.txt)
+	$(TCLSH) flow/layout_report.tcl lvs -out $(B)/reports/lvs.txt $(LAYOUT_SET)
+pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas -> build/reports/areas.txt
+	$(TCLSH) flow/layout_report.tcl area -out $(B)/reports/areas.txt $(LAYOUT_SET)
 array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 post: pex $(BLCAPS) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
@@ -275,12 +275,24 @@ endef
 $(foreach b,$(B8_BENCHES),$(eval $(call b8_bench,$(b))))
 .PHONY: 8t 8t-sim
 8t-sim: $(B8_RESULTS) ## 8T cell benches (read port, read disturb), tt/ss/ff and the extra corners, schematic and extracted
-reports/bitcell8t.txt: $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs.txt build/bitcell8t/area.txt build/bitcell/area.txt flow/bitcell8t_report.tcl
+B8_REPORT_IN := $(B8_RESULTS) build/bitcell8t/drc.txt build/bitcell8t/lvs.txt build/bitcell8t/area.txt build/bitcell/area.txt
+reports/bitcell8t.txt: $(B8_REPORT_IN) flow/bitcell8t_report.tcl
 	$(TCLSH) flow/bitcell8t_report.tcl $@
 8t: reports/bitcell8t.txt ## 8T bitcell: layout (DRC, LVS, PEX, area), benches pre/post at every corner -> reports/bitcell8t.txt
 	@grep -E '^(bitcell|DRC|LVS|worst)' $<
-# make test builds them (nominal benches only, ~1 CPU-minute) and tests/run.tcl holds the read port
-TEST_TARGETS += 8t
+# make test builds what the report is made from (nominal benches only, ~1 CPU-minute; the cell's DRC/LVS/area
+# come with drc lvs pex), not the report: tests/run.tcl holds the read port, and the committed report
+# against one it writes under build/
+TEST_TARGETS += 8t-sim
+
+# ---- the committed reports make test holds (it writes its own copies under build/ and fails when they differ):
+# every laid-out cell, whatever LAYOUT_SET says
+.PHONY: reports
+reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt build/$(c)/pex.done build/$(c)/area.txt) $(B8_REPORT_IN) ## the committed reports make test holds: analysis/hand_report.md, reports/{drc,lvs,areas,bitcell8t}.txt
+	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_CELLS)
+	$(TCLSH) flow/layout_report.tcl lvs $(LAYOUT_CELLS)
+	$(TCLSH) flow/layout_report.tcl area $(LAYOUT_CELLS)
+	$(TCLSH) flow/bitcell8t_report.tcl reports/bitcell8t.txt
 
 # ---- Liberty characterisation (issue 12 item 5): one column at the extracted bitline load under the column
 # protocol (arcs, transitions, read/write energy) and the static power per NSR-SA state, extracted netlists;
