@@ -420,5 +420,16 @@ t "reports/bitcell8t.txt is what this run's 8T results give" {
     if {$rc} { return "bitcell8t_report.tcl: $out" }
     same_report reports/bitcell8t.txt $mine "make reports (or make 8t)"
 }
+# last: make test only judges; it writes under build/ only (git-ignored) and changes no tracked file
+t "make test left the checkout as it found it: git status --porcelain in the project root is empty (no tracked file changed, nothing untracked outside .gitignore)" {
+    if {[auto_execok git] eq ""} { return "git not on PATH: cannot tell whether make test left the checkout clean" }
+    lassign [run git -C $root rev-parse --show-toplevel] rc top
+    if {$rc} { return "the project root $root is not a git checkout: cannot tell whether make test left it clean (git: [string trim $top])" }
+    if {[file normalize [string trim $top]] ne [file normalize $root]} { return "the project root $root is not the top of its git checkout ([string trim $top]): cannot tell" }
+    if {[catch {exec -ignorestderr git -C $root status --porcelain} st]} { return "git status failed: $st" }
+    set st [string trimright $st]
+    if {$st ne ""} { puts $st }
+    expr {$st eq "" ? "ok" : "git status --porcelain lists [llength [split $st \n]] path(s) (above; a report belongs in make reports, a scratch file under build/): [join [split $st \n] {; }]"}
+}
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
