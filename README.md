@@ -22,8 +22,11 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 47 CPU-minutes (275 passed, 0 failed; 187 of them the checker's own edge and refusal cases, about 30 s); the table at its end gives the time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `release`, `clean`).
+`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `reports`, `release`, `clean`).
 Everything is built under `build/` (git-ignored); `make -j` is safe.
+`make test` only judges: it writes under `build/` only, holds the committed reports (`analysis/hand_report.md`,
+`reports/{drc,lvs,areas,bitcell8t}.txt`) against the copies it writes to `build/tests/` (a difference fails, naming
+`make reports`, which rewrites them; `make` runs it), and its last test fails unless `git status --porcelain` is empty.
 Nothing needs installing: every tool the brief names is on this machine in the version it names
 (ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30.8); `make check-tools` stops with one line if not.
 
