@@ -158,6 +158,9 @@ cells/array16/array16.spice: cells/array16/gen_array16.tcl
 	$(TCLSH) $<
 benches/array_pattern.cir: benches/gen_array_pattern.tcl
 	$(TCLSH) $<
+# generated and committed: make test's build step never writes them (make -o: taken as they are);
+# tests/run.tcl holds them against what their generators write under build/tests
+GENERATED := cells/array16/array16.spice benches/array_pattern.cir
 $(R)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
 	$(BENCH) array_pattern $* -netlist $(NET) -out $@
 $(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
@@ -235,7 +238,7 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim
 build-step: ## the build part of make test (status -> build/build_step.rc; BUILD_RC=FILE to write elsewhere)
 	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
-	$(MAKE) -k -j$(JOBS) --no-print-directory PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
 	  $(TEST_TARGETS) 2>&1 | tee $(B)/build_step.log | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)

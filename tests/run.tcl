@@ -420,6 +420,17 @@ t "reports/bitcell8t.txt is what this run's 8T results give" {
     if {$rc} { return "bitcell8t_report.tcl: $out" }
     same_report reports/bitcell8t.txt $mine "make reports (or make 8t)"
 }
+# the generated sources make test's build step takes as they are (make -o): each generator run from a copy
+# under build/tests (it writes beside itself) gives the committed file
+foreach {gen file} {cells/array16/gen_array16.tcl cells/array16/array16.spice benches/gen_array_pattern.tcl benches/array_pattern.cir} {
+    t "$file is what $gen writes" [list apply {{root tmp gen file} {
+        set d [file join $tmp gen [file dirname $gen]]; file delete -force $d; file mkdir $d
+        file copy [file join $root $gen] $d
+        lassign [run tclsh [file join $d [file tail $gen]]] rc out
+        if {$rc} { return "$gen failed: $out" }
+        same_report $file [file join $d [file tail $file]] "tclsh $gen"
+    }} $root $tmp $gen $file]
+}
 # last: make test only judges; it writes under build/ only (git-ignored) and changes no tracked file
 t "make test left the checkout as it found it: git status --porcelain in the project root is empty (no tracked file changed, nothing untracked outside .gitignore)" {
     if {[auto_execok git] eq ""} { return "git not on PATH: cannot tell whether make test left the checkout clean" }
