@@ -1,26 +1,36 @@
 #!/usr/bin/env tclsh
-# lef.tcl CELL... -- abstract views: Magic `lef write` of each cell's layout
-# (build/CELL/CELL.mag, from `tclsh flow/layout.tcl gds CELL`) into views/lef/CELL.lef, pin
-# directions set from the port-name classes (obra::port_direction).
+# lef.tcl ?-out DIR? CELL... -- abstract views: Magic `lef write` of each cell's layout
+# (build/CELL/CELL.mag, from `tclsh flow/layout.tcl gds CELL`) into views/lef/CELL.lef (-out DIR:
+# DIR/CELL.lef instead), pin directions set from the port-name classes (obra::port_direction).
+# Every cell is written by Magic into its build folder first; only when all of them succeeded are the
+# views moved into place: a missing layout or a failed Magic run stops with one line (exit 2) and
+# leaves every view as it was.
 source [file join [file dirname [info script]] common.tcl]
-if {![llength $argv]} { obra::die "usage: lef.tcl CELL..." }
+set usage "usage: lef.tcl ?-out DIR? CELL..."
+set outdir [file join $obra::root views lef]
+if {[lindex $argv 0] eq "-out"} {
+    if {[llength $argv] < 2} { obra::die $usage }
+    set outdir [file normalize [lindex $argv 1]]; set argv [lrange $argv 2 end]
+}
+if {![llength $argv]} { obra::die $usage }
+foreach cell $argv { if {[string match -* $cell]} { obra::die "$usage (unknown option '$cell')" } }
 set rc [file join [obra::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-file mkdir [file join $obra::root views lef]
+set out {}
 foreach cell $argv {
     set bld [file join $obra::root build $cell]
-    if {![file exists [file join $bld $cell.mag]]} { obra::die "build/$cell/$cell.mag missing (run: tclsh flow/layout.tcl gds $cell)" }
-    set out [file join $obra::root views lef $cell.lef]
+    if {![file exists [file join $bld $cell.mag]]} { obra::die "build/$cell/$cell.mag missing (run: make pex, or tclsh flow/layout.tcl gds $cell)" }
+    # Magic's output goes to the build folder, never beside the committed view
+    set raw [file join $bld lef_write.lef]
+    file delete $raw
     set scr [file join $bld magic_lef.tcl]
-    set h [open $scr w]
-    puts $h "cd [list $bld]\nload $cell\nselect top cell\nlef write [list $out.tmp] -hide\nquit -noprompt"
-    close $h
+    obra::write_atomic $scr "cd [list $bld]\nload $cell\nselect top cell\nlef write [list $raw] -hide\nquit -noprompt\n"
     if {[catch {exec magic -dnull -noconsole -rcfile $rc $scr < /dev/null >& [file join $bld lef.log]} e]} {
         obra::die "magic lef write of $cell failed (see build/$cell/lef.log)"
     }
-    if {![file exists $out.tmp.lef] && ![file exists $out.tmp]} { obra::die "no LEF written for $cell (see build/$cell/lef.log)" }
-    set tmp [expr {[file exists $out.tmp.lef] ? "$out.tmp.lef" : "$out.tmp"}]
+    if {![file exists $raw] || [file size $raw] == 0} { obra::die "no LEF written for $cell (see build/$cell/lef.log)" }
+    set lef [obra::read_file $raw]
+    if {![regexp -line "^MACRO $cell\$" $lef] || ![regexp -line "^END $cell\$" $lef]} { obra::die "Magic's LEF of $cell has no complete MACRO $cell (see build/$cell/lef.log)" }
     # Magic writes every pin INOUT: set each signal pin's DIRECTION from its name class
-    set h [open $tmp]; set lef [read $h]; close $h; file delete $tmp
     set o {}; set pin ""
     foreach line [split $lef \n] {
         if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {}
@@ -30,6 +40,11 @@ foreach cell $argv {
         if {[regexp {^\s*END\s+(\S+)} $line -> e] && $e eq $pin} { set pin "" }
         lappend o $line
     }
-    obra::write_atomic $out [join $o \n]
-    puts "lef $cell: views/lef/$cell.lef"
+    dict set out $cell [join $o \n]
+}
+# every cell written: now the views (each through a temporary file and a rename)
+file mkdir $outdir
+dict for {cell text} $out {
+    obra::write_atomic [file join $outdir $cell.lef] $text
+    puts "lef $cell: [obra::relpath [file join $outdir $cell.lef]]"
 }
