@@ -5,7 +5,7 @@
 # Nothing is typed: every number comes from a result file.
 #   pins       the subckt port lines (cells/array16/array16.spice, cells/nsrsa/nsrsa.spice), in order;
 #              directions by port-name class (obra::port_direction in common.tcl; an unknown name is an error)
-#   area       build/<cell>/area.txt (area_um2), left out if the layout was not measured
+#   area       build/<cell>/area.txt (area_um2, `make pex`); a missing one stops the run like a result
 #   WL<i> -> QB<i> (array16), NLDM: column_read_nldm_<corner>.txt, index_1 = WL transition
 #              (10-90 %, tr_idx_<i>_ps), index_2 = QB load (cl_idx_<j>_ff); cell_rise = d_<i>_<j>_ps
 #              (WL 50 % -> QB 50 % rising, read of a 0), rise_transition = tr_<i>_<j>_ps (QB 10-90 %)
@@ -49,7 +49,7 @@ set corners {tt ss ff}
 proc direction {port} { obra::direction $port }
 proc area_of {cell} {
     set f [file join $::root build $cell area.txt]
-    if {![file exists $f]} { return "" }
+    if {![file exists $f]} { obra::die "[rel $f] is missing (make pex measures the layout's area; nothing written)" }
     set r [obra::read_results $f]
     if {![dict exists $r area_um2]} { obra::die "$f has no area_um2" }
     return [dict get $r area_um2]
@@ -156,6 +156,7 @@ foreach c $corners {
         p_reset [dict get $pw p_reset_uw] crf [rel $crf] nlf [rel $nlf] pcf [rel $pcf] pwf [rel $pwf] \
         cc $cc ccf [rel $ccf] lk $clk lkf [rel $clkf]]
 }
+foreach cell {array16 nsrsa} { set areas($cell) [area_of $cell] }
 set ports(array16) [obra::subckt_ports [file join $root cells array16 array16.spice] array16]
 set ports(nsrsa)   [obra::subckt_ports [file join $root cells nsrsa nsrsa.spice] nsrsa]
 foreach cell {array16 nsrsa} { foreach p $ports($cell) { direction $p } }
@@ -392,8 +393,7 @@ foreach c $corners {
 "
     append t [templates $c array16]
     append t "  cell (array16) \{\n"
-    set a [area_of array16]
-    if {$a ne ""} { append t "    area : $a ; /* build/array16/area.txt */\n" }
+    append t "    area : $areas(array16) ; /* build/array16/area.txt */\n"
     append t "    dont_touch : true ;\n    dont_use : true ;\n"
     append t "    /* Static power (uW), array idle (WL, WE, SAE low, precharge on), cells holding data: $lkf
      * per leaf cell, x $ncol columns (nsrsa, precharge with the bitline leakage of its 15 other cells, wdrv),
@@ -477,8 +477,7 @@ foreach c $corners {
     set t [lib_head nsrsa_$c $c]
     append t [templates $c nsrsa]
     append t "  cell (nsrsa) \{\n"
-    set a [area_of nsrsa]
-    if {$a ne ""} { append t "    area : $a ; /* build/nsrsa/area.txt */\n" }
+    append t "    area : $areas(nsrsa) ; /* build/nsrsa/area.txt */\n"
     append t "    dont_touch : true ;\n    dont_use : true ;\n"
     append t "    /* p_reset_uw of $pwf: supply power held in reset (the
      * inverters self-biased mid-rail); the standby state between reads. */
