@@ -172,11 +172,20 @@ pattern-post: $(foreach c,$(PATTERN_POST),$(B)/results_post/array_pattern_$(c).t
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
 
-views: pex ## LEF of every laid-out cell -> views/lef/, views/datasheet.md (Verilog: views/array16.v)
-	$(TCLSH) flow/lef.tcl $(LAYOUT_CELLS)
-	$(TCLSH) flow/datasheet.tcl
-	$(TCLSH) flow/liberty.tcl
-	$(TCLSH) flow/symbol.tcl
+# the generated views and what their writers read, built first: LEF <- build/<cell>/<cell>.mag (pex);
+# Liberty <- build/results_post column_read, column_read_nldm, pin_caps, nsrsa_power (NET=post sim),
+# column_char, column_leak (lib-char), build/<cell>/area.txt (pex); datasheet <- spec/check.tcl -stage all
+# over build/results and build/results_post (sim and mc-spec, schematic and extracted; pex) and the
+# reports make commits; symbols <- the subckt lines. views/array16.v, views/blackbox/ are written by hand.
+# VIEWS=DIR writes them under DIR instead (tests/run.tcl regenerates them in build/tests/views)
+VIEWS ?= views
+views: pex $(BLCAPS) $$(RBLCAPS) ## LEF, Liberty, xschem symbols, datasheet -> views/ (VIEWS=DIR: elsewhere), after the results they read
+	$(MAKE) -j$(JOBS) --no-print-directory sim mc-spec
+	$(MAKE) -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec
+	$(TCLSH) flow/lef.tcl -out $(VIEWS)/lef $(LAYOUT_CELLS)
+	$(TCLSH) flow/liberty.tcl -out $(VIEWS)/lib
+	$(TCLSH) flow/symbol.tcl -out $(VIEWS)/sym
+	$(TCLSH) flow/datasheet.tcl -out $(VIEWS)/datasheet.md
 
 plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) $(B)/plots/array16.png ## butterfly and N-curve PNGs, array16 layout render -> build/plots/
 	$(TCLSH) flow/plots.tcl
@@ -294,6 +303,8 @@ $(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LEAF_
 lib-char: $(LIB_CHAR) ## Liberty characterisation benches (column_char, column_leak) on the extracted netlists, tt/ss/ff
 views: lib-char
 TEST_TARGETS += lib-char
+# make test regenerates the views (build/tests/views): the Liberty reads every cell's area, array16's too with TEST_ARRAY=0
+TEST_TARGETS += $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt)
 
 # ---- 8T read-port column (issue 14, item 3): the nsrsa on RBL, spec rows 8t_* -------------------------
 # RBL load from the extracted 8T cell (bitcell8t_rblcap, made by the top make like BLCAPS, for the
