@@ -229,6 +229,11 @@ t "datasheet states the capacitor units of the netlist (C1, CK, C2, dummies)" {
     set want "C1 = [dict get $n C1], CK = [dict get $n CK], C2 = [dict get $n C2], [dict get $n dummies] dummies"
     expr {[string first $want $ds] >= 0 ? "ok" : "netlist: $want; not so in views/datasheet.in.md"}
 }
+# ---- the committed views are what make views writes from this run's results: tests/views_regen.tcl ----
+source [file join $root tests views_regen.tcl]
+t "views regenerated from this run's results into build/tests/views (LEF of every laid-out cell, Liberty tt/ss/ff, xschem symbols, datasheet) equal the committed views/ (written by hand: [join $views_hand {, }])" { views_test_regen $tmp }
+t "the views comparison fails on an altered copy of the views (lef/array16.lef with RSTB's antenna gate area changed, a stray lef/extra.lef, sym/nsrsa.sym removed)" { views_test_altered $tmp }
+t "view writers stop with one line (exit 2) and leave the view as it was when an input is missing: LEF (nsrsa and a cell without a layout), datasheet (the results without column_threshold_mc_ss: no MISSING rows)" { views_test_refuse $tmp }
 
 t "MiM array centroids and the threshold shift of a linear capacitance gradient (information, flow/gradient.tcl)" {
     lassign [run tclsh [file join $root flow gradient.tcl]] rc out
