@@ -245,10 +245,10 @@ faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its
 # the build step of make test: its exit status (not tail's) goes to build/build_step.rc, which
 # tests/run.tcl holds (a failing sub-make fails make test)
 TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim
-build-step: ## the build part of make test (status -> build/build_step.rc; BUILD_RC=FILE to write elsewhere)
+build-step: ## the build part of make test (status -> build/build_step.rc, log build/build_step.log; BUILD_RC=FILE: status to FILE, log to FILE.log)
 	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
 	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  $(TEST_TARGETS) 2>&1 | tee $(B)/build_step.log | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
+	  $(TEST_TARGETS) 2>&1 | tee $(if $(BUILD_RC),$(BUILD_RC).log,$(B)/build_step.log) | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
 	@$(MAKE) --no-print-directory build-step

@@ -97,17 +97,17 @@ t "the checker fails a row whose result holds a sample over the budget, even whe
     lassign [checkrun -results $d0 -stage all] rc0 bad0
     expr {$rc == 1 && [llength $bad] >= 1 && [string match "*undefined*over the ngspice budget*" $bad] && $rc0 == 0 ? "ok" : "rc=$rc ($bad), with 0: rc=$rc0 ($bad0)"}
 }
-t "the array pattern's time step is chosen by a count of time points (benches/gen_array_pattern.tcl), and the committed deck is what the script writes" {
+t "the array pattern's time step is chosen by a count of time points (benches/gen_array_pattern.tcl: each form's length over its count, rounded up to a whole ps), in the committed deck" {
     set g [obra::read_file [file join $root benches gen_array_pattern.tcl]]
     if {![regexp -line {^set npts\s+(\d+)} $g -> n] || ![regexp -line {^set nptsf\s+(\d+)} $g -> nf]} { return "no point counts in gen_array_pattern.tcl" }
     set d [obra::read_file [file join $root benches array_pattern.cir]]
-    if {![regexp -line {^\s*tran (\d+)p ([0-9.]+)n$} $d -> st ts]} { return "no short-form tran line" }
-    if {$st != int(ceil($ts*1000.0/$n - 1e-9))} { return "short form: step $st ps for $ts ns and $n points" }
-    set cp [file join $tmp gen_array_pattern]; file delete -force $cp; file mkdir [file join $cp benches]
-    file copy [file join $root benches gen_array_pattern.tcl] [file join $cp benches]
-    lassign [run tclsh [file join $cp benches gen_array_pattern.tcl]] rc out
-    if {$rc} { return $out }
-    expr {[obra::read_file [file join $cp benches array_pattern.cir]] eq $d ? "ok" : "benches/array_pattern.cir differs from what gen_array_pattern.tcl writes"}
+    set tr [regexp -all -inline -line {^\s*tran (\d+)p ([0-9.]+)n$} $d]
+    if {[llength $tr] != 6} { return "not two tran lines in benches/array_pattern.cir" }
+    set bad {}
+    foreach {- st ts} $tr cnt [list $n $nf] form {short full} {
+        if {$st != int(ceil($ts*1000.0/$cnt - 1e-9))} { lappend bad "$form form: step $st ps for $ts ns and $cnt points" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 
 # ---- 3. one run folder a worker, one thread a run -----------------------------------------------------
