@@ -17,7 +17,9 @@ XCORNERS := fs sf ss_cold ff_hot
 BLCAPS := $(foreach c,$(CORNERS) tt_lv tt_hv $(XCORNERS),$(B)/results_post/bitcell_blcap_$(c).txt)
 # a result depends on the bench runner, the corner and protocol table and on the netlists it ran:
 # the schematics, or (NET=post) the extractions of the cells laid out in this run
-FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/common.tcl
+# and on the kit's model files every run names as inputs (present ones: a missing kit stops the runner with one line)
+KITDEPS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
+FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/netlist_lib.tcl flow/common.tcl $(KITDEPS)
 LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
 LAYOUT_SET ?= $(LAYOUT_CELLS)
 NETDEPS = $(if $(filter post,$(NET)),$(foreach c,$(LAYOUT_SET),build/$(c)/pex.done),$(CELLNETS)) $(FLOWDEPS)
@@ -92,7 +94,7 @@ $(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(NE
 	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
 $(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-$(R)/op_%.txt: benches/op_corners.cir
+$(R)/op_%.txt: benches/op_corners.cir $(NETDEPS)
 	$(BENCH) op_corners $* -netlist $(NET) -out $@
 
 # ---- bitcell and column benches (pre-layout) -----------------------------------

@@ -4,6 +4,9 @@
 source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 source [file join [file dirname [info script]] .. flow signoff_lib.tcl]
 set root $obra::root
+# inside the test runner a library's stop (obra::die: a stale or missing result) fails the test that
+# called it, never the whole run
+proc obra::die {msg} { error "error: $msg" }
 set pass 0; set fail 0
 proc t {name body} {
     global pass fail
