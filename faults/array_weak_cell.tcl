@@ -39,7 +39,9 @@ if {[catch {exec tclsh [file join $obra::root flow bench.tcl] array_pattern tt -
     puts "FAULT-SETUP-ERROR: $e"; exit 3
 }
 set r [obra::read_results $out]
-set log [file join $obra::root build runs array_pattern_tt_custom_weak$sub ngspice.log]
+# the run's folder (flow/bench.tcl: bench, corner, stage, tag, a hash of the run's arguments)
+set log [lindex [glob -nocomplain [file join $obra::root build runs array_pattern_tt_*_weak${sub}_* ngspice.log]] 0]
+if {$log eq ""} { puts "FAULT-SETUP-ERROR: no run folder of the faulty run under build/runs"; exit 3 }
 set f [open $log]; set text [read $f]; close $f
 if {![regexp {redefinition of \.subckt array16} $text]} {
     puts "FAULT-SETUP-ERROR: the run did not take the faulty array16 (no redefinition warning)"; exit 3
