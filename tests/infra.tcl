@@ -58,16 +58,17 @@ t "every deck declares its budget (points and iterations per analysis), prints r
     puts "      [llength $decks] decks: [join [lmap l [split [string trim $out] \n] {lindex $l 0}] {, }]"
     expr {[llength $bad] ? "planted decks not refused: [join $bad {; }]" : "ok"}
 }
-# the budget's two edges, on the cheapest deck (nsrsa_power: one transient): the run's own counts pass,
-# one point or one iteration fewer fails (a nominal run fails; nothing written)
-t "ngspice budget edges (nsrsa_power at tt): points = used + 1 and iterations = used pass; points = used and iterations = used - 1 fail with one line and leave no result" {
+# the budget's two edges, on the cheapest deck (nsrsa_power: one transient): the run's own counts pass
+# (an analysis that needs exactly P points is within budget), one point or one iteration fewer fails
+# (a nominal run fails; nothing written)
+t "ngspice budget edges (nsrsa_power at tt): points and iterations = what the run used pass; one point or one iteration fewer fails with one line and leaves no result" {
     set res [file join $tmp budget_ref.txt]
     lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -out $res] rc out
     if {$rc} { return "reference run: $out" }
     if {![regexp -line {^# budget per analysis: .* at most (\d+) points and (\d+) iterations} [obra::read_file $res] -> np ni]} { return "no budget line in the result" }
     set src [obra::read_file [file join $root benches nsrsa_power.cir]]
     set bad {}
-    foreach {p i want} [list [expr {$np + 1}] $ni pass $np $ni fail [expr {$np + 1}] [expr {$ni - 1}] fail] {
+    foreach {p i want} [list $np $ni pass [expr {$np - 1}] $ni fail $np [expr {$ni - 1}] fail] {
         set d [file join $tmp nsrsa_power_b${p}_$i.cir]
         set h [open $d w]; puts -nonewline $h [regsub -line {^\* budget: .*$} $src "* budget: points=$p iterations=$i"]; close $h
         set o [file join $tmp budget_out_${p}_$i.txt]

@@ -157,7 +157,7 @@ Limits are counts, never seconds. ngspice is bounded by its own counts: `itl1`/`
 `srcsteps` (written out in every `setup.inc`) and a budget each deck declares in its header
 (`* budget: points=P iterations=I`, per analysis): `setup.inc` arms `stop after P` (re-armed after each
 `reset`), and the deck prints `rusage` after every analysis, from which `flow/ngspice.tcl` reads the
-iterations of each. An analysis that reaches P points or takes more than I iterations is over budget: a
+iterations of each. An analysis that needs more than P points (ngspice stops it there) or more than I iterations is over budget: a
 nominal run fails; a Monte Carlo sample is undefined, counted in `n_overbudget`, and `spec/check.tcl`
 fails every row of that result (never dropped). The budgets are four times the largest count seen at any
 corner, schematic or extracted (`benches/*.cir` headers). The array pattern's step is its length over a
