@@ -55,7 +55,7 @@ if {$netl in {pre post}} { set stage $netl
 } elseif {[llength [lsearch -all -regexp $rels {_pex\.spice$|^build/results_post/}]]} { set stage post
 } elseif {[llength [lsearch -all -regexp -not $rels {^(cells/|build/results/)}]] == 0} { set stage pre
 } else { set stage custom }
-set key [string range [lindex [exec md5sum << [list $mismatch [lmap n $nets {obra::relpath $n}] $params [obra::relpath [expr {$out eq "" ? "-" : [file normalize $out]}]]]] 0] 0 7]
+set key [string range [lindex [exec md5sum << [list $mismatch $rels $params [obra::relpath [expr {$out eq "" ? "-" : [file normalize $out]}]]]] 0] 0 7]
 set rd [file join $obra::root build runs ${bench}_${corner}_${stage}[expr {$tag eq "" ? "" : "_$tag"}]_$key]
 # a result is removed before its run: a failed run leaves none, never an old one
 if {$out ne ""} { file delete -force $out $out.samples }

@@ -11,14 +11,15 @@
 # iterations of an operating point / a DC sweep point), itl4 (per time point before the step is cut),
 # gminsteps/srcsteps, and the deck's budget, a header line
 #   * budget: points=P iterations=I
-# per analysis: setup.inc arms "stop after P" (ngspice stops any analysis at its P-th point; a deck
-# re-arms it after each "reset" with "stop after $obra_points"), and the deck prints
+# per analysis: setup.inc arms "stop after P" (ngspice interrupts an analysis that needs more than P
+# points; a deck re-arms it after each "reset" with "stop after $obra_points"), and the deck prints
 # "rusage totiter traniter tranpoints" after every analysis, from which this runner reads each
 # analysis's iterations (the growth of "Total iterations") and holds them against I. An analysis
-# that reached P points or took more than I iterations is over budget: in a nominal run the run
-# fails; in a Monte Carlo run the sample it belongs to (the analyses before its SAMPLE line) is
+# that needed more than P points or took more than I iterations is over budget: in a nominal run the
+# run fails; in a Monte Carlo run the sample it belongs to (the analyses before its SAMPLE line) is
 # undefined: counted in the figure n_overbudget (spec/check.tcl fails every row of such a result),
-# never dropped. An analysis without its rusage line is an error of the deck.
+# never dropped, and an ngspice error inside that sample (a measure on the cut transient) is its
+# consequence, not a failure of the run. An analysis without its rusage line is an error of the deck.
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] netlist_lib.tcl]
@@ -34,11 +35,9 @@ proc obra::deck_budget {deck} {
     }
     if {$p < 1 || $i < 1} { obra::die "deck [obra::relpath $deck]: budget points=$p iterations=$i must be positive" }
     # every analysis of the deck's control section is followed by its rusage line
-    set n 0
     set lines [split $text \n]
     for {set k 0} {$k < [llength $lines]} {incr k} {
         if {[regexp {^\s*(tran|op|dc|ac|noise)\s} "[lindex $lines $k] "]} {
-            incr n
             if {![regexp {^\s*rusage totiter traniter tranpoints\s*$} [lindex $lines $k+1]]} {
                 obra::die "deck [obra::relpath $deck] line [expr {$k+1}]: analysis not followed by 'rusage totiter traniter tranpoints'"
             }
@@ -51,17 +50,16 @@ proc obra::deck_budget {deck} {
 }
 
 # Read an ngspice log (stdout and stderr in order): the analyses, each with its iterations, and whether
-# it was stopped at the points budget; SAMPLE lines close a sample. Returns a dict:
-#   over {{sample what} ...}  (sample -1: after the last SAMPLE line, or a run without samples)
-#   nana N  max_iter I  max_points P (transient)  max_rows R (points of any analysis: its data rows)
+# it was interrupted at the points budget; the error lines; SAMPLE lines close a sample. Returns a dict:
+#   over {{sample what} ...}  errors {{sample line} ...}  (sample -1: after the last SAMPLE line, or a
+#   run without samples)  nana N  max_iter I  max_points P (the most data rows of an analysis)
 proc obra::budget_scan {text budget} {
     set P [dict get $budget points]; set I [dict get $budget iterations]
-    set base 0; set pbase 0; set open 0; set stopped 0; set nana 0; set kind ""
-    set cur {}; set over {}; set maxi 0; set maxp 0; set maxr 0
-    set ana_re {Doing analysis at TEMP}
+    set base 0; set open 0; set stopped 0; set nana 0; set kind ""
+    set cur {}; set cerr {}; set over {}; set errors {}; set maxi 0; set maxr 0
     foreach line [split $text \n] {
-        if {[string match "Reset re-loads circuit*" $line]} { set base 0; set pbase 0; continue }
-        if {[string first $ana_re $line] >= 0} {
+        if {[string match "Reset re-loads circuit*" $line]} { set base 0; continue }
+        if {[string first "Doing analysis at TEMP" $line] >= 0} {
             if {$open} { error "analysis $nana has no rusage line after it (the deck must print one after every analysis)" }
             set open 1; set stopped 0; incr nana; continue
         }
@@ -70,27 +68,22 @@ proc obra::budget_scan {text budget} {
         if {[regexp {Total iterations = (\d+)} $line -> tot]} {
             if {!$open} continue
             set it [expr {$tot - $base}]; set base $tot
-            set open 2; set maxi [expr {max($maxi, $it)}]
+            set open 0; set maxi [expr {max($maxi, $it)}]
             if {$stopped} { lappend cur "analysis $nana ($kind) stopped at $P points" }
             if {$it > $I} { lappend cur "analysis $nana took $it iterations > $I" }
             continue
         }
-        if {[regexp {Transient timepoints = (\d+)} $line -> tp]} {
-            if {$open == 2} {
-                set pts [expr {$tp - $pbase}]; set pbase $tp
-                set maxp [expr {max($maxp, $pts)}]
-                set open 0
-            }
-            continue
-        }
+        if {[regexp {(Error|error:|Timestep too small|no such vector)} $line]} { lappend cerr [string trim $line]; continue }
         if {[regexp {^SAMPLE\s+(\S+)} $line -> s]} {
             foreach w $cur { lappend over [list $s $w] }
-            set cur {}
+            foreach e $cerr { lappend errors [list $s $e] }
+            set cur {}; set cerr {}
         }
     }
     if {$open} { error "analysis $nana has no rusage line after it (the deck must print one after every analysis)" }
     foreach w $cur { lappend over [list -1 $w] }
-    dict create over $over nana $nana max_iter $maxi max_points $maxp max_rows $maxr
+    foreach e $cerr { lappend errors [list -1 $e] }
+    dict create over $over errors $errors nana $nana max_iter $maxi max_points $maxr
 }
 
 proc obra::ngspice {deck corner args} {
@@ -176,22 +169,15 @@ proc obra::ngspice {deck corner args} {
         }
     }
     # an error line of ngspice fails the run, unless it lies inside a sample already undefined by the budget
-    set cur {}; set errs {}
-    foreach line [split $text \n] {
-        if {[regexp {(Error|error:|Timestep too small|no such vector)} $line]} { lappend cur [string trim $line]; continue }
-        if {[regexp {^SAMPLE\s+(\S+)} $line -> s]} {
-            if {$s ni $bad_samples} { lappend errs {*}$cur }
-            set cur {}
-        }
-    }
-    lappend errs {*}$cur
+    set errs {}
+    foreach e [dict get $scan errors] { if {[lindex $e 0] ni $bad_samples} { lappend errs [lindex $e 1] } }
     if {[llength $errs]} {
         error "ngspice on [file tail $deck] at $corner reported: [lindex $errs 0] (see $log)"
     }
     if {[llength $samples]} { dict set res _samples $samples }
     dict set res n_overbudget [llength $bad_samples]
     dict set res _budget [dict create points [dict get $budget points] iterations [dict get $budget iterations] \
-        analyses [dict get $scan nana] max_iter [dict get $scan max_iter] max_points [dict get $scan max_rows] \
+        analyses [dict get $scan nana] max_iter [dict get $scan max_iter] max_points [dict get $scan max_points] \
         over [obra::first_few [lmap o $overs {string cat "sample " [lindex $o 0] ": " [lindex $o 1]}]]]
     return $res
 }
