@@ -3,6 +3,19 @@
 # reader, and bad input (the kit, a malformed netlist). Sourced by tests/run.tcl (uses its t, run, root,
 # tmp). Each planted case passes only because the machinery refuses it.
 
+# a copy of benches/DECK.cir with its budget line set to points=P iterations=I; returns its path
+proc budget_deck {deck p i} {
+    set d [file join $::tmp ${deck}_b${p}_$i.cir]
+    set h [open $d w]
+    puts -nonewline $h [regsub -line {^\* budget: .*$} [obra::read_file [file join $::root benches $deck.cir]] "* budget: points=$p iterations=$i"]
+    close $h
+    return $d
+}
+# wait until a background process has ended (it is gone, or a zombie)
+proc wait_pid {pid} {
+    while {[file exists /proc/$pid] && ![string match *Z* [lindex [split [obra::read_file /proc/$pid/stat]] 2]]} { after 200 }
+}
+
 # ---- 1. ignored files ------------------------------------------------------------------------------
 t "git ignores one file of each generated kind (spef, def, log, ext, lyrdb, _pex.spice, raw, gds, png, build/), at the top and in a cell folder, and none of the committed sources or test cases" {
     set bad {}
@@ -66,11 +79,9 @@ t "ngspice budget edges (nsrsa_power at tt): points and iterations = what the ru
     lassign [run tclsh [file join $root flow bench.tcl] nsrsa_power tt -out $res] rc out
     if {$rc} { return "reference run: $out" }
     if {![regexp -line {^# budget per analysis: .* at most (\d+) points and (\d+) iterations} [obra::read_file $res] -> np ni]} { return "no budget line in the result" }
-    set src [obra::read_file [file join $root benches nsrsa_power.cir]]
     set bad {}
     foreach {p i want} [list $np $ni pass [expr {$np - 1}] $ni fail $np [expr {$ni - 1}] fail] {
-        set d [file join $tmp nsrsa_power_b${p}_$i.cir]
-        set h [open $d w]; puts -nonewline $h [regsub -line {^\* budget: .*$} $src "* budget: points=$p iterations=$i"]; close $h
+        set d [budget_deck nsrsa_power $p $i]
         set o [file join $tmp budget_out_${p}_$i.txt]
         lassign [run tclsh [file join $root flow bench.tcl] $d tt -out $o] rc out
         set got [expr {$rc == 0 && [file exists $o] ? "pass" : "fail"}]
@@ -81,8 +92,7 @@ t "ngspice budget edges (nsrsa_power at tt): points and iterations = what the ru
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 t "a Monte Carlo sample over the budget is undefined, counted, never dropped (nsrsa_threshold, 2 samples, a budget of 400 points: n_overbudget 2, nsamp 2)" {
-    set d [file join $tmp nsrsa_threshold_tight.cir]
-    set h [open $d w]; puts -nonewline $h [regsub -line {^\* budget: .*$} [obra::read_file [file join $root benches nsrsa_threshold.cir]] "* budget: points=400 iterations=100000"]; close $h
+    set d [budget_deck nsrsa_threshold 400 100000]
     set o [file join $tmp budget_mc.txt]
     lassign [run tclsh [file join $root flow bench.tcl] $d tt -mismatch 1 -param nmc=2 -tag mc -out $o] rc out
     if {$rc || ![file exists $o]} { return "rc=$rc $out" }
@@ -121,8 +131,7 @@ t "the two formerly colliding runs (nsrsa_polarity at tt on the schematic and on
         lappend pids [exec tclsh [file join $root flow bench.tcl] nsrsa_polarity tt -netlist $n -out $o > $o.log 2>@1 &]
     }
     # wait for both (by polling their processes; no time limit)
-    foreach p $pids { while {[file exists /proc/$p] && ![string match *Z* [lindex [split [obra::read_file /proc/$p/stat]] 2]]} { after 200 } }
-    catch {exec wait}
+    foreach p $pids { wait_pid $p }
     set bad {}; set dirs {}
     foreach o $outs {
         if {![file exists $o]} { lappend bad "[file tail $o] missing: [obra::read_file $o.log]"; continue }
@@ -143,8 +152,7 @@ t "a second writer of a live run folder stops with one line and leaves the first
     }
     if {$lock eq ""} { return "the first run never claimed its folder: [obra::read_file $o.log]" }
     lassign [run tclsh [file join $root flow bench.tcl] {*}$args] rc out
-    while {[file exists /proc/$p1] && ![string match *Z* [lindex [split [obra::read_file /proc/$p1/stat]] 2]]} { after 200 }
-    catch {exec wait}
+    wait_pid $p1
     set ok1 [expr {[file exists $o] && [dict exists [obra::read_results $o] thr_mv]}]
     expr {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "*in use by process $p1*" $out] && $ok1 \
           ? "ok" : "second: rc=$rc '$out'; first result [expr {$ok1 ? "written" : "missing: [obra::read_file $o.log]"}]"}
