@@ -424,6 +424,23 @@ latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real stro
 # column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
 
+# ---- the second, independent bench family (issue 20): benches/xcheck_*.cir, run by flow/xcheck.tcl (its own
+# runner: corners from spec/table.tcl, nothing shared with flow/bench.tcl) on the extracted cells, tt/ss/ff;
+# tests/xcheck_figures.tcl and tests/xcheck_liberty.tcl hold every spec figure and every Liberty entry type
+# against them. A deck's extra arguments: XC_ARGS_<deck>; its corners: XC_CORNERS_<deck>; more inputs: XC_DEPS_<deck>
+XC := $(B)/xcheck
+XC_CORNERS := tt ss ff
+XC_DECKS := $(patsubst benches/%.cir,%,$(wildcard benches/xcheck_*.cir))
+define xc_rule
+$(XC)/$(1)_%.txt: benches/$(1).cir flow/xcheck.tcl spec/table.tcl $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(KITDEPS) $$$$(XC_DEPS_$(1))
+	$(TCLSH) flow/xcheck.tcl benches/$(1).cir $$* $$(XC_ARGS_$(1)) -out $$@
+endef
+$(foreach d,$(XC_DECKS),$(eval $(call xc_rule,$(d))))
+XC_RESULTS = $(foreach d,$(XC_DECKS),$(foreach c,$(or $(XC_CORNERS_$(d)),$(XC_CORNERS)),$(XC)/$(d)_$(c).txt))
+.PHONY: xcheck
+xcheck: $$(XC_RESULTS) ## the independent benches (benches/xcheck_*.cir) on the extracted cells, tt/ss/ff -> build/xcheck/
+TEST_TARGETS += xcheck
+
 # the planted faults read what make test's build step makes (the latch strobe, the Liberty characterisation,
 # the extra-corner and extracted results): `make faults` / `make` (main job) build the same first
 faults: $(TEST_TARGETS)

@@ -58,6 +58,23 @@ proc outside {v b} {
     lassign $b lo hi
     expr {($lo ne "" && $v < $lo) || ($hi ne "" && $v > $hi)}
 }
+# a corner row of the spec (the MOS section, the MiM corner paired with it, temperature, supply): it must
+# be the corner flow/common.tcl runs the benches at, field by field
+set spec_corners {}
+proc corner {name body} {
+    global spec_corners
+    if {[catch {dict size $body}]} { obra::die "spec corner '$name': body is not a key/value list" }
+    if {[lsort [dict keys $body]] ne {cap mos temp vdd}} { obra::die "spec corner '$name': fields [lsort [dict keys $body]] (want mos cap temp vdd)" }
+    if {![dict exists $obra::corners $name]} { obra::die "spec corner '$name': flow/common.tcl has no such corner" }
+    set run [obra::corner $name]
+    foreach k {mos cap temp vdd} {
+        set a [dict get $body $k]; set b [dict get $run $k]
+        if {$a ne $b && !([string is double -strict $a] && [string is double -strict $b] && $a == $b)} {
+            obra::die "spec corner '$name': $k is $a in the spec, $b in flow/common.tcl"
+        }
+    }
+    dict set spec_corners $name $body
+}
 proc row {id body} {
     global rows
     set need {brief min max unit corners bench figure stage reason bound}
@@ -97,6 +114,7 @@ set specfile [dict get $opt -spec]
 if {![file readable $specfile]} { obra::die "spec file $specfile not found" }
 if {[catch {source $specfile} err]} { obra::die "spec file $specfile: $err" }
 if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
+foreach c [dict keys $obra::corners] { if {![dict exists $spec_corners $c]} { obra::die "spec file $specfile has no corner row for $c (flow/common.tcl runs it)" } }
 
 # --- the list of figures not yet met (obra::read_notmet: rows and items) --------------------------------
 set notmet [dict create]; set items [dict create]

@@ -27,6 +27,21 @@
 
 set spec_version 1
 
+# The corners the rows name: process section of the MOS models, the MiM capacitor corner PAIRED with it,
+# temperature (C) and supply (V). The pairing is the spec's: the slow MOS corner runs with the
+# worst-case MiM (cap_wcs, the largest C1/C2/CK), the fast one with the best-case MiM (cap_bcs), every
+# other with the typical MiM. flow/common.tcl's corner table is held equal to these rows (make test),
+# and the independent benches (flow/xcheck.tcl) read their corners from here.
+corner tt      {mos mos_tt cap cap_typ temp 27  vdd 1.20}
+corner ss      {mos mos_ss cap cap_wcs temp 125 vdd 1.08}
+corner ff      {mos mos_ff cap cap_bcs temp -40 vdd 1.32}
+corner tt_lv   {mos mos_tt cap cap_typ temp 27  vdd 1.08}
+corner tt_hv   {mos mos_tt cap cap_typ temp 27  vdd 1.32}
+corner fs      {mos mos_fs cap cap_typ temp 27  vdd 1.20}
+corner sf      {mos mos_sf cap cap_typ temp 27  vdd 1.20}
+corner ss_cold {mos mos_ss cap cap_wcs temp -40 vdd 1.08}
+corner ff_hot  {mos mos_ff cap cap_bcs temp 125 vdd 1.32}
+
 row supply_lo {
     brief "1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (column read after a write)"
     min 60 max 120 unit mV corners {tt=tt_lv} bench column_threshold figure thr_w_mv
