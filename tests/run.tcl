@@ -340,6 +340,9 @@ t "every row entry of the list of what is not yet met was measured in this run a
     puts "not-met list: [dict size $rows] row entries"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+# ---- the second, independent simulation (issue 20): every spec figure and every Liberty entry type held
+# against benches/xcheck_*.cir (flow/xcheck.tcl, make xcheck), with the pair table printed ----------------
+foreach part {figures mc liberty} { source [file join $root tests xcheck_${part}_tests.tcl] }
 # ---- the project's machinery (issue 19): tests/infra.tcl --------------------------------------------
 source [file join $root tests infra.tcl]
 t "planted faults are caught" {
