@@ -6,7 +6,8 @@
 # spec/table.tcl), not the protocol times (a deck gets them as -param, from the Liberty or the
 # spec), not the setup include, not the result format. It shares the cell netlists and the kit.
 #
-# usage: tclsh flow/xcheck.tcl DECK CORNER -out FILE ?-net pre|post? ?-tag T? ?-param NAME=VALUE ...?
+# usage: tclsh flow/xcheck.tcl DECK CORNER -out FILE ?-net pre|post? ?-tag T? ?-mismatch 0|1? ?-param NAME=VALUE ...?
+#   -mismatch 1 reads the kit's _mismatch sections (the deck draws its samples: setseed from a -param)
 #   DECK    benches/xcheck_<what>.cir. Its header declares
 #             * xcheck cells: NAME ...      the subckts it instantiates (bitcell nsrsa precharge wdrv
 #                                           latchsa sastrobe bitcell8t rblpre, or array16: the tile)
@@ -26,15 +27,16 @@
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
 
-proc usage {} { obra::die "usage: xcheck.tcl DECK CORNER -out FILE ?-net pre|post? ?-tag T? ?-param NAME=VALUE ...?" }
+proc usage {} { obra::die "usage: xcheck.tcl DECK CORNER -out FILE ?-net pre|post? ?-tag T? ?-mismatch 0|1? ?-param NAME=VALUE ...?" }
 if {[llength $argv] < 2} usage
 lassign $argv deck corner
-set out ""; set net post; set tag ""; set params {}
+set out ""; set net post; set tag ""; set params {}; set mm 0
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -out   { set out $v }
         -net   { set net $v }
         -tag   { set tag $v }
+        -mismatch { if {$v ni {0 1}} { obra::die "xcheck: -mismatch '$v' is neither 0 nor 1" }; set mm $v }
         -param {
             if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $v -> pn pv]} { obra::die "xcheck: -param '$v' is not NAME=VALUE" }
             dict set params $pn $pv
@@ -97,7 +99,8 @@ file delete -force $rundir; file mkdir $rundir
 file copy [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
 set h [open [file join $rundir .spiceinit] a]; puts $h "set num_threads=1"; close $h
 set s "* run by flow/xcheck.tcl: [obra::relpath $deck] at $corner ($net)\n"
-append s ".lib cornerMOSlv.lib [dict get $cd mos]\n.lib cornerCAP.lib [dict get $cd cap]\n"
+set sect [expr {$mm ? "_mismatch" : ""}]
+append s ".lib cornerMOSlv.lib [dict get $cd mos]$sect\n.lib cornerCAP.lib [dict get $cd cap]$sect\n"
 append s ".temp [dict get $cd temp]\n.options itl1=100 itl2=50 itl4=10\n"
 append s ".param vdd=[dict get $cd vdd]\n.csparam vdd=[dict get $cd vdd]\n"
 dict for {k v} $params { append s ".param $k=$v\n.csparam $k=$v\n" }
@@ -126,7 +129,7 @@ foreach line [split $log \n] {
     dict set figs $k $v
 }
 if {![dict size $figs]} { obra::die "xcheck: [file tail $deck] at $corner printed no 'XC name value' line (build/xcheck/runs/$name/run.log)" }
-set r "# xcheck [file rootname [file tail $deck]] corner=$corner net=$net params=$params\n"
+set r "# xcheck [file rootname [file tail $deck]] corner=$corner net=$net mismatch=$mm params=$params\n"
 append r [obra::input_lines [concat [list $deck [info script] $spec] $nets [obra::kit_model_files]]]
 dict for {k v} $figs { append r "$k $v\n" }
 obra::write_atomic $out $r
