@@ -53,19 +53,20 @@ $(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
 	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
 # the spec's threshold rows: the column read (BL floating behind the real precharge, load from the
 # extracted tile: build/results_post/bitcell_blcap_<corner>.txt, for the schematic runs too)
-build/array16/tile_bl.txt: build/array16/pex.done flow/tile_blcap.tcl
+build/array16/tile_bl.txt: build/array16/pex.done build/bitcell/pex.done flow/tile_blcap.tcl
 	$(TCLSH) flow/tile_blcap.tcl build/array16/array16_pex.spice $@
 $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/tile_bl.txt build/bitcell/pex.done $(FLOWDEPS)
-	$(BENCH) bitcell_blcap $* -netlist build/bitcell/bitcell_pex.spice -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt -out $@
+	$(BENCH) bitcell_blcap $* -netlist build/bitcell/bitcell_pex.spice -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt \
+	  -param cper=@build/array16/tile_bl.txt -param cnbper=@build/array16/tile_bl.txt -out $@
 $(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
 $(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 # the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
 CBL_SWEEP := $(R)/column_threshold_cbl0.7_tt.txt $(R)/column_threshold_cbl1.3_tt.txt
 $(R)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $(NETDEPS)
-	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
+	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param clk=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
 # the MC of the column benches: 50 ps largest step (figures within 0.25 mV of 20 ps), 6 halvings of the
 # +-12 mV fine search (0.38 mV): 2.2x faster than 20 ps / 7 halvings, per-sample figures within 0.35 mV
 MC_FAST = -param tstep=50e-12 -param nfine=6
@@ -75,9 +76,9 @@ MC_FAST = -param tstep=50e-12 -param nfine=6
 NOFLIP_ARGS = -param cycles=1 -param cnbl=@$(B)/results_post/bitcell_blcap_$*.txt -param nbfr=1 -param nleak=126 \
   -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
 $(R)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
 $(R)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag noflipmc -netlist $(NET) -out $@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(R)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $(NETDEPS)
@@ -149,7 +150,7 @@ mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (inf
 # read after a write (column_threshold, the spec's bench, MC settings as the 40-sample rows)
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
 $(B)/mc500/column_threshold_mc_%.txt: benches/column_threshold.cir $(BLCAPS) $(NETDEPS)
-	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
+	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt -param clk=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
 	  -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=50 \
 	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/column_threshold_mc_$(c)_$(k).txt)) ## 500-sample threshold MC (column read) -> reports/nsrsa_mc500.txt, build/plots/
@@ -313,7 +314,7 @@ reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt 
 # flow/liberty.tcl writes views/lib from them, tests/lib_check.tcl holds the views to them (~25 s per corner)
 LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt)
 $(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
-	$(BENCH) column_char $* -netlist post -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -out $@
+	$(BENCH) column_char $* -netlist post -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -out $@
 $(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) column_leak $* -netlist post -out $@
 .PHONY: lib-char
@@ -393,15 +394,15 @@ $(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
 	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the weakest cell, nominal devices elsewhere, real strobe: the sizing check
 $(1)/column_strobe_weak_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
-	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
 	  -param wk=4 -param ideal=0 $$(LS_ARGS) -tag weak$(2) -netlist $$(LS_NET_$(2)) -out $$@
 # the same with the ideal strobe 0.5 ns after WL (what column_read does), for comparison
 $(1)/column_strobe_ideal_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
-	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
 	  -param wk=4 -param ideal=1 $$(LS_ARGS) -tag ideal$(2) -netlist $$(LS_NET_$(2)) -out $$@
 # 40-sample MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe)
 $(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
-	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
 	  -param wk=0 -param ideal=0 $$(LS_ARGS) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
 endef
 $(eval $(call ls_rules,$(B)/results,pre))

@@ -4,9 +4,10 @@
 * QB's return low at the next reset RSTB -> QB (fall), the latch SA's SAE -> Q (rise) and Q's return low
 * when the precharge restores BLB (PCB -> Q, fall), each over input transition x output load, and the
 * dynamic energy of a read and of a write cycle.
-* Column: 1 real bitcell XC (starts storing 0 on the BL side via .ic), CBL = CBLB = cbl (the extracted
+* Column: 1 real bitcell XC (starts storing 0 on the BL side via .ic), CBLB = cbl (the extracted
 *  load of a 128-cell bitline: -param cbl=@build/results_post/bitcell_blcap_<corner>.txt, the figure of
-*  the spec bench column_threshold), XLK = the 127 off access devices (as column_read), precharge, wdrv,
+*  the spec bench column_threshold; no default: a run without it stops), XLK = the 127 off access devices
+*  (as column_read), CBL = cbl less the 126 XLK junctions cbl already holds (-param clk=@ the same file), precharge, wdrv,
 *  nsrsa on BL (QB load CQB = cl), latchsa on BL/BLB (its own supply VDDL, Q load CQ = cl).
 * Why this column stands for every WL<i> -> QB<j> of array16: the tile's extraction is C-only (issue 12
 *  item 6), so a cell's row and column change neither the WL waveform nor the bitline; the only
@@ -43,7 +44,6 @@
 .include setup.inc
 .param trin=100p
 .param cl=5f
-.param cbl=148f
 .param tqw=5n
 .param tsae=0.5n
 .csparam tr_1=20p
@@ -86,7 +86,8 @@ VRSTB rstb 0 PWL(0 0 {tr0} 0 {tr0+50p} {vdd} {tc1} {vdd} {tc1+rr} 0 {tr1} 0 {tr1
 VSAE sae 0 PWL(0 0 {tw3+tsae} 0 {tw3+tsae+rr} {vdd} {tw3+p_wl+0.1n} {vdd} {tw3+p_wl+0.15n} 0)
 XC   bl blb wl vdd vss bitcell
 XLK  bl 0 vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m=127
-CBL  bl 0 {cbl}
+* the XLK device's junctions stand for 127 cells of which cbl holds 126 (bitcell_blcap: clk each)
+CBL  bl 0 {cbl - (p_ncell - 2)*clk}
 CBLB blb 0 {cbl}
 XPC  bl blb pcb vdd precharge
 XWD  bl blb d we vdd vss wdrv

@@ -13,7 +13,7 @@
 *  nsae_other x the latch's SAE pin (4.14 fF at tt, pin_caps): the other latches of the word the strobe drives.
 * Parameters (all required, no defaults in this deck): wk (0: the cell netlist given; > 0: the weakest cell,
 *  bitcell_wk below, both devices of each read path (access, pull-down) at +wk sigma of V_T at once),
-*  ideal (1: ideal strobe tsae after WL 50 %; 0: sastrobe), tsae, cbl (F), nsae_other,
+*  ideal (1: ideal strobe tsae after WL 50 %; 0: sastrobe), tsae, cbl (F), clk (F, one XLK device, bitcell_blcap), nsae_other,
 *  off_3s_mv (the latch's 3-sigma input offset, latchsa_offset MC: the differential the sizing asks for),
 *  tmarg_f (the timing margin for variation and tracking, a fraction of t_sae), nmc/seed (Monte Carlo, _mismatch).
 * Figures: t_wl_qb_ps (read 0: WL 50 % -> NSR-SA QB 50 % rising), t_latch_ps (read 1: WL 50 % -> latch Q
@@ -73,8 +73,9 @@ VLK0 lk0 0 PWL(0 {vdd} {tcB} {vdd} {tcB+50p} 0)
 VLK1 lk1 0 PWL(0 0 {tcB} 0 {tcB+50p} {vdd})
 XLK0 bl 0 lk0 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={p_ncell-1}
 XLK1 blb 0 lk1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={p_ncell-1}
-CBL  bl 0 {cbl+1f}
-CBLB blb 0 {cbl}
+* less the junctions of p_ncell - 2 of the XLK cells, which cbl holds already (clk each, bitcell_blcap)
+CBL  bl 0 {cbl+1f - (p_ncell - 2)*clk}
+CBLB blb 0 {cbl - (p_ncell - 2)*clk}
 .if (wk > 0)
 XC   bl blb wl vdd vss bitcell_wk
 .else

@@ -14,7 +14,7 @@
 * A pulse is a 100 ps current from BL (the cell's discharge brought to a step); the figure is the
 * BL discharge measured across it (BL 10 ps before the pulse minus BL 50 ps after it) at the smallest
 * pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
-* Parameters: cbl (F, the lumped load), cblx (its scale: the +-30 % sweep), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
+* Parameters: cbl (F, the lumped load), clk (F, one leakage device's capacitance, bitcell_blcap), cblx (its scale: the +-30 % sweep), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
 *   fall during the read, x VDD), nleak (cells leaking, worst data), in_rms_uv (BL-referred rms of the
 *   noise frozen at reset release, nsrsa_noise), off_sig (a frozen offset of off_sig x in_rms added,
 *   discharge-like, to every pulse), nrms_sig (BL noise of nrms_sig x in_rms rms), tstep (transient
@@ -59,7 +59,8 @@ VWL0 wl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl} {vdd} {twB+p_wl+50p} 0)
 Ird bl 0 PWL(0 0 1n 0)
 * the lumped load; the part cnbl couples to the neighbouring column's BLB (node nb), static unless
 * nbfr > 0: then nb falls by nbfr x VDD over p_wl from WL (cycles A and C; the no-flip margin)
-CBL bl 0 {cbl*cblx - cnbl}
+* less the capacitance of the XLK device below (clk each, bitcell_blcap): the cells it stands in for are in cbl
+CBL bl 0 {cbl*cblx - cnbl - max(nleak, 1)*clk}
 CNB bl nb {max(cnbl, 1e-18)}
 VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+50p} {vdd} {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+50p} {vdd})
 CBLB blb 0 {cbl}

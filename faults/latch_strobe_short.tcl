@@ -26,7 +26,7 @@ foreach f [concat [list $off $cbl] $nets] { if {![file exists $f]} { obra::fault
 file copy -force $off [file join $dir results]
 lappend nets $bad
 if {[catch {exec tclsh [file join $root flow bench.tcl] column_strobe ss -netlist [join $nets ,] -tag $name \
-        -param cbl=@$cbl -param off_3s_mv=@$off -param wk=4 -param ideal=0 -param nsae_other=7 -param tmarg_f=0.15 \
+        -param cbl=@$cbl -param clk=@$cbl -param off_3s_mv=@$off -param wk=4 -param ideal=0 -param nsae_other=7 -param tmarg_f=0.15 \
         -param tsae=0.5n -out [file join $dir results column_strobe_weak_ss.txt]} e]} {
     obra::fault_setup_error $name [lindex [split $e \n] 0]
 }
