@@ -10,9 +10,16 @@
 *  RST   nsrsa in reset (RSTB = 0), RST VDD -> 0 (reset release)                c_rst_nsrsa_ff
 *  RSTB  nsrsa in reset (RST = VDD), RSTB 0 -> VDD (reset release)              c_rstb_nsrsa_ff
 *  SAE   latchsa, SAE 0 -> VDD (strobe)                                         c_sae_latchsa_ff
-* These are per leaf-cell pin; the array's pin capacitance is this times the number of leaf pins
-* the array port connects (flow/liberty.tcl counts them in cells/array16/array16.spice), without
-* the array's own wiring.
+* bitline pins (inout), each on its own instance, the pin stepped down by dvb = 100 mV from VDD in 50 ps at
+* 1 ns (BL sits near VDD while the NSR-SA senses), C = |Q| / dvb; the other bitline of the instance at VDD:
+*  BL, BLB  bitcell storing 0 on BL, WL low                                   c_bl_bitcell_ff c_blb_bitcell_ff
+*  BL, BLB  precharge off (PCB high: the bitlines float as in a read)         c_bl_precharge_ff c_blb_precharge_ff
+*  BL, BLB  wdrv, WE = D = 0                                                  c_bl_wdrv_ff c_blb_wdrv_ff
+*  BL       nsrsa in reset (RST = VDD, RSTB = 0: node A held mid-rail, C1 loads BL)  c_bl_nsrsa_ff
+*  BL, BLB  latchsa, SAE = 0                                                  c_bl_latchsa_ff c_blb_latchsa_ff
+* These are per leaf-cell pin; flow/liberty.tcl gives an array port the sum over the leaf pins it
+* connects (cells/array16/array16.spice) plus the tile's wiring on that net (build/array16/tile_pins.txt,
+* flow/tile_pins.tcl: the top-level capacitors of the extracted tile).
 .include setup.inc
 .param trp=50p
 VDD vdd 0 {vdd}
@@ -38,6 +45,30 @@ XSB vh vh rstb qb vdd vss nsrsa
 * latchsa: SAE
 VSAE sae 0 PWL(0 0 1n 0 {1n+trp} {vdd})
 XLS vh vh sae q vdd vss latchsa
+* bitline pins: one source per measured pin, stepping VDD -> VDD - dvb at 1 ns
+.param dvb=0.1
+.csparam dvb=0.1
+.param vbs={vdd-dvb}
+VB1 b1 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB1 b1 vh 0 vdd vss bitcell
+.ic v(xb1.q)=0 v(xb1.qb)={vdd}
+VB2 b2 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB2 vh b2 0 vdd vss bitcell
+.ic v(xb2.q)=0 v(xb2.qb)={vdd}
+VB3 b3 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB3 b3 vh vh vdd precharge
+VB4 b4 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB4 vh b4 vh vdd precharge
+VB5 b5 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB5 b5 vh 0 0 vdd vss wdrv
+VB6 b6 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB6 vh b6 0 0 vdd vss wdrv
+VB7 b7 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB7 b7 vh 0 qb7 vdd vss nsrsa
+VB8 b8 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB8 b8 vh 0 q8 vdd vss latchsa
+VB9 b9 0 PWL(0 {vdd} 1n {vdd} {1n+trp} {vbs})
+XB9 vh b9 0 q9 vdd vss latchsa
 .control
 tran 2p 4n 0 10p
 rusage totiter traniter tranpoints
@@ -58,5 +89,26 @@ echo "RESULT c_d_wdrv_ff $&cd"
 echo "RESULT c_rst_nsrsa_ff $&crst"
 echo "RESULT c_rstb_nsrsa_ff $&crstb"
 echo "RESULT c_sae_latchsa_ff $&csae"
+foreach k 1 2 3 4 5 6 7 8 9
+  meas tran q_b$k integ i(vb$k) from=0.5n to=4n
+end
+let c1 = 1e15*abs(q_b1)/dvb
+let c2 = 1e15*abs(q_b2)/dvb
+let c3 = 1e15*abs(q_b3)/dvb
+let c4 = 1e15*abs(q_b4)/dvb
+let c5 = 1e15*abs(q_b5)/dvb
+let c6 = 1e15*abs(q_b6)/dvb
+let c7 = 1e15*abs(q_b7)/dvb
+let c8 = 1e15*abs(q_b8)/dvb
+let c9 = 1e15*abs(q_b9)/dvb
+echo "RESULT c_bl_bitcell_ff $&c1"
+echo "RESULT c_blb_bitcell_ff $&c2"
+echo "RESULT c_bl_precharge_ff $&c3"
+echo "RESULT c_blb_precharge_ff $&c4"
+echo "RESULT c_bl_wdrv_ff $&c5"
+echo "RESULT c_blb_wdrv_ff $&c6"
+echo "RESULT c_bl_nsrsa_ff $&c7"
+echo "RESULT c_bl_latchsa_ff $&c8"
+echo "RESULT c_blb_latchsa_ff $&c9"
 .endc
 .end

@@ -9,11 +9,13 @@
 #   WL<i> -> QB<i> (array16), NLDM: column_read_nldm_<corner>.txt, index_1 = WL transition
 #              (10-90 %, tr_idx_<i>_ps), index_2 = QB load (cl_idx_<j>_ff); cell_rise = d_<i>_<j>_ps
 #              (WL 50 % -> QB 50 % rising, read of a 0), rise_transition = tr_<i>_<j>_ps (QB 10-90 %)
-#   BL -> QB (nsrsa), NLDM over the QB load: d_2_<j>_ps - bl90_2_<j>_ps (from BL 90 mV below VDD
-#              to QB 50 %, at the middle WL transition), rise_transition tr_2_<j>_ps
+#   BL -> QB (nsrsa), NLDM over the QB load: d_2_<j>_ps - bl50_2_<j>_ps (from BL 50 % falling, the
+#              library's input threshold, to QB 50 %, at the middle WL transition), rise_transition tr_2_<j>_ps
 #   SAE -> Q<k> scalar: column_read_<corner>.txt t_latch_ps - tsae (t_latch is from WL 50 %)
-#   capacitance  pin_caps_<corner>.txt: per leaf-cell pin; an array16 port gets the leaf figure
-#              times the number of leaf pins it connects in cells/array16/array16.spice
+#   capacitance  pin_caps_<corner>.txt: per leaf-cell pin (inputs, and the bitline pins BL/BLB); an array16
+#              port (input or bitline) gets the sum of the leaf figures of the leaf pins it connects in
+#              cells/array16/array16.spice plus the tile's wiring on its net, build/array16/tile_pins.txt
+#              (flow/tile_pins.tcl: the top-level capacitors of the extracted tile); nsrsa BL: c_bl_nsrsa_ff
 #   power      nsrsa_power_<corner>.txt p_reset_uw (static supply power of one NSR-SA held in reset)
 # array16 (issue 12 item 5), from column_char_<corner>.txt (benches/column_char.cir: one column at the
 # extracted 128-cell bitline load, the column protocol) and column_leak_<corner>.txt:
@@ -56,10 +58,10 @@ proc area_of {cell} {
 }
 # bench parameter default from its .param line, overridden by the result header's params
 proc bench_param {bench resfile name} {
-    set h [open [file join $::root benches $bench.cir]]; set text [read $h]; close $h
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> v]} { obra::die "benches/$bench.cir has no .param $name" }
     set h [open $resfile]; set head [gets $h]; close $h
-    if {[regexp {params=(.*?) time_s=} $head -> plist] && [dict exists $plist $name]} { set v [dict get $plist $name] }
+    if {[regexp {params=(.*?) time_s=} $head -> plist] && [dict exists $plist $name]} { return [spice_num [dict get $plist $name]] }
+    set h [open [file join $::root benches $bench.cir]]; set text [read $h]; close $h
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> v]} { obra::die "benches/$bench.cir has no .param $name and $resfile was run without -param $name" }
     return [spice_num $v]
 }
 proc spice_num {v} {
@@ -95,12 +97,15 @@ proc nominal {f} {
 }
 # leaf-cell pins whose capacitance pin_caps.cir measures: cell pin -> figure
 set capfig {
-    bitcell   {WL c_wl_bitcell_ff}
-    precharge {PCB c_pcb_precharge_ff}
-    wdrv      {WE c_we_wdrv_ff D c_d_wdrv_ff}
-    nsrsa     {RST c_rst_nsrsa_ff RSTB c_rstb_nsrsa_ff}
-    latchsa   {SAE c_sae_latchsa_ff}
+    bitcell   {WL c_wl_bitcell_ff BL c_bl_bitcell_ff BLB c_blb_bitcell_ff}
+    precharge {PCB c_pcb_precharge_ff BL c_bl_precharge_ff BLB c_blb_precharge_ff}
+    wdrv      {WE c_we_wdrv_ff D c_d_wdrv_ff BL c_bl_wdrv_ff BLB c_blb_wdrv_ff}
+    nsrsa     {RST c_rst_nsrsa_ff RSTB c_rstb_nsrsa_ff BL c_bl_nsrsa_ff}
+    latchsa   {SAE c_sae_latchsa_ff BL c_bl_latchsa_ff BLB c_blb_latchsa_ff}
 }
+# the tile's wiring per port (F): flow/tile_pins.tcl
+set tpf [file join $root build array16 tile_pins.txt]
+set tilepins [obra::read_results $tpf]
 
 # read everything first: a missing figure stops before any file is written
 set figs {}
@@ -122,7 +127,7 @@ foreach c $corners {
     set keys nldm_ok
     for {set i 1} {$i <= $N} {incr i} {
         lappend keys tr_idx_${i}_ps cl_idx_${i}_ff
-        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps bl90_${i}_${j}_ps }
+        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps bl50_${i}_${j}_ps }
     }
     need $nl $nlf $keys
     if {![dict get $nl nldm_ok]} { obra::die "$nlf: a grid point failed (nldm_ok 0): no table to copy" }
@@ -179,7 +184,7 @@ foreach line [split $text \n] {
     if {![dict exists $leafports $cell]} { obra::die "array16.spice: instance of unknown cell $cell" }
     dict incr ninst $cell
     foreach n $nodes lp [dict get $leafports $cell] {
-        if {[direction_or_empty $n] ne "input"} continue
+        if {[direction_or_empty $n] ni {input inout}} continue
         set key [list $cell $lp]
         dict set conn $n $key [expr {[dict exists $conn $n $key] ? [dict get $conn $n $key] + 1 : 1}]
     }
@@ -187,7 +192,7 @@ foreach line [split $text \n] {
 # capacitance of array16 port P at corner C: sum of count x leaf figure; a port that reaches a leaf pin
 # the bench does not measure stops the run
 proc array_cap {p c} {
-    if {![dict exists $::conn $p]} { obra::die "array16 input $p connects no leaf-cell pin" }
+    if {![dict exists $::conn $p]} { obra::die "array16 port $p connects no leaf-cell pin" }
     set sum 0.0; set how {}
     dict for {cp n} [dict get $::conn $p] {
         lassign $cp cell lp
@@ -197,6 +202,10 @@ proc array_cap {p c} {
         set sum [expr {$sum + $n*$v}]
         lappend how "$n x $k [fmt $v]"
     }
+    if {![dict exists $::tilepins cw_$p]} { obra::die "[rel $::tpf] has no cw_$p (the tile's wiring on $p)" }
+    set w [expr {1e15*[dict get $::tilepins cw_$p]}]
+    set sum [expr {$sum + $w}]
+    lappend how "wiring [fmt $w]"
     list $sum [join $how " + "]
 }
 
@@ -355,7 +364,7 @@ foreach c $corners {
     set mid [expr {($N+1)/2}]
     set Dbl {}; set Tbl {}
     for {set j 1} {$j <= $N} {incr j} {
-        lappend Dbl [expr {[dict get $nl d_${mid}_${j}_ps] - [dict get $nl bl90_${mid}_${j}_ps]}]
+        lappend Dbl [expr {[dict get $nl d_${mid}_${j}_ps] - [dict get $nl bl50_${mid}_${j}_ps]}]
         lappend Tbl [dict get $nl tr_${mid}_${j}_ps]
     }
     # ---- array16 ----
@@ -398,7 +407,8 @@ foreach c $corners {
     append t "    /* Static power (uW), array idle (WL, WE, SAE low, precharge on), cells holding data: $lkf
      * per leaf cell, x $ncol columns (nsrsa, precharge with the bitline leakage of its 15 other cells, wdrv),
      * $nc(latchsa) latch SAs, $nc(bitcell) bitcells (cells/array16/array16.spice). NSR-SA in reset: its two inverters
-     * self-biased mid-rail ([fmt [dict get $lk p_sa_rst_uw]] uW each); released (settled): [fmt [dict get $lk p_sa_rel_uw]] uW each.
+     * self-biased mid-rail ([fmt [dict get $lk p_sa_rst_uw]] uW each); released and settled with BL held at VDD by
+     * the precharge (no read: QB low, by a transient from reset): [fmt [dict get $lk p_sa_rel_uw]] uW each.
      * cell_leakage_power: the reset state, the one the array idles in between reads (the larger). */
     cell_leakage_power : [fmt [expr {max($leak(rst), $leak(rel))}]] ;
     leakage_power () { when : \"RST & !RSTB & !PCB & !WE & !SAE\" ; value : [fmt $leak(rst)] ; }
@@ -407,9 +417,9 @@ foreach c $corners {
     foreach p $ports(array16) {
         if {[direction $p] in {power ground}} continue
         set extra ""
-        if {[direction $p] eq "input"} {
+        if {[direction $p] in {input inout}} {
             lassign [array_cap $p $c] cv how
-            append extra [capattr $cv "$how fF ($pcf); leaf-cell pins only, without the array's wiring"]
+            append extra [capattr $cv "$how fF ($pcf; wiring: [rel $tpf])[expr {[direction $p] eq "inout" ? "; with the precharge off and the amplifiers in reset, as the bitline floats in a read" : ""}]"]
         }
         if {[regexp {^QB([0-9]+)$} $p -> j]} {
             append extra "      /* limits: the largest load characterised and the largest QB transition in its tables */
@@ -491,13 +501,15 @@ foreach c $corners {
             set k [dict get $capfig nsrsa $p]
             append extra [capattr [dict get $pc $k] "$k of $pcf"]
         }
+        if {$p eq "BL"} {
+            append extra [capattr [dict get $pc c_bl_nsrsa_ff] "c_bl_nsrsa_ff of $pcf (in reset: node A held mid-rail, C1 loads BL)"]
+        }
         if {$p eq "QB"} {
             append extra [nldm_arc BL negative_unate bl_qb_$N [list $Dbl] [list $Tbl] \
-                "BL falling -> QB 50% rising, from BL $blmv mV below VDD (NOT the library's 50% input
-       * threshold; the amplifier's trip point is near this drop), over the QB load: d_${mid}_<j>_ps -
-       * bl90_${mid}_<j>_ps of $nlf (WL transition [fmt [dict get $nl tr_idx_${mid}_ps]] ps), and
-       * tr_${mid}_<j>_ps, at that bench's bitline slope (60 fF, one 6T cell reading). A slower bitline
-       * gives a different figure. BL has no capacitance attribute: it couples through C1 into the amplifier."]
+                "BL 50% falling -> QB 50% rising (the library's 50% thresholds), over the QB load: d_${mid}_<j>_ps -
+       * bl50_${mid}_<j>_ps of $nlf (WL transition [fmt [dict get $nl tr_idx_${mid}_ps]] ps), and
+       * tr_${mid}_<j>_ps, at that bench's bitline slope (60 fF, one 6T cell reading). The amplifier trips
+       * about $blmv mV below VDD; a slower bitline gives a different figure."]
         }
         append t [sig_pin $p $extra]
     }
