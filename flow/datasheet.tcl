@@ -34,6 +34,13 @@ if {[llength $miss]} {
     regexp {^\S+} [lindex $miss 0] first
     obra::die "spec check: [llength $miss] rows with a MISSING figure (first: $first): make views builds them (nothing written)"
 }
+# the corners with the MiM corner each is paired with: the corner rows of the spec table, copied
+set xc {}
+namespace eval dscorners { proc row {args} {}; proc corner {name body} { lappend ::xc $name $body } }
+if {[catch {namespace eval dscorners [list source [file join $root spec table.tcl]]} err]} { obra::die "spec/table.tcl: $err (nothing written)" }
+set ct "| corner | MOS models | MiM capacitors | temperature | supply |\n|---|---|---|---|---|\n"
+foreach {n b} $xc { append ct "| $n | [dict get $b mos] | [dict get $b cap] | [dict get $b temp] °C | [dict get $b vdd] V |\n" }
+append t "\n\n## Corners (the corner rows of spec/table.tcl)\n\nThe slow MOS corner runs with the worst-case MiM (`cap_wcs`: the largest C1, CK, C2), the fast one with the best-case MiM (`cap_bcs`), every other with the typical MiM; the benches and the independent second simulation (`flow/xcheck.tcl`) read these pairs.\n\n$ct"
 append t "\n\n## Specification table (schematic / extracted)\n\n```\n$spec\n```\n"
 append t "\n## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows\n\n```\n[slurp reports/spec_xcorners.txt]\n```\n"
 append t "\n## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)\n\n```\n[slurp reports/threshold.txt]\n\n[slurp reports/threshold_post.txt]\n```\n"

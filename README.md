@@ -50,6 +50,8 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
 | `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
+| `benches/xcheck_*.cir`, `flow/xcheck.tcl`, `tests/xcheck_*.tcl` | the second, independent simulation (issue 20): its own decks and runner (corners from the corner rows of `spec/table.tcl`, no code shared with `flow/bench.tcl`; prints `XC name value`), `make xcheck` → `build/xcheck/`; `tests/xcheck_figures.tcl` (spec figures), `tests/xcheck_mc.tcl` (MC and 8T rows), `tests/xcheck_liberty.tcl` (every Liberty entry type) print the pair table (entry, corner, project value, second simulation, ratio, PASS/FAIL; `tests/xcheck_pairs.tcl` holds the tolerances) |
+| `flow/tile_blcap.tcl`, `flow/tile_pins.tcl` | from the extracted tile: the bitline wiring per cell (a 3 × 16 bitcell block extracted beside it) and the periphery routing once per column; the wiring capacitance on every array16 port (added to the leaf pins' in the Liberty) |
 | `tests/infra.tcl` | the tests of the machinery: ignored kinds, no time limit, deck budgets and their edges, an over-budget MC sample, run folders side by side and a live folder's second writer, one KLayout thread, the tools check and CI, stale results, bad kit and netlist input |
 | `flow/netlist_lib.tcl` | the parse of a netlist under test before ngspice runs it (X lines against the subcircuits of the netlists and the kit's model libraries) |
 | `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`); every cell of a GDS carries its abutment box (Magic FIXED_BBOX, the tiling pitch and the LEF SIZE) on prBoundary 189/0 (`flow/boundary.py`), and `flow/boundary_check.tcl` holds that box against the FIXED_BBOX, the LEF SIZE and the tile's placements (`make test`); `area` reports the box and the drawn extent over every layer |
@@ -87,7 +89,8 @@ See `analysis/hand_report.md`.
 ## How the threshold is measured (the spec rows)
 As the column reads (`benches/column_threshold.cir`): BL floating behind the real precharge cell, the
 lumped load of the other 126 cells taken from extraction (`bitcell_blcap` on the extracted bitcell plus what
-the extracted tile adds per cell between cells, `flow/tile_blcap.tcl`: about 147 fF), one column protocol
+the array's wiring adds per cell, and the column's periphery routing once, `flow/tile_blcap.tcl`: about
+129 fF at tt; less the junctions of the leakage device that stands in for the unselected cells), one column protocol
 for every corner (`obra::protocol` in `flow/common.tcl`: reset 10 ns from the precharge start, RSTB 1.3 ns
 before WL, precharge off 0.1 ns before WL, QB must pass VDD/2 within 2 ns of WL), a read after a full-swing
 write (`threshold_write`) and after a read of the opposite data (`threshold`), the discharge a 100 ps pulse
