@@ -63,8 +63,12 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 
 ## Liberty views (`views/lib/`, per corner tt/ss/ff)
 `array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
-(post-layout) results in `build/results_post`; input pins carry the `capacitance` measured by charge in
-`pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+(post-layout) results in `build/results_post`; input pins and the bitline pins BL*c*/BLB*c* carry the
+`capacitance` measured by charge in `pin_caps` on the extracted leaf cells (bitline pins: a 100 mV step
+from VDD with the precharge off and the amplifiers in reset), an array port the sum over the leaf pins it
+connects plus the tile's wiring on its net (`flow/tile_pins.tcl`, the extracted tile's top-level capacitors).
+Every entry type is held against a second, independent simulation of the extracted tile and column
+(`benches/xcheck_*.cir`, `tests/xcheck_liberty.tcl`: the pair table in `make test`).
 - **Arcs (array16)**, NLDM over input transition 20/100/300 ps (10–90 %) × load 1/5/20 fF, each with its
   output transition, from `benches/column_char.cir` (one column at the extracted 128-cell bitline load,
   `bitcell_blcap`, under `obra::protocol`): WL*i* → QB*j* rise (read of a 0) for **all 256 pairs with one
@@ -74,7 +78,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   (`tests/lib_check.tcl` holds the table no faster than the 60 fF `column_read_nldm` at every grid point).
   RSTB → QB fall (QB returns low at the next reset: RSTB drives the delay stage D1 that turns M9 on);
   SAE → Q rise (latch strobe, read of a 1); PCB → Q fall (Q returns low when the precharge restores BLB
-  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`).
+  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`), from BL 50 % falling (the
+  library's input threshold) to QB 50 %, at one 6T cell's bitline slope; its BL pin carries C1's load.
 - **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
   PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
   the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
@@ -83,7 +88,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   the Liberty pulse widths (they are for tools that do). `max_transition` on outputs is the largest output
   transition in the pin's tables.
 - **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
-  mid-rail, the larger, also `cell_leakage_power`; released and settled) from `benches/column_leak.cir`
+  mid-rail, the larger, also `cell_leakage_power`; released and settled with BL held at VDD by the precharge,
+  QB low, reached by a transient from reset) from `benches/column_leak.cir`
   (each leaf cell on its own supply, scaled by the tile's instances); `internal_power` on each WL*i* rise: the
   energy above the reset-state static power of one word read (`!WE`, 16 column read cycles + 8 latch strobes)
   and one word write (`WE`), integrated from the supply current over the cycle in `column_char`.
