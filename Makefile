@@ -59,14 +59,14 @@ $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/t
 	$(BENCH) bitcell_blcap $* -netlist build/bitcell/bitcell_pex.spice -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt \
 	  -param cper=@build/array16/tile_bl.txt -param cnbper=@build/array16/tile_bl.txt -out $@
 $(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
 $(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
 # the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
 CBL_SWEEP := $(R)/column_threshold_cbl0.7_tt.txt $(R)/column_threshold_cbl1.3_tt.txt
 $(R)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $(NETDEPS)
-	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param clk=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
+	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param clk=@$(B)/results_post/bitcell_blcap_tt.txt -param icell=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
 # the MC of the column benches: 50 ps largest step (figures within 0.25 mV of 20 ps), 6 halvings of the
 # +-12 mV fine search (0.38 mV): 2.2x faster than 20 ps / 7 halvings, per-sample figures within 0.35 mV
 MC_FAST = -param tstep=50e-12 -param nfine=6
@@ -76,9 +76,9 @@ MC_FAST = -param tstep=50e-12 -param nfine=6
 NOFLIP_ARGS = -param cycles=1 -param cnbl=@$(B)/results_post/bitcell_blcap_$*.txt -param nbfr=1 -param nleak=126 \
   -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
 $(R)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
 $(R)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
+	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
 	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag noflipmc -netlist $(NET) -out $@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(R)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $(NETDEPS)
@@ -150,7 +150,7 @@ mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (inf
 # read after a write (column_threshold, the spec's bench, MC settings as the 40-sample rows)
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
 $(B)/mc500/column_threshold_mc_%.txt: benches/column_threshold.cir $(BLCAPS) $(NETDEPS)
-	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt -param clk=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
+	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt -param clk=@$(B)/results_post/bitcell_blcap_$(word -param icell=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
 	  -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=50 \
 	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/column_threshold_mc_$(c)_$(k).txt)) ## 500-sample threshold MC (column read) -> reports/nsrsa_mc500.txt, build/plots/

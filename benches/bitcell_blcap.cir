@@ -16,7 +16,8 @@
 * Figures: c_cell1_ff, c_cell0_ff, c_cell_ff (max), c_bl_ff (p_ncell x (c_cell + cwire) + cper),
 *   cbl (F: (p_ncell - 2) x (c_cell + cwire) + cper, the lumped load of a column bench that draws two cells),
 *   cnbl (F: (p_ncell - 2) x cnb + cnbper, the part of cbl that couples to the neighbouring BLB),
-*   c_lk_ff, clk (F): one leakage device XLK.
+*   c_lk_ff, clk (F): one leakage device XLK; i_read_ua, icell (A): the extracted cell's read current
+*   (WL, BL, BLB at VDD, holding 0 on the BL side), the rate the column benches discharge BL at.
 .include setup.inc
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -27,11 +28,18 @@ VBLB blb 0 {vdd}
 XC1 bl1 blb wl vdd vss bitcell
 XC0 bl0 blb wl vdd vss bitcell
 VLK blk 0 DC {vdd} AC 1
+* the read current of the extracted cell: WL, BL, BLB at VDD, the cell holding 0 on the BL side
+VRD brd 0 {vdd}
+XRD brd vdd vdd vdd vss bitcell
 XLK blk 0 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1
-.nodeset v(xc1.q)={vdd} v(xc1.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd}
+.nodeset v(xc1.q)={vdd} v(xc1.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd} v(xrd.q)=0 v(xrd.qb)={vdd}
 .control
 op
 rusage totiter traniter tranpoints
+let ird = -i(vrd)
+let irdu = 1e6*ird
+echo "RESULT i_read_ua $&irdu"
+echo "RESULT icell $&ird"
 let q1 = v(xc1.q)
 let q0 = v(xc0.q)
 set q1v = "$&q1"

@@ -11,10 +11,16 @@
 *   discharge pulse dvA at WL | cycle B: read of cell X0 (stores 0: BL discharges for p_wl, QB flips)
 *   | cycle C: read of XR plus a pulse dvC at WL.
 *   A = read after a full-swing write, C = read after a read of the opposite data.
-* A pulse is a 100 ps current from BL (the cell's discharge brought to a step); the figure is the
-* BL discharge measured across it (BL 10 ps before the pulse minus BL 50 ps after it) at the smallest
-* pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
-* Parameters: cbl (F, the lumped load), clk (F, one leakage device's capacitance, bitcell_blcap), cblx (its scale: the +-30 % sweep), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
+* A pulse is a current from BL at the rate a real cell discharges it: the extracted cell's read current
+* icell (bitcell_blcap), ramped in 50 ps, held as long as the charge needs; a charge that icell
+* delivers in less than 100 ps is a 100 ps pulse (50 ps ramps) of smaller amplitude. (A 100 ps pulse of
+* any size brought the discharge to a step: at ss the amplifier then had more time to regenerate than a
+* real read gives it, and the threshold read 15 mV low against a real cell's, tests/xcheck_figures.tcl.)
+* The figure is the BL discharge measured across the pulse (BL 10 ps before it minus BL 50 ps after it
+* ends) at the smallest pulse that flips QB inside the access window. Both pulses are bisected in the
+* same transients.
+* Parameters: cbl (F, the lumped load), clk (F, one leakage device's capacitance, bitcell_blcap), icell
+*   (A, the cell's read current: the pulse's rate, bitcell_blcap), cblx (its scale: the +-30 % sweep), cnbl (F, its part to the neighbouring BLB), nbfr (that BLB's
 *   fall during the read, x VDD), nleak (cells leaking, worst data), in_rms_uv (BL-referred rms of the
 *   noise frozen at reset release, nsrsa_noise), off_sig (a frozen offset of off_sig x in_rms added,
 *   discharge-like, to every pulse), nrms_sig (BL noise of nrms_sig x in_rms rms), tstep (transient
@@ -103,8 +109,10 @@ let tstp = tstep
 let weA = twA + 25e-12 + p_acc
 let weC = twC + 25e-12 + p_acc
 let weB = twB + 25e-12 + p_acc
-* pulse: 100 ps (50 ps ramps), charge = ctot*dv, ctot ~ CBL + the cells on BL
+* pulse: charge = ctot*dv, ctot ~ CBL + the cells on BL; at the cell's read current icell (50 ps ramps and a
+* flat top), or 100 ps (50 ps ramps) when icell would deliver it in less
 let ctot = cbl*cblx + 40e-15
+let qmin = icell*100e-12
 * a frozen offset (BL-referred, discharge-like) added to every pulse: the no-flip margin's 6 sigma of
 * the .noise rms; the noise source's amplitude for its rms on BL
 let offv = off_sig*in_rms_uv*1e-6
@@ -112,11 +120,7 @@ let nrv = nrms_sig*in_rms_uv*1e-6
 let nsc = nrv*(ctot + 5e-15)/5e-15
 let nnp = 100
 let a1 = twA + 50e-12
-let a2 = twA + 100e-12
-let a3 = twA + 150e-12
 let c1 = twC + 50e-12
-let c2 = twC + 100e-12
-let c3 = twC + 150e-12
 let ns = nmc
 if ns < 1
   let ns = 1
@@ -182,8 +186,22 @@ while s < ns
     while k < nit
       let dA = (loA + hiA)/2
       let dC = (loC + hiC)/2
-      let iA = ctot*(dA + offv)/100e-12
-      let iC = ctot*(dC + offv)/100e-12
+      let qqA = ctot*(dA + offv)
+      let qqC = ctot*(dC + offv)
+      let iA = qqA/100e-12
+      let iC = qqC/100e-12
+      let a2 = a1 + 50e-12
+      let c2 = c1 + 50e-12
+      if abs(qqA) > qmin
+        let iA = icell*qqA/abs(qqA)
+        let a2 = a1 + abs(qqA)/icell - 50e-12
+      end
+      if abs(qqC) > qmin
+        let iC = icell*qqC/abs(qqC)
+        let c2 = c1 + abs(qqC)/icell - 50e-12
+      end
+      let a3 = a2 + 50e-12
+      let c3 = c2 + 50e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
       tran $&tstp $&tend
       rusage totiter traniter tranpoints
@@ -263,8 +281,22 @@ while s < ns
     end
   end
   if undef + 1 - domeas = 0
-    let iA = ctot*(hiA + offv)/100e-12
-    let iC = ctot*(hiC + offv)/100e-12
+    let qqA = ctot*(hiA + offv)
+    let qqC = ctot*(hiC + offv)
+    let iA = qqA/100e-12
+    let iC = qqC/100e-12
+    let a2 = a1 + 50e-12
+    let c2 = c1 + 50e-12
+    if abs(qqA) > qmin
+      let iA = icell*qqA/abs(qqA)
+      let a2 = a1 + abs(qqA)/icell - 50e-12
+    end
+    if abs(qqC) > qmin
+      let iC = icell*qqC/abs(qqC)
+      let c2 = c1 + abs(qqC)/icell - 50e-12
+    end
+    let a3 = a2 + 50e-12
+    let c3 = c2 + 50e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
     tran $&tstp $&tend
     rusage totiter traniter tranpoints

@@ -12,4 +12,4 @@ set n2 [regsub -line {^(XM2\s+X\s+A\s+VDD\s+VDD\s+sg13_lv_pmos\s+w=)0\.6u} $net 
 if {$n1 != 1 || $n2 != 1} { puts "FAULT-SETUP-ERROR: XM1 w=0.3u / XM2 w=0.6u not found in nsrsa.spice"; exit 3 }
 # held at ss_cold (ss, 1.08 V, -40 C) under the ss rows: with the 10 ns reset the halved inverter still
 # re-settles A at ss (102 mV), but at ss_cold its weak-inversion gm leaves the read after a write at ~124 mV
-obra::spec_fault nsrsa_inv1_weak $net [list [list column_threshold ss_cold -param cbl=@[file join $obra::root build results_post bitcell_blcap_ss_cold.txt] -param clk=@[file join $obra::root build results_post bitcell_blcap_ss_cold.txt]]] threshold_write [list -cols ss_cold:ss -notmet ""]
+obra::spec_fault nsrsa_inv1_weak $net [list [list column_threshold ss_cold -param cbl=@[file join $obra::root build results_post bitcell_blcap_ss_cold.txt] -param clk=@[file join $obra::root build results_post bitcell_blcap_ss_cold.txt] -param icell=@[file join $obra::root build results_post bitcell_blcap_ss_cold.txt]]] threshold_write [list -cols ss_cold:ss -notmet ""]
