@@ -424,6 +424,17 @@ latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real stro
 # column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
 
+# ---- helper H1 (issue 20): the second measurement of the spec figures, benches/xcheck_fig_*.cir, held by
+# tests/xcheck_figures.tcl. Protocol times as the Liberty checks state them (views/lib/array16_<c>.lib: RST
+# and WL min_pulse_width_high p_rst/p_wl, RSTB and PCB setup_rising to WL p_rw/p_pw) and the spec's WL-to-QB
+# limit (p_acc); tests/xcheck_figures.tcl holds these values against the Liberty and the spec. The threshold
+# deck runs cycle A alone (full=0: thr_w_mv only) at tt_lv/tt_hv.
+XC_CORNERS_xcheck_fig_thr := tt ss ff tt_lv tt_hv
+XC_ARGS_xcheck_fig_thr = -param p_rst=10e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_wl=2e-9 -param p_acc=2e-9 -param nhalf=9 -param wmax=640e-12 -param tstep=20e-12 -param full=$(if $(filter tt_lv tt_hv,$*),0,1)
+XC_ARGS_xcheck_fig_pol := -param nhalf=9 -param dvmax=0.1
+XC_ARGS_xcheck_fig_snm := -param step=0.001
+XC_CORNERS_xcheck_fig_mcol := tt
+
 # ---- the second, independent bench family (issue 20): benches/xcheck_*.cir, run by flow/xcheck.tcl (its own
 # runner: corners from spec/table.tcl, nothing shared with flow/bench.tcl) on the extracted cells, tt/ss/ff;
 # tests/xcheck_figures.tcl and tests/xcheck_liberty.tcl hold every spec figure and every Liberty entry type
