@@ -5,6 +5,7 @@
 #   delay, transition   |ratio - 1| <= 10 %
 #   power, capacitance, energy   |ratio - 1| <= 15 %
 #   threshold           |difference| <= 5 mV
+#   margin              |difference| <= 5 mV (a noise margin, e.g. the read SNM: tests/xcheck_figures.tcl)
 #   check               the just-inside run passes and the just-outside run fails (values 1 / 0)
 #   sense, type         the derived value equals the library's (text)
 # A value that is not a number, or of the wrong sign for its kind (a negative delay, transition, power,
@@ -13,7 +14,7 @@ source [file join [file dirname [info script]] .. flow common.tcl]
 
 namespace eval xcp {
     variable rows {}
-    variable tol {delay 0.10 transition 0.10 power 0.15 capacitance 0.15 energy 0.15 threshold 5.0}
+    variable tol {delay 0.10 transition 0.10 power 0.15 capacitance 0.15 energy 0.15 threshold 5.0 margin 5.0}
 }
 # record a numeric pair; returns PASS or FAIL
 proc xcp::pair {entry corner kind project second unit {note ""}} {
@@ -22,11 +23,11 @@ proc xcp::pair {entry corner kind project second unit {note ""}} {
     set st PASS; set ratio ""
     if {![string is double -strict $project] || ![string is double -strict $second]} {
         set st FAIL; set note "not a number [string trim $note]"
-    } elseif {$kind ne "threshold" && ($project < 0 || $second <= 0)} {
+    } elseif {$kind ni {threshold margin} && ($project < 0 || $second <= 0)} {
         set st FAIL; set note "negative $kind [string trim $note]"
-    } elseif {$kind eq "threshold"} {
+    } elseif {$kind in {threshold margin}} {
         set ratio [format %.3f [expr {$second != 0 ? $project / double($second) : 0}]]
-        if {abs($project - $second) > [dict get $tol threshold]} { set st FAIL }
+        if {abs($project - $second) > [dict get $tol $kind]} { set st FAIL }
     } else {
         set r [expr {$project / double($second)}]
         set ratio [format %.3f $r]
