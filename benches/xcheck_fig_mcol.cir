@@ -1,6 +1,6 @@
 * xcheck_fig_mcol -- the column load of the xcheck_fig decks (one extracted bitcell instance with m=127)
 * xcheck cells: bitcell precharge
-* xcheck budget: points=1300
+* xcheck budget: points=1000
 * held against 127 separate instances of the extracted bitcell (issue 20). Two columns side by side in one
 * transient, each: one extracted bitcell read (holding 0 on the BL side), the extracted precharge, and
 *   E: 127 extracted bitcells, each its own instance (a tree of subcircuits: 64 + 32 + ... + 1), each

@@ -1,6 +1,6 @@
 * xcheck_fig_pol -- second measurement of the reset switches' polarity (issue 20): the BL-referred
 * xcheck cells: nsrsa
-* xcheck budget: points=3200
+* xcheck budget: points=2700
 * threshold of the extracted NSR-SA with its offset step disabled, written apart from
 * benches/nsrsa_polarity.cir and flow/no_step.tcl (nothing of their code): here the step is disabled by
 * holding the delay chain's two nodes with ideal sources on the extracted netlist's internal nets,

@@ -1,6 +1,6 @@
 * xcheck_fig_thr -- second measurement of the column's flip threshold, WL-to-QB and step margin (issue 20)
 * xcheck cells: bitcell nsrsa precharge wdrv
-* xcheck budget: points=6000
+* xcheck budget: points=9200
 * Written apart from benches/column_threshold.cir (nothing of its .control code): a REAL extracted
 * bitcell reading a 0 discharges the bitline, no charge packet. The column: one extracted bitcell read
 * (X0), 127 extracted bitcells off (XOFF: one instance of the extracted cell with m=127, every element of
