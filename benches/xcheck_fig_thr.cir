@@ -5,7 +5,8 @@
 * bitcell reading a 0 discharges the bitline, no charge packet. The column: one extracted bitcell read
 * (X0), 127 extracted bitcells off (XOFF: one instance of the extracted cell with m=127, every element of
 * it multiplied, exact for identical cells holding the same data: BL is one node in the C-only column,
-* there is no wire resistance between cells, so the read cell's position does not matter), the
+* there is no wire resistance between cells, so the read cell's position does not matter: every
+* position is the worst), the
 * extracted precharge, write driver and NSR-SA; BL floats behind the precharge after it turns off.
 * The off cells store 1 on the BL side (no leakage into BL, as the project's threshold rows).
 * Protocol times: -param from the Makefile (p_rst, p_rw, p_pw, p_wl as the Liberty checks of
@@ -26,6 +27,12 @@
 * 50 %; the WL a 50 ps ramp, QB unloaded), read0_ok (cycle B flipped), step_margin_ps (the precharge
 * starts to turn off minus node D of the NSR-SA at VDD/2, the smaller of A and C), flip_hi / flip_lo
 * (the bracket checked: the widest pulse flips, no pulse at all does not; 1 = as required).
+* Like for like with column_threshold's read of 0 (its cycle B): the WL a 50 ps ramp, QB unloaded, the
+* same protocol. What differs is the load: there the lumped bitcell_blcap load (126 x (cell + 0.161 fF of
+* the tile's once-per-column routing), 146.7 fF at tt) plus two cells, here 128 extracted cells (BL total
+* 167 fF with the amplifier at tt, about 20 fF less), and the discharge: a cell through its access device
+* over the pulse (55-350 ps flat top, ff..ss), not a 100 ps packet. The tile's once-per-column routing
+* (about 2.6 fF) is not in this column.
 * Parameters (all -param, no default): full (1: cycles A, B, C; 0: cycle A alone, for thr_w_mv only),
 *   nhalf, wmax (s), tstep (s, the transient's print step and largest internal step).
 .param ta0=3n
