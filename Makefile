@@ -433,7 +433,7 @@ TEST_TARGETS += latch-strobe
 # and WL min_pulse_width_high p_rst/p_wl, RSTB and PCB setup_rising to WL p_rw/p_pw) and the spec's WL-to-QB
 # limit (p_acc); tests/xcheck_figures.tcl holds these values against the Liberty and the spec. The threshold
 # deck runs cycle A alone (full=0: thr_w_mv only) at tt_lv/tt_hv.
-XC_CORNERS_xcheck_fig_thr := tt ss ff tt_lv tt_hv
+XC_CORNERS_xcheck_fig_thr := tt ss ff tt_lv tt_hv ss_cold ff_hot fs sf
 XC_ARGS_xcheck_fig_thr = -param p_rst=10e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_wl=2e-9 -param p_acc=2e-9 -param nhalf=9 -param wmax=640e-12 -param tstep=20e-12 -param full=$(if $(filter tt_lv tt_hv,$*),0,1)
 XC_ARGS_xcheck_fig_pol := -param nhalf=9 -param dvmax=0.1
 XC_ARGS_xcheck_fig_snm := -param step=0.001

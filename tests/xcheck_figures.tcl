@@ -5,10 +5,11 @@
 # per figure and corner, with the tolerance of its kind (tests/xcheck_pairs.tcl), the corner order where
 # the circuit fixes it, and the checks each second measurement makes of itself. Prints the table;
 # exits 1 when any row FAILS.
-#   threshold (thr_r_mv, tt ss ff), threshold_write (thr_w_mv, tt ss ff), supply_lo / supply_hi (thr_w_mv,
-#     tt_lv / tt_hv): column_threshold (a 100 ps charge packet on the floating BL) against
+#   threshold (thr_r_mv, tt ss ff and the extra corners ss_cold ff_hot fs sf), threshold_write (thr_w_mv, the
+#     same), supply_lo / supply_hi (thr_w_mv, tt_lv / tt_hv): column_threshold (a current pulse at the
+#     extracted cell's read current on the floating BL, bisected in charge) against
 #     xcheck_fig_thr (a real extracted cell reading a 0, its word-line pulse bisected), kind threshold;
-#   wl_to_qb (t_wl_qb_ps), step_margin (step_margin_ps): column_threshold against xcheck_fig_thr's real
+#   wl_to_qb (t_wl_qb_ps; also at the extra corners), step_margin (step_margin_ps): column_threshold against xcheck_fig_thr's real
 #     read of 0 (the WL a 50 ps ramp and QB unloaded in both), kind delay;
 #   reset_power (p_reset_uw): nsrsa_power against xcheck_fig_power (the SA's own supply in its column),
 #     kind power;
@@ -109,8 +110,10 @@ namespace eval xfspec {
 }
 if {[catch {namespace eval xfspec [list source [file join $root spec table.tcl]]} err]} { set spec_rows {} }
 set p_acc_spec [expr {[dict exists $spec_rows wl_to_qb max] ? [dict get $spec_rows wl_to_qb max] : "n/a"}]
-foreach c {tt ss ff tt_lv tt_hv} {
-    set lc [expr {$c in {tt_lv tt_hv} ? "tt" : $c}]
+# the extra corners read the Liberty of their base corner (the protocol is one set for every corner)
+set xbase {tt tt ss ss ff ff tt_lv tt tt_hv tt ss_cold ss ff_hot ff fs tt sf tt}
+foreach c {tt ss ff tt_lv tt_hv ss_cold ff_hot fs sf} {
+    set lc [dict get $xbase $c]
     set lib [file join $root views lib array16_$lc.lib]
     set want {}; set note {}
     if {[file readable $lib]} {
@@ -155,7 +158,13 @@ foreach {row key} {threshold thr_r_mv threshold_write thr_w_mv} {
 }
 pr "supply_lo thr_w_mv" tt_lv threshold column_threshold thr_w_mv xcheck_fig_thr thr_w_mv mV
 pr "supply_hi thr_w_mv" tt_hv threshold column_threshold thr_w_mv xcheck_fig_thr thr_w_mv mV
-foreach c {tt ss ff tt_lv tt_hv} {
+# the extra corners (held under their base corner's rows by spec/check.tcl -cols)
+foreach c {ss_cold ff_hot fs sf} {
+    foreach {row key} {threshold thr_r_mv threshold_write thr_w_mv} { pr "$row $key" $c threshold column_threshold $key xcheck_fig_thr $key mV }
+    pr "wl_to_qb t_wl_qb_ps" $c delay column_threshold t_wl_qb_ps xcheck_fig_thr t_wl_qb_ps ps
+    ok1 "wl_to_qb: the real read of 0 flips" $c xcheck_fig_thr {read0_ok}
+}
+foreach c {tt ss ff tt_lv tt_hv ss_cold ff_hot fs sf} {
     ok1 "threshold bracket (widest flips, none not)" $c xcheck_fig_thr {flip_hi flip_lo}
     # the bisection's last step in BL drop: fine enough for a 5 mV tolerance
     set note {}
