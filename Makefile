@@ -338,7 +338,7 @@ RBLCAPS := $(foreach c,$(CORNERS) $(XCORNERS),$(B)/results_post/bitcell8t_rblcap
 $(B)/results_post/bitcell8t_rblcap_%.txt: benches/bitcell8t_rblcap.cir build/bitcell8t/pex.done $(FLOWDEPS)
 	$(BENCH) bitcell8t_rblcap $* -netlist build/bitcell8t/bitcell8t_pex.spice -out $@
 C8_CAP = $(B)/results_post/bitcell8t_rblcap_$*.txt
-C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) -param crb_blb=@$(C8_CAP)
+C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) -param crb_blb=@$(C8_CAP) -param icell=@$(C8_CAP)
 C8_NOFLIP = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
 $(R)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(NETDEPS)
 	$(BENCH) column8t_threshold $* $(C8_LOAD) -netlist $(NET) -out $@

@@ -13,7 +13,8 @@
 * senses), a cell storing 1 and one storing 0 on the BL side (.nodeset); the figure is the larger.
 * The couplings: AC on BL (or BLB) alone, the current into RBL's source.
 * Figures: c_rbl1_ff, c_rbl0_ff, c_rbl_ff (max), c_bl_ff, c_rbl_bl_ff, c_rbl_blb_ff, cbl, cblw,
-*   crb_bl, crb_blb (F).
+*   crb_bl, crb_blb (F); i_read_ua, icell (A): the read port's current (RWL and RBL at VDD, the cell holding
+*   0 on the BL side), the rate the column bench discharges RBL at.
 .include setup.inc
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -42,11 +43,19 @@ VBB1c bb1c 0 DC {vdd} AC 1
 VBB0c bb0c 0 DC {vdd} AC 1
 XC1 b1 bb1c wl r1c rwl vdd vss bitcell8t
 XC0 b0 bb0c wl r0c rwl vdd vss bitcell8t
+* set D: the read current
+VRD rd 0 {vdd}
+XD b1 bb1 wl rd vdd vdd vss bitcell8t
+.nodeset v(xd.q)=0 v(xd.qb)={vdd}
 .nodeset v(xr1.q)={vdd} v(xr1.qb)=0 v(xr0.q)=0 v(xr0.qb)={vdd} v(xb1.q)={vdd} v(xb1.qb)=0 v(xb0.q)=0 v(xb0.qb)={vdd}
 + v(xc1.q)={vdd} v(xc1.qb)=0 v(xc0.q)=0 v(xc0.qb)={vdd}
 .control
 op
 rusage totiter traniter tranpoints
+let ird = -i(vrd)
+let irdu = 1e6*ird
+echo "RESULT i_read_ua $&irdu"
+echo "RESULT icell $&ird"
 let q1 = v(xr1.q)
 let q0 = v(xr0.q)
 set q1v = "$&q1"

@@ -16,10 +16,12 @@
 *   discharge pulse dvA at RWL | cycle B: read of cell X0 (stores 0 on the BL side: RBL discharges
 *   for p_wl, QB flips) | cycle C: read of XR plus a pulse dvC at RWL.
 *   A = read after a full-swing write of the opposite data, C = read after a read of the opposite data.
-* A pulse is a 100 ps current from RBL (the cell's discharge brought to a step); the figure is the RBL
-* discharge measured across it (RBL 10 ps before the pulse minus RBL 50 ps after it) at the smallest
-* pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
-* Parameters: cbl (F, the lumped RBL load), cblx (its scale), cblw (F, BL/BLB load), crb_bl, crb_blb
+* A pulse is a current from RBL at the rate a real 8T cell discharges it: the extracted read port's current
+* icell (bitcell8t_rblcap), ramped in 50 ps, held as long as the charge needs (a charge icell delivers in
+* less than 100 ps: a 100 ps pulse of smaller amplitude), as benches/column_threshold.cir; the figure is the
+* RBL discharge measured across it (RBL 10 ps before the pulse minus RBL 50 ps after it ends) at the
+* smallest pulse that flips QB inside the access window. Both pulses are bisected in the same transients.
+* Parameters: cbl (F, the lumped RBL load), icell (A, the read port's current), cblx (its scale), cblw (F, BL/BLB load), crb_bl, crb_blb
 *   (F, RBL-BL / RBL-BLB coupling inside cbl), cnbl, nbfr (a neighbour node coupled to RBL and its
 *   fall, as in the 6T bench; 0: there is no neighbouring bitline beside RBL that moves during a read,
 *   the neighbour's BLB between them is static), nleak (unselected 8T cells leaking into RBL, worst data:
@@ -112,8 +114,10 @@ let tstp = tstep
 let weA = twA + 25e-12 + p_acc
 let weC = twC + 25e-12 + p_acc
 let weB = twB + 25e-12 + p_acc
-* pulse: 100 ps (50 ps ramps), charge = ctot*dv, ctot ~ CRBL + the cells and periphery on RBL
+* pulse: charge = ctot*dv, ctot ~ CRBL + the cells and periphery on RBL; at the read port's current icell
+* (bitcell8t_rblcap: 50 ps ramps and a flat top), or 100 ps (50 ps ramps) when icell would deliver it in less
 let ctot = cbl*cblx + 40e-15
+let qmin = icell*100e-12
 * a frozen offset (BL-referred, discharge-like) added to every pulse: the no-flip margin's 6 sigma of
 * the .noise rms; the noise source's amplitude for its rms on BL
 let offv = off_sig*in_rms_uv*1e-6
@@ -121,11 +125,7 @@ let nrv = nrms_sig*in_rms_uv*1e-6
 let nsc = nrv*(ctot + 5e-15)/5e-15
 let nnp = 100
 let a1 = twA + 50e-12
-let a2 = twA + 100e-12
-let a3 = twA + 150e-12
 let c1 = twC + 50e-12
-let c2 = twC + 100e-12
-let c3 = twC + 150e-12
 let ns = nmc
 if ns < 1
   let ns = 1
@@ -194,8 +194,22 @@ while s < ns
     while k < nit
       let dA = (loA + hiA)/2
       let dC = (loC + hiC)/2
-      let iA = ctot*(dA + offv)/100e-12
-      let iC = ctot*(dC + offv)/100e-12
+      let qqA = ctot*(dA + offv)
+      let qqC = ctot*(dC + offv)
+      let iA = qqA/100e-12
+      let iC = qqC/100e-12
+      let a2 = a1 + 50e-12
+      let c2 = c1 + 50e-12
+      if abs(qqA) > qmin
+        let iA = icell*qqA/abs(qqA)
+        let a2 = a1 + abs(qqA)/icell - 50e-12
+      end
+      if abs(qqC) > qmin
+        let iC = icell*qqC/abs(qqC)
+        let c2 = c1 + abs(qqC)/icell - 50e-12
+      end
+      let a3 = a2 + 50e-12
+      let c3 = c2 + 50e-12
       alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
       tran $&tstp $&tend
       rusage totiter traniter tranpoints
@@ -275,8 +289,22 @@ while s < ns
     end
   end
   if undef + 1 - domeas = 0
-    let iA = ctot*(hiA + offv)/100e-12
-    let iC = ctot*(hiC + offv)/100e-12
+    let qqA = ctot*(hiA + offv)
+    let qqC = ctot*(hiC + offv)
+    let iA = qqA/100e-12
+    let iC = qqC/100e-12
+    let a2 = a1 + 50e-12
+    let c2 = c1 + 50e-12
+    if abs(qqA) > qmin
+      let iA = icell*qqA/abs(qqA)
+      let a2 = a1 + abs(qqA)/icell - 50e-12
+    end
+    if abs(qqC) > qmin
+      let iC = icell*qqC/abs(qqC)
+      let c2 = c1 + abs(qqC)/icell - 50e-12
+    end
+    let a3 = a2 + 50e-12
+    let c3 = c2 + 50e-12
     alter @ird[pwl] = [ 0 0 $&twA 0 $&a1 $&iA $&a2 $&iA $&a3 0 $&twC 0 $&c1 $&iC $&c2 $&iC $&c3 0 ]
     tran $&tstp $&tend
     rusage totiter traniter tranpoints
