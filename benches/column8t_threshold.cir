@@ -75,9 +75,10 @@ CBL bl 0 {cblw - crb_bl}
 CBLB blb 0 {cblw - crb_blb}
 * leakage of nleak unselected 8T cells storing 0 on the BL side: their read stacks have MR2 on (QB = 1),
 * RN at 0 V (the worst case: the stack's own RN rise left out), MR1 off (RWL = 0) with RBL across it;
-* nleak = 0: the node sits at VDD and nothing leaks
+* nleak = 0: the node sits 0.2 V above VDD and nothing leaks (at VDD itself the device swapped drain and
+* source as a word-line edge tipped RBL across VDD, and ngspice stalled there: timestep too small)
 XLK rbl 0 lks vss sg13_lv_nmos w=0.40u l=0.13u ng=1 m={max(nleak, 1)}
-VLK lks 0 {nleak > 0 ? 0 : vdd}
+VLK lks 0 {nleak > 0 ? 0 : vdd+0.2}
 * band-limited RBL noise (rms nrms_sig x in_rms_uv on RBL, a Gaussian sample every 50 ps from release to
 * the end of the window, linearly interpolated, written in .control from sgauss: fixed by setseed) through 5 fF
 VN vn 0 PWL(0 0 1n 0)

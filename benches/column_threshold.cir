@@ -71,9 +71,10 @@ CNB bl nb {max(cnbl, 1e-18)}
 VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+50p} {vdd} {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+50p} {vdd})
 CBLB blb 0 {cbl}
 * leakage of nleak unselected cells storing 0 on the BL side (off access devices to a 0 V node);
-* nleak = 0: their node sits at VDD and nothing leaks
+* nleak = 0: their node sits 0.2 V above VDD and nothing leaks (at VDD itself the device swapped drain and
+* source as a word-line edge tipped BL across VDD, and ngspice stalled there: timestep too small)
 XLK bl 0 lks vss sg13_lv_nmos w=0.30u l=0.13u ng=1 m={max(nleak, 1)}
-VLK lks 0 {nleak > 0 ? 0 : vdd}
+VLK lks 0 {nleak > 0 ? 0 : vdd+0.2}
 * band-limited BL noise (rms nrms_sig x in_rms_uv on BL, a Gaussian sample every 50 ps from release to the end of
 * the window, linearly interpolated, written in .control from sgauss: fixed by setseed) through 5 fF
 VN vn 0 PWL(0 0 1n 0)
