@@ -44,7 +44,9 @@
 .param tcC={twB+p_wl+0.1n}
 .param trC={tcC+p_rst}
 .param twC={trC+p_rw}
-.param tend={twC+p_acc+0.2n}
+* the transient ends 30 ps after the access window (the word line is falling): a flip decided later does
+* not count, and a near-metastable QB at the end of the word-line edge stalled ngspice (timestep too small)
+.param tend={twC+p_acc+30p}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VRST rst 0 PWL(0 {vdd} {trA} {vdd} {trA+50p} 0 {tcB} 0 {tcB+50p} {vdd} {trB} {vdd} {trB+50p} 0
@@ -75,10 +77,9 @@ CBL bl 0 {cblw - crb_bl}
 CBLB blb 0 {cblw - crb_blb}
 * leakage of nleak unselected 8T cells storing 0 on the BL side: their read stacks have MR2 on (QB = 1),
 * RN at 0 V (the worst case: the stack's own RN rise left out), MR1 off (RWL = 0) with RBL across it;
-* nleak = 0: the node sits 0.2 V above VDD and nothing leaks (at VDD itself the device swapped drain and
-* source as a word-line edge tipped RBL across VDD, and ngspice stalled there: timestep too small)
+* nleak = 0: the node sits at VDD and nothing leaks
 XLK rbl 0 lks vss sg13_lv_nmos w=0.40u l=0.13u ng=1 m={max(nleak, 1)}
-VLK lks 0 {nleak > 0 ? 0 : vdd+0.2}
+VLK lks 0 {nleak > 0 ? 0 : vdd}
 * band-limited RBL noise (rms nrms_sig x in_rms_uv on RBL, a Gaussian sample every 50 ps from release to
 * the end of the window, linearly interpolated, written in .control from sgauss: fixed by setseed) through 5 fF
 VN vn 0 PWL(0 0 1n 0)
@@ -101,13 +102,13 @@ let twB = trB + p_rw
 let tcC = twB + p_wl + 0.1e-9
 let trC = tcC + p_rst
 let twC = trC + p_rw
-let tend = twC + p_acc + 0.2e-9
+let tend = twC + p_acc + 30e-12
 * cycles = 1: cycle A only (the MC: the read after a write, the larger threshold at every corner
 * nominally); cycle C's figures are then cycle A's
 let full = 1
 if cycles < 3
   let full = 0
-  let tend = twA + p_acc + 0.2e-9
+  let tend = twA + p_acc + 30e-12
 end
 let vh = vdd0/2
 let tstp = tstep
