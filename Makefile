@@ -312,7 +312,10 @@ reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt 
 # ---- Liberty characterisation (issue 12 item 5): one column at the extracted bitline load under the column
 # protocol (arcs, transitions, read/write energy) and the static power per NSR-SA state, extracted netlists;
 # flow/liberty.tcl writes views/lib from them, tests/lib_check.tcl holds the views to them (~25 s per corner)
-LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt) build/array16/tile_pins.txt
+LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt $(B)/results_post/nsrsa_arc_$(c).txt) build/array16/tile_pins.txt
+# the NSR-SA cell's own arc BL -> QB (BL driven by a ramp, 50 % thresholds) for nsrsa_<corner>.lib
+$(B)/results_post/nsrsa_arc_%.txt: benches/nsrsa_arc.cir build/nsrsa/pex.done $(FLOWDEPS)
+	$(BENCH) nsrsa_arc $* -netlist post -out $@
 # the tile's wiring capacitance per port (the top-level capacitors of the extracted tile), added to the leaf pins'
 build/array16/tile_pins.txt: build/array16/pex.done flow/tile_pins.tcl
 	$(TCLSH) flow/tile_pins.tcl build/array16/array16_pex.spice $@

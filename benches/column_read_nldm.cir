@@ -19,9 +19,8 @@
 *  tr_idx_<i>_ps, cl_idx_<j>_ff    the index values
 *  d_<i>_<j>_ps    WL 50 % -> QB 50 % rising (read of a 0)
 *  tr_<i>_<j>_ps   QB 10 % -> 90 % rise time
-*  bl90_<i>_<j>_ps WL 50 % -> BL down 90 mV (as column_read's t_wl_bl90_ps)
-*  bl50_<i>_<j>_ps WL 50 % -> BL 50 % falling (the NSR-SA arc BL -> QB of the Liberty view is d - bl50:
-*                  from the library's 50 % input threshold; QB resolves while BL is still falling)
+*  bl90_<i>_<j>_ps WL 50 % -> BL down 90 mV (as column_read's t_wl_bl90_ps; the NSR-SA arc BL -> QB
+*                  of the Liberty view is d - bl90)
 *  ok_<i>_<j>      1 if the write flipped the cell (Q < VDD/2 at 4.9 ns) and QB rose above 90 %
 *  nldm_ok         product of all ok_<i>_<j>
 * Each grid point is one transient (alterparam + reset; write and precharge are re-simulated),
@@ -108,12 +107,10 @@ while i < 3
     meas tran tq10 when v(qb)=$&v10 rise=1 td=11.3n
     meas tran tq90 when v(qb)=$&v90 rise=1 td=11.3n
     meas tran tbl90 when v(bl)=$&vb90 fall=1 td=11.8n
-    meas tran tbl50 when v(bl)=$&vh fall=1 td=11.8n
     meas tran cq0 find v(xc.q) at=4.9n
     let dv = 1e12*(tqb - twl)
     let trr = 1e12*(tq90 - tq10)
     let b90 = 1e12*(tbl90 - twl)
-    let b50 = 1e12*(tbl50 - twl)
     let okv = 0
     if cq0 lt vh
       let okv = 1
@@ -122,14 +119,12 @@ while i < 3
     set s2 = "$&trr"
     set s3 = "$&okv"
     set s4 = "$&b90"
-    set s5 = "$&b50"
     setplot const
     destroy all
     let allok = allok * $s3
     echo "RESULT d_{$si}_{$sj}_ps $s1"
     echo "RESULT tr_{$si}_{$sj}_ps $s2"
     echo "RESULT bl90_{$si}_{$sj}_ps $s4"
-    echo "RESULT bl50_{$si}_{$sj}_ps $s5"
     echo "RESULT ok_{$si}_{$sj} $s3"
     let j = j + 1
   end

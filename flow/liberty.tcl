@@ -9,8 +9,9 @@
 #   WL<i> -> QB<i> (array16), NLDM: column_read_nldm_<corner>.txt, index_1 = WL transition
 #              (10-90 %, tr_idx_<i>_ps), index_2 = QB load (cl_idx_<j>_ff); cell_rise = d_<i>_<j>_ps
 #              (WL 50 % -> QB 50 % rising, read of a 0), rise_transition = tr_<i>_<j>_ps (QB 10-90 %)
-#   BL -> QB (nsrsa), NLDM over the QB load: d_2_<j>_ps - bl50_2_<j>_ps (from BL 50 % falling, the
-#              library's input threshold, to QB 50 %, at the middle WL transition), rise_transition tr_2_<j>_ps
+#   BL -> QB (nsrsa), NLDM over BL transition x QB load: nsrsa_arc_<corner>.txt (benches/nsrsa_arc.cir: the
+#              amplifier read as the column reads it, BL driven by a full-swing ramp), cell_rise = d_<i>_<j>_ps
+#              (BL 50 % falling -> QB 50 % rising: the library's thresholds), rise_transition tr_<i>_<j>_ps
 #   SAE -> Q<k> scalar: column_read_<corner>.txt t_latch_ps - tsae (t_latch is from WL 50 %)
 #   capacitance  pin_caps_<corner>.txt: per leaf-cell pin (inputs, and the bitline pins BL/BLB); an array16
 #              port (input or bitline) gets the sum of the leaf figures of the leaf pins it connects in
@@ -127,10 +128,20 @@ foreach c $corners {
     set keys nldm_ok
     for {set i 1} {$i <= $N} {incr i} {
         lappend keys tr_idx_${i}_ps cl_idx_${i}_ff
-        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps bl50_${i}_${j}_ps }
+        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps }
     }
     need $nl $nlf $keys
     if {![dict get $nl nldm_ok]} { obra::die "$nlf: a grid point failed (nldm_ok 0): no table to copy" }
+    set naf [file join $resdir nsrsa_arc_$c.txt]
+    set na [obra::read_results $naf]
+    nominal $naf
+    set keys arc_ok
+    for {set i 1} {$i <= $N} {incr i} {
+        lappend keys tr_idx_${i}_ps cl_idx_${i}_ff
+        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps }
+    }
+    need $na $naf $keys
+    if {![dict get $na arc_ok]} { obra::die "$naf: a grid point failed (arc_ok 0): no table to copy" }
     set pcf [file join $resdir pin_caps_$c.txt]
     set pc [obra::read_results $pcf]
     nominal $pcf
@@ -159,7 +170,7 @@ foreach c $corners {
         t_sae_q [expr {[dict get $cr t_latch_ps] - $tsae_ps}] \
         t_latch [dict get $cr t_latch_ps] tsae $tsae_ps \
         p_reset [dict get $pw p_reset_uw] crf [rel $crf] nlf [rel $nlf] pcf [rel $pcf] pwf [rel $pwf] \
-        cc $cc ccf [rel $ccf] lk $clk lkf [rel $clkf]]
+        cc $cc ccf [rel $ccf] lk $clk lkf [rel $clkf] na $na naf [rel $naf]]
 }
 foreach cell {array16 nsrsa} { set areas($cell) [area_of $cell] }
 set ports(array16) [obra::subckt_ports [file join $root cells array16 array16.spice] array16]
@@ -221,8 +232,8 @@ proc lib_head {lib c} {
 "Arcs: NLDM tables (cell_rise/rise_transition, cell_fall/fall_transition
  * over input transition x output load) from [dict get $f ccf]; static and internal power from
  * [dict get $f lkf] and [dict get $f ccf]" :
-"Read-access arc to QB: NLDM tables (cell_rise,
- * rise_transition over the load) from [dict get $f nlf]"}]; pin capacitances from [dict get $f pcf]. */
+"Read arc BL -> QB: NLDM tables (cell_rise,
+ * rise_transition over BL transition x QB load) from [dict get $f naf]"}]; pin capacitances from [dict get $f pcf]. */
 library ($lib) \{
   delay_model : table_lookup ;
   time_unit : \"1ps\" ;
@@ -270,10 +281,12 @@ proc templates {c cell} {
   }
 "
     }
-    return "  /* QB load (fF) only: the BL slope is the bitcell's, not swept */
-  lu_table_template (bl_qb_${::N}) {
-    variable_1 : total_output_net_capacitance ;
-    index_1 (\"[idx $c cl]\") ;
+    return "  /* BL transition (10-90 %, ps) x QB load (fF): the grid of benches/nsrsa_arc.cir */
+  lu_table_template (tr_cl_${::N}x${::N}) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 (\"[idx $c tr na]\") ;
+    index_2 (\"[idx $c cl na]\") ;
   }
 "
 }
@@ -361,12 +374,7 @@ foreach c $corners {
         for {set j 1} {$j <= $N} {incr j} { lappend dr [dict get $nl d_${i}_${j}_ps]; lappend trr [dict get $nl tr_${i}_${j}_ps] }
         lappend D $dr; lappend T $trr
     }
-    set mid [expr {($N+1)/2}]
-    set Dbl {}; set Tbl {}
-    for {set j 1} {$j <= $N} {incr j} {
-        lappend Dbl [expr {[dict get $nl d_${mid}_${j}_ps] - [dict get $nl bl50_${mid}_${j}_ps]}]
-        lappend Tbl [dict get $nl tr_${mid}_${j}_ps]
-    }
+    set na [dict get $f na]; set naf [dict get $f naf]
     # ---- array16 ----
     set cc [dict get $f cc]; set lk [dict get $f lk]; set ccf [dict get $f ccf]; set lkf [dict get $f lkf]
     set tmpl tr_cl_${N}x$N
@@ -501,15 +509,15 @@ foreach c $corners {
             set k [dict get $capfig nsrsa $p]
             append extra [capattr [dict get $pc $k] "$k of $pcf"]
         }
-        if {$p eq "BL"} {
-            append extra [capattr [dict get $pc c_bl_nsrsa_ff] "c_bl_nsrsa_ff of $pcf (in reset: node A held mid-rail, C1 loads BL)"]
-        }
         if {$p eq "QB"} {
-            append extra [nldm_arc BL negative_unate bl_qb_$N [list $Dbl] [list $Tbl] \
-                "BL 50% falling -> QB 50% rising (the library's 50% thresholds), over the QB load: d_${mid}_<j>_ps -
-       * bl50_${mid}_<j>_ps of $nlf (WL transition [fmt [dict get $nl tr_idx_${mid}_ps]] ps), and
-       * tr_${mid}_<j>_ps, at that bench's bitline slope (60 fF, one 6T cell reading). The amplifier trips
-       * about $blmv mV below VDD; a slower bitline gives a different figure."]
+            append extra "      /* limits: the largest load characterised and the largest QB transition in its table */
+      max_capacitance : [fmt [maxidx $na cl]] ;\n      max_transition : [fmt [tmax $na tr]] ;\n"
+            append extra [nldm_arc BL negative_unate tr_cl_${N}x$N [ctab $na d] [ctab $na tr] \
+                "BL 50% falling -> QB 50% rising (the library's 50% thresholds) and the QB 10-90% rise time, d_<i>_<j>_ps
+       * and tr_<i>_<j>_ps of $naf: BL driven by a full-swing ramp p_rw after the reset release, index_1 = the
+       * BL transition. The amplifier trips about $blmv mV below VDD, so for a bitline much slower than the
+       * table's (a real cell's: ns) the delay from BL 50 % turns negative: the array's WL -> QB tables hold
+       * the read as the column makes it."]
         }
         append t [sig_pin $p $extra]
     }

@@ -188,7 +188,7 @@ foreach miss {nsrsa_power_ss column_leak_ss} {
     t "Liberty writer stops with one line and writes nothing when a result is missing ($miss)" [list apply {{root tmp miss} {
         set res [file join $tmp lib_res_$miss]; set out [file join $tmp lib_out_$miss]
         file delete -force $res $out; file mkdir $res
-        foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt] { file copy $f $res }
+        foreach f [glob -directory [file join $root build results_post] column_read_*.txt column_char_*.txt column_leak_*.txt pin_caps_*.txt nsrsa_power_*.txt nsrsa_arc_*.txt] { file copy $f $res }
         file delete [file join $res $miss.txt]
         lassign [run tclsh [file join $root flow liberty.tcl] -results $res -out $out] rc msg
         expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *$miss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
