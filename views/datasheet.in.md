@@ -78,8 +78,11 @@ Every entry type is held against a second, independent simulation of the extract
   (`tests/lib_check.tcl` holds the table no faster than the 60 fF `column_read_nldm` at every grid point).
   RSTB → QB fall (QB returns low at the next reset: RSTB drives the delay stage D1 that turns M9 on);
   SAE → Q rise (latch strobe, read of a 1); PCB → Q fall (Q returns low when the precharge restores BLB
-  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`), from BL 50 % falling (the
-  library's input threshold) to QB 50 %, at one 6T cell's bitline slope; its BL pin carries C1's load.
+  with SAE low). The NSR-SA cell's own BL → QB rise arc (`benches/nsrsa_arc.cir`) is characterised as any
+  cell's: BL driven by a full-swing ramp of 20/100/300 ps after the reset release, QB loaded 1/5/20 fF, from
+  BL 50 % falling (the library's input threshold) to QB 50 %. The amplifier trips one threshold below VDD,
+  so for a real bitline (ns) the delay from BL 50 % turns negative: the array's WL → QB tables hold the
+  read as the column makes it. Its BL pin carries C1's load (the amplifier in reset).
 - **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
   PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
   the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
