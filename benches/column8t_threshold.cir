@@ -38,15 +38,17 @@
 .param tcA=3.5n
 .param trA={tcA+p_rst}
 .param twA={trA+p_rw}
-.param tcB={twA+p_wl+0.1n}
+.param tcB={twA+p_wl+0.3n}
 .param trB={tcB+p_rst}
 .param twB={trB+p_rw}
-.param tcC={twB+p_wl+0.1n}
+.param tcC={twB+p_wl+0.3n}
 .param trC={tcC+p_rst}
 .param twC={trC+p_rw}
-* the transient ends 30 ps after the access window (the word line is falling): a flip decided later does
-* not count, and a near-metastable QB at the end of the word-line edge stalled ngspice (timestep too small)
-.param tend={twC+p_acc+30p}
+* the word line is held 0.2 ns past p_wl and falls in 50 ps after the access window has closed (p_acc from
+* WL 50 %): at the threshold QB is near-metastable at the window's end, and a word-line edge there stalled
+* ngspice (timestep too small); without that edge's last 25 ps of coupling the read is, if anything,
+* harder. The transient ends 0.15 ns after the window, before the last word line falls.
+.param tend={twC+p_acc+0.15n}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VRST rst 0 PWL(0 {vdd} {trA} {vdd} {trA+50p} 0 {tcB} 0 {tcB+50p} {vdd} {trB} {vdd} {trB+50p} 0
@@ -62,9 +64,9 @@ VD d 0 {vdd}
 VWLR wlr 0 PWL(0 0 1.3n 0 1.35n {vdd} 2.9n {vdd} 2.95n 0)
 VWL0 wl0 0 0
 * the reads: RWL of XR (cycles A, C), of X0 (cycle B)
-VRWLR rwlr 0 PWL(0 0 {twA} 0 {twA+50p} {vdd} {twA+p_wl} {vdd} {twA+p_wl+50p} 0
-+ {twC} 0 {twC+50p} {vdd} {twC+p_wl} {vdd} {twC+p_wl+50p} 0)
-VRWL0 rwl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl} {vdd} {twB+p_wl+50p} 0)
+VRWLR rwlr 0 PWL(0 0 {twA} 0 {twA+50p} {vdd} {twA+p_wl+0.2n} {vdd} {twA+p_wl+0.25n} 0
++ {twC} 0 {twC+50p} {vdd} {twC+p_wl+0.2n} {vdd} {twC+p_wl+0.25n} 0)
+VRWL0 rwl0 0 PWL(0 0 {twB} 0 {twB+50p} {vdd} {twB+p_wl+0.2n} {vdd} {twB+p_wl+0.25n} 0)
 Ird rbl 0 PWL(0 0 1n 0)
 * the lumped RBL load: to ground, to BL and BLB (extracted coupling), and a part cnbl to a neighbour
 * node nb (static unless nbfr > 0: nb then falls by nbfr x VDD over p_wl from RWL, cycles A and C)
@@ -72,7 +74,14 @@ CRBL rbl 0 {cbl*cblx - cnbl - crb_bl - crb_blb}
 CRB1 rbl bl {crb_bl}
 CRB2 rbl blb {crb_blb}
 CNB rbl nb {max(cnbl, 1e-18)}
-VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+50p} {vdd} {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+50p} {vdd})
+* (nbfr = 0: a plain source, no breakpoints: a breakpoint while QB is near-metastable at the window's end
+* stalled ngspice, timestep too small)
+.if (nbfr > 0)
+VNB nb 0 PWL(0 {vdd} {twA} {vdd} {twA+p_wl} {vdd*(1-nbfr)} {twA+p_wl+0.2n} {vdd*(1-nbfr)} {twA+p_wl+0.25n} {vdd}
++ {twC} {vdd} {twC+p_wl} {vdd*(1-nbfr)} {twC+p_wl+0.2n} {vdd*(1-nbfr)} {twC+p_wl+0.25n} {vdd})
+.else
+VNB nb 0 {vdd}
+.endif
 CBL bl 0 {cblw - crb_bl}
 CBLB blb 0 {cblw - crb_blb}
 * leakage of nleak unselected 8T cells storing 0 on the BL side: their read stacks have MR2 on (QB = 1),
@@ -96,19 +105,19 @@ X1  rbl rst rstb qb vdd vss nsrsa
 let tcA = 3.5e-9
 let trA = tcA + p_rst
 let twA = trA + p_rw
-let tcB = twA + p_wl + 0.1e-9
+let tcB = twA + p_wl + 0.3e-9
 let trB = tcB + p_rst
 let twB = trB + p_rw
-let tcC = twB + p_wl + 0.1e-9
+let tcC = twB + p_wl + 0.3e-9
 let trC = tcC + p_rst
 let twC = trC + p_rw
-let tend = twC + p_acc + 30e-12
+let tend = twC + p_acc + 0.15e-9
 * cycles = 1: cycle A only (the MC: the read after a write, the larger threshold at every corner
 * nominally); cycle C's figures are then cycle A's
 let full = 1
 if cycles < 3
   let full = 0
-  let tend = twA + p_acc + 30e-12
+  let tend = twA + p_acc + 0.15e-9
 end
 let vh = vdd0/2
 let tstp = tstep
