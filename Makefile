@@ -424,6 +424,18 @@ latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real stro
 # column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
 
+# the Liberty entries' second simulation (issue 20, tests/xcheck_liberty.tcl): the protocol times and the table grid
+# are read from the Liberty file of the corner; tqw (the read energy's cycle window) and tsae (the strobe time of the
+# SAE -> Q table) are not in it
+XC_ARGS_xcheck_lib_tile = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* tile) -param tqw=5n -param tsae=0.5n
+XC_ARGS_xcheck_lib_col = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* col) -param tsae=0.5n
+XC_ARGS_xcheck_lib_checks = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* checks)
+XC_ARGS_xcheck_lib_nsrsa = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* nsrsa)
+XC_DEPS_xcheck_lib_tile = views/lib/array16_$*.lib
+XC_DEPS_xcheck_lib_col = views/lib/array16_$*.lib
+XC_DEPS_xcheck_lib_checks = views/lib/array16_$*.lib
+XC_DEPS_xcheck_lib_nsrsa = views/lib/array16_$*.lib views/lib/nsrsa_$*.lib
+
 # ---- the second, independent bench family (issue 20): benches/xcheck_*.cir, run by flow/xcheck.tcl (its own
 # runner: corners from spec/table.tcl, nothing shared with flow/bench.tcl) on the extracted cells, tt/ss/ff;
 # tests/xcheck_figures.tcl and tests/xcheck_liberty.tcl hold every spec figure and every Liberty entry type
