@@ -387,7 +387,7 @@ LS_MC_CORNERS := tt ss ff ss_cold
 # variation (<= 5 %, measured in the MC) + 10 % tracking between the chain and the column not covered by
 # the corners (local supply droop and temperature between the strobe and the array)
 LS_TMARG := 0.15
-LS_ARGS = -param nsae_other=7 -param tmarg_f=$(LS_TMARG) -param tsae=0.5n
+LS_ARGS = -param nsae_other=7 -param tmarg_f=$(LS_TMARG) -param tsae=0.5n -param tsp=0.2n
 define ls_rules
 $(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
 	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
@@ -427,8 +427,8 @@ TEST_TARGETS += latch-strobe
 # the Liberty entries' second simulation (issue 20, tests/xcheck_liberty.tcl): the protocol times and the table grid
 # are read from the Liberty file of the corner; tqw (the read energy's cycle window) and tsae (the strobe time of the
 # SAE -> Q table) are not in it
-XC_ARGS_xcheck_lib_tile = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* tile) -param tqw=5n -param tsae=0.5n
-XC_ARGS_xcheck_lib_col = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* col) -param tsae=0.5n
+XC_ARGS_xcheck_lib_tile = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* tile) -param tqw=5n -param tsae=0.5n -param tsp=0.2n
+XC_ARGS_xcheck_lib_col = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* col) -param tsae=0.5n -param tsp=0.2n
 XC_ARGS_xcheck_lib_checks = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* checks)
 XC_ARGS_xcheck_lib_nsrsa = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* nsrsa)
 XC_DEPS_xcheck_lib_tile = views/lib/array16_$*.lib

@@ -10,7 +10,8 @@
 *  write cell and 126 more extracted bitcells (m=126, word line at VSS, storing 1 on the BL side), the extracted
 *  precharge, write driver (D at VSS: it writes 0, BL to 0 V), NSR-SA on BL and latch SA (SAE low). A's read cell stores
 *  0 (QB must rise), B's stores 1 (QB must stay low).
-* Every cycle (36 of them, T<c> its start) first writes 0 into the write cells with the precharge off (WE
+* From the operating point released (RST low, RSTB high, precharge on), every cycle (36 of them, T<c> its start)
+*  first writes 0 into the write cells with the precharge off (WE
 *  T+0.2-2.6 ns, wlw T+0.4-2.4 ns: both bitlines to 0 V, the hardest restore), then at C<c> = T<c> + 3 ns the precharge
 *  starts with the reset (RST rises, RSTB falls), the release at R<c> (RST falls, RSTB rises), WL rises at W<c> for p_wl,
 *  PCB rises p_pw before it, the next cycle 3.5 ns after WL falls; one figure varies per cycle, the others at the library's:
@@ -192,8 +193,8 @@ VPCB pcb 0 PWL(0 0
 + {X2} {vdd} {X2+rn} 0
 + {Y2} 0 {Y2+rn} {vdd}
 + {A3} {vdd} {A3+rn} 0)
-VRST rst 0 PWL(0 {vdd}
-+ {C0+0} {vdd} {C0+0+rn} {vdd}
+VRST rst 0 PWL(0 0
++ {C0+0} 0 {C0+0+rn} {vdd}
 + {R0} {vdd} {R0+rn} 0
 + {C1+0} 0 {C1+0+rn} {vdd}
 + {R1} {vdd} {R1+rn} 0
@@ -274,8 +275,8 @@ VRST rst 0 PWL(0 {vdd}
 + {A2} 0 {A2+rn} {vdd}
 + {A2+p_rst} {vdd} {A2+p_rst+rn} 0
 + {A3} 0 {A3+rn} {vdd})
-VRSTB rstb 0 PWL(0 0
-+ {C0+0} 0 {C0+0+rn} 0
+VRSTB rstb 0 PWL(0 {vdd}
++ {C0+0} {vdd} {C0+0+rn} 0
 + {R0} 0 {R0+rn} {vdd}
 + {C1+0} {vdd} {C1+0+rn} 0
 + {R1} 0 {R1+rn} {vdd}

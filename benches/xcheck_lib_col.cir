@@ -7,7 +7,7 @@
 * Parameters (tests/xcheck_liberty.tcl -params LIB, read from the Liberty file): p_rst (RST min_pulse_width_high),
 *  p_rw (RSTB setup_rising to WL<i>), p_pw (PCB setup_rising to WL<i>), p_wl (WL<i> min_pulse_width_high), tr_c/cl_c
 *  (index 2 of the WL->QB template), tr_k/cl_k (index 1); the Makefile adds tsae (SAE rises tsae after the WL start:
-*  the strobe time the library's SAE->Q table was made at; the Liberty file does not state it).
+*  the strobe time the library's SAE->Q table was made at; the Liberty file does not state it) and tsp.
 * Two columns share WL, PCB, RST, RSTB, SAE, each: the read cell (extracted bitcell), 127 more extracted bitcells
 *  (build/bitcell/bitcell_pex.spice, one instance m=127, word line at VSS, storing 1 on the BL side: the slow side for
 *  a read of 0), the extracted precharge, write driver (idle: D, WE low), NSR-SA on BL (load cl on QB) and latch SA
@@ -20,7 +20,9 @@
 *          p_wl; no strobe (as the library's WL -> QB tables: the strobe changes the QB delay, printed apart)
 *  cycle 1 at T1 = p_rst + p_rw + 3.5 ns: PCB falls, RST rises, RSTB falls (the point's edges: RSTB -> QB of A);
 *          the same read, now with SAE rising tsae after the WL start, falling 0.1 ns after WL falls
-*  cycle 2 at T2 = T1 + p_rst + p_rw + 3.5 ns: PCB falls (PCB -> Q of B), RST rises, RSTB falls; end 3 ns later
+*  cycle 2 at T2, tsp after SAE fell (the library's PCB -> Q comment: "SAE fell 0.2 ns before"; tsp from the
+*          Makefile): PCB falls (the point's edge: PCB -> Q of B), RST rises, RSTB falls; the same read with the strobe,
+*          the next precharge start T3 3.5 ns after the WL start (SAE falling alone must leave Q high); end 1 ns later
 * Figures (XC name value; ps; p = c or k):
 *  wl_tin_<p>, d_wlqb_<p>, tr_wlqb_<p>     WL 10-90 % at the pin; WL 50 % -> QB(A) 50 % rise; QB 10-90 %
 *  rstb_tin_<p>, d_rqb_<p>, tf_rqb_<p>     RSTB 90-10 %; RSTB 50 % fall -> QB(A) 50 % fall; QB 90-10 %
@@ -32,7 +34,7 @@
 *  sense facts, 1 if held (the output edge each input edge produces; the other edge moves nothing):
 *  wlrise_qbrise_<p> / wlfall_qbhold_<p>    WL rising raised QB(A); WL falling left it high until the reset
 *  rstbfall_qbfall_<p> / rstbrise_qbhold_<p> RSTB falling lowered QB(A); RSTB rising (release) left it low to the WL rise
-*  saerise_qrise_<p> / saefall_qhold_<p>    SAE rising raised Q(B); SAE falling left it high until the precharge start
+*  saerise_qrise_<p> / saefall_qhold_<p>    SAE rising raised Q(B); SAE falling (cycle 2) left it high to the precharge start
 *  pcbfall_qfall_<p> / pcbrise_qhold_<p>    PCB falling lowered Q(B); PCB rising (cycle 1) left it low until SAE rose
 *  q_nostrobe_<p>   1 if Q(B) passed VDD/2 in cycle 0 with SAE low (the latch follows BLB while SAE is low): information
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
@@ -40,9 +42,9 @@
 .param trin={tr_c} cl={cl_c}
 .param kw={trin > 50p ? 3.8 : 1.6} kb={trin > 50p ? 4.1 : 1.0} ks={trin > 50p ? 3.7 : 1.0} kp={trin > 50p ? 4.4 : 1.0}
 .param rw={trin*kw} rb={trin*kb} rs={trin*ks} rp={trin*kp} rn=50p
-.param T1={p_rst+p_rw+3.5n} T2={2*T1}
-.param tend={T2+3n}
-.csparam T1={T1} T2={T2} tend={tend}
+.param T1={p_rst+p_rw+3.5n} T2={T1+p_rst+p_rw+p_wl+0.1n+tsp} T3={T2+p_rst+p_rw+3.5n}
+.param tend={T3+1n}
+.csparam T1={T1} T2={T2} T3={T3} tend={tend}
 VT vt 0 {vdd}
 VX vx 0 {vdd}
 VDR vdrv 0 {vdd}
@@ -72,19 +74,23 @@ CQB qb 0 {cl}
 * drivers (inputs are the complement of the pin)
 XDW wli wl vdrv 0 xcinv wn=1u
 VWI wli 0 PWL(0 {vdd} {p_rst+p_rw} {vdd} {p_rst+p_rw+rw} 0 {p_rst+p_rw+p_wl} 0 {p_rst+p_rw+p_wl+rn} {vdd}
-+ {T1+p_rst+p_rw} {vdd} {T1+p_rst+p_rw+rw} 0 {T1+p_rst+p_rw+p_wl} 0 {T1+p_rst+p_rw+p_wl+rn} {vdd})
++ {T1+p_rst+p_rw} {vdd} {T1+p_rst+p_rw+rw} 0 {T1+p_rst+p_rw+p_wl} 0 {T1+p_rst+p_rw+p_wl+rn} {vdd}
++ {T2+p_rst+p_rw} {vdd} {T2+p_rst+p_rw+rn} 0 {T2+p_rst+p_rw+p_wl} 0 {T2+p_rst+p_rw+p_wl+rn} {vdd})
 XDB rstbi rstb vdrv 0 xcinv wn=3u
 VBI rstbi 0 PWL(0 {vdd} {p_rst} {vdd} {p_rst+rn} 0 {T1} 0 {T1+rb} {vdd} {T1+p_rst} {vdd} {T1+p_rst+rn} 0
-+ {T2} 0 {T2+rb} {vdd})
++ {T2} 0 {T2+rn} {vdd} {T2+p_rst} {vdd} {T2+p_rst+rn} 0 {T3} 0 {T3+rn} {vdd})
 XDR rsti rst vdrv 0 xcinv wn=1u
 VRI rsti 0 PWL(0 0 {p_rst} 0 {p_rst+rn} {vdd} {T1} {vdd} {T1+rn} 0 {T1+p_rst} 0 {T1+p_rst+rn} {vdd}
-+ {T2} {vdd} {T2+rn} 0)
++ {T2} {vdd} {T2+rn} 0 {T2+p_rst} 0 {T2+p_rst+rn} {vdd} {T3} {vdd} {T3+rn} 0)
 XDP pcbi pcb vdrv 0 xcinv wn=2u
 VPI pcbi 0 PWL(0 {vdd} {p_rst+p_rw-p_pw} {vdd} {p_rst+p_rw-p_pw+rn} 0 {T1} 0 {T1+rp} {vdd}
-+ {T1+p_rst+p_rw-p_pw} {vdd} {T1+p_rst+p_rw-p_pw+rn} 0 {T2} 0 {T2+rp} {vdd})
++ {T1+p_rst+p_rw-p_pw} {vdd} {T1+p_rst+p_rw-p_pw+rn} 0 {T2} 0 {T2+rp} {vdd}
++ {T2+p_rst+p_rw-p_pw} {vdd} {T2+p_rst+p_rw-p_pw+rn} 0 {T3} 0 {T3+rn} {vdd})
 XDS saei sae vdrv 0 xcinv wn=3u
 VSI saei 0 PWL(0 {vdd} {T1+p_rst+p_rw+tsae} {vdd} {T1+p_rst+p_rw+tsae+rs} 0
-+ {T1+p_rst+p_rw+p_wl+0.1n} 0 {T1+p_rst+p_rw+p_wl+0.1n+rn} {vdd})
++ {T1+p_rst+p_rw+p_wl+0.1n} 0 {T1+p_rst+p_rw+p_wl+0.1n+rn} {vdd}
++ {T2+p_rst+p_rw+tsae} {vdd} {T2+p_rst+p_rw+tsae+rn} 0
++ {T2+p_rst+p_rw+p_wl+0.1n} 0 {T2+p_rst+p_rw+p_wl+0.1n+rn} {vdd})
 .options klu method=gear reltol=1e-4
 .control
 save v(wl) v(rstb) v(pcb) v(sae) v(qba) v(qbb) v(qa) v(qb) v(xca.q.n0) v(xcb.q.n0)
@@ -123,11 +129,16 @@ while pass lt 2
     let x = 1e12*(q90 - q10)
     echo "XC tr_wlqb_{$ps} $&x"
     echo "XC wlrise_qbrise_{$ps} 1"
+    let q90w = q90
   else
+    let q90w = 0
     let ok = 0
     echo "XC wlrise_qbrise_{$ps} 0"
   end
   let tl = tw0 + p_wl + 0.3e-9
+  if q90w gt tl
+    let tl = q90w + 0.1e-9
+  end
   let tb = T1 - 20e-12
   meas tran qmn min v(qba) from=$&tl to=$&tb
   let x = qmn gt v90
@@ -169,11 +180,11 @@ while pass lt 2
   else
     let ok = 0
   end
-  meas tran qmx max v(qbb) from=0 to=$&tend
+  meas tran qmx max v(qbb) from=0 to=$&T3
   if qmx gt vh
     let ok = 0
   end
-  meas tran qmx max v(qa) from=$&tw1 to=$&tend
+  meas tran qmx max v(qa) from=$&tw1 to=$&T3
   if qmx gt vh
     let ok = 0
   end
@@ -200,8 +211,8 @@ while pass lt 2
     let ok = 0
     echo "XC saerise_qrise_{$ps} 0"
   end
-  let tsf = tw1 + p_wl + 0.5e-9
-  let tb = T2 - 20e-12
+  let tsf = T2 + p_rst + p_rw + p_wl + 0.5e-9
+  let tb = T3 - 20e-12
   meas tran qmn min v(qb) from=$&tsf to=$&tb
   let x = qmn gt v90
   echo "XC saefall_qhold_{$ps} $&x"
@@ -216,7 +227,7 @@ while pass lt 2
   meas tran p10 when v(pcb)=$&v10 fall=1 td=$&ta
   let x = 1e12*(p10 - p90)
   echo "XC pcb_tin_{$ps} $&x"
-  let te = tend - 20e-12
+  let te = T2 + p_rst
   meas tran qmx find v(qb) at=$&te
   if qmx lt v10
     meas tran f50 when v(qb)=$&vh fall=1 td=$&ta

@@ -8,7 +8,8 @@
 *  (RSTB setup_rising to WL<i>), p_pw (PCB setup_rising to WL<i>), p_wl (WL<i> min_pulse_width_high), tr_c/cl_c (index 2
 *  of the WL->QB template: the centre point), tr_k/cl_k (index 1); the Makefile adds tqw (the read cycle's window from
 *  the WL start to the next precharge start over which the library's read energy is defined, 5 ns: the library does not
-*  state it) and tsae (SAE rises tsae after the WL start: the strobe time of the library's SAE->Q table, not stated in it).
+*  state it), tsae (SAE rises tsae after the WL start: the strobe time of the library's SAE->Q table, not stated in it)
+*  and tsp (the precharge starts tsp after SAE falls: the library's PCB -> Q comment says "SAE fell 0.2 ns before").
 * Column: the tile's 16 cells per bitline plus the other 112 cells of a 128-cell bitline as EXTRACTED bitcells
 *  (build/bitcell/bitcell_pex.spice, one instance m=112 per column on BL<j>/BLB<j>, word line at VSS, storing 1 on the
 *  BL side: their off access devices feed BL as it falls, the slow side for a read of 0), no lumped bitline figure. The
@@ -28,7 +29,8 @@
 *  c2  write 1 into row 0 inside a reset: PCB rises 1.5 ns after t2, WE 1.7-4.2 ns, WL0 2.0-4.0 ns, D (all 16) rises at
 *      0.5 ns; the precharge restarts at t3 = t2 + 4.5 ns, the reset is held p_rst from t3.
 *  c3  read row 0 (now 1: every QB<j> must stay low) at the centre point with SAE rising tsae after the WL start
-*      (SAE -> Q<k> rise), falling 0.1 ns after WL falls; Q<k> falls at the precharge start t4 (PCB -> Q<k> fall).
+*      (SAE -> Q<k> rise), falling 0.1 ns after WL falls; Q<k> falls at the precharge start t4, tsp after SAE fell
+*      (PCB -> Q<k> fall).
 * Figures (XC name value; times ps, energy fJ, power uW; r = row, j = column QB<j>, k = latch Q<k>, p = c):
 *  wl_tin_<r>            WL<r> 10-90 % rise at the pin        wlqb_d_<r>_<j>, wlqb_tr_<r>_<j>   WL 50 % -> QB 50 % rise, QB 10-90 %
 *  rq_tin_<r>            RSTB 90-10 % fall after read r       rq_d_<r>_<j>, rq_tf_<r>_<j>      RSTB 50 % -> QB 50 % fall, QB 90-10 %
@@ -38,7 +40,6 @@
 *  wlfall_hold_<r>       1 if every QB<j> stayed above 90 % from WL falling to the next reset (WL falling moves nothing)
 *  rstbrise_hold_<r>     1 if every QB<j> stayed below 10 % from the release to the WL rise (RSTB rising moves nothing)
 *  noflip_<p>            1 if no QB<j> passed VDD/2 in the read of 1s (c3)
-*  saefall_hold_<p>      1 if every Q<k> stayed above 90 % from SAE falling to the precharge start
 *  pcbrise_hold          1 if every Q<k> stayed below 10 % from PCB rising (c3, precharge off) to SAE rising
 *  write_ok              1 if all 16 cells of row 0 hold 1 after the write
 *  read_ok_e             1 if every QB<j> passed VDD/2 within p_wl of WL 50 % in the energy read c1
@@ -50,7 +51,7 @@
 * xcheck cells: array16 bitcell
 * xcheck budget: points=12000
 * cycle tail after the WL start (tq), driver input ramps per pin class (w WL, b RSTB, s SAE, p PCB) and point
-.param tq=3.5n rn=50p
+.param tq=3.5n rn=50p tqs={p_wl+0.1n+tsp}
 .param kcw=3.6 kkw=0.8 kcb=4.0 kkb=0.65 kcs=3.4 kks=0.8 kcp=4.0 kkp=1.0
 .param rcw={tr_c*kcw} rkw={tr_k*kkw} rcb={tr_c*kcb} rkb={tr_k*kkb} rcs={tr_c*kcs} rks={tr_k*kks} rcp={tr_c*kcp} rkp={tr_k*kkp}
 * cycle starts t<c> (precharge start)
@@ -58,7 +59,7 @@
 .param t1={t0+p_rst+p_rw+tq}
 .param t2={t1+p_rst+p_rw+tqw}
 .param t3={t2+4.5n}
-.param t4={t3+p_rst+p_rw+tq}
+.param t4={t3+p_rst+p_rw+tqs}
 .param tend={t4+2.5n}
 .csparam t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} tend={tend}
 VT vt 0 {vdd}
@@ -322,7 +323,11 @@ while cy lt 1
       echo "XC rq_d_{$rs}_{$js} $&x"
       let x = 1e12*(f10 - f90)
       echo "XC rq_tf_{$rs}_{$js} $&x"
-      meas tran qmn min v(qb{$js}) from=$&tl to=$&tlate
+      let th = tl
+      if q90 gt th
+        let th = q90 + 0.1e-9
+      end
+      meas tran qmn min v(qb{$js}) from=$&th to=$&tlate
       if qmn lt v90
         let hf = 0
       end
@@ -393,10 +398,6 @@ while c lt 4
       echo "XC sq_d_{$ps}_{$ks} $&x"
       let x = 1e12*(q90 - q10)
       echo "XC sq_tr_{$ps}_{$ks} $&x"
-      meas tran qmn min v(q{$ks}) from=$&tsh to=$&tlate
-      if qmn lt v90
-        let sh = 0
-      end
       meas tran f50 when v(q{$ks})=$&vh fall=1 td=$&tr0
       meas tran f90 when v(q{$ks})=$&v90 fall=1 td=$&tr0
       meas tran f10 when v(q{$ks})=$&v10 fall=1 td=$&tr0
@@ -409,7 +410,6 @@ while c lt 4
     end
     let k = k + 1
   end
-  echo "XC saefall_hold_{$ps} $&sh"
   let c = c + 1
 end
 * PCB rising (precharge off in c18) leaves Q<k> low

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# xcheck_liberty.tcl ?LIBDIR? ?XCDIR? -- every Liberty entry type of views/lib (array16_<c>.lib, nsrsa_<c>.lib,
+# xcheck_liberty.tcl ?LIBDIR? ?XCDIR? ?-rows FILE? -- every Liberty entry type of views/lib (array16_<c>.lib, nsrsa_<c>.lib,
 # c = tt ss ff) held against the second, independent simulation (issue 20: benches/xcheck_lib_*.cir, run by
 # flow/xcheck.tcl into build/xcheck). Prints the pair table (xcp::print) and exits 1 on any FAIL.
 #   tclsh tests/xcheck_liberty.tcl -params LIBDIR CORNER DECK   prints the -param arguments of a deck, read from the
@@ -226,8 +226,14 @@ if {[lindex $argv 0] eq "-params"} {
 }
 
 # ---- the pair table -----------------------------------------------------------------------------------------------
-set libdir [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root views lib]}]]
-set xcdir  [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build xcheck]}]]
+# -rows FILE: also write every row as a Tcl list {entry corner kind project second unit ratio status note}
+set rowsfile ""
+set pos {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    if {[lindex $argv $i] eq "-rows"} { incr i; set rowsfile [lindex $argv $i] } else { lappend pos [lindex $argv $i] }
+}
+set libdir [file normalize [expr {[llength $pos] > 0 ? [lindex $pos 0] : [file join $root views lib]}]]
+set xcdir  [file normalize [expr {[llength $pos] > 1 ? [lindex $pos 1] : [file join $root build xcheck]}]]
 proc res {deck c} { xcp::res [file join $::xcdir xcheck_lib_${deck}_$c.txt] }
 # the params= of a result header (values in s, F)
 proc res_params {deck c} {
@@ -292,11 +298,19 @@ proc sense_fact {entry c lib cell pins rel derived ok_sim note} {
         if {$e ne $derived} { lappend bad "$rel->$p: [g_attr $tg timing_type]/[g_attr $tg timing_sense] = in [lindex $e 0] out [lindex $e 1]" }
     }
     set tg [lindex [lib_timings $lib $cell [lindex $pins 0] $rel] 0]
-    set libtxt [expr {$tg eq "" ? "none" : "[g_attr $tg timing_type]/[expr {[g_attr $tg timing_sense] eq "" ? "-" : [g_attr $tg timing_sense]}]"}]
+    set libtxt none
+    if {$tg ne ""} {
+        set se [g_attr $tg timing_sense]
+        set libtxt "[g_attr $tg timing_type]/[expr {$se eq "" ? "-" : $se}]"
+    }
     set ok [expr {$ok_sim && ![llength $bad]}]
     set n [expr {$ok_sim ? "" : "the simulation did not show it: "}]
-    xcp::fact $entry $c sense/type $libtxt "in [lindex $derived 0] -> out [lindex $derived 1]" $ok \
-        [string trim "$n[expr {[llength $bad] ? "[llength $bad] of [llength $pins] differ, first [lindex $bad 0]" : "all [llength $pins] arcs"] $note"]
+    if {[llength $bad]} {
+        set what "[llength $bad] of [llength $pins] differ, first [lindex $bad 0]"
+    } else {
+        set what "all [llength $pins] arcs"
+    }
+    xcp::fact $entry $c sense/type $libtxt "in [lindex $derived 0] -> out [lindex $derived 1]" $ok [string trim "$n$what; $note"]
 }
 set QB {}; for {set j 0} {$j < 16} {incr j} { lappend QB QB$j }
 set QQ {}; for {set k 0} {$k < 8} {incr k} { lappend QQ Q$k }
@@ -541,5 +555,6 @@ foreach {k e kind dir} {
     order_if lib_$k "library $e" $kind $dir
     order_if sim_$k "second simulation $e" $kind $dir
 }
-set nf [xcp::print "Liberty entries (views/lib) against the second simulation (benches/xcheck_lib_*.cir)"]
+set nf [xcp::print "Liberty entries ([obra::relpath $libdir]) against the second simulation (benches/xcheck_lib_*.cir)"]
+if {$rowsfile ne ""} { set h [open $rowsfile w]; foreach r $xcp::rows { puts $h [list {*}$r] }; close $h }
 exit [expr {$nf ? 1 : 0}]
