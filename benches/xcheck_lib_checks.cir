@@ -10,24 +10,24 @@
 *  write cell and 126 more extracted bitcells (m=126, word line at VSS, storing 1 on the BL side), the extracted
 *  precharge, write driver (D at VSS: it writes 0, BL to 0 V), NSR-SA on BL and latch SA (SAE low). A's read cell stores
 *  0 (QB must rise), B's stores 1 (QB must stay low).
-* From the operating point released (RST low, RSTB high, precharge on), every cycle (36 of them, T<c> its start)
+* From the operating point released (RST low, RSTB high, precharge on), every cycle (42 of them, T<c> its start)
 *  first writes 0 into the write cells with the precharge off (WE
 *  T+0.2-2.6 ns, wlw T+0.4-2.4 ns: both bitlines to 0 V, the hardest restore), then at C<c> = T<c> + 3 ns the precharge
 *  starts with the reset (RST rises, RSTB falls), the release at R<c> (RST falls, RSTB rises), WL rises at W<c> for p_wl,
 *  PCB rises p_pw before it, the next cycle 3.5 ns after WL falls; one figure varies per cycle, the others at the library's:
-*   rstb_setup  R -> W = f x p_rw          f = 1.05 (inside), 0.95 (outside), 0.5, 0.2, -0.2, -1 (RSTB after WL), 2 (earlier)
-*   pcb_setup   PCB rise -> W = f x p_pw   f = 1.05, 0.95, 0, -2, -5, -10 (PCB after WL), 10 (earlier)
-*   rstb_hold   C -> R = f x p_rst          f = 1.05, 0.95, 0.5, 0.2, 0.05, 1.5 (later)
-*   rst_width   RST rises (1 - f) p_rst after C (high f x p_rst)          f = 1.05, 0.95, 0.5, 0.2, 0.05, 0.01
-*   rstb_width  RSTB falls (1 - f) p_rst after C (low f x p_rst)          f = 1.05, 0.95, 0.5, 0.2, 0.05
-*   wl_width    WL high f x p_wl                                          f = 1.05, 0.95, 0.5, 0.2, 0.1
+*   rstb_setup  R -> W = f x p_rw          f = 1.05 (inside), 0.95 (outside), 0.5, 0.2, -0.2, -1, -1.6 (RSTB after WL), 2 (earlier)
+*   pcb_setup   PCB rise -> W = f x p_pw   f = 1.05, 0.95, 0, -2, -5, -10, -25 (PCB after WL), 10 (earlier)
+*   rstb_hold   C -> R = f x p_rst          f = 1.05, 0.95, 0.5, 0.2, 0.05, 0.01, 1.5 (later)
+*   rst_width   RST rises (1 - f) p_rst after C (high f x p_rst)          f = 1.05, 0.95, 0.5, 0.2, 0.05, 0.01, 0 (never)
+*   rstb_width  RSTB falls (1 - f) p_rst after C (low f x p_rst)          f = 1.05, 0.95, 0.5, 0.2, 0.05, 0.01
+*   wl_width    WL high f x p_wl                                          f = 1.05, 0.95, 0.5, 0.2, 0.1, 0.05
 * A read is right when QB(A) was below 10 % at the WL rise and passed VDD/2 within p_wl of WL 50 %, QB(B) stayed below
 *  VDD/2 from the release (or the WL rise, if earlier) to the next cycle, and both read cells kept their data.
 * Then three attribution cycles: a normal read (QB(A) high), and 3 ns later (X<a>) ONE input moves alone for 3 ns:
 *  rstb_alone (RSTB falls, RST low, PCB high), rst_alone (RST rises, RSTB high), pcb_alone (PCB falls, released).
 * Figures (XC name value): chk_<check>_<i>_ok (1 right, 0 wrong) for value i of the list above (0 = just inside,
 *  1 = just outside), with the times measured at 50 % (ps): chk_<check>_<i>_rw (RSTB rise -> WL rise), _pw (PCB rise ->
-*  WL rise), _hold (RST rise -> RSTB rise), _rsth (RST high), _rstbl (RSTB low), _wlh (WL high);
+*  WL rise), _hold (RST rise -> RSTB rise), _rsth (RST high; 0 if it never rose), _rstbl (RSTB low), _wlh (WL high);
 *  attr_<input>_read (1 if QB(A) was high before the input moved), attr_<input>_qbfall (1 if QB(A) fell below 10 %
 *  within the 3 ns the input alone moved).
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
@@ -60,23 +60,23 @@ XLB blb blbb 0 qb vt 0 latchsa
 .param C3={T3+3n} R3={C3+p_rst} W3={R3+(0.2*p_rw)} T4={W3+max(p_wl,0)+3.5n}
 .param C4={T4+3n} R4={C4+p_rst} W4={R4+(-0.2*p_rw)} T5={W4+max(p_wl,0)+3.5n}
 .param C5={T5+3n} R5={C5+p_rst} W5={R5+(-1*p_rw)} T6={W5+max(p_wl,0)+3.5n}
-.param C6={T6+3n} R6={C6+p_rst} W6={R6+(2*p_rw)} T7={W6+max(p_wl,0)+3.5n}
-.param C7={T7+3n} R7={C7+p_rst} W7={R7+p_rw} T8={W7+max(p_wl,0)+3.5n}
+.param C6={T6+3n} R6={C6+p_rst} W6={R6+(-1.6*p_rw)} T7={W6+max(p_wl,0)+3.5n}
+.param C7={T7+3n} R7={C7+p_rst} W7={R7+(2*p_rw)} T8={W7+max(p_wl,0)+3.5n}
 .param C8={T8+3n} R8={C8+p_rst} W8={R8+p_rw} T9={W8+max(p_wl,0)+3.5n}
 .param C9={T9+3n} R9={C9+p_rst} W9={R9+p_rw} T10={W9+max(p_wl,0)+3.5n}
 .param C10={T10+3n} R10={C10+p_rst} W10={R10+p_rw} T11={W10+max(p_wl,0)+3.5n}
 .param C11={T11+3n} R11={C11+p_rst} W11={R11+p_rw} T12={W11+max(p_wl,0)+3.5n}
 .param C12={T12+3n} R12={C12+p_rst} W12={R12+p_rw} T13={W12+max(p_wl,0)+3.5n}
 .param C13={T13+3n} R13={C13+p_rst} W13={R13+p_rw} T14={W13+max(p_wl,0)+3.5n}
-.param C14={T14+3n} R14={C14+(1.05*p_rst)} W14={R14+p_rw} T15={W14+max(p_wl,0)+3.5n}
-.param C15={T15+3n} R15={C15+(0.95*p_rst)} W15={R15+p_rw} T16={W15+max(p_wl,0)+3.5n}
-.param C16={T16+3n} R16={C16+(0.5*p_rst)} W16={R16+p_rw} T17={W16+max(p_wl,0)+3.5n}
-.param C17={T17+3n} R17={C17+(0.2*p_rst)} W17={R17+p_rw} T18={W17+max(p_wl,0)+3.5n}
-.param C18={T18+3n} R18={C18+(0.05*p_rst)} W18={R18+p_rw} T19={W18+max(p_wl,0)+3.5n}
-.param C19={T19+3n} R19={C19+(1.5*p_rst)} W19={R19+p_rw} T20={W19+max(p_wl,0)+3.5n}
-.param C20={T20+3n} R20={C20+p_rst} W20={R20+p_rw} T21={W20+max(p_wl,0)+3.5n}
-.param C21={T21+3n} R21={C21+p_rst} W21={R21+p_rw} T22={W21+max(p_wl,0)+3.5n}
-.param C22={T22+3n} R22={C22+p_rst} W22={R22+p_rw} T23={W22+max(p_wl,0)+3.5n}
+.param C14={T14+3n} R14={C14+p_rst} W14={R14+p_rw} T15={W14+max(p_wl,0)+3.5n}
+.param C15={T15+3n} R15={C15+p_rst} W15={R15+p_rw} T16={W15+max(p_wl,0)+3.5n}
+.param C16={T16+3n} R16={C16+(1.05*p_rst)} W16={R16+p_rw} T17={W16+max(p_wl,0)+3.5n}
+.param C17={T17+3n} R17={C17+(0.95*p_rst)} W17={R17+p_rw} T18={W17+max(p_wl,0)+3.5n}
+.param C18={T18+3n} R18={C18+(0.5*p_rst)} W18={R18+p_rw} T19={W18+max(p_wl,0)+3.5n}
+.param C19={T19+3n} R19={C19+(0.2*p_rst)} W19={R19+p_rw} T20={W19+max(p_wl,0)+3.5n}
+.param C20={T20+3n} R20={C20+(0.05*p_rst)} W20={R20+p_rw} T21={W20+max(p_wl,0)+3.5n}
+.param C21={T21+3n} R21={C21+(0.01*p_rst)} W21={R21+p_rw} T22={W21+max(p_wl,0)+3.5n}
+.param C22={T22+3n} R22={C22+(1.5*p_rst)} W22={R22+p_rw} T23={W22+max(p_wl,0)+3.5n}
 .param C23={T23+3n} R23={C23+p_rst} W23={R23+p_rw} T24={W23+max(p_wl,0)+3.5n}
 .param C24={T24+3n} R24={C24+p_rst} W24={R24+p_rw} T25={W24+max(p_wl,0)+3.5n}
 .param C25={T25+3n} R25={C25+p_rst} W25={R25+p_rw} T26={W25+max(p_wl,0)+3.5n}
@@ -85,13 +85,19 @@ XLB blb blbb 0 qb vt 0 latchsa
 .param C28={T28+3n} R28={C28+p_rst} W28={R28+p_rw} T29={W28+max(p_wl,0)+3.5n}
 .param C29={T29+3n} R29={C29+p_rst} W29={R29+p_rw} T30={W29+max(p_wl,0)+3.5n}
 .param C30={T30+3n} R30={C30+p_rst} W30={R30+p_rw} T31={W30+max(p_wl,0)+3.5n}
-.param C31={T31+3n} R31={C31+p_rst} W31={R31+p_rw} T32={W31+max((1.05*p_wl),0)+3.5n}
-.param C32={T32+3n} R32={C32+p_rst} W32={R32+p_rw} T33={W32+max((0.95*p_wl),0)+3.5n}
-.param C33={T33+3n} R33={C33+p_rst} W33={R33+p_rw} T34={W33+max((0.5*p_wl),0)+3.5n}
-.param C34={T34+3n} R34={C34+p_rst} W34={R34+p_rw} T35={W34+max((0.2*p_wl),0)+3.5n}
-.param C35={T35+3n} R35={C35+p_rst} W35={R35+p_rw} T36={W35+max((0.1*p_wl),0)+3.5n}
+.param C31={T31+3n} R31={C31+p_rst} W31={R31+p_rw} T32={W31+max(p_wl,0)+3.5n}
+.param C32={T32+3n} R32={C32+p_rst} W32={R32+p_rw} T33={W32+max(p_wl,0)+3.5n}
+.param C33={T33+3n} R33={C33+p_rst} W33={R33+p_rw} T34={W33+max(p_wl,0)+3.5n}
+.param C34={T34+3n} R34={C34+p_rst} W34={R34+p_rw} T35={W34+max(p_wl,0)+3.5n}
+.param C35={T35+3n} R35={C35+p_rst} W35={R35+p_rw} T36={W35+max(p_wl,0)+3.5n}
+.param C36={T36+3n} R36={C36+p_rst} W36={R36+p_rw} T37={W36+max((1.05*p_wl),0)+3.5n}
+.param C37={T37+3n} R37={C37+p_rst} W37={R37+p_rw} T38={W37+max((0.95*p_wl),0)+3.5n}
+.param C38={T38+3n} R38={C38+p_rst} W38={R38+p_rw} T39={W38+max((0.5*p_wl),0)+3.5n}
+.param C39={T39+3n} R39={C39+p_rst} W39={R39+p_rw} T40={W39+max((0.2*p_wl),0)+3.5n}
+.param C40={T40+3n} R40={C40+p_rst} W40={R40+p_rw} T41={W40+max((0.1*p_wl),0)+3.5n}
+.param C41={T41+3n} R41={C41+p_rst} W41={R41+p_rw} T42={W41+max((0.05*p_wl),0)+3.5n}
 * attribution cycles: a normal read from A<a>, then at X<a> one input alone moves; at Y<a> the normal reset resumes
-.param A0={T36}
+.param A0={T42}
 .param X0={A0+p_rst+p_rw+3.5n} Y0={X0+3n} A1={Y0+1n}
 .param X1={A1+p_rst+p_rw+3.5n} Y1={X1+3n} A2={Y1+1n}
 .param X2={A2+p_rst+p_rw+3.5n} Y2={X2+3n} A3={Y2+1n}
@@ -99,16 +105,18 @@ XLB blb blbb 0 qb vt 0 latchsa
 .csparam T0={T0} T1={T1} T2={T2} T3={T3} T4={T4} T5={T5} T6={T6} T7={T7} T8={T8} T9={T9} T10={T10} T11={T11}
 .csparam T12={T12} T13={T13} T14={T14} T15={T15} T16={T16} T17={T17} T18={T18} T19={T19} T20={T20} T21={T21} T22={T22} T23={T23}
 .csparam T24={T24} T25={T25} T26={T26} T27={T27} T28={T28} T29={T29} T30={T30} T31={T31} T32={T32} T33={T33} T34={T34} T35={T35}
-.csparam T36={T36} C0={C0} C1={C1} C2={C2} C3={C3} C4={C4} C5={C5} C6={C6} C7={C7} C8={C8} C9={C9} C10={C10}
-.csparam C11={C11} C12={C12} C13={C13} C14={C14} C15={C15} C16={C16} C17={C17} C18={C18} C19={C19} C20={C20} C21={C21} C22={C22}
-.csparam C23={C23} C24={C24} C25={C25} C26={C26} C27={C27} C28={C28} C29={C29} C30={C30} C31={C31} C32={C32} C33={C33} C34={C34}
-.csparam C35={C35} R0={R0} R1={R1} R2={R2} R3={R3} R4={R4} R5={R5} R6={R6} R7={R7} R8={R8} R9={R9} R10={R10}
+.csparam T36={T36} T37={T37} T38={T38} T39={T39} T40={T40} T41={T41} T42={T42} C0={C0} C1={C1} C2={C2} C3={C3} C4={C4}
+.csparam C5={C5} C6={C6} C7={C7} C8={C8} C9={C9} C10={C10} C11={C11} C12={C12} C13={C13} C14={C14} C15={C15} C16={C16}
+.csparam C17={C17} C18={C18} C19={C19} C20={C20} C21={C21} C22={C22} C23={C23} C24={C24} C25={C25} C26={C26} C27={C27} C28={C28}
+.csparam C29={C29} C30={C30} C31={C31} C32={C32} C33={C33} C34={C34} C35={C35} C36={C36} C37={C37} C38={C38} C39={C39} C40={C40}
+.csparam C41={C41} R0={R0} R1={R1} R2={R2} R3={R3} R4={R4} R5={R5} R6={R6} R7={R7} R8={R8} R9={R9} R10={R10}
 .csparam R11={R11} R12={R12} R13={R13} R14={R14} R15={R15} R16={R16} R17={R17} R18={R18} R19={R19} R20={R20} R21={R21} R22={R22}
 .csparam R23={R23} R24={R24} R25={R25} R26={R26} R27={R27} R28={R28} R29={R29} R30={R30} R31={R31} R32={R32} R33={R33} R34={R34}
-.csparam R35={R35} W0={W0} W1={W1} W2={W2} W3={W3} W4={W4} W5={W5} W6={W6} W7={W7} W8={W8} W9={W9} W10={W10}
-.csparam W11={W11} W12={W12} W13={W13} W14={W14} W15={W15} W16={W16} W17={W17} W18={W18} W19={W19} W20={W20} W21={W21} W22={W22}
-.csparam W23={W23} W24={W24} W25={W25} W26={W26} W27={W27} W28={W28} W29={W29} W30={W30} W31={W31} W32={W32} W33={W33} W34={W34}
-.csparam W35={W35}
+.csparam R35={R35} R36={R36} R37={R37} R38={R38} R39={R39} R40={R40} R41={R41} W0={W0} W1={W1} W2={W2} W3={W3} W4={W4}
+.csparam W5={W5} W6={W6} W7={W7} W8={W8} W9={W9} W10={W10} W11={W11} W12={W12} W13={W13} W14={W14} W15={W15} W16={W16}
+.csparam W17={W17} W18={W18} W19={W19} W20={W20} W21={W21} W22={W22} W23={W23} W24={W24} W25={W25} W26={W26} W27={W27} W28={W28}
+.csparam W29={W29} W30={W30} W31={W31} W32={W32} W33={W33} W34={W34} W35={W35} W36={W36} W37={W37} W38={W38} W39={W39} W40={W40}
+.csparam W41={W41}
 .csparam A0={A0} A1={A1} A2={A2} A3={A3} X0={X0} X1={X1} X2={X2} Y0={Y0} Y1={Y1} Y2={Y2} tend={tend}
 VPCB pcb 0 PWL(0 0
 + {0.5n} 0 {0.5n+rn} {vdd}
@@ -127,23 +135,23 @@ VPCB pcb 0 PWL(0 0
 + {C6} {vdd} {C6+rn} 0
 + {W6-p_pw} 0 {W6-p_pw+rn} {vdd}
 + {C7} {vdd} {C7+rn} 0
-+ {W7-(1.05*p_pw)} 0 {W7-(1.05*p_pw)+rn} {vdd}
++ {W7-p_pw} 0 {W7-p_pw+rn} {vdd}
 + {C8} {vdd} {C8+rn} 0
-+ {W8-(0.95*p_pw)} 0 {W8-(0.95*p_pw)+rn} {vdd}
++ {W8-(1.05*p_pw)} 0 {W8-(1.05*p_pw)+rn} {vdd}
 + {C9} {vdd} {C9+rn} 0
-+ {W9-(0*p_pw)} 0 {W9-(0*p_pw)+rn} {vdd}
++ {W9-(0.95*p_pw)} 0 {W9-(0.95*p_pw)+rn} {vdd}
 + {C10} {vdd} {C10+rn} 0
-+ {W10-(-2*p_pw)} 0 {W10-(-2*p_pw)+rn} {vdd}
++ {W10-(0*p_pw)} 0 {W10-(0*p_pw)+rn} {vdd}
 + {C11} {vdd} {C11+rn} 0
-+ {W11-(-5*p_pw)} 0 {W11-(-5*p_pw)+rn} {vdd}
++ {W11-(-2*p_pw)} 0 {W11-(-2*p_pw)+rn} {vdd}
 + {C12} {vdd} {C12+rn} 0
-+ {W12-(-10*p_pw)} 0 {W12-(-10*p_pw)+rn} {vdd}
++ {W12-(-5*p_pw)} 0 {W12-(-5*p_pw)+rn} {vdd}
 + {C13} {vdd} {C13+rn} 0
-+ {W13-(10*p_pw)} 0 {W13-(10*p_pw)+rn} {vdd}
++ {W13-(-10*p_pw)} 0 {W13-(-10*p_pw)+rn} {vdd}
 + {C14} {vdd} {C14+rn} 0
-+ {W14-p_pw} 0 {W14-p_pw+rn} {vdd}
++ {W14-(-25*p_pw)} 0 {W14-(-25*p_pw)+rn} {vdd}
 + {C15} {vdd} {C15+rn} 0
-+ {W15-p_pw} 0 {W15-p_pw+rn} {vdd}
++ {W15-(10*p_pw)} 0 {W15-(10*p_pw)+rn} {vdd}
 + {C16} {vdd} {C16+rn} 0
 + {W16-p_pw} 0 {W16-p_pw+rn} {vdd}
 + {C17} {vdd} {C17+rn} 0
@@ -184,6 +192,18 @@ VPCB pcb 0 PWL(0 0
 + {W34-p_pw} 0 {W34-p_pw+rn} {vdd}
 + {C35} {vdd} {C35+rn} 0
 + {W35-p_pw} 0 {W35-p_pw+rn} {vdd}
++ {C36} {vdd} {C36+rn} 0
++ {W36-p_pw} 0 {W36-p_pw+rn} {vdd}
++ {C37} {vdd} {C37+rn} 0
++ {W37-p_pw} 0 {W37-p_pw+rn} {vdd}
++ {C38} {vdd} {C38+rn} 0
++ {W38-p_pw} 0 {W38-p_pw+rn} {vdd}
++ {C39} {vdd} {C39+rn} 0
++ {W39-p_pw} 0 {W39-p_pw+rn} {vdd}
++ {C40} {vdd} {C40+rn} 0
++ {W40-p_pw} 0 {W40-p_pw+rn} {vdd}
++ {C41} {vdd} {C41+rn} 0
++ {W41-p_pw} 0 {W41-p_pw+rn} {vdd}
 + {A0} {vdd} {A0+rn} 0
 + {A0+p_rst+p_rw-p_pw} 0 {A0+p_rst+p_rw-p_pw+rn} {vdd}
 + {A1} {vdd} {A1+rn} 0
@@ -234,26 +254,24 @@ VRST rst 0 PWL(0 0
 + {R18} {vdd} {R18+rn} 0
 + {C19+0} 0 {C19+0+rn} {vdd}
 + {R19} {vdd} {R19+rn} 0
-+ {C20+(-0.05*p_rst)} 0 {C20+(-0.05*p_rst)+rn} {vdd}
++ {C20+0} 0 {C20+0+rn} {vdd}
 + {R20} {vdd} {R20+rn} 0
-+ {C21+(0.05*p_rst)} 0 {C21+(0.05*p_rst)+rn} {vdd}
++ {C21+0} 0 {C21+0+rn} {vdd}
 + {R21} {vdd} {R21+rn} 0
-+ {C22+(0.5*p_rst)} 0 {C22+(0.5*p_rst)+rn} {vdd}
++ {C22+0} 0 {C22+0+rn} {vdd}
 + {R22} {vdd} {R22+rn} 0
-+ {C23+(0.8*p_rst)} 0 {C23+(0.8*p_rst)+rn} {vdd}
++ {C23+(-0.05*p_rst)} 0 {C23+(-0.05*p_rst)+rn} {vdd}
 + {R23} {vdd} {R23+rn} 0
-+ {C24+(0.95*p_rst)} 0 {C24+(0.95*p_rst)+rn} {vdd}
++ {C24+(0.05*p_rst)} 0 {C24+(0.05*p_rst)+rn} {vdd}
 + {R24} {vdd} {R24+rn} 0
-+ {C25+(0.99*p_rst)} 0 {C25+(0.99*p_rst)+rn} {vdd}
++ {C25+(0.5*p_rst)} 0 {C25+(0.5*p_rst)+rn} {vdd}
 + {R25} {vdd} {R25+rn} 0
-+ {C26+0} 0 {C26+0+rn} {vdd}
++ {C26+(0.8*p_rst)} 0 {C26+(0.8*p_rst)+rn} {vdd}
 + {R26} {vdd} {R26+rn} 0
-+ {C27+0} 0 {C27+0+rn} {vdd}
++ {C27+(0.95*p_rst)} 0 {C27+(0.95*p_rst)+rn} {vdd}
 + {R27} {vdd} {R27+rn} 0
-+ {C28+0} 0 {C28+0+rn} {vdd}
++ {C28+(0.99*p_rst)} 0 {C28+(0.99*p_rst)+rn} {vdd}
 + {R28} {vdd} {R28+rn} 0
-+ {C29+0} 0 {C29+0+rn} {vdd}
-+ {R29} {vdd} {R29+rn} 0
 + {C30+0} 0 {C30+0+rn} {vdd}
 + {R30} {vdd} {R30+rn} 0
 + {C31+0} 0 {C31+0+rn} {vdd}
@@ -266,6 +284,18 @@ VRST rst 0 PWL(0 0
 + {R34} {vdd} {R34+rn} 0
 + {C35+0} 0 {C35+0+rn} {vdd}
 + {R35} {vdd} {R35+rn} 0
++ {C36+0} 0 {C36+0+rn} {vdd}
++ {R36} {vdd} {R36+rn} 0
++ {C37+0} 0 {C37+0+rn} {vdd}
++ {R37} {vdd} {R37+rn} 0
++ {C38+0} 0 {C38+0+rn} {vdd}
++ {R38} {vdd} {R38+rn} 0
++ {C39+0} 0 {C39+0+rn} {vdd}
++ {R39} {vdd} {R39+rn} 0
++ {C40+0} 0 {C40+0+rn} {vdd}
++ {R40} {vdd} {R40+rn} 0
++ {C41+0} 0 {C41+0+rn} {vdd}
++ {R41} {vdd} {R41+rn} 0
 + {A0} 0 {A0+rn} {vdd}
 + {A0+p_rst} {vdd} {A0+p_rst+rn} 0
 + {A1} 0 {A1+rn} {vdd}
@@ -328,26 +358,38 @@ VRSTB rstb 0 PWL(0 {vdd}
 + {R24} 0 {R24+rn} {vdd}
 + {C25+0} {vdd} {C25+0+rn} 0
 + {R25} 0 {R25+rn} {vdd}
-+ {C26+(-0.05*p_rst)} {vdd} {C26+(-0.05*p_rst)+rn} 0
++ {C26+0} {vdd} {C26+0+rn} 0
 + {R26} 0 {R26+rn} {vdd}
-+ {C27+(0.05*p_rst)} {vdd} {C27+(0.05*p_rst)+rn} 0
++ {C27+0} {vdd} {C27+0+rn} 0
 + {R27} 0 {R27+rn} {vdd}
-+ {C28+(0.5*p_rst)} {vdd} {C28+(0.5*p_rst)+rn} 0
++ {C28+0} {vdd} {C28+0+rn} 0
 + {R28} 0 {R28+rn} {vdd}
-+ {C29+(0.8*p_rst)} {vdd} {C29+(0.8*p_rst)+rn} 0
++ {C29+0} {vdd} {C29+0+rn} 0
 + {R29} 0 {R29+rn} {vdd}
-+ {C30+(0.95*p_rst)} {vdd} {C30+(0.95*p_rst)+rn} 0
++ {C30+(-0.05*p_rst)} {vdd} {C30+(-0.05*p_rst)+rn} 0
 + {R30} 0 {R30+rn} {vdd}
-+ {C31+0} {vdd} {C31+0+rn} 0
++ {C31+(0.05*p_rst)} {vdd} {C31+(0.05*p_rst)+rn} 0
 + {R31} 0 {R31+rn} {vdd}
-+ {C32+0} {vdd} {C32+0+rn} 0
++ {C32+(0.5*p_rst)} {vdd} {C32+(0.5*p_rst)+rn} 0
 + {R32} 0 {R32+rn} {vdd}
-+ {C33+0} {vdd} {C33+0+rn} 0
++ {C33+(0.8*p_rst)} {vdd} {C33+(0.8*p_rst)+rn} 0
 + {R33} 0 {R33+rn} {vdd}
-+ {C34+0} {vdd} {C34+0+rn} 0
++ {C34+(0.95*p_rst)} {vdd} {C34+(0.95*p_rst)+rn} 0
 + {R34} 0 {R34+rn} {vdd}
-+ {C35+0} {vdd} {C35+0+rn} 0
++ {C35+(0.99*p_rst)} {vdd} {C35+(0.99*p_rst)+rn} 0
 + {R35} 0 {R35+rn} {vdd}
++ {C36+0} {vdd} {C36+0+rn} 0
++ {R36} 0 {R36+rn} {vdd}
++ {C37+0} {vdd} {C37+0+rn} 0
++ {R37} 0 {R37+rn} {vdd}
++ {C38+0} {vdd} {C38+0+rn} 0
++ {R38} 0 {R38+rn} {vdd}
++ {C39+0} {vdd} {C39+0+rn} 0
++ {R39} 0 {R39+rn} {vdd}
++ {C40+0} {vdd} {C40+0+rn} 0
++ {R40} 0 {R40+rn} {vdd}
++ {C41+0} {vdd} {C41+0+rn} 0
++ {R41} 0 {R41+rn} {vdd}
 + {A0} {vdd} {A0+rn} 0
 + {A0+p_rst} 0 {A0+p_rst+rn} {vdd}
 + {X0} {vdd} {X0+rn} 0
@@ -421,15 +463,27 @@ VWLR wlr 0 PWL(0 0
 + {W30} 0 {W30+rn} {vdd}
 + {W30+p_wl} {vdd} {W30+p_wl+rn} 0
 + {W31} 0 {W31+rn} {vdd}
-+ {W31+(1.05*p_wl)} {vdd} {W31+(1.05*p_wl)+rn} 0
++ {W31+p_wl} {vdd} {W31+p_wl+rn} 0
 + {W32} 0 {W32+rn} {vdd}
-+ {W32+(0.95*p_wl)} {vdd} {W32+(0.95*p_wl)+rn} 0
++ {W32+p_wl} {vdd} {W32+p_wl+rn} 0
 + {W33} 0 {W33+rn} {vdd}
-+ {W33+(0.5*p_wl)} {vdd} {W33+(0.5*p_wl)+rn} 0
++ {W33+p_wl} {vdd} {W33+p_wl+rn} 0
 + {W34} 0 {W34+rn} {vdd}
-+ {W34+(0.2*p_wl)} {vdd} {W34+(0.2*p_wl)+rn} 0
++ {W34+p_wl} {vdd} {W34+p_wl+rn} 0
 + {W35} 0 {W35+rn} {vdd}
-+ {W35+(0.1*p_wl)} {vdd} {W35+(0.1*p_wl)+rn} 0
++ {W35+p_wl} {vdd} {W35+p_wl+rn} 0
++ {W36} 0 {W36+rn} {vdd}
++ {W36+(1.05*p_wl)} {vdd} {W36+(1.05*p_wl)+rn} 0
++ {W37} 0 {W37+rn} {vdd}
++ {W37+(0.95*p_wl)} {vdd} {W37+(0.95*p_wl)+rn} 0
++ {W38} 0 {W38+rn} {vdd}
++ {W38+(0.5*p_wl)} {vdd} {W38+(0.5*p_wl)+rn} 0
++ {W39} 0 {W39+rn} {vdd}
++ {W39+(0.2*p_wl)} {vdd} {W39+(0.2*p_wl)+rn} 0
++ {W40} 0 {W40+rn} {vdd}
++ {W40+(0.1*p_wl)} {vdd} {W40+(0.1*p_wl)+rn} 0
++ {W41} 0 {W41+rn} {vdd}
++ {W41+(0.05*p_wl)} {vdd} {W41+(0.05*p_wl)+rn} 0
 + {A0+p_rst+p_rw} 0 {A0+p_rst+p_rw+rn} {vdd}
 + {A0+p_rst+p_rw+p_wl} {vdd} {A0+p_rst+p_rw+p_wl+rn} 0
 + {A1+p_rst+p_rw} 0 {A1+p_rst+p_rw+rn} {vdd}
@@ -508,7 +562,19 @@ VWLW wlw 0 PWL(0 0
 + {T34+0.4n} 0 {T34+0.4n+rn} {vdd}
 + {T34+2.4n} {vdd} {T34+2.4n+rn} 0
 + {T35+0.4n} 0 {T35+0.4n+rn} {vdd}
-+ {T35+2.4n} {vdd} {T35+2.4n+rn} 0)
++ {T35+2.4n} {vdd} {T35+2.4n+rn} 0
++ {T36+0.4n} 0 {T36+0.4n+rn} {vdd}
++ {T36+2.4n} {vdd} {T36+2.4n+rn} 0
++ {T37+0.4n} 0 {T37+0.4n+rn} {vdd}
++ {T37+2.4n} {vdd} {T37+2.4n+rn} 0
++ {T38+0.4n} 0 {T38+0.4n+rn} {vdd}
++ {T38+2.4n} {vdd} {T38+2.4n+rn} 0
++ {T39+0.4n} 0 {T39+0.4n+rn} {vdd}
++ {T39+2.4n} {vdd} {T39+2.4n+rn} 0
++ {T40+0.4n} 0 {T40+0.4n+rn} {vdd}
++ {T40+2.4n} {vdd} {T40+2.4n+rn} 0
++ {T41+0.4n} 0 {T41+0.4n+rn} {vdd}
++ {T41+2.4n} {vdd} {T41+2.4n+rn} 0)
 VWE we 0 PWL(0 0
 + {T0+0.2n} 0 {T0+0.2n+rn} {vdd}
 + {T0+2.6n} {vdd} {T0+2.6n+rn} 0
@@ -581,7 +647,19 @@ VWE we 0 PWL(0 0
 + {T34+0.2n} 0 {T34+0.2n+rn} {vdd}
 + {T34+2.6n} {vdd} {T34+2.6n+rn} 0
 + {T35+0.2n} 0 {T35+0.2n+rn} {vdd}
-+ {T35+2.6n} {vdd} {T35+2.6n+rn} 0)
++ {T35+2.6n} {vdd} {T35+2.6n+rn} 0
++ {T36+0.2n} 0 {T36+0.2n+rn} {vdd}
++ {T36+2.6n} {vdd} {T36+2.6n+rn} 0
++ {T37+0.2n} 0 {T37+0.2n+rn} {vdd}
++ {T37+2.6n} {vdd} {T37+2.6n+rn} 0
++ {T38+0.2n} 0 {T38+0.2n+rn} {vdd}
++ {T38+2.6n} {vdd} {T38+2.6n+rn} 0
++ {T39+0.2n} 0 {T39+0.2n+rn} {vdd}
++ {T39+2.6n} {vdd} {T39+2.6n+rn} 0
++ {T40+0.2n} 0 {T40+0.2n+rn} {vdd}
++ {T40+2.6n} {vdd} {T40+2.6n+rn} 0
++ {T41+0.2n} 0 {T41+0.2n+rn} {vdd}
++ {T41+2.6n} {vdd} {T41+2.6n+rn} 0)
 .options klu method=gear
 .control
 save v(wlr) v(pcb) v(rst) v(rstb) v(qba) v(qbb) v(xca.q.n0) v(xcb.q.n0)
@@ -589,7 +667,7 @@ tran 20p $&tend 0 2n
 let vh = vdd/2
 let v10 = 0.1*vdd
 let v90 = 0.9*vdd
-compose nvs values 7 7 6 6 5 5
+compose nvs values 8 8 7 7 6 6
 let c = 0
 let k = 0
 foreach nm rstb_setup pcb_setup rstb_hold rst_width rstb_width wl_width
@@ -644,6 +722,9 @@ foreach nm rstb_setup pcb_setup rstb_hold rst_width rstb_width wl_width
     let x = 1e12*(bu - ru)
     echo "XC chk_{$nm}_{$is}_hold $&x"
     let x = 1e12*(rd - ru)
+    if ru gt wu
+      let x = 0
+    end
     echo "XC chk_{$nm}_{$is}_rsth $&x"
     let x = 1e12*(bu - bd)
     echo "XC chk_{$nm}_{$is}_rstbl $&x"
