@@ -337,6 +337,16 @@ foreach c $corners {
             if {![string is double -strict $lv] || abs($lv - $sim) > 1e-3 * max(1.0, abs($sim))} { lappend bad "$deck $k: library $lv, simulated $sim" }
         }
     }
+    # nsrsa.lib's own load index (2 and 3)
+    set hp [res_params nsrsa $c]
+    set t [lindex [lib_timings $ns nsrsa QB BL] 0]
+    set tn [expr {$t eq "" ? "" : [lindex [lib_table $t cell_rise] 0]}]
+    set idx [expr {[dict exists $ns tmpl $tn idx1] ? [dict get $ns tmpl $tn idx1] : {}}]
+    foreach {k n} {cl_c 1 cl_x 2} {
+        set lv [lindex $idx $n]
+        set sim [expr {[dict exists $hp $k] ? [dict get $hp $k] * 1e15 : "none"}]
+        if {![string is double -strict $lv] || ![string is double -strict $sim] || abs($lv - $sim) > 1e-3 * max(1.0, abs($sim))} { lappend bad "nsrsa $k: library $lv, simulated $sim" }
+    }
     xcp::fact "decks ran at the library's protocol and grid" $c params "" "" [expr {![llength $bad]}] \
         [expr {[llength $bad] ? "[join $bad {; }] (make xcheck)" : "p_rst p_rw p_pw p_wl, grid index 1 and 2"}]
     set clv [dict create c [expr {[dict get [res_params col $c] cl_c] * 1e15}] k [expr {[dict get [res_params col $c] cl_k] * 1e15}]]
