@@ -31,7 +31,7 @@
 *  attr_<input>_read (1 if QB(A) was high before the input moved), attr_<input>_qbfall (1 if QB(A) fell below 10 %
 *  within the 3 ns the input alone moved).
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
-* xcheck budget: points=40000
+* xcheck budget: points=22000
 .param rn={tr_c/0.8}
 VT vt 0 {vdd}
 VX vx 0 {vdd}

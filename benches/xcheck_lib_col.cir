@@ -38,7 +38,7 @@
 *  pcbfall_qfall_<p> / pcbrise_qhold_<p>    PCB falling lowered Q(B); PCB rising (cycle 1) left it low until SAE rose
 *  q_nostrobe_<p>   1 if Q(B) passed VDD/2 in cycle 0 with SAE low (the latch follows BLB while SAE is low): information
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
-* xcheck budget: points=20000
+* xcheck budget: points=2800
 .param trin={tr_c} cl={cl_c}
 .param kw={trin > 50p ? 3.8 : 1.6} kb={trin > 50p ? 4.1 : 1.0} ks={trin > 50p ? 3.7 : 1.0} kp={trin > 50p ? 4.4 : 1.0}
 .param rw={trin*kw} rb={trin*kb} rs={trin*ks} rp={trin*kp} rn=50p

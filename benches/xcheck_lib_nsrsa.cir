@@ -22,7 +22,7 @@
 *  bl_qb_neg_<p> (1 if BL falling raised QB), blrise_hold_<p> (1 if QB stayed high as the precharge alone restored BL),
 *  ok_<p> (the read was right: QB passed 50 % within p_wl of WL 50 % and 90 % before the restore), c_rst_ff, c_rstb_ff, c_bl_ff (fF), p_rst_uw (uW).
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
-* xcheck budget: points=8000
+* xcheck budget: points=1000
 .param rw={tr_c/0.8} rr=100p
 .param tw={p_rst+p_rw} tb={p_rst+p_rw+4.5n} tend={p_rst+p_rw+6.5n}
 .csparam tw={tw} tb={tb} tend={tend}

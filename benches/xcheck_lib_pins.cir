@@ -26,7 +26,7 @@
 *  c_bl7_small_ff (fF); p_rst_uw, p_rel_uw (uW, the tile's supply VT); qb_rel_max
 *  (V: the largest QB<j> in the released state).
 * xcheck cells: array16
-* xcheck budget: points=6000
+* xcheck budget: points=3400
 .param rr=100p
 VT vt 0 {vdd}
 .model xcsw sw vt={vdd/2} vh=0 ron=1 roff=1e12

@@ -3,7 +3,7 @@
 * column: a second, independent simulation (issue 20; nothing shared with benches/column_char.cir or flow/bench.tcl:
 * own drivers, own sequence, own measures). The arcs of every pin at both points are held against the 128-cell column
 * of extracted leaf cells (benches/xcheck_lib_col.cir); this deck adds the tile's own wiring, position by position, at
-* the centre point (a tile cycle costs ~15 CPU-s: the sequence is kept to four).
+* the centre point (a cycle of the tile costs ~13 CPU-s: the sequence is kept to four).
 * Parameters from the Liberty file (tests/xcheck_liberty.tcl -params LIB): p_rst (RST min_pulse_width_high), p_rw
 *  (RSTB setup_rising to WL<i>), p_pw (PCB setup_rising to WL<i>), p_wl (WL<i> min_pulse_width_high), tr_c/cl_c (index 2
 *  of the WL->QB template: the centre point), tr_k/cl_k (index 1); the Makefile adds tqw (the read cycle's window from
@@ -15,7 +15,7 @@
 *  BL side: their off access devices feed BL as it falls, the slow side for a read of 0), no lumped bitline figure. The
 *  extra cells and every driver run from their own supply (vdrv): the tile's VDD source VT is the tile's alone.
 * Inputs: every arc input is driven by the kit's inverter (xcinv) from a ramp; the 10-90 % transition at the pin is
-*  MEASURED and the test interpolates the table at it (the drivers aim at tr_c / tr_k at tt). Outputs: cl_k on every
+*  MEASURED and the test interpolates the table at it (the drivers aim at tr_c at tt). Outputs: cl_k on every
 *  QB<j>/Q<k>, plus (cl_c - cl_k) switched in (ideal switch, 1 ohm) for the centre-point cycles; the switch moves in
 *  the middle of a reset (QB, Q low) and a cycle's load stays on through the edges of the next cycle's start.
 * Data: every tile cell starts storing 0 on the BL side (.ic), so a read of row r flips all 16 QB<j>.
@@ -49,7 +49,7 @@
 *                        restore of the read before it, as a read cycle counts the restore of the read before it)
 *  n_points              time points of the transient
 * xcheck cells: array16 bitcell
-* xcheck budget: points=12000
+* xcheck budget: points=3600
 * cycle tail after the WL start (tq), driver input ramps per pin class (w WL, b RSTB, s SAE, p PCB) and point
 .param tq=3.5n rn=50p tqs={p_wl+0.1n+tsp}
 .param kcw=3.6 kkw=0.8 kcb=4.0 kkb=0.65 kcs=3.4 kks=0.8 kcp=4.0 kkp=1.0
