@@ -543,8 +543,9 @@ foreach c $corners {
         dict set orderv lib_e_$nm $c [lindex [worst $cands] 1]; dict set orderv sim_e_$nm $c [dict get $tile $fig]
     }
 }
-# ---- corner order: delays and transitions ss >= tt >= ff (library and simulation); the power of the reset state and
-# the energies rise with the supply: ff >= tt >= ss (the self-biased inverters, 1.32 V); nsrsa's BL -> QB delay is
+# ---- corner order: delays and transitions ss >= tt >= ff (library and simulation); the static power of both states
+# and the energies rise with the supply: ff >= tt >= ss (the self-biased inverters at 1.32 V; released, the amplifier
+# still draws more at ff -40 C than at ss 125 C); nsrsa's BL -> QB delay is
 # measured from BL 50 % while the amplifier trips ~90 mV below VDD, so a slower bitline (ss) gives a SHORTER delay:
 # its order is not a corner order (its transition is); capacitances are not ordered.
 proc order_if {key entry kind dir} {
@@ -560,7 +561,8 @@ foreach {k e kind dir} {
     d_sq_c "SAE->Q cell_rise (2,2)" delay ss>=tt>=ff  d_sq_k "SAE->Q cell_rise (1,1)" delay ss>=tt>=ff
     d_pq_c "PCB->Q cell_fall (2,2)" delay ss>=tt>=ff  d_pq_k "PCB->Q cell_fall (1,1)" delay ss>=tt>=ff
     nstr_c "nsrsa BL->QB rise_transition index 2" transition ss>=tt>=ff  nstr_x "nsrsa BL->QB rise_transition index 3" transition ss>=tt>=ff
-    leak_reset "leakage_power reset" power ff>=tt>=ss  e_read "internal_power read" energy ff>=tt>=ss
+    leak_reset "leakage_power reset" power ff>=tt>=ss  leak_released "leakage_power released" power ff>=tt>=ss
+    e_read "internal_power read" energy ff>=tt>=ss  e_write "internal_power write" energy ff>=tt>=ss
 } {
     order_if lib_$k "library $e" $kind $dir
     order_if sim_$k "second simulation $e" $kind $dir
