@@ -288,16 +288,18 @@ proc lib_edges {tg} {
     } else { set in "non-unate" }
     list $in $out
 }
-# every arc of a family against derived edges: fact
-proc sense_fact {entry c lib cell pins rel derived ok_sim note} {
+# every arc of a family ({pin related_pin} pairs) against derived edges: fact
+proc sense_fact {entry c lib cell arcs derived ok_sim note} {
     set bad {}
-    foreach p $pins {
+    foreach a $arcs {
+        lassign $a p rel
         set tg [lindex [lib_timings $lib $cell $p $rel] 0]
         if {$tg eq ""} { lappend bad "$rel->$p missing"; continue }
         set e [lib_edges $tg]
         if {$e ne $derived} { lappend bad "$rel->$p: [g_attr $tg timing_type]/[g_attr $tg timing_sense] = in [lindex $e 0] out [lindex $e 1]" }
     }
-    set tg [lindex [lib_timings $lib $cell [lindex $pins 0] $rel] 0]
+    lassign [lindex $arcs 0] p rel
+    set tg [lindex [lib_timings $lib $cell $p $rel] 0]
     set libtxt none
     if {$tg ne ""} {
         set se [g_attr $tg timing_sense]
@@ -306,12 +308,13 @@ proc sense_fact {entry c lib cell pins rel derived ok_sim note} {
     set ok [expr {$ok_sim && ![llength $bad]}]
     set n [expr {$ok_sim ? "" : "the simulation did not show it: "}]
     if {[llength $bad]} {
-        set what "[llength $bad] of [llength $pins] differ, first [lindex $bad 0]"
+        set what "[llength $bad] of [llength $arcs] differ, first [lindex $bad 0]"
     } else {
-        set what "all [llength $pins] arcs"
+        set what "all [llength $arcs] arcs"
     }
     xcp::fact $entry $c sense/type $libtxt "in [lindex $derived 0] -> out [lindex $derived 1]" $ok [string trim "$n$what; $note"]
 }
+proc arcs_of {pins rels} { set r {}; foreach rel $rels { foreach p $pins { lappend r [list $p $rel] } }; return $r }
 set QB {}; for {set j 0} {$j < 16} {incr j} { lappend QB QB$j }
 set QQ {}; for {set k 0} {$k < 8} {incr k} { lappend QQ Q$k }
 set WL {}; for {set i 0} {$i < 16} {incr i} { lappend WL WL$i }
@@ -415,17 +418,17 @@ foreach c $corners {
     }
     # ---- timing_type / timing_sense, derived by moving each input both ways
     set h [expr {[dict get $col wlrise_qbrise_c] && [dict get $col wlfall_qbhold_c] && [dict get $col wlrise_qbrise_k] && [dict get $col wlfall_qbhold_k]}]
-    foreach i $WL { sense_fact "array16 $i->QB<j> type/sense" $c $lib array16 $QB $i {rise rise} $h "WL rising raised QB, falling moved nothing" }
+    sense_fact "array16 WL<i>->QB<j> type/sense" $c $lib array16 [arcs_of $QB $WL] {rise rise} $h "WL rising raised QB, falling moved nothing"
     set h [expr {[dict get $col rstbfall_qbfall_c] && [dict get $col rstbrise_qbhold_c] && [dict get $chk attr_rstb_alone_qbfall]
                  && ![dict get $chk attr_rst_alone_qbfall] && ![dict get $chk attr_pcb_alone_qbfall]}]
-    sense_fact "array16 RSTB->QB<j> type/sense" $c $lib array16 $QB RSTB {fall fall} $h "RSTB falling alone lowered QB (RST alone, PCB alone did not), rising moved nothing"
+    sense_fact "array16 RSTB->QB<j> type/sense" $c $lib array16 [arcs_of $QB RSTB] {fall fall} $h "RSTB falling alone lowered QB (RST alone, PCB alone did not), rising moved nothing"
     set h [expr {[dict get $col saerise_qrise_c] && [dict get $col saefall_qhold_c]}]
     set tr [expr {[dict get $col q_nostrobe_c] ? "; Q also followed BLB without a strobe (SAE low: the latch is transparent)" : ""}]
-    sense_fact "array16 SAE->Q<k> type/sense" $c $lib array16 $QQ SAE {rise rise} $h "SAE rising raised Q, falling moved nothing$tr"
+    sense_fact "array16 SAE->Q<k> type/sense" $c $lib array16 [arcs_of $QQ SAE] {rise rise} $h "SAE rising raised Q, falling moved nothing$tr"
     set h [expr {[dict get $col pcbfall_qfall_c] && [dict get $col pcbrise_qhold_c]}]
-    sense_fact "array16 PCB->Q<k> type/sense" $c $lib array16 $QQ PCB {fall fall} $h "PCB falling lowered Q, rising moved nothing"
+    sense_fact "array16 PCB->Q<k> type/sense" $c $lib array16 [arcs_of $QQ PCB] {fall fall} $h "PCB falling lowered Q, rising moved nothing"
     set h [expr {[dict get $nsr bl_qb_neg_c] && [dict get $nsr blrise_hold_c]}]
-    sense_fact "nsrsa BL->QB type/sense" $c $ns nsrsa QB BL {fall rise} $h "BL falling raised QB, BL rising alone moved nothing"
+    sense_fact "nsrsa BL->QB type/sense" $c $ns nsrsa {{QB BL}} {fall rise} $h "BL falling raised QB, BL rising alone moved nothing"
     # ---- timing checks: the library's value simulated just inside (right), outside and further (information)
     set cp [res_params checks $c]
     # value 0 just inside, 1 just outside, then further outside; setup and hold: the last value is the other side

@@ -148,9 +148,9 @@ if {[catch {xl_rows base} xl_base]} {
         rise_transition_x05 {array16_tt.lib {xl_arc_scale QB7 WL4 rise_transition 0.5 0}}
             {{{array16 WL<i>->QB<j> rise_transition (2,2)} tt WL4->QB7}}
         fall_as_rise {array16_tt.lib {xl_arc_map QB2 RSTB {combinational_fall combinational_rise cell_fall cell_rise fall_transition rise_transition}}}
-            {{{array16 RSTB->QB<j> type/sense} tt {}} {{array16 RSTB->QB<j> cell_fall (2,2)} tt RSTB->QB2}}
+            {{{array16 RSTB->QB<j> type/sense} tt RSTB->QB2} {{array16 RSTB->QB<j> cell_fall (2,2)} tt RSTB->QB2}}
         sense_flip {array16_tt.lib {xl_arc_map QB3 WL11 {positive_unate negative_unate}}}
-            {{{array16 WL11->QB<j> type/sense} tt {}}}
+            {{{array16 WL<i>->QB<j> type/sense} tt WL11->QB3}}
         leak_reset_x2 {array16_tt.lib {xl_leak_scale {RST & !RSTB & !PCB & !WE & !SAE} 2}}
             {{{array16 leakage_power reset (when RST & !RSTB & !PCB & !WE & !SAE)} tt {}}}
         leak_released_x2 {array16_tt.lib {xl_leak_scale {!RST & RSTB & !PCB & !WE & !SAE} 2}}
