@@ -554,7 +554,10 @@ foreach c $corners {
 proc order_if {key entry kind dir} {
     if {![dict exists $::orderv $key]} return
     set v [dict get $::orderv $key]
-    foreach c {ss tt ff} { if {![dict exists $v $c] || ![string is double -strict [dict get $v $c]]} { return } }
+    foreach c {ss tt ff} {
+        if {![dict exists $v $c] || ![string is double -strict [dict get $v $c]]} { return }
+        dict set v $c [f3 [dict get $v $c]]
+    }
     xcp::order $entry $kind $v $dir
 }
 foreach {k e kind dir} {
