@@ -24,8 +24,11 @@
 *  C4 read 1: release, WL, SAE rising in trin at WL 50 % + tsae (SAE 50 %: Q rises, the SAE -> Q arc),
 *     SAE falls 0.1 ns after WL falls, the precharge starts 0.2 ns later with PCB falling in trin
 *     (BLB restored: Q falls, the PCB -> Q arc).
-* Grid: trin = tr_1..tr_3 = 20/100/300 ps, cl = cl_1..cl_3 = 1/5/20 fF (.csparam, as column_read_nldm).
-* Figures (i = transition index, j = load index):
+* Grid: trin = tr_1..tr_3 = 20/100/300 ps, cl = cl_1..cl_3 = 1/5/20 fF (.csparam, as column_read_nldm), and one
+*  more load cl_4 = 40 fF beyond the tables': the tile's own wiring on an output (up to 15 fF on Q<k>, which runs
+*  up over the array: build/array16/tile_pins.txt) comes on top of the external load, and flow/liberty.tcl reads
+*  each pin's table at external load + its wiring, interpolated over these four loads.
+* Figures (i = transition index 1..3, j = load index 1..4):
 *  tr_idx_<i>_ps, cl_idx_<j>_ff       the index values
 *  d_<i>_<j>_ps,  tr_<i>_<j>_ps       C1: WL 50 % -> QB 50 % rising; QB 10-90 % rise time
 *  df_<i>_<j>_ps, tf_<i>_<j>_ps       C2: RSTB 50 % falling -> QB 50 % falling; QB 90-10 % fall time
@@ -52,6 +55,7 @@
 .csparam cl_1=1f
 .csparam cl_2=5f
 .csparam cl_3=20f
+.csparam cl_4=40f
 .csparam tsae=0.5n
 .csparam tqw=5n
 * times (s)
@@ -112,13 +116,14 @@ let tr3 = tc3 + p_rst
 let tw3 = tr3 + p_rw
 let tc4 = tw3 + p_wl + 0.3e-9
 let trs = vector(3)
-let cls = vector(3)
+let cls = vector(4)
 let trs[0] = tr_1
 let trs[1] = tr_2
 let trs[2] = tr_3
 let cls[0] = cl_1
 let cls[1] = cl_2
 let cls[2] = cl_3
+let cls[3] = cl_4
 let allok = 1
 let ki = 0
 while ki < 3
@@ -126,6 +131,12 @@ while ki < 3
   let trp = 1e12*trs[ki]
   set si = "$&ii"
   echo "RESULT tr_idx_{$si}_ps $&trp"
+  let ki = ki + 1
+end
+let ki = 0
+while ki < 4
+  let ii = ki + 1
+  set si = "$&ii"
   let clf = 1e15*cls[ki]
   echo "RESULT cl_idx_{$si}_ff $&clf"
   let ki = ki + 1
@@ -133,7 +144,7 @@ end
 let ki = 0
 while ki < 3
   let kj = 0
-  while kj < 3
+  while kj < 4
     let ii = ki + 1
     let jj = kj + 1
     set si = "$&ii"

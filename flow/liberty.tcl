@@ -24,7 +24,9 @@
 #              bench), cell_rise/rise_transition d_/tr_; RSTB -> QB<j> fall (QB returns low at the next
 #              reset: D1 = delayed NOT RSTB turns M9 on, M6 off) cell_fall/fall_transition df_/tf_;
 #              SAE -> Q<k> rising_edge dq_/tq_; PCB -> Q<k> fall (Q returns low when the precharge
-#              restores BLB with SAE low) dqf_/tqf_
+#              restores BLB with SAE low) dqf_/tqf_; each output pin's tables read at the external load plus
+#              that pin's wiring in the tile (build/array16/tile_pins.txt: Q<k> 5-15 fF up over the array),
+#              linearly between the bench's loads (column_char characterises one load beyond the table's)
 #   checks     from obra::protocol (flow/common.tcl): RSTB setup_rising to WL<i> p_rw, PCB setup_rising
 #              to WL<i> p_pw, min_pulse_width RST high / RSTB low p_rst, WL<i> high p_wl
 #   power      leakage per NSR-SA state (column_leak, scaled by the leaf instances of array16.spice),
@@ -152,10 +154,14 @@ foreach c $corners {
     set ccf [file join $resdir column_char_$c.txt]
     set cc [obra::read_results $ccf]
     nominal $ccf
+    # the loads: the table's N and the ones beyond them (for the tile's output wiring, added per pin)
+    set NL [llength [lsearch -all -regexp [dict keys $cc] {^cl_idx_\d+_ff$}]]
+    if {$NL < $N} { obra::die "$ccf: $NL loads, fewer than the table's $N" }
     set keys {char_ok p_reset_uw e_read_fj e_write_fj e_strobe_fj}
+    for {set i 1} {$i <= $N} {incr i} { lappend keys tr_idx_${i}_ps }
+    for {set j 1} {$j <= $NL} {incr j} { lappend keys cl_idx_${j}_ff }
     for {set i 1} {$i <= $N} {incr i} {
-        lappend keys tr_idx_${i}_ps cl_idx_${i}_ff
-        for {set j 1} {$j <= $N} {incr j} { foreach k {d tr df tf dq tq dqf tqf} { lappend keys ${k}_${i}_${j}_ps } }
+        for {set j 1} {$j <= $NL} {incr j} { foreach k {d tr df tf dq tq dqf tqf} { lappend keys ${k}_${i}_${j}_ps } }
     }
     need $cc $ccf $keys
     if {![dict get $cc char_ok]} { obra::die "$ccf: a grid point failed (char_ok 0): no table to copy" }
@@ -351,10 +357,38 @@ proc ctab {cc k} {
     }
     return $rows
 }
-# the largest entry of the N x N tables of the figures KINDS of the column_char result
-proc tmax {cc kinds} {
+# N x N table of figure K of the column_char result for an output that carries W fF of the tile's wiring:
+# entry (i, j) read at load cl_j + W, linearly between the bench's loads (all of them, also those beyond
+# the table's N: column_char goes to 40 fF); beyond the largest, the last segment's slope
+proc wtab {cc k w} {
+    set loads {}
+    for {set j 1} [dict exists $cc cl_idx_${j}_ff] {incr j} { lappend loads [dict get $cc cl_idx_${j}_ff] }
+    set nl [llength $loads]
+    set rows {}
+    for {set i 1} {$i <= $::N} {incr i} {
+        set r {}
+        for {set j 1} {$j <= $::N} {incr j} {
+            set x [expr {[lindex $loads [expr {$j-1}]] + $w}]
+            set m 1
+            while {$m < $nl - 1 && $x > [lindex $loads $m]} { incr m }
+            set x0 [lindex $loads [expr {$m-1}]]; set x1 [lindex $loads $m]
+            set y0 [dict get $cc ${k}_${i}_${m}_ps]; set y1 [dict get $cc ${k}_${i}_[expr {$m+1}]_ps]
+            lappend r [expr {$y0 + ($y1 - $y0)*($x - $x0)/($x1 - $x0)}]
+        }
+        lappend rows $r
+    }
+    return $rows
+}
+# the tile's wiring on array16 port P (fF)
+proc wire {p} {
+    if {![dict exists $::tilepins cw_$p]} { obra::die "[rel $::tpf] has no cw_$p (the tile's wiring on $p)" }
+    expr {1e15*[dict get $::tilepins cw_$p]}
+}
+# the largest entry of the N x N tables of the figures KINDS (of the column_char result with W fF of wiring,
+# or of another result's plain tables)
+proc tmax {cc kinds {w ""}} {
     set m 0
-    foreach k $kinds { foreach row [ctab $cc $k] { foreach v $row { set m [expr {max($m, $v)}] } } }
+    foreach k $kinds { foreach row [expr {$w eq "" ? [ctab $cc $k] : [wtab $cc $k $w]}] { foreach v $row { set m [expr {max($m, $v)}] } } }
     return $m
 }
 proc maxidx {cc kind} {
@@ -431,14 +465,15 @@ foreach c $corners {
         }
         if {[regexp {^QB([0-9]+)$} $p -> j]} {
             append extra "      /* limits: the largest load characterised and the largest QB transition in its tables */
-      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tr tf}]] ;\n"
+      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tr tf} [wire $p]]] ;\n"
             for {set i 0} {$i < 16} {incr i} {
                 set cm [expr {$i == 0 ? "read access WL<i> 50% -> QB$j 50% rising (reading a 0: BL discharges by the threshold) and the
-       * QB 10-90% rise time, d_<i>_<j>_ps and tr_<i>_<j>_ps of $ccf; the same (representative)
+       * QB 10-90% rise time, d_<i>_<*>_ps and tr_<i>_<*>_ps of $ccf read at the load + QB$j's wiring in the
+       * tile ([fmt [wire $p]] fF, [rel $::tpf]), between the bench's loads; the same (representative)
        * table for every WL<i>, see the header. QB stays high after WL falls, until the next reset." : ""}]
-                append extra [nldm_arc WL$i positive_unate $tmpl [ctab $cc d] [ctab $cc tr] $cm]
+                append extra [nldm_arc WL$i positive_unate $tmpl [wtab $cc d [wire $p]] [wtab $cc tr [wire $p]] $cm]
             }
-            append extra [nldm_arc RSTB positive_unate $tmpl [ctab $cc df] [ctab $cc tf] \
+            append extra [nldm_arc RSTB positive_unate $tmpl [wtab $cc df [wire $p]] [wtab $cc tf [wire $p]] \
                 "QB returns low at the next reset: RSTB 50% falling -> QB$j 50% falling and the QB 90-10% fall time
        * (df_<i>_<j>_ps, tf_<i>_<j>_ps of $ccf; index_1 = the RSTB fall transition). RSTB drives the delay
        * stage D1 (MD1/MD2) whose output turns M9 on and M6 off; RST (rising with it) only resets the inverters." \
@@ -477,14 +512,16 @@ foreach c $corners {
       }\n"
         } elseif {[regexp {^Q([0-9]+)$} $p -> k]} {
             append extra "      /* limits: the largest load characterised and the largest Q transition in its tables */
-      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tq tqf}]] ;\n"
-            append extra [nldm_arc SAE "" $tmpl [ctab $cc dq] [ctab $cc tq] \
+      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tq tqf} [wire $p]]] ;\n"
+            append extra [nldm_arc SAE "" $tmpl [wtab $cc dq [wire $p]] [wtab $cc tq [wire $p]] \
                 "latch SA (column [expr {2*$k}]): SAE 50% rising -> Q$k 50% rising (reading a 1) and the Q 10-90% rise time,
-       * dq_<i>_<j>_ps, tq_<i>_<j>_ps of $ccf (index_1 = SAE transition; SAE 50% = WL 50% + tsae)" \
+       * dq_<i>_<*>_ps, tq_<i>_<*>_ps of $ccf read at the load + Q$k's wiring in the tile ([fmt [wire $p]] fF,
+       * up over the array, [rel $::tpf]), between the bench's loads (index_1 = SAE transition; SAE 50% = WL 50% + tsae)" \
                 rising_edge rise]
-            append extra [nldm_arc PCB positive_unate $tmpl [ctab $cc dqf] [ctab $cc tqf] \
+            append extra [nldm_arc PCB positive_unate $tmpl [wtab $cc dqf [wire $p]] [wtab $cc tqf [wire $p]] \
                 "Q$k returns low when the precharge restores BLB with SAE low: PCB 50% falling -> Q$k 50% falling and the
-       * Q 90-10% fall time, dqf_<i>_<j>_ps, tqf_<i>_<j>_ps of $ccf (SAE fell 0.2 ns before; index_1 = PCB transition)" \
+       * Q 90-10% fall time, dqf_<i>_<*>_ps, tqf_<i>_<*>_ps of $ccf at the load + the wiring, as above (SAE fell
+       * 0.2 ns before; index_1 = PCB transition)" \
                 combinational_fall fall]
         }
         append t [sig_pin $p $extra]
