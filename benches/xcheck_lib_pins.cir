@@ -26,7 +26,7 @@
 *  c_bl7_small_ff (fF); p_rst_uw, p_rel_uw (uW, the tile's supply VT); qb_rel_max
 *  (V: the largest QB<j> in the released state).
 * xcheck cells: array16
-* xcheck budget: points=3400
+* xcheck budget: points=10300
 .param rr=100p
 VT vt 0 {vdd}
 .model xcsw sw vt={vdd/2} vh=0 ron=1 roff=1e12
@@ -175,7 +175,9 @@ VBLB15 sblb15 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
 .ic v(xt.xr14c8.q)=0 v(xt.xr14c9.q)=0 v(xt.xr14c10.q)=0 v(xt.xr14c11.q)=0 v(xt.xr14c12.q)=0 v(xt.xr14c13.q)=0 v(xt.xr14c14.q)=0 v(xt.xr14c15.q)=0
 .ic v(xt.xr15c0.q)=0 v(xt.xr15c1.q)=0 v(xt.xr15c2.q)=0 v(xt.xr15c3.q)=0 v(xt.xr15c4.q)=0 v(xt.xr15c5.q)=0 v(xt.xr15c6.q)=0 v(xt.xr15c7.q)=0
 .ic v(xt.xr15c8.q)=0 v(xt.xr15c9.q)=0 v(xt.xr15c10.q)=0 v(xt.xr15c11.q)=0 v(xt.xr15c12.q)=0 v(xt.xr15c13.q)=0 v(xt.xr15c14.q)=0 v(xt.xr15c15.q)=0
-.options klu method=gear
+* the trapezoidal method (ngspice's default), whose own rule the charge integrals below repeat, at a largest step of
+* 50 ps: with gear and 1 ns steps the integrals of the pin currents read 24 % high (WL0 32 fF against 25.7)
+.options klu
 .control
 save i(vt) i(vpcb) i(vwe) i(vrst) i(vrstb) i(vsae) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7)
 save v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
@@ -183,7 +185,7 @@ save i(vwl0) i(vwl1) i(vwl2) i(vwl3) i(vwl4) i(vwl5) i(vwl6) i(vwl7) i(vwl8) i(v
 save i(vd0) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6) i(vd7) i(vd8) i(vd9) i(vd10) i(vd11) i(vd12) i(vd13) i(vd14) i(vd15)
 save i(vbl0) i(vbl1) i(vbl2) i(vbl3) i(vbl4) i(vbl5) i(vbl6) i(vbl7) i(vbl8) i(vbl9) i(vbl10) i(vbl11) i(vbl12) i(vbl13) i(vbl14) i(vbl15)
 save i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14) i(vblb15)
-tran 20p 110n 0 1n
+tran 20p 110n 0 50p
 * C of source V: the charge over [t - 50 ps, t + 1.4 ns] (the ramp at t) and over the same window 1.5 ns later (the
 * ramp back), |Q1| + |Q2| over twice the swing
 let w = 1.45e-9
