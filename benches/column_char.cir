@@ -25,7 +25,7 @@
 *     SAE falls 0.1 ns after WL falls, the precharge starts 0.2 ns later with PCB falling in trin
 *     (BLB restored: Q falls, the PCB -> Q arc).
 * Grid: trin = tr_1..tr_3 = 20/100/300 ps, cl = cl_1..cl_3 = 1/5/20 fF (.csparam, as column_read_nldm), and one
-*  more load cl_4 = 40 fF beyond the tables': the tile's own wiring on an output (up to 15 fF on Q<k>, which runs
+*  more load cl_4 = 36 fF beyond the tables': the tile's own wiring on an output (up to 15 fF on Q<k>, which runs
 *  up over the array: build/array16/tile_pins.txt) comes on top of the external load, and flow/liberty.tcl reads
 *  each pin's table at external load + its wiring, interpolated over these four loads.
 * Figures (i = transition index 1..3, j = load index 1..4):
@@ -55,7 +55,7 @@
 .csparam cl_1=1f
 .csparam cl_2=5f
 .csparam cl_3=20f
-.csparam cl_4=40f
+.csparam cl_4=36f
 .csparam tsae=0.5n
 .csparam tqw=5n
 * times (s)

@@ -26,7 +26,7 @@
 #              SAE -> Q<k> rising_edge dq_/tq_; PCB -> Q<k> fall (Q returns low when the precharge
 #              restores BLB with SAE low) dqf_/tqf_; each output pin's tables read at the external load plus
 #              that pin's wiring in the tile (build/array16/tile_pins.txt: Q<k> 5-15 fF up over the array),
-#              linearly between the bench's loads (column_char characterises one load beyond the table's)
+#              linearly between the bench's loads (column_char characterises one load beyond the table's: 36 fF, above 20 fF + the largest wiring)
 #   checks     from obra::protocol (flow/common.tcl): RSTB setup_rising to WL<i> p_rw, PCB setup_rising
 #              to WL<i> p_pw, min_pulse_width RST high / RSTB low p_rst, WL<i> high p_wl
 #   power      leakage per NSR-SA state (column_leak, scaled by the leaf instances of array16.spice),
@@ -359,16 +359,17 @@ proc ctab {cc k} {
 }
 # N x N table of figure K of the column_char result for an output that carries W fF of the tile's wiring:
 # entry (i, j) read at load cl_j + W, linearly between the bench's loads (all of them, also those beyond
-# the table's N: column_char goes to 40 fF); beyond the largest, the last segment's slope
+# the table's N: column_char goes to 36 fF; a load beyond the largest stops the writer)
 proc wtab {cc k w} {
     set loads {}
-    for {set j 1} [dict exists $cc cl_idx_${j}_ff] {incr j} { lappend loads [dict get $cc cl_idx_${j}_ff] }
+    for {set j 1} {[dict exists $cc cl_idx_${j}_ff]} {incr j} { lappend loads [dict get $cc cl_idx_${j}_ff] }
     set nl [llength $loads]
     set rows {}
     for {set i 1} {$i <= $::N} {incr i} {
         set r {}
         for {set j 1} {$j <= $::N} {incr j} {
             set x [expr {[lindex $loads [expr {$j-1}]] + $w}]
+            if {$x > [lindex $loads end] + 1e-9} { obra::die "column_char's largest load [lindex $loads end] fF is below $x fF (a table load + the tile's wiring): characterise further" }
             set m 1
             while {$m < $nl - 1 && $x > [lindex $loads $m]} { incr m }
             set x0 [lindex $loads [expr {$m-1}]]; set x1 [lindex $loads $m]

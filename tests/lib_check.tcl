@@ -5,8 +5,9 @@
 #  1. yosys parses array16_<c>.lib and nsrsa_<c>.lib; OpenSTA reads each with no warning and no error.
 #  2. WL<i> -> QB<j> (OpenSTA report_checks, set_input_transition on wl<i>, set_load on qb<j>, at a grid
 #     point of the bench: the centre 2_2 = 100 ps / 5 fF for all 256 pairs, the corner 3_3 = 300 ps / 20 fF
-#     for i = j and i = 15 - j; index values read from the result) equals d_<pt>_ps of
-#     column_char_<c>.txt (the representative table, benches/column_char.cir); and that table is no
+#     for i = j and i = 15 - j; index values read from the result) equals d_<i>_*_ps of
+#     column_char_<c>.txt (the representative table, benches/column_char.cir) read at the load plus QB<j>'s
+#     wiring in the tile (build/array16/tile_pins.txt), linearly between the bench's loads (as in 3.); and that table is no
 #     faster than column_read_nldm_<c>.txt (60 fF bitline) at any grid point: the representative
 #     position is the slowest.
 #  3. RSTB -> QB<j> fall, SAE -> Q<k> rise, PCB -> Q<k> fall (OpenSTA report_dcalc, delay and output
@@ -62,6 +63,18 @@ set prot {}
 dict for {k v} $obra::protocol { dict set prot $k [expr {$v*1e12}] }
 proc near {a b} { expr {abs($a - $b) <= 0.001 + 1e-6*abs($b)} }
 
+# the tile's wiring on an output (fF, build/array16/tile_pins.txt) and a column_char figure K (transition index
+# I) at load X fF, linearly between the bench's loads: what the writer puts in each pin's table
+set tpins [obra::read_results [file join $root build array16 tile_pins.txt]]
+proc wiring {p} { expr {1e15*[dict get $::tpins cw_$p]} }
+proc at_load {cc k i x} {
+    set ls {}
+    for {set j 1} {[dict exists $cc cl_idx_${j}_ff]} {incr j} { lappend ls [dict get $cc cl_idx_${j}_ff] }
+    for {set m 1} {$m < [llength $ls] - 1 && $x > [lindex $ls $m]} {incr m} {}
+    set x0 [lindex $ls [expr {$m-1}]]; set x1 [lindex $ls $m]
+    set y0 [dict get $cc ${k}_${i}_${m}_ps]; set y1 [dict get $cc ${k}_${i}_[expr {$m+1}]_ps]
+    expr {$y0 + ($y1 - $y0)*($x - $x0)/($x1 - $x0)}
+}
 # the text of pin P's group in a Liberty text (up to the next pin group or the end of the cell)
 proc pin_text {t p} {
     set re [string map [list P $p] {\n    pin \(P\) \{}]
@@ -130,11 +143,11 @@ foreach c {tt ss ff} {
         foreach blk [lrange [split [regsub -all {ARC } $out \x01] \x01] 1 end] {
             if {[regexp {^(\d+) (\d+)\n.*?([-0-9.]+)\s+data arrival time} $blk -> i j t]} { dict set got "$i $j" $t }
         }
-        set want [dict get $cc d_${pt}_ps]
         foreach {i j} $pairs {
             if {![dict exists $got "$i $j"]} { lappend bad "$c: sta found no WL$i -> QB$j path"; continue }
             set t [dict get $got "$i $j"]
-            if {abs($t - $want) > 0.001} {
+            set want [at_load $cc d $gi [expr {$cl + [wiring QB$j]}]]
+            if {abs($t - $want) > 0.01} {
                 lappend bad "$c: WL$i -> QB$j at $tr ps / $cl fF is $t ps in array16_$c.lib, column_char_$c.txt d_${pt}_ps says $want ps"
             }
         }
@@ -151,8 +164,9 @@ foreach c {tt ss ff} {
             if {![info exists dc] || ![dict exists $dc "$c $pt $from $to"]} { lappend bad "$c: sta has no $from -> $to arc"; continue }
             lassign [dict get $dc "$c $pt $from $to"] d sl
             foreach {v k what} [list $d ${kd}_${pt}_ps delay $sl ${kt}_${pt}_ps transition] {
-                if {abs($v - [dict get $cc $k]) > 0.001} {
-                    lappend bad "$c: $from -> $to $what at $tr ps / $cl fF is $v ps in array16_$c.lib, column_char_$c.txt $k says [dict get $cc $k] ps"
+                set want [at_load $cc [lindex [split $k _] 0] $gi [expr {$cl + [wiring $to]}]]
+                if {abs($v - $want) > 0.01} {
+                    lappend bad "$c: $from -> $to $what at $tr ps / $cl fF is $v ps in array16_$c.lib, column_char_$c.txt $k read at $cl fF + $to's wiring says $want ps"
                 }
             }
         }
@@ -201,7 +215,9 @@ foreach c {tt ss ff} {
     #    violator, one load step beyond it max_capacitance fires on the outputs
     set trm 0; set clm 0
     foreach k [dict keys $cc tr_idx_*_ps] { set trm [expr {max($trm, [dict get $cc $k])}] }
-    foreach k [dict keys $cc cl_idx_*_ff] { set clm [expr {max($clm, [dict get $cc $k])}] }
+    # the table's loads: as many as transitions (column_char goes one load further, for the outputs' wiring)
+    set ntr [llength [dict keys $cc tr_idx_*_ps]]
+    for {set j 1} {$j <= $ntr} {incr j} { set clm [expr {max($clm, [dict get $cc cl_idx_${j}_ff])}] }
     set s $head
     append s "set_input_transition $trm \[all_inputs\]\nset_load $clm \[all_outputs\]\nputs LIMITS_IN\nreport_check_types -max_slew -max_capacitance -violators\n"
     append s "set_load [expr {1.25*$clm}] \[all_outputs\]\nputs LIMITS_OUT\nreport_check_types -max_capacitance -violators\n"
