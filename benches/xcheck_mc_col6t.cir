@@ -1,0 +1,308 @@
+* xcheck_mc_col6t -- second measurement of the 6T column's Monte Carlo rows (issue 20)
+* xcheck cells: bitcell nsrsa precharge wdrv
+* xcheck budget: points=1700
+* Rows held (tests/xcheck_mc.tcl): threshold_sigma, threshold_mc_undef, step_margin_mc (spec/table.tcl; the
+* project measures them with benches/column_threshold.cir, a 100 ps current packet on BL, seed 1). This deck
+* shares no code with it: the discharge is a REAL extracted cell's read, its own seed draws the mismatch
+* (flow/xcheck.tcl -mismatch 1: the kit's _mismatch sections, every device of every cell).
+* The column, every part extracted (flow/xcheck.tcl -net post):
+*   X0   the cell that is written and read (bitcell)
+*   XL   the other 127 cells of a 128-cell bitline: ONE extracted bitcell instance with m=127, its WL low,
+*        storing 1 on the BL side (nothing leaks from BL: the project's threshold rows leak nothing either);
+*        the BL/BLB load is the extracted cells' own (junctions, wiring, couplings), not a lump
+*   XPC  precharge, XWD write driver, XSA the NSR-SA on BL
+* Protocol times (-param from the Makefile, the datasheet's column protocol; not read from flow/common.tcl):
+*   p_rst reset held from the precharge start, p_rw RSTB rise to WL rise, p_pw precharge off (PCB risen)
+*   this long before WL starts to rise, p_acc access window (QB past VDD/2 within p_acc of WL 50 %),
+*   p_wl the longest word-line pulse of a read. Control edges 50 ps.
+* One transient = one read after a full-swing write:
+*   0.5-3.35 ns write: PCB high (off from 0.35 ns), WE high, X0's WL 0.6-3.2 ns, D = 0: X0 (stored 1) is
+*               written to 0, BL at 0 V (checked: X0's Q below VDD/2 at tc, else the sample is n_wfail)
+*   tc = 3.5 ns precharge on (reset held since t = 0: RST high, RSTB low)
+*   tr = tc + p_rst  RST falls, RSTB rises (the NSR-SA released; its offset step fires)
+*   tw = tr + p_rw   X0's word line rises (50 ps edges) to a level a for a 50 %-width w: the real cell's
+*                    read ramp on BL
+*   flip: QB above VDD/2 before tw + 25 ps + p_acc
+* Threshold of a sample: the BL discharge (BL 10 ps before WL rises minus BL 30 ps after WL has fallen) at
+* the smallest flipping read, the midpoint of the discharges of the last flipping and last non-flipping
+* read. The read's duration is FIXED for every sample, w0 = wk x the width at which the first sample flips
+* with a full-swing WL (a width bisection, nfull halvings of 0.05 ns .. p_wl); each sample then bisects the
+* WL level a: the first over 0..VDD in nfull halvings, the others over the mean level so far +- arel x VDD
+* in nfine halvings (redone over 0..VDD when the bracket does not hold both outcomes). Why fixed: a width
+* bisection lets the cell's own current mismatch move WHEN the discharge ends, and at ss that moves the
+* threshold (0.1 mV per ps of width: 2.6 mV rms over 10 samples, more than the amplifier's spread); at a
+* fixed duration the cell's mismatch only changes the level a, not the threshold.
+* A sample that does not flip at w0 even at full swing is searched by width (w0 .. p_wl, full swing,
+* nfull halvings: n_bywidth, counted in the statistics); one that does not flip with the full p_wl pulse at
+* full swing is undefined (n_undef: this bench's range, a discharge of ~1 V at tt).
+* Step margin per sample (the first transient of the sample): the precharge-off instant (PCB starts to rise,
+* tw - p_pw - 50 ps) minus the instant the NSR-SA's delayed reset (its node D) passes VDD/2; the figure is
+* the smallest over every sample, as the row's.
+* Time step: tmax 50 ps gives thresholds 0.21 mV above 20 ps at ff, the same for every sample (the grid is
+* fixed by the fixed read), so the spread is unchanged (10 samples: 0.821 vs 0.824 mV).
+* Parameters: nmc samples, seed (setseed), wk, nfull, nfine, arel, tmax (largest internal step), p_*.
+* Figures: thr_mean_mv, thr_sigma_mv (sample standard deviation, n-1, over the measured samples), n_undef,
+*   n_wfail, n_bywidth, n_meas, w0_ps, step_margin_ps (min), step_mean_ps, step_sigma_ps, nsamp, seed,
+*   ntran (transients run), max_points (the most time points of one transient: the budget is 4x).
+*   Per sample a log line "SAMPLE i thr_mv T wl_v A step_ps S state U" (0 level, 1 undefined, 2 write
+*   failed, 3 by width).
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VRST  rst  0 PWL(0 {vdd} {3.5n+p_rst} {vdd} {3.5n+p_rst+50p} 0)
+VRSTB rstb 0 PWL(0 0 {3.5n+p_rst} 0 {3.5n+p_rst+50p} {vdd})
+VPCB  pcb  0 PWL(0 0 0.3n 0 0.35n {vdd} 3.45n {vdd} 3.5n 0 {3.5n+p_rst+p_rw-p_pw-50p} 0 {3.5n+p_rst+p_rw-p_pw} {vdd})
+VWE   we   0 PWL(0 0 0.5n 0 0.55n {vdd} 3.3n {vdd} 3.35n 0)
+VD    d    0 0
+VWL   wl0  0 PWL(0 0 0.6n 0 0.65n {vdd} 3.15n {vdd} 3.2n 0)
+X0  bl blb wl0 vdd vss bitcell
+XL  bl blb 0   vdd vss bitcell m=127
+XPC bl blb pcb vdd precharge
+XWD bl blb d we vdd vss wdrv
+XSA bl rst rstb qb vdd vss nsrsa
+.ic v(x0.q)={vdd} v(x0.qb)=0 v(xl.q)={vdd} v(xl.qb)=0
+
+.control
+let ted = 50e-12
+let tc = 3.5e-9
+let tr = tc + p_rst
+let tw = tr + p_rw
+let tpo = tw - p_pw - ted
+let tq = tw + ted/2 + p_acc
+let tend = tq + 0.1e-9
+let vh = vdd/2
+let ns = nmc
+* per sample: threshold (mV), WL level (V), step margin (ps),
+* state (0 level search, 1 undefined, 2 write failed, 3 width search)
+let thv = 0*vector(ns)
+let av = 0*vector(ns)
+let smv = 0*vector(ns)
+let stv = 0*vector(ns)
+let ntr = 0
+let npmax = 0
+let w0 = 0
+let asum = 0
+let na = 0
+setseed $&seed
+reset
+stop after $xc_points
+let s = 0
+while s < ns
+* stage: 0 width search (full swing: once, to fix w0; or a sample that does not flip at w0 full swing),
+*        1 level search over 0..VDD, 2 level search in the bracket around the mean level so far
+  let stage = 2
+  if na = 0
+    let stage = 1
+  end
+  if w0 = 0
+    let stage = 0
+  end
+  let first = 1
+  let wfail = 0
+  let fin = 0
+  let byw = 0
+  while fin = 0
+    if stage = 0
+      let lo = ted
+      if w0 > 0
+        let lo = w0
+      end
+      let hi = p_wl
+      let nit = nfull
+    end
+    if stage = 1
+      let lo = 0
+      let hi = vdd
+      let nit = nfull
+    end
+    if stage = 2
+      let lo = asum/na - arel*vdd
+      let hi = asum/na + arel*vdd
+      if hi > vdd
+        let hi = vdd
+      end
+      let nit = nfine
+    end
+    let seenf = 0
+    let seenn = 0
+    let dlo = 0
+    let dhi = 0
+    let k = 0
+    while k < nit
+      let x = (lo + hi)/2
+      let amp = x
+      let w = w0
+      if stage = 0
+        let amp = vdd
+        let w = x
+      end
+      let t1 = tw + ted
+      let t2 = tw + w
+      let t3 = tw + w + ted
+      alter @vwl[pwl] = [ 0 0 0.6e-9 0 0.65e-9 $&vdd 3.15e-9 $&vdd 3.2e-9 0 $&tw 0 $&t1 $&amp $&t2 $&amp $&t3 0 ]
+      tran 10e-12 $&tend 0 $&tmax
+      let ntr = ntr + 1
+      let npt = length(time)
+      let tb0 = tw - 10e-12
+      let tb1 = t3 + 30e-12
+      meas tran m_qmax max v(qb) from=$&tw to=$&tq
+      meas tran m_bl0 find v(bl) at=$&tb0
+      meas tran m_bl1 find v(bl) at=$&tb1
+      set npv = "$&npt"
+      set qmv = "$&m_qmax"
+      set dvv = "$&m_bl0 - $&m_bl1"
+      if first > 0
+*       once per sample: the write held, and node D against the precharge turn-off
+        meas tran m_qw find v(x0.q) at=$&tc
+        meas tran m_td when v(xsa.d)=$&vh rise=1 td=$&tr
+        set qwv = "$&m_qw"
+        set tdv = "$&m_td"
+      end
+      setplot const
+      destroy all
+      if $npv > npmax
+        let npmax = $npv
+      end
+      if first > 0
+        let first = 0
+        let smv[s] = 1e12*(tpo - $tdv)
+        if $qwv > vh
+          let wfail = 1
+          let k = nit
+        end
+      end
+      let dv = 1000*($dvv)
+      if $qmv > vh
+        let hi = x
+        let dhi = dv
+        let seenf = 1
+      else
+        let lo = x
+        let dlo = dv
+        let seenn = 1
+      end
+      let k = k + 1
+    end
+    let fin = 1
+    if wfail = 0
+      if stage = 0
+        if w0 = 0
+*         the fixed width: wk x the first sample's full-swing threshold width (p_wl if it never flipped)
+          let w0 = p_wl
+          if seenf > 0
+            let w0 = wk*hi
+          end
+          let fin = 0
+          let stage = 1
+        else
+          let byw = 1
+        end
+      else
+        if seenf*seenn = 0
+          let fin = 0
+          let stage = stage - 1
+        end
+      end
+    end
+  end
+  if wfail > 0
+    let stv[s] = 2
+  else
+    if seenf > 0
+      let thv[s] = dhi
+      if seenn > 0
+        let thv[s] = (dlo + dhi)/2
+      end
+      if byw > 0
+        let stv[s] = 3
+        let av[s] = vdd
+      else
+        let av[s] = hi
+        let asum = asum + hi
+        let na = na + 1
+      end
+    else
+      let stv[s] = 1
+    end
+  end
+  let a = thv[s]
+  let b = av[s]
+  let c = smv[s]
+  let u = stv[s]
+  echo "SAMPLE $&s thr_mv $&a wl_v $&b step_ps $&c state $&u"
+  reset
+  stop after $xc_points
+  let s = s + 1
+end
+* statistics over the measured samples (states 0 and 3); the step margin over every sample
+let nu = 0
+let nwf = 0
+let nbw = 0
+let n = 0
+let sm = 0
+let sm2 = 0
+let smin = 1e9
+let ss1 = 0
+let ss2 = 0
+let s = 0
+while s < ns
+  if stv[s] = 1
+    let nu = nu + 1
+  end
+  if stv[s] = 2
+    let nwf = nwf + 1
+  end
+  if stv[s] = 3
+    let nbw = nbw + 1
+  end
+  if stv[s] = 0
+    let n = n + 1
+    let sm = sm + thv[s]
+    let sm2 = sm2 + thv[s]*thv[s]
+  end
+  if stv[s] = 3
+    let n = n + 1
+    let sm = sm + thv[s]
+    let sm2 = sm2 + thv[s]*thv[s]
+  end
+  if smv[s] < smin
+    let smin = smv[s]
+  end
+  let ss1 = ss1 + smv[s]
+  let ss2 = ss2 + smv[s]*smv[s]
+  let s = s + 1
+end
+let mean = 0
+let sig = 0
+if n > 1
+  let mean = sm/n
+  let var = (sm2 - n*mean*mean)/(n - 1)
+  if var > 0
+    let sig = sqrt(var)
+  end
+end
+let smean = ss1/ns
+let ssig = 0
+if ns > 1
+  let var = (ss2 - ns*smean*smean)/(ns - 1)
+  if var > 0
+    let ssig = sqrt(var)
+  end
+end
+let w0ps = 1e12*w0
+echo "XC thr_mean_mv $&mean"
+echo "XC thr_sigma_mv $&sig"
+echo "XC n_undef $&nu"
+echo "XC n_wfail $&nwf"
+echo "XC n_bywidth $&nbw"
+echo "XC n_meas $&n"
+echo "XC w0_ps $&w0ps"
+echo "XC step_margin_ps $&smin"
+echo "XC step_mean_ps $&smean"
+echo "XC step_sigma_ps $&ssig"
+echo "XC nsamp $&ns"
+echo "XC seed $&seed"
+echo "XC ntran $&ntr"
+echo "XC max_points $&npmax"
+.endc
+.end
