@@ -424,6 +424,17 @@ latch-compare: reports/latch_vs_nsrsa.txt ## NSR-SA vs latch SA with a real stro
 # column read ~25 s; the planted fault latch_strobe_short another ~25 s)
 TEST_TARGETS += latch-strobe
 
+# -- issue 20, the Monte Carlo rows and the 8T column's rows (tests/xcheck_mc.tcl): the datasheet's column
+# protocol as -param (views/datasheet.md: p_rst 10 ns, p_rw 1.3 ns, p_pw 0.1 ns, p_acc 2 ns, p_wl 2 ns; the
+# test holds them equal to flow/common.tcl's), seed 20 (the project's MC runs seed 1), 40 samples at tt/ss/ff
+# (6T) and tt (8T), about 70 CPU-s each; the 8T nominal deck about 12 CPU-s a corner
+XC_ARGS_xcheck_8t_col = -param p_rst=10.0e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_acc=2.0e-9 -param p_wl=2.0e-9 \
+  -param nfull=11 -param tmax=50e-12
+XC_ARGS_xcheck_mc_col6t = -param p_rst=10.0e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_acc=2.0e-9 -param p_wl=2.0e-9 \
+  -mismatch 1 -param nmc=40 -param seed=20 -param w0=150e-12 -param amax=1.8 -param nfull=9 -param nfine=5 -param arel=0.06 -param tmax=50e-12
+XC_ARGS_xcheck_mc_col8t = $(XC_ARGS_xcheck_mc_col6t)
+XC_CORNERS_xcheck_mc_col8t = tt
+
 # ---- the second, independent bench family (issue 20): benches/xcheck_*.cir, run by flow/xcheck.tcl (its own
 # runner: corners from spec/table.tcl, nothing shared with flow/bench.tcl) on the extracted cells, tt/ss/ff;
 # tests/xcheck_figures.tcl and tests/xcheck_liberty.tcl hold every spec figure and every Liberty entry type

@@ -1,10 +1,10 @@
 * xcheck_8t_col -- second measurement of the 8T column's nominal rows (issue 20)
 * xcheck cells: bitcell8t rblpre precharge wdrv nsrsa
-* xcheck budget: points=8000
+* xcheck budget: points=4400
 * Rows held: 8t_threshold (thr_r_mv), 8t_threshold_write (thr_w_mv), 8t_wl_to_qb (t_wl_qb_ps),
 * 8t_step_margin (step_margin_ps), 8t_noflip / 8t_noflip_margin (spec/table.tcl; the project measures them
 * with benches/column8t_threshold.cir, a 100 ps current packet on RBL). This deck shares no code with it:
-* the discharge here is a REAL extracted 8T cell's read ramp on RBL, bisected on the read word-line width.
+* the discharge here is a REAL extracted 8T cell's full-swing read on RBL, bisected on the RWL width.
 * The column, every part extracted (flow/xcheck.tcl -net post):
 *   X0   the 8T cell that is written and read (bitcell8t: read stack RBL - RWL - RN - QB - VSS)
 *   XL   the other 127 cells of the 128-cell column: ONE extracted bitcell8t with m=127 (RWL and WL low):
@@ -30,16 +30,25 @@
 *   cycle C: the same with a width wC: the read after a read of 0 (8t_threshold)
 *   a cycle's precharge starts 0.2 ns after the previous access window ends
 * Figure per cycle: the RBL discharge (RBL 10 ps before RWL rises minus RBL 30 ps after RWL has fallen) at
-* the shortest flipping width, bisected (wA and wC in the same transients, nfull halvings of 0.05 ns .. p_wl):
-* the midpoint of the discharges of the last flipping and the last non-flipping width.
+* the shortest flipping full-swing read, bisected on its width (wA and wC in the same transients, nfull
+* halvings of 0.05 ns .. p_wl): the midpoint of the discharges of the last flipping and the last non-flipping
+* width.
 * noflip: cycle A again with the leaking load, bisected alone: thr_leak_mv (the project's no-flip margin adds
 * a frozen 6-sigma offset and 1-sigma noise from nsrsa_noise: tests/xcheck_mc.tcl subtracts the offset).
 * Step margin: the precharge-off instant (PCB starts to rise) minus NSR-SA node D at VDD/2, cycles A and C,
 * the smaller.
+* The read is the real one, at full swing, as long as the cell needs: at tt 185 ps, at ss 400 ps, where the
+* project's packet lasts 150 ps. At ss the threshold grows with the read's duration (the 6T column, this
+* family's benches, nominal, ss: the project's kind of packet 92.8 mV, a real 150 ps read 94.8 mV; same 12
+* draws, MC: packet 93.2, 150 ps 95.0, 250 ps 99.0, full swing 110.6 mV), so a full-swing read at ss needs
+* ~15 mV more than the packet gives; the 8T read stack (two devices in series, one gated by the cell's QB)
+* cannot deliver the threshold in less than ~200 ps at ss even with RWL at 2.4 V (200 ps at RWL 1.88 V:
+* 100.3 mV). The 8T loads agree (the project's 126 x c_rbl of the extracted cell, here 127 extracted cells).
 * Parameters: nfull, tmax (largest internal step), p_*.
-* Figures: thr_w_mv, thr_r_mv, thr_leak_mv, t_wl_qb_ps, step_margin_ps, read0_ok (cycle B flips), write_ok
-*   (X0 holds the written 0 at cycle A), load_ok (the load cells hold the data set: 1 nominal, 0 noflip),
-*   ntran, max_points.
+* Figures: thr_w_mv, thr_r_mv, thr_leak_mv (mV), width_w_ps, width_r_ps, width_leak_ps (the flipping widths),
+*   t_wl_qb_ps, step_margin_ps, read0_ok (cycle B flips), write_ok (X0 holds the written 0 at cycle A),
+*   load_ok (the load cells hold the data set: 1 nominal, 0 noflip), ntran, max_points (the most time points
+*   of one transient, 1056 seen: the budget is 4x).
 
 .param tcA=3.5n
 .param trA={tcA+p_rst}
@@ -95,106 +104,138 @@ let tqC = twC + ted/2 + p_acc
 let tendA = tqA + 0.1e-9
 let tend = tqC + 0.1e-9
 let vh = vdd/2
-let wmin = ted
-let wmax = p_wl
 let ntr = 0
 let npmax = 0
-* ---- nominal: cycles A, B, C; wA and wC bisected in the same transients
-let loA = wmin
-let hiA = wmax
-let loC = wmin
-let hiC = wmax
-let fA = 0
-let nA = 0
-let fC = 0
-let nC = 0
-let dloA = 0
-let dhiA = 0
-let dloC = 0
-let dhiC = 0
-let k = 0
-while k < nfull
-  let wA = (loA + hiA)/2
-  let wC = (loC + hiC)/2
-  let a1 = twA + ted
-  let a2 = twA + wA
-  let a3 = a2 + ted
-  let b1 = twB + ted
-  let b2 = twB + p_wl
-  let b3 = b2 + ted
-  let c1 = twC + ted
-  let c2 = twC + wC
-  let c3 = c2 + ted
-  alter @vrwl[pwl] = [ 0 0 $&twA 0 $&a1 $&vdd $&a2 $&vdd $&a3 0 $&twB 0 $&b1 $&vdd $&b2 $&vdd $&b3 0 $&twC 0 $&c1 $&vdd $&c2 $&vdd $&c3 0 ]
-  tran 10e-12 $&tend 0 $&tmax
-  let ntr = ntr + 1
-  let npt = length(time)
-  set npv = "$&npt"
-  let tb0 = twA - 10e-12
-  let tb1 = a3 + 30e-12
-  meas tran m_ra0 find v(rbl) at=$&tb0
-  meas tran m_ra1 find v(rbl) at=$&tb1
-  meas tran m_qa max v(qb) from=$&twA to=$&tqA
-  let tb0 = twC - 10e-12
-  let tb1 = c3 + 30e-12
-  meas tran m_rc0 find v(rbl) at=$&tb0
-  meas tran m_rc1 find v(rbl) at=$&tb1
-  meas tran m_qc max v(qb) from=$&twC to=$&tqC
-  set dAv = "$&m_ra0 - $&m_ra1"
-  set dCv = "$&m_rc0 - $&m_rc1"
-  set qAv = "$&m_qa"
-  set qCv = "$&m_qc"
-  if k = 0
-*   once: the read of 0 (cycle B), the step against the precharge (A, C), the write, the load's data
-    meas tran m_trw when v(rwl0)=$&vh rise=1 td=$&tcB
-    meas tran m_tqb when v(qb)=$&vh rise=1 td=$&twB
-    meas tran m_qmxb max v(qb) from=$&twB to=$&tqB
-    meas tran m_tda when v(xsa.d)=$&vh rise=1 td=$&trA
-    meas tran m_tdc when v(xsa.d)=$&vh rise=1 td=$&trC
-    meas tran m_q0w find v(x0.q) at=$&tcA
-    meas tran m_qlw find v(xl.q) at=$&tcA
-    set twqv = "1e12*($&m_tqb - $&m_trw)"
-    set qBv = "$&m_qmxb"
-    set smAv = "1e12*($&twA - p_pw - $&ted - $&m_tda)"
-    set smCv = "1e12*($&twC - p_pw - $&ted - $&m_tdc)"
-    set q0wv = "$&m_q0w"
-    set qlwv = "$&m_qlw"
+* per phase (index ph - 1): thresholds of cycles A and C (mV; -1000 not found), the widths (s)
+let thA = 0*vector(2) - 1000
+let thC = 0*vector(2) - 1000
+let xAv = 0*vector(2)
+let xCv = 0*vector(2)
+* phase 1: cycles A, B, C; full-swing reads of A and C, their widths bisected over 0.05 ns .. p_wl
+* phase 2: cycle A alone, the load storing 0 (its read stacks on: the noflip case), as phase 1
+let ph = 1
+while ph < 3
+  if ph = 2
+    alter vfb dc = 0
   end
-  setplot const
-  destroy all
-  if $npv > npmax
-    let npmax = $npv
+  let loA = ted
+  let hiA = p_wl
+  let nit = nfull
+  let loC = loA
+  let hiC = hiA
+  let fA = 0
+  let nA = 0
+  let fC = 0
+  let nC = 0
+  let dloA = 0
+  let dhiA = 0
+  let dloC = 0
+  let dhiC = 0
+  let k = 0
+  while k < nit
+    let xA = (loA + hiA)/2
+    let xC = (loC + hiC)/2
+    let wA = xA
+    let wC = xC
+    let aA = vdd
+    let aC = vdd
+    let a1 = twA + ted
+    let a2 = twA + wA
+    let a3 = a2 + ted
+    let b1 = twB + ted
+    let b2 = twB + p_wl
+    let b3 = b2 + ted
+    let c1 = twC + ted
+    let c2 = twC + wC
+    let c3 = c2 + ted
+    if ph = 2
+      alter @vrwl[pwl] = [ 0 0 $&twA 0 $&a1 $&aA $&a2 $&aA $&a3 0 ]
+      tran 10e-12 $&tendA 0 $&tmax
+    else
+      alter @vrwl[pwl] = [ 0 0 $&twA 0 $&a1 $&aA $&a2 $&aA $&a3 0 $&twB 0 $&b1 $&vdd $&b2 $&vdd $&b3 0 $&twC 0 $&c1 $&aC $&c2 $&aC $&c3 0 ]
+      tran 10e-12 $&tend 0 $&tmax
+    end
+    let ntr = ntr + 1
+    let npt = length(time)
+    set npv = "$&npt"
+    let tb0 = twA - 10e-12
+    let tb1 = a3 + 30e-12
+    meas tran m_ra0 find v(rbl) at=$&tb0
+    meas tran m_ra1 find v(rbl) at=$&tb1
+    meas tran m_qa max v(qb) from=$&twA to=$&tqA
+    set dAv = "$&m_ra0 - $&m_ra1"
+    set qAv = "$&m_qa"
+    set dCv = "0"
+    set qCv = "0"
+    if ph < 2
+      let tb0 = twC - 10e-12
+      let tb1 = c3 + 30e-12
+      meas tran m_rc0 find v(rbl) at=$&tb0
+      meas tran m_rc1 find v(rbl) at=$&tb1
+      meas tran m_qc max v(qb) from=$&twC to=$&tqC
+      set dCv = "$&m_rc0 - $&m_rc1"
+      set qCv = "$&m_qc"
+    end
+    if k = 0
+      if ph = 1
+*       once: the read of 0 (cycle B), the step against the precharge (A, C), the write, the load's data
+        meas tran m_trw when v(rwl0)=$&vh rise=1 td=$&tcB
+        meas tran m_tqb when v(qb)=$&vh rise=1 td=$&twB
+        meas tran m_qmxb max v(qb) from=$&twB to=$&tqB
+        meas tran m_tda when v(xsa.d)=$&vh rise=1 td=$&trA
+        meas tran m_tdc when v(xsa.d)=$&vh rise=1 td=$&trC
+        meas tran m_q0w find v(x0.q) at=$&tcA
+        meas tran m_qlw find v(xl.q) at=$&tcA
+        set twqv = "1e12*($&m_tqb - $&m_trw)"
+        set qBv = "$&m_qmxb"
+        set smAv = "1e12*($&twA - p_pw - $&ted - $&m_tda)"
+        set smCv = "1e12*($&twC - p_pw - $&ted - $&m_tdc)"
+        set q0wv = "$&m_q0w"
+        set qlwv = "$&m_qlw"
+      end
+      if ph = 2
+        meas tran m_qlw find v(xl.q) at=$&tcA
+        set qlw3v = "$&m_qlw"
+      end
+    end
+    setplot const
+    destroy all
+    if $npv > npmax
+      let npmax = $npv
+    end
+    let dA = 1000*($dAv)
+    let dC = 1000*($dCv)
+    if $qAv > vh
+      let hiA = xA
+      let dhiA = dA
+      let fA = 1
+    else
+      let loA = xA
+      let dloA = dA
+      let nA = 1
+    end
+    if $qCv > vh
+      let hiC = xC
+      let dhiC = dC
+      let fC = 1
+    else
+      let loC = xC
+      let dloC = dC
+      let nC = 1
+    end
+    let k = k + 1
   end
-  let dA = 1000*($dAv)
-  let dC = 1000*($dCv)
-  if $qAv > vh
-    let hiA = wA
-    let dhiA = dA
-    let fA = 1
-  else
-    let loA = wA
-    let dloA = dA
-    let nA = 1
+* a cycle that never flipped or always flipped in the range is not measured (-1000)
+  let i = ph - 1
+  if fA*nA > 0
+    let thA[i] = (dloA + dhiA)/2
+    let xAv[i] = hiA
   end
-  if $qCv > vh
-    let hiC = wC
-    let dhiC = dC
-    let fC = 1
-  else
-    let loC = wC
-    let dloC = dC
-    let nC = 1
+  if fC*nC > 0
+    let thC[i] = (dloC + dhiC)/2
+    let xCv[i] = hiC
   end
-  let k = k + 1
-end
-* a cycle that never flipped (even at p_wl) or always flipped (even at 0.05 ns) is not measured: -1000
-let thw = -1000
-let thr = -1000
-if fA*nA > 0
-  let thw = (dloA + dhiA)/2
-end
-if fC*nC > 0
-  let thr = (dloC + dhiC)/2
+  let ph = ph + 1
 end
 let twq = $twqv
 let r0 = 0
@@ -211,68 +252,24 @@ let wok = 0
 if $q0wv < vh
   let wok = 1
 end
-let lok1 = 0
-if $qlwv > vh
-  let lok1 = 1
-end
-* ---- noflip: cycle A with the load storing 0 (read stacks on: RN at 0 V, MR1 off across RBL)
-alter vfb dc = 0
-let loA = wmin
-let hiA = wmax
-let fA = 0
-let nA = 0
-let dloA = 0
-let dhiA = 0
-let k = 0
-while k < nfull
-  let wA = (loA + hiA)/2
-  let a1 = twA + ted
-  let a2 = twA + wA
-  let a3 = a2 + ted
-  alter @vrwl[pwl] = [ 0 0 $&twA 0 $&a1 $&vdd $&a2 $&vdd $&a3 0 ]
-  tran 10e-12 $&tendA 0 $&tmax
-  let ntr = ntr + 1
-  let npt = length(time)
-  set npv = "$&npt"
-  let tb0 = twA - 10e-12
-  let tb1 = a3 + 30e-12
-  meas tran m_ra0 find v(rbl) at=$&tb0
-  meas tran m_ra1 find v(rbl) at=$&tb1
-  meas tran m_qa max v(qb) from=$&twA to=$&tqA
-  set dAv = "$&m_ra0 - $&m_ra1"
-  set qAv = "$&m_qa"
-  if k = 0
-    meas tran m_qlw find v(xl.q) at=$&tcA
-    set qlwv = "$&m_qlw"
-  end
-  setplot const
-  destroy all
-  if $npv > npmax
-    let npmax = $npv
-  end
-  let dA = 1000*($dAv)
-  if $qAv > vh
-    let hiA = wA
-    let dhiA = dA
-    let fA = 1
-  else
-    let loA = wA
-    let dloA = dA
-    let nA = 1
-  end
-  let k = k + 1
-end
-let thl = -1000
-if fA*nA > 0
-  let thl = (dloA + dhiA)/2
-end
 let lok = 0
-if $qlwv < vh
-  let lok = lok1
+if $qlwv > vh
+  if $qlw3v < vh
+    let lok = 1
+  end
 end
-echo "XC thr_w_mv $&thw"
-echo "XC thr_r_mv $&thr"
-echo "XC thr_leak_mv $&thl"
+let v1 = thA[0]
+let v2 = thC[0]
+let v3 = thA[1]
+let v4 = 1e12*xAv[0]
+let v5 = 1e12*xCv[0]
+let v6 = 1e12*xAv[1]
+echo "XC thr_w_mv $&v1"
+echo "XC thr_r_mv $&v2"
+echo "XC thr_leak_mv $&v3"
+echo "XC width_w_ps $&v4"
+echo "XC width_r_ps $&v5"
+echo "XC width_leak_ps $&v6"
 echo "XC t_wl_qb_ps $&twq"
 echo "XC step_margin_ps $&sm"
 echo "XC read0_ok $&r0"

@@ -20,32 +20,38 @@
 *               written to 0, BL at 0 V (checked: X0's Q below VDD/2 at tc, else the sample is n_wfail)
 *   tc = 3.5 ns precharge on (reset held since t = 0: RST high, RSTB low)
 *   tr = tc + p_rst  RST falls, RSTB rises (the NSR-SA released; its offset step fires)
-*   tw = tr + p_rw   X0's word line rises (50 ps edges) to a level a for a 50 %-width w: the real cell's
+*   tw = tr + p_rw   X0's word line rises (50 ps edges) to a level a for a 50 %-width w0: the real cell's
 *                    read ramp on BL
 *   flip: QB above VDD/2 before tw + 25 ps + p_acc
 * Threshold of a sample: the BL discharge (BL 10 ps before WL rises minus BL 30 ps after WL has fallen) at
 * the smallest flipping read, the midpoint of the discharges of the last flipping and last non-flipping
-* read. The read's duration is FIXED for every sample, w0 = wk x the width at which the first sample flips
-* with a full-swing WL (a width bisection, nfull halvings of 0.05 ns .. p_wl); each sample then bisects the
-* WL level a: the first over 0..VDD in nfull halvings, the others over the mean level so far +- arel x VDD
-* in nfine halvings (redone over 0..VDD when the bracket does not hold both outcomes). Why fixed: a width
-* bisection lets the cell's own current mismatch move WHEN the discharge ends, and at ss that moves the
-* threshold (0.1 mV per ps of width: 2.6 mV rms over 10 samples, more than the amplifier's spread); at a
-* fixed duration the cell's mismatch only changes the level a, not the threshold.
-* A sample that does not flip at w0 even at full swing is searched by width (w0 .. p_wl, full swing,
-* nfull halvings: n_bywidth, counted in the statistics); one that does not flip with the full p_wl pulse at
-* full swing is undefined (n_undef: this bench's range, a discharge of ~1 V at tt).
+* read. The read lasts w0 (150 ps, -param) in every sample and at every corner; each sample bisects the
+* WL level a: the first over 0 .. amax x VDD in nfull halvings, the others over the mean level so far
+* +- arel x VDD in nfine halvings (a bracket that does not hold both outcomes is followed by one from its
+* last level tried to 2 x arel x VDD beyond its end on the side the threshold lies; after three such, the
+* full range).
+* Where the cell is too weak to give the threshold in 150 ps the word line goes above VDD (ss: ~1.75 V).
+* Why a short, fixed read and not a full-swing read bisected on its width (the nominal 8T deck's method):
+* at ss the threshold and its spread grow with the read's duration. The same 12 draws (seed 20) at ss, this
+* bench: the project's kind of 100 ps current packet 93.2 mV / sigma 1.58 mV; a real read of 150 ps 95.0 /
+* 1.69; 250 ps 99.0 / 1.77; a full-swing read (480 ps) 110.6 / 2.23 mV (at tt 1.39 vs 1.53, at ff 1.06 vs
+* 1.04 mV: there the duration hardly matters). A width bisection also lets the cell's own current mismatch
+* move when the discharge ends. A 150 ps read lands the discharge where the project's figure puts it; the
+* full-swing figures are the nominal 8T deck's (benches/xcheck_8t_col.cir).
+* A sample that does not flip at w0 even at amax x VDD is searched by width (w0 .. p_wl at full swing,
+* nfull halvings: n_bywidth, counted in the statistics); one that does not flip with the full p_wl pulse is
+* undefined (n_undef: this bench's range, a discharge of ~1 V at tt).
 * Step margin per sample (the first transient of the sample): the precharge-off instant (PCB starts to rise,
 * tw - p_pw - 50 ps) minus the instant the NSR-SA's delayed reset (its node D) passes VDD/2; the figure is
 * the smallest over every sample, as the row's.
-* Time step: tmax 50 ps gives thresholds 0.21 mV above 20 ps at ff, the same for every sample (the grid is
-* fixed by the fixed read), so the spread is unchanged (10 samples: 0.821 vs 0.824 mV).
-* Parameters: nmc samples, seed (setseed), wk, nfull, nfine, arel, tmax (largest internal step), p_*.
+* Time step: tmax 50 ps gives thresholds 0.21 mV above 20 ps at ff, the same for every sample (the read is
+* fixed in time, so is the grid around it): the spread is unchanged (10 samples: 0.821 vs 0.824 mV).
+* Parameters: nmc samples, seed (setseed), w0, amax, nfull, nfine, arel, tmax (largest internal step), p_*.
 * Figures: thr_mean_mv, thr_sigma_mv (sample standard deviation, n-1, over the measured samples), n_undef,
-*   n_wfail, n_bywidth, n_meas, w0_ps, step_margin_ps (min), step_mean_ps, step_sigma_ps, nsamp, seed,
-*   ntran (transients run), max_points (the most time points of one transient: the budget is 4x).
-*   Per sample a log line "SAMPLE i thr_mv T wl_v A step_ps S state U" (0 level, 1 undefined, 2 write
-*   failed, 3 by width).
+*   n_wfail, n_bywidth, n_meas, level_mean_v (mean WL level), step_margin_ps (min), step_mean_ps,
+*   step_sigma_ps, nsamp, seed, ntran (transients run), max_points (the most time points of one transient:
+*   the budget is 4x). Per sample a log line "SAMPLE i thr_mv T wl_v A step_ps S state U" (state 0 level,
+*   1 undefined, 2 write failed, 3 by width).
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -80,47 +86,48 @@ let smv = 0*vector(ns)
 let stv = 0*vector(ns)
 let ntr = 0
 let npmax = 0
-let w0 = 0
 let asum = 0
 let na = 0
+let amx = amax*vdd
 setseed $&seed
 reset
 stop after $xc_points
 let s = 0
 while s < ns
-* stage: 0 width search (full swing: once, to fix w0; or a sample that does not flip at w0 full swing),
-*        1 level search over 0..VDD, 2 level search in the bracket around the mean level so far
+* stage: 2 level search in the bracket blo..bhi (around the mean level so far), 1 level search over 0 .. amax x VDD,
+*        0 width search at full swing (w0 .. p_wl: a sample that does not flip at w0 even at amax x VDD)
   let stage = 2
   if na = 0
     let stage = 1
-  end
-  if w0 = 0
-    let stage = 0
+  else
+    let blo = asum/na - arel*vdd
+    let bhi = asum/na + arel*vdd
   end
   let first = 1
   let wfail = 0
   let fin = 0
   let byw = 0
+  let nmi = 0
   while fin = 0
     if stage = 0
-      let lo = ted
-      if w0 > 0
-        let lo = w0
-      end
+      let lo = w0
       let hi = p_wl
       let nit = nfull
     end
     if stage = 1
       let lo = 0
-      let hi = vdd
+      let hi = amx
       let nit = nfull
     end
     if stage = 2
-      let lo = asum/na - arel*vdd
-      let hi = asum/na + arel*vdd
-      if hi > vdd
-        let hi = vdd
+      if blo < 0
+        let blo = 0
       end
+      if bhi > amx
+        let bhi = amx
+      end
+      let lo = blo
+      let hi = bhi
       let nit = nfine
     end
     let seenf = 0
@@ -186,21 +193,37 @@ while s < ns
     let fin = 1
     if wfail = 0
       if stage = 0
-        if w0 = 0
-*         the fixed width: wk x the first sample's full-swing threshold width (p_wl if it never flipped)
-          let w0 = p_wl
-          if seenf > 0
-            let w0 = wk*hi
-          end
+        let byw = 1
+      end
+      if stage = 1
+        if seenf = 0
+*         no flip up to amax x VDD: by width
           let fin = 0
-          let stage = 1
-        else
-          let byw = 1
+          let stage = 0
         end
-      else
+      end
+      if stage = 2
+*       the bracket missed: the next one reaches 2 x arel x VDD further on the side of the threshold, from
+*       the last level tried (so it holds the edge the missed one ended at); after nmiss of them, the full range
         if seenf*seenn = 0
           let fin = 0
-          let stage = stage - 1
+          let nmi = nmi + 1
+          if seenf = 0
+            if bhi > amx - 1e-6
+              let stage = 0
+            end
+            let blo = lo
+            let bhi = bhi + 2*arel*vdd
+          end
+          if seenn = 0
+            let bhi = hi
+            let blo = blo - 2*arel*vdd
+          end
+          if nmi > 3
+            if stage = 2
+              let stage = 1
+            end
+          end
         end
       end
     end
@@ -289,14 +312,17 @@ if ns > 1
     let ssig = sqrt(var)
   end
 end
-let w0ps = 1e12*w0
 echo "XC thr_mean_mv $&mean"
 echo "XC thr_sigma_mv $&sig"
 echo "XC n_undef $&nu"
 echo "XC n_wfail $&nwf"
 echo "XC n_bywidth $&nbw"
 echo "XC n_meas $&n"
-echo "XC w0_ps $&w0ps"
+let amean = 0
+if na > 0
+  let amean = asum/na
+end
+echo "XC level_mean_v $&amean"
 echo "XC step_margin_ps $&smin"
 echo "XC step_mean_ps $&smean"
 echo "XC step_sigma_ps $&ssig"

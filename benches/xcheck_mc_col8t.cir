@@ -3,23 +3,22 @@
 * xcheck budget: points=1700
 * Rows held (tests/xcheck_mc.tcl): 8t_threshold_sigma, 8t_threshold_mc_undef (spec/table.tcl, tt; the project
 * measures them with benches/column8t_threshold.cir, a 100 ps current packet on RBL, seed 1). This deck is
-* benches/xcheck_mc_col6t.cir on the 8T read port (read it for the method; only the column differs) and
-* shares no code with the project's: the discharge is a REAL extracted 8T cell's read on RBL, its own seed
-* draws the mismatch (flow/xcheck.tcl -mismatch 1).
+* benches/xcheck_mc_col6t.cir on the 8T read port (read that header for the method; only the column
+* differs) and shares no code with the project's: the discharge is a REAL extracted 8T cell's read on RBL,
+* its own seed draws the mismatch (flow/xcheck.tcl -mismatch 1).
 * The column, every part extracted (flow/xcheck.tcl -net post):
 *   X0   the 8T cell written (through BL/BLB, its WL) and read (RWL: RBL - RWL - RN - QB - VSS)
 *   XL   the other 127 cells: ONE extracted bitcell8t with m=127, WL and RWL low, storing 1 on the BL side
-*        (QB = 0: read stacks off, nothing leaks into RBL, as the project's threshold rows); the RBL load is
-*        the extracted cells' own (read-device junctions, metal3 RBL, couplings to BL/BLB)
+*        (QB = 0: read stacks off, nothing leaks into RBL, as in the project's threshold rows); the RBL load
+*        is the extracted cells' own (read-device junctions, metal3 RBL, couplings to BL/BLB)
 *   XRP  the RBL precharge (rblpre), XPC the 6T precharge and XWD the write driver on BL/BLB (PCB drives
 *        both precharges), XSA the NSR-SA on RBL
 * Protocol times: -param from the Makefile (p_rst, p_rw, p_pw, p_acc, p_wl), as the 6T deck; RWL takes WL's
 * place in the read.
 * One transient = one read after a full-swing write of the opposite data: X0 (stored 1: QB = 0, stack off)
 * is written to 0 (QB = 1) 0.5-3.35 ns, then precharge and reset from tc = 3.5 ns, release at tc + p_rst,
-* X0's RWL pulse p_rw later: a fixed duration w0, its level bisected (as the 6T deck: w0 = wk x the first
-* sample's full-swing threshold width; the same fallbacks, states and figures).
-* Parameters and figures: as benches/xcheck_mc_col6t.cir (the discharge is RBL's).
+* X0's RWL pulse p_rw later: a fixed 150 ps read (w0), its RWL level bisected, with the 6T deck's
+* fallbacks, states, parameters and figures (the discharge is RBL's).
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -56,47 +55,48 @@ let smv = 0*vector(ns)
 let stv = 0*vector(ns)
 let ntr = 0
 let npmax = 0
-let w0 = 0
 let asum = 0
 let na = 0
+let amx = amax*vdd
 setseed $&seed
 reset
 stop after $xc_points
 let s = 0
 while s < ns
-* stage: 0 width search (full swing: once, to fix w0; or a sample that does not flip at w0 full swing),
-*        1 level search over 0..VDD, 2 level search in the bracket around the mean level so far
+* stage: 2 level search in the bracket blo..bhi (around the mean level so far), 1 level search over 0 .. amax x VDD,
+*        0 width search at full swing (w0 .. p_wl: a sample that does not flip at w0 even at amax x VDD)
   let stage = 2
   if na = 0
     let stage = 1
-  end
-  if w0 = 0
-    let stage = 0
+  else
+    let blo = asum/na - arel*vdd
+    let bhi = asum/na + arel*vdd
   end
   let first = 1
   let wfail = 0
   let fin = 0
   let byw = 0
+  let nmi = 0
   while fin = 0
     if stage = 0
-      let lo = ted
-      if w0 > 0
-        let lo = w0
-      end
+      let lo = w0
       let hi = p_wl
       let nit = nfull
     end
     if stage = 1
       let lo = 0
-      let hi = vdd
+      let hi = amx
       let nit = nfull
     end
     if stage = 2
-      let lo = asum/na - arel*vdd
-      let hi = asum/na + arel*vdd
-      if hi > vdd
-        let hi = vdd
+      if blo < 0
+        let blo = 0
       end
+      if bhi > amx
+        let bhi = amx
+      end
+      let lo = blo
+      let hi = bhi
       let nit = nfine
     end
     let seenf = 0
@@ -162,21 +162,37 @@ while s < ns
     let fin = 1
     if wfail = 0
       if stage = 0
-        if w0 = 0
-*         the fixed width: wk x the first sample's full-swing threshold width (p_wl if it never flipped)
-          let w0 = p_wl
-          if seenf > 0
-            let w0 = wk*hi
-          end
+        let byw = 1
+      end
+      if stage = 1
+        if seenf = 0
+*         no flip up to amax x VDD: by width
           let fin = 0
-          let stage = 1
-        else
-          let byw = 1
+          let stage = 0
         end
-      else
+      end
+      if stage = 2
+*       the bracket missed: the next one reaches 2 x arel x VDD further on the side of the threshold, from
+*       the last level tried (so it holds the edge the missed one ended at); after nmiss of them, the full range
         if seenf*seenn = 0
           let fin = 0
-          let stage = stage - 1
+          let nmi = nmi + 1
+          if seenf = 0
+            if bhi > amx - 1e-6
+              let stage = 0
+            end
+            let blo = lo
+            let bhi = bhi + 2*arel*vdd
+          end
+          if seenn = 0
+            let bhi = hi
+            let blo = blo - 2*arel*vdd
+          end
+          if nmi > 3
+            if stage = 2
+              let stage = 1
+            end
+          end
         end
       end
     end
@@ -265,14 +281,17 @@ if ns > 1
     let ssig = sqrt(var)
   end
 end
-let w0ps = 1e12*w0
 echo "XC thr_mean_mv $&mean"
 echo "XC thr_sigma_mv $&sig"
 echo "XC n_undef $&nu"
 echo "XC n_wfail $&nwf"
 echo "XC n_bywidth $&nbw"
 echo "XC n_meas $&n"
-echo "XC w0_ps $&w0ps"
+let amean = 0
+if na > 0
+  let amean = asum/na
+end
+echo "XC level_mean_v $&amean"
 echo "XC step_margin_ps $&smin"
 echo "XC step_mean_ps $&smean"
 echo "XC step_sigma_ps $&ssig"
