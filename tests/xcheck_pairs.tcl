@@ -5,6 +5,13 @@
 #   delay, transition   |ratio - 1| <= 10 %
 #   power, capacitance, energy   |ratio - 1| <= 15 %
 #   threshold           |difference| <= 5 mV
+#   sigma               |ln(ratio)| <= ln(2)/2 = 0.347, ratio in [0.707, 1.414]: two standard deviations of 40
+#                       samples each from independent draws (the Monte Carlo rows, tests/xcheck_mc.tcl; s1/s2 ~
+#                       sqrt(F(39,39)), sd of ln(s1/s2) 0.160) pass it with 97 % confidence (4e4 simulated pairs:
+#                       3.4 % fall outside), and a true factor of 2 either way passes it with 1.7 %: the bound
+#                       splits the distance between agreement and a factor of 2 (the 99 % bound, 0.42, would
+#                       let a factor of 2 pass whenever the draws alone put the ratio below 0.76)
+#   count               |difference| <= 0 (counts of samples: undefined, flipping)
 #   check               the just-inside run passes and the just-outside run fails (values 1 / 0)
 #   sense, type         the derived value equals the library's (text)
 # A value that is not a number, or of the wrong sign for its kind (a negative delay, transition, power,
@@ -13,7 +20,7 @@ source [file join [file dirname [info script]] .. flow common.tcl]
 
 namespace eval xcp {
     variable rows {}
-    variable tol {delay 0.10 transition 0.10 power 0.15 capacitance 0.15 energy 0.15 threshold 5.0}
+    variable tol {delay 0.10 transition 0.10 power 0.15 capacitance 0.15 energy 0.15 threshold 5.0 sigma 0.347 count 0}
 }
 # record a numeric pair; returns PASS or FAIL
 proc xcp::pair {entry corner kind project second unit {note ""}} {
@@ -22,8 +29,14 @@ proc xcp::pair {entry corner kind project second unit {note ""}} {
     set st PASS; set ratio ""
     if {![string is double -strict $project] || ![string is double -strict $second]} {
         set st FAIL; set note "not a number [string trim $note]"
+    } elseif {$kind eq "count"} {
+        if {$project < 0 || $second < 0 || abs($project - $second) > [dict get $tol count]} { set st FAIL }
     } elseif {$kind ne "threshold" && ($project < 0 || $second <= 0)} {
         set st FAIL; set note "negative $kind [string trim $note]"
+    } elseif {$kind eq "sigma"} {
+        set r [expr {$project / double($second)}]
+        set ratio [format %.3f $r]
+        if {$r <= 0 || abs(log($r)) > [dict get $tol sigma]} { set st FAIL }
     } elseif {$kind eq "threshold"} {
         set ratio [format %.3f [expr {$second != 0 ? $project / double($second) : 0}]]
         if {abs($project - $second) > [dict get $tol threshold]} { set st FAIL }
