@@ -427,7 +427,7 @@ TEST_TARGETS += latch-strobe
 # -- issue 20, the Monte Carlo rows and the 8T column's rows (tests/xcheck_mc.tcl): the datasheet's column
 # protocol as -param (views/datasheet.md: p_rst 10 ns, p_rw 1.3 ns, p_pw 0.1 ns, p_acc 2 ns, p_wl 2 ns; the
 # test holds them equal to flow/common.tcl's), seed 20 (the project's MC runs seed 1), 40 samples at tt/ss/ff
-# (6T) and tt (8T), about 70 CPU-s each; the 8T nominal deck about 12 CPU-s a corner
+# (6T) and tt (8T): 60-85 CPU-s each; the 8T nominal deck 11 CPU-s a corner; all seven about 320 CPU-s
 XC_ARGS_xcheck_8t_col = -param p_rst=10.0e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_acc=2.0e-9 -param p_wl=2.0e-9 \
   -param nfull=11 -param tmax=50e-12
 XC_ARGS_xcheck_mc_col6t = -param p_rst=10.0e-9 -param p_rw=1.3e-9 -param p_pw=0.1e-9 -param p_acc=2.0e-9 -param p_wl=2.0e-9 \

@@ -28,24 +28,26 @@
 * read. The read lasts w0 (150 ps, -param) in every sample and at every corner; each sample bisects the
 * WL level a: the first over 0 .. amax x VDD in nfull halvings, the others over the mean level so far
 * +- arel x VDD in nfine halvings (a bracket that does not hold both outcomes is followed by one from its
-* last level tried to 2 x arel x VDD beyond its end on the side the threshold lies; after three such, the
-* full range).
+* last level tried, a known outcome, to 2 x arel x VDD beyond its end on the side the threshold lies; after
+* three such, the full range).
 * Where the cell is too weak to give the threshold in 150 ps the word line goes above VDD (ss: ~1.75 V).
 * Why a short, fixed read and not a full-swing read bisected on its width (the nominal 8T deck's method):
 * at ss the threshold and its spread grow with the read's duration. The same 12 draws (seed 20) at ss, this
 * bench: the project's kind of 100 ps current packet 93.2 mV / sigma 1.58 mV; a real read of 150 ps 95.0 /
-* 1.69; 250 ps 99.0 / 1.77; a full-swing read (480 ps) 110.6 / 2.23 mV (at tt 1.39 vs 1.53, at ff 1.06 vs
-* 1.04 mV: there the duration hardly matters). A width bisection also lets the cell's own current mismatch
-* move when the discharge ends. A 150 ps read lands the discharge where the project's figure puts it; the
-* full-swing figures are the nominal 8T deck's (benches/xcheck_8t_col.cir).
+* 1.69; of 250 ps 99.0 / 1.77; of 480 ps (1.2 x the full-swing threshold width, level near VDD) 110.6 /
+* 2.23 mV. At tt and ff the duration hardly matters (12 draws: 1.39 vs 1.53, 1.06 vs 1.04 mV; at tt over
+* the 40 draws of the run: packet 1.341, 150 ps read 1.338 mV). A width bisection also lets the cell's own
+* current mismatch move when the discharge ends (at ss 0.1 mV per ps of width: 2.6 mV rms over 10 samples).
+* A 150 ps read lands the discharge where the project's packet puts it; full-swing reads are the nominal
+* 8T deck's (benches/xcheck_8t_col.cir).
 * A sample that does not flip at w0 even at amax x VDD is searched by width (w0 .. p_wl at full swing,
 * nfull halvings: n_bywidth, counted in the statistics); one that does not flip with the full p_wl pulse is
 * undefined (n_undef: this bench's range, a discharge of ~1 V at tt).
 * Step margin per sample (the first transient of the sample): the precharge-off instant (PCB starts to rise,
 * tw - p_pw - 50 ps) minus the instant the NSR-SA's delayed reset (its node D) passes VDD/2; the figure is
 * the smallest over every sample, as the row's.
-* Time step: tmax 50 ps gives thresholds 0.21 mV above 20 ps at ff, the same for every sample (the read is
-* fixed in time, so is the grid around it): the spread is unchanged (10 samples: 0.821 vs 0.824 mV).
+* Time step: tmax 50 ps against 20 ps, 10 samples at ff: sigma 1.184 vs 1.171 mV, mean 77.47 vs 77.62 mV,
+* step margin 740.9 vs 741.8 ps (100 ps: sigma 1.087 mV, step margin 735 ps: not used).
 * Parameters: nmc samples, seed (setseed), w0, amax, nfull, nfine, arel, tmax (largest internal step), p_*.
 * Figures: thr_mean_mv, thr_sigma_mv (sample standard deviation, n-1, over the measured samples), n_undef,
 *   n_wfail, n_bywidth, n_meas, level_mean_v (mean WL level), step_margin_ps (min), step_mean_ps,
@@ -130,10 +132,19 @@ while s < ns
       let hi = bhi
       let nit = nfine
     end
-    let seenf = 0
-    let seenn = 0
-    let dlo = 0
-    let dhi = 0
+*   a bracket that follows a missed one keeps what the missed one found (its end is a known outcome)
+    if stage + 1 - nmi > 2
+      let seenf = 0
+      let seenn = 0
+      let dlo = 0
+      let dhi = 0
+    end
+    if stage < 2
+      let seenf = 0
+      let seenn = 0
+      let dlo = 0
+      let dhi = 0
+    end
     let k = 0
     while k < nit
       let x = (lo + hi)/2

@@ -99,10 +99,19 @@ while s < ns
       let hi = bhi
       let nit = nfine
     end
-    let seenf = 0
-    let seenn = 0
-    let dlo = 0
-    let dhi = 0
+*   a bracket that follows a missed one keeps what the missed one found (its end is a known outcome)
+    if stage + 1 - nmi > 2
+      let seenf = 0
+      let seenn = 0
+      let dlo = 0
+      let dhi = 0
+    end
+    if stage < 2
+      let seenf = 0
+      let seenn = 0
+      let dlo = 0
+      let dhi = 0
+    end
     let k = 0
     while k < nit
       let x = (lo + hi)/2

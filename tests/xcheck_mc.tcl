@@ -26,6 +26,12 @@
 #                            in_rms_uv from the header of its column8t_noflip result; its 1-sigma noise
 #                            waveform is left out)                threshold
 #   8t_noflip c              flips <- 1 if that margin < 0, else 0                          count
+# Known disagreements (left failing, issue 20): at ss the 8T thresholds and no-flip margin of a real full-swing
+# read are ~14 mV above the project's packet figures. The read lasts 400 ps there (the packet 150 ps) and at
+# ss the threshold grows with the read's duration (see benches/xcheck_8t_col.cir: 200 ps at RWL 1.88 V gives
+# 100.3 mV; the 8T stack cannot give it faster). The project's no-flip figure is also lowered by its lumped
+# m = 126 leakage device's junction capacitance on RBL, counted twice (cbl holds it): at ss that device
+# alone takes its threshold from 95.0 to 88.6 mV, while 127 real leaking cells move this bench's by 0.001 mV.
 # Facts: both Monte Carlo runs of 40 samples from different seeds, no failed write in the second one's
 # samples, the second bench's own checks (the read of 0 flips, the write held, the load's data), the
 # protocol the Makefile passes (-param) equal to flow/common.tcl's.
