@@ -1,95 +1,80 @@
 * xcheck_lib_nsrsa -- every entry of views/lib/nsrsa_<c>.lib held against a second, independent simulation (issue 20;
-* nothing shared with benches/column_read_nldm.cir, benches/pin_caps.cir, benches/nsrsa_power.cir or flow/bench.tcl):
-* the arc BL -> QB (cell_rise, rise_transition over the QB load) at the centre load cl_c and the largest load cl_x, the
-* capacitance of RST, RSTB and BL, the static power held in reset (leakage_power when "RST & !RSTB", cell_leakage_power).
-* Parameters from the Liberty file (tests/xcheck_liberty.tcl -params LIB): p_rst, p_rw, p_pw, p_wl (array16's protocol
-*  checks: the amplifier's own read protocol), tr_c (the WL edge: the library states its BL slope as that of one 6T cell
-*  reading a 60 fF bitline at the centre WL transition), cl_c / cl_x (index 2 and 3 of the bl_qb template: not index 1,
-*  where the delay from BL 50 % is a few ps and even negative at ff, -14 ps: a ratio to it says nothing; at index 3 the
-*  output's own load dominates, the part of the table the 90 mV reference shifted least).
-* Arc: two copies (QB load cl_c, cl_x), each the extracted amplifier on a bitline of 60 fF (the library's stated
-*  condition) with one extracted bitcell reading 0 (WL a ramp of tr_c/0.8 from an ideal source), the extracted
-*  precharge, write driver (idle) and latch SA (SAE low). From the operating point in reset: release at p_rst, PCB rises
-*  p_pw before WL rises at p_rst + p_rw, WL held p_wl; the delay is measured from BL 50 % falling (the library's
-*  input_threshold_pct_fall) to QB 50 % rising, the transition QB 10-90 %. Then (WL low) the precharge alone restores BL
-*  at p_rst + p_rw + 4.5 ns, the reset held off: QB must stay high (BL rising moves nothing: negative_unate, rise only).
+* nothing shared with benches/nsrsa_arc.cir, benches/pin_caps.cir, benches/nsrsa_power.cir or flow/bench.tcl):
+* the arc BL -> QB (cell_rise, rise_transition over BL transition x QB load) at two points, the capacitance of RST,
+* RSTB and BL, the static power held in reset (leakage_power when "RST & !RSTB", cell_leakage_power).
+* Parameters from the Liberty files (tests/xcheck_liberty.tcl -params LIB): p_rst, p_rw (array16's protocol checks:
+*  the amplifier's own read protocol), cl_c / cl_k (nsrsa.lib's load index 2 and 1: the centre and the corner point).
+* Arc: two copies of the extracted amplifier, each on its bitline driven by a REAL driver, not a source: a kit
+*  inverter (c: nMOS 1 um / pMOS 2 um, k: 4 um / 8 um) whose input rises in 50 ps p_rw after the reset
+*  release, pulling BL from VDD to 0 through the amplifier's own BL load. The test reads the library's table at the BL
+*  transition this edge MEASURED (bl_tin_<p>, 10-90 %) and at the QB load (cl_c, cl_k), and holds the delay from BL
+*  50 % falling to QB 50 % rising and the QB 10-90 % rise time against it. Before the edge the inverter's pMOS holds
+*  BL at VDD (the precharged bitline); the reset from 0 to p_rst, released in 100 ps.
+*  Then BL rises back (the driver's input falls 2 ns later): QB must stay high (BL rising moves nothing:
+*  negative_unate, rise only).
 * Pins and power: a third amplifier alone on ideal sources (its own supply VT3), held in reset with BL at VDD:
 *  p_rst_uw over 0.5-2 ns (the operating point, settled); then one pin at a time, 100 ps ramps, the charge its source
 *  gives over the ramp and 1.4 ns after, |Q| / VDD averaged over the two ramps: RST down/up at 3/4.5 ns, RSTB up/down at
 *  6/7.5 ns, BL down/up at 9/10.5 ns (full rail, the amplifier in reset).
-* Figures (XC name value; p = c or x): bl_t9050_<p> (BL 90 % -> 50 %, ps, information: the slope), d_blqb_<p>,
-*  tr_blqb_<p> (ps),
-*  bl_qb_neg_<p> (1 if BL falling raised QB), blrise_hold_<p> (1 if QB stayed high as the precharge alone restored BL),
-*  ok_<p> (the read was right: QB passed 50 % within p_wl of WL 50 % and 90 % before the restore), c_rst_ff, c_rstb_ff, c_bl_ff (fF), p_rst_uw (uW).
-* xcheck cells: bitcell precharge wdrv nsrsa latchsa
-* xcheck budget: points=1000
-.param rw={tr_c/0.8} rr=100p
-.param tw={p_rst+p_rw} tb={p_rst+p_rw+4.5n} tend={p_rst+p_rw+6.5n}
+* Figures (XC name value; p = c or k): bl_tin_<p> (BL 10-90 %, ps), d_blqb_<p>, tr_blqb_<p> (ps),
+*  bl_qb_neg_<p> (1 if BL falling raised QB), blrise_hold_<p> (1 if QB stayed high as BL rose back),
+*  ok_<p> (QB low before the edge, above 90 % after it), c_rst_ff, c_rstb_ff, c_bl_ff (fF), p_rst_uw (uW).
+* xcheck cells: nsrsa
+* xcheck budget: points=4000
+.param rr=100p
+.param tw={p_rst+p_rw} tb={p_rst+p_rw+2n} tend={p_rst+p_rw+3.5n}
 .csparam tw={tw} tb={tb} tend={tend}
 VT vt 0 {vdd}
-VWL wl 0 PWL(0 0 {tw} 0 {tw+rw} {vdd} {tw+p_wl} {vdd} {tw+p_wl+rr} 0)
-VPCB pcb 0 PWL(0 0 {tw-p_pw} 0 {tw-p_pw+rr} {vdd} {tb} {vdd} {tb+rr} 0)
+VIN in 0 PWL(0 0 {tw} 0 {tw+50p} {vdd} {tb} {vdd} {tb+50p} 0)
 VRST rst 0 PWL(0 {vdd} {p_rst} {vdd} {p_rst+rr} 0)
 VRSTB rstb 0 PWL(0 0 {p_rst} 0 {p_rst+rr} {vdd})
-.subckt xcarc wl pcb rst rstb qb bl vt cq=5f
-XC bl blb wl vt 0 bitcell
-CBL bl 0 60f
-CBLB blb 0 60f
-XP bl blb pcb vt precharge
-XW bl blb 0 0 vt 0 wdrv
-XL bl blb 0 q vt 0 latchsa
-XS bl rst rstb qb vt 0 nsrsa
-CQB qb 0 {cq}
-.ends
-XAC wl pcb rst rstb qbc blc vt xcarc cq={cl_c}
-XAX wl pcb rst rstb qbx blx vt xcarc cq={cl_x}
-.ic v(xac.xc.q.n0)=0 v(xac.xc.qb)={vdd} v(xax.xc.q.n0)=0 v(xax.xc.qb)={vdd}
+XNC blc in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPC blc in vt vt sg13_lv_pmos w=2u l=0.13u ng=1
+XSC blc rst rstb qbc vt 0 nsrsa
+CQC qbc 0 {cl_c}
+XNK blk in 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XPK blk in vt vt sg13_lv_pmos w=8u l=0.13u ng=1
+XSK blk rst rstb qbk vt 0 nsrsa
+CQK qbk 0 {cl_k}
 * the amplifier alone on ideal sources
 VT3 vt3 0 {vdd}
 VR3 r3 0 PWL(0 {vdd} 3n {vdd} {3n+rr} 0 4.5n 0 {4.5n+rr} {vdd})
 VB3 b3 0 PWL(0 0 6n 0 {6n+rr} {vdd} 7.5n {vdd} {7.5n+rr} 0)
 VL3 l3 0 PWL(0 {vdd} 9n {vdd} {9n+rr} 0 10.5n 0 {10.5n+rr} {vdd})
 XS3 l3 r3 b3 q3 vt3 0 nsrsa
-.options klu method=gear reltol=1e-4
+* the trapezoidal method, whose rule the charge integrals below repeat
+.options klu reltol=1e-4
 .control
-save v(wl) v(blc) v(blx) v(qbc) v(qbx) i(vt3) i(vr3) i(vb3) i(vl3)
-tran 20p $&tend 0 1n
+save v(in) v(blc) v(blk) v(qbc) v(qbk) i(vt3) i(vr3) i(vb3) i(vl3)
+tran 10p $&tend 0 20p
 let vh = vdd/2
 let v10 = 0.1*vdd
 let v90 = 0.9*vdd
-meas tran w50 when v(wl)=$&vh rise=1
-let tacc = w50 + p_wl
+let ta = tw - 0.1e-9
 let tb1 = tb - 20e-12
 let tb2 = tend - 20e-12
-foreach ps c x
-  meas tran bmn min v(bl{$ps}) from=$&tw to=$&tacc
-  meas tran qmx max v(qb{$ps}) from=$&tw to=$&tacc
-  meas tran qmx2 max v(qb{$ps}) from=$&tw to=$&tb1
-  if bmn lt vh
-    meas tran b90 when v(bl{$ps})=$&v90 fall=1 td=$&tw
-    meas tran b50 when v(bl{$ps})=$&vh fall=1 td=$&tw
-    let x = 1e12*(b50 - b90)
-    echo "XC bl_t9050_{$ps} $&x"
-  else
-    let qmx = 0
-  end
+foreach ps c k
+  meas tran qpre max v(qb{$ps}) from=0.5e-9 to=$&ta
+  meas tran b90 when v(bl{$ps})=$&v90 fall=1 td=$&ta
+  meas tran b10 when v(bl{$ps})=$&v10 fall=1 td=$&ta
+  meas tran b50 when v(bl{$ps})=$&vh fall=1 td=$&ta
+  let x = 1e12*(b10 - b90)
+  echo "XC bl_tin_{$ps} $&x"
+  meas tran qmx max v(qb{$ps}) from=$&ta to=$&tb1
   if qmx gt vh
-    meas tran q50 when v(qb{$ps})=$&vh rise=1 td=$&tw
+    meas tran q50 when v(qb{$ps})=$&vh rise=1 td=$&ta
+    meas tran q10 when v(qb{$ps})=$&v10 rise=1 td=$&ta
+    meas tran q90 when v(qb{$ps})=$&v90 rise=1 td=$&ta
     let x = 1e12*(q50 - b50)
     echo "XC d_blqb_{$ps} $&x"
-    if qmx2 gt v90
-      meas tran q10 when v(qb{$ps})=$&v10 rise=1 td=$&tw
-      meas tran q90 when v(qb{$ps})=$&v90 rise=1 td=$&tw
-      let x = 1e12*(q90 - q10)
-      echo "XC tr_blqb_{$ps} $&x"
-    end
+    let x = 1e12*(q90 - q10)
+    echo "XC tr_blqb_{$ps} $&x"
     echo "XC bl_qb_neg_{$ps} 1"
-    let x = qmx2 gt v90
-    echo "XC ok_{$ps} $&x"
   else
     echo "XC bl_qb_neg_{$ps} 0"
-    echo "XC ok_{$ps} 0"
   end
+  let x = (qpre lt v10) * (qmx gt v90)
+  echo "XC ok_{$ps} $&x"
   meas tran qmn min v(qb{$ps}) from=$&tb1 to=$&tb2
   let x = qmn gt v90
   echo "XC blrise_hold_{$ps} $&x"

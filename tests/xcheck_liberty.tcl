@@ -7,8 +7,8 @@
 # The Liberty files are parsed here (a tokenizer and a recursive reader of groups and attributes), tables are read by
 # their templates and interpolated (bilinear, linear beyond the ends, as a timing tool does) at the transition the
 # second simulation MEASURED at the pin and the load it put on the output. Sampled points: the centre (index 2 of each
-# index) and the corner (1,1) (benches/xcheck_lib_col.cir says why); nsrsa.lib's 1-D table at index 2 and 3
-# (benches/xcheck_lib_nsrsa.cir says why). Every pin's arcs are held, not only the first: a row prints the worst of its
+# index) and the corner (1,1) (benches/xcheck_lib_col.cir says why); nsrsa.lib's table at its centre load and its
+# smallest, at the transitions two real drivers make (benches/xcheck_lib_nsrsa.cir). Every pin's arcs are held, not only the first: a row prints the worst of its
 # family (every WL<i> -> QB<j>, every QB<j>, every Q<k>, every WL<i>) and names the pin.
 # Entries and the simulation each is held against (deck: figures):
 #   WL<i> -> QB<j> cell_rise / rise_transition   col: d_wlqb_<p>, tr_wlqb_<p> at wl_tin_<p> (every i, j; p = c, k);
@@ -16,7 +16,8 @@
 #   RSTB -> QB<j> cell_fall / fall_transition    col: d_rqb_<p>, tf_rqb_<p> at rstb_tin_<p>; tile: rq_d_0_<j>, rq_tf_0_<j>
 #   SAE -> Q<k> cell_rise / rise_transition      col: d_sq_<p>, tr_sq_<p> at sae_tin_<p>; tile: sq_d_c_<k>, sq_tr_c_<k>
 #   PCB -> Q<k> cell_fall / fall_transition      col: d_pq_<p>, tf_pq_<p> at pcb_tin_<p>; tile: pq_d_c_<k>, pq_tf_c_<k>
-#   nsrsa BL -> QB cell_rise / rise_transition   nsrsa: d_blqb_<p>, tr_blqb_<p> (p = c: index 2, x: index 3)
+#   nsrsa BL -> QB cell_rise / rise_transition   nsrsa: d_blqb_<p>, tr_blqb_<p> at bl_tin_<p> (p = c: load index 2, a
+#                                                1 um inverter driving BL; k: load index 1, a 4 um inverter)
 #   timing_type / timing_sense of every arc      col, nsrsa, checks: the output edge each input edge produced, the other
 #                                                edge moving nothing, and the input that alone returns QB low
 #   every timing check                           checks: the library's value is the one simulated, the read right just
@@ -206,9 +207,9 @@ if {[lindex $argv 0] eq "-params"} {
             set ns [lib_load [libpath $dir nsrsa $c]]
             set t [lindex [lib_timings $ns nsrsa QB BL] 0]
             set tn [lindex [lib_table $t cell_rise] 0]
-            set idx [dict get $ns tmpl $tn idx1]
-            dict set pr cl_c [lindex $idx 1]; dict set pr cl_x [lindex $idx 2]
-            set keys {p_rst p_rw p_pw p_wl tr_c cl_c cl_x}
+            set idx [dict get $ns tmpl $tn idx2]
+            dict set pr cl_c [lindex $idx 1]; dict set pr cl_k [lindex $idx 0]
+            set keys {p_rst p_rw cl_c cl_k}
         } elseif {$deck eq "checks"} {
             set keys {p_rst p_rw p_pw p_wl tr_c}
         }
@@ -333,19 +334,19 @@ foreach c $corners {
         set hp [res_params $deck $c]
         foreach k {p_rst p_rw p_pw p_wl tr_c tr_k cl_c cl_k} {
             if {![dict exists $hp $k]} continue
-            if {$deck eq "nsrsa" && $k eq "cl_c"} continue
+            if {$deck eq "nsrsa" && $k in {cl_c cl_k}} continue
             set s [expr {[string match cl_* $k] ? 1e15 : 1e12}]
             set sim [expr {[dict get $hp $k] * $s}]
             set lv [expr {[dict exists $pr $k] ? [dict get $pr $k] : "none"}]
             if {![string is double -strict $lv] || abs($lv - $sim) > 1e-3 * max(1.0, abs($sim))} { lappend bad "$deck $k: library $lv, simulated $sim" }
         }
     }
-    # nsrsa.lib's own load index (2 and 3)
+    # nsrsa.lib's own load index (2 and 1)
     set hp [res_params nsrsa $c]
     set t [lindex [lib_timings $ns nsrsa QB BL] 0]
     set tn [expr {$t eq "" ? "" : [lindex [lib_table $t cell_rise] 0]}]
-    set idx [expr {[dict exists $ns tmpl $tn idx1] ? [dict get $ns tmpl $tn idx1] : {}}]
-    foreach {k n} {cl_c 1 cl_x 2} {
+    set idx [expr {[dict exists $ns tmpl $tn idx2] ? [dict get $ns tmpl $tn idx2] : {}}]
+    foreach {k n} {cl_c 1 cl_k 0} {
         set lv [lindex $idx $n]
         set sim [expr {[dict exists $hp $k] ? [dict get $hp $k] * 1e15 : "none"}]
         if {![string is double -strict $lv] || ![string is double -strict $sim] || abs($lv - $sim) > 1e-3 * max(1.0, abs($sim))} { lappend bad "nsrsa $k: library $lv, simulated $sim" }
@@ -406,15 +407,18 @@ foreach c $corners {
     set okc [expr {[dict get $col ok_c] && [dict get $col ok_k]}]
     xcp::fact "second simulation reads right (tile, column)" $c check "" "tile $okt column $okc" [expr {$okt && $okc}] \
         "reads of 0 flip every QB, reads of 1 flip none, the write flips row 0"
-    # ---- nsrsa.lib BL -> QB (1-D over the QB load): index 2 and 3
+    # ---- nsrsa.lib BL -> QB (BL transition x QB load): the centre load with a 1 um driver, the smallest load with a
+    #      4 um driver, each read at the BL transition the driver made
     set np [res_params nsrsa $c]
-    foreach {p lab} {c "index 2" x "index 3"} {
+    foreach {p lab} {c "centre" k "corner"} {
         set clp [expr {[dict get $np cl_$p] * 1e15}]
+        set tin [fnum $nsr bl_tin_$p]
         pair_worst "nsrsa BL->QB cell_rise $lab (from BL 50 %)" $c delay ps \
-            [list [list BL->QB [arcval $ns nsrsa QB BL cell_rise 0 $clp] [fnum $nsr d_blqb_$p]]] "(QB load $clp fF)"
+            [list [list BL->QB [arcval $ns nsrsa QB BL cell_rise $tin $clp] [fnum $nsr d_blqb_$p]]] "(BL [format %.1f $tin] ps, QB load $clp fF)"
         pair_worst "nsrsa BL->QB rise_transition $lab" $c transition ps \
-            [list [list BL->QB [arcval $ns nsrsa QB BL rise_transition 0 $clp] [fnum $nsr tr_blqb_$p]]]
-        dict set orderv lib_nstr_$p $c [arcval $ns nsrsa QB BL rise_transition 0 $clp]; dict set orderv sim_nstr_$p $c [fnum $nsr tr_blqb_$p]
+            [list [list BL->QB [arcval $ns nsrsa QB BL rise_transition $tin $clp] [fnum $nsr tr_blqb_$p]]]
+        dict set orderv lib_nstr_$p $c [arcval $ns nsrsa QB BL rise_transition $tin $clp]; dict set orderv sim_nstr_$p $c [fnum $nsr tr_blqb_$p]
+        dict set orderv lib_nsd_$p $c [arcval $ns nsrsa QB BL cell_rise $tin $clp]; dict set orderv sim_nsd_$p $c [fnum $nsr d_blqb_$p]
     }
     # ---- timing_type / timing_sense, derived by moving each input both ways
     set h [expr {[dict get $col wlrise_qbrise_c] && [dict get $col wlfall_qbhold_c] && [dict get $col wlrise_qbrise_k] && [dict get $col wlfall_qbhold_k]}]
@@ -548,9 +552,8 @@ foreach c $corners {
 }
 # ---- corner order: delays and transitions ss >= tt >= ff (library and simulation); the static power of both states
 # and the energies rise with the supply: ff >= tt >= ss (the self-biased inverters at 1.32 V; released, the amplifier
-# still draws more at ff -40 C than at ss 125 C); nsrsa's BL -> QB delay is
-# measured from BL 50 % while the amplifier trips ~90 mV below VDD, so a slower bitline (ss) gives a SHORTER delay:
-# its order is not a corner order (its transition is); capacitances are not ordered.
+# still draws more at ff -40 C than at ss 125 C); nsrsa's BL -> QB (a driven bitline) as the array's arcs;
+# capacitances are not ordered.
 proc order_if {key entry kind dir} {
     if {![dict exists $::orderv $key]} return
     set v [dict get $::orderv $key]
@@ -566,7 +569,8 @@ foreach {k e kind dir} {
     d_rqb_c "RSTB->QB cell_fall (2,2)" delay ss>=tt>=ff  d_rqb_k "RSTB->QB cell_fall (1,1)" delay ss>=tt>=ff
     d_sq_c "SAE->Q cell_rise (2,2)" delay ss>=tt>=ff  d_sq_k "SAE->Q cell_rise (1,1)" delay ss>=tt>=ff
     d_pq_c "PCB->Q cell_fall (2,2)" delay ss>=tt>=ff  d_pq_k "PCB->Q cell_fall (1,1)" delay ss>=tt>=ff
-    nstr_c "nsrsa BL->QB rise_transition index 2" transition ss>=tt>=ff  nstr_x "nsrsa BL->QB rise_transition index 3" transition ss>=tt>=ff
+    nstr_c "nsrsa BL->QB rise_transition centre" transition ss>=tt>=ff  nstr_k "nsrsa BL->QB rise_transition corner" transition ss>=tt>=ff
+    nsd_c "nsrsa BL->QB cell_rise centre" delay ss>=tt>=ff  nsd_k "nsrsa BL->QB cell_rise corner" delay ss>=tt>=ff
     leak_reset "leakage_power reset" power ff>=tt>=ss  leak_released "leakage_power released" power ff>=tt>=ss
     e_read "internal_power read" energy ff>=tt>=ss  e_write "internal_power write" energy ff>=tt>=ss
 } {
