@@ -38,7 +38,7 @@
 *  pcbfall_qfall_<p> / pcbrise_qhold_<p>    PCB falling lowered Q(B); PCB rising (cycle 1) left it low until SAE rose
 *  q_nostrobe_<p>   1 if Q(B) passed VDD/2 in cycle 0 with SAE low (the latch follows BLB while SAE is low): information
 * xcheck cells: bitcell precharge wdrv nsrsa latchsa
-* xcheck budget: points=2800
+* xcheck budget: points=4800
 .param trin={tr_c} cl={cl_c}
 .param kw={trin > 50p ? 3.8 : 1.6} kb={trin > 50p ? 4.1 : 1.0} ks={trin > 50p ? 3.7 : 1.0} kp={trin > 50p ? 4.4 : 1.0}
 .param rw={trin*kw} rb={trin*kb} rs={trin*ks} rp={trin*kp} rn=50p
@@ -91,7 +91,8 @@ VSI saei 0 PWL(0 {vdd} {T1+p_rst+p_rw+tsae} {vdd} {T1+p_rst+p_rw+tsae+rs} 0
 + {T1+p_rst+p_rw+p_wl+0.1n} 0 {T1+p_rst+p_rw+p_wl+0.1n+rn} {vdd}
 + {T2+p_rst+p_rw+tsae} {vdd} {T2+p_rst+p_rw+tsae+rn} 0
 + {T2+p_rst+p_rw+p_wl+0.1n} 0 {T2+p_rst+p_rw+p_wl+0.1n+rn} {vdd})
-.options klu method=gear reltol=1e-4
+* the trapezoidal method at a 50 ps largest step (as the tile deck)
+.options klu reltol=1e-4
 .control
 save v(wl) v(rstb) v(pcb) v(sae) v(qba) v(qbb) v(qa) v(qb) v(xca.q.n0) v(xcb.q.n0)
 let vh = vdd/2
@@ -108,7 +109,7 @@ while pass lt 2
     reset
     stop after $xc_points
   end
-  tran 20p $&tend 0 1n
+  tran 20p $&tend 0 50p
   let ok = 1
   let tw0 = p_rst + p_rw
   let tw1 = T1 + p_rst + p_rw

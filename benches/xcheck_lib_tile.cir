@@ -49,7 +49,7 @@
 *                        restore of the read before it, as a read cycle counts the restore of the read before it)
 *  n_points              time points of the transient
 * xcheck cells: array16 bitcell
-* xcheck budget: points=3600
+* xcheck budget: points=4100
 * cycle tail after the WL start (tq), driver input ramps per pin class (w WL, b RSTB, s SAE, p PCB) and point
 .param tq=3.5n rn=50p tqs={p_wl+0.1n+tsp}
 .param kcw=3.6 kkw=0.8 kcb=4.0 kkb=0.65 kcs=3.4 kks=0.8 kcp=4.0 kkp=1.0
@@ -253,14 +253,16 @@ VDA D 0 PWL(0 0 {t2+0.5n} 0 {t2+0.5n+rn} {vdd})
 .ic v(xt.xr15c8.q)=0 v(xt.xr15c9.q)=0 v(xt.xr15c10.q)=0 v(xt.xr15c11.q)=0 v(xt.xr15c12.q)=0 v(xt.xr15c13.q)=0 v(xt.xr15c14.q)=0 v(xt.xr15c15.q)=0
 .ic v(xl0.q.n0)={vdd} v(xl1.q.n0)={vdd} v(xl2.q.n0)={vdd} v(xl3.q.n0)={vdd} v(xl4.q.n0)={vdd} v(xl5.q.n0)={vdd} v(xl6.q.n0)={vdd} v(xl7.q.n0)={vdd}
 .ic v(xl8.q.n0)={vdd} v(xl9.q.n0)={vdd} v(xl10.q.n0)={vdd} v(xl11.q.n0)={vdd} v(xl12.q.n0)={vdd} v(xl13.q.n0)={vdd} v(xl14.q.n0)={vdd} v(xl15.q.n0)={vdd}
-.options klu method=gear reltol=3e-4
+* the trapezoidal method (whose rule the energy integrals repeat) at a 100 ps largest step: gear at 2 ns stretched
+* the QB rise times by 15 %
+.options klu reltol=3e-4
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 save v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(rstb) v(pcb) v(sae) i(vt) time
 save v(xt.xr0c0.q) v(xt.xr0c1.q) v(xt.xr0c2.q) v(xt.xr0c3.q) v(xt.xr0c4.q) v(xt.xr0c5.q) v(xt.xr0c6.q) v(xt.xr0c7.q)
 save v(xt.xr0c8.q) v(xt.xr0c9.q) v(xt.xr0c10.q) v(xt.xr0c11.q) v(xt.xr0c12.q) v(xt.xr0c13.q) v(xt.xr0c14.q) v(xt.xr0c15.q)
-tran 50p $&tend 0 2n
+tran 50p $&tend 0 100p
 let vh = vdd/2
 let v10 = 0.1*vdd
 let v90 = 0.9*vdd
