@@ -446,7 +446,8 @@ XC_CORNERS_xcheck_fig_mcol := tt
 # are read from the Liberty file of the corner; tqw (the read energy's cycle window) and tsae (the strobe time of the
 # SAE -> Q table) are not in it
 XC_ARGS_xcheck_lib_tile = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* tile) -param tqw=5n -param tsae=0.5n -param tsp=0.2n
-XC_ARGS_xcheck_lib_col = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* col) -param tsae=0.5n -param tsp=0.2n
+XC_ARGS_xcheck_lib_col = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* col) -param tsae=0.5n -param tsp=0.2n \
+  $(shell $(TCLSH) tests/xcheck_liberty.tcl -qwire build/array16/array16_pex.spice)
 XC_ARGS_xcheck_lib_checks = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* checks)
 XC_ARGS_xcheck_lib_nsrsa = $(shell $(TCLSH) tests/xcheck_liberty.tcl -params views/lib $* nsrsa)
 XC_DEPS_xcheck_lib_tile = views/lib/array16_$*.lib

@@ -28,6 +28,7 @@
 *  rstb_tin_<p>, d_rqb_<p>, tf_rqb_<p>     RSTB 90-10 %; RSTB 50 % fall -> QB(A) 50 % fall; QB 90-10 %
 *  sae_tin_<p>, d_sq_<p>, tr_sq_<p>        SAE 10-90 %; SAE 50 % rise -> Q(B) 50 % rise; Q 10-90 %
 *  pcb_tin_<p>, d_pq_<p>, tf_pq_<p>        PCB 90-10 %; PCB 50 % fall -> Q(B) 50 % fall; Q 90-10 %
+*  d_sq_<p>_<k>, tr_sq_<p>_<k>, d_pq_<p>_<k>, tf_pq_<p>_<k>   the same on the copy loaded as Q<k> (cl + cwq<k>)
 *  d_wlqb_sae_<p>                          WL -> QB(A) of cycle 1 (strobe on): information
 *  ok_<p>        1 if both reads were right: QB(A) passed VDD/2 within p_wl of WL 50 % in both cycles and fell below
 *                10 % in the reset after each, QB(B) never passed VDD/2, Q(B) passed 90 % in cycle 1, Q(A) stayed low
@@ -69,6 +70,27 @@ XSB blb rst rstb qbb vt 0 nsrsa
 XLB blb blbb sae qb vt 0 latchsa
 CQBB qbb 0 {cl}
 CQB qb 0 {cl}
+* the latch SA once more for each Q<k> of array16, its output loaded by cl + that pin's wiring in the extracted tile
+* (cwq<k>, -param from tests/xcheck_liberty.tcl -qwire: every top-level capacitor on Q<k>, its neighbours' tracks held
+* quiet: the worst word), on ideal copies of column B's bitlines (so that the bitlines carry one latch, as in the array)
+EQL qbl 0 blb 0 1
+EQLB qblb 0 blbb 0 1
+XLQ0 qbl qblb sae q0 vt 0 latchsa
+XLQ1 qbl qblb sae q1 vt 0 latchsa
+XLQ2 qbl qblb sae q2 vt 0 latchsa
+XLQ3 qbl qblb sae q3 vt 0 latchsa
+XLQ4 qbl qblb sae q4 vt 0 latchsa
+XLQ5 qbl qblb sae q5 vt 0 latchsa
+XLQ6 qbl qblb sae q6 vt 0 latchsa
+XLQ7 qbl qblb sae q7 vt 0 latchsa
+CQ0 q0 0 {cl+cwq0}
+CQ1 q1 0 {cl+cwq1}
+CQ2 q2 0 {cl+cwq2}
+CQ3 q3 0 {cl+cwq3}
+CQ4 q4 0 {cl+cwq4}
+CQ5 q5 0 {cl+cwq5}
+CQ6 q6 0 {cl+cwq6}
+CQ7 q7 0 {cl+cwq7}
 .ic v(xca.q.n0)=0 v(xca.qb)={vdd} v(xcb.q.n0)={vdd} v(xcb.qb)=0
 .ic v(xma.q.n0)={vdd} v(xma.qb)=0 v(xmb.q.n0)={vdd} v(xmb.qb)=0
 * drivers (inputs are the complement of the pin)
@@ -95,6 +117,7 @@ VSI saei 0 PWL(0 {vdd} {T1+p_rst+p_rw+tsae} {vdd} {T1+p_rst+p_rw+tsae+rs} 0
 .options klu reltol=1e-4
 .control
 save v(wl) v(rstb) v(pcb) v(sae) v(qba) v(qbb) v(qa) v(qb) v(xca.q.n0) v(xcb.q.n0)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 let vh = vdd/2
 let v10 = 0.1*vdd
 let v90 = 0.9*vdd
@@ -242,6 +265,33 @@ while pass lt 2
   else
     let ok = 0
     echo "XC pcbfall_qfall_{$ps} 0"
+  end
+  * ---- the same two arcs on each pin's copy (SAE and PCB edges as above)
+  foreach kq 0 1 2 3 4 5 6 7
+    meas tran qmx max v(q{$kq}) from=$&tw1 to=$&T2
+    if qmx gt v90
+      meas tran q50 when v(q{$kq})=$&vh rise=1 td=$&tw1
+      meas tran q10 when v(q{$kq})=$&v10 rise=1 td=$&tw1
+      meas tran q90 when v(q{$kq})=$&v90 rise=1 td=$&tw1
+      let x = 1e12*(q50 - s50)
+      echo "XC d_sq_{$ps}_{$kq} $&x"
+      let x = 1e12*(q90 - q10)
+      echo "XC tr_sq_{$ps}_{$kq} $&x"
+    else
+      let ok = 0
+    end
+    meas tran qmx find v(q{$kq}) at=$&te
+    if qmx lt v10
+      meas tran f50 when v(q{$kq})=$&vh fall=1 td=$&ta
+      meas tran f90 when v(q{$kq})=$&v90 fall=1 td=$&ta
+      meas tran f10 when v(q{$kq})=$&v10 fall=1 td=$&ta
+      let x = 1e12*(f50 - p50)
+      echo "XC d_pq_{$ps}_{$kq} $&x"
+      let x = 1e12*(f10 - f90)
+      echo "XC tf_pq_{$ps}_{$kq} $&x"
+    else
+      let ok = 0
+    end
   end
   * the cells kept their data
   meas tran ca find v(xca.q.n0) at=$&te

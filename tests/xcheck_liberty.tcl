@@ -14,8 +14,9 @@
 #   WL<i> -> QB<j> cell_rise / rise_transition   col: d_wlqb_<p>, tr_wlqb_<p> at wl_tin_<p> (every i, j; p = c, k);
 #                                                tile: wlqb_d_0_<j>, wlqb_tr_0_<j> (every QB<j> at its tile position, c)
 #   RSTB -> QB<j> cell_fall / fall_transition    col: d_rqb_<p>, tf_rqb_<p> at rstb_tin_<p>; tile: rq_d_0_<j>, rq_tf_0_<j>
-#   SAE -> Q<k> cell_rise / rise_transition      col: d_sq_<p>, tr_sq_<p> at sae_tin_<p>; tile: sq_d_c_<k>, sq_tr_c_<k>
-#   PCB -> Q<k> cell_fall / fall_transition      col: d_pq_<p>, tf_pq_<p> at pcb_tin_<p>; tile: pq_d_c_<k>, pq_tf_c_<k>
+#   SAE -> Q<k> cell_rise / rise_transition      col: d_sq_<p>_<k>, tr_sq_<p>_<k> at sae_tin_<p> (a latch copy per Q<k>,
+#                                                loaded by that pin's wiring in the tile, -qwire)
+#   PCB -> Q<k> cell_fall / fall_transition      col: d_pq_<p>_<k>, tf_pq_<p>_<k> at pcb_tin_<p>
 #   nsrsa BL -> QB cell_rise / rise_transition   nsrsa: d_blqb_<p>, tr_blqb_<p> at bl_tin_<p> (p = c: load index 2, a
 #                                                1 um inverter driving BL; k: load index 1, a 4 um inverter)
 #   timing_type / timing_sense of every arc      col, nsrsa, checks: the output edge each input edge produced, the other
@@ -197,6 +198,24 @@ proc lib_protocol {lib} {
     }
     return $r
 }
+# -qwire PEX: the -param cwq<k> of the column deck: every top-level capacitor on Q<k> of subckt array16 in the
+# extracted tile (F), read here (not from the flow's tile_pins.txt)
+if {[lindex $argv 0] eq "-qwire"} {
+    set f [lindex $argv 1]
+    if {[catch {open $f} h]} { puts stderr "xcheck_liberty -qwire: $f: $h"; exit 2 }
+    set in 0; set w {}
+    while {[gets $h line] >= 0} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sc]} { set in [expr {$sc eq "array16"}]; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.eE]+)([fpa]?)} $line -> a b v u]} continue
+        set v [expr {$v * [dict get {f 1e-15 p 1e-12 a 1e-18 "" 1.0} $u]}]
+        foreach n [lsort -unique [list $a $b]] { if {[regexp {^Q([0-7])$} $n -> k]} { dict set w $k [expr {([dict exists $w $k] ? [dict get $w $k] : 0.0) + $v}] } }
+    }
+    close $h
+    if {[dict size $w] != 8} { puts stderr "xcheck_liberty -qwire: $f: capacitors on [dict size $w] of the 8 Q pins"; exit 2 }
+    puts [join [lmap k {0 1 2 3 4 5 6 7} {string cat "-param cwq$k=" [format %.5g [dict get $w $k]]}] " "]
+    exit 0
+}
 if {[lindex $argv 0] eq "-params"} {
     lassign $argv - dir c deck
     if {[catch {
@@ -377,21 +396,24 @@ foreach c $corners {
             set tin [dict get $col ${tinfig}_$p]
             set dc {}; set tc {}
             foreach j [set $pinset] {
-                lappend dc [list "$rel->$j" [arcval $lib array16 $j $rel $kd $tin $cl] [fnum $col ${fd}_$p]]
-                lappend tc [list "$rel->$j" [arcval $lib array16 $j $rel $kt $tin $cl] [fnum $col ${ft}_$p]]
+                # a Q<k> against the latch copy loaded as Q<k> is in the tile (its wiring)
+                set sfx [expr {$pinset eq "QQ" ? "_${p}_[string range $j 1 end]" : "_$p"}]
+                lappend dc [list "$rel->$j" [arcval $lib array16 $j $rel $kd $tin $cl] [fnum $col ${fd}$sfx]]
+                lappend tc [list "$rel->$j" [arcval $lib array16 $j $rel $kt $tin $cl] [fnum $col ${ft}$sfx]]
             }
             pair_worst "array16 $nm $kd $lab" $c delay ps $dc "($rel $tin ps)"
             pair_worst "array16 $nm $kt $lab" $c transition ps $tc
             dict set orderv lib_${fd}_$p $c [lindex [worst $dc] 1]; dict set orderv sim_${fd}_$p $c [dict get $col ${fd}_$p]
         }
     }
-    # ---- the same arcs at each output pin's real position on the extracted tile (centre point)
+    # ---- the same arcs at each output pin's real position on the extracted tile (centre point): QB<j> (its wiring is
+    #      0.2 fF). Not Q<k>: its wiring is mostly coupling to the neighbouring Q tracks (Q6: 12.5 of 15.2 fF to Q5 and
+    #      Q7), which the tile's word of 1s lifts together with it; the library holds the worst word (neighbours quiet),
+    #      which the column deck's per-pin latch copies simulate
     set cl [dict get $clv c]
     foreach {nm rel pinset kd kt fd ft tinfig} {
         "WL0->QB<j>" WL0 QB cell_rise rise_transition wlqb_d_0 wlqb_tr_0 wl_tin_0
         "RSTB->QB<j>" RSTB QB cell_fall fall_transition rq_d_0 rq_tf_0 rq_tin_0
-        "SAE->Q<k>" SAE QQ cell_rise rise_transition sq_d_c sq_tr_c sae_tin_c
-        "PCB->Q<k>" PCB QQ cell_fall fall_transition pq_d_c pq_tf_c pcb_tin_c
     } {
         set tin [dict get $tile $tinfig]
         set dc {}; set tc {}; set n 0
