@@ -101,8 +101,10 @@ VWI wli 0 PWL(0 {vdd} {p_rst+p_rw} {vdd} {p_rst+p_rw+rw} 0 {p_rst+p_rw+p_wl} 0 {
 XDB rstbi rstb vdrv 0 xcinv wn=3u
 VBI rstbi 0 PWL(0 {vdd} {p_rst} {vdd} {p_rst+rn} 0 {T1} 0 {T1+rb} {vdd} {T1+p_rst} {vdd} {T1+p_rst+rn} 0
 + {T2} 0 {T2+rn} {vdd} {T2+p_rst} {vdd} {T2+p_rst+rn} 0 {T3} 0 {T3+rn} {vdd})
+* RST rises with RSTB falling at T1 (the library's RSTB -> QB arc: "RST (rising with it)"): its driver's input falls
+* over the same ramp as RSTB's rises, so both cross 50 % together (the RST driver's load is a third of RSTB's)
 XDR rsti rst vdrv 0 xcinv wn=1u
-VRI rsti 0 PWL(0 0 {p_rst} 0 {p_rst+rn} {vdd} {T1} {vdd} {T1+rn} 0 {T1+p_rst} 0 {T1+p_rst+rn} {vdd}
+VRI rsti 0 PWL(0 0 {p_rst} 0 {p_rst+rn} {vdd} {T1} {vdd} {T1+rb} 0 {T1+p_rst} 0 {T1+p_rst+rn} {vdd}
 + {T2} {vdd} {T2+rn} 0 {T2+p_rst} 0 {T2+p_rst+rn} {vdd} {T3} {vdd} {T3+rn} 0)
 XDP pcbi pcb vdrv 0 xcinv wn=2u
 VPI pcbi 0 PWL(0 {vdd} {p_rst+p_rw-p_pw} {vdd} {p_rst+p_rw-p_pw+rn} 0 {T1} 0 {T1+rp} {vdd}

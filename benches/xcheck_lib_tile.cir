@@ -197,9 +197,10 @@ VPI pcbi 0 PWL(0 {vdd} {t0+p_rst+p_rw-p_pw} {vdd} {t0+p_rst+p_rw-p_pw+rn} 0
 + {t2} 0 {t2+rcp} {vdd} {t2+1.5n} {vdd} {t2+1.5n+rn} 0
 + {t3} 0 {t3+rn} {vdd} {t3+p_rst+p_rw-p_pw} {vdd} {t3+p_rst+p_rw-p_pw+rn} 0
 + {t4} 0 {t4+rcp} {vdd})
+* RST rises with RSTB falling at t1 (the RSTB -> QB arc's condition: "RST (rising with it)"): the same input ramp
 XDR rsti RST vdrv 0 xcinv wn=8u
 VRI rsti 0 PWL(0 0 {t0+p_rst} 0 {t0+p_rst+rn} {vdd}
-+ {t1} {vdd} {t1+rn} 0 {t1+p_rst} 0 {t1+p_rst+rn} {vdd}
++ {t1} {vdd} {t1+rcb} 0 {t1+p_rst} 0 {t1+p_rst+rn} {vdd}
 + {t2} {vdd} {t2+rn} 0 {t3+p_rst} 0 {t3+p_rst+rn} {vdd}
 + {t4} {vdd} {t4+rn} 0)
 XDB rstbi RSTB vdrv 0 xcinv wn=24u

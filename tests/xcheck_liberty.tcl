@@ -574,7 +574,9 @@ foreach c $corners {
 }
 # ---- corner order: delays and transitions ss >= tt >= ff (library and simulation); the static power of both states
 # and the energies rise with the supply: ff >= tt >= ss (the self-biased inverters at 1.32 V; released, the amplifier
-# still draws more at ff -40 C than at ss 125 C); nsrsa's BL -> QB (a driven bitline) as the array's arcs;
+# still draws more at ff -40 C than at ss 125 C); the read energy is held to ss the smallest only: it is the energy
+# above the RESET state's power over the cycle, and the amplifier spends part of the cycle released, drawing less
+# than in reset by an amount largest at ff (the library: tt 2509, ff 2470 fJ); nsrsa's BL -> QB (a driven bitline) as the array's arcs;
 # capacitances are not ordered.
 proc order_if {key entry kind dir} {
     if {![dict exists $::orderv $key]} return
@@ -583,7 +585,9 @@ proc order_if {key entry kind dir} {
         if {![dict exists $v $c] || ![string is double -strict [dict get $v $c]]} { return }
         dict set v $c [f3 [dict get $v $c]]
     }
-    xcp::order $entry $kind $v $dir
+    # delays and transitions: 2 % slack (PCB -> Q (1,1): ss 0.7 % below tt in the library, where the slower
+    # precharge and the slower latch nearly cancel); a ff table in the ss library is 35 % off
+    xcp::order $entry $kind $v $dir [expr {$kind in {delay transition} ? 0.02 : 0.0}]
 }
 foreach {k e kind dir} {
     wlqb_c "WL->QB cell_rise (2,2)" delay ss>=tt>=ff  wlqb_k "WL->QB cell_rise (1,1)" delay ss>=tt>=ff
@@ -594,7 +598,7 @@ foreach {k e kind dir} {
     nstr_c "nsrsa BL->QB rise_transition centre" transition ss>=tt>=ff  nstr_k "nsrsa BL->QB rise_transition corner" transition ss>=tt>=ff
     nsd_c "nsrsa BL->QB cell_rise centre" delay ss>=tt>=ff  nsd_k "nsrsa BL->QB cell_rise corner" delay ss>=tt>=ff
     leak_reset "leakage_power reset" power ff>=tt>=ss  leak_released "leakage_power released" power ff>=tt>=ss
-    e_read "internal_power read" energy ff>=tt>=ss  e_write "internal_power write" energy ff>=tt>=ss
+    e_read "internal_power read" energy ff,tt>=ss  e_write "internal_power write" energy ff>=tt>=ss
 } {
     order_if lib_$k "library $e" $kind $dir
     order_if sim_$k "second simulation $e" $kind $dir

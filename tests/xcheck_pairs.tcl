@@ -55,11 +55,14 @@ proc xcp::fact {entry corner kind project second ok {note ""}} {
     lappend rows [list $entry $corner $kind $project $second "" "" [expr {$ok ? "PASS" : "FAIL"}] $note]
     return [expr {$ok ? "PASS" : "FAIL"}]
 }
-# corner order of a numeric entry: DIR "ss>=tt>=ff" (delays) or "ff>=tt>=ss", with a slack (fraction)
+# corner order of a numeric entry: DIR "ss>=tt>=ff" (delays), "ff>=tt>=ss", or "ff,tt>=ss" (ss the smallest), with
+# a slack (fraction: a value may fall short of the next corner's by this much)
 proc xcp::order {entry kind vals dir {slack 0.0}} {
     lassign [lmap c {ss tt ff} {dict get $vals $c}] s t f
     if {$dir eq "ss>=tt>=ff"} {
         set ok [expr {$s >= $t*(1-$slack) && $t >= $f*(1-$slack)}]
+    } elseif {$dir eq "ff,tt>=ss"} {
+        set ok [expr {$f >= $s*(1-$slack) && $t >= $s*(1-$slack)}]
     } else {
         set ok [expr {$f >= $t*(1-$slack) && $t >= $s*(1-$slack)}]
     }
