@@ -10,19 +10,20 @@
 *  transition this edge MEASURED (bl_tin_<p>, 10-90 %) and at the QB load (cl_c, cl_k), and holds the delay from BL
 *  50 % falling to QB 50 % rising and the QB 10-90 % rise time against it. Before the edge the inverter's pMOS holds
 *  BL at VDD (the precharged bitline); the reset from 0 to p_rst, released in 100 ps.
-*  Then BL rises back (the driver's input falls 2 ns later): QB must stay high (BL rising moves nothing:
-*  negative_unate, rise only).
+*  Then BL rises back (the driver's input falls 2 ns later): the released amplifier flips back, QB falls (the
+*  library's cell_fall / fall_transition: negative_unate both ways), from BL 50 % rising to QB 50 % falling.
 * Pins and power: a third amplifier alone on ideal sources (its own supply VT3), held in reset with BL at VDD:
 *  p_rst_uw over 0.5-2 ns (the operating point, settled); then one pin at a time, 100 ps ramps, the charge its source
 *  gives over the ramp and 1.4 ns after, |Q| / VDD averaged over the two ramps: RST down/up at 3/4.5 ns, RSTB up/down at
 *  6/7.5 ns, BL down/up at 9/10.5 ns (full rail, the amplifier in reset).
 * Figures (XC name value; p = c or k): bl_tin_<p> (BL 10-90 %, ps), d_blqb_<p>, tr_blqb_<p> (ps),
-*  bl_qb_neg_<p> (1 if BL falling raised QB), blrise_hold_<p> (1 if QB stayed high as BL rose back),
+*  bl_qb_neg_<p> (1 if BL falling raised QB), blrise_qbfall_<p> (1 if QB fell as BL rose back), bl_tinr_<p>,
+*  d_blqbf_<p>, tf_blqbf_<p> (BL 10-90 % rise, BL 50 % rise -> QB 50 % fall, QB 90-10 %, ps),
 *  ok_<p> (QB low before the edge, above 90 % after it), c_rst_ff, c_rstb_ff, c_bl_ff (fF), p_rst_uw (uW).
 * xcheck cells: nsrsa
 * xcheck budget: points=4000
 .param rr=100p
-.param tw={p_rst+p_rw} tb={p_rst+p_rw+2n} tend={p_rst+p_rw+3.5n}
+.param tw={p_rst+p_rw} tb={p_rst+p_rw+2.5n} tend={p_rst+p_rw+4n}
 .csparam tw={tw} tb={tb} tend={tend}
 VT vt 0 {vdd}
 VIN in 0 PWL(0 0 {tw} 0 {tw+50p} {vdd} {tb} {vdd} {tb+50p} 0)
@@ -75,9 +76,25 @@ foreach ps c k
   end
   let x = (qpre lt v10) * (qmx gt v90)
   echo "XC ok_{$ps} $&x"
-  meas tran qmn min v(qb{$ps}) from=$&tb1 to=$&tb2
-  let x = qmn gt v90
-  echo "XC blrise_hold_{$ps} $&x"
+  * BL rising back (the driver's input falls at tb): the released amplifier flips back, QB falls
+  let tr0 = tb - 20e-12
+  meas tran qmn min v(qb{$ps}) from=$&tr0 to=$&tb2
+  let x = qmn lt v10
+  echo "XC blrise_qbfall_{$ps} $&x"
+  if qmn lt v10
+    meas tran r90 when v(bl{$ps})=$&v90 rise=1 td=$&tr0
+    meas tran r10 when v(bl{$ps})=$&v10 rise=1 td=$&tr0
+    meas tran r50 when v(bl{$ps})=$&vh rise=1 td=$&tr0
+    meas tran f50 when v(qb{$ps})=$&vh fall=1 td=$&tr0
+    meas tran f90 when v(qb{$ps})=$&v90 fall=1 td=$&tr0
+    meas tran f10 when v(qb{$ps})=$&v10 fall=1 td=$&tr0
+    let x = 1e12*(r90 - r10)
+    echo "XC bl_tinr_{$ps} $&x"
+    let x = 1e12*(f50 - r50)
+    echo "XC d_blqbf_{$ps} $&x"
+    let x = 1e12*(f10 - f90)
+    echo "XC tf_blqbf_{$ps} $&x"
+  end
 end
 meas tran qr integ i(vt3) from=0.5e-9 to=2e-9
 let x = 1e6*(-vdd*qr/1.5e-9)

@@ -140,7 +140,7 @@ foreach c $corners {
     set keys arc_ok
     for {set i 1} {$i <= $N} {incr i} {
         lappend keys tr_idx_${i}_ps cl_idx_${i}_ff
-        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps }
+        for {set j 1} {$j <= $N} {incr j} { lappend keys d_${i}_${j}_ps tr_${i}_${j}_ps df_${i}_${j}_ps tf_${i}_${j}_ps }
     }
     need $na $naf $keys
     if {![dict get $na arc_ok]} { obra::die "$naf: a grid point failed (arc_ok 0): no table to copy" }
@@ -549,13 +549,33 @@ foreach c $corners {
         }
         if {$p eq "QB"} {
             append extra "      /* limits: the largest load characterised and the largest QB transition in its table */
-      max_capacitance : [fmt [maxidx $na cl]] ;\n      max_transition : [fmt [tmax $na tr]] ;\n"
-            append extra [nldm_arc BL negative_unate tr_cl_${N}x$N [ctab $na d] [ctab $na tr] \
-                "BL 50% falling -> QB 50% rising (the library's 50% thresholds) and the QB 10-90% rise time, d_<i>_<j>_ps
+      max_capacitance : [fmt [maxidx $na cl]] ;\n      max_transition : [fmt [tmax $na {tr tf}]] ;\n"
+            set tm tr_cl_${N}x$N
+            append extra "      /* BL 50% falling -> QB 50% rising (the library's 50% thresholds) and the QB 10-90% rise time, d_<i>_<j>_ps
        * and tr_<i>_<j>_ps of $naf: BL driven by a full-swing ramp p_rw after the reset release, index_1 = the
        * BL transition. The amplifier trips about $blmv mV below VDD, so for a bitline much slower than the
        * table's (a real cell's: ns) the delay from BL 50 % turns negative: the array's WL -> QB tables hold
-       * the read as the column makes it."]
+       * the read as the column makes it. The released amplifier does not hold: BL rising back by a full swing
+       * flips it back (BL 50% rising -> QB 50% falling, the QB 90-10% fall time: df_, tf_); in the column the
+       * precharge restores BL only while the amplifier is reset. */
+      timing () {
+        related_pin : \"BL\" ;
+        timing_type : combinational ;
+        timing_sense : negative_unate ;
+        cell_rise ($tm) {
+          values ([tab [ctab $na d]]) ;
+        }
+        rise_transition ($tm) {
+          values ([tab [ctab $na tr]]) ;
+        }
+        cell_fall ($tm) {
+          values ([tab [ctab $na df]]) ;
+        }
+        fall_transition ($tm) {
+          values ([tab [ctab $na tf]]) ;
+        }
+      }
+"
         }
         append t [sig_pin $p $extra]
     }

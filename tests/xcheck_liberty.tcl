@@ -304,7 +304,7 @@ proc lib_edges {tg} {
     }
     set in ""
     if {$se eq "positive_unate"} { set in $out } elseif {$se eq "negative_unate"} {
-        set in [expr {$out eq "rise" ? "fall" : ($out eq "fall" ? "rise" : "?")}]
+        set in [expr {$out eq "rise" ? "fall" : ($out eq "fall" ? "rise" : ($out eq "both" ? "both" : "?"))}]
     } else { set in "non-unate" }
     list $in $out
 }
@@ -439,6 +439,11 @@ foreach c $corners {
             [list [list BL->QB [arcval $ns nsrsa QB BL cell_rise $tin $clp] [fnum $nsr d_blqb_$p]]] "(BL [format %.1f $tin] ps, QB load $clp fF)"
         pair_worst "nsrsa BL->QB rise_transition $lab" $c transition ps \
             [list [list BL->QB [arcval $ns nsrsa QB BL rise_transition $tin $clp] [fnum $nsr tr_blqb_$p]]]
+        set tinr [fnum $nsr bl_tinr_$p]
+        pair_worst "nsrsa BL->QB cell_fall $lab (BL rising back)" $c delay ps \
+            [list [list BL->QB [arcval $ns nsrsa QB BL cell_fall $tinr $clp] [fnum $nsr d_blqbf_$p]]] "(BL [expr {[string is double -strict $tinr] ? [format %.1f $tinr] : $tinr}] ps)"
+        pair_worst "nsrsa BL->QB fall_transition $lab" $c transition ps \
+            [list [list BL->QB [arcval $ns nsrsa QB BL fall_transition $tinr $clp] [fnum $nsr tf_blqbf_$p]]]
         dict set orderv lib_nstr_$p $c [arcval $ns nsrsa QB BL rise_transition $tin $clp]; dict set orderv sim_nstr_$p $c [fnum $nsr tr_blqb_$p]
         dict set orderv lib_nsd_$p $c [arcval $ns nsrsa QB BL cell_rise $tin $clp]; dict set orderv sim_nsd_$p $c [fnum $nsr d_blqb_$p]
     }
@@ -453,8 +458,8 @@ foreach c $corners {
     sense_fact "array16 SAE->Q<k> type/sense" $c $lib array16 [arcs_of $QQ SAE] {rise rise} $h "SAE rising raised Q, falling moved nothing$tr"
     set h [expr {[dict get $col pcbfall_qfall_c] && [dict get $col pcbrise_qhold_c]}]
     sense_fact "array16 PCB->Q<k> type/sense" $c $lib array16 [arcs_of $QQ PCB] {fall fall} $h "PCB falling lowered Q, rising moved nothing"
-    set h [expr {[dict get $nsr bl_qb_neg_c] && [dict get $nsr blrise_hold_c]}]
-    sense_fact "nsrsa BL->QB type/sense" $c $ns nsrsa {{QB BL}} {fall rise} $h "BL falling raised QB, BL rising alone moved nothing"
+    set h [expr {[dict get $nsr bl_qb_neg_c] && [dict get $nsr blrise_qbfall_c] && [dict get $nsr bl_qb_neg_k] && [dict get $nsr blrise_qbfall_k]}]
+    sense_fact "nsrsa BL->QB type/sense" $c $ns nsrsa {{QB BL}} {both both} $h "BL falling raised QB, BL rising back lowered it (the released amplifier does not hold)"
     # ---- timing checks: the library's value simulated just inside (right), outside and further (information)
     set cp [res_params checks $c]
     # value 0 just inside, 1 just outside, then further outside; setup and hold: the last value is the other side
