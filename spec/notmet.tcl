@@ -31,6 +31,30 @@ notmet sa_area tt post {
 }
 
 # ---- items of the brief and of the open issues -----------------------------------------------
+# The column threshold read at a real cell's discharge rate (issue 20: the 100 ps charge packet gave the amplifier
+# more time at the slow corners than a real read does; a real extracted cell's read, tests/xcheck_figures.tcl,
+# agrees with the new figure within 2 mV): above the limit at ss_cold after extraction. The schematic passes (114 mV).
+notmet threshold ss_cold post {
+    measured 122.467 limit "60..120 mV"
+    reason "read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet threshold_write ss_cold post {
+    measured 120.3 limit "60..120 mV"
+    reason "read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet 8t_threshold ss_cold post {
+    measured 126.09 limit "60..120 mV"
+    reason "the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet 8t_threshold_write ss_cold post {
+    measured 130.147 limit "60..120 mV"
+    reason "the 8T column after a full-swing write at the read port's current, ss_cold extracted"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+
 item trim {
     what "brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code"
     best "not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md)"

@@ -164,7 +164,7 @@ if {[catch {xl_rows base} xl_base]} {
         cap_rstb_x2 {array16_tt.lib {xl_attr_scale RSTB capacitance 2}}
             {{{array16 capacitance RSTB} tt {}}}
         nsrsa_arc_x2 {nsrsa_tt.lib {xl_arc_scale QB BL cell_rise 2 0}}
-            {{{nsrsa BL->QB cell_rise index 2 (from BL 50 %)} tt {}}}
+            {{{nsrsa BL->QB cell_rise centre (from BL 50 %)} tt {}}}
         ff_into_ss {array16_ss.lib {xl_paste @ff}}
             {{{array16 WL<i>->QB<j> cell_rise (2,2)} ss {}} {{library WL->QB cell_rise (2,2)} ss/tt/ff {}}}
         protocol_changed {array16_tt.lib {xl_arc_map RSTB WL0 {"values (\"1300.000\")" "values (\"1500.000\")"}}}
