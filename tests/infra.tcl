@@ -54,7 +54,8 @@ t "every deck declares its budget (points and iterations per analysis), prints r
     puts $h "source [list [file join $root flow ngspice.tcl]]"
     puts $h {foreach d $argv { set b [obra::deck_budget $d]; puts "[file tail $d] [dict get $b points] [dict get $b iterations]" }}
     close $h
-    set decks [glob -directory [file join $root benches] *.cir]
+    # (the second bench family, benches/xcheck_*.cir, runs on its own runner with its own budget: the test below)
+    set decks [lsearch -all -inline -not [glob -directory [file join $root benches] *.cir] */xcheck_*]
     lassign [run tclsh $sc {*}$decks] rc out
     if {$rc} { return $out }
     # a planted deck whose analysis has no rusage line after it, and one whose reset is not re-armed
@@ -70,6 +71,51 @@ t "every deck declares its budget (points and iterations per analysis), prints r
     }
     puts "      [llength $decks] decks: [join [lmap l [split [string trim $out] \n] {lindex $l 0}] {, }]"
     expr {[llength $bad] ? "planted decks not refused: [join $bad {; }]" : "ok"}
+}
+# the second bench family's runner (flow/xcheck.tcl): every benches/xcheck_*.cir declares its budget and cells, re-arms
+# the budget after a reset; a deck without them, an analysis past its points, an unknown corner and a kit named nokit
+# are refused with one line and no result
+t "xcheck runner: every benches/xcheck_*.cir declares '* xcheck budget: points=P' and its cells and re-arms the stop after each reset; a deck without a budget, a reset not re-armed, an analysis over its points (P one below what it needs), an unknown corner and PDK_ROOT holding nokit each stop with one line and write nothing" {
+    set bad {}
+    foreach d [glob -directory [file join $root benches] xcheck_*.cir] {
+        set txt [obra::read_file $d]
+        if {![regexp -line {^\*\s*xcheck budget:\s*points=\d+\s*$} $txt]} { lappend bad "[file tail $d]: no budget" }
+        if {![regexp -line {^\*\s*xcheck cells:} $txt]} { lappend bad "[file tail $d]: no cells line" }
+        set ls [split $txt \n]
+        for {set k 0} {$k < [llength $ls]} {incr k} {
+            if {[regexp {^\s*reset\s*$} [lindex $ls $k]] && ![regexp {^\s*stop after \$xc_points\s*$} [lindex $ls $k+1]]} { lappend bad "[file tail $d]:[expr {$k+1}] reset not re-armed" }
+        }
+    }
+    set base "* xc test\n* xcheck cells: nsrsa\nVDD vdd 0 {vdd}\nVSS vss 0 0\nVRST rst 0 {vdd}\nVRSTB rstb 0 0\nVBL bl 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)\nXS bl rst rstb qb vdd vss nsrsa\n"
+    set ok "* xcheck budget: points=POINTS\n.control\ntran 10p 2n 0 10p\nlet n = length(time)\necho \"XC n_points \$&n\"\n.endc\n.end\n"
+    proc xcdeck {name text} { set f [file join $::tmp $name.cir]; set h [open $f w]; puts -nonewline $h $text; close $h; return $f }
+    set d [xcdeck xc_ok [string cat $base [string map {POINTS 100000} $ok]]]
+    set out [file join $tmp xc_ok.txt]; file delete $out
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -out $out] rc msg
+    if {$rc || ![file exists $out]} { return "reference run failed: $msg" }
+    set np [dict get [obra::read_results $out] n_points]
+    foreach {what text corner want} [list \
+        nobudget [string cat $base [regsub {\* xcheck budget: points=POINTS\n} $ok {}]] tt "declares no '* xcheck budget" \
+        norearm [string cat $base [string map [list POINTS 100000 ".control\n" ".control\nreset\n"] $ok]] tt "not followed by 'stop after" \
+        over [string cat $base [string map [list POINTS [expr {int($np) - 1}]] $ok]] tt "needed more than" \
+        exact [string cat $base [string map [list POINTS [expr {int($np)}]] $ok]] tt "" \
+        corner [string cat $base [string map {POINTS 100000} $ok]] xx "unknown corner 'xx'"] {
+        set d [xcdeck xc_$what $text]
+        set o [file join $tmp xc_$what.txt]; file delete $o
+        lassign [run tclsh [file join $root flow xcheck.tcl] $d $corner -net pre -out $o] rc msg
+        if {$want eq ""} {
+            if {$rc || ![file exists $o]} { lappend bad "$what: a run needing exactly its points failed: $msg" }
+        } elseif {$rc != 2 || [llength [split [string trim $msg] \n]] != 1 || ![string match "*$want*" $msg] || [file exists $o]} {
+            lappend bad "$what: rc=$rc $msg"
+        }
+    }
+    set save $::env(PDK_ROOT); set k [file join $tmp xc_nokit]; file delete -force $k; file mkdir [file join $k nokit]
+    set ::env(PDK_ROOT) $k
+    set o [file join $tmp xc_nokit.txt]; file delete $o
+    lassign [run tclsh [file join $root flow xcheck.tcl] [file join $tmp xc_ok.cir] tt -net pre -out $o] rc msg
+    set ::env(PDK_ROOT) $save
+    if {$rc != 2 || ![string match "*no ihp-sg13g2 kit*nokit*" $msg] || [file exists $o]} { lappend bad "nokit: rc=$rc $msg" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 # the budget's two edges, on the cheapest deck (nsrsa_power: one transient): the run's own counts pass
 # (an analysis that needs exactly P points is within budget), one point or one iteration fewer fails
