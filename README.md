@@ -115,10 +115,14 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (2 spec-row figures, 8 items of the brief and the open issues;
+Not yet met (6 spec-row figures, 8 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `threshold ss_cold post`: measured 122.467 (limit 60..120 mV); read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_write ss_cold post`: measured 120.3 (limit 60..120 mV); read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `8t_threshold ss_cold post`: measured 126.09 (limit 60..120 mV); the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `8t_threshold_write ss_cold post`: measured 130.147 (limit 60..120 mV); the 8T column after a full-swing write at the read port's current, ss_cold extracted (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
 - `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -173,13 +177,20 @@ with one line. Every ngspice runs one thread; KLayout's DRC runs one thread a jo
 `name=value` parameters; ngspice would ignore anything after them) and a malformed one stops the bench. `make test`'s build step keeps its exit status
 (`build/build_step.rc`, full log `build/build_step.log`) and a failing sub-make fails `make test`.
 
-Open beyond the list (information, not a spec row): the schematic's threshold margin at ss_cold (11.4 mV
+Every spec figure and every Liberty entry type has a second, independent measurement (issue 20): `make test`
+prints the pair tables (`tests/xcheck_figures.tcl`, `tests/xcheck_mc.tcl`, `tests/xcheck_liberty.tcl`). It
+changed the threshold benches: the column's discharge now comes at the extracted cell's read current (a 100 ps
+charge packet of any size gave the slow amplifier more time than a real read; at ss it read 15 mV low), and
+the bitline load counts the tile's periphery routing once and the leak device's junctions not twice. The
+column threshold at ss_cold extracted is then above 120 mV (on the list).
+
+Open beyond the list (information, not a spec row): the schematic's threshold margin at ss_cold (about 6 mV
 inside the limit); the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum; the
 8T column's MC at ss shows one sample (of 40) whose write of the opposite data fails (the 6T core's write
 under mismatch, issue 25).
 
 WL-to-QB (row `wl_to_qb`) is the read of a 0 in the column bench (`column_threshold`, BL on the extracted
-148 fF load): extracted tt 919, ss 1431, ff 578, ss_cold 1582 ps. `column_read` (latch SA beside the NSR-SA,
+129 fF load at tt): extracted tt 878, ss 1369, ff 553, ss_cold 1500 ps. `column_read` (latch SA beside the NSR-SA,
 a typed 60 fF bitline) and the array pattern keep a 5.5 ns reset; the threshold benches run the datasheet's
 10 ns (`obra::protocol`).
 
