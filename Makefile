@@ -150,7 +150,7 @@ mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (inf
 # read after a write (column_threshold, the spec's bench, MC settings as the 40-sample rows)
 MC500_CHUNKS := 1 2 3 4 5 6 7 8 9 10
 $(B)/mc500/column_threshold_mc_%.txt: benches/column_threshold.cir $(BLCAPS) $(NETDEPS)
-	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) -param cbl=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt -param clk=@$(B)/results_post/bitcell_blcap_$(word -param icell=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt \
+	$(BENCH) column_threshold $(word 1,$(subst _, ,$*)) $(foreach k,cbl clk icell,-param $(k)=@$(B)/results_post/bitcell_blcap_$(word 1,$(subst _, ,$*)).txt) \
 	  -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=50 \
 	  -param seed=$(word 2,$(subst _, ,$*)) -tag mc500_$(word 2,$(subst _, ,$*)) -netlist $(NET) -out $@
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/column_threshold_mc_$(c)_$(k).txt)) ## 500-sample threshold MC (column read) -> reports/nsrsa_mc500.txt, build/plots/
