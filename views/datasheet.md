@@ -63,8 +63,12 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 
 ## Liberty views (`views/lib/`, per corner tt/ss/ff)
 `array16_<corner>.lib` and `nsrsa_<corner>.lib` are written by `flow/liberty.tcl` from the extracted
-(post-layout) results in `build/results_post`; input pins carry the `capacitance` measured by charge in
-`pin_caps` (array ports: leaf-cell figure × leaf pins connected, without array wiring).
+(post-layout) results in `build/results_post`; input pins and the bitline pins BL*c*/BLB*c* carry the
+`capacitance` measured by charge in `pin_caps` on the extracted leaf cells (bitline pins: a 100 mV step
+from VDD with the precharge off and the amplifiers in reset), an array port the sum over the leaf pins it
+connects plus the tile's wiring on its net (`flow/tile_pins.tcl`, the extracted tile's top-level capacitors).
+Every entry type is held against a second, independent simulation of the extracted tile and column
+(`benches/xcheck_*.cir`, `tests/xcheck_liberty.tcl`: the pair table in `make test`).
 - **Arcs (array16)**, NLDM over input transition 20/100/300 ps (10–90 %) × load 1/5/20 fF, each with its
   output transition, from `benches/column_char.cir` (one column at the extracted 128-cell bitline load,
   `bitcell_blcap`, under `obra::protocol`): WL*i* → QB*j* rise (read of a 0) for **all 256 pairs with one
@@ -74,7 +78,11 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   (`tests/lib_check.tcl` holds the table no faster than the 60 fF `column_read_nldm` at every grid point).
   RSTB → QB fall (QB returns low at the next reset: RSTB drives the delay stage D1 that turns M9 on);
   SAE → Q rise (latch strobe, read of a 1); PCB → Q fall (Q returns low when the precharge restores BLB
-  with SAE low). The NSR-SA cell keeps its BL → QB rise arc (`column_read_nldm`).
+  with SAE low). The NSR-SA cell's own BL → QB rise arc (`benches/nsrsa_arc.cir`) is characterised as any
+  cell's: BL driven by a full-swing ramp of 20/100/300 ps after the reset release, QB loaded 1/5/20 fF, from
+  BL 50 % falling (the library's input threshold) to QB 50 %. The amplifier trips one threshold below VDD,
+  so for a real bitline (ns) the delay from BL 50 % turns negative: the array's WL → QB tables hold the
+  read as the column makes it. Its BL pin carries C1's load (the amplifier in reset).
 - **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
   PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
   the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
@@ -83,7 +91,8 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   the Liberty pulse widths (they are for tools that do). `max_transition` on outputs is the largest output
   transition in the pin's tables.
 - **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
-  mid-rail, the larger, also `cell_leakage_power`; released and settled) from `benches/column_leak.cir`
+  mid-rail, the larger, also `cell_leakage_power`; released and settled with BL held at VDD by the precharge,
+  QB low, reached by a transient from reset) from `benches/column_leak.cir`
   (each leaf cell on its own supply, scaled by the tile's instances); `internal_power` on each WL*i* rise: the
   energy above the reset-state static power of one word read (`!WE`, 16 column read cycles + 8 latch strobes)
   and one word write (`WE`), integrated from the supply current over the cycle in `column_char`.
@@ -118,42 +127,63 @@ reverse of the paper (NSR-SA 486 ps vs 610 ps, 1.26× faster): the NSR-SA needs 
 66–179 ps once strobed. Typed from `reports/latch_vs_nsrsa.txt` (`make latch-compare`), which holds the
 offsets, the sizing at every corner and the sigmas.
 
+## Corners (the corner rows of spec/table.tcl)
+
+The slow MOS corner runs with the worst-case MiM (`cap_wcs`: the largest C1, CK, C2), the fast one with the best-case MiM (`cap_bcs`), every other with the typical MiM; the benches and the independent second simulation (`flow/xcheck.tcl`) read these pairs.
+
+| corner | MOS models | MiM capacitors | temperature | supply |
+|---|---|---|---|---|
+| tt | mos_tt | cap_typ | 27 °C | 1.20 V |
+| ss | mos_ss | cap_wcs | 125 °C | 1.08 V |
+| ff | mos_ff | cap_bcs | -40 °C | 1.32 V |
+| tt_lv | mos_tt | cap_typ | 27 °C | 1.08 V |
+| tt_hv | mos_tt | cap_typ | 27 °C | 1.32 V |
+| fs | mos_fs | cap_typ | 27 °C | 1.20 V |
+| sf | mos_sf | cap_typ | 27 °C | 1.20 V |
+| ss_cold | mos_ss | cap_wcs | -40 °C | 1.08 V |
+| ff_hot | mos_ff | cap_bcs | 125 °C | 1.32 V |
+
+
 ## Specification table (schematic / extracted)
 
 ```
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
 -----------------------------------------------------------------------------------------------------------------------------------------------------------------------
-supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..120 mV    | 89.7155 / 87.57     |                     |                     | 27.57 mV   | PASS
-supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 100.311 / 86.96     |                     |                     | 19.689 mV  | PASS
-threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.946 / 86.72      | 97.2381 / 89.973    | 99.552 / 75.422     | 15.422 mV  | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.946 / 86.72      | 97.2381 / 89.755    | 99.552 / 75.422     | 15.422 mV  | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.673345 / 1.05487  | 1.18967 / 1.51239   | 0.674313 / 0.769671 | 13.4876 mV | PASS
+supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..120 mV    | 91.0954 / 92.3684   |                     |                     | 27.6316 mV | PASS
+supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 101.529 / 87.897    |                     |                     | 18.471 mV  | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 94.787 / 88.497     | 99.8293 / 104.07    | 100.798 / 76.481    | 15.93 mV   | PASS
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 94.787 / 88.497     | 99.8294 / 103.656   | 100.798 / 76.481    | 16.344 mV  | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.695749 / 1.47113  | 1.33945 / 1.89162   | 0.679007 / 0.753465 | 13.1084 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.6 / 535.4       | 613.84 / 99.96      | 927.59 / 746.99     | 99.96 ps   | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.79 / 508.4      | 589.01 / 47.94      | 915.64 / 730.55     | 47.94 ps   | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.67 / 535.54     | 613.96 / 100.18     | 927.63 / 747.08     | 100.18 ps  | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.85 / 508.54     | 589.13 / 48.16      | 915.67 / 730.63     | 48.16 ps   | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 73.1345 / 71.7534   | 81.4747 / 75.6361   | 73.0259 / 55.6484   | 50.6484 mV | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 71.2463 / 70.1764   | 78.853 / 72.5716    | 71.5157 / 54.3534   | 49.3534 mV | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.9935 / 74.2894   | 85.9907 / 92.6881   | 75.0509 / 57.7824   | 52.7824 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.6692 / 72.4054   | 83.0574 / 88.9572   | 73.2179 / 56.4579   | 51.4579 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.69141 / 4.98047   | 7.12891 / 4.78516   | 11.2305 / 6.54297   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 622.3 / 919.25      | 1083.2 / 1430.68    | 387.96 / 577.76     | 569.32 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.72 / 877.61     | 1021.99 / 1369.25   | 366.62 / 552.62     | 630.75 ps  | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2033 / 13.1743   | 5.69947 / 5.69263   | 32.9963 / 32.8668   | 7.0037 uW  | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 156.173* / 156.173* |                     |                     | -          | NOT MET (listed*)
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.214 / 89.914     | 98.9496 / 95.139    | 100.97 / 77.511     | 17.511 mV  | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.028 / 89.68      | 98.5824 / 94.993    | 100.713 / 77.182    | 17.182 mV  | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.871705 / 1.2437   |                     |                     | 13.7563 mV | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.365 / 90.662     | 101.113 / 106.589   | 100.997 / 77.51     | 13.411 mV  | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.988 / 90.464     | 100.961 / 106.397   | 100.713 / 77.182    | 13.603 mV  | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.895773 / 1.54651  |                     |                     | 13.4535 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.75 / 535.78     | 614.11 / 100.59     | 927.68 / 747.23     | 100.59 ps  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.75 / 535.78     | 614.11 / 100.58     | 927.68 / 747.23     | 100.58 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.1915 / 85.2454   | 94.6335 / 85.5551   | 96.3939 / 73.0524   | 68.0524 mV | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1363.01   | 361.48 / 546.26     | 636.99 ps  | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.8465 / 86.5194   | 97.9637 / 102.374   | 96.0499 / 72.9434   | 67.9434 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
 spec check (pre / post-layout, stage all, results build/results | build/results_post): 25 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
+figures not yet met (notmet.tcl: 6 rows, 8 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+    row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -169,29 +199,29 @@ figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
 ```
 row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
 ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
-threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 93.264 / 86.494     | 94.623 / 86.723     | 108.533 / 104.87    | 101.536 / 80.193    | 11.467 mV  | PASS
-threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 93.264 / 86.494     | 94.623 / 86.723     | 107.827 / 102.685   | 101.536 / 80.193    | 12.173 mV  | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.660529 / 0.983729 | 0.701425 / 0.987759 | 2.64266 / 3.8066    | 0.649559 / 0.741193 | 11.1934 mV | PASS
+threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 94.129 / 88.291     | 95.642 / 89.137     | 114.128 / 122.467   | 102.318 / 81.148    | -2.467 mV  | FAIL
+threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 94.129 / 88.291     | 95.642 / 88.7       | 113.182 / 120.3     | 102.318 / 81.148    | -0.3 mV    | FAIL
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.671507 / 1.05432  | 0.721316 / 1.07624  | 3.36816 / 5.79834   | 0.662645 / 0.774412 | 9.20166 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
-step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831.05 / 545.24     | 814.82 / 519.81     | 770.47 / 410.07     | 816.81 / 535.97     | 410.07 ps  | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 816.99 / 519.6      | 798.77 / 490.59     | 751.46 / 369.64     | 803.77 / 511.75     | 369.64 ps  | PASS
+step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831.11 / 545.4      | 814.89 / 519.93     | 770.59 / 410.28     | 816.86 / 536.06     | 410.28 ps  | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 817.05 / 519.75     | 798.8 / 490.61      | 751.57 / 369.85     | 803.82 / 511.83     | 369.85 ps  | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 72.5127 / 71.4988   | 73.7556 / 71.6482   | 93.4226 / 91.2736   | 73.277 / 58.9641    | 53.9641 mV | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 70.6202 / 69.9188   | 72.2486 / 70.0722   | 86.6435 / 88.4308   | 71.389 / 57.4992    | 52.4992 mV | PASS
+noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.0487 / 73.8188   | 75.4986 / 74.3992   | 100.846 / 109.819   | 74.351 / 60.3921    | 55.3921 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.2221 / 71.9448   | 73.8856 / 72.4762   | 92.1494 / 105.053   | 72.3629 / 59.2281   | 54.2281 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.30078 / 4.78516   | 9.08203 / 5.37109   | 7.12891 / 5.37109   | 12.5977 / 9.27734   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.34 / 880.08     | 664.05 / 965.13     | 1174.41 / 1581.87   | 448.04 / 647.07     | 418.13 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 554.74 / 840.11     | 626.89 / 921.75     | 1104.79 / 1499.83   | 422.15 / 616.79     | 500.17 ps  | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8002 / 13.7691   | 12.7229 / 12.6954   | 2.06346 / 2.06174   | 36.7126 / 36.5936   | 3.2874 uW  | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.515 / 89.918     | 95.905 / 89.67      | 110.061 / 109.471   | 102.86 / 82.723     | 9.939 mV   | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.278 / 89.645     | 95.496 / 89.247     | 111.986 / 113.247   | 102.376 / 82.407    | 6.753 mV   | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.883902 / 1.21789  | 0.911918 / 1.32488  |                     |                     | 13.6751 mV | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09    | 102.592 / 82.658    | -6.09 mV   | FAIL
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147   | 102.395 / 82.614    | -10.147 mV | FAIL
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.878488 / 1.31634  | 0.936776 / 1.3507   |                     |                     | 13.6493 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.65      | 814.97 / 520.16     | 770.81 / 410.63     | 816.93 / 536.25     | 410.63 ps  | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.65      | 814.97 / 520.16     | 770.8 / 410.62      | 816.93 / 536.25     | 410.62 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.2737 / 85.0298   | 91.7216 / 85.1132   | 109.412 / 107.512   | 95.348 / 75.8541    | 70.8541 mV | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1102.14 / 1515      | 415.57 / 610.55     | 485 ps     | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 22 rows PASS, 0 rows FAIL, 0 rows NOT MET (on the list)
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 18 rows PASS, 4 rows FAIL, 0 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
 figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -213,29 +243,29 @@ figures not yet met (notmet.tcl: 2 rows, 8 items; * in the table = listed):
 # amplifier alone, BL driven (characterisation). step margin: precharge-off start minus the offset step
 # landing (node D at VDD/2). WL->QB: the column's real read of a 0 (cycle B). Results: build/results
 corner      CBL fF  after write   after read   driven      step ps  WL->QB ps    ratio
-tt           146.7         93.9         93.9     79.3          825        622     1.18
-ss           148.4         97.2         97.2     71.0          614       1083     1.37
-ff           145.4         99.6         99.6     88.8          928        388     1.12
-fs           146.4         93.3         93.3     79.0          831        587     1.18
-sf           147.1         94.6         94.6     79.6          815        664     1.19
-ss_cold      147.8        107.8        108.5     71.8          770       1174     1.51
-ff_hot       145.8        101.5        101.5     90.2          817        448     1.13
-tt, CBL x 0.7 = 102.7 fF: after write 96.6 mV, after read 96.6 mV (information)
-tt, CBL x 1.3 = 190.8 fF: after write 92.5 mV, after read 92.5 mV (information)
+tt           128.7         94.8         94.8     79.3          825        588     1.19
+ss           130.3         99.8         99.8     71.0          614       1022     1.41
+ff           127.3        100.8        100.8     88.8          928        367     1.13
+fs           128.3         94.1         94.1     79.0          831        555     1.19
+sf           129.1         95.6         95.6     79.6          815        627     1.20
+ss_cold      129.8        113.2        114.1     71.8          771       1105     1.59
+ff_hot       127.7        102.3        102.3     90.2          817        422     1.13
+tt, CBL x 0.7 = 90.1 fF: after write 97.8 mV, after read 97.8 mV (information)
+tt, CBL x 1.3 = 167.3 fF: after write 93.4 mV, after read 93.4 mV (information)
 
 # NSR-SA threshold: column read (spec rows; BL floating, extracted CBL, flip within p_acc of WL) vs the
 # amplifier alone, BL driven (characterisation). step margin: precharge-off start minus the offset step
 # landing (node D at VDD/2). WL->QB: the column's real read of a 0 (cycle B). Results: build/results_post
 corner      CBL fF  after write   after read   driven      step ps  WL->QB ps    ratio
-tt           146.7         86.7         86.7     51.3          535        919     1.69
-ss           148.4         89.8         90.0     47.1          100       1431     1.91
-ff           145.4         75.4         75.4     55.0          747        578     1.37
-fs           146.4         86.5         86.5     51.2          545        880     1.69
-sf           147.1         86.7         86.7     51.6          520        965     1.68
-ss_cold      147.8        102.7        104.9     49.3          410       1582     2.13
-ff_hot       145.8         80.2         80.2     56.9          536        647     1.41
-tt, CBL x 0.7 = 102.7 fF: after write 89.2 mV, after read 89.2 mV (information)
-tt, CBL x 1.3 = 190.8 fF: after write 85.2 mV, after read 85.2 mV (information)
+tt           128.7         88.5         88.5     51.3          536        878     1.72
+ss           130.3        103.7        104.1     47.1          100       1369     2.21
+ff           127.3         76.5         76.5     55.0          747        553     1.39
+fs           128.3         88.3         88.3     51.2          545        840     1.72
+sf           129.1         88.7         89.1     51.6          520        922     1.73
+ss_cold      129.8        120.3        122.5     49.3          410       1500     2.49
+ff_hot       127.7         81.1         81.1     56.9          536        617     1.43
+tt, CBL x 0.7 = 90.1 fF: after write 90.7 mV, after read 90.7 mV (information)
+tt, CBL x 1.3 = 167.3 fF: after write 87.6 mV, after read 87.6 mV (information)
 ```
 
 ## Threshold Monte Carlo (500 samples per corner)
@@ -245,9 +275,9 @@ tt, CBL x 1.3 = 190.8 fF: after write 85.2 mV, after read 85.2 mV (information)
 # (mos_<corner>_mismatch + cap_<corner>_mismatch), schematic; chunks of fixed seeds (seed = chunk number),
 # merged; threshold 1000 mV = no flip within 400 mV
 corner  nsamp seeds         mean_mV   sigma_mV     min_mV     max_mV   undef
-tt        500 1..10           94.00      0.817      91.86      96.36       0
-ss        500 1..10           97.43      1.340      94.06     102.11       0
-ff        500 1..10           99.77      0.783      97.96     101.97       0
+tt        500 1..10           94.96      0.843      92.74      97.79       0
+ss        500 1..10          100.91      1.515      96.96     106.06       0
+ff        500 1..10          100.90      0.788      98.99     102.81       0
 ```
 
 ## Access time, NSR-SA vs latch SA (information)
@@ -292,40 +322,40 @@ ss_cold  |       45.4       33.6 |       45.3       2.50 | 4.7 sigma
    if the strobe came 15 % of t_sae early (the margin for strobe variation and tracking); margin = dv_early - 3s.
    schematic:
 corner   |   t_sae   t_req   slack |  dv_sae dv_early  off_3s  margin | ok
-tt       |   557ps   179ps   378ps | 187.7mV 159.0mV  58.1mV 100.9mV | yes
-ss       |   878ps   343ps   535ps | 148.0mV 125.2mV  56.3mV  69.0mV | yes
-ff       |   377ps   108ps   270ps | 219.7mV 185.9mV  58.7mV 127.2mV | yes
-ss_cold  |   729ps   370ps   359ps | 121.3mV 102.4mV  60.4mV  42.0mV | yes
-ff_hot   |   488ps   120ps   369ps | 241.8mV 205.6mV  56.7mV 148.9mV | yes
-fs       |   562ps   161ps   401ps | 211.5mV 179.1mV  58.2mV 120.9mV | yes
-sf       |   552ps   200ps   351ps | 164.9mV 139.6mV  58.0mV  81.6mV | yes
+tt       |   557ps   134ps   423ps | 252.1mV 213.6mV  58.1mV 155.5mV | yes
+ss       |   878ps   252ps   626ps | 200.9mV 170.2mV  56.3mV 114.0mV | yes
+ff       |   377ps    83ps   295ps | 292.8mV 248.2mV  58.7mV 189.5mV | yes
+ss_cold  |   729ps   273ps   456ps | 164.7mV 139.1mV  60.4mV  78.7mV | yes
+ff_hot   |   488ps    91ps   398ps | 325.5mV 273.5mV  56.7mV 216.8mV | yes
+fs       |   562ps   121ps   441ps | 282.9mV 240.2mV  58.2mV 181.9mV | yes
+sf       |   552ps   150ps   401ps | 222.0mV 188.0mV  58.0mV 130.0mV | yes
    extracted:
 corner   |   t_sae   t_req   slack |  dv_sae dv_early  off_3s  margin | ok
-tt       |   559ps   310ps   248ps | 174.6mV 147.6mV  95.7mV  52.0mV | yes
-ss       |   881ps   628ps   252ps | 128.2mV 106.9mV  87.9mV  19.0mV | yes
-ff       |   379ps   181ps   198ps | 206.6mV 175.0mV  97.4mV  77.6mV | yes
-ss_cold  |   731ps   551ps   180ps | 109.1mV  91.4mV  80.5mV  10.9mV | yes
-ff_hot   |   490ps   208ps   282ps | 226.3mV 192.0mV  94.9mV  97.1mV | yes
-fs       |   564ps   279ps   285ps | 196.6mV 166.3mV  95.5mV  70.7mV | yes
-sf       |   553ps   349ps   205ps | 153.5mV 129.8mV  95.7mV  34.1mV | yes
+tt       |   559ps   234ps   325ps | 230.8mV 195.3mV  95.7mV  99.6mV | yes
+ss       |   881ps   486ps   395ps | 170.9mV 142.5mV  87.9mV  54.7mV | yes
+ff       |   379ps   138ps   240ps | 270.1mV 228.7mV  97.4mV 131.4mV | yes
+ss_cold  |   731ps   414ps   317ps | 146.5mV 122.9mV  80.5mV  42.5mV | yes
+ff_hot   |   490ps   157ps   333ps | 296.1mV 251.9mV  94.9mV 157.0mV | yes
+fs       |   564ps   211ps   354ps | 259.3mV 219.4mV  95.5mV 123.9mV | yes
+sf       |   553ps   263ps   291ps | 203.4mV 172.1mV  95.7mV  76.4mV | yes
    For comparison, the ideal strobe 0.5 ns after WL 50 % (as benches/column_read.cir), weakest cell, extracted:
 corner   |    dv_sae t_latch(WL->Q) | vs the extracted 3-sigma offset
-tt       |   156.1mV       598ps | above
-ss       |    67.8mV       676ps | BELOW: the ideal 0.5 ns strobe is too early for the weakest cell
-ff       |   271.7mV       560ps | above
-ss_cold  |    72.9mV       674ps | BELOW: the ideal 0.5 ns strobe is too early for the weakest cell
-ff_hot   |   230.9mV       570ps | above
-fs       |   174.1mV       596ps | above
-sf       |   138.6mV       601ps | above
+tt       |   206.6mV       592ps | above
+ss       |    91.5mV       664ps | above
+ff       |   352.5mV       556ps | above
+ss_cold  |    98.9mV       662ps | above
+ff_hot   |   301.7mV       565ps | above
+fs       |   229.9mV       591ps | above
+sf       |   183.9mV       594ps | above
 
 4. WL-to-output, 40-sample MC on the extracted cells (plain cell, mismatch in every device: cell, NSR-SA,
    latch, strobe chain). NSR-SA: WL 50 % -> QB 50 % (read 0); latch SA: WL 50 % -> Q 50 % (read 1), strobed by
    sastrobe. m3s = mean + 3 sigma. Ratio = NSR-SA / latch (> 1: the NSR-SA is slower).
 corner   | nsr_mean nsr_sig nsr_m3s | lat_mean lat_sig lat_m3s | ratio |   t_sae sae_sig dv_sae mean-3s  fails
-tt       |  1010ps 23.9ps  1082ps |   663ps  8.6ps   689ps |  1.57 |   559ps  7.9ps   177.6 mV  0/40
-ss       |  1565ps 49.4ps  1713ps |  1057ps 15.3ps  1103ps |  1.55 |   881ps 13.7ps   132.1 mV  0/40
-ff       |   631ps 12.7ps   669ps |   444ps  5.2ps   460ps |  1.45 |   379ps  4.9ps   207.6 mV  0/40
-ss_cold  |  1704ps 60.3ps  1885ps |   911ps 15.0ps   956ps |  1.97 |   732ps 12.6ps   113.9 mV  0/40
+tt       |   902ps 20.9ps   965ps |   657ps  8.5ps   682ps |  1.41 |   559ps  7.9ps   234.5 mV  0/40
+ss       |  1402ps 42.8ps  1530ps |  1046ps 14.9ps  1091ps |  1.40 |   881ps 13.7ps   175.5 mV  0/40
+ff       |   567ps 11.2ps   601ps |   441ps  5.2ps   456ps |  1.32 |   379ps  4.9ps   271.4 mV  0/40
+ss_cold  |  1518ps 52.0ps  1674ps |   901ps 14.4ps   944ps |  1.77 |   732ps 12.6ps   152.6 mV  0/40
    Strobe variation: 3 sigma of t_sae / t_sae = 4.2 % (tt) 4.7 % (ss) 3.9 % (ff) 5.2 % (ss_cold);
    the 15 % margin holds it (at most 5.2 %) and 9.8 % for tracking.
 
@@ -334,18 +364,18 @@ ss_cold  |  1704ps 60.3ps  1885ps |   911ps 15.0ps   956ps |  1.97 |   732ps 12.
    full-swing write (t_pc: precharge start -> BL within 50 mV of VDD and |BL-BLB| < 5 mV, extracted column,
    nominal; the column's BL also carries the NSR-SA's C1) + the precharge turn-off before WL p_pw = 0.1 ns.
 corner   |  nsr_lead nsr_cycle |  lat_lead lat_cycle | ratio
-tt       |   11.30ns   12.38ns |    3.17ns    3.86ns |  3.21
-ss       |   11.30ns   13.01ns |    5.01ns    6.11ns |  2.13
-ff       |   11.30ns   11.97ns |    2.01ns    2.47ns |  4.84
-ss_cold  |   11.30ns   13.19ns |    4.63ns    5.58ns |  2.36
+tt       |   11.30ns   12.26ns |    2.77ns    3.45ns |  3.56
+ss       |   11.30ns   12.83ns |    4.42ns    5.51ns |  2.33
+ff       |   11.30ns   11.90ns |    1.74ns    2.20ns |  5.41
+ss_cold  |   11.30ns   12.97ns |    4.05ns    4.99ns |  2.60
 
 Result: with the strobe margin carried, the latch SA is still the faster: the NSR-SA's WL-to-output (mean + 3 sigma)
-is 1.45-1.97x the latch's, its cycle 2.13-4.84x (tt/ss/ff/ss_cold, extracted). The paper (45 nm) found the
+is 1.32-1.77x the latch's, its cycle 2.33-5.41x (tt/ss/ff/ss_cold, extracted). The paper (45 nm) found the
 reverse: NSR-SA 486 ps vs conventional SA 610 ps at 3 sigma (1.26x faster), because there the conventional SA's strobe
-margin cost more than the NSR-SA's threshold. Here the NSR-SA needs 75-105 mV of BL discharge (column
+margin cost more than the NSR-SA's threshold. Here the NSR-SA needs 76-122 mV of BL discharge (column
 threshold, extracted, build/results_post/column_threshold_*.txt) and then regenerates slowly at ss/ss_cold inside
 its own timing, while the latch needs its 3-sigma offset (80-97 mV extracted) with 15 % timing margin
-on its strobe, and then resolves in 66-179 ps (SAE to Q, MC means); the NSR-SA's 10 ns reset lead dominates its cycle.
+on its strobe, and then resolves in 62-169 ps (SAE to Q, MC means); the NSR-SA's 10 ns reset lead dominates its cycle.
 ```
 
 ## 8T read-port column (reports/column8t.txt)
@@ -356,33 +386,33 @@ on its strobe, and then resolves in 66-179 ps (SAE to Q, MC means); the NSR-SA's
 
 ## spec rows 8t_*, tt/ss/ff
 row                | brief                                                | limit         | tt (pre / post)     | ss                  | ff                  | margin     | result
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.21 / 89.91       | 98.95 / 95.14       | 101 / 77.51         | 17.51 mV   | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 95.03 / 89.68       | 98.58 / 94.99       | 100.7 / 77.18       | 17.18 mV   | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8717 / 1.244      |                     |                     | 13.76 mV   | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.365 / 90.662     | 101.113 / 106.589   | 100.997 / 77.51     | 13.411 mV  | PASS
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.988 / 90.464     | 100.961 / 106.397   | 100.713 / 77.182    | 13.603 mV  | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.895773 / 1.54651  |                     |                     | 13.4535 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.8 / 535.8       | 614.1 / 100.6       | 927.7 / 747.2       | 100.6 ps   | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.75 / 535.78     | 614.11 / 100.58     | 927.68 / 747.23     | 100.58 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 91.19 / 85.25       | 94.63 / 85.56       | 96.39 / 73.05       | 68.05 mV   | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870           | 1010 / 1363         | 361.5 / 546.3       | 637 ps     | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.8465 / 86.5194   | 97.9637 / 102.374   | 96.0499 / 72.9434   | 67.9434 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
 
 ## spec rows 8t_*, extra corners (fs, sf: tt rows; ss_cold: ss rows; ff_hot: ff rows)
 row                | brief                                                | limit         | fs (pre / post)     | sf                  | ss_cold             | ff_hot              | margin     | result
-8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.52 / 89.92       | 95.91 / 89.67       | 110.1 / 109.5       | 102.9 / 82.72       | 9.939 mV   | PASS
-8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.28 / 89.64       | 95.5 / 89.25        | 112 / 113.2         | 102.4 / 82.41       | 6.753 mV   | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.8839 / 1.218      | 0.9119 / 1.325      |                     |                     | 13.68 mV   | PASS
+8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
+8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.878488 / 1.31634  | 0.936776 / 1.3507   |                     |                     | 13.6493 mV | PASS
 8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
-8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.6       | 815 / 520.2         | 770.8 / 410.6       | 816.9 / 536.2       | 410.6 ps   | PASS
+8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.65      | 814.97 / 520.16     | 770.8 / 410.62      | 816.93 / 536.25     | 410.62 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.27 / 85.03       | 91.72 / 85.11       | 109.4 / 107.5       | 95.35 / 75.85       | 70.85 mV   | PASS
-8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.7 / 834         | 615.1 / 911         | 1102 / 1515         | 415.6 / 610.5       | 485 ps     | PASS
+8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
+8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
 
 ## threshold MC (40 samples, seed 1, cycle A: read after a write; mV)
 corner   mean pre / post        sigma pre / post       undef     
-tt       95.25 / 89.8           0.87 / 1.24            0.0 / 0.0 
-ss       98.92 / 93.05          1.63 / 15.19           0.0 / 0.0 
-ff       101.23 / 77.38         0.75 / 0.9             0.0 / 0.0 
-fs       94.55 / 89.76          0.88 / 1.22            0.0 / 0.0 
-sf       95.94 / 89.48          0.91 / 1.32            0.0 / 0.0 
+tt       95.5 / 90.95           0.9 / 1.55             0.0 / 0.0 
+ss       101.27 / 104.96        2.1 / 17.27            0.0 / 0.0 
+ff       101.23 / 77.43         0.75 / 0.89            0.0 / 0.0 
+fs       94.78 / 90.77          0.88 / 1.32            0.0 / 0.0 
+sf       96.47 / 91.51          0.94 / 1.35            0.0 / 0.0 
 
 ## RBL load (bitcell8t_rblcap, extracted cell) and the nominal runs' checks (pre / post)
 corner   c_rbl_fF CRBL_fF   crbl_bl   crbl_blb  write_ok     read0_ok   rn_a_mv       
