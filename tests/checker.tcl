@@ -112,9 +112,9 @@ foreach {what from to want} {
     stage pre reason "" bound {0 {}}} {figure p_reset_uw
     stage pre reason "" bound {NaN {}}} "not a number"
     "limit outside its bound" {min {} max 40 unit uW} {min {} max -0.01 unit uW} "outside its physical bound"
-    "the MiM corner of ss swapped for the fast one" {corner ss      {mos mos_ss cap cap_wcs} {corner ss      {mos mos_ss cap cap_bcs} "cap is cap_bcs in the spec, cap_wcs in flow/common.tcl"
-    "the temperature of ff_hot changed" {corner ff_hot  {mos mos_ff cap cap_bcs temp 125} {corner ff_hot  {mos mos_ff cap cap_bcs temp 120} "temp is 120 in the spec, 125 in flow/common.tcl"
-    "no corner row for ss_cold" {corner ss_cold {mos mos_ss cap cap_wcs temp -40 vdd 1.08}} {} "no corner row for ss_cold"
+    "the MiM corner of ss swapped for the fast one" {mos mos_ss cap cap_wcs temp 125} {mos mos_ss cap cap_bcs temp 125} "cap is cap_bcs in the spec, cap_wcs in flow/common.tcl"
+    "the temperature of ff_hot changed" {mos mos_ff cap cap_bcs temp 125} {mos mos_ff cap cap_bcs temp 120} "temp is 120 in the spec, 125 in flow/common.tcl"
+    "no corner row for ss_cold" {corner ss_cold } {# corner ss_cold } "no corner row for ss_cold"
 } {
     t "checker stops with one line (exit 2) on a spec table whose row has $what" [list apply {{table from to want what tmp allin} {
         set n [string first $from $table]
