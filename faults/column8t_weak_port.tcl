@@ -25,7 +25,7 @@ foreach g [glob -nocomplain [file join $obra::root build results *.txt]] { file 
 set cap [file join $obra::root build results_post bitcell8t_rblcap_ss.txt]
 if {![file exists $cap]} { obra::fault_setup_error $name "$cap missing (make 8t-col or make test builds it)" }
 set args {}
-foreach k {cbl cblw crb_bl crb_blb} { lappend args -param $k=@$cap }
+foreach k {cbl cblw crb_bl crb_blb icell} { lappend args -param $k=@$cap }
 obra::fault_run $name [file join $obra::root flow bench.tcl] column8t_threshold ss -netlist [join $nets ,] \
     -tag _$name$sub {*}$args -out [file join $res column8t_threshold_ss.txt]
 set r [obra::fault_report [file join $res column8t_threshold_ss.txt]]

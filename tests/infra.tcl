@@ -86,20 +86,20 @@ t "xcheck runner: every benches/xcheck_*.cir declares '* xcheck budget: points=P
             if {[regexp {^\s*reset\s*$} [lindex $ls $k]] && ![regexp {^\s*stop after \$xc_points\s*$} [lindex $ls $k+1]]} { lappend bad "[file tail $d]:[expr {$k+1}] reset not re-armed" }
         }
     }
-    set base "* xc test\n* xcheck cells: nsrsa\nVDD vdd 0 {vdd}\nVSS vss 0 0\nVRST rst 0 {vdd}\nVRSTB rstb 0 0\nVBL bl 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)\nXS bl rst rstb qb vdd vss nsrsa\n"
-    set ok "* xcheck budget: points=POINTS\n.control\ntran 10p 2n 0 10p\nlet n = length(time)\necho \"XC n_points \$&n\"\n.endc\n.end\n"
+    set xcb "* xc test\n* xcheck cells: nsrsa\nVDD vdd 0 {vdd}\nVSS vss 0 0\nVRST rst 0 {vdd}\nVRSTB rstb 0 0\nVBL bl 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)\nXS bl rst rstb qb vdd vss nsrsa\n"
+    set xco "* xcheck budget: points=POINTS\n.control\ntran 10p 2n 0 10p\nlet n = length(time)\necho \"XC n_points \$&n\"\n.endc\n.end\n"
     proc xcdeck {name text} { set f [file join $::tmp $name.cir]; set h [open $f w]; puts -nonewline $h $text; close $h; return $f }
-    set d [xcdeck xc_ok [string cat $base [string map {POINTS 100000} $ok]]]
+    set d [xcdeck xc_ok [string cat $xcb [string map {POINTS 100000} $xco]]]
     set out [file join $tmp xc_ok.txt]; file delete $out
     lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -out $out] rc msg
     if {$rc || ![file exists $out]} { return "reference run failed: $msg" }
     set np [dict get [obra::read_results $out] n_points]
     foreach {what text corner want} [list \
-        nobudget [string cat $base [regsub {\* xcheck budget: points=POINTS\n} $ok {}]] tt "declares no '* xcheck budget" \
-        norearm [string cat $base [string map [list POINTS 100000 ".control\n" ".control\nreset\n"] $ok]] tt "not followed by 'stop after" \
-        over [string cat $base [string map [list POINTS [expr {int($np) - 1}]] $ok]] tt "needed more than" \
-        exact [string cat $base [string map [list POINTS [expr {int($np)}]] $ok]] tt "" \
-        corner [string cat $base [string map {POINTS 100000} $ok]] xx "unknown corner 'xx'"] {
+        nobudget [string cat $xcb [regsub {\* xcheck budget: points=POINTS\n} $xco {}]] tt "declares no '* xcheck budget" \
+        norearm [string cat $xcb [string map [list POINTS 100000 ".control\n" ".control\nreset\n"] $xco]] tt "not followed by 'stop after" \
+        over [string cat $xcb [string map [list POINTS [expr {int($np) - 1}]] $xco]] tt "needed more than" \
+        exact [string cat $xcb [string map [list POINTS [expr {int($np)}]] $xco]] tt "" \
+        corner [string cat $xcb [string map {POINTS 100000} $xco]] xx "unknown corner 'xx'"] {
         set d [xcdeck xc_$what $text]
         set o [file join $tmp xc_$what.txt]; file delete $o
         lassign [run tclsh [file join $root flow xcheck.tcl] $d $corner -net pre -out $o] rc msg

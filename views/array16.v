@@ -29,7 +29,7 @@ module array16 (
     input  wire PCB, WE, RST, RSTB, SAE,
     inout  wire VDD, VSS
 );
-    parameter T_WL_QB  = 919;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted (column_threshold read of a 0)
+    parameter T_WL_QB  = 878;   // ps, NSR-SA, tt, 1.2 V, 27 C, extracted (column_threshold read of a 0)
     parameter T_SAE_Q  = 76;    // ps, latch SA output after SAE (576 ps from WL with a 500 ps strobe)
     parameter T_RST_MIN = 10000; // ps, precharge start (PCB falls) -> reset released (RST falls)
     parameter T_RSTB_WL = 1300; // ps, RSTB rises -> WL rises
