@@ -208,12 +208,13 @@ if {[lindex $argv 0] eq "-qwire"} {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sc]} { set in [expr {$sc eq "array16"}]; continue }
         if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
         if {!$in || ![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+([-0-9.eE]+)([fpa]?)} $line -> a b v u]} continue
-        set v [expr {$v * [dict get {f 1e-15 p 1e-12 a 1e-18 "" 1.0} $u]}]
-        foreach n [lsort -unique [list $a $b]] { if {[regexp {^Q([0-7])$} $n -> k]} { dict set w $k [expr {([dict exists $w $k] ? [dict get $w $k] : 0.0) + $v}] } }
+        # whole zeptofarads: an exact sum, whatever order Magic listed the capacitors in
+        set v [expr {round($v * [dict get {f 1e6 p 1e9 a 1e3 "" 1e21} $u])}]
+        foreach n [lsort -unique [list $a $b]] { if {[regexp {^Q([0-7])$} $n -> k]} { dict set w $k [expr {([dict exists $w $k] ? [dict get $w $k] : 0) + $v}] } }
     }
     close $h
     if {[dict size $w] != 8} { puts stderr "xcheck_liberty -qwire: $f: capacitors on [dict size $w] of the 8 Q pins"; exit 2 }
-    puts [join [lmap k {0 1 2 3 4 5 6 7} {string cat "-param cwq$k=" [format %.5g [dict get $w $k]]}] " "]
+    puts [join [lmap k {0 1 2 3 4 5 6 7} {string cat "-param cwq$k=" [format %.5g [expr {[dict get $w $k]*1e-21}]]}] " "]
     exit 0
 }
 if {[lindex $argv 0] eq "-params"} {
