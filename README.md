@@ -19,8 +19,9 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # and make test refuses once a netlist or script they were made from changed)
 
 `make test` on a clean clone, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset (`taskset -c 0,1 bash .ci/run`,
-which sets both): 27 min 6 s wall, about 55 job-minutes (300 passed, 0 failed; 187 of them the checker's own edge and refusal
-cases, about 30 s); the table at its end gives the time of each step.
+which sets both): 35 min 13 s wall, about 67 job-minutes (349 passed, 0 failed; 187 of them the checker's own edge and refusal
+cases, about 30 s; the second, independent simulation `make xcheck` about 15 job-minutes); the table at its end gives the
+time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `reports`, `release`, `clean`).
