@@ -270,29 +270,22 @@ library ($lib) \{
   voltage_map (VSS, 0) ;
 "
 }
-proc idx {c kind {src nl}} {
+proc idx {c kind src} {
     set nl [dict get $::figs $c $src]
     set l {}
     for {set i 1} {$i <= $::N} {incr i} { lappend l [fmt [dict get $nl [expr {$kind eq "tr" ? "tr_idx_${i}_ps" : "cl_idx_${i}_ff"}]]] }
     join $l ", "
 }
+# the one table template of a cell's library: transition x load, the grid of the bench its tables come from
 proc templates {c cell} {
-    if {$cell eq "array16"} {
-        return "  /* input transition (10-90 %, ps) x output load (fF): the grid of benches/column_char.cir */
+    lassign [expr {$cell eq "array16" ? {cc "input transition (10-90 %, ps) x output load (fF)" column_char}
+                                      : {na "BL transition (10-90 %, ps) x QB load (fF)" nsrsa_arc}}] src what bench
+    return "  /* $what: the grid of benches/$bench.cir */
   lu_table_template (tr_cl_${::N}x${::N}) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 (\"[idx $c tr cc]\") ;
-    index_2 (\"[idx $c cl cc]\") ;
-  }
-"
-    }
-    return "  /* BL transition (10-90 %, ps) x QB load (fF): the grid of benches/nsrsa_arc.cir */
-  lu_table_template (tr_cl_${::N}x${::N}) {
-    variable_1 : input_net_transition ;
-    variable_2 : total_output_net_capacitance ;
-    index_1 (\"[idx $c tr na]\") ;
-    index_2 (\"[idx $c cl na]\") ;
+    index_1 (\"[idx $c tr $src]\") ;
+    index_2 (\"[idx $c cl $src]\") ;
   }
 "
 }
@@ -401,14 +394,7 @@ proc maxidx {cc kind} {
 set written {}
 foreach c $corners {
     set f [dict get $figs $c]
-    set nl [dict get $f nl]; set pc [dict get $f pc]
-    set crf [dict get $f crf]; set nlf [dict get $f nlf]; set pcf [dict get $f pcf]; set pwf [dict get $f pwf]
-    set D {}; set T {}
-    for {set i 1} {$i <= $N} {incr i} {
-        set dr {}; set trr {}
-        for {set j 1} {$j <= $N} {incr j} { lappend dr [dict get $nl d_${i}_${j}_ps]; lappend trr [dict get $nl tr_${i}_${j}_ps] }
-        lappend D $dr; lappend T $trr
-    }
+    set pc [dict get $f pc]; set pcf [dict get $f pcf]; set pwf [dict get $f pwf]
     set na [dict get $f na]; set naf [dict get $f naf]
     # ---- array16 ----
     set cc [dict get $f cc]; set lk [dict get $f lk]; set ccf [dict get $f ccf]; set lkf [dict get $f lkf]
