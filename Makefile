@@ -22,22 +22,21 @@ KITDEPS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PDK_
 FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/netlist_lib.tcl flow/common.tcl $(KITDEPS)
 LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
 LAYOUT_SET ?= $(LAYOUT_CELLS)
-NETDEPS = $(if $(filter post,$(NET)),$(foreach c,$(LAYOUT_SET),build/$(c)/pex.done),$(CELLNETS)) $(FLOWDEPS)
+NETDEPS = $(NETDEPS_$(NET))
 
-.PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views
+.PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views summary threshold-reports main-short
 .DELETE_ON_ERROR:
 # results other results are made from (the extracted bitline load, the no-step netlists) are kept
 .PRECIOUS: $(B)/results_post/bitcell_blcap_%.txt build/array16/tile_bl.txt $(B)/results/nostep_%.spice $(B)/results_post/nostep_%.spice
 .SECONDEXPANSION:
 
-all: check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex reports ## main job: analysis, benches, MC, layouts signed off, post-layout, faults -> reports/summary.txt
-	-$(MAKE) --no-print-directory post
-	-$(MAKE) --no-print-directory xcorners
-	-$(TCLSH) flow/threshold_report.tcl $(R) reports/threshold.txt "$(CORNERS) $(XCORNERS)"
-	-$(TCLSH) flow/threshold_report.tcl $(B)/results_post reports/threshold_post.txt "$(CORNERS) $(XCORNERS)"
-	-cp $(B)/spec_post.txt reports/spec_pre_post.txt
-	-cp $(B)/spec_xcorners.txt reports/spec_xcorners.txt
-	$(TCLSH) flow/summary.tcl
+# the main job: every step is a prerequisite (no recipe line of its own, no error ignored: a step that fails
+# stops make with its message); one make builds everything, so make -j is safe. make test's build step runs
+# TEST_TARGETS; every other step of the main job (MAIN_ONLY) has a short form short-<step> that make test runs
+# (make main-short, tests/run.tcl), and tests/mainjob_check.tcl fails on a step of the main job that has none
+MAIN_TARGETS = check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex reports post xcorners \
+  threshold-reports latch-compare views summary
+all: $(MAIN_TARGETS) ## main job: analysis, benches, MC, layouts signed off, post-layout, faults, reports, views -> reports/summary.txt
 
 help: ## list the targets
 	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -48,103 +47,110 @@ check-tools: ## stop with one clear line if a tool, PDK_ROOT or the kit is missi
 hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, analysis/hand_report.md
 	$(TCLSH) analysis/hand.tcl
 
-# ---- NSR-SA benches (pre-layout) -------------------------------------------
-$(R)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
-	$(BENCH) nsrsa_threshold $* -netlist $(NET) -out $@
-# the spec's threshold rows: the column read (BL floating behind the real precharge, load from the
-# extracted tile: build/results_post/bitcell_blcap_<corner>.txt, for the schematic runs too)
+# the extracted bitline load (the schematic runs read it too)
 build/array16/tile_bl.txt: build/array16/pex.done build/bitcell/pex.done flow/tile_blcap.tcl
 	$(TCLSH) flow/tile_blcap.tcl build/array16/array16_pex.spice $@
 $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/tile_bl.txt build/bitcell/pex.done $(FLOWDEPS)
 	$(BENCH) bitcell_blcap $* -netlist build/bitcell/bitcell_pex.spice -param cwire=@build/array16/tile_bl.txt -param cnb=@build/array16/tile_bl.txt \
 	  -param cper=@build/array16/tile_bl.txt -param cnbper=@build/array16/tile_bl.txt -out $@
-$(R)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt -netlist $(NET) -out $@
-$(R)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt -param cycles=1 $(MC_FAST) \
-	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-# the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
-CBL_SWEEP := $(R)/column_threshold_cbl0.7_tt.txt $(R)/column_threshold_cbl1.3_tt.txt
-$(R)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $(NETDEPS)
-	$(BENCH) column_threshold tt -param cbl=@$(B)/results_post/bitcell_blcap_tt.txt -param clk=@$(B)/results_post/bitcell_blcap_tt.txt -param icell=@$(B)/results_post/bitcell_blcap_tt.txt -param cblx=$* -tag cbl$* -netlist $(NET) -out $@
+
+# ---- the benches of one stage: pre (the schematics, build/results) and post (the extractions of the cells
+# laid out in this run, build/results_post). One set of rules, written out for both stages by $(eval), so that
+# a single make builds both and make -j never runs two makes on one file (no sub-make builds results).
+# $(1) = the stage's result folder, $(2) = the stage (pre|post). In a stage's recipe the bitline load is always
+# the extracted one: build/results_post/bitcell_blcap_<corner>.txt (for the schematic runs too).
+NETDEPS_pre  = $(CELLNETS) $(FLOWDEPS)
+NETDEPS_post = $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+DIR_pre  := $(B)/results
+DIR_post := $(B)/results_post
+# the extracted column load of corner $* as bench parameters
+BLCAP = $(B)/results_post/bitcell_blcap_$*.txt
+BLLOAD = -param cbl=@$(BLCAP) -param clk=@$(BLCAP) -param icell=@$(BLCAP)
 # the MC of the column benches: 50 ps largest step (figures within 0.25 mV of 20 ps), 6 halvings of the
 # +-12 mV fine search (0.38 mV): 2.2x faster than 20 ps / 7 halvings, per-sample figures within 0.35 mV
 MC_FAST = -param tstep=50e-12 -param nfine=6
 # the no-flip margin: the column read of a 1 (cycle A) with 126 leaking cells of the worst data, the
 # neighbouring BLB falling full rail through the extracted coupling, a frozen 6-sigma offset and
 # 1-sigma band-limited BL noise sized from .noise; the figure is the smallest extra discharge that flips
-NOFLIP_ARGS = -param cycles=1 -param cnbl=@$(B)/results_post/bitcell_blcap_$*.txt -param nbfr=1 -param nleak=126 \
-  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
-$(R)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) -tag noflip -netlist $(NET) -out $@
-$(R)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column_threshold $* -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -param icell=@$(B)/results_post/bitcell_blcap_$*.txt $(NOFLIP_ARGS) $(MC_FAST) \
-	  -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag noflipmc -netlist $(NET) -out $@
+# ($(1) = the stage's result folder, which holds its nsrsa_noise result)
+noflip_args = -param cycles=1 -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 \
+  -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
+define stage_rules
+$(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_threshold $$* -netlist $(2) -out $$@
+# the spec's threshold rows: the column read (BL floating behind the real precharge, load from the extracted tile)
+$(1)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -netlist $(2) -out $$@
+$(1)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param cycles=1 $$(MC_FAST) \
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+# the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
+$(1)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold tt $$(foreach k,cbl clk icell,-param $$(k)=@$(B)/results_post/bitcell_blcap_tt.txt) -param cblx=$$* -tag cbl$$* -netlist $(2) -out $$@
+$(1)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -tag noflip -netlist $(2) -out $$@
+$(1)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(MC_FAST) \
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $(2) -out $$@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
-$(R)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $(NETDEPS)
-	$(TCLSH) flow/no_step.tcl $(if $(filter post,$(NET)),build/nsrsa/nsrsa_pex.spice,cells/nsrsa/nsrsa.spice) $(R)/nostep_$*.spice
-	$(BENCH) nsrsa_polarity $* -netlist $(R)/nostep_$*.spice -out $@
-$(R)/nsrsa_power_%.txt: benches/nsrsa_power.cir $(NETDEPS)
-	$(BENCH) nsrsa_power $* -netlist $(NET) -out $@
-$(R)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $(NETDEPS)
-	$(BENCH) nsrsa_noise $* -netlist $(NET) -out $@
-$(R)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) nsrsa_noflip $* -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
-$(R)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) nsrsa_noflip $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc \
-	  -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param nmarg=6 -netlist $(NET) -out $@
-$(R)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $(NETDEPS)
-	$(BENCH) nsrsa_threshold $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-$(R)/op_%.txt: benches/op_corners.cir $(NETDEPS)
-	$(BENCH) op_corners $* -netlist $(NET) -out $@
+$(1)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $$(NETDEPS_$(2))
+	$$(TCLSH) flow/no_step.tcl $(if $(filter post,$(2)),build/nsrsa/nsrsa_pex.spice,cells/nsrsa/nsrsa.spice) $(1)/nostep_$$*.spice
+	$$(BENCH) nsrsa_polarity $$* -netlist $(1)/nostep_$$*.spice -out $$@
+$(1)/nsrsa_power_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_power $$* -netlist $(2) -out $$@
+$(1)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_noise $$* -netlist $(2) -out $$@
+$(1)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_noflip $$* -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $(2) -out $$@
+$(1)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_noflip $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
+	  -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $(2) -out $$@
+$(1)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_threshold $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+$(1)/op_%.txt: benches/op_corners.cir $$(NETDEPS_$(2))
+	$$(BENCH) op_corners $$* -netlist $(2) -out $$@
+# bitcell and column benches
+$(foreach b,column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,
+$(1)/$(b)_%.txt: benches/$(b).cir $$(NETDEPS_$(2))
+	$$(BENCH) $(b) $$* -netlist $(2) -out $$@
+)
+$(1)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $$(NETDEPS_$(2))
+	$$(BENCH) bitcell_snm_mc $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+$(1)/column_read_mc_%.txt: benches/column_read.cir $$(NETDEPS_$(2))
+	$$(BENCH) column_read $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
 
-# ---- bitcell and column benches (pre-layout) -----------------------------------
-define simple_bench
-$(R)/$(1)_%.txt: benches/$(1).cir $(NETDEPS)
-	$(BENCH) $(1) $$* -netlist $(NET) -out $$@
+SIM_$(2) := $(foreach c,$(CORNERS),$(1)/column_threshold_$(c).txt $(1)/nsrsa_threshold_$(c).txt $(1)/nsrsa_power_$(c).txt \
+                 $(1)/nsrsa_noise_$(c).txt $(1)/column_noflip_$(c).txt $(1)/nsrsa_polarity_$(c).txt $(if $(filter pre,$(2)),$(1)/op_$(c).txt)) \
+               $(1)/column_threshold_tt_lv.txt $(1)/column_threshold_tt_hv.txt \
+               $(foreach c,$(CORNERS),$(1)/column_read_$(c).txt $(1)/column_read_nldm_$(c).txt $(1)/pin_caps_$(c).txt \
+                 $(1)/bitcell_butterfly_$(c).txt \
+                 $(1)/bitcell_ncurve_$(c).txt $(1)/bitcell_retention_$(c).txt) \
+               $(1)/column_threshold_cbl0.7_tt.txt $(1)/column_threshold_cbl1.3_tt.txt
+MC_SPEC_$(2)    := $(foreach c,$(CORNERS),$(1)/column_threshold_mc_$(c).txt $(1)/column_noflip_mc_$(c).txt)
+MC_RESULTS_$(2) := $$(MC_SPEC_$(2)) $(1)/bitcell_snm_mc_tt.txt
+MC_INFO_$(2)    := $(foreach c,$(CORNERS),$(1)/column_read_mc_$(c).txt)
+# extra corners: skew fs/sf (1.20 V, 27 C) under the typical rows, ss_cold (ss, 1.08 V, -40 C) under the ss
+# rows, ff_hot (ff, 1.32 V, 125 C) under the ff rows (spec/check.tcl -cols)
+XC_SIM_$(2) := $(foreach c,$(XCORNERS),$(foreach b,column_threshold nsrsa_polarity nsrsa_threshold nsrsa_power nsrsa_noise column_noflip \
+            column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(1)/$(b)_$(c).txt))
+XC_MC_$(2)  := $(foreach c,$(XCORNERS),$(1)/column_threshold_mc_$(c).txt $(1)/column_noflip_mc_$(c).txt)
 endef
-$(foreach b,column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,$(eval $(call simple_bench,$(b))))
-$(R)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $(NETDEPS)
-	$(BENCH) bitcell_snm_mc $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-$(R)/column_read_mc_%.txt: benches/column_read.cir $(NETDEPS)
-	$(BENCH) column_read $* -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
+$(eval $(call stage_rules,$(DIR_pre),pre))
+$(eval $(call stage_rules,$(DIR_post),post))
 
-SIM_RESULTS := $(foreach c,$(CORNERS),$(R)/column_threshold_$(c).txt $(R)/nsrsa_threshold_$(c).txt $(R)/nsrsa_power_$(c).txt \
-                 $(R)/nsrsa_noise_$(c).txt $(R)/column_noflip_$(c).txt $(R)/nsrsa_polarity_$(c).txt $(if $(filter pre,$(NET)),$(R)/op_$(c).txt)) \
-               $(R)/column_threshold_tt_lv.txt $(R)/column_threshold_tt_hv.txt \
-               $(foreach c,$(CORNERS),$(R)/column_read_$(c).txt $(R)/column_read_nldm_$(c).txt $(R)/pin_caps_$(c).txt \
-                 $(R)/bitcell_butterfly_$(c).txt \
-                 $(R)/bitcell_ncurve_$(c).txt $(R)/bitcell_retention_$(c).txt)
-MC_SPEC     := $(foreach c,$(CORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
-MC_RESULTS  := $(MC_SPEC) $(R)/bitcell_snm_mc_tt.txt
-MC_INFO     := $(foreach c,$(CORNERS),$(R)/column_read_mc_$(c).txt)
-
-sim: $(SIM_RESULTS) $(CBL_SWEEP) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
-mc-rows: $(MC_RESULTS) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
-mc-spec: $(MC_SPEC) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
-mc: $(MC_RESULTS) $(MC_INFO) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
-
-# ---- extra corners: skew fs/sf (1.20 V, 27 C) under the typical rows, ss_cold (ss, 1.08 V, -40 C)
-# under the ss rows, ff_hot (ff, 1.32 V, 125 C) under the ff rows (spec/check.tcl -cols) -----------
+# sim, mc, ... build the stage NET names (pre; NET=post: the extractions), post-sim and post both stages
+R := $(DIR_$(NET))
+sim: $(SIM_$(NET)) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+mc-rows: $(MC_RESULTS_$(NET)) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
+mc-spec: $(MC_SPEC_$(NET)) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
+mc: $(MC_RESULTS_$(NET)) $(MC_INFO_$(NET)) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
+xcorners-sim: $(XC_SIM_$(NET)) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
+xcorners-mc: $(XC_MC_$(NET)) ## 40-sample MC rows at the extra corners
 XCOLS    := fs sf ss_cold:ss ff_hot:ff
-XC_SIM := $(foreach c,$(XCORNERS),$(foreach b,column_threshold nsrsa_polarity nsrsa_threshold nsrsa_power nsrsa_noise column_noflip \
-            column_read bitcell_butterfly bitcell_ncurve bitcell_retention,$(R)/$(b)_$(c).txt))
-XC_MC  := $(foreach c,$(XCORNERS),$(R)/column_threshold_mc_$(c).txt $(R)/column_noflip_mc_$(c).txt)
-xcorners-sim: $(XC_SIM) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
-xcorners-mc: $(XC_MC) ## 40-sample MC rows at the extra corners
-# what make test does not run for time (the MC rows and the 8T rows at the extra corners): make xcorners
-# commits them to reports/xcorners/ (flow/freeze.tcl: each names the sources it was made from, with their
-# md5), and make test's extra-corner check reads them there (spec/check.tcl -committed), refusing any
-# whose sources changed since
-XC_COMMITTED = $(XC_MC) $(C8_XC_SIM) $(C8_XC_MC)
-xcorners: pex $(BLCAPS) ## extra corners: benches and MC before and after extraction, held against the rows of their base corner -> build/spec_xcorners.txt; commits the rows make test does not run -> reports/xcorners/
-	-$(MAKE) -k -j$(JOBS) --no-print-directory xcorners-sim xcorners-mc
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post xcorners-sim xcorners-mc
-	$(TCLSH) flow/freeze.tcl reports/xcorners $(XC_COMMITTED) $(subst $(R)/,$(B)/results_post/,$(XC_COMMITTED))
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $(B)/spec_xcorners.txt
 
-mc-access: $(MC_INFO) ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
-	$(TCLSH) flow/access_report.tcl $(R) reports/access_3sigma.txt
+mc-access: reports/access_3sigma.txt ## 40-sample 3-sigma access times, NSR-SA vs latch SA (information)
+reports/access_3sigma.txt: $(MC_INFO_pre) flow/access_report.tcl
+	$(TCLSH) flow/access_report.tcl $(DIR_pre) $@
 
 # 500 samples per corner as 10 chunks of 50, chunk k with fixed seed k (parallel under -j): the column
 # read after a write (column_threshold, the spec's bench, MC settings as the 40-sample rows)
@@ -156,6 +162,7 @@ $(B)/mc500/column_threshold_mc_%.txt: benches/column_threshold.cir $(BLCAPS) $(N
 mc500: $(foreach c,$(CORNERS),$(foreach k,$(MC500_CHUNKS),$(B)/mc500/column_threshold_mc_$(c)_$(k).txt)) ## 500-sample threshold MC (column read) -> reports/nsrsa_mc500.txt, build/plots/
 	$(TCLSH) flow/mc_report.tcl $(B)/mc500 reports/nsrsa_mc500.txt
 
+
 # ---- 16x16 array: transistor-level write/read pattern ------------------------------------
 cells/array16/array16.spice: cells/array16/gen_array16.tcl
 	$(TCLSH) $<
@@ -164,39 +171,41 @@ benches/array_pattern.cir: benches/gen_array_pattern.tcl
 # generated and committed: make test's build step never writes them (make -o: taken as they are);
 # tests/run.tcl holds them against what their generators write under build/tests
 GENERATED := cells/array16/array16.spice benches/array_pattern.cir
-$(R)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
-	$(BENCH) array_pattern $* -netlist $(NET) -out $@
+$(DIR_pre)/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS_pre)
+	$(BENCH) array_pattern $* -netlist pre -out $@
 $(B)/pattern_full/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS)
 	$(BENCH) array_pattern $* -param short=0 -tag full -netlist $(NET) -out $@
-pattern: $(foreach c,$(CORNERS),$(R)/array_pattern_$(c).txt) ## checkerboard + inverse on the corner words (rows 0, 15), tt/ss/ff
+pattern: $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) ## checkerboard + inverse on the corner words (rows 0, 15), tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
-$(B)/results_post/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(NETDEPS)
+$(DIR_post)/array_pattern_%.txt: benches/array_pattern.cir build/array16/pex.done $(NETDEPS_post)
 	$(BENCH) array_pattern $* -netlist post -out $@
 PATTERN_POST ?= $(CORNERS)
-pattern-post: $(foreach c,$(PATTERN_POST),$(B)/results_post/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff (make test: ss, the slowest)
+pattern-post: $(foreach c,$(PATTERN_POST),$(DIR_post)/array_pattern_$(c).txt) ## corner-word pattern on the extracted (C-only) tile, tt/ss/ff (make test: ss, the slowest)
 	@grep -H -E '^(errors|bits_read|t_wl_qb_max_ps)' $^
 pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) ## all 256 bits, tt/ss/ff
 	@grep -H -E '^(errors|bits_read)' $^
 
-# the generated views and what their writers read, built first: LEF <- build/<cell>/<cell>.mag (pex);
-# Liberty <- build/results_post column_read, column_read_nldm, pin_caps, nsrsa_power (NET=post sim),
-# column_char, column_leak (lib-char), build/<cell>/area.txt (pex); datasheet <- spec/check.tcl -stage all
-# over build/results and build/results_post (sim and mc-spec, schematic and extracted; pex) and the
-# reports make commits; symbols <- the subckt lines. views/array16.v, views/blackbox/ are written by hand.
-# VIEWS=DIR writes them under DIR instead (tests/run.tcl regenerates them in build/tests/views)
+# the generated views and what their writers read: LEF <- build/<cell>/<cell>.mag (pex); Liberty <- build/results_post
+# column_read, column_read_nldm, pin_caps, nsrsa_power, column_char, column_leak, nsrsa_arc (lib-char),
+# build/<cell>/area.txt (pex); datasheet <- spec/check.tcl -stage all over build/results and build/results_post
+# (sim and mc-spec, schematic and extracted; pex) and the reports make commits (written first: reports,
+# threshold-reports, xcorners, mc-access, latch-compare); symbols <- the subckt lines. views/array16.v and
+# views/blackbox/ are written by hand. VIEWS=DIR writes them under DIR instead.
 VIEWS ?= views
-views: pex $(BLCAPS) $$(RBLCAPS) ## LEF, Liberty, xschem symbols, datasheet -> views/ (VIEWS=DIR: elsewhere), after the results they read
-	$(MAKE) -j$(JOBS) --no-print-directory sim mc-spec
-	$(MAKE) -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec
-	$(TCLSH) flow/lef.tcl -out $(VIEWS)/lef $(LAYOUT_CELLS)
-	$(TCLSH) flow/liberty.tcl -out $(VIEWS)/lib
-	$(TCLSH) flow/symbol.tcl -out $(VIEWS)/sym
-	$(TCLSH) flow/datasheet.tcl -out $(VIEWS)/datasheet.md
+VIEW_INPUTS = pex $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) $(C8_SIM_pre) $(C8_MC_pre) \
+  $(C8_SIM_post) $(C8_MC_post) lib-char
+VIEW_WRITERS = flow/lef.tcl flow/liberty.tcl flow/symbol.tcl flow/datasheet.tcl
+# write_views OUT: every view writer into OUT
+write_views = $(TCLSH) flow/lef.tcl -out $(1)/lef $(LAYOUT_CELLS) && $(TCLSH) flow/liberty.tcl -out $(1)/lib && \
+  $(TCLSH) flow/symbol.tcl -out $(1)/sym && $(TCLSH) flow/datasheet.tcl -out $(1)/datasheet.md
+views: $$(VIEW_INPUTS) reports threshold-reports reports/spec_pre_post.txt reports/spec_xcorners.txt reports/access_3sigma.txt reports/latch_vs_nsrsa.txt ## LEF, Liberty, xschem symbols, datasheet -> views/ (VIEWS=DIR: elsewhere), after the results and reports they read
+	$(call write_views,$(VIEWS))
 
-plots: $(foreach c,$(CORNERS),$(R)/bitcell_butterfly_$(c).txt $(R)/bitcell_ncurve_$(c).txt) $(B)/plots/array16.png ## butterfly and N-curve PNGs, array16 layout render -> build/plots/
-	$(TCLSH) flow/plots.tcl
+PLOT_INPUTS = $(foreach c,$(CORNERS),$(DIR_pre)/bitcell_butterfly_$(c).txt $(DIR_pre)/bitcell_ncurve_$(c).txt) flow/plots.tcl flow/plot.tcl
+plots: $(PLOT_INPUTS) $(B)/plots/array16.png ## butterfly and N-curve PNGs, array16 layout render -> build/plots/
+	$(TCLSH) flow/plots.tcl -results $(DIR_pre) -out $(B)/plots
 $(B)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
-	mkdir -p $(B)/plots && klayout -zz -r flow/render_gds.py -rd gds=$< -rd out=$@
+	mkdir -p $(dir $@) && klayout -zz -r flow/render_gds.py -rd gds=$< -rd out=$@
 
 # ---- layout: DRC, LVS, extraction of every cell that has a layout script ------------------
 LAYOUT := $(TCLSH) flow/layout.tcl
@@ -232,17 +241,21 @@ pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic
 	$(TCLSH) flow/layout_report.tcl area -out $(B)/reports/areas.txt $(LAYOUT_SET)
 array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
-post: pex $(BLCAPS) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side
-	-$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -title "pre / post-layout" -out $(B)/spec_post.txt
+# the spec check pre | post side by side (every row; the 40-sample MC rows) -> reports/spec_pre_post.txt
+SPEC_INPUTS = pex $(foreach c,$(LAYOUT_SET),build/$(c)/area.txt) $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) \
+  $(C8_SIM_pre) $(C8_MC_pre) $(C8_SIM_post) $(C8_MC_post) spec/check.tcl spec/table.tcl spec/notmet.tcl
+post: reports/spec_pre_post.txt $(MC_RESULTS_post) $(MC_INFO_post) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side -> reports/spec_pre_post.txt
+reports/spec_pre_post.txt: $$(SPEC_INPUTS)
+	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -stage all -title "pre / post-layout" -out $@
 
-post-sim: pex $(BLCAPS) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
-	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post sim mc-spec xcorners-sim
+post-sim: pex $(BLCAPS) $(SIM_post) $(MC_SPEC_post) $(XC_SIM_post) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
 
-faults: sim pattern drc lvs pex ## plant each fault in build/faults and show its check fails
+# the planted faults read what make test's build step makes; the log build/faults.txt (make fails when a fault
+# is missed, after writing it)
+faults: $$(TEST_TARGETS) ## plant each fault in build/faults and show its check fails -> build/faults.txt
 	$(TCLSH) faults/run.tcl > $(B)/faults.txt.tmp; rc=$$?; mv $(B)/faults.txt.tmp $(B)/faults.txt; cat $(B)/faults.txt; exit $$rc
 
 # the build step of make test: its exit status (not tail's) goes to build/build_step.rc, which
@@ -331,42 +344,54 @@ TEST_TARGETS += lib-char
 TEST_TARGETS += $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt)
 
 # ---- 8T read-port column (issue 14, item 3): the nsrsa on RBL, spec rows 8t_* -------------------------
-# RBL load from the extracted 8T cell (bitcell8t_rblcap, made by the top make like BLCAPS, for the
-# schematic runs too); column8t_threshold (threshold after write / after read, RWL-to-QB, step margin),
-# column8t_noflip (126 leaking cells, 6-sigma offset, 1-sigma noise), column8t_threshold_mc (40 samples).
-# make test: tt/ss/ff nominal and the MC at tt, pre and post; make 8t-col: the MC at ss/ff and the
-# extra corners too -> reports/column8t.txt
+# RBL load from the extracted 8T cell (bitcell8t_rblcap, for the schematic runs too); column8t_threshold
+# (threshold after write / after read, RWL-to-QB, step margin), column8t_noflip (126 leaking cells, 6-sigma
+# offset, 1-sigma noise), column8t_threshold_mc (40 samples). make test: tt/ss/ff nominal and the MC at tt,
+# pre and post; make 8t-col: the MC at ss/ff and the extra corners too -> reports/column8t.txt
 RBLCAPS := $(foreach c,$(CORNERS) $(XCORNERS),$(B)/results_post/bitcell8t_rblcap_$(c).txt)
 .PRECIOUS: $(B)/results_post/bitcell8t_rblcap_%.txt
 $(B)/results_post/bitcell8t_rblcap_%.txt: benches/bitcell8t_rblcap.cir build/bitcell8t/pex.done $(FLOWDEPS)
 	$(BENCH) bitcell8t_rblcap $* -netlist build/bitcell8t/bitcell8t_pex.spice -out $@
 C8_CAP = $(B)/results_post/bitcell8t_rblcap_$*.txt
 C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) -param crb_blb=@$(C8_CAP) -param icell=@$(C8_CAP)
-C8_NOFLIP = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(R)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
-$(R)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(NETDEPS)
-	$(BENCH) column8t_threshold $* $(C8_LOAD) -netlist $(NET) -out $@
-$(R)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(NETDEPS)
-	$(BENCH) column8t_threshold $* $(C8_LOAD) -param cycles=1 $(MC_FAST) -mismatch 1 -param nmc=$(NMC) -param seed=$(SEED) -tag mc -netlist $(NET) -out $@
-$(R)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(R)/nsrsa_noise_%.txt $(NETDEPS)
-	$(BENCH) column8t_threshold $* $(C8_LOAD) $(C8_NOFLIP) -tag noflip -netlist $(NET) -out $@
-C8_SIM    = $(foreach c,$(CORNERS),$(R)/column8t_threshold_$(c).txt $(R)/column8t_noflip_$(c).txt)
-C8_MC     = $(R)/column8t_threshold_mc_tt.txt
-C8_XC_SIM = $(foreach c,$(XCORNERS),$(R)/column8t_threshold_$(c).txt $(R)/column8t_noflip_$(c).txt)
+# $(1) = the stage's result folder (its nsrsa_noise result)
+c8_noflip = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
+define c8_rules
+$(1)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -netlist $(2) -out $$@
+$(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+$(1)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) -tag noflip -netlist $(2) -out $$@
+C8_SIM_$(2)     := $(foreach c,$(CORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
+C8_MC_$(2)      := $(1)/column8t_threshold_mc_tt.txt
+C8_XC_SIM_$(2)  := $(foreach c,$(XCORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
 # the 8t MC rows are set at tt: make xcorners holds them at fs and sf
-C8_XC_MC  = $(R)/column8t_threshold_mc_fs.txt $(R)/column8t_threshold_mc_sf.txt
-C8_MC_MORE = $(R)/column8t_threshold_mc_ss.txt $(R)/column8t_threshold_mc_ff.txt
-sim: $(C8_SIM)
-mc-rows mc-spec mc: $(C8_MC)
-# the 8t benches at the extra corners go with make xcorners' MC part (xcorners-sim is in make test,
-# which runs the 8t rows at tt/ss/ff only: its extra-corner check skips the 8t benches)
-xcorners-mc: $(C8_XC_SIM) $(C8_XC_MC)
-post-sim post xcorners: $(RBLCAPS)
-.PHONY: 8t-col 8t-col-sim
-8t-col-sim: $(C8_SIM) $(C8_MC) $(C8_XC_SIM) $(C8_XC_MC) $(C8_MC_MORE)
-8t-col: pex $(RBLCAPS) ## 8T column (nsrsa on RBL): rows 8t_* pre/post at tt/ss/ff and the extra corners, MC at tt/ss/ff/fs/sf -> reports/column8t.txt
-	$(MAKE) -k -j$(JOBS) --no-print-directory 8t-col-sim
-	$(MAKE) -k -j$(JOBS) --no-print-directory NET=post R=$(B)/results_post 8t-col-sim
+C8_XC_MC_$(2)   := $(1)/column8t_threshold_mc_fs.txt $(1)/column8t_threshold_mc_sf.txt
+C8_MC_MORE_$(2) := $(1)/column8t_threshold_mc_ss.txt $(1)/column8t_threshold_mc_ff.txt
+endef
+$(eval $(call c8_rules,$(DIR_pre),pre))
+$(eval $(call c8_rules,$(DIR_post),post))
+sim: $(C8_SIM_$(NET))
+mc-rows mc-spec mc: $(C8_MC_$(NET))
+post-sim: $(RBLCAPS) $(C8_SIM_post) $(C8_MC_post)
+.PHONY: 8t-col
+8t-col: pex $(RBLCAPS) $(foreach s,pre post,$(C8_SIM_$(s)) $(C8_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)) $(C8_MC_MORE_$(s))) flow/column8t_report.tcl ## 8T column (nsrsa on RBL): rows 8t_* pre/post at tt/ss/ff and the extra corners, MC at tt/ss/ff/fs/sf -> reports/column8t.txt
 	$(TCLSH) flow/column8t_report.tcl reports/column8t.txt
+
+# ---- extra corners: the MC rows and the 8T rows at fs, sf, ss_cold, ff_hot (what make test does not run for time)
+# make xcorners commits them to reports/xcorners/ (flow/freeze.tcl: each names the sources it was made from, with
+# their md5), and make test's extra-corner check reads them there (spec/check.tcl -committed), refusing any whose
+# sources changed since. The spec check of the extra corners reads the committed copies as make test does
+# -> reports/spec_xcorners.txt
+XC_COMMITTED = $(foreach s,pre post,$(XC_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)))
+XC_CHECK_INPUTS = pex $(BLCAPS) $(RBLCAPS) $(foreach s,pre post,$(XC_SIM_$(s)) $(SIM_$(s))) spec/check.tcl spec/table.tcl spec/notmet.tcl
+xcorners: reports/spec_xcorners.txt ## extra corners: benches and MC before and after extraction -> reports/xcorners/ (the rows make test does not run), held against the rows of their base corner -> reports/spec_xcorners.txt
+.PHONY: xcorners-freeze
+xcorners-freeze: $(XC_COMMITTED) flow/freeze.tcl
+	$(TCLSH) flow/freeze.tcl reports/xcorners $(XC_COMMITTED)
+reports/spec_xcorners.txt: xcorners-freeze $(XC_CHECK_INPUTS)
+	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -committed reports/xcorners -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $@
 
 # ---- a fair conventional SA (issue 13 item 4): the latch SA strobed by a real timing circuit ----------
 # cells/sastrobe (a delay chain from WL, devices with mismatch), the latch's input offset MC
@@ -413,13 +438,13 @@ $(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.
 endef
 $(eval $(call ls_rules,$(B)/results,pre))
 $(eval $(call ls_rules,$(B)/results_post,post))
-$(R)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
+$(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
-$(R)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
+$(DIR_pre)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -mismatch 1 -param nmc=400 -param seed=$(SEED) -tag mc -netlist cells/bitcell/bitcell.spice -out $@
 LS_REPORT_IN := $(foreach c,$(LS_CORNERS),$(foreach d,$(B)/results $(B)/results_post,$(d)/column_strobe_weak_$(c).txt $(d)/column_strobe_ideal_$(c).txt $(d)/latchsa_offset_mc_$(c).txt)) \
   $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_strobe_mc_$(c).txt) \
-  $(foreach c,ss ss_cold,$(R)/bitcell_iread_$(c).txt $(R)/bitcell_iread_mc_$(c).txt) \
+  $(foreach c,ss ss_cold,$(DIR_pre)/bitcell_iread_$(c).txt $(DIR_pre)/bitcell_iread_mc_$(c).txt) \
   $(foreach c,$(LS_MC_CORNERS),$(B)/results_post/column_threshold_$(c).txt)
 .PHONY: latch-strobe latch-compare
 latch-strobe: $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_weak_ss.txt ## latch SA with its real strobe at ss, extracted cells: offset MC, the weakest cell's differential (make test)
@@ -483,6 +508,96 @@ XC_RESULTS = $(foreach d,$(XC_DECKS),$(foreach c,$(or $(XC_CORNERS_$(d)),$(XC_CO
 xcheck: $$(XC_RESULTS) ## the independent benches (benches/xcheck_*.cir) on the extracted cells, tt/ss/ff -> build/xcheck/
 TEST_TARGETS += xcheck
 
-# the planted faults read what make test's build step makes (the latch strobe, the Liberty characterisation,
-# the extra-corner and extracted results): `make faults` / `make` (main job) build the same first
-faults: $(TEST_TARGETS)
+
+# ---- the reports the main job commits, beside the ones above (reports, xcorners, post, mc-access, latch-compare)
+THR_CORNERS := $(CORNERS) $(XCORNERS)
+thr_inputs = $(foreach c,$(THR_CORNERS),$(1)/column_threshold_$(c).txt $(1)/nsrsa_threshold_$(c).txt) \
+  $(1)/column_threshold_cbl0.7_tt.txt $(1)/column_threshold_cbl1.3_tt.txt flow/threshold_report.tcl
+threshold-reports: reports/threshold.txt reports/threshold_post.txt ## the column threshold beside the amplifier alone, schematic and extracted, every corner -> reports/threshold{,_post}.txt
+reports/threshold.txt: $(call thr_inputs,$(DIR_pre))
+	$(TCLSH) flow/threshold_report.tcl $(DIR_pre) $@ "$(THR_CORNERS)"
+reports/threshold_post.txt: $(call thr_inputs,$(DIR_post))
+	$(TCLSH) flow/threshold_report.tcl $(DIR_post) $@ "$(THR_CORNERS)"
+# the summary: the spec checks, the MC rows, sign-off, the threshold and access reports, the planted faults
+# (flow/summary.tcl reads them from the folder given; every one must be there)
+SUMMARY_MC = $(foreach s,pre post,$(foreach c,$(CORNERS),$(DIR_$(s))/column_threshold_mc_$(c).txt))
+summary: reports/spec_pre_post.txt reports/spec_xcorners.txt reports threshold-reports reports/access_3sigma.txt faults $(SUMMARY_MC) flow/summary.tcl ## reports/summary.txt from the reports above and build/faults.txt
+	$(TCLSH) flow/summary.tcl -reports reports -faults $(B)/faults.txt -out reports/summary.txt
+
+# ---- make test runs every step of the main job that its build step does not (MAIN_ONLY), each in a short form
+# short-<step> on the results the build step made or on a subset it builds here, writing under build/tests/main
+# only (the committed reports are held against these copies by tests/run.tcl); each leaves short-<step>.ok.
+# make test-main-short runs them all with -j, as the build step's make (same variables)
+SHORT := $(B)/tests/main
+MAIN_ONLY = $(filter-out $(TEST_TARGETS),$(MAIN_TARGETS))
+SHORT_NMC ?= 4
+ok = @touch $(SHORT)/$@.ok
+main-short: $$(addprefix short-,$$(MAIN_ONLY)) ## the short form of every main-job step make test's build step does not run (make test)
+test-main-short: ## make test: main-short with -j after the build step, its status -> build/tests/main.rc, log build/tests/main.log
+	@mkdir -p $(SHORT); rm -f $(B)/tests/main.rc; set -o pipefail; \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	  main-short 2>&1 | tee $(B)/tests/main.log | tail -n 40; echo $$? > $(B)/tests/main.rc
+print-%: ## print a make variable (the tests read MAIN_ONLY, TEST_TARGETS)
+	@echo $($*)
+.PHONY: test-main-short $(foreach t,$(MAIN_TARGETS),short-$(t))
+short-hand: analysis/hand.tcl
+	@mkdir -p $(SHORT)
+	$(TCLSH) analysis/hand.tcl -out $(SHORT)/hand_report.md
+	$(ok)
+# the access-time MC: SHORT_NMC samples per corner (make: 40)
+$(SHORT)/results/column_read_mc_%.txt: benches/column_read.cir $(NETDEPS_pre)
+	$(BENCH) column_read $* -mismatch 1 -param nmc=$(SHORT_NMC) -param seed=$(SEED) -tag mcshort -netlist pre -out $@
+short-mc: $(foreach c,$(CORNERS),$(SHORT)/results/column_read_mc_$(c).txt)
+	$(ok)
+short-mc-access: short-mc flow/access_report.tcl
+	$(TCLSH) flow/access_report.tcl $(SHORT)/results $(SHORT)/access_3sigma.txt
+	$(ok)
+short-pattern-post: $(foreach c,$(TEST_PATTERN_POST),$(DIR_post)/array_pattern_$(c).txt)
+	@mkdir -p $(SHORT)
+	$(ok)
+# the faults log (tests/run.tcl judges it and its status)
+short-faults: $$(TEST_TARGETS)
+	@mkdir -p $(SHORT)
+	$(TCLSH) faults/run.tcl > $(SHORT)/faults.txt.tmp; echo $$? > $(SHORT)/faults.rc; mv $(SHORT)/faults.txt.tmp $(SHORT)/faults.txt
+	$(ok)
+short-plots: $(PLOT_INPUTS) $(SHORT)/plots/array16.png
+	$(TCLSH) flow/plots.tcl -results $(DIR_pre) -out $(SHORT)/plots
+	$(ok)
+$(SHORT)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
+	mkdir -p $(dir $@) && klayout -zz -r flow/render_gds.py -rd gds=$< -rd out=$@
+short-reports: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt build/$(c)/lvs.txt build/$(c)/pex.done build/$(c)/area.txt) $(B8_REPORT_IN) flow/layout_report.tcl flow/bitcell8t_report.tcl
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/layout_report.tcl drc -out $(SHORT)/drc.txt $(LAYOUT_SET)
+	$(TCLSH) flow/layout_report.tcl lvs -out $(SHORT)/lvs.txt $(LAYOUT_SET)
+	$(TCLSH) flow/layout_report.tcl area -out $(SHORT)/areas.txt $(LAYOUT_SET)
+	$(TCLSH) flow/bitcell8t_report.tcl $(SHORT)/bitcell8t.txt
+	$(ok)
+short-post: $$(SPEC_INPUTS)
+	@mkdir -p $(SHORT)
+	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -stage all -title "pre / post-layout" -out $(SHORT)/spec_pre_post.txt
+	$(ok)
+# the freeze of a subset the build step made (the fs column reads), and the extra-corner check as make writes it
+short-xcorners: $(DIR_pre)/column_threshold_fs.txt $(DIR_post)/column_threshold_fs.txt flow/freeze.tcl $(XC_CHECK_INPUTS)
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/freeze.tcl $(SHORT)/xcorners $(DIR_pre)/column_threshold_fs.txt $(DIR_post)/column_threshold_fs.txt
+	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -committed reports/xcorners -cols "$(XCOLS)" -stage pre -title "extra corners, pre / post-layout" -out $(SHORT)/spec_xcorners.txt
+	$(ok)
+short-threshold-reports: $(call thr_inputs,$(DIR_pre)) $(call thr_inputs,$(DIR_post))
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/threshold_report.tcl $(DIR_pre) $(SHORT)/threshold.txt "$(THR_CORNERS)"
+	$(TCLSH) flow/threshold_report.tcl $(DIR_post) $(SHORT)/threshold_post.txt "$(THR_CORNERS)"
+	$(ok)
+# the latch comparison at ss alone (make: every corner)
+LS_SHORT_IN := $(foreach d,$(B)/results $(B)/results_post,$(d)/column_strobe_weak_ss.txt $(d)/column_strobe_ideal_ss.txt $(d)/latchsa_offset_mc_ss.txt) \
+  $(B)/results_post/column_strobe_mc_ss.txt $(DIR_pre)/bitcell_iread_ss.txt $(DIR_pre)/bitcell_iread_mc_ss.txt $(B)/results_post/column_threshold_ss.txt
+short-latch-compare: $(LS_SHORT_IN) flow/latch_report.tcl
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/latch_report.tcl $(SHORT)/latch_vs_nsrsa.txt -corners ss -mccorners ss -ireadcorners ss
+	$(ok)
+short-views: $$(VIEW_INPUTS) $(VIEW_WRITERS)
+	@mkdir -p $(SHORT)
+	$(call write_views,$(SHORT)/views)
+	$(ok)
+short-summary: short-post short-xcorners short-reports short-threshold-reports short-mc-access short-faults $(SUMMARY_MC) flow/summary.tcl
+	$(TCLSH) flow/summary.tcl -reports $(SHORT) -faults $(SHORT)/faults.txt -out $(SHORT)/summary.txt
+	$(ok)

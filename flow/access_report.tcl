@@ -9,7 +9,7 @@ set t "# WL-to-output access time, mean + 3 sigma over column_read Monte Carlo (
 append t [format "%-6s %6s %5s | %12s %12s %12s | %12s %12s %12s\n" corner nsamp seed nsrsa_mean nsrsa_sigma nsrsa_3s latch_mean latch_sigma latch_3s]
 foreach c {tt ss ff} {
     set f [file join $dir column_read_mc_$c.txt]
-    if {![file exists $f]} { append t "$c: not run\n"; continue }
+    if {![file exists $f]} { obra::die "access report: [obra::relpath $f] is missing (make mc-access runs it); nothing written" }
     set r [obra::read_results $f]
     append t [format "%-6s %6d %5d | %10.0f ps %10.1f ps %10.0f ps | %10.0f ps %10.1f ps %10.0f ps\n" $c \
         [dict get $r nsamp] [dict get $r seed] \

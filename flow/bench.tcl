@@ -73,6 +73,9 @@ set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 set b [dict get $res _budget]; dict unset res _budget
 set txt "# $bench corner=$corner mismatch=$mismatch netlist=$netl params=$params time_s=$dt\n"
 append txt "# budget per analysis: points=[dict get $b points] iterations=[dict get $b iterations]; this run: [dict get $b analyses] analyses, at most [dict get $b max_points] points and [dict get $b max_iter] iterations[expr {[dict get $b over] eq "" ? "" : "; over: [dict get $b over]"}]\n"
+# the run folder the result came from: a reader of the deck's own files (flow/plots.tcl) finds them
+# through this line (obra::result_rundir), never by a typed path
+append txt "# rundir [obra::relpath $rd]\n"
 append txt [obra::input_lines $inputs]
 set samples {}
 if {[dict exists $res _samples]} { set samples [dict get $res _samples]; dict unset res _samples }

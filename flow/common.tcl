@@ -191,6 +191,21 @@ proc obra::read_results {path} {
     return $d
 }
 
+# The run folder result file PATH names ("# rundir DIR", written by flow/bench.tcl), checked to exist; a
+# file of that run's own (FILE) is found there, never by a typed path. Stops on a missing line or folder.
+proc obra::result_rundir {path {file ""}} {
+    obra::read_results $path
+    if {![regexp -line {^# rundir (\S+)$} [obra::read_file $path] -> rd]} {
+        obra::die "[obra::relpath $path] names no run folder (no '# rundir' line): re-run the bench that wrote it"
+    }
+    set full [obra::input_path $rd]
+    if {![file isdirectory $full]} { obra::die "run folder $rd of [obra::relpath $path] is missing: re-run the bench that wrote it" }
+    if {$file eq ""} { return $full }
+    set f [file join $full $file]
+    if {![file readable $f]} { obra::die "[file join $rd $file] (the run of [obra::relpath $path]) is missing" }
+    return $f
+}
+
 # Read a sign-off report of flow/layout.tcl: lines "CELL key value" (or "key value");
 # returns key -> value ('#' lines skipped; a missing file gives an empty dict).
 proc obra::read_report {f} {

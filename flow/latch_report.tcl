@@ -10,8 +10,21 @@
 # Stops with one line on a missing or stale result (an input changed after it was written).
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
-lassign $argv out
-if {$out eq ""} { obra::die "usage: latch_report.tcl OUT" }
+# -corners / -mccorners / -ireadcorners: the corners of the nominal tables, of the MC tables and of the
+# read-current tables (make: all seven, tt ss ff ss_cold, ss ss_cold; make test's short form: ss alone)
+set usage "usage: latch_report.tcl OUT ?-corners LIST? ?-mccorners LIST? ?-ireadcorners LIST?"
+set argv [lassign $argv out]
+if {$out eq "" || [string index $out 0] eq "-" || [llength $argv] % 2} { obra::die $usage }
+set corners {tt ss ff ss_cold ff_hot fs sf}
+set mccorners {tt ss ff ss_cold}
+set ireadcorners {ss ss_cold}
+foreach {k v} $argv {
+    switch -- $k {
+        -corners { set corners $v } -mccorners { set mccorners $v } -ireadcorners { set ireadcorners $v }
+        default { obra::die "$usage (unknown option '$k')" }
+    }
+}
+foreach c [concat $corners $mccorners $ireadcorners] { obra::corner $c }
 set pre [file join $root build results]
 set post [file join $root build results_post]
 proc res {f} {
@@ -21,8 +34,6 @@ proc res {f} {
     return [obra::read_results $f]
 }
 proc g {d k} { if {[dict exists $d $k]} { return [dict get $d $k] }; obra::die "figure $k missing" }
-set corners {tt ss ff ss_cold ff_hot fs sf}
-set mccorners {tt ss ff ss_cold}
 set p_rst [dict get $obra::protocol p_rst]; set p_rw [dict get $obra::protocol p_rw]; set p_pw [dict get $obra::protocol p_pw]
 
 set t "# NSR-SA vs conventional latch SA with a real strobe (information only, never a spec row)\n"
@@ -43,7 +54,7 @@ foreach c $corners {
 # 2. weakest cell
 append t "\n2. The weakest cell (benches/bitcell_iread.cir): access and pull-down of the read path both at +4 sigma of V_T\n"
 append t [format "%-8s | %10s %10s | %10s %10s | %s\n" corner I_nom_uA I_weak_uA MC_mean MC_sigma "weak cell in sigmas of I_read (400 samples)"]
-foreach c {ss ss_cold} {
+foreach c $ireadcorners {
     set a [res [file join $pre bitcell_iread_$c.txt]]; set b [res [file join $pre bitcell_iread_mc_$c.txt]]
     set k [expr {([g $b i_mean_ua] - [g $a i_wk_ua])/[g $b i_sigma_ua]}]
     append t [format "%-8s | %10.1f %10.1f | %10.1f %10.2f | %.1f sigma\n" $c [g $a i_nom_ua] [g $a i_wk_ua] [g $b i_mean_ua] [g $b i_sigma_ua] $k]
@@ -118,8 +129,8 @@ foreach c $mccorners {
 }
 set ra [lsort -real $ra]; set rc [lsort -real $rc]
 append t "\nResult: with the strobe margin carried, the latch SA is still the faster: the NSR-SA's WL-to-output (mean + 3 sigma)\n"
-append t [format "is %.2f-%.2fx the latch's, its cycle %.2f-%.2fx (tt/ss/ff/ss_cold, extracted). The paper (45 nm) found the\n" \
-    [lindex $ra 0] [lindex $ra end] [lindex $rc 0] [lindex $rc end]]
+append t [format "is %.2f-%.2fx the latch's, its cycle %.2f-%.2fx (%s, extracted). The paper (45 nm) found the\n" \
+    [lindex $ra 0] [lindex $ra end] [lindex $rc 0] [lindex $rc end] [join $mccorners /]]
 append t "reverse: NSR-SA 486 ps vs conventional SA 610 ps at 3 sigma (1.26x faster), because there the conventional SA's strobe\n"
 set th {}; set of {}; set rs {}
 foreach c $mccorners {

@@ -2,7 +2,7 @@
 # threshold_report.tcl RESULTS OUT ?CORNERS? -- the spec's threshold (the column read,
 # benches/column_threshold.cir: BL floating behind the precharge on the extracted load) beside the
 # amplifier alone with BL driven through 1 kohm (benches/nsrsa_threshold.cir: characterisation, not a
-# pass mark). Exit 1 if a figure is missing.
+# pass mark). A missing result stops it with one line (exit 2), nothing written.
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv res out corners
 if {$out eq ""} { obra::die "usage: threshold_report.tcl RESULTS OUT ?CORNERS?" }
@@ -27,6 +27,7 @@ foreach x {0.7 1.3} {
     set r [obra::read_results $f]
     append txt [format "tt, CBL x %s = %.1f fF: after write %.1f mV, after read %.1f mV (information)\n" $x [dict get $r cbl_ff] [dict get $r thr_w_mv] [dict get $r thr_r_mv]]
 }
+# a missing figure: one line, and the report is left as it was (never written in part)
+if {$miss} { obra::die "threshold report [obra::relpath $out]: $miss result(s) missing in [obra::relpath $res] ([join [lsearch -all -inline [split $txt \n] {*not run*}] {; }]); nothing written" }
 obra::write_atomic $out $txt
 puts -nonewline $txt
-exit [expr {$miss ? 1 : 0}]

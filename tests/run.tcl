@@ -245,11 +245,6 @@ t "datasheet states the capacitor units of the netlist (C1, CK, C2, dummies)" {
     set want "C1 = [dict get $n C1], CK = [dict get $n CK], C2 = [dict get $n C2], [dict get $n dummies] dummies"
     expr {[string first $want $ds] >= 0 ? "ok" : "netlist: $want; not so in views/datasheet.in.md"}
 }
-# ---- the committed views are what make views writes from this run's results: tests/views_regen.tcl ----
-source [file join $root tests views_regen.tcl]
-t "views regenerated from this run's results into build/tests/views (LEF of every laid-out cell, Liberty tt/ss/ff, xschem symbols, datasheet) equal the committed views/ (written by hand: [join $views_hand {, }])" { views_test_regen $tmp }
-t "the views comparison fails on an altered copy of the views (lef/array16.lef with RSTB's antenna gate area changed, a stray lef/extra.lef, sym/nsrsa.sym removed)" { views_test_altered $tmp }
-t "view writers stop with one line (exit 2) and leave the view as it was when an input is missing: LEF (nsrsa and a cell without a layout), datasheet (the results without column_threshold_mc_ss: no MISSING rows)" { views_test_refuse $tmp }
 
 t "MiM array centroids and the threshold shift of a linear capacitance gradient (information, flow/gradient.tcl)" {
     lassign [run tclsh [file join $root flow gradient.tcl]] rc out
@@ -345,10 +340,128 @@ t "every row entry of the list of what is not yet met was measured in this run a
 foreach part {figures mc liberty} { source [file join $root tests xcheck_${part}_tests.tcl] }
 # ---- the project's machinery (issue 19): tests/infra.tcl --------------------------------------------
 source [file join $root tests infra.tcl]
-t "planted faults are caught" {
-    lassign [run tclsh [file join $root faults run.tcl]] rc out
+# ---- every step of the main job that the build step does not run, in its short form (issue 42): make
+# test-main-short runs them with -j (make main-short: short-<step> for each step of MAIN_ONLY) on what the
+# build step just made, writing under build/tests/main; the tests below judge what they wrote ----------------
+set short [file join $root build tests main]
+if {[catch {exec make -C $root --no-print-directory -s TEST_ARRAY=[expr {[info exists ::env(OBRA_TEST_ARRAY)] ? $::env(OBRA_TEST_ARRAY) : 1}] print-MAIN_ONLY} mainonly]} { set mainonly "make print-MAIN_ONLY failed: $mainonly" }
+t "the main job's other steps (make main-short: $mainonly) run with -j on the build step's results, each in its short form, and succeed" {
+    set ta [expr {[info exists ::env(OBRA_TEST_ARRAY)] ? $::env(OBRA_TEST_ARRAY) : 1}]
+    set pp [expr {[info exists ::env(OBRA_PATTERN_POST)] ? $::env(OBRA_PATTERN_POST) : "ss"}]
+    set jobs [expr {[info exists ::env(OBRA_JOBS)] ? $::env(OBRA_JOBS) : 2}]
+    file delete -force $short [file join $root build tests main.rc]
+    lassign [run make -C $root --no-print-directory test-main-short TEST_ARRAY=$ta TEST_PATTERN_POST=$pp JOBS=$jobs] rc out
     puts $out
-    expr {$rc == 0 ? "ok" : "a fault was not caught"}
+    set f [file join $root build tests main.rc]
+    if {![file exists $f]} { return "make test-main-short wrote no status (rc $rc)" }
+    set mrc [string trim [obra::read_file $f]]
+    expr {$rc == 0 && $mrc eq "0" ? "ok" : "make main-short failed (status $mrc; build/tests/main.log): [join [lsearch -all -inline [split $out \n] {*rror*}] {; }]"}
+}
+t "every prerequisite of make's main job (make -pq all) is run by make test: by the build step (TEST_TARGETS) or in its short form short-<step>, which ran above (tests/mainjob_check.tcl)" {
+    lassign [run tclsh [file join $root tests mainjob_check.tcl]] rc out
+    puts $out
+    expr {$rc == 0 && [lindex [split $out \n] 0] eq "ok" ? "ok" : $out}
+}
+t "the main-job coverage check fails on a Makefile copy whose main job has a step with no short form (mc500 added to all), on a missing short-step stamp (short-plots), and on an unreadable Makefile" {
+    set d [file join $tmp mainjob]; file delete -force $d; file mkdir $d
+    set bad {}
+    set mk [obra::read_file [file join $root Makefile]]
+    if {[regsub -line {^(all: .*?)( ##.*)?$} $mk {\1 mc500\2} mk2] != 1} { return "no 'all:' line in the Makefile" }
+    obra::write_atomic [file join $d Makefile.extra] $mk2
+    lassign [run tclsh [file join $root tests mainjob_check.tcl] -makefile [file join $d Makefile.extra]] rc out
+    if {$rc != 1 || ![string match "*mc500: no short form*" $out]} { lappend bad "extra step: rc=$rc $out" }
+    file copy $short [file join $d stamps]
+    file delete [file join $d stamps short-plots.ok]
+    lassign [run tclsh [file join $root tests mainjob_check.tcl] -stamps [file join $d stamps]] rc out
+    if {$rc != 1 || ![string match "*plots: short-plots did not run*" $out] || [regexp -all {: short-} $out] != 1} { lappend bad "missing stamp: rc=$rc $out" }
+    obra::write_atomic [file join $d Makefile.garbled] "all: \$(error garbled)\n"
+    lassign [run tclsh [file join $root tests mainjob_check.tcl] -makefile [file join $d Makefile.garbled]] rc out
+    if {$rc != 2} { lappend bad "garbled Makefile: rc=$rc $out" }
+    lassign [run tclsh [file join $root tests mainjob_check.tcl] -makefile [file join $d no_such_Makefile]] rc out
+    if {$rc != 2} { lappend bad "missing Makefile: rc=$rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "planted faults are caught (make's faults step, run by short-faults above: build/tests/main/faults.txt)" {
+    set f [file join $short faults.txt]; set r [file join $short faults.rc]
+    if {![file exists $f] || ![file exists $r]} { return "no faults log from short-faults" }
+    puts [obra::read_file $f]
+    set rc [string trim [obra::read_file $r]]
+    expr {$rc eq "0" ? "ok" : "a fault was not caught (faults/run.tcl exit $rc)"}
+}
+foreach {name file fix re} {threshold threshold.txt "make threshold-reports" "" threshold_post threshold_post.txt "make threshold-reports" ""
+                            spec_pre_post spec_pre_post.txt "make post" "" latch latch_vs_nsrsa.txt "make latch-compare" {^ss\s}} {
+    t "reports/$file is what make's step gives from this run's results (short form in build/tests/main[expr {$re eq "" ? "" : ", the ss rows"}])" [list apply {{short file fix re} {
+        same_report reports/$file [file join $short $file] $fix $re
+    }} $short $file $fix $re]
+}
+# the committed extra-corner check is written after make xcorners has run the MC rows (no figure from the
+# committed copies); make test reads those copies (marked ^): the same figures
+t "reports/spec_xcorners.txt has the figures make's xcorners step gives (build/tests/main/spec_xcorners.txt, the committed MC rows marked ^ there), and freeze.tcl froze a subset" {
+    set mine [file join $short spec_xcorners.txt]
+    if {![file exists $mine]} { return "no [obra::relpath $mine]" }
+    set norm {{f} {
+        set l {}
+        foreach line [split [obra::read_file $f] \n] {
+            if {[string match "^ = figure from the committed*" $line]} continue
+            lappend l [regsub -all {\s+} [string map {^ ""} $line] " "]
+        }
+        return $l
+    }}
+    set a [apply $norm [file join $root reports spec_xcorners.txt]]; set b [apply $norm $mine]
+    foreach la $a lb $b { if {$la ne $lb} { return "reports/spec_xcorners.txt differs: committed '$la', now '$lb' (make xcorners and commit)" } }
+    set frozen [glob -nocomplain -directory [file join $short xcorners] */column_threshold_fs.txt]
+    expr {[llength $frozen] == 2 ? "ok" : "freeze.tcl froze [llength $frozen] of 2 results"}
+}
+t "reports/summary.txt is what make's summary step gives from this run's reports (build/tests/main/summary.txt; the access-time block, a 4-sample short form here, left out on both sides)" {
+    set mine [file join $short summary.txt]
+    if {![file exists $mine]} { return "no [obra::relpath $mine] (short-summary)" }
+    set cut {{f} {
+        set l {}; set skip 0
+        foreach line [split [obra::read_file $f] \n] {
+            if {[string match "# WL-to-output access time*" $line]} { set skip 1 }
+            # the extra-corner block: make test reads the committed MC rows (marked ^), make ran them
+            if {!$skip && ![string match "^ = figure from the committed*" $line]} { lappend l [regsub -all {\s+} [string map {^ ""} $line] " "] }
+            if {$skip && [string match "with a real strobe*" $line]} { set skip 0 }
+        }
+        return $l
+    }}
+    set a [apply $cut [file join $root reports summary.txt]]; set b [apply $cut $mine]
+    set i 0
+    foreach la $a lb $b { incr i; if {$la ne $lb} { return "reports/summary.txt differs at line $i: committed '$la', now '$lb' (make and commit)" } }
+    set acc [lsearch -all -regexp [split [obra::read_file [file join $short access_3sigma.txt]] \n] {^(tt|ss|ff)\s}]
+    expr {[llength $acc] == 3 ? "ok" : "access report (short form) has [llength $acc] corner rows of 3"}
+}
+t "make's plots step wrote every plot (butterfly read/hold and N-curve at tt/ss/ff, the array16 render) in its short form" {
+    set want {}
+    foreach c {tt ss ff} { lappend want butterfly_read_$c.png butterfly_hold_$c.png ncurve_$c.png }
+    lappend want array16.png
+    set miss {}
+    foreach w $want { if {![file exists [file join $short plots $w]] || [file size [file join $short plots $w]] == 0} { lappend miss $w } }
+    expr {[llength $miss] ? "missing: [join $miss {, }]" : "ok"}
+}
+# ---- the committed views are what make views writes from this run's results: tests/views_regen.tcl ----
+source [file join $root tests views_regen.tcl]
+t "views written by make's views step from this run's results (short form into build/tests/main/views: LEF of every laid-out cell, Liberty tt/ss/ff, xschem symbols, datasheet) equal the committed views/ (written by hand: [join $views_hand {, }])" { views_test_regen $tmp [file join $short views] }
+t "the views comparison fails on an altered copy of the views (lef/array16.lef with RSTB's antenna gate area changed, a stray lef/extra.lef, sym/nsrsa.sym removed)" { views_test_altered $tmp }
+t "view writers stop with one line (exit 2) and leave the view as it was when an input is missing: LEF (nsrsa and a cell without a layout), datasheet (the results without column_threshold_mc_ss: no MISSING rows)" { views_test_refuse $tmp }
+t "the main job's readers stop on a missing input and write nothing: summary (no faults log), threshold report (a result missing), access report (a corner missing)" {
+    set d [file join $tmp readers]; file delete -force $d; file mkdir $d
+    set bad {}
+    lassign [run tclsh [file join $root flow summary.tcl] -reports $short -faults [file join $d no_faults.txt] -out [file join $d summary.txt]] rc out
+    if {$rc != 2 || [file exists [file join $d summary.txt]] || [llength [split [string trim $out] \n]] != 1} { lappend bad "summary: rc=$rc $out" }
+    obra::write_atomic [file join $d faults_garbled.txt] "nsrsa_x: something -> caught (1.0 s)\ngarbage line\n"
+    lassign [run tclsh [file join $root flow summary.tcl] -reports $short -faults [file join $d faults_garbled.txt] -out [file join $d summary.txt]] rc out
+    if {$rc != 2 || [file exists [file join $d summary.txt]] || ![string match "*unparsed line 'garbage line'*" $out]} { lappend bad "summary, garbled faults log: rc=$rc $out" }
+    set res [file join $d results]; file mkdir $res
+    foreach g [glob -directory [file join $root build results] column_threshold_*.txt nsrsa_threshold_*.txt] { file copy $g $res }
+    file delete [file join $res nsrsa_threshold_ss.txt]
+    lassign [run tclsh [file join $root flow threshold_report.tcl] $res [file join $d thr.txt] {tt ss ff}] rc out
+    if {$rc != 2 || [file exists [file join $d thr.txt]]} { lappend bad "threshold report: rc=$rc $out" }
+    set acc [file join $d acc]; file mkdir $acc
+    foreach c {tt ff} { file copy [file join $short results column_read_mc_$c.txt] $acc }
+    lassign [run tclsh [file join $root flow access_report.tcl] $acc [file join $d acc.txt]] rc out
+    if {$rc != 2 || [file exists [file join $d acc.txt]]} { lappend bad "access report: rc=$rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 t "every item on the list of what is not yet met still fails its check, run now after the faults (flow/notmet.tcl items); the list as it stands" {
     lassign [run tclsh [file join $root flow notmet.tcl] items] rc out

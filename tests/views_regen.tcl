@@ -62,10 +62,17 @@ proc views_compare {committed gen} {
 
 # ---- the tests of tests/run.tcl (TMP: its scratch folder build/tests) ----
 # every view regenerated into TMP/views equals the committed one
-proc views_test_regen {tmp} {
+# (FROM: views written by make's short form of the views step, build/tests/main/views: copied to TMP/views
+# and compared, not regenerated here)
+proc views_test_regen {tmp {from ""}} {
     set gen [file join $tmp views]
-    set err [views_regen $gen]
-    if {$err ne ""} { return "views not regenerated: $err" }
+    if {$from ne ""} {
+        if {![file exists [file join $from datasheet.md]]} { return "no views written by make's views step in [obra::relpath $from] (make test-main-short)" }
+        file delete -force $gen; file copy $from $gen
+    } else {
+        set err [views_regen $gen]
+        if {$err ne ""} { return "views not regenerated: $err" }
+    }
     set bad [views_compare [file join $obra::root views] $gen]
     expr {[llength $bad] ? "[llength $bad] committed views differ from this run's (run make views and commit): [join $bad {; }]" : "ok"}
 }

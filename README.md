@@ -6,17 +6,23 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 
 ## Two commands (fresh machine of the `chip` kind: ngspice 45, Magic 8.3, netgen, KLayout 0.30, tclsh 8.6, `PDK_ROOT` with ihp-sg13g2)
 
-    make          # main job: tools check, hand analysis, benches at tt/ss/ff, 40-sample MC,
-                  # array pattern, layouts (DRC, LVS, PEX), post-layout benches, planted faults,
-                  # then reports/summary.txt (spec table pre/post, MC, sign-off, faults)
+    make          # main job: tools check, hand analysis, benches at tt/ss/ff and the extra corners, MC,
+                  # array pattern, layouts (DRC, LVS, PEX), post-layout benches, planted faults, the
+                  # committed reports (spec pre/post and extra corners, threshold, access time, latch
+                  # comparison, sign-off), the views (LEF, Liberty, symbols, datasheet), then
+                  # reports/summary.txt; a step that fails stops it with its message (exit non-zero)
     make test     # CI short form: benches at tt/ss/ff (and the extra corners), the 40-sample MC of the spec rows,
                   # all of it before and after extraction, corner-word pattern, DRC/LVS/PEX of every
-                  # cell and the tile, the checker's own tests and every planted fault; prints each test
+                  # cell and the tile, the checker's own tests and every planted fault, then every other
+                  # step of the main job in a short form (make test-main-short); prints each test
                   # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
-                  # (the access-time MC and the extracted-tile pattern at tt/ff run in `make`,
-                  # `make mc-access`, `make pattern-post`; the extra-corner MC rows and the 8T rows at
-                  # the extra corners are held from reports/xcorners/, which `make xcorners` commits
-                  # and make test refuses once a netlist or script they were made from changed)
+                  # (the access-time MC runs 4 samples a corner there, 40 in `make`; the extracted-tile
+                  # pattern at tt/ff and the latch comparison at corners other than ss run in `make`; the
+                  # extra-corner MC rows and the 8T rows at the extra corners are held from
+                  # reports/xcorners/, which `make xcorners` commits and make test refuses once a netlist
+                  # or script they were made from changed)
+
+`make` on a clean clone: MAKE_WALL_TIME_PLACEHOLDER
 
 `make test` on a clean clone, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset (`taskset -c 0,1 bash .ci/run`,
 which sets both): 35 min 13 s wall, about 67 job-minutes (349 passed, 0 failed; 187 of them the checker's own edge and refusal
@@ -24,11 +30,23 @@ cases, about 30 s; the second, independent simulation `make xcheck` about 15 job
 time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `xcorners`, `plots`, `faults`, `check`, `test`, `build-step`, `reports`, `release`, `clean`).
-Everything is built under `build/` (git-ignored); `make -j` is safe.
+`post`, `xcorners`, `plots`, `faults`, `threshold-reports`, `latch-compare`, `views`, `summary`, `check`, `test`,
+`build-step`, `main-short`, `reports`, `release`, `clean`). Everything is built under `build/` (git-ignored).
+`make -j` is safe: one make builds everything (the rules of the schematic and the extracted stage are written
+out for both result folders, so no sub-make builds a result), and every step names the files it reads as
+prerequisites. `make` rewrites the committed reports and views from its results and leaves the checkout as
+committed (`git status --porcelain` empty on a clean clone at a commit whose reports `make` wrote: no date or run
+time in them).
 `make test` only judges: it writes under `build/` only, holds the committed reports (`analysis/hand_report.md`,
-`reports/{drc,lvs,areas,bitcell8t}.txt`) against the copies it writes to `build/tests/` (a difference fails, naming
-`make reports`, which rewrites them; `make` runs it), and its last test fails unless `git status --porcelain` is empty.
+`reports/{drc,lvs,areas,bitcell8t,threshold,threshold_post,spec_pre_post,spec_xcorners,summary}.txt`, the ss rows of
+`reports/latch_vs_nsrsa.txt`, `views/`) against the copies it writes to `build/tests/` (a difference fails, naming
+the step that rewrites them; `make` runs each), and its last test fails unless `git status --porcelain` is empty.
+Every prerequisite of `all` is either a target of make test's build step (`TEST_TARGETS`) or has a short form
+`short-<step>` that `make test-main-short` runs with `-j` after the build step (`make print-MAIN_ONLY` lists those
+steps); `tests/mainjob_check.tcl` reads the prerequisites from make's own database and fails on a step with
+neither, and the planted fault `faults/plots_typed_path.tcl` (a copy of `flow/plots.tcl` reading a typed run-folder
+path) must fail. A reader of a run's own files finds its run folder through the result (`# rundir` line,
+`obra::result_rundir`), never by a typed path.
 The EDA tools come with the machine kind in the versions the brief names (ngspice 45, Magic 8.3.629,
 netgen 1.5, KLayout 0.30.8, and Yosys, OpenSTA, Icarus, Verilator, xschem for the views). `.ci/run`
 installs by name the Debian packages a fresh machine may lack (`tcl`, `make`, `git`, `coreutils`,
