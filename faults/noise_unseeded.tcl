@@ -14,7 +14,10 @@ file mkdir $dir
 obra::write_atomic [file join $dir nsrsa_noflip_trnoise.cir] $deck
 lassign [obra::fault_run $name [file join $obra::root flow seed_repeat.tcl] [file join $dir nsrsa_noflip_trnoise.cir]] code out
 switch -- $code {
-    1 { obra::fault_done $name 0 [lindex [split $out \n] 0] }
+    1 {
+        # the two runs' sample values are random by design (unseeded): left out, so that the log is the same on every run
+        obra::fault_done $name 0 "[regsub { \([^()]*\)$} [lindex [split $out \n] 0] {}] (their values, random by design, left out)"
+    }
     0 { obra::fault_done $name 1 [lindex [split $out \n] 0] }
     default { obra::fault_setup_error $name [string trim $out] }
 }

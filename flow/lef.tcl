@@ -19,16 +19,32 @@ set out {}
 foreach cell $argv {
     set bld [file join $obra::root build $cell]
     if {![file exists [file join $bld $cell.mag]]} { obra::die "build/$cell/$cell.mag missing (run: make pex, or tclsh flow/layout.tcl gds $cell)" }
-    # Magic's output goes to the build folder, never beside the committed view
-    set raw [file join $bld lef_write.lef]
-    file delete $raw
-    set scr [file join $bld magic_lef.tcl]
-    obra::write_atomic $scr "cd [list $bld]\nload $cell\nselect top cell\nlef write [list $raw] -hide\nquit -noprompt\n"
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $scr < /dev/null >& [file join $bld lef.log]} e]} {
+    # Magic runs on a copy of the layout in a folder of this run's own (build/CELL/lef_<pid>), never beside the
+    # committed view: a Magic of another step (a planted fault loading the tile) may hold build/CELL/CELL.mag
+    # locked, and Magic then opens it read-only and writes its LEF without the header
+    set run [file join $bld lef_[pid]]
+    file delete -force $run; file mkdir $run
+    # (a tile's subcells too, each copied beside it and named without its folder)
+    set mag [obra::read_file [file join $bld $cell.mag]]
+    foreach {- sub dir} [regexp -all -inline -line {^use\s+(\S+)\s+\S+\s+(\S+)\s*$} $mag] {
+        if {![file exists [file join $run $sub.mag]]} { file copy [file join $bld $dir $sub.mag] $run }
+    }
+    obra::write_atomic [file join $run $cell.mag] [regsub -all -line {^(use\s+\S+\s+\S+)\s+\S+\s*$} $mag {\1}]
+    set raw [file join $run lef_write.lef]
+    set scr [file join $run magic_lef.tcl]
+    set log [file join $bld lef.log]
+    obra::write_atomic $scr "cd [list $run]\nload $cell\nselect top cell\nlef write [list $raw] -hide\nquit -noprompt\n"
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $scr < /dev/null >& $log} e]} {
+        file delete -force $run
         obra::die "magic lef write of $cell failed (see build/$cell/lef.log)"
     }
-    if {![file exists $raw] || [file size $raw] == 0} { obra::die "no LEF written for $cell (see build/$cell/lef.log)" }
+    if {[regexp -line {^File <[^>]*> is already locked.*read-only} [obra::read_file $log] hit]} {
+        file delete -force $run
+        obra::die "magic opened a layout of $cell read-only ('$hit', build/$cell/lef.log): its LEF is not written"
+    }
+    if {![file exists $raw] || [file size $raw] == 0} { file delete -force $run; obra::die "no LEF written for $cell (see build/$cell/lef.log)" }
     set lef [obra::read_file $raw]
+    file delete -force $run
     if {![regexp -line "^MACRO $cell\$" $lef] || ![regexp -line "^END $cell\$" $lef]} { obra::die "Magic's LEF of $cell has no complete MACRO $cell (see build/$cell/lef.log)" }
     # Magic writes every pin INOUT: set each signal pin's DIRECTION from its name class
     set o {}; set pin ""

@@ -449,7 +449,7 @@ t "the main job's readers stop on a missing input and write nothing: summary (no
     set bad {}
     lassign [run tclsh [file join $root flow summary.tcl] -reports $short -faults [file join $d no_faults.txt] -out [file join $d summary.txt]] rc out
     if {$rc != 2 || [file exists [file join $d summary.txt]] || [llength [split [string trim $out] \n]] != 1} { lappend bad "summary: rc=$rc $out" }
-    obra::write_atomic [file join $d faults_garbled.txt] "nsrsa_x: something -> caught (1.0 s)\ngarbage line\n"
+    obra::write_atomic [file join $d faults_garbled.txt] "swap_reset_polarity: something -> caught (1.0 s)\ngarbage line\n"
     lassign [run tclsh [file join $root flow summary.tcl] -reports $short -faults [file join $d faults_garbled.txt] -out [file join $d summary.txt]] rc out
     if {$rc != 2 || [file exists [file join $d summary.txt]] || ![string match "*unparsed line 'garbage line'*" $out]} { lappend bad "summary, garbled faults log: rc=$rc $out" }
     set res [file join $d results]; file mkdir $res
