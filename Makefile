@@ -9,6 +9,11 @@ CORNERS := tt ss ff
 NMC   ?= 40
 SEED  ?= 1
 JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
+# make runs JOBS jobs at once (the cores this process may use) unless -j is given: make -j is safe (one make
+# builds everything, and every step names what it reads)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(JOBS)
+endif
 CELLNETS := $(wildcard cells/*/*.spice)
 # extra corners: skew fs/sf (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 125 C)
 XCORNERS := fs sf ss_cold ff_hot
