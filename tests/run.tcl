@@ -396,40 +396,61 @@ foreach {name file fix re} {threshold threshold.txt "make threshold-reports" "" 
 }
 # the committed extra-corner check is written after make xcorners has run the MC rows (no figure from the
 # committed copies); make test reads those copies (marked ^): the same figures
-t "reports/spec_xcorners.txt has the figures make's xcorners step gives (build/tests/main/spec_xcorners.txt, the committed MC rows marked ^ there), and freeze.tcl froze a subset" {
-    set mine [file join $short spec_xcorners.txt]
+# the committed report against make test's copy, line by line after normalising both: ^ marks (a figure make
+# test read from the committed MC rows, which make ran) and the "^ = ..." note dropped, white space folded;
+# with SKIPACCESS the access-time block (a 4-sample short form in make test) left out. "ok" or the first difference
+proc norm_report {f skipaccess} {
+    set l {}; set skip 0
+    foreach line [split [obra::read_file $f] \n] {
+        if {$skipaccess && [string match "# WL-to-output access time*" $line]} { set skip 1 }
+        if {!$skip && ![string match "^ = figure from the committed*" $line]} { lappend l [regsub -all {\s+} [string map {^ ""} $line] " "] }
+        if {$skip && [string match "with a real strobe*" $line]} { set skip 0 }
+    }
+    return $l
+}
+proc same_norm {committed mine skipaccess fix} {
     if {![file exists $mine]} { return "no [obra::relpath $mine]" }
-    set norm {{f} {
-        set l {}
-        foreach line [split [obra::read_file $f] \n] {
-            if {[string match "^ = figure from the committed*" $line]} continue
-            lappend l [regsub -all {\s+} [string map {^ ""} $line] " "]
-        }
-        return $l
-    }}
-    set a [apply $norm [file join $root reports spec_xcorners.txt]]; set b [apply $norm $mine]
-    foreach la $a lb $b { if {$la ne $lb} { return "reports/spec_xcorners.txt differs: committed '$la', now '$lb' (make xcorners and commit)" } }
+    if {![file exists $committed]} { return "no [obra::relpath $committed]" }
+    set a [norm_report $committed $skipaccess]; set b [norm_report $mine $skipaccess]
+    set i 0
+    foreach la $a lb $b { incr i; if {$la ne $lb} { return "[obra::relpath $committed] differs at line $i: committed '$la', now '$lb' ($fix and commit)" } }
+    return ok
+}
+t "reports/spec_xcorners.txt has the figures make's xcorners step gives (build/tests/main/spec_xcorners.txt, the committed MC rows marked ^ there), and freeze.tcl froze a subset" {
+    set r [same_norm [file join $root reports spec_xcorners.txt] [file join $short spec_xcorners.txt] 0 "make xcorners"]
+    if {$r ne "ok"} { return $r }
     set frozen [glob -nocomplain -directory [file join $short xcorners] */column_threshold_fs.txt]
     expr {[llength $frozen] == 2 ? "ok" : "freeze.tcl froze [llength $frozen] of 2 results"}
 }
 t "reports/summary.txt is what make's summary step gives from this run's reports (build/tests/main/summary.txt; the access-time block, a 4-sample short form here, left out on both sides)" {
-    set mine [file join $short summary.txt]
-    if {![file exists $mine]} { return "no [obra::relpath $mine] (short-summary)" }
-    set cut {{f} {
-        set l {}; set skip 0
-        foreach line [split [obra::read_file $f] \n] {
-            if {[string match "# WL-to-output access time*" $line]} { set skip 1 }
-            # the extra-corner block: make test reads the committed MC rows (marked ^), make ran them
-            if {!$skip && ![string match "^ = figure from the committed*" $line]} { lappend l [regsub -all {\s+} [string map {^ ""} $line] " "] }
-            if {$skip && [string match "with a real strobe*" $line]} { set skip 0 }
-        }
-        return $l
-    }}
-    set a [apply $cut [file join $root reports summary.txt]]; set b [apply $cut $mine]
-    set i 0
-    foreach la $a lb $b { incr i; if {$la ne $lb} { return "reports/summary.txt differs at line $i: committed '$la', now '$lb' (make and commit)" } }
+    set r [same_norm [file join $root reports summary.txt] [file join $short summary.txt] 1 "make"]
+    if {$r ne "ok"} { return $r }
     set acc [lsearch -all -regexp [split [obra::read_file [file join $short access_3sigma.txt]] \n] {^(tt|ss|ff)\s}]
     expr {[llength $acc] == 3 ? "ok" : "access report (short form) has [llength $acc] corner rows of 3"}
+}
+t "the normalised report comparison fails on a copy of the summary with one figure changed (a spec row, a fault line), and of the extra-corner check with one figure changed; it passes on a copy with ^ marks added and on one whose access block alone differs" {
+    set d [file join $tmp norm]; file delete -force $d; file mkdir $d
+    set sum [obra::read_file [file join $root reports summary.txt]]
+    set xc [obra::read_file [file join $root reports spec_xcorners.txt]]
+    set bad {}
+    set cases {}
+    # a spec row's figure: the first "mV" figure of the threshold row, 0.001 larger in its last digit
+    if {![regexp -line {^(threshold +\|[^|]*\|[^|]*\| )([0-9]+)(\.[0-9]+)} $sum all pre ip fp]} { return "no threshold row in reports/summary.txt" }
+    lappend cases summary_row 1 fail [string map [list $all "$pre[expr {$ip + 1}]$fp"] $sum]
+    if {![regexp -line {^(swap_reset_polarity: .*) -> caught$} $sum all fl]} { return "no swap_reset_polarity line in reports/summary.txt" }
+    lappend cases summary_fault 1 fail [string map [list $all "$fl -> NOT caught"] $sum]
+    if {![regexp -line {^(tt +[0-9]+ +[0-9]+ \| +)([0-9]+)} $sum all pre v]} { return "no tt row of the access block in reports/summary.txt" }
+    lappend cases summary_access 1 pass [string map [list $all "$pre[expr {$v + 7}]"] $sum]
+    if {![regexp -line {^(threshold +\|[^|]*\|[^|]*\| )([0-9]+)(\.[0-9]+)} $xc all pre ip fp]} { return "no threshold row in reports/spec_xcorners.txt" }
+    lappend cases xc_row 0 fail [string map [list $all "$pre[expr {$ip + 1}]$fp"] $xc]
+    lappend cases xc_marks 0 pass [string map [list $all "$all^"] $xc]
+    foreach {name skip want text} $cases {
+        set f [file join $d $name.txt]; obra::write_atomic $f $text
+        set committed [file join $root reports [expr {[string match summary* $name] ? "summary.txt" : "spec_xcorners.txt"}]]
+        set r [same_norm $committed $f $skip "-"]
+        if {($want eq "pass") != ($r eq "ok")} { lappend bad "$name: want $want, got '$r'" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
 t "make's plots step wrote every plot (butterfly read/hold and N-curve at tt/ss/ff, the array16 render) in its short form" {
     set want {}
