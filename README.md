@@ -22,7 +22,8 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # reports/xcorners/, which `make xcorners` commits and make test refuses once a netlist
                   # or script they were made from changed)
 
-`make` on a clean clone: MAKE_WALL_TIME_PLACEHOLDER
+`make` (it runs `nproc` jobs at once; `make -jN` sets another count) on a clean clone of main at 83b4193, eight cores, `HOME` empty,
+`PYTHON_EXE` set: exit 0 in 25 min 23 s wall (177 CPU-minutes), and `git status --porcelain` empty afterwards.
 
 `make test` on a clean clone, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset (`taskset -c 0,1 bash .ci/run`,
 which sets both): 35 min 13 s wall, about 67 job-minutes (349 passed, 0 failed; 187 of them the checker's own edge and refusal
