@@ -40,7 +40,7 @@ NETDEPS = $(NETDEPS_$(NET))
 # TEST_TARGETS; every other step of the main job (MAIN_ONLY) has a short form short-<step> that make test runs
 # (make main-short, tests/run.tcl), and tests/mainjob_check.tcl fails on a step of the main job that has none
 MAIN_TARGETS = check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex reports post xcorners \
-  threshold-reports latch-compare views summary
+  threshold-reports latch-compare views held summary
 all: $(MAIN_TARGETS) ## main job: analysis, benches, MC, layouts signed off, post-layout, faults, reports, views -> reports/summary.txt
 
 help: ## list the targets
@@ -146,7 +146,7 @@ $(eval $(call stage_rules,$(DIR_post),post))
 # sim, mc, ... build the stage NET names (pre; NET=post: the extractions), post-sim and post both stages
 R := $(DIR_$(NET))
 sim: $(SIM_$(NET)) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
-mc-rows: $(MC_RESULTS_$(NET)) ## the 40-sample MC of the spec rows and the read SNM (make test; mc adds the access-time MC)
+mc-rows: $(MC_RESULTS_$(NET)) ## the 40-sample MC of the spec rows and the read SNM (make test: the MC rows held, make held; mc adds the access-time MC)
 mc-spec: $(MC_SPEC_$(NET)) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS_$(NET)) $(MC_INFO_$(NET)) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 xcorners-sim: $(XC_SIM_$(NET)) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
@@ -220,7 +220,7 @@ $(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.t
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
 # cells that drc/lvs/pex cover: all of them; `make test` includes the array tile (sign-off ~1m50, its two
-# planted faults ~1m45, corner-word pattern on the extraction ~5 min per corner, all on 2 cores);
+# planted faults ~1m45, all on 2 cores; the corner-word pattern on the extraction, ~5 min a corner, is held: make held);
 # TEST_ARRAY=0 leaves it out for a quick run
 TEST_ARRAY ?= 1
 # corners of the corner-word pattern on the extracted tile in make test (CI budget; make pattern-post: all)
@@ -253,7 +253,7 @@ post: reports/spec_pre_post.txt $(MC_RESULTS_post) $(MC_INFO_post) ## every benc
 reports/spec_pre_post.txt: $$(SPEC_INPUTS)
 	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -stage all -title "pre / post-layout" -out $@
 
-post-sim: pex $(BLCAPS) $(SIM_post) $(MC_SPEC_post) $(XC_SIM_post) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI)
+post-sim: pex $(BLCAPS) $(SIM_post) $(MC_SPEC_post) $(XC_SIM_post) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI: the MC held, make held)
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -268,7 +268,7 @@ faults: $$(TEST_TARGETS) ## plant each fault in build/faults and show its check 
 TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim
 build-step: ## the build part of make test (status -> build/build_step.rc, log build/build_step.log; BUILD_RC=FILE: status to FILE, log to FILE.log)
 	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
-	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
 	  $(TEST_TARGETS) 2>&1 | tee $(if $(BUILD_RC),$(BUILD_RC).log,$(B)/build_step.log) | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
 
 test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
@@ -540,7 +540,7 @@ ok = @touch $(SHORT)/$@.ok
 main-short: $$(addprefix short-,$$(MAIN_ONLY)) ## the short form of every main-job step make test's build step does not run (make test)
 test-main-short: ## make test: main-short with -j after the build step, its status -> build/tests/main.rc, log build/tests/main.log
 	@mkdir -p $(SHORT); rm -f $(B)/tests/main.rc; set -o pipefail; \
-	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
 	  main-short 2>&1 | tee $(B)/tests/main.log | tail -n 40; echo $$? > $(B)/tests/main.rc
 print-%: ## print a make variable (the tests read MAIN_ONLY, TEST_TARGETS)
 	@echo $($*)
@@ -605,4 +605,29 @@ short-views: $$(VIEW_INPUTS) $(VIEW_WRITERS)
 	$(ok)
 short-summary: short-post short-xcorners short-reports short-threshold-reports short-mc-access short-faults $(SUMMARY_MC) flow/summary.tcl
 	$(TCLSH) flow/summary.tcl -reports $(SHORT) -faults $(SHORT)/faults.txt -out $(SHORT)/summary.txt
+	$(ok)
+
+# ---- results make test holds (make held): the runs its budget on two cores cannot take (make test ~45 min
+# there): the 40-sample MC of the spec rows before and after extraction (6T tt/ss/ff, 8T tt), the latch
+# offset MC and the two-amplifier MC at ss (latch-strobe, latch-compare's short form), the array pattern
+# (schematic tt/ss/ff, extracted ss) and the long second simulations (the MC and the Liberty pins and tile
+# benches, tt/ss/ff). make runs them all and commits them to reports/held/ (flow/freeze.tcl -by held: each
+# names the sources it was made from, with their md5); make test's build step (HOLD=1) copies them into
+# build/ (flow/hold.tcl) instead of running their benches, and stops with one line on a held result whose
+# sources changed since (run make held and commit reports/held). Everything else make test runs.
+HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) \
+  $(B)/results/latchsa_offset_mc_ss.txt $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_mc_ss.txt \
+  $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) $(foreach c,$(TEST_PATTERN_POST),$(DIR_post)/array_pattern_$(c).txt) \
+  $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt
+held_copy = $(patsubst $(B)/%,reports/held/%,$(1))
+.PHONY: held
+held: $$(HELD) flow/freeze.tcl views ## the results make test holds (MC, array pattern, long second simulations) -> reports/held/
+	$(TCLSH) flow/freeze.tcl -by held reports/held $(HELD)
+ifeq ($(HOLD),1)
+$(foreach f,$(HELD),$(eval $(f): $(call held_copy,$(f)) flow/hold.tcl ; $$(TCLSH) flow/hold.tcl $$< $$@))
+endif
+# the short form: the freeze of a subset the build step ran (the tt column read, both stages)
+short-held: $(DIR_pre)/column_threshold_tt.txt $(DIR_post)/column_threshold_tt.txt flow/freeze.tcl
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/freeze.tcl -by held $(SHORT)/held $(DIR_pre)/column_threshold_tt.txt $(DIR_post)/column_threshold_tt.txt
 	$(ok)

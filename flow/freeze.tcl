@@ -1,15 +1,20 @@
 #!/usr/bin/env tclsh
-# freeze.tcl OUT FILE... -- commit results that make test does not run for time (the Monte Carlo and
-# 8T rows at the extra corners, made by make xcorners): each FILE (build/results/X.txt or
-# build/results_post/X.txt) is copied to OUT/results/X.txt or OUT/results_post/X.txt with its
+# freeze.tcl ?-by TARGET? OUT FILE... -- commit results that make test does not run for time (the Monte
+# Carlo and 8T rows at the extra corners, made by make xcorners; the 40-sample MC, the array pattern and
+# the long second simulations, made by make held: -by held): each FILE (build/results/X.txt,
+# build/results_post/X.txt or build/xcheck/X.txt) is copied to OUT/results/X.txt, OUT/results_post/X.txt
+# or OUT/xcheck/X.txt with its
 # "# input" lines replaced by the committed sources it was made from (the deck, the netlists, the
 # layout scripts behind an extraction, the flow scripts, and recursively the sources of every result
 # it took a figure from, and the kit's model files, named from $PDK_ROOT), each with its md5. spec/check.tcl -committed OUT reads them where a figure
 # was not run, and refuses one (exit 2, stale) once any of those sources changed: CI then asks for
-# make xcorners again. The run time is left out of the copy (the same figures give the same file).
+# make xcorners again (flow/hold.tcl, for make test's build step, likewise: make held). The run time is
+# left out of the copy (the same figures give the same file).
 # Stops with one line (exit 2) on a missing or stale FILE, or an input whose sources it does not know.
 source [file join [file dirname [info script]] common.tcl]
-if {[llength $argv] < 2} { obra::die "usage: freeze.tcl OUT FILE..." }
+set by xcorners
+if {[lindex $argv 0] eq "-by"} { set by [lindex $argv 1]; set argv [lrange $argv 2 end] }
+if {$by ni {xcorners held} || [llength $argv] < 2} { obra::die "usage: freeze.tcl ?-by xcorners|held? OUT FILE..." }
 set files [lassign $argv out]
 set root $obra::root
 # the scripts of the layout flow an extraction comes from (flow/layout.tcl and what it sources and runs;
@@ -58,14 +63,14 @@ proc sources {p} {
 set n 0
 foreach f $files {
     set p [obra::relpath $f]
-    if {![regexp {^build/(results|results_post)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results or build/results_post" }
-    if {![file exists [file join $root $p]]} { obra::die "$p missing (make xcorners)" }
+    if {![regexp {^build/(results|results_post|xcheck)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results, build/results_post or build/xcheck" }
+    if {![file exists [file join $root $p]]} { obra::die "$p missing (make $by)" }
     set t [obra::read_file [file join $root $p]]
     set src [sources $p]
     set head [lindex [split $t \n] 0]
     if {![string match "# *" $head]} { obra::die "$p has no header line" }
     regsub { time_s=\S+} $head "" head
-    set o "$head\n# committed by flow/freeze.tcl from $p (make xcorners); inputs: the sources it was made from\n"
+    set o "$head\n# committed by flow/freeze.tcl from $p (make $by); inputs: the sources it was made from\n"
     append o [obra::input_lines [lmap s $src {obra::input_path $s}]]
     foreach line [split $t \n] { if {$line ne "" && ![string match "#*" $line]} { append o "$line\n" } }
     obra::write_atomic [file join $out $sub $name] $o

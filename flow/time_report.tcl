@@ -14,7 +14,9 @@ proc add {step s} { global steps; dict set steps $step [list \
     [expr {([dict exists $steps $step] ? [lindex [dict get $steps $step] 1] : 0) + $s}]] }
 foreach {sub tag} {results schematic results_post extracted} {
     foreach f [glob -nocomplain -directory [file join $root build $sub] *.txt] {
-        set h [open $f]; set head [gets $h]; close $h
+        set h [open $f]; set head [gets $h]; set second [gets $h]; close $h
+        # a result make test's build step took from reports/held (flow/hold.tcl): counted, not run
+        if {[string match "# held: *" $second]} { add "held, not run (reports/held), $tag" 0; continue }
         if {![regexp {time_s=([0-9.]+)} $head -> s]} continue
         set name [file rootname [file tail $f]]
         regexp {_(tt|ss|ff|fs|sf|tt_lv|tt_hv|ss_cold|ff_hot)$} $name -> cor
@@ -46,6 +48,6 @@ foreach k [lsort [dict keys $steps]] {
     set tot [expr {$tot + $s}]
 }
 append txt [format "%-50s %5s %10.0f  (%.1f min)\n" total "" $tot [expr {$tot/60.}]]
-append txt "# not counted: planted faults (their own times are printed by faults/run.tcl) and the tests themselves\n"
+append txt "# not counted: the second simulations (build/xcheck: their results record no run time), planted faults (their\n# own times are printed by faults/run.tcl) and the tests themselves\n"
 if {$out ne ""} { obra::write_atomic $out $txt }
 puts -nonewline $txt

@@ -422,6 +422,66 @@ t "reports/spec_xcorners.txt has the figures make's xcorners step gives (build/t
     set frozen [glob -nocomplain -directory [file join $short xcorners] */column_threshold_fs.txt]
     expr {[llength $frozen] == 2 ? "ok" : "freeze.tcl froze [llength $frozen] of 2 results"}
 }
+# ---- the results make test holds (make held -> reports/held; flow/hold.tcl copies them in the build step)
+t "make test held exactly the results make print-HELD lists: each from reports/held (no other file there), each copy in build/ marked held; make held froze a subset (short form)" {
+    lassign [run make -s --no-print-directory -C $root print-HELD] rc out
+    if {$rc || [llength $out] < 10} { return "make print-HELD: rc=$rc '$out'" }
+    set bad {}
+    set want {}
+    foreach f $out {
+        if {![regexp {^build/(results|results_post|xcheck)/[^/]+\.txt$} $f]} { lappend bad "held entry $f is not a result"; continue }
+        lappend want [string map {build/ reports/held/} $f]
+        set b [file join $root $f]
+        if {![file exists $b]} { lappend bad "$f missing"; continue }
+        set l [split [obra::read_file $b] \n]
+        if {![string match "# held: copied from reports/held/* by flow/hold.tcl*" [lindex $l 1]]} { lappend bad "$f is not the held copy (build step without HOLD=1?)" }
+    }
+    set have [lsort [lmap g [glob -nocomplain -directory [file join $root reports held] */*] {obra::relpath $g}]]
+    if {$have ne [lsort $want]} { lappend bad "reports/held holds [llength $have] files, make print-HELD names [llength $want] (extra or missing: [lmap x [concat $have $want] {expr {$x in $have && $x in $want ? [continue] : $x}}])" }
+    set frozen [glob -nocomplain -directory [file join $short held] */column_threshold_tt.txt]
+    if {[llength $frozen] != 2} { lappend bad "freeze.tcl -by held froze [llength $frozen] of 2 results" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "flow/hold.tcl copies a held result as it is and stops with one line, writing nothing, on one that is stale (a source's md5 changed), missing, not written by freeze.tcl -by held, or made for another result" {
+    set d [file join $tmp hold]; file delete -force $d; file mkdir $d
+    set src [file join $root reports held results_post column_threshold_mc_ss.txt]
+    set out [file join $root build results_post column_threshold_mc_ss.txt]
+    set t [obra::read_file $src]
+    set bad {}
+    # the unaltered copy passes (into a scratch copy of the build folder layout: hold.tcl checks the name)
+    # the unaltered copy passes: written again over the build step's own copy, with the same text (its
+    # time stamp put back, so that no later make sees it as new)
+    set keep [obra::read_file $out]; set mt [file mtime $out]
+    lassign [run tclsh [file join $root flow hold.tcl] $src $out] rc msg
+    if {$rc || [obra::read_file $out] ne $keep} { lappend bad "unaltered: rc=$rc $msg" }
+    file mtime $out $mt
+    # each broken copy, aimed at the same result: stops for its own reason, leaves the result as it was
+    set cases [list stale {*stale*cells/nsrsa/nsrsa.spice changed*} [regsub -line {^(# input cells/nsrsa/nsrsa.spice) \S+$} $t {\1 0123456789abcdef0123456789abcdef}] \
+                    notfreeze {*not a held result*} [regsub -line {^# committed by flow/freeze\.tcl.*$} $t {# copied by hand}] \
+                    nosource {*names no source*} [regsub -all -line {^# input .*\n} $t ""]]
+    foreach {what why text} $cases {
+        if {$text eq $t} { lappend bad "$what: the case changed nothing"; continue }
+        set f [file join $d $what.txt]; obra::write_atomic $f $text
+        lassign [run tclsh [file join $root flow hold.tcl] $f $out] rc msg
+        if {$rc != 2 || [obra::read_file $out] ne $keep || ![string match $why $msg] || [llength [split [string trim $msg] \n]] != 1} { lappend bad "$what: rc=$rc '$msg'" }
+        file mtime $out $mt
+    }
+    lassign [run tclsh [file join $root flow hold.tcl] [file join $d none.txt] [file join $d none_out.txt]] rc msg
+    if {$rc != 2 || [file exists [file join $d none_out.txt]] || ![string match "*missing*" $msg]} { lappend bad "missing: rc=$rc $msg" }
+    lassign [run tclsh [file join $root flow hold.tcl] $src [file join $d other.txt]] rc msg
+    if {$rc != 2 || [file exists [file join $d other.txt]] || ![string match "*was made as*" $msg]} { lappend bad "other result: rc=$rc $msg" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "a held result is held only in make test: with HOLD=1 make takes it from reports/held (flow/hold.tcl), without it (make) runs its bench" {
+    set bad {}
+    foreach {f runner} {build/results_post/column_threshold_mc_ss.txt flow/bench.tcl build/xcheck/xcheck_lib_pins_tt.txt flow/xcheck.tcl build/results/array_pattern_tt.txt flow/bench.tcl} {
+        lassign [run make -n -B --no-print-directory -C $root HOLD=1 $f] rc out
+        if {$rc || ![string match "*flow/hold.tcl reports/held/[string range $f 6 end] $f*" $out] || [string match "*$runner*-out $f*" $out]} { lappend bad "HOLD=1 $f: rc=$rc [string range $out 0 200]" }
+        lassign [run make -n -B --no-print-directory -C $root $f] rc out
+        if {$rc || [string match "*flow/hold.tcl*" $out] || ![string match "*$runner*-out $f*" $out]} { lappend bad "make $f: rc=$rc [string range $out end-200 end]" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
 t "reports/summary.txt is what make's summary step gives from this run's reports (build/tests/main/summary.txt; the access-time block, a 4-sample short form here, left out on both sides)" {
     set r [same_norm [file join $root reports summary.txt] [file join $short summary.txt] 1 "make"]
     if {$r ne "ok"} { return $r }

@@ -11,16 +11,17 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # committed reports (spec pre/post and extra corners, threshold, access time, latch
                   # comparison, sign-off), the views (LEF, Liberty, symbols, datasheet), then
                   # reports/summary.txt; a step that fails stops it with its message (exit non-zero)
-    make test     # CI short form: benches at tt/ss/ff (and the extra corners), the 40-sample MC of the spec rows,
-                  # all of it before and after extraction, corner-word pattern, DRC/LVS/PEX of every
+    make test     # CI short form: benches at tt/ss/ff (and the extra corners) before and after extraction
+                  # (the 40-sample MC of the spec rows and the corner-word pattern held: below), DRC/LVS/PEX of every
                   # cell and the tile, the checker's own tests and every planted fault, then every other
                   # step of the main job in a short form (make test-main-short); prints each test
                   # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
                   # (the access-time MC runs 4 samples a corner there, 40 in `make`; the extracted-tile
                   # pattern at tt/ff and the latch comparison at corners other than ss run in `make`; the
                   # extra-corner MC rows and the 8T rows at the extra corners are held from
-                  # reports/xcorners/, which `make xcorners` commits and make test refuses once a netlist
-                  # or script they were made from changed)
+                  # reports/xcorners/, which `make xcorners` commits, and the 40-sample MC at tt/ss/ff, the
+                  # array pattern and the longest second simulations from reports/held/, which `make held`
+                  # commits; make test refuses either once a netlist or script they were made from changed)
 
 `make` (it runs `nproc` jobs at once; `make -jN` sets another count) on a clean clone of main at 83b4193, eight cores, `HOME` empty,
 `PYTHON_EXE` set: exit 0 in 25 min 23 s wall (177 CPU-minutes), and `git status --porcelain` empty afterwards.
@@ -31,7 +32,7 @@ cases, about 30 s; the second, independent simulation `make xcheck` about 15 job
 time of each step.
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
-`post`, `xcorners`, `plots`, `faults`, `threshold-reports`, `latch-compare`, `views`, `summary`, `check`, `test`,
+`post`, `xcorners`, `held`, `plots`, `faults`, `threshold-reports`, `latch-compare`, `views`, `summary`, `check`, `test`,
 `build-step`, `main-short`, `reports`, `release`, `clean`). Everything is built under `build/` (git-ignored).
 `make -j` is safe: one make builds everything (the rules of the schematic and the extracted stage are written
 out for both result folders, so no sub-make builds a result), and every step names the files it reads as
@@ -226,6 +227,20 @@ every other row (the 40-sample MC rows and the 8T rows at the extra corners) fro
 commits to `reports/xcorners/` (`flow/freeze.tcl`): each names the sources it was made from (deck, netlists,
 layout scripts, flow scripts) with their md5, and `spec/check.tcl -committed` stops on one whose source
 changed since. No row is skipped.
+
+Results `make test` holds (`make held`, `reports/held/`): on this machine kind (two cores) `make test` cannot
+also run the longest benches within its 45-minute budget (a clean clone's CI at 75b5d5f, running them all:
+91 min 49 s, of which 55 job-minutes the 40-sample MC, 16 the array pattern and about 25 the second simulation's
+MC and Liberty pin and tile benches). `make` runs them and `make held` commits them to `reports/held/`
+(`flow/freeze.tcl -by held`, as `make xcorners` does): the 40-sample MC of the spec rows before and after
+extraction (6T at tt/ss/ff, 8T at tt), the latch offset MC and the two-amplifier MC at ss, the array pattern
+(schematic tt/ss/ff, extracted ss), and the second simulation's MC and Liberty `pins`/`tile` benches at tt/ss/ff
+(`make print-HELD` lists them). `make test`'s build step (`HOLD=1`) copies each into `build/`
+(`flow/hold.tcl`, a line `# held:` in the copy) instead of running its bench, and stops with one line on a held
+result whose sources (deck, netlists, layout scripts, flow scripts, kit model files, each with its md5) changed
+since: run `make held` (it re-runs the benches) and commit `reports/held/`. Every check reads the held
+results as it reads a run's own; every other bench, the layouts, the faults and the rest of the second
+simulation run in `make test`. The time table at the end of `make test` counts the held results as "held, not run".
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`. `sa_area` is the larger of the
 NSR-SA's drawn extent over every layer (5.88 × 26.56 µm = 156.2 µm²: its p+ ring overhangs the 5.52 µm pitch by 0.18 µm
