@@ -23,13 +23,15 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # array pattern and the longest second simulations from reports/held/, which `make held`
                   # commits; make test refuses either once a netlist or script they were made from changed)
 
-`make` (it runs `nproc` jobs at once; `make -jN` sets another count) on a clean clone of main at 83b4193, eight cores, `HOME` empty,
-`PYTHON_EXE` set: exit 0 in 25 min 23 s wall (177 CPU-minutes), and `git status --porcelain` empty afterwards.
+`make` (it runs `nproc` jobs at once; `make -jN` sets another count) on a clean clone of main at b4b0624, six cores
+(`taskset -c 2-7`; `make test` ran on the other two for the first 39 min), `HOME` empty, `PYTHON_EXE` set: exit 0 in
+56 min 50 s wall, and `git status --porcelain` empty afterwards (reports/held/ written again byte for byte). At 83b4193,
+on eight cores alone: exit 0 in 25 min 23 s.
 
-`make test` on a clean clone, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset (`taskset -c 0,1 bash .ci/run`,
-which sets both): 35 min 13 s wall, about 67 job-minutes (349 passed, 0 failed; 187 of them the checker's own edge and refusal
-cases, about 30 s; the second, independent simulation `make xcheck` about 15 job-minutes); the table at its end gives the
-time of each step.
+`make test` on a clean clone of main at b4b0624, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset
+(`taskset -c 0,1 bash .ci/run`, which sets both), while `make` ran on the other six: 39 min 18 s wall (364 passed,
+0 failed; the benches of its build step 48 job-minutes by the table at its end, which gives the time of each step).
+At 75b5d5f, before the longest runs were held (below), the same run took 91 min 49 s on this machine (361 passed).
 
 `make help` lists every target (`hand`, `sim`, `mc`, `mc500`, `pattern`, `pattern-full`, `drc`, `lvs`, `pex`,
 `post`, `xcorners`, `held`, `plots`, `faults`, `threshold-reports`, `latch-compare`, `views`, `summary`, `check`, `test`,
