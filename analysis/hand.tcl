@@ -163,7 +163,7 @@ say " a) lower-gain inverters: 90 mV needs A + A^2 = Vth7/(0.09 V * att) = [f [e
 say "    an inverter of gain ~2 no longer amplifies, regeneration and offset storage lose their point. Rejected."
 say " b) skewing the reset X/Y voltages (ratios or the paper's trim currents): a skew dV_XY moves the"
 say "    threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = [f [expr {0.09*$Ftt*[dict get $rows tt att]}]] V > VDD. Rejected (kept as a trim for the next release)."
-say " c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the brief's figure is reachable. Rejected."
+say " c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the specification's figure is reachable. Rejected."
 say " d) offset-compensated charge step (chosen): V_thr = VDD*CK/C1, set by a capacitor ratio, tracking VDD,"
 say "    independent of gain; the inverters keep their high gain and stored offsets."
 say ""
@@ -318,7 +318,7 @@ say "   prints the figures of this netlist. The schematic has neither the D1 stu
 say "   ff 99.6 ff_hot 101.4 ss_cold 108.6 mV, inside 60..120, 11.4 mV short of the 15 mV margin at ss_cold."
 say ""
 
-say "== predicted figures against the brief's table =="
+say "== predicted figures against the specification's table =="
 say [format "%-24s %-18s %-10s %-10s %-10s" row limit tt ss ff]
 proc rowline {name lim key scale} {
     global rows
@@ -339,7 +339,7 @@ say "   [f [expr {$ckw+0.6}]] um pitch (MIM.b 0.60 um) across two bitcell column
 say "   height for 23 devices and the guard ring: ~ [f $area] um2 (limit 150)."
 say "(the WL-to-QB line counts only the bitline slew; add the SA delay: ss [f [expr {([dict get $rows ss tbl]+[dict get $rows ss tsa])*1e12}]] ps)"
 say ""
-say "Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised."
+say "Conclusion: every row of the specification's table is met by prediction with margin; no limit is revised."
 
 # ---- write outputs ------------------------------------------------------------
 obra::write_atomic [file join $obra::root build hand hand.txt] [join $out \n]\n

@@ -448,7 +448,6 @@ t "flow/hold.tcl copies a held result as it is and stops with one line, writing 
     set out [file join $root build results_post column_threshold_mc_ss.txt]
     set t [obra::read_file $src]
     set bad {}
-    # the unaltered copy passes (into a scratch copy of the build folder layout: hold.tcl checks the name)
     # the unaltered copy passes: written again over the build step's own copy, with the same text (its
     # time stamp put back, so that no later make sees it as new)
     set keep [obra::read_file $out]; set mt [file mtime $out]

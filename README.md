@@ -51,7 +51,7 @@ steps); `tests/mainjob_check.tcl` reads the prerequisites from make's own databa
 neither, and the planted fault `faults/plots_typed_path.tcl` (a copy of `flow/plots.tcl` reading a typed run-folder
 path) must fail. A reader of a run's own files finds its run folder through the result (`# rundir` line,
 `obra::result_rundir`), never by a typed path.
-The EDA tools come with the machine kind in the versions the brief names (ngspice 45, Magic 8.3.629,
+The EDA tools come with the machine kind in the versions the specification names (ngspice 45, Magic 8.3.629,
 netgen 1.5, KLayout 0.30.8, and Yosys, OpenSTA, Icarus, Verilator, xschem for the views). `.ci/run`
 installs by name the Debian packages a fresh machine may lack (`tcl`, `make`, `git`, `coreutils`,
 `imagemagick` for the plots), sets `PYTHON_EXE` when unset (the first python on PATH that imports
@@ -126,7 +126,7 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
 
 ## The list of what is not yet met
 `spec/notmet.tcl` is the one list, of two kinds of entry: a spec row's failing figure (row, corner, stage,
-measured, limit, reason, issue) and an item: a cell, feature or planted fault of the brief or of an open
+measured, limit, reason, issue) and an item: a cell, feature or planted fault of the specification or of an open
 issue not built yet (id, what, the best figure or state so far, reason, the issue that will close it, and
 a check command that prints today's figure and fails while the item is unbuilt or unmet: `flow/items.tcl`).
 `spec/check.tcl` prints a listed failing figure as NOT MET (it does not fail the check), fails a listed
@@ -221,7 +221,7 @@ Reproducibility: every Monte Carlo figure is fixed by its seed (`setseed`; noise
 ngspice 45 seeds `trnoise` from the process id). The column MC runs at a 50 ps largest step with a 6-halving
 fine search (figures within 0.35 mV of 20 ps / 7 halvings, 2.2× faster).
 
-Extra corners (beyond the brief's three): `make xcorners` holds every row the table sets at typical
+Extra corners (beyond the specification's three): `make xcorners` holds every row the table sets at typical
 conditions at fs and sf (1.20 V, 27 °C), the ss rows at ss_cold (1.08 V, −40 °C) and the ff rows at ff_hot
 (1.32 V, 125 °C), before and after extraction with the MC rows (`spec/check.tcl -cols "fs sf ss_cold:ss ff_hot:ff"`,
 `reports/spec_xcorners.txt`). `make test` runs their nominal 6T rows before and after extraction and holds

@@ -58,7 +58,7 @@ injection (a few mV), as the probe in the milestone issue found. Routes consider
     an inverter of gain ~2 no longer amplifies, regeneration and offset storage lose their point. Rejected.
  b) skewing the reset X/Y voltages (ratios or the paper's trim currents): a skew dV_XY moves the
     threshold by dV_XY/(A + A^2); 90 mV needs dV_XY = 60.2 V > VDD. Rejected (kept as a trim for the next release).
- c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the brief's figure is reachable. Rejected.
+ c) revising the row to a few mV: the noise and injection margin would be ~5 sigma; the specification's figure is reachable. Rejected.
  d) offset-compensated charge step (chosen): V_thr = VDD*CK/C1, set by a capacitor ratio, tracking VDD,
     independent of gain; the inverters keep their high gain and stored offsets.
 
@@ -165,7 +165,7 @@ Measured after 1)-3) (column_threshold thr_w, mV): schematic tt 92.8 ss 94.6 ff 
    prints the figures of this netlist. The schematic has neither the D1 stub nor the layout couplings: tt 93.9
    ff 99.6 ff_hot 101.4 ss_cold 108.6 mV, inside 60..120, 11.4 mV short of the 15 mV margin at ss_cold.
 
-== predicted figures against the brief's table ==
+== predicted figures against the specification's table ==
 row                      limit              tt         ss         ff        
 threshold (mV)           60..120            71.7       64.6       78.8      
 sigma threshold (mV)     <= 15              0.627      0.565      0.69      
@@ -178,5 +178,5 @@ SA area estimate: 21 unit caps (C1, C2, CK, dummies) in a 3 x 7 common-centroid 
    height for 23 devices and the guard ring: ~ 115 um2 (limit 150).
 (the WL-to-QB line counts only the bitline slew; add the SA delay: ss 680 ps)
 
-Conclusion: every row of the brief's table is met by prediction with margin; no limit is revised.
+Conclusion: every row of the specification's table is met by prediction with margin; no limit is revised.
 ```
