@@ -26,7 +26,7 @@ BLCAPS := $(foreach c,$(CORNERS) tt_lv tt_hv $(XCORNERS),$(B)/results_post/bitce
 KITDEPS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/netlist_lib.tcl flow/common.tcl $(KITDEPS)
 LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
-LAYOUT_SET ?= $(LAYOUT_CELLS)
+LAYOUT_SET := $(LAYOUT_CELLS)
 NETDEPS = $(NETDEPS_$(NET))
 
 .PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views summary threshold-reports main-short
@@ -219,20 +219,20 @@ build/%.gds:
 $(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl flow/boundary.py))
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
-# cells that drc/lvs/pex cover: all of them; `make test` includes the array tile (sign-off ~1m50, its two
-# planted faults ~1m45, all on 2 cores; the corner-word pattern on the extraction, ~5 min a corner, is held: make held);
-# TEST_ARRAY=0 leaves it out for a quick run
-TEST_ARRAY ?= 1
+# cells that drc/lvs/pex cover: all of them, in make and in make test (the array tile's sign-off ~1m50 and
+# its planted faults on 2 cores; the corner-word pattern on the extraction, ~5 min a corner, is held: make held)
 # corners of the corner-word pattern on the extracted tile in make test (CI budget; make pattern-post: all)
 TEST_PATTERN_POST ?= ss
 build/array16/array16.gds: $(foreach c,$(LEAF_CELLS),build/$(c)/$(c).gds)
 build/array16/drc.txt: flow/fill_frame.py
 build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
-# the check scripts write their report and exit 1 on a finding; tests/run.tcl judges the report
+# the check scripts remove the old report first, then write the new one and exit 1 on a finding (the
+# report is judged by tests/run.tcl, flow/layout_report.tcl and the not-met list); exit 2 = the check could
+# not run (a tool missing or crashing, an output its parser cannot read): no report, and the step fails
 build/%/drc.txt: build/%/$$*.gds flow/layout.tcl flow/signoff_lib.tcl
-	-$(LAYOUT) drc $*
-build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice flow/layout.tcl flow/signoff_lib.tcl
-	-$(LAYOUT) lvs $*
+	$(LAYOUT) drc $* || test $$? -eq 1
+build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.tcl flow/signoff_lib.tcl
+	$(LAYOUT) lvs $* || test $$? -eq 1
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl
@@ -265,22 +265,21 @@ faults: $$(TEST_TARGETS) ## plant each fault in build/faults and show its check 
 
 # the build step of make test: its exit status (not tail's) goes to build/build_step.rc, which
 # tests/run.tcl holds (a failing sub-make fails make test)
-TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern $(if $(filter 1,$(TEST_ARRAY)),pattern-post) drc lvs pex post-sim
-build-step: ## the build part of make test (status -> build/build_step.rc, log build/build_step.log; BUILD_RC=FILE: status to FILE, log to FILE.log)
-	@mkdir -p $(B); rm -f $(or $(BUILD_RC),$(B)/build_step.rc); set -o pipefail; \
-	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
-	  $(TEST_TARGETS) 2>&1 | tee $(if $(BUILD_RC),$(BUILD_RC).log,$(B)/build_step.log) | tail -n 40; echo $$? > $(or $(BUILD_RC),$(B)/build_step.rc)
+TEST_TARGETS = check-tools sim mc-rows xcorners-sim pattern pattern-post drc lvs pex post-sim
+build-step: ## the build part of make test (status -> build/build_step.rc, log build/build_step.log)
+	@mkdir -p $(B); rm -f $(B)/build_step.rc; set -o pipefail; \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" \
+	  $(TEST_TARGETS) 2>&1 | tee $(B)/build_step.log | tail -n 40; echo $$? > $(B)/build_step.rc
 
-test: ## CI short form: ends with "N passed, M failed" (TEST_ARRAY=1: with the array16 layout)
+test: ## CI short form: ends with "N passed, M failed"
 	@$(MAKE) --no-print-directory build-step
-	OBRA_TEST_ARRAY=$(TEST_ARRAY) OBRA_PATTERN_POST="$(TEST_PATTERN_POST)" OBRA_JOBS=$(JOBS) $(TCLSH) tests/run.tcl
+	OBRA_PATTERN_POST="$(TEST_PATTERN_POST)" OBRA_JOBS=$(JOBS) $(TCLSH) tests/run.tcl
 
-# the list of what is not yet met (a planted list for a test: make release NOTMET=FILE)
-NOTMET ?= spec/notmet.tcl
+# the list of what is not yet met: spec/notmet.tcl (a test plants another list in a copy of the tree)
 release: ## cut a release: refused while spec/notmet.tcl lists anything not yet met (naming each), or a spec row fails
-	@$(TCLSH) flow/notmet.tcl release -list $(NOTMET)
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -notmet $(NOTMET) -title release
-	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -committed reports/xcorners -cols "$(XCOLS)" -stage pre -notmet $(NOTMET) -title "release, extra corners"
+	@$(TCLSH) flow/notmet.tcl release -list spec/notmet.tcl
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -stage all -notmet spec/notmet.tcl -title release
+	$(TCLSH) spec/check.tcl -results $(R) -post $(B)/results_post -committed reports/xcorners -cols "$(XCOLS)" -stage pre -notmet spec/notmet.tcl -title "release, extra corners"
 	@echo "release: every spec row PASS at every corner, nothing on the not-met list"
 
 clean: ## remove build/
@@ -345,7 +344,7 @@ $(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LEAF_
 lib-char: $(LIB_CHAR) ## Liberty characterisation benches (column_char, column_leak) on the extracted netlists, tt/ss/ff
 views: lib-char
 TEST_TARGETS += lib-char
-# make test regenerates the views (build/tests/views): the Liberty reads every cell's area, array16's too with TEST_ARRAY=0
+# make test regenerates the views (build/tests/views): the Liberty reads every cell's area
 TEST_TARGETS += $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt)
 
 # ---- 8T read-port column (issue 14, item 3): the nsrsa on RBL, spec rows 8t_* -------------------------
@@ -540,7 +539,7 @@ ok = @touch $(SHORT)/$@.ok
 main-short: $$(addprefix short-,$$(MAIN_ONLY)) ## the short form of every main-job step make test's build step does not run (make test)
 test-main-short: ## make test: main-short with -j after the build step, its status -> build/tests/main.rc, log build/tests/main.log
 	@mkdir -p $(SHORT); rm -f $(B)/tests/main.rc; set -o pipefail; \
-	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" LAYOUT_SET="$(if $(filter 1,$(TEST_ARRAY)),$(LAYOUT_CELLS),$(LEAF_CELLS))" \
+	$(MAKE) -k -j$(JOBS) --no-print-directory $(addprefix -o ,$(GENERATED)) HOLD=1 PATTERN_POST="$(TEST_PATTERN_POST)" \
 	  main-short 2>&1 | tee $(B)/tests/main.log | tail -n 40; echo $$? > $(B)/tests/main.rc
 print-%: ## print a make variable (the tests read MAIN_ONLY, TEST_TARGETS)
 	@echo $($*)

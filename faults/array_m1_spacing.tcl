@@ -4,7 +4,7 @@
 # WL3 pin label) written to build/faults/array_m1_spacing/. DRC of the copy (flow/layout.tcl drc
 # array16 -dir: kit deck on the filled copy + Magic drc(full)) must report geometric errors in
 # KLayout AND in Magic.
-# needs: array16 layout (skipped by make test unless TEST_ARRAY=1)
+# needs: the array16 layout (build/array16, made by make drc)
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name array_m1_spacing

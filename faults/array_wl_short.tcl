@@ -4,7 +4,7 @@
 # the left pin edge (positions read from the WL3/WL4 pin labels of the saved layout), written to
 # build/faults/array_wl_short/. LVS of the copy (flow/layout.tcl lvs array16 -dir) must report a
 # mismatch in netgen AND in KLayout.
-# needs: array16 layout (skipped by make test unless TEST_ARRAY=1)
+# needs: the array16 layout (build/array16, made by make drc)
 # Exit 0 = caught (both mismatch), 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name array_wl_short

@@ -11,10 +11,6 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 set todo {}
 foreach f [lsort [glob [file join $here *.tcl]]] {
     if {[file tail $f] eq "run.tcl"} continue
-    # faults on the array16 layout are skipped when OBRA_TEST_ARRAY is set to other than 1
-    # (make test without TEST_ARRAY=1); make faults runs them all
-    if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"
-        && [string match "*# needs: array16 layout*" [read [set h [open $f]]][close $h]]} continue
     lappend todo $f
 }
 set miss 0

@@ -150,7 +150,7 @@ switch -- $id {
         # met: the array tile (kit-filled) passes the deck's density rules and every geometric rule
         # (build/array16/drc.txt of a run WITH density: drc_density 0, drc_errors 0)
         set f [p build array16 drc.txt]
-        if {![file exists $f]} { set met 0; set fig "no build/array16/drc.txt (make drc TEST_ARRAY=1)" } else {
+        if {![file exists $f]} { set met 0; set fig "no build/array16/drc.txt (make drc)" } else {
             set t [obra::read_file $f]; set d [obra::read_report $f]
             if {![regexp {WITH density rules} $t] || ![dict exists $d drc_density]} {
                 set met 0; set fig "the tile's DRC ran without the density rules"

@@ -5,13 +5,19 @@
 #   tclsh flow/layout.tcl drc  CELL   KLayout kit deck (main + maximal, --no_density) + Magic drc(full)
 #                                     -> build/CELL/drc.txt
 #   tclsh flow/layout.tcl lvs  CELL   Magic ext2spice + netgen, KLayout run_lvs.py (deep) against
-#                                     cells/CELL/CELL.spice -> build/CELL/lvs.txt
+#                                     cells/CELL/CELL.spice, and the port order of the schematic's
+#                                     .subckt line = the extracted layout's = the LEF's PIN order
+#                                     (views/lef/CELL.lef) -> build/CELL/lvs.txt
 #   tclsh flow/layout.tcl pex  CELL   Magic extresist -> build/CELL/CELL_pex.spice (schematic port order)
 #   tclsh flow/layout.tcl area CELL   abutment box and drawn extent (every layer) -> build/CELL/area.txt
 #   tclsh flow/layout.tcl all  CELL   gds drc lvs pex area
 #   ... drc|lvs|pex|area CELL -dir DIR  check a copy instead: DIR/CELL.mag and DIR/CELL.gds (e.g. a
-#                                     planted fault under build/faults/), reports written to DIR
-# Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure.
+#                                     planted fault under build/faults/), reports written to DIR; lvs
+#                                     takes DIR/CELL.spice and DIR/CELL.lef as the schematic and the
+#                                     LEF when the copy holds them
+# Exit: 0 clean, 1 check failed (DRC errors / LVS mismatch; report written), 2 bad input or tool failure
+# (a tool missing, crashing, silent, or an output its parser cannot read in full: one line on stderr,
+# and no report: each step removes its old report before it starts).
 # The kit decks do the checking; this script only runs them and reads their verdicts.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
@@ -38,7 +44,12 @@ proc relbld {} {
     return $bld
 }
 set sch [file join $src $cell.spice]
+set lefv [file join $obra::root views lef $cell.lef]
 if {![file isdirectory $src]} { obra::die "no cell folder cells/$cell" }
+if {[llength $argv] == 4} {
+    if {[file exists [file join $bld $cell.spice]]} { set sch [file join $bld $cell.spice] }
+    if {[file exists [file join $bld $cell.lef]]} { set lefv [file join $bld $cell.lef] }
+}
 
 proc need_file {f hint} { if {![file exists $f]} { obra::die "$f missing ($hint)" } }
 
@@ -116,6 +127,7 @@ proc do_drc {} {
     global pdk bld cell
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
+    file delete -force [file join $bld drc.txt]
     if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
     set rd [file join $bld drc_klayout]
     file delete -force $rd
@@ -148,9 +160,7 @@ proc do_drc {} {
 set n 0
 foreach {why boxes} \[drc listall why\] { puts \"MAGICDRC [list \$why] [llength \$boxes]\"; incr n [llength \$boxes] }
 puts \"MAGICDRC_TOTAL \$n\"" $mlog]
-    if {![regexp {MAGICDRC_TOTAL (\d+)} $t -> nm]} { obra::die "Magic DRC gave no count (log $mlog)" }
-    set md [dict create]
-    foreach {- why n} [regexp -all -inline -line {^MAGICDRC (.*) (\d+)$} $t] { dict set md [lindex $why 0] $n }
+    lassign [obra::magic_drc_counts $t] nm md
     set tm [expr {([clock milliseconds]-$t0)/1000.0}]
 
     lassign [obra::drc_split $kd] nk nd
@@ -243,10 +253,20 @@ proc full_schematic {} {
     obra::write_atomic $f $t
     return $f
 }
+# PIN names of the MACRO of a LEF, in the order written
+proc lef_pins {lef} {
+    set pins {}
+    foreach {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} [obra::read_file $lef]] { lappend pins $p }
+    if {![llength $pins]} { obra::die "[obra::relpath $lef] has no PIN" }
+    return $pins
+}
 proc do_lvs {} {
-    global pdk bld cell sch
+    global pdk bld cell sch lefv
+    file delete -force [file join $bld lvs.txt]
     need_file $sch "schematic"
+    need_file $lefv "the cell's LEF (make views)"
     set ports [obra::subckt_ports $sch $cell]
+    set schfile $sch
     set sch [full_schematic]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
@@ -259,6 +279,12 @@ proc do_lvs {} {
     magic_run lvs "[magic_load]cd [list $xd]\nextract all\next2spice lvs\next2spice -o [list $lay]" \
         [file join $bld lvs_magic.log]
     need_file $lay "Magic ext2spice output"
+    # port order: the schematic's .subckt line, the extracted layout's (Magic orders the ports by their
+    # index in the layout) and the LEF's PIN order must be the same list: every positional instance
+    # of the cell (benches, the tile, a netlist from the LEF) relies on it
+    set lports [obra::subckt_ports $lay $cell]
+    set fports [lef_pins $lefv]
+    set pdiff [obra::port_order_diff $ports $lports $fports]
     set out [file join $bld netgen.out]
     file delete -force $out
     set nlog [file join $bld netgen.log]
@@ -285,11 +311,13 @@ proc do_lvs {} {
     if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
     set kl [obra::klayout_lvs_verdict [obra::read_file $lf]]
     set tk [expr {([clock milliseconds]-$t0)/1000.0}]
-    set txt "# LVS of [relbld]/$cell against cells/$cell/$cell.spice (ports: $ports)\n"
+    set txt "# LVS of [relbld]/$cell against [obra::relpath $schfile] (ports: $ports)\n"
     append txt "# netgen: [relbld]/netgen.out ($tn s); KLayout deep: [relbld]/lvs_klayout/$cell.log ($tk s)\n"
-    append txt [obra::lvs_lines $cell $ng $kl $nprop]
+    append txt "# port order of the schematic, the extracted layout [relbld]/${cell}_lvs.spice and [obra::relpath $lefv]: [expr {$pdiff eq "" ? "the same" : [string map {"port order: " ""} $pdiff]}]\n"
+    append txt [obra::lvs_lines $cell $ng $kl $nprop [expr {$pdiff eq "" ? "match" : "mismatch"}]]
     obra::write_atomic [file join $bld lvs.txt] $txt
-    puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop ([relbld]/lvs.txt; $tn s + $tk s)"
+    if {$pdiff ne ""} { puts "lvs $cell: $pdiff" }
+    puts "lvs $cell: netgen $ng, klayout $kl, property errors $nprop, port order [expr {$pdiff eq "" ? "match" : "mismatch"}] ([relbld]/lvs.txt; $tn s + $tk s)"
     return [expr {[obra::lvs_verdict [file join $bld lvs.txt]] ne "ok"}]
 }
 
@@ -414,7 +442,7 @@ proc do_pex {} {
     set xd [file join $bld pex_ext]
     file delete -force $xd; file mkdir $xd
     set pex [file join $bld ${cell}_pex.spice]
-    file delete -force $pex
+    file delete -force $pex [file join $bld pex_time.txt]
     set t0 [clock milliseconds]
     set extra {}; set nkilled 0
     if {$cell in $::conly_cells} {
@@ -497,6 +525,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
 # neighbours overhang the box).
 proc do_area {} {
     global bld cell
+    file delete -force [file join $bld area.txt]
     set fixed [obra::mag_box [file join $bld $cell.mag]]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"

@@ -9,7 +9,7 @@
 #   area_drawn_um2      its drawn extent over every layer (the p+ ring overhangs the box)
 #   area_row_share_um2  its share of the tile's SA row: in build/array16/array16.gds, for each row of
 #                       nsrsa placements, the drawn extent of the row / its placements (the larger row);
-#                       left out, and said so, when array16 is not among the CELLs (make test TEST_ARRAY=0)
+#                       left out, and said so, when array16 is not among the CELLs
 #   pitch_err_um        |width of the abutment box - 2 x the bitcell's|
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
@@ -45,7 +45,7 @@ foreach c $argv {
         }
         lvs {
             set v [obra::lvs_verdict $f]
-            if {[catch {format "%-10s netgen %-8s klayout %-8s property_errors %s\n" $c [dict get $d lvs_netgen] [dict get $d lvs_klayout] [dict get $d property_errors]} line]} {
+            if {[catch {format "%-10s netgen %-8s klayout %-8s property_errors %s  port_order %s\n" $c [dict get $d lvs_netgen] [dict get $d lvs_klayout] [dict get $d property_errors] [dict get $d lvs_ports]} line]} {
                 set line [format "%-10s BAD REPORT: %s\n" $c [expr {$v eq "ok" ? $line : $v}]]
             }
             append t $line
@@ -90,7 +90,7 @@ if {$what eq "area" && "nsrsa" in $argv && "bitcell" in $argv} {
     } else {
         set share ""
         set area $adrawn
-        set how "area_drawn_um2 (array16 not built, e.g. make test TEST_ARRAY=0: no SA row share)"
+        set how "area_drawn_um2 (array16 not among the cells reported: no SA row share)"
     }
     set figs [list area_um2 [format %.3f $area] area_box_um2 [format %.3f $abox] area_drawn_um2 [format %.3f $adrawn]]
     if {$share ne ""} { lappend figs area_row_share_um2 [format %.3f $share] }

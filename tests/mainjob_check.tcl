@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # tests/mainjob_check.tcl ?-makefile FILE? ?-stamps DIR? -- every step of the main job is exercised by make test.
 # Lists the prerequisites of `all` from make's own database (make -pq all: what `make` runs), and the build
-# step's targets (TEST_TARGETS, as make expands them with the TEST_ARRAY of this run). A step is exercised
+# step's targets (TEST_TARGETS, as make expands them). A step is exercised
 # when the build step runs it, or when its short form short-<step> is a target of the Makefile and ran in
 # this make test: DIR/short-<step>.ok, written by its last recipe line (make test-main-short, default DIR
 # build/tests/main). Prints "ok" and one line per step (how it is exercised), or the steps that are not
@@ -19,9 +19,8 @@ set mk [dict get $opt -makefile]
 if {![file readable $mk]} { obra::die "Makefile [obra::relpath $mk] not found" }
 set stamps [dict get $opt -stamps]
 if {![file isdirectory $stamps]} { obra::die "no stamps folder [obra::relpath $stamps] (make test-main-short did not run)" }
-set ta [expr {[info exists ::env(OBRA_TEST_ARRAY)] ? $::env(OBRA_TEST_ARRAY) : 1}]
 # make's database (nothing is run: -q, and -p prints the rules it read)
-set rc [catch {exec make -C $root -f $mk --no-print-directory -pq TEST_ARRAY=$ta all 2>@1} db opts]
+set rc [catch {exec make -C $root -f $mk --no-print-directory -pq all 2>@1} db opts]
 if {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" && [lindex [dict get $opts -errorcode] 2] > 1} {
     obra::die "make -pq all on [obra::relpath $mk] failed: [lindex [split [string trim $db] \n] end]"
 }
@@ -33,7 +32,7 @@ set allrule [lsearch -all -inline -regexp [split $db \n] {^all:( |$)}]
 if {[llength $allrule] != 1} { obra::die "[obra::relpath $mk]: [llength $allrule] 'all' rules in make's database (want 1)" }
 set main [lrange [lindex $allrule 0] 1 end]
 if {![llength $main]} { obra::die "[obra::relpath $mk]: the rule 'all' has no prerequisites" }
-set rc [catch {exec make -C $root -f $mk --no-print-directory -s TEST_ARRAY=$ta print-TEST_TARGETS 2>@1} tt]
+set rc [catch {exec make -C $root -f $mk --no-print-directory -s print-TEST_TARGETS 2>@1} tt]
 if {$rc || ![llength $tt]} { obra::die "[obra::relpath $mk]: make print-TEST_TARGETS failed or empty: [string trim $tt]" }
 set bad {}; set how {}
 foreach p $main {

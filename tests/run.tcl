@@ -94,10 +94,6 @@ t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation and one prope
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
-# the array tile unless OBRA_TEST_ARRAY=0 (make test TEST_ARRAY=0)
-if {[info exists ::env(OBRA_TEST_ARRAY)] && $::env(OBRA_TEST_ARRAY) ne "1"} {
-    set lcells [lsearch -all -inline -not -exact $lcells array16]
-}
 foreach c $lcells {
     set what [expr {$c eq "array16" ? "KLayout full deck with density on the kit-filled copy: geometric rules; Magic drc(full)" : "KLayout full deck --no_density, Magic drc(full)"}]
     t "DRC $c: 0 errors ($what)" [list apply {{root c} {
@@ -344,13 +340,12 @@ source [file join $root tests infra.tcl]
 # test-main-short runs them with -j (make main-short: short-<step> for each step of MAIN_ONLY) on what the
 # build step just made, writing under build/tests/main; the tests below judge what they wrote ----------------
 set short [file join $root build tests main]
-if {[catch {exec make -C $root --no-print-directory -s TEST_ARRAY=[expr {[info exists ::env(OBRA_TEST_ARRAY)] ? $::env(OBRA_TEST_ARRAY) : 1}] print-MAIN_ONLY} mainonly]} { set mainonly "make print-MAIN_ONLY failed: $mainonly" }
+if {[catch {exec make -C $root --no-print-directory -s print-MAIN_ONLY} mainonly]} { set mainonly "make print-MAIN_ONLY failed: $mainonly" }
 t "the main job's other steps (make main-short: $mainonly) run with -j on the build step's results, each in its short form, and succeed" {
-    set ta [expr {[info exists ::env(OBRA_TEST_ARRAY)] ? $::env(OBRA_TEST_ARRAY) : 1}]
     set pp [expr {[info exists ::env(OBRA_PATTERN_POST)] ? $::env(OBRA_PATTERN_POST) : "ss"}]
     set jobs [expr {[info exists ::env(OBRA_JOBS)] ? $::env(OBRA_JOBS) : 2}]
     file delete -force $short [file join $root build tests main.rc]
-    lassign [run make -C $root --no-print-directory test-main-short TEST_ARRAY=$ta TEST_PATTERN_POST=$pp JOBS=$jobs] rc out
+    lassign [run make -C $root --no-print-directory test-main-short TEST_PATTERN_POST=$pp JOBS=$jobs] rc out
     puts $out
     set f [file join $root build tests main.rc]
     if {![file exists $f]} { return "make test-main-short wrote no status (rc $rc)" }
@@ -611,15 +606,13 @@ t "latch SA strobed by sastrobe at ss (extracted cells, the strobe's schematic):
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 # ---- the committed reports make test used to rewrite, held against this run's copies under build/tests
-# (make reports writes them; no run date or time in them). Without the array tile (TEST_ARRAY=0) the
-# layout reports are held on the lines of the cells built only.
-set lre [expr {"array16" in $lcells ? "" : "^([join $lcells |])\\s+(box|klayout|netgen)\\s"}]
+# (make reports writes them; no run date or time in them): every line
 foreach {what name} {drc drc.txt lvs lvs.txt area areas.txt} {
-    t "reports/$name is what this run's $what reports give ([expr {$lre eq "" ? "every line" : "the lines of the cells built: [join $lcells {, }]"}])" [list apply {{root tmp what name lcells lre} {
+    t "reports/$name is what this run's $what reports give (every line)" [list apply {{root tmp what name lcells} {
         set mine [file join $tmp $name]; file delete $mine
         run tclsh [file join $root flow layout_report.tcl] $what -out $mine {*}$lcells
-        same_report reports/$name $mine "make reports" $lre
-    }} $root $tmp $what $name $lcells $lre]
+        same_report reports/$name $mine "make reports"
+    }} $root $tmp $what $name $lcells]
 }
 t "reports/bitcell8t.txt is what this run's 8T results give" {
     set mine [file join $tmp bitcell8t.txt]
