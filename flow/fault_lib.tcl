@@ -17,6 +17,14 @@ proc obra::fault_done {name code msg} {
     exit $code
 }
 proc obra::fault_setup_error {name msg} { obra::fault_done $name 3 "FAULT-SETUP-ERROR: $msg" }
+# A just-inside twin (a copy one step inside the limit a fault crosses, run by the same check, which
+# must PASS on it): one result line, then exit 0 when it passed as it must, 1 when the check failed it.
+proc obra::twin_done {name passed msg} {
+    variable fault_t0
+    set dt [format %.1f [expr {([clock milliseconds] - $fault_t0)/1000.0}]]
+    puts "$name: $msg -> [expr {$passed ? "passes, as it must" : "FAILS, but must pass"}] ($dt s)"
+    exit [expr {$passed ? 0 : 1}]
+}
 
 # The saved layout build/CELL/CELL.mag, made here when missing ('make faults' does not depend
 # on the layouts). Returns its path.
