@@ -201,6 +201,27 @@ switch -- $id {
             set fig [expr {$met ? "caught by the sigma row: [regsub -all {\s+} $ls { }]" : "sigma row on the fault: [expr {$ls eq "" ? "absent" : [regsub -all {\s+} $ls { }]}]"}]
         }
     }
+    fault_density {
+        # met (issue 39): the planted fault faults/tile_density_one_layer.tcl exists and its copy's DRC
+        # report (build/faults/tile_density_one_layer/drc.txt, the tile's DRC step WITH density rules)
+        # has exactly one density rule failing, every geometric rule clean (drc_errors 0) and the DRC
+        # verdict failing on it
+        set fs [p faults tile_density_one_layer.tcl]
+        set f [p build faults tile_density_one_layer drc.txt]
+        if {![file exists $fs]} {
+            set met 0; set fig "no faults/tile_density_one_layer.tcl: the real tile is under six density minima (item tile_density), so no filled copy has one layer alone just under its minimum"
+        } elseif {![file exists $f]} {
+            set met 0; set fig "faults/tile_density_one_layer.tcl has not run (no [rel $f])"
+        } else {
+            set d [obra::read_report $f]; set dr {}
+            foreach line [split [obra::read_file $f] \n] {
+                if {[llength $line] == 3 && [lindex $line 0] eq "klayout" && [obra::is_density_rule [lindex $line 1]]} { lappend dr [lindex $line 1] }
+            }
+            set v [obra::drc_verdict $f]
+            set met [expr {[llength $dr] == 1 && [dict exists $d drc_errors] && [dict get $d drc_errors] == 0 && $v ne "ok"}]
+            set fig "density rules failing on the copy: [expr {[llength $dr] ? [join $dr {, }] : "none"}]; DRC verdict: $v"
+        }
+    }
     default { obra::die "unknown item '$id' (flow/items.tcl)" }
 }
 puts "$id: $fig"

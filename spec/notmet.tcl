@@ -97,6 +97,13 @@ item tile_density {
     issue "#27 The finished tile: sealed, filled, and clean on the full deck including density"
     check {tclsh flow/items.tcl tile_density}
 }
+item fault_density {
+    what "issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it)"
+    best "density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum"
+    reason "the kit-filled tile is under six density minima (Activ, GatPoly, Metal1-4: item tile_density); a copy where only one layer is under needs the finished tile first"
+    issue "#27 The finished tile: sealed, filled, and clean on the full deck including density"
+    check {tclsh flow/items.tcl fault_density}
+}
 item routable {
     what "a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations"
     best "18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow"

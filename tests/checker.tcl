@@ -243,11 +243,13 @@ t "make release (run, not -n) refuses, naming every entry of spec/notmet.tcl; wi
     set miss {}
     dict for {k -} [dict get $::nmlist rows] { if {![string match "*row  $k*" $out]} { lappend miss $k } }
     dict for {k -} [dict get $::nmlist items] { if {![string match "*item $k *" $out]} { lappend miss $k } }
-    set d [file join $tmp release]; file mkdir $d
-    set nm [notmet_case $d {{threshold ss pre}}]
-    lassign [run make -C $root --no-print-directory release NOTMET=$nm] rc1 out1
-    set e [file join $d empty.tcl]; set h [open $e w]; puts $h "# empty"; close $h
-    lassign [run make -C $root --no-print-directory release NOTMET=$e] rc2 out2
+    # the planted lists go into copies of the tree (spec/notmet.tcl replaced there), never into the product
+    set d [file join $tmp release]; file delete -force $d; file mkdir $d
+    set tree [tree_copy [file join $d tree]]
+    file copy -force [notmet_case $d {{threshold ss pre}}] [file join $tree spec notmet.tcl]
+    lassign [run make -C $tree --no-print-directory release] rc1 out1
+    set h [open [file join $tree spec notmet.tcl] w]; puts $h "# empty (a list planted by tests/checker.tcl)"; close $h
+    lassign [run make -C $tree --no-print-directory release] rc2 out2
     expr {$rc != 0 && [string match "*release refused*" $out] && ![llength $miss]
           && $rc1 != 0 && [string match "*release refused*holds 1 entries*row  threshold ss pre*" $out1]
           && ![string match "*release refused*" $out2] && [string match "*spec/check.tcl*-title release*" $out2]

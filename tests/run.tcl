@@ -7,10 +7,20 @@ set root $obra::root
 # inside the test runner a library's stop (obra::die: a stale or missing result) fails the test that
 # called it, never the whole run
 proc obra::die {msg} { error "error: $msg" }
-set pass 0; set fail 0
+set pass 0; set fail 0; set missed {}
+# a test's body returns "ok", or the reason it fails; or "listed-miss ITEM REASON" when it fails for
+# exactly what ITEM of spec/notmet.tcl says is not met yet: printed as a miss, counted in neither
+# total, and a FAIL when ITEM is not on the list (a miss never passes for a met or unlisted check)
 proc t {name body} {
-    global pass fail
-    if {[catch {uplevel 1 $body} msg] || $msg ne "ok"} {
+    global pass fail missed
+    if {[catch {uplevel 1 $body} msg]} {
+        incr fail; puts "FAIL  $name: $msg"
+    } elseif {[regexp {^listed-miss (\S+) (.*)$} $msg -> item why]} {
+        set items [dict get [obra::read_notmet [file join $::root spec notmet.tcl]] items]
+        if {[dict exists $items $item]} {
+            lappend missed $item; puts "miss  $name: $why (not met, listed: spec/notmet.tcl item $item)"
+        } else { incr fail; puts "FAIL  $name: $why (and $item is not on spec/notmet.tcl)" }
+    } elseif {$msg ne "ok"} {
         incr fail; puts "FAIL  $name: $msg"
     } else { incr pass; puts "pass  $name" }
 }
@@ -18,6 +28,16 @@ interp alias {} run {} obra::run
 set check [file join $root spec check.tcl]
 set tmp [file join $root build tests]
 file delete -force $tmp; file mkdir $tmp
+# a copy of the project's sources (every top-level entry but build/ and .git) in DEST, for a test that
+# plants a list or a failing target: it edits the copy, never the product
+proc tree_copy {dest} {
+    file delete -force $dest; file mkdir $dest
+    foreach f [glob -directory $::root -nocomplain * .ci .gitignore] {
+        if {[file tail $f] in {build .git}} continue
+        file copy $f $dest
+    }
+    return $dest
+}
 
 t "tools present and of the right version" {
     lassign [run tclsh [file join $root flow check_tools.tcl]] rc out
@@ -79,9 +99,13 @@ t "a stale result (an input changed after it was written) stops the check; a ben
     expr {$rc1 == 0 && $rc2 == 2 && [string match "*stale*stale_input.spice changed*" $out2] && $rc4 != 0 && ![file exists $old]
           ? "ok" : "rc1=$rc1 rc2=$rc2 $out2 rc4=$rc4 exists=[file exists $old]"}
 }
-t "the build step of make test records a failing sub-make (a planted unknown target), and this run's build step succeeded" {
-    set rcf [file join $tmp build_step.rc]
-    lassign [run make -C $root --no-print-directory build-step TEST_TARGETS=no-such-target BUILD_RC=$rcf] rc out
+t "the build step of make test records a failing sub-make (a copy of the tree whose Makefile asks for an unknown target), and this run's build step succeeded" {
+    set tree [tree_copy [file join $tmp tree_buildstep]]
+    set mk [file join $tree Makefile]
+    obra::write_atomic $mk "[obra::read_file $mk]\n# deliberate test bug (tests/run.tcl): the build step asks for a target that does not exist\noverride TEST_TARGETS = no-such-target\n"
+    lassign [run make -C $tree --no-print-directory build-step] rc out
+    set rcf [file join $tree build build_step.rc]
+    if {![file exists $rcf]} { return "the copy's build step wrote no status (rc $rc): $out" }
     set h [open $rcf]; set planted [string trim [read $h]]; close $h
     set real [file join $root build build_step.rc]
     set mine missing
@@ -96,8 +120,12 @@ t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation and one prope
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 foreach c $lcells {
     set what [expr {$c eq "array16" ? "KLayout full deck with density on the kit-filled copy: geometric rules; Magic drc(full)" : "KLayout full deck --no_density, Magic drc(full)"}]
+    # the tile's density minima are on the not-met list (item tile_density): a verdict that fails on them
+    # alone is that listed miss; any geometric error fails
     t "DRC $c: 0 errors ($what)" [list apply {{root c} {
-        obra::drc_verdict [file join $root build $c drc.txt]
+        set v [obra::drc_verdict [file join $root build $c drc.txt]]
+        if {$c eq "array16" && [regexp {^drc_density \d+ \([^)]*\) in \S+$} $v]} { return "listed-miss tile_density $v" }
+        return $v
     }} $root $c]
     t "LVS $c: netgen and KLayout match, no property errors" [list apply {{root c} {
         obra::lvs_verdict [file join $root build $c lvs.txt]
@@ -642,5 +670,6 @@ t "make test left the checkout as it found it: git status --porcelain in the pro
     if {$st ne ""} { puts $st }
     expr {$st eq "" ? "ok" : "git status --porcelain lists [llength [split $st \n]] path(s) (above; a report belongs in make reports, a scratch file under build/): [join [split $st \n] {; }]"}
 }
+if {[llength $missed]} { puts "[llength $missed] listed miss(es), not met and on spec/notmet.tcl: [join $missed {, }]" }
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

@@ -138,7 +138,7 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (6 spec-row figures, 8 items of the brief and the open issues;
+Not yet met (6 spec-row figures, 9 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -152,6 +152,7 @@ Not yet met (6 spec-row figures, 8 items of the brief and the open issues;
 - `array8t`: brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (#32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
 - `mim_centroid`: brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - `tile_density`: the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (#27 The finished tile: sealed, filled, and clean on the full deck including density)
+- `fault_density`: issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (#27 The finished tile: sealed, filled, and clean on the full deck including density)
 - `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 <!-- notmet: end -->
