@@ -230,9 +230,9 @@ build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
 # report is judged by tests/run.tcl, flow/layout_report.tcl and the not-met list); exit 2 = the check could
 # not run (a tool missing or crashing, an output its parser cannot read): no report, and the step fails
 build/%/drc.txt: build/%/$$*.gds flow/layout.tcl flow/signoff_lib.tcl
-	$(LAYOUT) drc $* || test $$? -eq 1
+	$(LAYOUT) drc $* || { test $$? -eq 1 && test -f $@; }
 build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.tcl flow/signoff_lib.tcl
-	$(LAYOUT) lvs $* || test $$? -eq 1
+	$(LAYOUT) lvs $* || { test $$? -eq 1 && test -f $@; }
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl

@@ -1,61 +1,52 @@
 #!/usr/bin/env tclsh
-# Planted layout fault at the edge of the LVS size tolerance: M8 (output-inverter NMOS Y -> QB,
-# schematic W/L 0.70/0.13) drawn 10 nm wider, W 0.71 um (+1.43 %).
-# The tolerance the LVS setup uses for the MOS devices:
-#   netgen  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl, for sg13_lv_nmos/pmos:
-#           property ... tolerance {l 0.01} {w 0.01}, i.e. 1 % on W and L, the difference taken
-#           relative to the mean of the two values (netgen prints delta=1.42% for 0.71 vs 0.70).
-#   KLayout libs.tech/klayout/tech/lvs: the MOS classes (mos4 in rule_decks/mos_extraction.lvs) get
-#           no equal_parameters (the deck sets tolerances only for inductors and diodes in
-#           rule_decks/custom_devices.lvs), so KLayout's default compare applies: the primary
-#           parameters W and L with a relative tolerance of 1e-6, i.e. exact.
-# Magic's grid is 5 nm. The smallest on-grid width step of the 0.70 um device past 1 % is 10 nm
-# (1.43 %); 5 nm (0.71 %) lies inside. No NSR-SA device has an on-grid W or L step closer above
-# 1 % (W 0.30 +5 nm 1.67 %, W 0.60 +10 nm 1.67 %, L 0.25 +5 nm 2 %, L 1.0 +15 nm 1.5 %; L 0.35 of
-# MD3/MD4 +5 nm is also 1.43 %). A step of exactly 1 % of the schematic value passes netgen: MR2
-# drawn W 0.505 against 0.50 (tried once by hand) is 0.995 % of the mean, netgen match.
-# The edit: the n-diffusion of M8 (gate x 3.015-3.145, y 19.66-20.36 in build/nsrsa/nsrsa.mag) with
-# its source and drain regions (x 2.11-3.75) extended up by DW, the gate poly by the same so its end
-# cap stays 0.18: the copy is DRC-clean (KLayout and Magic 0) and differs from the layout only in
-# M8's W. Written to build/faults/nsrsa_lvs_tol/; LVS of the copy (flow/layout.tcl lvs -dir) must
-# give a netgen property error (W 0.71u vs 0.7u).
-#   tclsh faults/nsrsa_lvs_tol.tcl       the fault (DW 10 nm); exit 0 = caught, 1 = missed, 3 = setup error
-#   tclsh faults/nsrsa_lvs_tol.tcl 5     the just-inside change (DW 5 nm, build/faults/nsrsa_lvs_tol_5nm/),
-#                                        for the record: netgen passes it (-> "NOT caught", exit 1)
-# Measured (netgen 1.5.321, KLayout 0.30.8):
-#   DW 10 nm: netgen "match uniquely with property errors" (w 7.1e-07 vs 7e-07, delta=1.42%,
-#             cutoff=1%) -> mismatch, 1 property error; KLayout "Netlists don't match" (M8 paired,
-#             parameters differ). Caught.
-#   DW  5 nm: netgen's output identical to the clean layout's (match, no property error); KLayout
-#             "Netlists don't match" (W 0.705 vs 0.7, exact compare).
+# DELIBERATE TEST BUG (planted layout fault) at the edge of the LVS size tolerance: M8 of
+# the NSR-SA (output-inverter NMOS Y -> QB, schematic W/L 0.70/0.13 um) drawn 10 nm wider,
+# W 0.71 um, 1.42 % of the mean of 0.71 and 0.70. Caught only when netgen mismatches with a
+# property error (on w) AND KLayout mismatches. Its just-inside twin (M8 +5 nm, must pass netgen):
+# faults/nsrsa_lvs_tol_w_inside.tcl; the same edge in L: faults/nsrsa_lvs_tol_l.tcl and
+# faults/nsrsa_lvs_tol_l_inside.tcl.
+# The tolerances the LVS setup uses for the MOS devices (read in the kit files):
+#   netgen  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl: sg13_lv_nmos and
+#           sg13_lv_pmos are in the MOS list (lines 123-124), whose loop sets  property ...
+#           tolerance {w 0.01} {l 0.01}  for both netlists (lines 136 and 145): 1 % on W and on L.
+#           netgen takes the difference relative to the mean of the two values: it prints
+#           delta=1.42% for W 0.71 against 0.70 (0.01/0.705; against 0.70 alone it would be 1.43%)
+#           and delta=1.49% for L 1.015 against 1.0 (0.015/1.0075; 1.50% against 1.0).
+#   KLayout $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs: the MOS classes
+#           (mos4('sg13_lv_nmos') and mos4('sg13_lv_pmos'), rule_decks/mos_extraction.lvs lines
+#           35 and 61) get no equal_parameters; the deck sets tolerances only for the inductors
+#           (rule_decks/custom_devices.lvs lines 84-89, 5 %) and the diodes (lines 140-144,
+#           1 %). W and L are then compared by KLayout's default, without a tolerance: a 5 nm
+#           step on 0.70 um (0.71 %, the twin) mismatches in KLayout. (By hand with the klayout
+#           python module 0.30.12 of $PYTHON_EXE, two one-MOS netlists: W 0.7 against 0.7000001
+#           um match, against 0.700001 um they do not.)
+# Magic's grid is 5 nm (the .mag is written at magscale 1 2: one unit 0.005 um). A step d is
+# inside netgen's 1 % when d/(x + d/2) <= 1 %, so the smallest step, 5 nm, stays inside only on
+# a size x of at least 0.4975 um. Why W and L use two different devices: every NSR-SA device
+# with W >= 0.5 um (M2 0.6/0.25, MR1 0.6/0.13, MR2 0.5/0.13, M8 0.7/0.13) has L <= 0.25 um,
+# and the only devices with L >= 0.5 um (MD1 and MD2, 0.15/1.0) have W 0.15 um (5 nm there
+# is 3.28 %): no device has an on-grid just-past and just-inside step for both W and L. W
+# is planted on M8 (0.70: +5 nm 0.71 % inside, +10 nm 1.42 % past, the nearest to 1 % of all
+# devices' W steps past it), L on MD1 (1.0: +10 nm 0.995 % inside, +15 nm 1.49 % past).
+# The edit: the n-diffusion of M8 (gate x 3.015-3.145, y 19.66-20.36 in build/nsrsa/nsrsa.mag)
+# with its source and drain regions (x 2.11-3.75) extended up by 10 nm, the gate poly by the same
+# so its end cap stays 0.18 um. Written to build/faults/nsrsa_lvs_tol/; the extracted netlist
+# of the copy (nsrsa_lvs.spice) must differ from the schematic in M8's w alone, by +0.010 um
+# (else a setup error: the layout has moved); then LVS of the copy (flow/layout.tcl lvs nsrsa
+# -dir). Measured by hand on the copy: KLayout DRC (main + maximal) 0, Magic drc(full) 0.
+# Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name nsrsa_lvs_tol
-set dw 10
-if {[llength $argv] > 1 || ([llength $argv] == 1 && ![regexp {^(5|10|15|20)$} [lindex $argv 0]])} {
-    obra::die "usage: nsrsa_lvs_tol.tcl ?DW_NM? (DW_NM 5, 10, 15 or 20: a multiple of the 5 nm grid; default 10)"
-}
-if {[llength $argv]} { set dw [lindex $argv 0] }
-if {$dw != 10} { append name _${dw}nm }
-set top [format %.3f [expr {20.36 + $dw/1000.0}]]
-set ptop [format %.3f [expr {20.54 + $dw/1000.0}]]
-set dir [obra::fault_copy $name nsrsa "
-box 2.11 20.36 3.75 $top
+set dir [obra::fault_copy $name nsrsa {
+box 2.11 20.36 3.75 20.37
 paint ndiff
-box 3.015 20.54 3.145 $ptop
+box 3.015 20.54 3.145 20.55
 paint poly
-"]
-lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] lvs nsrsa -dir $dir] code out
-set r [obra::fault_report [file join $dir lvs.txt]]
-set np [dict get $r {nsrsa property_errors}]
-set ng [dict get $r {nsrsa lvs_netgen}]; set kl [dict get $r {nsrsa lvs_klayout}]
-# the extracted M8 and netgen's property line(s), for the record
-set w8 ?
-regexp -line {^X\S* QB Y VSS VSS sg13_lv_nmos .* w=(\S+)u } [obra::read_file [file join $dir nsrsa_lvs.spice]] -> w8
-# the edit must have widened M8 and only M8 (a moved layout would plant nothing)
-set want [expr {0.70 + $dw/1000.0}]
-if {![string is double -strict $w8] || abs($w8 - $want) > 1e-6} {
-    obra::fault_setup_error $name "M8 (QB Y VSS) extracted w=$w8 um, the edit should give $want (has the layout moved?)"
-}
-set pl [lindex [regexp -all -inline -line {^.*\(delta=.*$} [obra::read_file [file join $dir netgen.out]]] 0]
-set msg "M8 +$dw nm (extracted w=${w8}u); LVS of the copy: netgen $ng, property errors $np[expr {$pl ne {} ? " ([string trim [regsub -all {\s+} $pl { }]])" : {}}], klayout $kl"
-obra::fault_done $name [expr {$np > 0 && $ng eq "mismatch" ? 0 : 1}] $msg
+}]
+set d [obra::fault_lvs $name nsrsa $dir]
+set w8 [obra::fault_mos_planted $name $dir {sg13_lv_nmos Y VSS {QB VSS}} w 0.010]
+set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
+set props [dict get $d props]
+set onw [expr {[llength $props] > 0 && [llength [lsearch -all -regexp $props {^w\M}]] == [llength $props]}]
+set msg "M8 +10 nm (extracted w=${w8}u, only M8 changed); LVS of the copy: netgen $ng, property errors $np[expr {[llength $props] ? " ([join $props {; }])" : {}}], klayout $kl"
+obra::fault_done $name [expr {$ng eq "mismatch" && $np > 0 && $onw && $kl eq "mismatch" ? 0 : 1}] $msg

@@ -1,19 +1,33 @@
 #!/usr/bin/env tclsh
-# Planted layout fault: two MiM plates 0.40 um apart (MIM.b asks 0.60). Copy of
-# build/nsrsa/nsrsa.mag with the lowest C1 unit of column T (x 3.54-4.70, y 4.84-6.00) grown by
-# 0.20 um towards the next one (y 6.60), written to build/faults/nsrsa_mim_spacing/.
-# KLayout DRC of the copy (full deck, flow/layout.tcl drc -dir) must report rule MIM.b.
+# PLANTED TEST BUG (not a design change): two MiM plates 0.595 um apart, one 5 nm grid step
+# inside the MIM.b minimum space of 0.60 um. Copy of build/nsrsa/nsrsa.mag in which the bottom-row
+# C1 unit of column K (x 1.48-2.64, y 0.82-1.98) is grown upward by 0.845 um to y 2.825, facing
+# the next C1 unit of column K (y 3.42) across 0.595 um; both sit on the one BL Metal5 plate
+# (x 0.88-3.24 there, so the MIM.c 0.60 enclosure is kept). The growth is painted as
+# mimcapcontact, the type every unit of the real layout is drawn in (grown as plain mimcap, the
+# twin's copy also drew Magic's "MiM cap spacing to unrelated metal6 (MIM.e)" over the grown part,
+# though the TopMetal1 there is the unit's own A plate; KLayout did not flag it). Written to
+# build/faults/nsrsa_mim_spacing/. Its twin faults/nsrsa_mim_spacing_at_limit.tcl grows the same
+# plate 5 nm less (gap 0.600) and must pass the whole DRC.
+# The gap is measured on layer MIM 36/0 of the copy's GDS (flow/gap.py). The DRC of the copy
+# (flow/layout.tcl drc nsrsa -dir: KLayout full kit deck, Magic drc(full)) must report KLayout
+# MIM.b and no other KLayout rule; Magic's count lines are printed as measured (not judged).
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name nsrsa_mim_spacing
 set dir [obra::fault_copy $name nsrsa {
-box 3.54 6.00 4.70 6.20
-paint mimcap
+box 1.48 1.98 2.64 2.825
+paint mimcapcontact
 }]
+set gap [obra::fault_gap $name [file join $dir nsrsa.gds] 36 0 {2.06 1.40} {2.06 4.00}]
+if {$gap != 0.595} { obra::fault_setup_error $name "the edit made a MIM gap of $gap um, not 0.595" }
 lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc nsrsa -dir $dir] code out
 set r [obra::fault_report [file join $dir drc.txt]]
 set nb [expr {[dict exists $r {klayout MIM.b}] ? [dict get $r {klayout MIM.b}] : 0}]
-set other {}
-dict for {k v} $r { if {[lindex $k 0] in {klayout magic} && $k ne {klayout MIM.b}} { lappend other "[lindex $k 0]:[lrange $k 1 end]=$v" } }
-set msg "KLayout DRC of the copy: MIM.b $nb (others: [expr {[llength $other] ? [join $other {, }] : {none}}])"
-obra::fault_done $name [expr {$nb > 0 ? 0 : 1}] $msg
+set kother {}; set mag {}
+dict for {k v} $r {
+    if {[lindex $k 0] eq "klayout" && $k ne {klayout MIM.b}} { lappend kother "[lindex $k 1] $v" }
+    if {[lindex $k 0] eq "magic"} { lappend mag "{[lindex $k 1]} $v" }
+}
+set msg "MIM gap in the copy $gap um; KLayout MIM.b $nb, other KLayout rules: [expr {[llength $kother] ? [join $kother {, }] : {none}}]; Magic [dict get $r {nsrsa drc_magic}]: [expr {[llength $mag] ? [join $mag {, }] : {no rule}}]"
+obra::fault_done $name [expr {$code == 1 && $nb > 0 && ![llength $kother] ? 0 : 1}] $msg

@@ -82,6 +82,20 @@ quit -noprompt
     return $dir
 }
 
+# The gap (microns, "%.3f") between the LAYER/DATATYPE polygon holding point P1 {x y} and the one
+# holding P2 in the GDS file GDS (flow/gap.py, KLayout Python: the layer merged over the hierarchy).
+# A planted spacing fault states with it the gap its edit really produced; setup error when the
+# measure fails (a point on no shape, both points in one polygon, no PYTHON_EXE).
+proc obra::fault_gap {name gds layer datatype p1 p2} {
+    variable root
+    if {![info exists ::env(PYTHON_EXE)]} { obra::fault_setup_error $name "PYTHON_EXE is not set (the kit tools' python with klayout)" }
+    lassign [obra::run $::env(PYTHON_EXE) [file join $root flow gap.py] $gds $layer $datatype {*}$p1 {*}$p2] code out
+    if {$code != 0 || ![regexp -line {^gap ([0-9.]+)$} $out -> g]} {
+        obra::fault_setup_error $name "gap measure in [file tail $gds] failed: [lindex [split [string trim $out] \n] end]"
+    }
+    return [format %.3f $g]
+}
+
 # A faulty copy of a committed text file: regsub RE -> SUB (-all when ALL) on SRC must replace
 # exactly WANT times (else a setup error), the result goes to build/faults/NAME/<tail of SRC>;
 # returns that path.
@@ -157,4 +171,175 @@ proc obra::spec_fault {name net runs row {checkargs {}}} {
         -out [file join $dir spec.txt] {*}$checkargs} out]
     set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
     obra::fault_done $name [expr {$rc && [string match *FAIL $line] ? 0 : 1}] "spec row: $line"
+}
+
+# ================================================================ LVS faults on a copy (section added
+# for faults/*_port_swap.tcl, nsrsa_lvs_tol*.tcl and nsrsa_lvs_netgen_only.tcl)
+# obra::lvs_verdict (the judge of an lvs.txt) lives in signoff_lib.tcl.
+source [file join [file dirname [file normalize [info script]]] signoff_lib.tcl]
+
+# build/faults/NAME/CELL.{mag,gds}: the saved layout of CELL copied unchanged (made by
+# tclsh flow/layout.tcl gds CELL when missing). Returns the folder.
+proc obra::fault_copy_plain {name cell} {
+    variable root
+    set mag [obra::fault_src $name $cell]
+    set gds [file rootname $mag].gds
+    if {![file exists $gds]} { obra::fault_setup_error $name "[obra::relpath $gds] missing (run: tclsh flow/layout.tcl gds $cell)" }
+    set dir [file join $root build faults $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $mag $gds $dir
+    return $dir
+}
+
+# DIR/CELL.spice: cells/CELL/CELL.spice with ports A and B swapped on the .subckt CELL line (with
+# its continuation lines) and nowhere else. The .subckt CELL line must occur once and hold A and B
+# once each, else a setup error; the ports read back from the copy must be the swapped list.
+proc obra::fault_swap_ports {name cell a b dir} {
+    variable root
+    set src [file join $root cells $cell $cell.spice]
+    if {![file exists $src]} { obra::fault_setup_error $name "[obra::relpath $src] missing" }
+    foreach p [list $a $b] {
+        if {![regexp {^[A-Za-z0-9_]+$} $p]} { obra::fault_setup_error $name "port name '$p' is not a plain name" }
+    }
+    set t [obra::read_file $src]
+    set hits [regexp -all -inline -indices -nocase "(?n)^\\.subckt\[ \t\]+$cell\[ \t\]\[^\n\]*(?:\n\\+\[^\n\]*)*" $t]
+    if {[llength $hits] != 1} { obra::fault_setup_error $name "[llength $hits] '.subckt $cell' lines in [obra::relpath $src] (want 1)" }
+    lassign [lindex $hits 0] i j
+    set head [string range $t $i $j]
+    set tmp \x01
+    set na [regsub -all "(^|\\s)${a}(?=\\s|\$)" $head "\\1$tmp" head]
+    set nb [regsub -all "(^|\\s)${b}(?=\\s|\$)" $head "\\1$a" head]
+    regsub -all $tmp $head $b head
+    if {$na != 1 || $nb != 1} {
+        obra::fault_setup_error $name "the .subckt $cell line of [obra::relpath $src] holds $a $na times and $b $nb times (want 1 each)"
+    }
+    set out [file join $dir $cell.spice]
+    obra::write_atomic $out "[string range $t 0 [expr {$i-1}]]$head[string range $t [expr {$j+1}] end]"
+    set old [obra::subckt_ports $src $cell]
+    set want [lmap p $old {expr {$p eq $a ? $b : ($p eq $b ? $a : $p)}}]
+    set got [obra::subckt_ports $out $cell]
+    if {$got ne $want} { obra::fault_setup_error $name "the copy's ports {$got} are not the swapped list {$want}" }
+    return $out
+}
+
+# Run the LVS step on the copy DIR of CELL (flow/layout.tcl lvs CELL -dir DIR; exit 2 = setup
+# error) and read DIR/lvs.txt -> dict: netgen klayout property_errors lvs_ports (the report's
+# lines), verdict (obra::lvs_verdict, its " in FILE" left off), portline (the line the step
+# printed about the port order, "" when none), props (netgen's "(delta=" lines, blanks squeezed).
+proc obra::fault_lvs {name cell dir} {
+    variable root
+    lassign [obra::fault_run $name [file join $root flow layout.tcl] lvs $cell -dir $dir] code out
+    set rep [file join $dir lvs.txt]
+    if {![file exists $rep]} { obra::fault_setup_error $name "the LVS step (exit $code) wrote no [obra::relpath $rep]" }
+    set r [obra::fault_report $rep]
+    set d [dict create]
+    foreach k {lvs_netgen lvs_klayout property_errors lvs_ports} {
+        if {![dict exists $r [list $cell $k]]} { obra::fault_setup_error $name "no '$cell $k' line in [obra::relpath $rep]" }
+        dict set d [string map {lvs_netgen netgen lvs_klayout klayout} $k] [dict get $r [list $cell $k]]
+    }
+    set v [obra::lvs_verdict $rep]
+    set suffix " in [obra::relpath $rep]"
+    if {[string range $v end-[expr {[string length $suffix]-1}] end] eq $suffix} { set v [string range $v 0 end-[string length $suffix]] }
+    dict set d verdict $v
+    set pl ""
+    foreach line [split $out \n] {
+        if {[string match "lvs $cell: *" $line] && ![string match "lvs $cell: netgen *" $line]} { set pl [string range $line [string length "lvs $cell: "] end]; break }
+    }
+    dict set d portline $pl
+    set props {}
+    set nout [file join $dir netgen.out]
+    if {[file exists $nout]} {
+        foreach l [regexp -all -inline -line {^.*\(delta=.*$} [obra::read_file $nout]] { lappend props [string trim [regsub -all {\s+} $l { }]] }
+    }
+    dict set d props $props
+    return $d
+}
+
+# A port-swap fault: the saved layout of CELL copied unchanged to build/faults/NAME/, its schematic
+# copied there with ports A and B swapped on the .subckt line, and the LVS step run on the copy.
+# netgen and KLayout pair the top-level pins by name, so both are expected to match; only the
+# port-order comparison can see it. Caught when lvs.txt says lvs_ports mismatch, obra::lvs_verdict
+# is not ok and the line the step printed names both ports. Exits like fault_done.
+proc obra::port_swap_fault {name cell a b} {
+    set dir [obra::fault_copy_plain $name $cell]
+    obra::fault_swap_ports $name $cell $a $b $dir
+    set d [obra::fault_lvs $name $cell $dir]
+    set pl [dict get $d portline]
+    set named [expr {[regexp "\\m$a\\M" $pl] && [regexp "\\m$b\\M" $pl]}]
+    set msg "$a and $b swapped on the .subckt line of the schematic copy; LVS of the copy: netgen [dict get $d netgen], klayout [dict get $d klayout], property errors [dict get $d property_errors], lvs_ports [dict get $d lvs_ports] ([expr {$pl eq "" ? "no port-order line printed" : $pl}]); verdict: [dict get $d verdict]"
+    obra::fault_done $name [expr {[dict get $d lvs_ports] eq "mismatch" && [dict get $d verdict] ne "ok" && $named ? 0 : 1}] $msg
+}
+
+# A length in microns from a SPICE value (0.7u, 1u, 700n, 7e-07 in metres): "" when unreadable.
+proc obra::fault_um {v} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(u|n|m)?$} $v -> x s] && [string is double -strict $x]} {
+        return [expr {$x * [dict get {"" 1e6 u 1.0 n 1e-3 m 1e3} [string tolower $s]]}]
+    }
+    return ""
+}
+# The MOS devices (kit models sg13_*_nmos/pmos) of subckt CELL in FILE -> dict KEY -> list of {w l}
+# (microns; -1 when unreadable), KEY = "model gate bulk {drain/source sorted}" (netgen and KLayout
+# permute drain and source).
+proc obra::fault_mos {file cell} {
+    set d [dict create]; set in 0
+    foreach line [split [string map {"\n+" " "} [obra::read_file $file]] \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        set k0 [string tolower [lindex $toks 0]]
+        if {$k0 eq ".subckt"} { set in [expr {[lindex $toks 1] eq $cell}]; continue }
+        if {$k0 eq ".ends"} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^x} $k0]} continue
+        set model ""; set nodes {}; set par [dict create]
+        foreach tk [lrange $toks 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $tk -> pk pv]} { dict set par [string tolower $pk] $pv } elseif {![dict size $par]} { lappend nodes $tk }
+        }
+        set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
+        if {![regexp -nocase {^sg13_(lv|hv)_(n|p)mos$} $model] || [llength $nodes] != 4} continue
+        lassign $nodes dr g s b
+        set w [expr {[dict exists $par w] ? [obra::fault_um [dict get $par w]] : ""}]
+        set l [expr {[dict exists $par l] ? [obra::fault_um [dict get $par l]] : ""}]
+        # an unreadable or missing size counts as -1 (it then differs from any drawn size)
+        if {$w eq ""} { set w -1 }
+        if {$l eq ""} { set l -1 }
+        dict lappend d [list [string tolower $model] $g $b [lsort [list $dr $s]]] [list $w $l]
+    }
+    return $d
+}
+# The MOS devices that differ between the schematic SCH and the extracted layout LAY of CELL: a list
+# of {KEY {w l schematic} {w l layout}} ({} on the side without the device). Devices of one KEY are
+# paired in order of W, then L.
+proc obra::fault_mos_changes {sch lay cell} {
+    set a [obra::fault_mos $sch $cell]; set b [obra::fault_mos $lay $cell]
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set la [expr {[dict exists $a $k] ? [lsort -real -index 1 [lsort -real -index 0 [dict get $a $k]]] : {}}]
+        set lb [expr {[dict exists $b $k] ? [lsort -real -index 1 [lsort -real -index 0 [dict get $b $k]]] : {}}]
+        for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
+            set x [lindex $la $i]; set y [lindex $lb $i]
+            if {[llength $x] != 2 || [llength $y] != 2 || abs([lindex $x 0]-[lindex $y 0]) > 1e-6 || abs([lindex $x 1]-[lindex $y 1]) > 1e-6} {
+                lappend out [list $k $x $y]
+            }
+        }
+    }
+    return $out
+}
+# The planted size change of a W/L fault on the NSR-SA, held against the extracted netlist
+# DIR/nsrsa_lvs.spice: exactly one MOS device differs from cells/nsrsa/nsrsa.spice, it is the
+# device KEY (see obra::fault_mos) and its PAR (w or l) is the schematic value + DELTA um, the other
+# size unchanged; else a setup error (a moved layout would plant nothing, or something else).
+# Returns the extracted value of PAR (um).
+proc obra::fault_mos_planted {name dir key par delta} {
+    variable root
+    set lay [file join $dir nsrsa_lvs.spice]
+    if {![file exists $lay]} { obra::fault_setup_error $name "no extracted netlist [obra::relpath $lay]" }
+    set ch [obra::fault_mos_changes [file join $root cells nsrsa nsrsa.spice] $lay nsrsa]
+    if {[llength $ch] != 1 || [lindex $ch 0 0] ne $key} {
+        obra::fault_setup_error $name "the extracted netlist differs from the schematic in [llength $ch] MOS device(s) {[join $ch {; }]}, want only {$key} (has the layout moved?)"
+    }
+    lassign [lindex $ch 0] - s x
+    set i [expr {$par eq "w" ? 0 : 1}]; set o [expr {1 - $i}]
+    if {[llength $s] != 2 || [llength $x] != 2 || abs([lindex $x $i] - [lindex $s $i] - $delta) > 1e-6 || abs([lindex $x $o] - [lindex $s $o]) > 1e-6} {
+        obra::fault_setup_error $name "{$key} extracted w/l {$x}, the edit should give schematic {$s} with $par +$delta um"
+    }
+    return [lindex $x $i]
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# layout.tcl -- layout sign-off driver for the leaf cells (bitcell, precharge, wdrv).
+# layout.tcl -- layout sign-off driver for every cell with a layout script (cells/CELL/CELL_layout.tcl).
 #   tclsh flow/layout.tcl gds  CELL   Magic script cells/CELL/CELL_layout.tcl -> build/CELL/CELL.{mag,gds}
 #                                     (every cell of the GDS with its abutment box on prBoundary 189/0)
 #   tclsh flow/layout.tcl drc  CELL   KLayout kit deck (main + maximal, --no_density) + Magic drc(full)
@@ -125,9 +125,9 @@ proc fill_copy {gds} {
 }
 proc do_drc {} {
     global pdk bld cell
+    file delete -force [file join $bld drc.txt]
     set gds [file join $bld $cell.gds]
     need_file $gds "run: tclsh flow/layout.tcl gds $cell"
-    file delete -force [file join $bld drc.txt]
     if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
     set rd [file join $bld drc_klayout]
     file delete -force $rd
@@ -305,8 +305,12 @@ proc do_lvs {} {
     file delete -force $rd
     set klog [file join $bld lvs_klayout.log]
     if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
-    catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech lvs run_lvs.py] --layout=$gds \
-               --netlist=$cdl --topcell=$cell --run_mode=deep --run_dir=$rd < /dev/null >& $klog}
+    # run_lvs.py exits 0 on a match and on a mismatch (the verdict is its log's), non-zero when KLayout
+    # could not run or crashed
+    if {[catch {exec $::env(PYTHON_EXE) [file join $pdk libs.tech klayout tech lvs run_lvs.py] --layout=$gds \
+               --netlist=$cdl --topcell=$cell --run_mode=deep --run_dir=$rd < /dev/null >& $klog} err]} {
+        obra::die "KLayout LVS failed: [lindex [split $err \n] 0] (log $klog)"
+    }
     set lf [file join $rd $cell.log]
     if {![file exists $lf]} { obra::die "KLayout LVS wrote no $lf (log $klog)" }
     set kl [obra::klayout_lvs_verdict [obra::read_file $lf]]
@@ -437,12 +441,14 @@ proc pex_hier_names {pex cell} {
 }
 proc do_pex {} {
     global bld cell sch
+    # the netlist is built in the extraction folder and moved to BLD/CELL_pex.spice after its last check
+    set final [file join $bld ${cell}_pex.spice]
+    file delete -force $final [file join $bld pex_time.txt]
     need_file $sch "schematic"
     set ports [obra::subckt_ports $sch $cell]
     set xd [file join $bld pex_ext]
     file delete -force $xd; file mkdir $xd
-    set pex [file join $bld ${cell}_pex.spice]
-    file delete -force $pex [file join $bld pex_time.txt]
+    set pex [file join $xd ${cell}_pex.spice]
     set t0 [clock milliseconds]
     set extra {}; set nkilled 0
     if {$cell in $::conly_cells} {
@@ -513,6 +519,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     set nr [llength [regexp -all -inline -line {^R} $t]]
     set nc [llength [regexp -all -inline -line {^C} $t]]
     set nx [llength [regexp -all -inline -line {^X} $t]]
+    file rename -force $pex $final
     obra::write_atomic [file join $bld pex_time.txt] "pex_s [expr {([clock milliseconds]-$t0)/1000.0}]\n"
     puts "pex $cell: [relbld]/${cell}_pex.spice ($nx devices, $nr R, $nc C; [expr {$cell in $::conly_cells ? "C only, hierarchical" : "coupling caps counted once, $nkilled replaced net(s) restored"}]; ports [expr {$fixed ? "reordered to" : "already in"}] schematic order; [expr {([clock milliseconds]-$t0)/1000.0}] s)"
 }
@@ -564,12 +571,19 @@ proc do_area {} {
 set status 0
 set steps [expr {$cmd eq "all" ? {gds drc lvs pex area} : [list $cmd]}]
 foreach s $steps {
-    switch $s {
-        gds  { do_gds }
-        drc  { if {[do_drc]} { set status 1 } }
-        lvs  { if {[do_lvs]} { set status 1 } }
-        pex  { do_pex }
-        area { do_area }
+    # an unexpected Tcl error is a step that could not run (exit 2, one line), never a finding (exit 1)
+    if {[catch {
+        switch $s {
+            gds  { do_gds }
+            drc  { if {[do_drc]} { set status 1 } }
+            lvs  { if {[do_lvs]} { set status 1 } }
+            pex  { do_pex }
+            area { do_area }
+        }
+    } err]} {
+        foreach f {drc.txt lvs.txt area.txt pex_time.txt} { if {$s eq [file rootname $f] || ($s eq "pex" && $f eq "pex_time.txt")} { file delete -force [file join $bld $f] } }
+        if {$s eq "pex"} { file delete -force [file join $bld ${cell}_pex.spice] }
+        obra::die "$s $cell: [lindex [split $err \n] 0]"
     }
 }
 exit $status

@@ -14,6 +14,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
 source [file join [file dirname [info script]] boundary_lib.tcl]
+source [file join [file dirname [info script]] notmet_lib.tcl]
 set argv [lassign $argv what]
 set root $obra::root
 set names {drc drc.txt lvs lvs.txt area areas.txt}
@@ -37,6 +38,12 @@ foreach c $argv {
             close $h
             set dn [expr {[dict exists $d drc_density] ? "  density rules failing [dict get $d drc_density] (kit-filled copy)" : ""}]
             set v [obra::drc_verdict $f]
+            # a failure on the tile's density minima alone, listed on spec/notmet.tcl: printed, not a failure of the report
+            set item [obra::drc_density_miss $c $v]
+            if {$item ne "" && [dict exists [dict get [obra::read_notmet [file join $root spec notmet.tcl]] items] $item]} {
+                set dn "$dn, not met: spec/notmet.tcl item $item"
+                set v ok
+            }
             if {[catch {format "%-10s klayout %3s  magic %3s  total %3s  %s%s\n" $c [dict get $d drc_klayout] [dict get $d drc_magic] [dict get $d drc_errors] [join $rules " "] $dn} line]} {
                 set line [format "%-10s BAD REPORT: %s\n" $c [expr {$v eq "ok" ? $line : $v}]]
             }

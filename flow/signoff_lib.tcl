@@ -38,12 +38,12 @@ proc obra::lyrdb_counts {files} {
             if {[llength $cats] != 2 || [catch {obra::xml_text [lindex $cats 1]} r]} {
                 obra::die "KLayout DRC report $rel: item $i has no readable category"
             }
-            set r [string trim $r]
+            set r [string map {\n \\n \r \\r} [string trim $r]]
             if {[string index $r 0] eq "'" && [string index $r end] eq "'" && [string length $r] >= 2} { set r [string range $r 1 end-1] }
             if {![regexp {^[A-Za-z0-9_.+:-]+$} $r]} { obra::die "KLayout DRC report $rel: item $i has category '$r', not a rule name" }
             set n 1
             if {[regexp {<multiplicity>(.*?)</multiplicity>} $body -> m]} {
-                set m [string trim $m]
+                set m [string map {\n \\n \r \\r} [string trim $m]]
                 if {![string is integer -strict $m] || $m < 1} { obra::die "KLayout DRC report $rel: item $i has multiplicity '$m'" }
                 set n $m
             }
@@ -85,6 +85,12 @@ proc obra::drc_split {kd} {
 # The count lines that end drc.txt: KLayout counts KD, Magic's total NM, DENS = the cell is checked
 # with the density rules (drc_density line). drc_errors = the geometric rules (deck + Magic);
 # drc_density = the density rules of a filled tile. The DRC verdict fails on either.
+# The tile's density minima are on the list of what is not yet met (spec/notmet.tcl item tile_density):
+# a DRC verdict V of CELL that fails on them alone -> that item's id (the caller holds it against the
+# list), else "".
+proc obra::drc_density_miss {cell v} {
+    expr {$cell eq "array16" && [regexp {^drc_density \d+ \([^)]*\) in \S+$} $v] ? "tile_density" : ""}
+}
 proc obra::drc_lines {cell kd nm dens} {
     lassign [obra::drc_split $kd] nk nd
     set t "$cell drc_klayout $nk\n$cell drc_magic $nm\n"

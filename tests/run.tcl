@@ -113,8 +113,12 @@ t "the build step of make test records a failing sub-make (a copy of the tree wh
     expr {$planted ne "0" && $mine eq "0" ? "ok" : "planted rc '$planted', this run's build step rc '$mine' (see its output above)"}
 }
 # ---- layout sign-off per leaf cell -------------------------------------------------------
-t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation and one property error fail, fed clean reports pass (tests/judges.tcl: a one-item KLayout lyrdb, real netgen outputs with and without a property error)" {
+t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation, one property error, a port-order, netgen-only or KLayout-only mismatch, a density failure, or garbled input (CDATA category, truncated or empty lyrdb, lvs.txt and netgen output, unknown final result, unfinished KLayout log, non-integer counts, unparsed lines) fail or stop; fed clean reports they pass (tests/judges.tcl)" {
     lassign [run tclsh [file join $root tests judges.tcl]] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+}
+t "a missing, crashing or silent netgen, KLayout or Magic first on PATH fails every sign-off step that runs it (DRC, LVS, extraction) with one line and leaves no report, the stale one removed; make fails its LVS step on a crashing netgen (tests/toolfail.tcl)" {
+    lassign [run tclsh [file join $root tests toolfail.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
@@ -124,7 +128,8 @@ foreach c $lcells {
     # alone is that listed miss; any geometric error fails
     t "DRC $c: 0 errors ($what)" [list apply {{root c} {
         set v [obra::drc_verdict [file join $root build $c drc.txt]]
-        if {$c eq "array16" && [regexp {^drc_density \d+ \([^)]*\) in \S+$} $v]} { return "listed-miss tile_density $v" }
+        set item [obra::drc_density_miss $c $v]
+        if {$item ne ""} { return "listed-miss $item $v" }
         return $v
     }} $root $c]
     t "LVS $c: netgen and KLayout match, no property errors" [list apply {{root c} {
@@ -142,6 +147,33 @@ foreach c $lcells {
         regexp -line -nocase "^\\.subckt\\s+$c\\s.*\$" [string map {"\n+" " "} $s] sl
         expr {$pl ne "" && [string tolower [regexp -all -inline {\S+} $pl]] eq [string tolower [regexp -all -inline {\S+} $sl]] ? "ok" : "'$pl' vs '$sl'"}
     }} $root $c]
+}
+
+# ---- guard rings (flow/guardring.tcl) on every real cell and the tile. The amplifier carries a closed p+ ring on VSS
+# around every device (the specification's guard ring; faults/nsrsa_no_guardring.tcl erases one side of it and must be
+# caught); in the tile every amplifier's devices must still lie inside their ring. The other cells carry no ring by
+# design (tap spots and strips, held by the kit deck's latch-up rules LU.a/LU.b in their DRC): the check runs on them
+# as well and what it finds is printed.
+set ringed {nsrsa}
+# (the ringed cells first: the tile's count is held against the amplifier's own)
+foreach c [concat $ringed [lmap c $lcells {expr {$c in $ringed ? [continue] : $c}}]] {
+    t "guard ring check on $c ([expr {$c in $ringed ? "every MOS region inside its closed ring" : ($c eq "array16" ? "every region of the 16 amplifiers inside their rings" : "runs; no ring by design, its finding printed")}])" [list apply {{root c ringed} {
+        lassign [run tclsh [file join $root flow guardring.tcl] $c] rc out
+        set f [file join $root build $c guardring.txt]
+        if {$rc ni {0 1} || ![file exists $f]} { return "the check did not run (rc $rc): $out" }
+        set t [obra::read_file $f]
+        regexp -line {guardring_mos_regions (\d+)$} $t -> nr; regexp -line {guardring_failures (\d+)$} $t -> nf
+        set nok [regexp -all -line {^ok } $t]
+        puts "      $c: $nr MOS regions, [expr {$nr - $nf}] inside a closed ring, $nf not"
+        if {$c in $ringed} { return [expr {$rc == 0 && $nf == 0 ? "ok" : "$nf of $nr regions outside a closed ring ([obra::relpath $f])"}] }
+        if {$c eq "array16"} {
+            set nsa [regexp -all -line {^X\S*\s.*\snsrsa\s*$} [obra::read_file [file join $root cells array16 array16.spice]]]
+            set g [file join $root build nsrsa guardring.txt]
+            if {![file exists $g] || ![regexp -line {guardring_mos_regions (\d+)$} [obra::read_file $g] -> per]} { return "no guard-ring report of nsrsa to compare with" }
+            return [expr {$nsa == 16 && $nok == $nsa * $per ? "ok" : "$nok regions inside a ring in the tile, want $nsa amplifiers x $per"}]
+        }
+        return ok
+    }} $root $c $ringed]
 }
 
 t "spec check of the layout rows (SA area: the larger of the drawn extent and the share of the tile's SA row, both printed; pitch of two bitcell columns)" {
