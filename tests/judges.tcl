@@ -38,6 +38,8 @@
 #     property_errors 'x' or '0.0', an unparsed line;
 # (n) lvs.txt with one verdict off fails: lvs_ports mismatch (the others match), lvs_netgen mismatch
 #     alone, lvs_klayout mismatch alone; the clean one passes.
+# (o) obra::drc_density_miss names the not-met item tile_density for a tile verdict failing on density alone,
+#     and nothing for a geometric error (with or without density), density on another cell, or a pass.
 source [file join [file dirname [file normalize [info script]]] .. flow signoff_lib.tcl]
 set cases [file join $obra::root tests cases]
 set tmp [file join $obra::root build judges]
@@ -362,6 +364,22 @@ foreach {name re sub} {
 }
 case "(n) lvs_clean.txt (every verdict match, 0 property errors): LVS judge passes" {
     want pass [obra::lvs_verdict [edited lvs_clean.txt lvs_clean_copy.txt {^nsrsa lvs_ports match$} {nsrsa lvs_ports match}]]
+}
+
+# ---- (o) a listed miss (make test and flow/layout_report.tcl): only a verdict that fails on the tile's density
+# minima alone is the not-met item tile_density; a geometric error, with or without density, or density on
+# another cell is not
+foreach {cell v want} {
+    array16 {drc_density 6 (density rules of the filled tile) in build/array16/drc.txt} tile_density
+    array16 {drc_errors 1 (klayout 1, magic 0), drc_density 6 (density rules of the filled tile) in build/array16/drc.txt} {}
+    array16 {drc_errors 1 (klayout 1, magic 0) in build/array16/drc.txt} {}
+    nsrsa   {drc_density 1 (density rules of the filled tile) in build/nsrsa/drc.txt} {}
+    array16 ok {}
+} {
+    case "(o) $cell verdict '$v': listed miss '$want'" {
+        set got [obra::drc_density_miss $cell $v]
+        expr {$got eq $want ? "ok" : "gave '$got'"}
+    }
 }
 
 if {[llength $bad]} { puts [join $bad \n]; exit 1 }

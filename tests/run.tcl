@@ -155,9 +155,17 @@ foreach c $lcells {
 # design (tap spots and strips, held by the kit deck's latch-up rules LU.a/LU.b in their DRC): the check runs on them
 # as well and what it finds is printed.
 set ringed {nsrsa}
+# the tile's verdict from its report F: every region of the NSA amplifiers (PER each) inside a closed ring
+proc ring_tile_verdict {f nsa per} {
+    set t [obra::read_file $f]
+    if {![regexp -line {guardring_mos_regions (\d+)$} $t -> nr] || ![regexp -line {guardring_failures (\d+)$} $t -> nf]} { return "no count lines in [obra::relpath $f]" }
+    set nok [regexp -all -line {^ok } $t]
+    if {$nok + $nf != $nr} { return "[obra::relpath $f]: $nok ok lines and $nf failures for $nr regions" }
+    expr {$nsa == 16 && $nok == $nsa * $per ? "ok" : "$nok regions inside a ring in the tile, want $nsa amplifiers x $per"}
+}
 # (the ringed cells first: the tile's count is held against the amplifier's own)
 foreach c [concat $ringed [lmap c $lcells {expr {$c in $ringed ? [continue] : $c}}]] {
-    t "guard ring check on $c ([expr {$c in $ringed ? "every MOS region inside its closed ring" : ($c eq "array16" ? "every region of the 16 amplifiers inside their rings" : "runs; no ring by design, its finding printed")}])" [list apply {{root c ringed} {
+    t "guard ring check on $c ([expr {$c in $ringed ? "every MOS region inside its closed ring" : ($c eq "array16" ? "every region of the 16 amplifiers inside their rings; a copy of its report with one ring open fails" : "runs; no ring by design, its finding printed")}])" [list apply {{root c ringed} {
         lassign [run tclsh [file join $root flow guardring.tcl] $c] rc out
         set f [file join $root build $c guardring.txt]
         if {$rc ni {0 1} || ![file exists $f]} { return "the check did not run (rc $rc): $out" }
@@ -170,7 +178,18 @@ foreach c [concat $ringed [lmap c $lcells {expr {$c in $ringed ? [continue] : $c
             set nsa [regexp -all -line {^X\S*\s.*\snsrsa\s*$} [obra::read_file [file join $root cells array16 array16.spice]]]
             set g [file join $root build nsrsa guardring.txt]
             if {![file exists $g] || ![regexp -line {guardring_mos_regions (\d+)$} [obra::read_file $g] -> per]} { return "no guard-ring report of nsrsa to compare with" }
-            return [expr {$nsa == 16 && $nok == $nsa * $per ? "ok" : "$nok regions inside a ring in the tile, want $nsa amplifiers x $per"}]
+            set v [ring_tile_verdict $f $nsa $per]
+            if {$v ne "ok"} { return $v }
+            # the gate fails on a copy of this report in which one amplifier lost one side of its ring (4 of its
+            # regions, as faults/nsrsa_no_guardring.tcl finds on the cell, now outside a ring)
+            set lines [split $t \n]; set n 0
+            for {set i 0} {$i < [llength $lines] && $n < 4} {incr i} {
+                if {[string match "ok *" [lindex $lines $i]]} { lset lines $i "FAIL [string range [lindex $lines $i] 5 end]: no closed tie ring around it"; incr n }
+            }
+            set cp [file join $::tmp guardring_tile_one_side.txt]
+            obra::write_atomic $cp [regsub -line {guardring_failures (\d+)$} [join $lines \n] "guardring_failures [expr {$nf + 4}]"]
+            set v2 [ring_tile_verdict $cp $nsa $per]
+            return [expr {$v2 ne "ok" ? "ok" : "the tile's gate passes a report with one amplifier's ring open ([obra::relpath $cp])"}]
         }
         return ok
     }} $root $c $ringed]
