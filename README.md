@@ -15,7 +15,9 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # (the 40-sample MC of the spec rows and the corner-word pattern held: below), DRC/LVS/PEX of every
                   # cell and the tile, the checker's own tests and every planted fault, then every other
                   # step of the main job in a short form (make test-main-short); prints each test
-                  # as "pass"/"FAIL", the time of each step, and ends with "N passed, M failed"
+                  # as "pass"/"FAIL" ("miss" for a test that fails on exactly what an item of
+                  # spec/notmet.tcl lists: counted in neither total), the time of each step, and ends
+                  # with "N passed, M failed"; nothing in it is skipped and it takes no switch
                   # (the access-time MC runs 4 samples a corner there, 40 in `make`; the extracted-tile
                   # pattern at tt/ff and the latch comparison at corners other than ss run in `make`; the
                   # extra-corner MC rows and the 8T rows at the extra corners are held from
@@ -71,7 +73,7 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `spec/notmet.tcl` | the one list of figures not yet met (printed by every spec check; `make release` refuses while it holds a row) |
 | `benches/*.cir` | ngspice decks; each includes `setup.inc` written by `flow/ngspice.tcl` (corner, temperature, VDD, netlists) and prints `RESULT name value` |
 | `flow/` | `bench.tcl` (run one bench at one corner → `build/results/<bench>_<corner>.txt`), `ngspice.tcl`, `check_tools.tcl`, reports |
-| `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails |
+| `faults/` | planted faults; each makes a faulty copy in `build/faults/` and exits 0 only if its check fails; a just-inside twin (`*_inside.tcl`, `*_at_limit.tcl`) exits 0 only if its check passes |
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
 | `benches/xcheck_*.cir`, `flow/xcheck.tcl`, `tests/xcheck_*.tcl` | the second, independent simulation (issue 20): its own decks and runner (corners from the corner rows of `spec/table.tcl`, no code shared with `flow/bench.tcl`; prints `XC name value`), `make xcheck` → `build/xcheck/`; `tests/xcheck_figures.tcl` (spec figures), `tests/xcheck_mc.tcl` (MC and 8T rows), `tests/xcheck_liberty.tcl` (every Liberty entry type) print the pair table (entry, corner, project value, second simulation, ratio, PASS/FAIL; `tests/xcheck_pairs.tcl` holds the tolerances) |
 | `flow/tile_blcap.tcl`, `flow/tile_pins.tcl` | from the extracted tile: the bitline wiring per cell (a 3 × 16 bitcell block extracted beside it) and the periphery routing once per column; the wiring capacitance on every array16 port (added to the leaf pins' in the Liberty) |
@@ -91,6 +93,62 @@ NSR-SA reset pair, latch strobe, supplies.
 Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, `ss` = 1.08 V/125 °C,
 `ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V, `fs`/`sf` = the skew corners at 1.20 V/27 °C, `ss_cold` = ss/1.08 V/−40 °C, `ff_hot` = ff/1.32 V/125 °C; `-mismatch 1 -param nmc=40 -param seed=1`
 for Monte Carlo).
+
+## Sign-off and its judges (issue 39)
+Every cell with a layout script (`nsrsa`, `bitcell`, `bitcell8t`, `rblpre`, `precharge`, `wdrv`, `latchsa`) and the tile
+`array16` is checked by `flow/layout.tcl` (`make drc lvs pex`), and `make test` judges the reports it writes:
+- **DRC** (`build/CELL/drc.txt`): the kit's KLayout deck (main + maximal; `--no_density` on the cells, WITH the density
+  rules on the kit-filled tile) and Magic `drc(full)`. The verdict (`obra::drc_verdict`) fails on any geometric error
+  of either tool and, for the tile, on any density rule: density is inside the tile's verdict. The kit-filled tile is
+  under six density minima, which is the not-met item `tile_density`: `make test` prints its DRC test as that listed
+  miss, `flow/layout_report.tcl` prints the item's name beside the row.
+- **LVS** (`build/CELL/lvs.txt`): netgen on Magic's extraction with the kit's setup, KLayout's deep LVS against a CDL
+  copy of the schematic, and the **port order**: the schematic's `.subckt` line, the extracted layout's `.subckt` line
+  (Magic orders ports by their index in the layout) and the PIN order of `views/lef/CELL.lef` must be the same list,
+  else the step prints one line naming the two ports and `lvs_ports mismatch` fails the verdict (netgen and KLayout pair
+  pins by name and match a swapped port list). The verdict (`obra::lvs_verdict`) needs netgen match, KLayout match,
+  0 property errors and the port order. Tolerances as the kit sets them: netgen 1 % on W and L of `sg13_lv_nmos/pmos`
+  (`$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl`, `tolerance {w 0.01} {l 0.01}`; netgen takes the
+  difference relative to the mean of the two values); the KLayout deck gives the MOS classes no `equal_parameters`
+  (tolerances only for inductors and diodes, `rule_decks/custom_devices.lvs`), so W and L compare exactly.
+- **A check that cannot run fails.** Each DRC, LVS and extraction step removes its old report before it starts; a
+  missing, crashing or silent netgen, KLayout or Magic, a KLayout LVS run that exits non-zero, a Tcl error, or a tool
+  output its parser cannot read in full (an lyrdb item without a readable category or with a non-integer
+  multiplicity, a truncated or empty lyrdb, a netgen output without its `Final result` verdict or with an unknown one,
+  a KLayout log that never reached its end line, a Magic count line that does not parse or does not add up) stops the
+  step with one line (exit 2) and no report; the Makefile's rule fails then (`|| { test $? -eq 1 && test -f $@; }`:
+  exit 1 is a finding, written to the report and judged). The judges read reports strictly: an unparsed line, a count
+  that is not a non-negative integer or a DRC total that is not the sum of its parts fails.
+- **Guard rings** (`flow/guardring.tcl`, every cell and the tile in `make test`): every MOS region of the NSR-SA lies
+  inside its closed p+ ring on VSS, and in the tile every region of the 16 amplifiers inside theirs. The other cells
+  carry no ring by design (tap spots and strips, held by the kit deck's latch-up rules LU.a/LU.b in their DRC); the
+  check runs on them too and prints what it finds.
+
+Each gate is shown to fail, just past its limit, one item at a time (`faults/`, run by `make faults` and by `make
+test`; each file says in its first lines that it is a deliberate test bug or a just-inside test copy):
+- port order: `faults/<cell>_port_swap.tcl` for all eight laid-out cells (nsrsa RST/RSTB, bitcell BL/BLB, bitcell8t
+  RBL/RWL, rblpre RBL/PCB, precharge BL/BLB, wdrv D/WE, latchsa BL/BLB, array16 WL0/WL1) swap two ports on the
+  `.subckt` line of a schematic copy: netgen and KLayout match, the port-order check alone fails the LVS;
+- W and L at the tolerance: `nsrsa_lvs_tol.tcl` (M8 drawn 10 nm wider, W 0.71 µm, 1.42 %) and `nsrsa_lvs_tol_l.tcl`
+  (MD1 drawn 15 nm longer, L 1.015 µm, 1.49 %) are each caught by netgen (a property error) and by KLayout, both
+  asserted; their twins `nsrsa_lvs_tol_w_inside.tcl` (+5 nm, 0.71 %) and `nsrsa_lvs_tol_l_inside.tcl` (+10 nm,
+  0.995 %) pass netgen, and KLayout, comparing exactly, mismatches on them (stated; the LVS verdict fails on that
+  KLayout-only mismatch). W and L are planted on two devices: on the 5 nm grid a step stays inside 1 % only on a size
+  of 0.4975 µm or more, and no NSR-SA device has both W and L that large;
+- a netgen-only mismatch: `nsrsa_lvs_netgen_only.tcl` leaves one dummy MiM out of the schematic copy (netgen: an area
+  property error of the merged parallel MiMs; KLayout matches, the deck purges shorted devices);
+- DRC one grid step past a rule, every other rule passing: `nsrsa_mim_spacing.tcl` (MiM gap 0.595 µm, MIM.b 0.60) and
+  `nsrsa_m1_spacing.tcl` (Metal1 gap 0.175 µm, M1.b 0.18) in the amplifier, `array_m1_spacing.tcl` (0.175 µm in the
+  tile), each with its at-limit twin (`*_at_limit.tcl`, gap exactly 0.600 / 0.180 µm) that must pass;
+- guard ring: `nsrsa_no_guardring.tcl` erases one side of the ring (the DRC deck passes it; the guard-ring check fails
+  4 of the 6 MOS regions);
+- garbled input and crashed tools: `tests/judges.tcl` (every parser and judge fed truncated, empty, garbled and one-off
+  reports and tool outputs) and `tests/toolfail.tcl` (each of netgen, KLayout and Magic missing, crashing and silent
+  first on `PATH`, for every step that runs it, on a copy holding a stale clean report: exit 2, one line, no report
+  left; and `make` failing its LVS step on a crashing netgen in a copy of the tree).
+A density copy with one layer alone just under its minimum is not built: the tile is under six minima (not-met
+item `fault_density`). Tests that need a planted list or a failing target (`make release` with a planted not-met
+list, the build step with an unknown target) copy the tree under `build/tests/` and edit the copy.
 
 ## The amplifier in one paragraph
 BL → C1 (17 unit MiM caps of 1.16×1.16 µm, common centroid with CK and 2 dummies) → A → inverter M1/M2 → X → C2 → B → inverter M3/M4 → Y; PMOS reset
@@ -164,8 +222,10 @@ benches over corners and mismatch; all leaf-cell layouts and the tile DRC/LVS cl
 every spec row not on the list before and after extraction at tt/ss/ff and the extra corners passing
 (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
 schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
-planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM spacing, guard ring, M7 size,
-inverter-1 size, weak bitcell, M8 drawn 10 nm wide (+1.43 %, just past netgen's 1 % W/L tolerance of the kit's setup; KLayout's deck compares W/L exactly: `faults/nsrsa_lvs_tol.tcl`); array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
+planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM and Metal1 spacing one grid step past with
+at-limit twins, one side of the guard ring, M7 size, inverter-1 size, weak bitcell, W and L one grid step past the LVS
+tolerance with just-inside twins, a port swap in every laid-out cell, a netgen-only mismatch: "Sign-off and its
+judges" above; array WL short and M1 spacing; unseeded noise; LEF pin, Liberty entry,
 Liberty protocol check and transition, Verilog delay and protocol, view pins/lint/link; 8T weak read port
 in the cell and in the column; latch strobe too short). Views: LEF, Liberty per corner (`views/lib/`: every
 WL→QB arc, RSTB→QB, SAE/PCB→Q, protocol checks, leakage and internal power), xschem symbols (`views/sym/`),
