@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# PLANTED TEST BUG (not a design change): a metal1 stub 0.175 um beside the WL3 word-line
+# DELIBERATE TEST BUG (a planted fault, not a design change): a metal1 stub 0.175 um beside the WL3 word-line
 # extension of the 16x16 array tile, one 5 nm grid step inside M1.b (metal1 space 0.18 um).
 # Copy of build/array16/array16.mag (position read from the WL3 pin label: the stub is 1.0 x 0.20
 # um, from 1.0 um right of the label's left end, its bottom edge 0.175 um above the wire's top

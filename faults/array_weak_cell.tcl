@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: one bitcell of a corner word (row 0, column 0) with a mis-sized pull-down.
+# DELIBERATE TEST BUG (a planted fault): one bitcell of a corner word (row 0, column 0) with a mis-sized pull-down.
 # Builds build/faults/array_weak_cell/array16.spice: a copy of cells/array16/array16.spice
 # whose XR0C0 is a "bitcell_weak" -- the bitcell with MN1 (pull-down of Q, the BL side)
 # at W/L = 0.15/6u instead of 0.60/0.13 (~180x weaker), so the access device wins the read

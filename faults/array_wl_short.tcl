@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted layout fault: word lines WL3 and WL4 shorted in the 16x16 array. Copy of
+# DELIBERATE TEST BUG (a planted layout fault): word lines WL3 and WL4 shorted in the 16x16 array. Copy of
 # build/array16/array16.mag with a metal1 strip joining the two word-line extensions just inside
 # the left pin edge (positions read from the WL3/WL4 pin labels of the saved layout), written to
 # build/faults/array_wl_short/. LVS of the copy (flow/layout.tcl lvs array16 -dir) must report a

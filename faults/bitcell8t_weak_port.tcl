@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the 8T cell's read port with a mis-sized device. A copy of
+# DELIBERATE TEST BUG (a planted fault): the 8T cell's read port with a mis-sized device. A copy of
 # cells/bitcell8t/bitcell8t.spice in build/faults/bitcell8t_weak_port/ has MR1 (the RWL device,
 # drain on RBL) at W/L = 0.15/2u instead of 0.40/0.13; flow/bench.tcl runs bitcell8t_read on the
 # copy at ss and ff_hot, and the check of make test (flow/bitcell8t_check.tcl: read current at ss

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: a weak read port in the 8T column. A copy of cells/bitcell8t/bitcell8t.spice in
+# DELIBERATE TEST BUG (a planted fault): a weak read port in the 8T column. A copy of cells/bitcell8t/bitcell8t.spice in
 # build/faults/column8t_weak_port/ has MR1 (the RWL device, drain on RBL) at W/L = 0.15/2u instead
 # of 0.40/0.13; the 8T column bench (benches/column8t_threshold.cir: read of a 0 through the port
 # onto the floating, extracted RBL load) runs on the copy at ss, beside the other cells' schematics,

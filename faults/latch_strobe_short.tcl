@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the latch SA's strobe delay chain shortened. A copy of cells/sastrobe/sastrobe.spice with the
+# DELIBERATE TEST BUG (a planted fault): the latch SA's strobe delay chain shortened. A copy of cells/sastrobe/sastrobe.spice with the
 # delay inverters D2 and D3 taken out (N1 drives the pre-driver B1 directly: four inversions, SAE still in
 # phase with WL, earlier at ss). The weakest-cell column read at ss (benches/column_strobe.cir, wk=4) runs
 # on it with the other cells' extractions (as make test's check); flow/latch_strobe_check.tcl must then fail:

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the NSR-SA's abstract view with its output pin renamed (QB -> QX) in a copy
+# DELIBERATE TEST BUG (a planted fault): the NSR-SA's abstract view with its output pin renamed (QB -> QX) in a copy
 # build/faults/lef_pin_renamed/nsrsa.lef; flow/lef_check.tcl must report it. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name lef_pin_renamed

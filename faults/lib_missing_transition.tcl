@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: one output-transition table of the Liberty view removed (the fall_transition of the
+# DELIBERATE TEST BUG (a planted fault): one output-transition table of the Liberty view removed (the fall_transition of the
 # RSTB -> QB5 arc in array16_ff.lib). Copies views/lib/*.lib to build/faults/lib_missing_transition/;
 # tests/lib_check.tcl on the copy must report OpenSTA's warning on reading array16_ff.lib, and nothing else.
 # Exit 0 = caught, 1 = missed, 3 = setup error.

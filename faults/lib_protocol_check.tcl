@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the read-protocol check RSTB -> WL0 (setup_rising, p_rw = 1.3 ns) of the Liberty view
+# DELIBERATE TEST BUG (a planted fault): the read-protocol check RSTB -> WL0 (setup_rising, p_rw = 1.3 ns) of the Liberty view
 # set to 0 ps. Copies views/lib/*.lib to build/faults/lib_protocol_check/ and, in array16_tt.lib, writes 0
 # into the rise_constraint of the RSTB pin's setup_rising group related to WL0. tests/lib_check.tcl on the
 # copy must report it against obra::protocol p_rw, and its tiny top must see the planted RSTB-after-WL0

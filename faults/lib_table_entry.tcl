@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: one NLDM entry of the Liberty view off by 10 ps. Copies views/lib/*.lib to
+# DELIBERATE TEST BUG (a planted fault): one NLDM entry of the Liberty view off by 10 ps. Copies views/lib/*.lib to
 # build/faults/lib_table_entry/ and, in array16_ss.lib, adds 10 ps to the centre entry (WL
 # transition index 2, QB load index 2) of the WL0 -> QB0 cell_rise table. tests/lib_check.tcl on
 # the copy must report WL0 -> QB0 at ss against d_2_2_ps of column_read_nldm_ss.txt, and nothing else.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the no-flip bench with ngspice's trnoise source on BL (as first written), whose
+# DELIBERATE TEST BUG (a planted fault): the no-flip bench with ngspice's trnoise source on BL (as first written), whose
 # noise ngspice 45 draws from a pool seeded by the process id, not by setseed. Makes
 # build/faults/noise_unseeded/nsrsa_noflip_trnoise.cir and runs flow/seed_repeat.tcl on it: the check
 # must report that two runs with the same seed differ. Exit 0 = caught.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted layout fault: C1 open. Copy of build/nsrsa/nsrsa.mag with the metal5 tab and via4 that
+# DELIBERATE TEST BUG (a planted layout fault): C1 open. Copy of build/nsrsa/nsrsa.mag with the metal5 tab and via4 that
 # tie the BL bottom plate of all 15 C1 units to the BL route (x 0.385-0.88, y 14.33-14.63)
 # erased, so every C1 bottom plate floats; written to build/faults/nsrsa_c1_open/. Extracts the
 # PEX of the copy (flow/layout.tcl pex -dir) and runs the threshold bench at tt on it

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: a key device mis-sized in the NSR-SA schematic -- inverter 1 (M1/M2) at half
+# DELIBERATE TEST BUG (a planted fault): a key device mis-sized in the NSR-SA schematic -- inverter 1 (M1/M2) at half
 # width (0.15/0.3 um, the sizing before the reset-settling fix). Its reset then cannot pull A
 # back to the trip point in t_RST after a write, and the read after a write needs too large a
 # discharge. Makes build/faults/nsrsa_inv1_weak/, runs the column read (column_threshold) at ss_cold there and holds

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# PLANTED TEST BUG (not a design change): two Metal1 shapes 0.175 um apart, one 5 nm grid step
+# DELIBERATE TEST BUG (a planted fault, not a design change): two Metal1 shapes 0.175 um apart, one 5 nm grid step
 # inside the M1.b minimum space of 0.18 um, in the leaf cell nsrsa. Copy of build/nsrsa/nsrsa.mag
 # in which the 0.30 x 0.30 um metal1 pad on the RSTB poly contact of MR1 (x 1.605-1.905,
 # y 24.63-24.93) is grown upward by 0.025 um to y 24.955, facing the bottom edge of the VDD metal1

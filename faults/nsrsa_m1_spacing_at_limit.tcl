@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# JUST-INSIDE TEST COPY (twin of the planted bug faults/nsrsa_m1_spacing.tcl, not a design
+# DELIBERATE JUST-INSIDE TEST COPY (twin of the planted bug faults/nsrsa_m1_spacing.tcl, not a design
 # change): two Metal1 shapes exactly 0.180 um apart, the M1.b minimum space, in the leaf cell
 # nsrsa. In the real layout the 0.30 x 0.30 um metal1 pad on the RSTB poly contact of MR1
 # (x 1.605-1.905, y 24.63-24.93) lies 0.200 um below the VDD metal1 strap over the upper n-tap

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted layout fault: M7 (positive-feedback NMOS, schematic W/L 0.30/0.13) drawn twice as
+# DELIBERATE TEST BUG (a planted layout fault): M7 (positive-feedback NMOS, schematic W/L 0.30/0.13) drawn twice as
 # wide. Copy of build/nsrsa/nsrsa.mag with the n-diffusion of M7 (gate x 1.12-1.25 on the RP1
 # n row, centre y 22.36) and its source/drain ends widened from 0.30 to 0.60 um
 # (box x 1.00-1.37, y 22.06-22.66), written to build/faults/nsrsa_m7_wide/. LVS of the copy

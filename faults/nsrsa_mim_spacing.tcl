@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# PLANTED TEST BUG (not a design change): two MiM plates 0.595 um apart, one 5 nm grid step
+# DELIBERATE TEST BUG (a planted fault, not a design change): two MiM plates 0.595 um apart, one 5 nm grid step
 # inside the MIM.b minimum space of 0.60 um. Copy of build/nsrsa/nsrsa.mag in which the bottom-row
 # C1 unit of column K (x 1.48-2.64, y 0.82-1.98) is grown upward by 0.845 um to y 2.825, facing
 # the next C1 unit of column K (y 3.42) across 0.595 um; both sit on the one BL Metal5 plate

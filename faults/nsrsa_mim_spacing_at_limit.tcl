@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# JUST-INSIDE TEST COPY (twin of the planted bug faults/nsrsa_mim_spacing.tcl, not a design
+# DELIBERATE JUST-INSIDE TEST COPY (twin of the planted bug faults/nsrsa_mim_spacing.tcl, not a design
 # change): two MiM plates exactly 0.600 um apart, the MIM.b minimum space. The real layout has no
 # plate grown here: the bottom-row C1 unit of column K (x 1.48-2.64, y 0.82-1.98) lies 1.44 um
 # below the next C1 unit of column K (y 3.42). The copy of build/nsrsa/nsrsa.mag grows that unit

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# PLANTED TEST BUG (not a design change): the NSR-SA's p+ guard ring with ONE side missing.
+# DELIBERATE TEST BUG (a planted fault, not a design change): the NSR-SA's p+ guard ring with ONE side missing.
 # Copy of build/nsrsa/nsrsa.mag with the p+ tie (psd, psc) of the ring's BOTTOM side erased
 # (box x -0.20..5.72, y 15.40..15.77: the side y 15.46-15.76 with the bottom ends of the left and
 # right sides). Magic's psc is a contact that carries metal1, so the erase also cuts holes into

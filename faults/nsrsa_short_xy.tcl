@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted layout fault: X (inverter-1 output) shorted to Y (inverter-2 output) in the NSR-SA
+# DELIBERATE TEST BUG (a planted layout fault): X (inverter-1 output) shorted to Y (inverter-2 output) in the NSR-SA
 # layout. Copy of build/nsrsa/nsrsa.mag with a metal2 strip (x 0.95-1.24, y 21.80-23.40) from
 # the X jumper to the M7 gate (metal2 at x 1.185 up to y 21.89) to the Y jumper's metal2 pad
 # (x 0.71-1.09, y 23.17-23.55, under the metal3 jumper at y 23.36),

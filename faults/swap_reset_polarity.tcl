@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the NSR-SA with its reset switches swapped (NMOS gate RST across
+# DELIBERATE TEST BUG (a planted fault): the NSR-SA with its reset switches swapped (NMOS gate RST across
 # inverter 1, PMOS gate RSTB across inverter 2), so their charge injection drives
 # regeneration instead of opposing it. Makes build/faults/swap_reset_polarity/,
 # runs the polarity bench there at tt, ss, ff: the polarity row must FAIL at all three.

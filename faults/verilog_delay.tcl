@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the behavioural model with a stale WL->QB delay (T_WL_QB + 100 ps) in a copy
+# DELIBERATE TEST BUG (a planted fault): the behavioural model with a stale WL->QB delay (T_WL_QB + 100 ps) in a copy
 # build/faults/verilog_delay/array16.v; flow/verilog_check.tcl must report it. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
 set name verilog_delay

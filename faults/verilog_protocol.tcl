@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the behavioural model with the old 5.5 ns reset minimum (T_RST_MIN 10000 -> 5500 ps)
+# DELIBERATE TEST BUG (a planted fault): the behavioural model with the old 5.5 ns reset minimum (T_RST_MIN 10000 -> 5500 ps)
 # in a copy build/faults/verilog_protocol/array16.v; flow/verilog_check.tcl must report that it no
 # longer equals the column protocol (obra::protocol p_rst). Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the tt Liberty view of array16 with the direction of pin Q0 (latch-SA output)
+# DELIBERATE TEST BUG (a planted fault): the tt Liberty view of array16 with the direction of pin Q0 (latch-SA output)
 # turned to input in a copy build/faults/views_lib_direction/array16_tt.lib; flow/views_check.tcl
 # pins must report the direction. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the blackbox stub of array16 with its word lines as a bus (WL0..WL15 ->
+# DELIBERATE TEST BUG (a planted fault): the blackbox stub of array16 with its word lines as a bus (WL0..WL15 ->
 # input wire [15:0] WL, the naming the Verilog once had) in a copy build/faults/views_sta_bus/array16.v;
 # flow/views_check.tcl link (OpenSTA, a top instantiating array16 by the stub's port names, against
 # the tt Liberty) must report the port OpenSTA does not find. Exit 0 = caught.

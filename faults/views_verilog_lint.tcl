@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the behavioural model of array16 with a blocking assignment in an edge-triggered
+# DELIBERATE TEST BUG (a planted fault): the behavioural model of array16 with a blocking assignment in an edge-triggered
 # process (the precharge-start counter: n_pc <= ... -> n_pc = ...) in a copy
 # build/faults/views_verilog_lint/array16.v; flow/views_check.tcl lint must report verilator's
 # warning. Exit 0 = caught.

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Planted fault: the blackbox stub of array16 with one port renamed (QB3 -> QB3X) in a copy
+# DELIBERATE TEST BUG (a planted fault): the blackbox stub of array16 with one port renamed (QB3 -> QB3X) in a copy
 # build/faults/views_verilog_port_renamed/array16.v; flow/views_check.tcl pins must report that the
 # Verilog view no longer names the subckt's pins. Exit 0 = caught.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
