@@ -216,7 +216,7 @@ $(B)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
 LAYOUT := $(TCLSH) flow/layout.tcl
 build/%.gds:
 	$(LAYOUT) gds $(notdir $*)
-$(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/magic_lib.tcl flow/boundary.py))
+$(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/layout.tcl flow/magic_lib.tcl flow/boundary.py))
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
 # cells that drc/lvs/pex cover: all of them, in make and in make test (the array tile's sign-off ~1m50 and
