@@ -331,14 +331,14 @@ reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt 
 # flow/liberty.tcl writes views/lib from them, tests/lib_check.tcl holds the views to them (~25 s per corner)
 LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt $(B)/results_post/nsrsa_arc_$(c).txt) build/array16/tile_pins.txt
 # the NSR-SA cell's own arc BL -> QB (BL driven by a ramp, 50 % thresholds) for nsrsa_<corner>.lib
-$(B)/results_post/nsrsa_arc_%.txt: benches/nsrsa_arc.cir build/nsrsa/pex.done $(FLOWDEPS)
+$(B)/results_post/nsrsa_arc_%.txt: benches/nsrsa_arc.cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) nsrsa_arc $* -netlist post -out $@
 # the tile's wiring capacitance per port (the top-level capacitors of the extracted tile), added to the leaf pins'
 build/array16/tile_pins.txt: build/array16/pex.done flow/tile_pins.tcl
 	$(TCLSH) flow/tile_pins.tcl build/array16/array16_pex.spice $@
-$(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) column_char $* -netlist post -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -out $@
-$(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LEAF_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) column_leak $* -netlist post -out $@
 .PHONY: lib-char
 lib-char: $(LIB_CHAR) ## Liberty characterisation benches (column_char, column_leak) on the extracted netlists, tt/ss/ff
