@@ -177,7 +177,7 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
 spec check (pre / post-layout, stage all, results build/results | build/results_post): 25 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 6 rows, 8 items; * in the table = listed):
+figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -190,6 +190,7 @@ figures not yet met (notmet.tcl: 6 rows, 8 items; * in the table = listed):
     item array8t                        brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (issue #32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
     item mim_centroid                   brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     item tile_density                   the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
+    item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 ```
@@ -223,7 +224,7 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
 spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 18 rows PASS, 0 rows FAIL, 4 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 6 rows, 8 items; * in the table = listed):
+figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -236,6 +237,7 @@ figures not yet met (notmet.tcl: 6 rows, 8 items; * in the table = listed):
     item array8t                        brief, next release: the 8T read-port column as a 16x16 array with the same NSR-SA, signed off, with its checkerboard pattern at tt/ss/ff; today: the 8T cell and one read-port column are built and signed off (rows 8t_*); no array (issue #32 The 16x16 8T array with its pattern, and the 6T-against-8T table)
     item mim_centroid                   brief item 4: C1/C2 as cap_cmim, each drawn common-centroid with dummies (CK on C1's centroid, dummies on every side of the C1/CK array and of C2); today: CK off C1's centroid by 1.63 um in x, two dummies both in the top row, C2 one MiM without dummies (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     item tile_density                   the finished tile: the array filled (and sealed) clean on the full deck including its global density minima; today: every geometric rule clean on the kit-filled copy; six global density minima fail (Activ, GatPoly, Metal1-4) (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
+    item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 ```
@@ -451,7 +453,7 @@ nsrsa area_row_share_um2 147.806
 nsrsa pitch_err_um 0.0000
 nsrsa width 5.520 um vs two bitcell columns 5.52 um
 # drc sign-off per leaf cell; details in build/<cell>/drc.txt
-array16    klayout   0  magic   0  total   0  AFil.g=1 GFil.g=1 M1.j=1 M2.j=1 M3.j=1 M4.j=1  density rules failing 6 (kit-filled copy)
+array16    klayout   0  magic   0  total   0  AFil.g=1 GFil.g=1 M1.j=1 M2.j=1 M3.j=1 M4.j=1  density rules failing 6 (kit-filled copy), not met: spec/notmet.tcl item tile_density
 bitcell    klayout   0  magic   0  total   0  
 bitcell8t  klayout   0  magic   0  total   0  
 latchsa    klayout   0  magic   0  total   0  
@@ -460,12 +462,12 @@ precharge  klayout   0  magic   0  total   0
 rblpre     klayout   0  magic   0  total   0  
 wdrv       klayout   0  magic   0  total   0
 # lvs sign-off per leaf cell; details in build/<cell>/lvs.txt
-array16    netgen match    klayout match    property_errors 0
-bitcell    netgen match    klayout match    property_errors 0
-bitcell8t  netgen match    klayout match    property_errors 0
-latchsa    netgen match    klayout match    property_errors 0
-nsrsa      netgen match    klayout match    property_errors 0
-precharge  netgen match    klayout match    property_errors 0
-rblpre     netgen match    klayout match    property_errors 0
-wdrv       netgen match    klayout match    property_errors 0
+array16    netgen match    klayout match    property_errors 0  port_order match
+bitcell    netgen match    klayout match    property_errors 0  port_order match
+bitcell8t  netgen match    klayout match    property_errors 0  port_order match
+latchsa    netgen match    klayout match    property_errors 0  port_order match
+nsrsa      netgen match    klayout match    property_errors 0  port_order match
+precharge  netgen match    klayout match    property_errors 0  port_order match
+rblpre     netgen match    klayout match    property_errors 0  port_order match
+wdrv       netgen match    klayout match    property_errors 0  port_order match
 ```
