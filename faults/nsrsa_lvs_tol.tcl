@@ -36,17 +36,9 @@
 # -dir). Measured by hand on the copy: KLayout DRC (main + maximal) 0, Magic drc(full) 0.
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_lvs_tol
-set dir [obra::fault_copy $name nsrsa {
+obra::size_fault nsrsa_lvs_tol "M8 +10 nm" {sg13_lv_nmos Y VSS {QB VSS}} w 0.010 {
 box 2.11 20.36 3.75 20.37
 paint ndiff
 box 3.015 20.54 3.145 20.55
 paint poly
-}]
-set d [obra::fault_lvs $name nsrsa $dir]
-set w8 [obra::fault_mos_planted $name $dir {sg13_lv_nmos Y VSS {QB VSS}} w 0.010]
-set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
-set props [dict get $d props]
-set onw [expr {[llength $props] > 0 && [llength [lsearch -all -regexp $props {^w\M}]] == [llength $props]}]
-set msg "M8 +10 nm (extracted w=${w8}u, only M8 changed); LVS of the copy: netgen $ng, property errors $np[expr {[llength $props] ? " ([join $props {; }])" : {}}], klayout $kl"
-obra::fault_done $name [expr {$ng eq "mismatch" && $np > 0 && $onw && $kl eq "mismatch" ? 0 : 1}] $msg
+}

@@ -26,19 +26,11 @@
 # moved); then LVS of the copy (flow/layout.tcl lvs nsrsa -dir).
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_lvs_tol_l
-set dir [obra::fault_copy $name nsrsa {
+obra::size_fault nsrsa_lvs_tol_l "MD1 +15 nm in L" {sg13_lv_nmos RSTB VSS {D1 VSS}} l 0.015 {
 box 2.34 16.005 2.355 16.515
 paint poly
 box 2.41 16.11 2.425 16.185
 erase ndiff
 box 2.41 16.335 2.425 16.41
 erase ndiff
-}]
-set d [obra::fault_lvs $name nsrsa $dir]
-set l1 [obra::fault_mos_planted $name $dir {sg13_lv_nmos RSTB VSS {D1 VSS}} l 0.015]
-set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
-set props [dict get $d props]
-set onl [expr {[llength $props] > 0 && [llength [lsearch -all -inline -regexp $props {^l\M}]] == [llength $props]}]
-set msg "MD1 +15 nm in L (extracted l=${l1}u, only MD1 changed); LVS of the copy: netgen $ng, property errors $np[expr {[llength $props] ? " ([join $props {; }])" : {}}], klayout $kl"
-obra::fault_done $name [expr {$ng eq "mismatch" && $np > 0 && $onl && $kl eq "mismatch" ? 0 : 1}] $msg
+}

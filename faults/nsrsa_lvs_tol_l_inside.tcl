@@ -16,17 +16,11 @@
 # copy: KLayout DRC (main + maximal) 0, Magic drc(full) 0.
 # Exit 0 = passes as it must, 1 = fails (netgen mismatch or a property error), 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_lvs_tol_l_inside
-set dir [obra::fault_copy $name nsrsa {
+obra::size_twin nsrsa_lvs_tol_l_inside "MD1 +10 nm in L" {sg13_lv_nmos RSTB VSS {D1 VSS}} l 0.010 {
 box 2.34 16.005 2.35 16.515
 paint poly
 box 2.41 16.11 2.42 16.185
 erase ndiff
 box 2.41 16.335 2.42 16.41
 erase ndiff
-}]
-set d [obra::fault_lvs $name nsrsa $dir]
-set l1 [obra::fault_mos_planted $name $dir {sg13_lv_nmos RSTB VSS {D1 VSS}} l 0.010]
-set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
-set msg "MD1 +10 nm in L (extracted l=${l1}u, only MD1 changed); LVS of the copy: netgen $ng, property errors $np, klayout $kl; LVS verdict: [dict get $d verdict]"
-obra::twin_done $name [expr {$ng eq "match" && $np == 0}] $msg
+}

@@ -20,17 +20,9 @@
 # Exit 0 = passes as it must, 1 = fails (netgen mismatch, a property error, or a verdict of ok), 3
 # = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_lvs_tol_w_inside
-set dir [obra::fault_copy $name nsrsa {
+obra::size_twin nsrsa_lvs_tol_w_inside "M8 +5 nm" {sg13_lv_nmos Y VSS {QB VSS}} w 0.005 {
 box 2.11 20.36 3.75 20.365
 paint ndiff
 box 3.015 20.54 3.145 20.545
 paint poly
-}]
-set d [obra::fault_lvs $name nsrsa $dir]
-set w8 [obra::fault_mos_planted $name $dir {sg13_lv_nmos Y VSS {QB VSS}} w 0.005]
-set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
-set v [dict get $d verdict]
-set msg "M8 +5 nm (extracted w=${w8}u, only M8 changed); LVS of the copy: netgen $ng, property errors $np, klayout $kl; LVS verdict: $v"
-if {$kl eq "mismatch" && $v ne "ok"} { append msg " (the KLayout-only mismatch: the verdict fails on it because KLayout mismatches)" }
-obra::twin_done $name [expr {$ng eq "match" && $np == 0 && $v ne "ok"}] $msg
+} 1

@@ -11,22 +11,7 @@
 # M1.b and no other KLayout rule, and Magic its own metal1 spacing rule (M1.b) and no other.
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_m1_spacing
-set dir [obra::fault_copy $name nsrsa {
+obra::gap_fault nsrsa_m1_spacing nsrsa Metal1 M1.b {Metal1 spacing < *(M1.b)} 8 0 {1.755 24.78} {1.755 25.28} 0.175 {
 box 1.605 24.93 1.905 24.955
 paint metal1
-}]
-set gap [obra::fault_gap $name [file join $dir nsrsa.gds] 8 0 {1.755 24.78} {1.755 25.28}]
-if {$gap != 0.175} { obra::fault_setup_error $name "the edit made a Metal1 gap of $gap um, not 0.175" }
-lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc nsrsa -dir $dir] code out
-set r [obra::fault_report [file join $dir drc.txt]]
-set nb [expr {[dict exists $r {klayout M1.b}] ? [dict get $r {klayout M1.b}] : 0}]
-set kother {}; set mb 0; set mother {}
-dict for {k v} $r {
-    if {[lindex $k 0] eq "klayout" && $k ne {klayout M1.b}} { lappend kother "[lindex $k 1] $v" }
-    if {[lindex $k 0] eq "magic"} {
-        if {[string match {Metal1 spacing < *(M1.b)} [lindex $k 1]]} { incr mb $v } else { lappend mother "{[lindex $k 1]} $v" }
-    }
 }
-set msg "Metal1 gap in the copy $gap um; KLayout M1.b $nb, other KLayout rules: [expr {[llength $kother] ? [join $kother {, }] : {none}}]; Magic M1.b $mb, other Magic rules: [expr {[llength $mother] ? [join $mother {, }] : {none}}]"
-obra::fault_done $name [expr {$code == 1 && $nb > 0 && $mb > 0 && ![llength $kother] && ![llength $mother] ? 0 : 1}] $msg

@@ -10,18 +10,7 @@
 # KLayout 0, Magic 0).
 # Exit 0 = passes as it must, 1 = the DRC failed it, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-source [file join [file dirname [file normalize [info script]]] .. flow signoff_lib.tcl]   ;# obra::drc_verdict
-set name nsrsa_m1_spacing_at_limit
-set dir [obra::fault_copy $name nsrsa {
+obra::gap_twin nsrsa_m1_spacing_at_limit nsrsa Metal1 8 0 {1.755 24.78} {1.755 25.28} 0.180 {
 box 1.605 24.93 1.905 24.95
 paint metal1
-}]
-set gap [obra::fault_gap $name [file join $dir nsrsa.gds] 8 0 {1.755 24.78} {1.755 25.28}]
-if {$gap != 0.180} { obra::fault_setup_error $name "the edit made a Metal1 gap of $gap um, not 0.180" }
-lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc nsrsa -dir $dir] code out
-set v [obra::drc_verdict [file join $dir drc.txt]]
-set r [obra::fault_report [file join $dir drc.txt]]
-set fired {}
-dict for {k n} $r { if {[lindex $k 0] in {klayout magic}} { lappend fired "[lindex $k 0] {[lindex $k 1]} $n" } }
-set msg "Metal1 gap in the copy $gap um; DRC of the copy: klayout [dict get $r {nsrsa drc_klayout}], magic [dict get $r {nsrsa drc_magic}] ([expr {$v eq "ok" ? "verdict ok" : "[join $fired {, }]"}])"
-obra::twin_done $name [expr {$code == 0 && $v eq "ok"}] $msg
+}

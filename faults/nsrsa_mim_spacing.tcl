@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # DELIBERATE TEST BUG (a planted fault, not a design change): two MiM plates 0.595 um apart, one 5 nm grid step
-# inside the MIM.b minimum space of 0.60 um. Copy of build/nsrsa/nsrsa.mag in which the bottom-row
+# below the MIM.b minimum space of 0.60 um (one step past the limit). Copy of build/nsrsa/nsrsa.mag in which the bottom-row
 # C1 unit of column K (x 1.48-2.64, y 0.82-1.98) is grown upward by 0.845 um to y 2.825, facing
 # the next C1 unit of column K (y 3.42) across 0.595 um; both sit on the one BL Metal5 plate
 # (x 0.88-3.24 there, so the MIM.c 0.60 enclosure is kept). The growth is painted as
@@ -11,23 +11,10 @@
 # plate 5 nm less (gap 0.600) and must pass the whole DRC.
 # The gap is measured on layer MIM 36/0 of the copy's GDS (flow/gap.py). The DRC of the copy
 # (flow/layout.tcl drc nsrsa -dir: KLayout full kit deck, Magic drc(full)) must report KLayout
-# MIM.b and no other KLayout rule; Magic's count lines are printed as measured (not judged).
+# MIM.b and no other KLayout rule, and Magic its own MiM spacing rule (MIM.b) and no other.
 # Exit 0 = caught, 1 = missed, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-set name nsrsa_mim_spacing
-set dir [obra::fault_copy $name nsrsa {
+obra::gap_fault nsrsa_mim_spacing nsrsa MiM MIM.b {MiM cap spacing < *(MIM.b)} 36 0 {2.06 1.40} {2.06 4.00} 0.595 {
 box 1.48 1.98 2.64 2.825
 paint mimcapcontact
-}]
-set gap [obra::fault_gap $name [file join $dir nsrsa.gds] 36 0 {2.06 1.40} {2.06 4.00}]
-if {$gap != 0.595} { obra::fault_setup_error $name "the edit made a MIM gap of $gap um, not 0.595" }
-lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc nsrsa -dir $dir] code out
-set r [obra::fault_report [file join $dir drc.txt]]
-set nb [expr {[dict exists $r {klayout MIM.b}] ? [dict get $r {klayout MIM.b}] : 0}]
-set kother {}; set mag {}
-dict for {k v} $r {
-    if {[lindex $k 0] eq "klayout" && $k ne {klayout MIM.b}} { lappend kother "[lindex $k 1] $v" }
-    if {[lindex $k 0] eq "magic"} { lappend mag "{[lindex $k 1]} $v" }
 }
-set msg "MIM gap in the copy $gap um; KLayout MIM.b $nb, other KLayout rules: [expr {[llength $kother] ? [join $kother {, }] : {none}}]; Magic [dict get $r {nsrsa drc_magic}]: [expr {[llength $mag] ? [join $mag {, }] : {no rule}}]"
-obra::fault_done $name [expr {$code == 1 && $nb > 0 && ![llength $kother] ? 0 : 1}] $msg

@@ -11,18 +11,7 @@
 # KLayout 0, Magic 0).
 # Exit 0 = passes as it must, 1 = the DRC failed it, 3 = setup error.
 source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]
-source [file join [file dirname [file normalize [info script]]] .. flow signoff_lib.tcl]   ;# obra::drc_verdict
-set name nsrsa_mim_spacing_at_limit
-set dir [obra::fault_copy $name nsrsa {
+obra::gap_twin nsrsa_mim_spacing_at_limit nsrsa MiM 36 0 {2.06 1.40} {2.06 4.00} 0.600 {
 box 1.48 1.98 2.64 2.82
 paint mimcapcontact
-}]
-set gap [obra::fault_gap $name [file join $dir nsrsa.gds] 36 0 {2.06 1.40} {2.06 4.00}]
-if {$gap != 0.600} { obra::fault_setup_error $name "the edit made a MIM gap of $gap um, not 0.600" }
-lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc nsrsa -dir $dir] code out
-set v [obra::drc_verdict [file join $dir drc.txt]]
-set r [obra::fault_report [file join $dir drc.txt]]
-set fired {}
-dict for {k n} $r { if {[lindex $k 0] in {klayout magic}} { lappend fired "[lindex $k 0] {[lindex $k 1]} $n" } }
-set msg "MIM gap in the copy $gap um; DRC of the copy: klayout [dict get $r {nsrsa drc_klayout}], magic [dict get $r {nsrsa drc_magic}] ([expr {$v eq "ok" ? "verdict ok" : "[join $fired {, }]"}])"
-obra::twin_done $name [expr {$code == 0 && $v eq "ok"}] $msg
+}

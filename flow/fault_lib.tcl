@@ -343,3 +343,74 @@ proc obra::fault_mos_planted {name dir key par delta} {
     }
     return [lindex $x $i]
 }
+
+# ---------------------------------------------------------------- size and spacing cases (shared by the faults
+# one grid step past a limit and their just-inside twins)
+# W or L of one NSR-SA device: EDIT (Magic Tcl, microns) applied to a copy of the saved layout; the copy's
+# extraction must differ from the schematic in device KEY's PAR (w or l) alone, by DELTA um (else a setup
+# error); then the LVS step on the copy. -> dict of obra::fault_lvs plus value (the extracted PAR, um).
+proc obra::size_case {name key par delta edit} {
+    set dir [obra::fault_copy $name nsrsa $edit]
+    set d [obra::fault_lvs $name nsrsa $dir]
+    dict set d value [obra::fault_mos_planted $name $dir $key $par $delta]
+    return $d
+}
+# The fault: caught when netgen mismatches with property errors on PAR alone AND KLayout mismatches.
+# LABEL names the edit in the message ("M8 +10 nm").
+proc obra::size_fault {name label key par delta edit} {
+    set d [obra::size_case $name $key $par $delta $edit]
+    set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
+    set props [dict get $d props]
+    set only [expr {[llength $props] > 0 && [llength [lsearch -all -regexp $props "^$par\\M"]] == [llength $props]}]
+    set msg "$label (extracted $par=[dict get $d value]u, only that device changed); LVS of the copy: netgen $ng, property errors $np[expr {[llength $props] ? " ([join $props {; }])" : {}}], klayout $kl"
+    obra::fault_done $name [expr {$ng eq "mismatch" && $np > 0 && $only && $kl eq "mismatch" ? 0 : 1}] $msg
+}
+# The just-inside twin: passes when netgen matches with no property error; KLayout's verdict (it compares
+# W and L exactly) and the LVS verdict are stated. With KLONLY 1 the twin also stands as the KLayout-only
+# mismatch: it passes only when KLayout mismatches and the LVS verdict fails on that.
+proc obra::size_twin {name label key par delta edit {klonly 0}} {
+    set d [obra::size_case $name $key $par $delta $edit]
+    set ng [dict get $d netgen]; set np [dict get $d property_errors]; set kl [dict get $d klayout]
+    set v [dict get $d verdict]
+    set msg "$label (extracted $par=[dict get $d value]u, only that device changed); LVS of the copy: netgen $ng, property errors $np, klayout $kl; LVS verdict: $v"
+    if {$klonly} { append msg " (the KLayout-only mismatch: the verdict must fail on it)" }
+    obra::twin_done $name [expr {$ng eq "match" && $np == 0 && (!$klonly || ($kl eq "mismatch" && $v ne "ok"))}] $msg
+}
+
+# A spacing case: EDIT applied to a copy of CELL's saved layout; the gap between the shapes of GDS layer
+# LAYER/DT at points P1 and P2 of the copy must be WANT um (else a setup error); then the DRC step on the
+# copy. -> dict gap, code (the step's exit), r (its drc.txt as obra::fault_report reads it), verdict.
+proc obra::gap_case {name cell edit layer dt p1 p2 want} {
+    set dir [obra::fault_copy $name $cell $edit]
+    set gap [obra::fault_gap $name [file join $dir $cell.gds] $layer $dt $p1 $p2]
+    if {$gap != $want} { obra::fault_setup_error $name "the edit made a gap of $gap um, not $want" }
+    lassign [obra::fault_run $name [file join $obra::root flow layout.tcl] drc $cell -dir $dir] code out
+    set rep [file join $dir drc.txt]
+    return [dict create gap $gap code $code r [obra::fault_report $rep] verdict [obra::drc_verdict $rep]]
+}
+# The fault one grid step past RULE: caught when KLayout's RULE fires and no other geometric KLayout rule,
+# and Magic fires its own rule of the same limit (its why text matching MGLOB) and no other.
+# WHAT names the layer in the message; NOTE is appended to it.
+proc obra::gap_fault {name cell what rule mglob layer dt p1 p2 want edit {note ""}} {
+    set c [obra::gap_case $name $cell $edit $layer $dt $p1 $p2 $want]
+    set r [dict get $c r]
+    set nb [expr {[dict exists $r [list klayout $rule]] ? [dict get $r [list klayout $rule]] : 0}]
+    set kother {}; set mb 0; set mother {}
+    dict for {k v} $r {
+        if {[lindex $k 0] eq "klayout" && [lindex $k 1] ne $rule && ![obra::is_density_rule [lindex $k 1]]} { lappend kother "[lindex $k 1] $v" }
+        if {[lindex $k 0] eq "magic"} {
+            if {[string match $mglob [lindex $k 1]]} { incr mb $v } else { lappend mother "{[lindex $k 1]} $v" }
+        }
+    }
+    set msg "$what gap in the copy [dict get $c gap] um; KLayout $rule $nb, other geometric KLayout rules: [expr {[llength $kother] ? [join $kother {, }] : {none}}]; Magic $rule $mb, other Magic rules: [expr {[llength $mother] ? [join $mother {, }] : {none}}]$note"
+    obra::fault_done $name [expr {[dict get $c code] == 1 && $nb > 0 && $mb > 0 && ![llength $kother] && ![llength $mother] ? 0 : 1}] $msg
+}
+# The twin at the limit: passes when the DRC verdict of the copy is ok (KLayout 0, Magic 0).
+proc obra::gap_twin {name cell what layer dt p1 p2 want edit} {
+    set c [obra::gap_case $name $cell $edit $layer $dt $p1 $p2 $want]
+    set r [dict get $c r]; set v [dict get $c verdict]
+    set fired {}
+    dict for {k n} $r { if {[lindex $k 0] in {klayout magic}} { lappend fired "[lindex $k 0] {[lindex $k 1]} $n" } }
+    set msg "$what gap in the copy [dict get $c gap] um; DRC of the copy: klayout [dict get $r [list $cell drc_klayout]], magic [dict get $r [list $cell drc_magic]] ([expr {$v eq "ok" ? "verdict ok" : [join $fired {, }]}])"
+    obra::twin_done $name [expr {[dict get $c code] == 0 && $v eq "ok"}] $msg
+}
