@@ -303,20 +303,24 @@ foreach {name re sub} {
 }
 proc drc_fails {f} { want fail [obra::drc_verdict $f] }
 proc drc_text_fails {text} { drc_fails [as_file drc_cut.txt $text] }
-case "(k) drc.txt cut at every point before its last count is whole (mid-line cuts included): DRC judge fails" {
-    set t [obra::read_file [in drc_clean.txt]]
-    set r [every_cut $t [string length [string trimright $t]] drc_text_fails]
-    if {$r ne "ok"} { return $r }
-    # the control: the cut after the last count passes
-    set f [file join $tmp drc_cut.txt]
-    obra::write_atomic $f [string trimright $t]
-    want pass [obra::drc_verdict $f]
+# a clean report CLEAN cut at every point before its last line is whole fails JUDGE (KIND drc|lvs), the
+# whole one (the control, its trailing newline cut) passes, an empty one fails
+proc cut_cases {tag kind clean judge} {
+    case "$tag $kind.txt cut at every point before its last line is whole (mid-line cuts included): [string toupper $kind] judge fails" [list apply {{kind clean judge} {
+        set t [obra::read_file [in $clean]]
+        set r [every_cut $t [string length [string trimright $t]] ${kind}_text_fails]
+        if {$r ne "ok"} { return $r }
+        set f [file join $::tmp ${kind}_cut.txt]
+        obra::write_atomic $f [string trimright $t]
+        want pass [$judge $f]
+    }} $kind $clean $judge]
+    case "$tag an empty $kind.txt: [string toupper $kind] judge fails" [list apply {{kind} {
+        set f [file join $::tmp ${kind}_empty.txt]
+        obra::write_atomic $f ""
+        ${kind}_fails $f
+    }} $kind]
 }
-case "(k) an empty drc.txt: DRC judge fails" {
-    set f [file join $tmp drc_empty.txt]
-    obra::write_atomic $f ""
-    drc_fails $f
-}
+cut_cases (k) drc drc_clean.txt obra::drc_verdict
 
 # ---- (l) density inside the tile's DRC verdict
 foreach {n verdict} {1 fail 0 pass} {
@@ -328,19 +332,7 @@ foreach {n verdict} {1 fail 0 pass} {
 # ---- (m) lvs.txt that is not whole: the LVS judge fails
 proc lvs_fails {f} { want fail [obra::lvs_verdict $f] }
 proc lvs_text_fails {text} { lvs_fails [as_file lvs_cut.txt $text] }
-case "(m) lvs.txt cut at every point before its last line is whole: LVS judge fails" {
-    set t [obra::read_file [in lvs_clean.txt]]
-    set r [every_cut $t [string length [string trimright $t]] lvs_text_fails]
-    if {$r ne "ok"} { return $r }
-    set f [file join $tmp lvs_cut.txt]
-    obra::write_atomic $f [string trimright $t]
-    want pass [obra::lvs_verdict $f]
-}
-case "(m) an empty lvs.txt: LVS judge fails" {
-    set f [file join $tmp lvs_empty.txt]
-    obra::write_atomic $f ""
-    lvs_fails $f
-}
+cut_cases (m) lvs lvs_clean.txt obra::lvs_verdict
 foreach {name re sub} {
     property_x    {^nsrsa property_errors 0$} {nsrsa property_errors x}
     property_0.0  {^nsrsa property_errors 0$} {nsrsa property_errors 0.0}
