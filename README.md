@@ -30,6 +30,9 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 56 min 50 s wall, and `git status --porcelain` empty afterwards (reports/held/ written again byte for byte). At 83b4193,
 on eight cores alone: exit 0 in 25 min 23 s.
 
+`make test` on a clean clone of main at 3f80888 (issue 39: the sign-off faults, twins and tool-failure tests added),
+`taskset -c 2,3 bash .ci/run`, `HOME` empty, `PYTHON_EXE` unset: 27 min 7 s wall, 373 passed, 0 failed, 1 listed
+miss (`tile_density`); at b72ab95 on cores 0,1 at the same time: 25 min 8 s, 373 passed, 0 failed.
 `make test` on a clean clone of main at b4b0624, pinned to two cores with an empty `HOME` and `PYTHON_EXE` unset
 (`taskset -c 0,1 bash .ci/run`, which sets both), while `make` ran on the other six: 39 min 18 s wall (364 passed,
 0 failed; the benches of its build step 48 job-minutes by the table at its end, which gives the time of each step).
