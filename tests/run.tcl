@@ -118,8 +118,10 @@ t "the DRC and LVS judges (flow/signoff_lib.tcl) fed one violation, one property
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 t "a missing, crashing or silent netgen, KLayout or Magic first on PATH fails every sign-off step that runs it (DRC, LVS, extraction) with one line and leaves no report, the stale one removed; make fails its LVS step on a crashing netgen (tests/toolfail.tcl)" {
-    lassign [run tclsh [file join $root tests toolfail.tcl]] rc out
-    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
+    lassign [run tclsh [file join $root tests toolfail.tcl] -v] rc out
+    set lines [split [string trim $out] \n]
+    foreach l [lrange $lines 0 end-1] { puts "      $l" }
+    expr {$rc == 0 && [lindex $lines end] eq "ok" ? "ok" : $out}
 }
 set lcells [lsort [lmap f [glob -nocomplain [file join $root cells * *_layout.tcl]] {file tail [file dirname $f]}]]
 foreach c $lcells {
