@@ -231,7 +231,7 @@ build/array16/lvs.txt: $(foreach c,$(LEAF_CELLS),cells/$(c)/$(c).spice)
 # not run (a tool missing or crashing, an output its parser cannot read): no report, and the step fails
 build/%/drc.txt: build/%/$$*.gds flow/layout.tcl flow/signoff_lib.tcl
 	$(LAYOUT) drc $* || { test $$? -eq 1 && test -f $@; }
-build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.tcl flow/signoff_lib.tcl
+build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.tcl flow/signoff_lib.tcl flow/lef_lib.tcl
 	$(LAYOUT) lvs $* || { test $$? -eq 1 && test -f $@; }
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*

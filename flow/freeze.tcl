@@ -19,7 +19,7 @@ set files [lassign $argv out]
 set root $obra::root
 # the scripts of the layout flow an extraction comes from (flow/layout.tcl and what it sources and runs;
 # flow/common.tcl every result names already)
-set layout_flow {flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/boundary.py}
+set layout_flow {flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/lef_lib.tcl flow/boundary.py}
 
 # the committed sources behind PATH (relative to the project root), as a list of relative paths
 proc sources {p} {

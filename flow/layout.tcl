@@ -22,6 +22,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] signoff_lib.tcl]
 source [file join [file dirname [info script]] boundary_lib.tcl]
+source [file join [file dirname [info script]] lef_lib.tcl]
 
 proc usage {} { obra::die "usage: layout.tcl gds|drc|lvs|pex|area|all CELL | drc|lvs|pex|area CELL -dir DIR" }
 if {[llength $argv] != 2 && [llength $argv] != 4} usage
@@ -253,13 +254,6 @@ proc full_schematic {} {
     obra::write_atomic $f $t
     return $f
 }
-# PIN names of the MACRO of a LEF, in the order written
-proc lef_pins {lef} {
-    set pins {}
-    foreach {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} [obra::read_file $lef]] { lappend pins $p }
-    if {![llength $pins]} { obra::die "[obra::relpath $lef] has no PIN" }
-    return $pins
-}
 proc do_lvs {} {
     global pdk bld cell sch lefv
     file delete -force [file join $bld lvs.txt]
@@ -283,7 +277,8 @@ proc do_lvs {} {
     # index in the layout) and the LEF's PIN order must be the same list: every positional instance
     # of the cell (benches, the tile, a netlist from the LEF) relies on it
     set lports [obra::subckt_ports $lay $cell]
-    set fports [lef_pins $lefv]
+    set fports [dict keys [dict get [obra::lef_read [obra::read_file $lefv]] pins]]
+    if {![llength $fports]} { obra::die "[obra::relpath $lefv] has no PIN" }
     set pdiff [obra::port_order_diff $ports $lports $fports]
     set out [file join $bld netgen.out]
     file delete -force $out
@@ -570,6 +565,8 @@ proc do_area {} {
 
 set status 0
 set steps [expr {$cmd eq "all" ? {gds drc lvs pex area} : [list $cmd]}]
+# what each step writes under BLD: removed again when the step stops on an error (exit 2 leaves none)
+set outputs [dict create gds [list $cell.mag $cell.gds] drc drc.txt lvs lvs.txt pex [list ${cell}_pex.spice pex_time.txt] area area.txt]
 foreach s $steps {
     # an unexpected Tcl error is a step that could not run (exit 2, one line), never a finding (exit 1)
     if {[catch {
@@ -581,8 +578,7 @@ foreach s $steps {
             area { do_area }
         }
     } err]} {
-        foreach f {drc.txt lvs.txt area.txt pex_time.txt} { if {$s eq [file rootname $f] || ($s eq "pex" && $f eq "pex_time.txt")} { file delete -force [file join $bld $f] } }
-        if {$s eq "pex"} { file delete -force [file join $bld ${cell}_pex.spice] }
+        foreach f [dict get $outputs $s] { file delete -force [file join $bld $f] }
         obra::die "$s $cell: [lindex [split $err \n] 0]"
     }
 }

@@ -1,4 +1,4 @@
-# lef_lib.tcl -- reading an abstract view (LEF); sourced by flow/lef_check.tcl, flow/boundary_check.tcl
+# lef_lib.tcl -- reading an abstract view (LEF); sourced by flow/layout.tcl, flow/lef_check.tcl, flow/boundary_check.tcl
 # and flow/items.tcl.
 source [file join [file dirname [info script]] common.tcl]
 
