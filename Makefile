@@ -26,7 +26,6 @@ BLCAPS := $(foreach c,$(CORNERS) tt_lv tt_hv $(XCORNERS),$(B)/results_post/bitce
 KITDEPS := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi)
 FLOWDEPS := flow/bench.tcl flow/ngspice.tcl flow/netlist_lib.tcl flow/common.tcl $(KITDEPS)
 LAYOUT_CELLS := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*_layout.tcl)))
-LAYOUT_SET := $(LAYOUT_CELLS)
 NETDEPS = $(NETDEPS_$(NET))
 
 .PHONY: build-step release mc-rows xcorners xcorners-sim xcorners-mc mc-spec post-sim pattern-post array-layout all help check-tools hand sim mc mc-access mc500 faults check test plots clean drc lvs pex post pattern pattern-full views summary threshold-reports main-short
@@ -65,7 +64,7 @@ $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/t
 # $(1) = the stage's result folder, $(2) = the stage (pre|post). In a stage's recipe the bitline load is always
 # the extracted one: build/results_post/bitcell_blcap_<corner>.txt (for the schematic runs too).
 NETDEPS_pre  = $(CELLNETS) $(FLOWDEPS)
-NETDEPS_post = $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+NETDEPS_post = $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 DIR_pre  := $(B)/results
 DIR_post := $(B)/results_post
 # the extracted column load of corner $* as bench parameters
@@ -238,16 +237,16 @@ build/%/area.txt: build/%/$$*.gds
 build/%/pex.done: build/%/$$*.gds flow/layout.tcl
 	$(LAYOUT) pex $* && touch $@
 
-drc: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> build/reports/drc.txt (make reports: reports/drc.txt)
-	$(TCLSH) flow/layout_report.tcl drc -out $(B)/reports/drc.txt $(LAYOUT_SET)
-lvs: $(foreach c,$(LAYOUT_SET),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> build/reports/lvs.txt (make reports: reports/lvs.txt)
-	$(TCLSH) flow/layout_report.tcl lvs -out $(B)/reports/lvs.txt $(LAYOUT_SET)
-pex: $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas -> build/reports/areas.txt
-	$(TCLSH) flow/layout_report.tcl area -out $(B)/reports/areas.txt $(LAYOUT_SET)
+drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> build/reports/drc.txt (make reports: reports/drc.txt)
+	$(TCLSH) flow/layout_report.tcl drc -out $(B)/reports/drc.txt $(LAYOUT_CELLS)
+lvs: $(foreach c,$(LAYOUT_CELLS),build/$(c)/lvs.txt) ## netgen + KLayout deep LVS per cell -> build/reports/lvs.txt (make reports: reports/lvs.txt)
+	$(TCLSH) flow/layout_report.tcl lvs -out $(B)/reports/lvs.txt $(LAYOUT_CELLS)
+pex: $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done build/$(c)/area.txt) ## Magic RC extraction (array16: C only) -> build/<cell>/<cell>_pex.spice; areas -> build/reports/areas.txt
+	$(TCLSH) flow/layout_report.tcl area -out $(B)/reports/areas.txt $(LAYOUT_CELLS)
 array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done ## 16x16 array tile: gds, DRC (density on a filled copy), LVS, C extraction
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 # the spec check pre | post side by side (every row; the 40-sample MC rows) -> reports/spec_pre_post.txt
-SPEC_INPUTS = pex $(foreach c,$(LAYOUT_SET),build/$(c)/area.txt) $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) \
+SPEC_INPUTS = pex $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt) $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) \
   $(C8_SIM_pre) $(C8_MC_pre) $(C8_SIM_post) $(C8_MC_post) spec/check.tcl spec/table.tcl spec/notmet.tcl
 post: reports/spec_pre_post.txt $(MC_RESULTS_post) $(MC_INFO_post) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side -> reports/spec_pre_post.txt
 reports/spec_pre_post.txt: $$(SPEC_INPUTS)
@@ -301,7 +300,7 @@ B8_RESULTS := $(foreach d,$(B)/results $(B)/results_post,$(foreach b,$(B8_BENCHE
 define b8_bench
 $(B)/results/$(1)_%.txt: benches/$(1).cir $(CELLNETS) $(FLOWDEPS)
 	$(BENCH) $(1) $$* -netlist pre -out $$@
-$(B)/results_post/$(1)_%.txt: benches/$(1).cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/$(1)_%.txt: benches/$(1).cir $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) $(1) $$* -netlist post -out $$@
 endef
 $(foreach b,$(B8_BENCHES),$(eval $(call b8_bench,$(b))))
@@ -318,7 +317,7 @@ reports/bitcell8t.txt: $(B8_REPORT_IN) flow/bitcell8t_report.tcl
 TEST_TARGETS += 8t-sim
 
 # ---- the committed reports make test holds (it writes its own copies under build/ and fails when they differ):
-# every laid-out cell, whatever LAYOUT_SET says
+# every laid-out cell
 .PHONY: reports
 reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt build/$(c)/pex.done build/$(c)/area.txt) $(B8_REPORT_IN) ## the committed reports make test holds: analysis/hand_report.md, reports/{drc,lvs,areas,bitcell8t}.txt
 	$(TCLSH) flow/layout_report.tcl drc $(LAYOUT_CELLS)
@@ -331,14 +330,14 @@ reports: hand $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt 
 # flow/liberty.tcl writes views/lib from them, tests/lib_check.tcl holds the views to them (~25 s per corner)
 LIB_CHAR := $(foreach c,$(CORNERS),$(B)/results_post/column_char_$(c).txt $(B)/results_post/column_leak_$(c).txt $(B)/results_post/nsrsa_arc_$(c).txt) build/array16/tile_pins.txt
 # the NSR-SA cell's own arc BL -> QB (BL driven by a ramp, 50 % thresholds) for nsrsa_<corner>.lib
-$(B)/results_post/nsrsa_arc_%.txt: benches/nsrsa_arc.cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/nsrsa_arc_%.txt: benches/nsrsa_arc.cir $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) nsrsa_arc $* -netlist post -out $@
 # the tile's wiring capacitance per port (the top-level capacitors of the extracted tile), added to the leaf pins'
 build/array16/tile_pins.txt: build/array16/pex.done flow/tile_pins.tcl
 	$(TCLSH) flow/tile_pins.tcl build/array16/array16_pex.spice $@
-$(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/column_char_%.txt: benches/column_char.cir $(B)/results_post/bitcell_blcap_%.txt $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) column_char $* -netlist post -param cbl=@$(B)/results_post/bitcell_blcap_$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$*.txt -out $@
-$(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(FLOWDEPS)
+$(B)/results_post/column_leak_%.txt: benches/column_leak.cir $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 	$(BENCH) column_leak $* -netlist post -out $@
 .PHONY: lib-char
 lib-char: $(LIB_CHAR) ## Liberty characterisation benches (column_char, column_leak) on the extracted netlists, tt/ss/ff
@@ -503,7 +502,7 @@ XC := $(B)/xcheck
 XC_CORNERS := tt ss ff
 XC_DECKS := $(patsubst benches/%.cir,%,$(wildcard benches/xcheck_*.cir))
 define xc_rule
-$(XC)/$(1)_%.txt: benches/$(1).cir flow/xcheck.tcl spec/table.tcl $(foreach c,$(LAYOUT_SET),build/$(c)/pex.done) $(KITDEPS) $$$$(XC_DEPS_$(1))
+$(XC)/$(1)_%.txt: benches/$(1).cir flow/xcheck.tcl spec/table.tcl $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(KITDEPS) $$$$(XC_DEPS_$(1))
 	$(TCLSH) flow/xcheck.tcl benches/$(1).cir $$* $$(XC_ARGS_$(1)) -out $$@
 endef
 $(foreach d,$(XC_DECKS),$(eval $(call xc_rule,$(d))))
@@ -569,11 +568,11 @@ short-plots: $(PLOT_INPUTS) $(SHORT)/plots/array16.png
 	$(ok)
 $(SHORT)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
 	mkdir -p $(dir $@) && klayout -zz -r flow/render_gds.py -rd gds=$< -rd out=$@
-short-reports: $(foreach c,$(LAYOUT_SET),build/$(c)/drc.txt build/$(c)/lvs.txt build/$(c)/pex.done build/$(c)/area.txt) $(B8_REPORT_IN) flow/layout_report.tcl flow/bitcell8t_report.tcl
+short-reports: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt build/$(c)/lvs.txt build/$(c)/pex.done build/$(c)/area.txt) $(B8_REPORT_IN) flow/layout_report.tcl flow/bitcell8t_report.tcl
 	@mkdir -p $(SHORT)
-	$(TCLSH) flow/layout_report.tcl drc -out $(SHORT)/drc.txt $(LAYOUT_SET)
-	$(TCLSH) flow/layout_report.tcl lvs -out $(SHORT)/lvs.txt $(LAYOUT_SET)
-	$(TCLSH) flow/layout_report.tcl area -out $(SHORT)/areas.txt $(LAYOUT_SET)
+	$(TCLSH) flow/layout_report.tcl drc -out $(SHORT)/drc.txt $(LAYOUT_CELLS)
+	$(TCLSH) flow/layout_report.tcl lvs -out $(SHORT)/lvs.txt $(LAYOUT_CELLS)
+	$(TCLSH) flow/layout_report.tcl area -out $(SHORT)/areas.txt $(LAYOUT_CELLS)
 	$(TCLSH) flow/bitcell8t_report.tcl $(SHORT)/bitcell8t.txt
 	$(ok)
 short-post: $$(SPEC_INPUTS)

@@ -8,6 +8,13 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval obra { variable fault_t0 [clock milliseconds] }
 
+# build/faults/NAME, made afresh (an earlier run's files removed); returns it
+proc obra::fault_dir {name} {
+    set dir [file join $obra::root build faults $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
 # one result line, then exit with CODE
 proc obra::fault_done {name code msg} {
     variable fault_t0
@@ -55,9 +62,7 @@ proc obra::pin_rect {name cell label} {
 proc obra::fault_copy {name cell edit} {
     variable root
     set src [obra::fault_src $name $cell]
-    set dir [file join $root build faults $name]
-    file delete -force $dir
-    file mkdir $dir
+    set dir [obra::fault_dir $name]
     file copy $src [file join $dir $cell.mag]
     set rc [file join [obra::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set script [file join $dir fault_edit.tcl]
@@ -115,8 +120,7 @@ proc obra::fault_edit {name src re sub want {all 0}} {
 # returns the folder.
 proc obra::fault_lib_copy {name} {
     variable root
-    set dir [file join $root build faults $name]
-    file delete -force $dir; file mkdir $dir
+    set dir [obra::fault_dir $name]
     set libs [glob -nocomplain [file join $root views lib *.lib]]
     if {![llength $libs]} { obra::fault_setup_error $name "no views/lib/*.lib (run: tclsh flow/liberty.tcl)" }
     foreach f $libs { file copy $f $dir }
@@ -150,8 +154,7 @@ proc obra::fault_report {f} {
 # results/BENCH_CORNER.txt; spec/check.tcl must then FAIL row ROW. Exits like fault_done.
 proc obra::spec_fault {name net runs row {checkargs {}}} {
     variable root
-    set dir [file join $root build faults $name]
-    file delete -force $dir; file mkdir $dir
+    set dir [obra::fault_dir $name]
     set bad [file join $dir nsrsa.spice]
     obra::write_atomic $bad $net
     set res [file join $dir results]
@@ -177,6 +180,7 @@ proc obra::spec_fault {name net runs row {checkargs {}}} {
 # for faults/*_port_swap.tcl, nsrsa_lvs_tol*.tcl and nsrsa_lvs_netgen_only.tcl)
 # obra::lvs_verdict (the judge of an lvs.txt) lives in signoff_lib.tcl.
 source [file join [file dirname [file normalize [info script]]] signoff_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist_lib.tcl]   ;# obra::spice_lines, spice_tokens
 
 # build/faults/NAME/CELL.{mag,gds}: the saved layout of CELL copied unchanged (made by
 # tclsh flow/layout.tcl gds CELL when missing). Returns the folder.
@@ -185,9 +189,7 @@ proc obra::fault_copy_plain {name cell} {
     set mag [obra::fault_src $name $cell]
     set gds [file rootname $mag].gds
     if {![file exists $gds]} { obra::fault_setup_error $name "[obra::relpath $gds] missing (run: tclsh flow/layout.tcl gds $cell)" }
-    set dir [file join $root build faults $name]
-    file delete -force $dir
-    file mkdir $dir
+    set dir [obra::fault_dir $name]
     file copy $mag $gds $dir
     return $dir
 }
@@ -283,8 +285,8 @@ proc obra::fault_um {v} {
 # permute drain and source).
 proc obra::fault_mos {file cell} {
     set d [dict create]; set in 0
-    foreach line [split [string map {"\n+" " "} [obra::read_file $file]] \n] {
-        set toks [regexp -all -inline {\S+} $line]
+    foreach l [obra::spice_lines [obra::read_file $file]] {
+        set toks [obra::spice_tokens [lindex $l 1]]
         set k0 [string tolower [lindex $toks 0]]
         if {$k0 eq ".subckt"} { set in [expr {[lindex $toks 1] eq $cell}]; continue }
         if {$k0 eq ".ends"} { set in 0; continue }

@@ -12,6 +12,8 @@ import sys
 
 import klayout.db as db
 
+import gds_read
+
 
 def seg_dist(a, b, c, d):
     """Distance between the segments a-b and c-d (integer points; 0 when they cross or touch)."""
@@ -40,16 +42,10 @@ def main():
     ap.add_argument("coords", type=float, nargs=4)
     ap.add_argument("--top")
     a = ap.parse_args()
-    ly = db.Layout()
-    try:
-        ly.read(a.gds)
-    except Exception as e:  # noqa: BLE001
-        print(f"error: cannot read {a.gds}: {e}", file=sys.stderr)
+    got = gds_read.load_top(a.gds, a.top)
+    if got is None:
         return 2
-    top = ly.cell(a.top) if a.top else ly.top_cell()
-    if top is None:
-        print(f"error: no top cell {a.top} in {a.gds}", file=sys.stderr)
-        return 2
+    ly, top = got
     li = ly.find_layer(a.layer, a.datatype)
     if li is None:
         print(f"error: no layer {a.layer}/{a.datatype} in {a.gds}", file=sys.stderr)

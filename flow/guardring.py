@@ -11,6 +11,8 @@ import sys
 
 import klayout.db as db
 
+import gds_read
+
 GDS = {  # SG13G2 layer/datatype
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
 }
@@ -28,16 +30,10 @@ def main():
     ap.add_argument("--out")
     a = ap.parse_args()
 
-    ly = db.Layout()
-    try:
-        ly.read(a.gds)
-    except Exception as e:  # noqa: BLE001
-        print(f"error: cannot read {a.gds}: {e}", file=sys.stderr)
+    got = gds_read.load_top(a.gds, a.top)
+    if got is None:
         return 2
-    top = ly.cell(a.top) if a.top else ly.top_cell()
-    if top is None:
-        print(f"error: no top cell {a.top} in {a.gds}", file=sys.stderr)
-        return 2
+    ly, top = got
     dbu = ly.dbu
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))

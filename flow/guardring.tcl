@@ -13,8 +13,6 @@ proc usage {} { obra::die "usage: guardring.tcl CELL ?GDS?" }
 if {![info exists ::env(PYTHON_EXE)]} { obra::die "PYTHON_EXE is not set (the kit tools' python with klayout)" }
 set py [file join $obra::root flow guardring.py]
 
-proc obra_read {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-
 # run the check; returns the exit code of guardring.py (0 pass, 1 fail), dies on 2
 proc check {gds top report} {
     global py
@@ -28,7 +26,7 @@ proc check {gds top report} {
     }
     # a verdict only from a whole report: its count lines, and failures > 0 exactly when it says FAIL
     if {$code ni {0 1}} { file delete -force $report; obra::die "guardring.py failed on $gds (exit $code): [lindex [split [string trim $out] \n] end]" }
-    set t [expr {[file exists $report] ? [obra_read $report] : ""}]
+    set t [expr {[file exists $report] ? [obra::read_file $report] : ""}]
     if {![regexp -line {^\S+ guardring_mos_regions (\d+)$} $t -> nr] || ![regexp -line {^\S+ guardring_failures (\d+)$} $t -> nf]
         || ($nf > 0) != ($code == 1) || $nr == 0} {
         file delete -force $report; obra::die "guardring.py on $gds: no readable verdict in its report (exit $code)"

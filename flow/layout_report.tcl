@@ -40,7 +40,7 @@ foreach c $argv {
             set v [obra::drc_verdict $f]
             # a failure on the tile's density minima alone, listed on spec/notmet.tcl: printed, not a failure of the report
             set item [obra::drc_density_miss $c $v]
-            if {$item ne "" && [dict exists [dict get [obra::read_notmet [file join $root spec notmet.tcl]] items] $item]} {
+            if {$item ne "" && [obra::notmet_item_listed $item]} {
                 set dn "$dn, not met: spec/notmet.tcl item $item"
                 set v ok
             }

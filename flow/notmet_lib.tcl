@@ -39,3 +39,8 @@ proc obra::read_notmet {file} {
     if {[catch {namespace eval ::obra::nm [list source $file]} err]} { obra::die "not-met list $file: [lindex [split $err \n] 0]" }
     list rows $obra::nm::rows items $obra::nm::items
 }
+# 1 when ID is an item of the project's list spec/notmet.tcl (a check that fails on exactly what the item
+# says is a listed miss: make test, flow/layout_report.tcl), else 0
+proc obra::notmet_item_listed {id} {
+    dict exists [dict get [obra::read_notmet [file join $obra::root spec notmet.tcl]] items] $id
+}

@@ -16,8 +16,7 @@ proc t {name body} {
     if {[catch {uplevel 1 $body} msg]} {
         incr fail; puts "FAIL  $name: $msg"
     } elseif {[regexp {^listed-miss (\S+) (.*)$} $msg -> item why]} {
-        set items [dict get [obra::read_notmet [file join $::root spec notmet.tcl]] items]
-        if {[dict exists $items $item]} {
+        if {[obra::notmet_item_listed $item]} {
             lappend missed $item; puts "miss  $name: $why (not met, listed: spec/notmet.tcl item $item)"
         } else { incr fail; puts "FAIL  $name: $why (and $item is not on spec/notmet.tcl)" }
     } elseif {$msg ne "ok"} {
@@ -210,7 +209,7 @@ t "spec check of the layout rows (SA area: the larger of the drawn extent and th
 # make pattern-post runs tt/ss/ff)
 set pcorners [expr {[info exists ::env(OBRA_PATTERN_POST)] ? $::env(OBRA_PATTERN_POST) : "ss"}]
 set pforms [list results schematic {tt ss ff}]
-if {"array16" in $lcells} { lappend pforms results_post "extracted tile" $pcorners }
+lappend pforms results_post "extracted tile" $pcorners
 foreach {rdir form pcs} $pforms {
 foreach c $pcs {
     t "array16 checkerboard + inverse, corner words, $c, $form: every bit read equals what was written" [list apply {{root c rdir} {
@@ -234,7 +233,7 @@ t "abutment boxes: prBoundary 189/0 of every cell's GDS = FIXED_BBOX = LEF SIZE,
 # planted: a copy of a GDS whose 189/0 box is 0.01 um wider; (with the tile) a copy of array16.gds
 # with one bitcell placed 0.01 um off its pitch
 set planted [list nsrsa widen nsrsa "*nsrsa*prBoundary 189/0 0.000 0.000 5.530 26.560*"]
-if {"array16" in $lcells} { lappend planted array16 shift bitcell "*array16: bitcell placed in row*step 2.7?0 um, box width 2.760 um*" }
+lappend planted array16 shift bitcell "*array16: bitcell placed in row*step 2.7?0 um, box width 2.760 um*"
 foreach {c mode sub want} $planted {
     t "abutment-box check fails on a copy of $c.gds ([expr {$mode eq "widen" ? "189/0 box of $sub 0.01 um wider" : "one $sub placed 0.01 um off its pitch"}])" [list apply {{root tmp c mode sub want} {
         set d [file join $tmp boundary_$mode]; file delete -force $d; file mkdir $d
