@@ -234,7 +234,7 @@ build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.t
 	$(LAYOUT) lvs $* || { test $$? -eq 1 && test -f $@; }
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*
-build/%/pex.done: build/%/$$*.gds flow/layout.tcl
+build/%/pex.done: build/%/$$*.gds flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/lef_lib.tcl
 	$(LAYOUT) pex $* && touch $@
 
 drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> build/reports/drc.txt (make reports: reports/drc.txt)

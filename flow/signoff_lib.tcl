@@ -157,8 +157,9 @@ proc obra::port_order_diff {sch lay lef} {
     }
     return ""
 }
-# The verdict lines of lvs.txt (PORTS: match|mismatch, the port-order comparison)
-proc obra::lvs_lines {cell ng kl nprop {ports match}} {
+# The verdict lines of lvs.txt (PORTS: match|mismatch, the port-order comparison; no default, so that a
+# caller cannot leave it out and write a match)
+proc obra::lvs_lines {cell ng kl nprop ports} {
     return "$cell lvs_netgen $ng\n$cell lvs_klayout $kl\n$cell property_errors $nprop\n$cell lvs_ports $ports\n"
 }
 

@@ -129,7 +129,7 @@ foreach {f ng np verdict} {netgen_property_error.out mismatch 1 fail netgen_clea
         set v [obra::netgen_verdict [obra::read_file [in $f]]]
         if {[dict get $v netgen] ne $ng || [dict get $v property_errors] != $np} { return "netgen_verdict gave $v" }
         set rep [file join $tmp [file rootname $f]_lvs.txt]
-        obra::write_atomic $rep "# from $f\n[obra::lvs_lines judges [dict get $v netgen] match [dict get $v property_errors]]"
+        obra::write_atomic $rep "# from $f\n[obra::lvs_lines judges [dict get $v netgen] match [dict get $v property_errors] match]"
         want $verdict [obra::lvs_verdict $rep]
     }
 }
