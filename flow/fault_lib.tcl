@@ -15,6 +15,17 @@ proc obra::fault_dir {name} {
     file mkdir $dir
     return $dir
 }
+# A copy of the project's sources (every top-level entry but build/ and .git) made afresh in DEST, for a
+# test that plants a list, a failing target or a failing tool in a copy of the tree, never in the
+# product (tests/run.tcl, tests/checker.tcl, tests/toolfail.tcl); returns DEST
+proc obra::tree_copy {dest} {
+    file delete -force $dest; file mkdir $dest
+    foreach f [glob -nocomplain -tails -directory $obra::root * .*] {
+        if {$f in {. .. build .git}} continue
+        file copy [file join $obra::root $f] $dest
+    }
+    return $dest
+}
 # one result line, then exit with CODE
 proc obra::fault_done {name code msg} {
     variable fault_t0

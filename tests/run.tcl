@@ -3,6 +3,7 @@
 # Ends with "N passed, M failed" and exits 1 if anything failed.
 source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 source [file join [file dirname [info script]] .. flow signoff_lib.tcl]
+source [file join [file dirname [info script]] .. flow fault_lib.tcl]
 set root $obra::root
 # inside the test runner a library's stop (obra::die: a stale or missing result) fails the test that
 # called it, never the whole run
@@ -27,16 +28,8 @@ interp alias {} run {} obra::run
 set check [file join $root spec check.tcl]
 set tmp [file join $root build tests]
 file delete -force $tmp; file mkdir $tmp
-# a copy of the project's sources (every top-level entry but build/ and .git) in DEST, for a test that
-# plants a list or a failing target: it edits the copy, never the product
-proc tree_copy {dest} {
-    file delete -force $dest; file mkdir $dest
-    foreach f [glob -directory $::root -nocomplain * .ci .gitignore] {
-        if {[file tail $f] in {build .git}} continue
-        file copy $f $dest
-    }
-    return $dest
-}
+# a test that plants a list or a failing target edits a copy of the tree (obra::tree_copy), never the product
+interp alias {} tree_copy {} obra::tree_copy
 
 t "tools present and of the right version" {
     lassign [run tclsh [file join $root flow check_tools.tcl]] rc out

@@ -24,6 +24,7 @@
 # its output holds the step's netgen line, and no tree/build/bitcell/lvs.txt is left.
 # Everything is written under build/tests/toolfail/.
 source [file join [file dirname [file normalize [info script]]] .. flow signoff_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. flow fault_lib.tcl]   ;# obra::tree_copy
 set root $obra::root
 set T [file join $root build tests toolfail]
 file delete -force $T; file mkdir $T
@@ -130,12 +131,7 @@ foreach {tool tsteps} $steps {
 set jobs [concat [lsearch -all -inline -glob $jobs {magic *: drc*}] [lsearch -all -inline -not -glob $jobs {magic *: drc*}]]
 
 # make: a copy of the source tree, the bitcell's layout and a stale clean lvs.txt older than its prerequisites
-set tree [file join $T tree]
-file mkdir $tree
-foreach e [glob -nocomplain -tails -directory $root * .*] {
-    if {$e in {. .. build .git}} continue
-    file copy [file join $root $e] $tree
-}
+set tree [obra::tree_copy [file join $T tree]]
 set tb [file join $tree build bitcell]
 file mkdir $tb
 foreach f {bitcell.mag bitcell.gds} { file copy [file join $root build bitcell $f] $tb }
