@@ -213,9 +213,12 @@ $(B)/plots/array16.png: build/array16/array16.gds flow/render_gds.py
 
 # ---- layout: DRC, LVS, extraction of every cell that has a layout script ------------------
 LAYOUT := $(TCLSH) flow/layout.tcl
+# the layout flow's scripts: flow/layout.tcl and what it sources and runs (flow/freeze.tcl names the same list as
+# the sources of every layout and extraction, and refuses one older than any of them)
+LAYOUT_FLOW := flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/lef_lib.tcl flow/boundary.py
 build/%.gds:
 	$(LAYOUT) gds $(notdir $*)
-$(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl flow/layout.tcl flow/magic_lib.tcl flow/boundary.py))
+$(foreach c,$(LAYOUT_CELLS),$(eval build/$(c)/$(c).gds: cells/$(c)/$(c)_layout.tcl $(LAYOUT_FLOW)))
 # the array is tiled from the leaf layouts; its DRC runs the deck WITH density on a kit-filled copy
 LEAF_CELLS := $(filter-out array16,$(LAYOUT_CELLS))
 # cells that drc/lvs/pex cover: all of them, in make and in make test (the array tile's sign-off ~1m50 and
@@ -234,7 +237,7 @@ build/%/lvs.txt: build/%/$$*.gds cells/%/$$*.spice views/lef/%.lef flow/layout.t
 	$(LAYOUT) lvs $* || { test $$? -eq 1 && test -f $@; }
 build/%/area.txt: build/%/$$*.gds
 	$(LAYOUT) area $*
-build/%/pex.done: build/%/$$*.gds flow/layout.tcl flow/magic_lib.tcl flow/signoff_lib.tcl flow/boundary_lib.tcl flow/lef_lib.tcl
+build/%/pex.done: build/%/$$*.gds $(LAYOUT_FLOW)
 	$(LAYOUT) pex $* && touch $@
 
 drc: $(foreach c,$(LAYOUT_CELLS),build/$(c)/drc.txt) ## KLayout full deck (--no_density; array16 with density, filled) + Magic drc(full) per cell -> build/reports/drc.txt (make reports: reports/drc.txt)
