@@ -142,10 +142,52 @@ endef
 $(eval $(call stage_rules,$(DIR_pre),pre))
 $(eval $(call stage_rules,$(DIR_post),post))
 
+# ---- the read as the column is used (issue 21): the tile's supply bounce, the loaded and driven read, QB held
+# until it is sampled, the reset power over mismatch.
+# The drawn wires' resistance (the tile's VDD/VSS straps and amplifier rails, the bitcell's BL and WL), measured
+# on the GDS with the kit's sheet and via resistances, one file per corner (flow/rails.tcl writes them all).
+RAILS_KEYS := r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top \
+  r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds flow/rails.tcl flow/rails.py flow/common.tcl
+	$(TCLSH) flow/rails.tcl build/array16 && touch $@
+build/array16/rails_%.txt: build/array16/rails.done
+	@test -f $@
+.PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice
+define use_rules
+# sixteen columns on the tile's supply network (column_bounce): the bounce at each amplifier and WL-to-QB as used
+$(1)/column_bounce_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
+	  $$(foreach k,$(RAILS_KEYS),-param $$(k)=@build/array16/rails_$$*.txt) -netlist $(2) -out $$@
+# the worst amplifier's supply, replayed by the threshold and no-flip benches (bnc=1)
+$(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
+	$$(TCLSH) flow/bounce_replay.tcl $$< $$@
+$(1)/column_threshold_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bnc -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
+$(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbnc \
+	  -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
+# QB of a read of 1 held low until the next reset (e_tqv after WL), 126 cells leaking, watched for 60 ns
+$(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -netlist $(2) -out $$@
+$(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
+	  -netlist $(2) -out $$@
+# the reset power over the 40-sample MC (mean + 3 sigma)
+$(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+USE_SIM_$(2) := $(foreach c,$(CORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
+  $(1)/column_noflip_bnc_$(c).txt $(1)/nsrsa_power_mc_$(c).txt) $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_$(c).txt)
+USE_MC_$(2)  := $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_mc_$(c).txt)
+USE_XC_$(2)  := $(foreach c,$(XCORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
+  $(1)/column_noflip_bnc_$(c).txt $(1)/nsrsa_power_mc_$(c).txt)
+endef
+$(eval $(call use_rules,$(DIR_pre),pre))
+$(eval $(call use_rules,$(DIR_post),post))
+
 # sim, mc, ... build the stage NET names (pre; NET=post: the extractions), post-sim and post both stages
 R := $(DIR_$(NET))
-sim: $(SIM_$(NET)) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
-mc-rows: $(MC_RESULTS_$(NET)) ## the 40-sample MC of the spec rows and the read SNM (make test: the MC rows held, make held; mc adds the access-time MC)
+sim: $(SIM_$(NET)) $(USE_SIM_$(NET)) ## nominal benches at tt, ss, ff (and tt at 1.08/1.32 V)
+mc-rows: $(MC_RESULTS_$(NET)) $(USE_MC_$(NET)) ## the 40-sample MC of the spec rows and the read SNM (make test: the MC rows held, make held; mc adds the access-time MC)
 mc-spec: $(MC_SPEC_$(NET)) ## the 40-sample MC spec rows only (threshold sigma, no-flip), tt/ss/ff
 mc: $(MC_RESULTS_$(NET)) $(MC_INFO_$(NET)) ## 40-sample fixed-seed MC: threshold, no-flip, read SNM (tt), access times (info)
 xcorners-sim: $(XC_SIM_$(NET)) ## nominal benches at the extra corners fs, sf, ss_cold, ff_hot
@@ -250,12 +292,13 @@ array-layout: build/array16/drc.txt build/array16/lvs.txt build/array16/pex.done
 	@grep -h -v '^#' build/array16/drc.txt build/array16/lvs.txt
 # the spec check pre | post side by side (every row; the 40-sample MC rows) -> reports/spec_pre_post.txt
 SPEC_INPUTS = pex $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt) $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) \
-  $(C8_SIM_pre) $(C8_MC_pre) $(C8_SIM_post) $(C8_MC_post) spec/check.tcl spec/table.tcl spec/notmet.tcl
+  $(C8_SIM_pre) $(C8_MC_pre) $(C8_SIM_post) $(C8_MC_post) $(USE_SIM_pre) $(USE_MC_pre) $(USE_SIM_post) $(USE_MC_post) \
+  spec/check.tcl spec/table.tcl spec/notmet.tcl
 post: reports/spec_pre_post.txt $(MC_RESULTS_post) $(MC_INFO_post) ## every bench on the extracted netlists -> build/results_post, spec check pre|post side by side -> reports/spec_pre_post.txt
 reports/spec_pre_post.txt: $$(SPEC_INPUTS)
 	$(TCLSH) spec/check.tcl -results $(DIR_pre) -post $(DIR_post) -stage all -title "pre / post-layout" -out $@
 
-post-sim: pex $(BLCAPS) $(SIM_post) $(MC_SPEC_post) $(XC_SIM_post) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI: the MC held, make held)
+post-sim: pex $(BLCAPS) $(SIM_post) $(MC_SPEC_post) $(XC_SIM_post) $(USE_SIM_post) $(USE_MC_post) ## nominal benches (also at the extra corners) and the 40-sample MC spec rows on the extracted netlists -> build/results_post (CI: the MC held, make held)
 
 check: ## hold the measured figures against spec/table.tcl
 	$(TCLSH) spec/check.tcl -results $(R) -out $(B)/spec_pre.txt
@@ -390,7 +433,7 @@ post-sim: $(RBLCAPS) $(C8_SIM_post) $(C8_MC_post)
 # their md5), and make test's extra-corner check reads them there (spec/check.tcl -committed), refusing any whose
 # sources changed since. The spec check of the extra corners reads the committed copies as make test does
 # -> reports/spec_xcorners.txt
-XC_COMMITTED = $(foreach s,pre post,$(XC_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)))
+XC_COMMITTED = $(foreach s,pre post,$(XC_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)) $(USE_XC_$(s)))
 XC_CHECK_INPUTS = pex $(BLCAPS) $(RBLCAPS) $(foreach s,pre post,$(XC_SIM_$(s)) $(SIM_$(s))) spec/check.tcl spec/table.tcl spec/notmet.tcl
 xcorners: reports/spec_xcorners.txt ## extra corners: benches and MC before and after extraction -> reports/xcorners/ (the rows make test does not run), held against the rows of their base corner -> reports/spec_xcorners.txt
 .PHONY: xcorners-freeze
@@ -616,7 +659,7 @@ short-summary: short-post short-xcorners short-reports short-threshold-reports s
 # names the sources it was made from, with their md5); make test's build step (HOLD=1) copies them into
 # build/ (flow/hold.tcl) instead of running their benches, and stops with one line on a held result whose
 # sources changed since (run make held and commit reports/held). Everything else make test runs.
-HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) \
+HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) $(USE_MC_pre) $(USE_MC_post) \
   $(B)/results/latchsa_offset_mc_ss.txt $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_mc_ss.txt \
   $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) $(foreach c,$(TEST_PATTERN_POST),$(DIR_post)/array_pattern_$(c).txt) \
   $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt

@@ -28,7 +28,8 @@
 *   at tt/ss, schematic and extracted), nfine (halvings of an MC sample's +-12 mV fine search: 7 = 0.19 mV,
 *   6 = 0.38 mV), lo0 (V, lower end of the search: < 0 lets a margin go negative), cycles (3: A, B, C;
 *   1: cycle A alone, as the MC runs), nmc (0 nominal, else Monte Carlo samples, _mismatch sections),
-*   seed, p_* (protocol).
+*   seed, p_* (protocol), bnc (1: the supplies VDD, VSA, VGS from a netlist given after the stage,
+*   -netlist pre+FILE: the tile's supply bounce, column_bounce, flow/bounce_replay.tcl; 0: ideal).
 * Nominal: full search 0..400 mV, 11 halvings (0.2 mV). MC: the first sample full, the others a fine
 *   search of +-12 mV around the first sample's figure (nfine halvings), full if it missed.
 * Figures: thr_w_mv (after write), thr_r_mv (after a read of 0), thr_max_mv / thr_lo_mv (worse of the
@@ -52,7 +53,15 @@
 * ngspice (timestep too small); without that edge's last 25 ps of coupling the read is, if anything,
 * harder. The transient ends 0.15 ns after the window, before the last word line falls.
 .param tend={twC+p_acc+0.15n}
+* supplies: ideal (bnc = 0), or (bnc = 1) the supply the worst amplifier of sixteen saw in column_bounce,
+* replayed in every cycle by the sources VDD, VSA, VGS of the netlist given after the stage
+* (flow/bounce_replay.tcl: the macro's VDD pin, the amplifier's own VDD and VSS, each against the VSS pin,
+* from the release to the end of the access window; the settled reset supply before it); the cells, precharge
+* and write driver then take the pin's VDD
+.if (bnc > 0)
+.else
 VDD vdd 0 {vdd}
+.endif
 VSS vss 0 0
 VRST rst 0 PWL(0 {vdd} {trA} {vdd} {trA+50p} 0 {tcB} 0 {tcB+50p} {vdd} {trB} {vdd} {trB+50p} 0
 + {tcC} 0 {tcC+50p} {vdd} {trC} {vdd} {trC+50p} 0)
@@ -93,7 +102,11 @@ XR  bl blb wlr vdd vss bitcell
 X0  bl blb wl0 vdd vss bitcell
 XPC bl blb pcb vdd precharge
 XWD bl blb d we vdd vss wdrv
+.if (bnc > 0)
+X1  bl rst rstb qb vsa gsa nsrsa
+.else
 X1  bl rst rstb qb vdd vss nsrsa
+.endif
 .ic v(xr.q)={vdd} v(xr.qb)=0 v(x0.q)=0 v(x0.qb)={vdd}
 .control
 * the same times as the .param lines above, as vectors

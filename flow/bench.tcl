@@ -1,13 +1,15 @@
 #!/usr/bin/env tclsh
-# bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE? ?-out FILE? ?-tag T? ?-param k=v|k=@FILE ...?
+# bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE,...|pre+FILE,...|post+FILE,...? ?-out FILE? ?-tag T? ?-param k=v|k=@FILE ...?
 # Runs benches/BENCH.cir at CORNER and writes "key value" lines to -out.
+# -netlist pre+FILE,... / post+FILE,...: the stage's netlists and these files after them (a supply the
+# stage's own bench wrote: flow/bounce_replay.tcl); the stage stays pre / post.
 source [file join [file dirname [info script]] ngspice.tcl]
 
 set argv0 bench.tcl
 if {[llength $argv] < 2} { obra::die "usage: bench.tcl BENCH CORNER ?-mismatch 0|1? ?-netlist pre|post|FILE...? ?-out FILE? ?-param k=v?" }
 lassign $argv bench corner
 set inputs {}
-set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1 cycles 3 cblx 1 tstep 20e-12 nfine 7 cwire 0 cnb 0 cnbl 0 nbfr 0 nleak 0 in_rms_uv 0 off_sig 0 nrms_sig 0 lo0 0}; set tag ""
+set mismatch 0; set netl pre; set out ""; set params {nmc 0 seed 1 short 1 bnc 0 cycles 3 cblx 1 tstep 20e-12 nfine 7 cwire 0 cnb 0 cnbl 0 nbfr 0 nleak 0 in_rms_uv 0 off_sig 0 nrms_sig 0 lo0 0}; set tag ""
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -mismatch { set mismatch $v }
@@ -36,6 +38,8 @@ if {![file exists $deck]} { obra::die "no bench $deck" }
 obra::corner $corner
 # netlists of our cells: pre-layout schematic, post-layout extraction, or given files
 set nets {}
+set extra {}
+if {[regexp {^(pre|post)\+(.+)$} $netl -> netl ex]} { set extra [split $ex ,] }
 # (array16: its own C-only extraction, self-contained; defined first, it replaces the schematic array)
 foreach cell {nsrsa bitcell bitcell8t precharge rblpre wdrv latchsa array16} {
     switch -- $netl {
@@ -46,6 +50,10 @@ foreach cell {nsrsa bitcell bitcell8t precharge rblpre wdrv latchsa array16} {
     if {$f ne "" && [file exists $f]} { lappend nets $f }
 }
 if {$netl ni {pre post}} { set nets [split $netl ,] }
+foreach f $extra {
+    if {![file exists $f]} { obra::die "no netlist $f (given after $netl+)" }
+    lappend nets $f
+}
 # the run folder: one per bench, corner, stage, tag and parameters (and netlists and output), so that two
 # runs never share one; a second writer of a live folder stops (obra::claim_rundir)
 # (the stage of given netlists: post when one is an extraction or made from one, pre when all are

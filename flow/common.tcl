@@ -27,6 +27,17 @@ namespace eval obra {
     variable protocol {
         p_rst 10.0e-9  p_rw 1.3e-9  p_pw 0.1e-9  p_acc 2.0e-9  p_wl 2.0e-9  p_ncell 128
     }
+    # The macro's stated environment (the datasheet's "Supply, load and QB validity"), written into every bench's
+    # setup.inc beside the protocol (a -param of the same name wins):
+    #   e_rpkg, e_lpkg  the package and pad in series with each of VDD and VSS (ohm, H)
+    #   e_cdec          the decoupling the chip sets across the macro's VDD and VSS pins (F)
+    #   e_wqn, e_wqp    the next stage on every QB: an inverter of kit devices (nmos / pmos width, m; L 0.13 um)
+    #   e_cq            the largest further load on QB (F): the Liberty's max_capacitance; a bench loads QB with
+    #                   the inverter AND e_cq
+    #   e_tqv           QB of a read stays valid until the next reset, which must come within e_tqv of WL rising
+    variable environ {
+        e_rpkg 0.2  e_lpkg 1.0e-9  e_cdec 20e-12  e_wqn 0.3e-6  e_wqp 0.6e-6  e_cq 5e-15  e_tqv 10e-9
+    }
 }
 
 proc obra::die {msg} {

@@ -427,3 +427,44 @@ proc obra::gap_twin {name cell what layer dt p1 p2 want edit} {
     set msg "$what gap in the copy [dict get $c gap] um; DRC of the copy: klayout [dict get $r [list $cell drc_klayout]], magic [dict get $r [list $cell drc_magic]] ([expr {$v eq "ok" ? "verdict ok" : [join $fired {, }]}])"
     obra::twin_done $name [expr {[dict get $c code] == 0 && $v eq "ok"}] $msg
 }
+
+# ================================================================ faults on a copy of a bench deck (issue 21:
+# faults/rails_doubled.tcl, faults/qb_overload.tcl)
+# build/faults/NAME/BENCH.cir: benches/BENCH.cir with EDIT applied (a list of {regexp subst} pairs, -line mode,
+# each must match at least once), run at each corner of CORNERS with ARGS (the run's -param options) on the
+# netlists of STAGE (pre: the schematics, post: the extractions) into a copy of that stage's results
+# (build/results or build/results_post); the spec check of that copy (no list of figures not met: the row must fail on the fault
+# alone) must FAIL on ROW. Exit as obra::fault_done.
+proc obra::deck_fault {name bench edit corners argsfn row {stage pre}} {
+    variable root
+    set dir [obra::fault_dir $name]
+    set deck [obra::read_file [file join $root benches $bench.cir]]
+    set hdr "* DELIBERATE TEST BUG (a planted fault, faults/$name.tcl): a copy of benches/$bench.cir, edited\n"
+    foreach {re sub} $edit {
+        if {[regsub -all -line $re $deck $sub deck] < 1} { obra::fault_setup_error $name "'$re' not found in benches/$bench.cir" }
+    }
+    set copy [file join $dir $bench.cir]
+    # the copy's first line stays the deck's title (ngspice takes it as the title); the mark follows it
+    set lines [split $deck \n]
+    obra::write_atomic $copy [join [linsert $lines 1 [string trimright $hdr \n]] \n]
+    set res [file join $dir results]; file mkdir $res
+    foreach g [glob -nocomplain [file join $root build [dict get {pre results post results_post} $stage] *.txt]] { file copy -force $g $res }
+    foreach c $corners {
+        if {[catch {exec tclsh [file join $root flow bench.tcl] $copy $c {*}[$argsfn $c] -netlist $stage -tag $name \
+                -out [file join $res ${bench}_$c.txt]} e]} { obra::fault_setup_error $name $e }
+    }
+    set rc [catch {exec tclsh [file join $root spec check.tcl] -results $res -title "fault $name" -notmet "" \
+        -out [file join $dir spec.txt]} out]
+    set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
+    obra::fault_done $name [expr {$rc && [string match *FAIL* $line] ? 0 : 1}] "spec row: $line"
+}
+# the column_bounce run's parameters at corner C (as the Makefile gives them)
+proc obra::bounce_args {c} {
+    variable root
+    set bl [file join $root build results_post bitcell_blcap_$c.txt]
+    set rl [file join $root build array16 rails_$c.txt]
+    set a [list -param cbl=@$bl -param clk=@$bl]
+    foreach k {r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
+               r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell} { lappend a -param $k=@$rl }
+    return $a
+}

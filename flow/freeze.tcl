@@ -32,8 +32,9 @@ proc sources {p} {
     }
     if {![file exists $full]} { obra::die "input $p is missing (build it first)" }
     set src {}
-    if {[regexp {^build/(\w+)/(\w+)(?:_pex\.spice|\.mag)$} $p -> dir cell] && $dir eq $cell} {
-        # an extraction or a layout (flow/tile_blcap.tcl reads the bitcell's): its cell's schematic and layout
+    if {[regexp {^build/(\w+)/(\w+)(?:_pex\.spice|\.mag|\.gds)$} $p -> dir cell] && $dir eq $cell} {
+        # an extraction or a layout (flow/tile_blcap.tcl reads the bitcell's, flow/rails.tcl the GDS of the tile
+        # and the bitcell): its cell's schematic and layout
         # script (a tiled cell: every leaf's too) and the flow
         set cells [list $cell]
         if {![file exists [file join $root cells $cell ${cell}_layout.tcl]]} { obra::die "no layout script for $p" }

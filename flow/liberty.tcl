@@ -32,7 +32,8 @@
 #   power      leakage per NSR-SA state (column_leak, scaled by the leaf instances of array16.spice),
 #              internal_power on WL<i> rise: a word read (!WE) and a word write (WE), from e_read_fj,
 #              e_strobe_fj, e_write_fj; max_transition (inputs: the largest transition index; outputs: the largest output transition
-#              in the pin's tables) / max_capacitance (outputs: the largest load index)
+#              in the pin's tables) / max_capacitance (outputs: the largest load index; QB<j>: the load the
+#              datasheet rates it for, obra::environ e_cq)
 # The array is not a clocked macro: a read is a sequence (precharge, reset release, WL); the tables
 # hold for that protocol (benches/column_read_nldm.cir).
 # A missing result file stops with one line and nothing is written.
@@ -451,8 +452,13 @@ foreach c $corners {
             append extra [capattr $cv "$how fF ($pcf; wiring: [rel $tpf])[expr {[direction $p] eq "inout" ? "; with the precharge off and the amplifiers in reset, as the bitline floats in a read" : ""}]"]
         }
         if {[regexp {^QB([0-9]+)$} $p -> j]} {
-            append extra "      /* limits: the largest load characterised and the largest QB transition in its tables */
-      max_capacitance : [fmt $clmax] ;\n      max_transition : [fmt [tmax $cc {tr tf} [wire $p]]] ;\n"
+            # max_capacitance: the load the datasheet rates QB for (obra::environ e_cq, beside the next stage's
+            # inverter): WL-to-QB is held within its limit there (row wl_to_qb, benches/column_bounce.cir);
+            # the tables run further, to the largest load characterised
+            append extra "      /* limits: the load QB is rated for (obra::environ e_cq in flow/common.tcl, the datasheet: beside the
+       * next stage's inverter; row wl_to_qb holds WL-to-QB there, benches/column_bounce.cir; the tables run
+       * to [fmt $clmax] fF) and the largest QB transition in its tables */
+      max_capacitance : [fmt [expr {[dict get $obra::environ e_cq]*1e15}]] ;\n      max_transition : [fmt [tmax $cc {tr tf} [wire $p]]] ;\n"
             for {set i 0} {$i < 16} {incr i} {
                 set cm [expr {$i == 0 ? "read access WL<i> 50% -> QB$j 50% rising (reading a 0: BL discharges by the threshold) and the
        * QB 10-90% rise time, d_<i>_<*>_ps and tr_<i>_<*>_ps of $ccf read at the load + QB$j's wiring in the

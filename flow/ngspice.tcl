@@ -115,7 +115,7 @@ proc obra::ngspice {deck corner args} {
     append s ".param vdd=[dict get $c vdd]\n"
     append s ".csparam vdd0=[dict get $c vdd]\n"
     append s ".csparam tempc=[dict get $c temp]\n"
-    dict for {k v} [dict merge $obra::protocol [dict get $opt -params]] {
+    dict for {k v} [dict merge $obra::protocol $obra::environ [dict get $opt -params]] {
         append s ".param $k=$v\n.csparam $k=$v\n"
     }
     foreach n [dict get $opt -netlists] {

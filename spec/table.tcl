@@ -95,12 +95,59 @@ row polarity {
     min 0 max {} unit mV corners {tt=tt ss=ss ff=ff} bench nsrsa_polarity figure thr_inj_mv
     stage pre reason "" bound {-1320 1320} }
 row wl_to_qb {
-    brief "WL-to-QB time <= 2 ns at ss/1.08 V (column read of a 0, extracted BL load; held at tt, ff too)"
-    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_threshold figure t_wl_qb_ps
+    brief "WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as used: farthest cell, row driver, QB loaded by the next stage + max_capacitance, 16 columns on the tile's supply; held at tt, ff too)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_bounce figure t_wl_qb_ps
     stage pre reason "" bound {0 {}} }
 row reset_power {
     brief "reset power <= 40 uW per SA"
     min {} max 40 unit uW corners {tt=tt ss=ss ff=ff} bench nsrsa_power figure p_reset_uw
+    stage pre reason "" bound {0 {}} }
+row reset_power_mc {
+    brief "(same row) reset power over the 40 fixed-seed MC samples: mean + 3 sigma <= 40 uW per SA"
+    min {} max 40 unit uW corners {tt=tt ss=ss ff=ff} bench nsrsa_power_mc figure p_m3s_uw
+    stage pre reason "" bound {0 {}} }
+
+# ---- group use: the read as the column is used (issue 21) ----------------------------------------------
+# benches/column_bounce.cir: sixteen columns on the tile's VDD/VSS network (straps, junction vias and amplifier
+# rails measured on the GDS with the kit's sheet and via resistances, flow/rails.tcl; the package and pad and
+# the chip's decoupling the datasheet states, obra::environ), the sixteen amplifiers released together, every
+# column reading the worst data pattern (all read 0; all read 1 with the 126 other cells leaking). The
+# threshold and no-flip rows are held again under the worst amplifier's supply, replayed in the column bench
+# (flow/bounce_replay.tcl, column_threshold bnc=1). bounce: the largest change of an amplifier's own VDD - VSS
+# from just before the release to the end of the access window; its 20 mV is the project's budget for the
+# supply network, not a row of the specification: the +-20 mV supply steps that moved the threshold by
+# 10-11 mV at tt (issue 21), about two thirds of the threshold rows' smallest margin at tt/ss/ff (15.9 mV).
+row bounce {
+    brief "(project budget) supply bounce at every NSR-SA, 16 released together, worst data pattern <= 20 mV"
+    min {} max 20 unit mV corners {tt=tt ss=ss ff=ff} bench column_bounce figure bounce_mv
+    stage pre reason "" bound {0 1320} }
+row threshold_bounce {
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a read of 0, under the supply bounce"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bnc figure thr_r_mv
+    stage pre reason "" bound {-1320 1320} }
+row threshold_write_bounce {
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a write, under the supply bounce"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bnc figure thr_w_mv
+    stage pre reason "" bound {-1320 1320} }
+row noflip_bounce {
+    brief "(no-flip row) no flip with 0 mV discharge plus the noise of the no-flip row, under the supply bounce"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip_bnc figure flips
+    stage pre reason "" bound {0 {}} }
+row noflip_margin_bounce {
+    brief "(no-flip row) no-flip margin >= 5 mV under the supply bounce"
+    min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip_bnc figure noflip_margin_mv
+    stage pre reason "" bound {-1320 1320} }
+# QB valid until it is sampled: a read of 1 (no discharge, the 126 other cells storing 0 and leaking) must keep QB
+# below VDD/2 from WL until the next reset, which the datasheet requires within e_tqv = 10 ns of WL rising
+# (obra::environ); the figure is the time from WL 50 % to QB's first rise through VDD/2, watched for 60 ns.
+# Held at the corners where leakage is largest (ff_hot) and the amplifier slowest (ss_cold).
+row qb_valid {
+    brief "a read of 1 keeps QB below VDD/2 until the next reset (>= 10 ns after WL), 126 cells leaking"
+    min 10 max {} unit ns corners {ss=ss_cold ff=ff_hot} bench column_qbvalid figure t_hold_ns
+    stage pre reason "" bound {0 {}} }
+row qb_valid_mc {
+    brief "(same row) its least over the 40 fixed-seed MC samples"
+    min 10 max {} unit ns corners {ss=ss_cold ff=ff_hot} bench column_qbvalid_mc figure t_hold_min_ns
     stage pre reason "" bound {0 {}} }
 row sa_area {
     brief "SA area <= 150 um2"

@@ -18,7 +18,7 @@ foreach e $edges {
     if {$in ne "-" && ![dict exists $base $bc $fig]} { dict set base $bc $fig $in }
 }
 # the extra-corner columns of a table corner
-proc xcorners_of {c} { dict get {tt {fs sf} ss ss_cold ff ff_hot tt_lv {} tt_hv {}} $c }
+proc xcorners_of {c} { dict get {tt {fs sf} ss ss_cold ff ff_hot tt_lv {} tt_hv {} ss_cold {} ff_hot {}} $c }
 set xcols {fs sf ss_cold:ss ff_hot:ff}
 # write every bench_corner of BASE into DIR (with X: also as its extra corners), then OVER {bc fig v}
 proc write_base {dir base {x 0} {over {}}} {
@@ -54,7 +54,7 @@ t "checker passes every figure just inside its limit (pre, post, extra-corner co
 set i 0
 foreach e $edges {
     lassign $e row bc fig in out kind
-    regexp {_(tt|ss|ff|tt_lv|tt_hv)$} $bc -> corner
+    regexp {_(tt|ss|ff|tt_lv|tt_hv|ss_cold|ff_hot)$} $bc -> corner
     t "checker [expr {$kind eq "impossible" ? "fails as impossible" : "fails"}] row $row when $bc $fig = $out[expr {$in ne "-" ? " (passes at $in)" : ""}]: pre, post[expr {[llength [xcorners_of $corner]] ? ", extra corners [join [xcorners_of $corner] {, }]" : ""}]" \
     [list apply {{base bc fig in out kind row corner tmp i xcols allin} {
         set d [file join $tmp edge_$i]

@@ -23,8 +23,8 @@
 #     expected slack: RSTB 0.3 ns AFTER WL0 (the setup check RSTB -> WL0), RSTB only 0.5 ns before WL15,
 #     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width); each against the WL/RST clock
 #     it moves the input against (report_checks -to the clock). -report prints these slacks.
-#  7. At the largest grid point (report_check_types) no max_slew/max_capacitance violator; at 1.25 x the
-#     largest load, max_capacitance fires on every QB<j> and Q<k>.
+#  7. At the largest grid point (report_check_types; QB<j> at its rated load, obra::environ e_cq) no
+#     max_slew/max_capacitance violator; at 1.25 x those loads, max_capacitance fires on every QB<j> and Q<k>.
 source [file join [file dirname [info script]] .. flow common.tcl]
 set root $obra::root
 set report 0
@@ -218,14 +218,19 @@ foreach c {tt ss ff} {
     # the table's loads: as many as transitions (column_char goes one load further, for the outputs' wiring)
     set ntr [llength [dict keys $cc tr_idx_*_ps]]
     for {set j 1} {$j <= $ntr} {incr j} { set clm [expr {max($clm, [dict get $cc cl_idx_${j}_ff])}] }
+    # (QB<j>: the load the datasheet rates it for, obra::environ e_cq, not the largest characterised)
+    set cq [expr {[dict get $obra::environ e_cq]*1e15}]
     set s $head
-    append s "set_input_transition $trm \[all_inputs\]\nset_load $clm \[all_outputs\]\nputs LIMITS_IN\nreport_check_types -max_slew -max_capacitance -violators\n"
-    append s "set_load [expr {1.25*$clm}] \[all_outputs\]\nputs LIMITS_OUT\nreport_check_types -max_capacitance -violators\n"
+    append s "set_input_transition $trm \[all_inputs\]\nset_load $clm \[all_outputs\]\nset_load $cq \[get_ports qb*\]\nputs LIMITS_IN\nreport_check_types -max_slew -max_capacitance -violators\n"
+    append s "set_load [expr {1.25*$clm}] \[all_outputs\]\nset_load [expr {1.25*$cq}] \[get_ports qb*\]\nputs LIMITS_OUT\nreport_check_types -max_capacitance -violators\n"
     set out [sta_run limits_$c $s]
     if {![regexp {LIMITS_IN\n(.*)LIMITS_OUT\n(.*)$} $out -> lin lout]} { lappend bad "$c: limits run printed nothing" } else {
-        if {[regexp {VIOLATED} $lin]} { lappend bad "$c: max_slew/max_capacitance violated at $trm ps / $clm fF (the characterised range): [lindex [regexp -all -inline -line {^.*VIOLATED.*$} $lin] 0]" }
+        if {[regexp {VIOLATED} $lin]} { lappend bad "$c: max_slew/max_capacitance violated at $trm ps / $clm fF (the characterised range; QB at its rated $cq fF): [lindex [regexp -all -inline -line {^.*VIOLATED.*$} $lin] 0]" }
         set nv [regexp -all -line {^u/Q\S*\s.*VIOLATED} $lout]
-        if {$nv != 24} { lappend bad "$c: at [expr {1.25*$clm}] fF max_capacitance fires on $nv outputs (want the 24 QB/Q)" }
+        if {$nv != 24} { lappend bad "$c: at 1.25 x the limits ([expr {1.25*$clm}] fF, QB [expr {1.25*$cq}] fF) max_capacitance fires on $nv outputs (want the 24 QB/Q)" }
+        # QB's own limit: at 1.25 x e_cq it fires on the 16 QB, with Q at its characterised range
+        set nq [regexp -all -line {^u/QB\S*\s.*VIOLATED} $lout]
+        if {$nq != 16} { lappend bad "$c: at [expr {1.25*$cq}] fF max_capacitance fires on $nq QB outputs (want 16: QB is rated for e_cq $cq fF)" }
     }
     # 6. the tiny top: the protocol checks fire
     set s $head

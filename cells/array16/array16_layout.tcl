@@ -125,6 +125,15 @@ proc ext {p xa xb} {
     obra::rect $lay [expr {min($xa,$xb)}] $y1 [expr {max($xa,$xb)}] $y2
 }
 set P38 {0.38 0.38}
+# a 2 x 2 array of via-N cuts at x y: a 0.70 um via area (Magic cuts it into 0.19 um squares at 0.22 um
+# space: a 0.60 um area gave one cut) on 0.90 um pads of metal N and N+1
+# (Y2: the area runs up to a second centre Y2, for two rails that share it)
+proc via2x2 {n x y {y2 ""}} {
+    if {$y2 eq ""} { set y2 $y }
+    obra::rect [obra::mname $n] [expr {$x-0.45}] [expr {$y-0.45}] [expr {$x+0.45}] [expr {$y2+0.45}]
+    obra::rect [obra::mname [expr {$n+1}]] [expr {$x-0.45}] [expr {$y-0.45}] [expr {$x+0.45}] [expr {$y2+0.45}]
+    obra::rect via$n [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y2+0.35}]
+}
 
 # ---- left edge: word lines, PCB, WE, SAE
 for {set r 0} {$r < $N} {incr r} {
@@ -225,11 +234,23 @@ for {set c 0} {$c < $N} {incr c} {
     obra::via 4 $xv $yvs $P38 {0.38 0.50}
 }
 obra::via 4 $xVSS $yvs {0.50 0.50} {0.50 0.50}
-# VSS rails of the latch-SA and both NSR-SA rows (metal1) -> stack to the metal4 strap
+# VSS rails of the latch-SA and both NSR-SA rows (metal1) -> stack to the metal4 strap, 2 x 2 cuts a level
+# (via2x2): one cut a level gave the amplifier rows 27 ohm (typical) of junction,
+# the largest part of their supply bounce (issue 21, flow/rails.tcl)
 set vssrails [list [pinat latchsa VSS 0 $y_ls] [pinat nsrsa VSS 0 $y_nse] [pinat nsrsa VSS $P $y_nso 1]]
-foreach p $vssrails {
-    ext $p $XR [expr {$xVSS+0.5}]
-    obra::stack [string index [lindex $p 0] end] 4 $xVSS [ymid $p] $P38
+# (rails whose stacks would stand closer than a via space share one via area: the latch-SA's and the
+# even NSR-SA row's VSS rails abut)
+set groups {}
+foreach p $vssrails { ext $p $XR [expr {$xVSS+0.5}] }
+if {[lsort -unique [lmap p $vssrails {lindex $p 0}]] ne "metal1"} { error "a VSS rail is not on metal1" }
+foreach y [lsort -real [lmap p $vssrails {ymid $p}]] {
+    if {[llength $groups] && $y - [lindex $groups end 1] < 1.0} {
+        lset groups end 1 $y
+    } else { lappend groups [list $y $y] }
+}
+foreach g $groups {
+    lassign $g ya yb
+    for {set n 1} {$n < 4} {incr n} { via2x2 $n $xVSS $ya $yb }
 }
 obra::rect metal4 [expr {$xVSS-0.5}] 0 [expr {$xVSS+0.5}] $y_top
 portpin VSS metal4 [expr {$xVSS-0.5}] [expr {$y_top-0.5}] [expr {$xVSS+0.5}] $y_top
@@ -243,7 +264,7 @@ foreach p $vddrails {
     ext $p $XR [expr {$xVDD+0.5}]
     set lv [string index [lindex $p 0] end]
     if {$lv == 1} { obra::via 1 $xVDD [ymid $p] {0.30 0.30} {0.30 0.30} }
-    if {$lv == 3} { obra::via 2 $xVDD [ymid $p] {0.30 0.30} {0.30 0.30} }
+    if {$lv == 3} { via2x2 2 $xVDD [ymid $p] }
 }
 obra::rect metal2 [expr {$xVDD-0.5}] 0 [expr {$xVDD+0.5}] $y_top
 portpin VDD metal2 [expr {$xVDD-0.5}] [expr {$y_top-0.5}] [expr {$xVDD+0.5}] $y_top

@@ -18,11 +18,25 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
 ## Timing rules
-- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench, WL edge 50 ps).
-  QB is a small inverter (M5/M8); after extraction at ss it adds about 43 ps per fF (Liberty
-  `array16_ss.lib` from `column_char` on the extracted 148 fF bitline, WL transition 100 ps:
-  1653 / 1845 / 2469 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to about 9 fF of load;
-  buffer QB for more.
+- QB load: QB is rated for the next stage the macro expects, an inverter of kit devices (nmos 0.3 / pmos
+  0.6 µm, L 0.13 µm), plus at most 5 fF more (`max_capacitance` of every QB<j> in the Liberty; `obra::environ`
+  `e_wqn`, `e_wqp`, `e_cq` in `flow/common.tcl`). The spec row `wl_to_qb` is measured with that inverter AND
+  the 5 fF on every QB (`benches/column_bounce.cir`: the selected cell at the far end of the 128-cell bitline,
+  the word line from a row driver of kit devices through the 16-cell row, sixteen columns reading together on
+  the tile's supply network), from WL 50 % at the macro's pin. QB is a small inverter (M5/M8): after extraction
+  at ss it adds about 43 ps per fF (Liberty `array16_ss.lib`, WL transition 100 ps: 1653 / 1845 / 2469 ps at
+  1 / 5 / 20 fF, one column with an ideal word line); buffer QB for more than its rated load. The planted fault
+  `faults/qb_overload.tcl` loads QB with 20 fF and must fail the row.
+- Supply: the macro's VDD and VSS pins are assumed fed through a package and pad of 0.2 Ω and 1 nH each, with
+  20 pF of the chip's decoupling across the pins (`obra::environ` `e_rpkg`, `e_lpkg`, `e_cdec`). Inside the
+  tile the amplifiers' rails, the rail-to-strap junctions (one via cut per level) and the straps are
+  measured on the GDS with the kit's sheet and via resistances (`flow/rails.tcl`); sixteen amplifiers
+  released together move their own supply (row `bounce`, the project's 20 mV budget), and the threshold and
+  no-flip rows are held again under the worst amplifier's supply (rows `*_bounce`).
+- QB valid until it is sampled: QB is valid from WL 50 % + the access time until the next reset, which must
+  come within 10 ns of WL rising (`obra::environ` `e_tqv`); over that time a read of 1 keeps QB below VDD/2 with
+  the 126 other cells of the bitline storing 0 and leaking (rows `qb_valid`, `qb_valid_mc` at ff_hot and
+  ss_cold, `benches/column_qbvalid.cir`).
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
   written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
