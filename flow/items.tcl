@@ -222,6 +222,24 @@ switch -- $id {
             set fig "density rules failing on the copy: [expr {[llength $dr] ? [join $dr {, }] : "none"}]; DRC verdict: $v"
         }
     }
+    xcheck_use {
+        # met (issue 21, the rule that every reported figure is cross-checked): the second bench family
+        # (flow/xcheck.tcl, benches/xcheck_*.cir) measures the figures of the read as used at tt, ss and ff:
+        # build/xcheck/xcheck_fig_use_<c>.txt, fresh, with bounce_mv (the tile's supply bounce), t_wl_qb_ps
+        # (WL-to-QB at the farthest cell, driven word line, loaded QB), thr_bnc_mv (the threshold under the
+        # bounce), t_hold_ns (a read of 1 held, 126 cells leaking) and p_m3s_uw (the reset power's MC mean +
+        # 3 sigma)
+        set bad {}; set got {}
+        foreach c {tt ss ff} {
+            set r [res [p build xcheck xcheck_fig_use_$c.txt]]
+            if {$r eq ""} { lappend bad "no fresh build/xcheck/xcheck_fig_use_$c.txt"; continue }
+            foreach k {bounce_mv t_wl_qb_ps thr_bnc_mv t_hold_ns p_m3s_uw} {
+                if {![dict exists $r $k]} { lappend bad "$c: no $k" } else { lappend got "$c $k [dict get $r $k]" }
+            }
+        }
+        set met [expr {![llength $bad]}]
+        set fig [expr {$met ? "cross-checked: [join $got {; }]" : "not built: [join [lrange $bad 0 2] {; }]"}]
+    }
     default { obra::die "unknown item '$id' (flow/items.tcl)" }
 }
 puts "$id: $fig"

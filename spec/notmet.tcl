@@ -55,6 +55,20 @@ notmet 8t_threshold_write ss_cold post {
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 
+# The threshold rows under the tile's supply bounce (issue 21: the worst amplifier's supply replayed in the column
+# bench): at ss_cold after extraction they stand over the limit as the rows without the bounce do (above); the bounce
+# adds about 2 mV there (122.5 -> 124.5 mV after a read of 0, 120.3 -> 121.9 mV after a write).
+notmet threshold_bounce ss_cold post {
+    measured 124.5 limit "60..120 mV"
+    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet threshold_write_bounce ss_cold post {
+    measured 121.915 limit "60..120 mV"
+    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+
 item trim {
     what "brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code"
     best "not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md)"
@@ -117,4 +131,11 @@ item fault_c1_sigma {
     reason "a wholly open C1 kills the amplifier; the brief's fault is part of C1 lost, measured by the MC sigma row"
     issue "#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run"
     check {tclsh flow/items.tcl fault_c1_sigma}
+}
+item xcheck_use {
+    what "issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables"
+    best "measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck"
+    reason "issue 21 built the benches; the second measurement of every figure is the work of issue 41"
+    issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"
+    check {tclsh flow/items.tcl xcheck_use}
 }

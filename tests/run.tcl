@@ -409,6 +409,8 @@ t "every row entry of the list of what is not yet met was measured in this run a
 foreach part {figures mc liberty} { source [file join $root tests xcheck_${part}_tests.tcl] }
 # ---- the project's machinery (issue 19): tests/infra.tcl --------------------------------------------
 source [file join $root tests infra.tcl]
+# the scripts behind the supply bounce and its replay (issue 21)
+source [file join $root tests use.tcl]
 # ---- every step of the main job that the build step does not run, in its short form (issue 42): make
 # test-main-short runs them with -j (make main-short: short-<step> for each step of MAIN_ONLY) on what the
 # build step just made, writing under build/tests/main; the tests below judge what they wrote ----------------

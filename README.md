@@ -80,6 +80,7 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `tests/run.tcl`, `tests/cases/` | the assertions of `make test`; inputs the project wrote |
 | `benches/xcheck_*.cir`, `flow/xcheck.tcl`, `tests/xcheck_*.tcl` | the second, independent simulation (issue 20): its own decks and runner (corners from the corner rows of `spec/table.tcl`, no code shared with `flow/bench.tcl`; prints `XC name value`), `make xcheck` → `build/xcheck/`; `tests/xcheck_figures.tcl` (spec figures), `tests/xcheck_mc.tcl` (MC and 8T rows), `tests/xcheck_liberty.tcl` (every Liberty entry type) print the pair table (entry, corner, project value, second simulation, ratio, PASS/FAIL; `tests/xcheck_pairs.tcl` holds the tolerances) |
 | `flow/tile_blcap.tcl`, `flow/tile_pins.tcl` | from the extracted tile: the bitline wiring per cell (a 3 × 16 bitcell block extracted beside it) and the periphery routing once per column; the wiring capacitance on every array16 port (added to the leaf pins' in the Liberty) |
+| `benches/column_bounce.cir`, `benches/column_qbvalid.cir`, `flow/rails.tcl`, `flow/rails.py`, `flow/bounce_replay.tcl`, `tests/use.tcl` | the read as the column is used (issue 21): the tile's supply bounce with sixteen columns reading, WL-to-QB at the farthest cell with a driven word line and a loaded QB, the threshold and no-flip rows under the bounce, QB held until the next reset; section below |
 | `tests/infra.tcl` | the tests of the machinery: ignored kinds, no time limit, deck budgets and their edges, an over-budget MC sample, run folders side by side and a live folder's second writer, one KLayout thread, the tools check and CI, stale results, bad kit and netlist input |
 | `flow/netlist_lib.tcl` | the parse of a netlist under test before ngspice runs it (X lines against the subcircuits of the netlists and the kit's model libraries) |
 | `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`); every cell of a GDS carries its abutment box (Magic FIXED_BBOX, the tiling pitch and the LEF SIZE) on prBoundary 189/0 (`flow/boundary.py`), and `flow/boundary_check.tcl` holds that box against the FIXED_BBOX, the LEF SIZE and the tile's placements (`make test`); `area` reports the box and the drawn extent over every layer |
@@ -185,6 +186,41 @@ extracted coupling, the no-flip margin rows. `nsrsa_polarity` holds the reset sw
 offset step disabled (`flow/no_step.tcl`). The amplifier alone with BL driven (`nsrsa_threshold`) is
 characterisation, printed beside the column figures (`flow/threshold_report.tcl`, `reports/threshold*.txt`).
 
+## The read as the column is used (issue 21)
+- **The macro's stated environment** (`obra::environ` in `flow/common.tcl`, written into every bench's `setup.inc`
+  beside the protocol, and into the datasheet's timing rules): the package and pad in series with each of VDD and
+  VSS, 0.2 Ω and 1 nH (`e_rpkg`, `e_lpkg`); 20 pF of the chip's decoupling across the macro's pins (`e_cdec`);
+  the next stage on every QB, an inverter of kit devices, nmos 0.3 / pmos 0.6 µm (`e_wqn`, `e_wqp`), and at most
+  5 fF more (`e_cq`, QB's `max_capacitance` in the Liberty); the next reset within 10 ns of WL rising (`e_tqv`).
+- **The drawn wires' resistance** (`flow/rails.tcl`, `flow/rails.py`; `make` writes `build/array16/rails_<corner>.txt`):
+  KLayout measures on the tile's and the bitcell's GDS the amplifier rails (VDD Metal3 0.2 µm, VSS Metal1 0.3 µm per
+  5.52 µm pitch), their extensions to the straps, the via cuts of each rail-to-strap junction (two columns of cuts,
+  4 or more a level, since this issue: one cut a level gave the amplifier rows 27 Ω of junction at typical), the 1 µm Metal2 /
+  Metal4 straps from the pins, and the bitcell's BL and WL per cell; the sheet and via resistances are read from
+  the kit's Magic extraction rules (high-end at ss and ss_cold, low-end at ff and ff_hot, typical elsewhere).
+- **`benches/column_bounce.cir`**: sixteen columns on that supply network, the amplifiers released together, every
+  column reading the worst data pattern (all read a 0; all read a 1 with the 126 other cells storing 0 and
+  leaking); each column's selected cell at the far end of its 128-cell bitline (8 RC segments of the extracted
+  load and the drawn BL resistance), the word line from a row driver of kit devices through the 16-cell row,
+  QB loaded by the next stage and `e_cq`. Figures: the bounce at each amplifier (the change of its own VDD − VSS
+  from just before the release to WL + `p_acc`), WL-to-QB of every column from WL 50 % at the macro's pin. Rows
+  `bounce` (≤ 20 mV, the project's budget for the supply network, not a row of the specification: see
+  `spec/table.tcl`) and `wl_to_qb` (now measured here).
+- **Under the bounce**: `flow/bounce_replay.tcl` turns the worst amplifier's recorded supply into the sources the
+  column bench replays in every cycle (`column_threshold -param bnc=1 -netlist pre+FILE`); rows
+  `threshold_bounce`, `threshold_write_bounce`, `noflip_bounce`, `noflip_margin_bounce` hold the threshold and
+  no-flip rows' limits there. The replay approximates the amplifier's own current by the one it drew in the
+  recording (one of sixteen on the rails).
+- **QB valid until it is sampled** (`benches/column_qbvalid.cir`): a read of 1 with the 126 other cells storing 0
+  and leaking, QB watched for 60 ns after WL: rows `qb_valid` (nominal) and `qb_valid_mc` (least of 40 MC
+  samples, `make held`) at ss_cold and ff_hot require QB below VDD/2 for at least `e_tqv` = 10 ns.
+- **Reset power over mismatch**: `nsrsa_power -mismatch 1 -param nmc=40`, row `reset_power_mc` (mean + 3σ ≤ 40 µW)
+  at tt/ss/ff and the extra corners.
+- **Planted faults**: `faults/rails_doubled.tcl` (every strap, junction and rail resistor of the bounce bench doubled in
+  a copy: row `bounce` fails at tt/ss), `faults/qb_overload.tcl` (QB loaded with 20 fF beside the inverter in a copy,
+  extracted, ss: row `wl_to_qb` fails). `tests/use.tcl` holds the rails and replay scripts' refusals of bad input.
+- Not measured twice yet (the second bench family): the list's item `xcheck_use`, for issue 41.
+
 ## The list of what is not yet met
 `spec/notmet.tcl` is the one list, of two kinds of entry: a spec row's failing figure (row, corner, stage,
 measured, limit, reason, issue) and an item: a cell, feature or planted fault of the specification or of an open
@@ -199,7 +235,7 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (6 spec-row figures, 9 items of the brief and the open issues;
+Not yet met (8 spec-row figures, 10 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -207,6 +243,8 @@ Not yet met (6 spec-row figures, 9 items of the brief and the open issues;
 - row `threshold_write ss_cold post`: measured 120.3 (limit 60..120 mV); read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `8t_threshold ss_cold post`: measured 126.09 (limit 60..120 mV); the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `8t_threshold_write ss_cold post`: measured 130.147 (limit 60..120 mV); the 8T column after a full-swing write at the read port's current, ss_cold extracted (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_bounce ss_cold post`: measured 124.5 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_write_bounce ss_cold post`: measured 121.915 (limit 60..120 mV); the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
 - `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -216,6 +254,7 @@ Not yet met (6 spec-row figures, 9 items of the brief and the open issues;
 - `fault_density`: issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (#27 The finished tile: sealed, filled, and clean on the full deck including density)
 - `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
+- `xcheck_use`: issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 <!-- notmet: end -->
 
 ## Status

@@ -18,11 +18,25 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
 | VDD / VSS | supply | 1.2 V ± 10 % |
 
 ## Timing rules
-- QB load: the spec row's WL-to-QB figures are at an unloaded QB (the column bench, WL edge 50 ps).
-  QB is a small inverter (M5/M8); after extraction at ss it adds about 43 ps per fF (Liberty
-  `array16_ss.lib` from `column_char` on the extracted 148 fF bitline, WL transition 100 ps:
-  1653 / 1845 / 2469 ps at 1 / 5 / 20 fF), so WL-to-QB stays within 2 ns up to about 9 fF of load;
-  buffer QB for more.
+- QB load: QB is rated for the next stage the macro expects, an inverter of kit devices (nmos 0.3 / pmos
+  0.6 µm, L 0.13 µm), plus at most 5 fF more (`max_capacitance` of every QB<j> in the Liberty; `obra::environ`
+  `e_wqn`, `e_wqp`, `e_cq` in `flow/common.tcl`). The spec row `wl_to_qb` is measured with that inverter AND
+  the 5 fF on every QB (`benches/column_bounce.cir`: the selected cell at the far end of the 128-cell bitline,
+  the word line from a row driver of kit devices through the 16-cell row, sixteen columns reading together on
+  the tile's supply network), from WL 50 % at the macro's pin. QB is a small inverter (M5/M8): after extraction
+  at ss it adds about 43 ps per fF (Liberty `array16_ss.lib`, WL transition 100 ps: 1653 / 1845 / 2469 ps at
+  1 / 5 / 20 fF, one column with an ideal word line); buffer QB for more than its rated load. The planted fault
+  `faults/qb_overload.tcl` loads QB with 20 fF and must fail the row.
+- Supply: the macro's VDD and VSS pins are assumed fed through a package and pad of 0.2 Ω and 1 nH each, with
+  20 pF of the chip's decoupling across the pins (`obra::environ` `e_rpkg`, `e_lpkg`, `e_cdec`). Inside the
+  tile the amplifiers' rails, the rail-to-strap junctions (one via cut per level) and the straps are
+  measured on the GDS with the kit's sheet and via resistances (`flow/rails.tcl`); sixteen amplifiers
+  released together move their own supply (row `bounce`, the project's 20 mV budget), and the threshold and
+  no-flip rows are held again under the worst amplifier's supply (rows `*_bounce`).
+- QB valid until it is sampled: QB is valid from WL 50 % + the access time until the next reset, which must
+  come within 10 ns of WL rising (`obra::environ` `e_tqv`); over that time a read of 1 keeps QB below VDD/2 with
+  the 126 other cells of the bitline storing 0 and leaking (rows `qb_valid`, `qb_valid_mc` at ff_hot and
+  ss_cold, `benches/column_qbvalid.cir`).
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
   written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
@@ -153,17 +167,25 @@ supply_lo          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.08 V (co | 60..
 supply_hi          | 1.2 V +-10 %: flip threshold 60-120 mV at 1.32 V (co | 60..120 mV    | 101.529 / 87.897    |                     |                     | 18.471 mV  | PASS
 threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 94.787 / 88.497     | 99.8293 / 104.07    | 100.798 / 76.481    | 15.93 mV   | PASS
 threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 94.787 / 88.497     | 99.8294 / 103.656   | 100.798 / 76.481    | 16.344 mV  | PASS
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.695749 / 1.47113  | 1.33945 / 1.89162   | 0.679007 / 0.753465 | 13.1084 mV | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.851068 / 1.36194  | 1.69038 / 1.82425   | 0.708268 / 0.731235 | 13.1758 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 824.67 / 535.54     | 613.96 / 100.18     | 927.63 / 747.08     | 100.18 ps  | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 809.85 / 508.54     | 589.13 / 48.16      | 915.67 / 730.63     | 48.16 ps   | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 807.5 / 505.36      | 581.46 / 46.05      | 914.72 / 727.14     | 46.05 ps   | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.9935 / 74.2894   | 85.9907 / 92.6881   | 75.0509 / 57.7824   | 52.7824 mV | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.6692 / 72.4054   | 83.0574 / 88.9572   | 73.2179 / 56.4579   | 51.4579 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 73.1635 / 71.3138   | 83.6682 / 85.5018   | 73.6973 / 55.9715   | 50.9715 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.69141 / 4.98047   | 7.12891 / 4.78516   | 11.2305 / 6.54297   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 587.72 / 877.61     | 1021.99 / 1369.25   | 366.62 / 552.62     | 630.75 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 788.534 / 1094.18   | 1352.23 / 1818.84   | 488.47 / 687.879    | 181.16 ps  | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2033 / 13.1743   | 5.69947 / 5.69263   | 32.9963 / 32.8668   | 7.0037 uW  | PASS
+reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.0445 / 14.929    | 6.5876 / 6.55186    | 36.6161 / 36.291    | 3.3839 uW  | PASS
+bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 7.71 / 9.49377      | 6.18687 / 6.91985   | 19.1794 / 19.0956   | 0.8206 mV  | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.965 / 103.158   | 103.167 / 81.603    | 16.833 mV  | PASS
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.494 / 102.733   | 103.167 / 81.603    | 16.833 mV  | PASS
+noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 77.0235 / 76.2894   | 87.6417 / 91.7561   | 78.4439 / 62.5424   | 57.5424 mV | PASS
+qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 52.9006 / 40.3429   | 30.3429 ns | PASS
+qb_valid_mc        | (same row) its least over the 40 fixed-seed MC sampl | >= 10 ns      |                     | 60 / 60             | 43.4997 / 33.5089   | 23.5089 ns | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 156.173* / 156.173* |                     |                     | -          | NOT MET (listed*)
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
@@ -175,15 +197,17 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.8465 / 86.5194   | 97.9637 / 102.374   | 96.0499 / 72.9434   | 67.9434 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
-spec check (pre / post-layout, stage all, results build/results | build/results_post): 25 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
+spec check (pre / post-layout, stage all, results build/results | build/results_post): 33 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
+figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 124.5      the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 121.915    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -193,6 +217,7 @@ figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
+    item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
 ## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows
@@ -202,17 +227,23 @@ row                | brief                                                | limi
 ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
 threshold          | BL discharge that flips the output 60-120 mV (column | 60..120 mV    | 94.129 / 88.291     | 95.642 / 89.137     | 114.128 / 122.467*  | 102.318 / 81.148    | 5.872 mV   | NOT MET (listed*)
 threshold_write    | (same row) BL discharge that flips the output 60-120 | 60..120 mV    | 94.129 / 88.291     | 95.642 / 88.7       | 113.182 / 120.3*    | 102.318 / 81.148    | 6.818 mV   | NOT MET (listed*)
-threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.671507 / 1.05432  | 0.721316 / 1.07624  | 3.36816 / 5.79834   | 0.662645 / 0.774412 | 9.20166 mV | PASS
+threshold_sigma    | sigma of threshold <= 15 mV over 40 fixed-seed MC ru | <= 15 mV      | 0.782387 / 1.00253  | 0.863967 / 1.02606  | 3.68419 / 4.81815   | 0.795609 / 0.844419 | 10.1819 mV | PASS
 threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 step_margin        | (column timing) offset step lands before the prechar | >= 0 ps       | 831.11 / 545.4      | 814.89 / 519.93     | 770.59 / 410.28     | 816.86 / 536.06     | 410.28 ps  | PASS
-step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 817.05 / 519.75     | 798.8 / 490.61      | 751.57 / 369.85     | 803.82 / 511.83     | 369.85 ps  | PASS
+step_margin_mc     | (same row) its minimum over the 40 MC samples        | >= 0 ps       | 814.4 / 517.68      | 796.36 / 486.25     | 745.04 / 369.97     | 800.35 / 505.09     | 369.97 ps  | PASS
 noflip             | no flip with 0 mV discharge plus noise sized from .n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_mc          | (same row) over the 40 MC samples                    | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.0487 / 73.8188   | 75.4986 / 74.3992   | 100.846 / 109.819   | 74.351 / 60.3921    | 55.3921 mV | PASS
-noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.2221 / 71.9448   | 73.8856 / 72.4762   | 92.1494 / 105.053   | 72.3629 / 59.2281   | 54.2281 mV | PASS
+noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.245 / 70.4324    | 74.1598 / 71.4103   | 94.808 / 101.231    | 72.8514 / 58.5988   | 53.5988 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.30078 / 4.78516   | 9.08203 / 5.37109   | 7.12891 / 5.37109   | 12.5977 / 9.27734   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (column read of a | <= 2000 ps    | 554.74 / 840.11     | 626.89 / 921.75     | 1104.79 / 1499.83   | 422.15 / 616.79     | 500.17 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 773.882 / 1079.06   | 809.986 / 1127.31   | 1450.29 / 1965.29   | 558.476 / 759.988   | 34.71 ps   | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8002 / 13.7691   | 12.7229 / 12.6954   | 2.06346 / 2.06174   | 36.7126 / 36.5936   | 3.2874 uW  | PASS
+reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.6947 / 15.5673   | 14.5206 / 14.4171   | 2.69579 / 2.69703   | 39.6566 / 39.3705   | 0.3434 uW  | PASS
+bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 8.26113 / 9.05699   | 7.65311 / 9.9067    | 8.8331 / 9.25699    | 18.7473 / 18.9606   | 1.0394 mV  | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 117.193 / 124.5*    | 105.662 / 83.558    | 2.807 mV   | NOT MET (listed*)
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 115.302 / 121.915*  | 105.662 / 83.558    | 4.698 mV   | NOT MET (listed*)
+noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 76.5647 / 76.2708   | 77.5526 / 76.8852   | 103.393 / 111.588   | 77.79 / 62.4651     | 57.4651 mV | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
@@ -222,15 +253,17 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 18 rows PASS, 0 rows FAIL, 4 rows NOT MET (on the list)
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 22 rows PASS, 0 rows FAIL, 6 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
+figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 124.5      the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 121.915    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -240,6 +273,7 @@ figures not yet met (notmet.tcl: 6 rows, 9 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
+    item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
 ## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)
