@@ -415,6 +415,39 @@ proc pex_fix_resext {ext resext} {
 # carry extra ports for internal nodes coupled at the top) are renamed CELL_<leaf> so they do not
 # clash with build/<leaf>/<leaf>_pex.spice, and an internal node INST/NODE of instance INST (ngspice
 # instance XINST) is named XINST.NODE, i.e. as ngspice names it in the schematic (xa.xr0c0.q).
+# The capacitors of an extraction in one order: Magic writes the same set of C lines in a different order
+# (and so with other numbers) on each run, and ngspice's result depends on the order of its elements
+# (post-layout figures moved in their 4th to 6th digit between two runs of the same sources). Within each
+# .subckt block the C lines (Magic's C<n> and the pex fix's Cpx<n>) are sorted by what follows their name
+# (nodes, each line's two nodes first put in order, value, parameters) and renamed C0, C1, ... in that order,
+# at the place of the block's first C line,
+# under one comment line (the pex fix's own comment line, now above no line of its own, is dropped).
+proc pex_sort_caps {pex} {
+    set out {}; set caps {}; set at -1; set nfix 0
+    foreach line [split [obra::read_file $pex] \n] {
+        if {[string match "* coupling caps of nets replaced by extresist*" $line]} continue
+        if {[regexp -nocase {^\.ends} $line]} {
+            if {$at >= 0} {
+                set k 0; set sorted {}
+                foreach c [lsort -dictionary $caps] { lappend sorted [string trimright "C$k $c"]; incr k }
+                lset out $at "* [llength $sorted] capacitors sorted by nodes and value (flow/layout.tcl pex_sort_caps)[expr {$nfix ? ", $nfix of them the coupling caps of nets extresist replaced (pex fix)" : ""}]"
+                set out [linsert $out [expr {$at + 1}] {*}$sorted]
+            }
+            set caps {}; set at -1; set nfix 0
+            lappend out $line; continue
+        }
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> n1 n2 rest]} {
+            if {[string match Cpx* $line]} { incr nfix }
+            # (a parasitic capacitor's two nodes in one order too: the tile's C-only extraction swapped them)
+            set rest "[join [lsort -dictionary [list $n1 $n2]]] $rest"
+            if {$at < 0} { set at [llength $out]; lappend out "" }
+            lappend caps $rest; continue
+        }
+        lappend out $line
+    }
+    if {[llength $caps]} { error "pex: C lines after the last .ends in $pex" }
+    obra::write_atomic $pex [join $out \n]
+}
 proc pex_hier_names {pex cell} {
     set t [string map {"\n+" " "} [obra::read_file $pex]]
     set subs {}
@@ -487,6 +520,7 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     }
     }
     if {$cell in $::conly_cells} { pex_hier_names $pex $cell }
+    pex_sort_caps $pex
     # Magic orders the ports by port index; make the header follow the schematic exactly
     set lay [obra::subckt_ports $pex $cell]
     if {[lsort $lay] ne [lsort $ports]} { obra::die "PEX ports {$lay} differ from schematic ports {$ports}" }

@@ -57,15 +57,15 @@ notmet 8t_threshold_write ss_cold post {
 
 # The threshold rows under the tile's supply bounce (issue 21: the worst amplifier's supply replayed in the column
 # bench): at ss_cold after extraction they stand over the limit as the rows without the bounce do (above); the bounce
-# adds about 2 mV there (122.5 -> 124.5 mV after a read of 0, 120.3 -> 121.9 mV after a write).
+# adds about 2.5 mV there (122.5 -> 124.9 mV after a read of 0, 120.3 -> 122.4 mV after a write).
 notmet threshold_bounce ss_cold post {
-    measured 124.5 limit "60..120 mV"
-    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV"
+    measured 124.945 limit "60..120 mV"
+    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 notmet threshold_write_bounce ss_cold post {
-    measured 121.915 limit "60..120 mV"
-    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV"
+    measured 122.361 limit "60..120 mV"
+    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 

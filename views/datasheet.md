@@ -176,12 +176,12 @@ noflip_mc          | (same row) over the 40 MC samples                    | <= 0
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.9935 / 74.2894   | 85.9907 / 92.6881   | 75.0509 / 57.7824   | 52.7824 mV | PASS
 noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 73.1635 / 71.3138   | 83.6682 / 85.5018   | 73.6973 / 55.9715   | 50.9715 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.69141 / 4.98047   | 7.12891 / 4.78516   | 11.2305 / 6.54297   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 788.534 / 1094.18   | 1352.23 / 1818.84   | 488.47 / 687.879    | 181.16 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 788.534 / 1094.18   | 1352.23 / 1818.71   | 488.47 / 687.848    | 181.29 ps  | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2033 / 13.1743   | 5.69947 / 5.69263   | 32.9963 / 32.8668   | 7.0037 uW  | PASS
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.0445 / 14.929    | 6.5876 / 6.55186    | 36.6161 / 36.291    | 3.3839 uW  | PASS
 bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 7.71 / 9.49377      | 6.18687 / 6.91985   | 19.1794 / 19.0956   | 0.8206 mV  | PASS
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.965 / 103.158   | 103.167 / 81.603    | 16.833 mV  | PASS
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.494 / 102.733   | 103.167 / 81.603    | 16.833 mV  | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.965 / 103.812   | 103.167 / 81.603    | 16.188 mV  | PASS
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.494 / 103.386   | 103.167 / 81.603    | 16.614 mV  | PASS
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 77.0235 / 76.2894   | 87.6417 / 91.7561   | 78.4439 / 62.5424   | 57.5424 mV | PASS
 qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 52.9006 / 40.3429   | 30.3429 ns | PASS
@@ -206,8 +206,8 @@ figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 124.5      the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_write_bounce ss_cold post measured 121.915    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -236,14 +236,14 @@ noflip_mc          | (same row) over the 40 MC samples                    | <= 0
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.0487 / 73.8188   | 75.4986 / 74.3992   | 100.846 / 109.819   | 74.351 / 60.3921    | 55.3921 mV | PASS
 noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.245 / 70.4324    | 74.1598 / 71.4103   | 94.808 / 101.231    | 72.8514 / 58.5988   | 53.5988 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.30078 / 4.78516   | 9.08203 / 5.37109   | 7.12891 / 5.37109   | 12.5977 / 9.27734   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 773.882 / 1079.06   | 809.986 / 1127.31   | 1450.29 / 1965.29   | 558.476 / 759.988   | 34.71 ps   | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 773.882 / 1079.06   | 809.986 / 1127.31   | 1450.29 / 1972.41   | 558.476 / 759.988   | 27.59 ps   | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8002 / 13.7691   | 12.7229 / 12.6954   | 2.06346 / 2.06174   | 36.7126 / 36.5936   | 3.2874 uW  | PASS
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.6947 / 15.5673   | 14.5206 / 14.4171   | 2.69579 / 2.69703   | 39.6566 / 39.3705   | 0.3434 uW  | PASS
-bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 8.26113 / 9.05699   | 7.65311 / 9.9067    | 8.8331 / 9.25699    | 18.7473 / 18.9606   | 1.0394 mV  | PASS
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 117.193 / 124.5*    | 105.662 / 83.558    | 2.807 mV   | NOT MET (listed*)
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 115.302 / 121.915*  | 105.662 / 83.558    | 4.698 mV   | NOT MET (listed*)
+bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 8.26113 / 9.05699   | 7.65311 / 9.9067    | 8.8331 / 9.25684    | 18.7473 / 18.9606   | 1.0394 mV  | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 117.193 / 124.945*  | 105.662 / 83.558    | 2.807 mV   | NOT MET (listed*)
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 115.302 / 122.361*  | 105.662 / 83.558    | 4.698 mV   | NOT MET (listed*)
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 76.5647 / 76.2708   | 77.5526 / 76.8852   | 103.393 / 111.588   | 77.79 / 62.4651     | 57.4651 mV | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 76.5647 / 76.2708   | 77.5526 / 76.8852   | 103.393 / 112.441   | 77.79 / 62.4651     | 57.4651 mV | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
@@ -262,8 +262,8 @@ figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 124.5      the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.0 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_write_bounce ss_cold post measured 121.915    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 1.6 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
