@@ -24,12 +24,13 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   the 5 fF on every QB (`benches/column_bounce.cir`: the selected cell at the far end of the 128-cell bitline,
   the word line from a row driver of kit devices through the 16-cell row, sixteen columns reading together on
   the tile's supply network), from WL 50 % at the macro's pin. QB is a small inverter (M5/M8): after extraction
-  at ss it adds about 43 ps per fF (Liberty `array16_ss.lib`, WL transition 100 ps: 1653 / 1845 / 2469 ps at
-  1 / 5 / 20 fF, one column with an ideal word line); buffer QB for more than its rated load. The planted fault
+  at ss it adds about 40 ps per fF (Liberty `array16_ss.lib`, WL0 -> QB0 at a WL transition of 100 ps: 1492 /
+  1672 / 2251 ps at 1 / 5 / 20 fF, the table's points from `column_char`: one column, the word line a ramp);
+  buffer QB for more than its rated load. The planted fault
   `faults/qb_overload.tcl` loads QB with 20 fF and must fail the row.
 - Supply: the macro's VDD and VSS pins are assumed fed through a package and pad of 0.2 Ω and 1 nH each, with
   20 pF of the chip's decoupling across the pins (`obra::environ` `e_rpkg`, `e_lpkg`, `e_cdec`). Inside the
-  tile the amplifiers' rails, the rail-to-strap junctions (one via cut per level) and the straps are
+  tile the amplifiers' rails, the rail-to-strap junctions (two columns of via cuts each) and the straps are
   measured on the GDS with the kit's sheet and via resistances (`flow/rails.tcl`); sixteen amplifiers
   released together move their own supply (row `bounce`, the project's 20 mV budget), and the threshold and
   no-flip rows are held again under the worst amplifier's supply (rows `*_bounce`).
