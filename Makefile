@@ -146,8 +146,8 @@ $(eval $(call stage_rules,$(DIR_post),post))
 # until it is sampled, the reset power over mismatch.
 # The drawn wires' resistance (the tile's VDD/VSS straps and amplifier rails, the bitcell's BL and WL), measured
 # on the GDS with the kit's sheet and via resistances, one file per corner (flow/rails.tcl writes them all).
-RAILS_KEYS := r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top \
-  r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+# (the keys the bounce bench reads: obra::rails_keys in flow/common.tcl)
+RAILS_KEYS := $(shell echo 'source flow/common.tcl; puts $$obra::rails_keys' | $(TCLSH))
 build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds flow/rails.tcl flow/rails.py flow/common.tcl
 	$(TCLSH) flow/rails.tcl build/array16 && touch $@
 build/array16/rails_%.txt: build/array16/rails.done

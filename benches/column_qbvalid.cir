@@ -42,10 +42,11 @@
 .param tc=3.5n
 .param tr={tc+p_rst}
 .param tw={tr+p_rw}
-* t_watch is required: without it this line stops ngspice (undefined parameter); the window is the datasheet's
+* the window t_valid is the datasheet's (e_tqv); t_watch is required: without it the tend line stops ngspice
+* (undefined parameter)
 .param t_valid={e_tqv}
 .csparam t_valid={e_tqv}
-.param tend={tw+25p+t_watch+0*t_valid}
+.param tend={tw+25p+t_watch}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VRST rst 0 PWL(0 {vdd} {tr} {vdd} {tr+50p} 0)

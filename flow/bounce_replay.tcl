@@ -3,12 +3,13 @@
 # as the supply sources the column bench replays in every read cycle (benches/column_threshold.cir, bnc = 1):
 #   VDD vdd vss (the macro's VDD pin), VSA vsa vss and VGS gsa vss (the amplifier's own VDD and VSS), each
 #   against the macro's VSS pin (the bench's vss, the node its other sources are referred to); top-level
-#   sources, not a subcircuit: ngspice resolves the subcircuit of an X line even inside a false .if branch. RESULT is a column_bounce result; its run folder holds
-# bounce_wave.txt (time, the worst amplifier's VDD and VSS, the pins' VDD and VSS: ngspice wrdata pairs). Time
-# is moved so that column_bounce's release (trel_ps) falls p_rst after the cycle start (obra::protocol), as in
-# the column benches: the waveform holds its first (settled reset) value from the cycle start to the recorded
-# span, runs as recorded to the end of the access window, returns to the first value at the bench's cycle
-# period {tcB-tcA}, and repeats every period from the bench's first cycle start {tcA} (PWL r=0 td={tcA}).
+#   sources, not a subcircuit: ngspice resolves the subcircuit of an X line even inside a false .if branch.
+# RESULT is a column_bounce result; its run folder holds bounce_wave.txt (time, the worst amplifier's VDD
+# and VSS, the pins' VDD and VSS: ngspice wrdata pairs). Time is moved so that column_bounce's release
+# (trel_ps) falls p_rst after the cycle start (obra::protocol), as in the column benches: the waveform
+# holds its first (settled reset) value from the cycle start to the recorded span, runs as recorded to the
+# end of the access window, returns to the first value at the bench's cycle period {tcB-tcA}, and repeats
+# every period from the bench's first cycle start {tcA} (PWL r=0 td={tcA}).
 # The points are thinned to those a straight line between them reproduces within 0.1 mV.
 # Stops with one line (exit 2) on a missing, stale or malformed input; writes OUT whole or not at all.
 source [file join [file dirname [info script]] common.tcl]
@@ -31,7 +32,7 @@ foreach line [split [obra::read_file $wave] \n] {
     if {[llength $f] != 8} { obra::die "$wave:$n: expected 8 columns (4 wrdata pairs), found [llength $f]" }
     foreach x $f { if {![string is double -strict $x]} { obra::die "$wave:$n: '$x' is not a number" } }
     lassign $f t vs - gs - vp - gp
-    foreach {a b} {2 0 4 0 6 0} { if {[lindex $f $a] != $t} { obra::die "$wave:$n: the columns' times differ" } }
+    foreach a {2 4 6} { if {[lindex $f $a] != $t} { obra::die "$wave:$n: the columns' times differ" } }
     lappend pts [list [expr {$t + $shift}] [expr {$vs - $gp}] [expr {$gs - $gp}] [expr {$vp - $gp}]]
 }
 if {[llength $pts] < 10} { obra::die "$wave holds [llength $pts] time points (a cut transient?)" }

@@ -38,6 +38,12 @@ namespace eval obra {
     variable environ {
         e_rpkg 0.2  e_lpkg 1.0e-9  e_cdec 20e-12  e_wqn 0.3e-6  e_wqp 0.6e-6  e_cq 5e-15  e_tqv 10e-9
     }
+    # The drawn wires' resistances benches/column_bounce.cir reads from build/array16/rails_<corner>.txt
+    # (flow/rails.tcl writes them; the Makefile, faults/rails_doubled.tcl and tests/use.tcl take this list)
+    variable rails_keys {
+        r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
+        r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+    }
 }
 
 proc obra::die {msg} {

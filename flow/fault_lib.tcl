@@ -464,7 +464,6 @@ proc obra::bounce_args {c} {
     set bl [file join $root build results_post bitcell_blcap_$c.txt]
     set rl [file join $root build array16 rails_$c.txt]
     set a [list -param cbl=@$bl -param clk=@$bl]
-    foreach k {r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
-               r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell} { lappend a -param $k=@$rl }
+    foreach k $obra::rails_keys { lappend a -param $k=@$rl }
     return $a
 }

@@ -411,21 +411,15 @@ proc pex_fix_resext {ext resext} {
     return [list $extra [llength $killed]]
 }
 
-# Hierarchical extraction output made usable next to the leaf netlists: the leaf subcircuits (which
-# carry extra ports for internal nodes coupled at the top) are renamed CELL_<leaf> so they do not
-# clash with build/<leaf>/<leaf>_pex.spice, and an internal node INST/NODE of instance INST (ngspice
-# instance XINST) is named XINST.NODE, i.e. as ngspice names it in the schematic (xa.xr0c0.q).
 # The capacitors of an extraction in one order: Magic writes the same set of C lines in a different order
 # (and so with other numbers) on each run, and ngspice's result depends on the order of its elements
 # (post-layout figures moved in their 4th to 6th digit between two runs of the same sources). Within each
 # .subckt block the C lines (Magic's C<n> and the pex fix's Cpx<n>) are sorted by what follows their name
 # (nodes, each line's two nodes first put in order, value, parameters) and renamed C0, C1, ... in that order,
-# at the place of the block's first C line,
-# under one comment line (the pex fix's own comment line, now above no line of its own, is dropped).
+# at the place of the block's first C line, under one comment line that counts them.
 proc pex_sort_caps {pex} {
     set out {}; set caps {}; set at -1; set nfix 0
     foreach line [split [obra::read_file $pex] \n] {
-        if {[string match "* coupling caps of nets replaced by extresist*" $line]} continue
         if {[regexp -nocase {^\.ends} $line]} {
             if {$at >= 0} {
                 set k 0; set sorted {}
@@ -448,6 +442,11 @@ proc pex_sort_caps {pex} {
     if {[llength $caps]} { error "pex: C lines after the last .ends in $pex" }
     obra::write_atomic $pex [join $out \n]
 }
+
+# Hierarchical extraction output made usable next to the leaf netlists: the leaf subcircuits (which
+# carry extra ports for internal nodes coupled at the top) are renamed CELL_<leaf> so they do not
+# clash with build/<leaf>/<leaf>_pex.spice, and an internal node INST/NODE of instance INST (ngspice
+# instance XINST) is named XINST.NODE, i.e. as ngspice names it in the schematic (xa.xr0c0.q).
 proc pex_hier_names {pex cell} {
     set t [string map {"\n+" " "} [obra::read_file $pex]]
     set subs {}
@@ -509,9 +508,10 @@ ext2spice -o [list $pex]" [file join $bld pex_magic2.log]
     if {[file mtime [file join $xd $cell.res.ext]] < [file mtime [file join $xd $cell.res.ext.orig]]} {
         obra::die "pex: ext2spice rewrote $cell.res.ext"
     }
-    # coupling caps of nets extresist replaced, before .ends
+    # coupling caps of nets extresist replaced, before .ends (named Cpx<n>: pex_sort_caps counts them in
+    # its comment line when it sorts them among the others)
     if {[llength $extra]} {
-        set add "* coupling caps of nets replaced by extresist (flow/layout.tcl pex fix)\n"
+        set add ""
         set i 0
         foreach e $extra { lassign $e a b v; append add "Cpx[incr i] $a $b [format %.5f [expr {$v/1000.0}]]f\n" }
         set t [obra::read_file $pex]

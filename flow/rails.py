@@ -194,13 +194,17 @@ def junction(fl, rail_layer, rail_poly, strap_layer, strap_poly, what):
     return levels, first, last
 
 
-def tile(path):
+def open_flat(path):
+    """The GDS at PATH: its layout, top cell, database unit and flattened layers."""
     got = gds_read.load_top(path)
     if got is None:
         raise Bad(f"cannot read {path}")
     ly, top = got
-    dbu = ly.dbu
-    fl = Flat(ly, top)
+    return ly, top, ly.dbu, Flat(ly, top)
+
+
+def tile(path):
+    ly, top, dbu, fl = open_flat(path)
     out = []
 
     bitcell, nsrsa = ly.cell("bitcell"), ly.cell("nsrsa")
@@ -292,12 +296,7 @@ def tile(path):
 
 
 def bitcell(path):
-    got = gds_read.load_top(path)
-    if got is None:
-        raise Bad(f"cannot read {path}")
-    ly, top = got
-    dbu = ly.dbu
-    fl = Flat(ly, top)
+    ly, top, dbu, fl = open_flat(path)
     box = box_of(ly, top)
     out = []
     for name, key, horizontal in (("BL", "bl_cell", False), ("WL", "wl_cell", True)):

@@ -40,8 +40,7 @@ t "flow/rails.tcl: every corner's file holds each resistance the bounce bench re
         set f [file join $root build array16 rails_$c.txt]
         if {![file exists $f]} { lappend bad "no rails_$c.txt"; continue }
         set r [obra::read_results $f]
-        foreach k {r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
-                   r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell} {
+        foreach k $obra::rails_keys {
             if {![dict exists $r $k] || [dict get $r $k] <= 0} { lappend bad "$c $k" }
         }
         set t [obra::read_file $f]
