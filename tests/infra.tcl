@@ -156,12 +156,12 @@ t "the checker fails a row whose result holds a sample over the budget, even whe
 }
 t "the array pattern's time step is chosen by a count of time points (benches/gen_array_pattern.tcl: each form's length over its count, rounded up to a whole ps), in the committed deck" {
     set g [obra::read_file [file join $root benches gen_array_pattern.tcl]]
-    if {![regexp -line {^set npts\s+(\d+)} $g -> n] || ![regexp -line {^set nptsf\s+(\d+)} $g -> nf]} { return "no point counts in gen_array_pattern.tcl" }
+    if {![regexp -line {^set npts\s+(\d+)} $g -> n] || ![regexp -line {^set nptsw\s+(\d+)} $g -> nw] || ![regexp -line {^set nptsf\s+(\d+)} $g -> nf]} { return "no point counts in gen_array_pattern.tcl" }
     set d [obra::read_file [file join $root benches array_pattern.cir]]
     set tr [regexp -all -inline -line {^\s*tran (\d+)p ([0-9.]+)n$} $d]
-    if {[llength $tr] != 6} { return "not two tran lines in benches/array_pattern.cir" }
+    if {[llength $tr] != 9} { return "not three tran lines (short, word, full) in benches/array_pattern.cir" }
     set bad {}
-    foreach {- st ts} $tr cnt [list $n $nf] form {short full} {
+    foreach {- st ts} $tr cnt [list $n $nw $nf] form {short word full} {
         if {$st != int(ceil($ts*1000.0/$cnt - 1e-9))} { lappend bad "$form form: step $st ps for $ts ns and $cnt points" }
     }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}

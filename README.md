@@ -263,7 +263,8 @@ and the fixed spec table; NSR-SA, bitcell, periphery and latch SA schematics wit
 benches over corners and mismatch; all leaf-cell layouts and the tile DRC/LVS clean with extraction;
 every spec row not on the list before and after extraction at tt/ss/ff and the extra corners passing
 (`make test` -> `build/spec_pre_post.txt`); 16×16 array pattern at transistor level on the
-schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss);
+schematic (`make pattern`) and on the C-only extracted tile (`make pattern-post`; `make test` runs it at ss),
+judged per word by `flow/pattern_words.tcl` (`-param short=2`: the one corner word, row 15, in half the time);
 planted faults (reset polarity at tt/ss/ff, X–Y short, C1 open, MiM and Metal1 spacing one grid step past with
 at-limit twins, one side of the guard ring, M7 size, inverter-1 size, weak bitcell, W and L one grid step past the LVS
 tolerance with just-inside twins, a port swap in every laid-out cell, a netgen-only mismatch: "Sign-off and its
