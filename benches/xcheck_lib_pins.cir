@@ -25,9 +25,25 @@
 * Figures (XC name value): c_<pin>_ff for WL<j>, D<j>, PCB, WE, RST, RSTB, SAE, BL<j>, BLB<j>; c_bl7_alone_ff,
 *  c_bl7_small_ff (fF); p_rst_uw, p_rel_uw (uW, the tile's supply VT); qb_rel_max
 *  (V: the largest QB<j> in the released state).
+* Short form (short=1, for a run each time where the full form's results are held; default 0: the full form): a
+*  leading subset of the same sequence, every step as in the full form: both word-line groups (2, 5 ns), D0 and D1
+*  alone (8, 11 ns), then the control pins and the bitline phase ds = 42 ns earlier than in the full form (PCB 14 |
+*  WE 17 | RST 20 | RSTB 23 | SAE 26 | 29 PCB up | BL, BLB of the even columns down/up 30/32), D2..D15 idle; the
+*  transient ends at 34 ns (~35 % of the full form's CPU time: 51-58 s against 145-150 s, tt/ss/ff). It prints
+*  c_wl<j>_ff (every j), c_d0_ff, c_d1_ff, c_pcb_ff, c_we_ff, c_rst_ff, c_rstb_ff, c_sae_ff, c_bl<j>_ff and c_blb<j>_ff
+*  of the even j: 39 figures, the full form's names; not the odd columns, c_bl7_alone_ff, c_bl7_small_ff, the static
+*  power, qb_rel_max nor n_points. Against the full form at tt/ss/ff: c_we_ff 0.9-1.1 % (0.41-0.53 fF) and c_pcb_ff
+*  0.01 % higher (the write drivers under D2..D15 meet WE with their floating node as the start left it, not
+*  discharged by their D's ramp), every other figure the same to its printed digits.
 * xcheck cells: array16
+* xcheck defaults: short=0
 * xcheck budget: points=10300
 .param rr=100p
+* the short form (short=1): the control pins and the bitlines ds = 42 ns earlier (right after D1), the transient
+* ends where the odd columns' swing would start
+.param ds={short ? 42n : 0}
+.param tstop={short ? 76n-ds : 110n}
+.csparam ds={ds} tstop={tstop}
 VT vt 0 {vdd}
 .model xcsw sw vt={vdd/2} vh=0 ron=1 roff=1e12
 XT WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -55,6 +71,8 @@ VWL14 WL14 0 PWL(0 0 2n 0 {2n+rr} {vdd} 3.5n {vdd} {3.5n+rr} 0)
 VWL15 WL15 0 PWL(0 0 5n 0 {5n+rr} {vdd} 6.5n {vdd} {6.5n+rr} 0)
 VD0 D0 0 PWL(0 0 8n 0 {8n+rr} {vdd} 9.5n {vdd} {9.5n+rr} 0)
 VD1 D1 0 PWL(0 0 11n 0 {11n+rr} {vdd} 12.5n {vdd} {12.5n+rr} 0)
+* (the short form: D2..D15 idle)
+.if (short == 0)
 VD2 D2 0 PWL(0 0 14n 0 {14n+rr} {vdd} 15.5n {vdd} {15.5n+rr} 0)
 VD3 D3 0 PWL(0 0 17n 0 {17n+rr} {vdd} 18.5n {vdd} {18.5n+rr} 0)
 VD4 D4 0 PWL(0 0 20n 0 {20n+rr} {vdd} 21.5n {vdd} {21.5n+rr} 0)
@@ -69,79 +87,95 @@ VD12 D12 0 PWL(0 0 44n 0 {44n+rr} {vdd} 45.5n {vdd} {45.5n+rr} 0)
 VD13 D13 0 PWL(0 0 47n 0 {47n+rr} {vdd} 48.5n {vdd} {48.5n+rr} 0)
 VD14 D14 0 PWL(0 0 50n 0 {50n+rr} {vdd} 51.5n {vdd} {51.5n+rr} 0)
 VD15 D15 0 PWL(0 0 53n 0 {53n+rr} {vdd} 54.5n {vdd} {54.5n+rr} 0)
+.else
+VD2 D2 0 0
+VD3 D3 0 0
+VD4 D4 0 0
+VD5 D5 0 0
+VD6 D6 0 0
+VD7 D7 0 0
+VD8 D8 0 0
+VD9 D9 0 0
+VD10 D10 0 0
+VD11 D11 0 0
+VD12 D12 0 0
+VD13 D13 0 0
+VD14 D14 0 0
+VD15 D15 0 0
+.endif
 * the global inputs one at a time; PCB also off for the bitline phase; RST/RSTB released at 90 ns
-VPCB PCB 0 PWL(0 0 56n 0 {56n+rr} {vdd} 57.5n {vdd} {57.5n+rr} 0 71n 0 {71n+rr} {vdd} 86.5n {vdd} {86.5n+rr} 0)
-VWE WE 0 PWL(0 0 59n 0 {59n+rr} {vdd} 60.5n {vdd} {60.5n+rr} 0)
-VRST RST 0 PWL(0 {vdd} 62n {vdd} {62n+rr} 0 63.5n 0 {63.5n+rr} {vdd} 90n {vdd} {90n+rr} 0)
-VRSTB RSTB 0 PWL(0 0 65n 0 {65n+rr} {vdd} 66.5n {vdd} {66.5n+rr} 0 90n 0 {90n+rr} {vdd})
-VSAE SAE 0 PWL(0 0 68n 0 {68n+rr} {vdd} 69.5n {vdd} {69.5n+rr} 0)
+VPCB PCB 0 PWL(0 0 {56n-ds} 0 {56n-ds+rr} {vdd} {57.5n-ds} {vdd} {57.5n-ds+rr} 0 {71n-ds} 0 {71n-ds+rr} {vdd} {86.5n-ds} {vdd} {86.5n-ds+rr} 0)
+VWE WE 0 PWL(0 0 {59n-ds} 0 {59n-ds+rr} {vdd} {60.5n-ds} {vdd} {60.5n-ds+rr} 0)
+VRST RST 0 PWL(0 {vdd} {62n-ds} {vdd} {62n-ds+rr} 0 {63.5n-ds} 0 {63.5n-ds+rr} {vdd} {90n-ds} {vdd} {90n-ds+rr} 0)
+VRSTB RSTB 0 PWL(0 0 {65n-ds} 0 {65n-ds+rr} {vdd} {66.5n-ds} {vdd} {66.5n-ds+rr} 0 {90n-ds} 0 {90n-ds+rr} {vdd})
+VSAE SAE 0 PWL(0 0 {68n-ds} 0 {68n-ds+rr} {vdd} {69.5n-ds} {vdd} {69.5n-ds+rr} 0)
 * bitlines: every one held by its source through a switch closed until 87 ns; BL and BLB of the even columns swing
 * at 72 ns, of the odd columns at 76 ns, BL7 again alone at 80 ns and by 0.2 V at 84 ns
-VSW swc 0 PWL(0 {vdd} 87n {vdd} {87n+rr} 0)
+VSW swc 0 PWL(0 {vdd} {87n-ds} {vdd} {87n-ds+rr} 0)
 SBL0 BL0 sbl0 swc 0 xcsw
-VBL0 sbl0 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL0 sbl0 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL1 BL1 sbl1 swc 0 xcsw
-VBL1 sbl1 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL1 sbl1 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL2 BL2 sbl2 swc 0 xcsw
-VBL2 sbl2 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL2 sbl2 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL3 BL3 sbl3 swc 0 xcsw
-VBL3 sbl3 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL3 sbl3 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL4 BL4 sbl4 swc 0 xcsw
-VBL4 sbl4 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL4 sbl4 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL5 BL5 sbl5 swc 0 xcsw
-VBL5 sbl5 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL5 sbl5 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL6 BL6 sbl6 swc 0 xcsw
-VBL6 sbl6 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL6 sbl6 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL7 BL7 sbl7 swc 0 xcsw
-VBL7 sbl7 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd} 80n {vdd} {80n+rr} 0 82n 0 {82n+rr} {vdd} 84n {vdd} {84n+rr} {vdd-0.2} 85n {vdd-0.2} {85n+rr} {vdd})
+VBL7 sbl7 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd} {80n-ds} {vdd} {80n-ds+rr} 0 {82n-ds} 0 {82n-ds+rr} {vdd} {84n-ds} {vdd} {84n-ds+rr} {vdd-0.2} {85n-ds} {vdd-0.2} {85n-ds+rr} {vdd})
 SBL8 BL8 sbl8 swc 0 xcsw
-VBL8 sbl8 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL8 sbl8 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL9 BL9 sbl9 swc 0 xcsw
-VBL9 sbl9 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL9 sbl9 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL10 BL10 sbl10 swc 0 xcsw
-VBL10 sbl10 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL10 sbl10 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL11 BL11 sbl11 swc 0 xcsw
-VBL11 sbl11 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL11 sbl11 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL12 BL12 sbl12 swc 0 xcsw
-VBL12 sbl12 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL12 sbl12 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL13 BL13 sbl13 swc 0 xcsw
-VBL13 sbl13 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL13 sbl13 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBL14 BL14 sbl14 swc 0 xcsw
-VBL14 sbl14 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBL14 sbl14 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBL15 BL15 sbl15 swc 0 xcsw
-VBL15 sbl15 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBL15 sbl15 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB0 BLB0 sblb0 swc 0 xcsw
-VBLB0 sblb0 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB0 sblb0 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB1 BLB1 sblb1 swc 0 xcsw
-VBLB1 sblb1 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB1 sblb1 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB2 BLB2 sblb2 swc 0 xcsw
-VBLB2 sblb2 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB2 sblb2 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB3 BLB3 sblb3 swc 0 xcsw
-VBLB3 sblb3 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB3 sblb3 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB4 BLB4 sblb4 swc 0 xcsw
-VBLB4 sblb4 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB4 sblb4 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB5 BLB5 sblb5 swc 0 xcsw
-VBLB5 sblb5 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB5 sblb5 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB6 BLB6 sblb6 swc 0 xcsw
-VBLB6 sblb6 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB6 sblb6 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB7 BLB7 sblb7 swc 0 xcsw
-VBLB7 sblb7 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB7 sblb7 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB8 BLB8 sblb8 swc 0 xcsw
-VBLB8 sblb8 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB8 sblb8 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB9 BLB9 sblb9 swc 0 xcsw
-VBLB9 sblb9 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB9 sblb9 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB10 BLB10 sblb10 swc 0 xcsw
-VBLB10 sblb10 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB10 sblb10 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB11 BLB11 sblb11 swc 0 xcsw
-VBLB11 sblb11 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB11 sblb11 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB12 BLB12 sblb12 swc 0 xcsw
-VBLB12 sblb12 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB12 sblb12 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB13 BLB13 sblb13 swc 0 xcsw
-VBLB13 sblb13 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB13 sblb13 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 SBLB14 BLB14 sblb14 swc 0 xcsw
-VBLB14 sblb14 0 PWL(0 {vdd} 72n {vdd} {72n+rr} 0 74n 0 {74n+rr} {vdd})
+VBLB14 sblb14 0 PWL(0 {vdd} {72n-ds} {vdd} {72n-ds+rr} 0 {74n-ds} 0 {74n-ds+rr} {vdd})
 SBLB15 BLB15 sblb15 swc 0 xcsw
-VBLB15 sblb15 0 PWL(0 {vdd} 76n {vdd} {76n+rr} 0 78n 0 {78n+rr} {vdd})
+VBLB15 sblb15 0 PWL(0 {vdd} {76n-ds} {vdd} {76n-ds+rr} 0 {78n-ds} 0 {78n-ds+rr} {vdd})
 * every tile cell stores 0 on the BL side
 .ic v(xt.xr0c0.q)=0 v(xt.xr0c1.q)=0 v(xt.xr0c2.q)=0 v(xt.xr0c3.q)=0 v(xt.xr0c4.q)=0 v(xt.xr0c5.q)=0 v(xt.xr0c6.q)=0 v(xt.xr0c7.q)=0
 .ic v(xt.xr0c8.q)=0 v(xt.xr0c9.q)=0 v(xt.xr0c10.q)=0 v(xt.xr0c11.q)=0 v(xt.xr0c12.q)=0 v(xt.xr0c13.q)=0 v(xt.xr0c14.q)=0 v(xt.xr0c15.q)=0
@@ -185,7 +219,11 @@ save i(vwl0) i(vwl1) i(vwl2) i(vwl3) i(vwl4) i(vwl5) i(vwl6) i(vwl7) i(vwl8) i(v
 save i(vd0) i(vd1) i(vd2) i(vd3) i(vd4) i(vd5) i(vd6) i(vd7) i(vd8) i(vd9) i(vd10) i(vd11) i(vd12) i(vd13) i(vd14) i(vd15)
 save i(vbl0) i(vbl1) i(vbl2) i(vbl3) i(vbl4) i(vbl5) i(vbl6) i(vbl7) i(vbl8) i(vbl9) i(vbl10) i(vbl11) i(vbl12) i(vbl13) i(vbl14) i(vbl15)
 save i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14) i(vblb15)
-tran 20p 110n 0 50p
+if short eq 0
+  tran 20p 110n 0 50p
+else
+  tran 20p $&tstop 0 50p
+end
 * C of source V: the charge over [t - 50 ps, t + 1.4 ns] (the ramp at t) and over the same window 1.5 ns later (the
 * ramp back), |Q1| + |Q2| over twice the swing
 let w = 1.45e-9
@@ -200,22 +238,24 @@ while j lt 16
   meas tran qb integ i(vwl{$js}) from=$&t2 to=$&t2b
   let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
   echo "XC c_wl{$js}_ff $&x"
-  let t1 = 8e-9 + 3e-9*j - 50e-12
-  let t2 = t1 + 1.5e-9
-  let t1b = t1 + w
-  let t2b = t2 + w
-  meas tran qa integ i(vd{$js}) from=$&t1 to=$&t1b
-  meas tran qb integ i(vd{$js}) from=$&t2 to=$&t2b
-  let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
-  echo "XC c_d{$js}_ff $&x"
+  if (short eq 0) | (j lt 2)
+    let t1 = 8e-9 + 3e-9*j - 50e-12
+    let t2 = t1 + 1.5e-9
+    let t1b = t1 + w
+    let t2b = t2 + w
+    meas tran qa integ i(vd{$js}) from=$&t1 to=$&t1b
+    meas tran qb integ i(vd{$js}) from=$&t2 to=$&t2b
+    let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
+    echo "XC c_d{$js}_ff $&x"
+  end
   let j = j + 1
 end
 let ts = vector(5)
-let ts[0] = 56e-9
-let ts[1] = 59e-9
-let ts[2] = 62e-9
-let ts[3] = 65e-9
-let ts[4] = 68e-9
+let ts[0] = 56e-9 - ds
+let ts[1] = 59e-9 - ds
+let ts[2] = 62e-9 - ds
+let ts[3] = 65e-9 - ds
+let ts[4] = 68e-9 - ds
 let k = 0
 foreach nm pcb we rst rstb sae
   set src = "v$nm"
@@ -235,9 +275,9 @@ let j = 0
 while j lt 16
   set js = "$&j"
   if j % 2 eq 0
-    let ta = 72e-9 - 50e-12
+    let ta = 72e-9 - ds - 50e-12
   else
-    let ta = 76e-9 - 50e-12
+    let ta = 76e-9 - ds - 50e-12
   end
   let tb = ta
   let ta2 = ta + 2e-9
@@ -254,43 +294,47 @@ while j lt 16
   meas tran qb integ i(vblb{$js}) from=$&tb2 to=$&tb2e
   let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
   echo "XC c_blb{$js}_ff $&x"
-  let j = j + 1
+* (the short form: the even columns alone)
+  let j = j + 1 + short
 end
-let ta = 80e-9 - 50e-12
-let tae = ta + w
-let ta2 = 82e-9 - 50e-12
-let ta2e = ta2 + w
-meas tran qa integ i(vbl7) from=$&ta to=$&tae
-meas tran qb integ i(vbl7) from=$&ta2 to=$&ta2e
-let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
-echo "XC c_bl7_alone_ff $&x"
-let ta = 84e-9 - 50e-12
-let tae = ta + 0.95e-9
-let ta2 = 85e-9 - 50e-12
-let ta2e = ta2 + 1.4e-9
-meas tran qa integ i(vbl7) from=$&ta to=$&tae
-meas tran qb integ i(vbl7) from=$&ta2 to=$&ta2e
-let x = 1e15*(abs(qa) + abs(qb))/(2*0.2)
-echo "XC c_bl7_small_ff $&x"
-* static power: reset (settled, 88-90 ns), released (settled, 105-110 ns)
-meas tran qr integ i(vt) from=88e-9 to=90e-9
-let x = 1e6*(-vdd*qr/2e-9)
-echo "XC p_rst_uw $&x"
-meas tran qr integ i(vt) from=105e-9 to=110e-9
-let x = 1e6*(-vdd*qr/5e-9)
-echo "XC p_rel_uw $&x"
-let m = 0
-let j = 0
-while j lt 16
-  set js = "$&j"
-  meas tran q find v(qb{$js}) at=110e-9
-  if q gt m
-    let m = q
+* the short form ends here
+if short eq 0
+  let ta = 80e-9 - 50e-12
+  let tae = ta + w
+  let ta2 = 82e-9 - 50e-12
+  let ta2e = ta2 + w
+  meas tran qa integ i(vbl7) from=$&ta to=$&tae
+  meas tran qb integ i(vbl7) from=$&ta2 to=$&ta2e
+  let x = 1e15*(abs(qa) + abs(qb))/(2*vdd)
+  echo "XC c_bl7_alone_ff $&x"
+  let ta = 84e-9 - 50e-12
+  let tae = ta + 0.95e-9
+  let ta2 = 85e-9 - 50e-12
+  let ta2e = ta2 + 1.4e-9
+  meas tran qa integ i(vbl7) from=$&ta to=$&tae
+  meas tran qb integ i(vbl7) from=$&ta2 to=$&ta2e
+  let x = 1e15*(abs(qa) + abs(qb))/(2*0.2)
+  echo "XC c_bl7_small_ff $&x"
+  * static power: reset (settled, 88-90 ns), released (settled, 105-110 ns)
+  meas tran qr integ i(vt) from=88e-9 to=90e-9
+  let x = 1e6*(-vdd*qr/2e-9)
+  echo "XC p_rst_uw $&x"
+  meas tran qr integ i(vt) from=105e-9 to=110e-9
+  let x = 1e6*(-vdd*qr/5e-9)
+  echo "XC p_rel_uw $&x"
+  let m = 0
+  let j = 0
+  while j lt 16
+    set js = "$&j"
+    meas tran q find v(qb{$js}) at=110e-9
+    if q gt m
+      let m = q
+    end
+    let j = j + 1
   end
-  let j = j + 1
+  echo "XC qb_rel_max $&m"
+  let n = length(time)
+  echo "XC n_points $&n"
 end
-echo "XC qb_rel_max $&m"
-let n = length(time)
-echo "XC n_points $&n"
 .endc
 .end

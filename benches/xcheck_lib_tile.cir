@@ -48,7 +48,15 @@
 *  e_write_fj            the same from t2 to 0.3 ns before the release of c3: the write of 1 and the bitline restore (and the
 *                        restore of the read before it, as a read cycle counts the restore of the read before it)
 *  n_points              time points of the transient
+* Short form (short=1, for a run each time where the full form's results are held; default 0: the full form): the
+*  same sequence cut at t1 + p_rst (the end of c1's reset, 24.8 ns of 51.7). It prints the figures of c0 and p_rst_uw:
+*  wl_tin_0, wlqb_d_0_<j>, wlqb_tr_0_<j>, rq_tin_0, rq_d_0_<j>, rq_tf_0_<j>, read_ok_0, wlfall_hold_0,
+*  rstbrise_hold_0 and p_rst_uw (70 figures, the full form's names; at tt/ss/ff each the full form's to its printed
+*  digits); not c1's energy read, the write, c3's SAE/PCB arcs, nor n_points. 29-33 CPU-s against 81-86 (~9 s of
+*  either is the netlist and the operating point; a cut at t1 + 2 ns still took 25 s and misses RSTB -> QB at ss,
+*  which ends ~3 ns after t1).
 * xcheck cells: array16 bitcell
+* xcheck defaults: short=0
 * xcheck budget: points=4100
 * cycle tail after the WL start (tq), driver input ramps per pin class (w WL, b RSTB, s SAE, p PCB) and point
 .param tq=3.5n rn=50p tqs={p_wl+0.1n+tsp}
@@ -60,7 +68,7 @@
 .param t2={t1+p_rst+p_rw+tqw}
 .param t3={t2+4.5n}
 .param t4={t3+p_rst+p_rw+tqs}
-.param tend={t4+2.5n}
+.param tend={short ? t1+p_rst : t4+2.5n}
 .csparam t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} tend={tend}
 VT vt 0 {vdd}
 VD vdrv 0 {vdd}
@@ -352,95 +360,98 @@ while cy lt 1
   echo "XC rstbrise_hold_{$rs} $&hr"
   let cy = cy + 1
 end
-* ---- reads of 1 (row 0 after the write), c17 centre, c18 corner: SAE -> Q<k> rise, PCB -> Q<k> fall
-let c = 3
-while c lt 4
-  if c = 3
-    set ps = "c"
-  else
-    set ps = "k"
-  end
-  let ta = ts[c]
-  let tb = ts[c+1]
-  let tw = ta + p_rst + p_rw
-  let tsf = tw + p_wl + 0.1e-9
-  meas tran s50 when v(sae)=$&vh rise=1 td=$&tw
-  meas tran s10 when v(sae)=$&v10 rise=1 td=$&tw
-  meas tran s90 when v(sae)=$&v90 rise=1 td=$&tw
-  let x = 1e12*(s90 - s10)
-  echo "XC sae_tin_{$ps} $&x"
-  let tr0 = tb - 50e-12
-  meas tran p50 when v(pcb)=$&vh fall=1 td=$&tr0
-  meas tran p90 when v(pcb)=$&v90 fall=1 td=$&tr0
-  meas tran p10 when v(pcb)=$&v10 fall=1 td=$&tr0
-  let x = 1e12*(p10 - p90)
-  echo "XC pcb_tin_{$ps} $&x"
-  let nf = 1
-  let j = 0
-  while j lt 16
-    set js = "$&j"
-    meas tran qmx max v(qb{$js}) from=$&tw to=$&tb
-    if qmx gt vh
-      let nf = 0
+* the full form alone from here on (c3's reads of 1, the write): the short form's transient ends with c1's reset
+if short eq 0
+  * ---- reads of 1 (row 0 after the write), c17 centre, c18 corner: SAE -> Q<k> rise, PCB -> Q<k> fall
+  let c = 3
+  while c lt 4
+    if c = 3
+      set ps = "c"
+    else
+      set ps = "k"
     end
-    let j = j + 1
+    let ta = ts[c]
+    let tb = ts[c+1]
+    let tw = ta + p_rst + p_rw
+    let tsf = tw + p_wl + 0.1e-9
+    meas tran s50 when v(sae)=$&vh rise=1 td=$&tw
+    meas tran s10 when v(sae)=$&v10 rise=1 td=$&tw
+    meas tran s90 when v(sae)=$&v90 rise=1 td=$&tw
+    let x = 1e12*(s90 - s10)
+    echo "XC sae_tin_{$ps} $&x"
+    let tr0 = tb - 50e-12
+    meas tran p50 when v(pcb)=$&vh fall=1 td=$&tr0
+    meas tran p90 when v(pcb)=$&v90 fall=1 td=$&tr0
+    meas tran p10 when v(pcb)=$&v10 fall=1 td=$&tr0
+    let x = 1e12*(p10 - p90)
+    echo "XC pcb_tin_{$ps} $&x"
+    let nf = 1
+    let j = 0
+    while j lt 16
+      set js = "$&j"
+      meas tran qmx max v(qb{$js}) from=$&tw to=$&tb
+      if qmx gt vh
+        let nf = 0
+      end
+      let j = j + 1
+    end
+    echo "XC noflip_{$ps} $&nf"
+    let sh = 1
+    let tsh = tsf + 0.3e-9
+    let tlate = tb - 20e-12
+    let k = 0
+    while k lt 8
+      set ks = "$&k"
+      meas tran qmx max v(q{$ks}) from=$&tw to=$&tb
+      if qmx gt v90
+        meas tran q50 when v(q{$ks})=$&vh rise=1 td=$&tw
+        meas tran q10 when v(q{$ks})=$&v10 rise=1 td=$&tw
+        meas tran q90 when v(q{$ks})=$&v90 rise=1 td=$&tw
+        let x = 1e12*(q50 - s50)
+        echo "XC sq_d_{$ps}_{$ks} $&x"
+        let x = 1e12*(q90 - q10)
+        echo "XC sq_tr_{$ps}_{$ks} $&x"
+        meas tran f50 when v(q{$ks})=$&vh fall=1 td=$&tr0
+        meas tran f90 when v(q{$ks})=$&v90 fall=1 td=$&tr0
+        meas tran f10 when v(q{$ks})=$&v10 fall=1 td=$&tr0
+        let x = 1e12*(f50 - p50)
+        echo "XC pq_d_{$ps}_{$ks} $&x"
+        let x = 1e12*(f10 - f90)
+        echo "XC pq_tf_{$ps}_{$ks} $&x"
+      else
+        let sh = 0
+      end
+      let k = k + 1
+    end
+    let c = c + 1
   end
-  echo "XC noflip_{$ps} $&nf"
-  let sh = 1
-  let tsh = tsf + 0.3e-9
-  let tlate = tb - 20e-12
+  * PCB rising (precharge off in c18) leaves Q<k> low
+  let ph = 1
+  let tpa = t3 + p_rst + p_rw - p_pw + 50e-12
+  let tpb = t3 + p_rst + p_rw + tsae
   let k = 0
   while k lt 8
     set ks = "$&k"
-    meas tran qmx max v(q{$ks}) from=$&tw to=$&tb
-    if qmx gt v90
-      meas tran q50 when v(q{$ks})=$&vh rise=1 td=$&tw
-      meas tran q10 when v(q{$ks})=$&v10 rise=1 td=$&tw
-      meas tran q90 when v(q{$ks})=$&v90 rise=1 td=$&tw
-      let x = 1e12*(q50 - s50)
-      echo "XC sq_d_{$ps}_{$ks} $&x"
-      let x = 1e12*(q90 - q10)
-      echo "XC sq_tr_{$ps}_{$ks} $&x"
-      meas tran f50 when v(q{$ks})=$&vh fall=1 td=$&tr0
-      meas tran f90 when v(q{$ks})=$&v90 fall=1 td=$&tr0
-      meas tran f10 when v(q{$ks})=$&v10 fall=1 td=$&tr0
-      let x = 1e12*(f50 - p50)
-      echo "XC pq_d_{$ps}_{$ks} $&x"
-      let x = 1e12*(f10 - f90)
-      echo "XC pq_tf_{$ps}_{$ks} $&x"
-    else
-      let sh = 0
+    meas tran qmx max v(q{$ks}) from=$&tpa to=$&tpb
+    if qmx gt v10
+      let ph = 0
     end
     let k = k + 1
   end
-  let c = c + 1
-end
-* PCB rising (precharge off in c18) leaves Q<k> low
-let ph = 1
-let tpa = t3 + p_rst + p_rw - p_pw + 50e-12
-let tpb = t3 + p_rst + p_rw + tsae
-let k = 0
-while k lt 8
-  set ks = "$&k"
-  meas tran qmx max v(q{$ks}) from=$&tpa to=$&tpb
-  if qmx gt v10
-    let ph = 0
+  echo "XC pcbrise_hold $&ph"
+  * the write of row 0
+  let wok = 1
+  let j = 0
+  while j lt 16
+    set js = "$&j"
+    meas tran cq find v(xt.xr0c{$js}.q) at=$&t3
+    if cq lt v90
+      let wok = 0
+    end
+    let j = j + 1
   end
-  let k = k + 1
+  echo "XC write_ok $&wok"
 end
-echo "XC pcbrise_hold $&ph"
-* the write of row 0
-let wok = 1
-let j = 0
-while j lt 16
-  set js = "$&j"
-  meas tran cq find v(xt.xr0c{$js}.q) at=$&t3
-  if cq lt v90
-    let wok = 0
-  end
-  let j = j + 1
-end
-echo "XC write_ok $&wok"
 * ---- energy: the tile's own supply VT. The reset-state power: c16's reset, its last 4 ns
 let pa = t1 + p_rst - 4e-9
 let pb = t1 + p_rst - 0.2e-9
@@ -448,30 +459,33 @@ meas tran qrst integ i(vt) from=$&pa to=$&pb
 let prst = -vdd*qrst/(pb - pa)
 let x = 1e6*prst
 echo "XC p_rst_uw $&x"
-* the energy read c1 (row 15, SAE strobing, centre edges, load cl_k): its read must have worked
-let ok = 1
-let tw = t1 + p_rst + p_rw
-meas tran w50 when v(wl15)=$&vh rise=1 td=$&t1
-let tacc = w50 + p_wl
-let j = 0
-while j lt 16
-  set js = "$&j"
-  meas tran qmx max v(qb{$js}) from=$&tw to=$&tacc
-  if qmx lt vh
-    let ok = 0
+* the full form alone (c1's read, c2's write)
+if short eq 0
+  * the energy read c1 (row 15, SAE strobing, centre edges, load cl_k): its read must have worked
+  let ok = 1
+  let tw = t1 + p_rst + p_rw
+  meas tran w50 when v(wl15)=$&vh rise=1 td=$&t1
+  let tacc = w50 + p_wl
+  let j = 0
+  while j lt 16
+    set js = "$&j"
+    meas tran qmx max v(qb{$js}) from=$&tw to=$&tacc
+    if qmx lt vh
+      let ok = 0
+    end
+    let j = j + 1
   end
-  let j = j + 1
+  echo "XC read_ok_e $&ok"
+  meas tran qrd integ i(vt) from=$&t1 to=$&t2
+  let x = 1e15*(-vdd*qrd - prst*(t2 - t1))
+  echo "XC e_read_fj $&x"
+  let tw2 = t3 + p_rst - 0.3e-9
+  meas tran qwr integ i(vt) from=$&t2 to=$&tw2
+  let x = 1e15*(-vdd*qwr - prst*(tw2 - t2))
+  echo "XC e_write_fj $&x"
+  let npts = length(time)
+  echo "XC n_points $&npts"
 end
-echo "XC read_ok_e $&ok"
-meas tran qrd integ i(vt) from=$&t1 to=$&t2
-let x = 1e15*(-vdd*qrd - prst*(t2 - t1))
-echo "XC e_read_fj $&x"
-let tw2 = t3 + p_rst - 0.3e-9
-meas tran qwr integ i(vt) from=$&t2 to=$&tw2
-let x = 1e15*(-vdd*qwr - prst*(tw2 - t2))
-echo "XC e_write_fj $&x"
-let npts = length(time)
-echo "XC n_points $&npts"
 rusage time
 .endc
 .end

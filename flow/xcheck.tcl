@@ -12,18 +12,21 @@
 #             * xcheck cells: NAME ...      the subckts it instantiates (bitcell nsrsa precharge wdrv
 #                                           latchsa sastrobe bitcell8t rblpre, or array16: the tile)
 #             * xcheck budget: points=P     the most points any one analysis may take (4x the most seen)
+#             * xcheck defaults: NAME=VALUE ...  (optional) parameters the deck defines when no -param gives them
 #           and it prints its figures as lines "XC name value" (a number). After every "reset" (which
 #           drops ngspice's stop) the next line re-arms it: "stop after $xc_points".
 #   CORNER  a corner row of spec/table.tcl (corner NAME {mos .. cap .. temp .. vdd ..})
 #   -net    pre: the schematics cells/<c>/<c>.spice; post (default): the extractions
 #           build/<c>/<c>_pex.spice (array16: the extracted tile build/array16/array16_pex.spice)
-# The deck sees .param and .csparam vdd (the corner's supply) and every -param.
+# The deck sees .param and .csparam vdd (the corner's supply) and every -param (and every default no -param gave).
 # The run folder build/xcheck/runs/<deck>_<corner>_<net>[_<tag>] is this run's alone; ngspice runs
 # single-threaded, bounded by counts: the budget (stop after P points per analysis: an analysis cut at P
 # fails the run) and its Newton limits (itl1/itl2/itl4). An ngspice error, a missing figure, a figure
 # that is not a finite number: one line on stderr, exit 2, no result written.
 # The result FILE: "# xcheck DECK corner=C net=N params=..." , "# input PATH MD5" lines (deck, runner,
-# spec table, netlists, kit models), then "name value" lines.
+# spec table, netlists, kit models), then "name value" lines. A deck that prints per-sample lines "SAMPLE i ..."
+# (a Monte Carlo deck) also gets FILE.samples: "# DECK corner=C seed=S", then what follows SAMPLE, a line per
+# sample, in the log's order. FILE and FILE.samples are removed before the run: a failed run leaves neither.
 source [file join [file dirname [info script]] common.tcl]
 set root $obra::root
 
@@ -45,6 +48,8 @@ foreach {k v} [lrange $argv 2 end] {
     }
 }
 if {$out eq ""} usage
+# a result (and its samples) is removed before anything else: a failed run leaves none, never an old one
+file delete -force $out $out.samples
 if {$net ni {pre post}} { obra::die "xcheck: -net '$net' is neither pre nor post" }
 if {![file readable $deck]} { obra::die "xcheck: deck $deck not found" }
 set deck [file normalize $deck]
@@ -68,6 +73,12 @@ foreach k {mos cap temp vdd} { if {![dict exists $cd $k]} { obra::die "xcheck: s
 if {![regexp -line {^\*\s*xcheck cells:\s*(.+)$} $text -> cells]} { obra::die "xcheck: [obra::relpath $deck] declares no '* xcheck cells: ...' line" }
 if {![regexp -line {^\*\s*xcheck budget:\s*points=(\d+)\s*$} $text -> points] || $points < 1} {
     obra::die "xcheck: [obra::relpath $deck] declares no '* xcheck budget: points=P' line"
+}
+foreach {- dl} [regexp -all -inline -line {^\*\s*xcheck defaults:(.*)$} $text] {
+    foreach a [regexp -all -inline {\S+} $dl] {
+        if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $a -> pn pv]} { obra::die "xcheck: [obra::relpath $deck]: default '$a' is not NAME=VALUE" }
+        if {![dict exists $params $pn]} { dict set params $pn $pv }
+    }
 }
 # "reset" drops the stop: the deck re-arms it on the next line
 set ln 0
@@ -123,7 +134,9 @@ if {[regexp -line {^.*(Error|error:|Timestep too small|no such vector).*$} $log 
     obra::die "xcheck: [file tail $deck] at $corner: ngspice: [string trim $m] (build/xcheck/runs/$name/run.log)"
 }
 set figs {}
+set samples {}
 foreach line [split $log \n] {
+    if {[regexp {^SAMPLE\s+(.*\S)} $line -> rest]} { lappend samples $rest; continue }
     if {![regexp {^XC\s+(\S+)\s+(\S+)\s*$} $line -> k v]} continue
     if {![string is double -strict $v] || abs($v) > 1e300 || $v ne $v} { obra::die "xcheck: [file tail $deck] at $corner: figure $k = '$v' is not a number" }
     dict set figs $k $v
@@ -132,5 +145,9 @@ if {![dict size $figs]} { obra::die "xcheck: [file tail $deck] at $corner printe
 set r "# xcheck [file rootname [file tail $deck]] corner=$corner net=$net mismatch=$mm params=$params\n"
 append r [obra::input_lines [concat [list $deck [info script] $spec] $nets [obra::kit_model_files]]]
 dict for {k v} $figs { append r "$k $v\n" }
+if {[llength $samples]} {
+    if {![dict exists $params seed]} { obra::die "xcheck: [file tail $deck] at $corner printed SAMPLE lines but was given no -param seed" }
+    obra::write_atomic $out.samples "# [file rootname [file tail $deck]] corner=$corner seed=[dict get $params seed]\n[join $samples \n]\n"
+}
 obra::write_atomic $out $r
 puts "xcheck: [file tail $deck] $corner $net -> [obra::relpath $out] ([dict size $figs] figures)"

@@ -117,6 +117,31 @@ t "xcheck runner: every benches/xcheck_*.cir declares '* xcheck budget: points=P
     if {$rc != 2 || ![string match "*no ihp-sg13g2 kit*nokit*" $msg] || [file exists $o]} { lappend bad "nokit: rc=$rc $msg" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+# the xcheck runner's defaults and Monte Carlo samples: a deck's default parameter, overridden by -param; the
+# SAMPLE lines in OUT.samples; a run that prints none, or fails, leaves no old OUT.samples (nor an old OUT)
+t "xcheck runner: '* xcheck defaults: k=3' gives k when no -param does (-param k=4 wins); SAMPLE lines go to OUT.samples ('# DECK corner=C seed=S', then a line per sample); a run without SAMPLE lines and a failed run (SAMPLE lines, no seed) remove an old OUT.samples, the failed one also OUT" {
+    set bad {}
+    set xcb "* xc samples\n* xcheck cells: nsrsa\n* xcheck budget: points=100000\n* xcheck defaults: k=3\nVBL bl 0 {vdd}\nVRST rst 0 0\nVRSTB rstb 0 {vdd}\nXS bl rst rstb qb bl 0 nsrsa\n"
+    set xco ".control\ntran 10p 0.1n 0 10p\necho \"XC k \$&k\"\nlet s = 0\nwhile s lt 2\n  let v = k + s\n  echo \"SAMPLE \$&s v \$&v\"\n  let s = s + 1\nend\n.endc\n.end\n"
+    set d [file join $tmp xc_smp.cir]; set h [open $d w]; puts -nonewline $h "$xcb$xco"; close $h
+    set o [file join $tmp xc_smp.txt]; file delete $o $o.samples
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -param seed=5 -out $o] rc msg
+    if {$rc || ![file exists $o.samples]} { return "run with samples failed: $msg" }
+    if {[dict get [obra::read_results $o] k] != 3} { lappend bad "default k: [dict get [obra::read_results $o] k]" }
+    set want "# xc_smp corner=tt seed=5\n0 v 3\n1 v 4\n"
+    if {[obra::read_file $o.samples] ne $want} { lappend bad "samples: '[obra::read_file $o.samples]'" }
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -param seed=5 -param k=4 -out $o] rc msg
+    if {$rc || [dict get [obra::read_results $o] k] != 4 || [lindex [split [obra::read_file $o.samples] \n] 1] ne "0 v 4"} { lappend bad "-param k=4: rc=$rc $msg" }
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -out $o] rc msg
+    if {$rc != 2 || [llength [split [string trim $msg] \n]] != 1 || ![string match "*SAMPLE*seed*" $msg] || [file exists $o] || [file exists $o.samples]} {
+        lappend bad "no seed: rc=$rc $msg (result [file exists $o], samples [file exists $o.samples])"
+    }
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d tt -net pre -param seed=5 -out $o] rc msg
+    set d2 [file join $tmp xc_nosmp.cir]; set h [open $d2 w]; puts -nonewline $h [string map {SAMPLE NOTE} "$xcb$xco"]; close $h
+    lassign [run tclsh [file join $root flow xcheck.tcl] $d2 tt -net pre -out $o] rc msg
+    if {$rc || ![file exists $o] || [file exists $o.samples]} { lappend bad "run without samples: rc=$rc, old samples [expr {[file exists $o.samples] ? "kept" : "removed"}]" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
 # the budget's two edges, on the cheapest deck (nsrsa_power: one transient): the run's own counts pass
 # (an analysis that needs exactly P points is within budget), one point or one iteration fewer fails
 # (a nominal run fails; nothing written)
