@@ -85,17 +85,11 @@ $(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
 # the spec's threshold rows: the column read (BL floating behind the real precharge, load from the extracted tile)
 $(1)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) -netlist $(2) -out $$@
-$(1)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) -param cycles=1 $$(MC_FAST) \
-	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
 # the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
 $(1)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold tt $$(foreach k,cbl clk icell,-param $$(k)=@$(B)/results_post/bitcell_blcap_tt.txt) -param cblx=$$* -tag cbl$$* -netlist $(2) -out $$@
 $(1)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -tag noflip -netlist $(2) -out $$@
-$(1)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(MC_FAST) \
-	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $(2) -out $$@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(1)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $$(NETDEPS_$(2))
 	$$(TCLSH) flow/no_step.tcl $(if $(filter post,$(2)),build/nsrsa/nsrsa_pex.spice,cells/nsrsa/nsrsa.spice) $(1)/nostep_$$*.spice
@@ -169,9 +163,6 @@ $(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spi
 # QB of a read of 1 held low until the next reset (e_tqv after WL), 126 cells leaking, watched for 60 ns
 $(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -netlist $(2) -out $$@
-$(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
-	  -netlist $(2) -out $$@
 # the reset power over the 40-sample MC (mean + 3 sigma)
 $(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
@@ -395,8 +386,9 @@ TEST_TARGETS += $(foreach c,$(LAYOUT_CELLS),build/$(c)/area.txt)
 # ---- 8T read-port column (issue 14, item 3): the nsrsa on RBL, spec rows 8t_* -------------------------
 # RBL load from the extracted 8T cell (bitcell8t_rblcap, for the schematic runs too); column8t_threshold
 # (threshold after write / after read, RWL-to-QB, step margin), column8t_noflip (126 leaking cells, 6-sigma
-# offset, 1-sigma noise), column8t_threshold_mc (40 samples). make test: tt/ss/ff nominal and the MC at tt,
-# pre and post; make 8t-col: the MC at ss/ff and the extra corners too -> reports/column8t.txt
+# offset, 1-sigma noise), column8t_threshold_mc (40 samples). make: tt/ss/ff nominal and the MC at tt/ss/ff, pre
+# and post (make test: the MC held, and its 8-sample short form run); make xcorners: the MC at the extra corners;
+# make 8t-col -> reports/column8t.txt
 RBLCAPS := $(foreach c,$(CORNERS) $(XCORNERS),$(B)/results_post/bitcell8t_rblcap_$(c).txt)
 .PRECIOUS: $(B)/results_post/bitcell8t_rblcap_%.txt
 $(B)/results_post/bitcell8t_rblcap_%.txt: benches/bitcell8t_rblcap.cir build/bitcell8t/pex.done $(FLOWDEPS)
@@ -408,16 +400,13 @@ c8_noflip = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(1)/nsrsa_noise_
 define c8_rules
 $(1)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -netlist $(2) -out $$@
-$(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
 $(1)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) -tag noflip -netlist $(2) -out $$@
 C8_SIM_$(2)     := $(foreach c,$(CORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
-C8_MC_$(2)      := $(1)/column8t_threshold_mc_tt.txt
+C8_MC_$(2)      := $(foreach c,$(CORNERS),$(1)/column8t_threshold_mc_$(c).txt)
 C8_XC_SIM_$(2)  := $(foreach c,$(XCORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
-# the 8t MC rows are set at tt: make xcorners holds them at fs and sf
-C8_XC_MC_$(2)   := $(1)/column8t_threshold_mc_fs.txt $(1)/column8t_threshold_mc_sf.txt
-C8_MC_MORE_$(2) := $(1)/column8t_threshold_mc_ss.txt $(1)/column8t_threshold_mc_ff.txt
+# the 8t MC rows are set at tt, ss and ff: make xcorners holds them at fs, sf, ss_cold and ff_hot
+C8_XC_MC_$(2)   := $(foreach c,$(XCORNERS),$(1)/column8t_threshold_mc_$(c).txt)
 endef
 $(eval $(call c8_rules,$(DIR_pre),pre))
 $(eval $(call c8_rules,$(DIR_post),post))
@@ -425,7 +414,7 @@ sim: $(C8_SIM_$(NET))
 mc-rows mc-spec mc: $(C8_MC_$(NET))
 post-sim: $(RBLCAPS) $(C8_SIM_post) $(C8_MC_post)
 .PHONY: 8t-col
-8t-col: pex $(RBLCAPS) $(foreach s,pre post,$(C8_SIM_$(s)) $(C8_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)) $(C8_MC_MORE_$(s))) flow/column8t_report.tcl ## 8T column (nsrsa on RBL): rows 8t_* pre/post at tt/ss/ff and the extra corners, MC at tt/ss/ff/fs/sf -> reports/column8t.txt
+8t-col: pex $(RBLCAPS) $(foreach s,pre post,$(C8_SIM_$(s)) $(C8_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s))) flow/column8t_report.tcl ## 8T column (nsrsa on RBL): rows 8t_* pre/post at tt/ss/ff and the extra corners, MC at tt/ss/ff/fs/sf -> reports/column8t.txt
 	$(TCLSH) flow/column8t_report.tcl reports/column8t.txt
 
 # ---- extra corners: the MC rows and the 8T rows at fs, sf, ss_cold, ff_hot (what make test does not run for time)
@@ -470,8 +459,6 @@ LS_MC_CORNERS := tt ss ff ss_cold
 LS_TMARG := 0.15
 LS_ARGS = -param nsae_other=7 -param tmarg_f=$(LS_TMARG) -param tsae=0.5n -param tsp=0.2n
 define ls_rules
-$(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
-	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the weakest cell, nominal devices elsewhere, real strobe: the sizing check
 $(1)/column_strobe_weak_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
 	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
@@ -480,13 +467,45 @@ $(1)/column_strobe_weak_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_
 $(1)/column_strobe_ideal_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
 	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
 	  -param wk=4 -param ideal=1 $$(LS_ARGS) -tag ideal$(2) -netlist $$(LS_NET_$(2)) -out $$@
-# 40-sample MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe)
-$(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(1)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
-	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(1)/latchsa_offset_mc_$$*.txt \
-	  -param wk=0 -param ideal=0 $$(LS_ARGS) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
 endef
 $(eval $(call ls_rules,$(B)/results,pre))
 $(eval $(call ls_rules,$(B)/results_post,post))
+
+# ---- the Monte Carlo benches whose 40-sample results make test holds (make held), and their short forms
+# (issue 47). One set of rules for both: $(1) = the output folder, $(2) = the stage (pre|post), $(3) = the
+# stage's result folder (its nsrsa_noise and latchsa_offset_mc results). The 40-sample results go to the stage's
+# folder (NMC samples); the short forms to build/short/results(_post) with SHORT_MC samples of the SAME seed, so
+# that they draw the held run's first SHORT_MC samples (flow/held_short.tcl holds each sample against the held
+# one) and every other parameter the same. make test's build step runs them all (held-short).
+define mc_rules
+$(1)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param cycles=1 $$(MC_FAST) \
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+$(1)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(3)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(3)) $$(MC_FAST) \
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $(2) -out $$@
+$(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+$(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
+	  -netlist $(2) -out $$@
+$(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
+	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
+# the MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe), the latch's
+# strobe sized from the stage's 40-sample latch offset
+$(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(3)/latchsa_offset_mc_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(LS_DEP_$(2))
+	$$(BENCH) column_strobe $$* -param cbl=@$(B)/results_post/bitcell_blcap_$$*.txt -param clk=@$(B)/results_post/bitcell_blcap_$$*.txt -param off_3s_mv=@$(3)/latchsa_offset_mc_$$*.txt \
+	  -param wk=0 -param ideal=0 $$(LS_ARGS) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
+endef
+SH := $(B)/short
+# samples of a short form: the first SHORT_MC of the held run's NMC (same seed)
+SHORT_MC ?= 8
+$(eval $(call mc_rules,$(DIR_pre),pre,$(DIR_pre)))
+$(eval $(call mc_rules,$(DIR_post),post,$(DIR_post)))
+$(eval $(call mc_rules,$(SH)/results,pre,$(DIR_pre)))
+$(eval $(call mc_rules,$(SH)/results_post,post,$(DIR_post)))
+# (private: the count is the short form's alone, never passed on to a prerequisite it makes)
+$(SH)/%: private NMC = $(SHORT_MC)
 $(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
 $(DIR_pre)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
@@ -547,9 +566,17 @@ XC_CORNERS_xcheck_mc_col8t = tt
 XC := $(B)/xcheck
 XC_CORNERS := tt ss ff
 XC_DECKS := $(patsubst benches/%.cir,%,$(wildcard benches/xcheck_*.cir))
+# The short form of a deck whose result make test holds (issue 47): the same arguments and then XC_SHORT_<deck>
+# (fewer samples of the same seed, or the deck's short stimulus), under build/short/xcheck
+XC_SHORT_xcheck_mc_col6t = -param nmc=$(SHORT_MC)
+XC_SHORT_xcheck_mc_col8t = -param nmc=$(SHORT_MC)
+XC_SHORT_xcheck_lib_pins := -param short=1
+XC_SHORT_xcheck_lib_tile := -param short=1
 define xc_rule
 $(XC)/$(1)_%.txt: benches/$(1).cir flow/xcheck.tcl spec/table.tcl $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(KITDEPS) $$$$(XC_DEPS_$(1))
 	$(TCLSH) flow/xcheck.tcl benches/$(1).cir $$* $$(XC_ARGS_$(1)) -out $$@
+$(if $(XC_SHORT_$(1)),$(SH)/xcheck/$(1)_%.txt: benches/$(1).cir flow/xcheck.tcl spec/table.tcl $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(KITDEPS) $$$$(XC_DEPS_$(1))
+	$(TCLSH) flow/xcheck.tcl benches/$(1).cir $$* $$(XC_ARGS_$(1)) $$(XC_SHORT_$(1)) -tag short -out $$@)
 endef
 $(foreach d,$(XC_DECKS),$(eval $(call xc_rule,$(d))))
 XC_RESULTS = $(foreach d,$(XC_DECKS),$(foreach c,$(or $(XC_CORNERS_$(d)),$(XC_CORNERS)),$(XC)/$(d)_$(c).txt))
@@ -652,18 +679,31 @@ short-summary: short-post short-xcorners short-reports short-threshold-reports s
 	$(ok)
 
 # ---- results make test holds (make held): the runs its budget on two cores cannot take (make test ~45 min
-# there): the 40-sample MC of the spec rows before and after extraction (6T tt/ss/ff, 8T tt), the latch
-# offset MC and the two-amplifier MC at ss (latch-strobe, latch-compare's short form), the array pattern
-# (schematic tt/ss/ff, extracted ss) and the long second simulations (the MC and the Liberty pins and tile
-# benches, tt/ss/ff). make runs them all and commits them to reports/held/ (flow/freeze.tcl -by held: each
-# names the sources it was made from, with their md5); make test's build step (HOLD=1) copies them into
-# build/ (flow/hold.tcl) instead of running their benches, and stops with one line on a held result whose
-# sources changed since (run make held and commit reports/held). Everything else make test runs.
+# there): the 40-sample MC of the spec rows before and after extraction (6T and 8T at tt/ss/ff), the MC of QB's
+# hold at ss_cold/ff_hot, the latch offset MC and the two-amplifier MC at ss (latch-strobe, latch-compare's short
+# form), the array pattern on the schematic at tt/ss/ff (the extracted tile's at ss runs in make test) and the long
+# second simulations (the MC and the Liberty pins and tile benches, tt/ss/ff). make runs them all and commits them
+# to reports/held/ (flow/freeze.tcl -by held: each names the sources it was made from, with their md5, and carries
+# its Monte Carlo samples); make test's build step (HOLD=1) copies them into build/ (flow/hold.tcl) instead of
+# running their benches, and stops with one line on a held result whose sources changed since (run make held and
+# commit reports/held). Everything else make test runs, and each held result also runs there in a short form
+# (HELD_SHORT, below).
 HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) $(USE_MC_pre) $(USE_MC_post) \
   $(B)/results/latchsa_offset_mc_ss.txt $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_mc_ss.txt \
-  $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) $(foreach c,$(TEST_PATTERN_POST),$(DIR_post)/array_pattern_$(c).txt) \
+  $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) \
   $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt
 held_copy = $(patsubst $(B)/%,reports/held/%,$(1))
+# The short form of every held result (issue 47), simulated by make test's build step: build/short/<sub>/<name>,
+# the same bench, corner, netlists and parameters; a Monte Carlo result SHORT_MC samples of the same seed (the held
+# run's first ones: mc_rules), the schematic array pattern its one-word form (short=2: row 15, the checkerboard
+# and its inverse), the second simulation's Liberty benches their short stimulus (XC_SHORT_<deck>). tests/held_short.tcl
+# fails on a held result without one that make test simulates; flow/held_short.tcl holds each against its held result.
+HELD_SHORT = $(patsubst $(B)/%,$(SH)/%,$(HELD))
+$(SH)/results/array_pattern_%.txt: benches/array_pattern.cir cells/array16/array16.spice $(NETDEPS_pre)
+	$(BENCH) array_pattern $* -param short=2 -tag short -netlist pre -out $@
+.PHONY: held-short
+held-short: $$(HELD_SHORT) ## the short form of every held result (make test's build step)
+TEST_TARGETS += held-short
 .PHONY: held
 held: $$(HELD) flow/freeze.tcl views ## the results make test holds (MC, array pattern, long second simulations) -> reports/held/
 	$(TCLSH) flow/freeze.tcl -by held reports/held $(HELD)

@@ -201,25 +201,13 @@ let tw = $Tw
 let tr = $Tr
 let n = 0
 set rows = ( )
-if short = [dict get $forms short short]
-  tran ${tstep}p [format %.1f $Ts]n
+[join [lmap f {short word full} {string cat "if short = [dict get $forms $f short]
+  tran [dict get $forms $f step]p [format %.1f [dict get $forms $f T]]n
   rusage totiter traniter tranpoints
-  set rows = ( [dict get $forms short rows] )
-  let n = [llength [dict get $forms short rows]]
+  set rows = ( [dict get $forms $f rows] )
+  let n = [llength [dict get $forms $f rows]]
 end
-if short = [dict get $forms word short]
-  tran ${tstepw}p [format %.1f $Tw2]n
-  rusage totiter traniter tranpoints
-  set rows = ( [dict get $forms word rows] )
-  let n = [llength [dict get $forms word rows]]
-end
-if short = [dict get $forms full short]
-  tran ${tstepf}p [format %.1f $Tf]n
-  rusage totiter traniter tranpoints
-  set rows = ( [dict get $forms full rows] )
-  let n = [llength [dict get $forms full rows]]
-end
-if n < 1
+"}] ""]if n < 1
   echo \"Error: short=\$&short selects no form of array_pattern (0 full, 1 rows 0 and 15, 2 row 15)\"
 end
 let vh = vdd0/2

@@ -9,7 +9,8 @@
 # it took a figure from, and the kit's model files, named from $PDK_ROOT), each with its md5. spec/check.tcl -committed OUT reads them where a figure
 # was not run, and refuses one (exit 2, stale) once any of those sources changed: CI then asks for
 # make xcorners again (flow/hold.tcl, for make test's build step, likewise: make held). The run time is
-# left out of the copy (the same figures give the same file).
+# left out of the copy (the same figures give the same file). A Monte Carlo result carries its samples, as
+# "# sample I ..." lines (its runner's .samples file): make test's short form is held against them.
 # Stops with one line (exit 2) on a missing or stale FILE, or an input whose sources it does not know.
 source [file join [file dirname [info script]] common.tcl]
 set by xcorners
@@ -74,6 +75,16 @@ foreach f $files {
     set o "$head\n# committed by flow/freeze.tcl from $p (make $by); inputs: the sources it was made from\n"
     append o [obra::input_lines [lmap s $src {obra::input_path $s}]]
     foreach line [split $t \n] { if {$line ne "" && ![string match "#*" $line]} { append o "$line\n" } }
+    # a Monte Carlo result (mismatch=1 with samples) carries its samples as "# sample I ..." lines, from the
+    # .samples file its runner wrote beside it (flow/bench.tcl, flow/xcheck.tcl): make test's short form draws
+    # the first of them again (flow/held_short.tcl); one without them, or with another count, stops the freeze
+    if {$by eq "held" && [regexp {^# (xcheck )?\S+ corner=\S+ .*mismatch=1 } "$head "] && [regexp -line {^nsamp (\S+)$} $t -> ns] && $ns > 0} {
+        set sf [file join $root $p].samples
+        if {![file exists $sf]} { obra::die "$p is a Monte Carlo result without its samples ([obra::relpath $sf]): re-run its bench" }
+        set sl [lsearch -all -inline -not -regexp [split [obra::read_file $sf] \n] {^(#.*|\s*)$}]
+        if {[llength $sl] != $ns} { obra::die "[obra::relpath $sf] holds [llength $sl] samples, $p says nsamp $ns" }
+        foreach line $sl { append o "# sample $line\n" }
+    }
     obra::write_atomic [file join $out $sub $name] $o
     incr n
 }

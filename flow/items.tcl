@@ -240,6 +240,23 @@ switch -- $id {
         set met [expr {![llength $bad]}]
         set fig [expr {$met ? "cross-checked: [join $got {; }]" : "not built: [join [lrange $bad 0 2] {; }]"}]
     }
+    xcheck_8t_mc {
+        # met (issue 47 held the 8T sigma rows at tt, ss and ff; the rule that every reported figure is
+        # cross-checked): the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir, 40 samples) at
+        # ss and ff as at tt: build/xcheck/xcheck_mc_col8t_<c>.txt, fresh, with thr_sigma_mv, n_undef, n_wfail
+        # and nsamp 40 (tests/xcheck_mc.tcl then pairs them)
+        set bad {}; set got {}
+        foreach c {ss ff} {
+            set r [res [p build xcheck xcheck_mc_col8t_$c.txt]]
+            if {$r eq ""} { lappend bad "no fresh build/xcheck/xcheck_mc_col8t_$c.txt"; continue }
+            foreach k {thr_sigma_mv n_undef n_wfail nsamp} {
+                if {![dict exists $r $k]} { lappend bad "$c: no $k" } else { lappend got "$c $k [dict get $r $k]" }
+            }
+            if {[dict exists $r nsamp] && [dict get $r nsamp] != 40} { lappend bad "$c: nsamp [dict get $r nsamp], want 40" }
+        }
+        set met [expr {![llength $bad]}]
+        set fig [expr {$met ? "cross-checked: [join $got {; }]" : "measured once at ss and ff: [join [lrange $bad 0 2] {; }]"}]
+    }
     default { obra::die "unknown item '$id' (flow/items.tcl)" }
 }
 puts "$id: $fig"

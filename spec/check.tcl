@@ -1,6 +1,11 @@
 #!/usr/bin/env tclsh
 # check.tcl -- hold measured figures against the specification table.
-#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS?
+#   tclsh spec/check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-title T? ?-cols CORNERS? ?-rows IDS?
+# -rows "ID ...": hold these rows only (make test's short Monte Carlo runs: the rows their benches measure); an ID
+# the table does not hold stops the check (exit 2).
+# -listed-may-pass 1: for a short run (fewer Monte Carlo samples than the run the list describes): a listed
+# figure that passes here is printed with ~ and does not fail the check (the sample that fails the full run need
+# not be among the short run's); a listed figure that fails is NOT MET as always, an unlisted one FAILS.
 # -cols "fs sf ss_cold:ss ff_hot:ff": columns are these corners instead of tt/ss/ff; a column
 # CORNER:BASE (BASE tt when left out) holds every row the table sets at corner BASE (a BASE=BASE
 # entry) with the same limit at CORNER too: the skew corners under the typical rows, ss at -40 C
@@ -30,7 +35,7 @@ source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
     -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -cols "" \
-    -notmet [file join $obra::root spec notmet.tcl] -listed-out "" -committed ""]
+    -notmet [file join $obra::root spec notmet.tcl] -listed-out "" -committed "" -rows "" -listed-may-pass 0]
 if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-notmet FILE? ?-cols CORNERS?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
@@ -46,6 +51,9 @@ foreach c [dict get $opt -cols] {
 }
 set colnames [expr {[dict size $cols] ? [dict keys $cols] : {tt ss ff}}]
 if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout, all)" }
+set maypass [dict get $opt -listed-may-pass]
+if {$maypass ni {0 1}} { obra::die "-listed-may-pass '$maypass' is neither 0 nor 1" }
+set nmaypass 0
 
 # --- read the spec table ---------------------------------------------------
 set rows {}
@@ -114,6 +122,8 @@ set specfile [dict get $opt -spec]
 if {![file readable $specfile]} { obra::die "spec file $specfile not found" }
 if {[catch {source $specfile} err]} { obra::die "spec file $specfile: $err" }
 if {![dict size $rows]} { obra::die "spec file $specfile holds no rows" }
+set only [dict get $opt -rows]
+foreach id $only { if {![dict exists $rows $id]} { obra::die "-rows: the spec holds no row '$id'" } }
 foreach c [dict keys $obra::corners] { if {![dict exists $spec_corners $c]} { obra::die "spec file $specfile has no corner row for $c (flow/common.tcl runs it)" } }
 
 # --- the list of figures not yet met (obra::read_notmet: rows and items) --------------------------------
@@ -144,6 +154,7 @@ lappend lines [format "%-18s | %-52s | %-13s | $cfmt%-10s | %s" row brief limit 
 lappend lines [string repeat - [expr {101 + ($w + 3)*[llength $colnames]}]]
 dict for {id r} $rows {
     if {$stage ne "all" && [dict get $r stage] ne $stage} continue
+    if {[llength $only] && $id ni $only} continue
     set min [dict get $r min]; set max [dict get $r max]; set unit [dict get $r unit]
     set lim [expr {$min eq "" ? "<= $max" : ($max eq "" ? ">= $min" : "$min..$max")}]
     set col [dict create]
@@ -203,6 +214,7 @@ dict for {id r} $rows {
             if {$listed} {
                 lappend listed_seen "$key [expr {$m < 0 ? "still-failing" : "passes"}] [fmt $v]"
                 if {$m < 0} { lappend cells "[fmt $v]*$mark"; incr nlisted; continue }
+                if {$maypass} { lappend cells "[fmt $v]~$mark"; incr nmaypass; continue }
                 lappend stale $key; set status FAIL
             }
             lappend cells [fmt $v]$mark
@@ -226,6 +238,7 @@ set resdir [join [lmap d $dirs {obra::relpath $d}] " | "]
 lappend lines "spec check ([dict get $opt -title], stage $stage, results $resdir): $npass rows PASS, $nfail rows FAIL, $nnotmet rows NOT MET (on the list)"
 if {$ncommitted} { lappend lines "^ = figure from the committed results in [obra::relpath $comm] (make xcorners; their inputs unchanged)" }
 lappend lines "! = outside the row's physical bound: impossible, a FAIL whatever the list says"
+if {$nmaypass} { lappend lines "~ = listed as not met for the run the list describes, passes in this shorter run ($nmaypass figure(s); -listed-may-pass)" }
 lappend lines "figures not yet met ([expr {$nmfile eq "" ? "no list" : [file tail $nmfile]}]: [dict size $notmet] rows, [dict size $items] items; * in the table = listed):"
 if {![dict size $notmet] && ![dict size $items]} { lappend lines "    (none)" }
 dict for {k b} $notmet {

@@ -49,6 +49,20 @@ notmet 8t_threshold ss_cold post {
     reason "the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
+# The 8T sigma row at ss (issue 47: held at tt, ss and ff since then, and by make xcorners at the extra corners;
+# before, at tt alone): after extraction one sample of 40 (seed 1, sample 23) fails the write of the opposite data
+# under mismatch at ss and at ss_cold, and its read then flips at 0.22 mV; the other 39 samples give sigma 3.19 mV
+# (ss) and 7.58 mV (ss_cold). The write under mismatch is issue 25's.
+notmet 8t_threshold_sigma ss post {
+    measured 17.2743 limit "<= 15 mV"
+    reason "sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV"
+    issue "#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss"
+}
+notmet 8t_threshold_sigma ss_cold post {
+    measured 22.4351 limit "<= 15 mV"
+    reason "the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV"
+    issue "#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss"
+}
 notmet 8t_threshold_write ss_cold post {
     measured 130.147 limit "60..120 mV"
     reason "the 8T column after a full-swing write at the read port's current, ss_cold extracted"
@@ -138,4 +152,11 @@ item xcheck_use {
     reason "issue 21 built the benches; the second measurement of every figure is the work of issue 41"
     issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"
     check {tclsh flow/items.tcl xcheck_use}
+}
+item xcheck_8t_mc {
+    what "issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl"
+    best "measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only"
+    reason "issue 47 extended the rows to ss and ff; at ss after extraction the project's sigma (17.27 mV) holds a sample whose write fails (#25), which the second bench counts apart (n_wfail): the pair needs a rule for that sample first"
+    issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"
+    check {tclsh flow/items.tcl xcheck_8t_mc}
 }

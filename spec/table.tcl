@@ -180,11 +180,11 @@ row 8t_threshold_write {
     stage pre reason "" bound {-1320 1320} }
 row 8t_threshold_sigma {
     brief "8T column: sigma of threshold <= 15 mV over 40 fixed-seed MC runs"
-    min {} max 15 unit mV corners {tt=tt} bench column8t_threshold_mc figure thr_sigma_mv
+    min {} max 15 unit mV corners {tt=tt ss=ss ff=ff} bench column8t_threshold_mc figure thr_sigma_mv
     stage pre reason "" bound {0 {}} }
 row 8t_threshold_mc_undef {
     brief "(same row) every MC sample flips within the 400 mV search range"
-    min {} max 0 unit samples corners {tt=tt} bench column8t_threshold_mc figure n_undef
+    min {} max 0 unit samples corners {tt=tt ss=ss ff=ff} bench column8t_threshold_mc figure n_undef
     stage pre reason "" bound {0 {}} }
 row 8t_step_margin {
     brief "8T column timing: offset step lands before the precharge turns off (D at VDD/2 first)"

@@ -551,6 +551,8 @@ t "a held result is held only in make test: with HOLD=1 make takes it from repor
     }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+# ---- CI simulates what it judges (issue 47): the short form of every held result, run in the build step, judged
+source [file join $root tests held_short_tests.tcl]
 t "reports/summary.txt is what make's summary step gives from this run's reports (build/tests/main/summary.txt; the access-time block, a 4-sample short form here, left out on both sides)" {
     set r [same_norm [file join $root reports summary.txt] [file join $short summary.txt] 1 "make"]
     if {$r ne "ok"} { return $r }

@@ -1,0 +1,156 @@
+# held_short_tests.tcl -- sourced by tests/run.tcl (issue 47): CI simulates what it judges. Every result make test
+# holds (reports/held) also runs here in a short form (make held-short, in the build step: build/short/...), and
+# the short runs are judged: their figures against the specification's rows, their samples against the held
+# run's, the array pattern per word. Planted cases edit copies under $tmp, never build/ or the product.
+set hs_script [file join $root flow held_short.tcl]
+set hs_dir [file join $tmp held_short]
+file delete -force $hs_dir; file mkdir $hs_dir
+# the rows the short Monte Carlo runs measure: every row whose bench is a held Monte Carlo bench
+set hs_rows {}
+namespace eval hsspec {
+    proc corner {args} {}
+    proc row {id body} { if {[dict get $body bench] in {column_threshold_mc column_noflip_mc column8t_threshold_mc column_qbvalid_mc}} { lappend ::hs_rows $id } }
+}
+namespace eval hsspec [list source [file join $root spec table.tcl]]
+set hs_nmc [string trim [exec make -C $root --no-print-directory -s print-SHORT_MC]]
+
+t "every result make test holds has a short form simulated in this run (make held-short), and each agrees with its held result: the Monte Carlo samples one by one, the array pattern word by word (tests/held_short.tcl, flow/held_short.tcl)" {
+    lassign [run tclsh [file join $root tests held_short.tcl]] rc out
+    foreach l [split [string trim $out] \n] { if {$l ne "ok"} { puts "      $l" } }
+    expr {$rc == 0 && [lindex [split [string trim $out] \n] end] eq "ok" ? "ok" : $out}
+}
+t "the held-short check fails on a Makefile copy with one held result added that has no short form (build/results/column_read_mc_tt.txt), naming it alone, and stops on a Makefile make cannot read" {
+    set mk [obra::read_file [file join $root Makefile]]
+    set f [file join $hs_dir Makefile.extra]
+    obra::write_atomic $f "$mk\n# deliberate test bug (tests/held_short_tests.tcl): a held result with no short form\nHELD += build/results/column_read_mc_tt.txt\n"
+    lassign [run tclsh [file join $root tests held_short.tcl] -makefile $f] rc out
+    set bad {}
+    if {$rc != 1 || ![string match "*build/results/column_read_mc_tt.txt: no short form*" $out] || [regexp -all {: no short form|: make -n runs|: build/short/\S+ (was not|is not|is copied)} $out] != 1} {
+        lappend bad "extra held result: rc=$rc $out"
+    }
+    set g [file join $hs_dir Makefile.garbled]
+    obra::write_atomic $g "HELD = \$(error garbled)\n"
+    lassign [run tclsh [file join $root tests held_short.tcl] -makefile $g] rc out
+    if {$rc != 2} { lappend bad "garbled Makefile: rc=$rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# a copy of FILE with TEXT -> the lambda SET applied to its text; returns the copy's path
+proc hs_plant {name file set} {
+    set d [file join $::hs_dir plant]; file mkdir $d
+    set p [file join $d $name]
+    obra::write_atomic $p [apply $set [obra::read_file $file]]
+    if {[file exists $file.samples]} { file copy -force $file.samples $p.samples }
+    return $p
+}
+# sample I's field K (0 the first field after the index) moved by D in a held copy's text
+proc hs_move {text i k d} {
+    set out {}; set hit 0
+    foreach l [split $text \n] {
+        if {[regexp "^# sample $i (.*)$" $l -> rest]} {
+            set v [regexp -all -inline {\S+} $rest]
+            lset v $k [format %.6f [expr {[lindex $v $k] + $d}]]
+            set l "# sample $i [join $v]"; incr hit
+        }
+        lappend out $l
+    }
+    if {$hit != 1} { error "sample $i not found once" }
+    join $out \n
+}
+t "the reproduced samples: the comparison fails on a held copy with one sample's threshold or step margin moved just past its tolerance (3 counts of the resolution), passes just inside it, and stops on a copy without samples, a short run of another seed or one that is not shorter" {
+    set short [file join $root build short results_post column_threshold_mc_ss.txt]
+    set held [file join $root build results_post column_threshold_mc_ss.txt]
+    if {![file exists $short] || ![file exists $held]} { return "no short or held column_threshold_mc_ss result" }
+    # the fine search's resolution: 24 mV / 2^nfine
+    if {![regexp {params=.* nfine (\d+)} [lindex [split [obra::read_file $held] \n] 0] -> nf]} { return "no nfine in the held result's header" }
+    set tol [expr {3*24.0/(2**$nf)}]
+    set ht [obra::read_file $held]
+    set cases [list \
+        thr_past   1 "*sample 3 thr_w*" [list t "hs_move \$t 3 0 [expr {$tol + 0.01}]"] held \
+        thr_inside 0 "ok *"             [list t "hs_move \$t 3 0 [expr {$tol - 0.01}]"] held \
+        thr_r_past 1 "*sample 5 thr_r*" [list t "hs_move \$t 5 1 -[expr {$tol + 0.01}]"] held \
+        step_past  1 "*sample 0 step_margin*" [list t "hs_move \$t 0 2 3.01"] held \
+        step_inside 0 "ok *"            [list t "hs_move \$t 0 2 2.99"] held \
+        nosamples  2 "*carries 0 samples*" [list t {regsub -all -line {^# sample .*\n} $t ""}] held \
+        seed       1 "*parameter seed*" [list t {regsub {seed 1 } $t {seed 2 }}] short \
+        notshorter 1 "*not shorter*"    [list t "regsub {nmc 40 } \$t {nmc $::hs_nmc }"] held]
+    set bad {}
+    foreach {name want pat set which} $cases {
+        if {$which eq "held"} {
+            set p [hs_plant $name.txt $held [list t [lindex $set 1]]]
+            lassign [run tclsh $::hs_script $short $p] rc out
+        } else {
+            set p [hs_plant $name.txt $short [list t [lindex $set 1]]]
+            lassign [run tclsh $::hs_script $p $held] rc out
+        }
+        if {[obra::read_file $p] eq [obra::read_file [expr {$which eq "held" ? $held : $short}]]} { lappend bad "$name: the case changed nothing"; continue }
+        if {$rc != $want || ![string match $pat [string trim $out]]} { lappend bad "$name: want rc $want '$pat', got rc $rc '[string trim $out]'" }
+    }
+    puts "      tolerance: 3 counts of the fine search's [format %.4g [expr {$tol/3}]] mV = [format %.4g $tol] mV; step margin 3 counts of 1 ps"
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "the short Monte Carlo runs ($hs_nmc samples, seed 1) held against the specification's Monte Carlo rows ([join $hs_rows {, }]) at every corner and stage each row names, as the 40-sample results are (a figure the list holds as not met for the 40-sample run may pass here: ~); each short figure printed beside the held 40-sample figure" {
+    lassign [run tclsh $check -results [file join $root build short results] -post [file join $root build short results_post] -stage pre \
+        -rows $hs_rows -listed-may-pass 1 -title "short Monte Carlo, $hs_nmc samples" -out [file join $hs_dir spec_short.txt]] rc out
+    puts $out
+    # beside: row, corner, stage, the short run's figure, the held run's
+    set lines {}
+    namespace eval hsspec2 {
+        proc corner {args} {}
+        proc row {id body} { dict set ::hs_rowdefs $id $body }
+    }
+    set ::hs_rowdefs {}
+    namespace eval hsspec2 [list source [file join $root spec table.tcl]]
+    foreach id $hs_rows {
+        set r [dict get $::hs_rowdefs $id]
+        foreach c [dict get $r corners] {
+            regexp {=(\w+)$} $c -> cor
+            foreach {sub stg} {results pre results_post post} {
+                set f [dict get $r bench]_$cor.txt
+                set a [file join $root build short $sub $f]; set b [file join $root build $sub $f]
+                set va [expr {[file exists $a] ? [dict get [obra::read_results $a] [dict get $r figure]] : "MISSING"}]
+                set vb [expr {[file exists $b] ? [dict get [obra::read_results $b] [dict get $r figure]] : "MISSING"}]
+                set na [expr {[file exists $a] ? [dict get [obra::read_results $a] nsamp] : "-"}]
+                set nb [expr {[file exists $b] ? [dict get [obra::read_results $b] nsamp] : "-"}]
+                lappend lines [format "      %-22s %-7s %-4s short %-10s (%s samples)  held %-10s (%s samples) %s" $id $cor $stg $va $na $vb $nb [dict get $r unit]]
+            }
+        }
+    }
+    puts [join $lines \n]
+    expr {$rc == 0 ? "ok" : "rows failing: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING)}] {; }]"}
+}
+t "the array pattern word by word (flow/pattern_words.tcl): the extracted tile at ss (simulated in this run), the schematic at tt/ss/ff (held) and their one-word short forms (simulated in this run); every word passes" {
+    set files {}
+    foreach c {tt ss ff} { lappend files [file join $root build results array_pattern_$c.txt] [file join $root build short results array_pattern_$c.txt] }
+    lappend files [file join $root build results_post array_pattern_ss.txt]
+    lassign [run tclsh [file join $root flow pattern_words.tcl] {*}$files] rc out
+    foreach l [split [string trim $out] \n] { puts "      $l" }
+    expr {$rc == 0 ? "ok" : "rc $rc: [lindex [split [string trim $out] \n] end]"}
+}
+t "spec/check.tcl -listed-may-pass (the short runs' check) and -rows: a listed figure that passes fails the check without the option and is marked ~ with it; a listed figure that fails stays NOT MET; an unlisted failing figure fails with it; a bad option value or an unknown row stops it" {
+    set d [file join $hs_dir maypass]
+    set nm [file join $hs_dir maypass_notmet.tcl]
+    obra::write_atomic $nm "notmet 8t_threshold_sigma tt pre {\n    measured 17.27 limit \"<= 15 mV\"\n    reason \"planted for the test\"\n    issue \"#47 test\"\n}\n"
+    set bad {}
+    set args0 [list -stage pre -rows 8t_threshold_sigma -notmet $nm]
+    # 1. the listed figure passes (14.99 mV): FAIL without the option, PASS with ~ with it
+    write_base $d $base
+    lassign [run tclsh $check -results $d {*}$args0] rc out
+    if {$rc != 1 || ![string match "*listed as not met, but passes*" $out]} { lappend bad "listed passes, no option: rc=$rc" }
+    lassign [run tclsh $check -results $d {*}$args0 -listed-may-pass 1] rc out
+    if {$rc != 0 || ![regexp {14\.99~} $out] || ![string match "*~ = listed as not met*" $out]} { lappend bad "listed passes, -listed-may-pass 1: rc=$rc $out" }
+    # 2. the listed figure fails (15.01 mV): NOT MET with the option
+    write_base $d $base 0 {column8t_threshold_mc_tt thr_sigma_mv 15.01}
+    lassign [run tclsh $check -results $d {*}$args0 -listed-may-pass 1] rc out
+    if {$rc != 0 || ![string match "*NOT MET*" $out]} { lappend bad "listed fails: rc=$rc" }
+    # 3. an unlisted figure fails (ss 15.01 mV): FAIL with the option
+    write_base $d $base 0 {column8t_threshold_mc_ss thr_sigma_mv 15.01}
+    lassign [run tclsh $check -results $d {*}$args0 -listed-may-pass 1] rc out
+    if {$rc != 1 || ![regexp -line {^8t_threshold_sigma .*FAIL} $out]} { lappend bad "unlisted fails: rc=$rc" }
+    # 4. refused input
+    lassign [run tclsh $check -results $d {*}$args0 -listed-may-pass 2] rc out
+    if {$rc != 2} { lappend bad "-listed-may-pass 2: rc=$rc" }
+    lassign [run tclsh $check -results $d -stage pre -rows {8t_threshold_sigma no_such_row} -notmet $nm] rc out
+    if {$rc != 2 || ![string match "*no row 'no_such_row'*" $out]} { lappend bad "unknown row: rc=$rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}

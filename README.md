@@ -12,18 +12,23 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # comparison, sign-off), the views (LEF, Liberty, symbols, datasheet), then
                   # reports/summary.txt; a step that fails stops it with its message (exit non-zero)
     make test     # CI short form: benches at tt/ss/ff (and the extra corners) before and after extraction
-                  # (the 40-sample MC of the spec rows and the corner-word pattern held: below), DRC/LVS/PEX of every
+                  # (the 40-sample MC of the spec rows and the schematic corner-word pattern held, each of
+                  # them also simulated in a short form: below), DRC/LVS/PEX of every
                   # cell and the tile, the checker's own tests and every planted fault, then every other
                   # step of the main job in a short form (make test-main-short); prints each test
                   # as "pass"/"FAIL" ("miss" for a test that fails on exactly what an item of
                   # spec/notmet.tcl lists: counted in neither total), the time of each step, and ends
                   # with "N passed, M failed"; nothing in it is skipped and it takes no switch
                   # (the access-time MC runs 4 samples a corner there, 40 in `make`; the extracted-tile
-                  # pattern at tt/ff and the latch comparison at corners other than ss run in `make`; the
+                  # pattern at tt/ff and the latch comparison at corners other than ss run in `make`, the one
+                  # at ss in both; the
                   # extra-corner MC rows and the 8T rows at the extra corners are held from
                   # reports/xcorners/, which `make xcorners` commits, and the 40-sample MC at tt/ss/ff, the
-                  # array pattern and the longest second simulations from reports/held/, which `make held`
-                  # commits; make test refuses either once a netlist or script they were made from changed)
+                  # schematic array pattern and the longest second simulations from reports/held/, which
+                  # `make held` commits, each ALSO simulated there in a short form (make held-short: 8 MC
+                  # samples of the same seed, the one-word pattern, the Liberty benches' short stimulus) and
+                  # held against the committed result; make test refuses either once a netlist or script
+                  # they were made from changed)
 
 `make` (it runs `nproc` jobs at once; `make -jN` sets another count) on a clean clone of main at b4b0624, six cores
 (`taskset -c 2-7`; `make test` ran on the other two for the first 39 min), `HOME` empty, `PYTHON_EXE` set: exit 0 in
@@ -70,7 +75,7 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
 | `cells/sastrobe/sastrobe.spice` | the latch SA's strobe timing, subckt `sastrobe WL SAE VDD VSS`: WL in (the selected word line; input inverter 0.30/0.60 µm), SAE out (rises and falls a six-inversion delay after WL: three delay inverters W 0.30 / L 0.40 µm, driver 2/4 µm for the word's 8 latches), VDD/VSS supplies; sized for the weakest cell at ss/ss_cold against the extracted latch's 3σ offset with a 15 % timing margin (`make latch-compare` → `reports/latch_vs_nsrsa.txt`, `cells/sastrobe/README.md`); no layout (schematic in the extracted runs) |
 | `cells/bitcell8t/` | 8T cell, subckt `bitcell8t BL BLB WL RBL RWL VDD VSS`: the 6T core of `cells/bitcell` (same devices) plus a decoupled read stack RBL – MR1 (gate RWL) – RN – MR2 (gate QB) – VSS, 0.40/0.13 each (gate QB: RBL discharges when the cell stores 0 on the BL side, as BL in the 6T read; 80 µA at tt, 96 % of the 6T read current); layout 2.76 × 3.77 µm (the 6T column pitch, read row below the core, RBL on metal3); `make 8t` → `reports/bitcell8t.txt` (read current, 127-cell RBL leakage, read disturb, area beside the 6T) |
-| `cells/rblpre/`, `benches/column8t_threshold.cir` | the 8T read-port column: `rblpre RBL PCB VDD` (one pMOS 0.90/0.13 µm pulling RBL to VDD while PCB is low; layout at the 2.76 µm pitch) and the same `nsrsa` on RBL, read as `column_threshold` reads BL (RBL floating on the extracted RBL load of 126 8T cells, `bitcell8t_rblcap`, a real write of the opposite data through `wdrv` first); spec rows `8t_*` (threshold, σ over 40 MC at tt, no-flip margin, RWL-to-QB), `make 8t-col` → `reports/column8t.txt` (extra corners, MC at tt/ss/ff/fs/sf) |
+| `cells/rblpre/`, `benches/column8t_threshold.cir` | the 8T read-port column: `rblpre RBL PCB VDD` (one pMOS 0.90/0.13 µm pulling RBL to VDD while PCB is low; layout at the 2.76 µm pitch) and the same `nsrsa` on RBL, read as `column_threshold` reads BL (RBL floating on the extracted RBL load of 126 8T cells, `bitcell8t_rblcap`, a real write of the opposite data through `wdrv` first); spec rows `8t_*` (threshold, σ over 40 MC at tt/ss/ff, no-flip margin, RWL-to-QB), `make 8t-col` → `reports/column8t.txt` (extra corners, MC at tt/ss/ff/fs/sf) |
 | `analysis/hand.tcl`, `analysis/hand_report.md` | hand analysis from ngspice operating points; the report is what `make hand` prints |
 | `spec/table.tcl`, `spec/check.tcl` | the brief's table as Tcl data; the checker (`row | brief | limit | tt | ss | ff | margin | PASS/FAIL`) |
 | `spec/notmet.tcl` | the one list of figures not yet met (printed by every spec check; `make release` refuses while it holds a row) |
@@ -81,6 +86,8 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `benches/xcheck_*.cir`, `flow/xcheck.tcl`, `tests/xcheck_*.tcl` | the second, independent simulation (issue 20): its own decks and runner (corners from the corner rows of `spec/table.tcl`, no code shared with `flow/bench.tcl`; prints `XC name value`), `make xcheck` → `build/xcheck/`; `tests/xcheck_figures.tcl` (spec figures), `tests/xcheck_mc.tcl` (MC and 8T rows), `tests/xcheck_liberty.tcl` (every Liberty entry type) print the pair table (entry, corner, project value, second simulation, ratio, PASS/FAIL; `tests/xcheck_pairs.tcl` holds the tolerances) |
 | `flow/tile_blcap.tcl`, `flow/tile_pins.tcl` | from the extracted tile: the bitline wiring per cell (a 3 × 16 bitcell block extracted beside it) and the periphery routing once per column; the wiring capacitance on every array16 port (added to the leaf pins' in the Liberty) |
 | `benches/column_bounce.cir`, `benches/column_qbvalid.cir`, `flow/rails.tcl`, `flow/rails.py`, `flow/bounce_replay.tcl`, `tests/use.tcl` | the read as the column is used (issue 21): the tile's supply bounce with sixteen columns reading, WL-to-QB at the farthest cell with a driven word line and a loaded QB, the threshold and no-flip rows under the bounce, QB held until the next reset; section below |
+| `flow/held_short.tcl`, `tests/held_short.tcl`, `tests/held_short_tests.tcl` | CI simulates what it judges (issue 47): each held result against its short form run in `make test` (samples, words, figures); every held result has one; the short MC rows against the specification |
+| `flow/pattern_words.tcl`, `flow/pattern_lib.tcl` | the array pattern's verdict per word; two pattern results compared word by word |
 | `tests/infra.tcl` | the tests of the machinery: ignored kinds, no time limit, deck budgets and their edges, an over-budget MC sample, run folders side by side and a live folder's second writer, one KLayout thread, the tools check and CI, stale results, bad kit and netlist input |
 | `flow/netlist_lib.tcl` | the parse of a netlist under test before ngspice runs it (X lines against the subcircuits of the netlists and the kit's model libraries) |
 | `cells/<cell>/<cell>_layout.tcl` | Magic Tcl layout of each leaf cell → `build/<cell>/<cell>.{mag,gds}` (`flow/layout.tcl gds|drc|lvs|pex|area CELL`); every cell of a GDS carries its abutment box (Magic FIXED_BBOX, the tiling pitch and the LEF SIZE) on prBoundary 189/0 (`flow/boundary.py`), and `flow/boundary_check.tcl` holds that box against the FIXED_BBOX, the LEF SIZE and the tile's placements (`make test`); `area` reports the box and the drawn extent over every layer |
@@ -235,13 +242,15 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (8 spec-row figures, 10 items of the brief and the open issues;
+Not yet met (10 spec-row figures, 11 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `threshold ss_cold post`: measured 122.467 (limit 60..120 mV); read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `threshold_write ss_cold post`: measured 120.3 (limit 60..120 mV); read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `8t_threshold ss_cold post`: measured 126.09 (limit 60..120 mV); the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `8t_threshold_sigma ss post`: measured 17.2743 (limit <= 15 mV); sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
+- row `8t_threshold_sigma ss_cold post`: measured 22.4351 (limit <= 15 mV); the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - row `8t_threshold_write ss_cold post`: measured 130.147 (limit 60..120 mV); the 8T column after a full-swing write at the read port's current, ss_cold extracted (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `threshold_bounce ss_cold post`: measured 124.945 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `threshold_write_bounce ss_cold post`: measured 122.361 (limit 60..120 mV); the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -255,6 +264,7 @@ Not yet met (8 spec-row figures, 10 items of the brief and the open issues;
 - `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 - `xcheck_use`: issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+- `xcheck_8t_mc`: issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 <!-- notmet: end -->
 
 ## Status
@@ -312,9 +322,10 @@ the bitline load counts the tile's periphery routing once and the leak device's 
 column threshold at ss_cold extracted is then above 120 mV (on the list).
 
 Open beyond the list (information, not a spec row): the schematic's threshold margin at ss_cold (about 6 mV
-inside the limit); the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum; the
-8T column's MC at ss shows one sample (of 40) whose write of the opposite data fails (the 6T core's write
-under mismatch, issue 25).
+inside the limit); the extracted step margin at ss is 100 ps nominal, 48 ps at the 40-sample minimum. The
+8T column's MC after extraction at ss and ss_cold shows one sample (of 40, sample 23) whose write of the opposite
+data fails (the 6T core's write under mismatch, issue 25): since the 8T σ row is held at tt/ss/ff (issue 47) it
+stands on the list there.
 
 WL-to-QB (row `wl_to_qb`) is the read of a 0 in the column bench (`column_threshold`, BL on the extracted
 129 fF load at tt): extracted tt 878, ss 1369, ff 553, ss_cold 1500 ps. `column_read` (latch SA beside the NSR-SA,
@@ -339,14 +350,49 @@ also run the longest benches within its 45-minute budget (a clean clone's CI at 
 91 min 49 s, of which 55 job-minutes the 40-sample MC, 16 the array pattern and about 25 the second simulation's
 MC and Liberty pin and tile benches). `make` runs them and `make held` commits them to `reports/held/`
 (`flow/freeze.tcl -by held`, as `make xcorners` does): the 40-sample MC of the spec rows before and after
-extraction (6T at tt/ss/ff, 8T at tt), the latch offset MC and the two-amplifier MC at ss, the array pattern
-(schematic tt/ss/ff, extracted ss), and the second simulation's MC and Liberty `pins`/`tile` benches at tt/ss/ff
-(`make print-HELD` lists them). `make test`'s build step (`HOLD=1`) copies each into `build/`
+extraction (6T and 8T at tt/ss/ff), the MC of QB's hold at ss_cold/ff_hot, the latch offset MC and the
+two-amplifier MC at ss, the array pattern on the schematic at tt/ss/ff, and the second simulation's MC and Liberty
+`pins`/`tile` benches at tt/ss/ff (`make print-HELD` lists them). A held Monte Carlo result carries its samples
+(`# sample I ...` lines, from its runner's `.samples` file). `make test`'s build step (`HOLD=1`) copies each into `build/`
 (`flow/hold.tcl`, a line `# held:` in the copy) instead of running its bench, and stops with one line on a held
 result whose sources (deck, netlists, layout scripts, flow scripts, kit model files, each with its md5) changed
 since: run `make held` (it re-runs the benches) and commit `reports/held/`. Every check reads the held
 results as it reads a run's own; every other bench, the layouts, the faults and the rest of the second
 simulation run in `make test`. The time table at the end of `make test` counts the held results as "held, not run".
+
+**CI simulates what it judges (issue 47).** A cache is not a run: a simulator, a model file or a host on which
+ngspice behaves differently would never be seen by the held copies alone. So every held result also runs in
+`make test`, in a short form (`make held-short`, in the build step; `make print-HELD_SHORT` lists them, the same
+names under `build/short/`), and is judged there:
+- **Short Monte Carlo.** The 6T threshold and no-flip MC at tt/ss/ff and the 8T threshold MC at tt/ss/ff, before
+  and after extraction, the QB-hold MC at ss_cold/ff_hot, the latch offset MC and the two-amplifier MC at ss, and the
+  second simulation's 6T/8T MC: the same bench, corner, netlists and parameters, `SHORT_MC` = 8 samples of the same
+  seed (`mc_rules` in the Makefile writes the 40-sample and the short rules from one text). Their figures are held
+  against the specification's Monte Carlo rows by `spec/check.tcl -rows ... -listed-may-pass 1` (`tests/held_short_tests.tcl`):
+  the same rows, limits and corners as the 40-sample results, and each short figure is printed beside the held one.
+  A figure the not-met list holds for the 40-sample run may pass in the short run (marked `~`): the 8T σ at ss after
+  extraction fails at 40 samples because of sample 23 (its write fails, #25), which 8 samples do not draw.
+- **The held result reproduced in part** (`flow/held_short.tcl SHORT HELD`). With the same seed the short run draws
+  the held run's first 8 samples (ngspice: `setseed`, one `reset`, then a sample's analyses and a `reset`: sample k's
+  draws depend on the seed and k alone; bit-identical on this machine). Each sample agrees with the held sample of the
+  same index, field by field, within 3 counts of the bench's own resolution: a threshold 3 × 24 mV / 2^nfine
+  (0.375 mV at the MC's nfine 6) of the fine search, the latch offset 3 × 300 mV / 4096 (its 12 halvings), a crossing
+  time 3 × 1 ps, a node voltage 3 × 0.1 mV, flags exactly. The headers must name the same bench, corner, stage and
+  parameters but for the short form's own (`nmc`, `short`), and the short run must be shorter. The second simulation's
+  Liberty benches' short stimulus (`-param short=1`: the pins deck's word lines, D0/D1, control pins and even
+  bitlines; the tile deck's first read cycle and its reset) is held figure by figure: capacitances within 3 %, static
+  power 1 %, delays and transitions 2 ps, flags exactly. The array pattern's one-word form (`short=2`: row 15, the
+  checkerboard written and read, then its inverse) must give the held run's verdict for that word.
+  `tests/held_short_tests.tcl` plants held copies with one sample moved just past its tolerance (a threshold and a
+  step margin: must fail) and just inside it (must pass), without samples, of another seed and not shorter.
+- **The array pattern in CI.** The corner-word checkerboard-and-inverse pattern on the extracted tile at ss runs in
+  full in `make test` (no longer held), and every pattern result prints its verdict per word
+  (`flow/pattern_words.tcl`: corner, stage, word row, checkerboard or inverse, bits, NSR-SA and latch errors, the
+  word's slowest WL-to-QB, PASS/FAIL).
+- **Every held result has a short form that runs.** `tests/held_short.tcl` lists `make print-HELD` and fails on a
+  held result whose short form is not in `HELD_SHORT`, has no rule, is not simulated (`make -n -B HOLD=1` shows no
+  `flow/bench.tcl`/`flow/xcheck.tcl` run on it, or shows `flow/hold.tcl`), was not made in this run, or does not agree;
+  the planted case adds `build/results/column_read_mc_tt.txt` to `HELD` in a Makefile copy and must fail naming it.
 
 Layout rows (`sa_area`, `sa_pitch`): `make pex && tclsh spec/check.tcl -stage layout`. `sa_area` is the larger of the
 NSR-SA's drawn extent over every layer (5.88 × 26.56 µm = 156.2 µm²: its p+ ring overhangs the 5.52 µm pitch by 0.18 µm
