@@ -192,20 +192,22 @@ sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 95.365 / 90.662     | 101.113 / 106.589   | 100.997 / 77.51     | 13.411 mV  | PASS
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.988 / 90.464     | 100.961 / 106.397   | 100.713 / 77.182    | 13.603 mV  | PASS
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.895773 / 1.54651  |                     |                     | 13.4535 mV | PASS
-8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.895773 / 1.54651  | 2.09553 / 17.2743*  | 0.74847 / 0.890987  | 12.9045 mV | NOT MET (listed*)
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 824.75 / 535.78     | 614.11 / 100.58     | 927.68 / 747.23     | 100.58 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.8465 / 86.5194   | 97.9637 / 102.374   | 96.0499 / 72.9434   | 67.9434 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
-spec check (pre / post-layout, stage all, results build/results | build/results_post): 33 rows PASS, 0 rows FAIL, 1 rows NOT MET (on the list)
+spec check (pre / post-layout, stage all, results build/results | build/results_post): 32 rows PASS, 0 rows FAIL, 2 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
+figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
+    row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -219,6 +221,7 @@ figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
     item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
 ## Extra corners: fs / sf (1.20 V, 27 °C) under the typical rows, ss_cold (1.08 V, −40 °C) under the ss rows, ff_hot (1.32 V, 125 °C) under the ff rows
@@ -248,20 +251,22 @@ noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >=
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
-8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.878488 / 1.31634  | 0.936776 / 1.3507   |                     |                     | 13.6493 mV | PASS
-8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               |                     |                     | 0 samples  | PASS
+8t_threshold_sigma | 8T column: sigma of threshold <= 15 mV over 40 fixed | <= 15 mV      | 0.878488 / 1.31634  | 0.936776 / 1.3507   | 3.43613 / 22.4351*  | 0.789492 / 0.999122 | 11.5639 mV | NOT MET (listed*)
+8t_threshold_mc_undef | (same row) every MC sample flips within the 400 mV s | <= 0 samples  | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 samples  | PASS
 8t_step_margin     | 8T column timing: offset step lands before the prech | >= 0 ps       | 831.2 / 545.65      | 814.97 / 520.16     | 770.8 / 410.62      | 816.93 / 536.25     | 410.62 ps  | PASS
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 22 rows PASS, 0 rows FAIL, 6 rows NOT MET (on the list)
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 21 rows PASS, 0 rows FAIL, 7 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
+figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write ss_cold post   measured 120.3      read after a full-swing write at the extracted cell's current: 0.3 mV over; a real extracted cell's read gives 121.9 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  8t_threshold ss_cold post      measured 126.09     the 8T column read at the read port's current (RBL discharged at 8T cell's rate): the same slow amplifier at ss_cold (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
+    row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -275,6 +280,7 @@ figures not yet met (notmet.tcl: 8 rows, 10 items; * in the table = listed):
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
     item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
 ## Threshold: the column read (spec) beside the amplifier alone with BL driven (schematic, then extracted)
