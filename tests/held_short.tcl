@@ -43,8 +43,8 @@ foreach {h s} $want {
     set re [string map {. \\.} $s]
     set norule [lsearch -inline -regexp $dry "No rule to make target '$re'"]
     if {$norule ne ""} { lappend bad "$h: no short form make can run ([string trim $norule])"; continue }
-    if {[lsearch -regexp $dry "(flow/bench\\.tcl|flow/xcheck\\.tcl) .*-out $re(\\s|$)"] < 0} { lappend bad "$h: make -n runs no simulator on $s"; continue }
-    if {[lsearch -regexp $dry "flow/hold\\.tcl \\S+ $re(\\s|$)"] >= 0} { lappend bad "$h: $s is copied, not simulated"; continue }
+    if {[lsearch -regexp $dry "(flow/bench\\.tcl|flow/xcheck\\.tcl) .*-out ${re}(\\s|$)"] < 0} { lappend bad "$h: make -n runs no simulator on $s"; continue }
+    if {[lsearch -regexp $dry "flow/hold\\.tcl \\S+ ${re}(\\s|$)"] >= 0} { lappend bad "$h: $s is copied, not simulated"; continue }
     set f [file join $root $s]
     if {![file exists $f]} { lappend bad "$h: $s was not made in this run"; continue }
     set t [obra::read_file $f]
