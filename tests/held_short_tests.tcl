@@ -154,3 +154,26 @@ t "spec/check.tcl -listed-may-pass (the short runs' check) and -rows: a listed f
     if {$rc != 2 || ![string match "*no row 'no_such_row'*" $out]} { lappend bad "unknown row: rc=$rc $out" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+t "the per-word pattern gate fails on a copy of the extracted tile's result with one word's NSR-SA errors set to 1 (its total with it) and stops on a garbled copy (a word line without its value, word figures not adding up to the total); the held-short comparison fails on a held copy whose row-15 checkerboard word failed" {
+    set f [file join $root build results_post array_pattern_ss.txt]
+    if {![file exists $f]} { return "no extracted-tile pattern result" }
+    set t [obra::read_file $f]
+    set bad {}
+    set one [regsub -line {^errors 0$} [regsub -line {^word_r15_p1_errors 0$} $t {word_r15_p1_errors 1}] {errors 1}]
+    set garbled [regsub -line {^(word_r0_p0_t_wl_qb_ps) \S+$} $t {\1}]
+    set nosum [regsub -line {^word_r0_p1_errors 0$} $t {word_r0_p1_errors 1}]
+    foreach {name text want} [list one $one 1 garbled $garbled 2 nosum $nosum 2] {
+        if {$text eq $t} { lappend bad "$name: the case changed nothing"; continue }
+        set p [file join $hs_dir pattern_$name.txt]; obra::write_atomic $p $text
+        lassign [run tclsh [file join $root flow pattern_words.tcl] $p] rc out
+        if {$rc != $want} { lappend bad "$name: rc $rc (want $want): [lindex [split [string trim $out] \n] end]" }
+    }
+    set held [file join $root build results array_pattern_ss.txt]
+    set short [file join $root build short results array_pattern_ss.txt]
+    set ht [obra::read_file $held]
+    set p [file join $hs_dir pattern_held_r15.txt]
+    obra::write_atomic $p [regsub -line {^errors 0$} [regsub -line {^word_r15_p0_errors 0$} $ht {word_r15_p0_errors 2}] {errors 2}]
+    lassign [run tclsh $hs_script $short $p] rc out
+    if {$rc != 1 || ![string match "*word r15_p0*" $out]} { lappend bad "held word r15_p0 failed: rc $rc $out" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
