@@ -57,7 +57,7 @@ proc hs_move {text i k d} {
     if {$hit != 1} { error "sample $i not found once" }
     join $out \n
 }
-t "the reproduced samples: the comparison fails on a held copy with one sample's threshold or step margin moved just past its tolerance (3 counts of the resolution), passes just inside it, and stops on a copy without samples, a short run of another seed or one that is not shorter" {
+t "the reproduced samples: the comparison fails on a held copy with one sample's threshold or step margin moved just past its tolerance (3 counts of the resolution), passes just inside it, and stops on a copy without samples, with a garbled sample or missing, or fails on a short run of another seed or one that is not shorter" {
     set short [file join $root build short results_post column_threshold_mc_ss.txt]
     set held [file join $root build results_post column_threshold_mc_ss.txt]
     if {![file exists $short] || ![file exists $held]} { return "no short or held column_threshold_mc_ss result" }
@@ -73,7 +73,8 @@ t "the reproduced samples: the comparison fails on a held copy with one sample's
         step_inside 0 "ok *"            [list t "hs_move \$t 0 2 2.99"] held \
         nosamples  2 "*carries 0 samples*" [list t {regsub -all -line {^# sample .*\n} $t ""}] held \
         seed       1 "*parameter seed*" [list t {regsub {seed 1 } $t {seed 2 }}] short \
-        notshorter 1 "*not shorter*"    [list t "regsub {nmc 40 } \$t {nmc $::hs_nmc }"] held]
+        notshorter 1 "*not shorter*"    [list t "regsub {nmc 40 } \$t {nmc $::hs_nmc }"] held \
+        garbled    2 "*is not a number*" [list t {regsub -line {^(# sample 2 )\S+} $t {\1x1.5}}] held]
     set bad {}
     foreach {name want pat set which} $cases {
         if {$which eq "held"} {
@@ -86,6 +87,8 @@ t "the reproduced samples: the comparison fails on a held copy with one sample's
         if {[obra::read_file $p] eq [obra::read_file [expr {$which eq "held" ? $held : $short}]]} { lappend bad "$name: the case changed nothing"; continue }
         if {$rc != $want || ![string match $pat [string trim $out]]} { lappend bad "$name: want rc $want '$pat', got rc $rc '[string trim $out]'" }
     }
+    lassign [run tclsh $::hs_script $short [file join $::hs_dir plant no_such.txt]] rc out
+    if {$rc != 2 || ![string match "*missing*" $out]} { lappend bad "missing held result: rc $rc $out" }
     puts "      tolerance: 3 counts of the fine search's [format %.4g [expr {$tol/3}]] mV = [format %.4g $tol] mV; step margin 3 counts of 1 ps"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
