@@ -58,13 +58,13 @@ proc hs_move {text i k d} {
     join $out \n
 }
 t "the reproduced samples: the comparison fails on a held copy with one sample's threshold or step margin moved just past its tolerance (3 counts of the resolution), passes just inside it, and stops on a copy without samples, with a garbled sample or missing, or fails on a short run of another seed or one that is not shorter" {
-    set short [file join $root build short results_post column_threshold_mc_ss.txt]
-    set held [file join $root build results_post column_threshold_mc_ss.txt]
-    if {![file exists $short] || ![file exists $held]} { return "no short or held column_threshold_mc_ss result" }
+    set hs_s [file join $root build short results_post column_threshold_mc_ss.txt]
+    set hs_h [file join $root build results_post column_threshold_mc_ss.txt]
+    if {![file exists $hs_s] || ![file exists $hs_h]} { return "no short or held column_threshold_mc_ss result" }
     # the fine search's resolution: 24 mV / 2^nfine
-    if {![regexp {params=.* nfine (\d+)} [lindex [split [obra::read_file $held] \n] 0] -> nf]} { return "no nfine in the held result's header" }
+    if {![regexp {params=.* nfine (\d+)} [lindex [split [obra::read_file $hs_h] \n] 0] -> nf]} { return "no nfine in the held result's header" }
     set tol [expr {3*24.0/(2**$nf)}]
-    set ht [obra::read_file $held]
+    set ht [obra::read_file $hs_h]
     set cases [list \
         thr_past   1 "*sample 3 thr_w*" [list t "hs_move \$t 3 0 [expr {$tol + 0.01}]"] held \
         thr_inside 0 "ok *"             [list t "hs_move \$t 3 0 [expr {$tol - 0.01}]"] held \
@@ -78,16 +78,16 @@ t "the reproduced samples: the comparison fails on a held copy with one sample's
     set bad {}
     foreach {name want pat set which} $cases {
         if {$which eq "held"} {
-            set p [hs_plant $name.txt $held [list t [lindex $set 1]]]
-            lassign [run tclsh $::hs_script $short $p] rc out
+            set p [hs_plant $name.txt $hs_h [list t [lindex $set 1]]]
+            lassign [run tclsh $::hs_script $hs_s $p] rc out
         } else {
-            set p [hs_plant $name.txt $short [list t [lindex $set 1]]]
-            lassign [run tclsh $::hs_script $p $held] rc out
+            set p [hs_plant $name.txt $hs_s [list t [lindex $set 1]]]
+            lassign [run tclsh $::hs_script $p $hs_h] rc out
         }
-        if {[obra::read_file $p] eq [obra::read_file [expr {$which eq "held" ? $held : $short}]]} { lappend bad "$name: the case changed nothing"; continue }
+        if {[obra::read_file $p] eq [obra::read_file [expr {$which eq "held" ? $hs_h : $hs_s}]]} { lappend bad "$name: the case changed nothing"; continue }
         if {$rc != $want || ![string match $pat [string trim $out]]} { lappend bad "$name: want rc $want '$pat', got rc $rc '[string trim $out]'" }
     }
-    lassign [run tclsh $::hs_script $short [file join $::hs_dir plant no_such.txt]] rc out
+    lassign [run tclsh $::hs_script $hs_s [file join $::hs_dir plant no_such.txt]] rc out
     if {$rc != 2 || ![string match "*missing*" $out]} { lappend bad "missing held result: rc $rc $out" }
     puts "      tolerance: 3 counts of the fine search's [format %.4g [expr {$tol/3}]] mV = [format %.4g $tol] mV; step margin 3 counts of 1 ps"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
@@ -171,12 +171,12 @@ t "the per-word pattern gate fails on a copy of the extracted tile's result with
         lassign [run tclsh [file join $root flow pattern_words.tcl] $p] rc out
         if {$rc != $want} { lappend bad "$name: rc $rc (want $want): [lindex [split [string trim $out] \n] end]" }
     }
-    set held [file join $root build results array_pattern_ss.txt]
-    set short [file join $root build short results array_pattern_ss.txt]
-    set ht [obra::read_file $held]
+    set hs_h [file join $root build results array_pattern_ss.txt]
+    set hs_s [file join $root build short results array_pattern_ss.txt]
+    set ht [obra::read_file $hs_h]
     set p [file join $hs_dir pattern_held_r15.txt]
     obra::write_atomic $p [regsub -line {^errors 0$} [regsub -line {^word_r15_p0_errors 0$} $ht {word_r15_p0_errors 2}] {errors 2}]
-    lassign [run tclsh $hs_script $short $p] rc out
+    lassign [run tclsh $hs_script $hs_s $p] rc out
     if {$rc != 1 || ![string match "*word r15_p0*" $out]} { lappend bad "held word r15_p0 failed: rc $rc $out" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
