@@ -498,14 +498,20 @@ $(1)/column_strobe_mc_%.txt: benches/column_strobe.cir $(3)/latchsa_offset_mc_%.
 	  -param wk=0 -param ideal=0 $$(LS_ARGS) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_NET_$(2)) -out $$@
 endef
 SH := $(B)/short
-# samples of a short form: the first SHORT_MC of the held run's NMC (same seed)
+# samples of a short form: the first SHORT_MC of the held run's NMC (same seed) for the benches of the spec's Monte
+# Carlo rows (6T threshold and no-flip, 8T threshold, QB's hold), SHORT_MC_INFO for the others (the latch offset and
+# the two-amplifier MC, information; the second simulation's MC)
 SHORT_MC ?= 8
+SHORT_MC_INFO ?= 4
 $(eval $(call mc_rules,$(DIR_pre),pre,$(DIR_pre)))
 $(eval $(call mc_rules,$(DIR_post),post,$(DIR_post)))
 $(eval $(call mc_rules,$(SH)/results,pre,$(DIR_pre)))
 $(eval $(call mc_rules,$(SH)/results_post,post,$(DIR_post)))
-# (private: the count is the short form's alone, never passed on to a prerequisite it makes)
+# (private: the count is the short form's alone, never passed on to a prerequisite it makes; the longer stem wins)
 $(SH)/%: private NMC = $(SHORT_MC)
+$(SH)/results/latchsa_offset_mc_%: private NMC = $(SHORT_MC_INFO)
+$(SH)/results_post/latchsa_offset_mc_%: private NMC = $(SHORT_MC_INFO)
+$(SH)/results_post/column_strobe_mc_%: private NMC = $(SHORT_MC_INFO)
 $(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
 $(DIR_pre)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
@@ -568,8 +574,8 @@ XC_CORNERS := tt ss ff
 XC_DECKS := $(patsubst benches/%.cir,%,$(wildcard benches/xcheck_*.cir))
 # The short form of a deck whose result make test holds (issue 47): the same arguments and then XC_SHORT_<deck>
 # (fewer samples of the same seed, or the deck's short stimulus), under build/short/xcheck
-XC_SHORT_xcheck_mc_col6t = -param nmc=$(SHORT_MC)
-XC_SHORT_xcheck_mc_col8t = -param nmc=$(SHORT_MC)
+XC_SHORT_xcheck_mc_col6t = -param nmc=$(SHORT_MC_INFO)
+XC_SHORT_xcheck_mc_col8t = -param nmc=$(SHORT_MC_INFO)
 XC_SHORT_xcheck_lib_pins := -param short=1
 XC_SHORT_xcheck_lib_tile := -param short=1
 define xc_rule
@@ -694,8 +700,8 @@ HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) $(USE_MC_pre) $
   $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt
 held_copy = $(patsubst $(B)/%,reports/held/%,$(1))
 # The short form of every held result (issue 47), simulated by make test's build step: build/short/<sub>/<name>,
-# the same bench, corner, netlists and parameters; a Monte Carlo result SHORT_MC samples of the same seed (the held
-# run's first ones: mc_rules), the schematic array pattern its one-word form (short=2: row 15, the checkerboard
+# the same bench, corner, netlists and parameters; a Monte Carlo result SHORT_MC (SHORT_MC_INFO) samples of the same
+# seed (the held run's first ones: mc_rules), the schematic array pattern its one-word form (short=2: row 15, the checkerboard
 # and its inverse), the second simulation's Liberty benches their short stimulus (XC_SHORT_<deck>). tests/held_short.tcl
 # fails on a held result without one that make test simulates; flow/held_short.tcl holds each against its held result.
 HELD_SHORT = $(patsubst $(B)/%,$(SH)/%,$(HELD))

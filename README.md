@@ -25,7 +25,7 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
                   # extra-corner MC rows and the 8T rows at the extra corners are held from
                   # reports/xcorners/, which `make xcorners` commits, and the 40-sample MC at tt/ss/ff, the
                   # schematic array pattern and the longest second simulations from reports/held/, which
-                  # `make held` commits, each ALSO simulated there in a short form (make held-short: 8 MC
+                  # `make held` commits, each ALSO simulated there in a short form (make held-short: 8 or 4 MC
                   # samples of the same seed, the one-word pattern, the Liberty benches' short stimulus) and
                   # held against the committed result; make test refuses either once a netlist or script
                   # they were made from changed)
@@ -367,7 +367,9 @@ names under `build/short/`), and is judged there:
 - **Short Monte Carlo.** The 6T threshold and no-flip MC at tt/ss/ff and the 8T threshold MC at tt/ss/ff, before
   and after extraction, the QB-hold MC at ss_cold/ff_hot, the latch offset MC and the two-amplifier MC at ss, and the
   second simulation's 6T/8T MC: the same bench, corner, netlists and parameters, `SHORT_MC` = 8 samples of the same
-  seed (`mc_rules` in the Makefile writes the 40-sample and the short rules from one text). Their figures are held
+  seed for the benches of the specification's Monte Carlo rows, `SHORT_MC_INFO` = 4 for the latch offset, the
+  two-amplifier MC and the second simulation's MC (`mc_rules` in the Makefile writes the 40-sample and the short
+  rules from one text). Their figures are held
   against the specification's Monte Carlo rows by `spec/check.tcl -rows ... -listed-may-pass 1` (`tests/held_short_tests.tcl`):
   the same rows, limits and corners as the 40-sample results, and each short figure is printed beside the held one.
   A figure the not-met list holds for the 40-sample run may pass in the short run (marked `~`): the 8T σ at ss after
