@@ -80,8 +80,13 @@ foreach f $files {
     # the first of them again (flow/held_short.tcl); one without them, or with another count, stops the freeze
     if {$by eq "held" && [regexp {^# (xcheck )?\S+ corner=\S+ .*mismatch=1 } "$head "] && [regexp -line {^nsamp (\S+)$} $t -> ns] && $ns > 0} {
         set sf [file join $root $p].samples
-        if {![file exists $sf]} { obra::die "$p is a Monte Carlo result without its samples ([obra::relpath $sf]): re-run its bench" }
-        set sl [lsearch -all -inline -not -regexp [split [obra::read_file $sf] \n] {^(#.*|\s*)$}]
+        # (a held copy make test's build step left in build/, flow/hold.tcl, carries its samples itself)
+        set own [lmap l [lsearch -all -inline -regexp [split $t \n] {^# sample }] {string range $l 9 end}]
+        if {[llength $own]} {
+            set sl $own; set sf $p
+        } elseif {[file exists $sf]} {
+            set sl [lsearch -all -inline -not -regexp [split [obra::read_file $sf] \n] {^(#.*|\s*)$}]
+        } else { obra::die "$p is a Monte Carlo result without its samples ([obra::relpath $sf]): re-run its bench" }
         if {[llength $sl] != $ns} { obra::die "[obra::relpath $sf] holds [llength $sl] samples, $p says nsamp $ns" }
         foreach line $sl { append o "# sample $line\n" }
     }
