@@ -180,3 +180,14 @@ t "the per-word pattern gate fails on a copy of the extracted tile's result with
     if {$rc != 1 || ![string match "*word r15_p0*" $out]} { lappend bad "held word r15_p0 failed: rc $rc $out" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
+t "flow/freeze.tcl -by held on the held copy make test's build step left in build/ (its samples in '# sample' lines, no .samples file needed) writes the committed reports/held file again, byte for byte" {
+    set d [file join $hs_dir refreeze]; file delete -force $d
+    set f build/results_post/column_threshold_mc_ss.txt
+    set sf [file join $root $f].samples
+    if {[file exists $sf]} { return "$f.samples exists: not the held copy of make test's build step" }
+    lassign [run tclsh [file join $root flow freeze.tcl] -by held $d [file join $root $f]] rc out
+    if {$rc} { return "freeze: rc $rc $out" }
+    set a [obra::read_file [file join $d results_post column_threshold_mc_ss.txt]]
+    set b [obra::read_file [file join $root reports held results_post column_threshold_mc_ss.txt]]
+    expr {$a eq $b && [regexp -all -line {^# sample } $a] == 40 ? "ok" : "the re-frozen copy differs from reports/held ([regexp -all -line {^# sample } $a] sample lines)"}
+}
