@@ -22,4 +22,7 @@ if {[obra::relpath $out] ne $from} { obra::die "$p was made as $from, not [obra:
 set lines [split [string trimright $t \n] \n]
 set o "[lindex $lines 0]\n# held: copied from $p by flow/hold.tcl (make test does not run this bench; make held does)\n"
 append o [join [lrange $lines 1 end] \n] \n
+# the held copy carries its samples ('# sample' lines): a .samples file an earlier run of the bench left beside
+# OUT is not this result's
+file delete -force $out.samples
 obra::write_atomic $out $o
