@@ -35,13 +35,14 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 56 min 50 s wall, and `git status --porcelain` empty afterwards (reports/held/ written again byte for byte). At 83b4193,
 on eight cores alone: exit 0 in 25 min 23 s.
 
-`make test` on a clean clone of main at d3781ea (issue 47: every held result also simulated in a short form, the
+`make test` on a clean clone of main at 2e32e8e (issue 47: every held result also simulated in a short form, the
 extracted tile's corner-word pattern at ss simulated), `taskset -c 0,1 bash .ci/run`, `HOME` empty, `PYTHON_EXE` unset,
-the other six cores idle: 33 min 46 s wall, 466 passed, 0 failed, 1 listed miss (`tile_density`). By its time table
-(job-seconds): the short forms of the held results 705 (Monte Carlo of 8 samples 430, of 4 samples 49, the schematic
-pattern's one-word form 226; the second simulation's short forms are not timed there), the extracted tile's pattern
-at ss 175; held, not run: 28 results. At f2a8153 with a second `make test` on the other six cores for its first
-23 min: 42 min 23 s, 466 passed, 0 failed.
+the other six cores idle: 32 min 15 s wall, 467 passed, 0 failed, 1 listed miss (`tile_density`); at d3781ea the same:
+33 min 46 s, 466 passed. By the time table of the d3781ea run (job-seconds): the short forms of the held results 705
+(Monte Carlo of 8 samples 430, of 4 samples 49, the schematic pattern's one-word form 226; the second simulation's
+short forms are not timed there), the extracted tile's pattern at ss 175; held, not run: 28 bench results (and the
+second simulation's 10, which the table does not count). At f2a8153 with a second `make test` on the other six cores
+for its first 23 min: 42 min 23 s, 466 passed, 0 failed.
 `make test` on a clean clone of main at 3f80888 (issue 39: the sign-off faults, twins and tool-failure tests added),
 `taskset -c 2,3 bash .ci/run`, `HOME` empty, `PYTHON_EXE` unset: 27 min 7 s wall, 373 passed, 0 failed, 1 listed
 miss (`tile_density`); at b72ab95 on cores 0,1 at the same time: 25 min 8 s, 373 passed, 0 failed.
