@@ -12,7 +12,7 @@
 # left out of the copy (the same figures give the same file). A Monte Carlo result carries its samples, as
 # "# sample I ..." lines (its runner's .samples file): make test's short form is held against them.
 # Stops with one line (exit 2) on a missing or stale FILE, or an input whose sources it does not know.
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] held_lib.tcl]
 set by xcorners
 if {[lindex $argv 0] eq "-by"} { set by [lindex $argv 1]; set argv [lrange $argv 2 end] }
 if {$by ni {xcorners held} || [llength $argv] < 2} { obra::die "usage: freeze.tcl ?-by xcorners|held? OUT FILE..." }
@@ -79,14 +79,9 @@ foreach f $files {
     # .samples file its runner wrote beside it (flow/bench.tcl, flow/xcheck.tcl): make test's short form draws
     # the first of them again (flow/held_short.tcl); one without them, or with another count, stops the freeze
     if {$by eq "held" && [regexp {^# (xcheck )?\S+ corner=\S+ .*mismatch=1 } "$head "] && [regexp -line {^nsamp (\S+)$} $t -> ns] && $ns > 0} {
-        set sf [file join $root $p].samples
         # (a held copy make test's build step left in build/, flow/hold.tcl, carries its samples itself)
-        set own [lmap l [lsearch -all -inline -regexp [split $t \n] {^# sample }] {string range $l 9 end}]
-        if {[llength $own]} {
-            set sl $own; set sf $p
-        } elseif {[file exists $sf]} {
-            set sl [lsearch -all -inline -not -regexp [split [obra::read_file $sf] \n] {^(#.*|\s*)$}]
-        } else { obra::die "$p is a Monte Carlo result without its samples ([obra::relpath $sf]): re-run its bench" }
+        lassign [obra::result_samples [file join $root $p]] sf sl
+        if {$sf eq ""} { obra::die "$p is a Monte Carlo result without its samples ($p.samples): re-run its bench" }
         if {[llength $sl] != $ns} { obra::die "[obra::relpath $sf] holds [llength $sl] samples, $p says nsamp $ns" }
         foreach line $sl { append o "# sample $line\n" }
     }

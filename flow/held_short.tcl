@@ -22,7 +22,7 @@
 #   they agree, 1 when they do not (the line names the first sample, word or figure that differs), 2 with
 #   one line on bad input: a missing, stale or malformed file, no samples, a header that does not parse,
 #   a bench this table does not know, a sample line that does not parse.
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] held_lib.tcl]
 
 namespace eval hs {
     # the agreement: this many counts of a field's resolution
@@ -103,20 +103,13 @@ proc hs::res {entry p f} {
     }
     obra::die "held_short.tcl: unknown resolution '$res'"
 }
-# the samples of a result: list of {index {name value ...}}; SRC is the .samples file or the held copy
+# the samples of a result: list of {index {name value ...}}; the held copy's own "# sample" lines, the short
+# run's .samples file (obra::result_samples); a short run without samples stops, a held copy without them holds 0
 proc hs::samples {f bench held} {
     variable fields
-    if {$held} {
-        set lines {}
-        foreach l [split [obra::read_file $f] \n] { if {[regexp {^# sample (.*)$} $l -> r]} { lappend lines $r } }
-        set src [obra::relpath $f]
-    } else {
-        set sf $f.samples
-        if {![file exists $sf]} { obra::die "[obra::relpath $f]: no per-sample file [obra::relpath $sf]" }
-        set lines {}
-        foreach l [split [obra::read_file $sf] \n] { if {$l ne "" && ![string match "#*" $l]} { lappend lines $l } }
-        set src [obra::relpath $sf]
-    }
+    lassign [obra::result_samples $f] src lines
+    if {$src eq "" && !$held} { obra::die "[obra::relpath $f]: no per-sample file [obra::relpath $f.samples]" }
+    set src [obra::relpath [expr {$src eq "" ? $f : $src}]]
     if {![dict exists $fields $bench]} { obra::die "held_short.tcl: no sample fields known for bench $bench ([obra::relpath $f])" }
     set names [lmap e [dict get $fields $bench] {lindex $e 0}]
     set out {}
@@ -159,13 +152,14 @@ foreach k [lsort -unique [concat [dict keys $ps] [dict keys $ph]]] {
         hs::fail "$what: parameter $k is $a in the short run, $b in the held one"
     }
 }
-# a short form is shorter: fewer samples, or its own stimulus
-set differs 0
-foreach k $hs::own {
-    if {[dict exists $ps $k] != [dict exists $ph $k] || ([dict exists $ps $k] && [dict get $ps $k] != [dict get $ph $k])} { set differs 1 }
-}
-if {!$differs || ([dict exists $ps nmc] && [dict exists $ph nmc] && [dict get $ps nmc] >= [dict get $ph nmc] && [dict get $ph nmc] > 0)} {
-    hs::fail "$what: the short run is not shorter than the held one (nmc, short: [join [lmap k $hs::own {expr {[dict exists $ps $k] ? "$k [dict get $ps $k]" : [continue]}}]] against [join [lmap k $hs::own {expr {[dict exists $ph $k] ? "$k [dict get $ph $k]" : [continue]}}]])"
+# a short form is shorter: fewer samples of a Monte Carlo run, else its own stimulus (short)
+proc hs::own {p k} { expr {[dict exists $p $k] ? [dict get $p $k] : "-"} }
+set nsh [hs::own $ph nmc]
+if {[string is double -strict $nsh] && $nsh > 0} {
+    set shorter [expr {[string is double -strict [hs::own $ps nmc]] && [hs::own $ps nmc] < $nsh}]
+} else { set shorter [expr {[hs::own $ps short] ne [hs::own $ph short]}] }
+if {!$shorter} {
+    hs::fail "$what: the short run is not shorter than the held one (nmc [hs::own $ps nmc], short [hs::own $ps short] against nmc $nsh, short [hs::own $ph short])"
 }
 set bench [dict get $hs bench]
 set hs_corner [dict get $hs corner]
@@ -205,10 +199,10 @@ if {[dict get $hs mismatch]} {
 }
 if {$bench eq "array_pattern"} {
     source [file join [file dirname [info script]] pattern_lib.tcl]
-    set v [obra::pattern_compare [obra::pattern_words $rs] [obra::pattern_words $rh]]
+    set ws [obra::pattern_words $rs]
+    set v [obra::pattern_compare $ws [obra::pattern_words $rh]]
     if {$v ne "ok"} { hs::fail "$what: $v" }
-    set w [dict keys [obra::pattern_words $rs]]
-    puts "ok  $what: the words read by both ([join $w {, }]) have the same verdict"
+    puts "ok  $what: the words read by both ([join [dict keys $ws] {, }]) have the same verdict"
     exit 0
 }
 if {[dict get $hs kind] eq "xcheck" && [string match xcheck_lib_* $bench]} {

@@ -5,13 +5,14 @@
 set hs_script [file join $root flow held_short.tcl]
 set hs_dir [file join $tmp held_short]
 file delete -force $hs_dir; file mkdir $hs_dir
-# the rows the short Monte Carlo runs measure: every row whose bench is a held Monte Carlo bench
-set hs_rows {}
+# the rows the short Monte Carlo runs measure: every row whose bench is a held Monte Carlo bench (id -> body)
+set hs_rowdefs {}
 namespace eval hsspec {
     proc corner {args} {}
-    proc row {id body} { if {[dict get $body bench] in {column_threshold_mc column_noflip_mc column8t_threshold_mc column_qbvalid_mc}} { lappend ::hs_rows $id } }
+    proc row {id body} { if {[dict get $body bench] in {column_threshold_mc column_noflip_mc column8t_threshold_mc column_qbvalid_mc}} { dict set ::hs_rowdefs $id $body } }
 }
 namespace eval hsspec [list source [file join $root spec table.tcl]]
+set hs_rows [dict keys $hs_rowdefs]
 set hs_nmc [string trim [exec make -C $root --no-print-directory -s print-SHORT_MC]]
 
 t "every result make test holds has a short form simulated in this run (make held-short), and each agrees with its held result: the Monte Carlo samples one by one, the array pattern word by word (tests/held_short.tcl, flow/held_short.tcl)" {
@@ -98,24 +99,17 @@ t "the short Monte Carlo runs ($hs_nmc samples, seed 1) held against the specifi
     puts $out
     # beside: row, corner, stage, the short run's figure, the held run's
     set lines {}
-    namespace eval hsspec2 {
-        proc corner {args} {}
-        proc row {id body} { dict set ::hs_rowdefs $id $body }
-    }
-    set ::hs_rowdefs {}
-    namespace eval hsspec2 [list source [file join $root spec table.tcl]]
-    foreach id $hs_rows {
-        set r [dict get $::hs_rowdefs $id]
+    dict for {id r} $hs_rowdefs {
         foreach c [dict get $r corners] {
             regexp {=(\w+)$} $c -> cor
             foreach {sub stg} {results pre results_post post} {
                 set f [dict get $r bench]_$cor.txt
-                set a [file join $root build short $sub $f]; set b [file join $root build $sub $f]
-                set va [expr {[file exists $a] ? [dict get [obra::read_results $a] [dict get $r figure]] : "MISSING"}]
-                set vb [expr {[file exists $b] ? [dict get [obra::read_results $b] [dict get $r figure]] : "MISSING"}]
-                set na [expr {[file exists $a] ? [dict get [obra::read_results $a] nsamp] : "-"}]
-                set nb [expr {[file exists $b] ? [dict get [obra::read_results $b] nsamp] : "-"}]
-                lappend lines [format "      %-22s %-7s %-4s short %-10s (%s samples)  held %-10s (%s samples) %s" $id $cor $stg $va $na $vb $nb [dict get $r unit]]
+                # {figure samples} of the short run and of the held one
+                set fig {}
+                foreach g [list [file join $root build short $sub $f] [file join $root build $sub $f]] {
+                    if {[file exists $g]} { set res [obra::read_results $g]; lappend fig [dict get $res [dict get $r figure]] [dict get $res nsamp] } else { lappend fig MISSING - }
+                }
+                lappend lines [format "      %-22s %-7s %-4s short %-10s (%s samples)  held %-10s (%s samples) %s" $id $cor $stg {*}$fig [dict get $r unit]]
             }
         }
     }
