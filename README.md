@@ -94,7 +94,7 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | `benches/xcheck_*.cir`, `flow/xcheck.tcl`, `tests/xcheck_*.tcl` | the second, independent simulation (issue 20): its own decks and runner (corners from the corner rows of `spec/table.tcl`, no code shared with `flow/bench.tcl`; prints `XC name value`), `make xcheck` → `build/xcheck/`; `tests/xcheck_figures.tcl` (spec figures), `tests/xcheck_mc.tcl` (MC and 8T rows), `tests/xcheck_liberty.tcl` (every Liberty entry type) print the pair table (entry, corner, project value, second simulation, ratio, PASS/FAIL; `tests/xcheck_pairs.tcl` holds the tolerances) |
 | `flow/tile_blcap.tcl`, `flow/tile_pins.tcl` | from the extracted tile: the bitline wiring per cell (a 3 × 16 bitcell block extracted beside it) and the periphery routing once per column; the wiring capacitance on every array16 port (added to the leaf pins' in the Liberty) |
 | `benches/column_bounce.cir`, `benches/column_qbvalid.cir`, `flow/rails.tcl`, `flow/rails.py`, `flow/bounce_replay.tcl`, `tests/use.tcl` | the read as the column is used (issue 21): the tile's supply bounce with sixteen columns reading, WL-to-QB at the farthest cell with a driven word line and a loaded QB, the threshold and no-flip rows under the bounce, QB held until the next reset; section below |
-| `flow/held_short.tcl`, `tests/held_short.tcl`, `tests/held_short_tests.tcl` | CI simulates what it judges (issue 47): each held result against its short form run in `make test` (samples, words, figures); every held result has one; the short MC rows against the specification |
+| `flow/held_short.tcl`, `flow/held_lib.tcl`, `tests/held_short.tcl`, `tests/held_short_tests.tcl` | CI simulates what it judges (issue 47): each held result against its short form run in `make test` (samples, words, figures); every held result has one; the short MC rows against the specification |
 | `flow/pattern_words.tcl`, `flow/pattern_lib.tcl` | the array pattern's verdict per word; two pattern results compared word by word |
 | `tests/infra.tcl` | the tests of the machinery: ignored kinds, no time limit, deck budgets and their edges, an over-budget MC sample, run folders side by side and a live folder's second writer, one KLayout thread, the tools check and CI, stale results, bad kit and netlist input |
 | `flow/netlist_lib.tcl` | the parse of a netlist under test before ngspice runs it (X lines against the subcircuits of the netlists and the kit's model libraries) |
