@@ -73,7 +73,10 @@ foreach f $files {
     if {![string match "# *" $head]} { obra::die "$p has no header line" }
     regsub { time_s=\S+} $head "" head
     set o "$head\n# committed by flow/freeze.tcl from $p (make $by); inputs: the sources it was made from\n"
-    append o [obra::input_lines [lmap s $src {obra::input_path $s}]]
+    # the input lines in the order of the names they write (obra::input_lines sorts by this machine's full paths,
+    # so a clone that lies before or after $PDK_ROOT would order the kit's files otherwise): the copy is the same
+    # wherever the project was cloned
+    append o [join [lsort [split [string trimright [obra::input_lines [lmap s $src {obra::input_path $s}]] \n] \n]] \n] \n
     foreach line [split $t \n] { if {$line ne "" && ![string match "#*" $line]} { append o "$line\n" } }
     # a Monte Carlo result (mismatch=1 with samples) carries its samples as "# sample I ..." lines, from the
     # .samples file its runner wrote beside it (flow/bench.tcl, flow/xcheck.tcl): make test's short form draws

@@ -185,3 +185,24 @@ t "flow/freeze.tcl -by held on the held copy make test's build step left in buil
     set b [obra::read_file [file join $root reports held results_post column_threshold_mc_ss.txt]]
     expr {$a eq $b && [regexp -all -line {^# sample } $a] == 40 ? "ok" : "the re-frozen copy differs from reports/held ([regexp -all -line {^# sample } $a] sample lines)"}
 }
+# the "# input" lines of a committed result in the order of the names they write (flow/freeze.tcl): "" or what is out of order
+proc hs_inputs_sorted {f} {
+    set names [lmap {- n} [regexp -all -inline -line {^# input (\S+) \S+$} [obra::read_file $f]] {set n}]
+    if {![llength $names]} { return "[obra::relpath $f] names no input" }
+    expr {$names eq [lsort $names] ? "" : "[obra::relpath $f]: inputs not in the order of their names"}
+}
+t "every committed reports/held and reports/xcorners result lists its inputs in the order of their names, so freeze.tcl writes it alike wherever the project is cloned (a clone before or after \$PDK_ROOT in the file tree); the check fails on a copy with two input lines swapped and on one with no input line" {
+    set files [concat [glob -directory [file join $root reports held] */*.txt] [glob -directory [file join $root reports xcorners] */*.txt]]
+    set bad {}
+    foreach f $files { set e [hs_inputs_sorted $f]; if {$e ne ""} { lappend bad $e } }
+    if {[llength $files] < 38} { lappend bad "only [llength $files] committed results" }
+    set t [obra::read_file [file join $root reports held results_post column_threshold_mc_ss.txt]]
+    set ins [regexp -all -inline -line {^# input .*$} $t]
+    set sw [file join $hs_dir swapped.txt]
+    obra::write_atomic $sw [string map [list [lindex $ins 0]\n [lindex $ins 1]\n [lindex $ins 1]\n [lindex $ins 0]\n] $t]
+    if {[hs_inputs_sorted $sw] eq ""} { lappend bad "two input lines swapped: not caught" }
+    set none [file join $hs_dir noinput.txt]
+    obra::write_atomic $none [regsub -all -line {^# input .*\n} $t ""]
+    if {[hs_inputs_sorted $none] eq ""} { lappend bad "no input line: not caught" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
