@@ -149,12 +149,21 @@ build/array16/rails_%.txt: build/array16/rails.done
 .PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice
 define use_rules
 # sixteen columns on the tile's supply network (column_bounce): the bounce at each amplifier and WL-to-QB as used
+# (nominal: both data patterns; column_bounce_mc: BOUNCE_DRAWS draws of sixteen columns over mismatch, the read of a 0)
 $(1)/column_bounce_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
 	  $$(foreach k,$(RAILS_KEYS),-param $$(k)=@build/array16/rails_$$*.txt) -netlist $(2) -out $$@
-# the worst amplifier's supply, replayed by the threshold and no-flip benches (bnc=1)
+# the supply of the amplifier with the worst droop (bounce_sup, -sign dn) and of the one with the largest overshoot
+# (bounce_supup, -sign up), each replayed by the threshold and no-flip benches (bnc=1): each sign for the rows it hurts
 $(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
-	$$(TCLSH) flow/bounce_replay.tcl $$< $$@
+	$$(TCLSH) flow/bounce_replay.tcl -sign dn $$< $$@
+$(1)/bounce_supup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
+	$$(TCLSH) flow/bounce_replay.tcl -sign up $$< $$@
+$(1)/column_threshold_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bncup -netlist $(2)+$(1)/bounce_supup_$$*.spice -out $$@
+$(1)/column_noflip_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbncup \
+	  -netlist $(2)+$(1)/bounce_supup_$$*.spice -out $$@
 $(1)/column_threshold_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bnc -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
 $(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
@@ -167,10 +176,12 @@ $(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_
 $(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
 USE_SIM_$(2) := $(foreach c,$(CORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
-  $(1)/column_noflip_bnc_$(c).txt $(1)/nsrsa_power_mc_$(c).txt) $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_$(c).txt)
-USE_MC_$(2)  := $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_mc_$(c).txt)
+  $(1)/column_noflip_bnc_$(c).txt $(1)/column_threshold_bncup_$(c).txt $(1)/column_noflip_bncup_$(c).txt \
+  $(1)/nsrsa_power_mc_$(c).txt) $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_$(c).txt)
+USE_MC_$(2)  := $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_mc_$(c).txt) $(foreach c,$(CORNERS),$(1)/column_bounce_mc_$(c).txt)
 USE_XC_$(2)  := $(foreach c,$(XCORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
-  $(1)/column_noflip_bnc_$(c).txt $(1)/nsrsa_power_mc_$(c).txt)
+  $(1)/column_noflip_bnc_$(c).txt $(1)/column_threshold_bncup_$(c).txt $(1)/column_noflip_bncup_$(c).txt \
+  $(1)/nsrsa_power_mc_$(c).txt $(1)/column_bounce_mc_$(c).txt)
 endef
 $(eval $(call use_rules,$(DIR_pre),pre))
 $(eval $(call use_rules,$(DIR_post),post))
@@ -489,6 +500,11 @@ $(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_po
 $(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
 	  -netlist $(2) -out $$@
+# sixteen columns as used over mismatch: BOUNCE_DRAWS draws (make: 3, 48 columns; the short form the first draw)
+$(1)/column_bounce_mc_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
+	  $$(foreach k,$(RAILS_KEYS),-param $$(k)=@build/array16/rails_$$*.txt) -mismatch 1 -param nmc=$$(BOUNCE_DRAWS) -param seed=$$(SEED) \
+	  -tag mc -netlist $(2) -out $$@
 $(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
 	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe), the latch's
@@ -503,6 +519,8 @@ SH := $(B)/short
 # the two-amplifier MC, information; the second simulation's MC)
 SHORT_MC ?= 8
 SHORT_MC_INFO ?= 4
+# draws of sixteen columns in the WL-to-QB Monte Carlo (column_bounce_mc): make 3 (48 columns), its short form 1
+BOUNCE_DRAWS ?= 3
 $(eval $(call mc_rules,$(DIR_pre),pre,$(DIR_pre)))
 $(eval $(call mc_rules,$(DIR_post),post,$(DIR_post)))
 $(eval $(call mc_rules,$(SH)/results,pre,$(DIR_pre)))
@@ -512,6 +530,8 @@ $(SH)/%: private NMC = $(SHORT_MC)
 $(SH)/results/latchsa_offset_mc_%: private NMC = $(SHORT_MC_INFO)
 $(SH)/results_post/latchsa_offset_mc_%: private NMC = $(SHORT_MC_INFO)
 $(SH)/results_post/column_strobe_mc_%: private NMC = $(SHORT_MC_INFO)
+$(SH)/results/column_bounce_mc_%: private BOUNCE_DRAWS = 1
+$(SH)/results_post/column_bounce_mc_%: private BOUNCE_DRAWS = 1
 $(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
 $(DIR_pre)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)

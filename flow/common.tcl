@@ -30,19 +30,25 @@ namespace eval obra {
     # The macro's stated environment (the datasheet's "Supply, load and QB validity"), written into every bench's
     # setup.inc beside the protocol (a -param of the same name wins):
     #   e_rpkg, e_lpkg  the package and pad in series with each of VDD and VSS (ohm, H)
-    #   e_cdec          the decoupling the chip sets across the macro's VDD and VSS pins (F)
+    #   e_cdec, e_rdec  the decoupling the chip sets across the macro's VDD and VSS pins (F) and its series
+    #                   resistance (ohm): a ring of the kit's sg13g2_decap_8 cells one row wide around the macro,
+    #                   96 cells (benches/decap_ring.cir, make's decap step: 3.24-3.54 pF and 2.2-4.5 ohm over
+    #                   tt/ss/ff/ss_cold/ff_hot); stated at the least capacitance and the largest series
+    #                   resistance of those corners (ss), the worse for the supply bounce (tests/use.tcl holds them)
     #   e_wqn, e_wqp    the next stage on every QB: an inverter of kit devices (nmos / pmos width, m; L 0.13 um)
     #   e_cq            the largest further load on QB (F): the Liberty's max_capacitance; a bench loads QB with
     #                   the inverter AND e_cq
     #   e_tqv           QB of a read stays valid until the next reset, which must come within e_tqv of WL rising
     variable environ {
-        e_rpkg 0.2  e_lpkg 1.0e-9  e_cdec 20e-12  e_wqn 0.3e-6  e_wqp 0.6e-6  e_cq 5e-15  e_tqv 10e-9
+        e_rpkg 0.2  e_lpkg 1.0e-9  e_cdec 3.2e-12  e_rdec 4.5  e_wqn 0.3e-6  e_wqp 0.6e-6  e_cq 5e-15  e_tqv 10e-9
     }
     # The drawn wires' resistances benches/column_bounce.cir reads from build/array16/rails_<corner>.txt
     # (flow/rails.tcl writes them; the Makefile, faults/rails_doubled.tcl and tests/use.tcl take this list)
+    # (n_amp: the amplifier placements measured on the tile, held by the bench against its column count)
     variable rails_keys {
         r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
-        r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+        r_gstrap_mw r_gstrap_we r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+        r_gwjunc r_gwrail r_gwext r_gwstack r_vss_cell n_amp
     }
 }
 

@@ -141,6 +141,9 @@ proc obra::ngspice {deck corner args} {
     set text [obra::read_file $log]
     set tail [join [lrange [split [string trim $text] \n] end-12 end] "\n    "]
     if {$rc} {
+        # a deck that stops itself on a bad input says why in one "error: ..." line of its own (echo, then quit 1)
+        set own [lsearch -inline -regexp [split $text \n] {^error: }]
+        if {$own ne ""} { error "ngspice on [file tail $deck] at $corner stopped: [string range $own 7 end] (see $log)" }
         error "ngspice failed on [file tail $deck] at $corner (see $log):\n    $tail"
     }
     if {[catch {obra::budget_scan $text $budget} scan]} {

@@ -109,37 +109,75 @@ row reset_power_mc {
 
 # ---- group use: the read as the column is used (issue 21) ----------------------------------------------
 # benches/column_bounce.cir: sixteen columns on the tile's VDD/VSS network (straps, junction vias and amplifier
-# rails measured on the GDS with the kit's sheet and via resistances, flow/rails.tcl; the package and pad and
-# the chip's decoupling the datasheet states, obra::environ), the sixteen amplifiers released together, every
-# column reading the worst data pattern (all read 0; all read 1 with the 126 other cells leaking). The
-# threshold and no-flip rows are held again under the worst amplifier's supply, replayed in the column bench
-# (flow/bounce_replay.tcl, column_threshold bnc=1). bounce: the largest change of an amplifier's own VDD - VSS
-# from just before the release to the end of the access window; its 20 mV is the project's budget for the
-# supply network, not a row of the specification: the +-20 mV supply steps that moved the threshold by
-# 10-11 mV at tt (issue 21), about two thirds of the threshold rows' smallest margin at tt/ss/ff (15.9 mV).
+# rails measured on the GDS with the kit's high-end sheet and via resistances scaled to the corner's temperature,
+# flow/rails.tcl; the cells' read current returned through the write-driver row's strap as drawn; the package and
+# pad and the chip's decoupling with its series resistance, as the datasheet states them, obra::environ), the
+# sixteen amplifiers released together, every column reading the worst data pattern (all read 0; all read 1 with
+# the 126 other cells leaking). bounce: the worst droop of an amplifier's own VDD - VSS below its value just
+# before the release, up to the end of the access window; bounce_over: the largest rise above it. Their 20 mV is
+# the project's budget for the supply network, not a row of the specification: the +-20 mV supply steps that
+# moved the threshold by 10-11 mV at tt (issue 21), about two thirds of the threshold rows' smallest margin at
+# tt/ss/ff (15.9 mV). The threshold and no-flip rows are held again under each sign: the supply of the amplifier
+# with the worst droop (column_*_bnc) and of the one with the largest overshoot (column_*_bncup), replayed in the
+# column bench (flow/bounce_replay.tcl -sign dn / up, column_threshold bnc=1): each row at both of its limits
+# under both, so the sign that hurts it is among them.
 row bounce {
-    brief "(project budget) supply bounce at every NSR-SA, 16 released together, worst data pattern <= 20 mV"
+    brief "(project budget) supply droop at every NSR-SA, 16 released together, worst data pattern <= 20 mV"
     min {} max 20 unit mV corners {tt=tt ss=ss ff=ff} bench column_bounce figure bounce_mv
     stage pre reason "" bound {0 1320} }
+row bounce_over {
+    brief "(project budget) supply overshoot at every NSR-SA, 16 released together, worst data pattern <= 20 mV"
+    min {} max 20 unit mV corners {tt=tt ss=ss ff=ff} bench column_bounce figure bounce_over_mv
+    stage pre reason "" bound {0 1320} }
 row threshold_bounce {
-    brief "(threshold row) BL discharge that flips 60-120 mV, read after a read of 0, under the supply bounce"
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a read of 0, under the worst supply droop"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bnc figure thr_r_mv
     stage pre reason "" bound {-1320 1320} }
 row threshold_write_bounce {
-    brief "(threshold row) BL discharge that flips 60-120 mV, read after a write, under the supply bounce"
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a write, under the worst supply droop"
     min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bnc figure thr_w_mv
     stage pre reason "" bound {-1320 1320} }
 row noflip_bounce {
-    brief "(no-flip row) no flip with 0 mV discharge plus the noise of the no-flip row, under the supply bounce"
+    brief "(no-flip row) no flip with 0 mV discharge plus the noise of the no-flip row, under the worst supply droop"
     min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip_bnc figure flips
     stage pre reason "" bound {0 {}} }
 row noflip_margin_bounce {
-    brief "(no-flip row) no-flip margin >= 5 mV under the supply bounce"
+    brief "(no-flip row) no-flip margin >= 5 mV under the worst supply droop"
     min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip_bnc figure noflip_margin_mv
     stage pre reason "" bound {-1320 1320} }
+row threshold_bounce_over {
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a read of 0, under the largest supply overshoot"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bncup figure thr_r_mv
+    stage pre reason "" bound {-1320 1320} }
+row threshold_write_bounce_over {
+    brief "(threshold row) BL discharge that flips 60-120 mV, read after a write, under the largest supply overshoot"
+    min 60 max 120 unit mV corners {tt=tt ss=ss ff=ff} bench column_threshold_bncup figure thr_w_mv
+    stage pre reason "" bound {-1320 1320} }
+row noflip_bounce_over {
+    brief "(no-flip row) no flip with 0 mV discharge plus the noise of the no-flip row, under the largest supply overshoot"
+    min {} max 0 unit flips corners {tt=tt ss=ss ff=ff} bench column_noflip_bncup figure flips
+    stage pre reason "" bound {0 {}} }
+row noflip_margin_bounce_over {
+    brief "(no-flip row) no-flip margin >= 5 mV under the largest supply overshoot"
+    min 5 max {} unit mV corners {tt=tt ss=ss ff=ff} bench column_noflip_bncup figure noflip_margin_mv
+    stage pre reason "" bound {-1320 1320} }
+# WL-to-QB over mismatch (issue 48): a read path is signed off at its worst column. column_bounce_mc: the as-used
+# bench with every column's cell, amplifier, row-driver and next-stage devices drawn from the fixed-seed Monte
+# Carlo, three draws of sixteen columns (48 in all; make test: its first draw, held against the committed run):
+# the mean + 3 sigma over the columns and the worst column, each held to the WL-to-QB limit
+row wl_to_qb_mc {
+    brief "(WL-to-QB row) over mismatch, 48 columns as used (3 fixed-seed draws of 16): mean + 3 sigma <= 2 ns at ss/1.08 V (held at tt, ff too)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_bounce_mc figure t_wl_qb_m3s_ps
+    stage pre reason "" bound {0 {}} }
+row wl_to_qb_mc_worst {
+    brief "(WL-to-QB row) over mismatch, 48 columns as used: the worst column <= 2 ns at ss/1.08 V (held at tt, ff too)"
+    min {} max 2000 unit ps corners {tt=tt ss=ss ff=ff} bench column_bounce_mc figure t_wl_qb_max_ps
+    stage pre reason "" bound {0 {}} }
 # QB valid until it is sampled: a read of 1 (no discharge, the 126 other cells storing 0 and leaking) must keep QB
 # below VDD/2 from WL until the next reset, which the datasheet requires within e_tqv = 10 ns of WL rising
-# (obra::environ); the figure is the time from WL 50 % to QB's first rise through VDD/2, watched for 60 ns.
+# (obra::environ); the figure is the time from WL 50 % to QB's first rise through VDD/2, watched for 60 ns. The
+# read is disturbed as the no-flip rows disturb it (issue 48): the neighbouring BLB falling full rail (and staying
+# down), the 6-sigma frozen offset, the BL noise sized from .noise and the replayed supply droop.
 # Held at the corners where leakage is largest (ff_hot) and the amplifier slowest (ss_cold).
 row qb_valid {
     brief "a read of 1 keeps QB below VDD/2 until the next reset (>= 10 ns after WL), 126 cells leaking"
