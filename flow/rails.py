@@ -23,8 +23,21 @@
 #                       junction to row e's
 #   junction cuts: every via cut from the rail's layer to the strap's layer inside the strap's
 #   footprint that the rail reaches (the pads between two cut levels are left out)
-# The bitcell: bl_cell (BL over the cell height) and wl_cell (WL over the cell width), on the
-# prBoundary 189/0 box of the cell.
+# The cells' read current on its way back (VSS): every column's VSS Metal2 (the wdrv cell's VSS label
+# as each write driver is placed; it runs on through the bitcells) climbs a via2-3-4 stack to the
+# Metal5 strap across the write-driver row, which lands on the Metal4 VSS strap by via4 cuts (the
+# write-driver junction; the Metal5 strap is the one Metal5 polygon those cuts join to the strap):
+#   gstrap_mw, gstrap_we the Metal4 VSS strap from row o's junction to the write-driver junction, and
+#                       from there to row e's (metal only: the two add up to gstrap_mid)
+#   gwrail              the Metal5 strap between two neighbouring columns' stacks (the narrowest width
+#                       over the 15 windows, the longest lower bound; the stacks stand one bitcell
+#                       pitch apart)
+#   gwext               the Metal5 strap from column 15's stack to the write-driver junction
+#   via gwjunc          the via4 cuts of the Metal5 strap onto the Metal4 strap
+#   via gwstack         one column's stack from its VSS Metal2 to the Metal5 strap (every column's
+#                       the same, checked)
+# The bitcell: bl_cell (BL over the cell height), wl_cell (WL over the cell width) and vss_cell (VSS
+# Metal2 over the cell height), on the prBoundary 189/0 box of the cell.
 # Output lines (lengths in um):
 #   pitch  BITCELL_PITCH AMP_PITCH
 #   amp    NAME COL ROW XLEFT XRIGHT        (one per nsrsa placement, row e / o, from the left)
@@ -248,6 +261,7 @@ def tile(path):
         for a in rows[r]:
             out.append(f"amp {a['name']} {a['col']} {r} {um(a['box'].left, dbu)} {um(a['box'].right, dbu)}")
 
+    vss = {}      # the VSS strap: its polygon, layer, pin point and the rows' junction heights
     for net, key in (("VDD", "v"), ("VSS", "g")):
         pin_layer, pin_pt = one_label(ly, top, net)
         strap = fl.poly_at(pin_layer, pin_pt, f"tile pin {net}")
@@ -292,6 +306,83 @@ def tile(path):
         for nm, y0, y1 in ((f"{key}strap_top", jy["o"], pin_pt.y), (f"{key}strap_mid", jy["e"], jy["o"])):
             ln, w, lo, bd, _ = run(strap, False, pin_pt.x, y0, y1, f"{net} strap {nm}", dbu)
             out.append(wire_line(nm, pin_layer, ln, w, ln / w, lo, bd, dbu))
+        if net == "VSS":
+            vss = {"strap": strap, "layer": pin_layer, "pin": pin_pt, "jy": jy}
+    out += write_driver_vss(path, ly, top, dbu, fl, pitch_bc, vss)
+    return out
+
+
+def write_driver_vss(path, ly, top, dbu, fl, pitch_bc, vss):
+    """The columns' VSS return through the Metal5 strap across the write-driver row (see the header)."""
+    out = []
+    strap, s_layer, pin_pt, jy = vss["strap"], vss["layer"], vss["pin"], vss["jy"]
+    m5 = LAYER_OF_LEVEL[5]
+    if LEVEL[s_layer] != 4:
+        raise Bad(f"{path}: the VSS strap is on {METAL[s_layer]}, expected Metal4 (the write-driver "
+                  f"strap lands on it by via4)")
+    # the Metal5 strap: the one Metal5 polygon the via4 cuts on the Metal4 VSS strap join to it
+    cuts = fl.region(VIA[4], merged=False).interacting(db.Region(strap))
+    wstraps = list(fl.metal(m5).interacting(cuts).each())
+    if len(wstraps) != 1:
+        raise Bad(f"{path}: {len(wstraps)} Metal5 polygons land on the VSS strap by via4, expected 1 "
+                  f"(the write-driver row's VSS strap)")
+    wstrap = wstraps[0]
+    levels, j_w5, j_w4 = junction(fl, m5, wstrap, s_layer, strap, "VSS write-driver junction")
+    if not (strap.bbox().left <= j_w5.x <= strap.bbox().right):
+        raise Bad(f"{path}: the VSS write-driver junction is off the strap")
+    for v, cnt in levels:
+        out.append(f"via gwjunc Via{v} {cnt}")
+    # the Metal4 strap split at the write-driver junction, which lies between the rows' junctions
+    if not (min(jy["e"], jy["o"]) < j_w4.y < max(jy["e"], jy["o"])):
+        raise Bad(f"{path}: the VSS write-driver junction (y = {j_w4.y * dbu:.3f} um) is not between "
+                  f"the NSR-SA rows' junctions")
+    for nm, y0, y1 in (("gstrap_mw", j_w4.y, jy["o"]), ("gstrap_we", jy["e"], j_w4.y)):
+        ln, w, lo, bd, _ = run(strap, False, pin_pt.x, y0, y1, f"VSS strap {nm}", dbu)
+        out.append(wire_line(nm, s_layer, ln, w, ln / w, lo, bd, dbu))
+
+    # every column's VSS Metal2 (the wdrv VSS label as placed) and its stack to the Metal5 strap
+    wdrv = ly.cell("wdrv")
+    if wdrv is None:
+        raise Bad(f"{path}: no wdrv cell")
+    lab_layer, lab_pt = one_label(ly, wdrv, "VSS")
+    cols = []
+    for inst in top.each_inst():
+        if inst.cell_index != wdrv.cell_index():
+            continue
+        if inst.is_regular_array():
+            raise Bad(f"{path}: a wdrv array placement (expected single placements)")
+        p = inst.trans * lab_pt
+        col = fl.poly_at(lab_layer, p, f"VSS Metal2 of write driver {inst.property(61)}")
+        lv, j_col, j_top = junction(fl, lab_layer, col, m5, wstrap,
+                                    f"VSS stack of write driver {inst.property(61)}")
+        cols.append((j_top.x, inst.property(61), lv))
+    if len(cols) != 16:
+        raise Bad(f"{path}: {len(cols)} wdrv placements, expected 16")
+    cols.sort(key=lambda c: c[0])
+    if {tuple(c[2]) for c in cols} != {tuple(cols[0][2])}:
+        raise Bad(f"{path}: the columns' VSS stacks differ in their cuts: "
+                  + ", ".join(f"{c[1]} {c[2]}" for c in cols))
+    steps = {b[0] - a[0] for a, b in zip(cols[:-1], cols[1:])}
+    if steps != {pitch_bc}:
+        raise Bad(f"{path}: the columns' VSS stacks do not stand one bitcell pitch apart "
+                  f"({sorted(steps)} dbu, pitch {pitch_bc})")
+    if cols[-1][1] is not None and str(cols[-1][1]) != "WD15":
+        raise Bad(f"{path}: the rightmost VSS stack is {cols[-1][1]}'s, expected WD15's")
+    for v, cnt in cols[0][2]:
+        out.append(f"via gwstack Via{v} {cnt}")
+    # the Metal5 strap between neighbouring stacks, and from column 15's to the junction
+    c = j_w5.y
+    wmin, sq_lo, band = None, 0.0, True
+    for a, b in zip(cols[:-1], cols[1:]):
+        _, w, lo, bd, _ = run(wstrap, True, c, a[0], b[0], f"VSS Metal5 strap from {a[1]} to {b[1]}", dbu)
+        wmin = w if wmin is None else min(wmin, w)
+        sq_lo = max(sq_lo, lo)
+        band = band and bd
+    out.append(wire_line("gwrail", m5, pitch_bc, wmin, pitch_bc / wmin, sq_lo, band, dbu))
+    if j_w5.x <= cols[-1][0]:
+        raise Bad(f"{path}: the VSS write-driver junction lies left of column 15's stack")
+    ln, w, lo, bd, _ = run(wstrap, True, c, cols[-1][0], j_w5.x, "VSS Metal5 strap to the junction", dbu)
+    out.append(wire_line("gwext", m5, ln, w, ln / w, lo, bd, dbu))
     return out
 
 
@@ -299,7 +390,7 @@ def bitcell(path):
     ly, top, dbu, fl = open_flat(path)
     box = box_of(ly, top)
     out = []
-    for name, key, horizontal in (("BL", "bl_cell", False), ("WL", "wl_cell", True)):
+    for name, key, horizontal in (("BL", "bl_cell", False), ("WL", "wl_cell", True), ("VSS", "vss_cell", False)):
         layer, pt = one_label(ly, top, name)
         poly = fl.poly_at(layer, pt, f"bitcell {name}")
         if horizontal:
