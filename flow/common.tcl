@@ -43,12 +43,14 @@ namespace eval obra {
         e_rpkg 0.2  e_lpkg 1.0e-9  e_cdec 3.2e-12  e_rdec 4.5  e_wqn 0.3e-6  e_wqp 0.6e-6  e_cq 5e-15  e_tqv 10e-9
     }
     # The drawn wires' resistances benches/column_bounce.cir reads from build/array16/rails_<corner>.txt
-    # (flow/rails.tcl writes them; the Makefile, faults/rails_doubled.tcl and tests/use.tcl take this list)
-    # (n_amp: the amplifier placements measured on the tile, held by the bench against its column count)
+    # (flow/rails.tcl writes them; the Makefile, faults/rails_doubled.tcl and tests/use.tcl take this list);
+    # the cells' VSS return through the write-driver row: r_gstrap_mw, r_gstrap_we (the Metal4 VSS strap split at
+    # its junction, r_gwjunc), r_gwrail, r_gwext (the Metal5 strap), r_gwstack (a column's via stack), r_vss_cell;
+    # n_amp: the amplifier placements measured on the tile, held by the bench against its column count
     variable rails_keys {
         r_vrail r_grail r_vext_e r_vext_o r_gext_e r_gext_o r_vstrap_top r_vstrap_mid r_gstrap_top
-        r_gstrap_mw r_gstrap_we r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
-        r_gwjunc r_gwrail r_gwext r_gwstack r_vss_cell n_amp
+        r_gstrap_mid r_vjunc_e r_vjunc_o r_gjunc_e r_gjunc_o r_bl_cell r_wl_cell
+        r_gstrap_mw r_gstrap_we r_gwjunc r_gwrail r_gwext r_gwstack r_vss_cell n_amp
     }
 }
 

@@ -211,8 +211,12 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
   KLayout measures on the tile's and the bitcell's GDS the amplifier rails (VDD Metal3 0.2 µm, VSS Metal1 0.3 µm per
   5.52 µm pitch), their extensions to the straps, the via cuts of each rail-to-strap junction (two columns of cuts,
   4 or more a level, since this issue: one cut a level gave the amplifier rows 27 Ω of junction at typical), the 1 µm Metal2 /
-  Metal4 straps from the pins, and the bitcell's BL and WL per cell; the sheet and via resistances are read from
-  the kit's Magic extraction rules (high-end at ss and ss_cold, low-end at ff and ff_hot, typical elsewhere).
+  Metal4 straps from the pins, the cells' VSS return (each column's VSS Metal2 per cell, its via2-3-4 stack onto
+  the Metal5 strap across the write-driver row, that strap per column and to its via4 junction, which splits the
+  Metal4 VSS strap between the two amplifier rows' junctions), and the bitcell's BL and WL per cell; the sheet and
+  via resistances are the high end of the kit's Magic extraction rules at every corner (more wire resistance is the
+  worse case for every row the rails feed; issue 48), scaled with the corner's temperature by TC1 / TC2 of the
+  kit's parasitic wire resistor (subckt `Rparasitic`, `resistors_mod.lib`; 27 C nominal).
 - **`benches/column_bounce.cir`**: sixteen columns on that supply network, the amplifiers released together, every
   column reading the worst data pattern (all read a 0; all read a 1 with the 126 other cells storing 0 and
   leaking); each column's selected cell at the far end of its 128-cell bitline (8 RC segments of the extracted
