@@ -207,6 +207,7 @@ foreach r {e o} what {"even columns, below the bitlines" "odd columns, flipped, 
     lappend rowdesc "# row $r ($what), from the far end to the strap: [join $l {, }]"
 }
 
+set texts [dict create]
 foreach corner [dict keys $obra::corners] {
     set temp [dict get [obra::corner $corner] temp]
     set f [wiring_factor $corner]
@@ -281,6 +282,10 @@ foreach corner [dict keys $obra::corners] {
         if {![dict exists $rv $k]} { obra::die "obra::rails_keys (flow/common.tcl) names $k, which flow/rails.tcl does not make" }
     }
     append t "# n_amp: the amplifier placements flow/rails.py found (the bench holds its column count against it)\nn_amp [llength $amps]\n"
+    dict set texts $corner $t
+}
+# (every corner's text made and checked before the first is written: a stop leaves no result)
+dict for {corner t} $texts {
     set f [file join $outdir rails_$corner.txt]
     obra::write_atomic $f $t
     puts "rails $corner ($style, x[fmt [wiring_factor $corner]] at [dict get [obra::corner $corner] temp] C): $f"
