@@ -4,17 +4,22 @@
 # root, tmp).
 
 # ---- flow/rails.tcl: the wires' resistance from the GDS ------------------------------------------------
-# each case: exit 2, one "error:" line, no rails_*.txt in a fresh output folder
-proc rails_case {name env_py} {
+# each case: exit 2, one "error:" line (holding WANT when given), no rails_*.txt in a fresh output folder
+# (PDK: the kit folder the run takes as PDK_ROOT, else the one set)
+proc rails_case {name env_py {pdk ""} {want ""}} {
     global root tmp
     set d [file join $tmp rails_$name]; file delete -force $d; file mkdir $d
     set old [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
+    set oldk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
     if {$env_py eq "-"} { unset -nocomplain ::env(PYTHON_EXE) } else { set ::env(PYTHON_EXE) $env_py }
+    if {$pdk ne ""} { set ::env(PDK_ROOT) $pdk }
     lassign [run tclsh [file join $root flow rails.tcl] $d] rc out
     if {$old eq ""} { unset -nocomplain ::env(PYTHON_EXE) } else { set ::env(PYTHON_EXE) $old }
+    if {$oldk eq ""} { unset -nocomplain ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $oldk }
     set left [glob -nocomplain -directory $d rails_*]
-    if {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "error: *" $out] && ![llength $left]} { return ok }
-    return "rc=$rc, [llength $left] file(s) left: $out"
+    if {$rc == 2 && [llength [split [string trim $out] \n]] == 1 && [string match "error: *" $out] && ![llength $left]
+        && ($want eq "" || [string first $want $out] >= 0)} { return ok }
+    return "rc=$rc, [llength $left] file(s) left[expr {$want eq "" ? "" : ", wanted '$want'"}]: $out"
 }
 # a stand-in for the python that runs flow/rails.py: prints TEXT and exits CODE
 proc fake_py {name text code} {
@@ -34,9 +39,18 @@ t "flow/rails.tcl stops with one line and writes no result on a line of rails.py
 t "flow/rails.tcl stops with one line and writes no result when rails.py prints nothing (exit 0)" {
     rails_case silent [fake_py silent "" 0]
 }
-t "flow/rails.tcl: every corner's file holds each resistance the bounce bench reads, positive, and names its inputs (the GDS, the kit's extraction rules)" {
+# the rails files' header: the style, the corner's temperature, the kit's TC1 / TC2 and the factor they give
+proc rails_head {c} {
+    global root
+    set t [obra::read_file [file join $root build array16 rails_$c.txt]]
+    if {![regexp -line {^# rails corner=(\S+) style=(\S+) temp=(\S+) TC1=(\S+) TC2=(\S+) factor=(\S+)$} $t -> cc st temp tc1 tc2 f] || $cc ne $c} {
+        error "rails_$c.txt states no '# rails corner=$c style=... temp=... TC1=... TC2=... factor=...' line"
+    }
+    dict create style $st temp $temp TC1 $tc1 TC2 $tc2 factor $f
+}
+t "flow/rails.tcl: every corner's file holds each resistance the bounce bench reads, positive, and names its inputs (the GDS, the kit's extraction rules and resistor models)" {
     set bad {}
-    foreach c {tt ss ff tt_lv tt_hv fs sf ss_cold ff_hot} {
+    foreach c [dict keys $obra::corners] {
         set f [file join $root build array16 rails_$c.txt]
         if {![file exists $f]} { lappend bad "no rails_$c.txt"; continue }
         set r [obra::read_results $f]
@@ -44,16 +58,102 @@ t "flow/rails.tcl: every corner's file holds each resistance the bounce bench re
             if {![dict exists $r $k] || [dict get $r $k] <= 0} { lappend bad "$c $k" }
         }
         set t [obra::read_file $f]
-        foreach w {build/array16/array16.gds build/bitcell/bitcell.gds ihp-sg13g2-extract.tech flow/rails.py} {
+        foreach w {build/array16/array16.gds build/bitcell/bitcell.gds ihp-sg13g2-extract.tech resistors_mod.lib flow/rails.py} {
             if {[string first $w $t] < 0} { lappend bad "rails_$c.txt does not name $w" }
         }
     }
-    # the slow corner takes the kit's high-end resistances, the fast one the low-end ones
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "flow/rails.tcl: every corner takes the kit's high-end wiring scaled with its temperature by the kit's TC1 / TC2 (stated in each file, the kit's own): ss (125 C) > tt (27 C) > ff (-40 C), each key's ratio to tt is the corner's factor" {
+    set bad {}
+    # the kit's coefficients, read here on their own: subckt Rparasitic's .param line
+    set lib [obra::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models resistors_mod.lib]]
+    if {![regexp -nocase {\.subckt\s+Rparasitic\s[^\n]*\n\.param\s[^\n]*\mTC1=(\S+)\s+TC2=(\S+)} $lib -> ktc1 ktc2]} {
+        return "the kit's resistors_mod.lib holds no subckt Rparasitic with TC1= TC2= on its .param line"
+    }
+    set rt [obra::read_results [file join $root build array16 rails_tt.txt]]
+    foreach c [dict keys $obra::corners] {
+        if {[catch {rails_head $c} h]} { lappend bad $h; continue }
+        if {[dict get $h style] ne "high-end"} { lappend bad "$c takes style [dict get $h style], not high-end" }
+        set temp [dict get [obra::corner $c] temp]
+        if {[dict get $h temp] != $temp} { lappend bad "$c states temp [dict get $h temp], the corner table $temp" }
+        if {[dict get $h TC1] != $ktc1 || [dict get $h TC2] != $ktc2} { lappend bad "$c states TC1 [dict get $h TC1] TC2 [dict get $h TC2], the kit $ktc1 $ktc2" }
+        set dt [expr {$temp - 27.0}]
+        set f [expr {1.0 + $ktc1*$dt + $ktc2*$dt*$dt}]
+        if {abs([dict get $h factor] - $f) > 1e-5 * $f} { lappend bad "$c states factor [dict get $h factor], 1 + TC1*(T-27) + TC2*(T-27)^2 is $f" }
+        set r [obra::read_results [file join $root build array16 rails_$c.txt]]
+        foreach k {r_vrail r_gjunc_e r_gstrap_mid r_gwstack} {
+            set q [expr {[dict get $r $k] / [dict get $rt $k]}]
+            if {abs($q - $f) > 1e-5 * $f} { lappend bad "$c: $k / tt is $q, not the factor $f" }
+        }
+    }
     set rs [obra::read_results [file join $root build array16 rails_ss.txt]]
     set rf [obra::read_results [file join $root build array16 rails_ff.txt]]
-    set rt [obra::read_results [file join $root build array16 rails_tt.txt]]
-    foreach k {r_vrail r_gjunc_e r_gstrap_mid} {
+    foreach k {r_vrail r_gjunc_e r_gstrap_mid r_gwjunc} {
         if {!([dict get $rs $k] > [dict get $rt $k] && [dict get $rt $k] > [dict get $rf $k])} { lappend bad "$k not ss > tt > ff" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+t "flow/rails.tcl: the cells' VSS return (r_gstrap_mw, r_gstrap_we, r_gwjunc, r_gwrail, r_gwext, r_gwstack, r_vss_cell) is in every corner's file, positive, r_gstrap_mw + r_gstrap_we is r_gstrap_mid, and n_amp is 16" {
+    set bad {}
+    foreach c [dict keys $obra::corners] {
+        set r [obra::read_results [file join $root build array16 rails_$c.txt]]
+        foreach k {r_gstrap_mw r_gstrap_we r_gwjunc r_gwrail r_gwext r_gwstack r_vss_cell} {
+            if {![dict exists $r $k] || !([dict get $r $k] > 0)} { lappend bad "$c: $k missing or not positive" }
+            if {$k ni $obra::rails_keys} { lappend bad "obra::rails_keys lacks $k" }
+        }
+        if {![dict exists $r n_amp] || [dict get $r n_amp] != 16} { lappend bad "$c: n_amp is [expr {[dict exists $r n_amp] ? [dict get $r n_amp] : {missing}}], not 16" }
+        if {[llength $bad]} continue
+        set sum [expr {[dict get $r r_gstrap_mw] + [dict get $r r_gstrap_we]}]
+        if {abs($sum - [dict get $r r_gstrap_mid]) > 1e-5 * [dict get $r r_gstrap_mid]} {
+            lappend bad "$c: r_gstrap_mw + r_gstrap_we = $sum, r_gstrap_mid [dict get $r r_gstrap_mid]"
+        }
+    }
+    expr {[llength $bad] ? [join [lsort -unique $bad] "; "] : "ok"}
+}
+# a kit folder for one test: the real kit's files as symlinks, resistors_mod.lib replaced by TEXT ("-": left out)
+proc rails_fake_kit {name text} {
+    global tmp
+    set k [file join $tmp kit_rails_$name]; file delete -force $k
+    set src [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set dst [file join $k ihp-sg13g2]
+    # the folders down to the models: each a real folder holding links to the real kit's other entries
+    foreach sub {{} libs.tech ngspice models} {
+        if {$sub ne ""} { set src [file join $src $sub]; set dst [file join $dst $sub] }
+        file mkdir $dst
+        set next [expr {$sub eq "" ? "libs.tech" : $sub eq "libs.tech" ? "ngspice" : $sub eq "ngspice" ? "models" : ""}]
+        foreach e [glob -nocomplain -tails -directory $src * .*] {
+            if {$e in {. ..} || $e eq $next || ($sub eq "models" && $e eq "resistors_mod.lib")} continue
+            file link -symbolic [file join $dst $e] [file join $src $e]
+        }
+    }
+    if {$text ne "-"} { set h [open [file join $dst resistors_mod.lib] w]; puts -nonewline $h $text; close $h }
+    return $k
+}
+# (the kit's own resistors_mod.lib; unreadable: each case below fails on it)
+if {[catch {obra::read_file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models resistors_mod.lib]} rails_lib]} { set rails_lib "" }
+foreach {name text want why} [list \
+    tc1garbled [regsub {TC1=0\.00353} $rails_lib {TC1=0.00x353}] {TC1="0.00x353" is not a number} "a garbled TC1 (0.00x353)" \
+    tc1missing [regsub {TC1=0\.00353 } $rails_lib {}] {has no TC1} "no TC1 on subckt Rparasitic's .param line" \
+    nolib      - {resistor models} "no resistors_mod.lib"] {
+    t "flow/rails.tcl stops with one line and writes no result on a copy of the kit with $why" [list apply {{name text want} {
+        global rails_lib
+        if {$text eq $rails_lib} { return "the kit's resistors_mod.lib has no 'TC1=0.00353' to spoil" }
+        rails_case kit_$name $::env(PYTHON_EXE) [rails_fake_kit $name $text] $want
+    }} $name $text $want]
+}
+t "flow/rails.tcl stops with one line and writes no result when rails.py leaves out a wire or via of the cells' VSS return" {
+    lassign [run $::env(PYTHON_EXE) [file join $root flow rails.py] [file join $root build array16 array16.gds] \
+        [file join $root build bitcell bitcell.gds]] rc real
+    if {$rc != 0} { return "flow/rails.py failed (exit $rc): $real" }
+    set bad {}
+    foreach {drop want} {{^wire gstrap_mw } "printed no wire gstrap_mw" {^wire gstrap_we } "printed no wire gstrap_we"
+                         {^wire gwrail } "printed no wire gwrail" {^wire gwext } "printed no wire gwext"
+                         {^wire vss_cell } "printed no wire vss_cell" {^via gwjunc } "printed no via cuts for gwjunc"
+                         {^via gwstack } "printed no via cuts for gwstack"} {
+        set text [join [lmap l [split [string trim $real] \n] {expr {[regexp $drop $l] ? [continue] : $l}}] \n]
+        set r [rails_case no_[lindex [split $drop] 1] [fake_py no_[lindex [split $drop] 1] $text 0] "" $want]
+        if {$r ne "ok"} { lappend bad "without $drop: $r" }
     }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
