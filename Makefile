@@ -147,6 +147,11 @@ build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds fl
 build/array16/rails_%.txt: build/array16/rails.done
 	@test -f $@
 .PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice
+# the decoupling the chip sets beside the macro (obra::environ e_cdec, e_rdec): a ring of the kit's decap cells, its
+# capacitance and series resistance per corner (tests/use.tcl holds the stated values against them)
+$(DIR_pre)/decap_ring_%.txt: benches/decap_ring.cir $(FLOWDEPS)
+	$(BENCH) decap_ring $* -netlist pre -out $@
+DECAP := $(foreach c,$(CORNERS) ss_cold ff_hot,$(DIR_pre)/decap_ring_$(c).txt)
 define use_rules
 # sixteen columns on the tile's supply network (column_bounce): the bounce at each amplifier and WL-to-QB as used
 # (nominal: both data patterns; column_bounce_mc: BOUNCE_DRAWS draws of sixteen columns over mismatch, the read of a 0)
@@ -175,7 +180,7 @@ $(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_
 # the reset power over the 40-sample MC (mean + 3 sigma)
 $(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
-USE_SIM_$(2) := $(foreach c,$(CORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
+USE_SIM_$(2) := $(if $(filter pre,$(2)),$(DECAP)) $(foreach c,$(CORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
   $(1)/column_noflip_bnc_$(c).txt $(1)/column_threshold_bncup_$(c).txt $(1)/column_noflip_bncup_$(c).txt \
   $(1)/nsrsa_power_mc_$(c).txt) $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_$(c).txt)
 USE_MC_$(2)  := $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_mc_$(c).txt) $(foreach c,$(CORNERS),$(1)/column_bounce_mc_$(c).txt)

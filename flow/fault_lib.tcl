@@ -453,8 +453,11 @@ proc obra::deck_fault {name bench edit corners argsfn row {stage pre}} {
         if {[catch {exec tclsh [file join $root flow bench.tcl] $copy $c {*}[$argsfn $c] -netlist $stage -tag $name \
                 -out [file join $res ${bench}_$c.txt]} e]} { obra::fault_setup_error $name $e }
     }
-    set rc [catch {exec tclsh [file join $root spec check.tcl] -results $res -title "fault $name" -notmet "" \
-        -out [file join $dir spec.txt]} out]
+    # judged at the planted corners alone (-cols): a row that fails at another corner already (spec/notmet.tcl) must
+    # not make the fault look caught
+    set cols [lmap c $corners {expr {$c in {tt ss ff} ? "$c:$c" : [obra::fault_setup_error $name "corner $c is not a column of the table"]}}]
+    set rc [catch {exec tclsh [file join $root spec check.tcl] -results $res -title "fault $name" -notmet "" -cols $cols \
+        -rows $row -out [file join $dir spec.txt]} out]
     set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
     obra::fault_done $name [expr {$rc && [string match *FAIL* $line] ? 0 : 1}] "spec row: $line"
 }

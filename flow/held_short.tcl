@@ -42,6 +42,7 @@ namespace eval hs {
         column_threshold   {{thr_w mV fine} {thr_r mV fine} {step_margin ps cross}}
         column8t_threshold {{thr_w mV fine} {thr_r mV fine} {step_margin ps cross}}
         column_qbvalid     {{t_hold ns cross} {qb_peak mV volt}}
+        column_bounce      {{tq ps cross}}
         latchsa_offset     {{off_mv mV offbis}}
         column_strobe      {{t_wl_qb_ps ps cross} {t_latch_ps ps cross} {dv_sae_mv mV volt} {t_sae_ps ps cross} {ok - exact}}
         xcheck_mc_col6t    {{thr_mv mV xcthr} {wl_v V xcwl} {step_ps ps cross} {state - exact}}

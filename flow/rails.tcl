@@ -279,7 +279,7 @@ foreach corner [dict keys $obra::corners] {
         append t "# $k: [dict get $rcm $k]\n$k [fmt $v]\n"
     }
     foreach k $obra::rails_keys {
-        if {![dict exists $rv $k]} { obra::die "obra::rails_keys (flow/common.tcl) names $k, which flow/rails.tcl does not make" }
+        if {![dict exists $rv $k] && $k ne "n_amp"} { obra::die "obra::rails_keys (flow/common.tcl) names $k, which flow/rails.tcl does not make" }
     }
     append t "# n_amp: the amplifier placements flow/rails.py found (the bench holds its column count against it)\nn_amp [llength $amps]\n"
     dict set texts $corner $t

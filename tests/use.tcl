@@ -227,7 +227,7 @@ foreach {name figs wave why} [list \
 
 # ---- the bounce at each amplifier, printed (benches/column_bounce.cir; the extra corners from the committed
 # reports/xcorners when make test did not run them) ----------------------------------------------------------
-t "the supply bounce at each of the sixteen amplifiers (mV, the worse of the two data patterns), and WL-to-QB of each column (ps), schematic and extracted, tt ss ff and the extra corners" {
+t "the supply droop and overshoot at each of the sixteen amplifiers (mV, the worse of the two data patterns), and WL-to-QB of each column (ps), schematic and extracted, tt ss ff and the extra corners; the row figures are the largest of them" {
     set bad {}
     foreach sub {results results_post} stg {schematic extracted} {
         foreach c {tt ss ff fs sf ss_cold ff_hot} {
@@ -235,19 +235,93 @@ t "the supply bounce at each of the sixteen amplifiers (mV, the worse of the two
             if {![file exists $f]} { set f [file join $root reports xcorners $sub column_bounce_$c.txt] }
             if {![file exists $f]} { lappend bad "no column_bounce_$c.txt ($stg)"; continue }
             set r [obra::read_results $f]
-            set b {}; set q {}
+            set b {}; set u {}; set q {}
             for {set k 0} {$k < 16} {incr k} {
-                foreach key [list bounce0_$k bounce1_$k tq_$k] { if {![dict exists $r $key]} { lappend bad "$c $stg: no $key" } }
+                foreach key [list bounce0_$k bounce1_$k over0_$k over1_$k tq_$k] { if {![dict exists $r $key]} { lappend bad "$c $stg: no $key" } }
                 if {[llength $bad]} break
                 lappend b [format %.1f [expr {max([dict get $r bounce0_$k], [dict get $r bounce1_$k])}]]
+                lappend u [format %.1f [expr {max([dict get $r over0_$k], [dict get $r over1_$k])}]]
                 lappend q [format %.0f [dict get $r tq_$k]]
             }
             if {[llength $bad]} continue
-            # the row's figures are the largest of these
-            if {abs([tcl::mathfunc::max {*}$b] - [dict get $r bounce_mv]) > 0.06} { lappend bad "$c $stg: bounce_mv [dict get $r bounce_mv] is not the largest amplifier's" }
+            if {abs([tcl::mathfunc::max {*}$b] - [dict get $r bounce_mv]) > 0.06} { lappend bad "$c $stg: bounce_mv [dict get $r bounce_mv] is not the largest amplifier's droop" }
+            if {abs([tcl::mathfunc::max {*}$u] - [dict get $r bounce_over_mv]) > 0.06} { lappend bad "$c $stg: bounce_over_mv [dict get $r bounce_over_mv] is not the largest amplifier's overshoot" }
             if {abs([tcl::mathfunc::max {*}$q] - [dict get $r t_wl_qb_ps]) > 0.6} { lappend bad "$c $stg: t_wl_qb_ps [dict get $r t_wl_qb_ps] is not the slowest column's" }
-            puts [format "  %-9s %-7s bounce %s | WL-to-QB %s" $stg $c [join $b " "] [join $q " "]]
+            puts [format "  %-9s %-7s droop %s | overshoot %s | WL-to-QB %s" $stg $c [join $b " "] [join $u " "] [join $q " "]]
         }
     }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- WL-to-QB over mismatch (column_bounce_mc): the held 48-column runs and the short one-draw run of this make test
+t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sigma, mean + 3 sigma and the worst column of the 48 columns held (tt ss ff, schematic and extracted; the extra corners committed) and of the one draw this run simulated (build/short); each figure is what its samples give" {
+    set bad {}
+    foreach {dir label} [list [file join $root build] held [file join $root build short] short [file join $root reports xcorners] "extra corner"] {
+        foreach sub {results results_post} {
+            foreach c {tt ss ff fs sf ss_cold ff_hot} {
+                set f [file join $dir $sub column_bounce_mc_$c.txt]
+                if {![file exists $f]} {
+                    if {$label ne "extra corner" && $c in {tt ss ff}} { lappend bad "no $label $sub/column_bounce_mc_$c.txt" }
+                    continue
+                }
+                set r [obra::read_results $f]
+                lassign [obra::result_samples $f] sf sl
+                set ts [lmap l $sl {lindex $l 1}]
+                set n [llength $ts]
+                if {$n < 16 || $n != [dict get $r nsamp] || $n != 16*[dict get $r ndraw]} { lappend bad "$label $sub $c: $n samples, nsamp [dict get $r nsamp], ndraw [dict get $r ndraw]"; continue }
+                set m [expr {[tcl::mathop::+ {*}$ts]/double($n)}]
+                set v 0.0; foreach x $ts { set v [expr {$v + ($x-$m)**2}] }
+                set sg [expr {sqrt($v/($n-1))}]
+                foreach {k want} [list t_wl_qb_mean_ps $m t_wl_qb_sigma_ps $sg t_wl_qb_m3s_ps [expr {$m+3*$sg}] t_wl_qb_max_ps [tcl::mathfunc::max {*}$ts]] {
+                    if {abs([dict get $r $k] - $want) > 0.05} { lappend bad "$label $sub $c: $k [dict get $r $k], the samples give [format %.2f $want]" }
+                }
+                puts [format "  %-12s %-12s %-7s %2d columns: mean %7.1f sigma %5.1f mean+3sigma %7.1f worst %7.1f ps (column %d, draw %d)" $label $sub $c $n \
+                    [dict get $r t_wl_qb_mean_ps] [dict get $r t_wl_qb_sigma_ps] [dict get $r t_wl_qb_m3s_ps] [dict get $r t_wl_qb_max_ps] \
+                    [expr {int([dict get $r t_wl_qb_col])}] [expr {int([dict get $r t_wl_qb_draw])}]]
+            }
+        }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
+# ---- the bench's inputs garbled: each stops with one line and writes no result ---------------------------------
+proc bounce_bad_case {name rails} {
+    global root tmp
+    set d [file join $tmp bounce_bad_$name]; file delete -force $d; file mkdir $d
+    set out [file join $d column_bounce_tt.txt]
+    set bl [file join $root build results_post bitcell_blcap_tt.txt]
+    set a [list -param cbl=@$bl -param clk=@$bl]
+    foreach k $obra::rails_keys { lappend a -param $k=@$rails }
+    lassign [run tclsh [file join $root flow bench.tcl] column_bounce tt {*}$a -netlist pre -tag bad_$name -out $out] rc msg
+    list $rc [string trim $msg] [file exists $out]
+}
+t "benches/column_bounce.cir stops with one line and writes no result on a missing rails file" {
+    lassign [bounce_bad_case missing [file join $tmp no_such_rails_tt.txt]] rc msg made
+    expr {$rc != 0 && !$made && [llength [split $msg \n]] == 1 && [string match "*no_such_rails_tt.txt*missing*" $msg] ? "ok" : "rc=$rc made=$made: $msg"}
+}
+t "benches/column_bounce.cir stops with one line and writes no result on a rails file measured for another column count (n_amp 15 against the deck's 16 columns)" {
+    set src [file join $root build array16 rails_tt.txt]
+    set f [file join $tmp rails_namp15_tt.txt]
+    # (the copy names no input: it is a test's, not a result of flow/rails.tcl)
+    obra::write_atomic $f [regsub -all -line {^# input .*\n} [regsub -line {^n_amp 16$} [obra::read_file $src] {n_amp 15}] ""]
+    if {![regexp -line {^n_amp 15$} [obra::read_file $f]]} { return "the copy holds no n_amp 15" }
+    lassign [bounce_bad_case namp $f] rc msg made
+    expr {$rc != 0 && !$made && [llength [split $msg \n]] == 1 && [string match "*15 amplifier placements*16 columns*" $msg] ? "ok" : "rc=$rc made=$made: $msg"}
+}
+
+# ---- the decoupling the datasheet states (obra::environ e_cdec, e_rdec) against the ring it stands for --------
+t "the decoupling obra::environ states (e_cdec, e_rdec) is the ring of the kit's decap cells at its worst over the corners (benches/decap_ring.cir: e_cdec <= the least capacitance, e_rdec >= the largest series resistance, each within 5 %); the comparison fails on a stated 20 pF and on a stated 1 ohm" {
+    set cs {}; set rs {}
+    foreach c {tt ss ff ss_cold ff_hot} {
+        set r [obra::read_results [file join $root build results decap_ring_$c.txt]]
+        lappend cs [expr {[dict get $r c_ring_pf]*1e-12}]; lappend rs [dict get $r esr_ring_ohm]
+    }
+    set cmin [tcl::mathfunc::min {*}$cs]; set rmax [tcl::mathfunc::max {*}$rs]
+    proc decap_ok {c r cmin rmax} { expr {$c <= $cmin && $c >= 0.95*$cmin && $r >= $rmax && $r <= 1.05*$rmax} }
+    set e $obra::environ
+    set bad {}
+    if {![decap_ok [dict get $e e_cdec] [dict get $e e_rdec] $cmin $rmax]} { lappend bad "stated [dict get $e e_cdec] F, [dict get $e e_rdec] ohm; the ring: least [format %.3g $cmin] F, largest [format %.3g $rmax] ohm" }
+    if {[decap_ok 20e-12 [dict get $e e_rdec] $cmin $rmax]} { lappend bad "a stated 20 pF passes" }
+    if {[decap_ok [dict get $e e_cdec] 1.0 $cmin $rmax]} { lappend bad "a stated 1 ohm passes" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }

@@ -233,7 +233,9 @@ for {set c 0} {$c < $N} {incr c} {
     obra::via 3 $xv $yvs $P38 $P38
     obra::via 4 $xv $yvs $P38 {0.38 0.50}
 }
-obra::via 4 $xVSS $yvs {0.50 0.50} {0.50 0.50}
+# the write-driver strap onto the Metal4 strap: a 2 x 2 cut array (via2x2), as the amplifier rows' rails: one cut
+# carried the sixteen columns' read current through 20 ohm (high-end, 27 C) and raised the even row's VSS (issue 48)
+via2x2 4 $xVSS $yvs
 # VSS rails of the latch-SA and both NSR-SA rows (metal1) -> stack to the metal4 strap, 2 x 2 cuts a level
 # (via2x2): one cut a level gave the amplifier rows 27 ohm (typical) of junction,
 # the largest part of their supply bounce (issue 21, flow/rails.tcl)
