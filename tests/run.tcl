@@ -237,7 +237,7 @@ foreach {c mode sub want} $planted {
         expr {$rc == 1 && [string match $want $out] ? "ok" : "rc=$rc: $out"}
     }} $root $tmp $c $mode $sub $want]
 }
-t "behavioural Verilog's delays equal the extracted column at tt (T_WL_QB, T_SAE_Q)" {
+t "behavioural Verilog's delays equal the extracted column at tt (T_WL_QB, T_SAE_Q), its protocol limits obra::protocol (T_RST_MIN, T_RSTB_WL) and its QB hold limit obra::environ e_tqv (T_QV)" {
     lassign [run tclsh [file join $root flow verilog_check.tcl]] rc out
     expr {$rc == 0 ? "ok" : $out}
 }
@@ -248,6 +248,10 @@ t "behavioural Verilog of array16 writes and reads a word under the read protoco
     if {$rc} { return "iverilog: $out" }
     lassign [run vvp $bin] rc out
     expr {[string match "*PASS*" $out] ? "ok" : $out}
+}
+t "behavioural Verilog of array16 holds QB of a read only until the next reset, due within T_QV = e_tqv of WL rising: RST 9.9 ns (or exactly 10 ns) after WL leaves QB as read, unflagged; RST 10.1 ns (or 1 ps late) after WL, or none, prints 'QB held past t_QV' and QB is X (iverilog, tests/verilog_hold.tcl)" {
+    lassign [run tclsh [file join $root tests verilog_hold.tcl]] rc out
+    expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
 t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE->Q, PCB->Q at 100 ps/5 fF and 300 ps/20 fF equal column_char (extracted), no faster than column_read_nldm; protocol checks = obra::protocol; power and limits present (tests/lib_check.tcl)" {
     lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
