@@ -28,7 +28,10 @@
 #              that pin's wiring in the tile (build/array16/tile_pins.txt: Q<k> 5-15 fF up over the array),
 #              linearly between the bench's loads (column_char characterises one load beyond the table's: 36 fF, above 20 fF + the largest wiring)
 #   checks     from obra::protocol (flow/common.tcl): RSTB setup_rising to WL<i> p_rw, PCB setup_rising
-#              to WL<i> p_pw, min_pulse_width RST high / RSTB low p_rst, WL<i> high p_wl
+#              to WL<i> p_pw, min_pulse_width RST high / RSTB low p_rst, WL<i> high p_wl; and the QB hold
+#              rule from obra::environ e_tqv: RST setup_rising to WL<i> of -e_tqv (the next reset no later
+#              than e_tqv after WL<i> rises: QB of a read is valid only until then, the amplifier has no
+#              output latch)
 #   power      leakage per NSR-SA state (column_leak, scaled by the leaf instances of array16.spice),
 #              internal_power on WL<i> rise: a word read (!WE) and a word write (WE), from e_read_fj,
 #              e_strobe_fj, e_write_fj; max_transition (inputs: the largest transition index; outputs: the largest output transition
@@ -423,6 +426,9 @@ foreach c $corners {
    *   min_pulse_width_high/low: RST high and RSTB low p_rst = [fmt [dict get $pr p_rst]] ps (held from the precharge
    *   start), WL<i> high p_wl = [fmt [dict get $pr p_wl]] ps; RSTB hold_rising to RST p_rst (RSTB rises p_rst after
    *   RST rises: the reset width as a check that report_checks shows, OpenSTA 3.1 reports no Liberty pulse widths).
+   * QB hold rule (obra::environ e_tqv in flow/common.tcl, the same at every corner): QB of a read is valid only until
+   * the next reset, which must come within e_tqv = [fmt [expr {[dict get $obra::environ e_tqv]*1e12}]] ps of WL<i> rising (the amplifier has no output latch:
+   * a read of 1 held longer can flip QB): RST setup_rising to WL<i> of -e_tqv, RST rises no later than e_tqv after WL<i> rises.
    * Read arcs: every WL<i> -> QB<j> carries ONE representative table, the slowest position. The tile's
    * extraction is C-only (issue 12 item 6): a cell's row and column change neither its WL waveform nor
    * its bitline, so the only position-dependent figure is the bitline capacitance; $ccf
@@ -485,6 +491,12 @@ foreach c $corners {
             }
         } elseif {$p eq "RST"} {
             append extra "      /* reset: RST high at least p_rst from the precharge start */\n      min_pulse_width_high : [fmt [dict get $pr p_rst]] ;\n"
+            # the QB hold rule: the next reset (RST rising) no later than e_tqv after WL<i> rises, a setup of -e_tqv
+            set tqv [expr {[dict get $obra::environ e_tqv]*1e12}]
+            append extra "      /* QB hold rule (obra::environ e_tqv): QB of a read is valid only until the next reset, which must come
+       * within e_tqv = [fmt $tqv] ps of WL<i> rising (no output latch: a read of 1 held longer can flip QB):
+       * RST rises no later than e_tqv after WL<i> rises, setup_rising to WL<i> of -e_tqv */\n"
+            for {set i 0} {$i < 16} {incr i} { append extra [check_arc WL$i setup_rising rise [expr {-$tqv}]] }
         } elseif {[regexp {^WL([0-9]+)$} $p -> i]} {
             append extra "      max_transition : [fmt $trmax] ;\n"
             append extra "      /* read protocol: word-line pulse at least p_wl */\n      min_pulse_width_high : [fmt [dict get $pr p_wl]] ;\n"

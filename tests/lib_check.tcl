@@ -14,15 +14,18 @@
 #     transition) equal df/tf, dq/tq, dqf/tqf of column_char at 2_2 and 3_3.
 #  4. The read-protocol checks hold obra::protocol (flow/common.tcl): RSTB setup_rising to every WL<i> =
 #     p_rw, PCB setup_rising to every WL<i> = p_pw, RSTB hold_rising to RST = p_rst, RST
-#     min_pulse_width_high = RSTB min_pulse_width_low = p_rst, WL<i> min_pulse_width_high = p_wl.
+#     min_pulse_width_high = RSTB min_pulse_width_low = p_rst, WL<i> min_pulse_width_high = p_wl; and the QB
+#     hold rule holds obra::environ e_tqv: RST setup_rising to every WL<i> = -e_tqv (the next reset no later
+#     than e_tqv after WL<i> rises).
 #  5. Power and limits are present: cell_leakage_power and a leakage_power per NSR-SA state (reset,
 #     released), internal_power on every WL<i> for a read (!WE) and a write (WE), all > 0; max_capacitance on
 #     every QB<j>/Q<k>, max_transition on every WL<i>, RSTB, PCB, SAE.
 #  6. A tiny top (OpenSTA report_checks): with the protocol kept (RSTB 1.5 ns before WL0, PCB 0.2 ns
 #     before, RSTB 10.5 ns after RST) every check is MET; each planted break is VIOLATED by the
 #     expected slack: RSTB 0.3 ns AFTER WL0 (the setup check RSTB -> WL0), RSTB only 0.5 ns before WL15,
-#     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width); each against the WL/RST clock
-#     it moves the input against (report_checks -to the clock). -report prints these slacks.
+#     PCB 50 ps before WL0, RSTB 6 ns after RST (hold_rising: the reset width); the QB hold rule: RST 0.1 ns
+#     inside e_tqv after WL0 is MET (slack 100 ps), 0.1 ns past it VIOLATED (-100 ps); each against the WL/RST
+#     clock it moves the input against (report_checks -to the clock). -report prints these slacks.
 #  7. At the largest grid point (report_check_types; QB<j> at its rated load, obra::environ e_cq) no
 #     max_slew/max_capacitance violator; at 1.25 x those loads, max_capacitance fires on every QB<j> and Q<k>.
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -61,6 +64,8 @@ wfile [file join $work top.v] "module top ([join $io {, }]);\n$decl  array16 u (
 
 set prot {}
 dict for {k v} $obra::protocol { dict set prot $k [expr {$v*1e12}] }
+# the QB hold rule: the next reset (RST rising) within e_tqv of WL rising (ps)
+set tqv [expr {[dict get $obra::environ e_tqv]*1e12}]
 proc near {a b} { expr {abs($a - $b) <= 0.001 + 1e-6*abs($b)} }
 
 # the tile's wiring on an output (fF, build/array16/tile_pins.txt) and a column_char figure K (transition index
@@ -196,6 +201,14 @@ foreach c {tt ss ff} {
             if {![regexp {max_capacitance : ([0-9.]+) ;} [pin_text $t $q]]} { lappend bad "$c: $q has no max_capacitance" }
         }
     }
+    # the QB hold rule: RST rises no later than e_tqv after every WL<i> rises (setup_rising of -e_tqv)
+    set rt [pin_text $t RST]
+    for {set i 0} {$i < 16} {incr i} {
+        set v [check_val $rt WL$i setup_rising rise]
+        if {$v eq "" || ![near $v [expr {-$tqv}]]} {
+            lappend bad "$c: RST setup_rising to WL$i is '$v' ps in array16_$c.lib, obra::environ e_tqv says [expr {-$tqv}] ps (the next reset within e_tqv of WL rising)"
+        }
+    }
     set v [check_val $pt RST hold_rising rise]
     if {$v eq "" || ![near $v [dict get $prot p_rst]]} { lappend bad "$c: RSTB hold_rising to RST is '$v' ps, obra::protocol p_rst says [dict get $prot p_rst] ps" }
     foreach {pin attr} {RST min_pulse_width_high RSTB min_pulse_width_low} {
@@ -243,7 +256,9 @@ foreach c {tt ss ff} {
         rstb_after_wl0  max rstb "-clock wl0 [expr {20000 + 300}]"       VIOLATED [expr {-300 - [dict get $prot p_rw]}] \
         rstb_close_wl15 max rstb "-clock wl15 [expr {20000 - 500}]"      VIOLATED [expr {500 - [dict get $prot p_rw]}] \
         pcb_late_wl0    max pcb  "-clock wl0 [expr {20000 - 50}]"        VIOLATED [expr {50 - [dict get $prot p_pw]}] \
-        rstb_short_rst  min rstb "-clock rst 6000"                       VIOLATED [expr {6000 - [dict get $prot p_rst]}] ]
+        rstb_short_rst  min rstb "-clock rst 6000"                       VIOLATED [expr {6000 - [dict get $prot p_rst]}] \
+        legal_rst_wl0   max rst  "-clock wl0 [expr {20000 + $tqv - 100}]" MET    100.0 \
+        rst_late_wl0    max rst  "-clock wl0 [expr {20000 + $tqv + 100}]" VIOLATED -100.0 ]
     set legal [expr {20000 - 1500}]
     foreach {name dly port id state sl} $cases {
         # every case starts from the legal protocol, then moves one input

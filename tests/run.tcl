@@ -253,7 +253,7 @@ t "behavioural Verilog of array16 holds QB of a read only until the next reset, 
     lassign [run tclsh [file join $root tests verilog_hold.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
-t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE->Q, PCB->Q at 100 ps/5 fF and 300 ps/20 fF equal column_char (extracted), no faster than column_read_nldm; protocol checks = obra::protocol; power and limits present (tests/lib_check.tcl)" {
+t "Liberty views parse (OpenSTA without a warning, yosys); WL->QB, RSTB->QB, SAE->Q, PCB->Q at 100 ps/5 fF and 300 ps/20 fF equal column_char (extracted), no faster than column_read_nldm; protocol checks = obra::protocol, the QB hold check (RST setup_rising to WL<i> = -e_tqv) = obra::environ; power and limits present (tests/lib_check.tcl)" {
     lassign [run tclsh [file join $root tests lib_check.tcl]] rc out
     expr {$rc == 0 && [string trim $out] eq "ok" ? "ok" : $out}
 }
