@@ -38,6 +38,14 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   come within 10 ns of WL rising (`obra::environ` `e_tqv`); over that time a read of 1 keeps QB below VDD/2 with
   the 126 other cells of the bitline storing 0 and leaking (rows `qb_valid`, `qb_valid_mc` at ff_hot and
   ss_cold, `benches/column_qbvalid.cir`).
+- QB hold rule: the next reset (RST rising) must come within `e_tqv` = 10 ns of WL rising. QB of a read
+  held past that is not valid: the amplifier has no output latch, so a read of 1 held longer can flip QB
+  (the leaking cells pull BL down until it crosses the threshold). Sample QB, or latch it outside the macro,
+  before the next reset. The behavioural model `views/array16.v` (parameter `T_QV` = 10000 ps) flags a read
+  held past it: it prints `array16: protocol violation: QB held past t_QV ...` and drives the QB word to X
+  from T_QV after WL until the next reset; a reset in time leaves QB as read until then. The Liberty states
+  the rule as the check RST `setup_rising` to every WL*i* of −e_tqv (−10000 ps: RST rises no later than
+  e_tqv after WL*i* rises), which OpenSTA reports in `report_checks` against a WL clock.
 - Reset must be asserted while BL is precharged; it stores each inverter's trip point on C1/C2.
 - The column protocol is one set of times for every corner (`obra::protocol` in `flow/common.tcl`,
   written into the threshold, no-flip and step-margin benches): precharge start = reset asserted; reset
@@ -101,10 +109,12 @@ Every entry type is held against a second, independent simulation of the extract
 - **Read-protocol checks**, values read from `obra::protocol`: RSTB `setup_rising` to every WL*i* (`p_rw`),
   PCB `setup_rising` to every WL*i* (`p_pw`), RSTB `hold_rising` to RST (`p_rst`: RSTB rises no earlier than
   the reset width after RST rises), `min_pulse_width_high` on RST and WL*i* (`p_rst`, `p_wl`) and
-  `min_pulse_width_low` on RSTB. OpenSTA (3.1) reports the setup/hold checks in `report_checks` when the
-  SDC declares the related pins (WL*i*, RST) as clocks and times RSTB/PCB against them; it does not report
-  the Liberty pulse widths (they are for tools that do). `max_transition` on outputs is the largest output
-  transition in the pin's tables.
+  `min_pulse_width_low` on RSTB; and the QB hold rule from `obra::environ` `e_tqv`: RST `setup_rising` to
+  every WL*i* of −`e_tqv` (the next reset no later than 10 ns after WL*i* rises; `tests/lib_check.tcl`
+  holds RST 9.9 ns after WL0 MET and 10.1 ns after it VIOLATED at every corner). OpenSTA (3.1) reports the
+  setup/hold checks in `report_checks` when the SDC declares the related pins (WL*i*, RST) as clocks and
+  times RSTB/PCB/RST against them; it does not report the Liberty pulse widths (they are for tools that do).
+  `max_transition` on outputs is the largest output transition in the pin's tables.
 - **Power**: `leakage_power` per NSR-SA state with the array idle (reset: its inverters self-biased
   mid-rail, the larger, also `cell_leakage_power`; released and settled with BL held at VDD by the precharge,
   QB low, reached by a transient from reset) from `benches/column_leak.cir`
