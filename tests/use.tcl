@@ -159,36 +159,55 @@ t "flow/rails.tcl stops with one line and writes no result when rails.py leaves 
 }
 
 # ---- flow/bounce_replay.tcl: the worst amplifier's supply, replayed -----------------------------------
-# a stand-in column_bounce result and its run folder's bounce_wave.txt (WAVE: the file's text)
-proc replay_case {name figs wave} {
+# a stand-in column_bounce result and its run folder's waves (WAVES: file name -> the file's text, e.g.
+# bounce_wave.txt, bounce_wave_over.txt), the script run with OPTS before RESULT OUT
+proc replay_case {name figs waves {opts {}}} {
     global root tmp
     set d [file join $tmp replay_$name]; file delete -force $d; file mkdir [file join $d run]
-    set h [open [file join $d run bounce_wave.txt] w]; puts -nonewline $h $wave; close $h
+    dict for {wf wave} $waves { set h [open [file join $d run $wf] w]; puts -nonewline $h $wave; close $h }
     set res [file join $d column_bounce_tt.txt]
     set h [open $res w]; puts $h "# column_bounce corner=tt (a test's stand-in)\n# rundir [obra::relpath [file join $d run]]"
     dict for {k v} $figs { puts $h "$k $v" }
     close $h
     set out [file join $d bounce_sup_tt.spice]
-    lassign [run tclsh [file join $root flow bounce_replay.tcl] $res $out] rc msg
+    lassign [run tclsh [file join $root flow bounce_replay.tcl] {*}$opts $res $out] rc msg
     list $rc $msg [file exists $out] $out
 }
-# a recorded window: 1.2 V and 0 V with a 10 mV dip 0.5 ns after the release (trel 1 ns), to the bench's end
-proc wave_text {{tend 6.5e-9} {cols 8} {bad ""}} {
+# a recorded window: 1.2 V and 0 V with a DIP (V; negative: a bump) 0.5 ns after the release (trel 1 ns) on the
+# amplifier's VDD, half of it the other way on its VSS, to the bench's end; SETTLE: the amplifier's VDD is
+# SETTLE below 1.2 V from 5 ns on (after the column bench's word line falls: 4.55 ns recorded), to the end
+proc wave_text {{tend 6.5e-9} {cols 8} {bad ""} {dip 0.01} {settle 0}} {
     set t ""
     for {set i 0} {$i <= 650} {incr i} {
         set tt [expr {$i*1e-11}]
         if {$tt > $tend} break
-        set dip [expr {abs($tt - 1.5e-9) < 0.1e-9 ? 0.01 : 0.0}]
-        set row [list $tt [expr {1.2 - $dip}] $tt [expr {0.0 + $dip/2}] $tt 1.2 $tt 0.0]
+        set dv [expr {abs($tt - 1.5e-9) < 0.1e-9 ? $dip : 0.0}]
+        if {$tt >= 5e-9} { set dv [expr {$dv + $settle}] }
+        set row [list $tt [expr {1.2 - $dv}] $tt [expr {0.0 + $dv/2}] $tt 1.2 $tt 0.0]
         set row [lrange $row 0 [expr {$cols - 1}]]
         if {$bad ne "" && $i == 300} { lset row 1 $bad }
         append t [join $row " "] \n
     }
     return $t
 }
+# a source's PWL points of a written supply (TEXT), the per-cycle return time {tcB-tcA} left out; and the
+# value a PWL read by straight lines between its points (as ngspice does) has at time T ("" outside it)
+proc replay_pts {text src} {
+    if {![regexp "$src \\S+ vss PWL\\((\[^)\]*)\\)" $text -> body]} { return {} }
+    regsub -all {\n\+} $body " " body
+    string map {"\{tcB-tcA\}" ""} $body
+}
+proc pwl_at {pts t} {
+    foreach {x0 v0} [lrange $pts 0 end-2] {x1 v1} [lrange $pts 2 end] {
+        if {$x1 eq ""} break
+        if {$x0 <= $t && $t <= $x1} { return [expr {$v0 + ($t - $x0)/($x1 - $x0)*($v1 - $v0)}] }
+    }
+    return ""
+}
 set rfigs {trel_ps 1000 bounce_col 0 bounce_pat 0 bounce_mv 10}
+set rwave [dict create bounce_wave.txt [wave_text]]
 t "flow/bounce_replay.tcl replays the recorded supply: the dip 0.5 ns after the release lands p_rst + 0.5 ns into the cycle, against the VSS pin, each source repeating every cycle" {
-    lassign [replay_case good $rfigs [wave_text]] rc msg made out
+    lassign [replay_case good $rfigs $rwave] rc msg made out
     if {$rc != 0 || !$made} { return "rc=$rc: $msg" }
     set t [obra::read_file $out]
     set bad {}
@@ -197,32 +216,77 @@ t "flow/bounce_replay.tcl replays the recorded supply: the dip 0.5 ns after the 
     }
     if {[regexp -all {r=0 td=\{tcA\}} $t] != 3} { lappend bad "not three sources repeating from {tcA}" }
     # the amplifier's VDD at the dip: 1.19 V at p_rst + 0.5 ns
-    set want [expr {[dict get $obra::protocol p_rst] + 0.5e-9}]
-    regexp {VSA vsa vss PWL\(([^)]*)\)} $t -> body
-    regsub -all {\n\+} $body " " body
-    set pts [lrange [string map {"\{tcB-tcA\}" ""} $body] 2 end-1]
-    # (the PWL read by straight lines between its points, as ngspice does)
-    set v ""
-    foreach {x0 v0} [lrange $pts 0 end-2] {x1 v1} [lrange $pts 2 end] {
-        if {$x1 eq ""} break
-        if {$x0 <= $want && $want <= $x1} { set v [expr {$v0 + ($want - $x0)/($x1 - $x0)*($v1 - $v0)}]; break }
-    }
+    set pts [lrange [replay_pts $t VSA] 2 end-1]
+    set v [pwl_at $pts [expr {[dict get $obra::protocol p_rst] + 0.5e-9}]]
     if {$v eq "" || abs($v - 1.19) > 1e-4} { lappend bad "the amplifier's VDD at p_rst + 0.5 ns is '$v', not the recorded 1.19 V" }
     # and before the recorded window the settled value (1.2 V)
     if {abs([lindex $pts 1] - 1.2) > 1e-6} { lappend bad "the cycle does not start at the settled 1.2 V" }
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
-foreach {name figs wave why} [list \
-    cols    $rfigs [wave_text 6.5e-9 7] "a line of 7 columns" \
-    text    $rfigs [wave_text 6.5e-9 8 x1.2] "a value that is not a number" \
-    short   $rfigs [wave_text 4e-9] "a recording that ends before the column bench's word line falls" \
-    empty   $rfigs "" "an empty recording" \
-    nofig   {trel_ps 1000 bounce_col 0 bounce_mv 10} [wave_text] "a result without bounce_pat" \
-    late    {trel_ps 12000 bounce_col 0 bounce_pat 0 bounce_mv 10} [wave_text] "a release later than p_rst"] {
-    t "flow/bounce_replay.tcl stops with one line (exit 2) and writes no supply on $why" [list apply {{name figs wave} {
-        lassign [replay_case $name $figs $wave] rc msg made
+t "flow/bounce_replay.tcl -once replays one read from {tcA}: as recorded to the recording's end (past the word line), then the last recorded value held, no repeat (no r=, no return at {tcB-tcA})" {
+    # the amplifier's VDD settles 5 mV low after the word line (1.195 V): the held value, not the reset's 1.2 V
+    lassign [replay_case once $rfigs [dict create bounce_wave.txt [wave_text 6.5e-9 8 "" 0.01 0.005]] -once] rc msg made out
+    if {$rc != 0 || !$made} { return "rc=$rc: $msg" }
+    set t [obra::read_file $out]
+    set bad {}
+    if {[regexp -all {\) td=\{tcA\}\n} $t] != 3} { lappend bad "not three sources delayed to {tcA} and ending there" }
+    if {[regexp {r=} $t] || [string first "tcB" $t] >= 0} { lappend bad "a source repeats (r= or {tcB-tcA})" }
+    set prst [dict get $obra::protocol p_rst]
+    # the recording's end, moved: 6.5 ns + p_rst - trel (1 ns)
+    set tlast [expr {6.5e-9 + $prst - 1e-9}]
+    foreach src {VSA VGS VDD} want {1.195 0.0025 1.2} {
+        set pts [replay_pts $t $src]
+        if {![llength $pts]} { lappend bad "no $src"; continue }
+        if {abs([lindex $pts end-1] - $tlast) > 1e-13} { lappend bad "$src's last point at [lindex $pts end-1] s, not the recording's end $tlast s" }
+        if {abs([lindex $pts end] - $want) > 1e-6} { lappend bad "$src holds [lindex $pts end] V, not the last recorded $want V" }
+        if {abs([lindex $pts 1] - [expr {$src eq "VGS" ? 0.0 : 1.2}]) > 1e-6} { lappend bad "$src does not start at its settled reset value" }
+    }
+    set pts [replay_pts $t VSA]
+    set v [pwl_at $pts [expr {$prst + 0.5e-9}]]
+    if {$v eq "" || abs($v - 1.19) > 1e-4} { lappend bad "the amplifier's VDD at p_rst + 0.5 ns is '$v', not the recorded 1.19 V" }
+    set v [pwl_at $pts [expr {$prst + 5.0e-9}]]
+    if {$v eq "" || abs($v - 1.195) > 1e-4} { lappend bad "the amplifier's VDD past the word line is '$v', not the recorded 1.195 V" }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+# a result with both signs' figures and waves: the droop (a 10 mV dip, column 0, pattern 0) and the overshoot
+# (a 10 mV bump, column 3, pattern 1)
+set bfigs {trel_ps 1000 bounce_col 0 bounce_pat 0 bounce_mv 10 over_col 3 over_pat 1 bounce_over_mv 10}
+set bwaves [dict create bounce_wave.txt [wave_text] bounce_wave_over.txt [wave_text 6.5e-9 8 "" -0.01]]
+t "flow/bounce_replay.tcl -sign up replays the overshoot amplifier (figures over_col, over_pat, bounce_over_mv; bounce_wave_over.txt), -sign dn and no -sign the droop one (bounce_col, bounce_pat, bounce_mv; bounce_wave.txt)" {
+    set bad {}
+    foreach opts {{-sign up} {-sign up -once} {-once -sign up} {-sign dn} {}} {
+        set up [expr {"up" in $opts}]
+        lassign [replay_case sign [expr {$up ? $bfigs : $rfigs}] $bwaves $opts] rc msg made out
+        if {$rc != 0 || !$made} { lappend bad "'$opts': rc=$rc: $msg"; continue }
+        set t [obra::read_file $out]
+        set want [expr {$up ? 1.21 : 1.19}]
+        set v [pwl_at [replay_pts $t VSA] [expr {[dict get $obra::protocol p_rst] + 0.5e-9}]]
+        if {$v eq "" || abs($v - $want) > 1e-4} { lappend bad "'$opts': the amplifier's VDD at p_rst + 0.5 ns is '$v', not $want V" }
+        set head [expr {$up ? "column 3,\n* pattern 1, overshoot 10 mV" : "column 0,\n* pattern 0, droop 10 mV"}]
+        if {[string first $head $t] < 0} { lappend bad "'$opts': the header does not name [string map {\n* " "} $head]" }
+        if {[expr {"-once" in $opts}] != ![regexp {r=0} $t]} { lappend bad "'$opts': repeats [expr {"-once" in $opts ? "with" : "without"}] -once" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+foreach {name figs waves opts why} [list \
+    cols    $rfigs [dict create bounce_wave.txt [wave_text 6.5e-9 7]] {} "a line of 7 columns" \
+    text    $rfigs [dict create bounce_wave.txt [wave_text 6.5e-9 8 x1.2]] {} "a value that is not a number" \
+    short   $rfigs [dict create bounce_wave.txt [wave_text 4e-9]] {} "a recording that ends before the column bench's word line falls" \
+    shonce  $rfigs [dict create bounce_wave.txt [wave_text 4e-9]] -once "a recording that ends before the column bench's word line falls (-once)" \
+    empty   $rfigs [dict create bounce_wave.txt ""] {} "an empty recording" \
+    nofig   {trel_ps 1000 bounce_col 0 bounce_mv 10} $rwave {} "a result without bounce_pat" \
+    late    {trel_ps 12000 bounce_col 0 bounce_pat 0 bounce_mv 10} $rwave {} "a release later than p_rst" \
+    upnofig $rfigs $bwaves {-sign up} "-sign up and a result without the overshoot figures (over_col, over_pat, bounce_over_mv)" \
+    upnopat {trel_ps 1000 bounce_col 0 bounce_pat 0 bounce_mv 10 over_col 3 bounce_over_mv 10} $bwaves {-sign up} "-sign up and a result without over_pat" \
+    upnowave $bfigs $rwave {-sign up} "-sign up and no bounce_wave_over.txt in the run folder" \
+    dnnowave $bfigs [dict create bounce_wave_over.txt [wave_text]] {-sign dn} "-sign dn and no bounce_wave.txt in the run folder" \
+    badsign $bfigs $bwaves {-sign both} "-sign other than dn or up" \
+    nosign  $bfigs $bwaves {-once -sign} "-sign without dn or up (its value taken from RESULT)" \
+    badopt  $bfigs $bwaves {-twice} "an unknown option"] {
+    t "flow/bounce_replay.tcl stops with one line (exit 2) and writes no supply on $why" [list apply {{name figs waves opts} {
+        lassign [replay_case $name $figs $waves $opts] rc msg made
         expr {$rc == 2 && !$made && [llength [split [string trim $msg] \n]] == 1 ? "ok" : "rc=$rc made=$made: $msg"}
-    }} $name $figs $wave]
+    }} $name $figs $waves $opts]
 }
 
 # ---- the bounce at each amplifier, printed (benches/column_bounce.cir; the extra corners from the committed
