@@ -289,6 +289,29 @@ foreach {name figs waves opts why} [list \
     }} $name $figs $waves $opts]
 }
 
+# ---- benches/column_qbvalid.cir under the replayed supply (bnc=1): a run whose supply is not there fails ----------
+# (bnc=1 without the replay netlist leaves vdd, vsa, gsa floating: QB then held the whole watch, a pass of the
+# row; another corner's replay; a per-cycle replay, which the one-read bench has no cycle period for). A 10 ns
+# watch (e_tqv) at ff_hot, schematic; each: exit not 0, no result
+t "benches/column_qbvalid.cir with bnc=1 stops and writes no result without the replayed supply, with another corner's (ss_cold at ff_hot), and with a per-cycle replay (no -once)" {
+    set bad {}
+    set bl [file join $root build results_post bitcell_blcap_ff_hot.txt]
+    set d [file join $tmp qbvalid_bnc]; file delete -force $d; file mkdir $d
+    set percyc [file join $d bounce_sup_ff_hot.spice]
+    lassign [run tclsh [file join $root flow bounce_replay.tcl] [file join $root build results column_bounce_ff_hot.txt] $percyc] rc msg
+    if {$rc} { return "bounce_replay.tcl (per cycle) failed: $msg" }
+    foreach {name net want} [list none pre "bnc = 1 but the pin's VDD" \
+        other pre+[file join $root build results bounce_once_ss_cold.spice] "bnc = 1 but the pin's VDD" \
+        percycle pre+$percyc ""] {
+        set out [file join $d qb_$name.txt]
+        lassign [run tclsh [file join $root flow bench.tcl] column_qbvalid ff_hot -param cbl=@$bl -param clk=@$bl -param icell=@$bl \
+            -param nleak=126 -param t_watch=10e-9 -param bnc=1 -netlist $net -tag test$name -out $out] rc msg
+        if {$rc == 0 || [file exists $out]} { lappend bad "$name: rc=$rc, result [expr {[file exists $out] ? "written" : "none"}]"; continue }
+        if {$want ne "" && [string first $want $msg] < 0} { lappend bad "$name: the stop does not say '$want'" }
+    }
+    expr {[llength $bad] ? [join $bad "; "] : "ok"}
+}
+
 # ---- the bounce at each amplifier, printed (benches/column_bounce.cir; the extra corners from the committed
 # reports/xcorners when make test did not run them) ----------------------------------------------------------
 t "the supply droop and overshoot at each of the sixteen amplifiers (mV, the worse of the two data patterns), and WL-to-QB of each column (ps), schematic and extracted, tt ss ff and the extra corners; the row figures are the largest of them" {
