@@ -79,6 +79,12 @@ MC_FAST = -param tstep=50e-12 -param nfine=6
 # ($(1) = the stage's result folder, which holds its nsrsa_noise result)
 noflip_args = -param cycles=1 -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 \
   -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
+# QB's hold (column_qbvalid, one read of 1 watched 60 ns) under the no-flip row's disturbances: 126 leaking cells,
+# the neighbouring BLB falling full rail through the extracted coupling (and staying down), the frozen 6-sigma
+# offset, 1-sigma band-limited BL noise over the whole watch; with them the rule replays the droop amplifier's
+# supply once (bnc=1, bounce_once). (noflip_args less cycles and lo0, which the one-read bench has not)
+qbvalid_args = -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 -param t_watch=60e-9 \
+  -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1
 define stage_rules
 $(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_threshold $$* -netlist $(2) -out $$@
@@ -146,7 +152,8 @@ build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds fl
 	$(TCLSH) flow/rails.tcl build/array16 && touch $@
 build/array16/rails_%.txt: build/array16/rails.done
 	@test -f $@
-.PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice
+.PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice \
+  $(B)/results/bounce_once_%.spice $(B)/results_post/bounce_once_%.spice
 # the decoupling the chip sets beside the macro (obra::environ e_cdec, e_rdec): a ring of the kit's decap cells, its
 # capacitance and series resistance per corner (tests/use.tcl holds the stated values against them)
 $(DIR_pre)/decap_ring_%.txt: benches/decap_ring.cir $(FLOWDEPS)
@@ -174,9 +181,14 @@ $(1)/column_threshold_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.
 $(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbnc \
 	  -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
-# QB of a read of 1 held low until the next reset (e_tqv after WL), 126 cells leaking, watched for 60 ns
-$(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -netlist $(2) -out $$@
+# the droop amplifier's supply replayed once (one read from the cycle start, its last value held to the end of
+# the watch): column_qbvalid's supply (bnc=1)
+$(1)/bounce_once_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
+	$$(TCLSH) flow/bounce_replay.tcl -sign dn -once $$< $$@
+# QB of a read of 1 held low until the next reset (e_tqv after WL), 126 cells leaking, watched for 60 ns, under the
+# no-flip row's disturbances and the supply bounce (qbvalid_args, bounce_once)
+$(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(1)/bounce_once_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) $$(call qbvalid_args,$(1)) -param bnc=1 -netlist $(2)+$(1)/bounce_once_$$*.spice -out $$@
 # the reset power over the 40-sample MC (mean + 3 sigma)
 $(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
@@ -502,9 +514,9 @@ $(1)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitc
 	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $(2) -out $$@
 $(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
-$(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_qbvalid $$* $$(BLLOAD) -param nleak=126 -param t_watch=60e-9 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
-	  -netlist $(2) -out $$@
+$(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(3)/bounce_once_%.spice $(B)/results_post/bitcell_blcap_%.txt $(3)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) $$(call qbvalid_args,$(3)) -param bnc=1 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
+	  -netlist $(2)+$(3)/bounce_once_$$*.spice -out $$@
 # sixteen columns as used over mismatch: BOUNCE_DRAWS draws (make: 3, 48 columns; the short form the first draw)
 $(1)/column_bounce_mc_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
