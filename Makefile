@@ -153,7 +153,7 @@ build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds fl
 build/array16/rails_%.txt: build/array16/rails.done
 	@test -f $@
 .PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice \
-  $(B)/results/bounce_once_%.spice $(B)/results_post/bounce_once_%.spice
+  $(B)/results/bounce_once_%.spice $(B)/results_post/bounce_once_%.spice $(B)/results/bounce_supup_%.spice $(B)/results_post/bounce_supup_%.spice
 # the decoupling the chip sets beside the macro (obra::environ e_cdec, e_rdec): a ring of the kit's decap cells, its
 # capacitance and series resistance per corner (tests/use.tcl holds the stated values against them)
 $(DIR_pre)/decap_ring_%.txt: benches/decap_ring.cir $(FLOWDEPS)

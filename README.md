@@ -204,7 +204,10 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
 ## The read as the column is used (issue 21)
 - **The macro's stated environment** (`obra::environ` in `flow/common.tcl`, written into every bench's `setup.inc`
   beside the protocol, and into the datasheet's timing rules): the package and pad in series with each of VDD and
-  VSS, 0.2 Ω and 1 nH (`e_rpkg`, `e_lpkg`); 20 pF of the chip's decoupling across the macro's pins (`e_cdec`);
+  VSS, 0.2 Ω and 1 nH (`e_rpkg`, `e_lpkg`); the chip's decoupling across the macro's pins, 3.2 pF in series with
+  4.5 Ω (`e_cdec`, `e_rdec`, issue 48): a ring of the kit's `sg13g2_decap_8` cells one row wide around the macro,
+  96 cells, whose capacitance and series resistance `benches/decap_ring.cir` measures at every corner (3.24–3.54 pF,
+  2.2–4.5 Ω; the values stated are the least and the largest, at ss, and `tests/use.tcl` holds them to that run);
   the next stage on every QB, an inverter of kit devices, nmos 0.3 / pmos 0.6 µm (`e_wqn`, `e_wqp`), and at most
   5 fF more (`e_cq`, QB's `max_capacitance` in the Liberty); the next reset within 10 ns of WL rising (`e_tqv`).
 - **The drawn wires' resistance** (`flow/rails.tcl`, `flow/rails.py`; `make` writes `build/array16/rails_<corner>.txt`):
@@ -221,23 +224,45 @@ characterisation, printed beside the column figures (`flow/threshold_report.tcl`
   column reading the worst data pattern (all read a 0; all read a 1 with the 126 other cells storing 0 and
   leaking); each column's selected cell at the far end of its 128-cell bitline (8 RC segments of the extracted
   load and the drawn BL resistance), the word line from a row driver of kit devices through the 16-cell row,
-  QB loaded by the next stage and `e_cq`. Figures: the bounce at each amplifier (the change of its own VDD − VSS
-  from just before the release to WL + `p_acc`), WL-to-QB of every column from WL 50 % at the macro's pin. Rows
-  `bounce` (≤ 20 mV, the project's budget for the supply network, not a row of the specification: see
-  `spec/table.tcl`) and `wl_to_qb` (now measured here).
-- **Under the bounce**: `flow/bounce_replay.tcl` turns the worst amplifier's recorded supply into the sources the
-  column bench replays in every cycle (`column_threshold -param bnc=1 -netlist pre+FILE`); rows
-  `threshold_bounce`, `threshold_write_bounce`, `noflip_bounce`, `noflip_margin_bounce` hold the threshold and
-  no-flip rows' limits there. The replay approximates the amplifier's own current by the one it drew in the
+  QB loaded by the next stage and `e_cq`; the selected cells' read current and the write drivers' return through the
+  column's VSS Metal2 and the write-driver row's strap into the Metal4 VSS strap the amplifiers share, as drawn
+  (issue 48; that strap's via4 junction is a 2 × 2 cut array since). Figures: at each amplifier the worst droop of
+  its own VDD − VSS below its value just before the release, and separately the largest overshoot above it, up to
+  WL + `p_acc`; WL-to-QB of every column from WL 50 % at the macro's pin. Rows `bounce` (droop) and `bounce_over`
+  (overshoot), each ≤ 20 mV (the project's budget for the supply network, not a row of the specification: see
+  `spec/table.tcl`), and `wl_to_qb` (now measured here).
+- **WL-to-QB over mismatch** (`column_bounce -mismatch 1 -param nmc=3`, `column_bounce_mc_<corner>.txt`): three
+  fixed-seed draws of the sixteen columns (48 columns; every column's cell, amplifier, driver and next stage drawn),
+  the read of a 0: rows `wl_to_qb_mc` (mean + 3σ over the 48 columns) and `wl_to_qb_mc_worst` (the worst column),
+  each ≤ 2000 ps, at tt/ss/ff before and after extraction and at the extra corners. `make held` commits them;
+  `make test` runs the first draw (sixteen columns, same seed) of each and holds every column against the held run
+  (`flow/held_short.tcl`), and prints the figures of both.
+- **Under the bounce**: `flow/bounce_replay.tcl` turns a recorded supply into the sources the column bench replays
+  in every cycle (`column_threshold -param bnc=1 -netlist pre+FILE`), of each sign: `-sign dn` the amplifier with the
+  worst droop, `-sign up` the one with the largest overshoot; rows `threshold_bounce`, `threshold_write_bounce`,
+  `noflip_bounce`, `noflip_margin_bounce` hold the threshold and no-flip rows' limits under the droop, and the
+  `*_over` rows (`column_threshold_bncup`, `column_noflip_bncup`) under the overshoot: each row at both its limits
+  under both signs. The replay approximates the amplifier's own current by the one it drew in the
   recording (one of sixteen on the rails).
 - **QB valid until it is sampled** (`benches/column_qbvalid.cir`): a read of 1 with the 126 other cells storing 0
-  and leaking, QB watched for 60 ns after WL: rows `qb_valid` (nominal) and `qb_valid_mc` (least of 40 MC
-  samples, `make held`) at ss_cold and ff_hot require QB below VDD/2 for at least `e_tqv` = 10 ns.
+  and leaking, QB watched for 60 ns after WL, disturbed as the no-flip rows disturb a read (issue 48): the
+  neighbouring column's BLB falling full rail through the extracted coupling and staying down, the 6σ frozen offset
+  taken from BL at the cell's read rate, 1σ BL noise sized from `.noise` over the whole watch, and the droop
+  amplifier's supply replayed once (`flow/bounce_replay.tcl -sign dn -once`: the recording, then its last value
+  held; in a trial at ff_hot after extraction the overshoot's supply gave the longer hold, so the droop is the sign
+  that hurts this row): rows `qb_valid` (nominal) and `qb_valid_mc` (least of 40 MC samples, `make held`) at ss_cold
+  and ff_hot require QB below VDD/2 for at least `e_tqv` = 10 ns. The amplifier has no output latch: the datasheet,
+  the Liberty (RST `setup_rising` to every WL of −`e_tqv`) and the Verilog model (`T_QV`: a read held past it
+  prints a protocol violation and drives QB to X) state the rule that the next reset comes within `e_tqv` of WL.
 - **Reset power over mismatch**: `nsrsa_power -mismatch 1 -param nmc=40`, row `reset_power_mc` (mean + 3σ ≤ 40 µW)
   at tt/ss/ff and the extra corners.
 - **Planted faults**: `faults/rails_doubled.tcl` (every strap, junction and rail resistor of the bounce bench doubled in
-  a copy: row `bounce` fails at tt/ss), `faults/qb_overload.tcl` (QB loaded with 20 fF beside the inverter in a copy,
-  extracted, ss: row `wl_to_qb` fails). `tests/use.tcl` holds the rails and replay scripts' refusals of bad input.
+  a copy, schematic at tt: row `bounce` fails there), `faults/qb_overload.tcl` (QB loaded with 20 fF beside the inverter
+  in a copy, extracted, ss: row `wl_to_qb` fails there); a fault of a deck is judged at its planted corner alone
+  (`obra::deck_fault`: `spec/check.tcl -cols`), so a row already failing at another corner cannot make it look caught.
+  `tests/use.tcl` holds the rails, replay and bounce bench's refusals of bad input (a missing rails file, a rails file
+  measured for another column count) and every new row has its just-past-the-limit cases in
+  `tests/cases/check_edges.txt`.
 - Not measured twice yet (the second bench family): the list's item `xcheck_use`, for issue 41.
 
 ## The list of what is not yet met
