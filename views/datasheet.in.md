@@ -29,11 +29,15 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   buffer QB for more than its rated load. The planted fault
   `faults/qb_overload.tcl` loads QB with 20 fF and must fail the row.
 - Supply: the macro's VDD and VSS pins are assumed fed through a package and pad of 0.2 Ω and 1 nH each, with
-  20 pF of the chip's decoupling across the pins (`obra::environ` `e_rpkg`, `e_lpkg`, `e_cdec`). Inside the
-  tile the amplifiers' rails, the rail-to-strap junctions (two columns of via cuts each) and the straps are
-  measured on the GDS with the kit's sheet and via resistances (`flow/rails.tcl`); sixteen amplifiers
-  released together move their own supply (row `bounce`, the project's 20 mV budget), and the threshold and
-  no-flip rows are held again under the worst amplifier's supply (rows `*_bounce`).
+  at least 3.2 pF of the chip's decoupling across the pins in series with at most 4.5 Ω (`obra::environ`
+  `e_rpkg`, `e_lpkg`, `e_cdec`, `e_rdec`): a ring of the kit's `sg13g2_decap_8` cells one row wide around the
+  macro gives that (96 cells, `benches/decap_ring.cir`). Inside the tile the amplifiers' rails, the rail-to-strap
+  junctions (two columns of via cuts each), the straps and the cells' VSS return through the write-driver row's
+  strap are measured on the GDS with the kit's high-end sheet and via resistances, scaled to the corner's
+  temperature (`flow/rails.tcl`); sixteen amplifiers released together move their own supply (rows `bounce`,
+  the worst droop, and `bounce_over`, the largest overshoot: the project's 20 mV budget each), and the threshold
+  and no-flip rows are held again under the worst droop (rows `*_bounce`) and the largest overshoot
+  (rows `*_bounce_over`).
 - QB valid until it is sampled: QB is valid from WL 50 % + the access time until the next reset, which must
   come within 10 ns of WL rising (`obra::environ` `e_tqv`); over that time a read of 1 keeps QB below VDD/2 with
   the 126 other cells of the bitline storing 0 and leaking (rows `qb_valid`, `qb_valid_mc` at ff_hot and
