@@ -9,7 +9,7 @@ file delete -force $hs_dir; file mkdir $hs_dir
 set hs_rowdefs {}
 namespace eval hsspec {
     proc corner {args} {}
-    proc row {id body} { if {[dict get $body bench] in {column_threshold_mc column_noflip_mc column8t_threshold_mc column_qbvalid_mc}} { dict set ::hs_rowdefs $id $body } }
+    proc row {id body} { if {[dict get $body bench] in {column_threshold_mc column_noflip_mc column8t_threshold_mc column_qbvalid_mc column_bounce_mc}} { dict set ::hs_rowdefs $id $body } }
 }
 namespace eval hsspec [list source [file join $root spec table.tcl]]
 set hs_rows [dict keys $hs_rowdefs]
@@ -93,7 +93,7 @@ t "the reproduced samples: the comparison fails on a held copy with one sample's
     puts "      tolerance: 3 counts of the fine search's [format %.4g [expr {$tol/3}]] mV = [format %.4g $tol] mV; step margin 3 counts of 1 ps"
     expr {[llength $bad] ? [join $bad "; "] : "ok"}
 }
-t "the short Monte Carlo runs ($hs_nmc samples, seed 1) held against the specification's Monte Carlo rows ([join $hs_rows {, }]) at every corner and stage each row names, as the 40-sample results are (a figure the list holds as not met for the 40-sample run may pass here: ~); each short figure printed beside the held 40-sample figure" {
+t "the short Monte Carlo runs ($hs_nmc samples, seed 1; the WL-to-QB Monte Carlo its first draw of sixteen columns) held against the specification's Monte Carlo rows ([join $hs_rows {, }]) at every corner and stage each row names, as the 40-sample results are (a figure the list holds as not met for the 40-sample run may pass here: ~); each short figure printed beside the held 40-sample figure" {
     lassign [run tclsh $check -results [file join $root build short results] -post [file join $root build short results_post] -stage pre \
         -rows $hs_rows -listed-may-pass 1 -title "short Monte Carlo, $hs_nmc samples" -out [file join $hs_dir spec_short.txt]] rc out
     puts $out
