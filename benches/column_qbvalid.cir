@@ -34,11 +34,11 @@
 *     between them carry about 0.82 of it, as in column_threshold);
 *   the supply (bnc = 1): the droop amplifier's supply of column_bounce replayed once (flow/bounce_replay.tcl
 *     -once), the amplifier on vsa/gsa.
-*   Measured with all four (Makefile: nbfr = 1, off_sig = 6, nrms_sig = 1, bnc = 1; t_hold_ns pre / post):
-*   ff_hot 32.76 / 18.64 ns, ss_cold held 60 / 60 ns. At ff_hot post the neighbour alone gives 19.75 ns, with the
-*   offset 17.83 ns, and the noise 17.77 ns; the replayed droop lengthens the hold (41.19 ns against 40.34 ns
-*   alone; 20.64 ns against 19.75 ns with the neighbour; the replayed amplifier's VSS is 3.9 mV above the VSS
-*   pin in the reset and within 0.2 mV of it at the recording's end, which is held).
+*   The Makefile runs all four (qbvalid_args: nbfr = 1, off_sig = 6, nrms_sig = 1, bnc = 1); its figures are in
+*   build/results{,_post}/column_qbvalid_<corner>.txt and reports/spec_pre_post.txt. (In a development run at
+*   ff_hot after extraction, on issue 48's branch, the neighbour alone shortened the hold the most, the offset
+*   next, the noise little; the replayed droop lengthened it slightly, the overshoot's supply more: the replayed
+*   amplifier's VSS sits above the VSS pin in the reset and returns to it by the recording's end, which is held.)
 * Parameters: t_watch (s, required: the watch after WL 50 %; the transient ends at tw50 + t_watch), e_tqv
 *   (obra::environ: the datasheet's window, the next reset within e_tqv of WL; p_acc < e_tqv <= t_watch: the
 *   time QB must stay valid after WL 50 %, written t_valid below), cbl (F, the lumped
