@@ -69,18 +69,92 @@ notmet 8t_threshold_write ss_cold post {
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 
-# The threshold rows under the tile's supply bounce (issue 21: the worst amplifier's supply replayed in the column
-# bench): at ss_cold after extraction they stand over the limit as the rows without the bounce do (above); the bounce
-# adds about 2.5 mV there (122.5 -> 124.9 mV after a read of 0, 120.3 -> 122.4 mV after a write).
+# The threshold rows under the tile's supply (issue 21; issue 48: the kit's high-end wiring at the corner's temperature,
+# the cells' return through the write-driver strap, the decoupling of a decap ring with its series resistance; the
+# amplifier with the worst droop and the one with the largest overshoot each replayed): at ss_cold after extraction
+# the read after a read of 0 stands over the limit as it does without the bounce (above), under either sign (the same
+# amplifier, column 0 in the read of a 0, has both there). The read after a write passes under both (119.89 mV).
 notmet threshold_bounce ss_cold post {
-    measured 124.945 limit "60..120 mV"
-    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV"
+    measured 122.727 limit "60..120 mV"
+    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
-notmet threshold_write_bounce ss_cold post {
-    measured 122.361 limit "60..120 mV"
-    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV"
+notmet threshold_bounce_over ss_cold post {
+    measured 122.727 limit "60..120 mV"
+    reason "the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+
+# WL-to-QB as used (issue 48): with the high-end wiring at -40 C (x0.76) and the cells' return through the strap, the
+# nominal read at ss_cold after extraction takes 2018 ps at the farthest column; over mismatch (three draws of
+# sixteen columns) the mean + 3 sigma and the worst column are over 2 ns at ss and ss_cold after extraction. The
+# schematic passes everywhere (ss: 1496 ps mean + 3 sigma). The amplifier's speed is issue 49's redesign.
+notmet wl_to_qb ss_cold post {
+    measured 2018.21 limit "<= 2000 ps"
+    reason "extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps"
+    issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
+}
+notmet wl_to_qb_mc ss post {
+    measured 2029.37 limit "<= 2000 ps"
+    reason "48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps"
+    issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
+}
+notmet wl_to_qb_mc ss_cold post {
+    measured 2210.18 limit "<= 2000 ps"
+    reason "48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps"
+    issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
+}
+notmet wl_to_qb_mc_worst ss post {
+    measured 2065.69 limit "<= 2000 ps"
+    reason "the worst of 48 columns over mismatch (mean 1875.5 ps)"
+    issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
+}
+notmet wl_to_qb_mc_worst ss_cold post {
+    measured 2259.99 limit "<= 2000 ps"
+    reason "the worst of 48 columns over mismatch (mean 2013.9 ps)"
+    issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
+}
+
+# The supply bounce at the fast corners (issue 48): the project's 20 mV budget, not a row of the specification. With
+# the decoupling a chip sets beside a macro of this size (3.2 pF in series with 4.5 ohm, a ring of the kit's decap
+# cells; 20 pF before) the package's 1 nH rings against it when sixteen amplifiers leave reset together (their reset
+# current, largest at ff and ff_hot, stops at once): about sqrt(L/C) = 18 ohm per rail times the step. The droop and
+# the overshoot both pass the budget at tt, ss and ss_cold; the threshold and no-flip rows hold under both signs at
+# tt/ss/ff. Decoupling inside the macro (a power mesh with its own capacitance) is issue 26's.
+notmet bounce ff pre {
+    measured 27.7539 limit "<= 20 mV"
+    reason "the worst droop, column 0 in the read of a 0; package 1 nH against 3.2 pF of decoupling"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce ff post {
+    measured 25.5708 limit "<= 20 mV"
+    reason "the worst droop, column 0 in the read of a 0, extracted cells"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce fs pre {
+    measured 22.0882 limit "<= 20 mV"
+    reason "the worst droop at the fast-nmos skew corner, schematic (16.8 mV after extraction)"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce ff_hot pre {
+    measured 34.6172 limit "<= 20 mV"
+    reason "the worst droop at ff, 1.32 V, 125 C (the largest reset current), schematic"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce ff_hot post {
+    measured 27.1354 limit "<= 20 mV"
+    reason "the worst droop at ff, 1.32 V, 125 C, extracted cells"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce_over ff pre {
+    measured 23.0129 limit "<= 20 mV"
+    reason "the largest overshoot, column 1 in the read of a 1, schematic (14.6 mV after extraction)"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
+}
+notmet bounce_over ff_hot pre {
+    measured 23.7993 limit "<= 20 mV"
+    reason "the largest overshoot at ff, 1.32 V, 125 C, schematic (17.4 mV after extraction)"
+    issue "#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test"
 }
 
 item trim {
@@ -147,9 +221,9 @@ item fault_c1_sigma {
     check {tclsh flow/items.tcl fault_c1_sigma}
 }
 item xcheck_use {
-    what "issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables"
-    best "measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck"
-    reason "issue 21 built the benches; the second measurement of every figure is the work of issue 41"
+    what "issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables"
+    best "measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck"
+    reason "issues 21 and 48 built the benches; the second measurement of every figure is the work of issue 41"
     issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"
     check {tclsh flow/items.tcl xcheck_use}
 }
