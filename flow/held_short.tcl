@@ -48,6 +48,8 @@ namespace eval hs {
         xcheck_mc_col6t    {{thr_mv mV xcthr} {wl_v V xcwl} {step_ps ps cross} {state - exact}}
         xcheck_mc_col8t    {{thr_mv mV xcthr} {wl_v V xcwl} {step_ps ps cross} {state - exact}}
     }
+    # samples a bench prints per nmc (default 1): column_bounce draws sixteen columns per nmc, one sample each
+    variable per_nmc {column_bounce 16}
     # the parameters a short form may change: nmc (fewer samples), short (the shorter stimulus)
     variable own {nmc short}
     # the second simulation's Liberty benches (xcheck_lib_pins, xcheck_lib_tile): tolerance of a figure's class,
@@ -171,8 +173,10 @@ if {[dict get $hs mismatch]} {
     set ns [dict get $ps nmc]; set nh [dict get $ph nmc]
     if {$ns < 1} { hs::fail "$what: the short run draws $ns samples" }
     set ss [hs::samples $short $bench 0]; set sh [hs::samples $held $bench 1]
-    if {[llength $ss] != $ns} { obra::die "$what: the short run printed [llength $ss] samples for nmc $ns" }
-    if {[llength $sh] != $nh} { obra::die "$what: the held copy carries [llength $sh] samples for nmc $nh (flow/freeze.tcl -by held writes them)" }
+    set per [expr {[dict exists $hs::per_nmc $bench] ? [dict get $hs::per_nmc $bench] : 1}]
+    if {[llength $ss] != $ns*$per} { obra::die "$what: the short run printed [llength $ss] samples for nmc $ns ([expr {$ns*$per}] expected)" }
+    if {[llength $sh] != $nh*$per} { obra::die "$what: the held copy carries [llength $sh] samples for nmc $nh ([expr {$nh*$per}] expected; flow/freeze.tcl -by held writes them)" }
+    set ns [expr {$ns*$per}]; set nh [expr {$nh*$per}]
     set held_by [dict create]
     foreach s $sh { dict set held_by [lindex $s 0] [lindex $s 1] }
     set worst {}

@@ -29,11 +29,15 @@ the offset-compensated non-strobed regenerative sense amplifier (NSR-SA) of Verm
   buffer QB for more than its rated load. The planted fault
   `faults/qb_overload.tcl` loads QB with 20 fF and must fail the row.
 - Supply: the macro's VDD and VSS pins are assumed fed through a package and pad of 0.2 Ω and 1 nH each, with
-  20 pF of the chip's decoupling across the pins (`obra::environ` `e_rpkg`, `e_lpkg`, `e_cdec`). Inside the
-  tile the amplifiers' rails, the rail-to-strap junctions (two columns of via cuts each) and the straps are
-  measured on the GDS with the kit's sheet and via resistances (`flow/rails.tcl`); sixteen amplifiers
-  released together move their own supply (row `bounce`, the project's 20 mV budget), and the threshold and
-  no-flip rows are held again under the worst amplifier's supply (rows `*_bounce`).
+  at least 3.2 pF of the chip's decoupling across the pins in series with at most 4.5 Ω (`obra::environ`
+  `e_rpkg`, `e_lpkg`, `e_cdec`, `e_rdec`): a ring of the kit's `sg13g2_decap_8` cells one row wide around the
+  macro gives that (96 cells, `benches/decap_ring.cir`). Inside the tile the amplifiers' rails, the rail-to-strap
+  junctions (two columns of via cuts each), the straps and the cells' VSS return through the write-driver row's
+  strap are measured on the GDS with the kit's high-end sheet and via resistances, scaled to the corner's
+  temperature (`flow/rails.tcl`); sixteen amplifiers released together move their own supply (rows `bounce`,
+  the worst droop, and `bounce_over`, the largest overshoot: the project's 20 mV budget each), and the threshold
+  and no-flip rows are held again under the worst droop (rows `*_bounce`) and the largest overshoot
+  (rows `*_bounce_over`).
 - QB valid until it is sampled: QB is valid from WL 50 % + the access time until the next reset, which must
   come within 10 ns of WL rising (`obra::environ` `e_tqv`); over that time a read of 1 keeps QB below VDD/2 with
   the 126 other cells of the bitline storing 0 and leaking (rows `qb_valid`, `qb_valid_mc` at ff_hot and
@@ -187,16 +191,23 @@ noflip_mc          | (same row) over the 40 MC samples                    | <= 0
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.9935 / 74.2894   | 85.9907 / 92.6881   | 75.0509 / 57.7824   | 52.7824 mV | PASS
 noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 73.1635 / 71.3138   | 83.6682 / 85.5018   | 73.6973 / 55.9715   | 50.9715 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.69141 / 4.98047   | 7.12891 / 4.78516   | 11.2305 / 6.54297   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 788.534 / 1094.18   | 1352.23 / 1818.71   | 488.47 / 687.848    | 181.29 ps  | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 810.231 / 1133.83   | 1394.16 / 1885.52   | 502.057 / 704.323   | 114.48 ps  | PASS
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.2033 / 13.1743   | 5.69947 / 5.69263   | 32.9963 / 32.8668   | 7.0037 uW  | PASS
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.0445 / 14.929    | 6.5876 / 6.55186    | 36.6161 / 36.291    | 3.3839 uW  | PASS
-bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 7.71 / 9.49377      | 6.18687 / 6.91985   | 19.1794 / 19.0956   | 0.8206 mV  | PASS
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.965 / 103.812   | 103.167 / 81.603    | 16.188 mV  | PASS
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 97.331 / 91.044     | 101.494 / 103.386   | 103.167 / 81.603    | 16.614 mV  | PASS
+bounce             | (project budget) supply droop at every NSR-SA, 16 re | <= 20 mV      | 19.9825 / 18.155    | 14.2348 / 12.8023   | 27.7539* / 25.5708* | 0.0175 mV  | NOT MET (listed*)
+bounce_over        | (project budget) supply overshoot at every NSR-SA, 1 | <= 20 mV      | 11.5368 / 11.3863   | 7.73442 / 12.5561   | 23.0129* / 14.6277  | 5.3723 mV  | NOT MET (listed*)
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.282 / 86.97      | 97.7569 / 101.101   | 98.435 / 73.989     | 13.989 mV  | PASS
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.282 / 86.97      | 97.757 / 100.678    | 98.435 / 73.989     | 13.989 mV  | PASS
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 77.0235 / 76.2894   | 87.6417 / 91.7561   | 78.4439 / 62.5424   | 57.5424 mV | PASS
-qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 52.9006 / 40.3429   | 30.3429 ns | PASS
-qb_valid_mc        | (same row) its least over the 40 fixed-seed MC sampl | >= 10 ns      |                     | 60 / 60             | 43.4997 / 33.5089   | 23.5089 ns | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 71.4695 / 72.5204   | 83.9387 / 89.3711   | 73.8569 / 55.1554   | 50.1554 mV | PASS
+threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.791 / 85.595     | 97.0169 / 99.709    | 102.108 / 73.016    | 13.016 mV  | PASS
+threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.791 / 85.595     | 97.016 / 99.287     | 102.108 / 73.016    | 13.016 mV  | PASS
+noflip_bounce_over | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 70.9945 / 71.2104   | 83.4457 / 88.0331   | 77.1789 / 54.2144   | 49.2144 mV | PASS
+wl_to_qb_mc        | (WL-to-QB row) over mismatch, 48 columns as used (3  | <= 2000 ps    | 860.378 / 1205.23   | 1496.35 / 2029.37*  | 527.994 / 737.129   | 503.65 ps  | NOT MET (listed*)
+wl_to_qb_mc_worst  | (WL-to-QB row) over mismatch, 48 columns as used: th | <= 2000 ps    | 841.508 / 1222.99   | 1461.75 / 2065.69*  | 518.442 / 747.761   | 538.25 ps  | NOT MET (listed*)
+qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 31.1269 / 18.7493   | 8.7493 ns  | PASS
+qb_valid_mc        | (same row) its least over the 40 fixed-seed MC sampl | >= 10 ns      |                     | 60 / 60             | 27.8378 / 17.0887   | 7.0887 ns  | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 156.173* / 156.173* |                     |                     | -          | NOT MET (listed*)
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
@@ -208,9 +219,9 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 90.8465 / 86.5194   | 97.9637 / 102.374   | 96.0499 / 72.9434   | 67.9434 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
-spec check (pre / post-layout, stage all, results build/results | build/results_post): 32 rows PASS, 0 rows FAIL, 2 rows NOT MET (on the list)
+spec check (pre / post-layout, stage all, results build/results | build/results_post): 35 rows PASS, 0 rows FAIL, 6 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
+figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -219,8 +230,20 @@ figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 122.727    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce_over ss_cold post measured 122.727    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  wl_to_qb ss_cold post          measured 2018.21    extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc ss post            measured 2029.37    48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc ss_cold post       measured 2210.18    48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc_worst ss post      measured 2065.69    the worst of 48 columns over mismatch (mean 1875.5 ps) (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc_worst ss_cold post measured 2259.99    the worst of 48 columns over mismatch (mean 2013.9 ps) (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  bounce ff pre                  measured 27.7539    the worst droop, column 0 in the read of a 0; package 1 nH against 3.2 pF of decoupling (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff post                 measured 25.5708    the worst droop, column 0 in the read of a 0, extracted cells (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce fs pre                  measured 22.0882    the worst droop at the fast-nmos skew corner, schematic (16.8 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff_hot pre              measured 34.6172    the worst droop at ff, 1.32 V, 125 C (the largest reset current), schematic (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff_hot post             measured 27.1354    the worst droop at ff, 1.32 V, 125 C, extracted cells (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce_over ff pre             measured 23.0129    the largest overshoot, column 1 in the read of a 1, schematic (14.6 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce_over ff_hot pre         measured 23.7993    the largest overshoot at ff, 1.32 V, 125 C, schematic (17.4 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -230,7 +253,7 @@ figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-    item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
     item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
@@ -250,14 +273,21 @@ noflip_mc          | (same row) over the 40 MC samples                    | <= 0
 noflip_margin      | (same row) no-flip margin: smallest extra discharge  | >= 5 mV       | 74.0487 / 73.8188   | 75.4986 / 74.3992   | 100.846 / 109.819   | 74.351 / 60.3921    | 55.3921 mV | PASS
 noflip_margin_mc   | (same row) its minimum over the 40 MC samples        | >= 5 mV       | 72.245 / 70.4324    | 74.1598 / 71.4103   | 94.808 / 101.231    | 72.8514 / 58.5988   | 53.5988 mV | PASS
 polarity           | reset switches placed as in the paper: with the offs | >= 0 mV       | 8.30078 / 4.78516   | 9.08203 / 5.37109   | 7.12891 / 5.37109   | 12.5977 / 9.27734   | 4.78516 mV | PASS
-wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 773.882 / 1079.06   | 809.986 / 1127.31   | 1450.29 / 1972.41   | 558.476 / 759.988   | 27.59 ps   | PASS
+wl_to_qb           | WL-to-QB time <= 2 ns at ss/1.08 V (read of a 0 as u | <= 2000 ps    | 795.954 / 1119.58   | 830.658 / 1168.05   | 1480.57 / 2018.21*  | 581.294 / 794.672   | 519.43 ps  | NOT MET (listed*)
 reset_power        | reset power <= 40 uW per SA                          | <= 40 uW      | 13.8002 / 13.7691   | 12.7229 / 12.6954   | 2.06346 / 2.06174   | 36.7126 / 36.5936   | 3.2874 uW  | PASS
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.6947 / 15.5673   | 14.5206 / 14.4171   | 2.69579 / 2.69703   | 39.6566 / 39.3705   | 0.3434 uW  | PASS
-bounce             | (project budget) supply bounce at every NSR-SA, 16 r | <= 20 mV      | 8.26113 / 9.05699   | 7.65311 / 9.9067    | 8.8331 / 9.25684    | 18.7473 / 18.9606   | 1.0394 mV  | PASS
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 117.193 / 124.945*  | 105.662 / 83.558    | 2.807 mV   | NOT MET (listed*)
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 96.693 / 90.61      | 98.04 / 91.482      | 115.302 / 122.361*  | 105.662 / 83.558    | 4.698 mV   | NOT MET (listed*)
+bounce             | (project budget) supply droop at every NSR-SA, 16 re | <= 20 mV      | 22.0882* / 16.7517  | 17.4327 / 19.4601   | 9.32839 / 10.0516   | 34.6172* / 27.1354* | 0.5399 mV  | NOT MET (listed*)
+bounce_over        | (project budget) supply overshoot at every NSR-SA, 1 | <= 20 mV      | 11.4702 / 10.804    | 11.6245 / 11.872    | 7.70527 / 10.0606   | 23.7993* / 17.3938  | 2.6062 mV  | NOT MET (listed*)
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.626 / 86.395     | 92.339 / 87.733     | 113.975 / 122.727*  | 97.239 / 77.915     | 6.025 mV   | NOT MET (listed*)
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.626 / 86.395     | 92.134 / 87.733     | 112.764 / 119.89    | 97.239 / 77.915     | 0.11 mV    | PASS
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the suppl | >= 5 mV       | 76.5647 / 76.2708   | 77.5526 / 76.8852   | 103.393 / 112.441   | 77.79 / 62.4651     | 57.4651 mV | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 70.5277 / 72.1318   | 72.3816 / 73.3842   | 100.216 / 109.82    | 69.908 / 57.3251    | 52.3251 mV | PASS
+threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.686 / 84.599     | 91.836 / 86.163     | 113.975 / 122.727*  | 103.075 / 82.584    | 6.025 mV   | NOT MET (listed*)
+threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.686 / 84.599     | 91.836 / 86.163     | 112.764 / 119.89    | 103.075 / 82.584    | 0.11 mV    | PASS
+noflip_bounce_over | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
+noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 69.6317 / 70.4128   | 71.9036 / 72.0412   | 100.216 / 109.82    | 75.576 / 62.0641    | 57.0641 mV | PASS
+wl_to_qb_mc        | (WL-to-QB row) over mismatch, 48 columns as used (3  | <= 2000 ps    | 843.856 / 1177.2    | 884.155 / 1236.12   | 1620.32 / 2210.18*  | 608.452 / 829.706   | 379.68 ps  | NOT MET (listed*)
+wl_to_qb_mc_worst  | (WL-to-QB row) over mismatch, 48 columns as used: th | <= 2000 ps    | 825.555 / 1193.45   | 864.439 / 1257.17   | 1566.41 / 2259.99*  | 598.222 / 835.811   | 433.59 ps  | NOT MET (listed*)
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
@@ -267,9 +297,9 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 21 rows PASS, 0 rows FAIL, 7 rows NOT MET (on the list)
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 23 rows PASS, 0 rows FAIL, 12 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
+figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -278,8 +308,20 @@ figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 124.945    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_write_bounce ss_cold post measured 122.361    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 122.727    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce_over ss_cold post measured 122.727    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  wl_to_qb ss_cold post          measured 2018.21    extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc ss post            measured 2029.37    48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc ss_cold post       measured 2210.18    48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc_worst ss post      measured 2065.69    the worst of 48 columns over mismatch (mean 1875.5 ps) (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  wl_to_qb_mc_worst ss_cold post measured 2259.99    the worst of 48 columns over mismatch (mean 2013.9 ps) (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+    row  bounce ff pre                  measured 27.7539    the worst droop, column 0 in the read of a 0; package 1 nH against 3.2 pF of decoupling (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff post                 measured 25.5708    the worst droop, column 0 in the read of a 0, extracted cells (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce fs pre                  measured 22.0882    the worst droop at the fast-nmos skew corner, schematic (16.8 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff_hot pre              measured 34.6172    the worst droop at ff, 1.32 V, 125 C (the largest reset current), schematic (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce ff_hot post             measured 27.1354    the worst droop at ff, 1.32 V, 125 C, extracted cells (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce_over ff pre             measured 23.0129    the largest overshoot, column 1 in the read of a 1, schematic (14.6 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+    row  bounce_over ff_hot pre         measured 23.7993    the largest overshoot at ff, 1.32 V, 125 C, schematic (17.4 mV after extraction) (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item trim                           brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     item injector                       brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (issue #30 The capacitive bitline noise injector and the rejection it buys per trim code)
     item curve                          brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (issue #31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -289,7 +331,7 @@ figures not yet met (notmet.tcl: 10 rows, 11 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-    item xcheck_use                     issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
     item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
