@@ -149,7 +149,7 @@ $(eval $(call stage_rules,$(DIR_post),post))
 # (the keys the bounce bench reads: obra::rails_keys in flow/common.tcl)
 RAILS_KEYS := $(shell echo 'source flow/common.tcl; puts $$obra::rails_keys' | $(TCLSH))
 build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds flow/rails.tcl flow/rails.py flow/common.tcl
-	$(TCLSH) flow/rails.tcl build/array16 && touch $@
+	$(TCLSH) flow/rails.tcl build/array16 && touch $@ && touch build/array16/rails_*.txt
 build/array16/rails_%.txt: build/array16/rails.done
 	@test -f $@
 .PRECIOUS: build/array16/rails_%.txt $(B)/results/bounce_sup_%.spice $(B)/results_post/bounce_sup_%.spice \
