@@ -279,7 +279,7 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (10 spec-row figures, 11 items of the brief and the open issues;
+Not yet met (22 spec-row figures, 11 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -289,8 +289,20 @@ Not yet met (10 spec-row figures, 11 items of the brief and the open issues;
 - row `8t_threshold_sigma ss post`: measured 17.2743 (limit <= 15 mV); sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - row `8t_threshold_sigma ss_cold post`: measured 22.4351 (limit <= 15 mV); the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - row `8t_threshold_write ss_cold post`: measured 130.147 (limit 60..120 mV); the 8T column after a full-swing write at the read port's current, ss_cold extracted (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-- row `threshold_bounce ss_cold post`: measured 124.945 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the worst amplifier's supply bounce (9.3 mV) adds 2.5 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-- row `threshold_write_bounce ss_cold post`: measured 122.361 (limit 60..120 mV); the ss_cold read after a write without the bounce is already 120.3 mV (listed above); the bounce adds 2.1 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_bounce ss_cold post`: measured 122.727 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_bounce_over ss_cold post`: measured 122.727 (limit 60..120 mV); the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `wl_to_qb ss_cold post`: measured 2018.21 (limit <= 2000 ps); extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+- row `wl_to_qb_mc ss post`: measured 2029.37 (limit <= 2000 ps); 48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+- row `wl_to_qb_mc ss_cold post`: measured 2210.18 (limit <= 2000 ps); 48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+- row `wl_to_qb_mc_worst ss post`: measured 2065.69 (limit <= 2000 ps); the worst of 48 columns over mismatch (mean 1875.5 ps) (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+- row `wl_to_qb_mc_worst ss_cold post`: measured 2259.99 (limit <= 2000 ps); the worst of 48 columns over mismatch (mean 2013.9 ps) (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
+- row `bounce ff pre`: measured 27.7539 (limit <= 20 mV); the worst droop, column 0 in the read of a 0; package 1 nH against 3.2 pF of decoupling (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce ff post`: measured 25.5708 (limit <= 20 mV); the worst droop, column 0 in the read of a 0, extracted cells (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce fs pre`: measured 22.0882 (limit <= 20 mV); the worst droop at the fast-nmos skew corner, schematic (16.8 mV after extraction) (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce ff_hot pre`: measured 34.6172 (limit <= 20 mV); the worst droop at ff, 1.32 V, 125 C (the largest reset current), schematic (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce ff_hot post`: measured 27.1354 (limit <= 20 mV); the worst droop at ff, 1.32 V, 125 C, extracted cells (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce_over ff pre`: measured 23.0129 (limit <= 20 mV); the largest overshoot, column 1 in the read of a 1, schematic (14.6 mV after extraction) (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce_over ff_hot pre`: measured 23.7993 (limit <= 20 mV); the largest overshoot at ff, 1.32 V, 125 C, schematic (17.4 mV after extraction) (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
 - `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -300,7 +312,7 @@ Not yet met (10 spec-row figures, 11 items of the brief and the open issues;
 - `fault_density`: issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (#27 The finished tile: sealed, filled, and clean on the full deck including density)
 - `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-- `xcheck_use`: issue 21's figures measured twice: the supply bounce, WL-to-QB as used, the threshold and no-flip margin under the bounce, QB held until the next reset and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir, column_threshold (bnc=1), column_qbvalid.cir and nsrsa_power.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+- `xcheck_use`: issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 - `xcheck_8t_mc`: issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 <!-- notmet: end -->
 
