@@ -341,18 +341,30 @@ t "the supply droop and overshoot at each of the sixteen amplifiers (mV, the wor
 }
 
 # ---- WL-to-QB over mismatch (column_bounce_mc): the held 48-column runs and the short one-draw run of this make test
-t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sigma, mean + 3 sigma and the worst column of the 48 columns held (tt ss ff, schematic and extracted; the extra corners committed) and of the one draw this run simulated (build/short); each figure is what its samples give" {
+t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sigma, mean + 3 sigma and the worst column of the 48 columns held (tt ss ff, schematic and extracted) and of the one draw this run simulated (build/short), each what its samples give; the committed extra corners' figures against each other" {
     set bad {}
-    foreach {dir label} [list [file join $root build] held [file join $root build short] short [file join $root reports xcorners] "extra corner"] {
+    foreach {dir label corners} [list [file join $root build] held {tt ss ff} [file join $root build short] short {tt ss ff} \
+            [file join $root reports xcorners] "extra corner" {fs sf ss_cold ff_hot}] {
         foreach sub {results results_post} {
-            foreach c {tt ss ff fs sf ss_cold ff_hot} {
+            foreach c $corners {
                 set f [file join $dir $sub column_bounce_mc_$c.txt]
-                if {![file exists $f]} {
-                    if {$label ne "extra corner" && $c in {tt ss ff}} { lappend bad "no $label $sub/column_bounce_mc_$c.txt" }
+                if {![file exists $f]} { lappend bad "no $label $sub/column_bounce_mc_$c.txt"; continue }
+                set r [obra::read_results $f]
+                if {$label eq "extra corner"} {
+                    # (a committed extra-corner copy names its sources, not its samples: its figures against each other)
+                    set m [dict get $r t_wl_qb_mean_ps]; set sg [dict get $r t_wl_qb_sigma_ps]
+                    if {abs($m + 3*$sg - [dict get $r t_wl_qb_m3s_ps]) > 0.05 || [dict get $r t_wl_qb_max_ps] < $m || [dict get $r nsamp] != 48} {
+                        lappend bad "$label $sub $c: mean $m, sigma $sg, mean + 3 sigma [dict get $r t_wl_qb_m3s_ps], worst [dict get $r t_wl_qb_max_ps], nsamp [dict get $r nsamp]"
+                    }
+                    puts [format "  %-12s %-12s %-7s %2d columns: mean %7.1f sigma %5.1f mean+3sigma %7.1f worst %7.1f ps" $label $sub $c \
+                        [dict get $r nsamp] $m $sg [dict get $r t_wl_qb_m3s_ps] [dict get $r t_wl_qb_max_ps]]
                     continue
                 }
-                set r [obra::read_results $f]
-                lassign [obra::result_samples $f] sf sl
+                # its samples: a held copy's own "# sample I tq" lines, else the .samples file its run wrote beside it
+                set sl [lmap {- x} [regexp -all -inline -line {^# sample (.*)$} [obra::read_file $f]] {set x}]
+                if {![llength $sl] && [file exists $f.samples]} {
+                    set sl [lsearch -all -inline -not -regexp [split [obra::read_file $f.samples] \n] {^(#.*|\s*)$}]
+                }
                 set ts [lmap l $sl {lindex $l 1}]
                 set n [llength $ts]
                 if {$n < 16 || $n != [dict get $r nsamp] || $n != 16*[dict get $r ndraw]} { lappend bad "$label $sub $c: $n samples, nsamp [dict get $r nsamp], ndraw [dict get $r ndraw]"; continue }
