@@ -221,7 +221,7 @@ item fault_c1_sigma {
     check {tclsh flow/items.tcl fault_c1_sigma}
 }
 item xcheck_use {
-    what "issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables"
+    what "issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; and the Liberty's QB hold check (RST setup_rising to WL<i> of -e_tqv) simulated by the second simulation's checks deck as its other checks are (tests/xcheck_liberty.tcl)"
     best "measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck"
     reason "issues 21 and 48 built the benches; the second measurement of every figure is the work of issue 41"
     issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"

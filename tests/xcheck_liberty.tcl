@@ -21,9 +21,12 @@
 #                                                1 um inverter driving BL; k: load index 1, a 4 um inverter)
 #   timing_type / timing_sense of every arc      col, nsrsa, checks: the output edge each input edge produced, the other
 #                                                edge moving nothing, and the input that alone returns QB low
-#   every timing check                           checks: the library's value is the one simulated, the read right just
+#   every timing check but one                   checks: the library's value is the one simulated, the read right just
 #                                                inside; just outside and further: information (how pessimistic);
-#                                                the side that breaks (setup, hold, min_pulse_width)
+#                                                the side that breaks (setup, hold, min_pulse_width). Not here: the QB
+#                                                hold check (RST setup_rising to WL<i> of -e_tqv, issue 48), held by
+#                                                the qb_valid rows and tests/verilog_hold.tcl; its second simulation
+#                                                is on spec/notmet.tcl (item xcheck_use)
 #   capacitance of every input pin, BL<j>, BLB<j> pins: c_<pin>_ff; nsrsa: c_rst_ff, c_rstb_ff, c_bl_ff
 #   leakage_power per state, cell_leakage_power  pins: p_rst_uw, p_rel_uw; nsrsa: p_rst_uw
 #   internal_power of WL<i> (!WE read, WE write)  tile: e_read_fj, e_write_fj

@@ -312,7 +312,7 @@ Not yet met (22 spec-row figures, 11 items of the brief and the open issues;
 - `fault_density`: issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (#27 The finished tile: sealed, filled, and clean on the full deck including density)
 - `routable`: a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-- `xcheck_use`: issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+- `xcheck_use`: issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; and the Liberty's QB hold check (RST setup_rising to WL<i> of -e_tqv) simulated by the second simulation's checks deck as its other checks are (tests/xcheck_liberty.tcl); today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 - `xcheck_8t_mc`: issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 <!-- notmet: end -->
 
