@@ -43,7 +43,8 @@
 *   + p_acc, WL 50 % at the driver's output, the macro's WL pin), over0_<k> / over1_<k> (mV: the largest rise
 *   above that value over the same window), droop0_<k> / droop1_<k> (mV: VDD less that supply just before the
 *   release: the reset current's IR drop), tq_<k> (ps, pattern 0: WL 50 % to QB<k> 50 % rising; a QB still
-*   below VDD/2 at the transient's end, WL + about 2 p_acc, gives that bound and counts in n_late);
+*   below VDD/2 at the transient's end, p_wl + 0.5 ns after the driver's input (2.5 ns: past the word line's fall that
+*   the replay needs, flow/bounce_replay.tcl, and past the 2 ns limit), gives that bound and counts in n_late);
 *   bounce_mv (the worst droop over both patterns and 16 columns), bounce_col, bounce_pat (where),
 *   bounce_over_mv, over_col, over_pat (the largest overshoot, where), droop_mv (largest IR drop), t_wl_qb_ps
 *   (the largest tq_<k>), t_wl_qb_col, n_late, t_wl_far_ps (WL 50 % at column 15 after the pin's), trel_ps,
@@ -66,7 +67,7 @@
 .param pat=0
 .param trel=1n
 .param twi={trel+p_rw}
-.param tend={twi+2*p_acc+0.2n}
+.param tend={twi+p_wl+0.5n}
 VSRC vsrc 0 {vdd}
 RPV vsrc vpk {e_rpkg}
 LPV vpk vddp {e_lpkg}
@@ -245,7 +246,7 @@ end
 * accumulators live in the const plot (made before any analysis) and are set by index
 let trel = 1e-9
 let twi = trel + p_rw
-let tend = twi + 2*p_acc + 0.2e-9
+let tend = twi + p_wl + 0.5e-9
 let trp = trel*1e12
 echo "RESULT trel_ps $&trp"
 echo "RESULT n_col 16"

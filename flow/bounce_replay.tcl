@@ -19,7 +19,9 @@
 #     of the recording and then holds the last recorded value (the amplifiers have left reset: the supply does
 #     not return to the reset level) for the rest of the transient. The bench defines tcA (column_qbvalid:
 #     .param tcA={tc}).
-# The points are thinned to those a straight line between them reproduces within 0.1 mV.
+# The points are thinned to those a straight line between them reproduces within 0.5 mV (each PWL corner is a
+# breakpoint the column bench must step through; in a trial on issue 48's branch the extracted column bench at ff ran
+# 25 s at 0.5 mV instead of 43 s at 0.1 mV, and its threshold moved 0.008 mV: far inside the rows' resolution).
 # Stops with one line (exit 2) on a bad option, a missing, stale or malformed input; writes OUT whole or not at all.
 source [file join [file dirname [info script]] common.tcl]
 set usage "usage: bounce_replay.tcl ?-sign dn|up? ?-once? RESULT OUT"
@@ -74,7 +76,7 @@ set keep [list [lindex $pts 0]]
 foreach p [lrange $pts 1 end] { if {[lindex $p 0] > [lindex $keep end 0] && ($once || [lindex $p 0] <= $tcut)} { lappend keep $p } }
 if {[lindex $keep end 0] < $tcut - 0.1e-9} { obra::die "$wave ends [format %.3g [expr {$tcut - [lindex $keep end 0]}]] s before the column bench's word line falls (a cut transient?)" }
 # fewer breakpoints for the column bench: a point is dropped while the straight line between the points kept
-# on either side stays within 0.1 mV of every dropped one, in all three supplies (each PWL corner is a
+# on either side stays within 0.5 mV of every dropped one, in all three supplies (each PWL corner is a
 # breakpoint of ngspice's transient; the recorded step is 5-20 ps)
 proc within {pts i j tol} {
     lassign [lindex $pts $i] ti; lassign [lindex $pts $j] tj
@@ -91,7 +93,7 @@ set thin [list [lindex $keep 0]]
 set i 0; set n [llength $keep]
 while {$i < $n - 1} {
     set j [expr {$i + 1}]
-    while {$j + 1 < $n && [within $keep $i [expr {$j + 1}] 1e-4]} { incr j }
+    while {$j + 1 < $n && [within $keep $i [expr {$j + 1}] 5e-4]} { incr j }
     lappend thin [lindex $keep $j]
     set i $j
 }
@@ -120,4 +122,4 @@ foreach {name node col} {VSA vsa 1 VGS gsa 2 VDD vdd 3} {
     }
 }
 obra::write_atomic $out $txt
-puts "bounce_replay:[expr {$once ? " -once" : ""}] -sign $sign: [llength $keep] of $nrec points (within 0.1 mV) -> [obra::relpath $out]"
+puts "bounce_replay:[expr {$once ? " -once" : ""}] -sign $sign: [llength $keep] of $nrec points (within 0.5 mV) -> [obra::relpath $out]"
