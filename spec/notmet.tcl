@@ -72,16 +72,27 @@ notmet 8t_threshold_write ss_cold post {
 # The threshold rows under the tile's supply (issue 21; issue 48: the kit's high-end wiring at the corner's temperature,
 # the cells' return through the write-driver strap, the decoupling of a decap ring with its series resistance; the
 # amplifier with the worst droop and the one with the largest overshoot each replayed): at ss_cold after extraction
-# the read after a read of 0 stands over the limit as it does without the bounce (above), under either sign (the same
-# amplifier, column 0 in the read of a 0, has both there). The read after a write passes under both (119.89 mV).
+# both reads stand over the limit as they do without the bounce (above), under either sign (the same amplifier,
+# column 0 in the read of a 0, has both there). The read after a write sits at the limit: 119.89 mV with the supply
+# replayed at 0.1 mV, 120.36 mV at 0.5 mV (the make test budget's thinning, flow/bounce_replay.tcl).
 notmet threshold_bounce ss_cold post {
-    measured 122.727 limit "60..120 mV"
-    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV"
+    measured 122.954 limit "60..120 mV"
+    reason "the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.5 mV"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 notmet threshold_bounce_over ss_cold post {
-    measured 122.727 limit "60..120 mV"
+    measured 122.954 limit "60..120 mV"
     reason "the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet threshold_write_bounce ss_cold post {
+    measured 120.356 limit "60..120 mV"
+    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+}
+notmet threshold_write_bounce_over ss_cold post {
+    measured 120.356 limit "60..120 mV"
+    reason "the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit"
     issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
 }
 

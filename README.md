@@ -279,7 +279,7 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (22 spec-row figures, 11 items of the brief and the open issues;
+Not yet met (24 spec-row figures, 11 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -289,8 +289,10 @@ Not yet met (22 spec-row figures, 11 items of the brief and the open issues;
 - row `8t_threshold_sigma ss post`: measured 17.2743 (limit <= 15 mV); sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - row `8t_threshold_sigma ss_cold post`: measured 22.4351 (limit <= 15 mV); the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - row `8t_threshold_write ss_cold post`: measured 130.147 (limit 60..120 mV); the 8T column after a full-swing write at the read port's current, ss_cold extracted (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-- row `threshold_bounce ss_cold post`: measured 122.727 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-- row `threshold_bounce_over ss_cold post`: measured 122.727 (limit 60..120 mV); the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_bounce ss_cold post`: measured 122.954 (limit 60..120 mV); the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.5 mV (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_bounce_over ss_cold post`: measured 122.954 (limit 60..120 mV); the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_write_bounce ss_cold post`: measured 120.356 (limit 60..120 mV); the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- row `threshold_write_bounce_over ss_cold post`: measured 120.356 (limit 60..120 mV); the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - row `wl_to_qb ss_cold post`: measured 2018.21 (limit <= 2000 ps); extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
 - row `wl_to_qb_mc ss post`: measured 2029.37 (limit <= 2000 ps); 48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
 - row `wl_to_qb_mc ss_cold post`: measured 2210.18 (limit <= 2000 ps); 48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
