@@ -111,7 +111,7 @@ notmet wl_to_qb_mc ss post {
     issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
 }
 notmet wl_to_qb_mc ss_cold post {
-    measured 2210.18 limit "<= 2000 ps"
+    measured 2210.31 limit "<= 2000 ps"
     reason "48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps"
     issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
 }
@@ -121,7 +121,7 @@ notmet wl_to_qb_mc_worst ss post {
     issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
 }
 notmet wl_to_qb_mc_worst ss_cold post {
-    measured 2259.99 limit "<= 2000 ps"
+    measured 2260.51 limit "<= 2000 ps"
     reason "the worst of 48 columns over mismatch (mean 2013.9 ps)"
     issue "#49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it"
 }

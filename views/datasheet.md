@@ -196,18 +196,18 @@ reset_power        | reset power <= 40 uW per SA                          | <= 4
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.0445 / 14.929    | 6.5876 / 6.55186    | 36.6161 / 36.291    | 3.3839 uW  | PASS
 bounce             | (project budget) supply droop at every NSR-SA, 16 re | <= 20 mV      | 19.9825 / 18.155    | 14.2348 / 12.8023   | 27.7539* / 25.5708* | 0.0175 mV  | NOT MET (listed*)
 bounce_over        | (project budget) supply overshoot at every NSR-SA, 1 | <= 20 mV      | 11.5368 / 11.3863   | 7.73442 / 12.5561   | 23.0129* / 14.6277  | 5.3723 mV  | NOT MET (listed*)
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.282 / 86.97      | 97.7569 / 101.101   | 98.435 / 73.989     | 13.989 mV  | PASS
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.282 / 86.97      | 97.757 / 100.678    | 98.435 / 73.989     | 13.989 mV  | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.529 / 86.996     | 98.2398 / 101.338   | 98.392 / 73.997     | 13.997 mV  | PASS
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 91.307 / 86.996     | 97.7639 / 101.112   | 98.392 / 73.997     | 13.997 mV  | PASS
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 71.4695 / 72.5204   | 83.9387 / 89.3711   | 73.8569 / 55.1554   | 50.1554 mV | PASS
-threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.791 / 85.595     | 97.0169 / 99.709    | 102.108 / 73.016    | 13.016 mV  | PASS
-threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.791 / 85.595     | 97.016 / 99.287     | 102.108 / 73.016    | 13.016 mV  | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 71.4715 / 72.9504   | 83.9527 / 89.3881   | 73.8259 / 55.5884   | 50.5884 mV | PASS
+threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.824 / 85.619     | 97.2749 / 99.721    | 102.057 / 73.025    | 13.025 mV  | PASS
+threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.815 / 85.619     | 97.2704 / 99.294    | 102.057 / 73.025    | 13.025 mV  | PASS
 noflip_bounce_over | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 70.9945 / 71.2104   | 83.4457 / 88.0331   | 77.1789 / 54.2144   | 49.2144 mV | PASS
+noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 71.0045 / 71.2274   | 82.9817 / 88.0491   | 77.1459 / 54.6494   | 49.6494 mV | PASS
 wl_to_qb_mc        | (WL-to-QB row) over mismatch, 48 columns as used (3  | <= 2000 ps    | 860.378 / 1205.23   | 1496.35 / 2029.37*  | 527.994 / 737.129   | 503.65 ps  | NOT MET (listed*)
 wl_to_qb_mc_worst  | (WL-to-QB row) over mismatch, 48 columns as used: th | <= 2000 ps    | 841.508 / 1222.99   | 1461.75 / 2065.69*  | 518.442 / 747.761   | 538.25 ps  | NOT MET (listed*)
-qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 31.1269 / 18.7493   | 8.7493 ns  | PASS
-qb_valid_mc        | (same row) its least over the 40 fixed-seed MC sampl | >= 10 ns      |                     | 60 / 60             | 27.8378 / 17.0887   | 7.0887 ns  | PASS
+qb_valid           | a read of 1 keeps QB below VDD/2 until the next rese | >= 10 ns      |                     | 60 / 60             | 30.9778 / 18.829    | 8.829 ns   | PASS
+qb_valid_mc        | (same row) its least over the 40 fixed-seed MC sampl | >= 10 ns      |                     | 60 / 60             | 27.7143 / 17.1606   | 7.1606 ns  | PASS
 sa_area            | SA area <= 150 um2                                   | <= 150 um2    | 156.173* / 156.173* |                     |                     | -          | NOT MET (listed*)
 sa_pitch           | SA pitch-matched to two bitcell columns (width - 2 x | 0..0 um       | 0 / 0               |                     |                     | 0 um       | PASS
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 255.839 / 257.153   |                     |                     | 105.839 mV | PASS
@@ -221,7 +221,7 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 579 / 870.03        | 1009.58 / 1362.99   | 361.48 / 546.26     | 637.01 ps  | PASS
 spec check (pre / post-layout, stage all, results build/results | build/results_post): 35 rows PASS, 0 rows FAIL, 6 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
+figures not yet met (notmet.tcl: 24 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -230,8 +230,10 @@ figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 122.727    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce_over ss_cold post measured 122.727    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 122.954    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce_over ss_cold post measured 122.954    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 120.356    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce_over ss_cold post measured 120.356    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  wl_to_qb ss_cold post          measured 2018.21    extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
     row  wl_to_qb_mc ss post            measured 2029.37    48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
     row  wl_to_qb_mc ss_cold post       measured 2210.18    48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
@@ -253,7 +255,7 @@ figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; and the Liberty's QB hold check (RST setup_rising to WL<i> of -e_tqv) simulated by the second simulation's checks deck as its other checks are (tests/xcheck_liberty.tcl); today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
     item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
@@ -278,16 +280,16 @@ reset_power        | reset power <= 40 uW per SA                          | <= 4
 reset_power_mc     | (same row) reset power over the 40 fixed-seed MC sam | <= 40 uW      | 15.6947 / 15.5673   | 14.5206 / 14.4171   | 2.69579 / 2.69703   | 39.6566 / 39.3705   | 0.3434 uW  | PASS
 bounce             | (project budget) supply droop at every NSR-SA, 16 re | <= 20 mV      | 22.0882* / 16.7517  | 17.4327 / 19.4601   | 9.32839 / 10.0516   | 34.6172* / 27.1354* | 0.5399 mV  | NOT MET (listed*)
 bounce_over        | (project budget) supply overshoot at every NSR-SA, 1 | <= 20 mV      | 11.4702 / 10.804    | 11.6245 / 11.872    | 7.70527 / 10.0606   | 23.7993* / 17.3938  | 2.6062 mV  | NOT MET (listed*)
-threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.626 / 86.395     | 92.339 / 87.733     | 113.975 / 122.727*  | 97.239 / 77.915     | 6.025 mV   | NOT MET (listed*)
-threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.626 / 86.395     | 92.134 / 87.733     | 112.764 / 119.89    | 97.239 / 77.915     | 0.11 mV    | PASS
+threshold_bounce   | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.629 / 86.424     | 92.121 / 87.586     | 114.5 / 122.954*    | 97.247 / 77.925     | 5.5 mV     | NOT MET (listed*)
+threshold_write_bounce | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 90.623 / 86.424     | 92.121 / 87.586     | 112.566 / 120.356*  | 97.235 / 77.925     | 7.434 mV   | NOT MET (listed*)
 noflip_bounce      | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 70.5277 / 72.1318   | 72.3816 / 73.3842   | 100.216 / 109.82    | 69.908 / 57.3251    | 52.3251 mV | PASS
-threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.686 / 84.599     | 91.836 / 86.163     | 113.975 / 122.727*  | 103.075 / 82.584    | 6.025 mV   | NOT MET (listed*)
-threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.686 / 84.599     | 91.836 / 86.163     | 112.764 / 119.89    | 103.075 / 82.584    | 0.11 mV    | PASS
+noflip_margin_bounce | (no-flip row) no-flip margin >= 5 mV under the worst | >= 5 mV       | 70.5547 / 72.1598   | 72.3636 / 73.4162   | 100.719 / 110.682   | 69.904 / 57.3261    | 52.3261 mV | PASS
+threshold_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.693 / 84.881     | 91.619 / 86.175     | 114.5 / 122.954*    | 103.088 / 82.615    | 5.5 mV     | NOT MET (listed*)
+threshold_write_bounce_over | (threshold row) BL discharge that flips 60-120 mV, r | 60..120 mV    | 89.679 / 84.881     | 91.619 / 86.175     | 112.566 / 120.356*  | 103.088 / 82.615    | 7.434 mV   | NOT MET (listed*)
 noflip_bounce_over | (no-flip row) no flip with 0 mV discharge plus the n | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
-noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 69.6317 / 70.4128   | 71.9036 / 72.0412   | 100.216 / 109.82    | 75.576 / 62.0641    | 57.0641 mV | PASS
-wl_to_qb_mc        | (WL-to-QB row) over mismatch, 48 columns as used (3  | <= 2000 ps    | 843.856 / 1177.2    | 884.155 / 1236.12   | 1620.32 / 2210.18*  | 608.452 / 829.706   | 379.68 ps  | NOT MET (listed*)
-wl_to_qb_mc_worst  | (WL-to-QB row) over mismatch, 48 columns as used: th | <= 2000 ps    | 825.555 / 1193.45   | 864.439 / 1257.17   | 1566.41 / 2259.99*  | 598.222 / 835.811   | 433.59 ps  | NOT MET (listed*)
+noflip_margin_bounce_over | (no-flip row) no-flip margin >= 5 mV under the large | >= 5 mV       | 69.6527 / 70.4488   | 71.8846 / 71.6222   | 100.719 / 110.682   | 75.607 / 62.0741    | 57.0741 mV | PASS
+wl_to_qb_mc        | (WL-to-QB row) over mismatch, 48 columns as used (3  | <= 2000 ps    | 843.856 / 1177.2    | 884.155 / 1236.12   | 1620.32 / 2210.31*  | 608.452 / 829.706   | 379.68 ps  | NOT MET (listed*)
+wl_to_qb_mc_worst  | (WL-to-QB row) over mismatch, 48 columns as used: th | <= 2000 ps    | 825.555 / 1193.45   | 864.439 / 1257.17   | 1566.41 / 2260.51*  | 598.222 / 835.811   | 433.59 ps  | NOT MET (listed*)
 read_snm           | read SNM >= 150 mV at typical                        | >= 150 mV     | 231.602 / 232.999   | 279.267 / 280.576   |                     |                     | 81.602 mV  | PASS
 8t_threshold       | 8T column: RBL discharge that flips the output 60-12 | 60..120 mV    | 94.67 / 90.67       | 96.026 / 90.833     | 114.774 / 126.09*   | 102.592 / 82.658    | 5.226 mV   | NOT MET (listed*)
 8t_threshold_write | (same row) 8T column: read after a full-swing write  | 60..120 mV    | 94.277 / 90.005     | 95.934 / 90.714     | 116.369 / 130.147*  | 102.395 / 82.614    | 3.631 mV   | NOT MET (listed*)
@@ -297,9 +299,9 @@ read_snm           | read SNM >= 150 mV at typical                        | >= 1
 8t_noflip          | 8T column: no flip with 0 mV discharge plus noise (6 | <= 0 flips    | 0 / 0               | 0 / 0               | 0 / 0               | 0 / 0               | 0 flips    | PASS
 8t_noflip_margin   | (same row) 8T no-flip margin: smallest extra dischar | >= 5 mV       | 89.9317 / 85.8878   | 91.6246 / 87.3482   | 117.344 / 136.471   | 94.724 / 75.7501    | 70.7501 mV | PASS
 8t_wl_to_qb        | 8T column: RWL-to-QB time <= 2 ns at ss/1.08 V (held | <= 2000 ps    | 547.67 / 833.98     | 615.06 / 911.04     | 1104.57 / 1515.72   | 415.57 / 610.55     | 484.28 ps  | PASS
-spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 23 rows PASS, 0 rows FAIL, 12 rows NOT MET (on the list)
+spec check (extra corners, pre / post-layout, stage pre, results build/results | build/results_post): 21 rows PASS, 0 rows FAIL, 14 rows NOT MET (on the list)
 ! = outside the row's physical bound: impossible, a FAIL whatever the list says
-figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
+figures not yet met (notmet.tcl: 24 rows, 11 items; * in the table = listed):
     row  sa_area tt pre                 measured 156.2      drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  sa_area tt post                measured 156.2      the same drawn extent, held with the extracted results (issue #22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
     row  threshold ss_cold post         measured 122.467    read after a read of 0 at the extracted cell's current (43 uA at ss): the slow amplifier at -40 C needs more signal within 2 ns of WL; a real extracted cell's read gives 124.4 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
@@ -308,8 +310,10 @@ figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     row  8t_threshold_sigma ss post     measured 17.2743    sample 23 of 40 (seed 1): the write of the opposite data fails under mismatch and the read flips at 0.22 mV; the other 39 give sigma 3.19 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_sigma ss_cold post measured 22.4351    the same sample 23 of 40 (seed 1): its write fails under mismatch and the read flips at 0.23 mV; the other 39 give sigma 7.58 mV (issue #25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
     row  8t_threshold_write ss_cold post measured 130.147    the 8T column after a full-swing write at the read port's current, ss_cold extracted (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce ss_cold post  measured 122.727    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.3 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
-    row  threshold_bounce_over ss_cold post measured 122.727    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce ss_cold post  measured 122.954    the ss_cold threshold without the bounce is already 122.5 mV (listed above); the droop (10.1 mV at column 0) adds 0.5 mV (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_bounce_over ss_cold post measured 122.954    the same amplifier (column 0, the read of a 0) has the largest overshoot at ss_cold (10.1 mV): the same replay as the droop row (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce ss_cold post measured 120.356    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+    row  threshold_write_bounce_over ss_cold post measured 120.356    the ss_cold read after a write without the bounce is already 120.3 mV (listed above); column 0's supply (droop and overshoot alike there) leaves it at the limit (issue #28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
     row  wl_to_qb ss_cold post          measured 2018.21    extracted, the slowest column (0, the far end of the word line from the driver) at -40 C; ss after extraction 1885.5 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
     row  wl_to_qb_mc ss post            measured 2029.37    48 columns over mismatch: mean 1875.5 ps, sigma 51.3 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
     row  wl_to_qb_mc ss_cold post       measured 2210.18    48 columns over mismatch: mean 2013.9 ps, sigma 65.4 ps (issue #49 The amplifier, version 2 (schematic): the threshold inside the window at every corner, the read fast enough over mismatch, and the reset power with room, as the column uses it)
@@ -331,7 +335,7 @@ figures not yet met (notmet.tcl: 22 rows, 11 items; * in the table = listed):
     item fault_density                  issue 39 planted fault: a filled copy of the tile with one layer just under its density minimum (every other density and geometric rule met), failed by the tile's DRC verdict (density is inside it); today: density is inside the tile's DRC verdict (a drc.txt with drc_density 1 fails the judge: tests/judges.tcl; the real tile fails its verdict on its six density minima, a listed miss of tile_density); no copy with one layer alone under its minimum (issue #27 The finished tile: sealed, filled, and clean on the full deck including density)
     item routable                       a routable macro: signal pins on the router's layers and on tracks, and an OpenROAD route of a top holding array16 with 0 overflow and 0 violations; today: 18 of 93 signal pins on Metal1 (WL0-15, PCB, WE); the BL/BLB pins block global routing; no route in the flow (issue #26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
     item fault_c1_sigma                 brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (issue #34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
-    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+    item xcheck_use                     issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; and the Liberty's QB hold check (RST setup_rising to WL<i> of -e_tqv) simulated by the second simulation's checks deck as its other checks are (tests/xcheck_liberty.tcl); today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
     item xcheck_8t_mc                   issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (issue #41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 ```
 
