@@ -35,6 +35,13 @@ read path, with its own 6T bitcell, precharge, write driver and a conventional l
 56 min 50 s wall, and `git status --porcelain` empty afterwards (reports/held/ written again byte for byte). At 83b4193,
 on eight cores alone: exit 0 in 25 min 23 s.
 
+`make test` on a clean clone of main at ee5830f (issue 48: the WL-to-QB Monte Carlo's short forms, the overshoot replays, the
+QB hold under the no-flip disturbances), cloned to /ci/obra (a path that sorts before `$PDK_ROOT`), `taskset -c 0,1 bash
+.ci/run`, `HOME` empty, `PYTHON_EXE` unset, the other six cores idle: 38 min 34 s wall, 550 passed, 0 failed, 1 listed
+miss (`tile_density`); its time table 3038 job-seconds. The run before it, at b54ee8b, took 45 min 52 s (3653
+job-seconds): the replayed supply is since thinned at 0.5 mV instead of 0.1 mV and the bounce bench's transient
+ends 2.5 ns after the driver's input instead of 4.2 ns.
+
 `make test` on a clean clone of main at 2e32e8e (issue 47: every held result also simulated in a short form, the
 extracted tile's corner-word pattern at ss simulated), `taskset -c 0,1 bash .ci/run`, `HOME` empty, `PYTHON_EXE` unset,
 the other six cores idle: 32 min 15 s wall, 467 passed, 0 failed, 1 listed miss (`tile_density`); at d3781ea the same:
