@@ -77,14 +77,14 @@ MC_FAST = -param tstep=50e-12 -param nfine=6
 # neighbouring BLB falling full rail through the extracted coupling, a frozen 6-sigma offset and
 # 1-sigma band-limited BL noise sized from .noise; the figure is the smallest extra discharge that flips
 # ($(1) = the stage's result folder, which holds its nsrsa_noise result)
-noflip_args = -param cycles=1 -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 \
-  -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
-# QB's hold (column_qbvalid, one read of 1 watched 60 ns) under the no-flip row's disturbances: 126 leaking cells,
-# the neighbouring BLB falling full rail through the extracted coupling (and staying down), the frozen 6-sigma
-# offset, 1-sigma band-limited BL noise over the whole watch; with them the rule replays the droop amplifier's
-# supply once (bnc=1, bounce_once). (noflip_args less cycles and lo0, which the one-read bench has not)
-qbvalid_args = -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 -param t_watch=60e-9 \
+noflip_dist = -param cnbl=@$(BLCAP) -param nbfr=1 -param nleak=126 \
   -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1
+noflip_args = -param cycles=1 $(call noflip_dist,$(1)) -param lo0=-0.4
+# QB's hold (column_qbvalid, one read of 1 watched 60 ns) under the no-flip row's disturbances (noflip_dist): 126
+# leaking cells, the neighbouring BLB falling full rail through the extracted coupling (and staying down), the frozen
+# 6-sigma offset, 1-sigma band-limited BL noise over the whole watch; with them the rule replays the droop
+# amplifier's supply once (bnc=1, bounce_once)
+qbvalid_args = $(call noflip_dist,$(1)) -param t_watch=60e-9
 define stage_rules
 $(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_threshold $$* -netlist $(2) -out $$@
@@ -148,6 +148,8 @@ $(eval $(call stage_rules,$(DIR_post),post))
 # on the GDS with the kit's sheet and via resistances, one file per corner (flow/rails.tcl writes them all).
 # (the keys the bounce bench reads: obra::rails_keys in flow/common.tcl)
 RAILS_KEYS := $(shell echo 'source flow/common.tcl; puts $$obra::rails_keys' | $(TCLSH))
+# the bounce bench's inputs at corner $*: the extracted bitline load and the drawn wires (nominal and Monte Carlo rules)
+BOUNCE_ARGS = -param cbl=@$(BLCAP) -param clk=@$(BLCAP) $(foreach k,$(RAILS_KEYS),-param $(k)=@build/array16/rails_$*.txt)
 build/array16/rails.done: build/array16/array16.gds build/bitcell/bitcell.gds flow/rails.tcl flow/rails.py flow/common.tcl
 	$(TCLSH) flow/rails.tcl build/array16 && touch $@ && touch build/array16/rails_*.txt
 build/array16/rails_%.txt: build/array16/rails.done
@@ -163,8 +165,7 @@ define use_rules
 # sixteen columns on the tile's supply network (column_bounce): the bounce at each amplifier and WL-to-QB as used
 # (nominal: both data patterns; column_bounce_mc: BOUNCE_DRAWS draws of sixteen columns over mismatch, the read of a 0)
 $(1)/column_bounce_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
-	  $$(foreach k,$(RAILS_KEYS),-param $$(k)=@build/array16/rails_$$*.txt) -netlist $(2) -out $$@
+	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -netlist $(2) -out $$@
 # the supply of the amplifier with the worst droop (bounce_sup, -sign dn) and of the one with the largest overshoot
 # (bounce_supup, -sign up), each replayed by the threshold and no-flip benches (bnc=1): each sign for the rows it hurts
 $(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
@@ -519,9 +520,7 @@ $(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(3)/bounce_once_%.spic
 	  -netlist $(2)+$(3)/bounce_once_$$*.spice -out $$@
 # sixteen columns as used over mismatch: BOUNCE_DRAWS draws (make: 3, 48 columns; the short form the first draw)
 $(1)/column_bounce_mc_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_bounce $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) \
-	  $$(foreach k,$(RAILS_KEYS),-param $$(k)=@build/array16/rails_$$*.txt) -mismatch 1 -param nmc=$$(BOUNCE_DRAWS) -param seed=$$(SEED) \
-	  -tag mc -netlist $(2) -out $$@
+	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -mismatch 1 -param nmc=$$(BOUNCE_DRAWS) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
 $(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
 	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe), the latch's

@@ -1,6 +1,7 @@
 # held_lib.tcl -- the per-sample lines of a Monte Carlo result, for flow/freeze.tcl (make held) and
-# flow/held_short.tcl (make test): kept out of common.tcl, which every bench result names as an input.
-source [file join [file dirname [info script]] common.tcl]
+# flow/held_short.tcl (make test) and tests/use.tcl: kept out of common.tcl, which every bench result names as an input.
+# (common.tcl once, as flow/signoff_lib.tcl does: a caller that has it, tests/run.tcl with its own obra::die, keeps it)
+if {[info procs ::obra::die] eq ""} { source [file join [file dirname [file normalize [info script]]] common.tcl] }
 
 # The samples of result F, as {SOURCE LINES}: a held copy's own "# sample I ..." lines (flow/freeze.tcl -by held
 # writes them; SOURCE is F), else the lines of the F.samples file its runner wrote beside it (flow/bench.tcl,

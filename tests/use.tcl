@@ -341,6 +341,8 @@ t "the supply droop and overshoot at each of the sixteen amplifiers (mV, the wor
 }
 
 # ---- WL-to-QB over mismatch (column_bounce_mc): the held 48-column runs and the short one-draw run of this make test
+# (obra::result_samples: flow/held_lib.tcl)
+source [file join $root flow held_lib.tcl]
 t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sigma, mean + 3 sigma and the worst column of the 48 columns held (tt ss ff, schematic and extracted) and of the one draw this run simulated (build/short), each what its samples give; the committed extra corners' figures against each other" {
     set bad {}
     foreach {dir label corners} [list [file join $root build] held {tt ss ff} [file join $root build short] short {tt ss ff} \
@@ -361,10 +363,7 @@ t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sig
                     continue
                 }
                 # its samples: a held copy's own "# sample I tq" lines, else the .samples file its run wrote beside it
-                set sl [lmap {- x} [regexp -all -inline -line {^# sample (.*)$} [obra::read_file $f]] {set x}]
-                if {![llength $sl] && [file exists $f.samples]} {
-                    set sl [lsearch -all -inline -not -regexp [split [obra::read_file $f.samples] \n] {^(#.*|\s*)$}]
-                }
+                lassign [obra::result_samples $f] - sl
                 set ts [lmap l $sl {lindex $l 1}]
                 set n [llength $ts]
                 if {$n < 16 || $n != [dict get $r nsamp] || $n != 16*[dict get $r ndraw]} { lappend bad "$label $sub $c: $n samples, nsamp [dict get $r nsamp], ndraw [dict get $r ndraw]"; continue }
