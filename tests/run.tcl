@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 source [file join [file dirname [info script]] .. flow signoff_lib.tcl]
 source [file join [file dirname [info script]] .. flow fault_lib.tcl]
+source [file join [file dirname [info script]] .. flow held_lib.tcl]
 set root $obra::root
 # inside the test runner a library's stop (obra::die: a stale or missing result) fails the test that
 # called it, never the whole run

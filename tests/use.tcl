@@ -341,12 +341,13 @@ t "the supply droop and overshoot at each of the sixteen amplifiers (mV, the wor
 }
 
 # ---- WL-to-QB over mismatch (column_bounce_mc): the held 48-column runs and the short one-draw run of this make test
-# (obra::result_samples: flow/held_lib.tcl)
-source [file join $root flow held_lib.tcl]
+# (obra::result_samples: flow/held_lib.tcl, sourced by tests/run.tcl); the draws each run must carry: the Makefile's
+# BOUNCE_DRAWS for the held and the extra-corner runs, the first draw alone for the short form
+set bounce_draws [string trim [exec make -C $root --no-print-directory -s print-BOUNCE_DRAWS]]
 t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sigma, mean + 3 sigma and the worst column of the 48 columns held (tt ss ff, schematic and extracted) and of the one draw this run simulated (build/short), each what its samples give; the committed extra corners' figures against each other" {
     set bad {}
-    foreach {dir label corners} [list [file join $root build] held {tt ss ff} [file join $root build short] short {tt ss ff} \
-            [file join $root reports xcorners] "extra corner" {fs sf ss_cold ff_hot}] {
+    foreach {dir label corners ndraw} [list [file join $root build] held {tt ss ff} $::bounce_draws [file join $root build short] short {tt ss ff} 1 \
+            [file join $root reports xcorners] "extra corner" {fs sf ss_cold ff_hot} $::bounce_draws] {
         foreach sub {results results_post} {
             foreach c $corners {
                 set f [file join $dir $sub column_bounce_mc_$c.txt]
@@ -355,8 +356,8 @@ t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sig
                 if {$label eq "extra corner"} {
                     # (a committed extra-corner copy names its sources, not its samples: its figures against each other)
                     set m [dict get $r t_wl_qb_mean_ps]; set sg [dict get $r t_wl_qb_sigma_ps]
-                    if {abs($m + 3*$sg - [dict get $r t_wl_qb_m3s_ps]) > 0.05 || [dict get $r t_wl_qb_max_ps] < $m || [dict get $r nsamp] != 48} {
-                        lappend bad "$label $sub $c: mean $m, sigma $sg, mean + 3 sigma [dict get $r t_wl_qb_m3s_ps], worst [dict get $r t_wl_qb_max_ps], nsamp [dict get $r nsamp]"
+                    if {abs($m + 3*$sg - [dict get $r t_wl_qb_m3s_ps]) > 0.05 || [dict get $r t_wl_qb_max_ps] < $m || [dict get $r nsamp] != 16*$ndraw || [dict get $r ndraw] != $ndraw} {
+                        lappend bad "$label $sub $c: mean $m, sigma $sg, mean + 3 sigma [dict get $r t_wl_qb_m3s_ps], worst [dict get $r t_wl_qb_max_ps], nsamp [dict get $r nsamp], ndraw [dict get $r ndraw] ($ndraw draws of 16 expected)"
                     }
                     puts [format "  %-12s %-12s %-7s %2d columns: mean %7.1f sigma %5.1f mean+3sigma %7.1f worst %7.1f ps" $label $sub $c \
                         [dict get $r nsamp] $m $sg [dict get $r t_wl_qb_m3s_ps] [dict get $r t_wl_qb_max_ps]]
@@ -366,7 +367,7 @@ t "WL-to-QB over mismatch, sixteen columns as used (column_bounce_mc): mean, sig
                 lassign [obra::result_samples $f] - sl
                 set ts [lmap l $sl {lindex $l 1}]
                 set n [llength $ts]
-                if {$n < 16 || $n != [dict get $r nsamp] || $n != 16*[dict get $r ndraw]} { lappend bad "$label $sub $c: $n samples, nsamp [dict get $r nsamp], ndraw [dict get $r ndraw]"; continue }
+                if {$n != 16*$ndraw || $n != [dict get $r nsamp] || [dict get $r ndraw] != $ndraw} { lappend bad "$label $sub $c: $n samples, nsamp [dict get $r nsamp], ndraw [dict get $r ndraw] ($ndraw draws of 16 expected)"; continue }
                 set m [expr {[tcl::mathop::+ {*}$ts]/double($n)}]
                 set v 0.0; foreach x $ts { set v [expr {$v + ($x-$m)**2}] }
                 set sg [expr {sqrt($v/($n-1))}]
