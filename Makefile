@@ -14,7 +14,8 @@ JOBS  ?= $(shell nproc 2>/dev/null || echo 2)
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(JOBS)
 endif
-CELLNETS := $(wildcard cells/*/*.spice)
+# (the version-2 amplifier, cells/nsrsa2, is no stage's cell: only the v2 stage reads it)
+CELLNETS := $(filter-out cells/nsrsa2/%,$(wildcard cells/*/*.spice))
 # extra corners: skew fs/sf (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 125 C)
 XCORNERS := fs sf ss_cold ff_hot
 # the extracted bitline loads are shared by the schematic and the extracted runs: made by the top make,
@@ -39,7 +40,7 @@ NETDEPS = $(NETDEPS_$(NET))
 # TEST_TARGETS; every other step of the main job (MAIN_ONLY) has a short form short-<step> that make test runs
 # (make main-short, tests/run.tcl), and tests/mainjob_check.tcl fails on a step of the main job that has none
 MAIN_TARGETS = check-tools hand sim mc mc-access pattern pattern-post faults plots drc lvs pex reports post xcorners \
-  threshold-reports latch-compare views held summary
+  threshold-reports latch-compare views held summary v2
 all: $(MAIN_TARGETS) ## main job: analysis, benches, MC, layouts signed off, post-layout, faults, reports, views -> reports/summary.txt
 
 help: ## list the targets
@@ -48,7 +49,7 @@ help: ## list the targets
 check-tools: ## stop with one clear line if a tool, PDK_ROOT or the kit is missing
 	@$(TCLSH) flow/check_tools.tcl
 
-hand: ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, analysis/hand_report.md
+hand: $$(NODES) ## hand analysis (ngspice operating points at tt/ss/ff) -> build/hand/, analysis/hand_report.md
 	$(TCLSH) analysis/hand.tcl
 
 # the extracted bitline load (the schematic runs read it too)
@@ -66,6 +67,14 @@ $(B)/results_post/bitcell_blcap_%.txt: benches/bitcell_blcap.cir build/array16/t
 NETDEPS_pre  = $(CELLNETS) $(FLOWDEPS)
 NETDEPS_post = $(foreach c,$(LAYOUT_CELLS),build/$(c)/pex.done) $(FLOWDEPS)
 DIR_pre  := $(B)/results
+# the -netlist argument of a stage's benches: pre / post, or the v2 stage's list of files (below); NETPLUS_<stage>
+# the same with a file the stage wrote after it (a bounce supply), AMP_<stage> the amplifier's netlist alone
+NETARG_pre := pre
+NETARG_post := post
+NETPLUS_pre := pre+
+NETPLUS_post := post+
+AMP_pre := cells/nsrsa/nsrsa.spice
+AMP_post := build/nsrsa/nsrsa_pex.spice
 DIR_post := $(B)/results_post
 # the extracted column load of corner $* as bench parameters
 BLCAP = $(B)/results_post/bitcell_blcap_$*.txt
@@ -87,41 +96,44 @@ noflip_args = -param cycles=1 $(call noflip_dist,$(1)) -param lo0=-0.4
 qbvalid_args = $(call noflip_dist,$(1)) -param t_watch=60e-9
 define stage_rules
 $(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_threshold $$* -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_threshold $$* -netlist $$(NETARG_$(2)) -out $$@
 # the spec's threshold rows: the column read (BL floating behind the real precharge, load from the extracted tile)
 $(1)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) -netlist $(2) -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -netlist $$(NETARG_$(2)) -out $$@
 # the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
 $(1)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold tt $$(foreach k,cbl clk icell,-param $$(k)=@$(B)/results_post/bitcell_blcap_tt.txt) -param cblx=$$* -tag cbl$$* -netlist $(2) -out $$@
+	$$(BENCH) column_threshold tt $$(foreach k,cbl clk icell,-param $$(k)=@$(B)/results_post/bitcell_blcap_tt.txt) -param cblx=$$* -tag cbl$$* -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -tag noflip -netlist $(2) -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(1)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $$(NETDEPS_$(2))
-	$$(TCLSH) flow/no_step.tcl $(if $(filter post,$(2)),build/nsrsa/nsrsa_pex.spice,cells/nsrsa/nsrsa.spice) $(1)/nostep_$$*.spice
+	$$(TCLSH) flow/no_step.tcl $$(AMP_$(2)) $(1)/nostep_$$*.spice
 	$$(BENCH) nsrsa_polarity $$* -netlist $(1)/nostep_$$*.spice -out $$@
 $(1)/nsrsa_power_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_power $$* -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_power $$* -netlist $$(NETARG_$(2)) -out $$@
 $(1)/nsrsa_noise_%.txt: benches/nsrsa_noise.cir $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_noise $$* -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_noise $$* -netlist $$(NETARG_$(2)) -out $$@
 $(1)/nsrsa_noflip_%.txt: benches/nsrsa_noflip.cir $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_noflip $$* -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_noflip $$* -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $$(NETARG_$(2)) -out $$@
 $(1)/nsrsa_noflip_mc_%.txt: benches/nsrsa_noflip.cir $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_noflip $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
-	  -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $(2) -out $$@
+	  -param in_rms_uv=@$(1)/nsrsa_noise_$$*.txt -param nmarg=6 -netlist $$(NETARG_$(2)) -out $$@
 $(1)/nsrsa_mc_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_threshold $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_threshold $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
+# the amplifier's time budget node by node (issue 49, the hand report): one read of a 0, QB loaded as used
+$(1)/nsrsa_nodes_%.txt: benches/nsrsa_nodes.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
+	$$(BENCH) nsrsa_nodes $$* -param cbl=@$$(BLCAP) -param clk=@$$(BLCAP) -netlist $$(NETARG_$(2)) -out $$@
 $(1)/op_%.txt: benches/op_corners.cir $$(NETDEPS_$(2))
-	$$(BENCH) op_corners $$* -netlist $(2) -out $$@
+	$$(BENCH) op_corners $$* -netlist $$(NETARG_$(2)) -out $$@
 # bitcell and column benches
 $(foreach b,column_read column_read_nldm pin_caps bitcell_butterfly bitcell_ncurve bitcell_retention,
 $(1)/$(b)_%.txt: benches/$(b).cir $$(NETDEPS_$(2))
-	$$(BENCH) $(b) $$* -netlist $(2) -out $$@
+	$$(BENCH) $(b) $$* -netlist $$(NETARG_$(2)) -out $$@
 )
 $(1)/bitcell_snm_mc_%.txt: benches/bitcell_snm_mc.cir $$(NETDEPS_$(2))
-	$$(BENCH) bitcell_snm_mc $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) bitcell_snm_mc $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column_read_mc_%.txt: benches/column_read.cir $$(NETDEPS_$(2))
-	$$(BENCH) column_read $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) column_read $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 
 SIM_$(2) := $(foreach c,$(CORNERS),$(1)/column_threshold_$(c).txt $(1)/nsrsa_threshold_$(c).txt $(1)/nsrsa_power_$(c).txt \
                  $(1)/nsrsa_noise_$(c).txt $(1)/column_noflip_$(c).txt $(1)/nsrsa_polarity_$(c).txt $(if $(filter pre,$(2)),$(1)/op_$(c).txt)) \
@@ -165,7 +177,7 @@ define use_rules
 # sixteen columns on the tile's supply network (column_bounce): the bounce at each amplifier and WL-to-QB as used
 # (nominal: both data patterns; column_bounce_mc: BOUNCE_DRAWS draws of sixteen columns over mismatch, the read of a 0)
 $(1)/column_bounce_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -netlist $(2) -out $$@
+	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -netlist $$(NETARG_$(2)) -out $$@
 # the supply of the amplifier with the worst droop (bounce_sup, -sign dn) and of the one with the largest overshoot
 # (bounce_supup, -sign up), each replayed by the threshold and no-flip benches (bnc=1): each sign for the rows it hurts
 $(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
@@ -173,15 +185,15 @@ $(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/co
 $(1)/bounce_supup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
 	$$(TCLSH) flow/bounce_replay.tcl -sign up $$< $$@
 $(1)/column_threshold_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bncup -netlist $(2)+$(1)/bounce_supup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -param bnc=1 -tag bncup -netlist $$(NETPLUS_$(2))$(1)/bounce_supup_$$*.spice -out $$@
 $(1)/column_noflip_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbncup \
-	  -netlist $(2)+$(1)/bounce_supup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -param bnc=1 -tag noflipbncup \
+	  -netlist $$(NETPLUS_$(2))$(1)/bounce_supup_$$*.spice -out $$@
 $(1)/column_threshold_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bnc -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -param bnc=1 -tag bnc -netlist $$(NETPLUS_$(2))$(1)/bounce_sup_$$*.spice -out $$@
 $(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbnc \
-	  -netlist $(2)+$(1)/bounce_sup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -param bnc=1 -tag noflipbnc \
+	  -netlist $$(NETPLUS_$(2))$(1)/bounce_sup_$$*.spice -out $$@
 # the droop amplifier's supply replayed once (one read from the cycle start, its last value held to the end of
 # the watch): column_qbvalid's supply (bnc=1)
 $(1)/bounce_once_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
@@ -189,10 +201,10 @@ $(1)/bounce_once_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/c
 # QB of a read of 1 held low until the next reset (e_tqv after WL), 126 cells leaking, watched for 60 ns, under the
 # no-flip row's disturbances and the supply bounce (qbvalid_args, bounce_once)
 $(1)/column_qbvalid_%.txt: benches/column_qbvalid.cir $(1)/bounce_once_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_qbvalid $$* $$(BLLOAD) $$(call qbvalid_args,$(1)) -param bnc=1 -netlist $(2)+$(1)/bounce_once_$$*.spice -out $$@
+	$$(BENCH) column_qbvalid $$* $$(BLLOAD) $$(call qbvalid_args,$(1)) -param bnc=1 -netlist $$(NETPLUS_$(2))$(1)/bounce_once_$$*.spice -out $$@
 # the reset power over the 40-sample MC (mean + 3 sigma)
 $(1)/nsrsa_power_mc_%.txt: benches/nsrsa_power.cir $$(NETDEPS_$(2))
-	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) nsrsa_power $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 USE_SIM_$(2) := $(if $(filter pre,$(2)),$(DECAP)) $(foreach c,$(CORNERS),$(1)/column_bounce_$(c).txt $(1)/column_threshold_bnc_$(c).txt \
   $(1)/column_noflip_bnc_$(c).txt $(1)/column_threshold_bncup_$(c).txt $(1)/column_noflip_bncup_$(c).txt \
   $(1)/nsrsa_power_mc_$(c).txt) $(foreach c,ss_cold ff_hot,$(1)/column_qbvalid_$(c).txt)
@@ -428,9 +440,9 @@ C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) 
 c8_noflip = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
 define c8_rules
 $(1)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -netlist $(2) -out $$@
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(FAST_$(2)) -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) -tag noflip -netlist $(2) -out $$@
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) $$(FAST_$(2)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
 C8_SIM_$(2)     := $(foreach c,$(CORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
 C8_MC_$(2)      := $(foreach c,$(CORNERS),$(1)/column8t_threshold_mc_$(c).txt)
 C8_XC_SIM_$(2)  := $(foreach c,$(XCORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
@@ -451,7 +463,7 @@ post-sim: $(RBLCAPS) $(C8_SIM_post) $(C8_MC_post)
 # their md5), and make test's extra-corner check reads them there (spec/check.tcl -committed), refusing any whose
 # sources changed since. The spec check of the extra corners reads the committed copies as make test does
 # -> reports/spec_xcorners.txt
-XC_COMMITTED = $(foreach s,pre post,$(XC_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)) $(USE_XC_$(s)))
+XC_COMMITTED = $(foreach s,pre post,$(XC_MC_$(s)) $(C8_XC_SIM_$(s)) $(C8_XC_MC_$(s)) $(USE_XC_$(s))) $(V2_XC)
 XC_CHECK_INPUTS = pex $(BLCAPS) $(RBLCAPS) $(foreach s,pre post,$(XC_SIM_$(s)) $(SIM_$(s))) spec/check.tcl spec/table.tcl spec/notmet.tcl
 xcorners: reports/spec_xcorners.txt ## extra corners: benches and MC before and after extraction -> reports/xcorners/ (the rows make test does not run), held against the rows of their base corner -> reports/spec_xcorners.txt
 .PHONY: xcorners-freeze
@@ -509,18 +521,18 @@ $(eval $(call ls_rules,$(B)/results_post,post))
 define mc_rules
 $(1)/column_threshold_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) -param cycles=1 $$(MC_FAST) \
-	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column_noflip_mc_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(3)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(3)) $$(MC_FAST) \
-	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $(2) -out $$@
+	  -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag noflipmc -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column8t_threshold_mc_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -param cycles=1 $$(MC_FAST) -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column_qbvalid_mc_%.txt: benches/column_qbvalid.cir $(3)/bounce_once_%.spice $(B)/results_post/bitcell_blcap_%.txt $(3)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_qbvalid $$* $$(BLLOAD) $$(call qbvalid_args,$(3)) -param bnc=1 -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc \
-	  -netlist $(2)+$(3)/bounce_once_$$*.spice -out $$@
+	  -netlist $$(NETPLUS_$(2))$(3)/bounce_once_$$*.spice -out $$@
 # sixteen columns as used over mismatch: BOUNCE_DRAWS draws (make: 3, 48 columns; the short form the first draw)
 $(1)/column_bounce_mc_%.txt: benches/column_bounce.cir build/array16/rails_%.txt $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -mismatch 1 -param nmc=$$(BOUNCE_DRAWS) -param seed=$$(SEED) -tag mc -netlist $(2) -out $$@
+	$$(BENCH) column_bounce $$* $$(BOUNCE_ARGS) -mismatch 1 -param nmc=$$(BOUNCE_DRAWS) -param seed=$$(SEED) -tag mc -netlist $$(NETARG_$(2)) -out $$@
 $(1)/latchsa_offset_mc_%.txt: benches/latchsa_offset.cir $$(LS_ODEP_$(2))
 	$$(BENCH) latchsa_offset $$* -mismatch 1 -param nmc=$$(NMC) -param seed=$$(SEED) -tag mc$(2) -netlist $$(LS_ONET_$(2)) -out $$@
 # the MC of both amplifiers on the plain cell (mismatch everywhere: cell, NSR-SA, latch, strobe), the latch's
@@ -548,6 +560,60 @@ $(SH)/results_post/latchsa_offset_mc_%: private NMC = $(SHORT_MC_INFO)
 $(SH)/results_post/column_strobe_mc_%: private NMC = $(SHORT_MC_INFO)
 $(SH)/results/column_bounce_mc_%: private BOUNCE_DRAWS = 1
 $(SH)/results_post/column_bounce_mc_%: private BOUNCE_DRAWS = 1
+
+# the node-by-node budget the hand report reads (analysis/hand.tcl): today's extracted amplifier and version 2, ss and ss_cold
+NODES = $(foreach d,$(DIR_post) $(DIR_v2),$(foreach c,ss ss_cold,$(d)/nsrsa_nodes_$(c).txt))
+# ---- the amplifier, version 2 (issue 49): cells/nsrsa2, a schematic without layout yet, among the extracted other
+# cells, its own wiring estimated from today's extraction (flow/wire_est.tcl: every C line of build/nsrsa/nsrsa_pex.spice
+# between the same nets). The estimate names its subcircuit nsrsa, so every column bench runs it unchanged; the
+# stage's results go to build/results_v2, every spec row of the amplifier at the seven corners (the supply rows at
+# tt_lv/tt_hv, QB's hold at ss_cold/ff_hot) -> reports/spec_nsrsa2.txt (flow/v2_report.tcl: the spec check, the not-met
+# list's v2 entries, and the issue's targets). Today's cells/nsrsa stays the column's signed-off amplifier.
+V2_OTHERS := bitcell bitcell8t precharge rblpre wdrv latchsa
+V2_EST := build/nsrsa2/nsrsa2_est.spice
+DIR_v2 := $(B)/results_v2
+NETARG_v2 = $(subst $(space),$(comma),$(foreach c,$(V2_OTHERS),build/$(c)/$(c)_pex.spice) $(V2_EST))
+NETPLUS_v2 = $(NETARG_v2),
+AMP_v2 := $(V2_EST)
+NETDEPS_v2 = $(foreach c,$(V2_OTHERS),build/$(c)/pex.done) $(V2_EST) $(FLOWDEPS)
+$(V2_EST): cells/nsrsa2/nsrsa2.spice build/nsrsa/pex.done flow/wire_est.tcl flow/common.tcl flow/netlist_lib.tcl
+	$(TCLSH) flow/wire_est.tcl cells/nsrsa2/nsrsa2.spice nsrsa2 build/nsrsa/nsrsa_pex.spice $@
+$(eval $(call stage_rules,$(DIR_v2),v2))
+$(eval $(call use_rules,$(DIR_v2),v2))
+$(eval $(call c8_rules,$(DIR_v2),v2))
+$(eval $(call mc_rules,$(DIR_v2),v2,$(DIR_v2)))
+$(eval $(call mc_rules,$(SH)/results_v2,v2,$(DIR_v2)))
+$(SH)/results_v2/column_bounce_mc_%: private BOUNCE_DRAWS = 1
+.PRECIOUS: $(DIR_v2)/bounce_sup_%.spice $(DIR_v2)/bounce_supup_%.spice $(DIR_v2)/bounce_once_%.spice $(DIR_v2)/nostep_%.spice
+V2_CORNERS := $(CORNERS) $(XCORNERS)
+# the stage's column benches (threshold, no-flip, 8T, the bounce replays) run at the MC's settings (MC_FAST: 50 ps
+# largest step, 6 halvings: figures within 0.25 mV of 20 ps / 7 halvings), for make test's budget on two cores
+FAST_v2 = $(MC_FAST)
+# make test simulates (v2-ci): at the seven corners the threshold, no-flip, polarity, reset power and its 40-sample MC,
+# noise and the 8T column; the supply rows (tt_lv, tt_hv); QB's hold (ss_cold, ff_hot, under its bounce); the tile's
+# bounce and its replays at ss (the WL-to-QB row's corner)
+V2_CI := $(foreach c,$(V2_CORNERS),$(foreach b,column_threshold nsrsa_power nsrsa_power_mc nsrsa_noise column_noflip nsrsa_polarity \
+    column8t_threshold column8t_noflip,$(DIR_v2)/$(b)_$(c).txt)) $(foreach c,tt_lv tt_hv,$(DIR_v2)/column_threshold_$(c).txt) \
+  $(foreach c,ss_cold ff_hot,$(DIR_v2)/column_qbvalid_$(c).txt) \
+  $(foreach b,column_bounce column_threshold_bnc column_noflip_bnc column_threshold_bncup column_noflip_bncup,$(DIR_v2)/$(b)_ss.txt)
+# make held: the 40-sample MC at tt, ss, ff (QB's hold at ss_cold, ff_hot), each with its short form in make test
+V2_HELD := $(foreach c,$(CORNERS),$(foreach b,column_threshold_mc column_noflip_mc column8t_threshold_mc column_bounce_mc,$(DIR_v2)/$(b)_$(c).txt)) \
+  $(foreach c,ss_cold ff_hot,$(DIR_v2)/column_qbvalid_mc_$(c).txt)
+# make xcorners (committed to reports/xcorners, read by make test's v2 report as the extra corners' are): the MC at
+# fs, sf, ss_cold, ff_hot, and the bounce with its replays at the six corners but ss
+V2_XC := $(foreach c,$(XCORNERS),$(foreach b,column_threshold_mc column_noflip_mc column8t_threshold_mc column_bounce_mc,$(DIR_v2)/$(b)_$(c).txt)) \
+  $(foreach c,$(filter-out ss,$(V2_CORNERS)),$(foreach b,column_bounce column_threshold_bnc column_noflip_bnc column_threshold_bncup column_noflip_bncup,$(DIR_v2)/$(b)_$(c).txt))
+V2_ALL = $(V2_CI) $(V2_HELD) $(V2_XC)
+# the rows the report holds: every row of the amplifier's (stage pre) but the bitcell's read SNM
+V2_ROWS = $(shell $(TCLSH) flow/v2_report.tcl -rows)
+.PHONY: v2 v2-sim
+v2-sim: $(V2_ALL) ## the version-2 amplifier (cells/nsrsa2, wiring estimated): every row's bench at the seven corners -> build/results_v2
+v2: reports/spec_nsrsa2.txt ## the version-2 amplifier's rows at the seven corners, against the spec's limits and the issue's targets -> reports/spec_nsrsa2.txt
+reports/spec_nsrsa2.txt: $(V2_ALL) build/results_post/column_threshold_fs.txt $(foreach c,$(V2_CORNERS),build/results_post/column_threshold_$(c).txt) flow/v2_report.tcl spec/check.tcl spec/table.tcl spec/notmet.tcl
+	$(TCLSH) flow/v2_report.tcl -results $(DIR_v2) -out $@
+.PHONY: v2-ci
+v2-ci: $(V2_CI) ## the version-2 amplifier's benches make test simulates (the rest: held and committed, with short forms of the held)
+TEST_TARGETS += v2-ci
 $(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@
 $(DIR_pre)/bitcell_iread_mc_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
@@ -658,7 +724,7 @@ test-main-short: ## make test: main-short with -j after the build step, its stat
 print-%: ## print a make variable (the tests read MAIN_ONLY, TEST_TARGETS)
 	@echo $($*)
 .PHONY: test-main-short $(foreach t,$(MAIN_TARGETS),short-$(t))
-short-hand: analysis/hand.tcl
+short-hand: analysis/hand.tcl $$(NODES)
 	@mkdir -p $(SHORT)
 	$(TCLSH) analysis/hand.tcl -out $(SHORT)/hand_report.md
 	$(ok)
@@ -716,6 +782,12 @@ short-views: $$(VIEW_INPUTS) $(VIEW_WRITERS)
 	@mkdir -p $(SHORT)
 	$(call write_views,$(SHORT)/views)
 	$(ok)
+# the version-2 amplifier's report on the results the build step made (v2-ci, the held MC copies) and the committed
+# extra corners (reports/xcorners), as tests/run.tcl's v2 test runs it
+short-v2: $(V2_CI) $$(filter $(DIR_v2)/%,$$(HELD)) flow/v2_report.tcl spec/check.tcl spec/table.tcl spec/notmet.tcl
+	@mkdir -p $(SHORT)
+	$(TCLSH) flow/v2_report.tcl -results $(DIR_v2) -committed reports/xcorners -out $(SHORT)/spec_nsrsa2.txt
+	$(ok)
 short-summary: short-post short-xcorners short-reports short-threshold-reports short-mc-access short-faults $(SUMMARY_MC) flow/summary.tcl
 	$(TCLSH) flow/summary.tcl -reports $(SHORT) -faults $(SHORT)/faults.txt -out $(SHORT)/summary.txt
 	$(ok)
@@ -733,7 +805,7 @@ short-summary: short-post short-xcorners short-reports short-threshold-reports s
 HELD = $(MC_SPEC_pre) $(MC_SPEC_post) $(C8_MC_pre) $(C8_MC_post) $(USE_MC_pre) $(USE_MC_post) \
   $(B)/results/latchsa_offset_mc_ss.txt $(B)/results_post/latchsa_offset_mc_ss.txt $(B)/results_post/column_strobe_mc_ss.txt \
   $(foreach c,$(CORNERS),$(DIR_pre)/array_pattern_$(c).txt) \
-  $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt
+  $(foreach d,xcheck_mc_col6t xcheck_lib_pins xcheck_lib_tile,$(foreach c,$(XC_CORNERS),$(XC)/$(d)_$(c).txt)) $(XC)/xcheck_mc_col8t_tt.txt $(V2_HELD)
 held_copy = $(patsubst $(B)/%,reports/held/%,$(1))
 # The short form of every held result (issue 47), simulated by make test's build step: build/short/<sub>/<name>,
 # the same bench, corner, netlists and parameters; a Monte Carlo result SHORT_MC (SHORT_MC_INFO) samples of the same

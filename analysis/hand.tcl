@@ -341,6 +341,69 @@ say "(the WL-to-QB line counts only the bitline slew; add the SA delay: ss [f [e
 say ""
 say "Conclusion: every row of the specification's table is met by prediction with margin; no limit is revised."
 
+# ---- the amplifier, version 2 (issue 49): the time budget node by node, and the candidates ----------------------
+# read from the results make builds (the node bench on today's extracted amplifier and on cells/nsrsa2 with its
+# wiring estimated: make hand's prerequisites) and from analysis/nsrsa2_candidates.md (analysis/nsrsa2_candidates.tcl)
+say ""
+say "== The amplifier, version 2 (issue 49): where the read's time goes, node by node =="
+say "One column read of a 0 (benches/nsrsa_nodes.cir: BL floating behind the real precharge on the extracted load, the"
+say "cell's own current, QB loaded by the next stage and e_cq as the column uses it). Times in ps after WL 50 %:"
+say "A back through its reset level, X leaving its WL level by VDD/10, X / B / Y / QB through VDD/2, BL 100 mV down;"
+say "X and Y at WL in V. v1 = today's extracted nsrsa (build/results_post), v2 = cells/nsrsa2 among the extracted"
+say "cells with today's extracted wiring (build/results_v2); each result file names its input hashes."
+set nodes {t_a_ps t_x10_ps t_x_ps t_b_ps t_y_ps t_qb_ps t_bl_ps v_x_wl v_y_wl}
+say [format "%-12s %7s %7s %7s %7s %7s %7s %7s %7s %7s" "" A X+10% X B Y QB BL X@WL Y@WL]
+set nd {}
+foreach c {ss ss_cold} {
+    foreach {tag sub} {v1 results_post v2 results_v2} {
+        set fn [file join $obra::root build $sub nsrsa_nodes_$c.txt]
+        if {![file exists $fn]} { obra::die "no [obra::relpath $fn] (make hand builds it)" }
+        set r [obra::read_results $fn]
+        foreach k $nodes { if {![dict exists $r $k]} { obra::die "[obra::relpath $fn] has no $k" } }
+        dict set nd $tag $c $r
+        say [format "%-12s %7.0f %7.0f %7.0f %7.0f %7.0f %7.0f %7.0f %7.3f %7.3f" "$tag $c" \
+            {*}[lmap k $nodes {dict get $r $k}]]
+    }
+}
+foreach c {ss ss_cold} {
+    set a [dict get $nd v1 $c]; set b [dict get $nd v2 $c]
+    set d [lmap k {t_x_ps t_b_ps t_y_ps t_qb_ps} {expr {[dict get $b $k] - [dict get $a $k]}}]
+    set yq1 [expr {[dict get $a t_qb_ps] - [dict get $a t_y_ps]}]; set yq2 [expr {[dict get $b t_qb_ps] - [dict get $b t_y_ps]}]
+    set by1 [expr {[dict get $a t_y_ps] - [dict get $a t_b_ps]}]; set by2 [expr {[dict get $b t_y_ps] - [dict get $b t_b_ps]}]
+    say "$c, v2 - v1: X [format %+.0f [lindex $d 0]], B [format %+.0f [lindex $d 1]], Y [format %+.0f [lindex $d 2]], QB [format %+.0f [lindex $d 3]] ps."
+    say "   Y -> QB (the output stage into its real load): [format %.0f $yq1] -> [format %.0f $yq2] ps; B -> Y (inverter 2 with M7): [format %.0f $by1] -> [format %.0f $by2] ps;"
+    say "   Y at WL [format %.3f [dict get $a v_y_wl]] -> [format %.3f [dict get $b v_y_wl]] V, X at WL [format %.3f [dict get $a v_x_wl]] -> [format %.3f [dict get $b v_x_wl]] V."
+}
+say "Reading: X is the slowest node in both (it slews from its WL level in weak inversion: the A and X columns"
+say "   above); v1 then spends the most in its output stage, a NOR of 0.3 um devices driving the next stage and 5 fF."
+say "   v2 sizes that stage for its load (M5/M6 1.5 um, M8 3.0 um): the Y -> QB lines above are what it buys. C1 of 20"
+say "   units makes the step, and so the threshold, smaller at every corner; L 0.3 / 0.35 um on the inverters cuts the"
+say "   reset current; MD1/MD2 at L 0.92 um put the step back before the precharge turns off at ss."
+say ""
+say "== The amplifier, version 2: every candidate tried =="
+set cf [file join $obra::root analysis nsrsa2_candidates.md]
+if {![file exists $cf]} { obra::die "no analysis/nsrsa2_candidates.md (tclsh analysis/nsrsa2_candidates.tcl)" }
+set tl [lsearch -all -inline -regexp [split [obra::read_file $cf] \n] {^\| }]
+if {[llength $tl] < 3} { obra::die "analysis/nsrsa2_candidates.md has no candidate table" }
+say "Without a bias (analysis/nsrsa2_candidates.md, written by analysis/nsrsa2_candidates.tcl: each a copy of"
+say "cells/nsrsa/nsrsa.spice with the change stated, today's extracted wiring, the other cells extracted; its"
+say "result files and their input hashes are listed there):"
+foreach l $tl { say $l }
+say "With a bias (tail devices on the inverters fed from ideal current sources, to learn whether a bias is worth a"
+say "generator of kit devices; built on p2 with inverters x4 wide, M1 1.2, M2 2.4, M3 0.6, M4 1.2 um). Run on"
+say "2026-12-18 with the same benches and estimate; the candidate netlists were not kept (the run folder was lost"
+say "with its machine), so these lines are a record, not a reproducible run. thresholds mV; t_wl_qb ps; power uW:"
+say "   b1  footer 12 uA on inv 1, header 6 uA on inv 2, NMOS switch on M7 (gate RSTB): 82-89 mV at six corners,"
+say "       ff_hot about 0 mV (X, A reset at 0.85 V, B, Y at 0.40 V: M7 conducts, QB rises at release); bounce ss"
+say "       1306-1314 ps; power ff_hot 24-26.5, ss_cold 19.4"
+say "   b2  b1 without the M7 switch: as b1 (ff_hot threshold about 18 mV); node bench ss_cold QB 1046 ps"
+say "   b3  b1 with 8 / 4 uA: ff_hot fails the same way"
+say "   b4  footers on both inverters, 12 / 6 uA: ss, ss_cold 81-91 mV; ff 105-125 mV; ff_hot no flip"
+say "   b5  footers, 12 / 10 uA: tt 95, ss 81, ff 105.8, ss_cold 84, ff_hot 290.8 mV; bounce ss 1376 ps; power 29.1/23.8"
+say "   b6  footers, 10 / 8 uA, inverter 2 x6: ff_hot fails (no flip)"
+say "Choice: no bias. Every tailed variant failed at ff_hot (the reset levels of X and Y part, M7 conducts or the"
+say "   output trips at release), so no generator was drawn; cells/nsrsa2 is candidate n2 of the table above."
+
 # ---- write outputs ------------------------------------------------------------
 obra::write_atomic [file join $obra::root build hand hand.txt] [join $out \n]\n
 set md "# Hand analysis of the NSR-SA (milestone 1)\n\nGenerated by `make hand` (analysis/hand.tcl) from ngspice operating points at tt, ss/1.08 V/125 C and ff/1.32 V/-40 C.\nThe text below is exactly what the script prints.\n\n```\n[join $out \n]\n```\n"

@@ -65,7 +65,7 @@ proc sources {p} {
 set n 0
 foreach f $files {
     set p [obra::relpath $f]
-    if {![regexp {^build/(results|results_post|xcheck)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results, build/results_post or build/xcheck" }
+    if {![regexp {^build/(results|results_post|results_v2|xcheck)/([^/]+\.txt)$} $p -> sub name]} { obra::die "$f is not a result under build/results, build/results_post, build/results_v2 or build/xcheck" }
     if {![file exists [file join $root $p]]} { obra::die "$p missing (make $by)" }
     set t [obra::read_file [file join $root $p]]
     set src [sources $p]

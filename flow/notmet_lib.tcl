@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] common.tcl]
 
 # The list of figures not yet met (spec/notmet.tcl): its two entry forms, read and checked for their
 # fields; returns {rows ROWS items ITEMS}, ROWS "ROW CORNER STAGE" -> body, ITEMS ID -> body.
-#   notmet ROW CORNER STAGE {measured X limit L reason TEXT issue TITLE}   a spec row failing (pre|post)
+#   notmet ROW CORNER STAGE {measured X limit L reason TEXT issue TITLE}   a spec row failing (pre|post|v2: the
+#       version-2 amplifier's schematic among the extracted cells, build/results_v2)
 #   item ID {what TEXT best TEXT reason TEXT issue TITLE check COMMAND}    a cell, feature or planted
 #       fault of the brief or of an open issue not built yet; COMMAND (a Tcl list run from the project
 #       root) prints the figure today and exits 1 while the item is unbuilt or unmet, 0 once it is met
@@ -13,7 +14,7 @@ namespace eval obra::nm { variable rows {}; variable items {} }
 proc obra::nm::notmet {id corner stage body} {
     variable rows
     obra::corner $corner
-    if {$stage ni {pre post}} { obra::die "not-met list: $id $corner: stage '$stage' is not pre or post" }
+    if {$stage ni {pre post v2}} { obra::die "not-met list: $id $corner: stage '$stage' is not pre, post or v2" }
     if {[catch {dict size $body}]} { obra::die "not-met list: $id $corner $stage: body is not a key/value list" }
     foreach k {measured reason issue} {
         if {![dict exists $body $k] || [string trim [dict get $body $k]] eq ""} { obra::die "not-met list: $id $corner $stage: field '$k' missing" }

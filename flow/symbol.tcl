@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# symbol.tcl -- xschem symbols views/sym/nsrsa.sym and views/sym/array16.sym from the subckt
-# port lines (cells/nsrsa/nsrsa.spice, cells/array16/array16.spice).
+# symbol.tcl -- xschem symbols views/sym/nsrsa.sym, views/sym/nsrsa2.sym and views/sym/array16.sym from
+# the subckt port lines (cells/nsrsa/nsrsa.spice, cells/nsrsa2/nsrsa2.spice: the amplifier's version 2, issue 49,
+# no layout yet; cells/array16/array16.spice).
 # The pins are written in subckt order (xschem's @pinlist netlists them in file order);
 # placement: inputs left, outputs then inouts right, VDD top, VSS bottom.
 # type=primitive: xschem netlists the instance line only, the netlist comes from the
@@ -13,7 +14,7 @@ set outdir [file join $root views sym]
 foreach {k v} $argv {
     if {$k eq "-out"} { set outdir $v } else { obra::die "usage: symbol.tcl [-out DIR] (unknown option '$k')" }
 }
-set cells {nsrsa cells/nsrsa/nsrsa.spice array16 cells/array16/array16.spice}
+set cells {nsrsa cells/nsrsa/nsrsa.spice nsrsa2 cells/nsrsa2/nsrsa2.spice array16 cells/array16/array16.spice}
 
 proc direction {port} { obra::direction $port }
 

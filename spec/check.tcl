@@ -20,6 +20,8 @@
 # evaluated ("ROW CORNER STAGE still-failing|passes"), so a test can see every entry was held.
 # Every result file names its inputs ("# input PATH HASH", flow/bench.tcl): a result whose input
 # changed since it was written is stale and stops the check (exit 2).
+# -result-stage pre|v2: the stage the -results figures are listed under (default pre; v2: the version-2 amplifier,
+# build/results_v2, issue 49).
 # -committed DIR: a result missing from -results / -post is read from DIR/results / DIR/results_post,
 # the committed copies `make xcorners` writes (flow/freeze.tcl; their "# input" lines name the sources
 # they were made from, so a changed netlist or script makes them stale and stops the check). Figures
@@ -35,7 +37,7 @@ source [file join [file dirname [info script]] .. flow notmet_lib.tcl]
 
 set opt [dict create -results [file join $obra::root build results] -stage pre \
     -spec [file join $obra::root spec table.tcl] -out "" -title "pre-layout" -post "" -cols "" \
-    -notmet [file join $obra::root spec notmet.tcl] -listed-out "" -committed "" -rows "" -listed-may-pass 0]
+    -notmet [file join $obra::root spec notmet.tcl] -listed-out "" -committed "" -rows "" -listed-may-pass 0 -result-stage pre]
 if {[llength $argv] % 2} { obra::die "usage: check.tcl ?-results DIR? ?-post DIR? ?-committed DIR? ?-stage pre|layout|all? ?-spec FILE? ?-out FILE? ?-notmet FILE? ?-cols CORNERS?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
@@ -51,6 +53,10 @@ foreach c [dict get $opt -cols] {
 }
 set colnames [expr {[dict size $cols] ? [dict keys $cols] : {tt ss ff}}]
 if {$stage ni {pre layout all}} { obra::die "unknown stage '$stage' (pre, layout, all)" }
+# the stage of the -results figures on the not-met list: pre (the schematics), or v2 (the version-2 amplifier's
+# schematic among the extracted other cells, build/results_v2: issue 49); the -post figures are post
+set rstage [dict get $opt -result-stage]
+if {$rstage ni {pre v2}} { obra::die "-result-stage '$rstage' is neither pre nor v2" }
 set maypass [dict get $opt -listed-may-pass]
 if {$maypass ni {0 1}} { obra::die "-listed-may-pass '$maypass' is neither 0 nor 1" }
 set nmaypass 0
@@ -171,13 +177,13 @@ dict for {id r} $rows {
     foreach c $rc {
         regexp {^(\w+?)=(\w+)$} $c -> cn cor
         set cells {}
-        foreach resdir $dirs stg {pre post} {
+        foreach resdir $dirs stg [list $rstage post] {
             if {$resdir eq ""} continue
             set fname [dict get $r bench]_$cor.txt
             set f [file join $resdir $fname]
             set mark ""
             # a figure not run here: the committed copy (make xcorners), if there is one
-            set cf [expr {$comm ne "" ? [file join $comm [dict get {pre results post results_post} $stg] $fname] : ""}]
+            set cf [expr {$comm ne "" ? [file join $comm [dict get {pre results post results_post v2 results_v2} $stg] $fname] : ""}]
             if {![file exists $f] && $cf ne "" && [file exists $cf]} { set f $cf; set mark ^; set ncommitted 1 }
             if {![dict exists $cache $f]} {
                 if {[file exists $f]} {

@@ -31,7 +31,7 @@ if {"held-short" ni $tt} { puts "the build step (TEST_TARGETS) does not run held
 # the short form of each held result: the same name under build/short
 set want {}
 foreach h $held {
-    if {![regexp {^build/(results|results_post|xcheck)/([^/]+\.txt)$} $h -> sub name]} { obra::die "held entry $h is not a result" }
+    if {![regexp {^build/(results|results_post|results_v2|xcheck)/([^/]+\.txt)$} $h -> sub name]} { obra::die "held entry $h is not a result" }
     lappend want $h build/short/$sub/$name
 }
 # one dry run for all of them (-k: a short form without a rule is reported and the others still listed)

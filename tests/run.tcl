@@ -268,10 +268,10 @@ foreach miss {nsrsa_power_ss column_leak_ss} {
         expr {$rc == 2 && [llength [split [string trim $msg] \n]] == 1 && [string match *$miss* $msg] && ![file exists $out] ? "ok" : "rc=$rc out=$msg"}
     }} $root $tmp $miss]
 }
-t "xschem symbols netlist their pins in subckt order" {
+t "xschem symbols netlist their pins in subckt order (nsrsa, nsrsa2, array16)" {
     if {[auto_execok xschem] eq ""} { return "xschem not on PATH" }
     set bad {}
-    foreach {cell net} {nsrsa cells/nsrsa/nsrsa.spice array16 cells/array16/array16.spice} {
+    foreach {cell net} {nsrsa cells/nsrsa/nsrsa.spice nsrsa2 cells/nsrsa2/nsrsa2.spice array16 cells/array16/array16.spice} {
         set h [open [file join $root $net]]; set text [read $h]; close $h
         regsub -all {\n\+} $text " " text
         regexp -line "^\\.subckt $cell (.*)$" $text -> ports
@@ -393,9 +393,18 @@ foreach {sub tag what} {results "" schematic results_post _post extracted} {
         expr {$rc == 0 ? "ok" : "threshold report incomplete: $out"}
     }
 }
+# ---- the amplifier, version 2 (issue 49): its rows at the seven corners, the not-met list's v2 entries, the targets
+t "the version-2 amplifier (cells/nsrsa2, wiring estimated): every row at the seven corners (the extra corners' MC and bounce rows from the committed reports/xcorners), the v2 misses listed, the issue's targets met or listed; reports/spec_nsrsa2.txt gives the same targets" {
+    set mine [file join $root build spec_nsrsa2_ci.txt]
+    lassign [run tclsh [file join $root flow v2_report.tcl] -results [file join $root build results_v2] \
+        -committed [file join $root reports xcorners] -out $mine -listed-out [file join $tmp listed_v2.txt]] rc out
+    puts $out
+    if {$rc} { return "v2 report: rc=$rc: [join [lsearch -all -inline -regexp [split $out \n] {(FAIL|MISSING|error)}] {; }]" }
+    same_report reports/spec_nsrsa2.txt $mine "make v2" {^(thr6|thr8|spread|power|wlqb) }
+}
 t "every row entry of the list of what is not yet met was measured in this run and still fails (spec/notmet.tcl)" {
     set seen {}
-    foreach f {listed_main.txt listed_xc.txt} {
+    foreach f {listed_main.txt listed_xc.txt listed_v2.txt} {
         set p [file join $tmp $f]
         if {![file exists $p]} { return "no $f (its spec check did not run)" }
         set h [open $p]; set text [string trim [read $h]]; close $h
@@ -416,6 +425,8 @@ foreach part {figures mc liberty} { source [file join $root tests xcheck_${part}
 source [file join $root tests infra.tcl]
 # the scripts behind the supply bounce and its replay (issue 21)
 source [file join $root tests use.tcl]
+# the version-2 amplifier's report and its gates (issue 49)
+source [file join $root tests v2.tcl]
 # ---- every step of the main job that the build step does not run, in its short form (issue 42): make
 # test-main-short runs them with -j (make main-short: short-<step> for each step of MAIN_ONLY) on what the
 # build step just made, writing under build/tests/main; the tests below judge what they wrote ----------------
@@ -504,7 +515,7 @@ t "make test held exactly the results make print-HELD lists: each from reports/h
     set bad {}
     set want {}
     foreach f $out {
-        if {![regexp {^build/(results|results_post|xcheck)/[^/]+\.txt$} $f]} { lappend bad "held entry $f is not a result"; continue }
+        if {![regexp {^build/(results|results_post|results_v2|xcheck)/[^/]+\.txt$} $f]} { lappend bad "held entry $f is not a result"; continue }
         lappend want [string map {build/ reports/held/} $f]
         set b [file join $root $f]
         if {![file exists $b]} { lappend bad "$f missing"; continue }

@@ -116,6 +116,17 @@ latch-SA outputs per column pair (senses the even column), bitlines (for the ben
 the other 112 cells of a 128-cell bitline), precharge (low = on), write enable (whole word),
 NSR-SA reset pair, latch strobe, supplies.
 
+### `nsrsa2` ports (in order)
+`BL RST RSTB QB VDD VSS` (`cells/nsrsa2/nsrsa2.spice`, the amplifier's version 2, issue 49; the ports of `nsrsa`,
+in the same order) — bitline (C1 couples it to the first inverter), reset pair (RST high, RSTB low while the
+precharge holds BL; RSTB rising also launches the internal offset step through MD1–MD4 and CK), output (1 = the
+cell read stores 0 on BL; held low through reset until the step lands), supplies. No bias input: the inverters
+bias themselves at their trip points as in `nsrsa`, because the tailed variants (tails on the inverters fed from ideal current sources standing in for a
+shared bias) failed at ff_hot (details in `analysis/hand_report.md`). No layout yet (issue 22 draws it): it is in
+no tile, LEF or Liberty, the column's signed-off amplifier is still `nsrsa`, and its only view is the symbol
+`views/sym/nsrsa2.sym`; its rows at seven corners, its wiring estimated from `nsrsa`'s extraction: `make v2` →
+`reports/spec_nsrsa2.txt`.
+
 Run one bench by hand: `tclsh flow/bench.tcl nsrsa_threshold ss` (corners `tt`, `ss` = 1.08 V/125 °C,
 `ff` = 1.32 V/−40 °C, `tt_lv`/`tt_hv` = tt at 1.08/1.32 V, `fs`/`sf` = the skew corners at 1.20 V/27 °C, `ss_cold` = ss/1.08 V/−40 °C, `ff_hot` = ff/1.32 V/125 °C; `-mismatch 1 -param nmc=40 -param seed=1`
 for Monte Carlo).
