@@ -99,12 +99,12 @@ $(1)/nsrsa_threshold_%.txt: benches/nsrsa_threshold.cir $$(NETDEPS_$(2))
 	$$(BENCH) nsrsa_threshold $$* -netlist $$(NETARG_$(2)) -out $$@
 # the spec's threshold rows: the column read (BL floating behind the real precharge, load from the extracted tile)
 $(1)/column_threshold_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -netlist $$(NETARG_$(2)) -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -netlist $$(NETARG_$(2)) -out $$@
 # the bitline load -30 % / +30 % (information, tt): column_threshold_cbl0.7_tt, column_threshold_cbl1.3_tt
 $(1)/column_threshold_cbl%_tt.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_tt.txt $$(NETDEPS_$(2))
 	$$(BENCH) column_threshold tt $$(foreach k,cbl clk icell,-param $$(k)=@$(B)/results_post/bitcell_blcap_tt.txt) -param cblx=$$* -tag cbl$$* -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column_noflip_%.txt: benches/column_threshold.cir $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
 # the reset switches' polarity: threshold with the offset step disabled (CK on VSS: flow/no_step.tcl)
 $(1)/nsrsa_polarity_%.txt: benches/nsrsa_polarity.cir flow/no_step.tcl $$(NETDEPS_$(2))
 	$$(TCLSH) flow/no_step.tcl $$(AMP_$(2)) $(1)/nostep_$$*.spice
@@ -185,14 +185,14 @@ $(1)/bounce_sup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/co
 $(1)/bounce_supup_%.spice: $(1)/column_bounce_%.txt flow/bounce_replay.tcl flow/common.tcl
 	$$(TCLSH) flow/bounce_replay.tcl -sign up $$< $$@
 $(1)/column_threshold_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -param bnc=1 -tag bncup -netlist $$(NETPLUS_$(2))$(1)/bounce_supup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bncup -netlist $$(NETPLUS_$(2))$(1)/bounce_supup_$$*.spice -out $$@
 $(1)/column_noflip_bncup_%.txt: benches/column_threshold.cir $(1)/bounce_supup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -param bnc=1 -tag noflipbncup \
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbncup \
 	  -netlist $$(NETPLUS_$(2))$(1)/bounce_supup_$$*.spice -out $$@
 $(1)/column_threshold_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(FAST_$(2)) -param bnc=1 -tag bnc -netlist $$(NETPLUS_$(2))$(1)/bounce_sup_$$*.spice -out $$@
+	$$(BENCH) column_threshold $$* $$(BLLOAD) -param bnc=1 -tag bnc -netlist $$(NETPLUS_$(2))$(1)/bounce_sup_$$*.spice -out $$@
 $(1)/column_noflip_bnc_%.txt: benches/column_threshold.cir $(1)/bounce_sup_%.spice $(B)/results_post/bitcell_blcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) $$(FAST_$(2)) -param bnc=1 -tag noflipbnc \
+	$$(BENCH) column_threshold $$* $$(BLLOAD) $$(call noflip_args,$(1)) -param bnc=1 -tag noflipbnc \
 	  -netlist $$(NETPLUS_$(2))$(1)/bounce_sup_$$*.spice -out $$@
 # the droop amplifier's supply replayed once (one read from the cycle start, its last value held to the end of
 # the watch): column_qbvalid's supply (bnc=1)
@@ -272,11 +272,11 @@ pattern-full: $(foreach c,$(CORNERS),$(B)/pattern_full/array_pattern_$(c).txt) #
 VIEWS ?= views
 VIEW_INPUTS = pex $(BLCAPS) $(RBLCAPS) $(SIM_pre) $(MC_SPEC_pre) $(SIM_post) $(MC_SPEC_post) $(C8_SIM_pre) $(C8_MC_pre) \
   $(C8_SIM_post) $(C8_MC_post) lib-char
-VIEW_WRITERS = flow/lef.tcl flow/liberty.tcl flow/symbol.tcl flow/datasheet.tcl
+VIEW_WRITERS = flow/lef.tcl flow/liberty.tcl flow/symbol.tcl flow/datasheet.tcl cells/nsrsa2/nsrsa2.spice
 # write_views OUT: every view writer into OUT
 write_views = $(TCLSH) flow/lef.tcl -out $(1)/lef $(LAYOUT_CELLS) && $(TCLSH) flow/liberty.tcl -out $(1)/lib && \
   $(TCLSH) flow/symbol.tcl -out $(1)/sym && $(TCLSH) flow/datasheet.tcl -out $(1)/datasheet.md
-views: $$(VIEW_INPUTS) reports threshold-reports reports/spec_pre_post.txt reports/spec_xcorners.txt reports/access_3sigma.txt reports/latch_vs_nsrsa.txt ## LEF, Liberty, xschem symbols, datasheet -> views/ (VIEWS=DIR: elsewhere), after the results and reports they read
+views: $$(VIEW_INPUTS) reports threshold-reports reports/spec_pre_post.txt reports/spec_xcorners.txt reports/access_3sigma.txt reports/latch_vs_nsrsa.txt reports/spec_nsrsa2.txt ## LEF, Liberty, xschem symbols, datasheet -> views/ (VIEWS=DIR: elsewhere), after the results and reports they read
 	$(call write_views,$(VIEWS))
 
 PLOT_INPUTS = $(foreach c,$(CORNERS),$(DIR_pre)/bitcell_butterfly_$(c).txt $(DIR_pre)/bitcell_ncurve_$(c).txt) flow/plots.tcl flow/plot.tcl
@@ -440,9 +440,9 @@ C8_LOAD = -param cbl=@$(C8_CAP) -param cblw=@$(C8_CAP) -param crb_bl=@$(C8_CAP) 
 c8_noflip = -param cycles=1 -param nleak=126 -param in_rms_uv=@$(1)/nsrsa_noise_$*.txt -param off_sig=6 -param nrms_sig=1 -param lo0=-0.4
 define c8_rules
 $(1)/column8t_threshold_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(FAST_$(2)) -netlist $$(NETARG_$(2)) -out $$@
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) -netlist $$(NETARG_$(2)) -out $$@
 $(1)/column8t_noflip_%.txt: benches/column8t_threshold.cir $(B)/results_post/bitcell8t_rblcap_%.txt $(1)/nsrsa_noise_%.txt $$(NETDEPS_$(2))
-	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) $$(FAST_$(2)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
+	$$(BENCH) column8t_threshold $$* $$(C8_LOAD) $$(call c8_noflip,$(1)) -tag noflip -netlist $$(NETARG_$(2)) -out $$@
 C8_SIM_$(2)     := $(foreach c,$(CORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
 C8_MC_$(2)      := $(foreach c,$(CORNERS),$(1)/column8t_threshold_mc_$(c).txt)
 C8_XC_SIM_$(2)  := $(foreach c,$(XCORNERS),$(1)/column8t_threshold_$(c).txt $(1)/column8t_noflip_$(c).txt)
@@ -584,24 +584,26 @@ $(eval $(call c8_rules,$(DIR_v2),v2))
 $(eval $(call mc_rules,$(DIR_v2),v2,$(DIR_v2)))
 $(eval $(call mc_rules,$(SH)/results_v2,v2,$(DIR_v2)))
 $(SH)/results_v2/column_bounce_mc_%: private BOUNCE_DRAWS = 1
+# the v2 stage's short forms draw the held run's first SHORT_MC_V2 samples (make test's budget)
+SHORT_MC_V2 ?= 4
+$(SH)/results_v2/%: private NMC = $(SHORT_MC_V2)
 .PRECIOUS: $(DIR_v2)/bounce_sup_%.spice $(DIR_v2)/bounce_supup_%.spice $(DIR_v2)/bounce_once_%.spice $(DIR_v2)/nostep_%.spice
 V2_CORNERS := $(CORNERS) $(XCORNERS)
-# the stage's column benches (threshold, no-flip, 8T, the bounce replays) run at the MC's settings (MC_FAST: 50 ps
-# largest step, 6 halvings: figures within 0.25 mV of 20 ps / 7 halvings), for make test's budget on two cores
-FAST_v2 = $(MC_FAST)
-# make test simulates (v2-ci): at the seven corners the threshold, no-flip, polarity, reset power and its 40-sample MC,
-# noise and the 8T column; the supply rows (tt_lv, tt_hv); QB's hold (ss_cold, ff_hot, under its bounce); the tile's
+# make test simulates (v2-ci): at the seven corners the threshold, no-flip, polarity, reset power and its 40-sample MC
+# and noise; the 8T column at tt, ss, ff; the supply rows (tt_lv, tt_hv); QB's hold (ss_cold, ff_hot, under its bounce); the tile's
 # bounce and its replays at ss (the WL-to-QB row's corner)
 V2_CI := $(foreach c,$(V2_CORNERS),$(foreach b,column_threshold nsrsa_power nsrsa_power_mc nsrsa_noise column_noflip nsrsa_polarity \
-    column8t_threshold column8t_noflip,$(DIR_v2)/$(b)_$(c).txt)) $(foreach c,tt_lv tt_hv,$(DIR_v2)/column_threshold_$(c).txt) \
+    ,$(DIR_v2)/$(b)_$(c).txt)) $(foreach c,$(CORNERS),$(DIR_v2)/column8t_threshold_$(c).txt $(DIR_v2)/column8t_noflip_$(c).txt) \
+  $(foreach c,tt_lv tt_hv,$(DIR_v2)/column_threshold_$(c).txt) \
   $(foreach c,ss_cold ff_hot,$(DIR_v2)/column_qbvalid_$(c).txt) \
   $(foreach b,column_bounce column_threshold_bnc column_noflip_bnc column_threshold_bncup column_noflip_bncup,$(DIR_v2)/$(b)_ss.txt)
 # make held: the 40-sample MC at tt, ss, ff (QB's hold at ss_cold, ff_hot), each with its short form in make test
 V2_HELD := $(foreach c,$(CORNERS),$(foreach b,column_threshold_mc column_noflip_mc column8t_threshold_mc column_bounce_mc,$(DIR_v2)/$(b)_$(c).txt)) \
   $(foreach c,ss_cold ff_hot,$(DIR_v2)/column_qbvalid_mc_$(c).txt)
-# make xcorners (committed to reports/xcorners, read by make test's v2 report as the extra corners' are): the MC at
-# fs, sf, ss_cold, ff_hot, and the bounce with its replays at the six corners but ss
-V2_XC := $(foreach c,$(XCORNERS),$(foreach b,column_threshold_mc column_noflip_mc column8t_threshold_mc column_bounce_mc,$(DIR_v2)/$(b)_$(c).txt)) \
+# make xcorners (committed to reports/xcorners, read by make test's v2 report as the extra corners' are): the MC and
+# the 8T column at fs, sf, ss_cold, ff_hot, and the bounce with its replays at the six corners but ss
+V2_XC := $(foreach c,$(XCORNERS),$(foreach b,column_threshold_mc column_noflip_mc column8t_threshold_mc column_bounce_mc \
+    column8t_threshold column8t_noflip,$(DIR_v2)/$(b)_$(c).txt)) \
   $(foreach c,$(filter-out ss,$(V2_CORNERS)),$(foreach b,column_bounce column_threshold_bnc column_noflip_bnc column_threshold_bncup column_noflip_bncup,$(DIR_v2)/$(b)_$(c).txt))
 V2_ALL = $(V2_CI) $(V2_HELD) $(V2_XC)
 # the rows the report holds: every row of the amplifier's (stage pre) but the bitcell's read SNM
@@ -612,7 +614,7 @@ v2: reports/spec_nsrsa2.txt ## the version-2 amplifier's rows at the seven corne
 reports/spec_nsrsa2.txt: $(V2_ALL) build/results_post/column_threshold_fs.txt $(foreach c,$(V2_CORNERS),build/results_post/column_threshold_$(c).txt) flow/v2_report.tcl spec/check.tcl spec/table.tcl spec/notmet.tcl
 	$(TCLSH) flow/v2_report.tcl -results $(DIR_v2) -out $@
 .PHONY: v2-ci
-v2-ci: $(V2_CI) ## the version-2 amplifier's benches make test simulates (the rest: held and committed, with short forms of the held)
+v2-ci: $(V2_CI) $(V2_HELD) ## the version-2 amplifier's benches make test simulates (the rest: held and committed, with short forms of the held)
 TEST_TARGETS += v2-ci
 $(DIR_pre)/bitcell_iread_%.txt: benches/bitcell_iread.cir cells/bitcell/bitcell.spice $(FLOWDEPS)
 	$(BENCH) bitcell_iread $* -param wk=4 -netlist cells/bitcell/bitcell.spice -out $@

@@ -67,7 +67,7 @@ set cands [list \
     o4 "output NOR: M5, M6 W 1.5 um, M8 W 1.0 um, M9 W 0.4 um" {{set XM5 w 1.5u} {set XM6 w 1.5u} {set XM8 w 1.0u} {set XM9 w 0.4u}} \
     o8 "output NOR: M5, M6 W 1.5 um, M8 W 2.0 um, M9 W 0.4 um" $o8 \
     p1 "o8 + inverter 1 (M1, M2) L 0.3 um" [concat $o8 {{set XM1 l 0.3u} {set XM2 l 0.3u}}] \
-    p2 "o8 + inverter 2 (M3, M4) L 0.35 um (cells/nsrsa2)" [concat $o8 {{set XM3 l 0.35u} {set XM4 l 0.35u}}] \
+    p2 "o8 + inverter 2 (M3, M4) L 0.35 um" [concat $o8 {{set XM3 l 0.35u} {set XM4 l 0.35u}}] \
     p3 "o8 + MR1 W 1.0 um" [concat $o8 {{set XMR1 w 1.0u}}] \
     p4 "o8 + MD1, MD2 L 0.5 um" [concat $o8 {{set XMD1 l 0.5u} {set XMD2 l 0.5u}}] \
     p5 "p2 + inverter 1 (M1, M2) L 0.3 um" [concat $o8 {{set XM3 l 0.35u} {set XM4 l 0.35u} {set XM1 l 0.3u} {set XM2 l 0.3u}}] \

@@ -126,7 +126,8 @@ Non-Strobed Regenerative Sensing", ISSCC 2008, paper 21.3):
 tried, with its figures: `analysis/nsrsa2_candidates.md` and `analysis/hand_report.md`):
 1. *The output stage sized for its real load* (the next stage and 5 fF): wider series PMOS M5/M6 and NMOS M8, M9.
    M8 is wide enough that the trip of the NOR of Y and D1 stays below Y's reset level at every corner, so QB is
-   still low at release.
+   still low at release. What it costs: the supply bounce of sixteen amplifiers released together rises (rows
+   `bounce`, `bounce_over` in the report below, on the list of what is not yet met).
 2. *Both inverters longer* (M1/M2, M3/M4): less reset current through the self-biased stages.
 3. *C1 of 20 units* (was 17): a smaller offset step, so a lower threshold at every corner (the slow corners most in
    mV); the drawn array needs room for three more units.

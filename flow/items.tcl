@@ -257,6 +257,31 @@ switch -- $id {
         set met [expr {![llength $bad]}]
         set fig [expr {$met ? "cross-checked: [join $got {; }]" : "measured once at ss and ff: [join [lrange $bad 0 2] {; }]"}]
     }
+    v2_thr6 - v2_thr8 - v2_spread - v2_power - v2_wlqb {
+        # met: issue 49's target of that name on the version-2 amplifier (flow/v2_report.tcl -target, its results
+        # build/results_v2 and today's build/results_post below the root): thr6 / thr8 every 6T / 8T threshold row
+        # inside 70..110 mV at the seven corners; spread the 6T rows' spread at most half of today's; power
+        # reset_power_mc at most 36 uW at the seven corners; wlqb wl_to_qb_mc at ss (mean + 3 sigma and the worst
+        # column) at most 1800 ps; a result make test does not run is read from the committed reports/xcorners
+        set tg [string range $id 3 end]
+        set rc [catch {exec tclsh [file join $obra::root flow v2_report.tcl] -target $tg -results [p build results_v2] -today [p build results_post] \
+            -committed [p reports xcorners] 2>@1} out opts]
+        regsub {\s*child process exited abnormally\s*$} $out "" out
+        set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+        if {$rc && ([lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS" || $code != 1)} { obra::die "$id: flow/v2_report.tcl -target $tg could not run: $out" }
+        set met [expr {$code == 0}]
+        regsub {^v2 target \S+: } [string trim $out] "" fig
+    }
+    v2_fault_bias_open {
+        # met (issue 49's third planted fault, "a bias line opened in a copy, caught"): the version-2 amplifier has a
+        # bias input (a port of cells/nsrsa2/nsrsa2.spice named BIAS*, VB* or IB*) and faults/nsrsa2_bias_open.tcl plants it
+        set f [p cells nsrsa2 nsrsa2.spice]
+        set ports [expr {[file exists $f] ? [obra::subckt_ports $f nsrsa2] : {}}]
+        set bias [lsearch -all -inline -nocase -regexp $ports {^(bias|vb|ib)}]
+        set ft [file exists [p faults nsrsa2_bias_open.tcl]]
+        set met [expr {[llength $bias] > 0 && $ft}]
+        set fig "nsrsa2 ports [join $ports { }]: [expr {[llength $bias] ? "bias input [join $bias ,]" : "no bias input"}]; faults/nsrsa2_bias_open.tcl [expr {$ft ? "present" : "absent"}]"
+    }
     default { obra::die "unknown item '$id' (flow/items.tcl)" }
 }
 puts "$id: $fig"

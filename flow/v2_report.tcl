@@ -11,7 +11,7 @@
 #       spec/check.tcl -committed: make test's run). Exit 1 when a check fails or a target misses without its item on the not-met list (or is met while
 #       listed); 2 on bad input (one line).
 #   tclsh flow/v2_report.tcl -rows          the rows the report holds (the table's pre rows but the bitcell's read SNM)
-#   tclsh flow/v2_report.tcl -target NAME ?-results DIR? ?-today DIR?   one target: prints its figure, exit 0 when met,
+#   tclsh flow/v2_report.tcl -target NAME ?-results DIR? ?-today DIR? ?-committed DIR?   one target: prints its figure, exit 0 when met,
 #       1 when not (or a result is missing), 2 on a result that does not parse:
 #       the check command of its item on the not-met list (flow/notmet.tcl)
 #
@@ -45,6 +45,8 @@ proc table_rows {} {
 # a figure of DIR/<bench>_<corner>.txt; "" when the result is missing (a stale one stops: obra::read_results)
 proc fig {dir bench corner name} {
     set f [file join $dir ${bench}_$corner.txt]
+    # a result not run here: the committed copy (-committed: COMMITTED/<the folder's name>), if there is one
+    if {![file exists $f] && $::committed ne ""} { set f [file join $::committed [file tail [file normalize $dir]] ${bench}_$corner.txt] }
     if {![file exists $f]} { return "" }
     set r [obra::read_results $f]
     if {![dict exists $r $name]} { obra::die "[obra::relpath $f] has no figure $name" }
@@ -115,11 +117,12 @@ proc target {name dir today} {
 set opt [dict create -results [file join $root build results_v2] -today [file join $root build results_post] \
     -notmet [file join $root spec notmet.tcl] -out "" -listed-out "" -committed "" -target ""]
 if {$argv eq "-rows"} { puts [table_rows]; exit 0 }
-if {[llength $argv] % 2} { obra::die "usage: v2_report.tcl -results DIR ?-today DIR? ?-notmet FILE? ?-out FILE? ?-listed-out FILE? ?-committed DIR? | -rows | -target NAME ?-results DIR? ?-today DIR?" }
+if {[llength $argv] % 2} { obra::die "usage: v2_report.tcl -results DIR ?-today DIR? ?-notmet FILE? ?-out FILE? ?-listed-out FILE? ?-committed DIR? | -rows | -target NAME ?-results DIR? ?-today DIR? ?-committed DIR?" }
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { obra::die "unknown option $k" }
     dict set opt $k $v
 }
+set committed [dict get $opt -committed]
 if {[dict get $opt -target] ne ""} {
     set tn [dict get $opt -target]
     lassign [target $tn [dict get $opt -results] [dict get $opt -today]] met txt lim

@@ -245,3 +245,93 @@ item xcheck_8t_mc {
     issue "#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list"
     check {tclsh flow/items.tcl xcheck_8t_mc}
 }
+
+# ---- the amplifier, version 2 (issue 49): cells/nsrsa2 among the extracted cells, its wiring estimated
+# (build/results_v2, reports/spec_nsrsa2.txt, make v2): the spec rows it does not meet, and the issue's targets
+notmet bounce tt v2 {
+    measured 43.2495 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce ss v2 {
+    measured 23.6761 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce ff v2 {
+    measured 56.3166 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce_over tt v2 {
+    measured 23.142 limit "<= 20 mV"
+    reason "the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce_over ff v2 {
+    measured 39.032 limit "<= 20 mV"
+    reason "the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet 8t_threshold_sigma ss v2 {
+    measured 16.758 limit "<= 15 mV"
+    reason "sample 1 of 40 (seed 1) flips at 0.22 mV, as today's sample 23 does, whose write of the opposite data fails under mismatch (the draws differ: nsrsa2 has more devices); not traced for this sample"
+    issue "#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss"
+}
+notmet bounce fs v2 {
+    measured 41.9058 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce sf v2 {
+    measured 41.9808 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce ff_hot v2 {
+    measured 73.9141 limit "<= 20 mV"
+    reason "the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce_over fs v2 {
+    measured 21.6067 limit "<= 20 mV"
+    reason "the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce_over sf v2 {
+    measured 23.2142 limit "<= 20 mV"
+    reason "the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet bounce_over ff_hot v2 {
+    measured 33.4906 limit "<= 20 mV"
+    reason "the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+}
+notmet 8t_threshold_sigma ss_cold v2 {
+    measured 19.819 limit "<= 15 mV"
+    reason "sample 1 of 40 (seed 1) flips at 0.22 mV, as today's sample 23 does, whose write of the opposite data fails under mismatch (the draws differ: nsrsa2 has more devices); not traced for this sample"
+    issue "#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss"
+}
+
+item v2_thr8 {
+    what "issue 49 target: every 8T threshold row of the version-2 amplifier inside 60..120 mV with 10 mV on both sides (70..110) at the seven corners"
+    best "ss_cold read after a write 117.1 mV, after a read 113.9 mV (reports/spec_nsrsa2.txt); the 6T rows are inside (ss_cold 109.9)"
+    reason "the 8T column reads 4 to 11 mV above the 6T column at ss_cold (113.9 / 117.1 against 109.9 / 106.0 mV, read / write); three attempts recorded in analysis/nsrsa2_candidates.md (c19, t3, n2: C1 of 19 and 20 units) and the tailed (bias) variants of the hand report; a smaller step lowers ff below 70 mV first"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+    check {tclsh flow/items.tcl v2_thr8}
+}
+item v2_spread {
+    what "issue 49 target: the version-2 amplifier's 6T threshold spread over the seven corners at most half of today's (46.0 mV)"
+    best "31.6 mV, ss_cold 109.9 to ff 78.4 (reports/spec_nsrsa2.txt)"
+    reason "the self-biased inverters set speed by corner (nominal reset power ss_cold 2.3 uW, ff_hot 31.5 uW); the no-bias candidates spread 28.4 mV (c19, its step 14 ps before the precharge turns off at ss) to 105.6 mV (analysis/nsrsa2_candidates.md); the tailed variants spread about 7 mV on six corners but failed at ff_hot (hand report); attempts: output stage, inverter lengths, C1, step timing, clamp"
+    issue "#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job"
+    check {tclsh flow/items.tcl v2_spread}
+}
+item v2_fault_bias_open {
+    what "issue 49 planted fault: a bias line of the version-2 amplifier opened in a copy, caught"
+    best "nsrsa2 has no bias (no bias input, no generator): there is no bias line to open; the other two planted faults on nsrsa2 are built (faults/nsrsa2_swap_reset_polarity.tcl, faults/nsrsa2_inv1_weak.tcl)"
+    reason "every tailed variant failed at ff_hot (hand report), so the design uses no bias"
+    issue "#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn"
+    check {tclsh flow/items.tcl v2_fault_bias_open}
+}

@@ -355,7 +355,7 @@ t "extra corners fs, sf (typical rows), ss_cold (ss rows), ff_hot (ff rows): pre
 }
 t "the committed extra-corner results (reports/xcorners, make xcorners) are fresh and name their sources (deck, netlists; extracted: the layout scripts and flow); one whose netlist changed is refused" {
     set bad {}; set n 0
-    foreach sub {results results_post} {
+    foreach sub {results results_post results_v2} {
         foreach f [glob -nocomplain -directory [file join $root reports xcorners $sub] *.txt] {
             incr n
             set st [obra::stale_inputs $f]
@@ -364,7 +364,9 @@ t "the committed extra-corner results (reports/xcorners, make xcorners) are fres
             if {![regexp -line {^# (\S+) corner=} $t -> bench]} { lappend bad "[obra::relpath $f]: no header"; continue }
             set want [list benches/$bench.cir cells/nsrsa/nsrsa.spice flow/bench.tcl flow/common.tcl flow/ngspice.tcl \
                           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib} {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}]
-            if {$sub eq "results_post"} { lappend want cells/nsrsa/nsrsa_layout.tcl cells/bitcell/bitcell_layout.tcl flow/layout.tcl }
+            if {$sub ne "results"} { lappend want cells/nsrsa/nsrsa_layout.tcl cells/bitcell/bitcell_layout.tcl flow/layout.tcl }
+            # the version-2 amplifier's (issue 49): its schematic and the wiring estimate's script too
+            if {$sub eq "results_v2"} { lappend want cells/nsrsa2/nsrsa2.spice flow/wire_est.tcl }
             foreach w $want { if {[string first "\n# input $w " "\n$t"] < 0} { lappend bad "[obra::relpath $f] does not name $w" } }
         }
     }

@@ -87,6 +87,7 @@ call, one line naming what is missing) and runs `make test` with `HOME` an empty
 | path | what |
 |---|---|
 | `cells/nsrsa/nsrsa.spice` | the NSR-SA, subckt `nsrsa BL RST RSTB QB VDD VSS` (single source) |
+| `cells/nsrsa2/nsrsa2.spice`, `flow/wire_est.tcl`, `flow/v2_report.tcl`, `analysis/nsrsa2_candidates.{tcl,md}`, `benches/nsrsa_nodes.cir` | the amplifier's version 2 (issue 49), a schematic beside `nsrsa` (ports below); its wiring estimated from `nsrsa`'s extraction; `make v2` → `build/results_v2`, `reports/spec_nsrsa2.txt` (every row at the seven corners, the issue's targets); every candidate tried, re-run (`tclsh analysis/nsrsa2_candidates.tcl`); the node-by-node budget in the hand report |
 | `cells/{bitcell,precharge,wdrv,latchsa}/` | the other leaf cells (ports as in DEVELOPERS.md) |
 | `cells/sastrobe/sastrobe.spice` | the latch SA's strobe timing, subckt `sastrobe WL SAE VDD VSS`: WL in (the selected word line; input inverter 0.30/0.60 µm), SAE out (rises and falls a six-inversion delay after WL: three delay inverters W 0.30 / L 0.40 µm, driver 2/4 µm for the word's 8 latches), VDD/VSS supplies; sized for the weakest cell at ss/ss_cold against the extracted latch's 3σ offset with a 15 % timing margin (`make latch-compare` → `reports/latch_vs_nsrsa.txt`, `cells/sastrobe/README.md`); no layout (schematic in the extracted runs) |
 | `cells/bitcell8t/` | 8T cell, subckt `bitcell8t BL BLB WL RBL RWL VDD VSS`: the 6T core of `cells/bitcell` (same devices) plus a decoupled read stack RBL – MR1 (gate RWL) – RN – MR2 (gate QB) – VSS, 0.40/0.13 each (gate QB: RBL discharges when the cell stores 0 on the BL side, as BL in the 6T read; 80 µA at tt, 96 % of the 6T read current); layout 2.76 × 3.77 µm (the 6T column pitch, read row below the core, RBL on metal3); `make 8t` → `reports/bitcell8t.txt` (read current, 127-cell RBL leakage, read disturb, area beside the 6T) |
@@ -297,7 +298,7 @@ the list holds one (`tclsh flow/notmet.tcl release`). The block below is written
 (`tclsh flow/notmet.tcl readme -write`; `make test` fails when it differs):
 
 <!-- notmet: begin (flow/notmet.tcl readme -write writes this block from spec/notmet.tcl) -->
-Not yet met (24 spec-row figures, 11 items of the brief and the open issues;
+Not yet met (37 spec-row figures, 14 items of the brief and the open issues;
 `make release` refuses while any stands; `tclsh flow/notmet.tcl show` prints them):
 - row `sa_area tt pre`: measured 156.2 (limit <= 150 um2); drawn extent 5.88 x 26.56 um (ring overhang); box 146.6, row share 147.8 um2 (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 - row `sa_area tt post`: measured 156.2 (limit <= 150 um2); the same drawn extent, held with the extracted results (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
@@ -323,6 +324,19 @@ Not yet met (24 spec-row figures, 11 items of the brief and the open issues;
 - row `bounce ff_hot post`: measured 27.1354 (limit <= 20 mV); the worst droop at ff, 1.32 V, 125 C, extracted cells (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - row `bounce_over ff pre`: measured 23.0129 (limit <= 20 mV); the largest overshoot, column 1 in the read of a 1, schematic (14.6 mV after extraction) (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
 - row `bounce_over ff_hot pre`: measured 23.7993 (limit <= 20 mV); the largest overshoot at ff, 1.32 V, 125 C, schematic (17.4 mV after extraction) (#26 A routable macro: pins on tracks, a power mesh, and an OpenROAD route in make test)
+- row `bounce tt v2`: measured 43.2495 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce ss v2`: measured 23.6761 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce ff v2`: measured 56.3166 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce_over tt v2`: measured 23.142 (limit <= 20 mV); the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce_over ff v2`: measured 39.032 (limit <= 20 mV); the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `8t_threshold_sigma ss v2`: measured 16.758 (limit <= 15 mV); sample 1 of 40 (seed 1) flips at 0.22 mV, as today's sample 23 does, whose write of the opposite data fails under mismatch (the draws differ: nsrsa2 has more devices); not traced for this sample (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
+- row `bounce fs v2`: measured 41.9058 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce sf v2`: measured 41.9808 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce ff_hot v2`: measured 73.9141 (limit <= 20 mV); the worst droop at the sixteen amplifiers released together (column 0; today's extracted nsrsa: ff 25.6 mV, listed under #26): not traced yet; nsrsa2's output NOR is five to ten times wider than nsrsa's (M5/M6 1.5 um, M8 3.0 um) and a path VDD-M5-M6-M8-VSS is open from D1 falling until Y leaves its reset level; the threshold rows under the same droop pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce_over fs v2`: measured 21.6067 (limit <= 20 mV); the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce_over sf v2`: measured 23.2142 (limit <= 20 mV); the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `bounce_over ff_hot v2`: measured 33.4906 (limit <= 20 mV); the largest overshoot at the sixteen amplifiers released together: not traced yet, as the droop rows of this stage (the same release, the wider output NOR); the threshold rows under the same overshoot pass (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
+- row `8t_threshold_sigma ss_cold v2`: measured 19.819 (limit <= 15 mV); sample 1 of 40 (seed 1) flips at 0.22 mV, as today's sample 23 does, whose write of the opposite data fails under mismatch (the draws differ: nsrsa2 has more devices); not traced for this sample (#25 Bitcell margins under mismatch at every corner, and the write that fails under mismatch at ss)
 - `trim`: brief, next release: parallel trim current sources that shift the reset X/Y voltages, measured per code; today: not built (the hand analysis predicts under 1 mV per code from X/Y shifts alone: analysis/hand_report.md) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
 - `injector`: brief, next release: a capacitive bitline noise injector (a MiM onto BL), drawn and signed off, with its rejection per corner; today: not built (#30 The capacitive bitline noise injector and the rejection it buys per trim code)
 - `curve`: brief, next release: the sensitivity-versus-rejection curve (WL-to-QB against the largest rejected injection, one point per trim code, tt/ss/ff); today: not built (needs the trim and the injector) (#31 The sensitivity-versus-rejection curve, and the NSR-SA against the latch on it)
@@ -334,6 +348,9 @@ Not yet met (24 spec-row figures, 11 items of the brief and the open issues;
 - `fault_c1_sigma`: brief planted fault: C1 opened in the layout pushes the threshold sigma over its limit (held by spec/check.tcl's sigma row); today: the fault opens all of C1: the amplifier never flips, held against a typed 60..120 mV, no sigma (#34 The brief's planted faults exactly as the brief words them, and a summary that is the same on every run)
 - `xcheck_use`: issue 21's and 48's figures measured twice: the supply droop and overshoot, WL-to-QB as used and over mismatch, the threshold and no-flip margin under either sign of the bounce, QB held until the next reset as the neighbour reads and the reset power's MC mean + 3 sigma, each by the second bench family (flow/xcheck.tcl) in the pair tables; and the Liberty's QB hold check (RST setup_rising to WL<i> of -e_tqv) simulated by the second simulation's checks deck as its other checks are (tests/xcheck_liberty.tcl); today: measured once, by benches/column_bounce.cir (nominal and -mismatch 1), column_threshold (bnc=1), column_qbvalid.cir, nsrsa_power.cir and decap_ring.cir; no second deck (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
 - `xcheck_8t_mc`: issue 47's 8T rows at ss and ff measured twice: the 8T threshold sigma and undefined-sample rows (held at tt, ss and ff since issue 47) by the second simulation's 8T Monte Carlo (benches/xcheck_mc_col8t.cir) at ss and ff, paired in tests/xcheck_mc.tcl; today: measured once at ss and ff (column8t_threshold_mc, 40 samples, seed 1); the second simulation's 8T Monte Carlo runs at tt only (#41 Every reduction tested both ways, every figure measured twice, every row at every corner the specification names, and every miss kept on the list)
+- `v2_thr8`: issue 49 target: every 8T threshold row of the version-2 amplifier inside 60..120 mV with 10 mV on both sides (70..110) at the seven corners; today: ss_cold read after a write 117.1 mV, after a read 113.9 mV (reports/spec_nsrsa2.txt); the 6T rows are inside (ss_cold 109.9) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- `v2_spread`: issue 49 target: the version-2 amplifier's 6T threshold spread over the seven corners at most half of today's (46.0 mV); today: 31.6 mV, ss_cold 109.9 to ff 78.4 (reports/spec_nsrsa2.txt) (#28 Trim, part 1: the parallel trim current sources of the brief, measured, and the trim form that does the job)
+- `v2_fault_bias_open`: issue 49 planted fault: a bias line of the version-2 amplifier opened in a copy, caught; today: nsrsa2 has no bias (no bias input, no generator): there is no bias line to open; the other two planted faults on nsrsa2 are built (faults/nsrsa2_swap_reset_polarity.tcl, faults/nsrsa2_inv1_weak.tcl) (#22 C1, CK and C2 drawn as the brief asks: common-centroid with dummies, in an amplifier no larger than 150 um2 as drawn)
 <!-- notmet: end -->
 
 ## Status
