@@ -14,13 +14,8 @@ set net [obra::read_file [file join $obra::root cells nsrsa2 nsrsa2.spice]]
 set n1 [regsub -line {^(XM1\s+X\s+A\s+VSS\s+VSS\s+sg13_lv_nmos\s+w=)0\.3u} $net {\10.15u} net]
 set n2 [regsub -line {^(XM2\s+X\s+A\s+VDD\s+VDD\s+sg13_lv_pmos\s+w=)0\.6u} $net {\10.3u} net]
 if {$n1 != 1 || $n2 != 1} { obra::fault_setup_error $name "XM1 w=0.3u / XM2 w=0.6u not found in cells/nsrsa2/nsrsa2.spice" }
-set dir [obra::fault_dir $name]
-set bad [file join $dir nsrsa2.spice]
-obra::write_atomic $bad $net
-set pex [file join $obra::root build nsrsa nsrsa_pex.spice]
-if {![file exists $pex]} { obra::fault_setup_error $name "[obra::relpath $pex] missing (the extraction the estimate is made from)" }
-set est [file join $dir nsrsa2_est.spice]
-if {[catch {exec tclsh [file join $obra::root flow wire_est.tcl] $bad nsrsa2 $pex $est} e]} { obra::fault_setup_error $name "wire_est.tcl: $e" }
+# the faulty copy and its wiring estimate (subckt renamed nsrsa)
+lassign [obra::v2_fault_copy $name $net] dir est
 # the v2 stage's netlists: the other cells' extractions, then the faulty estimate
 set nets {}
 foreach c {bitcell bitcell8t precharge rblpre wdrv latchsa} {

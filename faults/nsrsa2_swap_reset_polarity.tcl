@@ -17,14 +17,8 @@ set net [obra::read_file [file join $obra::root cells nsrsa2 nsrsa2.spice]]
 set n1 [regsub -line {^(XMR1\s+A\s+)RSTB(\s+X\s+)VDD(\s+)sg13_lv_pmos(.*)\n(XMR1N\s+A\s+)RST(\s+X\s+)VSS(\s+)sg13_lv_nmos} $net "\\1RST\\2VSS\\3sg13_lv_nmos\\4\n\\5RSTB\\6VDD\\7sg13_lv_pmos" net]
 set n2 [regsub -line {^(XMR2\s+B\s+)RST(\s+Y\s+)VSS(\s+)sg13_lv_nmos(.*)\n(XMR2P\s+B\s+)RSTB(\s+Y\s+)VDD(\s+)sg13_lv_pmos} $net "\\1RSTB\\2VDD\\3sg13_lv_pmos\\4\n\\5RST\\6VSS\\7sg13_lv_nmos" net]
 if {$n1 != 1 || $n2 != 1} { obra::fault_setup_error $name "reset switches XMR1/XMR1N, XMR2/XMR2P not found in cells/nsrsa2/nsrsa2.spice" }
-set dir [obra::fault_dir $name]
-set bad [file join $dir nsrsa2.spice]
-obra::write_atomic $bad $net
-# the wiring estimate of the faulty copy (subckt renamed nsrsa), then the offset step disabled in it
-set pex [file join $obra::root build nsrsa nsrsa_pex.spice]
-if {![file exists $pex]} { obra::fault_setup_error $name "[obra::relpath $pex] missing (the extraction the estimate is made from)" }
-set est [file join $dir nsrsa2_est.spice]
-if {[catch {exec tclsh [file join $obra::root flow wire_est.tcl] $bad nsrsa2 $pex $est} e]} { obra::fault_setup_error $name "wire_est.tcl: $e" }
+# the faulty copy and its wiring estimate (subckt renamed nsrsa), then the offset step disabled in it
+lassign [obra::v2_fault_copy $name $net] dir est
 set ns [file join $dir nostep.spice]
 if {[catch {exec tclsh [file join $obra::root flow no_step.tcl] $est $ns} e]} { obra::fault_setup_error $name "no_step.tcl: $e" }
 set corners {tt ss ff fs sf ss_cold ff_hot}

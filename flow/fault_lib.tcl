@@ -15,6 +15,19 @@ proc obra::fault_dir {name} {
     file mkdir $dir
     return $dir
 }
+# The version-2 amplifier's fault copy (issue 49): NET (a patched copy of cells/nsrsa2/nsrsa2.spice) written to the
+# fault's fresh folder as nsrsa2.spice, and its wiring estimate from today's extraction (flow/wire_est.tcl: subckt
+# nsrsa, as the v2 stage makes it); returns {DIR ESTIMATE}. A missing extraction or a failing estimate is a setup error.
+proc obra::v2_fault_copy {name net} {
+    set dir [obra::fault_dir $name]
+    set bad [file join $dir nsrsa2.spice]
+    obra::write_atomic $bad $net
+    set pex [file join $obra::root build nsrsa nsrsa_pex.spice]
+    if {![file exists $pex]} { obra::fault_setup_error $name "[obra::relpath $pex] missing (the extraction the estimate is made from)" }
+    set est [file join $dir nsrsa2_est.spice]
+    if {[catch {exec tclsh [file join $obra::root flow wire_est.tcl] $bad nsrsa2 $pex $est} e]} { obra::fault_setup_error $name "wire_est.tcl: $e" }
+    list $dir $est
+}
 # A copy of the project's sources (every top-level entry but build/ and .git) made afresh in DEST, for a
 # test that plants a list, a failing target or a failing tool in a copy of the tree, never in the
 # product (tests/run.tcl, tests/checker.tcl, tests/toolfail.tcl); returns DEST
