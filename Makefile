@@ -563,6 +563,8 @@ $(SH)/results_post/column_bounce_mc_%: private BOUNCE_DRAWS = 1
 
 # the node-by-node budget the hand report reads (analysis/hand.tcl): today's extracted amplifier and version 2, ss and ss_cold
 NODES = $(foreach d,$(DIR_post) $(DIR_v2),$(foreach c,ss ss_cold,$(d)/nsrsa_nodes_$(c).txt))
+# (make test's build step makes them: tests/run.tcl runs the hand analysis on them)
+TEST_TARGETS += $(NODES)
 # ---- the amplifier, version 2 (issue 49): cells/nsrsa2, a schematic without layout yet, among the extracted other
 # cells, its own wiring estimated from today's extraction (flow/wire_est.tcl: every C line of build/nsrsa/nsrsa_pex.spice
 # between the same nets). The estimate names its subcircuit nsrsa, so every column bench runs it unchanged; the
